@@ -1,0 +1,7 @@
+pub mod cell;
+pub mod characterise;
+pub mod checks;
+pub mod config;
+pub mod liberty;
+pub mod report;
+pub mod sim;
