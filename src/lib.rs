@@ -2,6 +2,7 @@ pub mod cell;
 pub mod characterise;
 pub mod checks;
 pub mod config;
+pub mod lef;
 pub mod liberty;
 pub mod report;
 pub mod sim;

@@ -1,3 +1,357 @@
-fn main() {
-    println!("Hello, world!");
+use anyhow::{Context, Result, bail};
+use clap::{Parser, Subcommand};
+use std::path::{Path, PathBuf};
+
+use scaledlib::characterise::{self, library};
+use scaledlib::config::Config;
+
+#[derive(Parser)]
+#[command(name = "scaledlib", version, about = "Liberty editing and NBTI-aged characterisation of sky130_fd_sc_hd cells")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(clap::Args, Clone)]
+struct Common {
+    #[arg(long, default_value = "config/sky130hd.toml")]
+    config: PathBuf,
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    /// cells to take, by full name; default: every configured cell
+    #[arg(long, value_delimiter = ',')]
+    cells: Vec<String>,
+    /// name of the run, written into results and library headers
+    #[arg(long, default_value = "local")]
+    run: String,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// characterise one corner and write its library under the build folder
+    Characterise {
+        #[arg(long)]
+        corner: String,
+        #[command(flatten)]
+        common: Common,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
+    /// write a corner's Liberty from its results alone
+    Write {
+        #[arg(long)]
+        corner: String,
+        #[command(flatten)]
+        common: Common,
+        #[arg(short, long)]
+        output: Option<PathBuf>,
+    },
+    /// characterise and write every configured corner into lib/
+    Run {
+        #[arg(default_value = "config/sky130hd.toml")]
+        config_file: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "lib")]
+        lib: PathBuf,
+        #[arg(long, default_value = "make-libs")]
+        run: String,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
+    /// the project's own checks
+    Check {
+        #[command(subcommand)]
+        check: Check,
+    },
+}
+
+#[derive(Subcommand)]
+enum Check {
+    /// every written table meets its fixed points within 5% or 2 ps
+    FixedPoints {
+        #[arg(long)]
+        corner: String,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// OpenSTA arrival through tests/cases/paths against ngspice, within 10%
+    Path {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        lib: PathBuf,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// pin capacitance against a second simulation by RC charging, within 10%
+    Capacitance {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        /// other inputs, as PIN=0 or PIN=1
+        #[arg(long, value_delimiter = ',')]
+        side: Vec<String>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// signoff/pending holds no accuracy check
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
+}
+
+fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)
+}
+
+fn cells_of(config: &Config, common: &Common) -> Result<Vec<String>> {
+    if common.cells.is_empty() {
+        return Ok(config.cells.clone());
+    }
+    for cell in &common.cells {
+        if !config.cells.contains(cell) {
+            bail!("{cell} is not a configured cell");
+        }
+    }
+    Ok(common.cells.clone())
+}
+
+fn library_path(dir: &Path, corner: &str) -> PathBuf {
+    dir.join(format!("scaledlib_hd__{corner}.lib"))
+}
+
+/// Writes a corner's library from results, leaving out any cell whose fixed points miss.
+fn write_corner(config_path: &Path, config: &Config, corner_name: &str, cells: &[String], build: &Path, output: &Path, run: &str) -> Result<Vec<String>> {
+    let corner = config.corner(corner_name)?;
+    let kit = scaledlib::liberty::parse_file(&corner.kit_liberty()?)?;
+    let mut groups = Vec::new();
+    let mut all_tables = Vec::new();
+    let mut misses = Vec::new();
+    let mut report = String::new();
+    for cell in cells {
+        let result = match characterise::load(build, corner_name, cell) {
+            Ok(result) => result,
+            Err(error) => {
+                misses.push(format!("{cell}/{corner_name}: no results ({error:#})"));
+                continue;
+            }
+        };
+        let area = scaledlib::lef::kit_area(cell)?;
+        let written = library::cell_group(&result, area)?;
+        for table in &written.tables {
+            for point in &table.fixed {
+                report.push_str(&format!(
+                    "| {} | {} {} {} | {:.4} | {:.5} | {:.5} | {:.5} | {:+.2} | {} |\n",
+                    cell,
+                    table.related_pin,
+                    table.timing_type,
+                    table.name,
+                    point.slew_ns,
+                    point.load_pf,
+                    point.simulated_ns,
+                    point.table_ns,
+                    point.error_pct(),
+                    if point.passed() { "pass" } else { "miss" }
+                ));
+            }
+        }
+        let missed: Vec<_> = written.tables.iter().flat_map(|t| t.fixed.iter().filter(|p| !p.passed()).map(move |p| (t, p))).collect();
+        if let Some((table, point)) = missed.first() {
+            misses.push(format!(
+                "{cell}/{corner_name}: {} {} {} misses its fixed point at {:.4} ns, {:.5} pF by {:+.2}% ({:.2} ps, allowed {:.2} ps); {} of its fixed points miss",
+                table.related_pin,
+                table.timing_type,
+                table.name,
+                point.slew_ns,
+                point.load_pf,
+                point.error_pct(),
+                point.error_ns * 1e3,
+                point.allowed_ns * 1e3,
+                missed.len()
+            ));
+            continue;
+        }
+        all_tables.extend(written.tables);
+        groups.push(written.group);
+    }
+
+    let name = format!("scaledlib_hd__{corner_name}");
+    let group = library::library_group(&name, &kit, groups, &all_tables)?;
+    let header = format!(
+        "/* {name}: generated by scaledlib {} from its own ngspice runs; do not edit.\n   configuration {}, corner {} ({} process, {} V, {} C), run {}.\n   conventions, units and operating conditions are those of the kit's Liberty of {}.\n*/\n",
+        env!("CARGO_PKG_VERSION"),
+        config_path.display(),
+        corner.name,
+        corner.process,
+        corner.vdd,
+        corner.temp,
+        run,
+        corner.kit_corner(),
+    );
+    if let Some(parent) = output.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    std::fs::write(output, format!("{header}{}", scaledlib::liberty::write_library(&group)))?;
+
+    let report_dir = build.join("report");
+    std::fs::create_dir_all(&report_dir)?;
+    let table = format!(
+        "| cell | arc | slew (ns) | load (pF) | ngspice (ns) | table (ns) | error (%) | result |\n|---|---|---|---|---|---|---|---|\n{report}"
+    );
+    std::fs::write(report_dir.join(format!("fixed_points.{corner_name}.md")), table)?;
+    std::fs::write(report_dir.join(format!("misses.{corner_name}.txt")), misses.iter().map(|m| format!("{m}\n")).collect::<String>())?;
+    println!("wrote {} with {} of {} cells", output.display(), cells.len() - misses.len(), cells.len());
+    for miss in &misses {
+        println!("left out: {miss}");
+    }
+    Ok(misses)
+}
+
+fn characterise_and_write(config_path: &Path, config: &Config, corner: &str, cells: &[String], build: &Path, output: &Path, run: &str, jobs: usize) -> Result<Vec<String>> {
+    let corner_config = config.corner(corner)?;
+    let started = std::time::Instant::now();
+    let cpu_before = cpu_seconds();
+    let results = characterise::characterise_corner(corner_config, cells, build, run, jobs)?;
+    let mut failures = Vec::new();
+    for result in results {
+        match result {
+            Ok(result) => {
+                let path = characterise::save(&result, build)?;
+                println!("{}: {} sweeps, results in {}", result.cell, result.sweeps.len(), path.display());
+            }
+            Err(error) => failures.push(format!("{error:#}")),
+        }
+    }
+    println!(
+        "{corner}: {:.0} s wall, {:.0} s CPU of ngspice and scaledlib",
+        started.elapsed().as_secs_f64(),
+        cpu_seconds() - cpu_before
+    );
+    let mut misses = write_corner(config_path, config, corner, cells, build, output, run)?;
+    misses.extend(failures);
+    Ok(misses)
+}
+
+/// CPU time of this process and its finished children, from /proc.
+fn cpu_seconds() -> f64 {
+    let Ok(stat) = std::fs::read_to_string("/proc/self/stat") else { return f64::NAN };
+    let Some(rest) = stat.rsplit_once(')').map(|(_, r)| r) else { return f64::NAN };
+    let fields: Vec<&str> = rest.split_whitespace().collect();
+    let ticks: f64 = [11, 12, 13, 14].iter().filter_map(|&k| fields.get(k)?.parse::<f64>().ok()).sum();
+    ticks / 100.0
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    match cli.command {
+        Command::Characterise { corner, common, jobs } => {
+            let config = Config::load(&common.config)?;
+            let cells = cells_of(&config, &common)?;
+            let output = library_path(&common.build.join("lib"), &corner);
+            let misses = characterise_and_write(&common.config, &config, &corner, &cells, &common.build, &output, &common.run, jobs)?;
+            if !misses.is_empty() {
+                bail!("{} cells left out at {corner}", misses.len());
+            }
+        }
+        Command::Write { corner, common, output } => {
+            let config = Config::load(&common.config)?;
+            let cells = cells_of(&config, &common)?;
+            let output = output.unwrap_or_else(|| library_path(&common.build.join("lib"), &corner));
+            write_corner(&common.config, &config, &corner, &cells, &common.build, &output, &common.run)?;
+        }
+        Command::Run { config_file, build, lib, run, jobs } => {
+            let config = Config::load(&config_file)?;
+            let mut all = Vec::new();
+            for corner in &config.corners {
+                let output = library_path(&lib, &corner.name);
+                all.extend(characterise_and_write(&config_file, &config, &corner.name, &config.cells, &build, &output, &run, jobs)?);
+            }
+            std::fs::write(build.join("report").join("misses.txt"), all.iter().map(|m| format!("{m}\n")).collect::<String>())?;
+            for miss in &all {
+                println!("left out: {miss}");
+            }
+        }
+        Command::Check { check } => run_check(check)?,
+    }
+    Ok(())
+}
+
+fn run_check(check: Check) -> Result<()> {
+    match check {
+        Check::FixedPoints { corner, common } => {
+            let config = Config::load(&common.config)?;
+            let cells = cells_of(&config, &common)?;
+            let mut failed = Vec::new();
+            for cell in &cells {
+                let result = characterise::load(&common.build, &corner, cell)?;
+                let mut tables = Vec::new();
+                for sweep in &result.sweeps {
+                    tables.extend(library::tables_of(sweep)?);
+                }
+                if tables.is_empty() {
+                    bail!("{cell} at {corner} has no tables");
+                }
+                let (table, point) = library::worst_fixed(&tables).context("no fixed points")?;
+                let verdict = if point.passed() { "pass" } else { "FAIL" };
+                println!(
+                    "{verdict} {cell}/{corner}: worst fixed point {} {} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:.2} ps, allowed {:.2} ps)",
+                    table.related_pin,
+                    table.timing_type,
+                    table.name,
+                    point.slew_ns,
+                    point.load_pf,
+                    point.error_pct(),
+                    point.error_ns * 1e3,
+                    point.allowed_ns * 1e3
+                );
+                if !point.passed() {
+                    failed.push(cell.clone());
+                }
+            }
+            if !failed.is_empty() {
+                bail!("fixed points missed by {}", failed.join(", "));
+            }
+        }
+        Check::Path { corner, lib, common } => {
+            let config = Config::load(&common.config)?;
+            let corner = config.corner(&corner)?;
+            let report = scaledlib::checks::path::timed_path(corner, &lib, &common.build.join("checks").join("path").join(&corner.name))?;
+            println!("{}", report.table());
+            if !report.passed() {
+                bail!("timed path at {} misses by {:.2}% (bound {}%)", corner.name, report.worst_pct, report.bound_pct);
+            }
+        }
+        Check::Capacitance { corner, lib, cell, pin, side, common } => {
+            let config = Config::load(&common.config)?;
+            let corner = config.corner(&corner)?;
+            let mut levels = Vec::new();
+            for entry in &side {
+                let (name, value) = entry.split_once('=').with_context(|| format!("side state '{entry}' is not PIN=0 or PIN=1"))?;
+                let high = match value {
+                    "0" => false,
+                    "1" => true,
+                    _ => bail!("side state '{entry}' is not PIN=0 or PIN=1"),
+                };
+                levels.push((name.to_string(), high));
+            }
+            let dir = common.build.join("checks").join("capacitance").join(&corner.name);
+            let report = scaledlib::checks::capacitance::capacitance_by_rc(corner, &lib, &cell, &pin, &levels, &dir)?;
+            println!("{}", report.table());
+            if !report.passed() {
+                bail!("capacitance of {cell} {pin} misses by {:.2}% (bound {}%)", report.worst_pct, report.bound_pct);
+            }
+        }
+        Check::Pending { file } => {
+            scaledlib::checks::pending::check_pending(&file)?;
+            println!("{}: no accuracy check stands on the list", file.display());
+        }
+    }
+    Ok(())
 }

@@ -1,0 +1,295 @@
+use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+use super::CellResult;
+use super::grid::{self, FIXED_NS, FIXED_PCT};
+use super::sweep::SweepResult;
+use crate::liberty::{Group, Item, Table, Value, format_number};
+
+/// A table as written, with the figures of its selection and fixed points.
+#[derive(Debug, Clone)]
+pub struct WrittenTable {
+    pub name: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub table: Table,
+    pub selection_ratio: f64,
+    pub fixed: Vec<FixedPoint>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct FixedPoint {
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    pub simulated_ns: f64,
+    pub table_ns: f64,
+    pub error_ns: f64,
+    pub allowed_ns: f64,
+}
+
+impl FixedPoint {
+    pub fn passed(&self) -> bool {
+        self.error_ns.abs() <= self.allowed_ns
+    }
+    pub fn error_pct(&self) -> f64 {
+        100.0 * self.error_ns / self.simulated_ns.abs().max(1e-12)
+    }
+}
+
+/// The slowest side state at each point, and the slew of that same state.
+pub fn slowest(values: &[(Vec<Vec<f64>>, Vec<Vec<f64>>)]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    let Some((first, _)) = values.first() else { bail!("an arc has no side state") };
+    let n1 = first.len();
+    let n2 = first[0].len();
+    let mut delay = vec![vec![f64::NAN; n2]; n1];
+    let mut transition = vec![vec![f64::NAN; n2]; n1];
+    for i in 0..n1 {
+        for j in 0..n2 {
+            let mut best: Option<usize> = None;
+            for (k, (d, _)) in values.iter().enumerate() {
+                if !d[i][j].is_finite() {
+                    bail!("point {i},{j} of side state {k} was not simulated");
+                }
+                if best.is_none_or(|b| d[i][j] > values[b].0[i][j]) {
+                    best = Some(k);
+                }
+            }
+            let b = best.unwrap();
+            delay[i][j] = values[b].0[i][j];
+            transition[i][j] = values[b].1[i][j];
+        }
+    }
+    Ok((delay, transition))
+}
+
+/// Selects the written grid of a sweep's delay and transition tables and judges their fixed points.
+pub fn tables_of(sweep: &SweepResult) -> Result<Vec<WrittenTable>> {
+    let lattice: Vec<_> = sweep.states.iter().map(|s| (s.delay.clone(), s.transition.clone())).collect();
+    let fixed: Vec<_> = sweep.states.iter().map(|s| (s.fixed_delay.clone(), s.fixed_transition.clone())).collect();
+    let (delay, transition) = slowest(&lattice)?;
+    let (fixed_delay, fixed_transition) = slowest(&fixed)?;
+    let names = if sweep.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+
+    let mut tables = Vec::new();
+    for (name, values, fixed_values) in [(names[0], &delay, &fixed_delay), (names[1], &transition, &fixed_transition)] {
+        let (pick_1, pick_2, ratio) = grid::select(&sweep.lattice_1, &sweep.lattice_2, values);
+        let table = grid::sub_table(&sweep.lattice_1, &sweep.lattice_2, values, &pick_1, &pick_2);
+        let mut points = Vec::new();
+        for (i, slew) in sweep.fixed_1.iter().enumerate() {
+            for (j, load) in sweep.fixed_2.iter().enumerate() {
+                let simulated = fixed_values[i][j];
+                let interpolated = table.interpolate(*slew, *load);
+                points.push(FixedPoint {
+                    slew_ns: *slew,
+                    load_pf: *load,
+                    simulated_ns: simulated,
+                    table_ns: interpolated,
+                    error_ns: interpolated - simulated,
+                    allowed_ns: grid::allowed(simulated, FIXED_PCT, FIXED_NS),
+                });
+            }
+        }
+        tables.push(WrittenTable {
+            name: name.to_string(),
+            related_pin: sweep.related_pin.clone(),
+            timing_type: sweep.timing_type.clone(),
+            timing_sense: sweep.timing_sense.clone(),
+            table,
+            selection_ratio: ratio,
+            fixed: points,
+        });
+    }
+    Ok(tables)
+}
+
+/// The worst fixed point of a set of tables: the one furthest over its own bound.
+pub fn worst_fixed<'a>(tables: &'a [WrittenTable]) -> Option<(&'a WrittenTable, &'a FixedPoint)> {
+    let mut worst: Option<(&WrittenTable, &FixedPoint)> = None;
+    for table in tables {
+        for point in &table.fixed {
+            let ratio = point.error_ns.abs() / point.allowed_ns;
+            if worst.is_none_or(|(_, w)| ratio > w.error_ns.abs() / w.allowed_ns) {
+                worst = Some((table, point));
+            }
+        }
+    }
+    worst
+}
+
+fn quoted(text: &str) -> Value {
+    Value::quoted(text)
+}
+
+fn number(x: f64) -> Value {
+    Value::bare(&format_number(x))
+}
+
+fn list(values: &[f64]) -> Value {
+    Value::quoted(&values.iter().map(|v| format_number(*v)).collect::<Vec<_>>().join(", "))
+}
+
+pub fn template_name(table: &Table) -> String {
+    format!("delay_template_{}x{}", table.index_1.len(), table.index_2.len())
+}
+
+fn table_group(written: &WrittenTable) -> Group {
+    let mut group = Group::new(&written.name, vec![quoted(&template_name(&written.table))]);
+    group.push_complex("index_1", vec![list(&written.table.index_1)]);
+    group.push_complex("index_2", vec![list(&written.table.index_2)]);
+    let rows: Vec<Value> = written.table.values.iter().map(|row| list(row)).collect();
+    group.push_complex("values", rows);
+    group
+}
+
+pub struct CellGroup {
+    pub group: Group,
+    pub tables: Vec<WrittenTable>,
+}
+
+/// A cell group from measured results alone; `area` comes from the kit's LEF.
+pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
+    let mut cell = Group::new("cell", vec![quoted(&result.cell)]);
+    cell.set_attr("area", number(area));
+    for (name, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
+        let mut pg = Group::new("pg_pin", vec![quoted(name)]);
+        pg.set_attr("pg_type", quoted(kind));
+        pg.set_attr("voltage_name", quoted(name));
+        cell.push_group(pg);
+    }
+
+    let capacitance: BTreeMap<&str, _> = result.capacitance.iter().map(|c| (c.pin.as_str(), c)).collect();
+    let mut tables = Vec::new();
+    for sweep in &result.sweeps {
+        tables.extend(tables_of(sweep)?);
+    }
+    let max_slew = result.sweeps.iter().flat_map(|s| s.lattice_1.last()).fold(0.0_f64, |a, b| a.max(*b));
+    let max_load = result.sweeps.iter().flat_map(|s| s.lattice_2.last()).fold(0.0_f64, |a, b| a.max(*b));
+
+    for pin in &result.inputs {
+        let Some(cap) = capacitance.get(pin.as_str()) else { bail!("{}: pin {pin} has no measured capacitance", result.cell) };
+        let mut group = Group::new("pin", vec![quoted(pin)]);
+        group.set_attr("direction", quoted("input"));
+        group.set_attr("capacitance", number(cap.mean_pf()));
+        group.set_attr("rise_capacitance", number(cap.rise_pf));
+        group.set_attr("fall_capacitance", number(cap.fall_pf));
+        group.set_attr("max_transition", number(max_slew));
+        group.set_attr("related_ground_pin", quoted("VGND"));
+        group.set_attr("related_power_pin", quoted("VPWR"));
+        cell.push_group(group);
+    }
+
+    let mut output = Group::new("pin", vec![quoted(&result.output)]);
+    output.set_attr("direction", quoted("output"));
+    if let Some(cap) = capacitance.get(result.output.as_str()) {
+        output.set_attr("capacitance", number(cap.mean_pf()));
+        output.set_attr("rise_capacitance", number(cap.rise_pf));
+        output.set_attr("fall_capacitance", number(cap.fall_pf));
+    } else if result.three_state.is_some() {
+        bail!("{}: the three-state output has no measured capacitance", result.cell);
+    }
+    output.set_attr("function", quoted(&format!("({})", result.function)));
+    if let Some(three_state) = &result.three_state {
+        output.set_attr("three_state", quoted(&format!("({three_state})")));
+    }
+    output.set_attr("max_capacitance", number(max_load));
+    output.set_attr("max_transition", number(max_slew));
+    output.set_attr("related_ground_pin", quoted("VGND"));
+    output.set_attr("related_power_pin", quoted("VPWR"));
+
+    let mut arcs: Vec<(String, String, String)> = Vec::new();
+    for table in &tables {
+        let key = (table.related_pin.clone(), table.timing_type.clone(), table.timing_sense.clone());
+        if !arcs.contains(&key) {
+            arcs.push(key);
+        }
+    }
+    for (related, kind, sense) in &arcs {
+        let mut timing = Group::new("timing", vec![]);
+        let mut members: Vec<&WrittenTable> =
+            tables.iter().filter(|t| &t.related_pin == related && &t.timing_type == kind && &t.timing_sense == sense).collect();
+        let order = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"];
+        members.sort_by_key(|t| order.iter().position(|n| *n == t.name));
+        for table in members {
+            timing.push_group(table_group(table));
+        }
+        timing.set_attr("related_pin", quoted(related));
+        timing.set_attr("timing_sense", quoted(sense));
+        timing.set_attr("timing_type", quoted(kind));
+        output.push_group(timing);
+    }
+    cell.push_group(output);
+    Ok(CellGroup { group: cell, tables })
+}
+
+/// Header attributes carried from the kit's Liberty of the same corner: conventions, units and conditions.
+const HEADER_ATTRIBUTES: &[&str] = &[
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "leakage_power_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "default_operating_conditions",
+    "input_threshold_pct_fall",
+    "input_threshold_pct_rise",
+    "nom_process",
+    "nom_temperature",
+    "nom_voltage",
+    "output_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+];
+
+pub fn library_group(name: &str, kit: &Group, cells: Vec<Group>, tables: &[WrittenTable]) -> Result<Group> {
+    crate::liberty::conventions(kit)?;
+    crate::liberty::units(kit)?;
+    let mut library = Group::new("library", vec![quoted(name)]);
+    library.push_complex("technology", vec![Value::bare("cmos")]);
+    for attribute in HEADER_ATTRIBUTES {
+        match kit.attr(attribute) {
+            Some(value) => library.set_attr(attribute, value.clone()),
+            None => bail!("the kit's header has no {attribute}"),
+        }
+    }
+    match kit.complex("capacitive_load_unit") {
+        Some(values) => library.push_complex("capacitive_load_unit", values.to_vec()),
+        None => bail!("the kit's header has no capacitive_load_unit"),
+    }
+    let conditions = kit
+        .groups("operating_conditions")
+        .next()
+        .ok_or_else(|| anyhow::anyhow!("the kit's header has no operating_conditions"))?;
+    library.push_group(conditions.clone());
+    for item in &kit.items {
+        if let Item::Complex { name, values } = item {
+            let rail = values.first().map(|v| v.text.as_str()).unwrap_or("");
+            if name == "voltage_map" && ["VPWR", "VGND", "VPB", "VNB"].contains(&rail) {
+                library.push_complex("voltage_map", values.clone());
+            }
+        }
+    }
+
+    let mut sizes: Vec<(usize, usize)> = tables.iter().map(|t| (t.table.index_1.len(), t.table.index_2.len())).collect();
+    sizes.sort_unstable();
+    sizes.dedup();
+    for (n1, n2) in sizes {
+        let mut template = Group::new("lu_table_template", vec![quoted(&format!("delay_template_{n1}x{n2}"))]);
+        template.set_attr("variable_1", quoted("input_net_transition"));
+        template.set_attr("variable_2", quoted("total_output_net_capacitance"));
+        let ones: Vec<f64> = (1..=n1).map(|k| k as f64).collect();
+        let twos: Vec<f64> = (1..=n2).map(|k| k as f64).collect();
+        template.push_complex("index_1", vec![list(&ones)]);
+        template.push_complex("index_2", vec![list(&twos)]);
+        library.push_group(template);
+    }
+    for cell in cells {
+        library.push_group(cell);
+    }
+    Ok(library)
+}
