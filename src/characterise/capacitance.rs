@@ -106,6 +106,10 @@ pub fn measure_pin(
     let local = dir.join(subckt_file.file_name().unwrap());
     std::fs::copy(subckt_file, &local)?;
     let hash = deck::deck_hash(&text, &[&local])?;
+    let cached = dir.join("result.json");
+    if let Some(result) = super::sweep::reuse::<PinCapacitance>(&cached, &hash) {
+        return Ok(result);
+    }
     let log = runner::run_deck(&dir, "capacitance", &text)?;
     let printed = log.points(&["charge"])?;
     if printed.len() != states.len() * 2 {
@@ -133,5 +137,13 @@ pub fn measure_pin(
     }
     let (rise_f, rise_state) = rise.unwrap();
     let (fall_f, fall_state) = fall.unwrap();
-    Ok(PinCapacitance { pin: pin.to_string(), rise_pf: rise_f * 1e12, fall_pf: fall_f * 1e12, rise_state, fall_state, deck_hash: hash })
+    let result = PinCapacitance { pin: pin.to_string(), rise_pf: rise_f * 1e12, fall_pf: fall_f * 1e12, rise_state, fall_state, deck_hash: hash };
+    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    Ok(result)
+}
+
+impl super::sweep::HasHash for PinCapacitance {
+    fn hash(&self) -> &str {
+        &self.deck_hash
+    }
 }

@@ -8,17 +8,28 @@ pub const SELECT_NS: f64 = 0.001;
 pub const FIXED_PCT: f64 = 5.0;
 pub const FIXED_NS: f64 = 0.002;
 
-/// Every interval of the kit's grid halved, so the kit's points sit at the even positions.
+/// The kit's grid with every inner interval halved and the first and last intervals quartered,
+/// because the delay bends most at the ends of the grid (slow inputs into small loads).
 pub fn lattice(grid: &[f64]) -> Vec<f64> {
-    let mut points = Vec::with_capacity(grid.len() * 2);
-    for pair in grid.windows(2) {
-        points.push(pair[0]);
-        points.push(0.5 * (pair[0] + pair[1]));
+    let intervals = grid.len().saturating_sub(1);
+    let mut points = Vec::with_capacity(grid.len() * 2 + 4);
+    for (k, pair) in grid.windows(2).enumerate() {
+        let parts = if k == 0 || k + 1 == intervals { 4 } else { 2 };
+        for step in 0..parts {
+            points.push(pair[0] + (pair[1] - pair[0]) * step as f64 / parts as f64);
+        }
     }
     if let Some(last) = grid.last() {
         points.push(*last);
     }
     points
+}
+
+/// Positions of the kit's own points in the lattice.
+pub fn kit_positions(grid: &[f64], lattice: &[f64]) -> Vec<usize> {
+    grid.iter()
+        .map(|g| lattice.iter().position(|x| x == g).expect("every kit point is on the lattice"))
+        .collect()
 }
 
 /// One third of the way into the first and into the last interval.
@@ -57,9 +68,9 @@ pub fn sub_table(axis_1: &[f64], axis_2: &[f64], values: &[Vec<f64>], pick_1: &[
 
 /// Starts from the kit's grid and adds lattice indices, one at a time on the axis where it lowers
 /// the worst error most, until every lattice point is met within the selection bound.
-pub fn select(axis_1: &[f64], axis_2: &[f64], values: &[Vec<f64>]) -> (Vec<usize>, Vec<usize>, f64) {
-    let mut pick_1: Vec<usize> = (0..axis_1.len()).step_by(2).collect();
-    let mut pick_2: Vec<usize> = (0..axis_2.len()).step_by(2).collect();
+pub fn select(axis_1: &[f64], axis_2: &[f64], values: &[Vec<f64>], kit_1: &[usize], kit_2: &[usize]) -> (Vec<usize>, Vec<usize>, f64) {
+    let mut pick_1: Vec<usize> = kit_1.to_vec();
+    let mut pick_2: Vec<usize> = kit_2.to_vec();
     let mut worst = worst_ratio(axis_1, axis_2, values, &pick_1, &pick_2);
 
     while worst > 1.0 {
@@ -92,9 +103,12 @@ mod tests {
     use super::*;
 
     #[test]
-    fn lattice_halves_intervals() {
-        assert_eq!(lattice(&[1.0, 3.0, 7.0]), vec![1.0, 2.0, 3.0, 5.0, 7.0]);
-        assert_eq!(lattice(&[0.0; 7]).len(), 13);
+    fn lattice_quarters_end_intervals_and_halves_the_rest() {
+        assert_eq!(lattice(&[0.0, 4.0, 8.0, 16.0]), vec![0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0]);
+        assert_eq!(lattice(&[0.0, 4.0]), vec![0.0, 1.0, 2.0, 3.0, 4.0]);
+        let seven: Vec<f64> = (0..7).map(|k| k as f64).collect();
+        assert_eq!(lattice(&seven).len(), 17);
+        assert_eq!(kit_positions(&seven, &lattice(&seven)), vec![0, 4, 6, 8, 10, 12, 16]);
     }
 
     #[test]
@@ -113,26 +127,30 @@ mod tests {
 
     #[test]
     fn linear_surface_keeps_kit_grid() {
-        let axis: Vec<f64> = lattice(&[0.0, 1.0, 2.0, 3.0]);
+        let grid = [0.0, 1.0, 2.0, 3.0];
+        let axis: Vec<f64> = lattice(&grid);
+        let kit = kit_positions(&grid, &axis);
         let values: Vec<Vec<f64>> = axis.iter().map(|x| axis.iter().map(|y| 1.0 + 2.0 * x + 3.0 * y).collect()).collect();
-        let (p1, p2, worst) = select(&axis, &axis, &values);
-        assert_eq!(p1, vec![0, 2, 4, 6]);
-        assert_eq!(p2, vec![0, 2, 4, 6]);
+        let (p1, p2, worst) = select(&axis, &axis, &values, &kit, &kit);
+        assert_eq!(p1, kit);
+        assert_eq!(p2, kit);
         assert!(worst <= 1.0);
     }
 
     #[test]
     fn bend_adds_points_where_needed() {
-        let axis_1 = lattice(&[0.0, 1.0, 2.0]);
-        let axis_2 = lattice(&[0.0, 1.0, 2.0]);
+        let grid = [0.0, 1.0, 2.0];
+        let axis_1 = lattice(&grid);
+        let axis_2 = lattice(&grid);
+        let kit = kit_positions(&grid, &axis_1);
         // a sharp bend in axis 1 at 0.5 only
         let values: Vec<Vec<f64>> = axis_1
             .iter()
             .map(|x| axis_2.iter().map(|y| 1.0 + y + if *x <= 0.5 { 0.0 } else { 2.0 * (x - 0.5) }).collect())
             .collect();
-        let (p1, p2, worst) = select(&axis_1, &axis_2, &values);
-        assert!(p1.contains(&1), "axis 1 gains the bend point: {p1:?}");
-        assert_eq!(p2, vec![0, 2, 4]);
+        let (p1, p2, worst) = select(&axis_1, &axis_2, &values, &kit, &kit);
+        assert!(p1.contains(&2), "axis 1 gains the bend point: {p1:?}");
+        assert_eq!(p2, kit);
         assert!(worst <= 1.0);
     }
 }

@@ -43,12 +43,6 @@ pub fn write_kit_subckt(cell: &str, dir: &Path) -> Result<PathBuf> {
     Ok(path)
 }
 
-pub struct Job<'a> {
-    pub model: &'a CellModel,
-    pub sweep: Option<sweep::Sweep>,
-    pub pin: Option<(String, Vec<Vec<(String, bool)>>)>,
-}
-
 /// Characterises cells at one corner, each sweep in its own folder, `jobs` ngspice runs at once.
 pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_name: &str, jobs: usize) -> Result<Vec<Result<CellResult>>> {
     let kit_path = corner.kit_liberty()?;
@@ -65,47 +59,77 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
         models.push((model, file));
     }
 
-    let mut work = Vec::new();
-    for (k, (model, _)) in models.iter().enumerate() {
-        for sweep in sweep::plan(model, &kit)? {
-            work.push((k, Some(sweep), None));
-        }
-        for pin in capacitance::measured_pins(model)? {
-            work.push((k, None, Some(pin)));
-        }
-    }
-
-    let progress = indicatif::ProgressBar::new(work.len() as u64);
-    progress.set_style(
-        indicatif::ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} sweeps {elapsed}").unwrap().progress_chars("=> "),
-    );
-    progress.set_prefix(corner.name.clone());
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
-    enum Done {
-        Sweep(SweepResult),
-        Pin(PinCapacitance),
+    let progress = |count: usize, what: &str| {
+        let bar = indicatif::ProgressBar::new(count as u64);
+        bar.set_style(
+            indicatif::ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} {msg} {elapsed}").unwrap().progress_chars("=> "),
+        );
+        bar.set_prefix(corner.name.clone());
+        bar.set_message(what.to_string());
+        bar
+    };
+
+    // pin capacitance first, because a three-state output's own capacitance sets its load offset
+    let mut pins = Vec::new();
+    for (k, (model, _)) in models.iter().enumerate() {
+        for pin in capacitance::measured_pins(model)? {
+            pins.push((k, pin));
+        }
     }
-    let outcomes: Vec<(usize, Result<Done>)> = pool.install(|| {
-        work.par_iter()
-            .map(|(k, sweep, pin)| {
+    let bar = progress(pins.len(), "capacitance runs");
+    let pin_outcomes: Vec<(usize, Result<PinCapacitance>)> = pool.install(|| {
+        pins.par_iter()
+            .map(|(k, (pin, states))| {
                 let (model, file) = &models[*k];
-                let dir = runs.join(&model.subckt.name);
-                let outcome = if let Some(sweep) = sweep {
-                    let arc = &model.arcs[sweep.arc_index];
-                    sweep::run_sweep(sweep, arc, corner, &conventions, file, &model.subckt.ports, &dir).map(Done::Sweep)
-                } else {
-                    let (pin, states) = pin.as_ref().unwrap();
-                    capacitance::measure_pin(model, pin, states, corner, file, &dir).map(Done::Pin)
-                };
-                progress.inc(1);
-                if let Err(error) = &outcome {
-                    progress.println(format!("{}: {error:#}", model.subckt.name));
-                }
+                let outcome = capacitance::measure_pin(model, pin, states, corner, file, &runs.join(&model.subckt.name));
+                report_failure(&bar, &model.subckt.name, &outcome);
                 (*k, outcome)
             })
             .collect()
     });
-    progress.finish();
+    bar.finish();
+
+    let mut failed: Vec<Option<anyhow::Error>> = models.iter().map(|_| None).collect();
+    let mut capacitances: Vec<Vec<PinCapacitance>> = models.iter().map(|_| Vec::new()).collect();
+    for (k, outcome) in pin_outcomes {
+        match outcome {
+            Ok(c) => capacitances[k].push(c),
+            Err(error) => {
+                failed[k].get_or_insert(error);
+            }
+        }
+    }
+
+    let mut work = Vec::new();
+    for (k, (model, _)) in models.iter().enumerate() {
+        if failed[k].is_some() {
+            continue;
+        }
+        for mut sweep in sweep::plan(model, &kit)? {
+            if model.three_state.is_some() {
+                let own = capacitances[k]
+                    .iter()
+                    .find(|c| c.pin == model.output)
+                    .with_context(|| format!("{}: no capacitance of the three-state output", model.subckt.name))?;
+                sweep.load_offset_pf = if sweep.output_rises { own.rise_pf } else { own.fall_pf };
+            }
+            work.push((k, sweep));
+        }
+    }
+    let bar = progress(work.len(), "sweeps");
+    let outcomes: Vec<(usize, Result<SweepResult>)> = pool.install(|| {
+        work.par_iter()
+            .map(|(k, sweep)| {
+                let (model, file) = &models[*k];
+                let arc = &model.arcs[sweep.arc_index];
+                let outcome = sweep::run_sweep(sweep, arc, corner, &conventions, file, &model.subckt.ports, &runs.join(&model.subckt.name));
+                report_failure(&bar, &model.subckt.name, &outcome);
+                (*k, outcome)
+            })
+            .collect()
+    });
+    bar.finish();
 
     let ngspice = crate::sim::deck::ngspice_version()?;
     let mut results: Vec<Result<CellResult>> = models
@@ -128,21 +152,21 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
         .collect();
     for (k, outcome) in outcomes {
         match outcome {
-            Ok(Done::Sweep(r)) => {
+            Ok(r) => {
                 if let Ok(cell) = &mut results[k] {
                     cell.sweeps.push(r);
                 }
             }
-            Ok(Done::Pin(r)) => {
-                if let Ok(cell) = &mut results[k] {
-                    cell.capacitance.push(r);
-                }
-            }
             Err(error) => {
-                if results[k].is_ok() {
-                    results[k] = Err(error.context(format!("{} at {} failed", models[k].0.subckt.name, corner.name)));
-                }
+                failed[k].get_or_insert(error);
             }
+        }
+    }
+    for (k, error) in failed.into_iter().enumerate() {
+        if let Some(error) = error {
+            results[k] = Err(error.context(format!("{} at {} failed", models[k].0.subckt.name, corner.name)));
+        } else if let Ok(cell) = &mut results[k] {
+            cell.capacitance = std::mem::take(&mut capacitances[k]);
         }
     }
     for result in results.iter_mut().flatten() {
@@ -150,6 +174,13 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
         result.capacitance.sort_by_key(|c| c.pin.clone());
     }
     Ok(results)
+}
+
+fn report_failure<T>(bar: &indicatif::ProgressBar, cell: &str, outcome: &Result<T>) {
+    bar.inc(1);
+    if let Err(error) = outcome {
+        bar.suspend(|| eprintln!("{cell}: {error:#}"));
+    }
 }
 
 pub fn results_path(build: &Path, corner: &str, cell: &str) -> PathBuf {

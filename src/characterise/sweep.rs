@@ -22,6 +22,8 @@ pub struct Sweep {
     pub states: Vec<Vec<(String, bool)>>,
     pub grid_1: Vec<f64>,
     pub grid_2: Vec<f64>,
+    /// the output pin's own capacitance, which the load index includes as OpenSTA counts it
+    pub load_offset_pf: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -46,6 +48,7 @@ pub struct SweepResult {
     pub lattice_2: Vec<f64>,
     pub fixed_1: Vec<f64>,
     pub fixed_2: Vec<f64>,
+    pub load_offset_pf: f64,
     pub states: Vec<StateResult>,
     pub deck: String,
     pub deck_hash: String,
@@ -107,6 +110,7 @@ pub fn plan(model: &CellModel, kit: &crate::liberty::Group) -> Result<Vec<Sweep>
                 states: transitions.iter().map(|t| t.side.clone()).collect(),
                 grid_1,
                 grid_2,
+                load_offset_pf: 0.0,
             });
         }
     }
@@ -144,6 +148,17 @@ pub fn run_sweep(
     let lattice_2 = grid::lattice(&sweep.grid_2);
     let fixed_1 = grid::fixed_points(&sweep.grid_1);
     let fixed_2 = grid::fixed_points(&sweep.grid_2);
+
+    let smallest = lattice_2.iter().chain(fixed_2.iter()).fold(f64::INFINITY, |a, b| a.min(*b));
+    if !(sweep.load_offset_pf >= 0.0) || smallest - sweep.load_offset_pf <= 0.0 {
+        bail!(
+            "{} {}: the output's own capacitance {} pF is not below the smallest load index {} pF",
+            sweep.cell,
+            sweep.name(),
+            sweep.load_offset_pf,
+            smallest
+        );
+    }
 
     let mut points = Vec::new();
     for state in 0..sweep.states.len() {
@@ -196,7 +211,7 @@ pub fn run_sweep(
                     minijinja::context! {
                         ramp_start => spice_number(RAMP_START_NS * 1e-9),
                         ramp_end => spice_number((RAMP_START_NS + ramp_ns) * 1e-9),
-                        load => spice_number(p.load_pf * 1e-12),
+                        load => spice_number((p.load_pf - sweep.load_offset_pf) * 1e-12),
                         stop => spice_number((RAMP_START_NS + ramp_ns + settle_ns(p.load_pf)) * 1e-9),
                         slew_ns => spice_number(p.slew_ns),
                         load_pf => spice_number(p.load_pf),
@@ -244,6 +259,10 @@ pub fn run_sweep(
     let local_subckt = sweep_dir.join(subckt_file.file_name().unwrap());
     std::fs::copy(subckt_file, &local_subckt).with_context(|| format!("cannot copy {}", subckt_file.display()))?;
     let hash = deck::deck_hash(&text, &[&local_subckt])?;
+    let cached = sweep_dir.join("result.json");
+    if let Some(result) = reuse::<SweepResult>(&cached, &hash) {
+        return Ok(result);
+    }
 
     let log = runner::run_deck(&sweep_dir, "sweep", &text)?;
     let printed = log.points(&["delay", "transition"])?;
@@ -291,7 +310,7 @@ pub fn run_sweep(
         }
     }
 
-    Ok(SweepResult {
+    let result = SweepResult {
         related_pin: sweep.related_pin.clone(),
         output: sweep.output.clone(),
         timing_type: sweep.timing_type.liberty_name().to_string(),
@@ -303,11 +322,31 @@ pub fn run_sweep(
         lattice_2,
         fixed_1: fixed_1.to_vec(),
         fixed_2: fixed_2.to_vec(),
+        load_offset_pf: sweep.load_offset_pf,
         states: results,
         deck: PathBuf::from(&log.deck).to_string_lossy().into_owned(),
         deck_hash: hash,
         transients: points.len(),
-    })
+    };
+    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    Ok(result)
+}
+
+/// A stored result is reused only when the deck, its included files and ngspice are unchanged.
+pub fn reuse<T: serde::de::DeserializeOwned + HasHash>(path: &Path, hash: &str) -> Option<T> {
+    let text = std::fs::read_to_string(path).ok()?;
+    let result: T = serde_json::from_str(&text).ok()?;
+    (result.hash() == hash).then_some(result)
+}
+
+pub trait HasHash {
+    fn hash(&self) -> &str;
+}
+
+impl HasHash for SweepResult {
+    fn hash(&self) -> &str {
+        &self.deck_hash
+    }
 }
 
 /// ngspice echoes numbers in its own format (1E-11), so markers are compared by value.
@@ -327,7 +366,7 @@ pub fn state_label(side: &[(String, bool)]) -> String {
     if side.is_empty() {
         return "none".to_string();
     }
-    side.iter().map(|(name, high)| format!("{}={}", name, u8::from(*high))).collect::<Vec<_>>().join(",")
+    side.iter().map(|(name, high)| format!("{}={}", name, u8::from(*high))).collect::<Vec<_>>().join("/")
 }
 
 #[cfg(test)]
@@ -336,15 +375,15 @@ mod tests {
 
     #[test]
     fn markers_compare_by_value() {
-        assert!(markers_match("A=0,B=1 1E-11 2.5E-03", "A=0,B=1 1.000000e-11 2.500000e-3"));
-        assert!(!markers_match("A=0,B=1 1E-11 2.5E-03", "A=0,B=1 1.000000e-11 2.600000e-3"));
-        assert!(!markers_match("A=1,B=1 1E-11 2.5E-03", "A=0,B=1 1.000000e-11 2.500000e-3"));
+        assert!(markers_match("A=0/B=1 1E-11 2.5E-03", "A=0/B=1 1.000000e-11 2.500000e-3"));
+        assert!(!markers_match("A=0/B=1 1E-11 2.5E-03", "A=0/B=1 1.000000e-11 2.600000e-3"));
+        assert!(!markers_match("A=1/B=1 1E-11 2.5E-03", "A=0/B=1 1.000000e-11 2.500000e-3"));
         assert!(!markers_match("A=0 1E-11", "A=0 1E-11 2"));
     }
 
     #[test]
     fn labels_name_every_side_pin() {
-        assert_eq!(state_label(&[("B".into(), false), ("C".into(), true)]), "B=0,C=1");
+        assert_eq!(state_label(&[("B".into(), false), ("C".into(), true)]), "B=0/C=1");
         assert_eq!(state_label(&[]), "none");
     }
 }

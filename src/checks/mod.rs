@@ -1,1 +1,4 @@
-
+pub mod capacitance;
+pub mod path;
+pub mod pending;
+mod scan;

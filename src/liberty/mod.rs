@@ -1,1 +1,11 @@
+mod model;
+mod parser;
+mod table;
+mod units;
+mod writer;
 
+pub use model::{Group, Item, Value};
+pub use parser::{ParseError, parse_file, parse_str};
+pub use table::{Table, cell_area, parse_float_list, table_grid};
+pub use units::{Conventions, Units, conventions, units};
+pub use writer::{format_number, write_library};

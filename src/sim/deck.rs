@@ -88,3 +88,26 @@ pub fn spice_number(x: f64) -> String {
 fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn included_file_changes_hash() {
+        if std::env::var("PDK_ROOT").is_err() {
+            panic!("PDK_ROOT is not set");
+        }
+        let dir = std::env::temp_dir().join(format!("scaledlib-hash-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let subckt = dir.join("cell.sp");
+        std::fs::write(&subckt, "Vnbti0 g_nbti0 g DC 0.0500\n").unwrap();
+        let first = deck_hash("* deck\n", &[&subckt]).unwrap();
+        assert_eq!(first, deck_hash("* deck\n", &[&subckt]).unwrap());
+        std::fs::write(&subckt, "Vnbti0 g_nbti0 g DC 0.0800\n").unwrap();
+        let second = deck_hash("* deck\n", &[&subckt]).unwrap();
+        assert_ne!(first, second);
+        assert!(deck_hash("* deck\n", &[&dir.join("missing.sp")]).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. A second set of cases came from reading the plan and the specification. Each row below is a case that held for the plan, with the fix taken and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Planted NMOS-shift and sign faults on einvn_1 at a 25 C aged corner pass, because the fault build also writes the netlist that signoff simulates, and 14 to 16 mV move A to Z by under 4%.
+     - high
+     - einvn_1 is judged against hand-written aged subcircuits, an aged reference check compares tables and netlist writer with them within 0.5%, an aged netlists check holds every source to the hand calculation within 0.1 mV, and aged corners are stressed at 100 C and 1.80 V.
+     - ageing part, not built yet (scaledlib:ageing:threshold-shift, scaledlib:fault:nmos-shift, scaledlib:fault:dvt-sign)
+   * - 2
+     - The exponent fault with K in V s^-1/6 gives shifts of 6 to 9 V, every measure fails and the crash is no catch.
+     - high
+     - The shift is stated as dVt_ref (alpha t / t_ref)^(1/6) with t_ref of ten years, so the fault gives 30.6 and 35.4 mV and the cell still switches.
+     - ageing part, not built yet (scaledlib:fault:exponent-half)
+   * - 3
+     - The NMOS-shift fault still meets "rise slows more than fall" at every point.
+     - high
+     - The direction check stays as the specification's property check, and the fault is caught by the aged reference and aged netlists checks.
+     - ageing part, not built yet (scaledlib:ageing:direction, scaledlib:fault:nmos-shift)
+   * - 4
+     - einvn_1 disable arcs toward a fixed 10 kOhm settle at 0.59 V and 0.50 V, delays follow R times C, and the class median error is 84%.
+     - high
+     - No load capacitor, a resistor of ten times the cell's own on-resistance from a DC run, a refusal when the settled level is more than 10% of VDD from its rail, and a study of 5, 10 and 20 times before the convention is fixed.
+     - disable-arc part, not built yet (scaledlib:arcs:three_state_disable)
+   * - 5
+     - The "two arcs when both occur" rule writes a positive and a negative enable arc on einvn_1's TE_B.
+     - medium
+     - The sense of a three-state arc comes from the negated three_state condition, one timing group each for enable and disable.
+     - tests/cell.rs (einvn_1, einvp_2, ebufn_1, ebufn_8 arcs); signoff liberty senses item at tt_025C_1v80 and ss_100C_1v60
+   * - 6
+     - A part left out after a miss is not on the locked list, and the plan both failed the run and left the part out.
+     - medium
+     - The locked list holds wildcard present rows, narrowed by the project to the cells and corners missing by name. A miss while making a library leaves the part out, and a miss of a written part fails CI.
+     - signoff lock and present items in `make check`; `scaledlib check fixed-points` on the CI sample
+   * - 7
+     - einvn_1's X0 on a bus sees stress while another driver holds Z at 1, so counting Z as unstressed is not an upper bound.
+     - medium
+     - While disabled the output is driven by the bus at its own signal probability (default 0.5).
+     - ageing part, not built yet (scaledlib:ageing:threshold-shift)
+   * - 8
+     - The ebufn_8 swap fault would simulate ebufn_8's TE_B sweep in the fault copy, and the CI budget left out copies and model loads.
+     - medium
+     - ebufn_8 at tt_025C_1v80 joins the CI sample, so the fault copy only writes Liberty again. Each fault is budgeted as copy, build and check.
+     - ebufn_8 part, not built yet (scaledlib:cells:sky130_fd_sc_hd__ebufn_8, scaledlib:fault:ebufn8-enable-disable-swap); step times printed by .ci/run
+   * - 9
+     - Refinement by passes needs 3 or 4 ngspice processes per sweep, and 45% of the CPU went on loading models.
+     - medium
+     - Each sweep simulates the 13 by 13 lattice and the fixed points in one process, and the written grid is selected from those values with no further run.
+     - tests/sweep.rs (one deck and one log per sweep folder); transient counts in build/results
+   * - 10
+     - Measured per-run costs make the plan's 3.5 minutes per corner on 8 cores impossible.
+     - medium
+     - The budget is restated from measured costs, with ss apart.
+     - `make libs` prints wall and CPU time per corner; figures in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A run with another K reuses results stored under the old shift, because the deck hash does not change when only an included subcircuit does.
+     - high
+     - The hash covers the deck, the text of the included subcircuit, every file of the model folder and the ngspice version.
+     - sim::deck::tests::included_file_changes_hash
+   * - 2
+     - A wildcard present row excuses any cell that vanishes from a library after a miss or a crash.
+     - high
+     - The present rows are narrowed to the cells and corners that are not built, by name. A cell that is written and then left out fails its present item.
+     - signoff present items in `make check`
+   * - 3
+     - A merge keeps only the first header, so a renamed aged cell refers to an undefined template, and different slew thresholds are accepted.
+     - medium
+     - Not built yet. The rule (carry every template that merged cells use, renaming conflicts, refuse differing thresholds or derate) stands in the row of the merge.
+     - scaledlib:edit:merge-units
+   * - 4
+     - No `when` is written, so mux2i_1's faster side state is lost and the specification's when strings are missing.
+     - medium
+     - Still open. The rule (one group per side state with its when, the slowest-state group without when as default) stands in its row.
+     - scaledlib:miss:when-conditions
+   * - 5
+     - Renaming a flip-flop's clock pin leaves clocked_on on the old name.
+     - medium
+     - Not built yet. The rule (rewrite ff, latch and statetable groups and sdf_cond, refuse an old name left anywhere or a new name that exists) stands in the row of the edit.
+     - scaledlib:edit:rename-pin

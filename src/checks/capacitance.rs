@@ -1,0 +1,354 @@
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use super::scan;
+use crate::config::{Corner, kit_spice, model_library};
+use crate::sim::runner::run_deck;
+
+const BOUND_PCT: f64 = 10.0;
+const RESISTOR_OHM: f64 = 10e3;
+
+// the pin counts as settled within this share of VDD of its final level
+const SETTLED: f64 = 1e-3;
+
+// each step gets this long to settle before the next one
+const WINDOW_NS: f64 = 5.0;
+
+pub struct CapacitanceRow {
+    pub cell: String,
+    pub pin: String,
+    pub edge: String,
+    pub liberty_ff: f64,
+    pub rc_ff: f64,
+    pub error_pct: f64,
+}
+
+pub struct CapacitanceReport {
+    pub rows: Vec<CapacitanceRow>,
+    pub worst_pct: f64,
+    pub bound_pct: f64,
+}
+
+/// Capacitance of one pin by charge through a resistor, in fF, for a rising and a falling step.
+#[derive(Debug)]
+pub struct Charge {
+    pub rise_ff: f64,
+    pub fall_ff: f64,
+}
+
+pub fn capacitance_by_rc(
+    corner: &Corner,
+    lib: &Path,
+    cell: &str,
+    pin: &str,
+    side: &[(String, bool)],
+    run_dir: &Path,
+) -> Result<CapacitanceReport> {
+    if corner.kit_corner() != corner.name {
+        bail!(
+            "corner {} is aged, and the RC run uses the kit's fresh subcircuits only",
+            corner.name
+        );
+    }
+    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    let stated = liberty_capacitance(&text, corner, cell, pin).with_context(|| format!("in {}", lib.display()))?;
+
+    let spice_path = kit_spice()?;
+    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
+    let subcircuit = scan::subcircuit(&spice, cell)?;
+    let dir = run_dir.join("rc");
+    std::fs::create_dir_all(&dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
+    std::fs::write(dir.join("cell.sp"), &subcircuit.text)?;
+
+    let circuit = cell_circuit(corner, cell, pin, side, &stated.inputs, &subcircuit.ports, &model_library()?)?;
+    let measured = charge_by_rc(corner, &circuit, &dir)?;
+
+    let rows = [
+        ("rise", stated.rise_ff, measured.rise_ff),
+        ("fall", stated.fall_ff, measured.fall_ff),
+    ]
+    .into_iter()
+    .map(|(edge, liberty_ff, rc_ff)| CapacitanceRow {
+        cell: cell.to_string(),
+        pin: pin.to_string(),
+        edge: edge.to_string(),
+        liberty_ff,
+        rc_ff,
+        error_pct: (liberty_ff - rc_ff).abs() / rc_ff * 100.0,
+    })
+    .collect();
+    Ok(judge_capacitance(rows))
+}
+
+pub fn judge_capacitance(rows: Vec<CapacitanceRow>) -> CapacitanceReport {
+    let worst_pct = scan::worst(rows.iter().map(|row| row.error_pct));
+    CapacitanceReport {
+        rows,
+        worst_pct,
+        bound_pct: BOUND_PCT,
+    }
+}
+
+impl CapacitanceReport {
+    pub fn passed(&self) -> bool {
+        !self.rows.is_empty() && self.worst_pct <= self.bound_pct
+    }
+
+    pub fn table(&self) -> String {
+        let mut out = String::from("| cell | pin | edge | Liberty (fF) | RC charge (fF) | error (%) |\n|---|---|---|---|---|---|\n");
+        for row in &self.rows {
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {:.4} | {:.4} | {:.2} |",
+                row.cell, row.pin, row.edge, row.liberty_ff, row.rc_ff, row.error_pct
+            );
+        }
+        let verdict = if self.passed() { "pass" } else { "fail" };
+        let _ = writeln!(
+            out,
+            "\nWorst error {:.2}% against a bound of {}% ({verdict}).",
+            self.worst_pct, self.bound_pct
+        );
+        out
+    }
+}
+
+/// A pin's rise and fall capacitance in a Liberty text, in fF, and the cell's input pins.
+pub struct Stated {
+    pub rise_ff: f64,
+    pub fall_ff: f64,
+    pub inputs: Vec<String>,
+}
+
+pub fn liberty_capacitance(text: &str, corner: &Corner, cell: &str, pin: &str) -> Result<Stated> {
+    let text = scan::strip_comments(text)?;
+    let library = scan::library(&text)?;
+    let top = scan::level(library.body)?;
+    scan::check_corner(&top, corner)?;
+
+    let unit = scan::arguments(scan::single(&top.attributes, "capacitive_load_unit", "the library")?);
+    let [scale, name] = unit.as_slice() else {
+        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
+    };
+    if scan::number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
+        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
+    }
+
+    let cells: Vec<_> = top
+        .groups
+        .iter()
+        .filter(|group| group.kind == "cell" && group.args == [cell])
+        .collect();
+    let [found] = cells.as_slice() else {
+        bail!("the library holds cell {cell} {} times", cells.len());
+    };
+    let cell_level = scan::level(found.body)?;
+    let mut inputs = Vec::new();
+    let mut stated = None;
+    for group in cell_level.groups.iter().filter(|group| group.kind == "pin") {
+        let [name] = group.args.as_slice() else {
+            bail!("cell {cell} has a pin group with {} names", group.args.len());
+        };
+        let pin_level = scan::level(group.body)?;
+        let place = format!("pin {name} of {cell}");
+        if scan::single(&pin_level.attributes, "direction", &place)?.trim_matches('"') == "input" {
+            inputs.push(name.clone());
+        }
+        if name == pin {
+            if stated.is_some() {
+                bail!("cell {cell} has pin {pin} twice");
+            }
+            let rise = scan::number(scan::single(&pin_level.attributes, "rise_capacitance", &place)?, "rise_capacitance")?;
+            let fall = scan::number(scan::single(&pin_level.attributes, "fall_capacitance", &place)?, "fall_capacitance")?;
+            stated = Some((rise * 1e3, fall * 1e3));
+        }
+    }
+    let Some((rise_ff, fall_ff)) = stated else {
+        bail!("cell {cell} has no pin {pin}");
+    };
+    if !(rise_ff > 0.0 && fall_ff > 0.0) {
+        bail!("pin {pin} of {cell} has capacitance {rise_ff} fF rising and {fall_ff} fF falling, not both positive");
+    }
+    Ok(Stated { rise_ff, fall_ff, inputs })
+}
+
+/// The cell with the measured pin on node `pin`, each other input held by a source and each output left open.
+fn cell_circuit(
+    corner: &Corner,
+    cell: &str,
+    pin: &str,
+    side: &[(String, bool)],
+    inputs: &[String],
+    ports: &[String],
+    models: &Path,
+) -> Result<String> {
+    for (name, _) in side {
+        if name == pin || !inputs.contains(name) {
+            bail!("side state {name} is not another input of {cell}");
+        }
+        if side.iter().filter(|(other, _)| other == name).count() > 1 {
+            bail!("side state {name} is given twice");
+        }
+    }
+    for input in inputs.iter().filter(|input| *input != pin) {
+        if !side.iter().any(|(name, _)| name == input) {
+            bail!("input {input} of {cell} has no side state");
+        }
+    }
+    if !ports.iter().any(|port| port == pin) {
+        bail!("the subcircuit of {cell} has no port {pin}");
+    }
+
+    let models = models.to_str().context("the model library path is not valid UTF-8")?;
+    let mut circuit = String::new();
+    writeln!(circuit, ".lib \"{models}\" {}", corner.process)?;
+    writeln!(circuit, ".include \"cell.sp\"")?;
+    writeln!(circuit, "vpwr vpwr 0 {}", corner.vdd)?;
+    for (name, high) in side {
+        if !ports.contains(name) {
+            bail!("the subcircuit of {cell} has no port {name}");
+        }
+        writeln!(circuit, "vside_{name} side_{name} 0 {}", if *high { corner.vdd } else { 0.0 })?;
+    }
+    let nodes: Vec<String> = ports
+        .iter()
+        .map(|port| match scan::is_supply(port) {
+            Some(node) => node.to_string(),
+            None if port == pin => "pin".to_string(),
+            None if side.iter().any(|(name, _)| name == port) => format!("side_{port}"),
+            None => format!("open_{port}"),
+        })
+        .collect();
+    writeln!(circuit, "xcell {} {cell}", nodes.join(" "))?;
+    Ok(circuit)
+}
+
+/// Charges node `pin` of the circuit from a step through a resistor. The charge drawn until the
+/// pin has settled, over VDD, is its capacitance.
+pub fn charge_by_rc(corner: &Corner, circuit: &str, dir: &Path) -> Result<Charge> {
+    let vdd = corner.vdd;
+    let rise_start = 0.1;
+    let fall_start = rise_start + WINDOW_NS;
+    let stop = fall_start + WINDOW_NS;
+    let high = vdd * (1.0 - SETTLED);
+    let low = vdd * SETTLED;
+
+    let mut deck = String::new();
+    writeln!(
+        deck,
+        "* pin capacitance by charging through {} kOhm at {}",
+        RESISTOR_OHM / 1e3,
+        corner.name
+    )?;
+    deck.push_str(circuit);
+    if !circuit.ends_with('\n') {
+        deck.push('\n');
+    }
+    writeln!(deck, ".temp {}", corner.temp)?;
+    writeln!(deck)?;
+    writeln!(
+        deck,
+        "vstep source 0 pwl(0 0 {rise_start}n 0 {}n {vdd} {fall_start}n {vdd} {}n 0)",
+        rise_start + 0.001,
+        fall_start + 0.001
+    )?;
+    writeln!(deck, "rcharge source pin {RESISTOR_OHM}")?;
+    writeln!(deck)?;
+
+    // the last crossing of the settling level in each window is where the pin has settled
+    writeln!(deck, ".control")?;
+    writeln!(deck, "tran 1p {stop}n 0 1p")?;
+    writeln!(
+        deck,
+        "meas tran rise_settled when v(pin)={high:.6} cross=last from={rise_start}n to={fall_start}n"
+    )?;
+    writeln!(deck, "meas tran rise_charge integ i(vstep) from={rise_start}n to=rise_settled")?;
+    writeln!(deck, "meas tran rise_end find v(pin) at={fall_start}n")?;
+    writeln!(
+        deck,
+        "meas tran fall_settled when v(pin)={low:.6} cross=last from={fall_start}n to={stop}n"
+    )?;
+    writeln!(deck, "meas tran fall_charge integ i(vstep) from={fall_start}n to=fall_settled")?;
+    writeln!(deck, "meas tran fall_end find v(pin) at={}n", stop - 0.1)?;
+    writeln!(deck, "echo point rc")?;
+    writeln!(deck, ".endc")?;
+    writeln!(deck, ".end")?;
+
+    let run = run_deck(dir, "rc", &deck)?;
+    let names = ["rise_settled", "rise_charge", "rise_end", "fall_settled", "fall_charge", "fall_end"];
+    let points = run.points(&names)?;
+    let [(_, values)] = points.as_slice() else {
+        bail!("expected one point in {}, found {}", run.deck.display(), points.len());
+    };
+    let [rise_settled, rise_charge, rise_end, fall_settled, fall_charge, fall_end] = values.as_slice() else {
+        bail!("expected {} measures in {}", names.len(), run.deck.display());
+    };
+
+    if (rise_end - vdd).abs() > SETTLED * vdd || fall_end.abs() > SETTLED * vdd {
+        bail!(
+            "the pin ends its windows at {rise_end} V and {fall_end} V, not settled, in {}",
+            run.deck.display()
+        );
+    }
+    if !(*rise_settled > rise_start * 1e-9 && *fall_settled > fall_start * 1e-9) {
+        bail!(
+            "the pin settles at {rise_settled} s and {fall_settled} s, not after its steps, in {}",
+            run.deck.display()
+        );
+    }
+
+    // the step source sinks the current it delivers, so the rising charge is negative
+    let rise_ff = -rise_charge / vdd * 1e15;
+    let fall_ff = fall_charge / vdd * 1e15;
+    if !(rise_ff > 0.0 && fall_ff > 0.0) {
+        bail!(
+            "the charge gives {rise_ff} fF rising and {fall_ff} fF falling, not both positive, in {}",
+            run.deck.display()
+        );
+    }
+    Ok(Charge { rise_ff, fall_ff })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn open_outputs_and_tied_supplies() {
+        let corner = Corner {
+            name: "tt_025C_1v80".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+        };
+        let ports: Vec<String> = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+            .iter()
+            .map(|port| port.to_string())
+            .collect();
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        let side = [("TE_B".to_string(), true)];
+        let circuit = cell_circuit(&corner, "inv", "A", &side, &inputs, &ports, Path::new("m.spice")).unwrap();
+        assert!(circuit.contains("vside_TE_B side_TE_B 0 1.8\n"));
+        assert!(circuit.contains("xcell pin side_TE_B 0 0 vpwr vpwr open_Z inv\n"));
+    }
+
+    #[test]
+    fn side_states_must_cover_the_other_inputs() {
+        let corner = Corner {
+            name: "tt_025C_1v80".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+        };
+        let ports: Vec<String> = ["A", "TE_B", "VGND", "VPWR", "Z"].iter().map(|port| port.to_string()).collect();
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        let models = Path::new("m.spice");
+        assert!(cell_circuit(&corner, "inv", "A", &[], &inputs, &ports, models).is_err());
+        assert!(cell_circuit(&corner, "inv", "A", &[("A".into(), false)], &inputs, &ports, models).is_err());
+        assert!(cell_circuit(&corner, "inv", "A", &[("Z".into(), false)], &inputs, &ports, models).is_err());
+        let twice = [("TE_B".to_string(), false), ("TE_B".to_string(), true)];
+        assert!(cell_circuit(&corner, "inv", "A", &twice, &inputs, &ports, models).is_err());
+    }
+}

@@ -1,0 +1,377 @@
+use std::path::{Path, PathBuf};
+
+use scaledlib::checks::capacitance::{self, CapacitanceRow, capacitance_by_rc, charge_by_rc, judge_capacitance, liberty_capacitance};
+use scaledlib::checks::path::{PathRow, judge_path, parse_arrivals, timed_path};
+use scaledlib::checks::pending::{accuracy_rows, check_pending};
+use scaledlib::config::Corner;
+
+fn tt() -> Corner {
+    Corner {
+        name: "tt_025C_1v80".into(),
+        process: "tt".into(),
+        vdd: 1.8,
+        temp: 25.0,
+    }
+}
+
+fn run_dir(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("checks").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    dir
+}
+
+fn case(path: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(path)
+}
+
+// timed path
+
+fn path_row(edge: &str, error_pct: f64) -> PathRow {
+    PathRow {
+        input_edge: edge.into(),
+        sta_ns: 0.1 * (1.0 + error_pct / 100.0),
+        spice_ns: 0.1,
+        error_pct,
+    }
+}
+
+#[test]
+fn path_just_past_the_bound_fails() {
+    let report = judge_path(vec![path_row("rise", 10.01), path_row("fall", 2.0)], "tt_025C_1v80");
+    assert!(!report.passed(), "{}", report.table());
+}
+
+#[test]
+fn path_just_inside_the_bound_passes() {
+    let report = judge_path(vec![path_row("rise", 9.99), path_row("fall", 2.0)], "tt_025C_1v80");
+    assert!(report.passed(), "{}", report.table());
+}
+
+#[test]
+fn path_worst_in_both_orders() {
+    for rows in [
+        vec![path_row("rise", 3.0), path_row("fall", 12.0)],
+        vec![path_row("rise", 12.0), path_row("fall", 3.0)],
+    ] {
+        let report = judge_path(rows, "tt_025C_1v80");
+        assert_eq!(report.worst_pct, 12.0);
+        assert!(!report.passed());
+    }
+    for rows in [
+        vec![path_row("rise", 4.0), path_row("fall", 8.0)],
+        vec![path_row("rise", 8.0), path_row("fall", 4.0)],
+    ] {
+        let report = judge_path(rows, "tt_025C_1v80");
+        assert_eq!(report.worst_pct, 8.0);
+        assert!(report.passed());
+    }
+}
+
+#[test]
+fn path_without_rows_or_with_nan_fails() {
+    assert!(!judge_path(Vec::new(), "tt_025C_1v80").passed());
+    assert!(!judge_path(vec![path_row("rise", f64::NAN), path_row("fall", 1.0)], "tt_025C_1v80").passed());
+    assert!(!judge_path(vec![path_row("rise", 1.0), path_row("fall", f64::NAN)], "tt_025C_1v80").passed());
+}
+
+const STA_TEXT: &str = "wire n1 0.000000\nwire n2 0.000000\nwire out 0.000000\narrival rise 0.336884\narrival fall 0.359517\n";
+
+#[test]
+fn sta_output_is_read() {
+    let arrivals = parse_arrivals(STA_TEXT).unwrap();
+    assert_eq!((arrivals.rise_ns, arrivals.fall_ns), (0.336884, 0.359517));
+}
+
+#[test]
+fn garbled_or_missing_sta_output_fails() {
+    let broken = [
+        String::new(),
+        STA_TEXT.replace("arrival fall 0.359517\n", ""),
+        STA_TEXT.replace("arrival rise 0.336884\n", ""),
+        STA_TEXT.replace("0.359517", "0.35x"),
+        STA_TEXT.replace("0.359517", "nan"),
+        STA_TEXT.replace("0.336884", "-0.1"),
+        format!("{STA_TEXT}arrival rise 0.2\n"),
+        STA_TEXT.replace("wire n2 0.000000\n", ""),
+        STA_TEXT.replace("wire out 0.000000", "wire out 0.000330-0.000330"),
+        STA_TEXT.replace("wire n1 0.000000", "wire n1 0.000330"),
+        format!("{STA_TEXT}Warning: path.v line 3, module sky130_fd_sc_hd__einvn_1 not found.\n"),
+        format!("Error: cannot read file x.lib.\n{STA_TEXT}"),
+    ];
+    for text in broken {
+        assert!(parse_arrivals(&text).is_err(), "accepted:\n{text}");
+    }
+}
+
+#[test]
+fn path_with_a_missing_lib_fails() {
+    let missing = case("paths/nokit.lib");
+    assert!(timed_path(&tt(), &missing, &run_dir("path_missing_lib")).is_err());
+}
+
+#[test]
+fn path_with_a_lib_of_another_corner_fails() {
+    let ss = Corner {
+        name: "ss_100C_1v60".into(),
+        process: "ss".into(),
+        vdd: 1.6,
+        temp: 100.0,
+    };
+    let lib = tt().kit_liberty().unwrap();
+    assert!(timed_path(&ss, &lib, &run_dir("path_other_corner")).is_err());
+}
+
+#[test]
+fn path_against_the_kit_liberty_at_tt() {
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &run_dir("path_kit_tt")).unwrap();
+    println!("{}", report.table());
+    let edges: Vec<&str> = report.rows.iter().map(|row| row.input_edge.as_str()).collect();
+    assert_eq!(edges, ["rise", "fall"]);
+    for row in &report.rows {
+        assert!(row.sta_ns > 0.0 && row.spice_ns > 0.0);
+        assert!((row.error_pct - (row.sta_ns - row.spice_ns).abs() / row.spice_ns * 100.0).abs() < 1e-9);
+    }
+    assert!(report.worst_pct.is_finite());
+}
+
+#[test]
+#[ignore = "miss: the kit's Liberty gives 18.7% (rise) and 14.1% (fall) over ngspice at tt_025C_1v80"]
+fn path_kit_liberty_within_the_bound_at_tt() {
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &run_dir("path_kit_tt_bound")).unwrap();
+    assert!(report.passed(), "{}", report.table());
+}
+
+// pin capacitance
+
+fn capacitance_row(edge: &str, error_pct: f64) -> CapacitanceRow {
+    CapacitanceRow {
+        cell: "sky130_fd_sc_hd__einvn_1".into(),
+        pin: "A".into(),
+        edge: edge.into(),
+        liberty_ff: 2.0 * (1.0 + error_pct / 100.0),
+        rc_ff: 2.0,
+        error_pct,
+    }
+}
+
+#[test]
+fn capacitance_just_past_the_bound_fails() {
+    assert!(!judge_capacitance(vec![capacitance_row("rise", 10.01), capacitance_row("fall", 1.0)]).passed());
+}
+
+#[test]
+fn capacitance_just_inside_the_bound_passes() {
+    assert!(judge_capacitance(vec![capacitance_row("rise", 9.99), capacitance_row("fall", 1.0)]).passed());
+}
+
+#[test]
+fn capacitance_worst_in_both_orders() {
+    for rows in [
+        vec![capacitance_row("rise", 2.0), capacitance_row("fall", 11.0)],
+        vec![capacitance_row("rise", 11.0), capacitance_row("fall", 2.0)],
+    ] {
+        let report = judge_capacitance(rows);
+        assert_eq!(report.worst_pct, 11.0);
+        assert!(!report.passed());
+    }
+    for rows in [
+        vec![capacitance_row("rise", 2.0), capacitance_row("fall", 7.0)],
+        vec![capacitance_row("rise", 7.0), capacitance_row("fall", 2.0)],
+    ] {
+        assert_eq!(judge_capacitance(rows).worst_pct, 7.0);
+    }
+    assert!(!judge_capacitance(Vec::new()).passed());
+}
+
+const LIBERTY: &str = r#"library ("demo") {
+    capacitive_load_unit(1.0000000000, "pf");
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    cell ("sky130_fd_sc_hd__einvn_1") {
+        pin ("A") {
+            capacitance : 0.0023840000;
+            direction : "input";
+            fall_capacitance : 0.0022530000;
+            rise_capacitance : 0.0025150000;
+        }
+        pin ("TE_B") {
+            direction : "input";
+            fall_capacitance : 0.0027780000;
+            rise_capacitance : 0.0032290000;
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(!A)";
+        }
+    }
+}
+"#;
+
+#[test]
+fn liberty_capacitance_is_read_in_ff() {
+    let stated = liberty_capacitance(LIBERTY, &tt(), "sky130_fd_sc_hd__einvn_1", "A").unwrap();
+    assert!((stated.rise_ff - 2.515).abs() < 1e-9 && (stated.fall_ff - 2.253).abs() < 1e-9);
+    assert_eq!(stated.inputs, ["A", "TE_B"]);
+}
+
+#[test]
+fn garbled_or_missing_liberty_capacitance_fails() {
+    let cell = "sky130_fd_sc_hd__einvn_1";
+    let broken = [
+        LIBERTY.replace(r#""pf""#, r#""ff""#),
+        LIBERTY.replace("(1.0000000000,", "(0.1,"),
+        LIBERTY.replace("    capacitive_load_unit(1.0000000000, \"pf\");\n", ""),
+        LIBERTY.replace("rise_capacitance : 0.0025150000;", ""),
+        LIBERTY.replace("fall_capacitance : 0.0022530000;", "fall_capacitance : 0.00x;"),
+        LIBERTY.replace("rise_capacitance : 0.0025150000;", "rise_capacitance : 0.0;"),
+        LIBERTY.replace("pin (\"A\") {", "pin (\"A\") {{"),
+        LIBERTY.replace("sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvp_2"),
+        LIBERTY.replace("nom_voltage : 1.8000000000;", "nom_voltage : 1.6000000000;"),
+        LIBERTY.replace("nom_temperature : 25.000000000;", ""),
+        LIBERTY[..LIBERTY.len() / 2].to_string(),
+        String::new(),
+    ];
+    for text in &broken {
+        assert!(liberty_capacitance(text, &tt(), cell, "A").is_err(), "accepted:\n{text}");
+    }
+    assert!(liberty_capacitance(LIBERTY, &tt(), cell, "B").is_err());
+}
+
+#[test]
+fn capacitance_with_a_missing_lib_fails() {
+    let missing = case("capacitance/nokit.lib");
+    let side = [("TE_B".to_string(), false)];
+    assert!(capacitance_by_rc(&tt(), &missing, "sky130_fd_sc_hd__einvn_1", "A", &side, &run_dir("rc_missing_lib")).is_err());
+}
+
+#[test]
+fn plain_2ff_capacitor_gives_2ff() {
+    let circuit = std::fs::read_to_string(case("capacitance/plain_2ff.cir")).unwrap();
+    let charge = charge_by_rc(&tt(), &circuit, &run_dir("rc_plain_2ff")).unwrap();
+    println!("plain 2 fF: {} fF rising, {} fF falling", charge.rise_ff, charge.fall_ff);
+    assert!((charge.rise_ff - 2.0).abs() <= 0.02, "{charge:?}");
+    assert!((charge.fall_ff - 2.0).abs() <= 0.02, "{charge:?}");
+}
+
+fn einvn_1(pin: &str, side: &[(String, bool)], name: &str) -> capacitance::CapacitanceReport {
+    let lib = tt().kit_liberty().unwrap();
+    let report = capacitance_by_rc(&tt(), &lib, "sky130_fd_sc_hd__einvn_1", pin, side, &run_dir(name)).unwrap();
+    println!("{}", report.table());
+    report
+}
+
+fn assert_rows(report: &capacitance::CapacitanceReport) {
+    let edges: Vec<&str> = report.rows.iter().map(|row| row.edge.as_str()).collect();
+    assert_eq!(edges, ["rise", "fall"]);
+    for row in &report.rows {
+        assert!(row.rc_ff > 0.0 && row.liberty_ff > 0.0);
+        assert!((row.error_pct - (row.liberty_ff - row.rc_ff).abs() / row.rc_ff * 100.0).abs() < 1e-9);
+    }
+}
+
+#[test]
+fn einvn_1_a_against_the_kit_liberty_at_tt() {
+    assert_rows(&einvn_1("A", &[("TE_B".to_string(), false)], "rc_einvn_1_a"));
+}
+
+#[test]
+fn einvn_1_te_b_against_the_kit_liberty_at_tt() {
+    assert_rows(&einvn_1("TE_B", &[("A".to_string(), false)], "rc_einvn_1_te_b"));
+}
+
+#[test]
+#[ignore = "miss: einvn_1 A (TE_B low) charges 2.05 fF, and the kit's Liberty gives 2.515 fF rising (22.5% over)"]
+fn einvn_1_a_kit_liberty_within_the_bound_at_tt() {
+    let report = einvn_1("A", &[("TE_B".to_string(), false)], "rc_einvn_1_a_bound");
+    assert!(report.passed(), "{}", report.table());
+}
+
+// open items
+
+#[test]
+fn each_accuracy_row_is_found() {
+    let offending = [
+        "fresh:arcs:*/delay/*",
+        "aged:arcs:sky130_fd_sc_hd__einvn_1/*/slew/*",
+        "*:arcs:*",
+        "fresh:arcs",
+        "fresh:arcs:sky130_fd_sc_hd__einvn_1/*",
+        "fresh:reference",
+        "aged:reference:tt_025C_1v80_nbti10y_sp50",
+        "*:reference*",
+        "scaledlib:checks:fixed-points",
+        "scaledlib:checks:off-grid",
+        "scaledlib:checks:timed-path",
+        "scaledlib:checks:path",
+        "scaledlib:checks:aged-reference",
+        "scaledlib:checks:*",
+        "scaledlib:checks",
+        "scaledlib:kit:median",
+        "scaledlib:miss:off-grid/einvn_1",
+        "scaledlib:miss:path/tt_025C_1v80",
+        "scaledlib:miss:median-ss_100C_1v60",
+    ];
+    for key in offending {
+        let text = format!("{key}    a reason of a few words\n");
+        assert_eq!(accuracy_rows(&text).unwrap(), [key], "{key}");
+    }
+}
+
+#[test]
+fn allowed_rows_pass() {
+    let text = "\
+fresh:liberty:*/present                       a cell or corner that is not characterised yet
+fresh:arcs:*/leakage/*                        leakage is not characterised yet
+aged:arcs:*/energy/*                          internal power is not characterised yet
+fresh:arcs:*/capacitance/*                    compared only within a factor of 1.35
+
+fresh:faults:*                                a listed fault that no check catches yet
+scaledlib:arcs:three_state_disable            disable arcs are not built yet
+scaledlib:capacitance:pins                    pin capacitance is not characterised yet
+scaledlib:checks:capacitance                  the second method is not run on written libraries yet
+scaledlib:roundtrip:opensta-arrivals          arrival times are not compared yet
+scaledlib:miss:*                              a test case or probe that fails, with its measured miss
+";
+    assert!(accuracy_rows(text).unwrap().is_empty());
+}
+
+#[test]
+fn garbled_open_items_fail() {
+    for text in [
+        "fresh:arcs:*/leakage/*\n",
+        "freshleakage not characterised yet\n",
+        "fresh: arcs not characterised\n",
+        ":arcs:* no name\n",
+        "fresh::x no check\n",
+        "fresh:arcs: empty item\n",
+        "# a comment line\n",
+    ] {
+        assert!(accuracy_rows(text).is_err(), "accepted: {text}");
+    }
+}
+
+#[test]
+fn check_pending_names_every_offending_row() {
+    let dir = run_dir("pending");
+    std::fs::create_dir_all(&dir).unwrap();
+    let file = dir.join("pending");
+    std::fs::write(
+        &file,
+        "fresh:arcs:*/leakage/*  not yet\nfresh:arcs:*/delay/*  misses\nscaledlib:checks:timed-path  misses\n",
+    )
+    .unwrap();
+    let message = format!("{:#}", check_pending(&file).unwrap_err());
+    assert!(
+        message.contains("fresh:arcs:*/delay/*") && message.contains("scaledlib:checks:timed-path"),
+        "{message}"
+    );
+    assert!(!message.contains("leakage"), "{message}");
+
+    std::fs::write(&file, "fresh:arcs:*/leakage/*  not yet\n\n").unwrap();
+    check_pending(&file).unwrap();
+}
+
+#[test]
+fn missing_open_items_fail() {
+    assert!(check_pending(&case("nokit/pending")).is_err());
+}

@@ -1,0 +1,68 @@
+# scaledlib
+
+scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and, in a later part, aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
+
+This part characterises sky130_fd_sc_hd__einvn_1 and sky130_fd_sc_hd__nor3_1 at tt_025C_1v80 and ss_100C_1v60. The other cells of the set, the ff corner, the aged corners, the disable arcs and the Liberty edits are listed as open items in signoff/pending.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib (same as `make libs`) |
+| `make check` | the tests: cargo test, the CI sample rebuilt from nothing, the project's own checks and `signoff run signoff/fresh.toml` |
+
+The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`. `--jobs N` sets how many ngspice processes run at once, each on one thread.
+
+| subcommand | reads | writes |
+|---|---|---|
+| `scaledlib run [CONFIG]` | config, kit files | every configured corner into lib/, results and reports into build/ |
+| `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/ |
+| `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
+| `scaledlib check fixed-points\|path\|capacitance\|pending` | results, libraries | the project's own checks, non-zero exit on a miss |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run signoff/fresh.toml` whole on what it has just built, and the last line that it prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of unmet figures, and no release is made while that list holds a row. The specification part of the configuration (signoff/fresh.limits.toml) is locked and included unchanged.
+
+signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge: the fixed points of every table, a timed path against a transistor-level run, pin capacitance against a second method, and the rule that no accuracy check stands in signoff/pending.
+
+## Method
+
+Each cell's function, three-state condition, arcs and side states come from a switch-level model of the kit's SPICE subcircuit. Each sweep is one cell, corner, related pin, output and output edge with all its side states, run as one ngspice process with one model load (`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <process>`). Decks are filled from templates/ and run in build/runs/CORNER/CELL/SWEEP/ with `set num_threads=1`. A stored sweep result is reused only when the hash of its deck, the included subcircuit, the whole model folder and the ngspice version is unchanged.
+
+A sweep simulates the lattice made by halving every interval of the kit's 7 by 7 index grid (13 by 13 points) and four fixed points, one third of the way into the first and the last interval of each axis. Only the kit's index values are read, never a table value. The written table starts from the kit's grid and gains lattice points, one at a time on the axis where it helps most, until interpolation meets every lattice point within 2.5% or 1 ps. The fixed points are never used for that selection, and each must then be met within 5% or 2 ps. A cell with a table that misses is left out of the library and listed with its measured error. Each point takes the slowest side state, and the slew of that same state. No `when` is written on these arcs.
+
+## Measurement conventions
+
+Thresholds, slew derate, units and operating conditions are read from the kit's Liberty of the same corner and written unchanged into the library header. For the kit's corners they are 50% for delay, 20% and 80% for slew, and a slew derate of 1.0. A header with another derate is refused.
+
+| quantity | stimulus | measured |
+|---|---|---|
+| delay | a linear ramp on the related pin, 0 to 100% in slew / 0.6, into the load capacitor | input at 50% to output at 50% |
+| transition | the same run | output between 20% and 80% |
+| three_state_enable | the output is held at the other rail by `.ic` while disabled, then the enable pin ramps | as delay and transition |
+| pin capacitance | a ramp of 53 ps (20% to 80%) on the pin, every other input at each of its states, no output load | charge drawn from the pin's source over VDD, rise and fall apart, the largest over states; `capacitance` is their mean |
+| three-state output capacitance | the driver is disabled (TE_B=1) and the ramp is applied to the output pin | as pin capacitance |
+
+Every transient uses `method=gear` and a maximum time step of 1 ps. Leakage and internal power are not characterised, so the libraries hold no power tables.
+
+## Results
+
+RESULTS_TABLE
+
+## Layout
+
+| path | holds |
+|---|---|
+| src/liberty/ | Liberty tree, nom parser, writer, units, tables |
+| src/cell/ | netlist reader, switch-level model, arcs |
+| src/sim/ | deck filling, ngspice runner |
+| src/characterise/ | sweeps, grids, capacitance, library writing |
+| src/checks/ | the project's own checks |
+| templates/ | SPICE deck templates |
+| config/ | sky130hd.toml |
+| lib/ | the written libraries, lib/sample/ for CI |
+| signoff/ | signoff configuration, locked limits and the list of open items |
+| sta/ | Tcl for OpenSTA |
+| tests/ | Rust tests; tests/cases/ for inputs written here |
+| doc/ | design_review.rst, doc/results/ with the reports of `make libs` |
