@@ -103,3 +103,26 @@ Second review
      - medium
      - Not built yet. The rule (rewrite ff, latch and statetable groups and sdf_cond, refuse an old name left anywhere or a new name that exists) stands in the row of the edit.
      - scaledlib:edit:rename-pin
+
+Changes after the reviews
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - einvn_1's Z carries its own capacitance (1.6 fF at tt), which OpenSTA adds to the load of the net that Z drives. With tables indexed by the bare load capacitor, the timed path einvn_1, nor3_1, einvn_1 at tt came out 19.7% slow (falling input) against ngspice, and 0.7% with that capacitance set to zero.
+     - high
+     - The load index of a three-state output is the total net capacitance, as in the kit's tables: each run loads Z with the index less Z's own measured capacitance of that edge. signoff loads Z with the bare index, so its einvn_1 delay and slew items stand in signoff/pending as tool rows, and the fixed-point and timed-path checks stand in.
+     - tests/sweep.rs (load offset); `scaledlib check path` at tt_025C_1v80 and ss_100C_1v60; `scaledlib check fixed-points` on the CI sample
+   * - 2
+     - nor3_1 C to Y fall at ss_100C_1v60 misses its fixed point at 2.85 ns and 0.74 fF by 7.9%, because the delay bends hard between the last two slew indices (72 ps at 1.77 ns, 5 ps at 3.39 ns, -84 ps at 5 ns) and a halved interval cannot follow it.
+     - medium
+     - The first and last intervals of each axis are quartered in the lattice, the inner ones halved (17 by 17 points on a 7 by 7 grid). The fixed points stay unseen between lattice points.
+     - characterise::grid::tests; doc/results/fixed_points.ss_100C_1v60.md

@@ -30,7 +30,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 
 Each cell's function, three-state condition, arcs and side states come from a switch-level model of the kit's SPICE subcircuit. Each sweep is one cell, corner, related pin, output and output edge with all its side states, run as one ngspice process with one model load (`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <process>`). Decks are filled from templates/ and run in build/runs/CORNER/CELL/SWEEP/ with `set num_threads=1`. A stored sweep result is reused only when the hash of its deck, the included subcircuit, the whole model folder and the ngspice version is unchanged.
 
-A sweep simulates the lattice made by halving every interval of the kit's 7 by 7 index grid (13 by 13 points) and four fixed points, one third of the way into the first and the last interval of each axis. Only the kit's index values are read, never a table value. The written table starts from the kit's grid and gains lattice points, one at a time on the axis where it helps most, until interpolation meets every lattice point within 2.5% or 1 ps. The fixed points are never used for that selection, and each must then be met within 5% or 2 ps. A cell with a table that misses is left out of the library and listed with its measured error. Each point takes the slowest side state, and the slew of that same state. No `when` is written on these arcs.
+A sweep simulates a lattice on the kit's 7 by 7 index grid, with every inner interval halved and the first and last intervals quartered (17 by 17 points), and four fixed points, one third of the way into the first and the last interval of each axis. Only the kit's index values are read, never a table value. The written table starts from the kit's grid and gains lattice points, one at a time on the axis where it helps most, until interpolation meets every lattice point within 2.5% or 1 ps. The fixed points are never used for that selection, and each must then be met within 5% or 2 ps. A cell with a table that misses is left out of the library and listed with its measured error. Each point takes the slowest side state, and the slew of that same state. No `when` is written on these arcs.
 
 ## Measurement conventions
 
@@ -43,6 +43,8 @@ Thresholds, slew derate, units and operating conditions are read from the kit's 
 | three_state_enable | the output is held at the other rail by `.ic` while disabled, then the enable pin ramps | as delay and transition |
 | pin capacitance | a ramp of 53 ps (20% to 80%) on the pin, every other input at each of its states, no output load | charge drawn from the pin's source over VDD, rise and fall apart, the largest over states; `capacitance` is their mean |
 | three-state output capacitance | the driver is disabled (TE_B=1) and the ramp is applied to the output pin | as pin capacitance |
+
+The load index is the total capacitance of the output net, as OpenSTA computes it and as in the kit's tables. OpenSTA adds an output pin's own `capacitance` to that total, so a three-state output (einvn_1 Z), which must carry its capacitance with the driver off, is loaded in each run with the index less its own measured capacitance of that edge. Outputs without a capacitance are loaded with the index itself. signoff loads Z with the bare index, which is why its einvn_1 delay and slew items stand in signoff/pending as tool rows, with the fixed-point and timed-path checks standing in.
 
 Every transient uses `method=gear` and a maximum time step of 1 ps. Leakage and internal power are not characterised, so the libraries hold no power tables.
 
