@@ -14,11 +14,11 @@ fn scratch(name: &str) -> PathBuf {
     dir
 }
 
-fn nor3_sweep(grid_2: Vec<f64>) -> (CellModel, sweep::Sweep, PathBuf, scaledlib::liberty::Conventions) {
+fn nor3_sweep(name: &str, grid_2: Vec<f64>) -> (CellModel, sweep::Sweep, PathBuf, scaledlib::liberty::Conventions) {
     let corner = tt();
     let kit = scaledlib::liberty::parse_file(&corner.kit_liberty().unwrap()).unwrap();
     let conventions = scaledlib::liberty::conventions(&kit).unwrap();
-    let dir = scratch(&format!("sweep-{}", grid_2.iter().map(|g| g.to_string()).collect::<Vec<_>>().join("-")));
+    let dir = scratch(name);
     let file = write_kit_subckt("sky130_fd_sc_hd__nor3_1", &dir).unwrap();
     let model = CellModel::from_subckt(read_subckt(&std::fs::read_to_string(&file).unwrap(), "sky130_fd_sc_hd__nor3_1").unwrap()).unwrap();
     let plan = sweep::plan(&model, &kit).unwrap();
@@ -30,7 +30,7 @@ fn nor3_sweep(grid_2: Vec<f64>) -> (CellModel, sweep::Sweep, PathBuf, scaledlib:
 
 #[test]
 fn one_process_per_sweep_with_every_point() {
-    let (model, mut chosen, file, conventions) = nor3_sweep(vec![0.0005, 0.02]);
+    let (model, mut chosen, file, conventions) = nor3_sweep("sweep-every-point", vec![0.0005, 0.02]);
     chosen.load_offset_pf = 0.0002;
     let arc = &model.arcs[chosen.arc_index];
     let run_dir = file.parent().unwrap().join("runs");
@@ -64,7 +64,7 @@ fn one_process_per_sweep_with_every_point() {
 
 #[test]
 fn output_that_never_switches_fails_the_sweep() {
-    let (model, chosen, file, conventions) = nor3_sweep(vec![0.0005, 0.001]);
+    let (model, chosen, file, conventions) = nor3_sweep("sweep-never-switches", vec![0.0005, 0.001]);
     std::fs::write(&file, ".subckt sky130_fd_sc_hd__nor3_1 A B C VGND VNB VPB VPWR Y\nR1 Y VPWR 1k\n.ends\n").unwrap();
     let arc = &model.arcs[chosen.arc_index];
     let run_dir = file.parent().unwrap().join("runs");
@@ -75,7 +75,7 @@ fn output_that_never_switches_fails_the_sweep() {
 
 #[test]
 fn own_capacitance_above_the_smallest_load_is_refused() {
-    let (model, mut chosen, file, conventions) = nor3_sweep(vec![0.0005, 0.001]);
+    let (model, mut chosen, file, conventions) = nor3_sweep("sweep-offset", vec![0.0005, 0.001]);
     chosen.load_offset_pf = 0.0005;
     let arc = &model.arcs[chosen.arc_index];
     let run_dir = file.parent().unwrap().join("runs-offset");
