@@ -39,9 +39,9 @@ own-checks: build
 	$(BIN) check fixed-points --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD)
 	for corner in $(CORNERS); do \
 	    $(BIN) check path --corner $$corner --lib lib/scaledlib_hd__$$corner.lib; \
+	    $(BIN) check capacitance --corner $$corner --lib lib/scaledlib_hd__$$corner.lib \
+	        --cell sky130_fd_sc_hd__einvn_1 --pin A --side TE_B=0; \
 	done
-	$(BIN) check capacitance --corner tt_025C_1v80 --lib lib/scaledlib_hd__tt_025C_1v80.lib \
-	    --cell sky130_fd_sc_hd__einvn_1 --pin A --side TE_B=0
 	$(BIN) check pending signoff/pending
 
 signoff:
