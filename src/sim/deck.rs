@@ -25,6 +25,7 @@ pub fn templates_dir() -> std::path::PathBuf {
 pub fn deck_hash(deck: &str, included: &[&Path]) -> Result<String> {
     let mut hasher = Sha256::new();
     hasher.update(deck.as_bytes());
+    hasher.update(super::runner::SPICEINIT.as_bytes());
     for path in included {
         let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
         hasher.update(&bytes);

@@ -2,6 +2,9 @@ use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+/// Every run folder's .spiceinit, which the deck hash covers too.
+pub const SPICEINIT: &str = "set num_threads=1\n";
+
 /// A finished ngspice batch run: its folder and the text it printed.
 pub struct RunLog {
     pub dir: PathBuf,
@@ -12,7 +15,7 @@ pub struct RunLog {
 /// Writes the deck into its own folder with a one-thread .spiceinit and runs ngspice in batch mode.
 pub fn run_deck(dir: &Path, name: &str, deck_text: &str) -> Result<RunLog> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
-    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\nset ngbehavior=hs\n")?;
+    std::fs::write(dir.join(".spiceinit"), SPICEINIT)?;
     let deck = dir.join(format!("{name}.sp"));
     let log = dir.join(format!("{name}.log"));
     std::fs::write(&deck, deck_text)?;
