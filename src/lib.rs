@@ -1,3 +1,4 @@
+pub mod ageing;
 pub mod cell;
 pub mod characterise;
 pub mod checks;
