@@ -51,7 +51,14 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test sample own-checks signoff
+# the test command: each step with its time
+check:
+	for target in test sample own-checks signoff; do \
+	    start=$$(date +%s); \
+	    echo "== $$target"; \
+	    $(MAKE) --no-print-directory $$target; \
+	    echo "== $$target: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. A second set of cases came from reading the plan and the specification. Each row below is a case that held for the plan, with the fix taken and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+Before design work the architecture was put to engineers who had no part in it and got only the requirements and the architecture, and each worked concrete cases through it. A second set of cases came from reading the architecture and the specification. Each row below is a case that held for the architecture, with the fix taken and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 First review
 ------------
@@ -41,7 +41,7 @@ First review
      - The sense of a three-state arc comes from the negated three_state condition, one timing group each for enable and disable.
      - tests/cell.rs (einvn_1, einvp_2, ebufn_1, ebufn_8 arcs); signoff liberty senses item at tt_025C_1v80 and ss_100C_1v60
    * - 6
-     - A part left out after a miss is not on the locked list, and the plan both failed the run and left the part out.
+     - A part left out after a miss is not on the locked list, and the architecture both failed the run and left the part out.
      - medium
      - The locked list holds wildcard present rows, narrowed by the project to the cells and corners missing by name. A miss while making a library leaves the part out, and a miss of a written part fails CI.
      - signoff lock and present items in `make check`; `scaledlib check fixed-points` on the CI sample
@@ -61,7 +61,7 @@ First review
      - Each sweep simulates the 13 by 13 lattice and the fixed points in one process, and the written grid is selected from those values with no further run.
      - tests/sweep.rs (one deck and one log per sweep folder); transient counts in build/results
    * - 10
-     - Measured per-run costs make the plan's 3.5 minutes per corner on 8 cores impossible.
+     - Measured per-run costs make the architecture's 3.5 minutes per corner on 8 cores impossible.
      - medium
      - The budget is restated from measured costs, with ss apart.
      - `make libs` prints wall and CPU time per corner; figures in the README
@@ -104,7 +104,7 @@ Second review
      - Not built yet. The rule (rewrite ff, latch and statetable groups and sdf_cond, refuse an old name left anywhere or a new name that exists) stands in the row of the edit.
      - scaledlib:edit:rename-pin
 
-Changes after the reviews
+Changes after the first two rounds
 -------------------------
 
 .. list-table::

@@ -56,7 +56,7 @@ The libraries in lib/ were written by `make libs` (run make-libs, 8 jobs on this
 |---|---|---|---|
 | worst fixed point, einvn_1 | -2.48% (A to Z cell_fall) | -1.51 ps (TE_B to Z enable fall_transition) | 5% or 2 ps |
 | worst fixed point, nor3_1 | -2.39% (C to Y cell_fall) | -1.93% (A to Y fall_transition) | 5% or 2 ps |
-| timed path einvn_1, nor3_1, einvn_1 (0.1 ns input, 10 fF), worst edge | 0.42% (fall) | 1.48% (rise) | 10% |
+| timed path einvn_1, nor3_1, einvn_1 (0.1 ns input, 10 fF), worst edge | 0.42% (fall) | 1.50% (rise) | 10% |
 | einvn_1 A capacitance against RC charging, worst edge | 0.21% (fall) | 0.24% (fall) | 10% |
 | kit median of delays and slews (signoff reference, plain netlists) | 8.5% | 19.9% | 25% |
 | signoff arcs items of nor3_1 | all pass | all pass | 5% or 2 ps |
