@@ -165,15 +165,8 @@ fn write_corner(config_path: &Path, config: &Config, corner_name: &str, cells: &
         let missed: Vec<_> = written.tables.iter().flat_map(|t| t.fixed.iter().filter(|p| !p.passed()).map(move |p| (t, p))).collect();
         if let Some((table, point)) = missed.first() {
             misses.push(format!(
-                "{cell}/{corner_name}: {} {} {} misses its fixed point at {:.4} ns, {:.5} pF by {:+.2}% ({:.2} ps, allowed {:.2} ps); {} of its fixed points miss",
-                table.related_pin,
-                table.timing_type,
-                table.name,
-                point.slew_ns,
-                point.load_pf,
-                point.error_pct(),
-                point.error_ns * 1e3,
-                point.allowed_ns * 1e3,
+                "{cell}/{corner_name}: misses its fixed point, {}; {} of its fixed points miss",
+                library::describe(table, point),
                 missed.len()
             ));
             continue;
@@ -300,17 +293,7 @@ fn run_check(check: Check) -> Result<()> {
                 }
                 let (table, point) = library::worst_fixed(&tables).context("no fixed points")?;
                 let verdict = if point.passed() { "pass" } else { "FAIL" };
-                println!(
-                    "{verdict} {cell}/{corner}: worst fixed point {} {} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:.2} ps, allowed {:.2} ps)",
-                    table.related_pin,
-                    table.timing_type,
-                    table.name,
-                    point.slew_ns,
-                    point.load_pf,
-                    point.error_pct(),
-                    point.error_ns * 1e3,
-                    point.allowed_ns * 1e3
-                );
+                println!("{verdict} {cell}/{corner}: worst fixed point {}", library::describe(table, point));
                 if !point.passed() {
                     failed.push(cell.clone());
                 }

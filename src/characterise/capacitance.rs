@@ -1,4 +1,4 @@
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
@@ -116,27 +116,8 @@ pub fn measure_pin(
         bail!("{}: {} capacitance points expected, {} printed", log.deck.display(), states.len() * 2, printed.len());
     }
 
-    let mut rise: Option<(f64, String)> = None;
-    let mut fall: Option<(f64, String)> = None;
-    for (marker, values) in &printed {
-        let (label, edge) = marker.rsplit_once(' ').unwrap_or((marker.as_str(), ""));
-        let charge = values[0];
-        let farads = match edge {
-            // the source delivers charge on a rising edge, so its current is negative
-            "rise" => -charge / vdd,
-            "fall" => charge / vdd,
-            _ => bail!("{}: unexpected marker '{marker}'", log.deck.display()),
-        };
-        if !(farads > 0.0) {
-            bail!("{}: pin {pin} {edge} at {label} gave a charge of {charge} C, which is not a load", log.deck.display());
-        }
-        let slot = if edge == "rise" { &mut rise } else { &mut fall };
-        if slot.as_ref().is_none_or(|(v, _)| farads > *v) {
-            *slot = Some((farads, label.to_string()));
-        }
-    }
-    let (rise_f, rise_state) = rise.unwrap();
-    let (fall_f, fall_state) = fall.unwrap();
+    let ((rise_f, rise_state), (fall_f, fall_state)) =
+        largest_per_edge(&printed, vdd).with_context(|| format!("{}: pin {pin}", log.deck.display()))?;
     let result = PinCapacitance { pin: pin.to_string(), rise_pf: rise_f * 1e12, fall_pf: fall_f * 1e12, rise_state, fall_state, deck_hash: hash };
     std::fs::write(&cached, serde_json::to_string(&result)?)?;
     Ok(result)
@@ -145,5 +126,59 @@ pub fn measure_pin(
 impl super::sweep::HasHash for PinCapacitance {
     fn hash(&self) -> &str {
         &self.deck_hash
+    }
+}
+
+/// Capacitance of each edge from the charges of every state, the largest over states.
+fn largest_per_edge(printed: &[(String, Vec<f64>)], vdd: f64) -> Result<((f64, String), (f64, String))> {
+    let mut rise: Option<(f64, String)> = None;
+    let mut fall: Option<(f64, String)> = None;
+    for (marker, values) in printed {
+        let (label, edge) = marker.rsplit_once(' ').unwrap_or((marker.as_str(), ""));
+        let charge = values[0];
+        let farads = match edge {
+            // the source delivers charge on a rising edge, so its current is negative
+            "rise" => -charge / vdd,
+            "fall" => charge / vdd,
+            _ => bail!("unexpected marker '{marker}'"),
+        };
+        if !(farads > 0.0) {
+            bail!("{edge} at {label} gave a charge of {charge} C, which is not a load");
+        }
+        let slot = if edge == "rise" { &mut rise } else { &mut fall };
+        if slot.as_ref().is_none_or(|(v, _)| farads > *v) {
+            *slot = Some((farads, label.to_string()));
+        }
+    }
+    match (rise, fall) {
+        (Some(rise), Some(fall)) => Ok((rise, fall)),
+        _ => bail!("a rising and a falling run are both needed"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn run(label: &str, edge: &str, charge: f64) -> (String, Vec<f64>) {
+        (format!("{label} {edge}"), vec![charge])
+    }
+
+    #[test]
+    fn largest_state_in_either_order() {
+        let small = [run("B=0", "rise", -1.8e-15), run("B=0", "fall", 3.6e-15)];
+        let large = [run("B=1", "rise", -3.6e-15), run("B=1", "fall", 1.8e-15)];
+        for printed in [[small.clone(), large.clone()].concat(), [large.clone(), small.clone()].concat()] {
+            let ((rise, rise_state), (fall, fall_state)) = largest_per_edge(&printed, 1.8).unwrap();
+            assert!((rise - 2e-15).abs() < 1e-24 && rise_state == "B=1");
+            assert!((fall - 2e-15).abs() < 1e-24 && fall_state == "B=0");
+        }
+    }
+
+    #[test]
+    fn wrong_sign_missing_edge_and_garbled_marker_fail() {
+        assert!(largest_per_edge(&[run("B=0", "rise", 1e-15), run("B=0", "fall", 1e-15)], 1.8).is_err());
+        assert!(largest_per_edge(&[run("B=0", "rise", -1e-15)], 1.8).is_err());
+        assert!(largest_per_edge(&[run("B=0", "up", -1e-15), run("B=0", "fall", 1e-15)], 1.8).is_err());
     }
 }

@@ -106,6 +106,21 @@ pub fn tables_of(sweep: &SweepResult) -> Result<Vec<WrittenTable>> {
     Ok(tables)
 }
 
+/// One line naming a fixed point's table, place and error.
+pub fn describe(table: &WrittenTable, point: &FixedPoint) -> String {
+    format!(
+        "{} {} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:.2} ps, allowed {:.2} ps)",
+        table.related_pin,
+        table.timing_type,
+        table.name,
+        point.slew_ns,
+        point.load_pf,
+        point.error_pct(),
+        point.error_ns * 1e3,
+        point.allowed_ns * 1e3
+    )
+}
+
 /// The worst fixed point of a set of tables: the one furthest over its own bound.
 pub fn worst_fixed<'a>(tables: &'a [WrittenTable]) -> Option<(&'a WrittenTable, &'a FixedPoint)> {
     let mut worst: Option<(&WrittenTable, &FixedPoint)> = None;
@@ -294,4 +309,82 @@ pub fn library_group(name: &str, kit: &Group, cells: Vec<Group>, tables: &[Writt
         library.push_group(cell);
     }
     Ok(library)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(simulated: f64, table: f64) -> FixedPoint {
+        FixedPoint {
+            slew_ns: 0.1,
+            load_pf: 0.01,
+            simulated_ns: simulated,
+            table_ns: table,
+            error_ns: table - simulated,
+            allowed_ns: grid::allowed(simulated, FIXED_PCT, FIXED_NS),
+        }
+    }
+
+    fn written(points: Vec<FixedPoint>, name: &str) -> WrittenTable {
+        WrittenTable {
+            name: name.to_string(),
+            related_pin: "A".into(),
+            timing_type: "combinational".into(),
+            timing_sense: "negative_unate".into(),
+            table: Table { index_1: vec![0.0, 1.0], index_2: vec![0.0, 1.0], values: vec![vec![0.0, 1.0], vec![2.0, 3.0]] },
+            selection_ratio: 0.0,
+            fixed: points,
+        }
+    }
+
+    #[test]
+    fn fixed_point_bound_is_five_percent_or_two_ps() {
+        assert!(point(1.0, 1.0499).passed());
+        assert!(!point(1.0, 1.0501).passed());
+        assert!(!point(1.0, 0.9499).passed());
+        assert!(point(0.010, 0.0119).passed());
+        assert!(!point(0.010, 0.0121).passed());
+    }
+
+    #[test]
+    fn slowest_state_wins_in_either_order() {
+        let fast = (vec![vec![1.0]], vec![vec![10.0]]);
+        let slow = (vec![vec![2.0]], vec![vec![20.0]]);
+        for states in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+            let (delay, transition) = slowest(&states).unwrap();
+            assert_eq!(delay[0][0], 2.0);
+            assert_eq!(transition[0][0], 20.0, "the slew of the slowest state, not the largest slew");
+        }
+        let mixed = vec![(vec![vec![2.0]], vec![vec![5.0]]), (vec![vec![1.0]], vec![vec![50.0]])];
+        assert_eq!(slowest(&mixed).unwrap().1[0][0], 5.0);
+    }
+
+    #[test]
+    fn missing_point_or_state_fails() {
+        assert!(slowest(&[]).is_err());
+        assert!(slowest(&[(vec![vec![f64::NAN]], vec![vec![1.0]])]).is_err());
+    }
+
+    #[test]
+    fn worst_fixed_point_in_either_order() {
+        let small = point(1.0, 1.01);
+        let large = point(1.0, 0.97);
+        let first = [written(vec![small.clone()], "cell_rise"), written(vec![large.clone()], "cell_fall")];
+        let second = [written(vec![large.clone()], "cell_fall"), written(vec![small.clone()], "cell_rise")];
+        for tables in [&first[..], &second[..]] {
+            let (table, worst) = worst_fixed(tables).unwrap();
+            assert_eq!(table.name, "cell_fall");
+            assert_eq!(worst, &large);
+        }
+        assert!(worst_fixed(&[]).is_none());
+    }
+
+    #[test]
+    fn fixed_point_compared_with_hand_interpolation() {
+        // a 2 by 2 table whose corners all differ, at a third of the way in both axes:
+        // (4/9) 1 + (2/9) 2 + (2/9) 4 + (1/9) 7 = 23/9
+        let table = Table { index_1: vec![0.0, 3.0], index_2: vec![0.0, 3.0], values: vec![vec![1.0, 2.0], vec![4.0, 7.0]] };
+        assert!((table.interpolate(1.0, 1.0) - 23.0 / 9.0).abs() < 1e-12);
+    }
 }
