@@ -74,9 +74,9 @@ pub fn tables_of(sweep: &SweepResult) -> Result<Vec<WrittenTable>> {
 
     let mut tables = Vec::new();
     for (name, values, fixed_values) in [(names[0], &delay, &fixed_delay), (names[1], &transition, &fixed_transition)] {
-        let kit_1 = grid::kit_positions(&sweep.kit_index_1, &sweep.lattice_1);
-        let kit_2 = grid::kit_positions(&sweep.kit_index_2, &sweep.lattice_2);
-        let (pick_1, pick_2, ratio) = grid::select(&sweep.lattice_1, &sweep.lattice_2, values, &kit_1, &kit_2);
+        let kept_1 = grid::kit_positions(&sweep.grid_1, &sweep.lattice_1);
+        let kept_2 = grid::kit_positions(&sweep.grid_2, &sweep.lattice_2);
+        let (pick_1, pick_2, ratio) = grid::select(&sweep.lattice_1, &sweep.lattice_2, values, &kept_1, &kept_2);
         let table = grid::sub_table(&sweep.lattice_1, &sweep.lattice_2, values, &pick_1, &pick_2);
         let mut points = Vec::new();
         for (i, slew) in sweep.fixed_1.iter().enumerate() {

@@ -112,7 +112,8 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
                     .iter()
                     .find(|c| c.pin == model.output)
                     .with_context(|| format!("{}: no capacitance of the three-state output", model.subckt.name))?;
-                sweep.load_offset_pf = if sweep.output_rises { own.rise_pf } else { own.fall_pf };
+                let own_pf = if sweep.output_rises { own.rise_pf } else { own.fall_pf };
+                sweep = sweep.with_own_capacitance(own_pf);
             }
             work.push((k, sweep));
         }
@@ -122,8 +123,8 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
         work.par_iter()
             .map(|(k, sweep)| {
                 let (model, file) = &models[*k];
-                let arc = &model.arcs[sweep.arc_index];
-                let outcome = sweep::run_sweep(sweep, arc, corner, &conventions, file, &model.subckt.ports, &runs.join(&model.subckt.name));
+                let bench = sweep::Bench { corner, conventions: &conventions, subckt: file, ports: &model.subckt.ports };
+                let outcome = sweep::run_sweep(sweep, &bench, &runs.join(&model.subckt.name));
                 report_failure(&bar, &model.subckt.name, &outcome);
                 (*k, outcome)
             })

@@ -1,9 +1,9 @@
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use super::grid;
-use crate::cell::{Arc, CellModel, TimingType};
+use crate::cell::{CellModel, Sense, TimingType};
 use crate::config::{self, Corner};
 use crate::liberty::Conventions;
 use crate::sim::deck::{self, spice_number};
@@ -17,10 +17,13 @@ pub struct Sweep {
     pub related_pin: String,
     pub output: String,
     pub timing_type: TimingType,
+    pub timing_sense: Sense,
     pub output_rises: bool,
     pub input_rises: bool,
     pub states: Vec<Vec<(String, bool)>>,
+    /// slew index grid, from the kit
     pub grid_1: Vec<f64>,
+    /// load index grid: the kit's, or for a three-state output three_state_index of it
     pub grid_2: Vec<f64>,
     /// the output pin's own capacitance, which the load index includes as OpenSTA counts it
     pub load_offset_pf: f64,
@@ -42,8 +45,9 @@ pub struct SweepResult {
     pub timing_type: String,
     pub timing_sense: String,
     pub output_rises: bool,
-    pub kit_index_1: Vec<f64>,
-    pub kit_index_2: Vec<f64>,
+    /// the index grids the lattice is built on, which every written table keeps
+    pub grid_1: Vec<f64>,
+    pub grid_2: Vec<f64>,
     pub lattice_1: Vec<f64>,
     pub lattice_2: Vec<f64>,
     pub fixed_1: Vec<f64>,
@@ -66,8 +70,11 @@ impl Sweep {
         format!("{}_{}_{}_{}_{}", self.related_pin, self.output, kind, self.arc_index, edge)
     }
 
-    pub fn table_names(&self) -> (&'static str, &'static str) {
-        if self.output_rises { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") }
+    /// Moves the load index of a three-state output by the rule of three_state_index.
+    pub fn with_own_capacitance(mut self, own_pf: f64) -> Sweep {
+        self.grid_2 = three_state_index(&self.grid_2, own_pf);
+        self.load_offset_pf = own_pf;
+        self
     }
 }
 
@@ -87,7 +94,7 @@ pub fn plan(model: &CellModel, kit: &crate::liberty::Group) -> Result<Vec<Sweep>
             if transitions.iter().any(|t| t.input_rises != input_rises) {
                 bail!("{} {} to {}: one output edge comes from both input edges", model.subckt.name, arc.related_pin, arc.output);
             }
-            let (delay_table, _) = if output_rises { ("cell_rise", "") } else { ("cell_fall", "") };
+            let delay_table = if output_rises { "cell_rise" } else { "cell_fall" };
             let (grid_1, grid_2) = crate::liberty::table_grid(
                 kit,
                 &model.subckt.name,
@@ -104,7 +111,8 @@ pub fn plan(model: &CellModel, kit: &crate::liberty::Group) -> Result<Vec<Sweep>
                 arc_index,
                 related_pin: arc.related_pin.clone(),
                 output: arc.output.clone(),
-                timing_type: arc.timing_type.clone(),
+                timing_type: arc.timing_type,
+                timing_sense: arc.timing_sense,
                 output_rises,
                 input_rises,
                 states: transitions.iter().map(|t| t.side.clone()).collect(),
@@ -126,6 +134,40 @@ struct Point {
     j: usize,
 }
 
+/// What a sweep's deck is run with: the corner, the kit's conventions and the cell's subcircuit.
+pub struct Bench<'a> {
+    pub corner: &'a Corner,
+    pub conventions: &'a Conventions,
+    pub subckt: &'a Path,
+    pub ports: &'a [String],
+}
+
+/// A filled deck with the points it prints, in order.
+pub struct Deck {
+    pub text: String,
+    points: Vec<Point>,
+    lattice_1: Vec<f64>,
+    lattice_2: Vec<f64>,
+    fixed_1: [f64; 2],
+    fixed_2: [f64; 2],
+}
+
+impl Deck {
+    pub fn transients(&self) -> usize {
+        self.points.len()
+    }
+}
+
+/// Smallest external load of a three-state output, as in the kit's own index.
+pub const SMALLEST_LOAD_PF: f64 = 0.0005;
+
+/// Load index of a three-state output: the external loads start at 0.5 fF and keep the kit's
+/// steps, and the index adds the output's own capacitance, which OpenSTA adds to the net.
+pub fn three_state_index(kit_grid: &[f64], own_pf: f64) -> Vec<f64> {
+    let first = kit_grid.first().copied().unwrap_or(0.0);
+    kit_grid.iter().map(|c| c - first + SMALLEST_LOAD_PF + own_pf).collect()
+}
+
 /// Time after the input ramp that an output needs to settle, generous for the slowest corner.
 fn settle_ns(load_pf: f64) -> f64 {
     1.0 + 80.0 * load_pf
@@ -134,16 +176,46 @@ fn settle_ns(load_pf: f64) -> f64 {
 const RAMP_START_NS: f64 = 0.1;
 const STEP_PS: f64 = 1.0;
 
-pub fn run_sweep(
-    sweep: &Sweep,
-    arc: &Arc,
-    corner: &Corner,
-    conventions: &Conventions,
-    subckt_file: &Path,
-    ports: &[String],
-    run_dir: &Path,
-) -> Result<SweepResult> {
-    let vdd = corner.vdd;
+/// Thresholds of a sweep in percent of VDD: delay trigger and target, slew trigger and target,
+/// and the share of the input swing between the input edge's slew thresholds.
+struct Thresholds {
+    input: f64,
+    output: f64,
+    slew_trig: f64,
+    slew_targ: f64,
+    ramp_fraction: f64,
+}
+
+fn thresholds(sweep: &Sweep, conventions: &Conventions) -> Thresholds {
+    let c = conventions;
+    let input = if sweep.input_rises { c.input_threshold_pct_rise } else { c.input_threshold_pct_fall };
+    let ramp_fraction = if sweep.input_rises {
+        c.slew_upper_threshold_pct_rise - c.slew_lower_threshold_pct_rise
+    } else {
+        c.slew_upper_threshold_pct_fall - c.slew_lower_threshold_pct_fall
+    } / 100.0;
+    if sweep.output_rises {
+        Thresholds {
+            input,
+            output: c.output_threshold_pct_rise,
+            slew_trig: c.slew_lower_threshold_pct_rise,
+            slew_targ: c.slew_upper_threshold_pct_rise,
+            ramp_fraction,
+        }
+    } else {
+        Thresholds {
+            input,
+            output: c.output_threshold_pct_fall,
+            slew_trig: c.slew_upper_threshold_pct_fall,
+            slew_targ: c.slew_lower_threshold_pct_fall,
+            ramp_fraction,
+        }
+    }
+}
+
+/// Fills the delay template with every lattice and fixed point of every side state.
+pub fn fill_deck(sweep: &Sweep, bench: &Bench) -> Result<Deck> {
+    let vdd = bench.corner.vdd;
     let lattice_1 = grid::lattice(&sweep.grid_1);
     let lattice_2 = grid::lattice(&sweep.grid_2);
     let fixed_1 = grid::fixed_points(&sweep.grid_1);
@@ -174,32 +246,14 @@ pub fn run_sweep(
         }
     }
 
-    let (input_threshold, slew_low, slew_high, output_threshold) = if sweep.output_rises {
-        (
-            if sweep.input_rises { conventions.input_threshold_pct_rise } else { conventions.input_threshold_pct_fall },
-            conventions.slew_lower_threshold_pct_rise,
-            conventions.slew_upper_threshold_pct_rise,
-            conventions.output_threshold_pct_rise,
-        )
-    } else {
-        (
-            if sweep.input_rises { conventions.input_threshold_pct_rise } else { conventions.input_threshold_pct_fall },
-            conventions.slew_lower_threshold_pct_fall,
-            conventions.slew_upper_threshold_pct_fall,
-            conventions.output_threshold_pct_fall,
-        )
-    };
-    let (slew_trig, slew_targ) = if sweep.output_rises { (slew_low, slew_high) } else { (slew_high, slew_low) };
-    let ramp_fraction = (slew_high - slew_low) / 100.0;
-
+    let levels = thresholds(sweep, bench.conventions);
     let side_pins: Vec<String> = sweep.states[0].iter().map(|(name, _)| name.clone()).collect();
     let states: Vec<minijinja::Value> = sweep
         .states
         .iter()
         .enumerate()
         .map(|(k, side)| {
-            let label = state_label(side);
-            let levels: Vec<minijinja::Value> = side
+            let pins: Vec<minijinja::Value> = side
                 .iter()
                 .map(|(name, high)| minijinja::context! { name => name, volts => if *high { vdd } else { 0.0 } })
                 .collect();
@@ -207,7 +261,7 @@ pub fn run_sweep(
                 .iter()
                 .filter(|p| p.state == k)
                 .map(|p| {
-                    let ramp_ns = p.slew_ns / ramp_fraction;
+                    let ramp_ns = p.slew_ns / levels.ramp_fraction;
                     minijinja::context! {
                         ramp_start => spice_number(RAMP_START_NS * 1e-9),
                         ramp_end => spice_number((RAMP_START_NS + ramp_ns) * 1e-9),
@@ -218,7 +272,7 @@ pub fn run_sweep(
                     }
                 })
                 .collect();
-            minijinja::context! { label => label, levels => levels, points => state_points }
+            minijinja::context! { label => state_label(side), levels => pins, points => state_points }
         })
         .collect();
 
@@ -226,7 +280,6 @@ pub fn run_sweep(
         TimingType::ThreeStateEnable => Some(if sweep.output_rises { 0.0 } else { vdd }),
         _ => None,
     };
-    let models = config::model_library()?;
     let context = minijinja::context! {
         timing_type => sweep.timing_type.liberty_name(),
         cell => sweep.cell.clone(),
@@ -234,50 +287,36 @@ pub fn run_sweep(
         output => sweep.output.clone(),
         output_edge => if sweep.output_rises { "RISE" } else { "FALL" },
         input_edge => if sweep.input_rises { "RISE" } else { "FALL" },
-        corner => corner.name.clone(),
-        models => models.to_string_lossy(),
-        process => corner.process.clone(),
-        subckt => subckt_file.file_name().unwrap().to_string_lossy(),
-        temp => corner.temp,
+        corner => bench.corner.name.clone(),
+        models => config::model_library()?.to_string_lossy(),
+        process => bench.corner.process.clone(),
+        subckt => bench.subckt.file_name().context("the subcircuit path has no file name")?.to_string_lossy(),
+        temp => bench.corner.temp,
         vdd => vdd,
         side_pins => side_pins,
-        ports => ports.to_vec(),
+        ports => bench.ports.to_vec(),
         hold_output => hold_output,
-        input_threshold => spice_number(vdd * input_threshold / 100.0),
-        output_threshold => spice_number(vdd * output_threshold / 100.0),
-        slew_trig => spice_number(vdd * slew_trig / 100.0),
-        slew_targ => spice_number(vdd * slew_targ / 100.0),
+        input_threshold => spice_number(vdd * levels.input / 100.0),
+        output_threshold => spice_number(vdd * levels.output / 100.0),
+        slew_trig => spice_number(vdd * levels.slew_trig / 100.0),
+        slew_targ => spice_number(vdd * levels.slew_targ / 100.0),
         start_level => if sweep.input_rises { 0.0 } else { vdd },
         end_level => if sweep.input_rises { vdd } else { 0.0 },
         step => format!("{STEP_PS}p"),
         states => states,
     };
     let text = deck::render("delay.sp.j2", context)?;
+    Ok(Deck { text, points, lattice_1, lattice_2, fixed_1, fixed_2 })
+}
 
-    let sweep_dir = run_dir.join(sweep.name());
-    std::fs::create_dir_all(&sweep_dir)?;
-    let local_subckt = sweep_dir.join(subckt_file.file_name().unwrap());
-    std::fs::copy(subckt_file, &local_subckt).with_context(|| format!("cannot copy {}", subckt_file.display()))?;
-    let hash = deck::deck_hash(&text, &[&local_subckt])?;
-    let cached = sweep_dir.join("result.json");
-    if let Some(result) = reuse::<SweepResult>(&cached, &hash) {
-        return Ok(result);
+/// Places each printed point's delay and transition in its state's lattice or fixed points.
+/// The markers must name every expected point once, in order.
+pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], deck_path: &Path) -> Result<Vec<StateResult>> {
+    if printed.len() != deck.points.len() {
+        bail!("{}: {} points expected, {} printed", deck_path.display(), deck.points.len(), printed.len());
     }
-
-    let log = runner::run_deck(&sweep_dir, "sweep", &text)?;
-    let printed = log.points(&["delay", "transition"])?;
-    if printed.len() != points.len() {
-        bail!(
-            "{}: {} points expected, {} printed\n{}",
-            log.deck.display(),
-            points.len(),
-            printed.len(),
-            log.tail(20)
-        );
-    }
-
-    let n1 = lattice_1.len();
-    let n2 = lattice_2.len();
+    let n1 = deck.lattice_1.len();
+    let n2 = deck.lattice_2.len();
     let mut results: Vec<StateResult> = sweep
         .states
         .iter()
@@ -289,16 +328,20 @@ pub fn run_sweep(
             fixed_transition: vec![vec![f64::NAN; 2]; 2],
         })
         .collect();
+
     let time_unit = 1e-9;
-    for (point, (marker, values)) in points.iter().zip(&printed) {
+    for (point, (marker, values)) in deck.points.iter().zip(printed) {
         let expected = format!("{} {} {}", state_label(&sweep.states[point.state]), spice_number(point.slew_ns), spice_number(point.load_pf));
         if !marker.eq_ignore_ascii_case(&expected) && !markers_match(marker, &expected) {
-            bail!("{}: point '{}' printed where '{}' was expected", log.deck.display(), marker, expected);
+            bail!("{}: point '{}' printed where '{}' was expected", deck_path.display(), marker, expected);
         }
-        let delay = values[0] / time_unit;
-        let transition = values[1] / time_unit;
+        let [delay, transition] = values.as_slice() else {
+            bail!("{}: point {expected} has {} measures, not a delay and a transition", deck_path.display(), values.len());
+        };
+        let delay = delay / time_unit;
+        let transition = transition / time_unit;
         if !(transition > 0.0) || !delay.is_finite() {
-            bail!("{}: point {} gave delay {} ns and transition {} ns", log.deck.display(), expected, delay, transition);
+            bail!("{}: point {} gave delay {} ns and transition {} ns", deck_path.display(), expected, delay, transition);
         }
         let state = &mut results[point.state];
         if point.fixed {
@@ -309,24 +352,45 @@ pub fn run_sweep(
             state.transition[point.i][point.j] = transition;
         }
     }
+    Ok(results)
+}
+
+/// Runs one sweep in its own folder, or reuses its stored result when nothing it depends on changed.
+pub fn run_sweep(sweep: &Sweep, bench: &Bench, run_dir: &Path) -> Result<SweepResult> {
+    let deck = fill_deck(sweep, bench)?;
+
+    let sweep_dir = run_dir.join(sweep.name());
+    std::fs::create_dir_all(&sweep_dir)?;
+    let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
+    let local_subckt = sweep_dir.join(subckt_name);
+    std::fs::copy(bench.subckt, &local_subckt).with_context(|| format!("cannot copy {}", bench.subckt.display()))?;
+    let hash = deck::deck_hash(&deck.text, &[&local_subckt])?;
+    let cached = sweep_dir.join("result.json");
+    if let Some(result) = reuse::<SweepResult>(&cached, &hash) {
+        return Ok(result);
+    }
+
+    let log = runner::run_deck(&sweep_dir, "sweep", &deck.text)?;
+    let printed = log.points(&["delay", "transition"])?;
+    let states = read_points(sweep, &deck, &printed, &log.deck).map_err(|error| anyhow::anyhow!("{error:#}\n{}", log.tail(20)))?;
 
     let result = SweepResult {
         related_pin: sweep.related_pin.clone(),
         output: sweep.output.clone(),
         timing_type: sweep.timing_type.liberty_name().to_string(),
-        timing_sense: arc.timing_sense.liberty_name().to_string(),
+        timing_sense: sweep.timing_sense.liberty_name().to_string(),
         output_rises: sweep.output_rises,
-        kit_index_1: sweep.grid_1.clone(),
-        kit_index_2: sweep.grid_2.clone(),
-        lattice_1,
-        lattice_2,
-        fixed_1: fixed_1.to_vec(),
-        fixed_2: fixed_2.to_vec(),
+        grid_1: sweep.grid_1.clone(),
+        grid_2: sweep.grid_2.clone(),
+        lattice_1: deck.lattice_1.clone(),
+        lattice_2: deck.lattice_2.clone(),
+        fixed_1: deck.fixed_1.to_vec(),
+        fixed_2: deck.fixed_2.to_vec(),
         load_offset_pf: sweep.load_offset_pf,
-        states: results,
-        deck: PathBuf::from(&log.deck).to_string_lossy().into_owned(),
+        states,
+        deck: log.deck.to_string_lossy().into_owned(),
         deck_hash: hash,
-        transients: points.len(),
+        transients: deck.transients(),
     };
     std::fs::write(&cached, serde_json::to_string(&result)?)?;
     Ok(result)
