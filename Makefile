@@ -4,13 +4,17 @@ SHELL := /bin/bash
 CARGO ?= cargo
 JOBS ?= $(shell nproc)
 BIN := target/release/scaledlib
-CONFIG := config/sky130hd.toml
+CONFIG ?= config/sky130hd.toml
+BUILD ?= build
+LIB ?= lib
+RESULTS ?= doc/results
+RUN ?= make-libs
 CORNERS := tt_025C_1v80 ss_100C_1v60
 SAMPLE_CORNER := ss_100C_1v60
 SAMPLE_CELLS := sky130_fd_sc_hd__einvn_1
 SAMPLE_BUILD := build/sample
 
-.PHONY: all build test run libs sample sample-commit own-checks signoff pending check clean
+.PHONY: all build test run libs main sample sample-commit own-checks signoff pending check clean
 
 all: build
 
@@ -22,9 +26,18 @@ test:
 
 # main job: every configured corner into lib/
 run libs: build
-	$(BIN) run $(CONFIG) --lib lib --run make-libs --jobs $(JOBS) | tee build/make-libs.txt
-	mkdir -p doc/results
-	for corner in $(CORNERS); do cp build/report/fixed_points.$$corner.md doc/results/; done
+	mkdir -p $(BUILD) $(RESULTS)
+	$(BIN) run $(CONFIG) --build $(BUILD) --lib $(LIB) --run $(RUN) --jobs $(JOBS) | tee $(BUILD)/make-libs.txt
+	cp $(BUILD)/report/fixed_points.*.md $(RESULTS)/
+
+# the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
+MAIN_BUILD := build/main
+main:
+	rm -rf $(MAIN_BUILD)
+	$(MAKE) --no-print-directory run CONFIG=tests/cases/run/nor3_1.toml BUILD=$(MAIN_BUILD) \
+	    LIB=$(MAIN_BUILD)/lib RESULTS=$(MAIN_BUILD)/doc RUN=ci-main
+	grep -q 'cell ("sky130_fd_sc_hd__nor3_1")' $(MAIN_BUILD)/lib/scaledlib_hd__tt_025C_1v80.lib
+	test -s $(MAIN_BUILD)/doc/fixed_points.tt_025C_1v80.md
 
 # ci sample, rebuilt from nothing and compared with lib/sample/ by signoff
 sample: build
@@ -53,7 +66,7 @@ pending:
 
 # the test command: each step with its time
 check:
-	for target in test sample own-checks signoff; do \
+	for target in test main sample own-checks signoff; do \
 	    start=$$(date +%s); \
 	    echo "== $$target"; \
 	    $(MAKE) --no-print-directory $$target; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the architecture was put to engineers who had no part in it and got only the requirements and the architecture, and each worked concrete cases through it. A second set of cases came from reading the architecture and the specification. Each row below is a case that held for the architecture, with the fix taken and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+Before design work the architecture was given, with the requirements, to reviewers that had no part in it, and each worked concrete cases through it with ngspice on this machine. A second set of cases came from reading the architecture and the specification. After the first cells were built, the two parts of the architecture that had changed were given again, with the specification, to a reviewer that had no part in them. Each row below is a case that broke the architecture, with the fix taken and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 First review
 ------------
@@ -105,7 +105,7 @@ Second review
      - scaledlib:edit:rename-pin
 
 Changes after the first two rounds
--------------------------
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +119,48 @@ Changes after the first two rounds
    * - 1
      - einvn_1's Z carries its own capacitance (1.6 fF at tt), which OpenSTA adds to the load of the net that Z drives. With tables indexed by the bare load capacitor, the timed path einvn_1, nor3_1, einvn_1 at tt came out 19.7% slow (falling input) against ngspice, and 0.7% with that capacitance set to zero.
      - high
-     - The load index of a three-state output is the total net capacitance, as in the kit's tables: each run loads Z with the index less Z's own measured capacitance of that edge. signoff loads Z with the bare index, so its einvn_1 delay and slew items stand in signoff/pending as tool rows, and the fixed-point and timed-path checks stand in.
+     - The load index of a three-state output is the total net capacitance, as in the kit's tables, so Z's own capacitance of that edge is part of the index and not of the load capacitor (how the loads are placed was changed again by row 11 of the next table). signoff loads Z with the bare index, so its einvn_1 delay and slew items stand in signoff/pending as tool rows, with the three-state, fixed-point and timed-path checks standing in.
      - tests/sweep.rs (load offset); `scaledlib check path` at tt_025C_1v80 and ss_100C_1v60; `scaledlib check fixed-points` on the CI sample
    * - 2
      - nor3_1 C to Y fall at ss_100C_1v60 misses its fixed point at 2.85 ns and 0.74 fF by 7.9%, because the delay bends hard between the last two slew indices (72 ps at 1.77 ns, 5 ps at 3.39 ns, -84 ps at 5 ns) and a halved interval cannot follow it.
      - medium
      - The first and last intervals of each axis are quartered in the lattice, the inner ones halved (17 by 17 points on a 7 by 7 grid). The fixed points stay unseen between lattice points.
      - characterise::grid::tests; doc/results/fixed_points.ss_100C_1v60.md
+
+Review of the changed parts
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 11
+     - Subtracting the measured Z capacitance from the kit's index asks for negative capacitors where that capacitance exceeds the kit's first index: ebufn_8 at tt needs -2.48 fF (12.73 fF against 10.25 fF), and einvp_2 at tt -0.24 fF, so their sweeps would be refused.
+     - high
+     - The external loads are the kit's index less the kit's first index plus 0.5 fF, the lattice is built on them, and each table's index is the external load plus the written capacitance of its edge. einvn_1's libraries and the CI sample were written again with this rule.
+     - tests/sweep.rs (three_state_loads_start_at_half_a_femtofarad_above_a_large_own_capacitance); `make libs`; ebufn_8 and einvp_2 not built yet (scaledlib:cells rows)
+   * - 12
+     - The ebufn_8 swap fault against signoff's enable items, which already stand under tool rows, turns no passing item into a failing one, and an own disable check at the first load can miss it (72.8 against 70.5 ps).
+     - high
+     - The fault is declared against the project's own disable and three-state table checks of ebufn_8 at tt, on TE_B to Z fall at the largest load.
+     - ebufn_8 part, not built yet (scaledlib:fault:ebufn8-enable-disable-swap)
+   * - 13
+     - Three-state delay and slew tables have no independent check, because the fixed points share the deck, reader and load rule with the tables and signoff's items stand under tool rows. Exchanged cell_rise and cell_fall of an enable arc would pass.
+     - high
+     - A testbench per three-state cell, written in tests/cases/threestate/ and not made from the templates, simulates one grid point and one point between grid points of each delay and slew table at each corner, loaded by the same rule, within 5% or 2 ps.
+     - `scaledlib check three-state` on einvn_1 at tt_025C_1v80 and ss_100C_1v60 in `make check`; the other three-state cells when built
+   * - 14
+     - Nothing checks the three-state output capacitance. A factor-2 error cancels in the cell's own tables but not on a bus, where seven disabled ebufn_8 load the active driver.
+     - medium
+     - Z with the driver off is charged through a known resistor at every disabled input state, and the largest charge per edge must meet the written value within 10%.
+     - `scaledlib check capacitance --pin Z` on einvn_1 at tt_025C_1v80 and ss_100C_1v60 in `make check`
+   * - 15
+     - An aged reference of 0.5% on interpolated tables fails on fresh ss tables already (worst +1.91% at a fixed point), and widening it would lose the exponent fault (-2.2% on A to Z rise).
+     - medium
+     - The aged reference compares the sweep's simulated values at the fixed points with runs of the hand-written aged subcircuits within 0.5%, and the tables stay held to 5% or 2 ps by the fixed-point check.
+     - ageing part, not built yet; the rule stands in its row (scaledlib:ageing:threshold-shift)

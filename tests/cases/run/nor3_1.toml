@@ -1,0 +1,9 @@
+cells = [
+    "sky130_fd_sc_hd__nor3_1",
+]
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
