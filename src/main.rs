@@ -68,10 +68,12 @@ enum Command {
 
 #[derive(Subcommand)]
 enum Check {
-    /// every written table meets its fixed points within 5% or 2 ps
+    /// every table of a written Liberty meets its fixed points within 5% or 2 ps
     FixedPoints {
         #[arg(long)]
         corner: String,
+        #[arg(long)]
+        lib: PathBuf,
         #[command(flatten)]
         common: Common,
     },
@@ -278,28 +280,20 @@ fn main() -> Result<()> {
 
 fn run_check(check: Check) -> Result<()> {
     match check {
-        Check::FixedPoints { corner, common } => {
+        Check::FixedPoints { corner, lib, common } => {
             let config = Config::load(&common.config)?;
             let cells = cells_of(&config, &common)?;
+            let corner = config.corner(&corner)?;
+            let reports = scaledlib::checks::fixed_points::check_fixed_points(corner, &lib, &common.build, &cells)?;
             let mut failed = Vec::new();
-            for cell in &cells {
-                let result = characterise::load(&common.build, &corner, cell)?;
-                let mut tables = Vec::new();
-                for sweep in &result.sweeps {
-                    tables.extend(library::tables_of(sweep)?);
-                }
-                if tables.is_empty() {
-                    bail!("{cell} at {corner} has no tables");
-                }
-                let (table, point) = library::worst_fixed(&tables).context("no fixed points")?;
-                let verdict = if point.passed() { "pass" } else { "FAIL" };
-                println!("{verdict} {cell}/{corner}: worst fixed point {}", library::describe(table, point));
-                if !point.passed() {
-                    failed.push(cell.clone());
+            for report in &reports {
+                println!("{}", report.line());
+                if !report.passed() {
+                    failed.push(report.cell.clone());
                 }
             }
             if !failed.is_empty() {
-                bail!("fixed points missed by {}", failed.join(", "));
+                bail!("fixed points of {} missed by {}", lib.display(), failed.join(", "));
             }
         }
         Check::Path { corner, lib, common } => {

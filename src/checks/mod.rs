@@ -1,4 +1,5 @@
 pub mod capacitance;
+pub mod fixed_points;
 pub mod path;
 pub mod pending;
 mod scan;

@@ -1,0 +1,405 @@
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use super::scan::{self, Level};
+use crate::characterise::sweep::SweepResult;
+use crate::characterise::{self, CellResult};
+use crate::config::Corner;
+use crate::liberty::Table;
+
+const BOUND_PCT: f64 = 5.0;
+const BOUND_NS: f64 = 0.002;
+
+/// One fixed point of one written table against its ngspice run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PointRow {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub table: String,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    pub simulated_ns: f64,
+    pub table_ns: f64,
+}
+
+impl PointRow {
+    pub fn error_ns(&self) -> f64 {
+        self.table_ns - self.simulated_ns
+    }
+
+    pub fn allowed_ns(&self) -> f64 {
+        (self.simulated_ns.abs() * BOUND_PCT / 100.0).max(BOUND_NS)
+    }
+
+    pub fn error_pct(&self) -> f64 {
+        100.0 * self.error_ns() / self.simulated_ns.abs()
+    }
+
+    /// share of the allowed error used, NaN when the point has no figure
+    pub fn ratio(&self) -> f64 {
+        self.error_ns().abs() / self.allowed_ns()
+    }
+
+    pub fn passed(&self) -> bool {
+        self.ratio() <= 1.0
+    }
+}
+
+#[derive(Debug)]
+pub struct CellReport {
+    pub cell: String,
+    pub rows: Vec<PointRow>,
+}
+
+impl CellReport {
+    pub fn passed(&self) -> bool {
+        !self.rows.is_empty() && self.rows.iter().all(PointRow::passed)
+    }
+
+    pub fn line(&self) -> String {
+        let verdict = if self.passed() { "pass" } else { "FAIL" };
+        let Some(worst) = worst_point(&self.rows) else {
+            return format!("{verdict} {}: no fixed points", self.cell);
+        };
+        format!(
+            "{verdict} {}: worst fixed point {} {} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:+.2} ps, allowed {:.2} ps)",
+            self.cell,
+            worst.related_pin,
+            worst.timing_type,
+            worst.table,
+            worst.slew_ns,
+            worst.load_pf,
+            worst.error_pct(),
+            worst.error_ns() * 1e3,
+            worst.allowed_ns() * 1e3
+        )
+    }
+}
+
+/// The point furthest over its own bound; a point without a figure is the worst of all.
+pub fn worst_point(rows: &[PointRow]) -> Option<&PointRow> {
+    let mut worst: Option<&PointRow> = None;
+    for row in rows {
+        let ratio = row.ratio();
+        if ratio.is_nan() {
+            return Some(row);
+        }
+        if worst.is_none_or(|known| ratio > known.ratio()) {
+            worst = Some(row);
+        }
+    }
+    worst
+}
+
+/// Index of the slowest side state, the first one on a tie.
+pub fn slowest(delays: &[f64]) -> Option<usize> {
+    let mut slowest: Option<usize> = None;
+    for (index, delay) in delays.iter().enumerate() {
+        if slowest.is_none_or(|known| *delay > delays[known]) {
+            slowest = Some(index);
+        }
+    }
+    slowest
+}
+
+pub fn check_fixed_points(corner: &Corner, lib: &Path, build: &Path, cells: &[String]) -> Result<Vec<CellReport>> {
+    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    let mut results = Vec::new();
+    for cell in cells {
+        results.push(characterise::load(build, &corner.name, cell)?);
+    }
+    judge_library(&text, corner, &results).with_context(|| format!("in {}", lib.display()))
+}
+
+/// Every table of every sweep in `results` against a Liberty text, which must hold no other table.
+pub fn judge_library(text: &str, corner: &Corner, results: &[CellResult]) -> Result<Vec<CellReport>> {
+    let text = scan::strip_comments(text)?;
+    let library = scan::library(&text)?;
+    let top = scan::level(library.body)?;
+    scan::check_corner(&top, corner)?;
+    check_units(&top)?;
+
+    let mut cells = Vec::new();
+    for group in top.groups.iter().filter(|group| group.kind == "cell") {
+        let [name] = group.args.as_slice() else {
+            bail!("the library has a cell group with {} names", group.args.len());
+        };
+        if cells.iter().any(|(known, _)| known == name) {
+            bail!("the library holds cell {name} twice");
+        }
+        cells.push((name.clone(), group));
+    }
+
+    for (index, result) in results.iter().enumerate() {
+        if results[..index].iter().any(|other| other.cell == result.cell) {
+            bail!("the results of {} are given twice", result.cell);
+        }
+    }
+
+    // a cell without results must carry no table
+    for (name, group) in &cells {
+        if !results.iter().any(|result| &result.cell == name) {
+            let timings = timings_of(name, &scan::level(group.body)?)?;
+            if let Some(timing) = timings.first() {
+                bail!(
+                    "cell {name} holds timing related to {} on pin {}, and no results of {name} are checked",
+                    timing.related_pin,
+                    timing.pin
+                );
+            }
+        }
+    }
+
+    let mut reports = Vec::new();
+    for result in results {
+        let Some((_, group)) = cells.iter().find(|(name, _)| *name == result.cell) else {
+            bail!("the library has no cell {}", result.cell);
+        };
+        let rows = judge_cell(&result.cell, &scan::level(group.body)?, &result.sweeps)?;
+        reports.push(CellReport {
+            cell: result.cell.clone(),
+            rows,
+        });
+    }
+    Ok(reports)
+}
+
+fn check_units(top: &Level) -> Result<()> {
+    let time = scan::single(&top.attributes, "time_unit", "the library")?.trim_matches('"');
+    if time != "1ns" {
+        bail!("the time unit is {time}, and only 1ns is read");
+    }
+    let unit = scan::arguments(scan::single(&top.attributes, "capacitive_load_unit", "the library")?);
+    let [scale, name] = unit.as_slice() else {
+        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
+    };
+    if scan::number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
+        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
+    }
+    Ok(())
+}
+
+struct Timing<'a> {
+    pin: String,
+    related_pin: String,
+    timing_type: String,
+    timing_sense: String,
+    tables: Vec<(&'a str, &'a str)>,
+    claimed: Vec<bool>,
+}
+
+fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
+    let mut pins: Vec<&str> = Vec::new();
+    let mut timings = Vec::new();
+    for group in level.groups.iter().filter(|group| group.kind == "pin") {
+        let [pin] = group.args.as_slice() else {
+            bail!("cell {cell} has a pin group with {} names", group.args.len());
+        };
+        if pins.contains(&pin.as_str()) {
+            bail!("cell {cell} has pin {pin} twice");
+        }
+        pins.push(pin);
+
+        let pin_level = scan::level(group.body)?;
+        for timing in pin_level.groups.iter().filter(|group| group.kind == "timing") {
+            let timing_level = scan::level(timing.body)?;
+            let place = format!("a timing group of pin {pin} of {cell}");
+            let text = |name: &str| -> Result<String> {
+                Ok(scan::single(&timing_level.attributes, name, &place)?.trim_matches('"').to_string())
+            };
+            let tables: Vec<(&str, &str)> = timing_level.groups.iter().map(|table| (table.kind, table.body)).collect();
+            if tables.is_empty() {
+                bail!("{place} holds no table");
+            }
+            timings.push(Timing {
+                pin: pin.clone(),
+                related_pin: text("related_pin")?,
+                timing_type: text("timing_type")?,
+                timing_sense: text("timing_sense")?,
+                claimed: vec![false; tables.len()],
+                tables,
+            });
+        }
+    }
+    Ok(timings)
+}
+
+fn judge_cell(cell: &str, level: &Level, sweeps: &[SweepResult]) -> Result<Vec<PointRow>> {
+    if sweeps.is_empty() {
+        bail!("the results of {cell} hold no sweep");
+    }
+    let mut timings = timings_of(cell, level)?;
+    let mut rows = Vec::new();
+    for sweep in sweeps {
+        let arc = format!(
+            "{cell} pin {} related to {} ({}, {})",
+            sweep.output, sweep.related_pin, sweep.timing_type, sweep.timing_sense
+        );
+        let matching: Vec<usize> = (0..timings.len())
+            .filter(|&index| {
+                let timing = &timings[index];
+                timing.pin == sweep.output
+                    && timing.related_pin == sweep.related_pin
+                    && timing.timing_type == sweep.timing_type
+                    && timing.timing_sense == sweep.timing_sense
+            })
+            .collect();
+        let [found] = matching.as_slice() else {
+            bail!("the library has {} timing groups of {arc}, not one", matching.len());
+        };
+        let timing = &mut timings[*found];
+
+        let (delay, slew) = simulated(sweep).with_context(|| format!("the results of {arc}"))?;
+        let (delay_name, slew_name) = if sweep.output_rises {
+            ("cell_rise", "rise_transition")
+        } else {
+            ("cell_fall", "fall_transition")
+        };
+        for (name, values) in [(delay_name, &delay), (slew_name, &slew)] {
+            let named: Vec<usize> = (0..timing.tables.len()).filter(|&index| timing.tables[index].0 == name).collect();
+            let [index] = named.as_slice() else {
+                bail!("the timing group of {arc} holds {} {name} tables, not one", named.len());
+            };
+            if timing.claimed[*index] {
+                bail!("two sweeps of {arc} fall on its {name} table");
+            }
+            timing.claimed[*index] = true;
+
+            let table = read_table(timing.tables[*index].1).with_context(|| format!("the {name} table of {arc}"))?;
+            for (i, slew_ns) in sweep.fixed_1.iter().enumerate() {
+                for (j, load_pf) in sweep.fixed_2.iter().enumerate() {
+                    rows.push(PointRow {
+                        related_pin: sweep.related_pin.clone(),
+                        timing_type: sweep.timing_type.clone(),
+                        table: name.to_string(),
+                        slew_ns: *slew_ns,
+                        load_pf: *load_pf,
+                        simulated_ns: values[i][j],
+                        table_ns: table.interpolate(*slew_ns, *load_pf),
+                    });
+                }
+            }
+        }
+    }
+
+    for timing in &timings {
+        for ((name, _), claimed) in timing.tables.iter().zip(&timing.claimed) {
+            if !claimed {
+                bail!(
+                    "{cell} pin {} related to {} ({}, {}) holds a {name} table that no sweep accounts for",
+                    timing.pin,
+                    timing.related_pin,
+                    timing.timing_type,
+                    timing.timing_sense
+                );
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// The slowest side state's delay at each fixed point, and the slew of that same state.
+fn simulated(sweep: &SweepResult) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    let (n1, n2) = (sweep.fixed_1.len(), sweep.fixed_2.len());
+    if n1 == 0 || n2 == 0 || sweep.states.is_empty() {
+        bail!("no fixed point or no side state");
+    }
+    for (axis, values) in [("slew", &sweep.fixed_1), ("load", &sweep.fixed_2)] {
+        if values.iter().any(|value| !(value.is_finite() && *value > 0.0)) {
+            bail!("a fixed {axis} is not a positive number: {values:?}");
+        }
+    }
+    for (k, state) in sweep.states.iter().enumerate() {
+        for (what, values) in [("delay", &state.fixed_delay), ("transition", &state.fixed_transition)] {
+            if values.len() != n1 || values.iter().any(|row| row.len() != n2) {
+                bail!("side state {k} has no {n1} by {n2} fixed {what}");
+            }
+            if values.iter().flatten().any(|value| !value.is_finite()) {
+                bail!("side state {k} has a fixed {what} that is not a number");
+            }
+        }
+        if state.fixed_transition.iter().flatten().any(|value| *value <= 0.0) {
+            bail!("side state {k} has a fixed transition that is not positive");
+        }
+    }
+
+    let mut delay = vec![vec![0.0; n2]; n1];
+    let mut slew = vec![vec![0.0; n2]; n1];
+    for i in 0..n1 {
+        for j in 0..n2 {
+            let delays: Vec<f64> = sweep.states.iter().map(|state| state.fixed_delay[i][j]).collect();
+            let k = slowest(&delays).context("no side state")?;
+            delay[i][j] = sweep.states[k].fixed_delay[i][j];
+            slew[i][j] = sweep.states[k].fixed_transition[i][j];
+        }
+    }
+    Ok((delay, slew))
+}
+
+fn read_table(body: &str) -> Result<Table> {
+    let level = scan::level(body)?;
+    if let Some(group) = level.groups.first() {
+        bail!("the table holds a {} group", group.kind);
+    }
+    let index = |name: &str| -> Result<Vec<f64>> {
+        let lists = number_lists(scan::single(&level.attributes, name, "the table")?, name)?;
+        let [list] = lists.as_slice() else {
+            bail!("{name} holds {} lists, not one", lists.len());
+        };
+        if list.len() < 2 || list.windows(2).any(|pair| pair[0] >= pair[1]) {
+            bail!("{name} is not two or more increasing numbers: {list:?}");
+        }
+        Ok(list.clone())
+    };
+    let index_1 = index("index_1")?;
+    let index_2 = index("index_2")?;
+    let values = number_lists(scan::single(&level.attributes, "values", "the table")?, "values")?;
+    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
+        bail!("values is not {} rows of {} numbers", index_1.len(), index_2.len());
+    }
+    Ok(Table { index_1, index_2, values })
+}
+
+/// Quoted lists of numbers separated by commas, with line continuations.
+fn number_lists(raw: &str, what: &str) -> Result<Vec<Vec<f64>>> {
+    fn skip(text: &str) -> &str {
+        text.trim_start_matches(|c: char| c.is_whitespace() || c == '\\')
+    }
+    let mut lists = Vec::new();
+    let mut rest = skip(raw);
+    while !rest.is_empty() {
+        if !lists.is_empty() {
+            rest = skip(rest.strip_prefix(',').with_context(|| format!("{what} has '{rest}' between its lists"))?);
+        }
+        let inner = rest.strip_prefix('"').with_context(|| format!("{what} has '{rest}' where a quoted list must start"))?;
+        let end = inner.find('"').with_context(|| format!("{what} has an unclosed list"))?;
+        let text = inner[..end].replace("\\\r\n", " ").replace("\\\n", " ");
+        let list = text.split(',').map(|item| scan::number(item, what)).collect::<Result<Vec<f64>>>()?;
+        lists.push(list);
+        rest = skip(&inner[end + 1..]);
+    }
+    if lists.is_empty() {
+        bail!("{what} holds no list");
+    }
+    Ok(lists)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lists_with_continuations() {
+        let lists = number_lists("\"1, 2\", \\\n    \"3, 4\"", "values").unwrap();
+        assert_eq!(lists, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+        assert_eq!(number_lists("\"1, \\\n2\"", "values").unwrap(), vec![vec![1.0, 2.0]]);
+    }
+
+    #[test]
+    fn garbled_lists_fail() {
+        for raw in ["", "\"1, 2\" \"3, 4\"", "\"1, 2\",", "1, 2", "\"1, 2", "\"1,, 2\"", "\"1, 2x\"", "\"1, inf\"", "\"1, 2\"; x"] {
+            assert!(number_lists(raw, "values").is_err(), "{raw}");
+        }
+    }
+}

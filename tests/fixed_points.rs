@@ -1,0 +1,389 @@
+use std::path::{Path, PathBuf};
+
+use scaledlib::characterise::CellResult;
+use scaledlib::checks::fixed_points::{CellReport, PointRow, check_fixed_points, judge_library, slowest, worst_point};
+use scaledlib::config::Corner;
+
+const CELL: &str = "hand_cell";
+
+fn tt() -> Corner {
+    Corner {
+        name: "tt_025C_1v80".into(),
+        process: "tt".into(),
+        vdd: 1.8,
+        temp: 25.0,
+    }
+}
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/fixed_points").join(name)
+}
+
+fn library() -> String {
+    std::fs::read_to_string(case("hand_cell.lib")).unwrap()
+}
+
+/// A build folder holding the hand-made results, as `characterise` leaves them.
+fn build_dir(name: &str, results: Option<&str>) -> PathBuf {
+    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join("fixed_points").join(name);
+    let _ = std::fs::remove_dir_all(&build);
+    let folder = build.join("results").join("tt_025C_1v80");
+    std::fs::create_dir_all(&folder).unwrap();
+    if let Some(text) = results {
+        std::fs::write(folder.join(format!("{CELL}.json")), text).unwrap();
+    }
+    build
+}
+
+fn results() -> CellResult {
+    let text = std::fs::read_to_string(case("hand_cell.json")).unwrap();
+    serde_json::from_str(&text).unwrap()
+}
+
+fn judge(text: &str, result: &CellResult) -> CellReport {
+    let mut reports = judge_library(text, &tt(), std::slice::from_ref(result)).unwrap();
+    assert_eq!(reports.len(), 1);
+    reports.remove(0)
+}
+
+fn row<'a>(report: &'a CellReport, table: &str, slew_ns: f64, load_pf: f64) -> &'a PointRow {
+    let found: Vec<&PointRow> =
+        report.rows.iter().filter(|row| row.table == table && row.slew_ns == slew_ns && row.load_pf == load_pf).collect();
+    assert_eq!(found.len(), 1, "{table} at {slew_ns} ns, {load_pf} pF");
+    found[0]
+}
+
+/// Sets the slowest state's delay at one fixed point of a sweep, keeping the other states faster.
+fn set_delay(result: &mut CellResult, sweep: usize, i: usize, j: usize, value: f64) {
+    let states = &mut result.sweeps[sweep].states;
+    let delays: Vec<f64> = states.iter().map(|state| state.fixed_delay[i][j]).collect();
+    let slowest = slowest(&delays).unwrap();
+    for state in states.iter_mut() {
+        state.fixed_delay[i][j] = 0.8 * value;
+    }
+    states[slowest].fixed_delay[i][j] = value;
+}
+
+fn remove_table(text: &str, name: &str) -> String {
+    let start = text.find(&format!("                {name} (")).unwrap();
+    let end = start + text[start..].find("                }\n").unwrap() + "                }\n".len();
+    format!("{}{}", &text[..start], &text[end..])
+}
+
+fn table_text(text: &str, name: &str) -> String {
+    let start = text.find(&format!("                {name} (")).unwrap();
+    let end = start + text[start..].find("                }\n").unwrap() + "                }\n".len();
+    text[start..end].to_string()
+}
+
+fn fails(text: &str, result: &CellResult) -> String {
+    match judge_library(text, &tt(), std::slice::from_ref(result)) {
+        Ok(_) => panic!("accepted:\n{text}"),
+        Err(error) => format!("{error:#}"),
+    }
+}
+
+// the hand-made case
+
+#[test]
+fn hand_made_case_passes() {
+    let report = judge(&library(), &results());
+    assert_eq!(report.rows.len(), 16);
+    assert!(report.passed(), "{}", report.line());
+    let worst = worst_point(&report.rows).unwrap();
+    assert_eq!((worst.table.as_str(), worst.slew_ns, worst.load_pf), ("cell_fall", 0.6, 0.06));
+    assert_eq!(
+        report.line(),
+        "pass hand_cell: worst fixed point A combinational cell_fall at 0.6000 ns, 0.06000 pF: -3.00% (-3.02 ps, allowed 5.04 ps)"
+    );
+}
+
+#[test]
+fn one_point_against_a_hand_calculation() {
+    // cell_rise in the last interval of both axes, a third of the way in:
+    // (4/9) 0.08 + (2/9) 0.13 + (2/9) 0.15 + (1/9) 0.23 = 1.11/9 ns against 0.125 ns simulated
+    let report = judge(&library(), &results());
+    let point = row(&report, "cell_rise", 0.6, 0.06);
+    assert!((point.table_ns - 1.11 / 9.0).abs() < 1e-12);
+    assert_eq!(point.simulated_ns, 0.125);
+    assert!((point.error_pct() - 100.0 * (1.11 / 9.0 - 0.125) / 0.125).abs() < 1e-9);
+    assert!((point.error_pct() + 4.0 / 3.0).abs() < 1e-9);
+}
+
+#[test]
+fn slowest_state_and_its_own_slew() {
+    // at 0.2 ns, 0.02 pF the second state is the slower one, and the first has the larger slew
+    let report = judge(&library(), &results());
+    assert_eq!(row(&report, "cell_rise", 0.2, 0.02).simulated_ns, 0.0374);
+    assert_eq!(row(&report, "rise_transition", 0.2, 0.02).simulated_ns, 0.05051);
+    assert_eq!(row(&report, "cell_rise", 0.2, 0.06).simulated_ns, 0.08277);
+    assert_eq!(row(&report, "rise_transition", 0.2, 0.06).simulated_ns, 0.10458);
+
+    let mut reversed = results();
+    for sweep in &mut reversed.sweeps {
+        sweep.states.reverse();
+    }
+    assert_eq!(judge(&library(), &reversed).rows, report.rows);
+}
+
+#[test]
+fn slowest_in_both_orders() {
+    assert_eq!(slowest(&[0.1, 0.3, 0.2]), Some(1));
+    assert_eq!(slowest(&[0.3, 0.1]), Some(0));
+    assert_eq!(slowest(&[0.1, 0.3]), Some(1));
+    assert_eq!(slowest(&[]), None);
+}
+
+// bound
+
+#[test]
+fn just_past_five_percent_fails() {
+    let table = 1.11 / 9.0;
+    for (simulated, passes) in [
+        (table / 1.0501, false),
+        (table / 1.0499, true),
+        (table / 0.9499, false),
+        (table / 0.9501, true),
+    ] {
+        let mut result = results();
+        set_delay(&mut result, 0, 1, 1, simulated);
+        let report = judge(&library(), &result);
+        assert!(row(&report, "cell_rise", 0.6, 0.06).allowed_ns() > 0.002);
+        assert_eq!(report.passed(), passes, "{}", report.line());
+        if !passes {
+            assert!(report.line().starts_with("FAIL hand_cell: worst fixed point A combinational cell_rise at 0.6000 ns, 0.06000 pF"));
+        }
+    }
+}
+
+#[test]
+fn just_past_two_ps_fails() {
+    let table = 0.34 / 9.0;
+    for (simulated, passes) in [
+        (table - 0.00201, false),
+        (table - 0.00199, true),
+        (table + 0.00201, false),
+        (table + 0.00199, true),
+    ] {
+        let mut result = results();
+        set_delay(&mut result, 0, 0, 0, simulated);
+        let report = judge(&library(), &result);
+        assert_eq!(row(&report, "cell_rise", 0.2, 0.02).allowed_ns(), 0.002);
+        assert_eq!(report.passed(), passes, "{}", report.line());
+    }
+}
+
+fn point(simulated_ns: f64, table_ns: f64) -> PointRow {
+    PointRow {
+        related_pin: "A".into(),
+        timing_type: "combinational".into(),
+        table: "cell_rise".into(),
+        slew_ns: 0.2,
+        load_pf: 0.02,
+        simulated_ns,
+        table_ns,
+    }
+}
+
+#[test]
+fn worst_point_in_both_orders() {
+    // 15% on a 10 ps delay uses 75% of its 2 ps floor, and 4% on 1 ns uses 80% of its bound
+    let small = point(0.010, 0.0115);
+    let large = point(1.0, 0.96);
+    for rows in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+        assert_eq!(worst_point(&rows), Some(&large));
+    }
+    let missing = point(f64::NAN, 0.1);
+    for rows in [[missing.clone(), large.clone()], [large.clone(), missing.clone()]] {
+        assert!(worst_point(&rows).unwrap().simulated_ns.is_nan());
+    }
+    assert_eq!(worst_point(&[]), None);
+    assert!(!missing.passed());
+    assert!(!CellReport { cell: CELL.into(), rows: Vec::new() }.passed());
+}
+
+// interpolation
+
+#[test]
+fn interpolation_off_the_grid_in_both_axes() {
+    let mut result = results();
+    result.sweeps[0].fixed_1 = vec![0.05, 1.3];
+    result.sweeps[0].fixed_2 = vec![0.005, 0.13];
+    let report = judge(&library(), &result);
+
+    // below both axes, a sixth of the first interval out: ((49) 0.02 - (7) 0.04 - (7) 0.05 + 0.08) / 36
+    assert!((row(&report, "cell_rise", 0.05, 0.005).table_ns - 0.43 / 36.0).abs() < 1e-12);
+    // above both axes, half the last interval out: 0.25 (0.08) - 0.75 (0.13) - 0.75 (0.15) + 2.25 (0.23)
+    assert!((row(&report, "cell_rise", 1.3, 0.13).table_ns - 0.3275).abs() < 1e-12);
+    // below in slew and above in load, and the reverse
+    assert!((row(&report, "cell_rise", 0.05, 0.13).table_ns - 0.1325).abs() < 1e-12);
+    assert!((row(&report, "cell_rise", 1.3, 0.005).table_ns - 0.22 / 3.0).abs() < 1e-12);
+}
+
+// missing, doubled and misnamed tables
+
+#[test]
+fn missing_table_fails() {
+    let error = fails(&remove_table(&library(), "rise_transition"), &results());
+    assert!(error.contains("0 rise_transition tables"), "{error}");
+}
+
+#[test]
+fn table_present_twice_fails() {
+    let text = library();
+    let doubled = text.replacen(&table_text(&text, "cell_fall"), &table_text(&text, "cell_fall").repeat(2), 1);
+    let error = fails(&doubled, &results());
+    assert!(error.contains("2 cell_fall tables"), "{error}");
+}
+
+#[test]
+fn swapped_table_name_fails() {
+    // the rising sweep's slew table written as fall_transition
+    let text = library().replace("rise_transition (", "fall_transition (");
+    fails(&text, &results());
+
+    // and the same with the rising sweep alone, so no name is doubled
+    let mut rising = results();
+    rising.sweeps.retain(|sweep| sweep.output_rises);
+    let alone = remove_table(&remove_table(&library(), "cell_fall"), "fall_transition");
+    assert_eq!(judge(&alone, &rising).rows.len(), 8);
+    let error = fails(&alone.replace("rise_transition (", "fall_transition ("), &rising);
+    assert!(error.contains("0 rise_transition tables"), "{error}");
+    let error = fails(&alone.replace("cell_rise (", "cell_fall ("), &rising);
+    assert!(error.contains("0 cell_rise tables"), "{error}");
+}
+
+#[test]
+fn table_without_a_sweep_fails() {
+    let mut rising = results();
+    rising.sweeps.retain(|sweep| sweep.output_rises);
+    let error = fails(&library(), &rising);
+    assert!(error.contains("cell_fall table that no sweep accounts for"), "{error}");
+
+    let text = library();
+    let extra = format!(
+        "            timing () {{\n{}                related_pin : \"B\";\n                timing_sense : \"negative_unate\";\n                timing_type : \"combinational\";\n            }}\n",
+        table_text(&text, "cell_rise")
+    );
+    let with_b = text.replacen("            timing () {\n", &format!("{extra}            timing () {{\n"), 1);
+    let error = fails(&with_b, &results());
+    assert!(error.contains("related to B"), "{error}");
+}
+
+#[test]
+fn missing_group_or_cell_fails() {
+    let text = library();
+    for (from, to) in [
+        ("timing_sense : \"negative_unate\"", "timing_sense : \"positive_unate\""),
+        ("related_pin : \"A\"", "related_pin : \"B\""),
+        ("timing_type : \"combinational\"", "timing_type : \"three_state_enable\""),
+        ("                timing_type : \"combinational\";\n", ""),
+        ("pin (\"Y\")", "pin (\"Z\")"),
+        ("cell (\"hand_cell\")", "cell (\"other_cell\")"),
+    ] {
+        assert!(text.contains(from), "{from}");
+        fails(&text.replace(from, to), &results());
+    }
+    let twice = text.replacen("timing () {", "timing () {\n                related_pin : \"A\";", 1);
+    fails(&twice, &results());
+}
+
+#[test]
+fn cell_without_results_in_the_library_fails() {
+    let text = library();
+    let start = text.find("    cell (").unwrap();
+    let end = text.rfind("}\n").unwrap();
+    let other = text[start..end].replace("cell (\"hand_cell\")", "cell (\"other_cell\")");
+    let both = format!("{}{other}}}\n", &text[..end]);
+    let error = fails(&both, &results());
+    assert!(error.contains("other_cell"), "{error}");
+}
+
+// garbled input
+
+#[test]
+fn garbled_numbers_fail() {
+    let text = library();
+    for (from, to) in [
+        ("\"0.04, 0.08, 0.15\"", "\"0.04, 0.0.8, 0.15\""),
+        ("\"0.04, 0.08, 0.15\"", "\"0.04, nan, 0.15\""),
+        ("\"0.04, 0.08, 0.15\"", "\"0.04, , 0.15\""),
+        ("\"0.04, 0.08, 0.15\"", "\"0.04, 0.08\""),
+        ("\"0.04, 0.08, 0.15\", \\", "0.04, 0.08, 0.15, \\"),
+        ("\"0.05, 0.09, 0.18\", \\\n                        \"0.09, 0.14, 0.25\"", "\"0.05, 0.09, 0.18\""),
+        ("index_1(\"0.1, 0.4, 1.0\")", "index_1(\"0.4, 0.1, 1.0\")"),
+        ("index_2(\"0.01, 0.04, 0.1\")", "index_2(\"0.01, 0.04, 0.1x\")"),
+        ("index_2(\"0.01, 0.04, 0.1\")", "index_2(\"0.01\")"),
+        ("index_2(\"0.01, 0.04, 0.1\");\n", ""),
+        ("nom_voltage : 1.8000000000", "nom_voltage : 1.8V"),
+        ("time_unit : \"1ns\"", "time_unit : \"1ps\""),
+        ("capacitive_load_unit(1.0000000000, \"pf\")", "capacitive_load_unit(1.0000000000, \"ff\")"),
+        ("values(\"0.03, 0.07, 0.16\", \\", "values(\"0.03, 0.07, 0.16\" \\"),
+        ("    cell (\"hand_cell\") {\n", "    cell (\"hand_cell\") {\n    }\n"),
+    ] {
+        assert!(text.contains(from), "{from}");
+        fails(&text.replacen(from, to, 1), &results());
+    }
+}
+
+#[test]
+fn garbled_results_fail() {
+    let changes: [fn(&mut CellResult); 9] = [
+        |result| result.sweeps[0].states[1].fixed_delay[0][1] = f64::NAN,
+        |result| result.sweeps[1].states[0].fixed_transition[1][1] = -0.01,
+        |result| result.sweeps[1].states[0].fixed_transition[1][1] = f64::INFINITY,
+        |result| {
+            result.sweeps[0].states[0].fixed_delay[1].pop();
+        },
+        |result| result.sweeps[0].fixed_2.push(0.08),
+        |result| result.sweeps[0].fixed_1[0] = -0.2,
+        |result| result.sweeps[0].states.clear(),
+        |result| result.sweeps.clear(),
+        |result| result.sweeps[1].output_rises = true,
+    ];
+    for (index, change) in changes.iter().enumerate() {
+        let mut result = results();
+        change(&mut result);
+        assert!(judge_library(&library(), &tt(), &[result]).is_err(), "change {index}");
+    }
+}
+
+#[test]
+fn library_of_another_corner_fails() {
+    let ss = Corner {
+        name: "ss_100C_1v60".into(),
+        process: "ss".into(),
+        vdd: 1.6,
+        temp: 100.0,
+    };
+    let error = judge_library(&library(), &ss, &[results()]).unwrap_err();
+    assert!(format!("{error:#}").contains("corner ss_100C_1v60"), "{error:#}");
+    fails(&library().replace("nom_temperature : 25.000000000", "nom_temperature : 100.00000000"), &results());
+}
+
+// files
+
+#[test]
+fn from_files_in_a_build_folder() {
+    let text = std::fs::read_to_string(case("hand_cell.json")).unwrap();
+    let build = build_dir("files", Some(&text));
+    let reports = check_fixed_points(&tt(), &case("hand_cell.lib"), &build, &[CELL.to_string()]).unwrap();
+    assert_eq!(reports.len(), 1);
+    assert!(reports[0].passed());
+}
+
+#[test]
+fn missing_or_garbled_files_fail() {
+    let lib = case("hand_cell.lib");
+    let cells = [CELL.to_string()];
+    assert!(check_fixed_points(&tt(), &lib, &build_dir("no_results", None), &cells).is_err());
+
+    let text = std::fs::read_to_string(case("hand_cell.json")).unwrap();
+    let cut = &text[..text.len() / 2];
+    assert!(check_fixed_points(&tt(), &lib, &build_dir("cut_results", Some(cut)), &cells).is_err());
+
+    let build = build_dir("no_lib", Some(&text));
+    assert!(check_fixed_points(&tt(), &case("nokit.lib"), &build, &cells).is_err());
+    let twice = [CELL.to_string(), CELL.to_string()];
+    assert!(check_fixed_points(&tt(), &lib, &build, &twice).is_err());
+}
