@@ -164,12 +164,12 @@ fn write_corner(config_path: &Path, config: &Config, corner_name: &str, cells: &
                 ));
             }
         }
-        let missed: Vec<_> = written.tables.iter().flat_map(|t| t.fixed.iter().filter(|p| !p.passed()).map(move |p| (t, p))).collect();
-        if let Some((table, point)) = missed.first() {
+        let missed = written.tables.iter().flat_map(|t| t.fixed.iter()).filter(|p| !p.passed()).count();
+        if missed > 0 {
+            let (table, point) = library::worst_fixed(&written.tables).context("a missed fixed point and no worst one")?;
             misses.push(format!(
-                "{cell}/{corner_name}: misses its fixed point, {}; {} of its fixed points miss",
-                library::describe(table, point),
-                missed.len()
+                "{cell}/{corner_name}: misses its fixed points, worst {}; {missed} of its fixed points miss",
+                library::describe(table, point)
             ));
             continue;
         }

@@ -31,8 +31,8 @@ fn sweep(output_rises: bool) -> SweepResult {
         timing_type: "combinational".into(),
         timing_sense: "negative_unate".into(),
         output_rises,
-        kit_index_1: KIT_1.to_vec(),
-        kit_index_2: KIT_2.to_vec(),
+        grid_1: KIT_1.to_vec(),
+        grid_2: KIT_2.to_vec(),
         states: vec![StateResult {
             side: Vec::new(),
             delay: on(&lattice_1, &lattice_2, delay),
