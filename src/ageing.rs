@@ -513,6 +513,28 @@ dvt_ref_mv = 18.1
     }
 
     #[test]
+    fn bus_reaches_through_a_source_terminal_only_nets_joined_to_z() {
+        let text = include_str!("../tests/cases/ageing/einvn_split_enable.sp");
+        let model =
+            CellModel::from_subckt(read_subckt(text, "einvn_split_enable").unwrap()).unwrap();
+        for (a, reached) in [(true, vec!["Z", "n1"]), (false, vec!["Z"])] {
+            let vector = [("A".to_string(), a), ("TE_B".to_string(), true)];
+            let levels = model.evaluate(&vector).unwrap();
+            for bus in [Level::One, Level::Zero] {
+                let mut expected = levels.clone();
+                for net in &reached {
+                    expected.insert(net.to_string(), bus);
+                }
+                assert_eq!(
+                    bus_levels(&model, &levels, bus),
+                    expected,
+                    "A={a} bus {bus:?}"
+                );
+            }
+        }
+    }
+
+    #[test]
     fn probability_limits() {
         for value in [0.0, 0.5, 1.0] {
             assert!(check_probability(value).is_ok());

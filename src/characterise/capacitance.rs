@@ -5,7 +5,7 @@ use std::path::Path;
 use crate::cell::{CellModel, Level};
 use crate::config::{self, Corner};
 use crate::sim::deck::{self, spice_number};
-use crate::sim::runner;
+use crate::sim::runner::{self, RunLog};
 
 /// Ramp of the capacitance runs, 20% to 80%.
 pub const RAMP_SLEW_NS: f64 = 0.053;
@@ -55,6 +55,14 @@ fn all_states(pins: &[&String]) -> Vec<Vec<(String, bool)>> {
         .collect()
 }
 
+/// Capacitance deck of one pin, rendered and ready to run.
+pub struct PinDeck {
+    pub pin: String,
+    pub text: String,
+    pub vdd: f64,
+    pub runs: usize,
+}
+
 pub fn measure_pin(
     model: &CellModel,
     pin: &str,
@@ -63,6 +71,17 @@ pub fn measure_pin(
     subckt_file: &Path,
     run_dir: &Path,
 ) -> Result<PinCapacitance> {
+    let deck = pin_deck(model, pin, states, corner, subckt_file)?;
+    run_pin_deck(&deck, subckt_file, run_dir)
+}
+
+pub fn pin_deck(
+    model: &CellModel,
+    pin: &str,
+    states: &[Vec<(String, bool)>],
+    corner: &Corner,
+    subckt_file: &Path,
+) -> Result<PinDeck> {
     let vdd = corner.vdd;
     let ramp_ns = RAMP_SLEW_NS / 0.6;
     let ramp_start = 0.1;
@@ -101,26 +120,36 @@ pub fn measure_pin(
         states => state_values,
     };
     let text = deck::render("capacitance.sp.j2", context)?;
-    let dir = run_dir.join(format!("capacitance_{pin}"));
+    Ok(PinDeck { pin: pin.to_string(), text, vdd, runs: states.len() * 2 })
+}
+
+/// Runs the deck in its own folder, or reuses the stored result of an unchanged deck.
+fn run_pin_deck(deck: &PinDeck, subckt_file: &Path, run_dir: &Path) -> Result<PinCapacitance> {
+    let dir = run_dir.join(format!("capacitance_{}", deck.pin));
     std::fs::create_dir_all(&dir)?;
     let local = dir.join(subckt_file.file_name().unwrap());
     std::fs::copy(subckt_file, &local)?;
-    let hash = deck::deck_hash(&text, &[&local])?;
+    let hash = deck::deck_hash(&deck.text, &[&local])?;
     let cached = dir.join("result.json");
     if let Some(result) = super::sweep::reuse::<PinCapacitance>(&cached, &hash) {
         return Ok(result);
     }
-    let log = runner::run_deck(&dir, "capacitance", &text)?;
+    let log = runner::run_deck(&dir, "capacitance", &deck.text)?;
+    let result = read_pin_log(deck, &log, hash)?;
+    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    Ok(result)
+}
+
+fn read_pin_log(deck: &PinDeck, log: &RunLog, hash: String) -> Result<PinCapacitance> {
+    let pin = &deck.pin;
     let printed = log.points(&["charge"])?;
-    if printed.len() != states.len() * 2 {
-        bail!("{}: {} capacitance points expected, {} printed", log.deck.display(), states.len() * 2, printed.len());
+    if printed.len() != deck.runs {
+        bail!("{}: {} capacitance points expected, {} printed", log.deck.display(), deck.runs, printed.len());
     }
 
     let ((rise_f, rise_state), (fall_f, fall_state)) =
-        largest_per_edge(&printed, vdd).with_context(|| format!("{}: pin {pin}", log.deck.display()))?;
-    let result = PinCapacitance { pin: pin.to_string(), rise_pf: rise_f * 1e12, fall_pf: fall_f * 1e12, rise_state, fall_state, deck_hash: hash };
-    std::fs::write(&cached, serde_json::to_string(&result)?)?;
-    Ok(result)
+        largest_per_edge(&printed, deck.vdd).with_context(|| format!("{}: pin {pin}", log.deck.display()))?;
+    Ok(PinCapacitance { pin: pin.clone(), rise_pf: rise_f * 1e12, fall_pf: fall_f * 1e12, rise_state, fall_state, deck_hash: hash })
 }
 
 impl super::sweep::HasHash for PinCapacitance {
@@ -172,6 +201,39 @@ mod tests {
             let ((rise, rise_state), (fall, fall_state)) = largest_per_edge(&printed, 1.8).unwrap();
             assert!((rise - 2e-15).abs() < 1e-24 && rise_state == "B=1");
             assert!((fall - 2e-15).abs() < 1e-24 && fall_state == "B=0");
+        }
+    }
+
+    #[test]
+    fn zero_charge_fails_on_either_edge() {
+        assert!(largest_per_edge(&[run("B=0", "rise", 0.0), run("B=0", "fall", 1e-15)], 1.8).is_err());
+        assert!(largest_per_edge(&[run("B=0", "rise", -1e-15), run("B=0", "fall", 0.0)], 1.8).is_err());
+        assert!(largest_per_edge(&[run("B=0", "rise", -1e-21), run("B=0", "fall", 1e-21)], 1.8).is_ok());
+    }
+
+    #[test]
+    fn deck_ramp_is_53_ps_between_20_and_80_percent() {
+        let subckt = crate::cell::read_kit_subckt("sky130_fd_sc_hd__einvn_1").unwrap();
+        let model = CellModel::from_subckt(subckt).unwrap();
+        let corner = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let (pin, states) = measured_pins(&model).unwrap().into_iter().find(|(pin, _)| pin == "A").unwrap();
+        let deck = pin_deck(&model, &pin, &states, &corner, Path::new("sky130_fd_sc_hd__einvn_1.sp")).unwrap();
+
+        // time and level pairs of each run: 0, ramp start, ramp end
+        let ramps: Vec<Vec<f64>> = deck
+            .text
+            .lines()
+            .filter_map(|line| line.strip_prefix("alter @VA[pwl] = ["))
+            .map(|rest| rest.trim_end_matches(']').split_whitespace().map(|token| token.parse().unwrap()).collect())
+            .collect();
+        assert_eq!(ramps.len(), 4);
+        assert_eq!(deck.runs, 4);
+        for (index, pwl) in ramps.iter().enumerate() {
+            assert_eq!(pwl.len(), 6, "{pwl:?}");
+            let (start, end) = if index % 2 == 0 { (0.0, 1.8) } else { (1.8, 0.0) };
+            assert_eq!([pwl[1], pwl[3], pwl[5]], [start, start, end], "{pwl:?}");
+            let slew = (pwl[4] - pwl[2]) * 0.6;
+            assert!((slew - 53e-12).abs() < 1e-15, "20 to 80% ramp of {slew} s");
         }
     }
 
