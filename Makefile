@@ -49,7 +49,8 @@ sample-commit: sample
 	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib lib/sample/
 
 own-checks: build
-	$(BIN) check fixed-points --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD)
+	$(BIN) check fixed-points --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
+	    --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib
 	for corner in $(CORNERS); do \
 	    $(BIN) check path --corner $$corner --lib lib/scaledlib_hd__$$corner.lib; \
 	    $(BIN) check capacitance --corner $$corner --lib lib/scaledlib_hd__$$corner.lib \
