@@ -9,7 +9,9 @@ This part characterises sky130_fd_sc_hd__einvn_1 and sky130_fd_sc_hd__nor3_1 at 
 | command | what it does |
 |---|---|
 | `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib (same as `make libs`) |
-| `make check` | the tests: cargo test, the CI sample rebuilt from nothing, the project's own checks and `signoff run signoff/fresh.toml` |
+| `make check` | the tests: cargo test, the main job on one cell, the CI sample rebuilt from nothing, the project's own checks and `signoff run signoff/fresh.toml` |
+
+`make run` takes CONFIG, BUILD (results and run folders), LIB (the libraries) and RESULTS (the fixed-point reports, doc/results by default). `make check` runs it on tests/cases/run/nor3_1.toml into build/main, so the committed lib/ and doc/ are left alone.
 
 The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`. `--jobs N` sets how many ngspice processes run at once, each on one thread.
 
@@ -18,13 +20,21 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib run [CONFIG]` | config, kit files | every configured corner into lib/, results and reports into build/ |
 | `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/ |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
-| `scaledlib check fixed-points\|path\|capacitance\|pending` | results, libraries | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|path\|capacitance\|pending` | results, libraries | the project's own checks, non-zero exit on a miss |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run signoff/fresh.toml` whole on what it has just built, and the last line that it prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of unmet figures, and no release is made while that list holds a row. The specification part of the configuration (signoff/fresh.limits.toml) is locked and included unchanged.
 
-signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge: the fixed points of every table, a timed path against a transistor-level run, pin capacitance against a second method, and the rule that no accuracy check stands in signoff/pending.
+signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
+
+| check | compared with | bound |
+|---|---|---|
+| fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values | 5% or 2 ps |
+| three-state | each delay and slew table of a three-state output at one grid point and one point between grid points, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
+| path | OpenSTA's arrival through einvn_1, nor3_1 and einvn_1 (tests/cases/paths/) against ngspice at transistor level | 10% |
+| capacitance | an input pin, and a three-state output with its driver off, charged through a known resistor at every given input state, the largest per edge | 10% |
+| pending | signoff/pending holds no accuracy check | none |
 
 ## Method
 
@@ -44,7 +54,7 @@ Thresholds, slew derate, units and operating conditions are read from the kit's 
 | pin capacitance | a ramp of 53 ps (20% to 80%) on the pin, every other input at each of its states, no output load | charge drawn from the pin's source over VDD, rise and fall apart, the largest over states; `capacitance` is their mean |
 | three-state output capacitance | the driver is disabled (TE_B=1) and the ramp is applied to the output pin | as pin capacitance |
 
-The load index is the total capacitance of the output net, as OpenSTA computes it and as in the kit's tables. OpenSTA adds an output pin's own `capacitance` to that total, so a three-state output (einvn_1 Z), which must carry its capacitance with the driver off, is loaded in each run with the index less its own measured capacitance of that edge. Outputs without a capacitance are loaded with the index itself. signoff loads Z with the bare index, which is why its einvn_1 delay and slew items stand in signoff/pending as tool rows, with the fixed-point and timed-path checks standing in.
+The load index is the total capacitance of the output net, as OpenSTA computes it and as in the kit's tables. OpenSTA adds an output pin's own `capacitance` to that total, and a three-state output (einvn_1 Z) must carry its capacitance with the driver off. Such an output is loaded with an external capacitor, and its index is that capacitor plus its own measured capacitance of that edge. The external loads are the kit's index less the kit's first index plus 0.5 fF, so the smallest is 0.5 fF, as in the kit, and no load goes negative where the measured capacitance exceeds the kit's first index (ebufn_8 at tt: 12.73 fF against 10.25 fF). The lattice is built on the external loads. Outputs without a capacitance are loaded with the index itself. signoff loads Z with the bare index, which is why its einvn_1 delay and slew items stand in signoff/pending as tool rows, with the three-state, fixed-point and timed-path checks standing in.
 
 Every transient uses `method=gear` and a maximum time step of 1 ps. Leakage and internal power are not characterised, so the libraries hold no power tables.
 
@@ -80,5 +90,5 @@ The fixed points of every table are listed in doc/results/, generated by `make l
 | lib/ | the written libraries, lib/sample/ for CI |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | sta/ | Tcl for OpenSTA |
-| tests/ | Rust tests; tests/cases/ for inputs written here |
+| tests/ | Rust tests; tests/cases/ for inputs written here (testbenches, cases, configurations) |
 | doc/ | design_review.rst, doc/results/ with the reports of `make libs` |
