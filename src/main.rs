@@ -94,9 +94,23 @@ enum Check {
         cell: String,
         #[arg(long)]
         pin: String,
-        /// other inputs, as PIN=0 or PIN=1
-        #[arg(long, value_delimiter = ',')]
+        /// one side state of the other inputs, as PIN=0,PIN=1; may be given once per state
+        #[arg(long)]
         side: Vec<String>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// three-state output tables against a hand-written testbench, within 5% or 2 ps
+    ThreeState {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        cell: String,
+        /// default: tests/cases/threestate/CELL.sp
+        #[arg(long)]
+        testbench: Option<PathBuf>,
         #[command(flatten)]
         common: Common,
     },
@@ -314,21 +328,39 @@ fn run_check(check: Check) -> Result<()> {
         Check::Capacitance { corner, lib, cell, pin, side, common } => {
             let config = Config::load(&common.config)?;
             let corner = config.corner(&corner)?;
-            let mut levels = Vec::new();
-            for entry in &side {
-                let (name, value) = entry.split_once('=').with_context(|| format!("side state '{entry}' is not PIN=0 or PIN=1"))?;
-                let high = match value {
-                    "0" => false,
-                    "1" => true,
-                    _ => bail!("side state '{entry}' is not PIN=0 or PIN=1"),
-                };
-                levels.push((name.to_string(), high));
+            let mut states = Vec::new();
+            for state in &side {
+                let mut levels = Vec::new();
+                for entry in state.split(',') {
+                    let (name, value) = entry.split_once('=').with_context(|| format!("side state '{entry}' is not PIN=0 or PIN=1"))?;
+                    let high = match value {
+                        "0" => false,
+                        "1" => true,
+                        _ => bail!("side state '{entry}' is not PIN=0 or PIN=1"),
+                    };
+                    levels.push((name.to_string(), high));
+                }
+                states.push(levels);
+            }
+            if states.is_empty() {
+                states.push(Vec::new());
             }
             let dir = common.build.join("checks").join("capacitance").join(&corner.name);
-            let report = scaledlib::checks::capacitance::capacitance_by_rc(corner, &lib, &cell, &pin, &levels, &dir)?;
+            let report = scaledlib::checks::capacitance::capacitance_by_rc(corner, &lib, &cell, &pin, &states, &dir)?;
             println!("{}", report.table());
             if !report.passed() {
                 bail!("capacitance of {cell} {pin} misses by {:.2}% (bound {}%)", report.worst_pct, report.bound_pct);
+            }
+        }
+        Check::ThreeState { corner, lib, cell, testbench, common } => {
+            let config = Config::load(&common.config)?;
+            let corner = config.corner(&corner)?;
+            let testbench = testbench.unwrap_or_else(|| Path::new("tests/cases/threestate").join(format!("{cell}.sp")));
+            let dir = common.build.join("checks").join("three-state").join(&corner.name).join(&cell);
+            let report = scaledlib::checks::threestate::three_state_tables(corner, &lib, &cell, &testbench, &dir)?;
+            println!("{}", report.table());
+            if !report.passed() {
+                bail!("three-state tables of {cell} at {} miss: {}", corner.name, report.describe_worst());
             }
         }
         Check::Pending { file } => {

@@ -1,6 +1,9 @@
 use std::path::{Path, PathBuf};
 
-use scaledlib::checks::capacitance::{self, CapacitanceRow, capacitance_by_rc, charge_by_rc, judge_capacitance, liberty_capacitance};
+use scaledlib::checks::capacitance::{
+    self, CapacitanceRow, Charge, StateCharge, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance, largest,
+    liberty_capacitance, state_label,
+};
 use scaledlib::checks::path::{PathRow, judge_path, parse_arrivals, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::Corner;
@@ -22,6 +25,10 @@ fn run_dir(name: &str) -> PathBuf {
 
 fn case(path: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(path)
+}
+
+fn committed_tt_lib() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/scaledlib_hd__tt_025C_1v80.lib")
 }
 
 // timed path
@@ -148,6 +155,7 @@ fn capacitance_row(edge: &str, error_pct: f64) -> CapacitanceRow {
         cell: "sky130_fd_sc_hd__einvn_1".into(),
         pin: "A".into(),
         edge: edge.into(),
+        state: "TE_B=0".into(),
         liberty_ff: 2.0 * (1.0 + error_pct / 100.0),
         rc_ff: 2.0,
         error_pct,
@@ -156,12 +164,12 @@ fn capacitance_row(edge: &str, error_pct: f64) -> CapacitanceRow {
 
 #[test]
 fn capacitance_just_past_the_bound_fails() {
-    assert!(!judge_capacitance(vec![capacitance_row("rise", 10.01), capacitance_row("fall", 1.0)]).passed());
+    assert!(!judge_capacitance(vec![capacitance_row("rise", 10.01), capacitance_row("fall", 1.0)], Vec::new()).passed());
 }
 
 #[test]
 fn capacitance_just_inside_the_bound_passes() {
-    assert!(judge_capacitance(vec![capacitance_row("rise", 9.99), capacitance_row("fall", 1.0)]).passed());
+    assert!(judge_capacitance(vec![capacitance_row("rise", 9.99), capacitance_row("fall", 1.0)], Vec::new()).passed());
 }
 
 #[test]
@@ -170,7 +178,7 @@ fn capacitance_worst_in_both_orders() {
         vec![capacitance_row("rise", 2.0), capacitance_row("fall", 11.0)],
         vec![capacitance_row("rise", 11.0), capacitance_row("fall", 2.0)],
     ] {
-        let report = judge_capacitance(rows);
+        let report = judge_capacitance(rows, Vec::new());
         assert_eq!(report.worst_pct, 11.0);
         assert!(!report.passed());
     }
@@ -178,9 +186,9 @@ fn capacitance_worst_in_both_orders() {
         vec![capacitance_row("rise", 2.0), capacitance_row("fall", 7.0)],
         vec![capacitance_row("rise", 7.0), capacitance_row("fall", 2.0)],
     ] {
-        assert_eq!(judge_capacitance(rows).worst_pct, 7.0);
+        assert_eq!(judge_capacitance(rows, Vec::new()).worst_pct, 7.0);
     }
-    assert!(!judge_capacitance(Vec::new()).passed());
+    assert!(!judge_capacitance(Vec::new(), Vec::new()).passed());
 }
 
 const LIBERTY: &str = r#"library ("demo") {
@@ -237,11 +245,76 @@ fn garbled_or_missing_liberty_capacitance_fails() {
     assert!(liberty_capacitance(LIBERTY, &tt(), cell, "B").is_err());
 }
 
+fn state(name: &str, rise_ff: f64, fall_ff: f64) -> StateCharge {
+    StateCharge {
+        state: name.into(),
+        charge: Charge { rise_ff, fall_ff },
+    }
+}
+
+#[test]
+fn largest_charge_over_states_in_both_orders() {
+    let first = state("A=0,TE_B=1", 1.60, 1.49);
+    let second = state("A=1,TE_B=1", 1.55, 1.52);
+    for states in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+        let [rise, fall] = largest(&states).unwrap();
+        assert_eq!(rise, ("A=0,TE_B=1".to_string(), 1.60));
+        assert_eq!(fall, ("A=1,TE_B=1".to_string(), 1.52));
+    }
+    let third = state("A=1,TE_B=0", 1.58, 1.51);
+    for states in [
+        vec![first.clone(), second.clone(), third.clone()],
+        vec![third.clone(), second.clone(), first.clone()],
+        vec![second.clone(), third.clone(), first.clone()],
+    ] {
+        let [rise, fall] = largest(&states).unwrap();
+        assert_eq!((rise.1, fall.1), (1.60, 1.52));
+    }
+    assert!(largest(&[]).is_err());
+    assert!(largest(&[first.clone(), state("A=1,TE_B=1", f64::NAN, 1.5)]).is_err());
+}
+
+#[test]
+fn state_labels() {
+    assert_eq!(state_label(&[("A".to_string(), false), ("TE_B".to_string(), true)]), "A=0,TE_B=1");
+    assert_eq!(state_label(&[]), "none");
+}
+
+#[test]
+fn charge_into_capacitance() {
+    // 3.6 fC over 1.8 V, drawn on the rise (negative into the source) and returned on the fall
+    let charge = capacitance_from_charge(-3.6e-15, 3.6e-15, 1.8).unwrap();
+    assert!((charge.rise_ff - 2.0).abs() < 1e-12 && (charge.fall_ff - 2.0).abs() < 1e-12, "{charge:?}");
+    let charge = capacitance_from_charge(-1.8e-15, 5.4e-15, 1.8).unwrap();
+    assert!((charge.rise_ff - 1.0).abs() < 1e-12 && (charge.fall_ff - 3.0).abs() < 1e-12, "{charge:?}");
+}
+
+#[test]
+fn zero_or_wrong_signed_charge_fails() {
+    for (rise, fall) in [
+        (0.0, 3.6e-15),
+        (-3.6e-15, 0.0),
+        (-0.0, 3.6e-15),
+        (3.6e-15, 3.6e-15),
+        (-3.6e-15, -3.6e-15),
+        (f64::NAN, 3.6e-15),
+        (-3.6e-15, f64::NAN),
+    ] {
+        assert!(capacitance_from_charge(rise, fall, 1.8).is_err(), "{rise} C and {fall} C accepted");
+    }
+}
+
 #[test]
 fn capacitance_with_a_missing_lib_fails() {
     let missing = case("capacitance/nokit.lib");
-    let side = [("TE_B".to_string(), false)];
-    assert!(capacitance_by_rc(&tt(), &missing, "sky130_fd_sc_hd__einvn_1", "A", &side, &run_dir("rc_missing_lib")).is_err());
+    let states = [vec![("TE_B".to_string(), false)]];
+    assert!(capacitance_by_rc(&tt(), &missing, "sky130_fd_sc_hd__einvn_1", "A", &states, &run_dir("rc_missing_lib")).is_err());
+}
+
+#[test]
+fn capacitance_without_a_state_fails() {
+    let lib = committed_tt_lib();
+    assert!(capacitance_by_rc(&tt(), &lib, "sky130_fd_sc_hd__einvn_1", "Z", &[], &run_dir("rc_no_state")).is_err());
 }
 
 #[test]
@@ -255,7 +328,7 @@ fn plain_2ff_capacitor_gives_2ff() {
 
 fn einvn_1(pin: &str, side: &[(String, bool)], name: &str) -> capacitance::CapacitanceReport {
     let lib = tt().kit_liberty().unwrap();
-    let report = capacitance_by_rc(&tt(), &lib, "sky130_fd_sc_hd__einvn_1", pin, side, &run_dir(name)).unwrap();
+    let report = capacitance_by_rc(&tt(), &lib, "sky130_fd_sc_hd__einvn_1", pin, &[side.to_vec()], &run_dir(name)).unwrap();
     println!("{}", report.table());
     report
 }
@@ -284,6 +357,36 @@ fn einvn_1_te_b_against_the_kit_liberty_at_tt() {
 fn einvn_1_a_kit_liberty_within_the_bound_at_tt() {
     let report = einvn_1("A", &[("TE_B".to_string(), false)], "rc_einvn_1_a_bound");
     assert!(report.passed(), "{}", report.table());
+}
+
+fn sides(states: &[&[(&str, bool)]]) -> Vec<Vec<(String, bool)>> {
+    states
+        .iter()
+        .map(|state| state.iter().map(|(name, high)| (name.to_string(), *high)).collect())
+        .collect()
+}
+
+#[test]
+fn einvn_1_z_disabled_against_the_committed_library_at_tt() {
+    let lib = committed_tt_lib();
+    let states = sides(&[&[("A", false), ("TE_B", true)], &[("A", true), ("TE_B", true)]]);
+    let report = capacitance_by_rc(&tt(), &lib, "sky130_fd_sc_hd__einvn_1", "Z", &states, &run_dir("rc_einvn_1_z")).unwrap();
+    println!("{}", report.table());
+    assert_rows(&report);
+    let labels: Vec<&str> = report.states.iter().map(|state| state.state.as_str()).collect();
+    assert_eq!(labels, ["A=0,TE_B=1", "A=1,TE_B=1"]);
+    for (row, pick) in report.rows.iter().zip([|charge: &Charge| charge.rise_ff, |charge: &Charge| charge.fall_ff]) {
+        let most = report.states.iter().map(|state| pick(&state.charge)).fold(f64::MIN, f64::max);
+        assert_eq!(row.rc_ff, most);
+    }
+    assert!(report.passed(), "{}", report.table());
+}
+
+#[test]
+fn einvn_1_z_with_the_driver_on_fails() {
+    let lib = committed_tt_lib();
+    let states = sides(&[&[("A", false), ("TE_B", true)], &[("A", false), ("TE_B", false)]]);
+    assert!(capacitance_by_rc(&tt(), &lib, "sky130_fd_sc_hd__einvn_1", "Z", &states, &run_dir("rc_einvn_1_z_on")).is_err());
 }
 
 // open items

@@ -20,6 +20,8 @@ pub struct CapacitanceRow {
     pub cell: String,
     pub pin: String,
     pub edge: String,
+    /// the side state that charges the most on this edge
+    pub state: String,
     pub liberty_ff: f64,
     pub rc_ff: f64,
     pub error_pct: f64,
@@ -27,23 +29,32 @@ pub struct CapacitanceRow {
 
 pub struct CapacitanceReport {
     pub rows: Vec<CapacitanceRow>,
+    pub states: Vec<StateCharge>,
     pub worst_pct: f64,
     pub bound_pct: f64,
 }
 
 /// Capacitance of one pin by charge through a resistor, in fF, for a rising and a falling step.
-#[derive(Debug)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Charge {
     pub rise_ff: f64,
     pub fall_ff: f64,
 }
 
+/// The RC result of one side state, named as PIN=0,PIN=1.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateCharge {
+    pub state: String,
+    pub charge: Charge,
+}
+
+/// Runs the RC charge at every side state and compares the largest of each edge with the library.
 pub fn capacitance_by_rc(
     corner: &Corner,
     lib: &Path,
     cell: &str,
     pin: &str,
-    side: &[(String, bool)],
+    states: &[Vec<(String, bool)>],
     run_dir: &Path,
 ) -> Result<CapacitanceReport> {
     if corner.kit_corner() != corner.name {
@@ -58,34 +69,77 @@ pub fn capacitance_by_rc(
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
     let subcircuit = scan::subcircuit(&spice, cell)?;
-    let dir = run_dir.join("rc");
-    std::fs::create_dir_all(&dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
-    std::fs::write(dir.join("cell.sp"), &subcircuit.text)?;
+    if states.is_empty() {
+        bail!("no side state is given");
+    }
+    let models = model_library()?;
+    let mut charges = Vec::with_capacity(states.len());
+    for (index, side) in states.iter().enumerate() {
+        let dir = run_dir.join("rc").join(pin).join(format!("state{}", index + 1));
+        std::fs::create_dir_all(&dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
+        std::fs::write(dir.join("cell.sp"), &subcircuit.text)?;
+        let circuit = cell_circuit(corner, cell, pin, side, &stated.inputs, &subcircuit.ports, &models)?;
+        charges.push(StateCharge {
+            state: state_label(side),
+            charge: charge_by_rc(corner, &circuit, &dir)?,
+        });
+    }
 
-    let circuit = cell_circuit(corner, cell, pin, side, &stated.inputs, &subcircuit.ports, &model_library()?)?;
-    let measured = charge_by_rc(corner, &circuit, &dir)?;
-
+    let [(rise_state, rise_ff), (fall_state, fall_ff)] = largest(&charges)?;
     let rows = [
-        ("rise", stated.rise_ff, measured.rise_ff),
-        ("fall", stated.fall_ff, measured.fall_ff),
+        ("rise", rise_state, stated.rise_ff, rise_ff),
+        ("fall", fall_state, stated.fall_ff, fall_ff),
     ]
     .into_iter()
-    .map(|(edge, liberty_ff, rc_ff)| CapacitanceRow {
+    .map(|(edge, state, liberty_ff, rc_ff)| CapacitanceRow {
         cell: cell.to_string(),
         pin: pin.to_string(),
         edge: edge.to_string(),
+        state,
         liberty_ff,
         rc_ff,
         error_pct: (liberty_ff - rc_ff).abs() / rc_ff * 100.0,
     })
     .collect();
-    Ok(judge_capacitance(rows))
+    Ok(judge_capacitance(rows, charges))
 }
 
-pub fn judge_capacitance(rows: Vec<CapacitanceRow>) -> CapacitanceReport {
+pub fn state_label(side: &[(String, bool)]) -> String {
+    if side.is_empty() {
+        return "none".to_string();
+    }
+    side.iter()
+        .map(|(name, high)| format!("{name}={}", u8::from(*high)))
+        .collect::<Vec<_>>()
+        .join(",")
+}
+
+/// The largest rise and the largest fall over the states, each with its state.
+pub fn largest(states: &[StateCharge]) -> Result<[(String, f64); 2]> {
+    let mut rise: Option<(&str, f64)> = None;
+    let mut fall: Option<(&str, f64)> = None;
+    for StateCharge { state, charge } in states {
+        if !(charge.rise_ff.is_finite() && charge.fall_ff.is_finite()) {
+            bail!("state {state} charges {} fF rising and {} fF falling", charge.rise_ff, charge.fall_ff);
+        }
+        if rise.is_none_or(|(_, known)| charge.rise_ff > known) {
+            rise = Some((state, charge.rise_ff));
+        }
+        if fall.is_none_or(|(_, known)| charge.fall_ff > known) {
+            fall = Some((state, charge.fall_ff));
+        }
+    }
+    let (Some((rise_state, rise_ff)), Some((fall_state, fall_ff))) = (rise, fall) else {
+        bail!("no side state was charged");
+    };
+    Ok([(rise_state.to_string(), rise_ff), (fall_state.to_string(), fall_ff)])
+}
+
+pub fn judge_capacitance(rows: Vec<CapacitanceRow>, states: Vec<StateCharge>) -> CapacitanceReport {
     let worst_pct = scan::worst(rows.iter().map(|row| row.error_pct));
     CapacitanceReport {
         rows,
+        states,
         worst_pct,
         bound_pct: BOUND_PCT,
     }
@@ -97,12 +151,16 @@ impl CapacitanceReport {
     }
 
     pub fn table(&self) -> String {
-        let mut out = String::from("| cell | pin | edge | Liberty (fF) | RC charge (fF) | error (%) |\n|---|---|---|---|---|---|\n");
+        let mut out = String::from("| side state | RC rise (fF) | RC fall (fF) |\n|---|---|---|\n");
+        for StateCharge { state, charge } in &self.states {
+            let _ = writeln!(out, "| {state} | {:.4} | {:.4} |", charge.rise_ff, charge.fall_ff);
+        }
+        out.push_str("\n| cell | pin | edge | largest at | Liberty (fF) | RC charge (fF) | error (%) |\n|---|---|---|---|---|---|---|\n");
         for row in &self.rows {
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {:.4} | {:.4} | {:.2} |",
-                row.cell, row.pin, row.edge, row.liberty_ff, row.rc_ff, row.error_pct
+                "| {} | {} | {} | {} | {:.4} | {:.4} | {:.2} |",
+                row.cell, row.pin, row.edge, row.state, row.liberty_ff, row.rc_ff, row.error_pct
             );
         }
         let verdict = if self.passed() { "pass" } else { "fail" };
@@ -127,14 +185,7 @@ pub fn liberty_capacitance(text: &str, corner: &Corner, cell: &str, pin: &str) -
     let library = scan::library(&text)?;
     let top = scan::level(library.body)?;
     scan::check_corner(&top, corner)?;
-
-    let unit = scan::arguments(scan::single(&top.attributes, "capacitive_load_unit", "the library")?);
-    let [scale, name] = unit.as_slice() else {
-        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
-    };
-    if scan::number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
-        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
-    }
+    check_load_unit(&top)?;
 
     let cells: Vec<_> = top
         .groups
@@ -172,6 +223,17 @@ pub fn liberty_capacitance(text: &str, corner: &Corner, cell: &str, pin: &str) -
         bail!("pin {pin} of {cell} has capacitance {rise_ff} fF rising and {fall_ff} fF falling, not both positive");
     }
     Ok(Stated { rise_ff, fall_ff, inputs })
+}
+
+pub(crate) fn check_load_unit(library: &scan::Level) -> Result<()> {
+    let unit = scan::arguments(scan::single(&library.attributes, "capacitive_load_unit", "the library")?);
+    let [scale, name] = unit.as_slice() else {
+        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
+    };
+    if scan::number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
+        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
+    }
+    Ok(())
 }
 
 /// The cell with the measured pin on node `pin`, each other input held by a source and each output left open.
@@ -299,14 +361,16 @@ pub fn charge_by_rc(corner: &Corner, circuit: &str, dir: &Path) -> Result<Charge
         );
     }
 
+    capacitance_from_charge(*rise_charge, *fall_charge, vdd).with_context(|| format!("in {}", run.deck.display()))
+}
+
+/// Charges drawn from the step source, in coulombs, as capacitance in fF.
+pub fn capacitance_from_charge(rise_charge: f64, fall_charge: f64, vdd: f64) -> Result<Charge> {
     // the step source sinks the current it delivers, so the rising charge is negative
     let rise_ff = -rise_charge / vdd * 1e15;
     let fall_ff = fall_charge / vdd * 1e15;
     if !(rise_ff > 0.0 && fall_ff > 0.0) {
-        bail!(
-            "the charge gives {rise_ff} fF rising and {fall_ff} fF falling, not both positive, in {}",
-            run.deck.display()
-        );
+        bail!("the charge gives {rise_ff} fF rising and {fall_ff} fF falling, not both positive");
     }
     Ok(Charge { rise_ff, fall_ff })
 }

@@ -2,3 +2,4 @@ pub mod capacitance;
 pub mod path;
 pub mod pending;
 mod scan;
+pub mod threestate;

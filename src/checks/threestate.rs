@@ -1,0 +1,833 @@
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use super::capacitance::check_load_unit;
+use super::scan;
+use crate::config::{Corner, kit_spice, model_library};
+use crate::liberty::Table;
+use crate::sim::runner::run_deck;
+
+const BOUND_PCT: f64 = 5.0;
+const BOUND_NS: f64 = 0.002;
+
+// every ramp starts here, and the output gets this long after the ramp to settle
+const START_NS: f64 = 0.1;
+const WINDOW_NS: f64 = 5.0;
+
+// the output must start and end within this share of VDD of its rails
+const RAIL_SHARE: f64 = 0.1;
+
+const TABLES: [(&str, Edge); 4] = [
+    ("cell_rise", Edge::Rise),
+    ("cell_fall", Edge::Fall),
+    ("rise_transition", Edge::Rise),
+    ("fall_transition", Edge::Fall),
+];
+
+const TIMING_TYPES: [&str; 2] = ["combinational", "three_state_enable"];
+
+// the check writes these itself, so a testbench must not
+const DECK_LINES: [&str; 9] = [".control", ".endc", ".end", ".lib", ".include", ".temp", ".option", ".options", ".tran"];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn word(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    fn parse(word: &str) -> Result<Edge> {
+        match word {
+            "rise" => Ok(Edge::Rise),
+            "fall" => Ok(Edge::Fall),
+            _ => bail!("'{word}' is not an edge (rise or fall)"),
+        }
+    }
+}
+
+/// Thresholds of one edge, in percent of VDD.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeThresholds {
+    pub input_pct: f64,
+    pub output_pct: f64,
+    pub slew_lower_pct: f64,
+    pub slew_upper_pct: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Thresholds {
+    pub rise: EdgeThresholds,
+    pub fall: EdgeThresholds,
+}
+
+impl Thresholds {
+    pub fn of(&self, edge: Edge) -> &EdgeThresholds {
+        match edge {
+            Edge::Rise => &self.rise,
+            Edge::Fall => &self.fall,
+        }
+    }
+}
+
+/// One delay or slew table of the three-state output.
+#[derive(Debug, Clone)]
+pub struct LibraryTable {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub name: String,
+    pub edge: Edge,
+    pub table: Table,
+}
+
+/// What the check reads from the library for one cell.
+#[derive(Debug, Clone)]
+pub struct CellTables {
+    pub thresholds: Thresholds,
+    pub output: String,
+    pub rise_capacitance_pf: f64,
+    pub fall_capacitance_pf: f64,
+    pub tables: Vec<LibraryTable>,
+}
+
+impl CellTables {
+    pub fn capacitance_pf(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.rise_capacitance_pf,
+            Edge::Fall => self.fall_capacitance_pf,
+        }
+    }
+}
+
+/// One bench of a testbench: source v<name> drives <name>_in, capacitor c<name> loads <name>_out.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Bench {
+    pub name: String,
+    pub related_pin: String,
+    pub output: String,
+    pub timing_type: String,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+}
+
+#[derive(Debug, Clone)]
+pub struct Testbench {
+    pub ports: Option<Vec<String>>,
+    pub benches: Vec<Bench>,
+    pub text: String,
+}
+
+/// One run: a bench, the slew of its input and its external load.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Stimulus {
+    pub bench: usize,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measured {
+    pub delay_ns: f64,
+    pub transition_ns: f64,
+}
+
+/// A table point to simulate, with the library's value there.
+#[derive(Debug, Clone)]
+pub struct Point {
+    pub arc: String,
+    pub table: String,
+    pub place: String,
+    pub slew_ns: f64,
+    pub index_pf: f64,
+    pub external_pf: f64,
+    pub library_ns: f64,
+    pub stimulus: Stimulus,
+}
+
+#[derive(Debug, Clone)]
+pub struct Row {
+    pub point: Point,
+    pub spice_ns: f64,
+}
+
+impl Row {
+    pub fn error_ns(&self) -> f64 {
+        self.point.library_ns - self.spice_ns
+    }
+
+    pub fn allowed_ns(&self) -> f64 {
+        (self.spice_ns.abs() * BOUND_PCT / 100.0).max(BOUND_NS)
+    }
+
+    pub fn error_pct(&self) -> f64 {
+        self.error_ns() / self.spice_ns.abs() * 100.0
+    }
+}
+
+pub struct ThreeStateReport {
+    pub corner: String,
+    pub cell: String,
+    pub rows: Vec<Row>,
+    /// the row furthest over its own bound, as error over allowed error
+    pub worst: Option<usize>,
+    pub worst_ratio: f64,
+}
+
+pub fn three_state_tables(corner: &Corner, lib: &Path, cell: &str, testbench: &Path, run_dir: &Path) -> Result<ThreeStateReport> {
+    if corner.kit_corner() != corner.name {
+        bail!(
+            "corner {} is aged, and the testbench uses the kit's fresh subcircuits only",
+            corner.name
+        );
+    }
+    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    let library = read_library(&text, corner, cell).with_context(|| format!("in {}", lib.display()))?;
+    let bench_text = std::fs::read_to_string(testbench)
+        .with_context(|| format!("cannot read testbench {}", testbench.display()))?;
+    let bench = read_testbench(&bench_text).with_context(|| format!("in {}", testbench.display()))?;
+
+    // kit subcircuit against the testbench's instance lines
+    let spice_path = kit_spice()?;
+    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
+    let subcircuit = scan::subcircuit(&spice, cell)?;
+    match &bench.ports {
+        Some(ports) if *ports == subcircuit.ports => {}
+        Some(ports) => bail!(
+            "testbench {} is written for ports {}, and the kit's {cell} has {}",
+            testbench.display(),
+            ports.join(" "),
+            subcircuit.ports.join(" ")
+        ),
+        None => bail!("testbench {} declares no ports", testbench.display()),
+    }
+
+    let points = plan(&library, &bench)?;
+    std::fs::create_dir_all(run_dir).with_context(|| format!("cannot make run folder {}", run_dir.display()))?;
+    std::fs::write(run_dir.join("cell.sp"), &subcircuit.text)?;
+    let models = model_library()?;
+    let models = models.to_str().context("the model library path is not valid UTF-8")?;
+    let setup = format!(".lib \"{models}\" {}\n.include \"cell.sp\"\n", corner.process);
+    let stimuli: Vec<Stimulus> = points.iter().map(|point| point.stimulus.clone()).collect();
+    let measured = measure(corner, &library.thresholds, &setup, &bench, &stimuli, run_dir, cell)?;
+
+    let rows = points
+        .into_iter()
+        .zip(measured)
+        .map(|(point, measured)| {
+            let spice_ns = if point.table.starts_with("cell_") { measured.delay_ns } else { measured.transition_ns };
+            Row { point, spice_ns }
+        })
+        .collect();
+    Ok(judge(&corner.name, cell, rows))
+}
+
+pub fn judge(corner: &str, cell: &str, rows: Vec<Row>) -> ThreeStateReport {
+    let mut worst = None;
+    let mut worst_ratio = f64::NAN;
+    for (index, row) in rows.iter().enumerate() {
+        let ratio = row.error_ns().abs() / row.allowed_ns();
+        if ratio.is_nan() {
+            worst = Some(index);
+            worst_ratio = f64::NAN;
+            break;
+        }
+        if worst.is_none() || ratio > worst_ratio {
+            worst = Some(index);
+            worst_ratio = ratio;
+        }
+    }
+    ThreeStateReport {
+        corner: corner.to_string(),
+        cell: cell.to_string(),
+        rows,
+        worst,
+        worst_ratio,
+    }
+}
+
+impl ThreeStateReport {
+    pub fn passed(&self) -> bool {
+        !self.rows.is_empty() && self.worst_ratio <= 1.0
+    }
+
+    pub fn worst_row(&self) -> Option<&Row> {
+        self.worst.map(|index| &self.rows[index])
+    }
+
+    pub fn describe_worst(&self) -> String {
+        let verdict = if self.passed() { "pass" } else { "fail" };
+        match self.worst_row() {
+            Some(row) => format!(
+                "worst {} {} at {:.5} ns, {:.6} pF: {:+.2}% ({:+.2} ps, allowed {:.2} ps) against {}% or {} ps ({verdict})",
+                row.point.arc,
+                row.point.table,
+                row.point.slew_ns,
+                row.point.index_pf,
+                row.error_pct(),
+                row.error_ns() * 1e3,
+                row.allowed_ns() * 1e3,
+                BOUND_PCT,
+                BOUND_NS * 1e3
+            ),
+            None => format!("no point was compared ({verdict})"),
+        }
+    }
+
+    pub fn table(&self) -> String {
+        let mut out = String::from(
+            "| corner | arc | table | point | slew (ns) | index (pF) | external load (pF) | library (ns) | ngspice (ns) | error (%) | error (ps) |\n|---|---|---|---|---|---|---|---|---|---|---|\n",
+        );
+        for row in &self.rows {
+            let point = &row.point;
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {} | {:.5} | {:.6} | {:.6} | {:.5} | {:.5} | {:+.2} | {:+.2} |",
+                self.corner,
+                point.arc,
+                point.table,
+                point.place,
+                point.slew_ns,
+                point.index_pf,
+                point.external_pf,
+                point.library_ns,
+                row.spice_ns,
+                row.error_pct(),
+                row.error_ns() * 1e3
+            );
+        }
+        let _ = writeln!(out, "\n{} at {}: {}.", self.cell, self.corner, self.describe_worst());
+        out
+    }
+}
+
+/// Reads the header, the three-state output's capacitance and its delay and slew tables.
+pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTables> {
+    let text = scan::strip_comments(text)?;
+    let library = scan::library(&text)?;
+    let top = scan::level(library.body)?;
+    scan::check_corner(&top, corner)?;
+    let thresholds = read_header(&top)?;
+
+    let cells: Vec<_> = top
+        .groups
+        .iter()
+        .filter(|group| group.kind == "cell" && group.args == [cell])
+        .collect();
+    let [found] = cells.as_slice() else {
+        bail!("the library holds cell {cell} {} times", cells.len());
+    };
+    let cell_level = scan::level(found.body)?;
+
+    // the three-state output
+    let mut outputs = Vec::new();
+    for group in cell_level.groups.iter().filter(|group| group.kind == "pin") {
+        let pin_level = scan::level(group.body)?;
+        if pin_level.attributes.iter().any(|(name, _)| *name == "three_state") {
+            outputs.push((group, pin_level));
+        }
+    }
+    let [(pin_group, pin_level)] = outputs.as_slice() else {
+        bail!("cell {cell} has {} three-state pins, and the check reads exactly one", outputs.len());
+    };
+    let [output] = pin_group.args.as_slice() else {
+        bail!("cell {cell} has a pin group with {} names", pin_group.args.len());
+    };
+    let place = format!("pin {output} of {cell}");
+    let rise_capacitance_pf = capacitance(pin_level, "rise_capacitance", &place)?;
+    let fall_capacitance_pf = capacitance(pin_level, "fall_capacitance", &place)?;
+
+    // its arcs
+    let mut tables = Vec::new();
+    let mut arcs: Vec<String> = Vec::new();
+    for timing in pin_level.groups.iter().filter(|group| group.kind == "timing") {
+        let timing_level = scan::level(timing.body)?;
+        let related_pin = scan::single(&timing_level.attributes, "related_pin", &format!("a timing group of {place}"))?
+            .trim_matches('"')
+            .trim();
+        if related_pin.is_empty() || related_pin.contains(char::is_whitespace) {
+            bail!("a timing group of {place} has related_pin '{related_pin}', and the check reads one pin");
+        }
+        let types: Vec<&str> = timing_level
+            .attributes
+            .iter()
+            .filter(|(name, _)| *name == "timing_type")
+            .map(|(_, value)| value.trim_matches('"').trim())
+            .collect();
+        let timing_type = match types.as_slice() {
+            [] => "combinational",
+            [kind] => kind,
+            _ => bail!("a timing group of {place} has {} timing types", types.len()),
+        };
+        let arc = format!("{related_pin} to {output} {timing_type}");
+        if !TIMING_TYPES.contains(&timing_type) {
+            bail!("{arc} of {cell} is a kind of arc that the three-state check does not judge");
+        }
+        if arcs.contains(&arc) {
+            bail!("{cell} has two timing groups for {arc}");
+        }
+        for (name, edge) in TABLES {
+            let found: Vec<_> = timing_level.groups.iter().filter(|group| group.kind == name).collect();
+            let [group] = found.as_slice() else {
+                bail!("{arc} of {cell} has {} {name} tables, not one", found.len());
+            };
+            let [template] = group.args.as_slice() else {
+                bail!("{name} of {arc} of {cell} names {} templates, not one", group.args.len());
+            };
+            check_template(&top, template).with_context(|| format!("{name} of {arc} of {cell}"))?;
+            let table = read_table(group.body).with_context(|| format!("{name} of {arc} of {cell}"))?;
+            tables.push(LibraryTable {
+                related_pin: related_pin.to_string(),
+                timing_type: timing_type.to_string(),
+                name: name.to_string(),
+                edge,
+                table,
+            });
+        }
+        arcs.push(arc);
+    }
+    if tables.is_empty() {
+        bail!("{place} has no timing group");
+    }
+    Ok(CellTables {
+        thresholds,
+        output: output.clone(),
+        rise_capacitance_pf,
+        fall_capacitance_pf,
+        tables,
+    })
+}
+
+fn read_header(top: &scan::Level) -> Result<Thresholds> {
+    let time_unit = scan::single(&top.attributes, "time_unit", "the library")?.trim_matches('"').trim();
+    if time_unit != "1ns" {
+        bail!("the time unit is {time_unit}, and only 1ns is read");
+    }
+    check_load_unit(top)?;
+    let derate = scan::number(
+        scan::single(&top.attributes, "slew_derate_from_library", "the library")?,
+        "slew_derate_from_library",
+    )?;
+    if derate != 1.0 {
+        bail!("the slew derate is {derate}, and only 1 is read");
+    }
+
+    let percent = |name: String| -> Result<f64> {
+        let value = scan::number(scan::single(&top.attributes, &name, "the library")?, &name)?;
+        if !(value > 0.0 && value < 100.0) {
+            bail!("{name} is {value}, not a share of VDD in percent");
+        }
+        Ok(value)
+    };
+    let edge = |edge: &str| -> Result<EdgeThresholds> {
+        let thresholds = EdgeThresholds {
+            input_pct: percent(format!("input_threshold_pct_{edge}"))?,
+            output_pct: percent(format!("output_threshold_pct_{edge}"))?,
+            slew_lower_pct: percent(format!("slew_lower_threshold_pct_{edge}"))?,
+            slew_upper_pct: percent(format!("slew_upper_threshold_pct_{edge}"))?,
+        };
+        if thresholds.slew_lower_pct >= thresholds.slew_upper_pct {
+            bail!("the {edge} slew thresholds {} and {} are not in order", thresholds.slew_lower_pct, thresholds.slew_upper_pct);
+        }
+        Ok(thresholds)
+    };
+    Ok(Thresholds {
+        rise: edge("rise")?,
+        fall: edge("fall")?,
+    })
+}
+
+fn check_template(top: &scan::Level, name: &str) -> Result<()> {
+    let found: Vec<_> = top
+        .groups
+        .iter()
+        .filter(|group| group.kind == "lu_table_template" && group.args == [name])
+        .collect();
+    let [template] = found.as_slice() else {
+        bail!("the library holds template {name} {} times", found.len());
+    };
+    let level = scan::level(template.body)?;
+    let place = format!("template {name}");
+    let first = scan::single(&level.attributes, "variable_1", &place)?.trim_matches('"').trim();
+    let second = scan::single(&level.attributes, "variable_2", &place)?.trim_matches('"').trim();
+    if (first, second) != ("input_net_transition", "total_output_net_capacitance") {
+        bail!("{place} has axes {first} and {second}, and the check reads input_net_transition by total_output_net_capacitance");
+    }
+    Ok(())
+}
+
+fn capacitance(pin: &scan::Level, name: &str, place: &str) -> Result<f64> {
+    let value = scan::number(scan::single(&pin.attributes, name, place)?, name)?;
+    if !(value > 0.0) {
+        bail!("{name} of {place} is {value}, not positive");
+    }
+    Ok(value)
+}
+
+fn read_table(body: &str) -> Result<Table> {
+    let level = scan::level(body)?;
+    let index_1 = index(&level, "index_1")?;
+    let index_2 = index(&level, "index_2")?;
+    let values = quoted_lists(scan::single(&level.attributes, "values", "the table")?, "values")?;
+    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
+        bail!(
+            "the table must hold {} rows of {} values, and its rows hold {:?}",
+            index_1.len(),
+            index_2.len(),
+            values.iter().map(Vec::len).collect::<Vec<_>>()
+        );
+    }
+    Ok(Table { index_1, index_2, values })
+}
+
+fn index(level: &scan::Level, name: &str) -> Result<Vec<f64>> {
+    let lists = quoted_lists(scan::single(&level.attributes, name, "the table")?, name)?;
+    let [list] = lists.as_slice() else {
+        bail!("{name} holds {} quoted lists, not one", lists.len());
+    };
+    if list.len() < 2 || list.windows(2).any(|pair| pair[0] >= pair[1]) {
+        bail!("{name} {list:?} is not a strictly increasing axis");
+    }
+    Ok(list.clone())
+}
+
+/// `"1, 2", \ "3, 4"` as lists of numbers; anything else between the strings is refused.
+fn quoted_lists(value: &str, what: &str) -> Result<Vec<Vec<f64>>> {
+    let mut lists = Vec::new();
+    let mut rest = value.trim();
+    loop {
+        let Some(open) = rest.strip_prefix('"') else {
+            bail!("{what} is not a list of quoted numbers near '{rest}'");
+        };
+        let end = open.find('"').with_context(|| format!("{what} has a string that is never closed"))?;
+        let inner = open[..end].replace("\\\r\n", " ").replace("\\\n", " ");
+        let list = inner
+            .split(',')
+            .map(|item| scan::number(item, what))
+            .collect::<Result<Vec<f64>>>()?;
+        lists.push(list);
+
+        rest = open[end + 1..].trim_start();
+        if rest.is_empty() {
+            return Ok(lists);
+        }
+        let Some(after) = rest.strip_prefix(',') else {
+            bail!("{what} has '{rest}' after a quoted list");
+        };
+        rest = after.trim_start();
+        if let Some(continued) = rest.strip_prefix('\\') {
+            rest = continued.trim_start();
+        }
+    }
+}
+
+/// A grid point, and the middle of an inner interval on both axes, as (slew, index).
+pub fn table_points(table: &Table) -> Result<[(f64, f64); 2]> {
+    for axis in [&table.index_1, &table.index_2] {
+        if axis.len() < 4 {
+            bail!("an axis of {} points has no inner interval apart from its first and last", axis.len());
+        }
+    }
+    let grid = |axis: &[f64]| axis[axis.len() / 2 - 1];
+    let between = |axis: &[f64]| {
+        let start = (axis.len() - 1) / 2;
+        (axis[start] + axis[start + 1]) / 2.0
+    };
+    Ok([
+        (grid(&table.index_1), grid(&table.index_2)),
+        (between(&table.index_1), between(&table.index_2)),
+    ])
+}
+
+/// Two points of every table, each with its bench and the external load that the index leaves.
+pub fn plan(library: &CellTables, testbench: &Testbench) -> Result<Vec<Point>> {
+    let mut used = vec![false; testbench.benches.len()];
+    let mut points = Vec::new();
+    for table in &library.tables {
+        let arc = format!("{} to {} {}", table.related_pin, library.output, table.timing_type);
+        let matching: Vec<usize> = testbench
+            .benches
+            .iter()
+            .enumerate()
+            .filter(|(_, bench)| {
+                bench.related_pin == table.related_pin
+                    && bench.output == library.output
+                    && bench.timing_type == table.timing_type
+                    && bench.output_edge == table.edge
+            })
+            .map(|(index, _)| index)
+            .collect();
+        let [bench] = matching.as_slice() else {
+            bail!("the testbench has {} benches for {arc} with a {} output, not one", matching.len(), table.edge.word());
+        };
+        used[*bench] = true;
+
+        // the index is the whole net, so the output's own capacitance of this edge comes off
+        let own_pf = library.capacitance_pf(table.edge);
+        for ((slew_ns, index_pf), place) in table_points(&table.table)?.into_iter().zip(["grid", "between"]) {
+            let external_pf = index_pf - own_pf;
+            if external_pf < 0.0 {
+                bail!(
+                    "{} of {arc} has index {index_pf} pF below the output's own {own_pf} pF",
+                    table.name
+                );
+            }
+            points.push(Point {
+                arc: arc.clone(),
+                table: table.name.clone(),
+                place: place.to_string(),
+                slew_ns,
+                index_pf,
+                external_pf,
+                library_ns: table.table.interpolate(slew_ns, index_pf),
+                stimulus: Stimulus {
+                    bench: *bench,
+                    slew_ns,
+                    load_pf: external_pf,
+                },
+            });
+        }
+    }
+    if let Some(unused) = used.iter().position(|used| !used) {
+        bail!("the library has no table for bench {} of the testbench", testbench.benches[unused].name);
+    }
+    Ok(points)
+}
+
+pub fn read_testbench(text: &str) -> Result<Testbench> {
+    let mut ports = None;
+    let mut benches: Vec<Bench> = Vec::new();
+    for line in text.lines() {
+        if let Some(first) = line.split_whitespace().next()
+            && DECK_LINES.contains(&first.to_ascii_lowercase().as_str())
+        {
+            bail!("the testbench has its own {first} line, and the check writes those");
+        }
+        let Some(rest) = line.strip_prefix("*@") else {
+            continue;
+        };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        match words.as_slice() {
+            ["ports", names @ ..] if !names.is_empty() => {
+                if ports.is_some() {
+                    bail!("the testbench declares its ports twice");
+                }
+                ports = Some(names.iter().map(|name| name.to_string()).collect());
+            }
+            ["bench", name, related_pin, output, timing_type, input_edge, output_edge] => {
+                if !name.chars().all(|character| character.is_ascii_lowercase() || character.is_ascii_digit() || character == '_') {
+                    bail!("bench name '{name}' must be lower case letters, digits and underscores");
+                }
+                if benches.iter().any(|bench| bench.name == *name) {
+                    bail!("the testbench declares bench {name} twice");
+                }
+                benches.push(Bench {
+                    name: name.to_string(),
+                    related_pin: related_pin.to_string(),
+                    output: output.to_string(),
+                    timing_type: timing_type.to_string(),
+                    input_edge: Edge::parse(input_edge)?,
+                    output_edge: Edge::parse(output_edge)?,
+                });
+            }
+            _ => bail!("garbled testbench declaration '{}'", line.trim()),
+        }
+    }
+    if benches.is_empty() {
+        bail!("the testbench declares no bench");
+    }
+    for bench in &benches {
+        for element in [format!("v{}", bench.name), format!("c{}", bench.name)] {
+            let present = text
+                .lines()
+                .any(|line| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(&element)));
+            if !present {
+                bail!("bench {} has no element {element}", bench.name);
+            }
+        }
+    }
+    Ok(Testbench {
+        ports,
+        benches,
+        text: text.to_string(),
+    })
+}
+
+/// Runs every stimulus in one ngspice process and measures delay and transition at the
+/// library's thresholds. `setup` holds the lines that the circuit needs ahead of the testbench.
+pub fn measure(
+    corner: &Corner,
+    thresholds: &Thresholds,
+    setup: &str,
+    testbench: &Testbench,
+    stimuli: &[Stimulus],
+    dir: &Path,
+    name: &str,
+) -> Result<Vec<Measured>> {
+    if stimuli.is_empty() {
+        bail!("no point to simulate");
+    }
+    let deck = deck(corner, thresholds, setup, testbench, stimuli, name)?;
+    let run = run_deck(dir, name, &deck)?;
+    let names = ["delay", "transition", "start_level", "end_level"];
+    let points = run.points(&names)?;
+    if points.len() != stimuli.len() {
+        bail!("expected {} points in {}, found {}", stimuli.len(), run.deck.display(), points.len());
+    }
+
+    let vdd = corner.vdd;
+    let mut measured = Vec::with_capacity(stimuli.len());
+    for (index, ((label, values), stimulus)) in points.iter().zip(stimuli).enumerate() {
+        if *label != index.to_string() {
+            bail!("point {label} printed in place of point {index} in {}", run.deck.display());
+        }
+        let [delay, transition, start, end] = values.as_slice() else {
+            bail!("expected {} measures in {}", names.len(), run.deck.display());
+        };
+        let bench = &testbench.benches[stimulus.bench];
+
+        // the output must go from one rail to the other, so the crossings belong to this edge
+        let (from, to) = match bench.output_edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        if (start - from).abs() > RAIL_SHARE * vdd || (end - to).abs() > RAIL_SHARE * vdd {
+            bail!(
+                "bench {} at point {index} goes from {start} V to {end} V, not from {from} V to {to} V, in {}",
+                bench.name,
+                run.deck.display()
+            );
+        }
+        if !(*transition > 0.0) {
+            bail!("bench {} at point {index} has transition {transition} s in {}", bench.name, run.deck.display());
+        }
+        measured.push(Measured {
+            delay_ns: delay * 1e9,
+            transition_ns: transition * 1e9,
+        });
+    }
+    Ok(measured)
+}
+
+fn deck(corner: &Corner, thresholds: &Thresholds, setup: &str, testbench: &Testbench, stimuli: &[Stimulus], title: &str) -> Result<String> {
+    let vdd = corner.vdd;
+    let level = |pct: f64| vdd * pct / 100.0;
+    let mut deck = String::new();
+    writeln!(deck, "* {title} three-state testbench at {}", corner.name)?;
+    deck.push_str(setup);
+    writeln!(deck, ".param vdd={vdd}")?;
+    writeln!(deck, ".temp {}", corner.temp)?;
+    writeln!(deck, ".option method=gear")?;
+    writeln!(deck)?;
+    deck.push_str(&testbench.text);
+    if !testbench.text.ends_with('\n') {
+        deck.push('\n');
+    }
+    writeln!(deck)?;
+
+    writeln!(deck, ".control")?;
+    for (index, stimulus) in stimuli.iter().enumerate() {
+        let bench = testbench
+            .benches
+            .get(stimulus.bench)
+            .with_context(|| format!("point {index} names bench {}, and the testbench has {}", stimulus.bench, testbench.benches.len()))?;
+        if !(stimulus.slew_ns > 0.0 && stimulus.load_pf >= 0.0 && stimulus.load_pf.is_finite()) {
+            bail!("point {index} has slew {} ns and load {} pF", stimulus.slew_ns, stimulus.load_pf);
+        }
+        let name = &bench.name;
+        let input = thresholds.of(bench.input_edge);
+        let output = thresholds.of(bench.output_edge);
+        let out = bench.output_edge.word();
+
+        // a full-swing ramp whose slew between the slew thresholds is the table's
+        let ramp_ns = stimulus.slew_ns * 100.0 / (input.slew_upper_pct - input.slew_lower_pct);
+        let (rest, target) = match bench.input_edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        let end_ns = START_NS + ramp_ns;
+        let stop_ns = end_ns + WINDOW_NS;
+        let (first, second) = match bench.output_edge {
+            Edge::Rise => (output.slew_lower_pct, output.slew_upper_pct),
+            Edge::Fall => (output.slew_upper_pct, output.slew_lower_pct),
+        };
+
+        writeln!(deck, "* point {index}: bench {name}, slew {:.6} ns, load {:.6} pF", stimulus.slew_ns, stimulus.load_pf)?;
+        writeln!(deck, "alter @v{name}[pwl] = [ 0 {rest} {START_NS}n {rest} {end_ns:.9}n {target} ]")?;
+        writeln!(deck, "alter c{name} = {:e}", stimulus.load_pf * 1e-12)?;
+        writeln!(deck, "tran 1p {stop_ns:.9}n 0 1p")?;
+        writeln!(
+            deck,
+            "meas tran delay trig v({name}_in) val={:.6} {}=1 targ v({name}_out) val={:.6} {out}=1",
+            level(input.input_pct),
+            bench.input_edge.word(),
+            level(output.output_pct)
+        )?;
+        writeln!(
+            deck,
+            "meas tran transition trig v({name}_out) val={:.6} {out}=1 targ v({name}_out) val={:.6} {out}=1",
+            level(first),
+            level(second)
+        )?;
+        writeln!(deck, "meas tran start_level find v({name}_out) at={START_NS}n")?;
+        writeln!(deck, "meas tran end_level find v({name}_out) at={:.9}n", stop_ns - 0.001)?;
+        writeln!(deck, "echo point {index}")?;
+        writeln!(deck, "destroy all")?;
+        writeln!(deck, "alter @v{name}[pwl] = [ 0 {rest} 1n {rest} ]")?;
+    }
+    writeln!(deck, ".endc")?;
+    writeln!(deck, ".end")?;
+    Ok(deck)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn quoted_lists_with_continuations() {
+        let lists = quoted_lists("\"1, 2\", \\\n   \"3, 4.5\"", "values").unwrap();
+        assert_eq!(lists, vec![vec![1.0, 2.0], vec![3.0, 4.5]]);
+        for garbled in ["1, 2", "\"1, 2\" \"3, 4\"", "\"1, 2", "\"1,, 2\"", "\"1, x\"", "\"1, 2\", 3"] {
+            assert!(quoted_lists(garbled, "values").is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn deck_ramp_and_thresholds() {
+        let corner = Corner {
+            name: "tt_025C_1v80".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+        };
+        let edge = EdgeThresholds {
+            input_pct: 50.0,
+            output_pct: 50.0,
+            slew_lower_pct: 20.0,
+            slew_upper_pct: 80.0,
+        };
+        let thresholds = Thresholds {
+            rise: edge.clone(),
+            fall: edge,
+        };
+        let testbench = read_testbench("*@ bench en TE_B Z three_state_enable fall rise\nven en_in 0 pwl(0 {vdd} 1n {vdd})\ncen en_out 0 1f\n").unwrap();
+        let stimuli = [Stimulus {
+            bench: 0,
+            slew_ns: 0.3,
+            load_pf: 0.002,
+        }];
+        let deck = deck(&corner, &thresholds, "", &testbench, &stimuli, "einvn_1").unwrap();
+        assert!(deck.contains("alter @ven[pwl] = [ 0 1.8 0.1n 1.8 0.600000000n 0 ]"), "{deck}");
+        assert!(deck.contains("alter cen = 2e-15"), "{deck}");
+        assert!(deck.contains("trig v(en_in) val=0.900000 fall=1 targ v(en_out) val=0.900000 rise=1"), "{deck}");
+        assert!(deck.contains("trig v(en_out) val=0.360000 rise=1 targ v(en_out) val=1.440000 rise=1"), "{deck}");
+    }
+}
