@@ -3,3 +3,4 @@ pub mod fixed_points;
 pub mod path;
 pub mod pending;
 mod scan;
+pub mod threestate;
