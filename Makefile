@@ -52,9 +52,13 @@ own-checks: build
 	$(BIN) check fixed-points --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
 	    --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib
 	for corner in $(CORNERS); do \
-	    $(BIN) check path --corner $$corner --lib lib/scaledlib_hd__$$corner.lib; \
-	    $(BIN) check capacitance --corner $$corner --lib lib/scaledlib_hd__$$corner.lib \
+	    lib=lib/scaledlib_hd__$$corner.lib; \
+	    $(BIN) check path --corner $$corner --lib $$lib; \
+	    $(BIN) check three-state --corner $$corner --lib $$lib --cell sky130_fd_sc_hd__einvn_1; \
+	    $(BIN) check capacitance --corner $$corner --lib $$lib \
 	        --cell sky130_fd_sc_hd__einvn_1 --pin A --side TE_B=0; \
+	    $(BIN) check capacitance --corner $$corner --lib $$lib \
+	        --cell sky130_fd_sc_hd__einvn_1 --pin Z --side A=0,TE_B=1 --side A=1,TE_B=1; \
 	done
 	$(BIN) check pending signoff/pending
 
