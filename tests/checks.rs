@@ -8,19 +8,12 @@ use scaledlib::checks::path::{PathRow, judge_path, parse_arrivals, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::Corner;
 
-fn tt() -> Corner {
-    Corner {
-        name: "tt_025C_1v80".into(),
-        process: "tt".into(),
-        vdd: 1.8,
-        temp: 25.0,
-    }
-}
+mod common;
+
+use common::tt;
 
 fn run_dir(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("checks").join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
+    common::run_dir("checks", name)
 }
 
 fn case(path: &str) -> PathBuf {

@@ -6,14 +6,9 @@ use scaledlib::config::Corner;
 
 const CELL: &str = "hand_cell";
 
-fn tt() -> Corner {
-    Corner {
-        name: "tt_025C_1v80".into(),
-        process: "tt".into(),
-        vdd: 1.8,
-        temp: 25.0,
-    }
-}
+mod common;
+
+use common::tt;
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/fixed_points").join(name)

@@ -4,13 +4,12 @@ use scaledlib::config::Corner;
 use scaledlib::liberty::Conventions;
 use std::path::{Path, PathBuf};
 
-fn tt() -> Corner {
-    Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 }
-}
+mod common;
+
+use common::{root, tt};
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&dir);
+    let dir = common::run_dir("sweep", name);
     std::fs::create_dir_all(&dir).unwrap();
     dir
 }
@@ -43,7 +42,7 @@ fn nor3_sweep(name: &str, input_rises: bool, grid_2: Vec<f64>) -> Case {
 }
 
 fn header_conventions() -> Conventions {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header.lib");
+    let path = root("tests/cases/liberty/header.lib");
     scaledlib::liberty::conventions(&scaledlib::liberty::parse_file(&path).unwrap()).unwrap()
 }
 

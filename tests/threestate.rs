@@ -1,41 +1,22 @@
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use scaledlib::checks::threestate::{
     Edge, EdgeThresholds, Point, Row, Stimulus, Thresholds, judge, measure, plan, read_library, read_testbench, table_points,
     three_state_tables,
 };
-use scaledlib::config::Corner;
 use scaledlib::liberty::Table;
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_1";
 
-fn tt() -> Corner {
-    Corner {
-        name: "tt_025C_1v80".into(),
-        process: "tt".into(),
-        vdd: 1.8,
-        temp: 25.0,
-    }
-}
+mod common;
 
-fn ss() -> Corner {
-    Corner {
-        name: "ss_100C_1v60".into(),
-        process: "ss".into(),
-        vdd: 1.6,
-        temp: 100.0,
-    }
-}
+use common::{ss, tt};
 
 fn run_dir(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("threestate").join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
+    common::run_dir("threestate", name)
 }
 
-fn root(path: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
-}
+use common::root;
 
 fn einvn_1_testbench() -> PathBuf {
     root("tests/cases/threestate/sky130_fd_sc_hd__einvn_1.sp")

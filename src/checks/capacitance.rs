@@ -185,17 +185,8 @@ pub fn liberty_capacitance(text: &str, corner: &Corner, cell: &str, pin: &str) -
     let library = scan::library(&text)?;
     let top = scan::level(library.body)?;
     scan::check_corner(&top, corner)?;
-    check_load_unit(&top)?;
-
-    let cells: Vec<_> = top
-        .groups
-        .iter()
-        .filter(|group| group.kind == "cell" && group.args == [cell])
-        .collect();
-    let [found] = cells.as_slice() else {
-        bail!("the library holds cell {cell} {} times", cells.len());
-    };
-    let cell_level = scan::level(found.body)?;
+    scan::check_load_unit(&top)?;
+    let cell_level = scan::one_cell(&top, cell)?;
     let mut inputs = Vec::new();
     let mut stated = None;
     for group in cell_level.groups.iter().filter(|group| group.kind == "pin") {
@@ -223,17 +214,6 @@ pub fn liberty_capacitance(text: &str, corner: &Corner, cell: &str, pin: &str) -
         bail!("pin {pin} of {cell} has capacitance {rise_ff} fF rising and {fall_ff} fF falling, not both positive");
     }
     Ok(Stated { rise_ff, fall_ff, inputs })
-}
-
-pub(crate) fn check_load_unit(library: &scan::Level) -> Result<()> {
-    let unit = scan::arguments(scan::single(&library.attributes, "capacitive_load_unit", "the library")?);
-    let [scale, name] = unit.as_slice() else {
-        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
-    };
-    if scan::number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
-        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
-    }
-    Ok(())
 }
 
 /// The cell with the measured pin on node `pin`, each other input held by a source and each output left open.

@@ -166,18 +166,8 @@ pub fn judge_library(text: &str, corner: &Corner, results: &[CellResult]) -> Res
 }
 
 fn check_units(top: &Level) -> Result<()> {
-    let time = scan::single(&top.attributes, "time_unit", "the library")?.trim_matches('"');
-    if time != "1ns" {
-        bail!("the time unit is {time}, and only 1ns is read");
-    }
-    let unit = scan::arguments(scan::single(&top.attributes, "capacitive_load_unit", "the library")?);
-    let [scale, name] = unit.as_slice() else {
-        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
-    };
-    if scan::number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
-        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
-    }
-    Ok(())
+    scan::check_time_unit(top)?;
+    scan::check_load_unit(top)
 }
 
 struct Timing<'a> {

@@ -194,6 +194,36 @@ pub(crate) fn check_corner(library: &Level, corner: &Corner) -> Result<()> {
     Ok(())
 }
 
+/// Refuses a capacitive load unit other than (1, pf), the only one the checks read.
+pub(crate) fn check_load_unit(library: &Level) -> Result<()> {
+    let unit = arguments(single(&library.attributes, "capacitive_load_unit", "the library")?);
+    let [scale, name] = unit.as_slice() else {
+        bail!("capacitive_load_unit has {} arguments, not two", unit.len());
+    };
+    if number(scale, "the capacitive load unit")? != 1.0 || !name.eq_ignore_ascii_case("pf") {
+        bail!("the capacitive load unit is ({scale}, {name}), and only (1, pf) is read");
+    }
+    Ok(())
+}
+
+/// Refuses a time unit other than 1ns.
+pub(crate) fn check_time_unit(library: &Level) -> Result<()> {
+    let time = single(&library.attributes, "time_unit", "the library")?.trim_matches('"').trim();
+    if time != "1ns" {
+        bail!("the time unit is {time}, and only 1ns is read");
+    }
+    Ok(())
+}
+
+/// The body of the one cell group of that name.
+pub(crate) fn one_cell<'a>(library: &Level<'a>, cell: &str) -> Result<Level<'a>> {
+    let cells: Vec<_> = library.groups.iter().filter(|group| group.kind == "cell" && group.args == [cell]).collect();
+    let [found] = cells.as_slice() else {
+        bail!("the library holds cell {cell} {} times", cells.len());
+    };
+    level(found.body)
+}
+
 /// A subcircuit of the kit's cell netlist, with its port names.
 pub(crate) struct Subcircuit {
     pub ports: Vec<String>,

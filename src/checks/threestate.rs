@@ -3,7 +3,6 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use super::capacitance::check_load_unit;
 use super::scan;
 use crate::config::{Corner, kit_spice, model_library};
 use crate::liberty::Table;
@@ -315,16 +314,7 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
     let top = scan::level(library.body)?;
     scan::check_corner(&top, corner)?;
     let thresholds = read_header(&top)?;
-
-    let cells: Vec<_> = top
-        .groups
-        .iter()
-        .filter(|group| group.kind == "cell" && group.args == [cell])
-        .collect();
-    let [found] = cells.as_slice() else {
-        bail!("the library holds cell {cell} {} times", cells.len());
-    };
-    let cell_level = scan::level(found.body)?;
+    let cell_level = scan::one_cell(&top, cell)?;
 
     // the three-state output
     let mut outputs = Vec::new();
@@ -406,11 +396,8 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
 }
 
 fn read_header(top: &scan::Level) -> Result<Thresholds> {
-    let time_unit = scan::single(&top.attributes, "time_unit", "the library")?.trim_matches('"').trim();
-    if time_unit != "1ns" {
-        bail!("the time unit is {time_unit}, and only 1ns is read");
-    }
-    check_load_unit(top)?;
+    scan::check_time_unit(top)?;
+    scan::check_load_unit(top)?;
     let derate = scan::number(
         scan::single(&top.attributes, "slew_derate_from_library", "the library")?,
         "slew_derate_from_library",

@@ -1,0 +1,25 @@
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+
+use scaledlib::config::Corner;
+
+pub fn tt() -> Corner {
+    Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 }
+}
+
+pub fn ss() -> Corner {
+    Corner { name: "ss_100C_1v60".into(), process: "ss".into(), vdd: 1.6, temp: 100.0 }
+}
+
+/// An empty run folder of one test, under the target's scratch folder.
+pub fn run_dir(group: &str, name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    dir
+}
+
+/// A file of the repository, by its path from the root.
+pub fn root(path: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
+}
