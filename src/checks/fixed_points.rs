@@ -6,7 +6,6 @@ use super::scan::{self, Level};
 use crate::characterise::sweep::SweepResult;
 use crate::characterise::{self, CellResult};
 use crate::config::Corner;
-use crate::liberty::Table;
 
 const BOUND_PCT: f64 = 5.0;
 const BOUND_NS: f64 = 0.002;
@@ -256,7 +255,7 @@ fn judge_cell(cell: &str, level: &Level, sweeps: &[SweepResult]) -> Result<Vec<P
             }
             timing.claimed[*index] = true;
 
-            let table = read_table(timing.tables[*index].1).with_context(|| format!("the {name} table of {arc}"))?;
+            let table = scan::table(timing.tables[*index].1).with_context(|| format!("the {name} table of {arc}"))?;
             for (i, slew_ns) in sweep.fixed_1.iter().enumerate() {
                 for (j, load_pf) in sweep.fixed_2.iter().enumerate() {
                     rows.push(PointRow {
@@ -325,71 +324,4 @@ fn simulated(sweep: &SweepResult) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
         }
     }
     Ok((delay, slew))
-}
-
-fn read_table(body: &str) -> Result<Table> {
-    let level = scan::level(body)?;
-    if let Some(group) = level.groups.first() {
-        bail!("the table holds a {} group", group.kind);
-    }
-    let index = |name: &str| -> Result<Vec<f64>> {
-        let lists = number_lists(scan::single(&level.attributes, name, "the table")?, name)?;
-        let [list] = lists.as_slice() else {
-            bail!("{name} holds {} lists, not one", lists.len());
-        };
-        if list.len() < 2 || list.windows(2).any(|pair| pair[0] >= pair[1]) {
-            bail!("{name} is not two or more increasing numbers: {list:?}");
-        }
-        Ok(list.clone())
-    };
-    let index_1 = index("index_1")?;
-    let index_2 = index("index_2")?;
-    let values = number_lists(scan::single(&level.attributes, "values", "the table")?, "values")?;
-    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
-        bail!("values is not {} rows of {} numbers", index_1.len(), index_2.len());
-    }
-    Ok(Table { index_1, index_2, values })
-}
-
-/// Quoted lists of numbers separated by commas, with line continuations.
-fn number_lists(raw: &str, what: &str) -> Result<Vec<Vec<f64>>> {
-    fn skip(text: &str) -> &str {
-        text.trim_start_matches(|c: char| c.is_whitespace() || c == '\\')
-    }
-    let mut lists = Vec::new();
-    let mut rest = skip(raw);
-    while !rest.is_empty() {
-        if !lists.is_empty() {
-            rest = skip(rest.strip_prefix(',').with_context(|| format!("{what} has '{rest}' between its lists"))?);
-        }
-        let inner = rest.strip_prefix('"').with_context(|| format!("{what} has '{rest}' where a quoted list must start"))?;
-        let end = inner.find('"').with_context(|| format!("{what} has an unclosed list"))?;
-        let text = inner[..end].replace("\\\r\n", " ").replace("\\\n", " ");
-        let list = text.split(',').map(|item| scan::number(item, what)).collect::<Result<Vec<f64>>>()?;
-        lists.push(list);
-        rest = skip(&inner[end + 1..]);
-    }
-    if lists.is_empty() {
-        bail!("{what} holds no list");
-    }
-    Ok(lists)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn lists_with_continuations() {
-        let lists = number_lists("\"1, 2\", \\\n    \"3, 4\"", "values").unwrap();
-        assert_eq!(lists, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
-        assert_eq!(number_lists("\"1, \\\n2\"", "values").unwrap(), vec![vec![1.0, 2.0]]);
-    }
-
-    #[test]
-    fn garbled_lists_fail() {
-        for raw in ["", "\"1, 2\" \"3, 4\"", "\"1, 2\",", "1, 2", "\"1, 2", "\"1,, 2\"", "\"1, 2x\"", "\"1, inf\"", "\"1, 2\"; x"] {
-            assert!(number_lists(raw, "values").is_err(), "{raw}");
-        }
-    }
 }

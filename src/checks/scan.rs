@@ -1,6 +1,7 @@
 use anyhow::{Context, Result, bail};
 
 use crate::config::Corner;
+use crate::liberty::Table;
 
 /// One group of Liberty text: `kind (args) { body }`, the body without its braces.
 pub(crate) struct Group<'a> {
@@ -286,6 +287,55 @@ pub(crate) fn worst(errors: impl Iterator<Item = f64>) -> f64 {
     worst.unwrap_or(f64::NAN)
 }
 
+/// A lookup table group: index_1, index_2 and values, each from quoted lists of numbers.
+pub(crate) fn table(body: &str) -> Result<Table> {
+    let level = level(body)?;
+    if let Some(group) = level.groups.first() {
+        bail!("the table holds a {} group", group.kind);
+    }
+    let index = |name: &str| -> Result<Vec<f64>> {
+        let lists = number_lists(single(&level.attributes, name, "the table")?, name)?;
+        let [list] = lists.as_slice() else {
+            bail!("{name} holds {} lists, not one", lists.len());
+        };
+        if list.len() < 2 || list.windows(2).any(|pair| pair[0] >= pair[1]) {
+            bail!("{name} is not two or more increasing numbers: {list:?}");
+        }
+        Ok(list.clone())
+    };
+    let index_1 = index("index_1")?;
+    let index_2 = index("index_2")?;
+    let values = number_lists(single(&level.attributes, "values", "the table")?, "values")?;
+    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
+        bail!("values is not {} rows of {} numbers", index_1.len(), index_2.len());
+    }
+    Ok(Table { index_1, index_2, values })
+}
+
+/// Quoted lists of numbers separated by commas, with line continuations.
+pub(crate) fn number_lists(raw: &str, what: &str) -> Result<Vec<Vec<f64>>> {
+    fn skip(text: &str) -> &str {
+        text.trim_start_matches(|c: char| c.is_whitespace() || c == '\\')
+    }
+    let mut lists = Vec::new();
+    let mut rest = skip(raw);
+    while !rest.is_empty() {
+        if !lists.is_empty() {
+            rest = skip(rest.strip_prefix(',').with_context(|| format!("{what} has '{rest}' between its lists"))?);
+        }
+        let inner = rest.strip_prefix('"').with_context(|| format!("{what} has '{rest}' where a quoted list must start"))?;
+        let end = inner.find('"').with_context(|| format!("{what} has an unclosed list"))?;
+        let text = inner[..end].replace("\\\r\n", " ").replace("\\\n", " ");
+        let list = text.split(',').map(|item| number(item, what)).collect::<Result<Vec<f64>>>()?;
+        lists.push(list);
+        rest = skip(&inner[end + 1..]);
+    }
+    if lists.is_empty() {
+        bail!("{what} holds no list");
+    }
+    Ok(lists)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -333,5 +383,33 @@ mod tests {
         assert_eq!(found.text.lines().count(), 4);
         assert!(subcircuit(spice, "nand").is_err());
         assert!(subcircuit(".subckt inv A Y\nX0 Y A 0 0 n\n", "inv").is_err());
+    }
+
+    #[test]
+    fn lists_with_continuations() {
+        let lists = number_lists("\"1, 2\", \\\n    \"3, 4.5\"", "values").unwrap();
+        assert_eq!(lists, vec![vec![1.0, 2.0], vec![3.0, 4.5]]);
+        assert_eq!(number_lists("\"1, \\\n2\"", "values").unwrap(), vec![vec![1.0, 2.0]]);
+    }
+
+    #[test]
+    fn garbled_lists_fail() {
+        let garbled = [
+            "", "1, 2", "\"1, 2\" \"3, 4\"", "\"1, 2\",", "\"1, 2", "\"1,, 2\"", "\"1, 2x\"", "\"1, x\"", "\"1, inf\"",
+            "\"1, 2\"; x", "\"1, 2\", 3",
+        ];
+        for raw in garbled {
+            assert!(number_lists(raw, "values").is_err(), "{raw}");
+        }
+    }
+
+    #[test]
+    fn table_rows_must_match_the_indices() {
+        let good = "index_1(\"0.1, 0.2\"); index_2(\"1, 2, 3\"); values(\"1, 2, 3\", \\\n \"4, 5, 6\");";
+        let table = table(good).unwrap();
+        assert_eq!(table.values[1], vec![4.0, 5.0, 6.0]);
+        assert!(super::table(&good.replace("\"4, 5, 6\"", "\"4, 5\"")).is_err());
+        assert!(super::table(&good.replace("0.1, 0.2", "0.2, 0.1")).is_err());
+        assert!(super::table(&good.replace("index_2(\"1, 2, 3\"); ", "")).is_err());
     }
 }

@@ -372,7 +372,7 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
                 bail!("{name} of {arc} of {cell} names {} templates, not one", group.args.len());
             };
             check_template(&top, template).with_context(|| format!("{name} of {arc} of {cell}"))?;
-            let table = read_table(group.body).with_context(|| format!("{name} of {arc} of {cell}"))?;
+            let table = scan::table(group.body).with_context(|| format!("{name} of {arc} of {cell}"))?;
             tables.push(LibraryTable {
                 related_pin: related_pin.to_string(),
                 timing_type: timing_type.to_string(),
@@ -456,63 +456,6 @@ fn capacitance(pin: &scan::Level, name: &str, place: &str) -> Result<f64> {
         bail!("{name} of {place} is {value}, not positive");
     }
     Ok(value)
-}
-
-fn read_table(body: &str) -> Result<Table> {
-    let level = scan::level(body)?;
-    let index_1 = index(&level, "index_1")?;
-    let index_2 = index(&level, "index_2")?;
-    let values = quoted_lists(scan::single(&level.attributes, "values", "the table")?, "values")?;
-    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
-        bail!(
-            "the table must hold {} rows of {} values, and its rows hold {:?}",
-            index_1.len(),
-            index_2.len(),
-            values.iter().map(Vec::len).collect::<Vec<_>>()
-        );
-    }
-    Ok(Table { index_1, index_2, values })
-}
-
-fn index(level: &scan::Level, name: &str) -> Result<Vec<f64>> {
-    let lists = quoted_lists(scan::single(&level.attributes, name, "the table")?, name)?;
-    let [list] = lists.as_slice() else {
-        bail!("{name} holds {} quoted lists, not one", lists.len());
-    };
-    if list.len() < 2 || list.windows(2).any(|pair| pair[0] >= pair[1]) {
-        bail!("{name} {list:?} is not a strictly increasing axis");
-    }
-    Ok(list.clone())
-}
-
-/// `"1, 2", \ "3, 4"` as lists of numbers; anything else between the strings is refused.
-fn quoted_lists(value: &str, what: &str) -> Result<Vec<Vec<f64>>> {
-    let mut lists = Vec::new();
-    let mut rest = value.trim();
-    loop {
-        let Some(open) = rest.strip_prefix('"') else {
-            bail!("{what} is not a list of quoted numbers near '{rest}'");
-        };
-        let end = open.find('"').with_context(|| format!("{what} has a string that is never closed"))?;
-        let inner = open[..end].replace("\\\r\n", " ").replace("\\\n", " ");
-        let list = inner
-            .split(',')
-            .map(|item| scan::number(item, what))
-            .collect::<Result<Vec<f64>>>()?;
-        lists.push(list);
-
-        rest = open[end + 1..].trim_start();
-        if rest.is_empty() {
-            return Ok(lists);
-        }
-        let Some(after) = rest.strip_prefix(',') else {
-            bail!("{what} has '{rest}' after a quoted list");
-        };
-        rest = after.trim_start();
-        if let Some(continued) = rest.strip_prefix('\\') {
-            rest = continued.trim_start();
-        }
-    }
 }
 
 /// A grid point, and the middle of an inner interval on both axes, as (slew, index).
@@ -777,15 +720,6 @@ fn deck(corner: &Corner, thresholds: &Thresholds, setup: &str, testbench: &Testb
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn quoted_lists_with_continuations() {
-        let lists = quoted_lists("\"1, 2\", \\\n   \"3, 4.5\"", "values").unwrap();
-        assert_eq!(lists, vec![vec![1.0, 2.0], vec![3.0, 4.5]]);
-        for garbled in ["1, 2", "\"1, 2\" \"3, 4\"", "\"1, 2", "\"1,, 2\"", "\"1, x\"", "\"1, 2\", 3"] {
-            assert!(quoted_lists(garbled, "values").is_err(), "{garbled}");
-        }
-    }
 
     #[test]
     fn deck_ramp_and_thresholds() {
