@@ -1,0 +1,27 @@
+* sky130_fd_sc_hd__einvn_1 aged by NBTI for ten years with every PMOS under DC stress, for ss_100C_1v60_nbti10y_dc
+* typed from the kit's subcircuit and the calculation below, apart from scaledlib's netlist writer
+*
+* stress at 100 C and 1.80 V, where dVt_ref, the shift after ten years of DC stress, is 50 mV
+* dVt = dVt_ref * (alpha * t / t_ref)^(1/6), t = 10 years, t_ref = 10 years
+*
+* stress probability: every PMOS is taken as stressed all of the time (dc)
+*   alpha(X0) = alpha(X1) = alpha(X3) = 1
+*
+* shifts
+*   X0, X1, X3: 50 mV * (1 * 10 / 10)^(1/6) = 50.00 mV
+*
+* each PMOS gate sits dVt above its net through its own source, so the PMOS is weaker
+.subckt sky130_fd_sc_hd__einvn_1 A TE_B VGND VNB VPB VPWR Z
+X0 a_204_297# A_aged Z VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 a_27_47# TE_B_aged1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+X2 VGND a_27_47# a_286_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 VPWR TE_B_aged3 a_204_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 a_27_47# TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X5 a_286_47# A Z VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+* X0: 50.00 mV
+Vage0 A_aged A DC 50.00m
+* X1: 50.00 mV
+Vage1 TE_B_aged1 TE_B DC 50.00m
+* X3: 50.00 mV
+Vage3 TE_B_aged3 TE_B DC 50.00m
+.ends
