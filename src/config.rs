@@ -26,6 +26,69 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+    /// present on an aged corner, whose base corner is the name up to `_nbti`
+    #[serde(default)]
+    pub ageing: Option<Ageing>,
+}
+
+/// Stress of an aged corner: years, signal probability or `dc`, and the stress condition.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Ageing {
+    pub years: f64,
+    /// every input, and the bus of a disabled output, at 1 with this probability
+    #[serde(default)]
+    pub signal_probability: Option<f64>,
+    /// every PMOS under stress all of the time
+    #[serde(default)]
+    pub dc: bool,
+    #[serde(default = "default_stress_temp")]
+    pub stress_temp: f64,
+    #[serde(default = "default_stress_vdd")]
+    pub stress_vdd: f64,
+}
+
+// ageing happens at the operating temperature over the product's life
+fn default_stress_temp() -> f64 {
+    100.0
+}
+
+fn default_stress_vdd() -> f64 {
+    1.8
+}
+
+impl Ageing {
+    /// The name's suffix: nbti10y_sp50, or nbti10y_dc.
+    pub fn suffix(&self) -> String {
+        let stress = match self.signal_probability {
+            Some(probability) => format!("sp{}", format_share(probability * 100.0)),
+            None => "dc".to_string(),
+        };
+        format!("nbti{}y_{stress}", format_share(self.years))
+    }
+
+    fn check(&self, corner: &str) -> Result<()> {
+        if !(self.years.is_finite() && self.years > 0.0) {
+            bail!("corner {corner}: ageing of {} years must be a positive number", self.years);
+        }
+        match (self.signal_probability, self.dc) {
+            (Some(_), true) => bail!("corner {corner}: ageing gives both a signal probability and dc"),
+            (None, false) => bail!("corner {corner}: ageing gives neither a signal probability nor dc"),
+            (Some(probability), false) if !(0.0..=1.0).contains(&probability) => {
+                bail!("corner {corner}: signal probability {probability} is outside 0 to 1")
+            }
+            _ => {}
+        }
+        if !(self.stress_vdd > 0.0 && self.stress_temp.is_finite()) {
+            bail!("corner {corner}: stress at {} C and {} V is not a stress condition", self.stress_temp, self.stress_vdd);
+        }
+        Ok(())
+    }
+}
+
+fn format_share(value: f64) -> String {
+    let rounded = value.round();
+    if (value - rounded).abs() < 1e-9 { format!("{rounded}") } else { format!("{value}").replace('.', "p") }
 }
 
 impl Config {
@@ -50,12 +113,28 @@ impl Config {
 }
 
 impl Corner {
-    fn check(&self) -> Result<()> {
+    pub fn is_aged(&self) -> bool {
+        self.ageing.is_some()
+    }
+
+    pub fn check(&self) -> Result<()> {
         if !["tt", "ss", "ff", "sf", "fs"].contains(&self.process.as_str()) {
             bail!("corner {}: process {} is not a sky130 process corner", self.name, self.process);
         }
         if !(self.vdd > 0.5 && self.vdd < 2.5) {
             bail!("corner {}: vdd {} V is outside the core supply range", self.name, self.vdd);
+        }
+        let named_aged = self.name.contains("_nbti");
+        match &self.ageing {
+            Some(ageing) => {
+                ageing.check(&self.name)?;
+                let expected = format!("{}_{}", self.kit_corner(), ageing.suffix());
+                if self.name != expected {
+                    bail!("corner {}: its ageing gives the name {expected}", self.name);
+                }
+            }
+            None if named_aged => bail!("corner {} is named as aged and has no ageing", self.name),
+            None => {}
         }
         Ok(())
     }

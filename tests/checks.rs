@@ -116,6 +116,7 @@ fn path_with_a_lib_of_another_corner_fails() {
         process: "ss".into(),
         vdd: 1.6,
         temp: 100.0,
+        ageing: None,
     };
     let lib = tt().kit_liberty().unwrap();
     assert!(timed_path(&ss, &lib, &run_dir("path_other_corner")).is_err());

@@ -350,6 +350,7 @@ fn library_of_another_corner_fails() {
         process: "ss".into(),
         vdd: 1.6,
         temp: 100.0,
+        ageing: None,
     };
     let error = judge_library(&library(), &ss, &[results()]).unwrap_err();
     assert!(format!("{error:#}").contains("corner ss_100C_1v60"), "{error:#}");

@@ -215,7 +215,7 @@ mod tests {
     fn deck_ramp_is_53_ps_between_20_and_80_percent() {
         let subckt = crate::cell::read_kit_subckt("sky130_fd_sc_hd__einvn_1").unwrap();
         let model = CellModel::from_subckt(subckt).unwrap();
-        let corner = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let corner = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0, ageing: None };
         let (pin, states) = measured_pins(&model).unwrap().into_iter().find(|(pin, _)| pin == "A").unwrap();
         let deck = pin_deck(&model, &pin, &states, &corner, Path::new("sky130_fd_sc_hd__einvn_1.sp")).unwrap();
 

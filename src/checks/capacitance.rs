@@ -366,6 +366,7 @@ mod tests {
             process: "tt".into(),
             vdd: 1.8,
             temp: 25.0,
+            ageing: None,
         };
         let ports: Vec<String> = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
             .iter()
@@ -385,6 +386,7 @@ mod tests {
             process: "tt".into(),
             vdd: 1.8,
             temp: 25.0,
+            ageing: None,
         };
         let ports: Vec<String> = ["A", "TE_B", "VGND", "VPWR", "Z"].iter().map(|port| port.to_string()).collect();
         let inputs = vec!["A".to_string(), "TE_B".to_string()];

@@ -318,6 +318,7 @@ mod tests {
             process: "tt".into(),
             vdd: 1.8,
             temp: 25.0,
+            ageing: None,
         };
         let deck = path_deck(
             &corner,

@@ -728,6 +728,7 @@ mod tests {
             process: "tt".into(),
             vdd: 1.8,
             temp: 25.0,
+            ageing: None,
         };
         let edge = EdgeThresholds {
             input_pct: 50.0,

@@ -5,11 +5,11 @@ use std::path::{Path, PathBuf};
 use scaledlib::config::Corner;
 
 pub fn tt() -> Corner {
-    Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 }
+    Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0, ageing: None }
 }
 
 pub fn ss() -> Corner {
-    Corner { name: "ss_100C_1v60".into(), process: "ss".into(), vdd: 1.6, temp: 100.0 }
+    Corner { name: "ss_100C_1v60".into(), process: "ss".into(), vdd: 1.6, temp: 100.0, ageing: None }
 }
 
 /// An empty run folder of one test, under the target's scratch folder.
@@ -22,4 +22,20 @@ pub fn run_dir(group: &str, name: &str) -> PathBuf {
 /// A file of the repository, by its path from the root.
 pub fn root(path: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
+}
+
+pub fn ss_aged() -> Corner {
+    Corner {
+        name: "ss_100C_1v60_nbti10y_sp50".into(),
+        process: "ss".into(),
+        vdd: 1.6,
+        temp: 100.0,
+        ageing: Some(scaledlib::config::Ageing {
+            years: 10.0,
+            signal_probability: Some(0.5),
+            dc: false,
+            stress_temp: 100.0,
+            stress_vdd: 1.8,
+        }),
+    }
 }
