@@ -2,9 +2,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 
 use crate::cell::{CellModel, Level, MosKind, read_subckt};
+use crate::config::Corner;
 
 pub const YEAR_S: f64 = 3.156e7;
 pub const REFERENCE_TIME_S: f64 = 3.156e8;
@@ -285,6 +286,168 @@ fn condition(temp_c: f64, vdd: f64) -> String {
     format!("{temp_c} C, {vdd} V")
 }
 
+// aged cell
+
+/// The ageing table of a run, with its `--k` override applied.
+#[derive(Debug, Clone)]
+pub struct AgeingInput {
+    pub table: AgeingTable,
+    pub k_override: Option<String>,
+}
+
+impl AgeingInput {
+    pub fn load(path: &Path, k_override: Option<&str>) -> Result<AgeingInput> {
+        let table = AgeingTable::load(path)?;
+        let table = match k_override {
+            Some(spec) => table.with_override(spec)?,
+            None => table,
+        };
+        Ok(AgeingInput {
+            table,
+            k_override: k_override.map(str::to_string),
+        })
+    }
+}
+
+/// Writes the aged subcircuit of a cell to DIR/CELL.sp.
+pub fn write_aged_netlist(
+    model: &CellModel,
+    kit_text: &str,
+    corner: &Corner,
+    input: &AgeingInput,
+    dir: &Path,
+) -> Result<(AgeingRecord, std::path::PathBuf)> {
+    let (record, text) = age_cell(model, kit_text, corner, &input.table, input.k_override.as_deref())?;
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot make {}", dir.display()))?;
+    let path = dir.join(format!("{}.sp", model.subckt.name));
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok((record, path))
+}
+
+/// Stress, shift and stress probability of one PMOS.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DeviceShift {
+    pub device: String,
+    pub gate: String,
+    pub alpha: f64,
+    pub shift_mv: f64,
+}
+
+/// The ageing of a cell at an aged corner, as written into its results, header and report.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct AgeingRecord {
+    pub years: f64,
+    /// None under the dc setting
+    pub signal_probability: Option<f64>,
+    pub stress_temp: f64,
+    pub stress_vdd: f64,
+    pub dvt_ref_mv: f64,
+    pub k_volts: f64,
+    /// the `--k` override of the run, as given
+    pub k_override: Option<String>,
+    pub assumptions: String,
+    pub devices: Vec<DeviceShift>,
+}
+
+impl AgeingRecord {
+    pub fn stress(&self) -> String {
+        match self.signal_probability {
+            Some(probability) => format!("signal probability {probability}"),
+            None => "dc, every PMOS under stress all of the time".to_string(),
+        }
+    }
+
+    /// Corner-wide part, which every cell of a library must share.
+    pub fn corner_line(&self) -> String {
+        let source = match &self.k_override {
+            Some(spec) => format!("overridden by --k {spec}"),
+            None => "from the ageing table".to_string(),
+        };
+        format!(
+            "NBTI for {} years, {}, stressed at {} C and {} V; dVt_ref {} mV ({source}), K {:.4e} V s^-1/6",
+            self.years,
+            self.stress(),
+            self.stress_temp,
+            self.stress_vdd,
+            self.dvt_ref_mv,
+            self.k_volts
+        )
+    }
+}
+
+/// Shifts of every PMOS of a cell at an aged corner, and its aged subcircuit text.
+pub fn age_cell(
+    model: &CellModel,
+    kit_text: &str,
+    corner: &Corner,
+    table: &AgeingTable,
+    k_override: Option<&str>,
+) -> Result<(AgeingRecord, String)> {
+    let cell = &model.subckt.name;
+    let ageing = corner
+        .ageing
+        .as_ref()
+        .ok_or_else(|| anyhow!("corner {} is not aged", corner.name))?;
+    let dvt_ref_mv = table
+        .dvt_ref_mv(ageing.stress_temp, ageing.stress_vdd)
+        .with_context(|| format!("aged corner {}", corner.name))?;
+
+    let alphas = match ageing.signal_probability {
+        Some(probability) => {
+            let signal = model
+                .inputs
+                .iter()
+                .map(|pin| (pin.clone(), probability))
+                .collect();
+            stress_probabilities(model, &signal, probability)?
+        }
+        None => dc_stress_probabilities(model),
+    };
+    let devices: Vec<DeviceShift> = alphas
+        .into_iter()
+        .map(|(device, alpha)| {
+            let gate = model
+                .subckt
+                .devices
+                .iter()
+                .find(|candidate| candidate.name == device)
+                .map(|candidate| candidate.gate.clone())
+                .unwrap_or_default();
+            DeviceShift {
+                shift_mv: threshold_shift_mv(dvt_ref_mv, alpha, ageing.years),
+                device,
+                gate,
+                alpha,
+            }
+        })
+        .collect();
+
+    let record = AgeingRecord {
+        years: ageing.years,
+        signal_probability: ageing.signal_probability,
+        stress_temp: ageing.stress_temp,
+        stress_vdd: ageing.stress_vdd,
+        dvt_ref_mv,
+        k_volts: k_volts(dvt_ref_mv),
+        k_override: k_override.map(str::to_string),
+        assumptions: table.assumptions.clone(),
+        devices,
+    };
+    let shifts: Vec<(String, f64)> = record
+        .devices
+        .iter()
+        .map(|device| (device.device.clone(), device.shift_mv))
+        .collect();
+    let body = aged_subckt(kit_text, cell, &shifts)?;
+    let text = format!(
+        "* {cell} aged for {}, written by scaledlib {}\n* {}\n{body}",
+        corner.name,
+        env!("CARGO_PKG_VERSION"),
+        record.corner_line()
+    );
+    Ok((record, text))
+}
+
 // aged subcircuit
 
 /// The cell's subcircuit with a series source `Vnbti<k>` on the gate of PMOS k, which
@@ -341,7 +504,7 @@ pub fn aged_subckt(subckt_text: &str, cell: &str, shifts_mv: &[(String, f64)]) -
             }
         }
         sources.push(format!(
-            "* {} pfet gate {}: {shift:.1} mV\n{source} {net} {} DC {:.6}",
+            "* {} pfet gate {}: {shift:.2} mV\n{source} {net} {} DC {:.6}",
             device.name,
             device.gate,
             device.gate,

@@ -5,4 +5,5 @@ pub mod checks;
 pub mod config;
 pub mod lef;
 pub mod liberty;
+pub mod report;
 pub mod sim;

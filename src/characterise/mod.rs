@@ -8,6 +8,7 @@ use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
+use crate::ageing::{AgeingInput, AgeingRecord, write_aged_netlist};
 use crate::cell::{CellModel, read_subckt};
 use crate::config::{self, Corner};
 use capacitance::PinCapacitance;
@@ -26,6 +27,9 @@ pub struct CellResult {
     pub output: String,
     pub sweeps: Vec<SweepResult>,
     pub capacitance: Vec<PinCapacitance>,
+    /// stress and device shifts of an aged corner
+    #[serde(default)]
+    pub ageing: Option<AgeingRecord>,
 }
 
 /// Writes the kit's subcircuit of a cell, unchanged, where the decks of a run can include it.
@@ -44,7 +48,15 @@ pub fn write_kit_subckt(cell: &str, dir: &Path) -> Result<PathBuf> {
 }
 
 /// Characterises cells at one corner, each sweep in its own folder, `jobs` ngspice runs at once.
-pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_name: &str, jobs: usize) -> Result<Vec<Result<CellResult>>> {
+/// An aged corner simulates the aged subcircuits, written to BUILD/netlist/CORNER/ first.
+pub fn characterise_corner(
+    corner: &Corner,
+    ageing: &AgeingInput,
+    cells: &[String],
+    build: &Path,
+    run_name: &str,
+    jobs: usize,
+) -> Result<Vec<Result<CellResult>>> {
     let kit_path = corner.kit_liberty()?;
     let kit = crate::liberty::parse_file(&kit_path)?;
     let conventions = crate::liberty::conventions(&kit)?;
@@ -52,11 +64,19 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
     let netlists = runs.join("netlist");
 
     let mut models = Vec::new();
+    let mut records = Vec::new();
     for cell in cells {
         let file = write_kit_subckt(cell, &netlists)?;
         let text = std::fs::read_to_string(&file)?;
         let model = CellModel::from_subckt(read_subckt(&text, cell)?)?;
-        models.push((model, file));
+        if corner.is_aged() {
+            let (record, aged) = write_aged_netlist(&model, &text, corner, ageing, &aged_netlist_dir(build, &corner.name))?;
+            records.push(Some(record));
+            models.push((model, aged));
+        } else {
+            records.push(None);
+            models.push((model, file));
+        }
     }
 
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
@@ -148,6 +168,7 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
                 output: model.output.clone(),
                 sweeps: Vec::new(),
                 capacitance: Vec::new(),
+                ageing: None,
             })
         })
         .collect();
@@ -168,6 +189,7 @@ pub fn characterise_corner(corner: &Corner, cells: &[String], build: &Path, run_
             results[k] = Err(error.context(format!("{} at {} failed", models[k].0.subckt.name, corner.name)));
         } else if let Ok(cell) = &mut results[k] {
             cell.capacitance = std::mem::take(&mut capacitances[k]);
+            cell.ageing = records[k].take();
         }
     }
     for result in results.iter_mut().flatten() {
@@ -182,6 +204,11 @@ fn report_failure<T>(bar: &indicatif::ProgressBar, cell: &str, outcome: &Result<
     if let Err(error) = outcome {
         bar.suspend(|| eprintln!("{cell}: {error:#}"));
     }
+}
+
+/// Folder of the aged subcircuits of a corner, which `scaledlib netlist` writes too.
+pub fn aged_netlist_dir(build: &Path, corner: &str) -> PathBuf {
+    build.join("netlist").join(corner)
 }
 
 pub fn results_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
