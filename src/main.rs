@@ -111,6 +111,9 @@ enum Check {
         corner: String,
         #[arg(long)]
         lib: PathBuf,
+        /// folder of the aged subcircuits of an aged corner; default BUILD/netlist/CORNER
+        #[arg(long)]
+        netlists: Option<PathBuf>,
         #[command(flatten)]
         common: Common,
     },
@@ -421,10 +424,15 @@ fn run_check(check: Check) -> Result<()> {
                 bail!("fixed points of {} missed by {}", lib.display(), failed.join(", "));
             }
         }
-        Check::Path { corner, lib, common } => {
+        Check::Path { corner, lib, netlists, common } => {
             let config = Config::load(&common.config)?;
             let corner = config.corner(&corner)?;
-            let report = scaledlib::checks::path::timed_path(corner, &lib, &common.build.join("checks").join("path").join(&corner.name))?;
+            let netlists = match (corner.is_aged(), netlists) {
+                (true, None) => Some(characterise::aged_netlist_dir(&common.build, &corner.name)),
+                (_, given) => given,
+            };
+            let run_dir = common.build.join("checks").join("path").join(&corner.name);
+            let report = scaledlib::checks::path::timed_path(corner, &lib, netlists.as_deref(), &run_dir)?;
             println!("{}", report.table());
             if !report.passed() {
                 bail!("timed path at {} misses by {:.2}% (bound {}%)", corner.name, report.worst_pct, report.bound_pct);

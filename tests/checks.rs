@@ -106,7 +106,7 @@ fn garbled_or_missing_sta_output_fails() {
 #[test]
 fn path_with_a_missing_lib_fails() {
     let missing = case("paths/nokit.lib");
-    assert!(timed_path(&tt(), &missing, &run_dir("path_missing_lib")).is_err());
+    assert!(timed_path(&tt(), &missing, None, &run_dir("path_missing_lib")).is_err());
 }
 
 #[test]
@@ -119,12 +119,12 @@ fn path_with_a_lib_of_another_corner_fails() {
         ageing: None,
     };
     let lib = tt().kit_liberty().unwrap();
-    assert!(timed_path(&ss, &lib, &run_dir("path_other_corner")).is_err());
+    assert!(timed_path(&ss, &lib, None, &run_dir("path_other_corner")).is_err());
 }
 
 #[test]
 fn path_against_the_kit_liberty_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &run_dir("path_kit_tt")).unwrap();
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt")).unwrap();
     println!("{}", report.table());
     let edges: Vec<&str> = report.rows.iter().map(|row| row.input_edge.as_str()).collect();
     assert_eq!(edges, ["rise", "fall"]);
@@ -138,7 +138,7 @@ fn path_against_the_kit_liberty_at_tt() {
 #[test]
 #[ignore = "miss: the kit's Liberty gives 18.7% (rise) and 14.1% (fall) over ngspice at tt_025C_1v80"]
 fn path_kit_liberty_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &run_dir("path_kit_tt_bound")).unwrap();
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt_bound")).unwrap();
     assert!(report.passed(), "{}", report.table());
 }
 

@@ -46,13 +46,15 @@ pub struct Stimulus {
     pub load_pf: f64,
 }
 
-pub fn timed_path(corner: &Corner, lib: &Path, run_dir: &Path) -> Result<PathReport> {
-    if corner.kit_corner() != corner.name {
-        bail!(
-            "corner {} is aged, and the timed path is simulated with the kit's fresh subcircuits only",
-            corner.name
-        );
-    }
+/// Times the path at a corner. An aged corner simulates the aged subcircuits in
+/// `netlists`/CELL.sp, and a fresh one the kit's.
+pub fn timed_path(corner: &Corner, lib: &Path, netlists: Option<&Path>, run_dir: &Path) -> Result<PathReport> {
+    let cells = match (corner.is_aged(), netlists) {
+        (true, Some(dir)) => aged_cells(dir)?,
+        (true, None) => bail!("corner {} is aged, and no folder of aged subcircuits is given", corner.name),
+        (false, None) => kit_cells()?,
+        (false, Some(dir)) => bail!("corner {} is fresh, and takes the kit's subcircuits, not those in {}", corner.name, dir.display()),
+    };
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     let text = scan::strip_comments(&text)?;
     let library = scan::library(&text).with_context(|| format!("in {}", lib.display()))?;
@@ -60,7 +62,7 @@ pub fn timed_path(corner: &Corner, lib: &Path, run_dir: &Path) -> Result<PathRep
 
     let stimulus = parse_constraints(CONSTRAINTS)?;
     let sta = run_sta(lib, &run_dir.join("sta"))?;
-    let spice = run_spice(corner, &stimulus, &run_dir.join("spice"))?;
+    let spice = run_spice(corner, &cells, &stimulus, &run_dir.join("spice"))?;
 
     let rows = [("rise", sta.rise_ns, spice.rise_ns), ("fall", sta.fall_ns, spice.fall_ns)]
         .into_iter()
@@ -201,14 +203,36 @@ pub fn parse_arrivals(text: &str) -> Result<Arrivals> {
     }
 }
 
-/// The same path at transistor level, input 50% to output 50% for each input edge, in ns.
-fn run_spice(corner: &Corner, stimulus: &Stimulus, dir: &Path) -> Result<Arrivals> {
+fn kit_cells() -> Result<String> {
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
     let mut cells = String::new();
     for cell in CELLS {
         cells.push_str(&scan::subcircuit(&spice, cell)?.text);
     }
+    Ok(cells)
+}
+
+/// The aged subcircuits, each with the kit's ports.
+fn aged_cells(dir: &Path) -> Result<String> {
+    let spice_path = kit_spice()?;
+    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
+    let mut cells = String::new();
+    for cell in CELLS {
+        let path = dir.join(format!("{cell}.sp"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read aged subcircuit {}", path.display()))?;
+        let aged = scan::subcircuit(&text, cell).with_context(|| format!("in {}", path.display()))?;
+        let kit = scan::subcircuit(&spice, cell)?;
+        if aged.ports != kit.ports {
+            bail!("{} has ports {}, and the kit's {cell} has {}", path.display(), aged.ports.join(" "), kit.ports.join(" "));
+        }
+        cells.push_str(&aged.text);
+    }
+    Ok(cells)
+}
+
+/// The same path at transistor level, input 50% to output 50% for each input edge, in ns.
+fn run_spice(corner: &Corner, cells: &str, stimulus: &Stimulus, dir: &Path) -> Result<Arrivals> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
     std::fs::write(dir.join("cells.sp"), cells)?;
 

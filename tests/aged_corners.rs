@@ -1,0 +1,168 @@
+mod common;
+
+use std::path::Path;
+
+use scaledlib::ageing::{AgeingInput, age_cell};
+use scaledlib::cell::{CellModel, read_kit_subckt};
+use scaledlib::checks::path::timed_path;
+use scaledlib::config::Config;
+use scaledlib::report::sweep_changes;
+
+use common::{run_dir, ss, ss_aged};
+
+const BASE: &str = "cells = [\"sky130_fd_sc_hd__einvn_1\"]\n[[corner]]\nprocess = \"ss\"\nvdd = 1.6\ntemp = 100\n";
+
+fn config(name: &str, ageing: &str) -> anyhow::Result<Config> {
+    let dir = run_dir("aged_corners", &format!("config_{name}"));
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join("config.toml");
+    std::fs::write(&path, format!("{BASE}name = \"{name}\"\n{ageing}")).unwrap();
+    Config::load(&path)
+}
+
+fn input() -> AgeingInput {
+    AgeingInput::load(Path::new("config/ageing.toml"), None).unwrap()
+}
+
+fn model(cell: &str) -> (CellModel, String) {
+    let subckt = read_kit_subckt(cell).unwrap();
+    let text = std::fs::read_to_string(scaledlib::cell::kit_spice_path().unwrap()).unwrap();
+    (CellModel::from_subckt(subckt).unwrap(), text)
+}
+
+#[test]
+fn aged_names_follow_their_ageing() {
+    let sp = "ageing = { years = 10, signal_probability = 0.5 }\n";
+    let dc = "ageing = { years = 10, dc = true }\n";
+    assert!(config("ss_100C_1v60_nbti10y_sp50", sp).is_ok());
+    assert!(config("ss_100C_1v60_nbti10y_dc", dc).is_ok());
+    assert!(config("ss_100C_1v60_nbti3y_sp50", "ageing = { years = 3, signal_probability = 0.5 }\n").is_ok());
+
+    // name and ageing disagree, or ageing is incomplete
+    for (name, ageing) in [
+        ("ss_100C_1v60_nbti10y_sp50", dc),
+        ("ss_100C_1v60_nbti10y_dc", sp),
+        ("ss_100C_1v60_nbti3y_sp50", sp),
+        ("ss_100C_1v60_nbti10y_sp25", sp),
+        ("ss_100C_1v60_nbti10y_sp50", ""),
+        ("ss_100C_1v60", sp),
+        ("ss_100C_1v60_nbti10y_sp50", "ageing = { years = 10 }\n"),
+        ("ss_100C_1v60_nbti10y_sp50", "ageing = { years = 10, signal_probability = 0.5, dc = true }\n"),
+        ("ss_100C_1v60_nbti10y_sp150", "ageing = { years = 10, signal_probability = 1.5 }\n"),
+        ("ss_100C_1v60_nbti0y_sp50", "ageing = { years = 0, signal_probability = 0.5 }\n"),
+        ("ss_100C_1v60_nbti10y_sp50", "ageing = { years = 10, signal_probability = 0.5, stress = 1 }\n"),
+    ] {
+        assert!(config(name, ageing).is_err(), "{name} with {ageing}");
+    }
+}
+
+#[test]
+fn project_corners_are_stressed_at_100c_and_1v80() {
+    let config = Config::load(Path::new("config/sky130hd.toml")).unwrap();
+    let aged: Vec<_> = config.corners.iter().filter(|corner| corner.is_aged()).collect();
+    assert_eq!(aged.len(), 2);
+    for corner in aged {
+        let ageing = corner.ageing.as_ref().unwrap();
+        assert_eq!((ageing.stress_temp, ageing.stress_vdd), (100.0, 1.8), "{}", corner.name);
+    }
+}
+
+#[test]
+fn einvn_1_record_and_netlist_at_ss_aged() {
+    let (model, text) = model("sky130_fd_sc_hd__einvn_1");
+    let (record, netlist) = age_cell(&model, &text, &ss_aged(), &input().table, None).unwrap();
+    assert_eq!(record.dvt_ref_mv, 50.0);
+    assert!((record.k_volts - 1.916e-3).abs() < 1e-6, "{}", record.k_volts);
+    let shifts: Vec<(&str, f64, f64)> = record.devices.iter().map(|d| (d.device.as_str(), d.alpha, d.shift_mv)).collect();
+    assert_eq!(shifts.len(), 3);
+    for ((device, alpha, shift), (name, hand_alpha, hand_shift)) in shifts.iter().zip([("X0", 0.375, 42.46), ("X1", 0.5, 44.54), ("X3", 0.5, 44.54)]) {
+        assert_eq!(*device, name);
+        assert_eq!(*alpha, hand_alpha, "{device}");
+        assert!((shift - hand_shift).abs() < 0.01, "{device}: {shift}");
+    }
+    assert!(netlist.contains("Vnbti0 A_nbti0 A DC 0.042460"), "{netlist}");
+    assert!(netlist.contains("* X0 pfet gate A: 42.46 mV"), "{netlist}");
+    assert!(netlist.contains("dVt_ref 50 mV (from the ageing table)"), "{netlist}");
+}
+
+#[test]
+fn k_override_reaches_shift_and_record() {
+    let (model, text) = model("sky130_fd_sc_hd__nor3_1");
+    let input = AgeingInput::load(Path::new("config/ageing.toml"), Some("100,1.80=60")).unwrap();
+    let (record, _) = age_cell(&model, &text, &ss_aged(), &input.table, input.k_override.as_deref()).unwrap();
+    assert_eq!(record.dvt_ref_mv, 60.0);
+    let x2 = record.devices.iter().find(|d| d.device == "X2").unwrap();
+    assert!((x2.shift_mv - 60.0 * 0.5_f64.powf(1.0 / 6.0)).abs() < 1e-9);
+    assert!(record.corner_line().contains("overridden by --k 100,1.80=60"), "{}", record.corner_line());
+
+    // an override of another row leaves the corner's shift alone
+    let other = AgeingInput::load(Path::new("config/ageing.toml"), Some("25,1.80=30")).unwrap();
+    let (record, _) = age_cell(&model, &text, &ss_aged(), &other.table, None).unwrap();
+    assert_eq!(record.dvt_ref_mv, 50.0);
+}
+
+#[test]
+fn stress_condition_without_a_row_is_refused() {
+    let (model, text) = model("sky130_fd_sc_hd__einvn_1");
+    let mut corner = ss_aged();
+    corner.ageing.as_mut().unwrap().stress_vdd = 1.7;
+    let error = format!("{:#}", age_cell(&model, &text, &corner, &input().table, None).unwrap_err());
+    assert!(error.contains("100 C, 1.7 V") && error.contains("no row"), "{error}");
+    assert!(age_cell(&model, &text, &ss(), &input().table, None).is_err());
+}
+
+#[test]
+fn dc_stresses_every_pmos_to_the_reference_shift() {
+    let (model, text) = model("sky130_fd_sc_hd__einvn_1");
+    let mut corner = ss_aged();
+    corner.name = "ss_100C_1v60_nbti10y_dc".into();
+    let ageing = corner.ageing.as_mut().unwrap();
+    ageing.signal_probability = None;
+    ageing.dc = true;
+    let (record, _) = age_cell(&model, &text, &corner, &input().table, None).unwrap();
+    assert!(record.devices.iter().all(|d| d.alpha == 1.0 && (d.shift_mv - 50.0).abs() < 1e-9), "{record:?}");
+}
+
+#[test]
+fn path_refuses_the_wrong_netlists() {
+    let lib = ss().kit_liberty().unwrap();
+    assert!(timed_path(&ss_aged(), &lib, None, &run_dir("aged_corners", "path_none")).is_err());
+    assert!(timed_path(&ss(), &lib, Some(Path::new("tests/cases/aged/ss_100C_1v60_nbti10y_sp50")), &run_dir("aged_corners", "path_fresh")).is_err());
+
+    // the folder lacks nor3_1, and an einvn_1 with other ports fails
+    let dir = run_dir("aged_corners", "path_ports");
+    std::fs::create_dir_all(&dir).unwrap();
+    assert!(timed_path(&ss_aged(), &lib, Some(&dir), &run_dir("aged_corners", "path_missing")).is_err());
+    let einvn = std::fs::read_to_string("tests/cases/aged/ss_100C_1v60_nbti10y_sp50/sky130_fd_sc_hd__einvn_1.sp").unwrap();
+    std::fs::write(dir.join("sky130_fd_sc_hd__einvn_1.sp"), einvn.replace("VPWR Z\n", "VPWR\n")).unwrap();
+    std::fs::write(dir.join("sky130_fd_sc_hd__nor3_1.sp"), "").unwrap();
+    let error = format!("{:#}", timed_path(&ss_aged(), &lib, Some(&dir), &run_dir("aged_corners", "path_bad")).err().expect("a bad netlist fails"));
+    assert!(error.contains("ports"), "{error}");
+}
+
+#[test]
+fn report_compares_external_loads() {
+    let text = std::fs::read_to_string("tests/cases/fixed_points/hand_cell.json").unwrap();
+    let result: scaledlib::characterise::CellResult = serde_json::from_str(&text).unwrap();
+    let fresh = &result.sweeps[0];
+    let mut aged = fresh.clone();
+    for state in &mut aged.states {
+        for row in &mut state.delay {
+            for value in row.iter_mut() {
+                *value *= 1.1;
+            }
+        }
+    }
+    let (delay, transition) = sweep_changes(fresh, &aged).unwrap();
+    assert!((delay.median_pct - 10.0).abs() < 1e-9 && (delay.largest_pct - 10.0).abs() < 1e-9, "{delay:?}");
+    assert!(transition.median_pct.abs() < 1e-12, "{transition:?}");
+
+    // an own capacitance moved with the index keeps the external loads; moved alone it does not
+    let mut shifted = aged.clone();
+    shifted.load_offset_pf += 0.001;
+    assert!(sweep_changes(fresh, &shifted).is_err());
+    for value in &mut shifted.lattice_2 {
+        *value += 0.001;
+    }
+    assert!(sweep_changes(fresh, &shifted).is_ok());
+}
