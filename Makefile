@@ -10,11 +10,14 @@ LIB ?= lib
 RESULTS ?= doc/results
 RUN ?= make-libs
 CORNERS := tt_025C_1v80 ss_100C_1v60
+AGED_CORNERS := tt_025C_1v80_nbti10y_sp50 ss_100C_1v60_nbti10y_sp50
+EINVN := sky130_fd_sc_hd__einvn_1
 SAMPLE_CORNER := ss_100C_1v60
-SAMPLE_CELLS := sky130_fd_sc_hd__einvn_1
+SAMPLE_AGED := ss_100C_1v60_nbti10y_sp50
+SAMPLE_CELLS := $(EINVN)
 SAMPLE_BUILD := build/sample
 
-.PHONY: all build test run libs main sample sample-commit own-checks signoff pending check clean
+.PHONY: all build test run libs main netlists sample sample-commit own-checks aged-reference signoff pending check clean
 
 all: build
 
@@ -29,6 +32,7 @@ run libs: build
 	mkdir -p $(BUILD) $(RESULTS)
 	$(BIN) run $(CONFIG) --build $(BUILD) --lib $(LIB) --run $(RUN) --jobs $(JOBS) | tee $(BUILD)/make-libs.txt
 	cp $(BUILD)/report/fixed_points.*.md $(RESULTS)/
+	if ls $(BUILD)/report/ageing.*.md > /dev/null 2>&1; then cp $(BUILD)/report/ageing.*.md $(RESULTS)/; fi
 
 # the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
 MAIN_BUILD := build/main
@@ -39,18 +43,40 @@ main:
 	grep -q 'cell ("sky130_fd_sc_hd__nor3_1")' $(MAIN_BUILD)/lib/scaledlib_hd__tt_025C_1v80.lib
 	test -s $(MAIN_BUILD)/doc/fixed_points.tt_025C_1v80.md
 
+# aged subcircuits of every aged corner, which signoff/aged.toml simulates
+netlists: build
+	for corner in $(AGED_CORNERS); do $(BIN) netlist --corner $$corner --build $(BUILD); done
+
 # ci sample, rebuilt from nothing and compared with lib/sample/ by signoff
 sample: build
 	rm -rf $(SAMPLE_BUILD)
-	$(BIN) characterise --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) --run ci-sample --jobs $(JOBS)
+	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
+	    $(BIN) characterise --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) --run ci-sample --jobs $(JOBS); \
+	done
 
 sample-commit: sample
 	mkdir -p lib/sample
-	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib lib/sample/
+	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_AGED).lib lib/sample/
+	cp $(SAMPLE_BUILD)/report/ageing.$(SAMPLE_AGED).md lib/sample/
 
-own-checks: build
-	$(BIN) check fixed-points --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
-	    --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib
+# the sample's aged einvn_1 and the netlist writer's against the typed aged subcircuit
+aged-reference: build
+	$(BIN) check aged-reference --corner $(SAMPLE_AGED) --cell $(EINVN) --build $(SAMPLE_BUILD) \
+	    --written $(BUILD)/netlist/$(SAMPLE_AGED)/$(EINVN).sp
+
+own-checks: build netlists aged-reference
+	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
+	    $(BIN) check fixed-points --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
+	        --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$$corner.lib; \
+	done
+	$(BIN) check aged-netlists --build $(BUILD) --shifts tests/cases/aged/shifts.toml $(addprefix --corner ,$(AGED_CORNERS))
+	$(BIN) check ageing-direction --corner $(SAMPLE_AGED) --cell $(EINVN) --pin A --build $(SAMPLE_BUILD)
+	for corner in $(AGED_CORNERS); do \
+	    lib=lib/scaledlib_hd__$$corner.lib; \
+	    $(BIN) check path --corner $$corner --lib $$lib --build $(BUILD); \
+	    $(BIN) check three-state --corner $$corner --lib $$lib --cell $(EINVN) \
+	        --netlist tests/cases/aged/$$corner/$(EINVN).sp; \
+	done
 	for corner in $(CORNERS); do \
 	    lib=lib/scaledlib_hd__$$corner.lib; \
 	    $(BIN) check path --corner $$corner --lib $$lib; \
@@ -64,6 +90,7 @@ own-checks: build
 
 signoff:
 	signoff run signoff/fresh.toml
+	signoff run signoff/aged.toml
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -71,7 +98,7 @@ pending:
 
 # the test command: each step with its time
 check:
-	for target in test main sample own-checks signoff; do \
+	for target in test main sample netlists own-checks signoff; do \
 	    start=$$(date +%s); \
 	    echo "== $$target"; \
 	    $(MAKE) --no-print-directory $$target; \
