@@ -58,6 +58,117 @@ The load index is the total capacitance of the output net, as OpenSTA computes i
 
 Every transient uses `method=gear` and a maximum time step of 1 ps. Leakage and internal power are not characterised, so the libraries hold no power tables.
 
+## Ageing model
+
+An aged corner is characterised in the same way as its base corner, on a subcircuit in which each PMOS carries the threshold shift caused by NBTI. The shift of PMOS i after a stress time t is
+
+    dVt_i = dVt_ref(T, VDD) * (alpha_i * t / t_ref)^(1/6)
+    t_ref = 10 years = 3.156e8 s
+
+where alpha_i is the stress probability of the device and dVt_ref is the shift after ten years of DC stress at the stress temperature T and supply VDD.
+
+### Derivation
+
+The form follows from the reaction-diffusion model of "NBTI Induced Performance Degradation in Logic and Memory Circuits" (section "Reaction Diffusion Based Model"). Interface traps are generated from the N_0 Si-H bonds at the rate k_F and annealed by the hydrogen at the interface, of density N_H^(0), at the rate k_R:
+
+    dN_IT/dt = k_F (N_0 - N_IT) - k_R N_IT N_H^(0)
+
+The reaction is fast compared with the diffusion that follows it, so it is taken in quasi-equilibrium (dN_IT/dt ≈ 0). With N_IT much smaller than N_0 this gives the hydrogen density at the interface:
+
+    N_H^(0) = k_F N_0 / (k_R N_IT)
+
+The hydrogen leaves as H2, at an interface density of N_H2^(0) = k_H (N_H^(0))^2, and diffuses into the oxide with its front at sqrt(D_H2 t). The reference ties the traps to the hydrogen behind that front:
+
+    N_IT = 1/2 N_H2^(0) sqrt(D_H2 t)
+
+Substituting the first two expressions into the third gives the growth as (D_H2 t)^(1/6):
+
+    N_IT^3 = (k_H / 2) (k_F N_0 / k_R)^2 (D_H2 t)^(1/2)
+    N_IT   = (k_F N_0 / k_R)^(2/3) (k_H^2 D_H2 t / 4)^(1/6)
+
+The reference prints the constant under the sixth root as 2 k_H^2 instead of k_H^2 / 4. Only the exponent of t is used here, because the whole prefactor is set from dVt_ref. The traps raise the threshold as in the same reference (section "NBTI in Random Logic Circuits", "RD Model"), where m (m_μ in the reference) accounts for the mobility loss that comes with the traps:
+
+    dVt = (m + 1) q N_IT / Cox = K t^(1/6)
+    K   = (m + 1) (q / Cox) (k_F N_0 / k_R)^(2/3) (k_H^2 D_H2 / 4)^(1/6)
+
+None of these constants is known for sky130. K is therefore fixed by the shift after the reference time under DC stress:
+
+    dVt_ref = K t_ref^(1/6)
+    K       = dVt_ref / t_ref^(1/6)
+
+A gate that is stressed for a share alpha of the time generates traps only while it is stressed, because the diffusion front advances only under stress. With recovery between stress intervals neglected, N_IT and dVt depend on the accumulated stress time alpha * t alone. Putting alpha * t for t in dVt = K t^(1/6) and dVt_ref / t_ref^(1/6) for K gives the form above. Traps partly anneal while the stress is removed, and neglecting that recovery overstates the shift. The aged tables are therefore an upper bound with respect to recovery, and in no other respect.
+
+### Stress probability
+
+The stress probability of each PMOS is taken from the switch-level model of the cell (see Method). The inputs are taken as independent, each at 1 with its signal probability. A PMOS is stressed in an input vector when its gate is 0 and a channel terminal is 1, so that it sees Vgs = -VDD, and alpha is the summed probability of those vectors. While a three-state output is disabled, it is driven by the bus, which is at 1 with the output pin's own signal probability (0.5 by default). The bus level also reaches the inner nets joined to the output through conducting devices. Any other inner net that floats counts as not stressed. The `dc` setting takes alpha = 1 for every PMOS, whatever the logic allows, as the worst case.
+
+At a signal probability of 0.5 and the default stress condition (dVt_ref = 50 mV), the shifts after ten years are:
+
+| cell | device | gate | alpha | dVt |
+|---|---|---|---|---|
+| einvn_1 | X0 | A | 0.375 | 42.46 mV |
+| einvn_1 | X1 | TE_B | 0.5 | 44.54 mV |
+| einvn_1 | X3 | TE_B | 0.5 | 44.54 mV |
+| nor3_1 | X2 | A | 0.5 | 44.54 mV |
+| nor3_1 | X5 | B | 0.25 | 39.69 mV |
+| nor3_1 | X4 | C | 0.125 | 35.36 mV |
+
+In einvn_1, X0 is stressed when enabled with A at 0 (0.25), and when disabled with A at 0 and the bus at 1, which reaches a_204_297# through X0 (0.125). In the nor3_1 stack, X5 is stressed only when A and B are 0, and X4 only when all three inputs are 0. With `dc` each of these devices shifts by the full 50 mV. tests/cases/aged/shifts.toml lists the shifts of the aged corners, calculated apart from scaledlib.
+
+### Ageing table
+
+The kit has no ageing model, so dVt_ref is an input. config/ageing.toml holds one row per stress temperature and VDD. Its rows are assumptions, not measurements. They assume 50 mV after ten years of DC stress at 100 °C and 1.80 V, scaled to other temperatures with an activation energy of 0.13 eV and to other supplies as VDD^4. K is computed from dVt_ref, and the table does not hold it.
+
+| stress temperature | stress VDD | dVt_ref | K (V s^-1/6) |
+|---|---|---|---|
+| 100 °C | 1.95 V | 68.9 mV | 2.641e-3 |
+| 100 °C | 1.80 V | 50.0 mV | 1.916e-3 |
+| 100 °C | 1.60 V | 31.2 mV | 1.196e-3 |
+| 25 °C | 1.80 V | 18.1 mV | 6.937e-4 |
+
+A stress condition with no row in the table is refused. `--k TEMP,VDD=MILLIVOLTS` replaces dVt_ref of one row for one run (for example `--k 100,1.80=60`), and the override is written into the library header and the report. An override is refused when its condition has no row, to avoid a mistyped condition adding a row that is never used.
+
+### Stress condition and corner names
+
+Ageing happens at the operating temperature over the product's life, while timing is checked at each corner. Every aged corner is therefore stressed at 100 °C and 1.80 V by default and simulated at its base corner's process, voltage and temperature. An aged corner in config/sky130hd.toml carries an `ageing` table with these keys:
+
+| key | value | default |
+|---|---|---|
+| years | stress time in years | none, required |
+| signal_probability | probability of 1 at each input and at the bus of a disabled output | none |
+| dc | true for alpha = 1 at every PMOS, given instead of signal_probability | false |
+| stress_temp | stress temperature in °C | 100 |
+| stress_vdd | stress supply in V | 1.8 |
+
+A corner that is to age under another condition names its row, for example:
+
+    [[corner]]
+    name = "tt_025C_1v80_nbti10y_dc"
+    process = "tt"
+    vdd = 1.8
+    temp = 25
+    ageing = { years = 10, dc = true, stress_temp = 100, stress_vdd = 1.95 }
+
+An aged corner is named after its base corner, its stress time and its signal probability in percent, or `dc` (tt_025C_1v80_nbti10y_sp50, ss_100C_1v60_nbti10y_dc). A fraction is written with p (nbti2p5y). A corner whose name differs from the one its `ageing` table gives is refused.
+
+### Aged subcircuit
+
+The aged subcircuit keeps every device of the kit's subcircuit. Each PMOS gate is moved to a new net, which is joined to the original gate net by a source
+
+    Vnbti<k> <gate>_nbti<k> <gate> DC <dVt_k>
+
+where k counts the PMOS devices from 0 in netlist order. The gate of the device sits dVt_k above the net, so the PMOS is weaker. NMOS lines are copied unchanged. A comment above each source gives the device, its gate and its shift in millivolts. `scaledlib netlist --corner NAME` writes build/netlist/NAME/CELL.sp. For einvn_1 at tt_025C_1v80_nbti10y_sp50 the PMOS lines and sources are:
+
+    X0 a_204_297# A_nbti0 Z VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+    X1 a_27_47# TE_B_nbti1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+    X3 VPWR TE_B_nbti2 a_204_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+    * X0 pfet gate A: 42.5 mV
+    Vnbti0 A_nbti0 A DC 0.042460
+    * X1 pfet gate TE_B: 44.5 mV
+    Vnbti1 TE_B_nbti1 TE_B DC 0.044545
+    * X3 pfet gate TE_B: 44.5 mV
+    Vnbti2 TE_B_nbti2 TE_B DC 0.044545
+
 ## Results
 
 The libraries in lib/ were written by `make libs` (run make-libs, 6 jobs on an 8-core machine that other work shared at the time), and the figures below come from that run, from `make own-checks` and from `signoff run signoff/fresh.toml` on the committed libraries.
