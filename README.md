@@ -162,11 +162,11 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
     X0 a_204_297# A_nbti0 Z VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
     X1 a_27_47# TE_B_nbti1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
     X3 VPWR TE_B_nbti2 a_204_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-    * X0 pfet gate A: 42.5 mV
+    * X0 pfet gate A: 42.46 mV
     Vnbti0 A_nbti0 A DC 0.042460
-    * X1 pfet gate TE_B: 44.5 mV
+    * X1 pfet gate TE_B: 44.54 mV
     Vnbti1 TE_B_nbti1 TE_B DC 0.044545
-    * X3 pfet gate TE_B: 44.5 mV
+    * X3 pfet gate TE_B: 44.54 mV
     Vnbti2 TE_B_nbti2 TE_B DC 0.044545
 
 ## Results
