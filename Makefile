@@ -57,7 +57,6 @@ sample: build
 sample-commit: sample
 	mkdir -p lib/sample
 	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_AGED).lib lib/sample/
-	cp $(SAMPLE_BUILD)/report/ageing.$(SAMPLE_AGED).md lib/sample/
 
 # the sample's aged einvn_1 and the netlist writer's against the typed aged subcircuit
 aged-reference: build
