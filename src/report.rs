@@ -6,11 +6,14 @@ use crate::characterise::CellResult;
 use crate::characterise::library::slowest;
 use crate::characterise::sweep::SweepResult;
 
-/// Median and largest change of one quantity over the lattice, in percent of the fresh value.
+/// Median change of one quantity over the lattice, in percent of the fresh value, and the
+/// largest change in ns with its percentage at that point. The largest is taken in ns because
+/// a delay near zero (fast input, light load) makes any percentage there meaningless.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Change {
     pub median_pct: f64,
     /// the change furthest from zero, with its sign
+    pub largest_ns: f64,
     pub largest_pct: f64,
     pub points: usize,
 }
@@ -39,22 +42,24 @@ pub fn sweep_changes(fresh: &SweepResult, aged: &SweepResult) -> Result<(Change,
 
 fn change(fresh: &[Vec<f64>], aged: &[Vec<f64>]) -> Result<Change> {
     let mut changes = Vec::new();
+    let mut largest: Option<(f64, f64)> = None;
     for (fresh_row, aged_row) in fresh.iter().zip(aged) {
         for (f, a) in fresh_row.iter().zip(aged_row) {
             if !(f.is_finite() && a.is_finite() && *f != 0.0) {
                 bail!("a lattice point holds {f} ns fresh and {a} ns aged");
             }
-            changes.push(100.0 * (a - f) / f.abs());
+            let pct = 100.0 * (a - f) / f.abs();
+            changes.push(pct);
+            if largest.is_none_or(|(ns, _)| (a - f).abs() > ns.abs()) {
+                largest = Some((a - f, pct));
+            }
         }
     }
-    if changes.is_empty() {
-        bail!("no lattice point to compare");
-    }
-    let largest_pct = changes.iter().copied().fold(0.0_f64, |best, value| if value.abs() > best.abs() { value } else { best });
+    let Some((largest_ns, largest_pct)) = largest else { bail!("no lattice point to compare") };
     changes.sort_by(f64::total_cmp);
     let middle = changes.len() / 2;
     let median_pct = if changes.len() % 2 == 1 { changes[middle] } else { (changes[middle - 1] + changes[middle]) / 2.0 };
-    Ok(Change { median_pct, largest_pct, points: changes.len() })
+    Ok(Change { median_pct, largest_ns, largest_pct, points: changes.len() })
 }
 
 fn arc_name(sweep: &SweepResult) -> String {
@@ -89,11 +94,11 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
     writeln!(out, "\n## Change against fresh\n")?;
     writeln!(
         out,
-        "Every lattice point of each sweep, the slowest side state, in percent of the fresh value. Largest is the change furthest from zero.\n"
+        "Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.\n"
     )?;
     writeln!(
         out,
-        "| cell | arc | output edge | points | delay median (%) | delay largest (%) | transition median (%) | transition largest (%) | fresh run | aged run |\n|---|---|---|---|---|---|---|---|---|---|"
+        "| cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |\n|---|---|---|---|---|---|---|---|---|---|"
     )?;
     for (fresh, aged) in pairs {
         if fresh.cell != aged.cell {
@@ -117,14 +122,16 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
             let (delay, transition) = sweep_changes(fresh_sweep, sweep).with_context(|| aged.cell.clone())?;
             writeln!(
                 out,
-                "| {} | {} | {} | {} | {:+.2} | {:+.2} | {:+.2} | {:+.2} | {} | {} |",
+                "| {} | {} | {} | {} | {:+.2} | {:+.2} ({:+.2}%) | {:+.2} | {:+.2} ({:+.2}%) | {} | {} |",
                 aged.cell,
                 arc_name(sweep),
                 if sweep.output_rises { "rise" } else { "fall" },
                 delay.points,
                 delay.median_pct,
+                delay.largest_ns * 1e3,
                 delay.largest_pct,
                 transition.median_pct,
+                transition.largest_ns * 1e3,
                 transition.largest_pct,
                 fresh.run,
                 aged.run
@@ -144,13 +151,13 @@ mod tests {
         let aged = vec![vec![1.1, 1.9], vec![4.0, 10.5]];
         let change = change(&fresh, &aged).unwrap();
         assert_eq!(change.points, 4);
-        assert!((change.largest_pct - 10.0).abs() < 1e-9, "{change:?}");
+        assert!((change.largest_ns - 0.5).abs() < 1e-9 && (change.largest_pct - 5.0).abs() < 1e-9, "{change:?}");
         assert!((change.median_pct - 2.5).abs() < 1e-9, "{change:?}");
 
         // the larger change negative, in the other order
-        let aged = vec![vec![0.9, 2.1], vec![4.0, 10.0]];
+        let aged = vec![vec![1.0, 2.0], vec![3.4, 10.5]];
         let change = super::change(&fresh, &aged).unwrap();
-        assert!((change.largest_pct + 10.0).abs() < 1e-9, "{change:?}");
+        assert!((change.largest_ns + 0.6).abs() < 1e-9 && (change.largest_pct + 15.0).abs() < 1e-9, "{change:?}");
     }
 
     #[test]

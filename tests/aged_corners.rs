@@ -154,7 +154,7 @@ fn report_compares_external_loads() {
         }
     }
     let (delay, transition) = sweep_changes(fresh, &aged).unwrap();
-    assert!((delay.median_pct - 10.0).abs() < 1e-9 && (delay.largest_pct - 10.0).abs() < 1e-9, "{delay:?}");
+    assert!((delay.median_pct - 10.0).abs() < 1e-9 && (delay.largest_pct - 10.0).abs() < 1e-9 && delay.largest_ns > 0.0, "{delay:?}");
     assert!(transition.median_pct.abs() < 1e-12, "{transition:?}");
 
     // an own capacitance moved with the index keeps the external loads; moved alone it does not
