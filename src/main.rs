@@ -147,6 +147,27 @@ enum Check {
         #[command(flatten)]
         common: Common,
     },
+    /// every written aged subcircuit against the hand calculation of its shifts, within 0.1 mV
+    AgedNetlists {
+        /// aged corner; may be given once per corner
+        #[arg(long = "corner", required = true)]
+        corners: Vec<String>,
+        #[arg(long, default_value = "tests/cases/aged/shifts.toml")]
+        shifts: PathBuf,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// the rising delay of an aged arc grows, and more than the falling one, at every grid point
+    AgeingDirection {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[command(flatten)]
+        common: Common,
+    },
     /// signoff/pending holds no accuracy check
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -474,6 +495,37 @@ fn run_check(check: Check) -> Result<()> {
             println!("{}", report.table());
             if !report.passed() {
                 bail!("three-state tables of {cell} at {} miss: {}", corner.name, report.describe_worst());
+            }
+        }
+        Check::AgedNetlists { corners, shifts, common } => {
+            let config = Config::load(&common.config)?;
+            let cells = cells_of(&config, &common)?;
+            for corner in &corners {
+                if !config.corner(corner)?.is_aged() {
+                    bail!("corner {corner} is not aged");
+                }
+            }
+            let report = scaledlib::checks::aged::aged_netlists(&common.build.join("netlist"), &corners, &cells, &shifts)?;
+            println!("{}", report.table());
+            if !report.passed() {
+                for failure in report.failures() {
+                    println!("{failure}");
+                }
+                bail!("aged netlists miss the hand calculation of {}", shifts.display());
+            }
+        }
+        Check::AgeingDirection { corner, cell, pin, common } => {
+            let config = Config::load(&common.config)?;
+            let aged_corner = config.corner(&corner)?;
+            if !aged_corner.is_aged() {
+                bail!("corner {corner} is not aged");
+            }
+            let fresh = characterise::load(&common.build, aged_corner.kit_corner(), &cell)?;
+            let aged = characterise::load(&common.build, &corner, &cell)?;
+            let report = scaledlib::checks::aged::ageing_direction(&fresh, &aged, &pin)?;
+            println!("{}", report.table());
+            if !report.passed() {
+                bail!("ageing direction of {cell} {pin} at {corner}: {}", report.line());
             }
         }
         Check::Pending { file } => {
