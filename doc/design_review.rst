@@ -19,17 +19,17 @@ First review
      - Planted NMOS-shift and sign faults on einvn_1 at a 25 C aged corner pass, because the fault build also writes the netlist that signoff simulates, and 14 to 16 mV move A to Z by under 4%.
      - high
      - einvn_1 is judged against hand-written aged subcircuits, an aged reference check compares tables and netlist writer with them within 0.5%, an aged netlists check holds every source to the hand calculation within 0.1 mV, and aged corners are stressed at 100 C and 1.80 V.
-     - ageing part, not built yet (scaledlib:ageing:threshold-shift, scaledlib:fault:nmos-shift, scaledlib:fault:dvt-sign)
+     - [[fault]] nmos-shift and dvt-sign of signoff/aged.toml, each caught by `make aged-reference` on einvn_1 A to Z at ss_100C_1v60_nbti10y_sp50; `scaledlib check aged-netlists` and tests/aged.rs (shift_on_nmos_instead_of_pmos_fails, flipped_sign_fails); signoff/aged.toml simulates tests/cases/aged/ for einvn_1
    * - 2
      - The exponent fault with K in V s^-1/6 gives shifts of 6 to 9 V, every measure fails and the crash is no catch.
      - high
      - The shift is stated as dVt_ref (alpha t / t_ref)^(1/6) with t_ref of ten years, so the fault gives 30.6 and 35.4 mV and the cell still switches.
-     - ageing part, not built yet (scaledlib:fault:exponent-half)
+     - [[fault]] exponent-half of signoff/aged.toml, caught by `make aged-reference` on einvn_1 A to Z rise; tests/ageing.rs (einvn_1_x0_shift_at_ten_years, einvn_1_shifts_at_three_years, shift_exponent_is_one_sixth); tests/aged.rs (exponent_one_half_fails)
    * - 3
      - The NMOS-shift fault still meets "rise slows more than fall" at every point.
      - high
      - The direction check stays as the specification's property check, and the fault is caught by the aged reference and aged netlists checks.
-     - ageing part, not built yet (scaledlib:ageing:direction, scaledlib:fault:nmos-shift)
+     - `scaledlib check ageing-direction` on the CI sample's einvn_1 A to Z (tests/aged.rs for its limits); [[fault]] nmos-shift of signoff/aged.toml
    * - 4
      - einvn_1 disable arcs toward a fixed 10 kOhm settle at 0.59 V and 0.50 V, delays follow R times C, and the class median error is 84%.
      - high
@@ -49,7 +49,7 @@ First review
      - einvn_1's X0 on a bus sees stress while another driver holds Z at 1, so counting Z as unstressed is not an upper bound.
      - medium
      - While disabled the output is driven by the bus at its own signal probability (default 0.5).
-     - ageing part, not built yet (scaledlib:ageing:threshold-shift)
+     - tests/ageing.rs (einvn_1_stress_at_half: X0 0.375, einvn_1_stress_follows_bus_and_signals, pull_up_cut_off_from_the_bus_is_not_stressed); `scaledlib check aged-netlists` against tests/cases/aged/shifts.toml
    * - 8
      - The ebufn_8 swap fault would simulate ebufn_8's TE_B sweep in the fault copy, and the CI budget left out copies and model loads.
      - medium
@@ -163,4 +163,4 @@ Review of the changed parts
      - An aged reference of 0.5% on interpolated tables fails on fresh ss tables already (worst +1.91% at a fixed point), and widening it would lose the exponent fault (-2.2% on A to Z rise).
      - medium
      - The aged reference compares the sweep's simulated values at the fixed points with runs of the hand-written aged subcircuits within 0.5%, and the tables stay held to 5% or 2 ps by the fixed-point check.
-     - ageing part, not built yet; the rule stands in its row (scaledlib:ageing:threshold-shift)
+     - `scaledlib check aged-reference` (`make aged-reference` on the CI sample at ss_100C_1v60_nbti10y_sp50); [[fault]] exponent-half of signoff/aged.toml
