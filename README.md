@@ -1,15 +1,16 @@
 # scaledlib
 
-scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and, in a later part, aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
+scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
 
-This part characterises sky130_fd_sc_hd__einvn_1 and sky130_fd_sc_hd__nor3_1 at tt_025C_1v80 and ss_100C_1v60. The other cells of the set, the ff corner, the aged corners, the disable arcs and the Liberty edits are listed as open items in signoff/pending.
+This part characterises sky130_fd_sc_hd__einvn_1 and sky130_fd_sc_hd__nor3_1 at tt_025C_1v80 and ss_100C_1v60, and aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The other cells of the set, the ff corner, the other two aged corners, the disable arcs and the Liberty edits are listed as open items in signoff/pending.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib (same as `make libs`) |
-| `make check` | the tests: cargo test, the main job on one cell, the CI sample rebuilt from nothing, the project's own checks and `signoff run signoff/fresh.toml` |
+| `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
+| `make check` | the tests: cargo test, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks, and `signoff run` on signoff/fresh.toml and signoff/aged.toml |
 
 `make run` takes CONFIG, BUILD (results and run folders), LIB (the libraries) and RESULTS (the fixed-point reports, doc/results by default). `make check` runs it on tests/cases/run/nor3_1.toml into build/main, so the committed lib/ and doc/ are left alone.
 
@@ -18,13 +19,24 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | subcommand | reads | writes |
 |---|---|---|
 | `scaledlib run [CONFIG]` | config, kit files | every configured corner into lib/, results and reports into build/ |
-| `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/ |
+| `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/, and for an aged corner build/netlist/NAME/ and build/report/ageing.NAME.md |
+| `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
-| `scaledlib check fixed-points\|three-state\|path\|capacitance\|pending` | results, libraries | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|pending` | results, libraries, aged subcircuits | the project's own checks, non-zero exit on a miss |
+
+`run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run signoff/fresh.toml` whole on what it has just built, and the last line that it prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of unmet figures, and no release is made while that list holds a row. The specification part of the configuration (signoff/fresh.limits.toml) is locked and included unchanged.
+The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run` whole on signoff/fresh.toml and signoff/aged.toml after building, and the last line that each prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of unmet figures, and no release is made while that list holds a row. The specification part of each configuration (signoff/fresh.limits.toml, signoff/aged.limits.toml) is locked and included unchanged.
+
+signoff/aged.toml simulates the aged libraries on the netlist writer's subcircuits in build/netlist/, except einvn_1, which it simulates on the aged subcircuits in tests/cases/aged/. Those four files were typed from the kit's subcircuit and the hand calculation written out in each, so the aged einvn_1 is judged against netlists that the netlist writer did not make. The configuration also holds the three planted ageing faults. Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the binary and the aged subcircuits there (`make build netlists`), and requires `make aged-reference` to fail on the named arc.
+
+| fault | patch | caught by |
+|---|---|---|
+| nmos-shift | the shifts go on the NMOS gates | aged reference, einvn_1 A to Z cell_fall of the netlist writer's subcircuit |
+| dvt-sign | each source holds the PMOS gate below its net | aged reference, einvn_1 A to Z cell_rise |
+| exponent-half | the shift grows as t^(1/2) | aged reference, einvn_1 A to Z cell_rise |
 
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
 
@@ -34,7 +46,14 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | three-state | each delay and slew table of a three-state output at one grid point and one point between grid points, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1 and einvn_1 (tests/cases/paths/) against ngspice at transistor level | 10% |
 | capacitance | an input pin, and a three-state output with its driver off, charged through a known resistor at every given input state, the largest per edge | 10% |
+| aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
+| aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
+| ageing-direction | on einvn_1 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point | every point |
+| three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's | 5% or 2 ps |
+| path, aged | the timed path at each aged corner, simulated on the aged subcircuits | 10% |
 | pending | signoff/pending holds no accuracy check | none |
+
+The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
 
 ## Method
 
@@ -196,12 +215,13 @@ The CPU times are higher than the 357 s and 552 s of the first run of the same s
 | src/cell/ | netlist reader, switch-level model, arcs |
 | src/sim/ | deck filling, ngspice runner |
 | src/characterise/ | sweeps, grids, capacitance, library writing |
-| src/ageing.rs | stress probability, threshold shift, ageing table, aged subcircuit (not yet used by a command) |
+| src/ageing.rs | stress probability, threshold shift, ageing table, aged subcircuit |
+| src/report.rs | the aged report |
 | src/checks/ | the project's own checks |
 | templates/ | SPICE deck templates |
 | config/ | sky130hd.toml, ageing.toml |
 | lib/ | the written libraries, lib/sample/ for CI |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | sta/ | Tcl for OpenSTA |
-| tests/ | Rust tests; tests/cases/ for inputs written here (testbenches, cases, configurations) |
+| tests/ | Rust tests; tests/cases/ for inputs written here (testbenches, cases, configurations, aged subcircuits), tests/faults/ for the planted faults |
 | doc/ | design_review.rst, doc/results/ with the reports of `make libs` |
