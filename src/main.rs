@@ -113,6 +113,27 @@ enum Check {
         /// default: tests/cases/threestate/CELL.sp
         #[arg(long)]
         testbench: Option<PathBuf>,
+        /// the cell's aged subcircuit, needed at an aged corner and refused at a fresh one
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// aged einvn_1 at its fixed points, from the sweep and from the netlist writer, against a hand-written aged subcircuit, within 0.5%
+    AgedReference {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        /// default: tests/cases/threestate/CELL.sp
+        #[arg(long)]
+        testbench: Option<PathBuf>,
+        /// default: tests/cases/aged/CORNER/CELL.sp
+        #[arg(long)]
+        reference: Option<PathBuf>,
+        /// default: BUILD/netlist/CORNER/CELL.sp
+        #[arg(long)]
+        written: Option<PathBuf>,
         #[command(flatten)]
         common: Common,
     },
@@ -346,15 +367,33 @@ fn run_check(check: Check) -> Result<()> {
                 bail!("capacitance of {cell} {pin} misses by {:.2}% (bound {}%)", report.worst_pct, report.bound_pct);
             }
         }
-        Check::ThreeState { corner, lib, cell, testbench, common } => {
+        Check::ThreeState { corner, lib, cell, testbench, netlist, common } => {
             let config = Config::load(&common.config)?;
             let corner = config.corner(&corner)?;
             let testbench = testbench.unwrap_or_else(|| Path::new("tests/cases/threestate").join(format!("{cell}.sp")));
             let dir = common.build.join("checks").join("three-state").join(&corner.name).join(&cell);
-            let report = scaledlib::checks::threestate::three_state_tables(corner, &lib, &cell, &testbench, &dir)?;
+            let report = scaledlib::checks::threestate::three_state_tables(corner, &lib, &cell, &testbench, netlist.as_deref(), &dir)?;
             println!("{}", report.table());
             if !report.passed() {
                 bail!("three-state tables of {cell} at {} miss: {}", corner.name, report.describe_worst());
+            }
+        }
+        Check::AgedReference { corner, cell, testbench, reference, written, common } => {
+            let config = Config::load(&common.config)?;
+            let corner = config.corner(&corner)?;
+            let testbench = testbench.unwrap_or_else(|| Path::new("tests/cases/threestate").join(format!("{cell}.sp")));
+            let reference = reference.unwrap_or_else(|| Path::new("tests/cases/aged").join(&corner.name).join(format!("{cell}.sp")));
+            let written = written.unwrap_or_else(|| common.build.join("netlist").join(&corner.name).join(format!("{cell}.sp")));
+            let result = characterise::load(&common.build, &corner.name, &cell)?;
+            let dir = common.build.join("checks").join("aged-reference").join(&corner.name).join(&cell);
+            let report = scaledlib::checks::aged_reference::aged_reference(corner, &cell, &result, &testbench, &reference, &written, &dir)?;
+            println!("{}", report.table());
+            let misses = report.misses();
+            for miss in &misses {
+                println!("{miss}");
+            }
+            if !report.passed() {
+                bail!("aged reference of {cell} at {}: {} tables miss", corner.name, misses.len());
             }
         }
         Check::Pending { file } => {

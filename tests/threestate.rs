@@ -10,7 +10,7 @@ const CELL: &str = "sky130_fd_sc_hd__einvn_1";
 
 mod common;
 
-use common::{ss, tt};
+use common::{ss, ss_aged, tt};
 
 fn run_dir(name: &str) -> PathBuf {
     common::run_dir("threestate", name)
@@ -378,22 +378,22 @@ fn garbled_testbench_fails() {
 fn missing_lib_or_testbench_fails() {
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
     let missing = root("tests/cases/threestate/nokit.lib");
-    assert!(three_state_tables(&tt(), &missing, CELL, &einvn_1_testbench(), &run_dir("missing_lib")).is_err());
+    assert!(three_state_tables(&tt(), &missing, CELL, &einvn_1_testbench(), None, &run_dir("missing_lib")).is_err());
     let no_bench = root("tests/cases/threestate/nokit.sp");
-    assert!(three_state_tables(&tt(), &lib, CELL, &no_bench, &run_dir("missing_testbench")).is_err());
+    assert!(three_state_tables(&tt(), &lib, CELL, &no_bench, None, &run_dir("missing_testbench")).is_err());
 }
 
 #[test]
 fn lib_of_another_corner_fails() {
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
-    assert!(three_state_tables(&ss(), &lib, CELL, &einvn_1_testbench(), &run_dir("other_corner")).is_err());
+    assert!(three_state_tables(&ss(), &lib, CELL, &einvn_1_testbench(), None, &run_dir("other_corner")).is_err());
 }
 
 #[test]
 fn cell_missing_from_the_lib_fails() {
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
     let testbench = einvn_1_testbench();
-    assert!(three_state_tables(&tt(), &lib, "sky130_fd_sc_hd__ebufn_8", &testbench, &run_dir("missing_cell")).is_err());
+    assert!(three_state_tables(&tt(), &lib, "sky130_fd_sc_hd__ebufn_8", &testbench, None, &run_dir("missing_cell")).is_err());
 }
 
 #[test]
@@ -404,7 +404,48 @@ fn testbench_written_for_other_ports_fails() {
     let testbench = dir.join("swapped.sp");
     std::fs::write(&testbench, text.replace("*@ ports A TE_B", "*@ ports TE_B A")).unwrap();
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
-    assert!(three_state_tables(&tt(), &lib, CELL, &testbench, &dir.join("run")).is_err());
+    assert!(three_state_tables(&tt(), &lib, CELL, &testbench, None, &dir.join("run")).is_err());
+}
+
+fn error_of<T>(outcome: anyhow::Result<T>) -> String {
+    match outcome {
+        Ok(_) => panic!("accepted"),
+        Err(error) => format!("{error:#}"),
+    }
+}
+
+#[test]
+fn aged_corner_needs_a_netlist() {
+    let lib = root("lib/scaledlib_hd__ss_100C_1v60.lib");
+    let message = error_of(three_state_tables(&ss_aged(), &lib, CELL, &einvn_1_testbench(), None, &run_dir("aged_no_netlist")));
+    assert!(message.contains("needs the aged netlist"), "{message}");
+}
+
+#[test]
+fn fresh_corner_refuses_a_netlist() {
+    let lib = root("lib/scaledlib_hd__ss_100C_1v60.lib");
+    let netlist = root("tests/cases/aged/ss_100C_1v60_nbti10y_sp50/sky130_fd_sc_hd__einvn_1.sp");
+    let message = error_of(three_state_tables(&ss(), &lib, CELL, &einvn_1_testbench(), Some(&netlist), &run_dir("fresh_netlist")));
+    assert!(message.contains("is refused"), "{message}");
+}
+
+#[test]
+fn aged_netlist_with_other_ports_fails() {
+    // the fresh ss library has the aged corner's voltage and temperature, so it is read, and the ports decide
+    let dir = run_dir("aged_other_ports");
+    std::fs::create_dir_all(&dir).unwrap();
+    let text = std::fs::read_to_string(root("tests/cases/aged/ss_100C_1v60_nbti10y_sp50/sky130_fd_sc_hd__einvn_1.sp")).unwrap();
+    let swapped = text.replace(".subckt sky130_fd_sc_hd__einvn_1 A TE_B ", ".subckt sky130_fd_sc_hd__einvn_1 TE_B A ");
+    assert_ne!(swapped, text);
+    let netlist = dir.join("swapped.sp");
+    std::fs::write(&netlist, swapped).unwrap();
+    let lib = root("lib/scaledlib_hd__ss_100C_1v60.lib");
+    let message = error_of(three_state_tables(&ss_aged(), &lib, CELL, &einvn_1_testbench(), Some(&netlist), &dir.join("run")));
+    assert!(message.contains("is written for ports A TE_B"), "{message}");
+
+    let missing = dir.join("missing.sp");
+    let message = error_of(three_state_tables(&ss_aged(), &lib, CELL, &einvn_1_testbench(), Some(&missing), &dir.join("run")));
+    assert!(message.contains("cannot read netlist"), "{message}");
 }
 
 /// Output of a full-swing ramp of `ramp` seconds through a resistor into a capacitor of time
@@ -458,7 +499,7 @@ fn measurement_on_a_ramp_into_rc() {
 #[test]
 fn einvn_1_against_the_committed_library_at_tt() {
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
-    let report = three_state_tables(&tt(), &lib, CELL, &einvn_1_testbench(), &run_dir("einvn_1_tt")).unwrap();
+    let report = three_state_tables(&tt(), &lib, CELL, &einvn_1_testbench(), None, &run_dir("einvn_1_tt")).unwrap();
     println!("{}", report.table());
     assert_eq!(report.rows.len(), 16);
     for row in &report.rows {

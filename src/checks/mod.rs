@@ -1,3 +1,4 @@
+pub mod aged_reference;
 pub mod capacitance;
 pub mod fixed_points;
 pub mod path;

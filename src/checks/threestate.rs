@@ -180,12 +180,22 @@ pub struct ThreeStateReport {
     pub worst_ratio: f64,
 }
 
-pub fn three_state_tables(corner: &Corner, lib: &Path, cell: &str, testbench: &Path, run_dir: &Path) -> Result<ThreeStateReport> {
-    if corner.kit_corner() != corner.name {
-        bail!(
-            "corner {} is aged, and the testbench uses the kit's fresh subcircuits only",
-            corner.name
-        );
+pub fn three_state_tables(
+    corner: &Corner,
+    lib: &Path,
+    cell: &str,
+    testbench: &Path,
+    netlist: Option<&Path>,
+    run_dir: &Path,
+) -> Result<ThreeStateReport> {
+    match (corner.is_aged(), netlist) {
+        (true, None) => bail!("corner {} is aged, so the check needs the aged netlist of {cell}", corner.name),
+        (false, Some(path)) => bail!(
+            "corner {} is fresh and the check simulates the kit's {cell}, so netlist {} is refused",
+            corner.name,
+            path.display()
+        ),
+        _ => {}
     }
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     let library = read_library(&text, corner, cell).with_context(|| format!("in {}", lib.display()))?;
@@ -193,29 +203,16 @@ pub fn three_state_tables(corner: &Corner, lib: &Path, cell: &str, testbench: &P
         .with_context(|| format!("cannot read testbench {}", testbench.display()))?;
     let bench = read_testbench(&bench_text).with_context(|| format!("in {}", testbench.display()))?;
 
-    // kit subcircuit against the testbench's instance lines
-    let spice_path = kit_spice()?;
-    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
-    let subcircuit = scan::subcircuit(&spice, cell)?;
-    match &bench.ports {
-        Some(ports) if *ports == subcircuit.ports => {}
-        Some(ports) => bail!(
-            "testbench {} is written for ports {}, and the kit's {cell} has {}",
-            testbench.display(),
-            ports.join(" "),
-            subcircuit.ports.join(" ")
-        ),
-        None => bail!("testbench {} declares no ports", testbench.display()),
-    }
+    // the aged netlist or the kit's subcircuit, against the testbench's instance lines
+    let netlist = match netlist {
+        Some(path) => path.to_path_buf(),
+        None => kit_spice()?,
+    };
+    let subcircuit = bench_subcircuit(&netlist, cell, &bench, testbench)?;
 
     let points = plan(&library, &bench)?;
-    std::fs::create_dir_all(run_dir).with_context(|| format!("cannot make run folder {}", run_dir.display()))?;
-    std::fs::write(run_dir.join("cell.sp"), &subcircuit.text)?;
-    let models = model_library()?;
-    let models = models.to_str().context("the model library path is not valid UTF-8")?;
-    let setup = format!(".lib \"{models}\" {}\n.include \"cell.sp\"\n", corner.process);
     let stimuli: Vec<Stimulus> = points.iter().map(|point| point.stimulus.clone()).collect();
-    let measured = measure(corner, &library.thresholds, &setup, &bench, &stimuli, run_dir, cell)?;
+    let measured = run_subcircuit(corner, &library.thresholds, &subcircuit, &bench, &stimuli, run_dir, cell)?;
 
     let rows = points
         .into_iter()
@@ -226,6 +223,41 @@ pub fn three_state_tables(corner: &Corner, lib: &Path, cell: &str, testbench: &P
         })
         .collect();
     Ok(judge(&corner.name, cell, rows))
+}
+
+/// The cell's subcircuit from a netlist file, whose ports must be the testbench's.
+pub(crate) fn bench_subcircuit(netlist: &Path, cell: &str, bench: &Testbench, testbench: &Path) -> Result<scan::Subcircuit> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
+    let subcircuit = scan::subcircuit(&text, cell).with_context(|| format!("in {}", netlist.display()))?;
+    match &bench.ports {
+        Some(ports) if *ports == subcircuit.ports => Ok(subcircuit),
+        Some(ports) => bail!(
+            "testbench {} is written for ports {}, and {cell} in {} has {}",
+            testbench.display(),
+            ports.join(" "),
+            netlist.display(),
+            subcircuit.ports.join(" ")
+        ),
+        None => bail!("testbench {} declares no ports", testbench.display()),
+    }
+}
+
+/// Runs the testbench on one subcircuit in its own folder, in one ngspice process.
+pub(crate) fn run_subcircuit(
+    corner: &Corner,
+    thresholds: &Thresholds,
+    subcircuit: &scan::Subcircuit,
+    bench: &Testbench,
+    stimuli: &[Stimulus],
+    run_dir: &Path,
+    name: &str,
+) -> Result<Vec<Measured>> {
+    std::fs::create_dir_all(run_dir).with_context(|| format!("cannot make run folder {}", run_dir.display()))?;
+    std::fs::write(run_dir.join("cell.sp"), &subcircuit.text)?;
+    let models = model_library()?;
+    let models = models.to_str().context("the model library path is not valid UTF-8")?;
+    let setup = format!(".lib \"{models}\" {}\n.include \"cell.sp\"\n", corner.process);
+    measure(corner, thresholds, &setup, bench, stimuli, run_dir, name)
 }
 
 pub fn judge(corner: &str, cell: &str, rows: Vec<Row>) -> ThreeStateReport {
