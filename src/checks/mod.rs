@@ -1,4 +1,5 @@
 pub mod aged;
+pub mod aged_reference;
 pub mod capacitance;
 pub mod fixed_points;
 pub mod path;
