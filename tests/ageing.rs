@@ -361,7 +361,7 @@ fn aged_einvn_1_puts_a_source_on_every_pmos_gate() {
         assert_close(volts, shift.1 * 1e-3, 0.5e-6, &device.name);
 
         let comment = format!(
-            "* {} pfet gate {}: {:.1} mV",
+            "* {} pfet gate {}: {:.2} mV",
             device.name, device.gate, shift.1
         );
         let position = aged.find(&comment).unwrap_or_else(|| panic!("{comment}"));
@@ -477,7 +477,7 @@ X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         "{aged}"
     );
     assert!(
-        aged.contains("\n* X0 pfet gate A: 40.0 mV\nVnbti0 A_nbti0 A DC 0.040000\n.ends\n"),
+        aged.contains("\n* X0 pfet gate A: 40.00 mV\nVnbti0 A_nbti0 A DC 0.040000\n.ends\n"),
         "{aged}"
     );
 }
