@@ -32,11 +32,13 @@ The project needs `signoff`, the sign-off command installed on the machine. CI r
 
 signoff/aged.toml simulates the aged libraries on the netlist writer's subcircuits in build/netlist/, except einvn_1, which it simulates on the aged subcircuits in tests/cases/aged/. Those four files were typed from the kit's subcircuit and the hand calculation written out in each, so the aged einvn_1 is judged against netlists that the netlist writer did not make. The configuration also holds the three planted ageing faults. Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the binary and the aged subcircuits there (`make build netlists`), and requires `make aged-reference` to fail on the named arc.
 
-| fault | patch | caught by |
-|---|---|---|
-| nmos-shift | the shifts go on the NMOS gates | aged reference, einvn_1 A to Z cell_fall of the netlist writer's subcircuit |
-| dvt-sign | each source holds the PMOS gate below its net | aged reference, einvn_1 A to Z cell_rise |
-| exponent-half | the shift grows as t^(1/2) | aged reference, einvn_1 A to Z cell_rise |
+| fault | patch | caught by | worst of the named table in the fault copy |
+|---|---|---|---|
+| nmos-shift | the shifts go on the NMOS gates | aged reference, einvn_1 A to Z cell_fall of the netlist writer's subcircuit | -361% (21.6 ps fresh, at 2.85 ns and 2.3 fF) |
+| dvt-sign | each source holds the PMOS gate below its net | aged reference, einvn_1 A to Z cell_rise | -28.5% |
+| exponent-half | the shift grows as t^(1/2) | aged reference, einvn_1 A to Z cell_rise | -4.18% |
+
+The figures of the faults come from `signoff run signoff/aged.toml` on this machine, whose fault item passed all three in 192 s. Each miss is against the 0.5% bound of the aged reference.
 
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
 
