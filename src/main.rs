@@ -383,10 +383,11 @@ fn write_netlists(config: &Config, corner: &str, cells: &[String], build: &Path,
         bail!("corner {} is not aged, and its decks include the kit's subcircuits", corner.name);
     }
     let dir = characterise::aged_netlist_dir(build, &corner.name);
+    let spice = scaledlib::config::kit_spice()?;
+    let kit_text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
     println!("| cell | device | gate | alpha | shift (mV) |\n|---|---|---|---|---|");
     for cell in cells {
-        let subckt = scaledlib::cell::read_kit_subckt(cell)?;
-        let kit_text = std::fs::read_to_string(characterise::write_kit_subckt(cell, &build.join("runs").join(&corner.name).join("netlist"))?)?;
+        let subckt = scaledlib::cell::read_subckt(&kit_text, cell)?;
         let model = scaledlib::cell::CellModel::from_subckt(subckt)?;
         let (record, path) = scaledlib::ageing::write_aged_netlist(&model, &kit_text, corner, ageing, &dir)?;
         for device in &record.devices {
