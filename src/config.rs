@@ -2,6 +2,16 @@ use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
+/// The cell set of the project.
+pub const CELL_SET: [&str; 6] = [
+    "sky130_fd_sc_hd__ebufn_1",
+    "sky130_fd_sc_hd__ebufn_8",
+    "sky130_fd_sc_hd__einvp_2",
+    "sky130_fd_sc_hd__einvn_1",
+    "sky130_fd_sc_hd__nor3_1",
+    "sky130_fd_sc_hd__mux2i_1",
+];
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {

@@ -87,6 +87,26 @@ enum Command {
         #[command(flatten)]
         ageing: AgeingArgs,
     },
+    /// keep only the named cells of a Liberty file
+    Subset {
+        lib: PathBuf,
+        /// cells to keep, by full name; default: the cell set
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// parse, subset, write and parse again each file, and compare the trees
+    Roundtrip {
+        #[arg(required = true)]
+        libs: Vec<PathBuf>,
+        /// cells to keep, by full name; default: the cell set
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// folder for the written subsets; default: none are kept
+        #[arg(long)]
+        keep: Option<PathBuf>,
+    },
     /// the project's own checks
     Check {
         #[command(subcommand)]
@@ -194,6 +214,27 @@ enum Check {
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
     },
+}
+
+fn cell_set_or(cells: Vec<String>) -> Vec<String> {
+    if cells.is_empty() { scaledlib::config::CELL_SET.iter().map(|cell| cell.to_string()).collect() } else { cells }
+}
+
+/// One file of `scaledlib roundtrip`, as a row of its table.
+fn round_trip_file(lib: &Path, cells: &[String], keep: Option<&Path>) -> Result<String> {
+    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty file {}", lib.display()))?;
+    let started = std::time::Instant::now();
+    let trip = scaledlib::liberty::round_trip(&text, &lib.display().to_string(), cells)?;
+    let seconds = started.elapsed().as_secs_f64();
+    if let Some(difference) = &trip.difference {
+        bail!("the tree read back differs: {difference}");
+    }
+    if let Some(dir) = keep {
+        std::fs::create_dir_all(dir).with_context(|| format!("cannot make {}", dir.display()))?;
+        let name = lib.file_name().context("a Liberty path without a file name")?;
+        std::fs::write(dir.join(name), &trip.written).with_context(|| format!("cannot write into {}", dir.display()))?;
+    }
+    Ok(format!("| {} | {} | {:.1} | {seconds:.2} | identical |", lib.display(), cells.len(), text.len() as f64 / 1e6))
 }
 
 fn default_jobs() -> usize {
@@ -442,6 +483,33 @@ fn main() -> Result<()> {
             std::fs::write(build.join("report").join("misses.txt"), all.iter().map(|m| format!("{m}\n")).collect::<String>())?;
             for miss in &all {
                 println!("left out: {miss}");
+            }
+        }
+        Command::Subset { lib, cells, output } => {
+            let cells = cell_set_or(cells);
+            let library = scaledlib::liberty::parse_file(&lib)?;
+            let subset = scaledlib::liberty::subset(&library, &cells)?;
+            let header = format!("/* subset of {} to {} cells, written by scaledlib {} */\n", lib.display(), cells.len(), env!("CARGO_PKG_VERSION"));
+            std::fs::write(&output, format!("{header}{}", scaledlib::liberty::write_library(&subset)))
+                .with_context(|| format!("cannot write {}", output.display()))?;
+            println!("wrote {} with {} cells", output.display(), cells.len());
+        }
+        Command::Roundtrip { libs, cells, keep } => {
+            let cells = cell_set_or(cells);
+            let mut failed = Vec::new();
+            println!("| file | cells | read (MB) | parse (s) | result |\n|---|---|---|---|---|");
+            for lib in &libs {
+                match round_trip_file(lib, &cells, keep.as_deref()) {
+                    Ok(line) => println!("{line}"),
+                    Err(error) => {
+                        println!("| {} | | | | fail |", lib.display());
+                        eprintln!("{}: {error:#}", lib.display());
+                        failed.push(lib.display().to_string());
+                    }
+                }
+            }
+            if !failed.is_empty() {
+                bail!("the round trip fails on {} of {} files: {}", failed.len(), libs.len(), failed.join(", "));
             }
         }
         Command::Check { check } => run_check(check)?,

@@ -1,9 +1,11 @@
+mod edit;
 mod model;
 mod parser;
 mod table;
 mod units;
 mod writer;
 
+pub use edit::{RoundTrip, first_difference, round_trip, subset};
 pub use model::{Group, Item, Value};
 pub use parser::{ParseError, parse_file, parse_str};
 pub use table::{Table, cell_area, parse_float_list, table_grid};
