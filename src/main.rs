@@ -209,6 +209,13 @@ enum Check {
         #[command(flatten)]
         common: Common,
     },
+    /// OpenSTA arrivals on tests/cases/roundtrip with each Liberty file as shipped and after the round trip to the cell set, equal to the last printed digit
+    RoundtripArrivals {
+        #[arg(required = true)]
+        libs: Vec<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// signoff/pending holds no accuracy check
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -634,6 +641,33 @@ fn run_check(check: Check) -> Result<()> {
             }
             if !report.passed() {
                 bail!("aged reference of {cell} at {}: {} tables miss", corner.name, misses.len());
+            }
+        }
+        Check::RoundtripArrivals { libs, build } => {
+            use scaledlib::checks::roundtrip;
+            let mut failed = Vec::new();
+            println!("{}", roundtrip::SUMMARY_HEADER);
+            for lib in &libs {
+                let report = roundtrip::corner_dir(&build, lib).and_then(|dir| roundtrip::compare_corner(lib, &dir));
+                match report {
+                    Ok(report) => {
+                        println!("{}", report.line());
+                        for row in report.differing() {
+                            eprintln!("{}: {} is {} ns from the kit file and {} ns after the round trip", report.file, row.end.label(), row.before, row.after);
+                        }
+                        if !report.passed() {
+                            failed.push(lib.display().to_string());
+                        }
+                    }
+                    Err(error) => {
+                        println!("| {} | | | | | fail |", lib.display());
+                        eprintln!("{}: {error:#}", lib.display());
+                        failed.push(lib.display().to_string());
+                    }
+                }
+            }
+            if !failed.is_empty() {
+                bail!("arrivals differ or could not be compared on {} of {} files: {}", failed.len(), libs.len(), failed.join(", "));
             }
         }
         Check::Pending { file } => {
