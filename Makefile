@@ -16,8 +16,9 @@ SAMPLE_CORNER := ss_100C_1v60
 SAMPLE_AGED := ss_100C_1v60_nbti10y_sp50
 SAMPLE_CELLS := $(EINVN)
 SAMPLE_BUILD := build/sample
+KIT_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all build test run libs main netlists sample sample-commit own-checks aged-reference signoff pending check clean
+.PHONY: all build test roundtrip run libs main netlists sample sample-commit own-checks aged-reference signoff pending check clean
 
 all: build
 
@@ -26,6 +27,12 @@ build:
 
 test:
 	$(CARGO) test --release --locked
+
+# every shipped corner parsed, subset, written and parsed again, and timed in OpenSTA before and after
+roundtrip: build
+	test "$$(ls $(KIT_LIBS)/*.lib | wc -l)" -eq 18
+	$(BIN) roundtrip $(KIT_LIBS)/*.lib
+	$(BIN) check roundtrip-arrivals $(KIT_LIBS)/*.lib --build $(BUILD)
 
 # main job: every configured corner into lib/
 run libs: build
@@ -97,7 +104,7 @@ pending:
 
 # the test command: each step with its time
 check:
-	for target in test main sample netlists own-checks signoff; do \
+	for target in test roundtrip main sample netlists own-checks signoff; do \
 	    start=$$(date +%s); \
 	    echo "== $$target"; \
 	    $(MAKE) --no-print-directory $$target; \

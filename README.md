@@ -9,6 +9,7 @@ This part characterises sky130_fd_sc_hd__einvn_1 and sky130_fd_sc_hd__nor3_1 at 
 | command | what it does |
 |---|---|
 | `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib (same as `make libs`) |
+| `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
 | `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
 | `make check` | the tests: cargo test, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks, and `signoff run` on signoff/fresh.toml and signoff/aged.toml |
@@ -23,7 +24,9 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/, and for an aged corner build/netlist/NAME/ and build/report/ageing.NAME.md |
 | `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
-| `scaledlib check fixed-points\|three-state\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|pending` | results, libraries, aged subcircuits | the project's own checks, non-zero exit on a miss |
+| `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
+| `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
+| `scaledlib check fixed-points\|three-state\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
 `run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model.
 
