@@ -61,6 +61,17 @@ signoff simulates the delay and slew tables at grid points and between them, com
 
 The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
 
+## Liberty round trip
+
+`scaledlib roundtrip` reads each shipped sky130_fd_sc_hd corner in place with the nom parser, keeps the six cells of the set, writes the subset, parses it again and compares the two trees item by item: group kind and arguments, attribute names, and every value as the text it was read from, quoted or bare. The first difference is reported with its path in the tree, for example `library("three_cells")/cell("beta")/pin("Y")/timing()/cell_rise("del_2_2") item 3`. A file that does not parse is reported with its file, line, column, what was expected and the text of that line, and nothing is written for it.
+
+`scaledlib check roundtrip-arrivals` then reads each kit file as shipped and its written subset in OpenSTA (sta/roundtrip.tcl), with the netlist tests/cases/roundtrip/roundtrip.v and its constraints. The netlist chains einvn_1, einvp_2, ebufn_1, nor3_1, mux2i_1 and ebufn_8, and 20 paths cover the combinational arcs of all six cells, both senses of mux2i_1 S, and the enable and disable arcs of einvp_2 and ebufn_1. Each arrival is printed with 9 decimals, finer than OpenSTA's single-precision step at these arrivals, and the two reports must be equal to the last digit. Any OpenSTA warning fails the check.
+
+| figure | run | result |
+|---|---|---|
+| tree comparison, 18 corners (16 plain, 2 ccsnoise) | `make roundtrip` | identical at every corner, 3 s for all 18 |
+| OpenSTA arrivals before and after, 20 paths per corner | `make roundtrip` | 360 of 360 equal, 23 s |
+
 ## Method
 
 Each cell's function, three-state condition, arcs and side states come from a switch-level model of the kit's SPICE subcircuit. Each sweep is one cell, corner, related pin, output and output edge with all its side states, run as one ngspice process with one model load (`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <process>`). Decks are filled from templates/ and run in build/runs/CORNER/CELL/SWEEP/ with `set num_threads=1`. A stored sweep result is reused only when the hash of its deck, the included subcircuit, the whole model folder and the ngspice version is unchanged.
