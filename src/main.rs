@@ -107,6 +107,12 @@ enum Command {
         #[arg(long)]
         keep: Option<PathBuf>,
     },
+    /// parse a Liberty file N times and print the median time and the peak memory
+    Parse {
+        lib: PathBuf,
+        #[arg(long, default_value_t = 5, value_parser = clap::value_parser!(u32).range(1..))]
+        repeat: u32,
+    },
     /// the project's own checks
     Check {
         #[command(subcommand)]
@@ -511,6 +517,33 @@ fn main() -> Result<()> {
             if !failed.is_empty() {
                 bail!("the round trip fails on {} of {} files: {}", failed.len(), libs.len(), failed.join(", "));
             }
+        }
+        Command::Parse { lib, repeat } => {
+            let size = std::fs::metadata(&lib).with_context(|| format!("cannot read Liberty file {}", lib.display()))?.len();
+            let mut seconds = Vec::new();
+            for _ in 0..repeat {
+                let started = std::time::Instant::now();
+                let library = scaledlib::liberty::parse_file(&lib)?;
+                seconds.push(started.elapsed().as_secs_f64());
+                drop(library);
+            }
+            seconds.sort_by(f64::total_cmp);
+            let median = if seconds.len() % 2 == 1 {
+                seconds[seconds.len() / 2]
+            } else {
+                (seconds[seconds.len() / 2 - 1] + seconds[seconds.len() / 2]) / 2.0
+            };
+
+            // peak resident size of this process, in kB
+            let status = std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
+            let peak_kb: f64 = status
+                .lines()
+                .find_map(|line| line.strip_prefix("VmHWM:"))
+                .and_then(|rest| rest.trim().strip_suffix("kB"))
+                .and_then(|number| number.trim().parse().ok())
+                .context("/proc/self/status has no VmHWM line in kB")?;
+            println!("| file | size (MB) | parses | median (s) | VmHWM (MB) |\n|---|---|---|---|---|");
+            println!("| {} | {:.1} | {repeat} | {median:.4} | {:.1} |", lib.display(), size as f64 / 1e6, peak_kb * 1024.0 / 1e6);
         }
         Command::Check { check } => run_check(check)?,
     }
