@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use scaledlib::liberty::{ParseError, parse_file};
+use scaledlib::liberty::{ParseError, Value, parse_file, parse_str};
 
 mod common;
 
@@ -95,7 +95,6 @@ fn unterminated_string() {
 }
 
 #[test]
-#[ignore = "miss: the parser keeps the values row \"0.034, 0.058x, 0.07\" as quoted text, and roundtrip and subset both write it out"]
 fn bad_number_in_values() {
     assert_fails("bad_number.lib", 28, 33, "a number in the values list, not \"0.058x\"");
 }
@@ -123,4 +122,65 @@ fn empty_file() {
 #[test]
 fn verilog_instead_of_liberty() {
     assert_fails("verilog.lib", 1, 8, "':' or '(' after module");
+}
+
+// number lists
+
+fn in_library(statement: &str) -> String {
+    format!("library (x) {{\n    {statement}\n}}\n")
+}
+
+#[test]
+fn number_lists_that_parse() {
+    let largest = "9".repeat(308);
+    for (statement, texts) in [
+        ("index_1(\"1., .5, +1, -1e-3, 2E+05\");", vec!["1., .5, +1, -1e-3, 2E+05"]),
+        ("index_2(\" 0.1 ,0.2 \");", vec![" 0.1 ,0.2 "]),
+        ("values(\"1.7976931348623157e308, 1e-400\");", vec!["1.7976931348623157e308, 1e-400"]),
+        (&format!("values(\"{largest}\");"), vec![largest.as_str()]),
+        ("values(\"0.1, \\\n 0.2\", \\\r\n \"0.3\");", vec!["0.1, \\\n 0.2", "0.3"]),
+        ("index_12(\"4\");", vec!["4"]),
+    ] {
+        let library = parse_str(&in_library(statement), "list.lib").unwrap_or_else(|e| panic!("{e}"));
+        let name = statement.split('(').next().unwrap();
+        let quoted: Vec<Value> = texts.iter().map(|text| Value::quoted(text)).collect();
+        assert_eq!(library.complex(name).unwrap(), quoted.as_slice(), "{statement}");
+    }
+
+    let bare = parse_str(&in_library("values(1, -2.5e-3);"), "list.lib").unwrap();
+    assert_eq!(bare.complex("values").unwrap(), &[Value::bare("1"), Value::bare("-2.5e-3")]);
+
+    // other lists keep any text
+    let other = parse_str(&in_library("value(\"a\"); index_(\"b\"); index_1a(\"c\"); indices(\"d\");"), "list.lib").unwrap();
+    assert_eq!(other.items.len(), 4);
+}
+
+#[test]
+fn number_lists_that_fail() {
+    let overflow = "9".repeat(309);
+    for (statement, column, item) in [
+        ("values(\"1.8e308\");", 13, "1.8e308"),
+        (&format!("values(\"{overflow}\");"), 13, overflow.as_str()),
+        ("values(\"1e\");", 13, "1e"),
+        ("values(\"1.2.3\");", 13, "1.2.3"),
+        ("values(\"\");", 13, ""),
+        ("values(\"1, , 2\");", 16, ""),
+        ("values(\"1, 2,\");", 18, ""),
+        ("values(\"1 2\");", 13, "1 2"),
+        ("values(\"0x10\");", 13, "0x10"),
+        ("values(\"nan\");", 13, "nan"),
+        ("values(\"inf\");", 13, "inf"),
+        ("values(\"0.1\\\"\");", 13, "0.1"),
+        ("index_2(0.1x);", 13, "0.1x"),
+        ("index_3(\"0.1\", \"0.2, 0.3y\");", 26, "0.3y"),
+    ] {
+        let name = statement.split('(').next().unwrap();
+        let error = parse_str(&in_library(statement), "list.lib").expect_err(statement);
+        assert_eq!((error.line, error.column), (2, column), "{statement}: {error}");
+        assert_eq!(error.expected, format!("a number in the {name} list, not {item:?}"), "{statement}");
+    }
+
+    // an open string is reported at its quote, not as a number
+    let error = parse_str("library (x) {\n    values(\"0.1, 0.2\n}\n", "list.lib").unwrap_err();
+    assert_eq!((error.line, error.column, error.expected.as_str()), (2, 12, "'\"' closing the string on the same line"));
 }
