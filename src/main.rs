@@ -543,7 +543,7 @@ fn main() -> Result<()> {
                 .and_then(|number| number.trim().parse().ok())
                 .context("/proc/self/status has no VmHWM line in kB")?;
             println!("| file | size (MB) | parses | median (s) | VmHWM (MB) |\n|---|---|---|---|---|");
-            println!("| {} | {:.1} | {repeat} | {median:.4} | {:.1} |", lib.display(), size as f64 / 1e6, peak_kb * 1024.0 / 1e6);
+            println!("| {} | {:.1} | {repeat} | {median:.6} | {:.1} |", lib.display(), size as f64 / 1e6, peak_kb * 1024.0 / 1e6);
         }
         Command::Check { check } => run_check(check)?,
     }

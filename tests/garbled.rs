@@ -6,6 +6,13 @@ use scaledlib::liberty::{ParseError, Value, parse_file, parse_str};
 mod common;
 
 const BIN: &str = env!("CARGO_BIN_EXE_scaledlib");
+const TT: &str = "sky130_fd_sc_hd__tt_025C_1v80.lib";
+const CCSNOISE: &str = "sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib";
+
+fn kit_tt() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the PDK install");
+    Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib").join(TT)
+}
 
 fn case_path(name: &str) -> PathBuf {
     common::root("tests/cases/garbled").join(name)
@@ -74,6 +81,102 @@ fn valid_library_passes_every_command() {
     assert!(subset.status.success(), "{}", text(&subset.stderr));
     let written = parse_file(&output).unwrap_or_else(|e| panic!("{e:#}"));
     assert_eq!(written.groups("cell").filter_map(|cell| cell.name()).collect::<Vec<_>>(), vec!["inv"]);
+}
+
+// parse command
+
+fn parse_row(stdout: &str) -> Vec<String> {
+    let row = stdout.lines().last().expect("parse prints no table");
+    row.trim_matches('|').split('|').map(|field| field.trim().to_string()).collect()
+}
+
+#[test]
+fn parse_command_times_and_peak_memory() {
+    let lib = kit_tt();
+    let lib = lib.to_str().unwrap();
+
+    // peak memory against the maximum resident size that GNU time gets from the kernel
+    let started = std::time::Instant::now();
+    let timed = Command::new("/usr/bin/time").args(["-f", "maxrss %M", BIN, "parse", lib, "--repeat", "3"]).output().expect("/usr/bin/time could not be started");
+    let wall = started.elapsed().as_secs_f64();
+    assert!(timed.status.success(), "{}", text(&timed.stderr));
+    let row = parse_row(&text(&timed.stdout));
+    assert_eq!(row[..3], [lib.to_string(), "12.8".to_string(), "3".to_string()]);
+    let median: f64 = row[3].parse().unwrap();
+    let peak_mb: f64 = row[4].parse().unwrap();
+    let stderr = text(&timed.stderr);
+    let maxrss_kb: f64 = stderr.lines().find_map(|line| line.strip_prefix("maxrss ")).and_then(|kb| kb.trim().parse().ok()).unwrap_or_else(|| panic!("no maxrss from /usr/bin/time:\n{stderr}"));
+    let second_mb = maxrss_kb * 1024.0 / 1e6;
+    assert!((peak_mb / second_mb - 1.0).abs() < 0.02, "VmHWM {peak_mb} MB against maxrss {second_mb} MB");
+
+    // two of three parses take at least the median
+    assert!(median > 0.0 && 2.0 * median < wall, "median {median} s in {wall} s");
+}
+
+#[test]
+fn parse_command_limits() {
+    let file = case_path("valid.lib").display().to_string();
+    let once = run(&["parse", &file, "--repeat", "1"]);
+    assert!(once.status.success(), "{}", text(&once.stderr));
+    assert_eq!(parse_row(&text(&once.stdout))[2], "1");
+    for repeat in ["0", "-1", "2.5", "many"] {
+        assert!(!run(&["parse", &file, "--repeat", repeat]).status.success(), "--repeat {repeat}");
+    }
+    let missing = run(&["parse", &case_path("nokit.lib").display().to_string()]);
+    assert!(!missing.status.success());
+    assert!(text(&missing.stderr).contains("nokit.lib"));
+}
+
+// bench script, on a kit folder of links
+
+fn bench(name: &str, tt: &Path, ccsnoise: Option<&Path>, repeat: &str) -> Output {
+    let root = common::run_dir("garbled", name);
+    let kit = root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib");
+    std::fs::create_dir_all(&kit).unwrap();
+    std::os::unix::fs::symlink(tt, kit.join(TT)).unwrap();
+    if let Some(ccsnoise) = ccsnoise {
+        std::os::unix::fs::symlink(ccsnoise, kit.join(CCSNOISE)).unwrap();
+    }
+    Command::new(common::root("scripts/bench")).arg(repeat).env("PDK_ROOT", &root).env("SCALEDLIB", BIN).output().expect("scripts/bench could not be started")
+}
+
+#[test]
+fn bench_table_and_ratio() {
+    let header = common::root("tests/cases/liberty/header.lib");
+    let result = bench("bench-table", &kit_tt(), Some(&header), "1");
+    assert!(result.status.success(), "{}", text(&result.stderr));
+    let stdout = text(&result.stdout);
+    let rows: Vec<Vec<String>> = stdout.lines().filter(|line| line.starts_with("| sky130")).map(parse_row).collect();
+    assert_eq!(rows.len(), 2, "{stdout}");
+    assert_eq!(rows[0][..2], [TT.to_string(), "12.8".to_string()]);
+    assert_eq!(rows[1][0], CCSNOISE);
+
+    // the ratio from the printed medians, which are rounded to 1 ms
+    let number = |field: &String| field.parse::<f64>().unwrap();
+    let (ours, theirs, ratio) = (number(&rows[0][2]), number(&rows[0][3]), number(&rows[0][4]));
+    assert!((theirs / ours / ratio - 1.0).abs() < 0.03, "{theirs} / {ours} against {ratio}");
+    assert_eq!(rows[0][6], if ratio >= 3.0 { "yes" } else { "no" });
+    assert!(number(&rows[1][5]) > 0.0);
+}
+
+#[test]
+fn bench_fails_on_a_failed_read() {
+    let header = common::root("tests/cases/liberty/header.lib");
+    let syntax = common::root("tests/cases/liberty/syntax.lib");
+    let valid = case_path("valid.lib");
+    let no_value = case_path("no_value.lib");
+    for (name, tt, ccsnoise, repeat, message) in [
+        // scaledlib reads syntax.lib, OpenSTA refuses it
+        ("bench-sta-error", &header, Some(&syntax), "1", "OpenSTA failed"),
+        ("bench-sta-warning", &header, Some(&valid), "1", "more or less than its read_liberty time"),
+        ("bench-parse-error", &no_value, Some(&header), "1", ":15:25: expected a value after ':'"),
+        ("bench-missing", &header, None, "1", "cannot read"),
+        ("bench-no-repeat", &header, Some(&header), "0", "REPEAT must be a count"),
+    ] {
+        let result = bench(name, tt, ccsnoise.map(PathBuf::as_path), repeat);
+        assert!(!result.status.success(), "{name} exits with success");
+        assert!(text(&result.stderr).contains(message), "{name}: {}", text(&result.stderr));
+    }
 }
 
 // garbled cases
