@@ -18,7 +18,7 @@ SAMPLE_CELLS := $(EINVN)
 SAMPLE_BUILD := build/sample
 KIT_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all build test roundtrip run libs main netlists sample sample-commit own-checks aged-reference signoff pending check clean
+.PHONY: all build test roundtrip bench run libs main netlists sample sample-commit own-checks aged-reference signoff pending check clean
 
 all: build
 
@@ -33,6 +33,10 @@ roundtrip: build
 	test "$$(ls $(KIT_LIBS)/*.lib | wc -l)" -eq 18
 	$(BIN) roundtrip $(KIT_LIBS)/*.lib
 	$(BIN) check roundtrip-arrivals $(KIT_LIBS)/*.lib --build $(BUILD)
+
+# parse time and peak memory against OpenSTA's read_liberty; reports, gates nothing
+bench: build
+	scripts/bench
 
 # main job: every configured corner into lib/
 run libs: build

@@ -198,7 +198,6 @@ fn unterminated_string() {
 }
 
 #[test]
-#[ignore = "miss: the parser keeps the values row \"0.034, 0.058x, 0.07\" as unchecked text, and roundtrip and subset both write it out"]
 fn bad_number_in_values() {
     assert_fails("bad_number.lib", 28, 33, "a number in the values list, not \"0.058x\"");
 }
@@ -260,7 +259,6 @@ fn number_lists_that_parse() {
 }
 
 #[test]
-#[ignore = "miss: the parser keeps index_N and values lists as unchecked text"]
 fn number_lists_that_fail() {
     let overflow = "9".repeat(309);
     for (statement, column, item) in [

@@ -527,7 +527,20 @@ fn grids_that_differ_are_refused_in_either_order() {
 
 #[test]
 fn grid_lookups_that_fail() {
-    let lib = case("grids.lib");
+    let mut lib = case("grids.lib");
+
+    // the parser refuses a garbled index, so this cell is built in the tree
+    let mut table = Group::new("cell_rise", vec![Value::quoted("t")]);
+    table.push_complex("index_1", vec![Value::quoted("0.01, 0.1x, 1.0")]);
+    table.push_complex("index_2", vec![Value::quoted("0.001, 0.01")]);
+    let mut timing = Group::new("timing", Vec::new());
+    timing.set_attr("related_pin", Value::quoted("S"));
+    timing.push_group(table);
+    let mut pin = Group::new("pin", vec![Value::quoted("Z")]);
+    pin.push_group(timing);
+    let mut cell = Group::new("cell", vec![Value::quoted("garbled_index")]);
+    cell.push_group(pin);
+    lib.push_group(cell);
     let cases = [
         (
             "nokit",

@@ -249,14 +249,131 @@ fn argument(i: &str) -> Res<'_, Value> {
     }
 }
 
-fn arguments(i: &str) -> Res<'_, Vec<Value>> {
+// index_N and values hold comma-separated numbers
+fn is_number_list(name: &str) -> bool {
+    name == "values"
+        || name
+            .strip_prefix("index_")
+            .is_some_and(|n| !n.is_empty() && n.bytes().all(|b| b.is_ascii_digit()))
+}
+
+// spaces and continuations, never a bare line end, which ends the string
+fn skip_list_space(bytes: &[u8], mut k: usize) -> usize {
+    loop {
+        match bytes.get(k) {
+            Some(b' ' | b'\t' | b'\r') => k += 1,
+            Some(b'\\') if bytes.get(k + 1) == Some(&b'\n') => k += 2,
+            Some(b'\\') if bytes[k + 1..].starts_with(b"\r\n") => k += 3,
+            _ => return k,
+        }
+    }
+}
+
+fn skip_digits(bytes: &[u8], mut k: usize) -> usize {
+    while bytes.get(k).is_some_and(u8::is_ascii_digit) {
+        k += 1;
+    }
+    k
+}
+
+// end of a finite number at start, or start when there is none
+fn number_end(text: &str, start: usize) -> usize {
+    let bytes = text.as_bytes();
+    let mut k = start;
+    if matches!(bytes.get(k), Some(b'+' | b'-')) {
+        k += 1;
+    }
+    let whole = skip_digits(bytes, k);
+    let mut digits = whole - k;
+    k = whole;
+    if bytes.get(k) == Some(&b'.') {
+        let fraction = skip_digits(bytes, k + 1);
+        digits += fraction - k - 1;
+        k = fraction;
+    }
+    if digits == 0 {
+        return start;
+    }
+    let mut plain = digits <= 300;
+    if matches!(bytes.get(k), Some(b'e' | b'E')) {
+        let mut exponent = k + 1;
+        if matches!(bytes.get(exponent), Some(b'+' | b'-')) {
+            exponent += 1;
+        }
+        let end = skip_digits(bytes, exponent);
+        if end == exponent {
+            return start;
+        }
+        k = end;
+        plain = false;
+    }
+
+    // only an exponent or more than 300 digits can overflow
+    if plain || text[start..k].parse::<f64>().is_ok_and(f64::is_finite) {
+        k
+    } else {
+        start
+    }
+}
+
+// a quoted list of numbers in one pass, or the offset of the first item that is not a number
+fn quoted_numbers(i: &str) -> Result<(&str, &str), usize> {
+    let bytes = i.as_bytes();
+    let mut k = 1;
+    loop {
+        let start = skip_list_space(bytes, k);
+        let end = number_end(i, start);
+        if end == start {
+            return Err(start);
+        }
+        k = skip_list_space(bytes, end);
+        match bytes.get(k) {
+            Some(b',') => k += 1,
+            Some(b'"') => return Ok((&i[k + 1..], &i[1..k])),
+            _ => return Err(start),
+        }
+    }
+}
+
+fn number_argument<'a>(i: &'a str, name: &str) -> Res<'a, Value> {
+    let start = if i.starts_with('"') {
+        match quoted_numbers(i) {
+            Ok((rest, text)) => return Ok((rest, Value::quoted(text))),
+            Err(start) => {
+                // an open string is reported as such
+                quoted(i)?;
+                start
+            }
+        }
+    } else {
+        let (rest, value) = argument(i)?;
+        if number_end(&value.text, 0) == value.text.len() {
+            return Ok((rest, value));
+        }
+        0
+    };
+    let item = i[start..]
+        .split([',', '"', ')', '\\', '\n'])
+        .next()
+        .unwrap_or("")
+        .trim_end();
+    fail(
+        &i[start..],
+        format!("a number in the {name} list, not {item:?}"),
+    )
+}
+
+fn arguments<'a>(i: &'a str, numbers: Option<&str>) -> Res<'a, Vec<Value>> {
     let (mut i, _) = blank(i)?;
     let mut values = Vec::new();
     if let Some(rest) = i.strip_prefix(')') {
         return Ok((rest, values));
     }
     loop {
-        let (rest, value) = argument(i)?;
+        let (rest, value) = match numbers {
+            Some(name) => number_argument(i, name)?,
+            None => argument(i)?,
+        };
         values.push(value);
         let (rest, _) = blank(rest)?;
         if let Some(rest) = rest.strip_prefix(',') {
@@ -303,7 +420,7 @@ fn statement(i: &str, depth: usize) -> Res<'_, Item> {
     let Some(rest) = rest.strip_prefix('(') else {
         return fail(rest, format!("':' or '(' after {name}"));
     };
-    let (rest, values) = arguments(rest)?;
+    let (rest, values) = arguments(rest, is_number_list(name).then_some(name))?;
     let (after, _) = blank(rest)?;
     if after.starts_with('{') {
         if depth >= MAX_DEPTH {

@@ -264,10 +264,16 @@ mod tests {
             "cell_rise (t) { index_1(\"1, 1\"); values(\"1, 2\"); }",
             "cell_rise (t) { index_1(\"1, 2\"); }",
             "cell_rise (t) { index_2(\"1, 2\"); values(\"1, 2\"); }",
-            "cell_rise (t) { index_1(\"1, 2\"); values(\"1, x\"); }",
             "cell_rise (t) { index_1(\"1\", \"2\"); values(\"1, 2\"); }",
         ] {
             assert!(table(text).is_err(), "{text}");
         }
+
+        // the parser refuses a garbled number, so the table reader meets one only in a built tree
+        assert!(crate::liberty::parse_str("library (x) { cell_rise (t) { index_1(\"1, 2\"); values(\"1, x\"); } }", "test.lib").is_err());
+        let mut group = crate::liberty::Group::new("cell_rise", vec![crate::liberty::Value::quoted("t")]);
+        group.push_complex("index_1", vec![crate::liberty::Value::quoted("1, 2")]);
+        group.push_complex("values", vec![crate::liberty::Value::quoted("1, x")]);
+        assert!(Table::from_group(&group).is_err());
     }
 }

@@ -10,7 +10,7 @@ library ("grids") {
                 cell_rise ("t") {
                     index_1("0.01, 0.1, 1.0");
                     index_2("0.001, 0.01");
-                    values("unread");
+                    values("1, 2", "3, 4", "5, 6");
                 }
             }
             timing () {
@@ -19,7 +19,7 @@ library ("grids") {
                 cell_rise ("t") {
                     index_1("0.01, 0.1, 1.0");
                     index_2("0.001, 0.01");
-                    values("unread");
+                    values("1, 2", "3, 4", "5, 6");
                 }
             }
             timing () {
@@ -28,7 +28,7 @@ library ("grids") {
                 cell_rise ("t") {
                     index_1("0.02, 0.2");
                     index_2("0.002, 0.02");
-                    values("unread");
+                    values("1, 2", "3, 4");
                 }
                 rise_transition ("scalar") {
                     values("0.0000000000");
@@ -92,17 +92,6 @@ library ("grids") {
                 related_pin : "S";
                 cell_rise ("t") {
                     index_1("0.01, 0.1, 1.5");
-                    index_2("0.001, 0.01");
-                }
-            }
-        }
-    }
-    cell ("garbled_index") {
-        pin ("Z") {
-            timing () {
-                related_pin : "S";
-                cell_rise ("t") {
-                    index_1("0.01, 0.1x, 1.0");
                     index_2("0.001, 0.01");
                 }
             }
