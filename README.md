@@ -9,6 +9,7 @@ This part characterises sky130_fd_sc_hd__einvn_1 and sky130_fd_sc_hd__nor3_1 at 
 | command | what it does |
 |---|---|
 | `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib (same as `make libs`) |
+| `make bench` | the parse benchmark against OpenSTA's read_liberty; it reports and gates nothing |
 | `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
 | `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
@@ -25,6 +26,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
 | `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
+| `scaledlib parse LIB [--repeat N]` | Liberty | the median parse time of N parses and the peak memory (VmHWM) of the process |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
 | `scaledlib check fixed-points\|three-state\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
@@ -71,6 +73,31 @@ The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a ha
 |---|---|---|
 | tree comparison, 18 corners (16 plain, 2 ccsnoise) | `make roundtrip` | identical at every corner, 3 s for all 18 |
 | OpenSTA arrivals before and after, 20 paths per corner | `make roundtrip` | 360 of 360 equal, 23 s |
+
+Every item of an `index_N` or `values` list must be a finite number when the file is parsed, so a garbled table stops the parse instead of reaching a library. The garbled inputs in tests/cases/garbled/ are each a small valid library (valid.lib) with one fault, and tests/garbled.rs runs each through the parser and through `scaledlib roundtrip`, `subset` and `parse`. Each must exit non-zero with the position below, and leave nothing written.
+
+| case | reported at | expected |
+|---|---|---|
+| a group with no closing brace | 1:21 | '}' closing library ("garbled") before the end of the file |
+| an attribute with no value | 15:25 | a value after ':' |
+| an unterminated string | 20:24 | '"' closing the string on the same line |
+| a bad number in values | 28:33 | a number in the values list, not "0.058x" |
+| a stray character between groups | 34:5 | an attribute, a group or '}' |
+| a truncated file | 24:41 | '}' closing cell_rise ("del_1_3_2") before the end of the file |
+| a line continuation at the end of the file | 45:2 | the end of the file after the library group |
+| an empty file | 1:1 | a library group |
+| a file that is not Liberty (Verilog) | 1:8 | ':' or '(' after module |
+
+A lost closing brace is reported where the file ends inside the outermost group that it leaves open, which is the library group, not at the group that lost it.
+
+### Parse speed
+
+`make bench` (scripts/bench) parses the typical corner and a ccsnoise corner five times each with `scaledlib parse`, and times OpenSTA's read_liberty of the same files in the same run, each read in a fresh `sta` process and timed around read_liberty alone. The speed requirement is a ratio of at least 3 on the tt_025C_1v80 file. The figures below are from one `make bench` on this 8-core machine while it was otherwise idle (load 1.2).
+
+| file | size (MB) | scaledlib median (s) | OpenSTA median (s) | ratio | peak memory of the parse (MB) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__tt_025C_1v80.lib | 12.8 | 0.099 | 0.688 | 7.0 | 49.0 |
+| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | 71.3 | 0.396 | 2.772 | 7.0 | 246.1 |
 
 ## Method
 
