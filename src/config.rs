@@ -16,6 +16,9 @@ pub const CELL_SET: [&str; 6] = [
 #[serde(deny_unknown_fields)]
 pub struct Config {
     pub cells: Vec<String>,
+    /// cells of the aged corners, when fewer than every cell
+    #[serde(default)]
+    pub aged_cells: Option<Vec<String>>,
     #[serde(default)]
     pub sample: Vec<SampleEntry>,
     #[serde(rename = "corner")]
@@ -111,7 +114,20 @@ impl Config {
         if config.cells.is_empty() {
             bail!("{}: no cells are configured", path.display());
         }
+        if let Some(aged) = &config.aged_cells {
+            if let Some(cell) = aged.iter().find(|cell| !config.cells.contains(cell)) {
+                bail!("{}: aged cell {cell} is not a configured cell", path.display());
+            }
+        }
         Ok(config)
+    }
+
+    /// The cells characterised at a corner.
+    pub fn cells_at(&self, corner: &Corner) -> &[String] {
+        match (&self.aged_cells, corner.is_aged()) {
+            (Some(aged), true) => aged,
+            _ => &self.cells,
+        }
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {

@@ -254,13 +254,14 @@ fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)
 }
 
-fn cells_of(config: &Config, common: &Common) -> Result<Vec<String>> {
+fn cells_of(config: &Config, common: &Common, corner: &str) -> Result<Vec<String>> {
+    let configured = config.cells_at(config.corner(corner)?);
     if common.cells.is_empty() {
-        return Ok(config.cells.clone());
+        return Ok(configured.to_vec());
     }
     for cell in &common.cells {
-        if !config.cells.contains(cell) {
-            bail!("{cell} is not a configured cell");
+        if !configured.contains(cell) {
+            bail!("{cell} is not a configured cell at {corner}");
         }
     }
     Ok(common.cells.clone())
@@ -466,7 +467,7 @@ fn main() -> Result<()> {
     match cli.command {
         Command::Characterise { corner, common, jobs } => {
             let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common)?;
+            let cells = cells_of(&config, &common, &corner)?;
             let ageing = common.ageing.load()?;
             let output = library_path(&common.build.join("lib"), &corner);
             let misses = characterise_and_write(&common.config, &config, &ageing, &corner, &cells, &common.build, &output, &common.run, jobs)?;
@@ -476,13 +477,13 @@ fn main() -> Result<()> {
         }
         Command::Write { corner, common, output } => {
             let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common)?;
+            let cells = cells_of(&config, &common, &corner)?;
             let output = output.unwrap_or_else(|| library_path(&common.build.join("lib"), &corner));
             write_corner(&common.config, &config, &corner, &cells, &common.build, &output, &common.run)?;
         }
         Command::Netlist { corner, common } => {
             let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common)?;
+            let cells = cells_of(&config, &common, &corner)?;
             write_netlists(&config, &corner, &cells, &common.build, &common.ageing.load()?)?;
         }
         Command::Run { config_file, build, lib, run, jobs, ageing } => {
@@ -491,7 +492,7 @@ fn main() -> Result<()> {
             let mut all = Vec::new();
             for corner in &config.corners {
                 let output = library_path(&lib, &corner.name);
-                all.extend(characterise_and_write(&config_file, &config, &ageing, &corner.name, &config.cells, &build, &output, &run, jobs)?);
+                all.extend(characterise_and_write(&config_file, &config, &ageing, &corner.name, config.cells_at(corner), &build, &output, &run, jobs)?);
             }
             std::fs::write(build.join("report").join("misses.txt"), all.iter().map(|m| format!("{m}\n")).collect::<String>())?;
             for miss in &all {
@@ -561,7 +562,7 @@ fn run_check(check: Check) -> Result<()> {
     match check {
         Check::FixedPoints { corner, lib, common } => {
             let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common)?;
+            let cells = cells_of(&config, &common, &corner)?;
             let corner = config.corner(&corner)?;
             let reports = scaledlib::checks::fixed_points::check_fixed_points(corner, &lib, &common.build, &cells)?;
             let mut failed = Vec::new();
@@ -629,7 +630,7 @@ fn run_check(check: Check) -> Result<()> {
         }
         Check::AgedNetlists { corners, shifts, common } => {
             let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common)?;
+            let cells = cells_of(&config, &common, corners.first().context("no corner is given")?)?;
             for corner in &corners {
                 if !config.corner(corner)?.is_aged() {
                     bail!("corner {corner} is not aged");

@@ -166,3 +166,26 @@ fn report_compares_external_loads() {
     }
     assert!(sweep_changes(fresh, &shifted).is_ok());
 }
+
+#[test]
+fn aged_cells_restrict_the_aged_corners_only() {
+    let dir = run_dir("aged_corners", "aged_cells");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join("config.toml");
+    let corners = "[[corner]]\nname = \"ss_100C_1v60\"\nprocess = \"ss\"\nvdd = 1.6\ntemp = 100\n\
+        [[corner]]\nname = \"ss_100C_1v60_nbti10y_sp50\"\nprocess = \"ss\"\nvdd = 1.6\ntemp = 100\n\
+        ageing = { years = 10, signal_probability = 0.5 }\n";
+    let cells = "cells = [\"sky130_fd_sc_hd__einvn_1\", \"sky130_fd_sc_hd__ebufn_8\"]\n";
+
+    std::fs::write(&path, format!("{cells}aged_cells = [\"sky130_fd_sc_hd__einvn_1\"]\n{corners}")).unwrap();
+    let config = Config::load(&path).unwrap();
+    assert_eq!(config.cells_at(&ss()).len(), 2);
+    assert_eq!(config.cells_at(&ss_aged()), ["sky130_fd_sc_hd__einvn_1"]);
+
+    std::fs::write(&path, format!("{cells}{corners}")).unwrap();
+    assert_eq!(Config::load(&path).unwrap().cells_at(&ss_aged()).len(), 2);
+
+    std::fs::write(&path, format!("{cells}aged_cells = [\"sky130_fd_sc_hd__nor3_1\"]\n{corners}")).unwrap();
+    let error = format!("{:#}", Config::load(&path).unwrap_err());
+    assert!(error.contains("nor3_1 is not a configured cell"), "{error}");
+}
