@@ -118,6 +118,32 @@ enum Command {
         #[command(subcommand)]
         check: Check,
     },
+    /// studies that fix a measurement convention, printed as markdown tables
+    Study {
+        #[command(subcommand)]
+        study: Study,
+    },
+}
+
+#[derive(Subcommand)]
+enum Study {
+    /// three_state_disable: resistors of 5, 10 and 20 times the on-resistance and thresholds of 10% and 20% against the kit's disable tables, then the second simulation at the convention of every run
+    Disable {
+        #[arg(long)]
+        corner: String,
+        /// three-state cells, by full name
+        #[arg(long, value_delimiter = ',', required = true)]
+        cells: Vec<String>,
+        #[arg(long, default_value = "config/sky130hd.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// folder of the hand-written testbenches, one CELL.sp per cell
+        #[arg(long, default_value = "tests/cases/disable")]
+        testbenches: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
 }
 
 #[derive(Subcommand)]
@@ -553,6 +579,33 @@ fn main() -> Result<()> {
             println!("| {} | {:.1} | {repeat} | {median:.6} | {:.1} |", lib.display(), size as f64 / 1e6, peak_kb * 1024.0 / 1e6);
         }
         Command::Check { check } => run_check(check)?,
+        Command::Study { study: Study::Disable { corner, cells, config, build, testbenches, jobs } } => {
+            use scaledlib::characterise::disable;
+            for cell in &cells {
+                if !scaledlib::config::CELL_SET.contains(&cell.as_str()) {
+                    bail!("{cell} is not in the cell set");
+                }
+            }
+            let config = Config::load(&config)?;
+            let corner = config.corner(&corner)?;
+            let study = disable::study(corner, &cells, &disable::STUDY_VARIANTS, &build, jobs)?;
+            println!("{}", study.table());
+            let picked = study.picked()?;
+            let product = disable::Convention::default();
+            println!("picked here: {} times the on-resistance, {}% of VDD", picked.multiple, picked.threshold_pct);
+            println!("second simulation at the convention of every run: {} times, {}% of VDD\n", product.multiple, product.threshold_pct);
+            let mut missed = Vec::new();
+            for cell in &cells {
+                let report = study.second_simulation(cell, &product, &testbenches.join(format!("{cell}.sp")))?;
+                println!("{}", report.table());
+                if !report.passed() {
+                    missed.push(cell.clone());
+                }
+            }
+            if !missed.is_empty() {
+                bail!("the second simulation of the disable delay misses on {}", missed.join(", "));
+            }
+        }
     }
     Ok(())
 }

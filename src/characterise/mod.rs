@@ -1,4 +1,5 @@
 pub mod capacitance;
+pub mod disable;
 pub mod grid;
 pub mod library;
 pub mod sweep;

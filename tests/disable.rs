@@ -1,0 +1,431 @@
+use std::path::{Path, PathBuf};
+
+use scaledlib::cell::{CellModel, read_kit_subckt};
+use scaledlib::characterise::disable::{self, Convention, DisableSweep, OnResistance};
+use scaledlib::characterise::sweep::Bench;
+use scaledlib::config::Corner;
+use scaledlib::liberty::{Conventions, Group, Table};
+use scaledlib::sim::runner::RunLog;
+
+mod common;
+
+use common::{root, tt};
+
+const EINVN: &str = "sky130_fd_sc_hd__einvn_1";
+
+struct Cell {
+    model: CellModel,
+    kit: Group,
+    conventions: Conventions,
+    subckt: PathBuf,
+}
+
+impl Cell {
+    fn new(cell: &str, corner: &Corner) -> Cell {
+        let kit = scaledlib::liberty::parse_file(&corner.kit_liberty().unwrap()).unwrap();
+        let conventions = scaledlib::liberty::conventions(&kit).unwrap();
+        let model = CellModel::from_subckt(read_kit_subckt(cell).unwrap()).unwrap();
+        Cell { model, kit, conventions, subckt: PathBuf::from(format!("{cell}.sp")) }
+    }
+
+    fn bench<'a>(&'a self, corner: &'a Corner) -> Bench<'a> {
+        Bench { corner, conventions: &self.conventions, subckt: &self.subckt, ports: &self.model.subckt.ports }
+    }
+
+    fn sweep(&self, output_rises: bool) -> DisableSweep {
+        disable::plan(&self.model, &self.kit).unwrap().into_iter().find(|s| s.output_rises == output_rises).unwrap()
+    }
+}
+
+fn header_conventions() -> Conventions {
+    let path = root("tests/cases/liberty/header.lib");
+    scaledlib::liberty::conventions(&scaledlib::liberty::parse_file(&path).unwrap()).unwrap()
+}
+
+fn on(cell: &str) -> OnResistance {
+    OnResistance { cell: cell.into(), output: "Z".into(), low_ohm: 2000.0, high_ohm: 8000.0, step_v: 0.018, deck_hash: String::new() }
+}
+
+fn log(text: &str) -> RunLog {
+    RunLog { dir: PathBuf::from("."), deck: PathBuf::from("disable.sp"), text: text.to_string() }
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
+}
+
+/// Numbers of the first deck line that starts with `prefix`.
+fn numbers(deck: &str, prefix: &str) -> Vec<f64> {
+    let line = deck.lines().find(|l| l.starts_with(prefix)).unwrap_or_else(|| panic!("no line {prefix} in\n{deck}"));
+    line.split_whitespace().filter_map(|w| w.trim_start_matches("val=").parse::<f64>().ok()).collect()
+}
+
+#[test]
+fn settled_level_is_refused_just_past_ten_percent() {
+    for vdd in [1.8, 1.6] {
+        for driven_high in [false, true] {
+            let level = |share: f64| if driven_high { vdd * (1.0 - share) } else { vdd * share };
+            let share = disable::judge_settled(EINVN, "tt_025C_1v80", driven_high, level(0.099), vdd).unwrap();
+            assert!((share - 0.099).abs() < 1e-12);
+            let error = disable::judge_settled(EINVN, "tt_025C_1v80", driven_high, level(0.101), vdd).unwrap_err().to_string();
+            for part in [EINVN, "tt_025C_1v80", &format!("driven {}", u8::from(driven_high)), &format!("{:.4} V", level(0.101))] {
+                assert!(error.contains(part), "'{part}' missing from: {error}");
+            }
+        }
+    }
+    assert!(disable::judge_settled(EINVN, "tt_025C_1v80", true, f64::NAN, 1.8).is_err());
+}
+
+#[test]
+fn pick_takes_the_least_median_within_the_limit() {
+    assert_eq!(disable::pick(&[(30.0, true), (20.0, true)]), Some(1));
+    assert_eq!(disable::pick(&[(20.0, true), (30.0, true)]), Some(0));
+    assert_eq!(disable::pick(&[(10.0, false), (30.0, true), (20.0, true)]), Some(2));
+    assert_eq!(disable::pick(&[(20.0, true), (30.0, true), (10.0, false)]), Some(0));
+    assert_eq!(disable::pick(&[(10.0, false), (5.0, false)]), None);
+    assert_eq!(disable::pick(&[]), None);
+}
+
+#[test]
+fn kit_errors_divide_by_the_floor_near_zero() {
+    let mut result = disable::DisableResult {
+        cell: EINVN.into(),
+        related_pin: "TE_B".into(),
+        output: "Z".into(),
+        timing_sense: "positive_unate".into(),
+        output_rises: false,
+        input_rises: true,
+        side: vec![("A".into(), false)],
+        grid_1: vec![0.01, 0.5],
+        grid_2: vec![0.001, 0.002],
+        slews: vec![0.01, 0.5],
+        delays: vec![0.033, 0.009],
+        fixed_slews: vec![],
+        fixed_delays: vec![],
+        convention: Convention::default(),
+        on_resistance_ohm: 8000.0,
+        resistor_ohm: 80000.0,
+        settled_v: 1.62,
+        vdd: 1.8,
+        deck: String::new(),
+        deck_hash: String::new(),
+        transients: 2,
+    };
+    let kit = Table { index_1: vec![0.01, 0.5], index_2: vec![0.001, 0.002], values: vec![vec![0.030, 0.031], vec![-0.001, 0.050]] };
+    let errors = disable::kit_errors(&result, &kit).unwrap();
+    let want = [7.5, 5.0, 25.0, 82.0];
+    assert!(errors.iter().zip(want).all(|(got, want)| (got - want).abs() < 1e-9), "{errors:?}");
+    assert!((disable::median(&errors).unwrap() - 16.25).abs() < 1e-9);
+    assert!((disable::median(&errors[..3]).unwrap() - 7.5).abs() < 1e-9);
+
+    // a kit slew that was not simulated, and no values or a NaN, fail
+    result.slews = vec![0.01, 0.4];
+    assert!(disable::kit_errors(&result, &kit).is_err());
+    assert!(disable::median(&[]).is_err());
+    assert!(disable::median(&[1.0, f64::NAN]).is_err());
+
+    // the table repeats each slew's delay along the load index
+    let table = result.flat_table(&[0.001, 0.002, 0.004]);
+    assert_eq!(table.values, vec![vec![0.033; 3], vec![0.009; 3]]);
+    assert!((table.interpolate(0.2, 0.003) - table.interpolate(0.2, 0.001)).abs() < 1e-15);
+}
+
+#[test]
+fn einvn_1_plan_maps_0_to_z_onto_cell_rise() {
+    let cell = Cell::new(EINVN, &tt());
+    let sweeps = disable::plan(&cell.model, &cell.kit).unwrap();
+    assert_eq!(sweeps.len(), 2);
+    let rise = &sweeps[0];
+    let fall = &sweeps[1];
+    assert!(rise.output_rises && !fall.output_rises);
+    for sweep in &sweeps {
+        assert_eq!((sweep.related_pin.as_str(), sweep.output.as_str()), ("TE_B", "Z"));
+        assert!(sweep.input_rises, "TE_B rising disables einvn_1");
+        assert_eq!(sweep.timing_sense.liberty_name(), "positive_unate");
+        assert_eq!(sweep.slews.len(), 17);
+        assert_eq!(sweep.fixed_slews.len(), 2);
+        assert_eq!(sweep.grid_1.len(), 7);
+        assert_eq!(sweep.slews[0], sweep.grid_1[0]);
+    }
+    // A high drives Z to 0 before a 0 to Z edge
+    assert_eq!(rise.side, vec![("A".to_string(), true)]);
+    assert_eq!(fall.side, vec![("A".to_string(), false)]);
+    assert!(!rise.driven_high() && fall.driven_high());
+}
+
+#[test]
+fn deck_fills_resistor_ramp_and_thresholds() {
+    // header.lib: input 51% rise, slew 21% to 79% rise, so a ramp of slew / 0.58
+    let corner = tt();
+    let mut cell = Cell::new(EINVN, &corner);
+    cell.conventions = header_conventions();
+    for (output_rises, convention) in [(true, Convention::default()), (false, Convention::default()), (false, Convention { multiple: 20.0, threshold_pct: 20.0 })] {
+        let mut sweep = cell.sweep(output_rises);
+        sweep.slews = vec![0.01, 0.5];
+        sweep.fixed_slews = vec![0.2];
+        let deck = disable::fill_deck(&sweep, &cell.bench(&corner), &on(EINVN), &convention).unwrap();
+        let text = &deck.text;
+        assert!(text.starts_with("* scaledlib three_state_disable sweep sky130_fd_sc_hd__einvn_1 TE_B to Z"), "{text}");
+        assert_eq!(deck.transients(), 3);
+
+        let on_ohm = if output_rises { 2000.0 } else { 8000.0 };
+        assert!(close(numbers(text, "RPULL Z far")[0], convention.multiple * on_ohm), "{text}");
+        assert_eq!(numbers(text, "VFAR far 0 DC"), vec![0.0, if output_rises { 1.8 } else { 0.0 }]);
+        assert_eq!(numbers(text, "VA A 0 DC"), vec![0.0, if output_rises { 1.8 } else { 0.0 }]);
+
+        let ramps: Vec<Vec<f64>> = text
+            .lines()
+            .filter_map(|l| l.strip_prefix("alter @VTE_B[pwl] = ["))
+            .map(|rest| rest.trim_end_matches(']').split_whitespace().map(|w| w.parse().unwrap()).collect())
+            .collect();
+        assert_eq!(ramps.len(), 3);
+        for (pwl, slew) in ramps.iter().zip([0.01, 0.5, 0.2]) {
+            assert_eq!([pwl[0], pwl[1], pwl[2], pwl[3], pwl[5]], [0.0, 0.0, 1e-10, 0.0, 1.8], "{pwl:?}");
+            assert!((pwl[4] - pwl[2] - slew * 1e-9 / 0.58).abs() < 1e-16, "{pwl:?}");
+        }
+
+        let shift = 1.8 * convention.threshold_pct / 100.0;
+        let target = text.lines().find(|l| l.starts_with("let target = settled ")).unwrap();
+        let sign = if output_rises { "+" } else { "-" };
+        let words: Vec<&str> = target.split_whitespace().collect();
+        assert_eq!(words[4], sign, "{target}");
+        assert!(close(words[5].parse().unwrap(), shift), "{target}");
+
+        let delay = text.lines().find(|l| l.starts_with("meas tran delay ")).unwrap();
+        assert!(delay.contains("trig v(TE_B) val=9.180000e-1 RISE=1"), "{delay}");
+        assert!(delay.contains(&format!("targ v(Z) val=$&target {}=1", if output_rises { "RISE" } else { "FALL" })), "{delay}");
+        assert!(text.contains("meas tran settled find v(Z) at=1.000000e-10"), "{text}");
+    }
+}
+
+#[test]
+fn on_resistance_deck_steps_each_level_from_its_rail() {
+    let corner = tt();
+    let cell = Cell::new(EINVN, &corner);
+    let sweeps = disable::plan(&cell.model, &cell.kit).unwrap();
+    let deck = disable::on_resistance_deck(&sweeps, &cell.bench(&corner)).unwrap();
+    let text = &deck.text;
+    assert!(text.starts_with("* scaledlib on-resistance sky130_fd_sc_hd__einvn_1 Z at tt_025C_1v80"), "{text}");
+    assert_eq!(numbers(text, "VTE_B TE_B 0 DC"), vec![0.0, 0.0]);
+    let sweeps_run: Vec<Vec<f64>> = text.lines().filter_map(|l| l.strip_prefix("dc VOUT ")).map(|l| numbers(l, "")).collect();
+    assert_eq!(sweeps_run.len(), 2);
+    assert!(close(sweeps_run[0][0], 0.0) && close(sweeps_run[0][1], 0.018) && close(sweeps_run[0][2], 0.018), "{text}");
+    assert!(close(sweeps_run[1][0], 1.8) && close(sweeps_run[1][1], 1.782) && close(sweeps_run[1][2], -0.018), "{text}");
+    let levels: Vec<&str> = text.lines().filter(|l| l.starts_with("alter @VA[dc]") || l.starts_with("echo point")).collect();
+    assert_eq!(levels, vec!["alter @VA[dc] = 1.8", "echo point low A=1", "alter @VA[dc] = 0.0", "echo point high A=0"]);
+
+    // 18 mV over 6.36 uA into the cell, and 18 mV over 2.14 uA out of it
+    let good = "rail_current = -1.9e-12\nstep_current = -6.36e-06\npoint low A=1\nrail_current = 1.0e-12\nstep_current = 2.14e-06\npoint high A=0\n";
+    let result = disable::read_on_resistance(&deck, &log(good), "hash".into()).unwrap();
+    assert!((result.low_ohm - 0.018 / (6.36e-6 - 1.9e-12)).abs() < 1e-6, "{result:?}");
+    assert!((result.high_ohm - 0.018 / (2.14e-6 - 1.0e-12)).abs() < 1e-6, "{result:?}");
+
+    for bad in [
+        good.replace("step_current = -6.36e-06\n", ""),
+        good.replace("step_current = 2.14e-06", "step_current = failed"),
+        good.replace("step_current = 2.14e-06", "step_current = nan"),
+        good.replace("point high A=0\n", ""),
+        good.replace("point low A=1", "point high A=1"),
+        good.replace("-6.36e-06", "6.36e-06"),
+        good.replace("step_current = -6.36e-06", "step_current = -1.9e-12"),
+        format!("{good}rail_current = 1.0e-12\nstep_current = 2.14e-06\npoint high A=0\n"),
+        String::new(),
+    ] {
+        assert!(disable::read_on_resistance(&deck, &log(&bad), "hash".into()).is_err(), "accepted:\n{bad}");
+    }
+}
+
+#[test]
+fn missing_or_garbled_disable_log_fails() {
+    let corner = tt();
+    let cell = Cell::new(EINVN, &corner);
+    let mut sweep = cell.sweep(false);
+    sweep.slews = vec![0.01, 0.5];
+    sweep.fixed_slews = vec![0.2];
+    let deck = disable::fill_deck(&sweep, &cell.bench(&corner), &on(EINVN), &Convention::default()).unwrap();
+    let point = |settled: &str, delay: &str, marker: &str| format!("settled             =  {settled}\ndelay               =  {delay} targ=  1.6e-10 trig=  1.08e-10\npoint {marker}\n");
+    let good = [point("1.623e+00", "5.30e-11", "lattice 1E-02"), point("1.623e+00", "-3.0e-12", "lattice 5E-01"), point("1.623e+00", "1.0e-11", "fixed 2.000000e-1")].concat();
+    let values = disable::read_points(&deck, &log(&good)).unwrap();
+    assert_eq!(values.len(), 3);
+    assert!(close(values[0].1, 0.053) && close(values[1].1, -0.003) && close(values[2].0, 1.623), "{values:?}");
+
+    for bad in [
+        good.replacen("delay               =  5.30e-11 targ=  1.6e-10 trig=  1.08e-10\n", "", 1),
+        good.replacen("5.30e-11", "failed", 1),
+        good.replacen("1.623e+00", "nan", 1),
+        good.replace("point fixed 2.000000e-1\n", ""),
+        good.replace("fixed 2.000000e-1", "lattice 2.000000e-1"),
+        good.replace("lattice 5E-01", "lattice 4E-01"),
+        format!("{good}{}", point("1.623e+00", "1.0e-11", "fixed 2.000000e-1")),
+        String::new(),
+    ] {
+        assert!(disable::read_points(&deck, &log(&bad)).is_err(), "accepted:\n{bad}");
+    }
+}
+
+#[test]
+fn bad_conventions_and_a_foreign_on_resistance_are_refused() {
+    let corner = tt();
+    let cell = Cell::new(EINVN, &corner);
+    let sweep = cell.sweep(true);
+    let bench = cell.bench(&corner);
+    for convention in [Convention { multiple: 0.0, threshold_pct: 10.0 }, Convention { multiple: 10.0, threshold_pct: 0.0 }, Convention { multiple: 10.0, threshold_pct: 50.0 }] {
+        assert!(disable::fill_deck(&sweep, &bench, &on(EINVN), &convention).is_err(), "{convention:?}");
+    }
+    assert!(disable::fill_deck(&sweep, &bench, &on("sky130_fd_sc_hd__ebufn_8"), &Convention::default()).is_err());
+    let mut empty = sweep.clone();
+    empty.slews.clear();
+    assert!(disable::fill_deck(&empty, &bench, &on(EINVN), &Convention::default()).is_err());
+}
+
+#[test]
+fn waveforms_and_crossings() {
+    let names = vec!["v(rise_in)".to_string(), "v(rise_out)".to_string()];
+    let good = " time v(rise_in) v(rise_out)\n 0 0 0.2\n 1e-11 0.9 0.1\n 2e-11 1.8 0.5\n";
+    let (time, columns) = disable::read_waveforms(good, &names).unwrap();
+    assert_eq!(time.len(), 3);
+    // the output first dips, so the rising crossing of 0.3 V lies in the second interval
+    let rising = disable::crossing(&time, &columns[1], 0.3, true).unwrap();
+    assert!((rising - 1.5e-11).abs() < 1e-20, "{rising}");
+    let falling = disable::crossing(&time, &columns[1], 0.15, false).unwrap();
+    assert!((falling - 0.5e-11).abs() < 1e-20, "{falling}");
+    assert!(disable::crossing(&time, &columns[1], 0.6, true).is_none());
+
+    for bad in [
+        "",
+        " time v(rise_in)\n 0 0\n 1e-11 1\n",
+        " time v(rise_in) v(rise_out)\n 0 0 0.2\n",
+        " time v(rise_in) v(rise_out)\n 0 0 0.2\n 1e-11 0.9\n",
+        " time v(rise_in) v(rise_out)\n 0 0 0.2\n 1e-11 0.9 x\n",
+        " time v(rise_in) v(rise_out)\n 1e-11 0 0.2\n 0 0.9 0.1\n",
+        " time v(fall_in) v(rise_out)\n 0 0 0.2\n 1e-11 0.9 0.1\n",
+    ] {
+        assert!(disable::read_waveforms(bad, &names).is_err(), "accepted:\n{bad}");
+    }
+}
+
+fn second_row(delay_ns: f64, second_ns: f64) -> disable::SecondRow {
+    disable::SecondRow {
+        bench: "rise".into(),
+        output_rises: true,
+        slew_ns: 0.01,
+        delay_ns,
+        second_ns,
+        on_resistance_ohm: 2828.0,
+        second_on_ohm: 2802.0,
+        second_resistor_ohm: 28020.0,
+        second_settled_v: 0.178,
+    }
+}
+
+#[test]
+fn second_simulation_bound_is_five_percent_or_two_picoseconds() {
+    assert!(second_row(0.1049, 0.100).passed());
+    assert!(!second_row(0.1051, 0.100).passed());
+    assert!(second_row(0.0951, 0.100).passed());
+    assert!(!second_row(0.0949, 0.100).passed());
+    assert!(second_row(0.0219, 0.020).passed());
+    assert!(!second_row(0.0221, 0.020).passed());
+    assert!(!second_row(f64::NAN, 0.020).passed());
+    let report = disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), rows: vec![] };
+    assert!(!report.passed(), "no rows is no pass");
+}
+
+#[test]
+fn testbenches_match_the_plans_of_their_cells() {
+    for cell in [EINVN, "sky130_fd_sc_hd__ebufn_8"] {
+        let path = root(&format!("tests/cases/disable/{cell}.sp"));
+        let testbench = disable::read_testbench(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        let model = Cell::new(cell, &tt());
+        assert_eq!(testbench.ports, model.model.subckt.ports);
+        for sweep in disable::plan(&model.model, &model.kit).unwrap() {
+            let bench = testbench.benches.iter().find(|b| b.output_rises == sweep.output_rises).unwrap();
+            assert_eq!((bench.related_pin.as_str(), bench.output.as_str(), bench.input_rises), (sweep.related_pin.as_str(), sweep.output.as_str(), sweep.input_rises));
+        }
+    }
+}
+
+#[test]
+fn garbled_testbench_fails() {
+    let good = std::fs::read_to_string(root("tests/cases/disable/sky130_fd_sc_hd__einvn_1.sp")).unwrap();
+    assert!(disable::read_testbench(&good).is_ok());
+    for bad in [
+        good.replace("*@ ports A TE_B VGND VNB VPB VPWR Z\n", ""),
+        good.replace("*@ bench rise  TE_B     Z       rise   rise\n", "*@ bench rise  TE_B     Z       rise   up\n"),
+        good.replace("*@ bench fall ", "*@ bench rise "),
+        good.replace("*@ bench fall  TE_B     Z       rise   fall\n", "*@ bench fall  TE_B     Z       rise\n"),
+        good.replace("*@ bench fall ", "*@ bench Fall "),
+        format!("{good}.tran 1p 2n\n"),
+        format!("{good}.end\n"),
+        good.lines().filter(|l| !l.starts_with("*@ bench")).map(|l| format!("{l}\n")).collect(),
+    ] {
+        assert!(disable::read_testbench(&bad).is_err(), "accepted:\n{bad}");
+    }
+}
+
+#[test]
+fn missing_testbench_fails() {
+    let corner = tt();
+    let cell = Cell::new(EINVN, &corner);
+    let dir = common::run_dir("disable", "missing-testbench");
+    let result = disable::DisableResult {
+        cell: EINVN.into(),
+        related_pin: "TE_B".into(),
+        output: "Z".into(),
+        timing_sense: "positive_unate".into(),
+        output_rises: true,
+        input_rises: true,
+        side: vec![("A".into(), true)],
+        grid_1: vec![0.01, 0.5],
+        grid_2: vec![0.001, 0.002],
+        slews: vec![0.01],
+        delays: vec![0.03],
+        fixed_slews: vec![],
+        fixed_delays: vec![],
+        convention: Convention::default(),
+        on_resistance_ohm: 2828.0,
+        resistor_ohm: 28280.0,
+        settled_v: 0.177,
+        vdd: 1.8,
+        deck: String::new(),
+        deck_hash: String::new(),
+        transients: 1,
+    };
+    let error = disable::second_simulation(&[result], &cell.bench(&corner), Path::new("tests/cases/disable/missing.sp"), &dir).unwrap_err();
+    assert!(format!("{error:#}").contains("cannot read testbench"), "{error:#}");
+}
+
+/// One slew of einvn_1 at tt, both edges, against the second simulation.
+#[test]
+fn einvn_1_at_tt_against_the_second_simulation() {
+    let corner = tt();
+    let dir = common::run_dir("disable", "einvn_1-tt");
+    let mut cell = Cell::new(EINVN, &corner);
+    cell.subckt = scaledlib::characterise::write_kit_subckt(EINVN, &dir.join("netlist")).unwrap();
+    let sweeps: Vec<DisableSweep> = disable::plan(&cell.model, &cell.kit)
+        .unwrap()
+        .into_iter()
+        .map(|mut s| {
+            s.slews.truncate(1);
+            s.fixed_slews.clear();
+            s
+        })
+        .collect();
+    let bench = cell.bench(&corner);
+    let on = disable::on_resistance(&sweeps, &bench, &dir).unwrap();
+    assert!(on.low_ohm < on.high_ohm, "the NMOS pull-down is stronger than the stacked PMOS pull-up: {on:?}");
+
+    let convention = Convention::default();
+    let results: Vec<_> = sweeps.iter().map(|s| disable::run_disable(s, &bench, &on, &convention, &dir).unwrap()).collect();
+    for result in &results {
+        assert_eq!(result.delays.len(), 1);
+        assert!(result.settled_share() <= disable::SETTLED_LIMIT, "{result:?}");
+        assert!(close(result.resistor_ohm, 10.0 * on.at(!result.output_rises)));
+        assert!(result.delays[0] > 0.0, "{result:?}");
+    }
+
+    let report = disable::second_simulation(&results, &bench, &root(&format!("tests/cases/disable/{EINVN}.sp")), &dir.join("second")).unwrap();
+    println!("{}", report.table());
+    assert_eq!(report.rows.len(), 2);
+    assert!(report.passed(), "{}", report.table());
+}
