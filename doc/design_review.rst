@@ -34,7 +34,7 @@ First review
      - einvn_1 disable arcs toward a fixed 10 kOhm settle at 0.59 V and 0.50 V, delays follow R times C, and the class median error is 84%.
      - high
      - No load capacitor, a resistor of ten times the cell's own on-resistance from a DC run, a refusal when the settled level is more than 10% of VDD from its rail, and a study of 5, 10 and 20 times before the convention is fixed.
-     - disable-arc part, not built yet (scaledlib:arcs:three_state_disable)
+     - tests/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8, with the second simulation on tests/cases/disable/; the disable groups in the libraries are not written yet (scaledlib:arcs:three_state_disable)
    * - 5
      - The "two arcs when both occur" rule writes a positive and a negative enable arc on einvn_1's TE_B.
      - medium

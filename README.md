@@ -121,6 +121,23 @@ The load index is the total capacitance of the output net, as OpenSTA computes i
 
 Every transient uses `method=gear` and a maximum time step of 1 ps. Leakage and internal power are not characterised, so the libraries hold no power tables.
 
+### Disable arcs
+
+A three_state_disable arc is measured toward a resistive load, and the same convention is used in every run. The output is driven to its level through a resistor to the other rail, with no load capacitor, and settles. The enable pin then ramps as in the delay decks. The delay runs from the enable pin at 50% to the output having moved 20% of VDD from its settled level. The resistor is ten times the cell's own on-resistance at that corner and level, found by a DC run in which a source on the enabled output is stepped 1% of VDD from the rail. A run whose settled level lies more than 10% of VDD from its rail is refused with the cell, corner, level and settled voltage. cell_rise is the output going from 0 to Z and cell_fall from 1 to Z, and with no capacitor one run per slew serves every load index.
+
+The convention was fixed by a study on einvn_1 and ebufn_8 at tt_025C_1v80 (doc/results/disable_study.tt_025C_1v80.md, `scaledlib study disable`). The error at each kit point is |ours - kit| / max(|kit|, 40 ps), because the kit's disable delays pass through zero at the largest slews, and 40 ps is where 5% and 2 ps meet. The variant with the smallest class median whose settled level stays within 10% of the rail was taken.
+
+| resistor | threshold | class median error | furthest settled level from the rail | taken |
+|---|---|---|---|---|
+| 5 R_on | 10% | 58.2% | 19.6% (refused) | |
+| 5 R_on | 20% | 46.3% | 19.6% (refused) | |
+| 10 R_on | 10% | 43.8% | 9.84% | |
+| 10 R_on | 20% | 37.7% | 9.84% | yes |
+| 20 R_on | 10% | 39.8% | 4.94% | |
+| 20 R_on | 20% | 39.1% | 4.94% | |
+
+The on-resistances at tt are 2828 and 8408 ohm for einvn_1 (driven 0 and 1) and 354 and 1086 ohm for ebufn_8. No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated. A second simulation, a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform, agrees with the disable sweep within 0.35% to 1.03% for einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 at the smallest slew. The two edges differ by 1.6 to 2.4 times, so a swapped edge would not pass. The disable timing groups are not yet written into the libraries (signoff/pending, scaledlib:arcs:three_state_disable).
+
 ## Ageing model
 
 An aged corner is characterised in the same way as its base corner, on a subcircuit in which each PMOS carries the threshold shift caused by NBTI. The shift of PMOS i after a stress time t is
