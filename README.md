@@ -136,7 +136,7 @@ The convention was fixed by a study on einvn_1 and ebufn_8 at tt_025C_1v80 (doc/
 | 20 R_on | 10% | 39.8% | 4.94% | |
 | 20 R_on | 20% | 39.1% | 4.94% | |
 
-The on-resistances at tt are 2828 and 8408 ohm for einvn_1 (driven 0 and 1) and 354 and 1086 ohm for ebufn_8. No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated. A second simulation, a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform, agrees with the disable sweep within 0.35% to 1.03% for einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 at the smallest slew. The two edges differ by 1.6 to 2.4 times, so a swapped edge would not pass. The disable timing groups are not yet written into the libraries (signoff/pending, scaledlib:arcs:three_state_disable).
+The on-resistances at tt are 2828 and 8408 ohm for einvn_1 (driven 0 and 1) and 354 and 1086 ohm for ebufn_8. The same study at ss_100C_1v60 (doc/results/disable_study.ss_100C_1v60.md) would take 20 R_on and 20% (45.1% against 46.1%), and the settled level at 10 R_on is 9.94% of VDD from the rail there, so the convention fixed at tt holds at ss with little margin. No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated. A second simulation, a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform, agrees with the disable sweep within 0.35% to 1.03% for einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 at the smallest slew (the two study runs above). The two edges differ by 1.6 to 2.4 times, so a swapped edge would not pass. The disable timing groups are not yet written into the libraries (signoff/pending, scaledlib:arcs:three_state_disable).
 
 ## Ageing model
 
