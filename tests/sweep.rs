@@ -190,3 +190,35 @@ fn own_capacitance_above_the_smallest_load_is_refused() {
     case.sweep.load_offset_pf = -0.0001;
     assert!(sweep::fill_deck(&case.sweep, &case.bench(&corner)).is_err());
 }
+
+#[test]
+fn ebufn_8_testbench_has_a_bench_per_table_and_the_kit_ports() {
+    use scaledlib::checks::threestate::{Edge, read_testbench};
+    let text = std::fs::read_to_string(root("tests/cases/threestate/sky130_fd_sc_hd__ebufn_8.sp")).unwrap();
+    let testbench = read_testbench(&text).unwrap();
+    let kit = scaledlib::cell::read_kit_subckt("sky130_fd_sc_hd__ebufn_8").unwrap();
+    assert_eq!(testbench.ports.as_ref(), Some(&kit.ports));
+
+    // a buffer: A and Z move together, and TE_B falling enables
+    let benches: Vec<(&str, &str, Edge, Edge)> = testbench
+        .benches
+        .iter()
+        .map(|b| (b.related_pin.as_str(), b.timing_type.as_str(), b.input_edge, b.output_edge))
+        .collect();
+    assert_eq!(
+        benches,
+        [
+            ("A", "combinational", Edge::Rise, Edge::Rise),
+            ("A", "combinational", Edge::Fall, Edge::Fall),
+            ("TE_B", "three_state_enable", Edge::Fall, Edge::Rise),
+            ("TE_B", "three_state_enable", Edge::Fall, Edge::Fall),
+        ]
+    );
+
+    // the enabled level of A sets the edge of Z
+    let instance = |bench: &str| text.lines().find(|l| l.starts_with(&format!("x{bench} "))).unwrap().split_whitespace().nth(1).unwrap();
+    assert_eq!(instance("enable_z_rise"), "high");
+    assert_eq!(instance("enable_z_fall"), "low");
+    let enable = |bench: &str| text.lines().find(|l| l.starts_with(&format!("x{bench} "))).unwrap().split_whitespace().nth(2).unwrap();
+    assert_eq!((enable("a_rise_z_rise"), enable("a_fall_z_fall")), ("low", "low"));
+}

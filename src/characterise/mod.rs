@@ -138,19 +138,27 @@ pub fn characterise_corner(
             work.push((k, sweep));
         }
     }
-    let bar = progress(work.len(), "sweeps");
-    let outcomes: Vec<(usize, Result<SweepResult>)> = pool.install(|| {
-        work.par_iter()
-            .map(|(k, sweep)| {
+
+    // every part of a sweep is a job of its own
+    let processes: Vec<(usize, sweep::Rows)> =
+        work.iter().enumerate().flat_map(|(s, (_, sweep))| sweep.row_parts().into_iter().map(move |rows| (s, rows))).collect();
+    let bar = progress(processes.len(), "sweep runs");
+    let part_outcomes: Vec<(usize, Result<sweep::Part>)> = pool.install(|| {
+        processes.par_iter()
+            .map(|(s, rows)| {
+                let (k, sweep) = &work[*s];
                 let (model, file) = &models[*k];
                 let bench = sweep::Bench { corner, conventions: &conventions, subckt: file, ports: &model.subckt.ports };
-                let outcome = sweep::run_sweep(sweep, &bench, &runs.join(&model.subckt.name));
+                let outcome = sweep::run_part(sweep, &bench, &runs.join(&model.subckt.name), rows);
                 report_failure(&bar, &model.subckt.name, &outcome);
-                (*k, outcome)
+                (*s, outcome)
             })
             .collect()
     });
     bar.finish();
+
+    let merged = sweep::gather(work.len(), part_outcomes)?;
+    let outcomes: Vec<(usize, Result<SweepResult>)> = work.iter().map(|(k, _)| *k).zip(merged).collect();
 
     let ngspice = crate::sim::deck::ngspice_version()?;
     let mut results: Vec<Result<CellResult>> = models

@@ -27,6 +27,30 @@ pub struct Sweep {
     pub grid_2: Vec<f64>,
     /// the output pin's own capacitance, which the load index includes as OpenSTA counts it
     pub load_offset_pf: f64,
+    /// ngspice processes that share the slew rows of the lattice
+    pub parts: usize,
+}
+
+/// Slew rows first to last of a sweep's lattice, run as one ngspice process, with or
+/// without the fixed points.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rows {
+    pub first: usize,
+    pub last: usize,
+    pub fixed: bool,
+}
+
+impl Rows {
+    pub fn count(&self) -> usize {
+        self.last + 1 - self.first
+    }
+}
+
+/// One process's share of a sweep: its rows of every side state, and the fixed points if it has them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Part {
+    pub rows: Rows,
+    pub result: SweepResult,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -70,12 +94,56 @@ impl Sweep {
         format!("{}_{}_{}_{}_{}", self.related_pin, self.output, kind, self.arc_index, edge)
     }
 
+    /// Folder of one part: the sweep's own name when it runs whole.
+    pub fn part_name(&self, rows: &Rows) -> String {
+        if rows.first == 0 && rows.last + 1 == grid::lattice(&self.grid_1).len() && rows.fixed {
+            self.name()
+        } else {
+            format!("{}_rows{}-{}", self.name(), rows.first, rows.last)
+        }
+    }
+
+    pub fn row_parts(&self) -> Vec<Rows> {
+        split_rows(grid::lattice(&self.grid_1).len(), self.parts)
+    }
+
     /// Moves the load index of a three-state output by the rule of three_state_index.
     pub fn with_own_capacitance(mut self, own_pf: f64) -> Sweep {
         self.grid_2 = three_state_index(&self.grid_2, own_pf);
         self.load_offset_pf = own_pf;
         self
     }
+}
+
+/// Most transistors times transients in one ngspice process of a sweep. A sweep of ten transistors
+/// and one side state (2930) runs whole, and one of ebufn_8 (38 transistors, 11134) runs as five
+/// processes of 68 or 55 points.
+pub const PROCESS_DEVICE_POINTS: usize = 3000;
+
+/// Splits the slew rows into contiguous parts, the first parts taking one row more where the
+/// rows do not divide evenly, and the last part the fixed points, so that it stays no larger.
+pub fn split_rows(rows: usize, parts: usize) -> Vec<Rows> {
+    let parts = parts.clamp(1, rows.max(1));
+    let base = rows / parts;
+    let extra = rows % parts;
+    let mut first = 0;
+    (0..parts)
+        .map(|k| {
+            let count = base + usize::from(k < extra);
+            let part = Rows { first, last: first + count - 1, fixed: k + 1 == parts };
+            first += count;
+            part
+        })
+        .collect()
+}
+
+/// Fewest processes whose every part stays within PROCESS_DEVICE_POINTS, and one per row at most.
+pub fn part_count(devices: usize, states: usize, rows: usize, columns: usize, fixed_points: usize) -> usize {
+    let cost = |part: &Rows| devices * states * (part.count() * columns + if part.fixed { fixed_points } else { 0 });
+    (1..=rows)
+        .find(|&parts| split_rows(rows, parts).iter().all(|part| cost(part) <= PROCESS_DEVICE_POINTS))
+        .unwrap_or(rows)
+        .max(1)
 }
 
 /// The sweeps of a cell at a corner, with grids from the kit's Liberty of that corner.
@@ -106,6 +174,13 @@ pub fn plan(model: &CellModel, kit: &crate::liberty::Group) -> Result<Vec<Sweep>
             if grid_1.len() < 2 || grid_2.len() < 2 {
                 bail!("{} {}: the kit's grid has fewer than two points on an axis", model.subckt.name, arc.related_pin);
             }
+            let parts = part_count(
+                model.subckt.devices.len(),
+                transitions.len(),
+                grid::lattice(&grid_1).len(),
+                grid::lattice(&grid_2).len(),
+                4,
+            );
             sweeps.push(Sweep {
                 cell: model.subckt.name.clone(),
                 arc_index,
@@ -119,6 +194,7 @@ pub fn plan(model: &CellModel, kit: &crate::liberty::Group) -> Result<Vec<Sweep>
                 grid_1,
                 grid_2,
                 load_offset_pf: 0.0,
+                parts,
             });
         }
     }
@@ -145,6 +221,7 @@ pub struct Bench<'a> {
 /// A filled deck with the points it prints, in order.
 pub struct Deck {
     pub text: String,
+    rows: Rows,
     points: Vec<Point>,
     lattice_1: Vec<f64>,
     lattice_2: Vec<f64>,
@@ -215,8 +292,17 @@ fn thresholds(sweep: &Sweep, conventions: &Conventions) -> Thresholds {
 
 /// Fills the delay template with every lattice and fixed point of every side state.
 pub fn fill_deck(sweep: &Sweep, bench: &Bench) -> Result<Deck> {
+    let rows = grid::lattice(&sweep.grid_1).len();
+    fill_part_deck(sweep, bench, &Rows { first: 0, last: rows - 1, fixed: true })
+}
+
+/// Fills the delay template with the lattice points of the given slew rows of every side state.
+pub fn fill_part_deck(sweep: &Sweep, bench: &Bench, rows: &Rows) -> Result<Deck> {
     let vdd = bench.corner.vdd;
     let lattice_1 = grid::lattice(&sweep.grid_1);
+    if rows.first > rows.last || rows.last >= lattice_1.len() {
+        bail!("{} {}: rows {} to {} are not in a lattice of {} rows", sweep.cell, sweep.name(), rows.first, rows.last, lattice_1.len());
+    }
     let lattice_2 = grid::lattice(&sweep.grid_2);
     let fixed_1 = grid::fixed_points(&sweep.grid_1);
     let fixed_2 = grid::fixed_points(&sweep.grid_2);
@@ -234,10 +320,13 @@ pub fn fill_deck(sweep: &Sweep, bench: &Bench) -> Result<Deck> {
 
     let mut points = Vec::new();
     for state in 0..sweep.states.len() {
-        for (i, s) in lattice_1.iter().enumerate() {
+        for (i, s) in lattice_1.iter().enumerate().take(rows.last + 1).skip(rows.first) {
             for (j, c) in lattice_2.iter().enumerate() {
                 points.push(Point { state, slew_ns: *s, load_pf: *c, fixed: false, i, j });
             }
+        }
+        if !rows.fixed {
+            continue;
         }
         for (i, s) in fixed_1.iter().enumerate() {
             for (j, c) in fixed_2.iter().enumerate() {
@@ -306,17 +395,18 @@ pub fn fill_deck(sweep: &Sweep, bench: &Bench) -> Result<Deck> {
         states => states,
     };
     let text = deck::render("delay.sp.j2", context)?;
-    Ok(Deck { text, points, lattice_1, lattice_2, fixed_1, fixed_2 })
+    Ok(Deck { text, rows: *rows, points, lattice_1, lattice_2, fixed_1, fixed_2 })
 }
 
-/// Places each printed point's delay and transition in its state's lattice or fixed points.
+/// Places each printed point's delay and transition in its state's lattice rows or fixed points.
 /// The markers must name every expected point once, in order.
 pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], deck_path: &Path) -> Result<Vec<StateResult>> {
     if printed.len() != deck.points.len() {
         bail!("{}: {} points expected, {} printed", deck_path.display(), deck.points.len(), printed.len());
     }
-    let n1 = deck.lattice_1.len();
+    let n1 = deck.rows.count();
     let n2 = deck.lattice_2.len();
+    let fixed = if deck.rows.fixed { vec![vec![f64::NAN; 2]; 2] } else { Vec::new() };
     let mut results: Vec<StateResult> = sweep
         .states
         .iter()
@@ -324,8 +414,8 @@ pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], d
             side: side.clone(),
             delay: vec![vec![f64::NAN; n2]; n1],
             transition: vec![vec![f64::NAN; n2]; n1],
-            fixed_delay: vec![vec![f64::NAN; 2]; 2],
-            fixed_transition: vec![vec![f64::NAN; 2]; 2],
+            fixed_delay: fixed.clone(),
+            fixed_transition: fixed.clone(),
         })
         .collect();
 
@@ -348,18 +438,24 @@ pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], d
             state.fixed_delay[point.i][point.j] = delay;
             state.fixed_transition[point.i][point.j] = transition;
         } else {
-            state.delay[point.i][point.j] = delay;
-            state.transition[point.i][point.j] = transition;
+            state.delay[point.i - deck.rows.first][point.j] = delay;
+            state.transition[point.i - deck.rows.first][point.j] = transition;
         }
     }
     Ok(results)
 }
 
-/// Runs one sweep in its own folder, or reuses its stored result when nothing it depends on changed.
+/// Runs every part of a sweep in turn and merges them.
 pub fn run_sweep(sweep: &Sweep, bench: &Bench, run_dir: &Path) -> Result<SweepResult> {
-    let deck = fill_deck(sweep, bench)?;
+    let parts = sweep.row_parts().iter().map(|rows| run_part(sweep, bench, run_dir, rows)).collect::<Result<Vec<_>>>()?;
+    merge(parts)
+}
 
-    let sweep_dir = run_dir.join(sweep.name());
+/// Runs one part of a sweep in its own folder, or reuses its stored result when nothing it depends on changed.
+pub fn run_part(sweep: &Sweep, bench: &Bench, run_dir: &Path, rows: &Rows) -> Result<Part> {
+    let deck = fill_part_deck(sweep, bench, rows)?;
+
+    let sweep_dir = run_dir.join(sweep.part_name(rows));
     std::fs::create_dir_all(&sweep_dir)?;
     let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
     let local_subckt = sweep_dir.join(subckt_name);
@@ -367,7 +463,7 @@ pub fn run_sweep(sweep: &Sweep, bench: &Bench, run_dir: &Path) -> Result<SweepRe
     let hash = deck::deck_hash(&deck.text, &[&local_subckt])?;
     let cached = sweep_dir.join("result.json");
     if let Some(result) = reuse::<SweepResult>(&cached, &hash) {
-        return Ok(result);
+        return Ok(Part { rows: *rows, result });
     }
 
     let log = runner::run_deck(&sweep_dir, "sweep", &deck.text)?;
@@ -393,7 +489,100 @@ pub fn run_sweep(sweep: &Sweep, bench: &Bench, run_dir: &Path) -> Result<SweepRe
         transients: deck.transients(),
     };
     std::fs::write(&cached, serde_json::to_string(&result)?)?;
-    Ok(result)
+    Ok(Part { rows: *rows, result })
+}
+
+/// Joins the parts of a sweep into the result of one process over the whole lattice. The parts
+/// must agree on everything but their rows, cover every row exactly once, and exactly one of
+/// them must hold the fixed points. The merged result names every part's deck and hash.
+pub fn merge(mut parts: Vec<Part>) -> Result<SweepResult> {
+    parts.sort_by_key(|part| part.rows.first);
+    let Some(first) = parts.first() else { bail!("a sweep has no part") };
+    let reference = &first.result;
+    let decks = parts.iter().map(|part| part.result.deck.as_str()).collect::<Vec<_>>().join(", ");
+
+    // the same sweep in every part
+    for part in &parts[1..] {
+        let other = &part.result;
+        let differs = [
+            ("the arc", (&other.related_pin, &other.output, &other.timing_type, &other.timing_sense)
+                != (&reference.related_pin, &reference.output, &reference.timing_type, &reference.timing_sense)),
+            ("the output edge", other.output_rises != reference.output_rises),
+            ("the index grids", other.grid_1 != reference.grid_1 || other.grid_2 != reference.grid_2),
+            ("the lattice", other.lattice_1 != reference.lattice_1 || other.lattice_2 != reference.lattice_2),
+            ("the fixed points", other.fixed_1 != reference.fixed_1 || other.fixed_2 != reference.fixed_2),
+            ("the load offset", other.load_offset_pf.to_bits() != reference.load_offset_pf.to_bits()),
+            ("the side states", !other.states.iter().map(|s| &s.side).eq(reference.states.iter().map(|s| &s.side))),
+        ];
+        if let Some((what, _)) = differs.iter().find(|(_, differs)| *differs) {
+            bail!("the parts {} and {} of one sweep differ in {what}", reference.deck, other.deck);
+        }
+    }
+
+    // each part's own shape
+    let rows = reference.lattice_1.len();
+    let columns = reference.lattice_2.len();
+    for part in &parts {
+        let deck = &part.result.deck;
+        if part.rows.first > part.rows.last || part.rows.last >= rows {
+            bail!("{deck}: rows {} to {} are not in a lattice of {rows} rows", part.rows.first, part.rows.last);
+        }
+        let fixed_rows = if part.rows.fixed { 2 } else { 0 };
+        for state in &part.result.states {
+            let shaped = |values: &Vec<Vec<f64>>, count: usize, width: usize| values.len() == count && values.iter().all(|row| row.len() == width);
+            if !shaped(&state.delay, part.rows.count(), columns) || !shaped(&state.transition, part.rows.count(), columns) {
+                bail!("{deck}: side state {} does not hold {} rows of {columns} points", state_label(&state.side), part.rows.count());
+            }
+            if !shaped(&state.fixed_delay, fixed_rows, 2) || !shaped(&state.fixed_transition, fixed_rows, 2) {
+                bail!("{deck}: side state {} does not hold {fixed_rows} rows of fixed points", state_label(&state.side));
+            }
+        }
+    }
+
+    // every row once, and the fixed points once
+    let mut owner: Vec<Option<&str>> = vec![None; rows];
+    for part in &parts {
+        for row in part.rows.first..=part.rows.last {
+            if let Some(other) = owner[row] {
+                bail!("row {row} (slew {} ns) is in two parts, {other} and {}", reference.lattice_1[row], part.result.deck);
+            }
+            owner[row] = Some(&part.result.deck);
+        }
+    }
+    if let Some(row) = owner.iter().position(Option::is_none) {
+        bail!("row {row} (slew {} ns) is in none of the parts {decks}", reference.lattice_1[row]);
+    }
+    let holders: Vec<&Part> = parts.iter().filter(|part| part.rows.fixed).collect();
+    let [holder] = holders.as_slice() else {
+        bail!("{} parts hold the fixed points, not one: {decks}", holders.len());
+    };
+
+    let mut merged = reference.clone();
+    for (k, state) in merged.states.iter_mut().enumerate() {
+        state.delay = parts.iter().flat_map(|part| part.result.states[k].delay.clone()).collect();
+        state.transition = parts.iter().flat_map(|part| part.result.states[k].transition.clone()).collect();
+        state.fixed_delay = holder.result.states[k].fixed_delay.clone();
+        state.fixed_transition = holder.result.states[k].fixed_transition.clone();
+    }
+    merged.deck = decks;
+    merged.deck_hash = parts.iter().map(|part| part.result.deck_hash.as_str()).collect::<Vec<_>>().join(",");
+    merged.transients = parts.iter().map(|part| part.result.transients).sum();
+    Ok(merged)
+}
+
+/// Gathers the parts of `sweeps` sweeps from finished runs, each tagged with its sweep's place,
+/// and merges each sweep's parts. A sweep with a failed part fails with that part's error.
+pub fn gather(sweeps: usize, outcomes: Vec<(usize, Result<Part>)>) -> Result<Vec<Result<SweepResult>>> {
+    let mut parts: Vec<Result<Vec<Part>>> = (0..sweeps).map(|_| Ok(Vec::new())).collect();
+    for (place, outcome) in outcomes {
+        let Some(slot) = parts.get_mut(place) else { bail!("a part names sweep {place} of {sweeps}") };
+        match (slot.as_mut(), outcome) {
+            (Ok(done), Ok(part)) => done.push(part),
+            (Ok(_), Err(error)) => *slot = Err(error),
+            (Err(_), _) => {}
+        }
+    }
+    Ok(parts.into_iter().map(|parts| parts.and_then(merge)).collect())
 }
 
 /// A stored result is reused only when the deck, its included files and ngspice are unchanged.
