@@ -95,6 +95,11 @@ own-checks: build netlists aged-reference
 	        --cell sky130_fd_sc_hd__einvn_1 --pin A --side TE_B=0; \
 	    $(BIN) check capacitance --corner $$corner --lib $$lib \
 	        --cell sky130_fd_sc_hd__einvn_1 --pin Z --side A=0,TE_B=1 --side A=1,TE_B=1; \
+	    $(BIN) check three-state --corner $$corner --lib $$lib --cell sky130_fd_sc_hd__ebufn_8; \
+	    $(BIN) check capacitance --corner $$corner --lib $$lib \
+	        --cell sky130_fd_sc_hd__ebufn_8 --pin A --side TE_B=0 --side TE_B=1; \
+	    $(BIN) check capacitance --corner $$corner --lib $$lib \
+	        --cell sky130_fd_sc_hd__ebufn_8 --pin Z --side A=0,TE_B=1 --side A=1,TE_B=1; \
 	done
 	$(BIN) check pending signoff/pending
 

@@ -54,7 +54,7 @@ First review
      - The ebufn_8 swap fault would simulate ebufn_8's TE_B sweep in the fault copy, and the CI budget left out copies and model loads.
      - medium
      - ebufn_8 at tt_025C_1v80 joins the CI sample, so the fault copy only writes Liberty again. Each fault is budgeted as copy, build and check.
-     - ebufn_8 part, not built yet (scaledlib:cells:sky130_fd_sc_hd__ebufn_8, scaledlib:fault:ebufn8-enable-disable-swap); step times printed by .ci/run
+     - not met yet: ebufn_8 is written by `make libs` but kept out of the CI sample by its cost (row 16), and the swap fault is not written (scaledlib:fault:ebufn8-enable-disable-swap); step times printed by .ci/run
    * - 9
      - Refinement by passes needs 3 or 4 ngspice processes per sweep, and 45% of the CPU went on loading models.
      - medium
@@ -143,7 +143,7 @@ Review of the changed parts
      - Subtracting the measured Z capacitance from the kit's index asks for negative capacitors where that capacitance exceeds the kit's first index: ebufn_8 at tt needs -2.48 fF (12.73 fF against 10.25 fF), and einvp_2 at tt -0.24 fF, so their sweeps would be refused.
      - high
      - The external loads are the kit's index less the kit's first index plus 0.5 fF, the lattice is built on them, and each table's index is the external load plus the written capacitance of its edge. einvn_1's libraries and the CI sample were written again with this rule.
-     - tests/sweep.rs (three_state_loads_start_at_half_a_femtofarad_above_a_large_own_capacitance); `make libs`; ebufn_8 and einvp_2 not built yet (scaledlib:cells rows)
+     - tests/sweep.rs (three_state_loads_start_at_half_a_femtofarad_above_a_large_own_capacitance); `make libs`, which wrote ebufn_8 at tt_025C_1v80 and ss_100C_1v60 with this rule; einvp_2 not built yet
    * - 12
      - The ebufn_8 swap fault against signoff's enable items, which already stand under tool rows, turns no passing item into a failing one, and an own disable check at the first load can miss it (72.8 against 70.5 ps).
      - high
@@ -153,14 +153,34 @@ Review of the changed parts
      - Three-state delay and slew tables have no independent check, because the fixed points share the deck, reader and load rule with the tables and signoff's items stand under tool rows. Exchanged cell_rise and cell_fall of an enable arc would pass.
      - high
      - A testbench per three-state cell, written in tests/cases/threestate/ and not made from the templates, simulates one grid point and one point between grid points of each delay and slew table at each corner, loaded by the same rule, within 5% or 2 ps.
-     - `scaledlib check three-state` on einvn_1 at tt_025C_1v80 and ss_100C_1v60 in `make check`; the other three-state cells when built
+     - `scaledlib check three-state` on einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 in `make check`; the other three-state cells when built
    * - 14
      - Nothing checks the three-state output capacitance. A factor-2 error cancels in the cell's own tables but not on a bus, where seven disabled ebufn_8 load the active driver.
      - medium
      - Z with the driver off is charged through a known resistor at every disabled input state, and the largest charge per edge must meet the written value within 10%.
-     - `scaledlib check capacitance --pin Z` on einvn_1 at tt_025C_1v80 and ss_100C_1v60 in `make check`
+     - `scaledlib check capacitance --pin Z` on einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 in `make check`
    * - 15
      - An aged reference of 0.5% on interpolated tables fails on fresh ss tables already (worst +1.91% at a fixed point), and widening it would lose the exponent fault (-2.2% on A to Z rise).
      - medium
      - The aged reference compares the sweep's simulated values at the fixed points with runs of the hand-written aged subcircuits within 0.5%, and the tables stay held to 5% or 2 ps by the fixed-point check.
      - `scaledlib check aged-reference` (`make aged-reference` on the CI sample at ss_100C_1v60_nbti10y_sp50); [[fault]] exponent-half of signoff/aged.toml
+
+Findings while building
+-----------------------
+
+These cases broke a figure of the architecture while a part was built. The architecture itself is not changed here, and each row says what was done instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 16
+     - ebufn_8 costs about 3.9 s of CPU per transient at tt_025C_1v80 and 7.2 s at ss_100C_1v60, not 0.495 s. Its largest load indices reach 0.39 to 0.45 pF, and the settle window after each ramp (1 ns plus 80 ns per pF, at a 1 ps step) grows to 32 to 37 ns. ebufn_8 at tt alone took 80 CPU minutes, so the CI sample of finding 8 would pass the 60-minute bound on 2 cores.
+     - high
+     - None yet. ebufn_8's sweeps are split by slew rows into five processes by a count of transistors times transients, and ebufn_8 is characterised by `make libs` and checked on lib/ in `make check`, but it is not in the CI sample. A settle window scaled by the cell's drive, or a run that stops when the output has settled, is the candidate fix.
+     - tests/split.rs; `scaledlib characterise` of ebufn_8 at both corners (4796 s and 8638 s of CPU); scaledlib:cells:sky130_fd_sc_hd__ebufn_8 in signoff/pending
