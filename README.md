@@ -251,7 +251,7 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs, 6 jobs on an 8-core machine that other work shared at the time), and the figures below come from that run, from `make own-checks` and from `signoff run signoff/fresh.toml` on the committed libraries.
+The libraries in lib/ were written by `make libs` (run make-libs, 6 jobs on an 8-core machine that other work shared at the time), and the figures below come from that run, from `make own-checks` and from `signoff run signoff/fresh.toml` on the committed libraries. ebufn_8's sweeps were run by `scaledlib characterise` under the run name ebufn8, and `make libs` reused them by their deck hashes.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | bound |
 |---|---|---|---|
