@@ -39,11 +39,17 @@ bench: build
 	scripts/bench
 
 # main job: every configured corner into lib/
-run libs: build
+run: build
 	mkdir -p $(BUILD) $(RESULTS)
 	$(BIN) run $(CONFIG) --build $(BUILD) --lib $(LIB) --run $(RUN) --jobs $(JOBS) | tee $(BUILD)/make-libs.txt
 	cp $(BUILD)/report/fixed_points.*.md $(RESULTS)/
 	if ls $(BUILD)/report/ageing.*.md > /dev/null 2>&1; then cp $(BUILD)/report/ageing.*.md $(RESULTS)/; fi
+
+# the main job, and the median error of each fresh corner against the kit per arc class
+libs: run
+	for corner in $(CORNERS); do \
+	    $(BIN) kit-median --corner $$corner --lib $(LIB)/scaledlib_hd__$$corner.lib > $(RESULTS)/kit_median.$$corner.md; \
+	done
 
 # the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
 MAIN_BUILD := build/main

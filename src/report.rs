@@ -167,3 +167,81 @@ mod tests {
         assert!(change(&[], &[]).is_err());
     }
 }
+
+/// Errors of one arc class against the kit, each |ours - kit| / |kit| at a kit grid point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ClassErrors {
+    pub class: String,
+    pub errors_pct: Vec<f64>,
+}
+
+impl ClassErrors {
+    pub fn median_pct(&self) -> f64 {
+        let mut sorted = self.errors_pct.clone();
+        sorted.sort_by(f64::total_cmp);
+        let middle = sorted.len() / 2;
+        match sorted.len() {
+            0 => f64::NAN,
+            n if n % 2 == 1 => sorted[middle],
+            _ => (sorted[middle - 1] + sorted[middle]) / 2.0,
+        }
+    }
+}
+
+fn timing_key(timing: &crate::liberty::Group) -> (String, String) {
+    let related = timing.attr("related_pin").map(|value| value.text.trim().to_string()).unwrap_or_default();
+    let kind = timing.attr("timing_type").map(|value| value.text.trim().to_string()).unwrap_or_else(|| "combinational".to_string());
+    (related, kind)
+}
+
+/// Errors of our delay and slew tables against the kit's at the kit's own grid points, per arc
+/// class (timing type, delay or slew). Our tables are interpolated at each kit point, by the
+/// load index, which for both is the whole net's capacitance. Every timing group of ours must
+/// have its kit counterpart.
+pub fn kit_class_errors(ours: &crate::liberty::Group, kit: &crate::liberty::Group) -> Result<Vec<ClassErrors>> {
+    let mut classes: Vec<ClassErrors> = Vec::new();
+    for cell in ours.groups("cell") {
+        let name = cell.name().context("a cell without a name")?;
+        let kit_cell = kit.group("cell", name).with_context(|| format!("the kit has no cell {name}"))?;
+        for pin in cell.groups("pin") {
+            let pin_name = pin.name().context("a pin without a name")?;
+            for timing in pin.groups("timing") {
+                let key = timing_key(timing);
+                let kit_pin = kit_cell.group("pin", pin_name).with_context(|| format!("the kit's {name} has no pin {pin_name}"))?;
+                let kit_timing = kit_pin
+                    .groups("timing")
+                    .find(|candidate| timing_key(candidate) == key)
+                    .with_context(|| format!("the kit's {name} {pin_name} has no {} arc from {}", key.1, key.0))?;
+                for (table, quantity) in [("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "slew"), ("fall_transition", "slew")] {
+                    let (Some(ours_group), Some(kit_group)) = (timing.groups(table).next(), kit_timing.groups(table).next()) else {
+                        bail!("{name} {pin_name} {} from {}: {table} is missing in ours or the kit's", key.1, key.0);
+                    };
+                    let ours_table = crate::liberty::Table::from_group(ours_group).with_context(|| format!("{name} {table}"))?;
+                    let kit_table = crate::liberty::Table::from_group(kit_group).with_context(|| format!("the kit's {name} {table}"))?;
+                    let class = format!("{} {quantity}", key.1);
+                    let slot = match classes.iter().position(|entry| entry.class == class) {
+                        Some(index) => index,
+                        None => {
+                            classes.push(ClassErrors { class, errors_pct: Vec::new() });
+                            classes.len() - 1
+                        }
+                    };
+                    for (i, slew) in kit_table.index_1.iter().enumerate() {
+                        for (j, load) in kit_table.index_2.iter().enumerate() {
+                            let kit_value = kit_table.values[i][j];
+                            if kit_value == 0.0 {
+                                bail!("the kit's {name} {table} holds 0 at {slew} ns, {load} pF");
+                            }
+                            let value = ours_table.interpolate(*slew, *load);
+                            classes[slot].errors_pct.push(100.0 * (value - kit_value).abs() / kit_value.abs());
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if classes.is_empty() {
+        bail!("no timing group to compare with the kit");
+    }
+    Ok(classes)
+}

@@ -1,0 +1,106 @@
+use std::path::Path;
+
+use scaledlib::liberty::{Group, Item, Value, parse_file};
+use scaledlib::report::kit_class_errors;
+
+fn kit() -> Group {
+    parse_file(Path::new("tests/cases/subset/three_cells.lib")).unwrap()
+}
+
+fn values_mut(library: &mut Group) -> &mut Vec<Value> {
+    let Some(Item::Group(cell)) = library.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.name() == Some("beta"))) else {
+        panic!("no cell beta")
+    };
+    let Some(Item::Group(pin)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "pin")) else { panic!() };
+    let Some(Item::Group(timing)) = pin.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "timing")) else { panic!() };
+    let Some(Item::Group(table)) = timing.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "cell_rise")) else { panic!() };
+    let Some(Item::Complex { values, .. }) = table.items.iter_mut().find(|item| matches!(item, Item::Complex { name, .. } if name == "values")) else {
+        panic!()
+    };
+    values
+}
+
+// the case's cell beta has a cell_rise only, so the comparison is limited to it
+fn with_all_tables(mut library: Group) -> Group {
+    let values = values_mut(&mut library).clone();
+    let Some(Item::Group(cell)) = library.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.name() == Some("beta"))) else { panic!() };
+    let Some(Item::Group(pin)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "pin")) else { panic!() };
+    let Some(Item::Group(timing)) = pin.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "timing")) else { panic!() };
+    for name in ["cell_fall", "rise_transition", "fall_transition"] {
+        let mut table = Group::new(name, vec![Value::quoted("del_2_2")]);
+        table.push_complex("index_1", vec![Value::quoted("0.01, 0.1")]);
+        table.push_complex("index_2", vec![Value::quoted("0.001, 0.01")]);
+        table.push_complex("values", values.clone());
+        timing.push_group(table);
+    }
+    library.items.retain(|item| !matches!(item, Item::Group(g) if g.kind == "cell" && g.name() != Some("beta")));
+    library
+}
+
+#[test]
+fn identical_tables_give_zero() {
+    let kit = with_all_tables(kit());
+    let classes = kit_class_errors(&kit, &kit).unwrap();
+    assert_eq!(classes.len(), 2);
+    assert_eq!(classes[0].class, "combinational delay");
+    assert_eq!(classes[1].class, "combinational slew");
+    for class in &classes {
+        assert_eq!(class.errors_pct.len(), 8, "{}", class.class);
+        assert_eq!(class.median_pct(), 0.0);
+    }
+}
+
+#[test]
+fn a_hand_calculated_median() {
+    let kit = with_all_tables(kit());
+    let mut ours = kit.clone();
+    // cell_rise 0.021, 0.043 / 0.031, 0.062 against 0.0231, 0.043 / 0.031, 0.0744: errors 10, 0, 0, 20
+    *values_mut(&mut ours) = vec![Value::quoted("0.0231, 0.043"), Value::quoted("0.031, 0.0744")];
+    let classes = kit_class_errors(&ours, &kit).unwrap();
+    let delay = &classes[0];
+    let mut errors = delay.errors_pct.clone();
+    errors.sort_by(f64::total_cmp);
+    assert!((errors[7] - 20.0).abs() < 1e-9 && (errors[6] - 10.0).abs() < 1e-9, "{errors:?}");
+    assert!(delay.median_pct().abs() < 1e-9, "{}", delay.median_pct());
+
+    // the kit against ours divides by our values instead, so the order matters
+    let reverse = kit_class_errors(&kit, &ours).unwrap();
+    let mut errors = reverse[0].errors_pct.clone();
+    errors.sort_by(f64::total_cmp);
+    assert!((errors[7] - 100.0 * 0.0124 / 0.0744).abs() < 1e-9, "{errors:?}");
+    assert_eq!(classes[1].median_pct(), 0.0);
+}
+
+#[test]
+fn off_grid_kit_points_are_interpolated_in_ours() {
+    let kit = with_all_tables(kit());
+    let mut ours = kit.clone();
+
+    // ours on a coarser grid whose corners all differ, read at the kit's points by interpolation
+    let Some(Item::Group(cell)) = ours.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.name() == Some("beta"))) else { panic!() };
+    let Some(Item::Group(pin)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "pin")) else { panic!() };
+    let Some(Item::Group(timing)) = pin.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "timing")) else { panic!() };
+    let Some(Item::Group(table)) = timing.items.iter_mut().find(|item| matches!(item, Item::Group(g) if g.kind == "cell_rise")) else { panic!() };
+    table.items.retain(|item| !matches!(item, Item::Complex { .. }));
+    table.push_complex("index_1", vec![Value::quoted("0.0, 0.2")]);
+    table.push_complex("index_2", vec![Value::quoted("0.0, 0.02")]);
+    table.push_complex("values", vec![Value::quoted("0.01, 0.05"), Value::quoted("0.03, 0.09")]);
+    let classes = kit_class_errors(&ours, &kit).unwrap();
+
+    // at (0.1, 0.01), the middle of both axes: (0.01 + 0.05 + 0.03 + 0.09) / 4 = 0.045 against 0.062
+    let expected = 100.0 * (0.045_f64 - 0.062).abs() / 0.062;
+    assert!(classes[0].errors_pct.iter().any(|e| (e - expected).abs() < 1e-9), "{:?}", classes[0].errors_pct);
+}
+
+#[test]
+fn missing_arcs_and_zero_kit_values_fail() {
+    let kit = with_all_tables(kit());
+    let mut bare = kit.clone();
+    bare.items.retain(|item| !matches!(item, Item::Group(g) if g.kind == "cell"));
+    assert!(kit_class_errors(&kit, &bare).is_err());
+    assert!(kit_class_errors(&bare, &kit).is_err());
+
+    let mut zero = kit.clone();
+    *values_mut(&mut zero) = vec![Value::quoted("0, 0.043"), Value::quoted("0.031, 0.062")];
+    assert!(kit_class_errors(&kit, &zero).is_err());
+}
