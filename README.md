@@ -8,12 +8,13 @@ This part characterises sky130_fd_sc_hd__einvn_1, sky130_fd_sc_hd__nor3_1 and sk
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib (same as `make libs`) |
+| `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib |
+| `make libs` | `make run`, then the median error of each fresh corner against the kit per arc class into doc/results/ |
 | `make bench` | the parse benchmark against OpenSTA's read_liberty; it reports and gates nothing |
 | `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
 | `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
-| `make check` | the tests: cargo test, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks, and `signoff run` on signoff/fresh.toml and signoff/aged.toml |
+| `make check` | the tests: cargo test, the round trip of every kit corner, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks, and `signoff run` on signoff/fresh.toml and signoff/aged.toml |
 
 `make run` takes CONFIG, BUILD (results and run folders), LIB (the libraries) and RESULTS (the fixed-point reports, doc/results by default). `make check` runs it on tests/cases/run/nor3_1.toml into build/main, so the committed lib/ and doc/ are left alone.
 
@@ -27,6 +28,8 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
 | `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
 | `scaledlib parse LIB [--repeat N]` | Liberty | the median parse time of N parses and the peak memory (VmHWM) of the process |
+| `scaledlib kit-median --corner NAME --lib LIB` | Liberty, the kit's Liberty | the median error against the kit per arc class, as markdown |
+| `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
 | `scaledlib check fixed-points\|three-state\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
