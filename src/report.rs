@@ -188,6 +188,10 @@ impl ClassErrors {
     }
 }
 
+/// Disable delays are divided by the kit's value or by this, whichever is larger, as in the
+/// convention study.
+pub const DISABLE_FLOOR_NS: f64 = crate::characterise::disable::STUDY_FLOOR_NS;
+
 fn timing_key(timing: &crate::liberty::Group) -> (String, String) {
     let related = timing.attr("related_pin").map(|value| value.text.trim().to_string()).unwrap_or_default();
     let kind = timing.attr("timing_type").map(|value| value.text.trim().to_string()).unwrap_or_else(|| "combinational".to_string());
@@ -212,7 +216,14 @@ pub fn kit_class_errors(ours: &crate::liberty::Group, kit: &crate::liberty::Grou
                     .groups("timing")
                     .find(|candidate| timing_key(candidate) == key)
                     .with_context(|| format!("the kit's {name} {pin_name} has no {} arc from {}", key.1, key.0))?;
-                for (table, quantity) in [("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "slew"), ("fall_transition", "slew")] {
+                // a disable arc's transitions are the scalar 0 in both, and its delays cross zero
+                let disable = key.1 == "three_state_disable";
+                let tables: &[(&str, &str)] = if disable {
+                    &[("cell_rise", "delay"), ("cell_fall", "delay")]
+                } else {
+                    &[("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "slew"), ("fall_transition", "slew")]
+                };
+                for &(table, quantity) in tables {
                     let (Some(ours_group), Some(kit_group)) = (timing.groups(table).next(), kit_timing.groups(table).next()) else {
                         bail!("{name} {pin_name} {} from {}: {table} is missing in ours or the kit's", key.1, key.0);
                     };
@@ -229,11 +240,12 @@ pub fn kit_class_errors(ours: &crate::liberty::Group, kit: &crate::liberty::Grou
                     for (i, slew) in kit_table.index_1.iter().enumerate() {
                         for (j, load) in kit_table.index_2.iter().enumerate() {
                             let kit_value = kit_table.values[i][j];
-                            if kit_value == 0.0 {
+                            let base = if disable { kit_value.abs().max(DISABLE_FLOOR_NS) } else { kit_value.abs() };
+                            if base == 0.0 {
                                 bail!("the kit's {name} {table} holds 0 at {slew} ns, {load} pF");
                             }
                             let value = ours_table.interpolate(*slew, *load);
-                            classes[slot].errors_pct.push(100.0 * (value - kit_value).abs() / kit_value.abs());
+                            classes[slot].errors_pct.push(100.0 * (value - kit_value).abs() / base);
                         }
                     }
                 }

@@ -2,7 +2,7 @@
 .lib "{{ models }}" {{ process }}
 .include "{{ subckt }}"
 .temp {{ temp }}
-.option method=gear
+.option method=gear autostop
 
 VPWR VPWR 0 {{ vdd }}
 VPB VPB 0 {{ vdd }}

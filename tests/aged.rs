@@ -754,6 +754,7 @@ fn cell_result(
         output: "Z".into(),
         sweeps: vec![sweep(true, own_pf, rise), sweep(false, own_pf, fall)],
         capacitance: Vec::new(),
+        disable: Vec::new(),
         ageing: None,
     }
 }

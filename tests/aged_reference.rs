@@ -167,6 +167,7 @@ fn einvn_1_result(corner: &str) -> CellResult {
             sweep_result("TE_B", "three_state_enable", false, &[("A", true)]),
         ],
         capacitance: Vec::new(),
+        disable: Vec::new(),
         ageing: None,
     }
 }

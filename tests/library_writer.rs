@@ -88,6 +88,7 @@ fn written_cell_holds_each_edge_under_its_own_names() {
             fall_state: "none".into(),
             deck_hash: "hand-made".into(),
         }],
+        disable: Vec::new(),
         ageing: None,
     };
     let written = cell_group(&result, 1.25).unwrap();

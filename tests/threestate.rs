@@ -92,6 +92,9 @@ fn worst_in_both_orders() {
         let report = judge("tt", CELL, rows);
         assert_eq!(report.worst_row().unwrap().point.table, "rise_transition");
         assert!(!report.passed());
+        let misses: Vec<String> = report.table().lines().filter(|line| line.starts_with("miss: ")).map(String::from).collect();
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].contains("rise_transition"), "{}", misses[0]);
     }
 }
 
@@ -268,8 +271,10 @@ fn interpolation_off_the_grid_in_the_last_interval() {
 #[test]
 fn grid_and_between_points() {
     let table = read_library(&liberty(), &tt(), CELL).unwrap().tables.remove(0).table;
-    let [grid, between] = table_points(&table).unwrap();
+    let [grid, between, largest] = table_points(&table).unwrap();
     assert_eq!(grid, (0.05, 0.004));
+    assert_eq!(largest, (0.05, *table.index_2.last().unwrap()));
+    assert!(largest.1 > grid.1);
     assert!((between.0 - 0.125).abs() < 1e-12 && (between.1 - 0.007).abs() < 1e-12, "{between:?}");
 
     let small = Table {
@@ -285,7 +290,7 @@ fn plan_loads_each_edge_with_its_own_capacitance() {
     let library = read_library(&liberty(), &tt(), CELL).unwrap();
     let testbench = read_testbench(&std::fs::read_to_string(einvn_1_testbench()).unwrap()).unwrap();
     let points = plan(&library, &testbench).unwrap();
-    assert_eq!(points.len(), 16);
+    assert_eq!(points.len(), 24);
     for point in &points {
         let bench = &testbench.benches[point.stimulus.bench];
         let rising = point.table.contains("rise");
@@ -501,7 +506,7 @@ fn einvn_1_against_the_committed_library_at_tt() {
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
     let report = three_state_tables(&tt(), &lib, CELL, &einvn_1_testbench(), None, &run_dir("einvn_1_tt")).unwrap();
     println!("{}", report.table());
-    assert_eq!(report.rows.len(), 16);
+    assert_eq!(report.rows.len(), 24);
     for row in &report.rows {
         assert!(row.spice_ns.is_finite() && row.point.external_pf > 0.0);
     }

@@ -997,6 +997,28 @@ impl SecondReport {
     }
 }
 
+/// The second simulation of a cell's characterised disable runs, on the subcircuit that the run
+/// included (BUILD/runs/CORNER/netlist/CELL.sp), into BUILD/checks/disable/CORNER/CELL/.
+pub fn check_results(result: &super::CellResult, corner: &Corner, build: &Path, testbench: &Path) -> Result<SecondReport> {
+    if result.corner != corner.name {
+        bail!("the results of {} are of {}, not {}", result.cell, result.corner, corner.name);
+    }
+    if result.three_state.is_none() {
+        bail!("{} has no three-state output, so it has no disable arc", result.cell);
+    }
+    if result.disable.is_empty() {
+        bail!("the results of {} at {} hold no disable run", result.cell, corner.name);
+    }
+    let subckt = build.join("runs").join(&corner.name).join("netlist").join(format!("{}.sp", result.cell));
+    let text = std::fs::read_to_string(&subckt).with_context(|| format!("cannot read the run's subcircuit {}", subckt.display()))?;
+    let ports = read_subckt(&text, &result.cell)?.ports;
+    let kit = crate::liberty::parse_file(&corner.kit_liberty()?)?;
+    let conventions = crate::liberty::conventions(&kit)?;
+    let bench = Bench { corner, conventions: &conventions, subckt: &subckt, ports: &ports };
+    let run_dir = build.join("checks").join("disable").join(&corner.name).join(&result.cell);
+    second_simulation(&result.disable, &bench, testbench, &run_dir)
+}
+
 /// Simulates the disable delay of each edge again at the smallest slew of the results, from a
 /// testbench written by hand for the cell. The on-resistance comes from the small-signal impedance
 /// of the driven output (an AC run), the settled level from the operating point, and the delay from

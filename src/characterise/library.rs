@@ -3,8 +3,9 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
 use super::CellResult;
+use super::disable::DisableResult;
 use super::grid::{self, FIXED_NS, FIXED_PCT};
-use super::sweep::SweepResult;
+use super::sweep::{SweepResult, three_state_index};
 use crate::liberty::{Group, Item, Table, Value, format_number};
 
 /// A table as written, with the figures of its selection and fixed points.
@@ -106,6 +107,57 @@ pub fn tables_of(sweep: &SweepResult) -> Result<Vec<WrittenTable>> {
     Ok(tables)
 }
 
+/// The delay table of a disable run: slews selected from its lattice as for the other tables, and
+/// the same delay at every load, since no capacitor loads the run. The loads are the three-state
+/// index of the kit's grid with the output's own capacitance of that edge.
+pub fn disable_table(result: &DisableResult, own_pf: f64) -> Result<WrittenTable> {
+    let n = result.slews.len();
+    if n < 2 || result.delays.len() != n || result.delays.iter().any(|d| !d.is_finite()) {
+        bail!("{} {} to {}: {} disable delays at {} slews", result.cell, result.related_pin, result.output, result.delays.len(), n);
+    }
+    if result.fixed_delays.len() != result.fixed_slews.len() || result.fixed_delays.iter().any(|d| !d.is_finite()) {
+        bail!("{} {} to {}: the disable fixed points are incomplete", result.cell, result.related_pin, result.output);
+    }
+    if result.grid_2.len() < 2 || !(own_pf.is_finite() && own_pf > 0.0) {
+        bail!("{} {}: no load grid, or an own capacitance of {own_pf} pF", result.cell, result.output);
+    }
+
+    // two equal columns, so that only slews are picked
+    let columns: Vec<Vec<f64>> = result.delays.iter().map(|d| vec![*d, *d]).collect();
+    let kept_1 = grid::kit_positions(&result.grid_1, &result.slews);
+    let (pick_1, _, ratio) = grid::select(&result.slews, &[0.0, 1.0], &columns, &kept_1, &[0, 1]);
+    let index_2 = three_state_index(&result.grid_2, own_pf);
+    let table = Table {
+        index_1: pick_1.iter().map(|&i| result.slews[i]).collect(),
+        index_2: index_2.clone(),
+        values: pick_1.iter().map(|&i| vec![result.delays[i]; index_2.len()]).collect(),
+    };
+
+    let mut points = Vec::new();
+    for (slew, simulated) in result.fixed_slews.iter().zip(&result.fixed_delays) {
+        for load in [index_2[0], index_2[index_2.len() - 1]] {
+            let interpolated = table.interpolate(*slew, load);
+            points.push(FixedPoint {
+                slew_ns: *slew,
+                load_pf: load,
+                simulated_ns: *simulated,
+                table_ns: interpolated,
+                error_ns: interpolated - simulated,
+                allowed_ns: grid::allowed(*simulated, FIXED_PCT, FIXED_NS),
+            });
+        }
+    }
+    Ok(WrittenTable {
+        name: if result.output_rises { "cell_rise" } else { "cell_fall" }.to_string(),
+        related_pin: result.related_pin.clone(),
+        timing_type: "three_state_disable".to_string(),
+        timing_sense: result.timing_sense.clone(),
+        table,
+        selection_ratio: ratio,
+        fixed: points,
+    })
+}
+
 /// One line naming a fixed point's table, place and error.
 pub fn describe(table: &WrittenTable, point: &FixedPoint) -> String {
     format!(
@@ -181,6 +233,12 @@ pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
     for sweep in &result.sweeps {
         tables.extend(tables_of(sweep)?);
     }
+    for run in &result.disable {
+        let Some(own) = capacitance.get(run.output.as_str()) else {
+            bail!("{}: the three-state output {} has no measured capacitance", result.cell, run.output)
+        };
+        tables.push(disable_table(run, if run.output_rises { own.rise_pf } else { own.fall_pf })?);
+    }
     let max_slew = result.sweeps.iter().flat_map(|s| s.lattice_1.last()).fold(0.0_f64, |a, b| a.max(*b));
     let max_load = result.sweeps.iter().flat_map(|s| s.lattice_2.last()).fold(0.0_f64, |a, b| a.max(*b));
 
@@ -230,6 +288,13 @@ pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
         members.sort_by_key(|t| order.iter().position(|n| *n == t.name));
         for table in members {
             timing.push_group(table_group(table));
+        }
+        if kind == "three_state_disable" {
+            for name in ["fall_transition", "rise_transition"] {
+                let mut scalar = Group::new(name, vec![quoted("scalar")]);
+                scalar.push_complex("values", vec![list(&[0.0])]);
+                timing.push_group(scalar);
+            }
         }
         timing.set_attr("related_pin", quoted(related));
         timing.set_attr("timing_sense", quoted(sense));

@@ -28,6 +28,9 @@ pub struct CellResult {
     pub output: String,
     pub sweeps: Vec<SweepResult>,
     pub capacitance: Vec<PinCapacitance>,
+    /// three_state_disable runs, one per output edge
+    #[serde(default)]
+    pub disable: Vec<disable::DisableResult>,
     /// stress and device shifts of an aged corner
     #[serde(default)]
     pub ageing: Option<AgeingRecord>,
@@ -122,6 +125,47 @@ pub fn characterise_corner(
         }
     }
 
+    // disable arcs: the on-resistance, then one run per output edge serving every load.
+    // Aged corners take none yet: at ss_100C_1v60_nbti10y_sp50 the convention settles einvn_1's
+    // driven 1 just past its limit, so the run would be refused and the cell left out.
+    let convention = disable::Convention::default();
+    let mut disable_plans = Vec::new();
+    for (k, (model, _)) in models.iter().enumerate() {
+        if failed[k].is_some() || model.three_state.is_none() || corner.is_aged() {
+            continue;
+        }
+        let sweeps = disable::plan(model, &kit)?;
+        if !sweeps.is_empty() {
+            disable_plans.push((k, sweeps));
+        }
+    }
+    let bar = progress(disable_plans.len(), "disable runs");
+    let disable_outcomes: Vec<(usize, Result<Vec<disable::DisableResult>>)> = pool.install(|| {
+        disable_plans
+            .par_iter()
+            .map(|(k, sweeps)| {
+                let (model, file) = &models[*k];
+                let bench = sweep::Bench { corner, conventions: &conventions, subckt: file, ports: &model.subckt.ports };
+                let dir = runs.join(&model.subckt.name);
+                let outcome = disable::on_resistance(sweeps, &bench, &dir).and_then(|on| {
+                    sweeps.par_iter().map(|s| disable::run_disable(s, &bench, &on, &convention, &dir)).collect::<Result<Vec<_>>>()
+                });
+                report_failure(&bar, &model.subckt.name, &outcome);
+                (*k, outcome)
+            })
+            .collect()
+    });
+    bar.finish();
+    let mut disables: Vec<Vec<disable::DisableResult>> = models.iter().map(|_| Vec::new()).collect();
+    for (k, outcome) in disable_outcomes {
+        match outcome {
+            Ok(results) => disables[k] = results,
+            Err(error) => {
+                failed[k].get_or_insert(error);
+            }
+        }
+    }
+
     let mut work = Vec::new();
     for (k, (model, _)) in models.iter().enumerate() {
         if failed[k].is_some() {
@@ -177,6 +221,7 @@ pub fn characterise_corner(
                 output: model.output.clone(),
                 sweeps: Vec::new(),
                 capacitance: Vec::new(),
+                disable: Vec::new(),
                 ageing: None,
             })
         })
@@ -198,12 +243,14 @@ pub fn characterise_corner(
             results[k] = Err(error.context(format!("{} at {} failed", models[k].0.subckt.name, corner.name)));
         } else if let Ok(cell) = &mut results[k] {
             cell.capacitance = std::mem::take(&mut capacitances[k]);
+            cell.disable = std::mem::take(&mut disables[k]);
             cell.ageing = records[k].take();
         }
     }
     for result in results.iter_mut().flatten() {
         result.sweeps.sort_by_key(|s| (s.related_pin.clone(), s.timing_type.clone(), s.timing_sense.clone(), !s.output_rises));
         result.capacitance.sort_by_key(|c| c.pin.clone());
+        result.disable.sort_by_key(|d| (d.related_pin.clone(), !d.output_rises));
     }
     Ok(results)
 }

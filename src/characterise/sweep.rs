@@ -246,6 +246,7 @@ pub fn three_state_index(kit_grid: &[f64], own_pf: f64) -> Vec<f64> {
 }
 
 /// Time after the input ramp that an output needs to settle, generous for the slowest corner.
+/// It only bounds a run: autostop ends each transient once both measures are taken.
 fn settle_ns(load_pf: f64) -> f64 {
     1.0 + 80.0 * load_pf
 }

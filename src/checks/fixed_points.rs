@@ -3,6 +3,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 
 use super::scan::{self, Level};
+use crate::characterise::disable::DisableResult;
 use crate::characterise::sweep::SweepResult;
 use crate::characterise::{self, CellResult};
 use crate::config::Corner;
@@ -155,7 +156,7 @@ pub fn judge_library(text: &str, corner: &Corner, results: &[CellResult]) -> Res
         let Some((_, group)) = cells.iter().find(|(name, _)| *name == result.cell) else {
             bail!("the library has no cell {}", result.cell);
         };
-        let rows = judge_cell(&result.cell, &scan::level(group.body)?, &result.sweeps)?;
+        let rows = judge_cell(&result.cell, &scan::level(group.body)?, &result.sweeps, &result.disable)?;
         reports.push(CellReport {
             cell: result.cell.clone(),
             rows,
@@ -175,6 +176,7 @@ struct Timing<'a> {
     timing_type: String,
     timing_sense: String,
     tables: Vec<(&'a str, &'a str)>,
+    scalar: Vec<bool>,
     claimed: Vec<bool>,
 }
 
@@ -198,6 +200,7 @@ fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
                 Ok(scan::single(&timing_level.attributes, name, &place)?.trim_matches('"').to_string())
             };
             let tables: Vec<(&str, &str)> = timing_level.groups.iter().map(|table| (table.kind, table.body)).collect();
+            let scalar: Vec<bool> = timing_level.groups.iter().map(|table| table.args == ["scalar"]).collect();
             if tables.is_empty() {
                 bail!("{place} holds no table");
             }
@@ -207,6 +210,7 @@ fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
                 timing_type: text("timing_type")?,
                 timing_sense: text("timing_sense")?,
                 claimed: vec![false; tables.len()],
+                scalar,
                 tables,
             });
         }
@@ -214,12 +218,12 @@ fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
     Ok(timings)
 }
 
-fn judge_cell(cell: &str, level: &Level, sweeps: &[SweepResult]) -> Result<Vec<PointRow>> {
+fn judge_cell(cell: &str, level: &Level, sweeps: &[SweepResult], disable: &[DisableResult]) -> Result<Vec<PointRow>> {
     if sweeps.is_empty() {
         bail!("the results of {cell} hold no sweep");
     }
     let mut timings = timings_of(cell, level)?;
-    let mut rows = Vec::new();
+    let mut rows = judge_disable(cell, &mut timings, disable)?;
     for sweep in sweeps {
         let arc = format!(
             "{cell} pin {} related to {} ({}, {})",
@@ -282,6 +286,71 @@ fn judge_cell(cell: &str, level: &Level, sweeps: &[SweepResult]) -> Result<Vec<P
                     timing.timing_type,
                     timing.timing_sense
                 );
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// Each disable run against its delay table at the run's fixed slews, at the first and the last
+/// load, and its group's transitions, which must be the scalar 0.
+fn judge_disable(cell: &str, timings: &mut [Timing], disable: &[DisableResult]) -> Result<Vec<PointRow>> {
+    let mut rows = Vec::new();
+    for run in disable {
+        let arc = format!("{cell} pin {} related to {} (three_state_disable, {})", run.output, run.related_pin, run.timing_sense);
+        let matching: Vec<usize> = (0..timings.len())
+            .filter(|&index| {
+                let timing = &timings[index];
+                timing.pin == run.output
+                    && timing.related_pin == run.related_pin
+                    && timing.timing_type == "three_state_disable"
+                    && timing.timing_sense == run.timing_sense
+            })
+            .collect();
+        let [found] = matching.as_slice() else {
+            bail!("the library has {} timing groups of {arc}, not one", matching.len());
+        };
+        let timing = &mut timings[*found];
+        if run.fixed_slews.is_empty()
+            || run.fixed_slews.len() != run.fixed_delays.len()
+            || run.fixed_slews.iter().chain(&run.fixed_delays).any(|value| !value.is_finite())
+        {
+            bail!("the disable results of {arc} hold no complete fixed points");
+        }
+
+        let (delay_name, slew_name) = if run.output_rises { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
+        let named = |name: &str| -> Vec<usize> { (0..timing.tables.len()).filter(|&index| timing.tables[index].0 == name).collect() };
+        let [delay_index] = named(delay_name)[..] else {
+            bail!("the timing group of {arc} holds {} {delay_name} tables, not one", named(delay_name).len());
+        };
+        let [slew_index] = named(slew_name)[..] else {
+            bail!("the timing group of {arc} holds {} {slew_name} tables, not one", named(slew_name).len());
+        };
+        if timing.claimed[delay_index] {
+            bail!("two disable runs of {arc} fall on its {delay_name} table");
+        }
+        timing.claimed[delay_index] = true;
+
+        let slew_body = scan::level(timing.tables[slew_index].1)?;
+        let values = scan::number_lists(scan::single(&slew_body.attributes, "values", &format!("the {slew_name} of {arc}"))?, "values")?;
+        if !timing.scalar[slew_index] || values != [vec![0.0]] {
+            bail!("the {slew_name} of {arc} is not the scalar 0 of a disable arc");
+        }
+        timing.claimed[slew_index] = true;
+
+        let table = scan::table(timing.tables[delay_index].1).with_context(|| format!("the {delay_name} table of {arc}"))?;
+        let loads = [table.index_2[0], table.index_2[table.index_2.len() - 1]];
+        for (slew_ns, simulated_ns) in run.fixed_slews.iter().zip(&run.fixed_delays) {
+            for load_pf in loads {
+                rows.push(PointRow {
+                    related_pin: run.related_pin.clone(),
+                    timing_type: "three_state_disable".to_string(),
+                    table: delay_name.to_string(),
+                    slew_ns: *slew_ns,
+                    load_pf,
+                    simulated_ns: *simulated_ns,
+                    table_ns: table.interpolate(*slew_ns, load_pf),
+                });
             }
         }
     }

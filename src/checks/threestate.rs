@@ -95,6 +95,8 @@ pub struct CellTables {
     pub rise_capacitance_pf: f64,
     pub fall_capacitance_pf: f64,
     pub tables: Vec<LibraryTable>,
+    /// three_state_disable groups read and left to the disable check
+    pub disable_groups: usize,
 }
 
 impl CellTables {
@@ -178,6 +180,7 @@ pub struct ThreeStateReport {
     /// the row furthest over its own bound, as error over allowed error
     pub worst: Option<usize>,
     pub worst_ratio: f64,
+    pub disable_groups: usize,
 }
 
 pub fn three_state_tables(
@@ -222,7 +225,9 @@ pub fn three_state_tables(
             Row { point, spice_ns }
         })
         .collect();
-    Ok(judge(&corner.name, cell, rows))
+    let mut report = judge(&corner.name, cell, rows);
+    report.disable_groups = library.disable_groups;
+    Ok(report)
 }
 
 /// The cell's subcircuit from a netlist file, whose ports must be the testbench's.
@@ -281,6 +286,7 @@ pub fn judge(corner: &str, cell: &str, rows: Vec<Row>) -> ThreeStateReport {
         rows,
         worst,
         worst_ratio,
+        disable_groups: 0,
     }
 }
 
@@ -334,7 +340,23 @@ impl ThreeStateReport {
                 row.error_ns() * 1e3
             );
         }
+        for row in self.rows.iter().filter(|row| !(row.error_ns().abs() <= row.allowed_ns())) {
+            let _ = writeln!(
+                out,
+                "miss: {} {} {} {} at {:.5} ns, {:.6} pF: {:+.2}%",
+                self.cell,
+                row.point.arc,
+                row.point.table,
+                row.point.place,
+                row.point.slew_ns,
+                row.point.index_pf,
+                row.error_pct()
+            );
+        }
         let _ = writeln!(out, "\n{} at {}: {}.", self.cell, self.corner, self.describe_worst());
+        if self.disable_groups > 0 {
+            let _ = writeln!(out, "{} three_state_disable groups read and not simulated here; scaledlib check disable judges them.", self.disable_groups);
+        }
         out
     }
 }
@@ -369,6 +391,7 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
     // its arcs
     let mut tables = Vec::new();
     let mut arcs: Vec<String> = Vec::new();
+    let mut disable_groups = 0;
     for timing in pin_level.groups.iter().filter(|group| group.kind == "timing") {
         let timing_level = scan::level(timing.body)?;
         let related_pin = scan::single(&timing_level.attributes, "related_pin", &format!("a timing group of {place}"))?
@@ -389,6 +412,11 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
             _ => bail!("a timing group of {place} has {} timing types", types.len()),
         };
         let arc = format!("{related_pin} to {output} {timing_type}");
+        // disable arcs load no capacitor, and `scaledlib check disable` simulates them
+        if timing_type == "three_state_disable" {
+            disable_groups += 1;
+            continue;
+        }
         if !TIMING_TYPES.contains(&timing_type) {
             bail!("{arc} of {cell} is a kind of arc that the three-state check does not judge");
         }
@@ -424,6 +452,7 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
         rise_capacitance_pf,
         fall_capacitance_pf,
         tables,
+        disable_groups,
     })
 }
 
@@ -491,7 +520,7 @@ fn capacitance(pin: &scan::Level, name: &str, place: &str) -> Result<f64> {
 }
 
 /// A grid point, and the middle of an inner interval on both axes, as (slew, index).
-pub fn table_points(table: &Table) -> Result<[(f64, f64); 2]> {
+pub fn table_points(table: &Table) -> Result<[(f64, f64); 3]> {
     for axis in [&table.index_1, &table.index_2] {
         if axis.len() < 4 {
             bail!("an axis of {} points has no inner interval apart from its first and last", axis.len());
@@ -502,13 +531,15 @@ pub fn table_points(table: &Table) -> Result<[(f64, f64); 2]> {
         let start = (axis.len() - 1) / 2;
         (axis[start] + axis[start + 1]) / 2.0
     };
+    let last = |axis: &[f64]| axis[axis.len() - 1];
     Ok([
         (grid(&table.index_1), grid(&table.index_2)),
         (between(&table.index_1), between(&table.index_2)),
+        (grid(&table.index_1), last(&table.index_2)),
     ])
 }
 
-/// Two points of every table, each with its bench and the external load that the index leaves.
+/// Three points of every table, each with its bench and the external load that the index leaves.
 pub fn plan(library: &CellTables, testbench: &Testbench) -> Result<Vec<Point>> {
     let mut used = vec![false; testbench.benches.len()];
     let mut points = Vec::new();
@@ -533,7 +564,7 @@ pub fn plan(library: &CellTables, testbench: &Testbench) -> Result<Vec<Point>> {
 
         // the index is the whole net, so the output's own capacitance of this edge comes off
         let own_pf = library.capacitance_pf(table.edge);
-        for ((slew_ns, index_pf), place) in table_points(&table.table)?.into_iter().zip(["grid", "between"]) {
+        for ((slew_ns, index_pf), place) in table_points(&table.table)?.into_iter().zip(["grid", "between", "largest load"]) {
             let external_pf = index_pf - own_pf;
             if external_pf < 0.0 {
                 bail!(
