@@ -15,10 +15,12 @@ EINVN := sky130_fd_sc_hd__einvn_1
 SAMPLE_CORNER := ss_100C_1v60
 SAMPLE_AGED := ss_100C_1v60_nbti10y_sp50
 SAMPLE_CELLS := $(EINVN)
+SAMPLE_TT := tt_025C_1v80
+EBUFN8 := sky130_fd_sc_hd__ebufn_8
 SAMPLE_BUILD := build/sample
 KIT_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all build test roundtrip bench run libs main netlists sample sample-commit own-checks aged-reference signoff pending check clean
+.PHONY: all build test roundtrip bench run libs main netlists sample sample-commit sample-write sample-ebufn8 own-checks aged-reference signoff pending check clean
 
 all: build
 
@@ -49,6 +51,7 @@ run: build
 libs: run
 	for corner in $(CORNERS); do \
 	    $(BIN) kit-median --corner $$corner --lib $(LIB)/scaledlib_hd__$$corner.lib > $(RESULTS)/kit_median.$$corner.md; \
+	    $(BIN) check disable --corner $$corner --build $(BUILD) > $(RESULTS)/disable_second.$$corner.md; \
 	done
 
 # the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
@@ -70,21 +73,35 @@ sample: build
 	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
 	    $(BIN) characterise --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) --run ci-sample --jobs $(JOBS); \
 	done
+	$(BIN) characterise --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --run ci-sample --jobs $(JOBS)
 
 sample-commit: sample
 	mkdir -p lib/sample
-	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_AGED).lib lib/sample/
+	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_AGED).lib \
+	    $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_TT).lib lib/sample/
+
+# ebufn_8 at tt written again from the sample's results, as the swap fault's copy does
+sample-write: build
+	$(BIN) write --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --run ci-sample
+
+# ebufn_8 of the sample at tt: three-state tables, fixed points and the disable second simulation
+SAMPLE_TT_LIB := $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_TT).lib
+sample-ebufn8: build
+	$(BIN) check three-state --corner $(SAMPLE_TT) --lib $(SAMPLE_TT_LIB) --cell $(EBUFN8) --build $(SAMPLE_BUILD)
+	$(BIN) check fixed-points --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --lib $(SAMPLE_TT_LIB)
+	$(BIN) check disable --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD)
 
 # the sample's aged einvn_1 and the netlist writer's against the typed aged subcircuit
 aged-reference: build
 	$(BIN) check aged-reference --corner $(SAMPLE_AGED) --cell $(EINVN) --build $(SAMPLE_BUILD) \
 	    --written $(BUILD)/netlist/$(SAMPLE_AGED)/$(EINVN).sp
 
-own-checks: build netlists aged-reference
+own-checks: build netlists aged-reference sample-ebufn8
 	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
 	    $(BIN) check fixed-points --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
 	        --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$$corner.lib; \
 	done
+	$(BIN) check disable --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD)
 	$(BIN) check aged-netlists --build $(BUILD) --shifts tests/cases/aged/shifts.toml $(addprefix --corner ,$(AGED_CORNERS))
 	$(BIN) check ageing-direction --corner $(SAMPLE_AGED) --cell $(EINVN) --pin A --build $(SAMPLE_BUILD)
 	for corner in $(AGED_CORNERS); do \
@@ -101,7 +118,9 @@ own-checks: build netlists aged-reference
 	        --cell sky130_fd_sc_hd__einvn_1 --pin A --side TE_B=0; \
 	    $(BIN) check capacitance --corner $$corner --lib $$lib \
 	        --cell sky130_fd_sc_hd__einvn_1 --pin Z --side A=0,TE_B=1 --side A=1,TE_B=1; \
-	    $(BIN) check three-state --corner $$corner --lib $$lib --cell sky130_fd_sc_hd__ebufn_8; \
+	    if [ $$corner != $(SAMPLE_TT) ]; then \
+	        $(BIN) check three-state --corner $$corner --lib $$lib --cell $(EBUFN8); \
+	    fi; \
 	    $(BIN) check capacitance --corner $$corner --lib $$lib \
 	        --cell sky130_fd_sc_hd__ebufn_8 --pin A --side TE_B=0 --side TE_B=1; \
 	    $(BIN) check capacitance --corner $$corner --lib $$lib \
@@ -117,13 +136,12 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the test command: each step with its time
+# the test command: each step with its wall and CPU time, children included
 check:
 	for target in test roundtrip main sample netlists own-checks signoff; do \
-	    start=$$(date +%s); \
 	    echo "== $$target"; \
-	    $(MAKE) --no-print-directory $$target; \
-	    echo "== $$target: $$(( $$(date +%s) - start )) s"; \
+	    TIMEFORMAT="== $$target: %0R s wall, %0U s user CPU, %0S s system CPU"; \
+	    time $(MAKE) --no-print-directory $$target; \
 	done
 
 clean:
