@@ -1,6 +1,6 @@
-# the caller sets liberty, netlist and constraints before sourcing this file
+# the caller sets liberty, netlist, constraints, design, nets, from and to before sourcing this file
 
-foreach name {liberty netlist constraints} {
+foreach name {liberty netlist constraints design nets from to} {
   if {![info exists $name]} {
     error "path.tcl needs the variable $name"
   }
@@ -11,11 +11,11 @@ set_cmd_units -time ns -capacitance pF
 
 read_liberty $liberty
 read_verilog $netlist
-link_design path
+link_design $design
 read_sdc $constraints
 
 # no wire load model and no parasitics, so each net is its pin capacitance alone
-foreach net {n1 n2 out} {
+foreach net $nets {
   # the body runs inside the proc and its errors are caught, so it is passed as a list
   with_output_to_variable text [list report_net -digits 6 $net]
   if {![regexp {Wire capacitance: ([^\n]*)} $text -> wire]} {
@@ -25,10 +25,20 @@ foreach net {n1 n2 out} {
 }
 
 foreach edge {rise fall} {
-  set ends [find_timing_paths -unconstrained -${edge}_from [get_ports in] -to [get_ports out]]
+  set ends [find_timing_paths -unconstrained -${edge}_from [get_ports $from] -to [get_ports $to]]
   if {[llength $ends] != 1} {
-    error "[llength $ends] paths from in ($edge) to out"
+    error "[llength $ends] paths from $from ($edge) to $to"
   }
-  set seconds [[lindex $ends 0] data_arrival_time]
-  puts [format "arrival %s %.6f" $edge [expr {$seconds * 1e9}]]
+  set end [lindex $ends 0]
+
+  # pins come from the end backwards
+  foreach pin [lreverse [[$end path] pins]] {
+    puts "pin $edge [get_full_name $pin]"
+  }
+  switch [$end end_transition] {
+    ^ { set output rise }
+    v { set output fall }
+    default { error "path end has transition [$end end_transition]" }
+  }
+  puts [format "arrival %s %s %.6f" $edge $output [expr {[$end data_arrival_time] * 1e9}]]
 }

@@ -2,7 +2,7 @@ mod common;
 
 use std::path::Path;
 
-use scaledlib::ageing::{AgeingInput, age_cell};
+use scaledlib::ageing::{AgeingInput, age_cell, write_aged_netlist};
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::checks::path::timed_path;
 use scaledlib::config::Config;
@@ -138,6 +138,24 @@ fn path_refuses_the_wrong_netlists() {
     std::fs::write(dir.join("sky130_fd_sc_hd__nor3_1.sp"), "").unwrap();
     let error = format!("{:#}", timed_path(&ss_aged(), &lib, Some(&dir), &run_dir("aged_corners", "path_bad")).err().expect("a bad netlist fails"));
     assert!(error.contains("ports"), "{error}");
+}
+
+#[test]
+fn aged_path_keeps_three_stages_and_its_load() {
+    let corner = ss_aged();
+    let netlists = run_dir("aged_corners", "path_aged_netlists");
+    for cell in ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__nor3_1"] {
+        let (model, text) = model(cell);
+        write_aged_netlist(&model, &text, &corner, &input(), &netlists).unwrap();
+    }
+    let lib = Path::new("lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib");
+    let report = timed_path(&corner, lib, Some(&netlists), &run_dir("aged_corners", "path_aged")).unwrap();
+    let table = report.table();
+    println!("{table}");
+    assert!(!table.contains("ebufn_8") && !table.contains("0.02 pF"), "{table}");
+    assert!(table.contains("external load 0.01 pF on out"), "{table}");
+    assert_eq!(report.path.stages.len(), 3);
+    assert!(report.passed(), "{table}");
 }
 
 #[test]

@@ -4,13 +4,13 @@ use scaledlib::checks::capacitance::{
     self, CapacitanceRow, Charge, StateCharge, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance, largest,
     liberty_capacitance, state_label,
 };
-use scaledlib::checks::path::{PathRow, judge_path, parse_arrivals, timed_path};
+use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::Corner;
 
 mod common;
 
-use common::tt;
+use common::{ss_aged, tt};
 
 fn run_dir(name: &str) -> PathBuf {
     common::run_dir("checks", name)
@@ -29,21 +29,26 @@ fn committed_tt_lib() -> PathBuf {
 fn path_row(edge: &str, error_pct: f64) -> PathRow {
     PathRow {
         input_edge: edge.into(),
+        output_edge: if edge == "rise" { "fall" } else { "rise" }.into(),
         sta_ns: 0.1 * (1.0 + error_pct / 100.0),
         spice_ns: 0.1,
         error_pct,
     }
 }
 
+fn judge(rows: Vec<PathRow>) -> PathReport {
+    judge_path(rows, "tt_025C_1v80", path_case(&tt()).unwrap())
+}
+
 #[test]
 fn path_just_past_the_bound_fails() {
-    let report = judge_path(vec![path_row("rise", 10.01), path_row("fall", 2.0)], "tt_025C_1v80");
+    let report = judge(vec![path_row("rise", 10.01), path_row("fall", 2.0)]);
     assert!(!report.passed(), "{}", report.table());
 }
 
 #[test]
 fn path_just_inside_the_bound_passes() {
-    let report = judge_path(vec![path_row("rise", 9.99), path_row("fall", 2.0)], "tt_025C_1v80");
+    let report = judge(vec![path_row("rise", 9.99), path_row("fall", 2.0)]);
     assert!(report.passed(), "{}", report.table());
 }
 
@@ -53,7 +58,7 @@ fn path_worst_in_both_orders() {
         vec![path_row("rise", 3.0), path_row("fall", 12.0)],
         vec![path_row("rise", 12.0), path_row("fall", 3.0)],
     ] {
-        let report = judge_path(rows, "tt_025C_1v80");
+        let report = judge(rows);
         assert_eq!(report.worst_pct, 12.0);
         assert!(!report.passed());
     }
@@ -61,7 +66,7 @@ fn path_worst_in_both_orders() {
         vec![path_row("rise", 4.0), path_row("fall", 8.0)],
         vec![path_row("rise", 8.0), path_row("fall", 4.0)],
     ] {
-        let report = judge_path(rows, "tt_025C_1v80");
+        let report = judge(rows);
         assert_eq!(report.worst_pct, 8.0);
         assert!(report.passed());
     }
@@ -69,38 +74,73 @@ fn path_worst_in_both_orders() {
 
 #[test]
 fn path_without_rows_or_with_nan_fails() {
-    assert!(!judge_path(Vec::new(), "tt_025C_1v80").passed());
-    assert!(!judge_path(vec![path_row("rise", f64::NAN), path_row("fall", 1.0)], "tt_025C_1v80").passed());
-    assert!(!judge_path(vec![path_row("rise", 1.0), path_row("fall", f64::NAN)], "tt_025C_1v80").passed());
+    assert!(!judge(Vec::new()).passed());
+    assert!(!judge(vec![path_row("rise", f64::NAN), path_row("fall", 1.0)]).passed());
+    assert!(!judge(vec![path_row("rise", 1.0), path_row("fall", f64::NAN)]).passed());
 }
 
-const STA_TEXT: &str = "wire n1 0.000000\nwire n2 0.000000\nwire out 0.000000\narrival rise 0.336884\narrival fall 0.359517\n";
+#[test]
+fn fresh_path_ends_in_ebufn_8_and_aged_path_does_not() {
+    let rows = || vec![path_row("rise", 1.0), path_row("fall", 2.0)];
+    let fresh = judge_path(rows(), "tt_025C_1v80", path_case(&tt()).unwrap()).table();
+    assert!(fresh.contains("| buffer | sky130_fd_sc_hd__ebufn_8 | A (n3) | Z (out) |"), "{fresh}");
+    assert!(fresh.contains("external load 0.02 pF on out"), "{fresh}");
+    assert_eq!(fresh.matches("| sky130_fd_sc_hd__").count(), 4, "{fresh}");
+
+    let aged = judge_path(rows(), "ss_100C_1v60_nbti10y_sp50", path_case(&ss_aged()).unwrap()).table();
+    assert!(!aged.contains("ebufn_8") && !aged.contains("0.02 pF"), "{aged}");
+    assert!(aged.contains("| last | sky130_fd_sc_hd__einvn_1 | A (n2) | Z (out) |"), "{aged}");
+    assert!(aged.contains("external load 0.01 pF on out"), "{aged}");
+    assert_eq!(aged.matches("| sky130_fd_sc_hd__").count(), 3, "{aged}");
+}
+
+const STA_TEXT: &str = "wire n1 0.000000\nwire n2 0.000000\nwire out 0.000000\n\
+pin rise in\npin rise first/A\npin rise first/Z\npin rise middle/A\npin rise middle/Y\npin rise last/A\npin rise last/Z\npin rise out\n\
+arrival rise fall 0.336884\n\
+pin fall in\npin fall first/A\npin fall first/Z\npin fall middle/A\npin fall middle/Y\npin fall last/A\npin fall last/Z\npin fall out\n\
+arrival fall rise 0.359517\n";
+
+fn three_stages() -> PathCase {
+    path_case(&ss_aged()).unwrap()
+}
 
 #[test]
 fn sta_output_is_read() {
-    let arrivals = parse_arrivals(STA_TEXT).unwrap();
-    assert_eq!((arrivals.rise_ns, arrivals.fall_ns), (0.336884, 0.359517));
+    let arrivals = parse_arrivals(STA_TEXT, &three_stages()).unwrap();
+    assert_eq!((arrivals.rise_ns, arrivals.fall_ns, arrivals.inverting), (0.336884, 0.359517, true));
+
+    // a non-inverting path is read as such
+    let text = STA_TEXT.replace("rise fall 0.336884", "rise rise 0.336884").replace("fall rise 0.359517", "fall fall 0.359517");
+    assert!(!parse_arrivals(&text, &three_stages()).unwrap().inverting);
 }
 
 #[test]
 fn garbled_or_missing_sta_output_fails() {
     let broken = [
         String::new(),
-        STA_TEXT.replace("arrival fall 0.359517\n", ""),
-        STA_TEXT.replace("arrival rise 0.336884\n", ""),
+        STA_TEXT.replace("arrival fall rise 0.359517\n", ""),
+        STA_TEXT.replace("arrival rise fall 0.336884\n", ""),
         STA_TEXT.replace("0.359517", "0.35x"),
         STA_TEXT.replace("0.359517", "nan"),
         STA_TEXT.replace("0.336884", "-0.1"),
-        format!("{STA_TEXT}arrival rise 0.2\n"),
+        STA_TEXT.replace("arrival fall rise", "arrival fall fall"),
+        STA_TEXT.replace("arrival fall rise", "arrival fall"),
+        format!("{STA_TEXT}arrival rise fall 0.2\n"),
         STA_TEXT.replace("wire n2 0.000000\n", ""),
         STA_TEXT.replace("wire out 0.000000", "wire out 0.000330-0.000330"),
         STA_TEXT.replace("wire n1 0.000000", "wire n1 0.000330"),
+        STA_TEXT.replace("pin fall middle/Y\n", ""),
+        STA_TEXT.replace("pin rise last/A\npin rise last/Z\n", "pin rise last/Z\npin rise last/A\n"),
+        STA_TEXT.replace("pin rise last/Z\n", "pin rise last/Z\npin rise buffer/A\npin rise buffer/Z\n"),
         format!("{STA_TEXT}Warning: path.v line 3, module sky130_fd_sc_hd__einvn_1 not found.\n"),
         format!("Error: cannot read file x.lib.\n{STA_TEXT}"),
     ];
     for text in broken {
-        assert!(parse_arrivals(&text).is_err(), "accepted:\n{text}");
+        assert!(parse_arrivals(&text, &three_stages()).is_err(), "accepted:\n{text}");
     }
+
+    // the three-stage output does not satisfy the four-stage path
+    assert!(parse_arrivals(STA_TEXT, &path_case(&tt()).unwrap()).is_err());
 }
 
 #[test]
@@ -123,11 +163,22 @@ fn path_with_a_lib_of_another_corner_fails() {
 }
 
 #[test]
+fn path_naming_a_cell_the_lib_lacks_fails() {
+    // the aged library is written at tt conditions and holds no ebufn_8
+    let lib = common::root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
+    let error = format!("{:#}", timed_path(&tt(), &lib, None, &run_dir("path_lacking_cell")).err().expect("a lacking cell fails"));
+    assert!(
+        error.contains("path_ebufn8.v names sky130_fd_sc_hd__ebufn_8") && error.contains("holds no such cell"),
+        "{error}"
+    );
+}
+
+#[test]
 fn path_against_the_kit_liberty_at_tt() {
     let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt")).unwrap();
     println!("{}", report.table());
-    let edges: Vec<&str> = report.rows.iter().map(|row| row.input_edge.as_str()).collect();
-    assert_eq!(edges, ["rise", "fall"]);
+    let edges: Vec<(&str, &str)> = report.rows.iter().map(|row| (row.input_edge.as_str(), row.output_edge.as_str())).collect();
+    assert_eq!(edges, [("rise", "fall"), ("fall", "rise")]);
     for row in &report.rows {
         assert!(row.sta_ns > 0.0 && row.spice_ns > 0.0);
         assert!((row.error_pct - (row.sta_ns - row.spice_ns).abs() / row.spice_ns * 100.0).abs() < 1e-9);
@@ -136,9 +187,17 @@ fn path_against_the_kit_liberty_at_tt() {
 }
 
 #[test]
-#[ignore = "miss: the kit's Liberty gives 18.7% (rise) and 14.1% (fall) over ngspice at tt_025C_1v80"]
+#[ignore = "miss: on the four-stage path through ebufn_8 the kit's Liberty gives 25.65% (rise) and 32.02% (fall) over ngspice at tt_025C_1v80, its ebufn_8 stage alone 173 and 194 ps against the written library's 136 and 138 ps"]
 fn path_kit_liberty_within_the_bound_at_tt() {
     let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt_bound")).unwrap();
+    assert!(report.passed(), "{}", report.table());
+}
+
+#[test]
+fn path_through_ebufn_8_within_the_bound_at_tt() {
+    let report = timed_path(&tt(), &committed_tt_lib(), None, &run_dir("path_committed_tt")).unwrap();
+    println!("{}", report.table());
+    assert!(report.table().contains("sky130_fd_sc_hd__ebufn_8") && report.path.stimulus.load_pf == 0.02);
     assert!(report.passed(), "{}", report.table());
 }
 

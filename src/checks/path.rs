@@ -4,22 +4,31 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
-use super::scan;
+use super::scan::{self, Subcircuit};
 use crate::config::{Corner, kit_spice, model_library};
 use crate::sim::runner::run_deck;
 
 const SCRIPT: &str = include_str!("../../sta/path.tcl");
-const NETLIST: &str = include_str!("../../tests/cases/paths/path.v");
-const CONSTRAINTS: &str = include_str!("../../tests/cases/paths/path.sdc");
-const CELLS: [&str; 2] = ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__nor3_1"];
-const NETS: [&str; 3] = ["n1", "n2", "out"];
 const BOUND_PCT: f64 = 10.0;
+
+// ebufn_8 has no aged subcircuit or aged library yet, so aged corners keep the three-stage path
+const FRESH: (&str, &str, &str) = (
+    "path_ebufn8",
+    include_str!("../../tests/cases/paths/path_ebufn8.v"),
+    include_str!("../../tests/cases/paths/path_ebufn8.sdc"),
+);
+const AGED: (&str, &str, &str) = (
+    "path",
+    include_str!("../../tests/cases/paths/path.v"),
+    include_str!("../../tests/cases/paths/path.sdc"),
+);
 
 // each input edge gets this long to settle before the next one
 const WINDOW_NS: f64 = 5.0;
 
 pub struct PathRow {
     pub input_edge: String,
+    pub output_edge: String,
     pub sta_ns: f64,
     pub spice_ns: f64,
     pub error_pct: f64,
@@ -27,59 +36,179 @@ pub struct PathRow {
 
 pub struct PathReport {
     pub corner: String,
+    pub path: PathCase,
     pub rows: Vec<PathRow>,
     pub worst_pct: f64,
     pub bound_pct: f64,
 }
 
-/// Arrival at the path output as OpenSTA reports it, in ns.
+/// Arrival at the path output for each input edge, in ns, and whether the output moves against the input.
 #[derive(Debug, PartialEq)]
 pub struct Arrivals {
     pub rise_ns: f64,
     pub fall_ns: f64,
+    pub inverting: bool,
 }
 
-/// Input slew and output load of the path, as the constraints give them.
-#[derive(Debug, PartialEq)]
+/// What the constraints set: the ramp on the input, the load on the output and the tied inputs.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Stimulus {
+    pub input: String,
+    pub output: String,
     pub slew_ns: f64,
     pub load_pf: f64,
+    pub constants: Vec<(String, bool)>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub cell: String,
+    pub name: String,
+    pub pins: Vec<(String, String)>,
+}
+
+/// A flat structural Verilog module of cell instances with named connections.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Netlist {
+    pub module: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub wires: Vec<String>,
+    pub instances: Vec<Instance>,
+}
+
+/// One cell on the path, entered at one pin and left at another.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stage {
+    pub instance: String,
+    pub cell: String,
+    pub input_pin: String,
+    pub input_net: String,
+    pub output_pin: String,
+    pub output_net: String,
+}
+
+/// A netlist and its constraints from tests/cases/paths, with the chain of stages they form.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PathCase {
+    pub name: String,
+    pub verilog: String,
+    pub constraints: String,
+    pub netlist: Netlist,
+    pub stimulus: Stimulus,
+    pub stages: Vec<Stage>,
+}
+
+impl PathCase {
+    pub fn new(name: &str, verilog: &str, constraints: &str) -> Result<PathCase> {
+        let netlist = parse_netlist(verilog).with_context(|| format!("in {name}.v"))?;
+        let stimulus = parse_constraints(constraints).with_context(|| format!("in {name}.sdc"))?;
+        let stages = trace(&netlist, &stimulus).with_context(|| format!("in {name}.v and {name}.sdc"))?;
+        Ok(PathCase {
+            name: name.to_string(),
+            verilog: verilog.to_string(),
+            constraints: constraints.to_string(),
+            netlist,
+            stimulus,
+            stages,
+        })
+    }
+
+    /// The cells of the path, each once, in path order.
+    pub fn cells(&self) -> Vec<&str> {
+        let mut cells: Vec<&str> = Vec::new();
+        for stage in &self.stages {
+            if !cells.contains(&stage.cell.as_str()) {
+                cells.push(&stage.cell);
+            }
+        }
+        cells
+    }
+
+    /// The nets whose wire capacitance OpenSTA must report as none.
+    pub fn nets(&self) -> Vec<&str> {
+        self.stages.iter().map(|stage| stage.output_net.as_str()).collect()
+    }
+
+    /// The pins OpenSTA must time through, from the input port to the output port.
+    pub fn pins(&self) -> Vec<String> {
+        let mut pins = vec![self.stimulus.input.clone()];
+        for stage in &self.stages {
+            pins.push(format!("{}/{}", stage.instance, stage.input_pin));
+            pins.push(format!("{}/{}", stage.instance, stage.output_pin));
+        }
+        pins.push(self.stimulus.output.clone());
+        pins
+    }
+}
+
+/// The path timed at a corner: four stages ending in ebufn_8 when fresh, three when aged.
+pub fn path_case(corner: &Corner) -> Result<PathCase> {
+    let (name, verilog, constraints) = if corner.is_aged() { AGED } else { FRESH };
+    PathCase::new(name, verilog, constraints)
 }
 
 /// Times the path at a corner. An aged corner simulates the aged subcircuits in
 /// `netlists`/CELL.sp, and a fresh one the kit's.
 pub fn timed_path(corner: &Corner, lib: &Path, netlists: Option<&Path>, run_dir: &Path) -> Result<PathReport> {
-    let cells = match (corner.is_aged(), netlists) {
-        (true, Some(dir)) => aged_cells(dir)?,
+    match (corner.is_aged(), netlists) {
         (true, None) => bail!("corner {} is aged, and no folder of aged subcircuits is given", corner.name),
-        (false, None) => kit_cells()?,
         (false, Some(dir)) => bail!("corner {} is fresh, and takes the kit's subcircuits, not those in {}", corner.name, dir.display()),
-    };
+        _ => {}
+    }
+    let path = path_case(corner)?;
+
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     let text = scan::strip_comments(&text)?;
     let library = scan::library(&text).with_context(|| format!("in {}", lib.display()))?;
-    scan::check_corner(&scan::level(library.body)?, corner).with_context(|| format!("in {}", lib.display()))?;
+    let library = scan::level(library.body)?;
+    scan::check_corner(&library, corner).with_context(|| format!("in {}", lib.display()))?;
+    for cell in path.cells() {
+        let count = library.groups.iter().filter(|group| group.kind == "cell" && group.args == [cell]).count();
+        match count {
+            1 => {}
+            0 => bail!("the path netlist {}.v names {cell}, and {} holds no such cell", path.name, lib.display()),
+            _ => bail!("{} holds cell {cell} {count} times", lib.display()),
+        }
+    }
 
-    let stimulus = parse_constraints(CONSTRAINTS)?;
-    let sta = run_sta(lib, &run_dir.join("sta"))?;
-    let spice = run_spice(corner, &cells, &stimulus, &run_dir.join("spice"))?;
+    let cells = match netlists {
+        Some(dir) => aged_cells(dir, &path.cells())?,
+        None => kit_cells(&path.cells())?,
+    };
+    let sta = run_sta(lib, &path, &run_dir.join("sta"))?;
+    let spice = run_spice(corner, &path, &cells, &run_dir.join("spice"))?;
+    if sta.inverting != spice.inverting {
+        let sense = |inverting: bool| if inverting { "inverting" } else { "non-inverting" };
+        bail!(
+            "OpenSTA times the path as {} and ngspice finds it {}",
+            sense(sta.inverting),
+            sense(spice.inverting)
+        );
+    }
 
+    let output_edge = |input: &str| match (input, sta.inverting) {
+        ("rise", false) | ("fall", true) => "rise",
+        _ => "fall",
+    };
     let rows = [("rise", sta.rise_ns, spice.rise_ns), ("fall", sta.fall_ns, spice.fall_ns)]
         .into_iter()
         .map(|(edge, sta_ns, spice_ns)| PathRow {
             input_edge: edge.to_string(),
+            output_edge: output_edge(edge).to_string(),
             sta_ns,
             spice_ns,
             error_pct: (sta_ns - spice_ns).abs() / spice_ns * 100.0,
         })
         .collect();
-    Ok(judge_path(rows, &corner.name))
+    Ok(judge_path(rows, &corner.name, path))
 }
 
-pub fn judge_path(rows: Vec<PathRow>, corner: &str) -> PathReport {
+pub fn judge_path(rows: Vec<PathRow>, corner: &str, path: PathCase) -> PathReport {
     let worst_pct = scan::worst(rows.iter().map(|row| row.error_pct));
     PathReport {
         corner: corner.to_string(),
+        path,
         rows,
         worst_pct,
         bound_pct: BOUND_PCT,
@@ -92,12 +221,27 @@ impl PathReport {
     }
 
     pub fn table(&self) -> String {
-        let mut out = String::from("| corner | input edge | OpenSTA (ns) | ngspice (ns) | error (%) |\n|---|---|---|---|---|\n");
+        let mut out = String::from("| stage | cell | input | output |\n|---|---|---|---|\n");
+        for stage in &self.path.stages {
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} ({}) | {} ({}) |",
+                stage.instance, stage.cell, stage.input_pin, stage.input_net, stage.output_pin, stage.output_net
+            );
+        }
+        let stimulus = &self.path.stimulus;
+        let _ = writeln!(
+            out,
+            "\nInput transition {} ns on {}, external load {} pF on {}.\n",
+            stimulus.slew_ns, stimulus.input, stimulus.load_pf, stimulus.output
+        );
+
+        out.push_str("| corner | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error (%) |\n|---|---|---|---|---|---|\n");
         for row in &self.rows {
             let _ = writeln!(
                 out,
-                "| {} | {} | {:.4} | {:.4} | {:.2} |",
-                self.corner, row.input_edge, row.sta_ns, row.spice_ns, row.error_pct
+                "| {} | {} | {} | {:.4} | {:.4} | {:.2} |",
+                self.corner, row.input_edge, row.output_edge, row.sta_ns, row.spice_ns, row.error_pct
             );
         }
         let verdict = if self.passed() { "pass" } else { "fail" };
@@ -110,31 +254,237 @@ impl PathReport {
     }
 }
 
+/// Reads every line of the path constraints. A line the ngspice side would not follow fails.
 pub fn parse_constraints(text: &str) -> Result<Stimulus> {
-    let mut slew = Vec::new();
-    let mut load = Vec::new();
-    for line in text.lines() {
+    let mut slews = Vec::new();
+    let mut loads = Vec::new();
+    let mut constants: Vec<(String, bool)> = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
         let words: Vec<&str> = line.split_whitespace().collect();
+        let port = |word: &str| -> Result<String> {
+            let name = word.strip_suffix(']').with_context(|| format!("line {}: '{line}' has no closing bracket", number + 1))?;
+            identifier(name)
+        };
         match words.as_slice() {
-            ["set_input_transition", value, "[get_ports", "in]"] => slew.push(scan::number(value, "the input transition")?),
-            ["set_load", value, "[get_ports", "out]"] => load.push(scan::number(value, "the output load")?),
-            _ => {}
+            ["set_input_transition", value, "[get_ports", name] => {
+                slews.push((port(name)?, scan::number(value, "the input transition")?));
+            }
+            ["set_load", value, "[get_ports", name] => loads.push((port(name)?, scan::number(value, "the output load")?)),
+            ["set_case_analysis", value, "[get_ports", name] => {
+                let high = match *value {
+                    "0" => false,
+                    "1" => true,
+                    _ => bail!("line {}: case analysis value '{value}' is not 0 or 1", number + 1),
+                };
+                let name = port(name)?;
+                if constants.iter().any(|(known, _)| *known == name) {
+                    bail!("line {}: {name} is tied twice", number + 1);
+                }
+                constants.push((name, high));
+            }
+            _ => bail!("line {}: '{line}' is not a line the ngspice reference reads", number + 1),
         }
     }
-    match (slew.as_slice(), load.as_slice()) {
-        ([slew_ns], [load_pf]) if *slew_ns > 0.0 && *load_pf >= 0.0 => Ok(Stimulus {
-            slew_ns: *slew_ns,
-            load_pf: *load_pf,
-        }),
+
+    match (slews.as_slice(), loads.as_slice()) {
+        ([(input, slew_ns)], [(output, load_pf)]) if *slew_ns > 0.0 && *load_pf >= 0.0 => {
+            if constants.iter().any(|(name, _)| name == input || name == output) {
+                bail!("the path input {input} or output {output} is tied by case analysis");
+            }
+            Ok(Stimulus {
+                input: input.clone(),
+                output: output.clone(),
+                slew_ns: *slew_ns,
+                load_pf: *load_pf,
+                constants,
+            })
+        }
         _ => bail!(
-            "the path constraints must set one positive input transition on in and one load on out, and set {} and {}",
-            slew.len(),
-            load.len()
+            "the path constraints must set one positive input transition and one load, and set {} and {}",
+            slews.len(),
+            loads.len()
         ),
     }
 }
 
-fn run_sta(lib: &Path, dir: &Path) -> Result<Arrivals> {
+fn identifier(word: &str) -> Result<String> {
+    let mut characters = word.chars();
+    let first = characters.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+    if !first || !characters.all(|c| c.is_ascii_alphanumeric() || c == '_') || word == "vpwr" {
+        bail!("'{word}' is not a plain name the path can use in Tcl and SPICE");
+    }
+    Ok(word.to_string())
+}
+
+fn names(text: &str) -> Result<Vec<String>> {
+    text.split(',').map(|name| identifier(name.trim())).collect()
+}
+
+/// Reads the path netlist: one module of input, output and wire declarations and cell instances.
+pub fn parse_netlist(text: &str) -> Result<Netlist> {
+    let text: String = text
+        .lines()
+        .map(|line| line.split("//").next().unwrap_or_default())
+        .collect::<Vec<_>>()
+        .join("\n");
+    let mut statements: Vec<&str> = text.split(';').map(str::trim).collect();
+    if statements.pop() != Some("endmodule") {
+        bail!("the netlist does not end in endmodule");
+    }
+
+    let (header, body) = statements.split_first().context("the netlist is empty")?;
+    let (module, ports) = header
+        .strip_prefix("module ")
+        .and_then(|rest| rest.split_once('('))
+        .with_context(|| format!("'{header}' is not a module header"))?;
+    let module = identifier(module.trim())?;
+    let ports = names(ports.trim().strip_suffix(')').with_context(|| format!("'{header}' is not a module header"))?)?;
+
+    let mut netlist = Netlist {
+        module,
+        inputs: Vec::new(),
+        outputs: Vec::new(),
+        wires: Vec::new(),
+        instances: Vec::new(),
+    };
+    for statement in body {
+        let (first, rest) = statement.split_once(char::is_whitespace).unwrap_or((statement, ""));
+        match first {
+            "input" => netlist.inputs.extend(names(rest)?),
+            "output" => netlist.outputs.extend(names(rest)?),
+            "wire" => netlist.wires.extend(names(rest)?),
+            _ => netlist.instances.push(instance(statement)?),
+        }
+    }
+
+    // every name declared once, and the header lists exactly the ports
+    let mut declared: Vec<&String> = netlist.inputs.iter().chain(&netlist.outputs).chain(&netlist.wires).collect();
+    let mut directions: Vec<&String> = netlist.inputs.iter().chain(&netlist.outputs).collect();
+    let mut listed: Vec<&String> = ports.iter().collect();
+    directions.sort();
+    listed.sort();
+    if directions != listed {
+        let declared: Vec<&str> = directions.iter().map(|name| name.as_str()).collect();
+        bail!("the module header lists {} and the declared ports are {}", ports.join(", "), declared.join(", "));
+    }
+    declared.sort();
+    if let Some(pair) = declared.windows(2).find(|pair| pair[0] == pair[1]) {
+        bail!("{} is declared twice", pair[0]);
+    }
+    for instance in &netlist.instances {
+        for (pin, net) in &instance.pins {
+            if !declared.contains(&net) {
+                bail!("instance {} connects {pin} to {net}, which is not declared", instance.name);
+            }
+        }
+        if netlist.instances.iter().filter(|other| other.name == instance.name).count() > 1 {
+            bail!("instance {} appears twice", instance.name);
+        }
+    }
+    Ok(netlist)
+}
+
+fn instance(statement: &str) -> Result<Instance> {
+    let garbled = || format!("'{statement}' is not a cell instance with named connections");
+    let (head, connections) = statement.split_once('(').with_context(garbled)?;
+    let [cell, name] = head.split_whitespace().collect::<Vec<_>>()[..] else {
+        bail!(garbled());
+    };
+    let connections = connections.trim_end().strip_suffix(')').with_context(garbled)?;
+    let mut pins: Vec<(String, String)> = Vec::new();
+    for connection in connections.split(',') {
+        let (pin, net) = connection
+            .trim()
+            .strip_prefix('.')
+            .and_then(|rest| rest.split_once('('))
+            .with_context(garbled)?;
+        let net = net.trim().strip_suffix(')').with_context(garbled)?;
+        let pin = identifier(pin.trim())?;
+        if pins.iter().any(|(known, _)| *known == pin) {
+            bail!("instance {name} connects {pin} twice");
+        }
+        pins.push((pin, identifier(net.trim())?));
+    }
+    Ok(Instance {
+        cell: identifier(cell)?,
+        name: identifier(name)?,
+        pins,
+    })
+}
+
+/// Follows the path from the input port to the output port. Each net must reach one pin, every instance
+/// must lie on the path and a stage must have one switching pin besides its input, so the chain is the path.
+fn trace(netlist: &Netlist, stimulus: &Stimulus) -> Result<Vec<Stage>> {
+    if !netlist.inputs.contains(&stimulus.input) || !netlist.outputs.contains(&stimulus.output) {
+        bail!("the constraints time {} to {}, which are not an input and an output of the module", stimulus.input, stimulus.output);
+    }
+    let tied = |net: &str| stimulus.constants.iter().any(|(name, _)| name == net);
+    for input in &netlist.inputs {
+        if *input != stimulus.input && !tied(input) {
+            bail!("input {input} is neither the path input nor tied by case analysis");
+        }
+    }
+    for (name, _) in &stimulus.constants {
+        if !netlist.inputs.contains(name) {
+            bail!("case analysis ties {name}, which is not an input of the module");
+        }
+    }
+
+    let mut stages: Vec<Stage> = Vec::new();
+    let mut net = stimulus.input.clone();
+    while net != stimulus.output {
+        if stages.len() >= netlist.instances.len() {
+            bail!("the path from {} loops back on itself", stimulus.input);
+        }
+        let loads: Vec<(&Instance, &String)> = netlist
+            .instances
+            .iter()
+            .flat_map(|instance| instance.pins.iter().map(move |(pin, on)| (instance, pin, on)))
+            .filter(|(instance, pin, on)| {
+                **on == net && !stages.last().is_some_and(|last| last.instance == instance.name && last.output_pin == **pin)
+            })
+            .map(|(instance, pin, _)| (instance, pin))
+            .collect();
+        let [(instance, input_pin)] = loads.as_slice() else {
+            bail!("net {net} reaches {} pins, and the path must reach exactly one", loads.len());
+        };
+        let outputs: Vec<&(String, String)> = instance
+            .pins
+            .iter()
+            .filter(|(pin, on)| pin != *input_pin && !tied(on))
+            .collect();
+        let [(output_pin, output_net)] = outputs.as_slice() else {
+            bail!("instance {} has {} switching pins besides {input_pin}, and a stage must have one output", instance.name, outputs.len());
+        };
+        stages.push(Stage {
+            instance: instance.name.clone(),
+            cell: instance.cell.clone(),
+            input_pin: input_pin.to_string(),
+            input_net: net.clone(),
+            output_pin: output_pin.clone(),
+            output_net: output_net.clone(),
+        });
+        net = output_net.clone();
+    }
+
+    if stages.is_empty() {
+        bail!("the path from {} to {} has no stage", stimulus.input, stimulus.output);
+    }
+    let on_output = netlist.instances.iter().flat_map(|instance| &instance.pins).filter(|(_, on)| *on == stimulus.output).count();
+    if on_output != 1 {
+        bail!("the output {} reaches {} pins, and only its driver may be on it", stimulus.output, on_output);
+    }
+    if let Some(off) = netlist.instances.iter().find(|instance| !stages.iter().any(|stage| stage.instance == instance.name)) {
+        bail!("instance {} is off the path", off.name);
+    }
+    Ok(stages)
+}
+
+fn run_sta(lib: &Path, path: &PathCase, dir: &Path) -> Result<Arrivals> {
     let lib = lib
         .canonicalize()
         .with_context(|| format!("cannot find Liberty {}", lib.display()))?;
@@ -144,9 +494,17 @@ fn run_sta(lib: &Path, dir: &Path) -> Result<Arrivals> {
     }
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
     std::fs::write(dir.join("path.tcl"), SCRIPT)?;
-    std::fs::write(dir.join("path.v"), NETLIST)?;
-    std::fs::write(dir.join("path.sdc"), CONSTRAINTS)?;
-    let driver = format!("set liberty {{{lib}}}\nset netlist path.v\nset constraints path.sdc\nsource path.tcl\n");
+    let netlist = format!("{}.v", path.name);
+    let constraints = format!("{}.sdc", path.name);
+    std::fs::write(dir.join(&netlist), &path.verilog)?;
+    std::fs::write(dir.join(&constraints), &path.constraints)?;
+    let driver = format!(
+        "set liberty {{{lib}}}\nset netlist {netlist}\nset constraints {constraints}\nset design {}\nset nets {{{}}}\nset from {}\nset to {}\nsource path.tcl\n",
+        path.netlist.module,
+        path.nets().join(" "),
+        path.stimulus.input,
+        path.stimulus.output
+    );
     std::fs::write(dir.join("run.tcl"), driver)?;
 
     let output = Command::new("sta")
@@ -160,20 +518,24 @@ fn run_sta(lib: &Path, dir: &Path) -> Result<Arrivals> {
     if !output.status.success() {
         bail!("OpenSTA exited with {} in {}\n{}", output.status, dir.display(), text.trim_end());
     }
-    parse_arrivals(&text).with_context(|| format!("OpenSTA output in {}", dir.display()))
+    parse_arrivals(&text, path).with_context(|| format!("OpenSTA output in {}", dir.display()))
 }
 
-/// Reads the lines of sta/path.tcl. Every line must be one of them, so an OpenSTA warning fails too.
-pub fn parse_arrivals(text: &str) -> Result<Arrivals> {
-    let mut rise = Vec::new();
-    let mut fall = Vec::new();
+/// Reads the lines of sta/path.tcl. Every line must be one of them, so an OpenSTA warning fails too,
+/// and the pins timed for each edge must be the stages of the path.
+pub fn parse_arrivals(text: &str, path: &PathCase) -> Result<Arrivals> {
+    let nets = path.nets();
+    let mut arrivals: Vec<(&str, &str, f64)> = Vec::new();
+    let mut pins: Vec<(&str, &str)> = Vec::new();
     let mut wires = Vec::new();
     for line in text.lines().map(str::trim).filter(|line| !line.is_empty()) {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words.as_slice() {
-            ["arrival", "rise", value] => rise.push(scan::number(value, "the rising arrival")?),
-            ["arrival", "fall", value] => fall.push(scan::number(value, "the falling arrival")?),
-            ["wire", net, value] if NETS.contains(net) => {
+            ["arrival", input @ ("rise" | "fall"), output @ ("rise" | "fall"), value] => {
+                arrivals.push((input, output, scan::number(value, &format!("the {input} arrival"))?));
+            }
+            ["pin", edge @ ("rise" | "fall"), pin] => pins.push((edge, pin)),
+            ["wire", net, value] if nets.contains(net) => {
                 let capacitance = scan::number(value, &format!("the wire capacitance of {net}"))?;
                 if capacitance != 0.0 {
                     bail!("net {net} has {capacitance} pF of wire, and the path must have none");
@@ -184,18 +546,35 @@ pub fn parse_arrivals(text: &str) -> Result<Arrivals> {
         }
     }
 
-    for net in NETS {
-        let count = wires.iter().filter(|wire| **wire == net).count();
+    for net in &nets {
+        let count = wires.iter().filter(|wire| *wire == net).count();
         if count != 1 {
             bail!("OpenSTA gave the wire capacitance of {net} {count} times");
         }
     }
-    match (rise.as_slice(), fall.as_slice()) {
-        ([rise_ns], [fall_ns]) if *rise_ns > 0.0 && *fall_ns > 0.0 => Ok(Arrivals {
-            rise_ns: *rise_ns,
-            fall_ns: *fall_ns,
-        }),
-        _ => bail!(
+    let expected = path.pins();
+    for edge in ["rise", "fall"] {
+        let timed: Vec<&str> = pins.iter().filter(|(of, _)| *of == edge).map(|(_, pin)| *pin).collect();
+        if timed != expected {
+            bail!("OpenSTA timed the {edge} edge through {}, and the path is {}", timed.join(" "), expected.join(" "));
+        }
+    }
+
+    let find = |edge: &str| -> Vec<(&str, f64)> {
+        arrivals.iter().filter(|(input, _, _)| *input == edge).map(|(_, output, value)| (*output, *value)).collect()
+    };
+    match (find("rise").as_slice(), find("fall").as_slice()) {
+        ([(rise_out, rise_ns)], [(fall_out, fall_ns)]) if *rise_ns > 0.0 && *fall_ns > 0.0 => {
+            if rise_out == fall_out {
+                bail!("OpenSTA gives a {rise_out} at the output for both input edges");
+            }
+            Ok(Arrivals {
+                rise_ns: *rise_ns,
+                fall_ns: *fall_ns,
+                inverting: *rise_out == "fall",
+            })
+        }
+        (rise, fall) => bail!(
             "OpenSTA must give one positive arrival for each input edge, and gave {} rising and {} falling",
             rise.len(),
             fall.len()
@@ -203,22 +582,21 @@ pub fn parse_arrivals(text: &str) -> Result<Arrivals> {
     }
 }
 
-fn kit_cells() -> Result<String> {
+fn kit_cells(cells: &[&str]) -> Result<Vec<Subcircuit>> {
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
-    let mut cells = String::new();
-    for cell in CELLS {
-        cells.push_str(&scan::subcircuit(&spice, cell)?.text);
-    }
-    Ok(cells)
+    cells
+        .iter()
+        .map(|cell| scan::subcircuit(&spice, cell).with_context(|| format!("in {}", spice_path.display())))
+        .collect()
 }
 
 /// The aged subcircuits, each with the kit's ports.
-fn aged_cells(dir: &Path) -> Result<String> {
+fn aged_cells(dir: &Path, cells: &[&str]) -> Result<Vec<Subcircuit>> {
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
-    let mut cells = String::new();
-    for cell in CELLS {
+    let mut found = Vec::new();
+    for cell in cells {
         let path = dir.join(format!("{cell}.sp"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read aged subcircuit {}", path.display()))?;
         let aged = scan::subcircuit(&text, cell).with_context(|| format!("in {}", path.display()))?;
@@ -226,30 +604,47 @@ fn aged_cells(dir: &Path) -> Result<String> {
         if aged.ports != kit.ports {
             bail!("{} has ports {}, and the kit's {cell} has {}", path.display(), aged.ports.join(" "), kit.ports.join(" "));
         }
-        cells.push_str(&aged.text);
+        found.push(aged);
     }
-    Ok(cells)
+    Ok(found)
 }
 
 /// The same path at transistor level, input 50% to output 50% for each input edge, in ns.
-fn run_spice(corner: &Corner, cells: &str, stimulus: &Stimulus, dir: &Path) -> Result<Arrivals> {
+fn run_spice(corner: &Corner, path: &PathCase, cells: &[Subcircuit], dir: &Path) -> Result<Arrivals> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
-    std::fs::write(dir.join("cells.sp"), cells)?;
+    let text: String = cells.iter().map(|cell| cell.text.as_str()).collect();
+    std::fs::write(dir.join("cells.sp"), text)?;
 
-    let deck = path_deck(corner, stimulus, &model_library()?)?;
+    let deck = path_deck(corner, path, cells, &model_library()?)?;
     let run = run_deck(dir, "path", &deck)?;
-    let points = run.points(&["rise_delay", "fall_delay", "out_low", "out_high"])?;
+    let points = run.points(&["rise_delay", "fall_delay", "out_start", "out_middle", "out_end"])?;
     let [(_, values)] = points.as_slice() else {
         bail!("expected one point in {}, found {}", run.deck.display(), points.len());
     };
-    let [rise, fall, low, high] = values.as_slice() else {
-        bail!("expected four measures in {}", run.deck.display());
+    let [rise, fall, start, middle, end] = values.as_slice() else {
+        bail!("expected five measures in {}", run.deck.display());
     };
 
-    // the output must reach its rail after each edge, so the crossings belong to the edges measured
-    if *low > 0.1 * corner.vdd || *high < 0.9 * corner.vdd {
+    // the output must sit at a rail before, between and after the edges, and move each time,
+    // so the crossings belong to the edges measured
+    let rail = |level: f64| {
+        if level < 0.1 * corner.vdd {
+            Some(false)
+        } else if level > 0.9 * corner.vdd {
+            Some(true)
+        } else {
+            None
+        }
+    };
+    let (Some(start_high), Some(middle_high), Some(end_high)) = (rail(*start), rail(*middle), rail(*end)) else {
         bail!(
-            "the path output reached {low} V and {high} V, not its rails, in {}",
+            "the path output sat at {start} V, {middle} V and {end} V around the edges, not at its rails, in {}",
+            run.deck.display()
+        );
+    };
+    if start_high == middle_high || end_high != start_high {
+        bail!(
+            "the path output went from {start} V to {middle} V to {end} V, and must change at each edge, in {}",
             run.deck.display()
         );
     }
@@ -259,10 +654,12 @@ fn run_spice(corner: &Corner, cells: &str, stimulus: &Stimulus, dir: &Path) -> R
     Ok(Arrivals {
         rise_ns: rise * 1e9,
         fall_ns: fall * 1e9,
+        inverting: !middle_high,
     })
 }
 
-fn path_deck(corner: &Corner, stimulus: &Stimulus, models: &Path) -> Result<String> {
+fn path_deck(corner: &Corner, path: &PathCase, cells: &[Subcircuit], models: &Path) -> Result<String> {
+    let stimulus = &path.stimulus;
     let vdd = corner.vdd;
     let half = vdd / 2.0;
     let ramp = stimulus.slew_ns / 0.6;
@@ -270,9 +667,11 @@ fn path_deck(corner: &Corner, stimulus: &Stimulus, models: &Path) -> Result<Stri
     let fall_start = rise_start + ramp + WINDOW_NS;
     let stop = fall_start + ramp + WINDOW_NS;
     let models = models.to_str().context("the model library path is not valid UTF-8")?;
+    let (input, output) = (&stimulus.input, &stimulus.output);
 
     let mut deck = String::new();
-    writeln!(deck, "* timed path einvn_1, nor3_1, einvn_1 at {}", corner.name)?;
+    let names: Vec<&str> = path.stages.iter().map(|stage| stage.cell.trim_start_matches("sky130_fd_sc_hd__")).collect();
+    writeln!(deck, "* timed path {} at {}", names.join(", "), corner.name)?;
     writeln!(deck, ".lib \"{models}\" {}", corner.process)?;
     writeln!(deck, ".include \"cells.sp\"")?;
     writeln!(deck, ".temp {}", corner.temp)?;
@@ -280,25 +679,58 @@ fn path_deck(corner: &Corner, stimulus: &Stimulus, models: &Path) -> Result<Stri
     writeln!(deck, "vpwr vpwr 0 {vdd}")?;
     writeln!(
         deck,
-        "vin in 0 pwl(0 0 {rise_start}n 0 {}n {vdd} {fall_start}n {vdd} {}n 0)",
+        "v{input} {input} 0 pwl(0 0 {rise_start}n 0 {}n {vdd} {fall_start}n {vdd} {}n 0)",
         rise_start + ramp,
         fall_start + ramp
     )?;
-    writeln!(deck, "xfirst in 0 0 0 vpwr vpwr n1 sky130_fd_sc_hd__einvn_1")?;
-    writeln!(deck, "xmiddle n1 0 0 0 0 vpwr vpwr n2 sky130_fd_sc_hd__nor3_1")?;
-    writeln!(deck, "xlast n2 0 0 0 vpwr vpwr out sky130_fd_sc_hd__einvn_1")?;
-    writeln!(deck, "cload out 0 {}p", stimulus.load_pf)?;
+
+    // instances in netlist order, ports in the subcircuit's order, tied inputs on the rails
+    for instance in &path.netlist.instances {
+        let cell = cells
+            .iter()
+            .zip(path.cells())
+            .find(|(_, name)| *name == instance.cell)
+            .map(|(cell, _)| cell)
+            .with_context(|| format!("no subcircuit of {} is loaded", instance.cell))?;
+        let mut nodes = Vec::new();
+        for port in &cell.ports {
+            let node = match scan::is_supply(port) {
+                Some(rail) => rail.to_string(),
+                None => {
+                    let (_, net) = instance
+                        .pins
+                        .iter()
+                        .find(|(pin, _)| pin == port)
+                        .with_context(|| format!("instance {} leaves port {port} of {} open", instance.name, instance.cell))?;
+                    match stimulus.constants.iter().find(|(name, _)| name == net) {
+                        Some((_, true)) => "vpwr".to_string(),
+                        Some((_, false)) => "0".to_string(),
+                        None => net.clone(),
+                    }
+                }
+            };
+            nodes.push(node);
+        }
+        if let Some((pin, _)) = instance.pins.iter().find(|(pin, _)| !cell.ports.contains(pin)) {
+            bail!("instance {} connects {pin}, which {} does not have", instance.name, instance.cell);
+        }
+        writeln!(deck, "x{} {} {}", instance.name, nodes.join(" "), instance.cell)?;
+    }
+    writeln!(deck, "cload {output} 0 {}p", stimulus.load_pf)?;
     writeln!(deck)?;
+
+    // the output edge is not assumed, so each delay takes the first crossing after its input edge
     writeln!(
         deck,
-        ".measure tran rise_delay trig v(in) val={half} rise=1 targ v(out) val={half} fall=1"
+        ".measure tran rise_delay trig v({input}) val={half} rise=1 targ v({output}) val={half} td={rise_start}n cross=1"
     )?;
     writeln!(
         deck,
-        ".measure tran fall_delay trig v(in) val={half} fall=1 targ v(out) val={half} rise=1"
+        ".measure tran fall_delay trig v({input}) val={half} fall=1 targ v({output}) val={half} td={fall_start}n cross=1"
     )?;
-    writeln!(deck, ".measure tran out_low find v(out) at={}n", fall_start)?;
-    writeln!(deck, ".measure tran out_high find v(out) at={}n", stop - 0.1)?;
+    writeln!(deck, ".measure tran out_start find v({output}) at={rise_start}n")?;
+    writeln!(deck, ".measure tran out_middle find v({output}) at={fall_start}n")?;
+    writeln!(deck, ".measure tran out_end find v({output}) at={}n", stop - 0.1)?;
     writeln!(deck)?;
     writeln!(deck, ".control")?;
     writeln!(deck, "tran 1p {stop}n 0 1p")?;
@@ -312,49 +744,140 @@ fn path_deck(corner: &Corner, stimulus: &Stimulus, models: &Path) -> Result<Stri
 mod tests {
     use super::*;
 
-    #[test]
-    fn constraints_of_the_case() {
-        let stimulus = parse_constraints(CONSTRAINTS).unwrap();
-        assert_eq!(
-            stimulus,
-            Stimulus {
-                slew_ns: 0.1,
-                load_pf: 0.01
-            }
-        );
-    }
-
-    #[test]
-    fn constraints_without_a_load_fail() {
-        assert!(parse_constraints("set_input_transition 0.1 [get_ports in]\n").is_err());
-        assert!(
-            parse_constraints(
-                "set_input_transition 0.1 [get_ports in]\nset_input_transition 0.2 [get_ports in]\nset_load 0.01 [get_ports out]\n"
-            )
-            .is_err()
-        );
-    }
-
-    #[test]
-    fn deck_ramp_is_full_swing_over_slew_by_0_6() {
-        let corner = Corner {
+    fn tt() -> Corner {
+        Corner {
             name: "tt_025C_1v80".into(),
             process: "tt".into(),
             vdd: 1.8,
             temp: 25.0,
             ageing: None,
-        };
-        let deck = path_deck(
-            &corner,
-            &Stimulus {
-                slew_ns: 0.3,
-                load_pf: 0.02,
-            },
-            Path::new("models.spice"),
-        )
-        .unwrap();
+        }
+    }
+
+    fn subcircuit(name: &str, ports: &str) -> Subcircuit {
+        Subcircuit {
+            ports: ports.split_whitespace().map(String::from).collect(),
+            text: format!(".subckt {name} {ports}\n.ends\n"),
+        }
+    }
+
+    fn fresh_cells() -> Vec<Subcircuit> {
+        vec![
+            subcircuit("sky130_fd_sc_hd__einvn_1", "A TE_B VGND VNB VPB VPWR Z"),
+            subcircuit("sky130_fd_sc_hd__nor3_1", "A B C VGND VNB VPB VPWR Y"),
+            subcircuit("sky130_fd_sc_hd__ebufn_8", "A TE_B VGND VNB VPB VPWR Z"),
+        ]
+    }
+
+    #[test]
+    fn constraints_of_the_cases() {
+        let tied = vec![("te_b".to_string(), false), ("side".to_string(), false)];
+        let (_, _, aged) = AGED;
+        let (_, _, fresh) = FRESH;
+        for (text, load_pf) in [(aged, 0.01), (fresh, 0.02)] {
+            assert_eq!(
+                parse_constraints(text).unwrap(),
+                Stimulus {
+                    input: "in".into(),
+                    output: "out".into(),
+                    slew_ns: 0.1,
+                    load_pf,
+                    constants: tied.clone(),
+                }
+            );
+        }
+    }
+
+    #[test]
+    fn constraints_without_a_load_or_with_an_unread_line_fail() {
+        let good = "set_input_transition 0.1 [get_ports in]\nset_load 0.01 [get_ports out]\n";
+        assert!(parse_constraints(good).is_ok());
+        for bad in [
+            "set_input_transition 0.1 [get_ports in]\n".to_string(),
+            format!("{good}set_input_transition 0.2 [get_ports in]\n"),
+            format!("{good}set_load 0.02 [get_ports out]\n"),
+            format!("{good}set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports in]\n"),
+            format!("{good}set_case_analysis 2 [get_ports te_b]\n"),
+            format!("{good}set_case_analysis 0 [get_ports te_b]\nset_case_analysis 1 [get_ports te_b]\n"),
+            format!("{good}set_case_analysis 0 [get_ports in]\n"),
+            good.replace("0.01", "0.01x"),
+            good.replace("0.1 ", "0 "),
+        ] {
+            assert!(parse_constraints(&bad).is_err(), "accepted:\n{bad}");
+        }
+    }
+
+    #[test]
+    fn stages_follow_the_netlist() {
+        let (name, verilog, constraints) = FRESH;
+        let path = PathCase::new(name, verilog, constraints).unwrap();
+        let chain: Vec<(&str, &str, &str, &str)> = path
+            .stages
+            .iter()
+            .map(|stage| (stage.instance.as_str(), stage.cell.as_str(), stage.input_net.as_str(), stage.output_net.as_str()))
+            .collect();
+        assert_eq!(
+            chain,
+            [
+                ("first", "sky130_fd_sc_hd__einvn_1", "in", "n1"),
+                ("middle", "sky130_fd_sc_hd__nor3_1", "n1", "n2"),
+                ("last", "sky130_fd_sc_hd__einvn_1", "n2", "n3"),
+                ("buffer", "sky130_fd_sc_hd__ebufn_8", "n3", "out"),
+            ]
+        );
+        assert_eq!(path.cells(), ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_8"]);
+        assert_eq!(path.nets(), ["n1", "n2", "n3", "out"]);
+        assert_eq!(path.pins()[..3], ["in", "first/A", "first/Z"]);
+    }
+
+    #[test]
+    fn netlists_off_a_chain_fail() {
+        let (_, verilog, constraints) = AGED;
+        assert!(PathCase::new("path", verilog, constraints).is_ok());
+        let broken = [
+            // a second load on n1, an instance off the path, a load on the output, an open input
+            verilog.replace(".B(side)", ".B(n1)"),
+            verilog.replace("endmodule", "  wire spare_out;\n  sky130_fd_sc_hd__inv_1 spare (.A(side), .Y(spare_out));\nendmodule"),
+            verilog.replace(".C(side)", ".C(out)"),
+            verilog.replace("input side;", "input side;\n  input free;").replace("side, out", "side, free, out"),
+            verilog.replace(".Z(n1)", ".Z(n9)"),
+            verilog.replace("(.A(in), .TE_B(te_b), .Z(n1))", "(.A(in) .TE_B(te_b), .Z(n1))"),
+            verilog.replace("endmodule", ""),
+            verilog.replace("wire n2;", "wire n2;\n  wire n1;"),
+            verilog.replace("module path (in, te_b, side, out)", "module path (in, te_b, out)"),
+        ];
+        for text in broken {
+            assert!(PathCase::new("path", &text, constraints).is_err(), "accepted:\n{text}");
+        }
+    }
+
+    #[test]
+    fn deck_ramp_is_full_swing_over_slew_by_0_6() {
+        let (name, verilog, constraints) = FRESH;
+        let path = PathCase::new(name, verilog, &constraints.replace("0.1 [get_ports in]", "0.3 [get_ports in]")).unwrap();
+        let deck = path_deck(&tt(), &path, &fresh_cells(), Path::new("models.spice")).unwrap();
         assert!(deck.contains("pwl(0 0 0.5n 0 1n 1.8 "), "{deck}");
-        assert!(deck.contains("cload out 0 0.02p"));
-        assert!(deck.contains("val=0.9 rise=1 targ v(out) val=0.9 fall=1"));
+        assert!(deck.contains("val=0.9 rise=1 targ v(out) val=0.9 td=0.5n cross=1"), "{deck}");
+    }
+
+    #[test]
+    fn deck_holds_the_external_load_and_ties() {
+        let (name, verilog, constraints) = FRESH;
+        let path = PathCase::new(name, verilog, constraints).unwrap();
+        let deck = path_deck(&tt(), &path, &fresh_cells(), Path::new("models.spice")).unwrap();
+        assert!(deck.starts_with("* timed path einvn_1, nor3_1, einvn_1, ebufn_8 at tt_025C_1v80\n"), "{deck}");
+        assert!(deck.contains("xfirst in 0 0 0 vpwr vpwr n1 sky130_fd_sc_hd__einvn_1\n"), "{deck}");
+        assert!(deck.contains("xmiddle n1 0 0 0 0 vpwr vpwr n2 sky130_fd_sc_hd__nor3_1\n"), "{deck}");
+        assert!(deck.contains("xbuffer n3 0 0 0 vpwr vpwr out sky130_fd_sc_hd__ebufn_8\n"), "{deck}");
+        assert_eq!(deck.matches("cload").count(), 1);
+        assert!(deck.contains("cload out 0 0.02p\n"), "{deck}");
+
+        // a tie to 1 goes to the supply, and a cell without a connected port fails
+        let high = PathCase::new(name, verilog, &constraints.replace("set_case_analysis 0 [get_ports side]", "set_case_analysis 1 [get_ports side]")).unwrap();
+        let deck = path_deck(&tt(), &high, &fresh_cells(), Path::new("models.spice")).unwrap();
+        assert!(deck.contains("xmiddle n1 vpwr vpwr 0 0 vpwr vpwr n2 sky130_fd_sc_hd__nor3_1\n"), "{deck}");
+        let mut cells = fresh_cells();
+        cells[1] = subcircuit("sky130_fd_sc_hd__nor3_1", "A B C D VGND VNB VPB VPWR Y");
+        assert!(path_deck(&tt(), &path, &cells, Path::new("models.spice")).is_err());
     }
 }
