@@ -429,3 +429,62 @@ fn einvn_1_at_tt_against_the_second_simulation() {
     assert_eq!(report.rows.len(), 2);
     assert!(report.passed(), "{}", report.table());
 }
+
+fn einvn_results() -> scaledlib::characterise::CellResult {
+    let run = disable::DisableResult {
+        cell: EINVN.into(),
+        related_pin: "TE_B".into(),
+        output: "Z".into(),
+        timing_sense: "positive_unate".into(),
+        output_rises: true,
+        input_rises: true,
+        side: vec![("A".into(), true)],
+        grid_1: vec![0.01, 0.5],
+        grid_2: vec![0.001, 0.002],
+        slews: vec![0.01, 0.5],
+        delays: vec![0.03, 0.09],
+        fixed_slews: vec![0.17],
+        fixed_delays: vec![0.05],
+        convention: Convention::default(),
+        on_resistance_ohm: 2828.0,
+        resistor_ohm: 28280.0,
+        settled_v: 0.177,
+        vdd: 1.8,
+        deck: String::new(),
+        deck_hash: String::new(),
+        transients: 3,
+    };
+    scaledlib::characterise::CellResult {
+        cell: EINVN.into(),
+        corner: "tt_025C_1v80".into(),
+        generator: "hand-made".into(),
+        ngspice: "hand-made".into(),
+        run: "hand-made".into(),
+        function: "!A".into(),
+        three_state: Some("TE_B".into()),
+        inputs: vec!["A".into(), "TE_B".into()],
+        output: "Z".into(),
+        sweeps: Vec::new(),
+        capacitance: Vec::new(),
+        disable: vec![run],
+        ageing: None,
+    }
+}
+
+#[test]
+fn check_results_refuses_before_simulating() {
+    let testbench = root(&format!("tests/cases/disable/{EINVN}.sp"));
+    let cases: [(&str, Corner, fn(&mut scaledlib::characterise::CellResult)); 3] = [
+        ("are of tt_025C_1v80, not ss_100C_1v60", common::ss(), |_| {}),
+        ("has no three-state output", tt(), |result| result.three_state = None),
+        ("hold no disable run", tt(), |result| result.disable.clear()),
+    ];
+    for (expected, corner, change) in cases {
+        let build = common::run_dir("disable", "refusals");
+        let mut result = einvn_results();
+        change(&mut result);
+        let error = format!("{:#}", disable::check_results(&result, &corner, &build, &testbench).unwrap_err());
+        assert!(error.contains(expected), "{error}");
+        assert!(!build.exists(), "{} was written before the refusal", build.display());
+    }
+}

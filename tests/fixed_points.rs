@@ -383,3 +383,182 @@ fn missing_or_garbled_files_fail() {
     let twice = [CELL.to_string(), CELL.to_string()];
     assert!(check_fixed_points(&tt(), &lib, &build, &twice).is_err());
 }
+
+// three-state cell with a disable group
+
+fn einv_library() -> String {
+    std::fs::read_to_string(case("hand_einv.lib")).unwrap()
+}
+
+fn einv_results() -> CellResult {
+    let text = std::fs::read_to_string(case("hand_einv.json")).unwrap();
+    serde_json::from_str(&text).unwrap()
+}
+
+fn disable_rows(report: &CellReport) -> Vec<&PointRow> {
+    report.rows.iter().filter(|row| row.timing_type == "three_state_disable").collect()
+}
+
+fn disable_row<'a>(report: &'a CellReport, table: &str, slew_ns: f64, load_pf: f64) -> &'a PointRow {
+    let found: Vec<&PointRow> =
+        disable_rows(report).into_iter().filter(|row| row.table == table && row.slew_ns == slew_ns && row.load_pf == load_pf).collect();
+    assert_eq!(found.len(), 1, "{table} at {slew_ns} ns, {load_pf} pF");
+    found[0]
+}
+
+/// The disable timing group of the hand library, closing line included.
+fn disable_group_text(text: &str) -> String {
+    let start = text.rfind("            timing () {\n").unwrap();
+    let end = start + text[start..].find("\n            }\n").unwrap() + "\n            }\n".len();
+    assert!(text[start..end].contains("three_state_disable"));
+    text[start..end].to_string()
+}
+
+#[test]
+fn three_state_case_passes() {
+    let report = judge(&einv_library(), &einv_results());
+    assert!(report.passed(), "{}", report.line());
+    assert_eq!(report.rows.len(), 10);
+
+    // each run's fixed slews at the first and last load of its own edge's table
+    let rows = disable_rows(&report);
+    assert_eq!(rows.len(), 8);
+    for row in &rows {
+        let loads = if row.table == "cell_rise" { [0.002, 0.0095] } else { [0.0021, 0.0096] };
+        assert!(loads.contains(&row.load_pf), "{row:?}");
+        assert!([0.02, 0.04].contains(&row.slew_ns), "{row:?}");
+    }
+}
+
+#[test]
+fn disable_point_against_a_hand_calculation() {
+    // halfway between 40 and 80 ps, against 61.2 ps run: -1.2 ps of an allowed 5% of 61.2 ps
+    let report = judge(&einv_library(), &einv_results());
+    let point = disable_row(&report, "cell_rise", 0.04, 0.0095);
+    assert!((point.table_ns - 0.060).abs() < 1e-12);
+    assert_eq!(point.simulated_ns, 0.0612);
+    assert!((point.error_ns() + 0.0012).abs() < 1e-12);
+    assert!((point.allowed_ns() - 0.00306).abs() < 1e-12);
+
+    // 1 to Z, halfway between 25 and 21 ps, against 23.3 ps, within the 2 ps floor
+    let point = disable_row(&report, "cell_fall", 0.02, 0.0021);
+    assert!((point.table_ns - 0.023).abs() < 1e-12);
+    assert_eq!(point.allowed_ns(), 0.002);
+}
+
+#[test]
+fn disable_just_past_five_percent_fails() {
+    for (simulated, passes) in [
+        (0.060 / 1.0501, false),
+        (0.060 / 1.0499, true),
+        (0.060 / 0.9499, false),
+        (0.060 / 0.9501, true),
+    ] {
+        let mut result = einv_results();
+        result.disable[0].fixed_delays[1] = simulated;
+        let report = judge(&einv_library(), &result);
+        assert!(disable_row(&report, "cell_rise", 0.04, 0.002).allowed_ns() > 0.002);
+        assert_eq!(report.passed(), passes, "{}", report.line());
+        for load in [0.002, 0.0095] {
+            assert_eq!(disable_row(&report, "cell_rise", 0.04, load).passed(), passes, "{load} pF");
+        }
+        if !passes {
+            assert!(report.line().starts_with("FAIL hand_einv: worst fixed point TE_B three_state_disable cell_rise at 0.0400 ns"), "{}", report.line());
+        }
+    }
+}
+
+#[test]
+fn disable_table_not_flat_fails_at_the_last_load() {
+    // 50 ps instead of 40 at the last load of the middle slew
+    let text = einv_library().replacen("\"0.04, 0.04, 0.04\"", "\"0.04, 0.04, 0.05\"", 1);
+    let report = judge(&text, &einv_results());
+    assert!(!report.passed());
+    for row in disable_rows(&report) {
+        let expected = !(row.table == "cell_rise" && row.load_pf == 0.0095);
+        assert_eq!(row.passed(), expected, "{row:?}");
+    }
+    assert!((disable_row(&report, "cell_rise", 0.04, 0.0095).table_ns - 0.065).abs() < 1e-12);
+}
+
+#[test]
+fn disable_transition_must_be_the_scalar_0() {
+    let text = einv_library();
+    let scalar = "                rise_transition (\"scalar\") {\n                    values(\"0.000000000\");\n                }\n";
+    assert!(text.contains(scalar));
+    for changed in [
+        text.replace(scalar, &scalar.replace("0.000000000", "0.01")),
+        text.replace(scalar, &scalar.replace("\"scalar\"", "\"delay_template_1x1\"")),
+        text.replace(scalar, &scalar.replace("values(\"0.000000000\")", "values(\"0, 0\")")),
+        text.replace(scalar, ""),
+        text.replace(scalar, &scalar.repeat(2)),
+        text.replace("fall_transition (\"scalar\") {", "rise_transition (\"scalar\") {"),
+    ] {
+        let error = fails(&changed, &einv_results());
+        assert!(error.contains("three_state_disable"), "{error}");
+    }
+}
+
+#[test]
+fn missing_or_doubled_disable_group_fails() {
+    let text = einv_library();
+    let group = disable_group_text(&text);
+    let error = fails(&text.replace(&group, ""), &einv_results());
+    assert!(error.contains("0 timing groups"), "{error}");
+    let error = fails(&text.replace(&group, &group.repeat(2)), &einv_results());
+    assert!(error.contains("2 timing groups"), "{error}");
+
+    // the group under another sense or related pin is not the run's
+    for (from, to) in [("\"positive_unate\"", "\"negative_unate\""), ("related_pin : \"TE_B\";\n                timing_sense : \"positive", "related_pin : \"A\";\n                timing_sense : \"positive")] {
+        let moved = text.replace(&group, &group.replace(from, to));
+        assert_ne!(moved, text, "{from}");
+        fails(&moved, &einv_results());
+    }
+
+    // a group that no run accounts for
+    let mut without = einv_results();
+    without.disable.clear();
+    let error = fails(&text, &without);
+    assert!(error.contains("no sweep accounts for"), "{error}");
+}
+
+#[test]
+fn swapped_disable_tables_fail_by_value() {
+    let text = einv_library();
+    let group = disable_group_text(&text);
+    let swapped = group.replace("cell_rise (", "swap (").replace("cell_fall (", "cell_rise (").replace("swap (", "cell_fall (");
+    let report = judge(&text.replace(&group, &swapped), &einv_results());
+    assert!(!report.passed(), "{}", report.line());
+
+    // 0 to Z at 0.02 ns reads the 1 to Z table: 23 ps against 34.5 ps
+    let point = disable_row(&report, "cell_rise", 0.02, 0.0021);
+    assert!((point.table_ns - 0.023).abs() < 1e-12 && !point.passed(), "{point:?}");
+
+    // and the same with the runs' edges swapped instead
+    let mut result = einv_results();
+    for run in &mut result.disable {
+        run.output_rises = !run.output_rises;
+    }
+    assert!(!judge(&text, &result).passed());
+}
+
+#[test]
+fn garbled_disable_results_fail() {
+    let changes: [fn(&mut CellResult); 5] = [
+        |result| result.disable[0].fixed_delays[1] = f64::NAN,
+        |result| {
+            result.disable[1].fixed_delays.pop();
+        },
+        |result| {
+            result.disable[0].fixed_slews.clear();
+            result.disable[0].fixed_delays.clear();
+        },
+        |result| result.disable[1].fixed_slews[0] = f64::INFINITY,
+        |result| result.disable[1].output_rises = true,
+    ];
+    for (index, change) in changes.iter().enumerate() {
+        let mut result = einv_results();
+        change(&mut result);
+        assert!(judge_library(&einv_library(), &tt(), &[result]).is_err(), "change {index}");
+    }
+}

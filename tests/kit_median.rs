@@ -1,7 +1,7 @@
 use std::path::Path;
 
-use scaledlib::liberty::{Group, Item, Value, parse_file};
-use scaledlib::report::kit_class_errors;
+use scaledlib::liberty::{Group, Item, Value, parse_file, parse_str};
+use scaledlib::report::{ClassErrors, DISABLE_FLOOR_NS, kit_class_errors};
 
 fn kit() -> Group {
     parse_file(Path::new("tests/cases/subset/three_cells.lib")).unwrap()
@@ -103,4 +103,80 @@ fn missing_arcs_and_zero_kit_values_fail() {
     let mut zero = kit.clone();
     *values_mut(&mut zero) = vec![Value::quoted("0, 0.043"), Value::quoted("0.031, 0.062")];
     assert!(kit_class_errors(&kit, &zero).is_err());
+}
+
+// three_state_disable
+
+fn three_state(name: &str) -> String {
+    std::fs::read_to_string(Path::new("tests/cases/kit_median").join(name)).unwrap()
+}
+
+fn parsed(text: &str) -> Group {
+    parse_str(text, "hand").unwrap()
+}
+
+fn class<'a>(classes: &'a [ClassErrors], name: &str) -> &'a ClassErrors {
+    classes.iter().find(|entry| entry.class == name).unwrap_or_else(|| panic!("no class {name}"))
+}
+
+/// The disable group of a hand library's text, closing line included.
+fn disable_group_text(text: &str) -> String {
+    let start = text.rfind("            timing () {\n").unwrap();
+    let end = start + text[start..].find("\n            }\n").unwrap() + "\n            }\n".len();
+    assert!(text[start..end].contains("three_state_disable"));
+    text[start..end].to_string()
+}
+
+#[test]
+fn disable_delay_divides_by_the_kit_value_or_40_ps() {
+    assert_eq!(DISABLE_FLOOR_NS, 0.04);
+    let classes = kit_class_errors(&parsed(&three_state("ours.lib")), &parsed(&three_state("kit.lib"))).unwrap();
+    let errors = &class(&classes, "three_state_disable delay").errors_pct;
+    assert_eq!(errors.len(), 8);
+
+    // cell_rise first, then cell_fall, each row by row of the kit's table
+    // 0 to Z at 0.5 ns, 0.0025 pF: 100 ps against the kit's 110, above the floor, so 10 / 110
+    assert!((errors[2] - 100.0 * 0.010 / 0.110).abs() < 1e-9, "{errors:?}");
+    // 1 to Z at 0.01 ns, 0.0025 pF: 30 ps against 24, below the floor, so 6 / 40 and not 6 / 24
+    assert!((errors[4] - 15.0).abs() < 1e-9, "{errors:?}");
+    // 1 to Z at 0.5 ns, 0.0025 pF: -10 ps against -20, by the size of each
+    assert!((errors[6] - 25.0).abs() < 1e-9, "{errors:?}");
+
+    let want = [10.0, 9.75, 100.0 / 11.0, 100.0 * 0.012 / 0.112, 15.0, 13.75, 25.0, 23.75];
+    assert!(errors.iter().zip(want).all(|(got, want)| (got - want).abs() < 1e-9), "{errors:?}");
+    let median = class(&classes, "three_state_disable delay").median_pct();
+    assert!((median - (100.0 * 0.012 / 0.112 + 13.75) / 2.0).abs() < 1e-9, "{median}");
+}
+
+#[test]
+fn disable_group_has_no_slew_class() {
+    let classes = kit_class_errors(&parsed(&three_state("ours.lib")), &parsed(&three_state("kit.lib"))).unwrap();
+    let names: Vec<&str> = classes.iter().map(|entry| entry.class.as_str()).collect();
+    assert_eq!(names, ["three_state_enable delay", "three_state_enable slew", "three_state_disable delay"]);
+    assert_eq!(class(&classes, "three_state_enable delay").median_pct(), 0.0);
+    assert_eq!(class(&classes, "three_state_enable slew").errors_pct.len(), 8);
+}
+
+#[test]
+fn missing_kit_disable_group_or_table_fails() {
+    let ours = parsed(&three_state("ours.lib"));
+    let kit_text = three_state("kit.lib");
+    let group = disable_group_text(&kit_text);
+
+    let error = kit_class_errors(&ours, &parsed(&kit_text.replace(&group, ""))).unwrap_err();
+    assert!(format!("{error:#}").contains("no three_state_disable arc from TE_B"), "{error:#}");
+
+    let fall = group.find("                cell_fall (").unwrap();
+    let fall_end = fall + group[fall..].find("                }\n").unwrap() + "                }\n".len();
+    let without_fall = group.replace(&group[fall..fall_end], "");
+    let error = kit_class_errors(&ours, &parsed(&kit_text.replace(&group, &without_fall))).unwrap_err();
+    assert!(format!("{error:#}").contains("cell_fall is missing"), "{error:#}");
+
+    // and our own group without its 0 to Z table
+    let ours_text = three_state("ours.lib");
+    let ours_group = disable_group_text(&ours_text);
+    let rise = ours_group.find("                cell_rise (").unwrap();
+    let rise_end = rise + ours_group[rise..].find("                }\n").unwrap() + "                }\n".len();
+    let without_rise = ours_group.replace(&ours_group[rise..rise_end], "");
+    assert!(kit_class_errors(&parsed(&ours_text.replace(&ours_group, &without_rise)), &parsed(&kit_text)).is_err());
 }

@@ -3,9 +3,15 @@ use std::path::Path;
 use scaledlib::characterise::CellResult;
 use scaledlib::characterise::capacitance::PinCapacitance;
 use scaledlib::characterise::grid;
-use scaledlib::characterise::library::{cell_group, library_group, tables_of};
-use scaledlib::characterise::sweep::{StateResult, SweepResult};
-use scaledlib::liberty::{Group, Item, Table, Value, parse_file, write_library};
+use scaledlib::characterise::disable::{Convention, DisableResult};
+use scaledlib::characterise::library::{FixedPoint, cell_group, disable_table, library_group, tables_of};
+use scaledlib::characterise::sweep::{StateResult, SweepResult, three_state_index};
+use scaledlib::checks::fixed_points::judge_library;
+use scaledlib::liberty::{Group, Item, Table, Value, parse_file, parse_str, write_library};
+
+mod common;
+
+use common::tt;
 
 const KIT_1: [f64; 3] = [0.1, 0.4, 1.0];
 const KIT_2: [f64; 3] = [0.01, 0.04, 0.1];
@@ -163,4 +169,241 @@ fn every_kit_header_attribute_once_with_the_kit_value() {
     }
     assert_eq!(text.matches("capacitive_load_unit(1.0000000000, \"pf\");").count(), 1);
     assert_eq!(text.matches("capacitive_load_unit").count(), 1);
+}
+
+// three_state_disable
+
+const DISABLE_GRID_1: [f64; 2] = [0.01, 0.05];
+const DISABLE_GRID_2: [f64; 3] = [0.0025, 0.005, 0.01];
+const OWN_RISE_PF: f64 = 0.0015;
+const OWN_FALL_PF: f64 = 0.0016;
+
+/// A disable run on the lattice of [0.01, 0.05]. Each edge bends at 0.03 ns, so the writer must
+/// add that slew and no other: 0 to Z rises from 30 to 80 ps, 1 to Z falls from 25 to -11 ps.
+fn disable_run(output_rises: bool) -> DisableResult {
+    let (delays, fixed) = if output_rises {
+        (vec![0.030, 0.035, 0.040, 0.060, 0.080], 0.0365)
+    } else {
+        (vec![0.025, 0.023, 0.021, 0.005, -0.011], 0.0221)
+    };
+    DisableResult {
+        cell: "hand_einv".into(),
+        related_pin: "TE_B".into(),
+        output: "Z".into(),
+        timing_sense: "positive_unate".into(),
+        output_rises,
+        input_rises: true,
+        side: vec![("A".into(), output_rises)],
+        grid_1: DISABLE_GRID_1.to_vec(),
+        grid_2: DISABLE_GRID_2.to_vec(),
+        slews: grid::lattice(&DISABLE_GRID_1),
+        delays,
+        fixed_slews: grid::fixed_points(&DISABLE_GRID_1).to_vec(),
+        fixed_delays: vec![fixed; 2],
+        convention: Convention::default(),
+        on_resistance_ohm: 2800.0,
+        resistor_ohm: 28000.0,
+        settled_v: if output_rises { 0.17 } else { 1.63 },
+        vdd: 1.8,
+        deck: "hand-made".into(),
+        deck_hash: "hand-made".into(),
+        transients: 7,
+    }
+}
+
+#[test]
+fn disable_table_is_flat_on_the_three_state_index() {
+    for (output_rises, name, column) in [(true, "cell_rise", [0.030, 0.040, 0.080]), (false, "cell_fall", [0.025, 0.021, -0.011])] {
+        let written = disable_table(&disable_run(output_rises), OWN_RISE_PF).unwrap();
+        assert_eq!(written.name, name);
+        assert_eq!(written.timing_type, "three_state_disable");
+        assert_eq!((written.related_pin.as_str(), written.timing_sense.as_str()), ("TE_B", "positive_unate"));
+
+        // the bend's slew is added, and every load holds the slew's one delay
+        assert_eq!(written.table.index_1, [0.01, 0.03, 0.05]);
+        let index_2 = three_state_index(&DISABLE_GRID_2, OWN_RISE_PF);
+        assert_eq!(written.table.index_2, index_2);
+        let by_hand = [0.002, 0.0045, 0.0095];
+        assert!(index_2.iter().zip(by_hand).all(|(got, want)| (got - want).abs() < 1e-15), "{index_2:?}");
+        let flat: Vec<Vec<f64>> = column.iter().map(|value| vec![*value; 3]).collect();
+        assert_eq!(written.table.values, flat);
+        assert!(written.selection_ratio <= 1.0);
+    }
+}
+
+#[test]
+fn disable_fixed_point_against_a_hand_interpolation() {
+    // two thirds into the written interval 0.01 to 0.03 ns: 30 + (2/3) 10 ps against 36.5 ps run
+    let written = disable_table(&disable_run(true), OWN_RISE_PF).unwrap();
+    let slew = 0.01 + 0.04 / 3.0;
+    let loads: Vec<f64> = written.fixed.iter().map(|point| point.load_pf).collect();
+    let (first, last) = (written.table.index_2[0], written.table.index_2[2]);
+    assert_eq!(loads, [first, last, first, last]);
+    let point = &written.fixed[1];
+    assert!((point.slew_ns - slew).abs() < 1e-15);
+    assert_eq!(point.simulated_ns, 0.0365);
+    assert!((point.table_ns - (0.030 + 0.010 * 2.0 / 3.0)).abs() < 1e-12, "{point:?}");
+    assert!((point.error_ns - (0.030 + 0.010 * 2.0 / 3.0 - 0.0365)).abs() < 1e-12, "{point:?}");
+    assert_eq!(point.allowed_ns, 0.002);
+    assert!(written.fixed.iter().all(FixedPoint::passed));
+
+    // 1 to Z: 25 - (2/3) 4 ps against 22.1 ps
+    let written = disable_table(&disable_run(false), OWN_FALL_PF).unwrap();
+    assert!((written.fixed[0].table_ns - (0.025 - 0.004 * 2.0 / 3.0)).abs() < 1e-12, "{:?}", written.fixed[0]);
+    assert!(written.fixed.iter().all(FixedPoint::passed));
+}
+
+#[test]
+fn disable_table_refuses_garbled_runs() {
+    let changes: [(&str, fn(&mut DisableResult)); 5] = [
+        ("a NaN delay", |run| run.delays[2] = f64::NAN),
+        ("one delay short", |run| {
+            run.delays.pop();
+        }),
+        ("a missing fixed delay", |run| {
+            run.fixed_delays.pop();
+        }),
+        ("a NaN fixed delay", |run| run.fixed_delays[1] = f64::NAN),
+        ("one load", |run| run.grid_2.truncate(1)),
+    ];
+    for (what, change) in changes {
+        let mut run = disable_run(true);
+        change(&mut run);
+        assert!(disable_table(&run, OWN_RISE_PF).is_err(), "{what}");
+    }
+    for own_pf in [0.0, -0.0015, f64::NAN] {
+        assert!(disable_table(&disable_run(false), own_pf).is_err(), "{own_pf} pF");
+    }
+
+    // the kit's slews off the lattice: an error or a panic, never a table
+    let mut run = disable_run(true);
+    run.slews = vec![0.01, 0.02, 0.03, 0.04, 0.06];
+    let outcome = std::panic::catch_unwind(|| disable_table(&run, OWN_RISE_PF).is_ok());
+    assert!(!matches!(outcome, Ok(true)));
+}
+
+#[test]
+#[ignore = "miss: disable_table accepts a run with no fixed slews (fixed_slews and fixed_delays both empty) and writes the table with 0 fixed points, so it is never judged; the fixed-point check refuses the same run"]
+fn disable_run_without_fixed_points_is_refused() {
+    let mut run = disable_run(true);
+    run.fixed_slews.clear();
+    run.fixed_delays.clear();
+    let outcome = disable_table(&run, OWN_RISE_PF);
+    assert!(outcome.is_err(), "written with {} fixed points", outcome.map(|t| t.fixed.len()).unwrap_or(0));
+}
+
+fn capacitance(pin: &str, rise_pf: f64, fall_pf: f64) -> PinCapacitance {
+    PinCapacitance {
+        pin: pin.into(),
+        rise_pf,
+        fall_pf,
+        rise_state: "none".into(),
+        fall_state: "none".into(),
+        deck_hash: "hand-made".into(),
+    }
+}
+
+/// An einvn-like cell: one TE_B enable sweep, 0 to Z, and both disable runs.
+fn three_state_cell() -> CellResult {
+    let mut enable = sweep(true);
+    enable.related_pin = "TE_B".into();
+    enable.output = "Z".into();
+    enable.timing_type = "three_state_enable".into();
+    CellResult {
+        cell: "hand_einv".into(),
+        corner: "tt_025C_1v80".into(),
+        generator: "hand-made".into(),
+        ngspice: "hand-made".into(),
+        run: "hand-made".into(),
+        function: "!A".into(),
+        three_state: Some("TE_B".into()),
+        inputs: vec!["A".into(), "TE_B".into()],
+        output: "Z".into(),
+        sweeps: vec![enable],
+        capacitance: vec![
+            capacitance("A", 0.0021, 0.0020),
+            capacitance("TE_B", 0.0030, 0.0029),
+            capacitance("Z", OWN_RISE_PF, OWN_FALL_PF),
+        ],
+        disable: vec![disable_run(true), disable_run(false)],
+        ageing: None,
+    }
+}
+
+// ten significant digits in the text
+fn near(got: &[f64], want: &[f64]) -> bool {
+    got.len() == want.len() && got.iter().zip(want).all(|(a, b)| (a - b).abs() <= 1e-12)
+}
+
+fn kinds(group: &Group) -> Vec<&str> {
+    group
+        .items
+        .iter()
+        .filter_map(|item| match item {
+            Item::Group(group) => Some(group.kind.as_str()),
+            _ => None,
+        })
+        .collect()
+}
+
+fn disable_group(pin: &Group) -> &Group {
+    let found: Vec<&Group> =
+        pin.groups("timing").filter(|timing| timing.attr("timing_type").is_some_and(|v| v.text == "three_state_disable")).collect();
+    assert_eq!(found.len(), 1);
+    found[0]
+}
+
+#[test]
+fn three_state_cell_holds_a_disable_group_with_scalar_transitions() {
+    let written = cell_group(&three_state_cell(), 2.5).unwrap();
+    let output = written.group.group("pin", "Z").unwrap();
+    assert_eq!(output.groups("timing").count(), 2);
+    let timing = disable_group(output);
+    assert_eq!(kinds(timing), ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]);
+    assert_eq!(timing.attr("related_pin").unwrap().text, "TE_B");
+    assert_eq!(timing.attr("timing_sense").unwrap().text, "positive_unate");
+
+    // each edge at its own run and its own capacitance
+    let rise = table(timing, "cell_rise");
+    let fall = table(timing, "cell_fall");
+    assert_eq!(rise.values[0][0], 0.030);
+    assert_eq!(fall.values[0][0], 0.025);
+    assert!(near(&rise.index_2, &three_state_index(&DISABLE_GRID_2, OWN_RISE_PF)), "{:?}", rise.index_2);
+    assert!(near(&fall.index_2, &three_state_index(&DISABLE_GRID_2, OWN_FALL_PF)), "{:?}", fall.index_2);
+
+    for name in ["fall_transition", "rise_transition"] {
+        let scalar = timing.groups(name).next().unwrap();
+        assert_eq!(scalar.args.iter().map(|arg| arg.text.as_str()).collect::<Vec<_>>(), ["scalar"]);
+        assert_eq!(Table::from_group(scalar).unwrap().values, [[0.0]]);
+    }
+    assert_eq!(written.tables.iter().filter(|t| t.timing_type == "three_state_disable").count(), 2);
+
+    // the output's own capacitance is what places the index, so a cell without it is refused
+    let mut bare = three_state_cell();
+    bare.capacitance.retain(|c| c.pin != "Z");
+    assert!(cell_group(&bare, 2.5).is_err());
+}
+
+#[test]
+fn written_three_state_library_parses_again_and_passes_its_fixed_points() {
+    let result = three_state_cell();
+    let written = cell_group(&result, 2.5).unwrap();
+    let mut kit = parse_file(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header.lib")).unwrap();
+    kit.set_attr("delay_model", Value::quoted("table_lookup"));
+    let library = library_group("scaledlib_hd__hand", &kit, vec![written.group.clone()], &written.tables).unwrap();
+    let text = write_library(&library);
+
+    let parsed = parse_str(&text, "written").unwrap();
+    let output = parsed.group("cell", "hand_einv").unwrap().group("pin", "Z").unwrap();
+    let timing = disable_group(output);
+    assert_eq!(kinds(timing), ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]);
+    let rise = table(timing, "cell_rise");
+    let kept = &written.tables.iter().find(|t| t.timing_type == "three_state_disable" && t.name == "cell_rise").unwrap().table;
+    assert_eq!((&rise.index_1, &rise.values), (&kept.index_1, &kept.values));
+    assert!(near(&rise.index_2, &kept.index_2), "{:?}", rise.index_2);
+    assert_eq!(table(timing, "rise_transition").values, [[0.0]]);
+
+    let reports = judge_library(&text, &tt(), std::slice::from_ref(&result)).unwrap();
+    assert!(reports[0].passed(), "{}", reports[0].line());
+    assert_eq!(reports[0].rows.iter().filter(|row| row.timing_type == "three_state_disable").count(), 8);
 }
