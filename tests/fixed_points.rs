@@ -472,13 +472,13 @@ fn disable_just_past_five_percent_fails() {
 fn disable_table_not_flat_fails_at_the_last_load() {
     // 50 ps instead of 40 at the last load of the middle slew
     let text = einv_library().replacen("\"0.04, 0.04, 0.04\"", "\"0.04, 0.04, 0.05\"", 1);
-    let report = judge(&text, &einv_results());
-    assert!(!report.passed());
-    for row in disable_rows(&report) {
-        let expected = !(row.table == "cell_rise" && row.load_pf == 0.0095);
-        assert_eq!(row.passed(), expected, "{row:?}");
-    }
-    assert!((disable_row(&report, "cell_rise", 0.04, 0.0095).table_ns - 0.065).abs() < 1e-12);
+    assert!(fails(&text, &einv_results()).contains("not flat"));
+}
+
+#[test]
+fn disable_table_with_a_bump_at_a_middle_load_fails() {
+    let text = einv_library().replacen("\"0.04, 0.04, 0.04\"", "\"0.04, 0.05, 0.04\"", 1);
+    assert!(fails(&text, &einv_results()).contains("not flat"));
 }
 
 #[test]

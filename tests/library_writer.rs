@@ -283,7 +283,6 @@ fn disable_table_refuses_garbled_runs() {
 }
 
 #[test]
-#[ignore = "miss: disable_table accepts a run with no fixed slews (fixed_slews and fixed_delays both empty) and writes the table with 0 fixed points, so it is never judged; the fixed-point check refuses the same run"]
 fn disable_run_without_fixed_points_is_refused() {
     let mut run = disable_run(true);
     run.fixed_slews.clear();

@@ -115,11 +115,15 @@ pub fn disable_table(result: &DisableResult, own_pf: f64) -> Result<WrittenTable
     if n < 2 || result.delays.len() != n || result.delays.iter().any(|d| !d.is_finite()) {
         bail!("{} {} to {}: {} disable delays at {} slews", result.cell, result.related_pin, result.output, result.delays.len(), n);
     }
-    if result.fixed_delays.len() != result.fixed_slews.len() || result.fixed_delays.iter().any(|d| !d.is_finite()) {
+    if result.fixed_slews.is_empty() || result.fixed_delays.len() != result.fixed_slews.len() || result.fixed_delays.iter().any(|d| !d.is_finite()) {
         bail!("{} {} to {}: the disable fixed points are incomplete", result.cell, result.related_pin, result.output);
     }
     if result.grid_2.len() < 2 || !(own_pf.is_finite() && own_pf > 0.0) {
         bail!("{} {}: no load grid, or an own capacitance of {own_pf} pF", result.cell, result.output);
+    }
+
+    if let Some(missing) = result.grid_1.iter().find(|g| !result.slews.contains(g)) {
+        bail!("{} {} to {}: the kit's slew {missing} ns is not among the run's slews", result.cell, result.related_pin, result.output);
     }
 
     // two equal columns, so that only slews are picked

@@ -339,6 +339,9 @@ fn judge_disable(cell: &str, timings: &mut [Timing], disable: &[DisableResult]) 
         timing.claimed[slew_index] = true;
 
         let table = scan::table(timing.tables[delay_index].1).with_context(|| format!("the {delay_name} table of {arc}"))?;
+        if table.values.iter().any(|row| row.iter().any(|value| *value != row[0])) {
+            bail!("the {delay_name} table of {arc} is not flat along the loads, and a disable run loads no capacitor");
+        }
         let loads = [table.index_2[0], table.index_2[table.index_2.len() - 1]];
         for (slew_ns, simulated_ns) in run.fixed_slews.iter().zip(&run.fixed_delays) {
             for load_pf in loads {
