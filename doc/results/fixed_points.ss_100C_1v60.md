@@ -32,6 +32,14 @@
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.0161 | 0.09287 | 1.09248 | 1.09247 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.00231 | 0.05415 | 0.05372 | -0.78 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.09287 | 1.09399 | 1.09419 | +0.02 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.00216 | 0.05582 | 0.05559 | -0.42 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.15654 | 0.05582 | 0.05559 | -0.42 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00216 | 0.15394 | 0.15318 | -0.49 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15654 | 0.15394 | 0.15318 | -0.49 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.00204 | 0.10685 | 0.10715 | +0.28 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.15643 | 0.10685 | 0.10715 | +0.28 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.00204 | -0.63360 | -0.63660 | -0.47 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.15643 | -0.63360 | -0.63660 | -0.47 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0161 | 0.00074 | 0.14490 | 0.14532 | +0.29 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0161 | 0.06431 | 2.30867 | 2.30860 | -0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 2.8498 | 0.00074 | 0.70699 | 0.70231 | -0.66 | pass |
@@ -112,3 +120,11 @@
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 0.0161 | 0.45166 | 0.66854 | 0.66936 | +0.12 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 2.8498 | 0.01316 | 0.06864 | 0.06821 | -0.64 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 2.8498 | 0.45166 | 0.67613 | 0.68235 | +0.92 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.0161 | 0.01366 | 0.06979 | 0.06975 | -0.06 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.0161 | 0.84706 | 0.06979 | 0.06975 | -0.06 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 2.8498 | 0.01366 | 0.34815 | 0.34674 | -0.40 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 2.8498 | 0.84706 | 0.34815 | 0.34674 | -0.40 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 0.0161 | 0.01275 | 0.10217 | 0.10251 | +0.33 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 0.0161 | 0.84615 | 0.10217 | 0.10251 | +0.33 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 2.8498 | 0.01275 | -0.64057 | -0.64382 | -0.51 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 2.8498 | 0.84615 | -0.64057 | -0.64382 | -0.51 | pass |

@@ -32,6 +32,14 @@
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.0144 | 0.04773 | 0.33574 | 0.33575 | +0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.9338 | 0.00223 | 0.02624 | 0.02580 | -1.69 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.9338 | 0.04773 | 0.33664 | 0.33690 | +0.08 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0144 | 0.00210 | 0.03519 | 0.03502 | -0.48 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0144 | 0.07577 | 0.03519 | 0.03502 | -0.48 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.9338 | 0.00210 | 0.03198 | 0.03181 | -0.54 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.9338 | 0.07577 | 0.03198 | 0.03181 | -0.54 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0144 | 0.00202 | 0.07708 | 0.07726 | +0.23 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0144 | 0.07568 | 0.07708 | 0.07726 | +0.23 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.9338 | 0.00202 | -0.13943 | -0.14054 | -0.80 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.9338 | 0.07568 | -0.13943 | -0.14054 | -0.80 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0144 | 0.00069 | 0.09501 | 0.09526 | +0.26 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0144 | 0.03343 | 0.85902 | 0.85892 | -0.01 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.9338 | 0.00069 | 0.31247 | 0.30682 | -1.81 | pass |
@@ -112,3 +120,11 @@
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 0.0144 | 0.22303 | 0.20161 | 0.20246 | +0.42 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 0.9338 | 0.01289 | 0.03396 | 0.03331 | -1.92 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 0.9338 | 0.22303 | 0.20804 | 0.21030 | +1.08 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.0144 | 0.01320 | 0.04706 | 0.04705 | -0.02 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.0144 | 0.39356 | 0.04706 | 0.04705 | -0.02 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.9338 | 0.01320 | 0.14152 | 0.14032 | -0.85 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.9338 | 0.39356 | 0.14152 | 0.14032 | -0.85 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 0.0144 | 0.01255 | 0.07396 | 0.07414 | +0.24 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 0.0144 | 0.39292 | 0.07396 | 0.07414 | +0.24 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 0.9338 | 0.01255 | -0.14046 | -0.14168 | -0.87 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_fall | 0.9338 | 0.39292 | -0.14046 | -0.14168 | -0.87 | pass |
