@@ -34,7 +34,7 @@ First review
      - einvn_1 disable arcs toward a fixed 10 kOhm settle at 0.59 V and 0.50 V, delays follow R times C, and the class median error is 84%.
      - high
      - No load capacitor, a resistor of ten times the cell's own on-resistance from a DC run, a refusal when the settled level is more than 10% of VDD from its rail, and a study of 5, 10 and 20 times before the convention is fixed.
-     - tests/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8, with the second simulation on tests/cases/disable/; the disable groups in the libraries are not written yet (scaledlib:arcs:three_state_disable)
+     - tests/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8; the disable groups of einvn_1 and ebufn_8 written by `make libs` at tt_025C_1v80 and ss_100C_1v60, judged at their fixed points (`scaledlib check fixed-points`, tests/fixed_points.rs) and by the second simulation on tests/cases/disable/ (`scaledlib check disable`, doc/results/disable_second.CORNER.md); the aged corners are row 17
    * - 5
      - The "two arcs when both occur" rule writes a positive and a negative enable arc on einvn_1's TE_B.
      - medium
@@ -54,7 +54,7 @@ First review
      - The ebufn_8 swap fault would simulate ebufn_8's TE_B sweep in the fault copy, and the CI budget left out copies and model loads.
      - medium
      - ebufn_8 at tt_025C_1v80 joins the CI sample, so the fault copy only writes Liberty again. Each fault is budgeted as copy, build and check.
-     - not met yet: ebufn_8 is written by `make libs` but kept out of the CI sample by its cost (row 16), and the swap fault is not written (scaledlib:fault:ebufn8-enable-disable-swap); step times printed by .ci/run
+     - ebufn_8 at tt_025C_1v80 in the CI sample (`make sample`, [[rebuilt]] of signoff/fresh.toml) since row 16 was repaired; [[fault]] ebufn8-enable-disable-swap of signoff/fresh.toml, whose build is `make build sample-write`; wall and CPU time of every step printed by `make check`
    * - 9
      - Refinement by passes needs 3 or 4 ngspice processes per sweep, and 45% of the CPU went on loading models.
      - medium
@@ -148,12 +148,12 @@ Review of the changed parts
      - The ebufn_8 swap fault against signoff's enable items, which already stand under tool rows, turns no passing item into a failing one, and an own disable check at the first load can miss it (72.8 against 70.5 ps).
      - high
      - The fault is declared against the project's own disable and three-state table checks of ebufn_8 at tt, on TE_B to Z fall at the largest load.
-     - ebufn_8 part, not built yet (scaledlib:fault:ebufn8-enable-disable-swap)
+     - [[fault]] ebufn8-enable-disable-swap of signoff/fresh.toml, caught by `make sample-ebufn8` at the largest-load point of TE_B to Z three_state_enable cell_fall
    * - 13
      - Three-state delay and slew tables have no independent check, because the fixed points share the deck, reader and load rule with the tables and signoff's items stand under tool rows. Exchanged cell_rise and cell_fall of an enable arc would pass.
      - high
-     - A testbench per three-state cell, written in tests/cases/threestate/ and not made from the templates, simulates one grid point and one point between grid points of each delay and slew table at each corner, loaded by the same rule, within 5% or 2 ps.
-     - `scaledlib check three-state` on einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 in `make check`; the other three-state cells when built
+     - A testbench per three-state cell, written in tests/cases/threestate/ and not made from the templates, simulates one grid point, one point between grid points and the grid slew at the largest load of each delay and slew table at each corner, loaded by the same rule, within 5% or 2 ps.
+     - `scaledlib check three-state` on einvn_1 at tt_025C_1v80 and ss_100C_1v60, and on ebufn_8 at ss_100C_1v60 on lib/ and at tt_025C_1v80 on the CI sample, in `make check`; the other three-state cells when built
    * - 14
      - Nothing checks the three-state output capacitance. A factor-2 error cancels in the cell's own tables but not on a bus, where seven disabled ebufn_8 load the active driver.
      - medium
@@ -182,5 +182,10 @@ These cases broke a figure of the architecture while a part was built. The archi
    * - 16
      - ebufn_8 costs about 3.9 s of CPU per transient at tt_025C_1v80 and 7.2 s at ss_100C_1v60, not 0.495 s. Its largest load indices reach 0.39 to 0.45 pF, and the settle window after each ramp (1 ns plus 80 ns per pF, at a 1 ps step) grows to 32 to 37 ns. ebufn_8 at tt alone took 80 CPU minutes, so the CI sample of finding 8 would pass the 60-minute bound on 2 cores.
      - high
-     - None yet. ebufn_8's sweeps are split by slew rows into five processes by a count of transistors times transients, and ebufn_8 is characterised by `make libs` and checked on lib/ in `make check`, but it is not in the CI sample. A settle window scaled by the cell's drive, or a run that stops when the output has settled, is the candidate fix.
-     - tests/split.rs; `scaledlib characterise` of ebufn_8 at both corners (4796 s and 8638 s of CPU); scaledlib:cells:sky130_fd_sc_hd__ebufn_8 in signoff/pending
+     - The sweep decks set ngspice's `autostop`, so each transient ends once its delay and transition are measured, and the settle window only bounds a run that never gets there. The step is fixed at 1 ps, so the values do not change. ebufn_8 at tt_025C_1v80 joins the CI sample.
+     - `make libs` (run make-libs) wrote every earlier table of lib/ unchanged and took 988 s of CPU at tt_025C_1v80 and 2397 s at ss_100C_1v60 for all three cells, against 4796 s and 8638 s before for ebufn_8 alone; tests/split.rs
+   * - 17
+     - At ss_100C_1v60_nbti10y_sp50 a resistor of ten times einvn_1's on-resistance settles its driven 1 at 1.4398 V, 10.01% of VDD from its rail, so the refusal rule would leave einvn_1 out of the aged library. The on-resistance is taken 1% of VDD from the rail, where the aged pull-up is strongest, and at ss_100C_1v60 the margin is already only 0.06% (9.94%).
+     - medium
+     - None yet. The aged corners take no disable run, and the disable arcs there stand in signoff/pending. Taking the on-resistance as the chord over the whole 10% step, so that ten times it settles within 10% by construction, is the candidate fix, and it would change the study.
+     - `scaledlib characterise` of the CI sample at ss_100C_1v60_nbti10y_sp50 with disable runs (refused, 10.01%); scaledlib:arcs:three_state_disable in signoff/pending

@@ -188,7 +188,8 @@ fn plan_places_every_fixed_point() {
     let point = &points[1];
     assert_eq!((point.slew_ns, point.index_pf), (0.07, 0.0233));
     assert_eq!((point.delay_ns, point.transition_ns), (1.1, 1.11));
-    assert_eq!(point.stimulus, Stimulus { bench: 0, slew_ns: 0.07, load_pf: 0.0233 - 0.0016 });
+    // 5 ns plus 3 times 2.21 ns expected is longer than 5 ns plus 80 ns/pF of 21.7 fF, so the load rule stands
+    assert_eq!(point.stimulus, Stimulus::loaded(0, 0.07, 0.0233 - 0.0016));
     let point = &points[14];
     assert_eq!((point.slew_ns, point.index_pf), (0.63, 0.0047));
     assert_eq!((point.delay_ns, point.transition_ns), (12.2, 12.21));
@@ -361,7 +362,7 @@ fn measured_result() -> CellResult {
         let fixed_2 = grid::fixed_points(&planned.grid_2).to_vec();
         for slew_ns in &fixed_1 {
             for index_pf in &fixed_2 {
-                stimuli.push(Stimulus { bench: bench_index, slew_ns: *slew_ns, load_pf: index_pf - own_pf });
+                stimuli.push(Stimulus::loaded(bench_index, *slew_ns, index_pf - own_pf));
             }
         }
         sweeps.push(SweepResult {

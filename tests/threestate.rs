@@ -47,11 +47,7 @@ fn row(table: &str, library_ns: f64, spice_ns: f64) -> Row {
             index_pf: 0.01,
             external_pf: 0.0084,
             library_ns,
-            stimulus: Stimulus {
-                bench: 0,
-                slew_ns: 0.2,
-                load_pf: 0.0084,
-            },
+            stimulus: Stimulus::loaded(0, 0.2, 0.0084),
         },
         spice_ns,
     }
@@ -248,7 +244,6 @@ fn garbled_or_missing_library_input_fails() {
         ("missing slew derate", text.replace("slew_derate_from_library : 1.0000000000;", "")),
         ("missing threshold", text.replace("input_threshold_pct_rise : 50.000000000;", "")),
         ("slew thresholds reversed", text.replace("slew_upper_threshold_pct_rise : 80.00000000", "slew_upper_threshold_pct_rise : 15.0")),
-        ("disable arc", text.replace("three_state_enable", "three_state_disable")),
         ("arc twice", text.replace("related_pin : \"TE_B\"", "related_pin : \"A\"").replace("three_state_enable", "combinational")),
         ("half", text[..text.len() / 2].to_string()),
         ("empty", String::new()),
@@ -257,6 +252,19 @@ fn garbled_or_missing_library_input_fails() {
         assert!(read_library(text, &tt(), CELL).is_err(), "{what} accepted");
     }
     assert!(read_library(&liberty(), &ss(), CELL).is_err(), "another corner accepted");
+}
+
+#[test]
+fn disable_group_is_counted_and_left_to_the_disable_check() {
+    let text = liberty().replace("three_state_enable", "three_state_disable");
+    let library = read_library(&text, &tt(), CELL).unwrap();
+    assert_eq!(library.disable_groups, 1);
+    assert!(library.tables.iter().all(|table| table.timing_type == "combinational"));
+    assert_eq!(read_library(&liberty(), &tt(), CELL).unwrap().disable_groups, 0);
+
+    // the testbench's enable benches then have no table
+    let testbench = read_testbench(&std::fs::read_to_string(einvn_1_testbench()).unwrap()).unwrap();
+    assert!(plan(&library, &testbench).is_err());
 }
 
 #[test]
@@ -308,7 +316,9 @@ fn plan_loads_each_edge_with_its_own_capacitance() {
     assert_eq!(points[0].library_ns, 0.026);
     assert!((points[0].external_pf - 0.0024).abs() < 1e-15);
     assert!((points[1].library_ns - 0.0455).abs() < 1e-12);
-    assert!((points[2].external_pf - 0.0025).abs() < 1e-15, "{:?}", points[2]);
+    assert_eq!(points[2].place, "largest load");
+    assert_eq!((points[2].slew_ns, points[2].index_pf), (0.05, 0.03));
+    assert!((points[3].external_pf - 0.0025).abs() < 1e-15, "{:?}", points[3]);
 }
 
 #[test]
@@ -482,10 +492,10 @@ fn measurement_on_a_ramp_into_rc() {
     let resistor = 10e3;
     // short and long ramps against 100 ps and 200 ps, on both edges
     let stimuli = [
-        Stimulus { bench: 0, slew_ns: 0.024, load_pf: 0.01 },
-        Stimulus { bench: 1, slew_ns: 0.6, load_pf: 0.01 },
-        Stimulus { bench: 0, slew_ns: 0.6, load_pf: 0.02 },
-        Stimulus { bench: 1, slew_ns: 0.024, load_pf: 0.02 },
+        Stimulus::loaded(0, 0.024, 0.01),
+        Stimulus::loaded(1, 0.6, 0.01),
+        Stimulus::loaded(0, 0.6, 0.02),
+        Stimulus::loaded(1, 0.024, 0.02),
     ];
     let measured = measure(&tt(), &standard_thresholds(), "", &testbench, &stimuli, &run_dir("rc_ramp"), "rc_ramp").unwrap();
 
@@ -511,4 +521,17 @@ fn einvn_1_against_the_committed_library_at_tt() {
         assert!(row.spice_ns.is_finite() && row.point.external_pf > 0.0);
     }
     assert!(report.passed(), "{}", report.table());
+}
+
+#[test]
+fn settle_window_follows_the_load_and_the_expected_edge() {
+    // 5 ns plus 80 ns per pF: 0.85 pF gives 73 ns
+    let loaded = Stimulus::loaded(0, 0.1, 0.85);
+    assert!((loaded.window_ns - 73.0).abs() < 1e-9);
+    // 3 times (2 + 4) ns expected cuts it to 23 ns, in either sign of the delay
+    assert!((loaded.clone().expecting(2.0, 4.0).window_ns - 23.0).abs() < 1e-9);
+    assert!((loaded.clone().expecting(-2.0, 4.0).window_ns - 23.0).abs() < 1e-9);
+    // a longer or unknown expectation leaves the load rule
+    assert_eq!(loaded.clone().expecting(30.0, 40.0), loaded);
+    assert_eq!(loaded.clone().expecting(f64::NAN, 4.0), loaded);
 }

@@ -184,11 +184,8 @@ pub fn plan(result: &CellResult, testbench: &Testbench) -> Result<Vec<FixedPoint
                     index_pf: *index_pf,
                     delay_ns: state.fixed_delay[i][j],
                     transition_ns: state.fixed_transition[i][j],
-                    stimulus: Stimulus {
-                        bench: *bench,
-                        slew_ns: *slew_ns,
-                        load_pf: external_pf,
-                    },
+                    stimulus: Stimulus::loaded(*bench, *slew_ns, external_pf)
+                        .expecting(state.fixed_delay[i][j], state.fixed_transition[i][j]),
                 });
             }
         }

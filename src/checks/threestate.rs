@@ -11,9 +11,10 @@ use crate::sim::runner::run_deck;
 const BOUND_PCT: f64 = 5.0;
 const BOUND_NS: f64 = 0.002;
 
-// every ramp starts here, and the output gets this long after the ramp to settle
+// every ramp starts here, and the output gets at least this long after the ramp to settle
 const START_NS: f64 = 0.1;
 const WINDOW_NS: f64 = 5.0;
+const WINDOW_NS_PER_PF: f64 = 80.0;
 
 // the output must start and end within this share of VDD of its rails
 const RAIL_SHARE: f64 = 0.1;
@@ -132,6 +133,26 @@ pub struct Stimulus {
     pub bench: usize,
     pub slew_ns: f64,
     pub load_pf: f64,
+    /// time after the ramp for the output to reach its rail
+    pub window_ns: f64,
+}
+
+impl Stimulus {
+    /// A point whose window grows with its load, long enough for the weakest cell at ss.
+    pub fn loaded(bench: usize, slew_ns: f64, load_pf: f64) -> Stimulus {
+        Stimulus { bench, slew_ns, load_pf, window_ns: WINDOW_NS + WINDOW_NS_PER_PF * load_pf }
+    }
+
+    /// The window cut to three times the expected delay plus slew, where that is shorter. An
+    /// output that has not reached its rail by then fails the run, so a low guess cannot pass.
+    pub fn expecting(self, delay_ns: f64, transition_ns: f64) -> Stimulus {
+        let expected = WINDOW_NS + 3.0 * (delay_ns.abs() + transition_ns.abs());
+        if expected.is_finite() && expected < self.window_ns {
+            Stimulus { window_ns: expected, ..self }
+        } else {
+            self
+        }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -564,6 +585,12 @@ pub fn plan(library: &CellTables, testbench: &Testbench) -> Result<Vec<Point>> {
 
         // the index is the whole net, so the output's own capacitance of this edge comes off
         let own_pf = library.capacitance_pf(table.edge);
+        let partner = |prefix: &str| {
+            library.tables.iter().find(|other| {
+                other.related_pin == table.related_pin && other.timing_type == table.timing_type && other.edge == table.edge && other.name.starts_with(prefix)
+            })
+        };
+        let (delay, transition) = (partner("cell_"), partner(match table.edge { Edge::Rise => "rise_", Edge::Fall => "fall_" }));
         for ((slew_ns, index_pf), place) in table_points(&table.table)?.into_iter().zip(["grid", "between", "largest load"]) {
             let external_pf = index_pf - own_pf;
             if external_pf < 0.0 {
@@ -580,10 +607,10 @@ pub fn plan(library: &CellTables, testbench: &Testbench) -> Result<Vec<Point>> {
                 index_pf,
                 external_pf,
                 library_ns: table.table.interpolate(slew_ns, index_pf),
-                stimulus: Stimulus {
-                    bench: *bench,
-                    slew_ns,
-                    load_pf: external_pf,
+                stimulus: match (delay, transition) {
+                    (Some(delay), Some(transition)) => Stimulus::loaded(*bench, slew_ns, external_pf)
+                        .expecting(delay.table.interpolate(slew_ns, index_pf), transition.table.interpolate(slew_ns, index_pf)),
+                    _ => Stimulus::loaded(*bench, slew_ns, external_pf),
                 },
             });
         }
@@ -746,7 +773,10 @@ fn deck(corner: &Corner, thresholds: &Thresholds, setup: &str, testbench: &Testb
             Edge::Fall => (vdd, 0.0),
         };
         let end_ns = START_NS + ramp_ns;
-        let stop_ns = end_ns + WINDOW_NS;
+        if !(stimulus.window_ns >= WINDOW_NS) {
+            bail!("point {index} has a settle window of {} ns", stimulus.window_ns);
+        }
+        let stop_ns = end_ns + stimulus.window_ns;
         let (first, second) = match bench.output_edge {
             Edge::Rise => (output.slew_lower_pct, output.slew_upper_pct),
             Edge::Fall => (output.slew_upper_pct, output.slew_lower_pct),
@@ -804,11 +834,7 @@ mod tests {
             fall: edge,
         };
         let testbench = read_testbench("*@ bench en TE_B Z three_state_enable fall rise\nven en_in 0 pwl(0 {vdd} 1n {vdd})\ncen en_out 0 1f\n").unwrap();
-        let stimuli = [Stimulus {
-            bench: 0,
-            slew_ns: 0.3,
-            load_pf: 0.002,
-        }];
+        let stimuli = [Stimulus::loaded(0, 0.3, 0.002)];
         let deck = deck(&corner, &thresholds, "", &testbench, &stimuli, "einvn_1").unwrap();
         assert!(deck.contains("alter @ven[pwl] = [ 0 1.8 0.1n 1.8 0.600000000n 0 ]"), "{deck}");
         assert!(deck.contains("alter cen = 2e-15"), "{deck}");

@@ -2,17 +2,18 @@
 
 scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
 
-This part characterises sky130_fd_sc_hd__einvn_1, sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__ebufn_8 at tt_025C_1v80 and ss_100C_1v60, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The other cells of the set, the ff corner, the other two aged corners, ebufn_8's ageing, the disable timing groups and the pin rename and merge edits are listed as open items in signoff/pending.
+This part characterises sky130_fd_sc_hd__einvn_1, sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__ebufn_8 at tt_025C_1v80 and ss_100C_1v60, with the combinational, three_state_enable and three_state_disable arcs, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The other cells of the set, the ff corner, the other two aged corners, ebufn_8's ageing, the disable arcs at the aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib |
-| `make libs` | `make run`, then the median error of each fresh corner against the kit per arc class into doc/results/ |
+| `make libs` | `make run`, then for each fresh corner the median error against the kit per arc class and the second simulation of the disable delay into doc/results/ |
 | `make bench` | the parse benchmark against OpenSTA's read_liberty; it reports and gates nothing |
 | `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
 | `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
+| `make sample-ebufn8` | the three-state, fixed-point and disable checks of the CI sample's ebufn_8 at tt_025C_1v80, the own test that the planted swap fault must fail |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
 | `make check` | the tests: cargo test, the round trip of every kit corner, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks, and `signoff run` on signoff/fresh.toml and signoff/aged.toml |
 
@@ -31,7 +32,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib kit-median --corner NAME --lib LIB` | Liberty, the kit's Liberty | the median error against the kit per arc class, as markdown |
 | `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
-| `scaledlib check fixed-points\|three-state\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|disable\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
 `run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model.
 
@@ -49,13 +50,16 @@ signoff/aged.toml simulates the aged libraries on the netlist writer's subcircui
 
 The figures of the faults come from `signoff run signoff/aged.toml` on this machine, whose fault item passed all three in 192 s. Each miss is against the 0.5% bound of the aged reference.
 
+signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most.
+
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
 
 | check | compared with | bound |
 |---|---|---|
-| fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values | 5% or 2 ps |
-| three-state | each delay and slew table of a three-state output at one grid point and one point between grid points, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
-| path | OpenSTA's arrival through einvn_1, nor3_1 and einvn_1 (tests/cases/paths/) against ngspice at transistor level | 10% |
+| fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
+| three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
+| disable | the disable delay of each edge at the smallest slew, against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform | 5% or 2 ps |
+| path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
 | capacitance | an input pin, and a three-state output with its driver off, charged through a known resistor at every given input state, the largest per edge | 10% |
 | aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
 | aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
@@ -122,7 +126,7 @@ Thresholds, slew derate, units and operating conditions are read from the kit's 
 
 The load index is the total capacitance of the output net, as OpenSTA computes it and as in the kit's tables. OpenSTA adds an output pin's own `capacitance` to that total, and a three-state output (einvn_1 Z) must carry its capacitance with the driver off. Such an output is loaded with an external capacitor, and its index is that capacitor plus its own measured capacitance of that edge. The external loads are the kit's index less the kit's first index plus 0.5 fF, so the smallest is 0.5 fF, as in the kit, and no load goes negative where the measured capacitance exceeds the kit's first index (ebufn_8 at tt: 12.73 fF against 10.25 fF). The lattice is built on the external loads. Outputs without a capacitance are loaded with the index itself. signoff loads Z with the bare index, which is why its einvn_1 delay and slew items stand in signoff/pending as tool rows, with the three-state, fixed-point and timed-path checks standing in.
 
-Every transient uses `method=gear` and a maximum time step of 1 ps. Leakage and internal power are not characterised, so the libraries hold no power tables.
+Every transient uses `method=gear` and a maximum time step of 1 ps. The sweep decks set `autostop`, so each transient ends once its delay and transition are measured, and the settle window after the ramp (1 ns plus 80 ns per pF) only bounds a run that never gets there. The values are the same as with the whole window, because the step does not depend on the stop time, and `make libs` with autostop wrote every earlier table of lib/ unchanged. Leakage and internal power are not characterised, so the libraries hold no power tables.
 
 ### Disable arcs
 
@@ -139,7 +143,18 @@ The convention was fixed by a study on einvn_1 and ebufn_8 at tt_025C_1v80 (doc/
 | 20 R_on | 10% | 39.8% | 4.94% | |
 | 20 R_on | 20% | 39.1% | 4.94% | |
 
-The on-resistances at tt are 2828 and 8408 ohm for einvn_1 (driven 0 and 1) and 354 and 1086 ohm for ebufn_8. The same study at ss_100C_1v60 (doc/results/disable_study.ss_100C_1v60.md) would take 20 R_on and 20% (45.1% against 46.1%), and the settled level at 10 R_on is 9.94% of VDD from the rail there, so the convention fixed at tt holds at ss with little margin. No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated. A second simulation, a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform, agrees with the disable sweep within 0.35% to 1.03% for einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 at the smallest slew (the two study runs above). The two edges differ by 1.6 to 2.4 times, so a swapped edge would not pass. The disable timing groups are not yet written into the libraries (signoff/pending, scaledlib:arcs:three_state_disable).
+The on-resistances at tt are 2828 and 8408 ohm for einvn_1 (driven 0 and 1) and 354 and 1086 ohm for ebufn_8. The same study at ss_100C_1v60 (doc/results/disable_study.ss_100C_1v60.md) would take 20 R_on and 20% (45.1% against 46.1%), and the settled level at 10 R_on is 9.94% of VDD from the rail there, so the convention fixed at tt holds at ss with little margin. No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated. A second simulation, a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform, agrees with the disable sweep within 0.35% to 1.03% for einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 at the smallest slew (the two study runs above). The two edges differ by 1.6 to 2.4 times, so a swapped edge would not pass.
+
+`make libs` writes a three_state_disable group for each three-state output at the fresh corners, with related_pin, the sense opposite to the enable arc's (positive_unate for TE_B), cell_rise and cell_fall, and both transitions as a scalar 0, as in the kit. The slews of each delay table are selected from the run's lattice as for the other tables, and the delay is repeated along the load index, which is the three-state index of the kit's grid with the output's own capacitance of that edge. The resistor of every cell and corner, from the runs of `make libs` (run make-libs):
+
+| cell | corner | R_on driven 0 (ohm) | R_on driven 1 (ohm) | resistor 0 to Z (ohm) | resistor 1 to Z (ohm) | settled level furthest from its rail |
+|---|---|---|---|---|---|---|
+| einvn_1 | tt_025C_1v80 | 2828 | 8408 | 28283 | 84080 | 9.84% of VDD |
+| ebufn_8 | tt_025C_1v80 | 353.5 | 1086 | 3535 | 10859 | 9.84% of VDD |
+| einvn_1 | ss_100C_1v60 | 4626 | 11395 | 46260 | 113952 | 9.94% of VDD |
+| ebufn_8 | ss_100C_1v60 | 578.4 | 1473 | 5784 | 14726 | 9.94% of VDD |
+
+The aged corners have no disable group yet. At ss_100C_1v60_nbti10y_sp50 the same convention settles einvn_1's driven 1 at 1.4398 V, 10.01% of VDD from its rail, which the rule refuses, so the cell would be left out of the aged library. The on-resistance is measured 1% of VDD from the rail, where the device is at its strongest, so ten times it does not keep the settled level within 10% once the pull-up has weakened. This is an open item (signoff/pending, scaledlib:arcs:three_state_disable) and a finding of doc/design_review.rst.
 
 ## Ageing model
 
