@@ -50,7 +50,7 @@ signoff/aged.toml simulates the aged libraries on the netlist writer's subcircui
 
 The figures of the faults come from `signoff run signoff/aged.toml` on this machine, whose fault item passed all three in 192 s. Each miss is against the 0.5% bound of the aged reference.
 
-signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most.
+signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` on this machine the fault item passed in 359 s, and the copy's three-state check found that table 90.74% (376.4 ps) below ngspice at 0.122 ns and 0.393 pF.
 
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
 
@@ -269,26 +269,28 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs, 6 jobs on an 8-core machine that other work shared at the time), and the figures below come from that run, from `make own-checks` and from `signoff run signoff/fresh.toml` on the committed libraries. ebufn_8's sweeps were run by `scaledlib characterise` under the run name ebufn8, and `make libs` reused them by their deck hashes.
+The libraries in lib/ were written by `make libs` (run make-libs, 6 jobs on an 8-core machine that test builds shared at the time), and the figures below come from that run, from the own checks run one by one on the committed libraries and on the CI sample (run ci-sample), and from `signoff run signoff/fresh.toml` on the committed libraries.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | bound |
 |---|---|---|---|
 | worst fixed point of the written einvn_1 tables | +1.49% (A to Z rise_transition) | +1.93% (A to Z rise_transition) | 5% or 2 ps |
 | worst fixed point of the written nor3_1 tables | -2.39% (C to Y cell_fall) | -1.93% (A to Y fall_transition) | 5% or 2 ps |
-| einvn_1 tables against the hand-written testbench, worst of 16 points | -1.87%, -2.76 ps (A to Z cell_fall, between grid points) | -1.56%, -12.28 ps (A to Z cell_rise, between grid points) | 5% or 2 ps |
-| timed path einvn_1, nor3_1, einvn_1 (0.1 ns input, 10 fF), worst edge | 0.35% (fall) | 1.52% (rise) | 10% |
+| einvn_1 tables against the hand-written testbench, worst of 24 points | -1.87%, -2.76 ps (A to Z cell_fall, between grid points) | -1.56%, -12.28 ps (A to Z cell_rise, between grid points) | 5% or 2 ps |
+| timed path einvn_1, nor3_1, einvn_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.25% (rise) | 1.01% (fall) | 10% |
 | einvn_1 A capacitance against RC charging, worst edge | 0.21% (fall) | 0.24% (fall) | 10% |
 | einvn_1 Z capacitance, driver off, against RC charging, worst edge | 3.46% (fall) | 3.83% (fall) | 10% |
 | kit median of delays and slews (signoff reference, plain netlists), einvn_1, nor3_1 and ebufn_8 | 12.09% | 22.05% | 25% |
 | signoff arcs items of nor3_1 | all pass | all pass | 5% or 2 ps |
 | signoff arcs items of einvn_1 | delay and slew open under tool rows, capacitance passes | the same | 5% or 2 ps |
 | worst fixed point of the written ebufn_8 tables | +2.26%, +13.95 ps (TE_B to Z rise_transition) | +0.92%, +6.22 ps (TE_B to Z fall_transition) | 5% or 2 ps |
-| ebufn_8 tables against its three-state testbench, worst of 16 points | -2.00%, -5.34 ps (TE_B to Z cell_rise, between grid points) | -1.57%, -9.54 ps (A to Z cell_fall, between grid points) | 5% or 2 ps |
+| ebufn_8 tables against its three-state testbench, worst of 24 points | -2.00%, -5.34 ps (TE_B to Z cell_rise, between grid points, CI sample) | -1.57%, -9.54 ps (A to Z cell_fall, between grid points) | 5% or 2 ps |
+| worst fixed point of the disable tables (einvn_1 and ebufn_8, 16 points each corner) | -0.87%, -1.22 ps (ebufn_8 cell_fall at 0.934 ns) | -0.51%, -3.25 ps (ebufn_8 cell_fall at 2.85 ns) | 5% or 2 ps |
+| disable second simulation, worst of 4 edges (doc/results/disable_second.CORNER.md) | +0.88%, +0.67 ps (ebufn_8 1 to Z) | +1.03%, +1.07 ps (ebufn_8 1 to Z) | 5% or 2 ps |
 | ebufn_8 Z capacitance (driver off) and A capacitance against RC charging, worst edge | Z 0.38%, A 0.12% | Z 0.13%, A 0.14% | 10% |
 | signoff arcs items of ebufn_8 | delay and slew open under tool rows, capacitance passes | the same | 5% or 2 ps |
-| CPU time of ebufn_8 alone (run ebufn8, sweeps split in five by slew rows) | 4796 s (1304 s wall, 5 jobs) | 8638 s (1920 s wall, 5 jobs) | |
+| CPU time of `make libs`, all three cells (ngspice and scaledlib) | 988 s (200 s wall) | 2397 s (484 s wall) | |
 
-The median error against the kit is also split by arc class (doc/results/kit_median.CORNER.md, written by `make libs` with `scaledlib kit-median`). Each error is |ours - kit| / |kit| at a grid point of the kit's table, with the written table interpolated there at the same load index. signoff's reference median is the gate, and these class figures are reported beside it.
+The median error against the kit is also split by arc class (doc/results/kit_median.CORNER.md, written by `make libs` with `scaledlib kit-median`). Each error is |ours - kit| / |kit| at a grid point of the kit's table, with the written table interpolated there at the same load index, and for a disable delay |ours - kit| / max(|kit|, 40 ps), as in the convention study. signoff's reference median is the gate, and these class figures are reported beside it. signoff leaves the disable tables out of its median.
 
 | arc class | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -296,11 +298,11 @@ The median error against the kit is also split by arc class (doc/results/kit_med
 | combinational slew | 12.19% | 21.91% |
 | three_state_enable delay | 19.56% | 28.83% |
 | three_state_enable slew | 22.33% | 31.23% |
+| three_state_disable delay | 37.70% | 46.13% |
 
-The enable classes at ss_100C_1v60 lie above 25%, over einvn_1's and ebufn_8's 196 points, while the median over all classes that signoff gates is 22.05%.
-| CPU time of `make libs` (ngspice and scaledlib) | 790 s (217 s wall) | 1283 s (325 s wall) | |
+The enable classes at ss_100C_1v60 lie above 25%, over einvn_1's and ebufn_8's 196 points, while the median over all classes that signoff gates is 22.05%. The disable class follows the project's own convention, which no variant of the study brought near the kit's tables.
 
-The CPU times are higher than the 357 s and 552 s of the first run of the same sweeps because three other builds and test runs shared the machine. The fixed points of every table are listed in doc/results/, generated by `make libs`. signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the cells and the corner not built yet, and einvn_1's delay and slew items, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the same path at tt came out 19.7% slow. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 1474 s for `make check` (cargo test 366 s, the main job on nor3_1 146 s, the CI sample at both ss corners 392 s, the aged subcircuits 1 s, own checks 236 s, signoff on both configurations with the three fault copies 333 s). At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation.
+The fixed points of every table are listed in doc/results/, generated by `make libs`. signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the cells and the corner not built yet, and einvn_1's delay and slew items, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the same path at tt came out 19.7% slow. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 1474 s for `make check` (cargo test 366 s, the main job on nor3_1 146 s, the CI sample at both ss corners 392 s, the aged subcircuits 1 s, own checks 236 s, signoff on both configurations with the three fault copies 333 s). At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation.
 
 ### Aged corners
 
@@ -317,7 +319,7 @@ The aged libraries were written by the same `make libs` run (make-libs, 5 jobs),
 | timed path einvn_1, nor3_1, einvn_1 on the aged subcircuits, worst edge | 0.45% (fall) | 1.25% (rise) | 10% |
 | signoff arcs items of nor3_1, on the netlist writer's subcircuits | all pass | all pass | 5% or 2 ps |
 | signoff arcs items of einvn_1, on the typed subcircuits | delay and slew open under tool rows | the same | 5% or 2 ps |
-| CPU time of `make libs` (ngspice and scaledlib) | 886 s (229 s wall) | 1327 s (305 s wall) | |
+| CPU time of `make libs` (ngspice and scaledlib) | 429 s (103 s wall) | 1125 s (253 s wall) | |
 
 doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of every PMOS, and for every arc and edge the median and largest change of delay and transition against fresh. Its median change of einvn_1 A to Z is +7.07% (rise) and -0.24% (fall) at tt_025C_1v80_nbti10y_sp50, and +9.32% and -0.17% at ss_100C_1v60_nbti10y_sp50. nor3_1 rises slow by a median of 6.6% to 6.8% at tt and 8.5% to 8.8% at ss. The falling delay changes little on the median. At the largest input slews it shortens by up to 58 ps (einvn_1 A to Z at ss), because the weaker pull-up fights the pull-down less while the input ramps.
 
