@@ -1,0 +1,33 @@
+* sky130_fd_sc_hd__ebufn_1 disable delay testbench
+*
+* The check puts the model library, the subcircuit, .param vdd, .temp and the options ahead of
+* this text and writes the control block. For each bench it reads the small-signal impedance
+* at node <bench>_on of an enabled copy, sets r<bench> to the chosen multiple of it, ramps
+* source v<bench> and reads nodes <bench>_in and <bench>_out from the written waveforms.
+*
+*@ ports A TE_B VGND VNB VPB VPWR Z
+*
+*       name  related  output  input  output (rise is 0 to Z)
+*@ bench rise  TE_B     Z       rise   rise
+*@ bench fall  TE_B     Z       rise   fall
+
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* 0 to Z: A low holds Z low until TE_B rises, then rrise pulls it up
+vrise rise_in 0 pwl(0 0 1n 0)
+xrise low rise_in vgnd vnb vpb vpwr rise_out sky130_fd_sc_hd__ebufn_1
+rrise rise_out high 1meg
+xrise_on low low vgnd vnb vpb vpwr rise_on sky130_fd_sc_hd__ebufn_1
+irise_on rise_on 0 dc 0 ac 1
+
+* 1 to Z: A high holds Z high until TE_B rises, then rfall pulls it down
+vfall fall_in 0 pwl(0 0 1n 0)
+xfall high fall_in vgnd vnb vpb vpwr fall_out sky130_fd_sc_hd__ebufn_1
+rfall fall_out low 1meg
+xfall_on high low vgnd vnb vpb vpwr fall_on sky130_fd_sc_hd__ebufn_1
+ifall_on fall_on 0 dc 0 ac 1
