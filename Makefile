@@ -9,7 +9,7 @@ BUILD ?= build
 LIB ?= lib
 RESULTS ?= doc/results
 RUN ?= make-libs
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 AGED_CORNERS := tt_025C_1v80_nbti10y_sp50 ss_100C_1v60_nbti10y_sp50
 EINVN := sky130_fd_sc_hd__einvn_1
 SAMPLE_CORNER := ss_100C_1v60
@@ -110,23 +110,39 @@ own-checks: build netlists aged-reference sample-ebufn8
 	    $(BIN) check three-state --corner $$corner --lib $$lib --cell $(EINVN) \
 	        --netlist tests/cases/aged/$$corner/$(EINVN).sp; \
 	done
-	for corner in $(CORNERS); do \
-	    lib=lib/scaledlib_hd__$$corner.lib; \
-	    $(BIN) check path --corner $$corner --lib $$lib; \
-	    $(BIN) check three-state --corner $$corner --lib $$lib --cell sky130_fd_sc_hd__einvn_1; \
-	    $(BIN) check capacitance --corner $$corner --lib $$lib \
-	        --cell sky130_fd_sc_hd__einvn_1 --pin A --side TE_B=0; \
-	    $(BIN) check capacitance --corner $$corner --lib $$lib \
-	        --cell sky130_fd_sc_hd__einvn_1 --pin Z --side A=0,TE_B=1 --side A=1,TE_B=1; \
-	    if [ $$corner != $(SAMPLE_TT) ]; then \
-	        $(BIN) check three-state --corner $$corner --lib $$lib --cell $(EBUFN8); \
-	    fi; \
-	    $(BIN) check capacitance --corner $$corner --lib $$lib \
-	        --cell sky130_fd_sc_hd__ebufn_8 --pin A --side TE_B=0 --side TE_B=1; \
-	    $(BIN) check capacitance --corner $$corner --lib $$lib \
-	        --cell sky130_fd_sc_hd__ebufn_8 --pin Z --side A=0,TE_B=1 --side A=1,TE_B=1; \
-	done
+	$(MAKE) --no-print-directory -j$(JOBS) -O lib-checks
 	$(BIN) check pending signoff/pending
+
+# own checks of the fresh libraries in lib/, one make job each, run in parallel
+THREE_STATE := einvn_1 ebufn_8 einvp_2 ebufn_1
+CAPACITANCE := einvn_1.A einvn_1.Z ebufn_8.A ebufn_8.Z einvp_2.Z ebufn_1.Z mux2i_1.S
+SIDES_einvn_1.A := --side TE_B=0
+SIDES_einvn_1.Z := --side A=0,TE_B=1 --side A=1,TE_B=1
+SIDES_ebufn_8.A := --side TE_B=0 --side TE_B=1
+SIDES_ebufn_8.Z := --side A=0,TE_B=1 --side A=1,TE_B=1
+SIDES_einvp_2.Z := --side A=0,TE=0 --side A=1,TE=0
+SIDES_ebufn_1.Z := --side A=0,TE_B=1 --side A=1,TE_B=1
+SIDES_mux2i_1.S := --side A0=0,A1=1 --side A0=1,A1=0
+# ebufn_8 at tt is judged on the CI sample by sample-ebufn8
+LIB_CHECKS := $(filter-out three-state.ebufn_8.$(SAMPLE_TT), \
+    $(foreach corner,$(CORNERS), path.$(corner) \
+        $(foreach cell,$(THREE_STATE),three-state.$(cell).$(corner)) \
+        $(foreach pin,$(CAPACITANCE),capacitance.$(pin).$(corner))))
+.PHONY: lib-checks
+
+lib-checks: $(LIB_CHECKS)
+
+path.%: build
+	$(BIN) check path --corner $* --lib lib/scaledlib_hd__$*.lib
+
+three-state.%: build
+	$(BIN) check three-state --cell sky130_fd_sc_hd__$(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	    --lib lib/scaledlib_hd__$(word 2,$(subst ., ,$*)).lib
+
+capacitance.%: build
+	$(BIN) check capacitance --cell sky130_fd_sc_hd__$(word 1,$(subst ., ,$*)) --pin $(word 2,$(subst ., ,$*)) \
+	    --corner $(word 3,$(subst ., ,$*)) --lib lib/scaledlib_hd__$(word 3,$(subst ., ,$*)).lib \
+	    $(SIDES_$(word 1,$(subst ., ,$*)).$(word 2,$(subst ., ,$*)))
 
 signoff:
 	signoff run signoff/fresh.toml

@@ -700,7 +700,7 @@ fn run_check(check: Check) -> Result<()> {
             if states.is_empty() {
                 states.push(Vec::new());
             }
-            let dir = common.build.join("checks").join("capacitance").join(&corner.name);
+            let dir = common.build.join("checks").join("capacitance").join(&corner.name).join(&cell);
             let report = scaledlib::checks::capacitance::capacitance_by_rc(corner, &lib, &cell, &pin, &states, &dir)?;
             println!("{}", report.table());
             if !report.passed() {
