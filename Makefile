@@ -20,7 +20,7 @@ EBUFN8 := sky130_fd_sc_hd__ebufn_8
 SAMPLE_BUILD := build/sample
 KIT_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all build test roundtrip bench run libs main netlists sample sample-commit sample-write sample-ebufn8 own-checks aged-reference signoff pending check clean
+.PHONY: all build test roundtrip bench run libs main netlists sample sample-commit sample-write sample-ebufn8 own-checks aged-reference signoff histograms pending check clean
 
 all: build
 
@@ -131,6 +131,11 @@ own-checks: build netlists aged-reference sample-ebufn8
 signoff:
 	signoff run signoff/fresh.toml
 	signoff run signoff/aged.toml
+
+# error against the kit per arc class and corner, drawn from a fresh signoff run and checked against its medians
+histograms: build
+	signoff run signoff/fresh.toml
+	$(BIN) histograms --signoff build/signoff/fresh --out $(RESULTS) --run $(RUN)
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -3,6 +3,7 @@ pub mod cell;
 pub mod characterise;
 pub mod checks;
 pub mod config;
+pub mod histogram;
 pub mod lef;
 pub mod liberty;
 pub mod report;

@@ -96,6 +96,16 @@ enum Command {
         #[command(flatten)]
         common: Common,
     },
+    /// histograms of the error against the kit per arc class, from signoff's reference files, checked against its medians
+    Histograms {
+        #[arg(long, default_value = "build/signoff/fresh")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "doc/results")]
+        out: PathBuf,
+        /// name of the run, written into each file
+        #[arg(long)]
+        run: String,
+    },
     /// keep only the named cells of a Liberty file
     Subset {
         lib: PathBuf,
@@ -560,6 +570,13 @@ fn main() -> Result<()> {
             println!("| arc class | points | median error (%) |\n|---|---|---|");
             for class in &classes {
                 println!("| {} | {} | {:.2} |", class.class, class.errors_pct.len(), class.median_pct());
+            }
+        }
+        Command::Histograms { signoff, out, run } => {
+            for corner in scaledlib::histogram::write_histograms(&signoff, &out, &run)? {
+                println!("{}", corner.line());
+                println!("wrote {}", out.join(format!("histogram.{}.svg", corner.name)).display());
+                println!("wrote {}", out.join(format!("histogram.{}.md", corner.name)).display());
             }
         }
         Command::Subset { lib, cells, output } => {
