@@ -128,6 +128,11 @@ own-checks: build netlists aged-reference sample-ebufn8
 	done
 	$(BIN) check pending signoff/pending
 
+# every written library maps tests/cases/map/bus.v in Yosys
+.PHONY: map
+map: build
+	$(BIN) check map $(addprefix --lib ,$(wildcard $(LIB)/scaledlib_hd__*.lib)) --build $(BUILD)
+
 signoff:
 	signoff run signoff/fresh.toml
 	signoff run signoff/aged.toml

@@ -267,6 +267,13 @@ enum Check {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// every Liberty file maps tests/cases/map/bus.v in Yosys, with abc or with the gate map where abc refuses it
+    Map {
+        #[arg(long = "lib", required = true)]
+        libs: Vec<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// signoff/pending holds no accuracy check
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -827,6 +834,7 @@ fn run_check(check: Check) -> Result<()> {
                 bail!("arrivals differ or could not be compared on {} of {} files: {}", failed.len(), libs.len(), failed.join(", "));
             }
         }
+        Check::Map { libs, build } => scaledlib::checks::map::check_libraries(&libs, &build)?,
         Check::Pending { file } => {
             scaledlib::checks::pending::check_pending(&file)?;
             println!("{}: no accuracy check stands on the list", file.display());

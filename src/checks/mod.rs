@@ -2,6 +2,7 @@ pub mod aged;
 pub mod aged_reference;
 pub mod capacitance;
 pub mod fixed_points;
+pub mod map;
 pub mod path;
 pub mod pending;
 pub mod roundtrip;
