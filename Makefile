@@ -130,7 +130,7 @@ LIB_CHECKS := $(filter-out three-state.ebufn_8.$(SAMPLE_TT), \
         $(foreach pin,$(CAPACITANCE),capacitance.$(pin).$(corner))))
 .PHONY: lib-checks
 
-lib-checks: $(LIB_CHECKS)
+lib-checks: $(LIB_CHECKS) map
 
 path.%: build
 	$(BIN) check path --corner $* --lib lib/scaledlib_hd__$*.lib
@@ -143,6 +143,11 @@ capacitance.%: build
 	$(BIN) check capacitance --cell sky130_fd_sc_hd__$(word 1,$(subst ., ,$*)) --pin $(word 2,$(subst ., ,$*)) \
 	    --corner $(word 3,$(subst ., ,$*)) --lib lib/scaledlib_hd__$(word 3,$(subst ., ,$*)).lib \
 	    $(SIDES_$(word 1,$(subst ., ,$*)).$(word 2,$(subst ., ,$*)))
+
+# every written library maps tests/cases/map/bus.v in Yosys
+.PHONY: map
+map: build
+	$(BIN) check map $(addprefix --lib ,$(wildcard $(LIB)/scaledlib_hd__*.lib)) --build $(BUILD)
 
 signoff:
 	signoff run signoff/fresh.toml
