@@ -192,16 +192,20 @@ impl ClassErrors {
 /// convention study.
 pub const DISABLE_FLOOR_NS: f64 = crate::characterise::disable::STUDY_FLOOR_NS;
 
-fn timing_key(timing: &crate::liberty::Group) -> (String, String) {
-    let related = timing.attr("related_pin").map(|value| value.text.trim().to_string()).unwrap_or_default();
-    let kind = timing.attr("timing_type").map(|value| value.text.trim().to_string()).unwrap_or_else(|| "combinational".to_string());
-    (related, kind)
+fn timing_key(timing: &crate::liberty::Group) -> (String, String, String) {
+    let text = |name: &str| timing.attr(name).map(|value| value.text.trim().to_string());
+    let related = text("related_pin").unwrap_or_default();
+    let kind = text("timing_type").unwrap_or_else(|| "combinational".to_string());
+    let sense = text("timing_sense").unwrap_or_default();
+    (related, kind, sense)
 }
 
 /// Errors of our delay and slew tables against the kit's at the kit's own grid points, per arc
 /// class (timing type, delay or slew). Our tables are interpolated at each kit point, by the
-/// load index, which for both is the whole net's capacitance. Every timing group of ours must
-/// have its kit counterpart.
+/// load index, which for both is the whole net's capacitance. Every timing group of ours without
+/// `when` must have its kit counterpart of the same related pin, timing type and sense. Our groups
+/// with `when` are left out, because the kit has none on its timing groups and each of ours
+/// repeats one side state of a group that is compared.
 pub fn kit_class_errors(ours: &crate::liberty::Group, kit: &crate::liberty::Group) -> Result<Vec<ClassErrors>> {
     let mut classes: Vec<ClassErrors> = Vec::new();
     for cell in ours.groups("cell") {
@@ -209,13 +213,16 @@ pub fn kit_class_errors(ours: &crate::liberty::Group, kit: &crate::liberty::Grou
         let kit_cell = kit.group("cell", name).with_context(|| format!("the kit has no cell {name}"))?;
         for pin in cell.groups("pin") {
             let pin_name = pin.name().context("a pin without a name")?;
-            for timing in pin.groups("timing") {
+            for timing in pin.groups("timing").filter(|timing| timing.attr("when").is_none()) {
                 let key = timing_key(timing);
                 let kit_pin = kit_cell.group("pin", pin_name).with_context(|| format!("the kit's {name} has no pin {pin_name}"))?;
-                let kit_timing = kit_pin
-                    .groups("timing")
-                    .find(|candidate| timing_key(candidate) == key)
-                    .with_context(|| format!("the kit's {name} {pin_name} has no {} arc from {}", key.1, key.0))?;
+                let kit_timings: Vec<&crate::liberty::Group> =
+                    kit_pin.groups("timing").filter(|candidate| candidate.attr("when").is_none() && timing_key(candidate) == key).collect();
+                let kit_timing = match kit_timings.as_slice() {
+                    [one] => *one,
+                    [] => bail!("the kit's {name} {pin_name} has no {} arc from {} ({})", key.1, key.0, key.2),
+                    many => bail!("the kit's {name} {pin_name} has {} {} arcs from {} ({}), not one", many.len(), key.1, key.0, key.2),
+                };
                 // a disable arc's transitions are the scalar 0 in both, and its delays cross zero
                 let disable = key.1 == "three_state_disable";
                 let tables: &[(&str, &str)] = if disable {

@@ -41,11 +41,24 @@ fn judge(text: &str, result: &CellResult) -> CellReport {
     reports.remove(0)
 }
 
+/// A point of the group without when.
 fn row<'a>(report: &'a CellReport, table: &str, slew_ns: f64, load_pf: f64) -> &'a PointRow {
-    let found: Vec<&PointRow> =
-        report.rows.iter().filter(|row| row.table == table && row.slew_ns == slew_ns && row.load_pf == load_pf).collect();
-    assert_eq!(found.len(), 1, "{table} at {slew_ns} ns, {load_pf} pF");
+    when_row(report, None, table, slew_ns, load_pf)
+}
+
+fn when_row<'a>(report: &'a CellReport, when: Option<&str>, table: &str, slew_ns: f64, load_pf: f64) -> &'a PointRow {
+    let found: Vec<&PointRow> = report
+        .rows
+        .iter()
+        .filter(|row| row.when.as_deref() == when && row.table == table && row.slew_ns == slew_ns && row.load_pf == load_pf)
+        .collect();
+    assert_eq!(found.len(), 1, "{when:?} {table} at {slew_ns} ns, {load_pf} pF");
     found[0]
+}
+
+/// The report of the groups without when alone.
+fn defaults(report: &CellReport) -> CellReport {
+    CellReport { cell: report.cell.clone(), rows: report.rows.iter().filter(|row| row.when.is_none()).cloned().collect() }
 }
 
 /// Sets the slowest state's delay at one fixed point of a sweep, keeping the other states faster.
@@ -57,6 +70,14 @@ fn set_delay(result: &mut CellResult, sweep: usize, i: usize, j: usize, value: f
         state.fixed_delay[i][j] = 0.8 * value;
     }
     states[slowest].fixed_delay[i][j] = value;
+}
+
+fn remove_all_tables(text: &str, name: &str) -> String {
+    let mut text = text.to_string();
+    while text.contains(&format!("                {name} (")) {
+        text = remove_table(&text, name);
+    }
+    text
 }
 
 fn remove_table(text: &str, name: &str) -> String {
@@ -83,7 +104,8 @@ fn fails(text: &str, result: &CellResult) -> String {
 #[test]
 fn hand_made_case_passes() {
     let report = judge(&library(), &results());
-    assert_eq!(report.rows.len(), 16);
+    assert_eq!(report.rows.len(), 48);
+    assert_eq!(defaults(&report).rows.len(), 16);
     assert!(report.passed(), "{}", report.line());
     let worst = worst_point(&report.rows).unwrap();
     assert_eq!((worst.table.as_str(), worst.slew_ns, worst.load_pf), ("cell_fall", 0.6, 0.06));
@@ -118,7 +140,11 @@ fn slowest_state_and_its_own_slew() {
     for sweep in &mut reversed.sweeps {
         sweep.states.reverse();
     }
-    assert_eq!(judge(&library(), &reversed).rows, report.rows);
+    let again = judge(&library(), &reversed);
+    assert_eq!(defaults(&again).rows, defaults(&report).rows);
+    for row in &report.rows {
+        assert_eq!(again.rows.iter().filter(|other| *other == row).count(), 1, "{row:?}");
+    }
 }
 
 #[test]
@@ -142,7 +168,7 @@ fn just_past_five_percent_fails() {
     ] {
         let mut result = results();
         set_delay(&mut result, 0, 1, 1, simulated);
-        let report = judge(&library(), &result);
+        let report = defaults(&judge(&library(), &result));
         assert!(row(&report, "cell_rise", 0.6, 0.06).allowed_ns() > 0.002);
         assert_eq!(report.passed(), passes, "{}", report.line());
         if !passes {
@@ -162,7 +188,7 @@ fn just_past_two_ps_fails() {
     ] {
         let mut result = results();
         set_delay(&mut result, 0, 0, 0, simulated);
-        let report = judge(&library(), &result);
+        let report = defaults(&judge(&library(), &result));
         assert_eq!(row(&report, "cell_rise", 0.2, 0.02).allowed_ns(), 0.002);
         assert_eq!(report.passed(), passes, "{}", report.line());
     }
@@ -172,6 +198,8 @@ fn point(simulated_ns: f64, table_ns: f64) -> PointRow {
     PointRow {
         related_pin: "A".into(),
         timing_type: "combinational".into(),
+        timing_sense: "negative_unate".into(),
+        when: None,
         table: "cell_rise".into(),
         slew_ns: 0.2,
         load_pf: 0.02,
@@ -240,8 +268,8 @@ fn swapped_table_name_fails() {
     // and the same with the rising sweep alone, so no name is doubled
     let mut rising = results();
     rising.sweeps.retain(|sweep| sweep.output_rises);
-    let alone = remove_table(&remove_table(&library(), "cell_fall"), "fall_transition");
-    assert_eq!(judge(&alone, &rising).rows.len(), 8);
+    let alone = remove_all_tables(&remove_all_tables(&library(), "cell_fall"), "fall_transition");
+    assert_eq!(judge(&alone, &rising).rows.len(), 24);
     let error = fails(&alone.replace("rise_transition (", "fall_transition ("), &rising);
     assert!(error.contains("0 rise_transition tables"), "{error}");
     let error = fails(&alone.replace("cell_rise (", "cell_fall ("), &rising);
@@ -560,5 +588,191 @@ fn garbled_disable_results_fail() {
         let mut result = einv_results();
         change(&mut result);
         assert!(judge_library(&einv_library(), &tt(), &[result]).is_err(), "change {index}");
+    }
+}
+
+// groups with when, one per side state
+
+const FIRST_WHEN: &str = "when : \"B&!C\";";
+const SECOND_WHEN: &str = "when : \"!B&C\";";
+const FIRST_SDF: &str = "sdf_cond : \"B == 1'b1 && C == 1'b0\";";
+const SECOND_SDF: &str = "sdf_cond : \"B == 1'b0 && C == 1'b1\";";
+
+/// The timing group of the hand library whose when is `when`, closing line included.
+fn when_group_text(text: &str, when: &str) -> String {
+    let at = text.find(when).unwrap();
+    let start = text[..at].rfind("            timing () {\n").unwrap();
+    let end = at + text[at..].find("\n            }\n").unwrap() + "\n            }\n".len();
+    text[start..end].to_string()
+}
+
+#[test]
+fn each_when_group_against_its_own_state() {
+    let report = judge(&library(), &results());
+    let first = Some("B&!C");
+    let second = Some("!B&C");
+
+    // at 0.2 ns, 0.02 pF the second state is the slower, at 0.2 ns, 0.06 pF the first
+    assert_eq!(when_row(&report, first, "cell_rise", 0.2, 0.02).simulated_ns, 0.02992);
+    assert_eq!(when_row(&report, second, "cell_rise", 0.2, 0.02).simulated_ns, 0.0374);
+    assert_eq!(row(&report, "cell_rise", 0.2, 0.02).simulated_ns, 0.0374);
+    assert_eq!(when_row(&report, first, "cell_rise", 0.2, 0.06).simulated_ns, 0.08277);
+    assert_eq!(when_row(&report, second, "cell_rise", 0.2, 0.06).simulated_ns, 0.06622);
+    assert_eq!(row(&report, "cell_rise", 0.2, 0.06).simulated_ns, 0.08277);
+
+    // each state's own slew, the larger of them or not
+    assert_eq!(when_row(&report, first, "rise_transition", 0.2, 0.02).simulated_ns, 0.06566);
+    assert_eq!(when_row(&report, second, "rise_transition", 0.2, 0.02).simulated_ns, 0.05051);
+    assert_eq!(when_row(&report, second, "fall_transition", 0.6, 0.06).simulated_ns, 0.11937);
+
+    for when in [first, second] {
+        assert_eq!(report.rows.iter().filter(|row| row.when.as_deref() == when).count(), 16);
+    }
+    assert!(report.rows.iter().all(|row| row.timing_sense == "negative_unate"));
+}
+
+#[test]
+fn when_point_against_a_hand_calculation() {
+    // the first state's cell_rise a third into the last intervals:
+    // (4/9) 0.08 + (2/9) 0.15 + (2/9) 0.13 + (1/9) 0.02 = 0.9/9 ns against 0.1 ns simulated
+    let report = judge(&library(), &results());
+    let point = when_row(&report, Some("B&!C"), "cell_rise", 0.6, 0.06);
+    assert!((point.table_ns - 0.9 / 9.0).abs() < 1e-12, "{point:?}");
+    assert_eq!(point.simulated_ns, 0.1);
+    assert!(point.passed());
+}
+
+#[test]
+fn swapped_when_strings_fail_by_value() {
+    let text = library()
+        .replace(FIRST_WHEN, "swap_when")
+        .replace(SECOND_WHEN, FIRST_WHEN)
+        .replace("swap_when", SECOND_WHEN)
+        .replace(FIRST_SDF, "swap_sdf")
+        .replace(SECOND_SDF, FIRST_SDF)
+        .replace("swap_sdf", SECOND_SDF);
+    let report = judge(&text, &results());
+    assert!(!report.passed(), "{}", report.line());
+    assert!(defaults(&report).passed());
+
+    // the first state's 29.92 ps read from the second state's table, which gives 37.4 ps
+    let point = when_row(&report, Some("B&!C"), "cell_rise", 0.2, 0.02);
+    assert!((point.table_ns - 0.0374).abs() < 1e-6 && !point.passed(), "{point:?}");
+    assert!(report.line().starts_with("FAIL hand_cell: worst fixed point A combinational when "), "{}", report.line());
+}
+
+#[test]
+fn when_group_of_no_state_fails() {
+    let text = library().replace(FIRST_WHEN, "when : \"B&C\";").replace(FIRST_SDF, "sdf_cond : \"B == 1'b1 && C == 1'b1\";");
+    let error = fails(&text, &results());
+    assert!(error.contains("is no side state of the arc"), "{error}");
+}
+
+#[test]
+fn state_without_its_when_group_fails() {
+    let text = library();
+    let error = fails(&text.replace(&when_group_text(&text, SECOND_WHEN), ""), &results());
+    assert!(error.contains("side state B=0/C=1") && error.contains("has no group with when"), "{error}");
+}
+
+#[test]
+fn doubled_when_group_fails() {
+    let text = library();
+    let group = when_group_text(&text, FIRST_WHEN);
+    let error = fails(&text.replace(&group, &group.repeat(2)), &results());
+    assert!(error.contains("two groups with when"), "{error}");
+
+    // the same state written another way
+    let other = group.replace(FIRST_WHEN, "when : \"!C&B\";");
+    let error = fails(&text.replace(&group, &format!("{group}{other}")), &results());
+    assert!(error.contains("two groups with when"), "{error}");
+}
+
+#[test]
+fn when_naming_a_pin_outside_the_cell_fails() {
+    let text = library().replace(FIRST_WHEN, "when : \"B&!D\";").replace(FIRST_SDF, "sdf_cond : \"B == 1'b1 && D == 1'b0\";");
+    let error = fails(&text, &results());
+    assert!(error.contains("names D, which is not a pin of hand_cell"), "{error}");
+
+    // the sdf_cond alone naming it
+    let text = library().replace(FIRST_SDF, "sdf_cond : \"B == 1'b1 && D == 1'b0\";");
+    let error = fails(&text, &results());
+    assert!(error.contains("names D"), "{error}");
+}
+
+#[test]
+fn when_naming_the_related_or_output_pin_fails() {
+    for (when, sdf) in [("A&B&!C", "A == 1'b1 && B == 1'b1 && C == 1'b0"), ("Y&B&!C", "Y == 1'b1 && B == 1'b1 && C == 1'b0")] {
+        let text = library().replace(FIRST_WHEN, &format!("when : \"{when}\";")).replace(FIRST_SDF, &format!("sdf_cond : \"{sdf}\";"));
+        let error = fails(&text, &results());
+        assert!(error.contains("side pins are B, C"), "{error}");
+    }
+}
+
+#[test]
+fn when_of_two_states_fails() {
+    let text = library().replace(FIRST_WHEN, "when : \"B\";").replace(FIRST_SDF, "sdf_cond : \"B == 1'b1\";");
+    let error = fails(&text, &results());
+    assert!(error.contains("allows 2 side states, not one"), "{error}");
+}
+
+#[test]
+fn sdf_cond_must_hold_the_state_of_its_when() {
+    let text = library();
+    for changed in [
+        text.replace(FIRST_SDF, SECOND_SDF),
+        text.replace(FIRST_SDF, "sdf_cond : \"B == 1'b1\";"),
+        text.replace(&format!("{FIRST_SDF}\n"), ""),
+        text.replace(&format!("{FIRST_WHEN}\n"), ""),
+        text.replace(FIRST_SDF, "sdf_cond : \"B = 1'b1 && C == 1'b0\";"),
+        text.replace(FIRST_SDF, "sdf_cond : \"B == 1'b1 && C == 1'bx\";"),
+        text.replace(FIRST_SDF, "sdf_cond : \"B == 1'b1 && B == 1'b0\";"),
+        text.replace(FIRST_SDF, &format!("{FIRST_SDF}\n                {FIRST_SDF}")),
+    ] {
+        assert_ne!(changed, text);
+        fails(&changed, &results());
+    }
+}
+
+#[test]
+fn garbled_when_fails() {
+    let text = library();
+    for when in ["B&&!C", "B&!", "(B&!C", "B&!C)", "B&!C;x", "B$C", ""] {
+        let changed = text.replace(FIRST_WHEN, &format!("when : \"{when}\";"));
+        fails(&changed, &results());
+    }
+    fails(&text.replace(FIRST_WHEN, &format!("{FIRST_WHEN}\n                {FIRST_WHEN}")), &results());
+}
+
+#[test]
+fn when_group_on_an_edge_of_one_state_fails() {
+    // both sweeps keep only their first state, and the library still holds its group with when
+    let mut single = results();
+    for sweep in &mut single.sweeps {
+        sweep.states.truncate(1);
+    }
+    let text = library();
+    let without_second = text.replace(&when_group_text(&text, SECOND_WHEN), "");
+    let error = fails(&without_second, &single);
+    assert!(error.contains("that edge of the arc has one side state"), "{error}");
+
+    // with no group with when, the group without when is judged against that state alone
+    let bare = without_second.replace(&when_group_text(&without_second, FIRST_WHEN), "");
+    let report = judge(&bare, &single);
+    assert_eq!(report.rows.len(), 16);
+    assert!(report.rows.iter().all(|row| row.when.is_none()));
+    assert_eq!(row(&report, "cell_rise", 0.2, 0.02).simulated_ns, 0.02992);
+}
+
+#[test]
+fn garbled_side_states_fail() {
+    let changes: [fn(&mut CellResult); 2] = [
+        |result| result.sweeps[0].states[1].side = result.sweeps[0].states[0].side.clone(),
+        |result| result.sweeps[0].states[1].side[0].0 = "A".into(),
+    ];
+    for (index, change) in changes.iter().enumerate() {
+        let mut result = results();
+        change(&mut result);
+        assert!(judge_library(&library(), &tt(), &[result]).is_err(), "change {index}");
     }
 }

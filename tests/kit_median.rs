@@ -180,3 +180,83 @@ fn missing_kit_disable_group_or_table_fails() {
     let without_rise = ours_group.replace(&ours_group[rise..rise_end], "");
     assert!(kit_class_errors(&parsed(&ours_text.replace(&ours_group, &without_rise)), &parsed(&kit_text)).is_err());
 }
+
+// groups of both senses from one pin, and groups with when
+
+/// A timing group from S with every table at `scale` times the same values, and an optional when.
+fn sense_group(sense: &str, scale: f64, when: Option<&str>) -> String {
+    let mut text = String::from("            timing () {\n");
+    for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+        text.push_str(&format!(
+            "                {name} (\"del_2_2\") {{\n                    index_1 (\"0.01, 0.1\");\n                    index_2 (\"0.001, 0.01\");\n                    values (\"{}, {}\", \"{}, {}\");\n                }}\n",
+            0.02 * scale,
+            0.04 * scale,
+            0.03 * scale,
+            0.06 * scale
+        ));
+    }
+    text.push_str(&format!("                related_pin : \"S\";\n                timing_sense : \"{sense}\";\n"));
+    if let Some(when) = when {
+        text.push_str(&format!("                when : \"{when}\";\n"));
+    }
+    text.push_str("            }\n");
+    text
+}
+
+fn mux_library(groups: &[String]) -> Group {
+    parsed(&format!(
+        "library (\"hand\") {{\n    time_unit : \"1ns\";\n    cell (\"mux\") {{\n        pin (\"Y\") {{\n            direction : output;\n{}        }}\n    }}\n}}\n",
+        groups.concat()
+    ))
+}
+
+#[test]
+fn each_sense_is_compared_with_the_kit_group_of_that_sense() {
+    let ours = mux_library(&[sense_group("negative_unate", 1.0, None), sense_group("positive_unate", 2.0, None)]);
+    for kit in [
+        mux_library(&[sense_group("negative_unate", 1.0, None), sense_group("positive_unate", 2.0, None)]),
+        mux_library(&[sense_group("positive_unate", 2.0, None), sense_group("negative_unate", 1.0, None)]),
+    ] {
+        let classes = kit_class_errors(&ours, &kit).unwrap();
+        for class in &classes {
+            assert_eq!(class.errors_pct.len(), 16, "{}", class.class);
+            assert!(class.errors_pct.iter().all(|error| *error == 0.0), "{}: {:?}", class.class, class.errors_pct);
+        }
+    }
+
+    // the positive group against a kit whose positive group is half as slow: 100% at every point
+    let kit = mux_library(&[sense_group("positive_unate", 1.0, None), sense_group("negative_unate", 1.0, None)]);
+    let classes = kit_class_errors(&ours, &kit).unwrap();
+    let errors = &class(&classes, "combinational delay").errors_pct;
+    assert_eq!(errors.iter().filter(|error| (**error - 100.0).abs() < 1e-9).count(), 8, "{errors:?}");
+    assert_eq!(errors.iter().filter(|error| **error == 0.0).count(), 8, "{errors:?}");
+}
+
+#[test]
+fn groups_with_when_are_left_out() {
+    let kit = mux_library(&[sense_group("negative_unate", 1.0, None), sense_group("positive_unate", 2.0, None)]);
+    let ours = mux_library(&[
+        sense_group("negative_unate", 1.0, None),
+        sense_group("negative_unate", 5.0, Some("A0&!A1")),
+        sense_group("positive_unate", 2.0, None),
+        sense_group("positive_unate", 7.0, Some("!A0&A1")),
+    ]);
+    let classes = kit_class_errors(&ours, &kit).unwrap();
+    for class in &classes {
+        assert_eq!(class.errors_pct.len(), 16, "{}", class.class);
+        assert_eq!(class.median_pct(), 0.0, "{}", class.class);
+    }
+
+    // a kit group with when is no counterpart either
+    let conditional_kit = mux_library(&[sense_group("negative_unate", 1.0, Some("A0")), sense_group("positive_unate", 2.0, None)]);
+    let error = kit_class_errors(&ours, &conditional_kit).unwrap_err();
+    assert!(format!("{error:#}").contains("no combinational arc from S (negative_unate)"), "{error:#}");
+}
+
+#[test]
+fn kit_group_of_one_sense_twice_fails() {
+    let ours = mux_library(&[sense_group("negative_unate", 1.0, None)]);
+    let kit = mux_library(&[sense_group("negative_unate", 1.0, None), sense_group("negative_unate", 1.0, None)]);
+    let error = kit_class_errors(&ours, &kit).unwrap_err();
+    assert!(format!("{error:#}").contains("has 2 combinational arcs from S"), "{error:#}");
+}

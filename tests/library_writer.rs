@@ -406,3 +406,198 @@ fn written_three_state_library_parses_again_and_passes_its_fixed_points() {
     assert!(reports[0].passed(), "{}", reports[0].line());
     assert_eq!(reports[0].rows.iter().filter(|row| row.timing_type == "three_state_disable").count(), 8);
 }
+
+// an arc of two side states whose delays cross
+
+fn side(a1: bool) -> Vec<(String, bool)> {
+    vec![("A1".into(), a1), ("S".into(), false)]
+}
+
+/// Delay planes of the two states, equal along slew = 0.2 + 4 load, so each is the slower on
+/// one side of that line. The slower state has the smaller slew at the far corners.
+const PLANES: [([f64; 3], [f64; 3]); 2] = [([0.02, 0.1, 1.0], [0.05, 0.1, 2.0]), ([0.03, 0.05, 1.2], [0.03, 0.2, 1.5])];
+
+fn plane_at(plane: [f64; 3], slew: f64, load: f64) -> f64 {
+    plane[0] + plane[1] * slew + plane[2] * load
+}
+
+fn crossing_sweep(output_rises: bool) -> SweepResult {
+    let mut sweep = sweep(output_rises);
+    sweep.related_pin = "A0".into();
+    let state = sweep.states[0].clone();
+    sweep.states = PLANES
+        .iter()
+        .zip([false, true])
+        .map(|((delay, transition), a1)| StateResult {
+            side: side(a1),
+            delay: on(&sweep.lattice_1, &sweep.lattice_2, *delay),
+            transition: on(&sweep.lattice_1, &sweep.lattice_2, *transition),
+            fixed_delay: on(&sweep.fixed_1, &sweep.fixed_2, *delay),
+            fixed_transition: on(&sweep.fixed_1, &sweep.fixed_2, *transition),
+            ..state.clone()
+        })
+        .collect();
+    sweep
+}
+
+fn crossing_cell() -> CellResult {
+    CellResult {
+        cell: "hand_mux".into(),
+        corner: "tt_025C_1v80".into(),
+        generator: "hand-made".into(),
+        ngspice: "hand-made".into(),
+        run: "hand-made".into(),
+        function: "(!A0&!S) | (!A1&S)".into(),
+        three_state: None,
+        inputs: vec!["A0".into(), "A1".into(), "S".into()],
+        output: "Y".into(),
+        sweeps: vec![crossing_sweep(true), crossing_sweep(false)],
+        capacitance: vec![capacitance("A0", 0.0021, 0.0020), capacitance("A1", 0.0022, 0.0021), capacitance("S", 0.0040, 0.0039)],
+        disable: Vec::new(),
+        ageing: None,
+    }
+}
+
+#[test]
+fn crossing_states_give_the_slowest_by_default_and_each_its_own() {
+    let sweep = crossing_sweep(true);
+    let tables = tables_of(&sweep).unwrap();
+    let order: Vec<(&str, Option<Vec<(String, bool)>>)> = tables.iter().map(|t| (t.name.as_str(), t.side.clone())).collect();
+    assert_eq!(
+        order,
+        [
+            ("cell_rise", None),
+            ("rise_transition", None),
+            ("cell_rise", Some(side(false))),
+            ("rise_transition", Some(side(false))),
+            ("cell_rise", Some(side(true))),
+            ("rise_transition", Some(side(true))),
+        ]
+    );
+
+    // the group without when: at each written point the slower state's delay and that state's slew
+    let mut winners = [0, 0];
+    for (i, slew) in tables[0].table.index_1.iter().enumerate() {
+        for (j, load) in tables[0].table.index_2.iter().enumerate() {
+            let delays = PLANES.map(|(delay, _)| plane_at(delay, *slew, *load));
+            let slowest = if delays[1] > delays[0] { 1 } else { 0 };
+            winners[slowest] += 1;
+            assert!((tables[0].table.values[i][j] - delays[slowest]).abs() < 1e-12, "{slew} ns, {load} pF");
+        }
+    }
+    assert!(winners[0] > 0 && winners[1] > 0, "the states do not cross on the written grid: {winners:?}");
+    for (i, slew) in tables[1].table.index_1.iter().enumerate() {
+        for (j, load) in tables[1].table.index_2.iter().enumerate() {
+            let delays = PLANES.map(|(delay, _)| plane_at(delay, *slew, *load));
+            let slowest = if delays[1] > delays[0] { 1 } else { 0 };
+            let expected = plane_at(PLANES[slowest].1, *slew, *load);
+            assert!((tables[1].table.values[i][j] - expected).abs() < 1e-12, "{slew} ns, {load} pF");
+        }
+    }
+
+    // by hand at 1.0 ns, 0.01 pF: the first state is slower (130 ps against 92 ps), with the
+    // smaller slew (170 ps against 245 ps)
+    for (table, expected) in [(&tables[0].table, 0.13), (&tables[1].table, 0.17)] {
+        let last = table.index_1.len() - 1;
+        assert_eq!((table.index_1[last], table.index_2[0]), (1.0, 0.01));
+        assert!((table.values[last][0] - expected).abs() < 1e-12, "{}", table.values[last][0]);
+    }
+
+    // each state's tables are its own planes, on the kit's grid because planes need no more points
+    for (k, (delay, transition)) in PLANES.iter().enumerate() {
+        for (table, plane) in [(&tables[2 + 2 * k], delay), (&tables[3 + 2 * k], transition)] {
+            assert_eq!((table.table.index_1.as_slice(), table.table.index_2.as_slice()), (KIT_1.as_slice(), KIT_2.as_slice()));
+            assert_eq!(table.table.values, on(&KIT_1, &KIT_2, *plane));
+            assert!(table.fixed.iter().all(|point| point.error_ns.abs() < 1e-12), "{:?}", table.fixed);
+        }
+    }
+}
+
+#[test]
+fn slowest_state_in_either_order() {
+    let forward = tables_of(&crossing_sweep(false)).unwrap();
+    let mut reversed_sweep = crossing_sweep(false);
+    reversed_sweep.states.reverse();
+    let reversed = tables_of(&reversed_sweep).unwrap();
+    for index in 0..2 {
+        assert_eq!(forward[index].table, reversed[index].table);
+        assert_eq!(forward[index].fixed, reversed[index].fixed);
+    }
+    for (k, j) in [(2, 4), (3, 5), (4, 2), (5, 3)] {
+        assert_eq!(forward[k].side, reversed[j].side);
+        assert_eq!(forward[k].table, reversed[j].table);
+    }
+}
+
+#[test]
+fn garbled_side_states_are_refused() {
+    let changes: [(&str, fn(&mut SweepResult)); 5] = [
+        ("a NaN slew of the faster state", |sweep| sweep.states[1].transition[0][0] = f64::NAN),
+        ("a short fixed slew", |sweep| {
+            sweep.states[0].fixed_transition[1].pop();
+        }),
+        ("a state twice", |sweep| sweep.states[1].side = sweep.states[0].side.clone()),
+        ("states of different pins", |sweep| sweep.states[1].side[1].0 = "A0".into()),
+        ("a side pin that is no name", |sweep| {
+            for state in &mut sweep.states {
+                state.side[0].0 = "A 1".into();
+            }
+        }),
+    ];
+    for (what, change) in changes {
+        let mut sweep = crossing_sweep(true);
+        change(&mut sweep);
+        assert!(tables_of(&sweep).is_err(), "{what}");
+    }
+}
+
+#[test]
+fn one_group_per_side_state_with_when_and_sdf_cond() {
+    let written = cell_group(&crossing_cell(), 3.75).unwrap();
+    let output = written.group.group("pin", "Y").unwrap();
+    let timings: Vec<&Group> = output.groups("timing").collect();
+    assert_eq!(timings.len(), 3);
+    let attribute = |timing: &Group, name: &str| timing.attr(name).map(|value| value.text.clone());
+    let conditions: Vec<(Option<String>, Option<String>)> =
+        timings.iter().map(|timing| (attribute(timing, "when"), attribute(timing, "sdf_cond"))).collect();
+    assert_eq!(
+        conditions,
+        [
+            (None, None),
+            (Some("!A1&!S".into()), Some("A1 == 1'b0 && S == 1'b0".into())),
+            (Some("A1&!S".into()), Some("A1 == 1'b1 && S == 1'b0".into())),
+        ]
+    );
+    for timing in &timings {
+        assert_eq!(kinds(timing), ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]);
+        assert_eq!(attribute(timing, "related_pin").as_deref(), Some("A0"));
+        assert_eq!(attribute(timing, "timing_sense").as_deref(), Some("negative_unate"));
+    }
+
+    // the second state's own cell_fall at the kit's first corner, 30 + 5 + 12 ps
+    assert!((table(timings[2], "cell_fall").values[0][0] - (0.03 + 0.05 * 0.1 + 1.2 * 0.01)).abs() < 1e-12);
+    assert_eq!(written.tables.iter().filter(|t| t.side.is_some()).count(), 8);
+}
+
+#[test]
+fn written_conditional_library_parses_again_and_passes_its_fixed_points() {
+    let result = crossing_cell();
+    let written = cell_group(&result, 3.75).unwrap();
+    let mut kit = parse_file(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/header.lib")).unwrap();
+    kit.set_attr("delay_model", Value::quoted("table_lookup"));
+    let library = library_group("scaledlib_hd__hand", &kit, vec![written.group.clone()], &written.tables).unwrap();
+    let text = write_library(&library);
+    assert_eq!(text.matches("when : \"A1&!S\";").count(), 1);
+    assert_eq!(text.matches("sdf_cond : \"A1 == 1'b0 && S == 1'b0\";").count(), 1);
+
+    let parsed = parse_str(&text, "written").unwrap();
+    assert_eq!(parsed.group("cell", "hand_mux").unwrap().group("pin", "Y").unwrap().groups("timing").count(), 3);
+
+    let reports = judge_library(&text, &tt(), std::slice::from_ref(&result)).unwrap();
+    let report = &reports[0];
+    assert!(report.passed(), "{}", report.line());
+    assert_eq!(report.rows.len(), 48);
+    for when in [None, Some("!A1&!S"), Some("A1&!S")] {
+        assert_eq!(report.rows.iter().filter(|row| row.when.as_deref() == when).count(), 16, "{when:?}");
+    }
+}

@@ -267,6 +267,44 @@ fn disable_group_is_counted_and_left_to_the_disable_check() {
     assert!(plan(&library, &testbench).is_err());
 }
 
+/// The group of `timing` with a when and its sdf_cond, and its first cell_rise value changed.
+fn with_when(timing: &str, when: &str, sdf_cond: &str) -> String {
+    timing.replacen("0.015, 0.026", "0.999, 0.026", 1).replace(
+        "                timing_type :",
+        &format!("                when : \"{when}\";\n                sdf_cond : \"{sdf_cond}\";\n                timing_type :"),
+    )
+}
+
+#[test]
+fn when_groups_are_counted_and_only_the_default_is_judged() {
+    let plain = timing("A", "combinational");
+    let conditional = format!("{plain}{}{}", with_when(&plain, "TE_B", "TE_B == 1'b1"), with_when(&plain, "!TE_B", "TE_B == 1'b0"));
+    let text = liberty().replacen(&plain, &conditional, 1);
+    let library = read_library(&text, &tt(), CELL).unwrap();
+    let reference = read_library(&liberty(), &tt(), CELL).unwrap();
+    assert_eq!((library.when_groups, reference.when_groups), (2, 0));
+    assert_eq!(library.tables.len(), reference.tables.len());
+    for (read, expected) in library.tables.iter().zip(&reference.tables) {
+        assert_eq!(read.table, expected.table);
+    }
+    assert!(library.tables.iter().all(|table| table.table.values[0][0] != 0.999));
+
+    // the report names the count
+    let mut report = judge("tt", CELL, vec![row("cell_rise", 0.2, 0.2)]);
+    assert!(!report.table().contains("with when"));
+    report.when_groups = library.when_groups;
+    assert!(report.table().contains("\n2 timing groups with when read and not simulated here"), "{}", report.table());
+
+    // with no group without when, the arc would go unjudged
+    let alone = liberty().replacen(&plain, &with_when(&plain, "TE_B", "TE_B == 1'b1"), 1);
+    let error = read_library(&alone, &tt(), CELL).unwrap_err();
+    assert!(format!("{error:#}").contains("groups with when and none without"), "{error:#}");
+
+    // a group with two whens is garbled
+    let twice = with_when(&plain, "TE_B", "TE_B == 1'b1").replace("                when :", "                when : \"TE_B\";\n                when :");
+    assert!(read_library(&liberty().replacen(&plain, &format!("{plain}{twice}"), 1), &tt(), CELL).is_err());
+}
+
 #[test]
 fn interpolation_off_the_grid_in_the_last_interval() {
     let table = read_library(&liberty(), &tt(), CELL).unwrap().tables.remove(0).table;

@@ -1,3 +1,4 @@
+mod condition;
 mod netlist;
 mod sop;
 mod switch;
@@ -7,6 +8,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+pub use condition::{Condition, parse_condition, parse_sdf_cond, sdf_cond_text, when_text};
 pub use netlist::{
     Device, MosKind, NFET_MODEL, PFET_HVT_MODEL, PFET_MODEL, Subckt, kit_spice_path,
     parse_spice_number, read_kit_subckt, read_subckt, read_subckt_file,

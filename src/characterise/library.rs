@@ -5,7 +5,8 @@ use std::collections::BTreeMap;
 use super::CellResult;
 use super::disable::DisableResult;
 use super::grid::{self, FIXED_NS, FIXED_PCT};
-use super::sweep::{SweepResult, three_state_index};
+use super::sweep::{StateResult, SweepResult, state_label, three_state_index};
+use crate::cell::{sdf_cond_text, when_text};
 use crate::liberty::{Group, Item, Table, Value, format_number};
 
 /// A table as written, with the figures of its selection and fixed points.
@@ -15,6 +16,8 @@ pub struct WrittenTable {
     pub related_pin: String,
     pub timing_type: String,
     pub timing_sense: String,
+    /// the side state of a conditional group, None for the group of the slowest state
+    pub side: Option<Vec<(String, bool)>>,
     pub table: Table,
     pub selection_ratio: f64,
     pub fixed: Vec<FixedPoint>,
@@ -65,18 +68,65 @@ pub fn slowest(values: &[(Vec<Vec<f64>>, Vec<Vec<f64>>)]) -> Result<(Vec<Vec<f64
     Ok((delay, transition))
 }
 
-/// Selects the written grid of a sweep's delay and transition tables and judges their fixed points.
+/// Selects the written grid of a sweep's delay and transition tables and judges their fixed
+/// points: the slowest side state's first, then, where the sweep has more than one side state,
+/// each state's own.
 pub fn tables_of(sweep: &SweepResult) -> Result<Vec<WrittenTable>> {
     let lattice: Vec<_> = sweep.states.iter().map(|s| (s.delay.clone(), s.transition.clone())).collect();
     let fixed: Vec<_> = sweep.states.iter().map(|s| (s.fixed_delay.clone(), s.fixed_transition.clone())).collect();
+    for state in &sweep.states {
+        check_state(sweep, state)?;
+    }
     let (delay, transition) = slowest(&lattice)?;
     let (fixed_delay, fixed_transition) = slowest(&fixed)?;
-    let names = if sweep.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+    let mut tables = written_pair(sweep, None, [&delay, &transition], [&fixed_delay, &fixed_transition]);
 
+    if sweep.states.len() > 1 {
+        for (index, state) in sweep.states.iter().enumerate() {
+            if sweep.states[..index].iter().any(|other| other.side == state.side) {
+                bail!("{} {}: side state {} is given twice", sweep.related_pin, sweep.timing_type, state_label(&state.side));
+            }
+            if !state.side.iter().map(|(pin, _)| pin).eq(sweep.states[0].side.iter().map(|(pin, _)| pin)) {
+                bail!("{} {}: the side states name different pins", sweep.related_pin, sweep.timing_type);
+            }
+            when_text(&state.side)?;
+            tables.extend(written_pair(
+                sweep,
+                Some(state.side.clone()),
+                [&state.delay, &state.transition],
+                [&state.fixed_delay, &state.fixed_transition],
+            ));
+        }
+    }
+    Ok(tables)
+}
+
+/// Refuses a state whose lattice or fixed points are short or hold a value that is not a number.
+fn check_state(sweep: &SweepResult, state: &StateResult) -> Result<()> {
+    let label = state_label(&state.side);
+    let shapes = [
+        ("delay", &state.delay, sweep.lattice_1.len(), sweep.lattice_2.len()),
+        ("transition", &state.transition, sweep.lattice_1.len(), sweep.lattice_2.len()),
+        ("fixed delay", &state.fixed_delay, sweep.fixed_1.len(), sweep.fixed_2.len()),
+        ("fixed transition", &state.fixed_transition, sweep.fixed_1.len(), sweep.fixed_2.len()),
+    ];
+    for (what, values, rows, columns) in shapes {
+        if values.len() != rows || values.iter().any(|row| row.len() != columns) {
+            bail!("{} {}: side state {label} has no {rows} by {columns} {what}", sweep.related_pin, sweep.timing_type);
+        }
+        if values.iter().flatten().any(|value| !value.is_finite()) {
+            bail!("{} {}: side state {label} has a {what} that is not a number", sweep.related_pin, sweep.timing_type);
+        }
+    }
+    Ok(())
+}
+
+fn written_pair(sweep: &SweepResult, side: Option<Vec<(String, bool)>>, lattice: [&Vec<Vec<f64>>; 2], fixed: [&Vec<Vec<f64>>; 2]) -> Vec<WrittenTable> {
+    let names = if sweep.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+    let kept_1 = grid::kit_positions(&sweep.grid_1, &sweep.lattice_1);
+    let kept_2 = grid::kit_positions(&sweep.grid_2, &sweep.lattice_2);
     let mut tables = Vec::new();
-    for (name, values, fixed_values) in [(names[0], &delay, &fixed_delay), (names[1], &transition, &fixed_transition)] {
-        let kept_1 = grid::kit_positions(&sweep.grid_1, &sweep.lattice_1);
-        let kept_2 = grid::kit_positions(&sweep.grid_2, &sweep.lattice_2);
+    for ((name, values), fixed_values) in names.into_iter().zip(lattice).zip(fixed) {
         let (pick_1, pick_2, ratio) = grid::select(&sweep.lattice_1, &sweep.lattice_2, values, &kept_1, &kept_2);
         let table = grid::sub_table(&sweep.lattice_1, &sweep.lattice_2, values, &pick_1, &pick_2);
         let mut points = Vec::new();
@@ -99,12 +149,13 @@ pub fn tables_of(sweep: &SweepResult) -> Result<Vec<WrittenTable>> {
             related_pin: sweep.related_pin.clone(),
             timing_type: sweep.timing_type.clone(),
             timing_sense: sweep.timing_sense.clone(),
+            side: side.clone(),
             table,
             selection_ratio: ratio,
             fixed: points,
         });
     }
-    Ok(tables)
+    tables
 }
 
 /// The delay table of a disable run: slews selected from its lattice as for the other tables, and
@@ -156,6 +207,7 @@ pub fn disable_table(result: &DisableResult, own_pf: f64) -> Result<WrittenTable
         related_pin: result.related_pin.clone(),
         timing_type: "three_state_disable".to_string(),
         timing_sense: result.timing_sense.clone(),
+        side: None,
         table,
         selection_ratio: ratio,
         fixed: points,
@@ -164,8 +216,12 @@ pub fn disable_table(result: &DisableResult, own_pf: f64) -> Result<WrittenTable
 
 /// One line naming a fixed point's table, place and error.
 pub fn describe(table: &WrittenTable, point: &FixedPoint) -> String {
+    let when = match &table.side {
+        Some(side) => format!(" when {}", when_text(side).unwrap_or_else(|_| state_label(side))),
+        None => String::new(),
+    };
     format!(
-        "{} {} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:.2} ps, allowed {:.2} ps)",
+        "{} {}{when} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:.2} ps, allowed {:.2} ps)",
         table.related_pin,
         table.timing_type,
         table.name,
@@ -277,17 +333,21 @@ pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
     output.set_attr("related_ground_pin", quoted("VGND"));
     output.set_attr("related_power_pin", quoted("VPWR"));
 
-    let mut arcs: Vec<(String, String, String)> = Vec::new();
+    // one group per arc and side state, the slowest state's first
+    type Key = (String, String, String, Option<Vec<(String, bool)>>);
+    let mut arcs: Vec<Key> = Vec::new();
     for table in &tables {
-        let key = (table.related_pin.clone(), table.timing_type.clone(), table.timing_sense.clone());
+        let key = (table.related_pin.clone(), table.timing_type.clone(), table.timing_sense.clone(), table.side.clone());
         if !arcs.contains(&key) {
             arcs.push(key);
         }
     }
-    for (related, kind, sense) in &arcs {
+    for (related, kind, sense, side) in &arcs {
         let mut timing = Group::new("timing", vec![]);
-        let mut members: Vec<&WrittenTable> =
-            tables.iter().filter(|t| &t.related_pin == related && &t.timing_type == kind && &t.timing_sense == sense).collect();
+        let mut members: Vec<&WrittenTable> = tables
+            .iter()
+            .filter(|t| &t.related_pin == related && &t.timing_type == kind && &t.timing_sense == sense && &t.side == side)
+            .collect();
         let order = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"];
         members.sort_by_key(|t| order.iter().position(|n| *n == t.name));
         for table in members {
@@ -303,6 +363,10 @@ pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
         timing.set_attr("related_pin", quoted(related));
         timing.set_attr("timing_sense", quoted(sense));
         timing.set_attr("timing_type", quoted(kind));
+        if let Some(side) = side {
+            timing.set_attr("sdf_cond", quoted(&sdf_cond_text(side)?));
+            timing.set_attr("when", quoted(&when_text(side)?));
+        }
         output.push_group(timing);
     }
     cell.push_group(output);
@@ -401,6 +465,7 @@ mod tests {
             related_pin: "A".into(),
             timing_type: "combinational".into(),
             timing_sense: "negative_unate".into(),
+            side: None,
             table: Table { index_1: vec![0.0, 1.0], index_2: vec![0.0, 1.0], values: vec![vec![0.0, 1.0], vec![2.0, 3.0]] },
             selection_ratio: 0.0,
             fixed: points,

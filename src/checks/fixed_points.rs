@@ -4,7 +4,8 @@ use anyhow::{Context, Result, bail};
 
 use super::scan::{self, Level};
 use crate::characterise::disable::DisableResult;
-use crate::characterise::sweep::SweepResult;
+use crate::cell::{parse_condition, parse_sdf_cond};
+use crate::characterise::sweep::{SweepResult, state_label};
 use crate::characterise::{self, CellResult};
 use crate::config::Corner;
 
@@ -16,6 +17,9 @@ const BOUND_NS: f64 = 0.002;
 pub struct PointRow {
     pub related_pin: String,
     pub timing_type: String,
+    pub timing_sense: String,
+    /// the `when` of a conditional group, None for the group of the slowest side state
+    pub when: Option<String>,
     pub table: String,
     pub slew_ns: f64,
     pub load_pf: f64,
@@ -62,8 +66,9 @@ impl CellReport {
         let Some(worst) = worst_point(&self.rows) else {
             return format!("{verdict} {}: no fixed points", self.cell);
         };
+        let when = worst.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
         format!(
-            "{verdict} {}: worst fixed point {} {} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:+.2} ps, allowed {:.2} ps)",
+            "{verdict} {}: worst fixed point {} {}{when} {} at {:.4} ns, {:.5} pF: {:+.2}% ({:+.2} ps, allowed {:.2} ps)",
             self.cell,
             worst.related_pin,
             worst.timing_type,
@@ -140,7 +145,7 @@ pub fn judge_library(text: &str, corner: &Corner, results: &[CellResult]) -> Res
     // a cell without results must carry no table
     for (name, group) in &cells {
         if !results.iter().any(|result| &result.cell == name) {
-            let timings = timings_of(name, &scan::level(group.body)?)?;
+            let (_, timings) = timings_of(name, &scan::level(group.body)?)?;
             if let Some(timing) = timings.first() {
                 bail!(
                     "cell {name} holds timing related to {} on pin {}, and no results of {name} are checked",
@@ -175,12 +180,15 @@ struct Timing<'a> {
     related_pin: String,
     timing_type: String,
     timing_sense: String,
+    when: Option<String>,
+    sdf_cond: Option<String>,
     tables: Vec<(&'a str, &'a str)>,
     scalar: Vec<bool>,
     claimed: Vec<bool>,
 }
 
-fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
+/// The cell's pin names and its timing groups.
+fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<(Vec<String>, Vec<Timing<'a>>)> {
     let mut pins: Vec<&str> = Vec::new();
     let mut timings = Vec::new();
     for group in level.groups.iter().filter(|group| group.kind == "pin") {
@@ -199,6 +207,14 @@ fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
             let text = |name: &str| -> Result<String> {
                 Ok(scan::single(&timing_level.attributes, name, &place)?.trim_matches('"').to_string())
             };
+            let optional = |name: &str| -> Result<Option<String>> {
+                let found: Vec<&str> = timing_level.attributes.iter().filter(|(key, _)| *key == name).map(|(_, value)| *value).collect();
+                match found.as_slice() {
+                    [] => Ok(None),
+                    [value] => Ok(Some(value.trim_matches('"').trim().to_string())),
+                    _ => bail!("{place} has {name} {} times", found.len()),
+                }
+            };
             let tables: Vec<(&str, &str)> = timing_level.groups.iter().map(|table| (table.kind, table.body)).collect();
             let scalar: Vec<bool> = timing_level.groups.iter().map(|table| table.args == ["scalar"]).collect();
             if tables.is_empty() {
@@ -209,87 +225,175 @@ fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<Vec<Timing<'a>>> {
                 related_pin: text("related_pin")?,
                 timing_type: text("timing_type")?,
                 timing_sense: text("timing_sense")?,
+                when: optional("when")?,
+                sdf_cond: optional("sdf_cond")?,
                 claimed: vec![false; tables.len()],
                 scalar,
                 tables,
             });
         }
     }
-    Ok(timings)
+    let pins = pins.into_iter().map(str::to_string).collect();
+    Ok((pins, timings))
+}
+
+impl Timing<'_> {
+    fn label(&self, cell: &str) -> String {
+        let when = self.when.as_ref().map(|when| format!(" when \"{when}\"")).unwrap_or_default();
+        format!("{cell} pin {} related to {} ({}, {}){when}", self.pin, self.related_pin, self.timing_type, self.timing_sense)
+    }
+}
+
+/// A `when` must name pins of the cell, and its sdf_cond must hold the one state it allows.
+fn check_condition(cell: &str, pins: &[String], timing: &Timing) -> Result<()> {
+    let place = timing.label(cell);
+    let (when, sdf_cond) = match (&timing.when, &timing.sdf_cond) {
+        (None, None) => return Ok(()),
+        (None, Some(_)) => bail!("{place} has an sdf_cond and no when"),
+        (Some(_), None) => bail!("{place} has a when and no sdf_cond"),
+        (Some(when), Some(sdf_cond)) => (when, sdf_cond),
+    };
+    let condition = parse_condition(when).with_context(|| format!("the when of {place}"))?;
+    let levels = parse_sdf_cond(sdf_cond).with_context(|| format!("the sdf_cond of {place}"))?;
+    let named = condition.pins().into_iter().chain(levels.iter().map(|(pin, _)| pin.clone()));
+    for pin in named {
+        if !pins.contains(&pin) {
+            bail!("{place} names {pin}, which is not a pin of {cell}");
+        }
+    }
+    let sdf_pins: Vec<String> = levels.iter().map(|(pin, _)| pin.clone()).collect();
+    let allowed = condition.true_states(&sdf_pins).with_context(|| format!("the when of {place} against its sdf_cond \"{sdf_cond}\""))?;
+    if allowed != [levels] {
+        bail!("{place} has sdf_cond \"{sdf_cond}\", which is not the state its when allows");
+    }
+    Ok(())
 }
 
 fn judge_cell(cell: &str, level: &Level, sweeps: &[SweepResult], disable: &[DisableResult]) -> Result<Vec<PointRow>> {
     if sweeps.is_empty() {
         bail!("the results of {cell} hold no sweep");
     }
-    let mut timings = timings_of(cell, level)?;
+    let (pins, mut timings) = timings_of(cell, level)?;
+    for timing in &timings {
+        check_condition(cell, &pins, timing)?;
+    }
     let mut rows = judge_disable(cell, &mut timings, disable)?;
     for sweep in sweeps {
         let arc = format!(
             "{cell} pin {} related to {} ({}, {})",
             sweep.output, sweep.related_pin, sweep.timing_type, sweep.timing_sense
         );
-        let matching: Vec<usize> = (0..timings.len())
-            .filter(|&index| {
-                let timing = &timings[index];
-                timing.pin == sweep.output
-                    && timing.related_pin == sweep.related_pin
-                    && timing.timing_type == sweep.timing_type
-                    && timing.timing_sense == sweep.timing_sense
-            })
-            .collect();
-        let [found] = matching.as_slice() else {
-            bail!("the library has {} timing groups of {arc}, not one", matching.len());
-        };
-        let timing = &mut timings[*found];
-
-        let (delay, slew) = simulated(sweep).with_context(|| format!("the results of {arc}"))?;
         let (delay_name, slew_name) = if sweep.output_rises {
             ("cell_rise", "rise_transition")
         } else {
             ("cell_fall", "fall_transition")
         };
-        for (name, values) in [(delay_name, &delay), (slew_name, &slew)] {
-            let named: Vec<usize> = (0..timing.tables.len()).filter(|&index| timing.tables[index].0 == name).collect();
-            let [index] = named.as_slice() else {
-                bail!("the timing group of {arc} holds {} {name} tables, not one", named.len());
-            };
-            if timing.claimed[*index] {
-                bail!("two sweeps of {arc} fall on its {name} table");
-            }
-            timing.claimed[*index] = true;
+        let of_arc = |timing: &Timing| {
+            timing.pin == sweep.output
+                && timing.related_pin == sweep.related_pin
+                && timing.timing_type == sweep.timing_type
+                && timing.timing_sense == sweep.timing_sense
+        };
 
-            let table = scan::table(timing.tables[*index].1).with_context(|| format!("the {name} table of {arc}"))?;
-            for (i, slew_ns) in sweep.fixed_1.iter().enumerate() {
-                for (j, load_pf) in sweep.fixed_2.iter().enumerate() {
-                    rows.push(PointRow {
-                        related_pin: sweep.related_pin.clone(),
-                        timing_type: sweep.timing_type.clone(),
-                        table: name.to_string(),
-                        slew_ns: *slew_ns,
-                        load_pf: *load_pf,
-                        simulated_ns: values[i][j],
-                        table_ns: table.interpolate(*slew_ns, *load_pf),
-                    });
-                }
+        // the group without when, against the slowest state
+        let defaults: Vec<usize> = (0..timings.len()).filter(|&index| of_arc(&timings[index]) && timings[index].when.is_none()).collect();
+        let [found] = defaults.as_slice() else {
+            bail!("the library has {} timing groups of {arc} without when, not one", defaults.len());
+        };
+        let (delay, slew) = simulated(sweep).with_context(|| format!("the results of {arc}"))?;
+        rows.extend(judge_group(&mut timings[*found], &arc, sweep, [delay_name, slew_name], [&delay, &slew])?);
+
+        // the groups with when that hold a table of this edge, one per side state
+        let conditional: Vec<usize> = (0..timings.len())
+            .filter(|&index| {
+                let timing = &timings[index];
+                of_arc(timing) && timing.when.is_some() && timing.tables.iter().any(|(name, _)| *name == delay_name || *name == slew_name)
+            })
+            .collect();
+        if sweep.states.len() == 1 {
+            if let Some(index) = conditional.first() {
+                bail!("{} holds {delay_name} or {slew_name}, and that edge of the arc has one side state", timings[*index].label(cell));
             }
+            continue;
+        }
+        let side_pins: Vec<String> = sweep.states[0].side.iter().map(|(pin, _)| pin.clone()).collect();
+        let mut owners: Vec<Option<usize>> = vec![None; sweep.states.len()];
+        for index in conditional {
+            let timing = &timings[index];
+            let when = timing.when.clone().unwrap_or_default();
+            let condition = parse_condition(&when).with_context(|| timing.label(cell))?;
+            let allowed = condition
+                .true_states(&side_pins)
+                .with_context(|| format!("the when of {}, whose side pins are {}", timing.label(cell), side_pins.join(", ")))?;
+            let [levels] = allowed.as_slice() else {
+                bail!("{} allows {} side states, not one", timing.label(cell), allowed.len());
+            };
+            let Some(state) = sweep.states.iter().position(|state| same_levels(&state.side, levels)) else {
+                bail!("{} is no side state of the arc, which has {}", timing.label(cell), labels(sweep));
+            };
+            if let Some(other) = owners[state] {
+                bail!("side state {} of {arc} has two groups with when, {} and {}", state_label(&sweep.states[state].side), timings[other].label(cell), timing.label(cell));
+            }
+            owners[state] = Some(index);
+        }
+        for (state, owner) in sweep.states.iter().zip(owners) {
+            let Some(index) = owner else {
+                bail!("side state {} of {arc} has no group with when for its {delay_name} and {slew_name}", state_label(&state.side));
+            };
+            let place = format!("{arc} when {}", state_label(&state.side));
+            rows.extend(judge_group(&mut timings[index], &place, sweep, [delay_name, slew_name], [&state.fixed_delay, &state.fixed_transition])?);
         }
     }
 
     for timing in &timings {
         for ((name, _), claimed) in timing.tables.iter().zip(&timing.claimed) {
             if !claimed {
-                bail!(
-                    "{cell} pin {} related to {} ({}, {}) holds a {name} table that no sweep accounts for",
-                    timing.pin,
-                    timing.related_pin,
-                    timing.timing_type,
-                    timing.timing_sense
-                );
+                bail!("{} holds a {name} table that no sweep accounts for", timing.label(cell));
             }
         }
     }
     Ok(rows)
+}
+
+/// The delay and slew tables of one timing group against simulated values at the sweep's fixed points.
+fn judge_group(timing: &mut Timing, place: &str, sweep: &SweepResult, names: [&str; 2], values: [&Vec<Vec<f64>>; 2]) -> Result<Vec<PointRow>> {
+    let mut rows = Vec::new();
+    for (name, values) in names.into_iter().zip(values) {
+        let named: Vec<usize> = (0..timing.tables.len()).filter(|&index| timing.tables[index].0 == name).collect();
+        let [index] = named.as_slice() else {
+            bail!("the timing group of {place} holds {} {name} tables, not one", named.len());
+        };
+        if timing.claimed[*index] {
+            bail!("two sweeps of {place} fall on its {name} table");
+        }
+        timing.claimed[*index] = true;
+
+        let table = scan::table(timing.tables[*index].1).with_context(|| format!("the {name} table of {place}"))?;
+        for (i, slew_ns) in sweep.fixed_1.iter().enumerate() {
+            for (j, load_pf) in sweep.fixed_2.iter().enumerate() {
+                rows.push(PointRow {
+                    related_pin: sweep.related_pin.clone(),
+                    timing_type: sweep.timing_type.clone(),
+                    timing_sense: sweep.timing_sense.clone(),
+                    when: timing.when.clone(),
+                    table: name.to_string(),
+                    slew_ns: *slew_ns,
+                    load_pf: *load_pf,
+                    simulated_ns: values[i][j],
+                    table_ns: table.interpolate(*slew_ns, *load_pf),
+                });
+            }
+        }
+    }
+    Ok(rows)
+}
+
+fn same_levels(a: &[(String, bool)], b: &[(String, bool)]) -> bool {
+    a.len() == b.len() && a.iter().all(|level| b.contains(level))
+}
+
+fn labels(sweep: &SweepResult) -> String {
+    sweep.states.iter().map(|state| state_label(&state.side)).collect::<Vec<_>>().join(", ")
 }
 
 /// Each disable run against its delay table at the run's fixed slews, at the first and the last
@@ -305,6 +409,7 @@ fn judge_disable(cell: &str, timings: &mut [Timing], disable: &[DisableResult]) 
                     && timing.related_pin == run.related_pin
                     && timing.timing_type == "three_state_disable"
                     && timing.timing_sense == run.timing_sense
+                    && timing.when.is_none()
             })
             .collect();
         let [found] = matching.as_slice() else {
@@ -348,6 +453,8 @@ fn judge_disable(cell: &str, timings: &mut [Timing], disable: &[DisableResult]) 
                 rows.push(PointRow {
                     related_pin: run.related_pin.clone(),
                     timing_type: "three_state_disable".to_string(),
+                    timing_sense: run.timing_sense.clone(),
+                    when: None,
                     table: delay_name.to_string(),
                     slew_ns: *slew_ns,
                     load_pf,
@@ -382,6 +489,15 @@ fn simulated(sweep: &SweepResult) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
         }
         if state.fixed_transition.iter().flatten().any(|value| *value <= 0.0) {
             bail!("side state {k} has a fixed transition that is not positive");
+        }
+    }
+
+    for (k, state) in sweep.states.iter().enumerate() {
+        if !state.side.iter().map(|(pin, _)| pin).eq(sweep.states[0].side.iter().map(|(pin, _)| pin)) {
+            bail!("side states {} and {} name different pins", state_label(&sweep.states[0].side), state_label(&state.side));
+        }
+        if sweep.states[..k].iter().any(|other| same_levels(&other.side, &state.side)) {
+            bail!("side state {} is given twice", state_label(&state.side));
         }
     }
 

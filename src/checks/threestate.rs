@@ -98,6 +98,8 @@ pub struct CellTables {
     pub tables: Vec<LibraryTable>,
     /// three_state_disable groups read and left to the disable check
     pub disable_groups: usize,
+    /// groups with when, one per side state, read and left to the fixed-point check
+    pub when_groups: usize,
 }
 
 impl CellTables {
@@ -202,6 +204,7 @@ pub struct ThreeStateReport {
     pub worst: Option<usize>,
     pub worst_ratio: f64,
     pub disable_groups: usize,
+    pub when_groups: usize,
 }
 
 pub fn three_state_tables(
@@ -248,6 +251,7 @@ pub fn three_state_tables(
         .collect();
     let mut report = judge(&corner.name, cell, rows);
     report.disable_groups = library.disable_groups;
+    report.when_groups = library.when_groups;
     Ok(report)
 }
 
@@ -308,6 +312,7 @@ pub fn judge(corner: &str, cell: &str, rows: Vec<Row>) -> ThreeStateReport {
         worst,
         worst_ratio,
         disable_groups: 0,
+        when_groups: 0,
     }
 }
 
@@ -378,6 +383,13 @@ impl ThreeStateReport {
         if self.disable_groups > 0 {
             let _ = writeln!(out, "{} three_state_disable groups read and not simulated here; scaledlib check disable judges them.", self.disable_groups);
         }
+        if self.when_groups > 0 {
+            let _ = writeln!(
+                out,
+                "{} timing groups with when read and not simulated here; the groups without when are judged, and scaledlib check fixed-points judges each side state's own group.",
+                self.when_groups
+            );
+        }
         out
     }
 }
@@ -413,6 +425,8 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
     let mut tables = Vec::new();
     let mut arcs: Vec<String> = Vec::new();
     let mut disable_groups = 0;
+    let mut defaults: Vec<String> = Vec::new();
+    let mut conditional: Vec<String> = Vec::new();
     for timing in pin_level.groups.iter().filter(|group| group.kind == "timing") {
         let timing_level = scan::level(timing.body)?;
         let related_pin = scan::single(&timing_level.attributes, "related_pin", &format!("a timing group of {place}"))?
@@ -433,6 +447,15 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
             _ => bail!("a timing group of {place} has {} timing types", types.len()),
         };
         let arc = format!("{related_pin} to {output} {timing_type}");
+        let whens: Vec<&str> = timing_level.attributes.iter().filter(|(name, _)| *name == "when").map(|(_, value)| *value).collect();
+        match whens.as_slice() {
+            [] => defaults.push(arc.clone()),
+            [_] => {
+                conditional.push(arc);
+                continue;
+            }
+            _ => bail!("a timing group of {arc} of {cell} has {} when attributes", whens.len()),
+        }
         // disable arcs load no capacitor, and `scaledlib check disable` simulates them
         if timing_type == "three_state_disable" {
             disable_groups += 1;
@@ -464,6 +487,9 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
         }
         arcs.push(arc);
     }
+    if let Some(arc) = conditional.iter().find(|arc| !defaults.contains(arc)) {
+        bail!("{arc} of {cell} has groups with when and none without");
+    }
     if tables.is_empty() {
         bail!("{place} has no timing group");
     }
@@ -474,6 +500,7 @@ pub fn read_library(text: &str, corner: &Corner, cell: &str) -> Result<CellTable
         fall_capacitance_pf,
         tables,
         disable_groups,
+        when_groups: conditional.len(),
     })
 }
 

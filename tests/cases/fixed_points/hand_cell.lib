@@ -55,6 +55,76 @@ library ("hand_lib") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
             }
+            timing () {
+                cell_fall ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.000183, 0.04, 0.09299", \
+                        "0.035, 0.065, 0.12", \
+                        "0.058765, 0.1, 0.02576");
+                }
+                cell_rise ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.00232, 0.05, 0.117465", \
+                        "0.04, 0.08, 0.15", \
+                        "0.06282, 0.13, 0.02");
+                }
+                fall_transition ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.052375, 0.06, 0.13909", \
+                        "0.045, 0.08, 0.15", \
+                        "0.07753, 0.12, 0.53662");
+                }
+                rise_transition ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.065235, 0.07, 0.15061", \
+                        "0.05, 0.09, 0.18", \
+                        "0.098965, 0.14, 0.60569");
+                }
+                related_pin : "A";
+                sdf_cond : "B == 1'b1 && C == 1'b0";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "B&!C";
+            }
+            timing () {
+                cell_fall ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.01366, 0.04, 0.03341", \
+                        "0.035, 0.065, 0.12", \
+                        "0.01003, 0.1, 0.2072");
+                }
+                cell_rise ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.01915, 0.05, 0.04299", \
+                        "0.04, 0.08, 0.15", \
+                        "0.005265, 0.13, 0.245");
+                }
+                fall_transition ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.023553, 0.06, 0.263335", \
+                        "0.045, 0.08, 0.15", \
+                        "0.16978, 0.12, 0.21433");
+                }
+                rise_transition ("delay_template_3x3") {
+                    index_1("0.1, 0.4, 1.0");
+                    index_2("0.01, 0.04, 0.1");
+                    values("0.031147, 0.07, 0.291775", \
+                        "0.05, 0.09, 0.18", \
+                        "0.20665, 0.14, 0.23516");
+                }
+                related_pin : "A";
+                sdf_cond : "B == 1'b0 && C == 1'b1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "!B&C";
+            }
         }
     }
 }
