@@ -96,8 +96,8 @@ Second review
    * - 4
      - No `when` is written, so mux2i_1's faster side state is lost and the specification's when strings are missing.
      - medium
-     - Still open. The rule (one group per side state with its when, the slowest-state group without when as default) stands in its row.
-     - scaledlib:miss:when-conditions
+     - An arc with more than one side state at an output edge keeps the slowest-state group without `when` as the default and gains one group per side state with its `when` and `sdf_cond`, from the switch-level model's side levels.
+     - tests/library_writer.rs and tests/fixed_points.rs (states whose delays cross, both orders; a `when` with no state, two groups of one state, pins outside the arc); `scaledlib check fixed-points` on mux2i_1 in `make libs`
    * - 5
      - Renaming a flip-flop's clock pin leaves clocked_on on the old name.
      - medium

@@ -369,8 +369,12 @@ fn write_corner(config_path: &Path, config: &Config, corner_name: &str, cells: &
         let written = library::cell_group(&result, area)?;
         for table in &written.tables {
             for point in &table.fixed {
+                let when = match &table.side {
+                    Some(side) => format!(" when {}", scaledlib::cell::when_text(side)?),
+                    None => String::new(),
+                };
                 report.push_str(&format!(
-                    "| {} | {} {} {} | {:.4} | {:.5} | {:.5} | {:.5} | {:+.2} | {} |\n",
+                    "| {} | {} {}{when} {} | {:.4} | {:.5} | {:.5} | {:.5} | {:+.2} | {} |\n",
                     cell,
                     table.related_pin,
                     table.timing_type,
