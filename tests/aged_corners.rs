@@ -152,7 +152,7 @@ fn aged_path_keeps_three_stages_and_its_load() {
     let report = timed_path(&corner, lib, Some(&netlists), &run_dir("aged_corners", "path_aged")).unwrap();
     let table = report.table();
     println!("{table}");
-    assert!(!table.contains("ebufn_8") && !table.contains("0.02 pF"), "{table}");
+    assert!(!table.contains("ebufn_8") && !table.contains("mux2i_1") && !table.contains("0.02 pF"), "{table}");
     assert!(table.contains("external load 0.01 pF on out"), "{table}");
     assert_eq!(report.path.stages.len(), 3);
     assert!(report.passed(), "{table}");

@@ -4,9 +4,9 @@ use scaledlib::checks::capacitance::{
     self, CapacitanceRow, Charge, StateCharge, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance, largest,
     liberty_capacitance, state_label,
 };
-use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_path};
+use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_case, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
-use scaledlib::config::Corner;
+use scaledlib::config::{Config, Corner};
 
 mod common;
 
@@ -79,19 +79,75 @@ fn path_without_rows_or_with_nan_fails() {
     assert!(!judge(vec![path_row("rise", 1.0), path_row("fall", f64::NAN)]).passed());
 }
 
+fn ff() -> Corner {
+    Config::load(&common::root("config/sky130hd.toml")).unwrap().corner("ff_n40C_1v95").unwrap().clone()
+}
+
+/// The four-stage path through ebufn_8 without mux2i_1, for libraries written before mux2i_1.
+fn four_stages() -> PathCase {
+    let read = |extension: &str| std::fs::read_to_string(case(&format!("paths/path_ebufn8.{extension}"))).unwrap();
+    PathCase::new("path_ebufn8", &read("v"), &read("sdc")).unwrap()
+}
+
 #[test]
 fn fresh_path_ends_in_ebufn_8_and_aged_path_does_not() {
     let rows = || vec![path_row("rise", 1.0), path_row("fall", 2.0)];
     let fresh = judge_path(rows(), "tt_025C_1v80", path_case(&tt()).unwrap()).table();
-    assert!(fresh.contains("| buffer | sky130_fd_sc_hd__ebufn_8 | A (n3) | Z (out) |"), "{fresh}");
+    assert!(fresh.contains("| buffer | sky130_fd_sc_hd__ebufn_8 | A (n4) | Z (out) | TE_B (te_b) at 0 |"), "{fresh}");
     assert!(fresh.contains("external load 0.02 pF on out"), "{fresh}");
-    assert_eq!(fresh.matches("| sky130_fd_sc_hd__").count(), 4, "{fresh}");
+    assert_eq!(fresh.matches("| sky130_fd_sc_hd__").count(), 5, "{fresh}");
 
     let aged = judge_path(rows(), "ss_100C_1v60_nbti10y_sp50", path_case(&ss_aged()).unwrap()).table();
-    assert!(!aged.contains("ebufn_8") && !aged.contains("0.02 pF"), "{aged}");
-    assert!(aged.contains("| last | sky130_fd_sc_hd__einvn_1 | A (n2) | Z (out) |"), "{aged}");
+    assert!(!aged.contains("ebufn_8") && !aged.contains("mux2i_1") && !aged.contains("0.02 pF"), "{aged}");
+    assert!(aged.contains("| last | sky130_fd_sc_hd__einvn_1 | A (n2) | Z (out) | TE_B (te_b) at 0 |"), "{aged}");
     assert!(aged.contains("external load 0.01 pF on out"), "{aged}");
     assert_eq!(aged.matches("| sky130_fd_sc_hd__").count(), 3, "{aged}");
+}
+
+#[test]
+fn fresh_path_names_mux2i_1_and_its_select_level() {
+    let rows = || vec![path_row("rise", 1.0), path_row("fall", 2.0)];
+    for corner in [tt(), common::ss(), ff()] {
+        let path = path_case(&corner).unwrap();
+        let table = judge_path(rows(), &corner.name, path.clone()).table();
+        assert!(
+            table.contains("| mux | sky130_fd_sc_hd__mux2i_1 | A1 (n3) | Y (n4) | A0 (side) at 0, S (select) at 1 |"),
+            "{table}"
+        );
+        let cells: Vec<&str> = path.stages.iter().map(|stage| stage.cell.trim_start_matches("sky130_fd_sc_hd__")).collect();
+        assert_eq!(cells, ["einvn_1", "nor3_1", "einvn_1", "mux2i_1", "ebufn_8"], "{}", corner.name);
+    }
+}
+
+#[test]
+fn ff_corner_is_ff_at_1v95_and_minus_40c() {
+    let corner = ff();
+    assert_eq!((corner.process.as_str(), corner.vdd, corner.temp, corner.is_aged()), ("ff", 1.95, -40.0, false));
+
+    // the tt library fails at ff on its supply, and a library at ff conditions that names tt fails on its process
+    let tt_lib = tt().kit_liberty().unwrap();
+    let error = format!("{:#}", timed_path(&corner, &tt_lib, None, &run_dir("path_ff_tt_lib")).err().expect("tt at ff fails"));
+    assert!(error.contains("1.8 V and 25 C"), "{error}");
+    let dir = run_dir("path_ff_named_tt");
+    std::fs::create_dir_all(&dir).unwrap();
+    let text = std::fs::read_to_string(corner.kit_liberty().unwrap()).unwrap();
+    let named_tt = dir.join("named_tt.lib");
+    std::fs::write(&named_tt, text.replace("default_operating_conditions : \"ff_n40C_1v95\"", "default_operating_conditions : \"tt_n40C_1v95\"")).unwrap();
+    let error = format!("{:#}", timed_path(&corner, &named_tt, None, &dir.join("run")).err().expect("a tt name at ff fails"));
+    assert!(error.contains("operating conditions are tt_n40C_1v95"), "{error}");
+}
+
+#[test]
+fn select_level_that_drops_the_path_fails() {
+    let fresh = path_case(&tt()).unwrap();
+    let low = fresh.constraints.replace("set_case_analysis 1 [get_ports select]", "set_case_analysis 0 [get_ports select]");
+    assert_ne!(low, fresh.constraints);
+    let path = PathCase::new(&fresh.name, &fresh.verilog, &low).unwrap();
+    let error = format!(
+        "{:#}",
+        timed_case(&tt(), &tt().kit_liberty().unwrap(), None, path, &run_dir("path_select_low")).err().expect("a deselected path fails")
+    );
+    assert!(error.contains("0 paths from in"), "{error}");
 }
 
 const STA_TEXT: &str = "wire n1 0.000000\nwire n2 0.000000\nwire out 0.000000\n\
@@ -139,7 +195,7 @@ fn garbled_or_missing_sta_output_fails() {
         assert!(parse_arrivals(&text, &three_stages()).is_err(), "accepted:\n{text}");
     }
 
-    // the three-stage output does not satisfy the four-stage path
+    // the three-stage output does not satisfy the five-stage path
     assert!(parse_arrivals(STA_TEXT, &path_case(&tt()).unwrap()).is_err());
 }
 
@@ -168,17 +224,21 @@ fn path_naming_a_cell_the_lib_lacks_fails() {
     let lib = common::root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
     let error = format!("{:#}", timed_path(&tt(), &lib, None, &run_dir("path_lacking_cell")).err().expect("a lacking cell fails"));
     assert!(
-        error.contains("path_ebufn8.v names sky130_fd_sc_hd__ebufn_8") && error.contains("holds no such cell"),
+        error.contains("path_mux2i.v names sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_8") && error.contains("holds no such cell"),
         "{error}"
     );
+}
+
+fn edges(report: &PathReport) -> Vec<(&str, &str)> {
+    report.rows.iter().map(|row| (row.input_edge.as_str(), row.output_edge.as_str())).collect()
 }
 
 #[test]
 fn path_against_the_kit_liberty_at_tt() {
     let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt")).unwrap();
     println!("{}", report.table());
-    let edges: Vec<(&str, &str)> = report.rows.iter().map(|row| (row.input_edge.as_str(), row.output_edge.as_str())).collect();
-    assert_eq!(edges, [("rise", "fall"), ("fall", "rise")]);
+    // four inverting stages and a buffer
+    assert_eq!(edges(&report), [("rise", "rise"), ("fall", "fall")]);
     for row in &report.rows {
         assert!(row.sta_ns > 0.0 && row.spice_ns > 0.0);
         assert!((row.error_pct - (row.sta_ns - row.spice_ns).abs() / row.spice_ns * 100.0).abs() < 1e-9);
@@ -189,15 +249,31 @@ fn path_against_the_kit_liberty_at_tt() {
 #[test]
 #[ignore = "miss: on the four-stage path through ebufn_8 the kit's Liberty gives 25.65% (rise) and 32.02% (fall) over ngspice at tt_025C_1v80, its ebufn_8 stage alone 173 and 194 ps against the written library's 136 and 138 ps"]
 fn path_kit_liberty_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt_bound")).unwrap();
+    let report = timed_case(&tt(), &tt().kit_liberty().unwrap(), None, four_stages(), &run_dir("path_kit_tt_bound")).unwrap();
+    assert!(report.passed(), "{}", report.table());
+}
+
+#[test]
+#[ignore = "miss: on the five-stage path through mux2i_1 the kit's Liberty gives 33.89% (rise) and 29.84% (fall) over ngspice at tt_025C_1v80"]
+fn path_through_mux2i_1_kit_liberty_within_the_bound_at_tt() {
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt_mux_bound")).unwrap();
     assert!(report.passed(), "{}", report.table());
 }
 
 #[test]
 fn path_through_ebufn_8_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &committed_tt_lib(), None, &run_dir("path_committed_tt")).unwrap();
+    let report = timed_case(&tt(), &committed_tt_lib(), None, four_stages(), &run_dir("path_committed_tt")).unwrap();
     println!("{}", report.table());
     assert!(report.table().contains("sky130_fd_sc_hd__ebufn_8") && report.path.stimulus.load_pf == 0.02);
+    assert_eq!(edges(&report), [("rise", "fall"), ("fall", "rise")]);
+    assert!(report.passed(), "{}", report.table());
+}
+
+#[test]
+#[ignore = "not run: the tt_025C_1v80 library committed on this branch predates mux2i_1; the library of the same corner that make libs wrote with all six cells gave 4.44% (rise) and 0.39% (fall) on this path"]
+fn path_through_mux2i_1_within_the_bound_at_tt() {
+    let report = timed_path(&tt(), &committed_tt_lib(), None, &run_dir("path_committed_tt_mux")).unwrap();
+    println!("{}", report.table());
     assert!(report.passed(), "{}", report.table());
 }
 

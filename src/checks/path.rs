@@ -11,11 +11,11 @@ use crate::sim::runner::run_deck;
 const SCRIPT: &str = include_str!("../../sta/path.tcl");
 const BOUND_PCT: f64 = 10.0;
 
-// ebufn_8 has no aged subcircuit or aged library yet, so aged corners keep the three-stage path
+// ebufn_8 and mux2i_1 have no aged subcircuits or aged libraries yet, so aged corners keep the three-stage path
 const FRESH: (&str, &str, &str) = (
-    "path_ebufn8",
-    include_str!("../../tests/cases/paths/path_ebufn8.v"),
-    include_str!("../../tests/cases/paths/path_ebufn8.sdc"),
+    "path_mux2i",
+    include_str!("../../tests/cases/paths/path_mux2i.v"),
+    include_str!("../../tests/cases/paths/path_mux2i.sdc"),
 );
 const AGED: (&str, &str, &str) = (
     "path",
@@ -77,7 +77,7 @@ pub struct Netlist {
     pub instances: Vec<Instance>,
 }
 
-/// One cell on the path, entered at one pin and left at another.
+/// One cell on the path, entered at one pin and left at another, with its other pins tied.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Stage {
     pub instance: String,
@@ -86,6 +86,15 @@ pub struct Stage {
     pub input_net: String,
     pub output_pin: String,
     pub output_net: String,
+    pub tied: Vec<Tie>,
+}
+
+/// A pin held at a level by a port under case analysis.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tie {
+    pub pin: String,
+    pub net: String,
+    pub high: bool,
 }
 
 /// A netlist and its constraints from tests/cases/paths, with the chain of stages they form.
@@ -142,7 +151,7 @@ impl PathCase {
     }
 }
 
-/// The path timed at a corner: four stages ending in ebufn_8 when fresh, three when aged.
+/// The path timed at a corner: five stages through mux2i_1 and ending in ebufn_8 when fresh, three when aged.
 pub fn path_case(corner: &Corner) -> Result<PathCase> {
     let (name, verilog, constraints) = if corner.is_aged() { AGED } else { FRESH };
     PathCase::new(name, verilog, constraints)
@@ -151,25 +160,34 @@ pub fn path_case(corner: &Corner) -> Result<PathCase> {
 /// Times the path at a corner. An aged corner simulates the aged subcircuits in
 /// `netlists`/CELL.sp, and a fresh one the kit's.
 pub fn timed_path(corner: &Corner, lib: &Path, netlists: Option<&Path>, run_dir: &Path) -> Result<PathReport> {
+    timed_case(corner, lib, netlists, path_case(corner)?, run_dir)
+}
+
+/// Times a given path at a corner, as `timed_path` does.
+pub fn timed_case(corner: &Corner, lib: &Path, netlists: Option<&Path>, path: PathCase, run_dir: &Path) -> Result<PathReport> {
     match (corner.is_aged(), netlists) {
         (true, None) => bail!("corner {} is aged, and no folder of aged subcircuits is given", corner.name),
         (false, Some(dir)) => bail!("corner {} is fresh, and takes the kit's subcircuits, not those in {}", corner.name, dir.display()),
         _ => {}
     }
-    let path = path_case(corner)?;
 
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     let text = scan::strip_comments(&text)?;
     let library = scan::library(&text).with_context(|| format!("in {}", lib.display()))?;
     let library = scan::level(library.body)?;
     scan::check_corner(&library, corner).with_context(|| format!("in {}", lib.display()))?;
+    check_process(&library, corner).with_context(|| format!("in {}", lib.display()))?;
+    let mut lacking = Vec::new();
     for cell in path.cells() {
         let count = library.groups.iter().filter(|group| group.kind == "cell" && group.args == [cell]).count();
         match count {
             1 => {}
-            0 => bail!("the path netlist {}.v names {cell}, and {} holds no such cell", path.name, lib.display()),
+            0 => lacking.push(cell),
             _ => bail!("{} holds cell {cell} {count} times", lib.display()),
         }
+    }
+    if !lacking.is_empty() {
+        bail!("the path netlist {}.v names {}, and {} holds no such cell", path.name, lacking.join(", "), lib.display());
     }
 
     let cells = match netlists {
@@ -204,6 +222,22 @@ pub fn timed_path(corner: &Corner, lib: &Path, netlists: Option<&Path>, run_dir:
     Ok(judge_path(rows, &corner.name, path))
 }
 
+/// The nominal voltage and temperature leave the process open, and nom_process is 1 at every kit
+/// corner, so the process is read from the name of the default operating conditions.
+fn check_process(library: &scan::Level, corner: &Corner) -> Result<()> {
+    let conditions = scan::single(&library.attributes, "default_operating_conditions", "the library")?.trim_matches('"').trim();
+    let process = conditions.split('_').next().unwrap_or_default();
+    if conditions != corner.kit_corner() || process != corner.process {
+        bail!(
+            "the library's operating conditions are {conditions}, and corner {} is {} at process {}",
+            corner.name,
+            corner.kit_corner(),
+            corner.process
+        );
+    }
+    Ok(())
+}
+
 pub fn judge_path(rows: Vec<PathRow>, corner: &str, path: PathCase) -> PathReport {
     let worst_pct = scan::worst(rows.iter().map(|row| row.error_pct));
     PathReport {
@@ -221,11 +255,17 @@ impl PathReport {
     }
 
     pub fn table(&self) -> String {
-        let mut out = String::from("| stage | cell | input | output |\n|---|---|---|---|\n");
+        let mut out = String::from("| stage | cell | input | output | tied |\n|---|---|---|---|---|\n");
         for stage in &self.path.stages {
+            let tied: Vec<String> = stage
+                .tied
+                .iter()
+                .map(|tie| format!("{} ({}) at {}", tie.pin, tie.net, u8::from(tie.high)))
+                .collect();
+            let tied = if tied.is_empty() { "none".to_string() } else { tied.join(", ") };
             let _ = writeln!(
                 out,
-                "| {} | {} | {} ({}) | {} ({}) |",
+                "| {} | {} | {} ({}) | {} ({}) | {tied} |",
                 stage.instance, stage.cell, stage.input_pin, stage.input_net, stage.output_pin, stage.output_net
             );
         }
@@ -422,7 +462,8 @@ fn trace(netlist: &Netlist, stimulus: &Stimulus) -> Result<Vec<Stage>> {
     if !netlist.inputs.contains(&stimulus.input) || !netlist.outputs.contains(&stimulus.output) {
         bail!("the constraints time {} to {}, which are not an input and an output of the module", stimulus.input, stimulus.output);
     }
-    let tied = |net: &str| stimulus.constants.iter().any(|(name, _)| name == net);
+    let level = |net: &str| stimulus.constants.iter().find(|(name, _)| name == net).map(|(_, high)| *high);
+    let tied = |net: &str| level(net).is_some();
     for input in &netlist.inputs {
         if *input != stimulus.input && !tied(input) {
             bail!("input {input} is neither the path input nor tied by case analysis");
@@ -460,6 +501,11 @@ fn trace(netlist: &Netlist, stimulus: &Stimulus) -> Result<Vec<Stage>> {
         let [(output_pin, output_net)] = outputs.as_slice() else {
             bail!("instance {} has {} switching pins besides {input_pin}, and a stage must have one output", instance.name, outputs.len());
         };
+        let tied = instance
+            .pins
+            .iter()
+            .filter_map(|(pin, on)| level(on).map(|high| Tie { pin: pin.clone(), net: on.clone(), high }))
+            .collect();
         stages.push(Stage {
             instance: instance.name.clone(),
             cell: instance.cell.clone(),
@@ -467,6 +513,7 @@ fn trace(netlist: &Netlist, stimulus: &Stimulus) -> Result<Vec<Stage>> {
             input_net: net.clone(),
             output_pin: output_pin.clone(),
             output_net: output_net.clone(),
+            tied,
         });
         net = output_net.clone();
     }
@@ -765,16 +812,24 @@ mod tests {
         vec![
             subcircuit("sky130_fd_sc_hd__einvn_1", "A TE_B VGND VNB VPB VPWR Z"),
             subcircuit("sky130_fd_sc_hd__nor3_1", "A B C VGND VNB VPB VPWR Y"),
+            subcircuit("sky130_fd_sc_hd__mux2i_1", "A0 A1 S VGND VNB VPB VPWR Y"),
             subcircuit("sky130_fd_sc_hd__ebufn_8", "A TE_B VGND VNB VPB VPWR Z"),
         ]
     }
 
+    fn fresh() -> PathCase {
+        let (name, verilog, constraints) = FRESH;
+        PathCase::new(name, verilog, constraints).unwrap()
+    }
+
     #[test]
     fn constraints_of_the_cases() {
-        let tied = vec![("te_b".to_string(), false), ("side".to_string(), false)];
+        let low = vec![("te_b".to_string(), false), ("side".to_string(), false)];
+        let mut select = low.clone();
+        select.push(("select".to_string(), true));
         let (_, _, aged) = AGED;
         let (_, _, fresh) = FRESH;
-        for (text, load_pf) in [(aged, 0.01), (fresh, 0.02)] {
+        for (text, load_pf, constants) in [(aged, 0.01, low), (fresh, 0.02, select)] {
             assert_eq!(
                 parse_constraints(text).unwrap(),
                 Stimulus {
@@ -782,7 +837,7 @@ mod tests {
                     output: "out".into(),
                     slew_ns: 0.1,
                     load_pf,
-                    constants: tied.clone(),
+                    constants,
                 }
             );
         }
@@ -809,8 +864,7 @@ mod tests {
 
     #[test]
     fn stages_follow_the_netlist() {
-        let (name, verilog, constraints) = FRESH;
-        let path = PathCase::new(name, verilog, constraints).unwrap();
+        let path = fresh();
         let chain: Vec<(&str, &str, &str, &str)> = path
             .stages
             .iter()
@@ -822,12 +876,30 @@ mod tests {
                 ("first", "sky130_fd_sc_hd__einvn_1", "in", "n1"),
                 ("middle", "sky130_fd_sc_hd__nor3_1", "n1", "n2"),
                 ("last", "sky130_fd_sc_hd__einvn_1", "n2", "n3"),
-                ("buffer", "sky130_fd_sc_hd__ebufn_8", "n3", "out"),
+                ("mux", "sky130_fd_sc_hd__mux2i_1", "n3", "n4"),
+                ("buffer", "sky130_fd_sc_hd__ebufn_8", "n4", "out"),
             ]
         );
-        assert_eq!(path.cells(), ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_8"]);
-        assert_eq!(path.nets(), ["n1", "n2", "n3", "out"]);
+        assert_eq!(
+            path.cells(),
+            ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_8"]
+        );
+        assert_eq!(path.nets(), ["n1", "n2", "n3", "n4", "out"]);
         assert_eq!(path.pins()[..3], ["in", "first/A", "first/Z"]);
+        assert_eq!(path.pins()[7..9], ["mux/A1", "mux/Y"]);
+
+        let tie = |pin: &str, net: &str, high: bool| Tie { pin: pin.into(), net: net.into(), high };
+        assert_eq!(path.stages[3].tied, [tie("A0", "side", false), tie("S", "select", true)]);
+        assert_eq!(path.stages[1].tied, [tie("B", "side", false), tie("C", "side", false)]);
+    }
+
+    #[test]
+    fn mux_with_both_data_inputs_switching_or_an_open_select_fails() {
+        let (name, verilog, constraints) = FRESH;
+        let both = verilog.replace(".A0(side)", ".A0(n3)");
+        assert!(PathCase::new(name, &both, constraints).is_err());
+        let untied = constraints.replace("set_case_analysis 1 [get_ports select]", "");
+        assert!(PathCase::new(name, verilog, &untied).is_err());
     }
 
     #[test]
@@ -863,12 +935,13 @@ mod tests {
     #[test]
     fn deck_holds_the_external_load_and_ties() {
         let (name, verilog, constraints) = FRESH;
-        let path = PathCase::new(name, verilog, constraints).unwrap();
+        let path = fresh();
         let deck = path_deck(&tt(), &path, &fresh_cells(), Path::new("models.spice")).unwrap();
-        assert!(deck.starts_with("* timed path einvn_1, nor3_1, einvn_1, ebufn_8 at tt_025C_1v80\n"), "{deck}");
+        assert!(deck.starts_with("* timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 at tt_025C_1v80\n"), "{deck}");
         assert!(deck.contains("xfirst in 0 0 0 vpwr vpwr n1 sky130_fd_sc_hd__einvn_1\n"), "{deck}");
         assert!(deck.contains("xmiddle n1 0 0 0 0 vpwr vpwr n2 sky130_fd_sc_hd__nor3_1\n"), "{deck}");
-        assert!(deck.contains("xbuffer n3 0 0 0 vpwr vpwr out sky130_fd_sc_hd__ebufn_8\n"), "{deck}");
+        assert!(deck.contains("xmux 0 n3 vpwr 0 0 vpwr vpwr n4 sky130_fd_sc_hd__mux2i_1\n"), "{deck}");
+        assert!(deck.contains("xbuffer n4 0 0 0 vpwr vpwr out sky130_fd_sc_hd__ebufn_8\n"), "{deck}");
         assert_eq!(deck.matches("cload").count(), 1);
         assert!(deck.contains("cload out 0 0.02p\n"), "{deck}");
 
@@ -879,5 +952,49 @@ mod tests {
         let mut cells = fresh_cells();
         cells[1] = subcircuit("sky130_fd_sc_hd__nor3_1", "A B C D VGND VNB VPB VPWR Y");
         assert!(path_deck(&tt(), &path, &cells, Path::new("models.spice")).is_err());
+    }
+
+    #[test]
+    fn deck_takes_process_supply_and_temperature_of_ff() {
+        let ff = Corner {
+            name: "ff_n40C_1v95".into(),
+            process: "ff".into(),
+            vdd: 1.95,
+            temp: -40.0,
+            ageing: None,
+        };
+        let deck = path_deck(&ff, &fresh(), &fresh_cells(), Path::new("models.spice")).unwrap();
+        for line in [".lib \"models.spice\" ff\n", ".temp -40\n", "vpwr vpwr 0 1.95\n", "pwl(0 0 0.5n 0 "] {
+            assert!(deck.contains(line), "{line} missing from\n{deck}");
+        }
+        assert!(deck.contains("val=0.975 rise=1 targ v(out) val=0.975"), "{deck}");
+    }
+
+    fn library_of(conditions: &str) -> String {
+        format!("library (x) {{\n  default_operating_conditions : \"{conditions}\";\n}}\n")
+    }
+
+    #[test]
+    fn process_is_read_from_the_operating_conditions() {
+        let ff = Corner {
+            name: "ff_n40C_1v95".into(),
+            process: "ff".into(),
+            vdd: 1.95,
+            temp: -40.0,
+            ageing: None,
+        };
+        let check = |text: &str, corner: &Corner| {
+            let library = scan::library(text).unwrap();
+            check_process(&scan::level(library.body).unwrap(), corner)
+        };
+        assert!(check(&library_of("ff_n40C_1v95"), &ff).is_ok());
+        assert!(check(&library_of("tt_025C_1v80"), &tt()).is_ok());
+
+        // the name and the process disagree each way, or the conditions are missing
+        assert!(check(&library_of("tt_025C_1v80"), &ff).is_err());
+        assert!(check(&library_of("ff_n40C_1v95"), &tt()).is_err());
+        let ss_named_ff = Corner { process: "ss".into(), ..ff.clone() };
+        assert!(check(&library_of("ff_n40C_1v95"), &ss_named_ff).is_err());
+        assert!(check("library (x) {\n  nom_voltage : 1.95;\n}\n", &ff).is_err());
     }
 }
