@@ -270,7 +270,6 @@ fn path_through_ebufn_8_within_the_bound_at_tt() {
 }
 
 #[test]
-#[ignore = "not run: the tt_025C_1v80 library committed on this branch predates mux2i_1; the library of the same corner that make libs wrote with all six cells gave 1.11% (rise) and 0.07% (fall) on this path"]
 fn path_through_mux2i_1_within_the_bound_at_tt() {
     let report = timed_path(&tt(), &committed_tt_lib(), None, &run_dir("path_committed_tt_mux")).unwrap();
     println!("{}", report.table());

@@ -2,7 +2,7 @@
 
 scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
 
-This part characterises sky130_fd_sc_hd__einvn_1, sky130_fd_sc_hd__nor3_1 and sky130_fd_sc_hd__ebufn_8 at tt_025C_1v80 and ss_100C_1v60, with the combinational, three_state_enable and three_state_disable arcs, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The other cells of the set, the ff corner, the other two aged corners, ebufn_8's ageing, the disable arcs at the aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
+This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1 and mux2i_1, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with their combinational, three_state_enable and three_state_disable arcs and `when` groups per side state, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The ageing of the other four cells, the other two aged corners, the disable arcs at the aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
 
 ## Use
 
@@ -10,6 +10,9 @@ This part characterises sky130_fd_sc_hd__einvn_1, sky130_fd_sc_hd__nor3_1 and sk
 |---|---|
 | `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib |
 | `make libs` | `make run`, then for each fresh corner the median error against the kit per arc class and the second simulation of the disable delay into doc/results/ |
+| `make histograms` | `signoff run signoff/fresh.toml`, then the histograms of the error against the kit per arc class and corner into doc/results/ |
+| `make map` | every library in lib/ mapped by Yosys (`scaledlib check map`) |
+| `make lib-checks` | the own checks of lib/ at every fresh corner, one make job per check |
 | `make bench` | the parse benchmark against OpenSTA's read_liberty; it reports and gates nothing |
 | `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
 | `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
@@ -30,9 +33,10 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
 | `scaledlib parse LIB [--repeat N]` | Liberty | the median parse time of N parses and the peak memory (VmHWM) of the process |
 | `scaledlib kit-median --corner NAME --lib LIB` | Liberty, the kit's Liberty | the median error against the kit per arc class, as markdown |
+| `scaledlib histograms --run NAME` | build/signoff/fresh/ (reference.CORNER.csv, report.json) | doc/results/histogram.CORNER.svg and .md |
 | `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
-| `scaledlib check fixed-points\|three-state\|disable\|path\|capacitance\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|disable\|path\|capacitance\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
 `run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model.
 
@@ -61,6 +65,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | disable | the disable delay of each edge at the smallest slew, against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
 | capacitance | an input pin, and a three-state output with its driver off, charged through a known resistor at every given input state, the largest per edge | 10% |
+| map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
 | aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
 | aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
 | ageing-direction | on einvn_1 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point | every point |
