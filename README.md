@@ -274,40 +274,64 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs, 6 jobs on an 8-core machine that test builds shared at the time), and the figures below come from that run, from the own checks run one by one on the committed libraries and on the CI sample (run ci-sample), and from `signoff run signoff/fresh.toml` on the committed libraries.
+The libraries in lib/ were written by `make libs` (run make-libs, on an 8-core machine that test builds shared at the time). einvn_1, nor3_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 were simulated first, and the run that added einvp_2, ebufn_1, mux2i_1 and ff_n40C_1v95 reused their sweeps by deck hash. A last `make libs` wrote every library again from the stored sweeps with the `when` groups. The own-check figures come from `make lib-checks` on the committed libraries, from `make sample-ebufn8` on the CI sample (run ci-sample), and from `make libs`, which writes the fixed points, the class medians and the disable second simulation into doc/results/. The signoff figures come from `signoff run signoff/fresh.toml` on the committed libraries.
 
-| figure | tt_025C_1v80 | ss_100C_1v60 | bound |
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | bound |
+|---|---|---|---|---|
+| kit median of delays and slews (signoff reference, plain netlists, six cells) | 10.62% of 5249 | 22.97% of 6873 | 13.29% of 5663 | 25% |
+| signoff arcs items of nor3_1 and mux2i_1, `when` groups included | all pass | all pass | all pass | 5% or 2 ps |
+| signoff arcs items of einvn_1, einvp_2, ebufn_1 and ebufn_8 | delay and slew open under tool rows, capacitance passes | the same | the same | 5% or 2 ps |
+| fixed points, worst of the six cells | -2.41%, -13.27 ps (mux2i_1 A0 when A1&!S cell_fall) | -10.52%, -1.97 ps (einvp_2 TE enable cell_fall at 3.9 fF) | +1.96%, +19.70 ps (einvp_2 A rise_transition) | 5% or 2 ps |
+| three-state testbench, worst of 24 points per cell, einvn_1 | -1.87%, -2.76 ps | -1.56%, -12.28 ps | -1.83%, -1.84 ps | 5% or 2 ps |
+| the same, einvp_2 | +2.45%, +3.60 ps | -2.24%, -5.50 ps | -3.16%, -2.39 ps | 5% or 2 ps |
+| the same, ebufn_1 | -1.37%, -2.73 ps | -1.16%, -7.93 ps | -1.40%, -2.24 ps | 5% or 2 ps |
+| the same, ebufn_8 | -2.00%, -5.34 ps (CI sample) | -1.57%, -9.54 ps | +2.38%, +0.99 ps | 5% or 2 ps |
+| disable fixed points, worst of the four three-state cells | -1.16% (einvp_2 cell_fall) | +1.05% (einvp_2 cell_rise) | -0.95% (einvn_1 cell_rise) | 5% or 2 ps |
+| disable second simulation, worst of 8 edges | +0.91% (einvp_2 0 to Z) | +1.03% (ebufn_8 1 to Z) | +0.82% (einvp_2 0 to Z) | 5% or 2 ps |
+| Z capacitance with the driver off against RC charging, worst edge: einvn_1, einvp_2, ebufn_1, ebufn_8 | 3.46%, 2.27%, 3.43%, 0.38% | 3.83%, 2.35%, 3.81%, 0.13% | 3.05%, 2.12%, 3.02%, 0.59% | 10% |
+| input capacitance against RC charging, worst edge: einvn_1 A, ebufn_8 A, mux2i_1 S | 0.21%, 0.11%, 0.55% | 0.24%, 0.12%, 0.69% | 0.21%, 0.13%, 0.46% | 10% |
+| timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.11% (rise) | 1.35% (fall) | 1.91% (rise) | 10% |
+| Yosys mapping (`make map`) | techmap, proven equal | techmap, proven equal | techmap, proven equal | no error |
+| CPU time of `make libs` for the cells it simulated (ngspice and scaledlib) | 988 s for the first three cells, 977 s for the other three | 2397 s and 2622 s | 2172 s for all six | |
+
+einvp_2's worst fixed point at ss_100C_1v60 passes on the 2 ps floor with 0.03 ps to spare. The timed path figures come from `scaledlib check path` on the committed libraries. The CPU times are those that `make libs` printed while other builds shared the machine.
+
+The median error against the kit is also split by arc class (doc/results/kit_median.CORNER.md, written by `make libs` with `scaledlib kit-median`). Each error is |ours - kit| / |kit| at a grid point of the kit's table, with the written table interpolated there at the same load index, and for a disable delay |ours - kit| / max(|kit|, 40 ps), as in the convention study. Only the default groups are compared, since the kit writes no `when` on its timing groups. signoff's reference median is the gate, and these class figures are reported beside it. signoff leaves the disable tables out of its median.
+
+| arc class | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| worst fixed point of the written einvn_1 tables | +1.49% (A to Z rise_transition) | +1.93% (A to Z rise_transition) | 5% or 2 ps |
-| worst fixed point of the written nor3_1 tables | -2.39% (C to Y cell_fall) | -1.93% (A to Y fall_transition) | 5% or 2 ps |
-| einvn_1 tables against the hand-written testbench, worst of 24 points | -1.87%, -2.76 ps (A to Z cell_fall, between grid points) | -1.56%, -12.28 ps (A to Z cell_rise, between grid points) | 5% or 2 ps |
-| timed path einvn_1, nor3_1, einvn_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.25% (rise) | 1.01% (fall) | 10% |
-| einvn_1 A capacitance against RC charging, worst edge | 0.21% (fall) | 0.24% (fall) | 10% |
-| einvn_1 Z capacitance, driver off, against RC charging, worst edge | 3.46% (fall) | 3.83% (fall) | 10% |
-| kit median of delays and slews (signoff reference, plain netlists), einvn_1, nor3_1 and ebufn_8 | 12.09% | 22.05% | 25% |
-| signoff arcs items of nor3_1 | all pass | all pass | 5% or 2 ps |
-| signoff arcs items of einvn_1 | delay and slew open under tool rows, capacitance passes | the same | 5% or 2 ps |
-| worst fixed point of the written ebufn_8 tables | +2.26%, +13.95 ps (TE_B to Z rise_transition) | +0.92%, +6.22 ps (TE_B to Z fall_transition) | 5% or 2 ps |
-| ebufn_8 tables against its three-state testbench, worst of 24 points | -2.00%, -5.34 ps (TE_B to Z cell_rise, between grid points, CI sample) | -1.57%, -9.54 ps (A to Z cell_fall, between grid points) | 5% or 2 ps |
-| worst fixed point of the disable tables (einvn_1 and ebufn_8, 16 points each corner) | -0.87%, -1.22 ps (ebufn_8 cell_fall at 0.934 ns) | -0.51%, -3.25 ps (ebufn_8 cell_fall at 2.85 ns) | 5% or 2 ps |
-| disable second simulation, worst of 4 edges (doc/results/disable_second.CORNER.md) | +0.88%, +0.67 ps (ebufn_8 1 to Z) | +1.03%, +1.07 ps (ebufn_8 1 to Z) | 5% or 2 ps |
-| ebufn_8 Z capacitance (driver off) and A capacitance against RC charging, worst edge | Z 0.38%, A 0.12% | Z 0.13%, A 0.14% | 10% |
-| signoff arcs items of ebufn_8 | delay and slew open under tool rows, capacitance passes | the same | 5% or 2 ps |
-| CPU time of `make libs`, all three cells (ngspice and scaledlib) | 988 s (200 s wall) | 2397 s (484 s wall) | |
+| combinational delay | 11.26% | 25.18% | 12.41% |
+| combinational slew | 11.43% | 22.81% | 13.66% |
+| three_state_enable delay | 17.18% | 28.92% | 13.55% |
+| three_state_enable slew | 13.99% | 25.98% | 15.85% |
+| three_state_disable delay | 34.27% | 43.33% | 38.92% |
 
-The median error against the kit is also split by arc class (doc/results/kit_median.CORNER.md, written by `make libs` with `scaledlib kit-median`). Each error is |ours - kit| / |kit| at a grid point of the kit's table, with the written table interpolated there at the same load index, and for a disable delay |ours - kit| / max(|kit|, 40 ps), as in the convention study. signoff's reference median is the gate, and these class figures are reported beside it. signoff leaves the disable tables out of its median.
+At ss_100C_1v60 the classes lie near or above 25%, while the median over all of signoff's entries is 22.97%. The disable class follows the project's own convention, which no variant of the study brought near the kit's tables.
 
-| arc class | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| combinational delay | 11.75% | 22.32% |
-| combinational slew | 12.19% | 21.91% |
-| three_state_enable delay | 19.56% | 28.83% |
-| three_state_enable slew | 22.33% | 31.23% |
-| three_state_disable delay | 37.70% | 46.13% |
+### Histograms
 
-The enable classes at ss_100C_1v60 lie above 25%, over einvn_1's and ebufn_8's 196 points, while the median over all classes that signoff gates is 22.05%. The disable class follows the project's own convention, which no variant of the study brought near the kit's tables.
+`make histograms` draws the error (ours - kit) / kit of every entry of signoff's reference table, per arc class and corner, and checks that the median of its absolute value over all entries equals signoff's reference median within 0.01 percentage points. The figures below were drawn from `signoff run signoff/fresh.toml` on the committed libraries (run make-libs), and each doc/results/histogram.CORNER.md holds the counts outside the drawn range.
 
-The fixed points of every table are listed in doc/results/, generated by `make libs`. signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the cells and the corner not built yet, and einvn_1's delay and slew items, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the same path at tt came out 19.7% slow. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 1474 s for `make check` (cargo test 366 s, the main job on nor3_1 146 s, the CI sample at both ss corners 392 s, the aged subcircuits 1 s, own checks 236 s, signoff on both configurations with the three fault copies 333 s). At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation.
+![tt_025C_1v80](doc/results/histogram.tt_025C_1v80.svg)
+![ss_100C_1v60](doc/results/histogram.ss_100C_1v60.svg)
+![ff_n40C_1v95](doc/results/histogram.ff_n40C_1v95.svg)
+
+| arc class | tt_025C_1v80 median of abs. error (signed) | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| combinational delay | 11.19% (-10.75%) | 25.56% (-25.56%) | 13.20% (+6.20%) |
+| combinational slew | 8.85% (-8.14%) | 18.19% (-18.19%) | 12.00% (-5.63%) |
+| three_state_enable delay | 16.36% (-16.01%) | 27.20% (-27.20%) | 15.78% (-9.38%) |
+| three_state_enable slew | 12.99% (-12.99%) | 24.64% (-24.64%) | 15.92% (-8.42%) |
+
+At ss_100C_1v60 the signed median of every class equals minus its absolute median, so more than half of the entries lie below the kit's, by about a quarter for the delays.
+
+### Yosys mapping
+
+`scaledlib check map` reads each library in Yosys, maps tests/cases/map/bus.v and proves the mapped netlist equal to the design. The design holds a few gates and one two-driver bus for each three-state cell in the library, and the three-state map (tests/cases/map/three_state.v) puts each bus's drivers on that cell. abc refuses every written library, because the six cells give only two logic cell classes (nor3_1 and mux2i_1), and abc needs three. Each library is therefore mapped by tests/cases/map/gates.v, which puts abc's simple gates on nor3_1 and mux2i_1. At tt_025C_1v80 the mapped design holds 2 each of ebufn_1, ebufn_8, einvn_1 and einvp_2, 1 mux2i_1 and 18 nor3_1. The aged libraries hold einvn_1 and nor3_1 only and map a design with one bus.
+
+### Sign-off and CI
+
+signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 2906 s for `make check` at the commit that added the disable groups and the CI sample's ebufn_8 (cargo test 417 s, the round trip 17 s, the main job on nor3_1 124 s, the CI sample 785 s, own checks 865 s, signoff on both configurations with the four fault copies 696 s).
 
 ### Aged corners
 
@@ -333,12 +357,13 @@ doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of 
 | path | holds |
 |---|---|
 | src/liberty/ | Liberty tree, nom parser, writer, units, tables |
-| src/cell/ | netlist reader, switch-level model, arcs |
+| src/cell/ | netlist reader, switch-level model, arcs, `when` and `sdf_cond` of a side state |
 | src/sim/ | deck filling, ngspice runner |
 | src/characterise/ | sweeps, grids, capacitance, library writing |
 | src/ageing.rs | stress probability, threshold shift, ageing table, aged subcircuit |
-| src/report.rs | the aged report |
-| src/checks/ | the project's own checks |
+| src/report.rs | the aged report and the median error per arc class |
+| src/histogram.rs | histograms of signoff's reference table |
+| src/checks/ | the project's own checks, Yosys mapping among them |
 | templates/ | SPICE deck templates |
 | config/ | sky130hd.toml, ageing.toml |
 | lib/ | the written libraries, lib/sample/ for CI |
