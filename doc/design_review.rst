@@ -189,3 +189,19 @@ These cases broke a figure of the architecture while a part was built. The archi
      - medium
      - None yet. The aged corners take no disable run, and the disable arcs there stand in signoff/pending. Taking the on-resistance as the chord over the whole 10% step, so that ten times it settles within 10% by construction, is the candidate fix, and it would change the study.
      - `scaledlib characterise` of the CI sample at ss_100C_1v60_nbti10y_sp50 with disable runs (refused, 10.01%); scaledlib:arcs:three_state_disable in signoff/pending
+   * - 18
+     - The architecture maps each written library with abc and a three-state map. abc refuses every written library ("Library with only 2 cell classes cannot be used"), because the six cells give two logic cell classes and abc needs three, and some kit cuts of three classes crash abc instead.
+     - medium
+     - `scaledlib check map` tries abc first and, where it refuses, maps abc's simple gates onto nor3_1 and mux2i_1 with tests/cases/map/gates.v; the mapped netlist is proved equal to the design, and an abc crash fails the check.
+     - tests/map.rs (refused, garbled and unmapped libraries, a failed proof, the abc way on a kit cut of three classes); `make map` on every library in lib/
+   * - 19
+     - The three-state check gave the output 5 ns after the ramp. At the largest load of ebufn_8 at ss_100C_1v60 (0.85 pF) the output had reached only 1.436 V of 1.6 V by then, and the run failed.
+     - low
+     - The window is 5 ns plus 80 ns per pF, cut to 5 ns plus three times the library's own delay and slew at that point where that is shorter. An output that has not reached its rail fails the run, so a low guess cannot pass.
+     - tests/threestate.rs (settle_window_follows_the_load_and_the_expected_edge); `make lib-checks`
+   * - 20
+     - The kit median paired our timing groups with the kit's by related pin and timing type alone, so mux2i_1's positive_unate S group was compared with the kit's negative_unate one, and `when` groups were counted as extra copies of the default.
+     - low
+     - Groups are paired by timing sense too, only default groups are compared, and two matching kit groups fail.
+     - tests/kit_median.rs
+
