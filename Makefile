@@ -51,6 +51,8 @@ run: build
 libs: run
 	for corner in $(CORNERS); do \
 	    $(BIN) kit-median --corner $$corner --lib $(LIB)/scaledlib_hd__$$corner.lib > $(RESULTS)/kit_median.$$corner.md; \
+	done
+	for corner in $(CORNERS) $(AGED_CORNERS); do \
 	    $(BIN) check disable --corner $$corner --build $(BUILD) > $(RESULTS)/disable_second.$$corner.md; \
 	done
 
@@ -101,7 +103,9 @@ own-checks: build netlists aged-reference sample-ebufn8
 	    $(BIN) check fixed-points --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
 	        --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$$corner.lib; \
 	done
-	$(BIN) check disable --corner $(SAMPLE_CORNER) --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD)
+	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
+	    $(BIN) check disable --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD); \
+	done
 	$(BIN) check aged-netlists --build $(BUILD) --shifts tests/cases/aged/shifts.toml $(addprefix --corner ,$(AGED_CORNERS))
 	$(BIN) check ageing-direction --corner $(SAMPLE_AGED) --cell $(EINVN) --pin A --build $(SAMPLE_BUILD)
 	for corner in $(AGED_CORNERS); do \

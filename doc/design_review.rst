@@ -33,8 +33,8 @@ First review
    * - 4
      - einvn_1 disable arcs toward a fixed 10 kOhm settle at 0.59 V and 0.50 V, delays follow R times C, and the class median error is 84%.
      - high
-     - No load capacitor, a resistor of ten times the cell's own on-resistance from a DC run, a refusal when the settled level is more than 10% of VDD from its rail, and a study of 5, 10 and 20 times before the convention is fixed.
-     - tests/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8; the disable groups of einvn_1 and ebufn_8 written by `make libs` at tt_025C_1v80 and ss_100C_1v60, judged at their fixed points (`scaledlib check fixed-points`, tests/fixed_points.rs) and by the second simulation on tests/cases/disable/ (`scaledlib check disable`, doc/results/disable_second.CORNER.md); the aged corners are row 17
+     - No load capacitor, a resistor of a multiple of the cell's own on-resistance from a DC run, a refusal when the settled level is more than 10% of VDD from its rail, and a study of 5, 10 and 20 times and thresholds of 10% and 20% before the convention is fixed (20 times the chord over 10% of VDD, 10% threshold, row 17).
+     - tests/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8; the disable groups of einvn_1 and ebufn_8 written by `make libs` at tt_025C_1v80 and ss_100C_1v60, judged at their fixed points (`scaledlib check fixed-points`, tests/fixed_points.rs) and by the second simulation on tests/cases/disable/ (`scaledlib check disable`, doc/results/disable_second.CORNER.md); at the aged corners since row 17
    * - 5
      - The "two arcs when both occur" rule writes a positive and a negative enable arc on einvn_1's TE_B.
      - medium
@@ -187,8 +187,8 @@ These cases broke a figure of the architecture while a part was built. The archi
    * - 17
      - At ss_100C_1v60_nbti10y_sp50 a resistor of ten times einvn_1's on-resistance settles its driven 1 at 1.4398 V, 10.01% of VDD from its rail, so the refusal rule would leave einvn_1 out of the aged library. The on-resistance is taken 1% of VDD from the rail, where the aged pull-up is strongest, and at ss_100C_1v60 the margin is already only 0.06% (9.94%).
      - medium
-     - None yet. The aged corners take no disable run, and the disable arcs there stand in signoff/pending. Taking the on-resistance as the chord over the whole 10% step, so that ten times it settles within 10% by construction, is the candidate fix, and it would change the study.
-     - `scaledlib characterise` of the CI sample at ss_100C_1v60_nbti10y_sp50 with disable runs (refused, 10.01%); scaledlib:arcs:three_state_disable in signoff/pending
+     - The on-resistance is the chord over the whole 10% step, so that any multiple of ten or more settles within 10% by construction. The study was run again with it and took 20 times the on-resistance and 10% of VDD, which settles every cell within 4.54% of VDD of its rail at every corner, and the aged corners now have disable groups.
+     - tests/disable.rs (the 10% step of the on-resistance deck, the convention taken); `scaledlib study disable` at tt_025C_1v80 and ss_100C_1v60; `make libs` and the CI sample at ss_100C_1v60_nbti10y_sp50 with disable runs (furthest settled level 4.49%)
    * - 18
      - The architecture maps each written library with abc and a three-state map. abc refuses every written library ("Library with only 2 cell classes cannot be used"), because the six cells give two logic cell classes and abc needs three, and some kit cuts of three classes crash abc instead.
      - medium

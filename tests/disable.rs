@@ -209,26 +209,27 @@ fn on_resistance_deck_steps_each_level_from_its_rail() {
     assert_eq!(numbers(text, "VTE_B TE_B 0 DC"), vec![0.0, 0.0]);
     let sweeps_run: Vec<Vec<f64>> = text.lines().filter_map(|l| l.strip_prefix("dc VOUT ")).map(|l| numbers(l, "")).collect();
     assert_eq!(sweeps_run.len(), 2);
-    assert!(close(sweeps_run[0][0], 0.0) && close(sweeps_run[0][1], 0.018) && close(sweeps_run[0][2], 0.018), "{text}");
-    assert!(close(sweeps_run[1][0], 1.8) && close(sweeps_run[1][1], 1.782) && close(sweeps_run[1][2], -0.018), "{text}");
+    // the whole 10% of VDD that a settled level may move, so the chord and not the slope at the rail
+    assert!(close(sweeps_run[0][0], 0.0) && close(sweeps_run[0][1], 0.18) && close(sweeps_run[0][2], 0.18), "{text}");
+    assert!(close(sweeps_run[1][0], 1.8) && close(sweeps_run[1][1], 1.62) && close(sweeps_run[1][2], -0.18), "{text}");
     let levels: Vec<&str> = text.lines().filter(|l| l.starts_with("alter @VA[dc]") || l.starts_with("echo point")).collect();
     assert_eq!(levels, vec!["alter @VA[dc] = 1.8", "echo point low A=1", "alter @VA[dc] = 0.0", "echo point high A=0"]);
 
-    // 18 mV over 6.36 uA into the cell, and 18 mV over 2.14 uA out of it
-    let good = "rail_current = -1.9e-12\nstep_current = -6.36e-06\npoint low A=1\nrail_current = 1.0e-12\nstep_current = 2.14e-06\npoint high A=0\n";
+    // 180 mV over 63.6 uA into the cell, and 180 mV over 21.4 uA out of it
+    let good = "rail_current = -1.9e-12\nstep_current = -6.36e-05\npoint low A=1\nrail_current = 1.0e-12\nstep_current = 2.14e-05\npoint high A=0\n";
     let result = disable::read_on_resistance(&deck, &log(good), "hash".into()).unwrap();
-    assert!((result.low_ohm - 0.018 / (6.36e-6 - 1.9e-12)).abs() < 1e-6, "{result:?}");
-    assert!((result.high_ohm - 0.018 / (2.14e-6 - 1.0e-12)).abs() < 1e-6, "{result:?}");
+    assert!((result.low_ohm - 0.18 / (6.36e-5 - 1.9e-12)).abs() < 1e-6, "{result:?}");
+    assert!((result.high_ohm - 0.18 / (2.14e-5 - 1.0e-12)).abs() < 1e-6, "{result:?}");
 
     for bad in [
-        good.replace("step_current = -6.36e-06\n", ""),
-        good.replace("step_current = 2.14e-06", "step_current = failed"),
-        good.replace("step_current = 2.14e-06", "step_current = nan"),
+        good.replace("step_current = -6.36e-05\n", ""),
+        good.replace("step_current = 2.14e-05", "step_current = failed"),
+        good.replace("step_current = 2.14e-05", "step_current = nan"),
         good.replace("point high A=0\n", ""),
         good.replace("point low A=1", "point high A=1"),
-        good.replace("-6.36e-06", "6.36e-06"),
-        good.replace("step_current = -6.36e-06", "step_current = -1.9e-12"),
-        format!("{good}rail_current = 1.0e-12\nstep_current = 2.14e-06\npoint high A=0\n"),
+        good.replace("-6.36e-05", "6.36e-05"),
+        good.replace("step_current = -6.36e-05", "step_current = -1.9e-12"),
+        format!("{good}rail_current = 1.0e-12\nstep_current = 2.14e-05\npoint high A=0\n"),
         String::new(),
     ] {
         assert!(disable::read_on_resistance(&deck, &log(&bad), "hash".into()).is_err(), "accepted:\n{bad}");
@@ -415,12 +416,14 @@ fn einvn_1_at_tt_against_the_second_simulation() {
     let on = disable::on_resistance(&sweeps, &bench, &dir).unwrap();
     assert!(on.low_ohm < on.high_ohm, "the NMOS pull-down is stronger than the stacked PMOS pull-up: {on:?}");
 
+    // the pick of the study at tt_025C_1v80 with the on-resistance as the chord over 10% of VDD
     let convention = Convention::default();
+    assert_eq!(convention, Convention { multiple: 20.0, threshold_pct: 10.0 });
     let results: Vec<_> = sweeps.iter().map(|s| disable::run_disable(s, &bench, &on, &convention, &dir).unwrap()).collect();
     for result in &results {
         assert_eq!(result.delays.len(), 1);
         assert!(result.settled_share() <= disable::SETTLED_LIMIT, "{result:?}");
-        assert!(close(result.resistor_ohm, 10.0 * on.at(!result.output_rises)));
+        assert!(close(result.resistor_ohm, convention.multiple * on.at(!result.output_rises)));
         assert!(result.delays[0] > 0.0, "{result:?}");
     }
 

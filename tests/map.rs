@@ -42,36 +42,41 @@ fn edited(text: &str, name: &str) -> PathBuf {
     path
 }
 
-fn refusal_of_one_class(way: &Way) {
-    assert_eq!(*way, Way::Techmap("Library with only 1 cell classes cannot be used.".into()));
+fn refusal_of(classes: usize, way: &Way) {
+    assert_eq!(*way, Way::Techmap(format!("Library with only {classes} cell classes cannot be used.")));
 }
 
 // committed libraries
 
 #[test]
 fn every_committed_library_maps() {
-    for (lib, buses) in [
-        ("lib/scaledlib_hd__tt_025C_1v80.lib", vec!["bus_einvn_1", "bus_ebufn_8"]),
-        ("lib/scaledlib_hd__ss_100C_1v60.lib", vec!["bus_einvn_1", "bus_ebufn_8"]),
-        ("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib", vec!["bus_einvn_1"]),
-        ("lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib", vec!["bus_einvn_1"]),
+    // nor3_1 and mux2i_1 are two logic cell classes, and einvn_1 and nor3_1 of the aged ones one
+    let all = vec!["bus_einvn_1", "bus_ebufn_8", "bus_einvp_2", "bus_ebufn_1"];
+    for (lib, buses, classes) in [
+        ("lib/scaledlib_hd__tt_025C_1v80.lib", all.clone(), 2),
+        ("lib/scaledlib_hd__ss_100C_1v60.lib", all.clone(), 2),
+        ("lib/scaledlib_hd__ff_n40C_1v95.lib", all.clone(), 2),
+        ("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib", vec!["bus_einvn_1"], 1),
+        ("lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib", vec!["bus_einvn_1"], 1),
     ] {
         let name = Path::new(lib).file_stem().unwrap().to_str().unwrap().to_string();
         let report = map(&common::root(lib), &name).unwrap();
         assert!(report.passed(), "{lib}: {:?}", report.misses);
         assert_eq!(report.buses, buses, "{lib}");
-        refusal_of_one_class(&report.way);
+        refusal_of(classes, &report.way);
         assert_eq!(report.proof, Proof::Proven);
     }
 }
 
+// the tt library cut to einvn_1, ebufn_8 and nor3_1, so the count does not follow the cell set.
 // 19 nor3_1 by hand: abc -g leaves one ORNOT (the einvn_1 and ebufn_8 enable of source a,
 // sel | ~valid), one NAND (that of source b), the XOR of differ and the MUX of pick, and the
 // gate map spends 3, 4, 5 and 7 nor3_1 on them. The area is 2 x 6.256 (einvn_1) +
 // 2 x 26.2752 (ebufn_8) + 19 x 5.0048 (nor3_1) = 160.1536, areas as in the library.
 #[test]
 fn stat_of_tt_against_a_count_by_hand() {
-    let report = map(&common::root(TT), "hand-count").unwrap();
+    let lib = cut(&common::root(TT), &[EINVN_1, EBUFN_8, NOR3_1], "hand-count");
+    let report = map(&lib, "hand-count").unwrap();
     assert!(report.passed(), "{:?}", report.misses);
     let stat = &report.stat;
     assert_eq!(stat.module, "bus_top");

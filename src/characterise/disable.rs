@@ -15,8 +15,10 @@ use crate::sim::runner::{self, RunLog};
 /// Furthest a settled level may lie from its rail, as a share of VDD.
 pub const SETTLED_LIMIT: f64 = 0.1;
 
-/// Voltage step of the on-resistance run, as a share of VDD.
-pub const STEP_SHARE: f64 = 0.01;
+/// Voltage step of the on-resistance run, as a share of VDD: the whole move that the settled
+/// level may make, so that the resistance is the chord over it and not the slope at the rail,
+/// where the driver is strongest.
+pub const STEP_SHARE: f64 = 0.1;
 
 /// The study divides by the kit's value or by this, whichever is larger, because the kit's
 /// 1 to Z delays cross zero at the large slews. The project's 5% and 2 ps bounds meet at 40 ps.
@@ -46,7 +48,7 @@ pub struct Convention {
 /// The variant that `scaledlib study disable` picked at tt_025C_1v80, used at every corner.
 impl Default for Convention {
     fn default() -> Convention {
-        Convention { multiple: 10.0, threshold_pct: 20.0 }
+        Convention { multiple: 20.0, threshold_pct: 10.0 }
     }
 }
 
@@ -972,7 +974,7 @@ impl SecondReport {
 
     pub fn table(&self) -> String {
         let mut out = String::from(
-            "| cell | corner | edge | slew (ns) | R_on sweep (ohm) | R_on AC (ohm) | resistor (ohm) | settled (V) | sweep (ps) | second (ps) | error (ps) | error (%) | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+            "| cell | corner | edge | slew (ns) | R_on sweep (ohm) | R_on op (ohm) | resistor (ohm) | settled (V) | sweep (ps) | second (ps) | error (ps) | error (%) | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
         );
         for row in &self.rows {
             let _ = writeln!(
@@ -998,7 +1000,8 @@ impl SecondReport {
 }
 
 /// The second simulation of a cell's characterised disable runs, on the subcircuit that the run
-/// included (BUILD/runs/CORNER/netlist/CELL.sp), into BUILD/checks/disable/CORNER/CELL/.
+/// included (BUILD/runs/CORNER/netlist/CELL.sp, or the aged one in BUILD/netlist/CORNER/), into
+/// BUILD/checks/disable/CORNER/CELL/.
 pub fn check_results(result: &super::CellResult, corner: &Corner, build: &Path, testbench: &Path) -> Result<SecondReport> {
     if result.corner != corner.name {
         bail!("the results of {} are of {}, not {}", result.cell, result.corner, corner.name);
@@ -1009,9 +1012,21 @@ pub fn check_results(result: &super::CellResult, corner: &Corner, build: &Path, 
     if result.disable.is_empty() {
         bail!("the results of {} at {} hold no disable run", result.cell, corner.name);
     }
-    let subckt = build.join("runs").join(&corner.name).join("netlist").join(format!("{}.sp", result.cell));
+    let subckt = if corner.is_aged() {
+        super::aged_netlist_dir(build, &corner.name).join(format!("{}.sp", result.cell))
+    } else {
+        build.join("runs").join(&corner.name).join("netlist").join(format!("{}.sp", result.cell))
+    };
     let text = std::fs::read_to_string(&subckt).with_context(|| format!("cannot read the run's subcircuit {}", subckt.display()))?;
-    let ports = read_subckt(&text, &result.cell)?.ports;
+    // the aged subcircuit holds series sources, which the switch-level reader refuses
+    let header = format!(".subckt {} ", result.cell);
+    let ports: Vec<String> = text
+        .lines()
+        .find_map(|line| line.strip_prefix(&header))
+        .with_context(|| format!("{} holds no .subckt line of {}", subckt.display(), result.cell))?
+        .split_whitespace()
+        .map(String::from)
+        .collect();
     let kit = crate::liberty::parse_file(&corner.kit_liberty()?)?;
     let conventions = crate::liberty::conventions(&kit)?;
     let bench = Bench { corner, conventions: &conventions, subckt: &subckt, ports: &ports };
@@ -1020,9 +1035,10 @@ pub fn check_results(result: &super::CellResult, corner: &Corner, build: &Path, 
 }
 
 /// Simulates the disable delay of each edge again at the smallest slew of the results, from a
-/// testbench written by hand for the cell. The on-resistance comes from the small-signal impedance
-/// of the driven output (an AC run), the settled level from the operating point, and the delay from
-/// the written waveforms, so the template, the DC run and the measures are not used.
+/// testbench written by hand for the cell. The on-resistance comes from the operating point of an
+/// enabled copy whose output the testbench's source v<bench>_on holds off its rail, the settled
+/// level from the start of the transient, and the delay from the written waveforms, so the
+/// template, the DC sweep and the measures are not used.
 pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &Path, run_dir: &Path) -> Result<SecondReport> {
     let first = results.first().context("no disable results to compare")?;
     let (cell, convention) = (&first.cell, first.convention);
@@ -1053,17 +1069,19 @@ pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &P
     }
 
     let vdd = bench.corner.vdd;
-    let mut control = String::from(".control\nac lin 1 1 1\n");
+    let mut control = String::from(".control\nop\n");
     let mut stop_ns: f64 = 0.0;
     for (_, b) in &pairs {
         let (_, fraction) = input_levels(bench.conventions, b.input_rises);
         let ramp_end = RAMP_START_NS + slew_ns / fraction;
         stop_ns = stop_ns.max(ramp_end + SETTLE_NS);
         let (start, end) = if b.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+        let rail = if b.output_rises { 0.0 } else { vdd };
         let n = &b.name;
         let _ = write!(
             control,
-            "let on_{n} = mag(v({n}_on))\nprint on_{n}\nlet pull_{n} = {} * on_{n}\nprint pull_{n}\nalter r{n} = $&pull_{n}\nalter @v{n}[pwl] = [ 0 {start} {} {start} {} {end} ]\n",
+            "let on_{n} = abs(({} - v({n}_on)) / i(v{n}_on))\nprint on_{n}\nlet pull_{n} = {} * on_{n}\nprint pull_{n}\nalter r{n} = $&pull_{n}\nalter @v{n}[pwl] = [ 0 {start} {} {start} {} {end} ]\n",
+            spice_number(rail),
             spice_number(convention.multiple),
             spice_number(RAMP_START_NS * 1e-9),
             spice_number(ramp_end * 1e-9),

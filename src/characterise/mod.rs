@@ -125,13 +125,11 @@ pub fn characterise_corner(
         }
     }
 
-    // disable arcs: the on-resistance, then one run per output edge serving every load.
-    // Aged corners take none yet: at ss_100C_1v60_nbti10y_sp50 the convention settles einvn_1's
-    // driven 1 just past its limit, so the run would be refused and the cell left out.
+    // disable arcs: the on-resistance, then one run per output edge serving every load
     let convention = disable::Convention::default();
     let mut disable_plans = Vec::new();
     for (k, (model, _)) in models.iter().enumerate() {
-        if failed[k].is_some() || model.three_state.is_none() || corner.is_aged() {
+        if failed[k].is_some() || model.three_state.is_none() {
             continue;
         }
         let sweeps = disable::plan(model, &kit)?;

@@ -1,9 +1,11 @@
 * sky130_fd_sc_hd__einvn_1 disable delay testbench
 *
 * The check puts the model library, the subcircuit, .param vdd, .temp and the options ahead of
-* this text and writes the control block. For each bench it reads the small-signal impedance
-* at node <bench>_on of an enabled copy, sets r<bench> to the chosen multiple of it, ramps
-* source v<bench> and reads nodes <bench>_in and <bench>_out from the written waveforms.
+* this text and writes the control block. For each bench it takes the on-resistance of an
+* enabled copy from the operating point, as the drop of node <bench>_on from its driven rail over
+* the current of source v<bench>_on, which holds that node 10% of VDD off the rail. It sets
+* r<bench> to the chosen multiple of it, ramps source v<bench> and reads nodes <bench>_in and
+* <bench>_out from the written waveforms.
 *
 *@ ports A TE_B VGND VNB VPB VPWR Z
 *
@@ -23,11 +25,11 @@ vrise rise_in 0 pwl(0 0 1n 0)
 xrise high rise_in vgnd vnb vpb vpwr rise_out sky130_fd_sc_hd__einvn_1
 rrise rise_out high 1meg
 xrise_on high low vgnd vnb vpb vpwr rise_on sky130_fd_sc_hd__einvn_1
-irise_on rise_on 0 dc 0 ac 1
+vrise_on rise_on 0 dc {0.1*vdd}
 
 * 1 to Z: A low holds Z high until TE_B rises, then rfall pulls it down
 vfall fall_in 0 pwl(0 0 1n 0)
 xfall low fall_in vgnd vnb vpb vpwr fall_out sky130_fd_sc_hd__einvn_1
 rfall fall_out low 1meg
 xfall_on low low vgnd vnb vpb vpwr fall_on sky130_fd_sc_hd__einvn_1
-ifall_on fall_on 0 dc 0 ac 1
+vfall_on fall_on 0 dc {0.9*vdd}

@@ -2,7 +2,7 @@
 
 scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
 
-This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1 and mux2i_1, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with their combinational, three_state_enable and three_state_disable arcs and `when` groups per side state, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The ageing of the other four cells, the other two aged corners, the disable arcs at the aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
+This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1 and mux2i_1, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with their combinational, three_state_enable and three_state_disable arcs and `when` groups per side state, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The ageing of the other four cells, the other two aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
 
 ## Use
 
@@ -62,7 +62,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 |---|---|---|
 | fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
-| disable | the disable delay of each edge at the smallest slew, against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform | 5% or 2 ps |
+| disable | the disable delay of each edge at the smallest slew, against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
 | capacitance | an input pin, and a three-state output with its driver off, charged through a known resistor at every given input state, the largest per edge | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
@@ -135,31 +135,41 @@ Every transient uses `method=gear` and a maximum time step of 1 ps. The sweep de
 
 ### Disable arcs
 
-A three_state_disable arc is measured toward a resistive load, and the same convention is used in every run. The output is driven to its level through a resistor to the other rail, with no load capacitor, and settles. The enable pin then ramps as in the delay decks. The delay runs from the enable pin at 50% to the output having moved 20% of VDD from its settled level. The resistor is ten times the cell's own on-resistance at that corner and level, found by a DC run in which a source on the enabled output is stepped 1% of VDD from the rail. A run whose settled level lies more than 10% of VDD from its rail is refused with the cell, corner, level and settled voltage. cell_rise is the output going from 0 to Z and cell_fall from 1 to Z, and with no capacitor one run per slew serves every load index.
+A three_state_disable arc is measured toward a resistive load, and the same convention is used in every run. The output is driven to its level through a resistor to the other rail, with no load capacitor, and settles. The enable pin then ramps as in the delay decks. The delay runs from the enable pin at 50% to the output having moved 10% of VDD from its settled level. The resistor is twenty times the cell's own on-resistance at that corner and level. The on-resistance is the chord over the whole move that a settled level may make: a DC run steps a source on the enabled output 10% of VDD from the rail, and divides that step by the change of its current. A run whose settled level lies more than 10% of VDD from its rail is refused with the cell, corner, level and settled voltage, and the cell is left out. cell_rise is the output going from 0 to Z and cell_fall from 1 to Z, and with no capacitor one run per slew serves every load index.
 
 The convention was fixed by a study on einvn_1 and ebufn_8 at tt_025C_1v80 (doc/results/disable_study.tt_025C_1v80.md, `scaledlib study disable`). The error at each kit point is |ours - kit| / max(|kit|, 40 ps), because the kit's disable delays pass through zero at the largest slews, and 40 ps is where 5% and 2 ps meet. The variant with the smallest class median whose settled level stays within 10% of the rail was taken.
 
 | resistor | threshold | class median error | furthest settled level from the rail | taken |
 |---|---|---|---|---|
-| 5 R_on | 10% | 58.2% | 19.6% (refused) | |
-| 5 R_on | 20% | 46.3% | 19.6% (refused) | |
-| 10 R_on | 10% | 43.8% | 9.84% | |
-| 10 R_on | 20% | 37.7% | 9.84% | yes |
-| 20 R_on | 10% | 39.8% | 4.94% | |
-| 20 R_on | 20% | 39.1% | 4.94% | |
+| 5 R_on | 10% | 56.8% | 17.96% (refused) | |
+| 5 R_on | 20% | 45.0% | 17.96% (refused) | |
+| 10 R_on | 10% | 42.4% | 9.01% | |
+| 10 R_on | 20% | 40.5% | 9.01% | |
+| 20 R_on | 10% | 38.6% | 4.52% | yes |
+| 20 R_on | 20% | 46.2% | 4.52% | |
 
-The on-resistances at tt are 2828 and 8408 ohm for einvn_1 (driven 0 and 1) and 354 and 1086 ohm for ebufn_8. The same study at ss_100C_1v60 (doc/results/disable_study.ss_100C_1v60.md) would take 20 R_on and 20% (45.1% against 46.1%), and the settled level at 10 R_on is 9.94% of VDD from the rail there, so the convention fixed at tt holds at ss with little margin. No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated. A second simulation, a testbench for each cell in tests/cases/disable/ whose on-resistance comes from an AC run, whose settled level comes from the operating point and whose delay is read from the written waveform, agrees with the disable sweep within 0.35% to 1.03% for einvn_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 at the smallest slew (the two study runs above). The two edges differ by 1.6 to 2.4 times, so a swapped edge would not pass.
+An earlier convention took the on-resistance as the slope 1% of VDD from the rail, where the driver is strongest, and its study took ten times that and 20% of VDD. Ten times the slope settled einvn_1's driven 1 at 10.01% of VDD from its rail at ss_100C_1v60_nbti10y_sp50, which the rule refuses, so the on-resistance became the chord and the study was run again. The same study at ss_100C_1v60 (doc/results/disable_study.ss_100C_1v60.md) would take 20 R_on and 20% (40.1% against 50.3%). No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated.
 
-`make libs` writes a three_state_disable group for each three-state output at the fresh corners, with related_pin, the sense opposite to the enable arc's (positive_unate for TE_B), cell_rise and cell_fall, and both transitions as a scalar 0, as in the kit. The slews of each delay table are selected from the run's lattice as for the other tables, and the delay is repeated along the load index, which is the three-state index of the kit's grid with the output's own capacitance of that edge. The resistor of every cell and corner, from the runs of `make libs` (run make-libs):
+`make libs` writes a three_state_disable group for each three-state output at every corner, aged ones included, with related_pin, the sense opposite to the enable arc's (positive_unate for TE_B, negative_unate for einvp_2's TE), cell_rise and cell_fall, and both transitions as a scalar 0, as in the kit. The slews of each delay table are selected from the run's lattice as for the other tables, and the delay is repeated along the load index, which is the three-state index of the kit's grid with the output's own capacitance of that edge. The resistor of every cell and corner, from the runs of `make libs` (run make-libs):
 
 | cell | corner | R_on driven 0 (ohm) | R_on driven 1 (ohm) | resistor 0 to Z (ohm) | resistor 1 to Z (ohm) | settled level furthest from its rail |
 |---|---|---|---|---|---|---|
-| einvn_1 | tt_025C_1v80 | 2828 | 8408 | 28283 | 84080 | 9.84% of VDD |
-| ebufn_8 | tt_025C_1v80 | 353.5 | 1086 | 3535 | 10859 | 9.84% of VDD |
-| einvn_1 | ss_100C_1v60 | 4626 | 11395 | 46260 | 113952 | 9.94% of VDD |
-| ebufn_8 | ss_100C_1v60 | 578.4 | 1473 | 5784 | 14726 | 9.94% of VDD |
+| einvn_1 | tt_025C_1v80 | 3092 | 9182 | 61837 | 183635 | 4.52% of VDD |
+| einvp_2 | tt_025C_1v80 | 1546 | 4742 | 30925 | 94842 | 4.52% of VDD |
+| ebufn_1 | tt_025C_1v80 | 3090 | 9182 | 61806 | 183635 | 4.52% of VDD |
+| ebufn_8 | tt_025C_1v80 | 387 | 1186 | 7731 | 23711 | 4.52% of VDD |
+| einvn_1 | ss_100C_1v60 | 5100 | 12587 | 101992 | 251741 | 4.49% of VDD |
+| einvp_2 | ss_100C_1v60 | 2550 | 6507 | 50997 | 130135 | 4.49% of VDD |
+| ebufn_1 | ss_100C_1v60 | 5098 | 12587 | 101956 | 251741 | 4.50% of VDD |
+| ebufn_8 | ss_100C_1v60 | 637 | 1627 | 12749 | 32534 | 4.49% of VDD |
+| einvn_1 | ff_n40C_1v95 | 2019 | 7859 | 40384 | 157189 | 4.54% of VDD |
+| einvp_2 | ff_n40C_1v95 | 1010 | 4037 | 20192 | 80739 | 4.54% of VDD |
+| ebufn_1 | ff_n40C_1v95 | 2019 | 7859 | 40384 | 157189 | 4.54% of VDD |
+| ebufn_8 | ff_n40C_1v95 | 252 | 1009 | 5048 | 20185 | 4.54% of VDD |
+| einvn_1 | tt_025C_1v80_nbti10y_sp50 | 3092 | 9514 | 61846 | 190273 | 4.52% of VDD |
+| einvn_1 | ss_100C_1v60_nbti10y_sp50 | 5100 | 13261 | 101994 | 265215 | 4.49% of VDD |
 
-The aged corners have no disable group yet. At ss_100C_1v60_nbti10y_sp50 the same convention settles einvn_1's driven 1 at 1.4398 V, 10.01% of VDD from its rail, which the rule refuses, so the cell would be left out of the aged library. The on-resistance is measured 1% of VDD from the rail, where the device is at its strongest, so ten times it does not keep the settled level within 10% once the pull-up has weakened. This is an open item (signoff/pending, scaledlib:arcs:three_state_disable) and a finding of doc/design_review.rst.
+A second simulation checks each cell and corner at the smallest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. It agrees with the disable runs within 0.05% at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass.
 
 ## Ageing model
 
@@ -286,8 +296,8 @@ The libraries in lib/ were written by `make libs` (run make-libs, on an 8-core m
 | the same, einvp_2 | +2.45%, +3.60 ps | -2.24%, -5.50 ps | -3.16%, -2.39 ps | 5% or 2 ps |
 | the same, ebufn_1 | -1.37%, -2.73 ps | -1.16%, -7.93 ps | -1.40%, -2.24 ps | 5% or 2 ps |
 | the same, ebufn_8 | -2.00%, -5.34 ps (CI sample) | -1.57%, -9.54 ps | +2.38%, +0.99 ps | 5% or 2 ps |
-| disable fixed points, worst of the four three-state cells | -1.16% (einvp_2 cell_fall) | +1.05% (einvp_2 cell_rise) | -0.95% (einvn_1 cell_rise) | 5% or 2 ps |
-| disable second simulation, worst of 8 edges | +0.91% (einvp_2 0 to Z) | +1.03% (ebufn_8 1 to Z) | +0.82% (einvp_2 0 to Z) | 5% or 2 ps |
+| disable fixed points, worst of the four three-state cells | -1.99%, -0.74 ps (ebufn_1 cell_rise) | -2.47%, -17.5 ps (einvp_2 cell_fall at 2.85 ns) | -2.07%, -1.17 ps (ebufn_8 cell_rise) | 5% or 2 ps |
+| disable second simulation, worst of 8 edges | -0.05% (ebufn_1 0 to Z) | -0.02% (ebufn_1 0 to Z) | below 0.01% | 5% or 2 ps |
 | Z capacitance with the driver off against RC charging, worst edge: einvn_1, einvp_2, ebufn_1, ebufn_8 | 3.46%, 2.27%, 3.43%, 0.38% | 3.83%, 2.35%, 3.81%, 0.13% | 3.05%, 2.12%, 3.02%, 0.59% | 10% |
 | input capacitance against RC charging, worst edge: einvn_1 A, ebufn_8 A, mux2i_1 S | 0.21%, 0.11%, 0.55% | 0.24%, 0.12%, 0.69% | 0.21%, 0.13%, 0.46% | 10% |
 | timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.11% (rise) | 1.35% (fall) | 1.91% (rise) | 10% |
@@ -304,7 +314,7 @@ The median error against the kit is also split by arc class (doc/results/kit_med
 | combinational slew | 11.43% | 22.81% | 13.66% |
 | three_state_enable delay | 17.18% | 28.92% | 13.55% |
 | three_state_enable slew | 13.99% | 25.98% | 15.85% |
-| three_state_disable delay | 34.27% | 43.33% | 38.92% |
+| three_state_disable delay | 34.34% | 40.37% | 46.51% |
 
 At ss_100C_1v60 the classes lie near or above 25%, while the median over all of signoff's entries is 22.97%. The disable class follows the project's own convention, which no variant of the study brought near the kit's tables.
 
@@ -339,7 +349,9 @@ The aged libraries were written by the same `make libs` run (make-libs, 5 jobs),
 
 | figure | tt_025C_1v80_nbti10y_sp50 | ss_100C_1v60_nbti10y_sp50 | bound |
 |---|---|---|---|
-| worst fixed point of the written einvn_1 tables | -3.84 ps, -1.44% (TE_B to Z cell_fall) | -0.96 ps, -4.44% (A to Z cell_fall at 2.85 ns, 2.3 fF) | 5% or 2 ps |
+| worst fixed point of the written einvn_1 combinational and enable tables | -3.84 ps, -1.44% (TE_B to Z cell_fall) | -0.96 ps, -4.44% (A to Z cell_fall at 2.85 ns, 2.3 fF) | 5% or 2 ps |
+| worst fixed point of einvn_1's disable tables | -0.80 ps, -2.43% (cell_rise at 0.934 ns) | -0.47 ps, -0.67% (cell_rise at 0.016 ns) | 5% or 2 ps |
+| disable second simulation of einvn_1 on its aged subcircuit, worst edge | -0.01% | below 0.01% | 5% or 2 ps |
 | worst fixed point of the written nor3_1 tables | -9.00 ps, -2.40% (C to Y cell_fall) | -0.97 ps, -2.58% (C to Y cell_fall) | 5% or 2 ps |
 | aged reference, worst of 64 rows (sweep and netlist writer against the typed einvn_1) | +0.002% | +0.002% | 0.5% |
 | aged netlists, worst of 12 devices | 0.005 mV | 0.005 mV | 0.1 mV |

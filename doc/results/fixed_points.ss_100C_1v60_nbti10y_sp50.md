@@ -32,6 +32,14 @@
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.0161 | 0.09282 | 1.09248 | 1.09248 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.00227 | 0.05623 | 0.05576 | -0.83 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.09282 | 1.09401 | 1.09421 | +0.02 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.00212 | 0.06948 | 0.06901 | -0.67 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.15650 | 0.06948 | 0.06901 | -0.67 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00212 | 0.15056 | 0.14968 | -0.58 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15650 | 0.15056 | 0.14968 | -0.58 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.00200 | 0.15842 | 0.15915 | +0.46 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.15639 | 0.15842 | 0.15915 | +0.46 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.00200 | -0.53834 | -0.54088 | -0.47 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.15639 | -0.53834 | -0.54088 | -0.47 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0161 | 0.00074 | 0.15584 | 0.15630 | +0.30 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0161 | 0.06431 | 2.51273 | 2.51266 | -0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 2.8498 | 0.00074 | 0.83859 | 0.83187 | -0.80 | pass |

@@ -32,6 +32,14 @@
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.0144 | 0.04769 | 0.33575 | 0.33575 | +0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.9338 | 0.00219 | 0.02701 | 0.02651 | -1.88 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 0.9338 | 0.04769 | 0.33667 | 0.33695 | +0.08 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0144 | 0.00206 | 0.04300 | 0.04275 | -0.58 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0144 | 0.07573 | 0.04300 | 0.04275 | -0.58 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.9338 | 0.00206 | 0.03275 | 0.03195 | -2.43 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.9338 | 0.07573 | 0.03275 | 0.03195 | -2.43 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0144 | 0.00198 | 0.11035 | 0.11082 | +0.43 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0144 | 0.07565 | 0.11035 | 0.11082 | +0.43 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.9338 | 0.00198 | -0.11271 | -0.11342 | -0.62 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.9338 | 0.07565 | -0.11271 | -0.11342 | -0.62 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0144 | 0.00069 | 0.10038 | 0.10066 | +0.27 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.0144 | 0.03343 | 0.91717 | 0.91707 | -0.01 | pass |
 | sky130_fd_sc_hd__nor3_1 | A combinational cell_rise | 0.9338 | 0.00069 | 0.35332 | 0.34663 | -1.89 | pass |
