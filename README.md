@@ -18,9 +18,9 @@ This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einv
 | `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
 | `make sample-ebufn8` | the three-state, fixed-point and disable checks of the CI sample's ebufn_8 at tt_025C_1v80, the own test that the planted swap fault must fail |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
-| `make check` | the tests: cargo test, the round trip of every kit corner, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks, and `signoff run` on signoff/fresh.toml and signoff/aged.toml |
+| `make check` | the tests: cargo test, the round trip of every kit corner, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks (those of the CI sample, and `make lib-checks` with the Yosys mapping on lib/), and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
 
-`make run` takes CONFIG, BUILD (results and run folders), LIB (the libraries) and RESULTS (the fixed-point reports, doc/results by default). `make check` runs it on tests/cases/run/nor3_1.toml into build/main, so the committed lib/ and doc/ are left alone.
+`make run` takes CONFIG, BUILD (results and run folders), LIB (the libraries) and RESULTS (the fixed-point reports, doc/results by default). `make check` runs it on tests/cases/run/nor3_1.toml into build/main, so the committed lib/ and doc/ are left alone. The CI sample is einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50 and ebufn_8 at tt_025C_1v80, written into lib/sample/ by `make sample-commit`.
 
 The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`. `--jobs N` sets how many ngspice processes run at once, each on one thread.
 
