@@ -54,7 +54,7 @@ signoff/aged.toml simulates the aged libraries on the netlist writer's subcircui
 
 The figures of the faults come from `signoff run signoff/aged.toml` on this machine, whose fault item passed all three in 192 s. Each miss is against the 0.5% bound of the aged reference.
 
-signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` on this machine the fault item passed in 359 s, and the copy's three-state check found that table 90.74% (376.4 ps) below ngspice at 0.122 ns and 0.393 pF.
+signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` on this machine, on the committed libraries of the six cells, the fault item passed in 388 s, and the copy's three-state check found that table 85.11% (353.0 ps) below ngspice at 0.122 ns and 0.393 pF.
 
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
 
