@@ -284,7 +284,7 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs, on an 8-core machine that test builds shared at the time). einvn_1, nor3_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 were simulated first, and the run that added einvp_2, ebufn_1, mux2i_1 and ff_n40C_1v95 reused their sweeps by deck hash. A last `make libs` wrote every library again from the stored sweeps with the `when` groups. The own-check figures come from `make lib-checks` on the committed libraries, from `make sample-ebufn8` on the CI sample (run ci-sample), and from `make libs`, which writes the fixed points, the class medians and the disable second simulation into doc/results/. The signoff figures come from `signoff run signoff/fresh.toml` on the committed libraries.
+The libraries in lib/ were written by `make libs` (run make-libs, on an 8-core machine that test builds shared at the time). einvn_1, nor3_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 were simulated first, and the run that added einvp_2, ebufn_1, mux2i_1 and ff_n40C_1v95 reused their sweeps by deck hash. A later `make libs` wrote every library again from the stored sweeps with the `when` groups, and the last one ran the disable runs again under the repaired convention and reused every other sweep. The own-check figures come from `make lib-checks` on the committed libraries (the timed path and the three-state testbenches from before the disable repair, which leaves the tables they read unchanged), from `make sample-ebufn8` on the CI sample (run ci-sample), and from `make libs`, which writes the fixed points, the class medians and the disable second simulation into doc/results/. The signoff figures come from `signoff run signoff/fresh.toml` on the committed libraries.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | bound |
 |---|---|---|---|---|
