@@ -356,7 +356,7 @@ The aged libraries were written by the same `make libs` run (make-libs, 5 jobs),
 | aged reference, worst of 64 rows (sweep and netlist writer against the typed einvn_1) | +0.002% | +0.002% | 0.5% |
 | aged netlists, worst of 12 devices | 0.005 mV | 0.005 mV | 0.1 mV |
 | ageing direction, einvn_1 A to Z at 49 grid points: smallest rise change, median rise and fall change | +5.02%, +7.06%, -0.22% | +6.20%, +9.32%, -0.17% | rise grows, and more than fall |
-| einvn_1 tables against the three-state testbench on the typed aged subcircuit, worst of 16 points | -1.51%, -1.71 ps (A to Z cell_fall) | +3.30%, +18.75 ps (A to Z rise_transition) | 5% or 2 ps |
+| einvn_1 tables against the three-state testbench on the typed aged subcircuit, worst of 24 points (make check) | -1.51%, -1.71 ps (A to Z cell_fall) | +3.30%, +18.75 ps (A to Z rise_transition) | 5% or 2 ps |
 | timed path einvn_1, nor3_1, einvn_1 on the aged subcircuits, worst edge | 0.45% (fall) | 1.25% (rise) | 10% |
 | signoff arcs items of nor3_1, on the netlist writer's subcircuits | all pass | all pass | 5% or 2 ps |
 | signoff arcs items of einvn_1, on the typed subcircuits | delay and slew open under tool rows | the same | 5% or 2 ps |
