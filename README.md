@@ -341,7 +341,17 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 ### Sign-off and CI
 
-signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 2906 s for `make check` at the commit that added the disable groups and the CI sample's ebufn_8 (cargo test 417 s, the round trip 17 s, the main job on nor3_1 124 s, the CI sample 785 s, own checks 865 s, signoff on both configurations with the four fault copies 696 s).
+signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 3131 s for `make check` at the commit that repaired the disable convention, against the bound of 60 minutes on 2 cores.
+
+| step | wall (s) | user CPU (s) |
+|---|---|---|
+| cargo test | 477 | 639 |
+| round trip of the kit corners | 21 | 18 |
+| main job on nor3_1 | 168 | 296 |
+| CI sample (einvn_1 at both ss corners, ebufn_8 at tt) | 819 | 1534 |
+| aged subcircuits | 0 | 0 |
+| own checks, `make lib-checks` and Yosys mapping included | 878 | 1397 |
+| signoff on both configurations, with the four fault copies | 766 | 953 |
 
 ### Aged corners
 
