@@ -364,12 +364,10 @@ fn garbled_testbench_fails() {
     }
 }
 
-#[test]
-fn missing_testbench_fails() {
-    let corner = tt();
-    let cell = Cell::new(EINVN, &corner);
-    let dir = common::run_dir("disable", "missing-testbench");
-    let result = disable::DisableResult {
+/// A hand-made 0 to Z disable run of einvn_1 at tt.
+fn einvn_run(slews: Vec<f64>, delays: Vec<f64>, fixed_slews: Vec<f64>, fixed_delays: Vec<f64>) -> disable::DisableResult {
+    let transients = slews.len() + fixed_slews.len();
+    disable::DisableResult {
         cell: EINVN.into(),
         related_pin: "TE_B".into(),
         output: "Z".into(),
@@ -379,10 +377,10 @@ fn missing_testbench_fails() {
         side: vec![("A".into(), true)],
         grid_1: vec![0.01, 0.5],
         grid_2: vec![0.001, 0.002],
-        slews: vec![0.01],
-        delays: vec![0.03],
-        fixed_slews: vec![],
-        fixed_delays: vec![],
+        slews,
+        delays,
+        fixed_slews,
+        fixed_delays,
         convention: Convention::default(),
         on_resistance_ohm: 2828.0,
         resistor_ohm: 28280.0,
@@ -390,8 +388,16 @@ fn missing_testbench_fails() {
         vdd: 1.8,
         deck: String::new(),
         deck_hash: String::new(),
-        transients: 1,
-    };
+        transients,
+    }
+}
+
+#[test]
+fn missing_testbench_fails() {
+    let corner = tt();
+    let cell = Cell::new(EINVN, &corner);
+    let dir = common::run_dir("disable", "missing-testbench");
+    let result = einvn_run(vec![0.01], vec![0.03], vec![], vec![]);
     let error = disable::second_simulation(&[result], &cell.bench(&corner), Path::new("tests/cases/disable/missing.sp"), &dir).unwrap_err();
     assert!(format!("{error:#}").contains("cannot read testbench"), "{error:#}");
 }
@@ -434,29 +440,7 @@ fn einvn_1_at_tt_against_the_second_simulation() {
 }
 
 fn einvn_results() -> scaledlib::characterise::CellResult {
-    let run = disable::DisableResult {
-        cell: EINVN.into(),
-        related_pin: "TE_B".into(),
-        output: "Z".into(),
-        timing_sense: "positive_unate".into(),
-        output_rises: true,
-        input_rises: true,
-        side: vec![("A".into(), true)],
-        grid_1: vec![0.01, 0.5],
-        grid_2: vec![0.001, 0.002],
-        slews: vec![0.01, 0.5],
-        delays: vec![0.03, 0.09],
-        fixed_slews: vec![0.17],
-        fixed_delays: vec![0.05],
-        convention: Convention::default(),
-        on_resistance_ohm: 2828.0,
-        resistor_ohm: 28280.0,
-        settled_v: 0.177,
-        vdd: 1.8,
-        deck: String::new(),
-        deck_hash: String::new(),
-        transients: 3,
-    };
+    let run = einvn_run(vec![0.01, 0.5], vec![0.03, 0.09], vec![0.17], vec![0.05]);
     scaledlib::characterise::CellResult {
         cell: EINVN.into(),
         corner: "tt_025C_1v80".into(),

@@ -801,6 +801,16 @@ mod tests {
         }
     }
 
+    fn ff() -> Corner {
+        Corner {
+            name: "ff_n40C_1v95".into(),
+            process: "ff".into(),
+            vdd: 1.95,
+            temp: -40.0,
+            ageing: None,
+        }
+    }
+
     fn subcircuit(name: &str, ports: &str) -> Subcircuit {
         Subcircuit {
             ports: ports.split_whitespace().map(String::from).collect(),
@@ -956,13 +966,7 @@ mod tests {
 
     #[test]
     fn deck_takes_process_supply_and_temperature_of_ff() {
-        let ff = Corner {
-            name: "ff_n40C_1v95".into(),
-            process: "ff".into(),
-            vdd: 1.95,
-            temp: -40.0,
-            ageing: None,
-        };
+        let ff = ff();
         let deck = path_deck(&ff, &fresh(), &fresh_cells(), Path::new("models.spice")).unwrap();
         for line in [".lib \"models.spice\" ff\n", ".temp -40\n", "vpwr vpwr 0 1.95\n", "pwl(0 0 0.5n 0 "] {
             assert!(deck.contains(line), "{line} missing from\n{deck}");
@@ -976,13 +980,7 @@ mod tests {
 
     #[test]
     fn process_is_read_from_the_operating_conditions() {
-        let ff = Corner {
-            name: "ff_n40C_1v95".into(),
-            process: "ff".into(),
-            vdd: 1.95,
-            temp: -40.0,
-            ageing: None,
-        };
+        let ff = ff();
         let check = |text: &str, corner: &Corner| {
             let library = scan::library(text).unwrap();
             check_process(&scan::level(library.body).unwrap(), corner)
