@@ -6,5 +6,6 @@ pub mod config;
 pub mod histogram;
 pub mod lef;
 pub mod liberty;
+pub mod output;
 pub mod report;
 pub mod sim;
