@@ -1,5 +1,5 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
@@ -15,6 +15,11 @@ pub const DEFAULT_SIGNAL_PROBABILITY: f64 = 0.5;
 /// Largest difference in temperature (C) or supply (V) at which a stress condition still
 /// matches a table row. It absorbs rounding in a condition computed from a corner.
 pub const CONDITION_TOLERANCE: f64 = 1e-6;
+
+/// Largest dVt_ref of a table row or an override. It is four times the 50 mV that the default
+/// table gives at 100 C and 1.80 V, and far beyond the tens of millivolts of the
+/// reaction-diffusion model in ten years, so a larger figure is taken for V or kV typed as mV.
+pub const MAX_DVT_REF_MV: f64 = 200.0;
 
 // stress probability
 
@@ -248,9 +253,9 @@ fn check_row(row: &AgeingRow) -> Result<()> {
     if !row.vdd.is_finite() || row.vdd <= 0.0 {
         bail!("stress condition {name}: VDD must be a positive number");
     }
-    if !row.dvt_ref_mv.is_finite() || row.dvt_ref_mv <= 0.0 {
+    if !(row.dvt_ref_mv > 0.0 && row.dvt_ref_mv <= MAX_DVT_REF_MV) {
         bail!(
-            "stress condition {name}: dVt_ref of {} mV must be a positive number",
+            "stress condition {name}: dVt_ref of {} mV must be above 0 and at most {MAX_DVT_REF_MV} mV",
             row.dvt_ref_mv
         );
     }
@@ -293,6 +298,7 @@ fn condition(temp_c: f64, vdd: f64) -> String {
 pub struct AgeingInput {
     pub table: AgeingTable,
     pub k_override: Option<String>,
+    pub path: PathBuf,
 }
 
 impl AgeingInput {
@@ -305,7 +311,19 @@ impl AgeingInput {
         Ok(AgeingInput {
             table,
             k_override: k_override.map(str::to_string),
+            path: path.to_path_buf(),
         })
+    }
+
+    /// dVt_ref of an aged corner's stress condition, naming the table when it has no row.
+    pub fn corner_dvt_ref_mv(&self, corner: &Corner) -> Result<f64> {
+        let ageing = corner
+            .ageing
+            .as_ref()
+            .ok_or_else(|| anyhow!("corner {} is not aged", corner.name))?;
+        self.table
+            .dvt_ref_mv(ageing.stress_temp, ageing.stress_vdd)
+            .with_context(|| format!("aged corner {} in {}", corner.name, self.path.display()))
     }
 }
 
@@ -318,9 +336,8 @@ pub fn write_aged_netlist(
     dir: &Path,
 ) -> Result<(AgeingRecord, std::path::PathBuf)> {
     let (record, text) = age_cell(model, kit_text, corner, &input.table, input.k_override.as_deref())?;
-    std::fs::create_dir_all(dir).with_context(|| format!("cannot make {}", dir.display()))?;
     let path = dir.join(format!("{}.sp", model.subckt.name));
-    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    crate::output::write_atomic(&path, text)?;
     Ok((record, path))
 }
 
@@ -638,11 +655,24 @@ dvt_ref_mv = 18.1
             "100,1.80=inf",
             "100,1.80=0",
             "100,1.80=-5",
+            "100,1.80=200.001",
+            "100,1.80=1e9",
             "100,0=80",
             "-300,1.80=80",
         ] {
             assert!(table.with_override(spec).is_err(), "{spec}");
         }
+    }
+
+    #[test]
+    fn dvt_ref_limit_is_200_mv() {
+        assert_eq!(table().with_override("100,1.80=200").unwrap().dvt_ref_mv(100.0, 1.8).unwrap(), 200.0);
+        let error = format!("{:#}", table().with_override("100,1.80=200.001").unwrap_err());
+        assert!(error.contains("200.001 mV") && error.contains("at most 200 mV"), "{error}");
+
+        assert!(AgeingTable::parse(&TABLE.replace("18.1", "200")).is_ok());
+        let error = format!("{:#}", AgeingTable::parse(&TABLE.replace("18.1", "200.001")).unwrap_err());
+        assert!(error.contains("25 C, 1.8 V") && error.contains("at most 200 mV"), "{error}");
     }
 
     #[test]

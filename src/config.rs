@@ -1,4 +1,4 @@
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
@@ -144,12 +144,13 @@ impl Corner {
     }
 
     pub fn check(&self) -> Result<()> {
-        if !["tt", "ss", "ff", "sf", "fs"].contains(&self.process.as_str()) {
+        if !PROCESSES.contains(&self.process.as_str()) {
             bail!("corner {}: process {} is not a sky130 process corner", self.name, self.process);
         }
         if !(self.vdd > 0.5 && self.vdd < 2.5) {
             bail!("corner {}: vdd {} V is outside the core supply range", self.name, self.vdd);
         }
+        self.check_name()?;
         let named_aged = self.name.contains("_nbti");
         match &self.ageing {
             Some(ageing) => {
@@ -161,6 +162,34 @@ impl Corner {
             }
             None if named_aged => bail!("corner {} is named as aged and has no ageing", self.name),
             None => {}
+        }
+        Ok(())
+    }
+
+    /// The base part of the name must spell the configured process, temperature and supply.
+    fn check_name(&self) -> Result<()> {
+        let named = NamedCorner::parse(self.kit_corner()).with_context(|| format!("corner {}", self.name))?;
+        let mut from_name = Vec::new();
+        let mut configured = Vec::new();
+        if named.process != self.process {
+            from_name.push(format!("process {}", named.process));
+            configured.push(format!("process {}", self.process));
+        }
+        if (named.temp - self.temp).abs() > 1e-9 {
+            from_name.push(format!("{} C", named.temp));
+            configured.push(format!("{} C", self.temp));
+        }
+        if (named.vdd - self.vdd).abs() > 1e-9 {
+            from_name.push(format!("{} V", named.vdd));
+            configured.push(format!("{} V", self.vdd));
+        }
+        if !from_name.is_empty() {
+            bail!(
+                "corner {}: its name gives {}, and it is configured with {}",
+                self.name,
+                from_name.join(", "),
+                configured.join(", ")
+            );
         }
         Ok(())
     }
@@ -178,6 +207,44 @@ impl Corner {
     }
 }
 
+pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
+/// Process, temperature and supply spelt by a kit corner name (tt_025C_1v80, ff_n40C_1v95).
+#[derive(Debug, Clone, PartialEq)]
+pub struct NamedCorner {
+    pub process: String,
+    pub temp: f64,
+    pub vdd: f64,
+}
+
+impl NamedCorner {
+    pub fn parse(name: &str) -> Result<NamedCorner> {
+        let garbled = || anyhow!("{name} is not a kit corner name such as tt_025C_1v80 or ff_n40C_1v95");
+        let [process, temp, vdd] = name.split('_').collect::<Vec<_>>()[..] else {
+            return Err(garbled());
+        };
+        if !PROCESSES.contains(&process) {
+            bail!("{name} names process {process}, which is not a sky130 process corner");
+        }
+
+        // n marks a temperature below zero
+        let temp = temp.strip_suffix('C').ok_or_else(garbled)?;
+        let (sign, degrees) = match temp.strip_prefix('n') {
+            Some(rest) => (-1.0, rest),
+            None => (1.0, temp),
+        };
+        let (volts, hundredths) = vdd.split_once('v').ok_or_else(garbled)?;
+        if [degrees, volts, hundredths].iter().any(|digits| digits.is_empty() || !digits.bytes().all(|b| b.is_ascii_digit())) {
+            return Err(garbled());
+        }
+        Ok(NamedCorner {
+            process: process.to_string(),
+            temp: sign * degrees.parse::<f64>()?,
+            vdd: format!("{volts}.{hundredths}").parse()?,
+        })
+    }
+}
+
 pub fn pdk_root() -> Result<PathBuf> {
     let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
     Ok(PathBuf::from(root))
@@ -189,4 +256,71 @@ pub fn model_library() -> Result<PathBuf> {
 
 pub fn kit_spice() -> Result<PathBuf> {
     Ok(pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+}
+
+pub fn kit_lef() -> Result<PathBuf> {
+    Ok(pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn corner(name: &str, process: &str, vdd: f64, temp: f64) -> Corner {
+        Corner { name: name.into(), process: process.into(), vdd, temp, ageing: None }
+    }
+
+    #[test]
+    fn kit_names_spell_their_conditions() {
+        let tt = NamedCorner::parse("tt_025C_1v80").unwrap();
+        assert_eq!(tt, NamedCorner { process: "tt".into(), temp: 25.0, vdd: 1.8 });
+        let ff = NamedCorner::parse("ff_n40C_1v95").unwrap();
+        assert_eq!(ff, NamedCorner { process: "ff".into(), temp: -40.0, vdd: 1.95 });
+        assert_eq!(NamedCorner::parse("ss_100C_1v60").unwrap().temp, 100.0);
+    }
+
+    #[test]
+    fn garbled_names_are_refused() {
+        for name in [
+            "tt_025_1v80",
+            "tt_025C_180",
+            "nokit_025C_1v80",
+            "tt_0x5C_1v80",
+            "tt_nC_1v80",
+            "tt_025C_1v8x",
+            "tt_025C_v80",
+            "tt_025C_1v",
+            "tt_-40C_1v80",
+            "tt_025C",
+            "tt_025C_1v80_x",
+            "",
+        ] {
+            assert!(NamedCorner::parse(name).is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn name_and_conditions_must_agree() {
+        assert!(corner("tt_025C_1v80", "tt", 1.8, 25.0).check().is_ok());
+        assert!(corner("ff_n40C_1v95", "ff", 1.95, -40.0).check().is_ok());
+
+        let error = format!("{:#}", corner("tt_025C_1v80", "ss", 1.6, 100.0).check().unwrap_err());
+        assert!(error.contains("process tt, 25 C, 1.8 V"), "{error}");
+        assert!(error.contains("process ss, 100 C, 1.6 V"), "{error}");
+        for (process, vdd, temp) in [("ss", 1.8, 25.0), ("tt", 1.6, 25.0), ("tt", 1.8, 100.0), ("tt", 1.8, -25.0)] {
+            assert!(corner("tt_025C_1v80", process, vdd, temp).check().is_err(), "{process} {vdd} {temp}");
+        }
+        assert!(corner("ff_040C_1v95", "ff", 1.95, -40.0).check().is_err());
+    }
+
+    #[test]
+    fn an_aged_corner_is_judged_by_its_base() {
+        let ageing = Ageing { years: 10.0, signal_probability: Some(0.5), dc: false, stress_temp: 100.0, stress_vdd: 1.8 };
+        let mut aged = corner("ss_100C_1v60_nbti10y_sp50", "ss", 1.6, 100.0);
+        aged.ageing = Some(ageing);
+        assert!(aged.check().is_ok());
+        aged.vdd = 1.8;
+        let error = format!("{:#}", aged.check().unwrap_err());
+        assert!(error.contains("1.6 V") && error.contains("1.8 V"), "{error}");
+    }
 }

@@ -509,9 +509,9 @@ pub fn write_histograms(signoff: &Path, out: &Path, run: &str) -> Result<Vec<Cor
         files.push((out.join(format!("histogram.{}.svg", corner.name)), svg(corner, &report, run, &signoff_run)?));
         files.push((out.join(format!("histogram.{}.md", corner.name)), markdown(corner, &report, run, &signoff_run)?));
     }
-    std::fs::create_dir_all(out).with_context(|| format!("cannot make {}", out.display()))?;
+    crate::output::ensure_writable(out)?;
     for (path, text) in &files {
-        std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        crate::output::write_atomic(path, text)?;
     }
     Ok(corners)
 }

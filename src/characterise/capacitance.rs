@@ -136,7 +136,7 @@ fn run_pin_deck(deck: &PinDeck, subckt_file: &Path, run_dir: &Path) -> Result<Pi
     }
     let log = runner::run_deck(&dir, "capacitance", &deck.text)?;
     let result = read_pin_log(deck, &log, hash)?;
-    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    crate::output::write_atomic(&cached, serde_json::to_string(&result)?)?;
     Ok(result)
 }
 

@@ -9,6 +9,7 @@ use super::sweep::{Bench, HasHash, reuse, state_label};
 use crate::cell::{CellModel, Sense, TimingType, read_subckt};
 use crate::config::{self, Corner};
 use crate::liberty::{Conventions, Group, Table};
+use crate::output::write_atomic;
 use crate::sim::deck::{self, spice_number};
 use crate::sim::runner::{self, RunLog};
 
@@ -341,7 +342,7 @@ pub fn on_resistance(sweeps: &[DisableSweep], bench: &Bench, run_dir: &Path) -> 
     }
     let log = runner::run_deck(&dir, "on_resistance", &deck.text)?;
     let result = read_on_resistance(&deck, &log, hash).map_err(|error| anyhow!("{error:#}\n{}", log.tail(20)))?;
-    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    write_atomic(&cached, serde_json::to_string(&result)?)?;
     Ok(result)
 }
 
@@ -564,7 +565,7 @@ fn simulate(sweep: &DisableSweep, bench: &Bench, on: &OnResistance, convention: 
         deck_hash: hash,
         transients: deck.transients(),
     };
-    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    write_atomic(&cached, serde_json::to_string(&result)?)?;
     Ok(result)
 }
 
@@ -668,6 +669,10 @@ pub struct Study {
     run_root: PathBuf,
 }
 
+fn study_dir(build: &Path, corner: &str) -> PathBuf {
+    build.join("study").join("disable").join(corner)
+}
+
 /// Runs every variant on every cell at the kit's own slews and compares each with the kit's
 /// disable tables. Every run lies under BUILD/study/disable/CORNER/.
 pub fn study(corner: &Corner, cells: &[String], variants: &[Convention], build: &Path, jobs: usize) -> Result<Study> {
@@ -679,7 +684,7 @@ pub fn study(corner: &Corner, cells: &[String], variants: &[Convention], build: 
     }
     let kit = crate::liberty::parse_file(&corner.kit_liberty()?)?;
     let conventions = crate::liberty::conventions(&kit)?;
-    let run_root = build.join("study").join("disable").join(&corner.name);
+    let run_root = study_dir(build, &corner.name);
 
     let mut subckts = Vec::new();
     let mut plans = Vec::new();
@@ -751,6 +756,38 @@ pub fn study(corner: &Corner, cells: &[String], variants: &[Convention], build: 
     }
     let picked = pick(&summary.iter().map(|s| (s.median_pct, s.within)).collect::<Vec<_>>());
     Ok(Study { corner: corner.clone(), conventions, on, rows, variants: summary, picked, subckts, run_root })
+}
+
+/// The study of three-state cells at a fresh corner, printed as markdown, then the second simulation
+/// of each cell at the convention of every run against its testbench in `testbenches`.
+pub fn study_and_second_simulation(corner: &Corner, cells: &[String], build: &Path, testbenches: &Path, jobs: usize) -> Result<()> {
+    for cell in cells {
+        if !config::CELL_SET.contains(&cell.as_str()) {
+            bail!("{cell} is not in the cell set");
+        }
+        let testbench = testbenches.join(format!("{cell}.sp"));
+        std::fs::File::open(&testbench).with_context(|| format!("cannot read the testbench {}", testbench.display()))?;
+    }
+    let outputs = [study_dir(build, &corner.name)];
+    super::flow::preflight(&[corner], &super::flow::Needs::everything(), None, &outputs)?;
+    let study = study(corner, cells, &STUDY_VARIANTS, build, jobs)?;
+    println!("{}", study.table());
+    let picked = study.picked()?;
+    let product = Convention::default();
+    println!("picked here: {} times the on-resistance, {}% of VDD", picked.multiple, picked.threshold_pct);
+    println!("second simulation at the convention of every run: {} times, {}% of VDD\n", product.multiple, product.threshold_pct);
+    let mut missed = Vec::new();
+    for cell in cells {
+        let report = study.second_simulation(cell, &product, &testbenches.join(format!("{cell}.sp")))?;
+        println!("{}", report.table());
+        if !report.passed() {
+            missed.push(cell.clone());
+        }
+    }
+    if !missed.is_empty() {
+        bail!("the second simulation of the disable delay misses on {}", missed.join(", "));
+    }
+    Ok(())
 }
 
 impl Study {

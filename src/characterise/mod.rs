@@ -1,5 +1,6 @@
 pub mod capacitance;
 pub mod disable;
+pub mod flow;
 pub mod grid;
 pub mod library;
 pub mod sweep;
@@ -12,6 +13,7 @@ use std::path::{Path, PathBuf};
 use crate::ageing::{AgeingInput, AgeingRecord, write_aged_netlist};
 use crate::cell::{CellModel, read_subckt};
 use crate::config::{self, Corner};
+use crate::output::write_atomic;
 use capacitance::PinCapacitance;
 use sweep::SweepResult;
 
@@ -45,9 +47,8 @@ pub fn write_kit_subckt(cell: &str, dir: &Path) -> Result<PathBuf> {
         .with_context(|| format!("{cell} is not in {}", spice.display()))?;
     let end = text[start..].find(".ends").with_context(|| format!("{cell} has no .ends"))? + start;
     let line_end = text[end..].find('\n').map(|k| end + k).unwrap_or(text.len());
-    std::fs::create_dir_all(dir)?;
     let path = dir.join(format!("{cell}.sp"));
-    std::fs::write(&path, format!("{}\n", &text[start..line_end]))?;
+    write_atomic(&path, format!("{}\n", &text[start..line_end]))?;
     Ok(path)
 }
 
@@ -64,7 +65,7 @@ pub fn characterise_corner(
     let kit_path = corner.kit_liberty()?;
     let kit = crate::liberty::parse_file(&kit_path)?;
     let conventions = crate::liberty::conventions(&kit)?;
-    let runs = build.join("runs").join(&corner.name);
+    let runs = runs_dir(build, &corner.name);
     let netlists = runs.join("netlist");
 
     let mut models = Vec::new();
@@ -265,14 +266,22 @@ pub fn aged_netlist_dir(build: &Path, corner: &str) -> PathBuf {
     build.join("netlist").join(corner)
 }
 
+pub fn results_dir(build: &Path, corner: &str) -> PathBuf {
+    build.join("results").join(corner)
+}
+
 pub fn results_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("results").join(corner).join(format!("{cell}.json"))
+    results_dir(build, corner).join(format!("{cell}.json"))
+}
+
+/// Folder of a corner's ngspice runs, one folder per cell and sweep below it.
+pub fn runs_dir(build: &Path, corner: &str) -> PathBuf {
+    build.join("runs").join(corner)
 }
 
 pub fn save(result: &CellResult, build: &Path) -> Result<PathBuf> {
     let path = results_path(build, &result.corner, &result.cell);
-    std::fs::create_dir_all(path.parent().unwrap())?;
-    std::fs::write(&path, serde_json::to_string_pretty(result)?)?;
+    write_atomic(&path, serde_json::to_string_pretty(result)?)?;
     Ok(path)
 }
 

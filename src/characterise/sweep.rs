@@ -489,7 +489,7 @@ pub fn run_part(sweep: &Sweep, bench: &Bench, run_dir: &Path, rows: &Rows) -> Re
         deck_hash: hash,
         transients: deck.transients(),
     };
-    std::fs::write(&cached, serde_json::to_string(&result)?)?;
+    crate::output::write_atomic(&cached, serde_json::to_string(&result)?)?;
     Ok(Part { rows: *rows, result })
 }
 

@@ -41,6 +41,16 @@ pub fn run_deck(dir: &Path, name: &str, deck_text: &str) -> Result<RunLog> {
     Ok(run)
 }
 
+/// The ngspice that a run will start, looked up on the PATH before the first deck is written.
+pub fn find_ngspice() -> Result<PathBuf> {
+    use std::os::unix::fs::PermissionsExt;
+    let path = std::env::var_os("PATH").unwrap_or_default();
+    std::env::split_paths(&path)
+        .map(|dir| dir.join("ngspice"))
+        .find(|candidate| candidate.metadata().is_ok_and(|meta| meta.is_file() && meta.permissions().mode() & 0o111 != 0))
+        .with_context(|| format!("ngspice is not on the PATH ({})", path.to_string_lossy()))
+}
+
 fn is_error_line(line: &str) -> bool {
     let lower = line.trim_start().to_ascii_lowercase();
     lower.starts_with("error")

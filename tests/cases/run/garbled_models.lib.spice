@@ -1,0 +1,4 @@
+* model library with a line that ngspice refuses
+.lib tt
+.param = (
+.endl tt
