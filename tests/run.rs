@@ -148,6 +148,30 @@ fn output_folder_below_a_regular_file_is_refused_before_any_run_folder() {
 }
 
 #[test]
+fn missing_ngspice_or_stress_row_stops_the_run_before_any_folder_is_made() {
+    let dir = scratch("ngspice-and-ageing");
+    let build = dir.join("build");
+    let config = root("tests/cases/run/nor3_1.toml");
+    let output = Command::new(BIN)
+        .args(["run", path(&config), "--build", path(&build), "--lib", path(&dir.join("lib")), "--jobs", "2"])
+        .env("PATH", path(&dir))
+        .output()
+        .unwrap();
+    let stderr = text(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains("ngspice is not on the PATH"), "{stderr}");
+
+    let config = root("tests/cases/run/nor3_1_aged.toml");
+    let table = root("tests/cases/run/ageing_without_stress_row.toml");
+    let lib = dir.join("lib");
+    let output = scaledlib(&["run", path(&config), "--ageing", path(&table), "--build", path(&build), "--lib", path(&lib), "--jobs", "2"], None);
+    let stderr = text(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains(path(&table)) && stderr.contains("100 C, 1.8 V has no row"), "{stderr}");
+    assert!(!build.exists() && !lib.exists());
+}
+
+#[test]
 fn write_without_results_names_the_file_and_writes_nothing() {
     let dir = scratch("write-without-results");
     let build = dir.join("build");
