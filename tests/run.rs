@@ -184,6 +184,34 @@ fn write_without_results_names_the_file_and_writes_nothing() {
     assert!(!build.join("lib").join(format!("scaledlib_hd__{TT}.lib")).exists());
 }
 
+#[test]
+fn write_leaves_out_a_cell_that_misses_and_names_its_pending_row() {
+    // the hand-made results of the fixed-point tests, under nor3_1's name, miss at 16 fixed points
+    let dir = scratch("write-miss");
+    let build = dir.join("build");
+    let results = build.join("results").join(TT);
+    std::fs::create_dir_all(&results).unwrap();
+    let hand = std::fs::read_to_string(root("tests/cases/fixed_points/hand_cell.json")).unwrap();
+    std::fs::write(results.join(format!("{NOR3}.json")), hand.replace("\"hand_cell\"", &format!("\"{NOR3}\""))).unwrap();
+
+    let config = root("tests/cases/run/nor3_1.toml");
+    let output = scaledlib(&["write", "--corner", TT, "--config", path(&config), "--build", path(&build)], None);
+    let stdout = text(&output.stdout);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+
+    let left_out = stdout.lines().find_map(|line| line.strip_prefix("left out: ")).unwrap_or_else(|| panic!("{stdout}"));
+    let worst = left_out.split("worst ").nth(1).unwrap().split("; ").next().unwrap();
+    let last = stdout.lines().last().unwrap();
+    assert!(last.starts_with("1 cell left out") && last.contains("signoff/pending"), "{last}");
+    assert!(last.contains(&format!("fresh:liberty:{NOR3}/{TT}/present (worst {worst})")), "{last}");
+
+    let library = std::fs::read_to_string(build.join("lib").join(format!("scaledlib_hd__{TT}.lib"))).unwrap();
+    assert!(!library.contains(NOR3), "the cell that misses was written");
+    assert!(library.lines().nth(1).unwrap().ends_with("run hand-made."), "{library}");
+    let misses = std::fs::read_to_string(build.join("report").join(format!("misses.{TT}.txt"))).unwrap();
+    assert_eq!(misses, format!("{left_out}\n"));
+}
+
 // corner names
 
 #[test]
