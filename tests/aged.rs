@@ -898,6 +898,24 @@ fn mismatched_grids_fail() {
 }
 
 #[test]
+fn refusal_names_the_edge_of_its_sweep() {
+    for (index, edge) in [(0, "rise"), (1, "fall")] {
+        let place = format!("{EINVN} A to Z {edge} at ss_100C_1v60_nbti10y_sp50: ");
+
+        let mut slews = scaled(1.08, 1.02);
+        slews.sweeps[index].grid_1[1] = 0.6;
+        slews.sweeps[index].lattice_1 = lattice(&slews.sweeps[index].grid_1);
+        let error = format!("{:#}", ageing_direction(&fresh(), &slews, "A").unwrap_err());
+        assert!(error.contains(&format!("{place}the grid is not that of the fresh rising sweep")), "{error}");
+
+        let mut ragged = scaled(1.08, 1.02);
+        ragged.sweeps[index].states[1].delay[2].pop();
+        let error = format!("{:#}", ageing_direction(&fresh(), &ragged, "A").unwrap_err());
+        assert!(error.contains(&format!("{place}a side state's values are not")), "{error}");
+    }
+}
+
+#[test]
 fn other_cell_or_corner_is_refused() {
     let mut other = scaled(1.08, 1.02);
     other.cell = NOR3.into();

@@ -259,6 +259,14 @@ fn plan_needs_one_state_and_one_bench_per_sweep() {
     low.sweeps[0].load_offset_pf = 0.0047;
     assert!(error(low).contains("not above its load offset"));
 
+    // a NaN offset is also caught by the fixed index rule below, so the message must name the offset
+    for offset in [-0.001, f64::NAN] {
+        let mut negative = einvn_1_result(AGED);
+        negative.sweeps[2].load_offset_pf = offset;
+        let message = error(negative);
+        assert!(message.contains(&format!("TE_B to Z three_state_enable rise has load offset {offset} pF")), "{message}");
+    }
+
     let mut short = einvn_1_result(AGED);
     short.sweeps[1].states[0].fixed_transition[1].pop();
     assert!(error(short).contains("two by two"));

@@ -1,5 +1,8 @@
 use std::path::{Path, PathBuf};
 
+use scaledlib::cell::{CellModel, read_subckt};
+use scaledlib::characterise::capacitance::{measure_pin, measured_pins};
+use scaledlib::characterise::write_kit_subckt;
 use scaledlib::checks::capacitance::{
     self, CapacitanceRow, Charge, StateCharge, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance, largest,
     liberty_capacitance, state_label,
@@ -478,6 +481,35 @@ fn einvn_1_a_against_the_kit_liberty_at_tt() {
 #[test]
 fn einvn_1_te_b_against_the_kit_liberty_at_tt() {
     assert_rows(&einvn_1("TE_B", &[("A".to_string(), false)], "rc_einvn_1_te_b"));
+}
+
+#[test]
+fn einvn_1_a_as_characterised_against_rc_charging_at_tt() {
+    let dir = run_dir("characterised_einvn_1_a");
+    let cell = "sky130_fd_sc_hd__einvn_1";
+    let subckt = write_kit_subckt(cell, &dir.join("netlist")).unwrap();
+    let model = CellModel::from_subckt(read_subckt(&std::fs::read_to_string(&subckt).unwrap(), cell).unwrap()).unwrap();
+    let (pin, states) = measured_pins(&model).unwrap().into_iter().find(|(pin, _)| pin == "A").unwrap();
+    let measured = measure_pin(&model, &pin, &states, &tt(), &subckt, &dir.join("runs")).unwrap();
+    println!("{measured:?}");
+
+    // the measured values in place of the kit's in a one-cell library
+    let lib = dir.join("einvn_1_a.lib");
+    let value = |pf: f64| format!("{pf:.10}");
+    let text = LIBERTY
+        .replace("capacitance : 0.0023840000", &format!("capacitance : {}", value(measured.mean_pf())))
+        .replace("rise_capacitance : 0.0025150000", &format!("rise_capacitance : {}", value(measured.rise_pf)))
+        .replace("fall_capacitance : 0.0022530000", &format!("fall_capacitance : {}", value(measured.fall_pf)));
+    std::fs::write(&lib, text).unwrap();
+
+    let report = capacitance_by_rc(&tt(), &lib, cell, &pin, &states, &dir.join("rc")).unwrap();
+    println!("{}", report.table());
+    assert_rows(&report);
+    let labels: Vec<&str> = report.states.iter().map(|state| state.state.as_str()).collect();
+    assert_eq!(labels, ["TE_B=0", "TE_B=1"]);
+    assert!((report.rows[0].liberty_ff - measured.rise_pf * 1e3).abs() < 1e-6, "{}", report.table());
+    assert!((report.rows[1].liberty_ff - measured.fall_pf * 1e3).abs() < 1e-6, "{}", report.table());
+    assert!(report.passed(), "{}", report.table());
 }
 
 #[test]
