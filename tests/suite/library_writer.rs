@@ -9,7 +9,7 @@ use scaledlib::characterise::sweep::{StateResult, SweepResult, three_state_index
 use scaledlib::checks::fixed_points::judge_library;
 use scaledlib::liberty::{Group, Item, Table, Value, parse_file, parse_str, write_library};
 
-mod common;
+use crate::common;
 
 use common::tt;
 

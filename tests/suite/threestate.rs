@@ -8,9 +8,9 @@ use scaledlib::liberty::Table;
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_1";
 
-mod common;
+use crate::common;
 
-use common::{ss, ss_aged, tt};
+use crate::common::{ss, ss_aged, tt};
 
 fn run_dir(name: &str) -> PathBuf {
     common::run_dir("threestate", name)
@@ -446,7 +446,15 @@ fn lib_of_another_corner_fails() {
 fn cell_missing_from_the_lib_fails() {
     let lib = root("lib/scaledlib_hd__tt_025C_1v80.lib");
     let testbench = einvn_1_testbench();
+    // the committed library holds ebufn_8, so this call fails in ngspice on the einvn_1 testbench
     assert!(three_state_tables(&tt(), &lib, "sky130_fd_sc_hd__ebufn_8", &testbench, None, &run_dir("missing_cell")).is_err());
+
+    // the aged library at tt holds einvn_1 and nor3_1 only
+    let aged = root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
+    let dir = run_dir("missing_cell_aged");
+    let message = error_of(three_state_tables(&tt(), &aged, "sky130_fd_sc_hd__ebufn_8", &testbench, None, &dir));
+    assert!(message.contains("holds cell sky130_fd_sc_hd__ebufn_8 0 times"), "{message}");
+    assert!(!dir.exists(), "ngspice ran for a cell the library lacks");
 }
 
 #[test]

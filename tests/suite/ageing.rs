@@ -90,7 +90,7 @@ fn einvn_1_stress_follows_bus_and_signals() {
 
 #[test]
 fn pull_up_cut_off_from_the_bus_is_not_stressed() {
-    let text = include_str!("cases/ageing/einvn_split_enable.sp");
+    let text = include_str!("../cases/ageing/einvn_split_enable.sp");
     let subckt = read_subckt(text, "einvn_split_enable").unwrap();
     let model = CellModel::from_subckt(subckt).unwrap();
     assert_eq!(model.three_state.as_deref(), Some("TE_B"));

@@ -11,7 +11,7 @@ use scaledlib::checks::aged::{
 };
 use scaledlib::config::kit_spice;
 
-mod common;
+use crate::common;
 
 use common::root;
 

@@ -6,7 +6,7 @@ use scaledlib::config::Corner;
 
 const CELL: &str = "hand_cell";
 
-mod common;
+use crate::common;
 
 use common::tt;
 

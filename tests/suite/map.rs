@@ -6,7 +6,7 @@ use scaledlib::checks::map::{
 use scaledlib::config::CELL_SET;
 use scaledlib::liberty::{parse_file, subset, write_library};
 
-mod common;
+use crate::common;
 
 use common::tt;
 

@@ -4,9 +4,9 @@ use scaledlib::config::Corner;
 use scaledlib::liberty::Conventions;
 use std::path::{Path, PathBuf};
 
-mod common;
+use crate::common;
 
-use common::{root, tt};
+use crate::common::{root, tt};
 
 fn scratch(name: &str) -> PathBuf {
     let dir = common::run_dir("sweep", name);

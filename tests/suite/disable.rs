@@ -7,9 +7,9 @@ use scaledlib::config::Corner;
 use scaledlib::liberty::{Conventions, Group, Table};
 use scaledlib::sim::runner::RunLog;
 
-mod common;
+use crate::common;
 
-use common::{root, tt};
+use crate::common::{root, tt};
 
 const EINVN: &str = "sky130_fd_sc_hd__einvn_1";
 

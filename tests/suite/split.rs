@@ -2,9 +2,9 @@ use scaledlib::cell::{CellModel, TimingType, read_subckt};
 use scaledlib::characterise::sweep::{self, Part, Rows, StateResult, SweepResult};
 use scaledlib::characterise::write_kit_subckt;
 
-mod common;
+use crate::common;
 
-use common::{ss, tt};
+use crate::common::{ss, tt};
 
 fn rows(first: usize, last: usize, fixed: bool) -> Rows {
     Rows { first, last, fixed }

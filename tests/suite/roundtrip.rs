@@ -4,7 +4,7 @@ use scaledlib::checks::roundtrip::{Arrival, CornerReport, PATHS, PathEnd, arriva
 use scaledlib::config::CELL_SET;
 use scaledlib::liberty::{Group, Table, parse_str, round_trip};
 
-mod common;
+use crate::common;
 
 use common::tt;
 

@@ -11,9 +11,9 @@ use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_a
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::{Config, Corner};
 
-mod common;
+use crate::common;
 
-use common::{ss_aged, tt};
+use crate::common::{ss_aged, tt};
 
 fn run_dir(name: &str) -> PathBuf {
     common::run_dir("checks", name)

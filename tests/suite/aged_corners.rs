@@ -1,5 +1,3 @@
-mod common;
-
 use std::path::Path;
 
 use scaledlib::ageing::{AgeingInput, age_cell, write_aged_netlist};
@@ -8,7 +6,7 @@ use scaledlib::checks::path::timed_path;
 use scaledlib::config::Config;
 use scaledlib::report::sweep_changes;
 
-use common::{run_dir, ss, ss_aged};
+use crate::common::{run_dir, ss, ss_aged};
 
 const BASE: &str = "cells = [\"sky130_fd_sc_hd__einvn_1\"]\n[[corner]]\nprocess = \"ss\"\nvdd = 1.6\ntemp = 100\n";
 

@@ -1,4 +1,5 @@
 use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::characterise::sweep::{self, StateResult, SweepResult};
@@ -7,9 +8,9 @@ use scaledlib::checks::aged_reference::{AgedReferenceReport, Row, Source, aged_r
 use scaledlib::checks::threestate::{Edge, EdgeThresholds, Measured, Stimulus, Thresholds, measure, read_testbench};
 use scaledlib::config::{Corner, kit_spice, model_library};
 
-mod common;
+use crate::common;
 
-use common::{root, ss, ss_aged};
+use crate::common::{root, ss, ss_aged};
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_1";
 const AGED: &str = "ss_100C_1v60_nbti10y_sp50";
@@ -420,13 +421,18 @@ fn scaled(result: &CellResult, factor: f64) -> CellResult {
     result
 }
 
+/// The run of the hand-written subcircuit, shared by the two tests below.
+fn measured() -> &'static CellResult {
+    static MEASURED: OnceLock<CellResult> = OnceLock::new();
+    MEASURED.get_or_init(measured_result)
+}
+
 #[test]
-fn einvn_1_at_the_aged_ss_corner() {
-    let result = measured_result();
+fn einvn_1_at_the_aged_ss_corner_within_the_bound() {
     let (bench, aged) = (testbench(), reference());
 
     // the hand-written subcircuit as the netlist writer's, and the sweep's values 0.4% high
-    let report = aged_reference(&ss_aged(), CELL, &scaled(&result, 1.004), &bench, &aged, &aged, &run_dir("inside")).unwrap();
+    let report = aged_reference(&ss_aged(), CELL, &scaled(measured(), 1.004), &bench, &aged, &aged, &run_dir("inside")).unwrap();
     println!("{}", report.table());
     assert_eq!(report.rows.len(), 64);
     for row in &report.rows {
@@ -436,9 +442,14 @@ fn einvn_1_at_the_aged_ss_corner() {
         }
     }
     assert!(report.passed() && report.misses().is_empty());
+}
+
+#[test]
+fn einvn_1_at_the_aged_ss_corner_against_the_fresh_subcircuit() {
+    let (bench, aged) = (testbench(), reference());
 
     // the kit's fresh subcircuit as the netlist writer's, and the sweep's values 0.6% high
-    let report = aged_reference(&ss_aged(), CELL, &scaled(&result, 1.006), &bench, &aged, &kit_spice().unwrap(), &run_dir("fresh")).unwrap();
+    let report = aged_reference(&ss_aged(), CELL, &scaled(measured(), 1.006), &bench, &aged, &kit_spice().unwrap(), &run_dir("fresh")).unwrap();
     println!("{}", report.table());
     let misses = report.misses();
     for miss in &misses {

@@ -3,7 +3,7 @@ use std::process::{Command, Output};
 
 use scaledlib::liberty::{ParseError, Value, parse_file, parse_str};
 
-mod common;
+use crate::common;
 
 const BIN: &str = env!("CARGO_BIN_EXE_scaledlib");
 const TT: &str = "sky130_fd_sc_hd__tt_025C_1v80.lib";

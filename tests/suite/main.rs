@@ -1,0 +1,22 @@
+#[path = "../common/mod.rs"]
+mod common;
+
+mod aged;
+mod aged_corners;
+mod aged_reference;
+mod ageing;
+mod cell;
+mod checks;
+mod disable;
+mod fixed_points;
+mod garbled;
+mod histogram;
+mod kit_median;
+mod liberty;
+mod library_writer;
+mod map;
+mod roundtrip;
+mod split;
+mod subset;
+mod sweep;
+mod threestate;
