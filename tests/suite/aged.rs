@@ -11,7 +11,7 @@ use scaledlib::checks::aged::{
 };
 use scaledlib::config::kit_spice;
 
-mod common;
+use crate::common;
 
 use common::root;
 
@@ -895,6 +895,24 @@ fn mismatched_grids_fail() {
     let mut off_lattice = scaled(1.08, 1.02);
     off_lattice.sweeps[0].grid_1[1] = 0.55;
     assert!(ageing_direction(&fresh(), &off_lattice, "A").is_err());
+}
+
+#[test]
+fn refusal_names_the_edge_of_its_sweep() {
+    for (index, edge) in [(0, "rise"), (1, "fall")] {
+        let place = format!("{EINVN} A to Z {edge} at ss_100C_1v60_nbti10y_sp50: ");
+
+        let mut slews = scaled(1.08, 1.02);
+        slews.sweeps[index].grid_1[1] = 0.6;
+        slews.sweeps[index].lattice_1 = lattice(&slews.sweeps[index].grid_1);
+        let error = format!("{:#}", ageing_direction(&fresh(), &slews, "A").unwrap_err());
+        assert!(error.contains(&format!("{place}the grid is not that of the fresh rising sweep")), "{error}");
+
+        let mut ragged = scaled(1.08, 1.02);
+        ragged.sweeps[index].states[1].delay[2].pop();
+        let error = format!("{:#}", ageing_direction(&fresh(), &ragged, "A").unwrap_err());
+        assert!(error.contains(&format!("{place}a side state's values are not")), "{error}");
+    }
 }
 
 #[test]
