@@ -16,6 +16,7 @@ mod liberty;
 mod library_writer;
 mod map;
 mod roundtrip;
+mod run;
 mod split;
 mod subset;
 mod sweep;
