@@ -19,27 +19,27 @@ First review
      - Planted NMOS-shift and sign faults on einvn_1 at a 25 C aged corner pass, because the fault build also writes the netlist that signoff simulates, and 14 to 16 mV move A to Z by under 4%.
      - high
      - einvn_1 is judged against hand-written aged subcircuits, an aged reference check compares tables and netlist writer with them within 0.5%, an aged netlists check holds every source to the hand calculation within 0.1 mV, and aged corners are stressed at 100 C and 1.80 V.
-     - [[fault]] nmos-shift and dvt-sign of signoff/aged.toml, each caught by `make aged-reference` on einvn_1 A to Z at ss_100C_1v60_nbti10y_sp50; `scaledlib check aged-netlists` and tests/aged.rs (shift_on_nmos_instead_of_pmos_fails, flipped_sign_fails); signoff/aged.toml simulates tests/cases/aged/ for einvn_1
+     - [[fault]] nmos-shift and dvt-sign of signoff/aged.toml, each caught by `make aged-reference` on einvn_1 A to Z at ss_100C_1v60_nbti10y_sp50; `scaledlib check aged-netlists` and tests/suite/aged.rs (shift_on_nmos_instead_of_pmos_fails, flipped_sign_fails); signoff/aged.toml simulates tests/cases/aged/ for einvn_1
    * - 2
      - The exponent fault with K in V s^-1/6 gives shifts of 6 to 9 V, every measure fails and the crash is no catch.
      - high
      - The shift is stated as dVt_ref (alpha t / t_ref)^(1/6) with t_ref of ten years, so the fault gives 30.6 and 35.4 mV and the cell still switches.
-     - [[fault]] exponent-half of signoff/aged.toml, caught by `make aged-reference` on einvn_1 A to Z rise; tests/ageing.rs (einvn_1_x0_shift_at_ten_years, einvn_1_shifts_at_three_years, shift_exponent_is_one_sixth); tests/aged.rs (exponent_one_half_fails)
+     - [[fault]] exponent-half of signoff/aged.toml, caught by `make aged-reference` on einvn_1 A to Z rise; tests/suite/ageing.rs (einvn_1_x0_shift_at_ten_years, einvn_1_shifts_at_three_years, shift_exponent_is_one_sixth); tests/suite/aged.rs (exponent_one_half_fails)
    * - 3
      - The NMOS-shift fault still meets "rise slows more than fall" at every point.
      - high
      - The direction check stays as the specification's property check, and the fault is caught by the aged reference and aged netlists checks.
-     - `scaledlib check ageing-direction` on the CI sample's einvn_1 A to Z (tests/aged.rs for its limits); [[fault]] nmos-shift of signoff/aged.toml
+     - `scaledlib check ageing-direction` on the CI sample's einvn_1 A to Z (tests/suite/aged.rs for its limits); [[fault]] nmos-shift of signoff/aged.toml
    * - 4
      - einvn_1 disable arcs toward a fixed 10 kOhm settle at 0.59 V and 0.50 V, delays follow R times C, and the class median error is 84%.
      - high
      - No load capacitor, a resistor of a multiple of the cell's own on-resistance from a DC run, a refusal when the settled level is more than 10% of VDD from its rail, and a study of 5, 10 and 20 times and thresholds of 10% and 20% before the convention is fixed (20 times the chord over 10% of VDD, 10% threshold, row 17).
-     - tests/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8; the disable groups of einvn_1 and ebufn_8 written by `make libs` at tt_025C_1v80 and ss_100C_1v60, judged at their fixed points (`scaledlib check fixed-points`, tests/fixed_points.rs) and by the second simulation on tests/cases/disable/ (`scaledlib check disable`, doc/results/disable_second.CORNER.md); at the aged corners since row 17
+     - tests/suite/disable.rs (the settled level at 9.9% accepted and 10.1% refused; the study's pick in both orders); `scaledlib study disable` at tt_025C_1v80 on einvn_1 and ebufn_8; the disable groups of einvn_1 and ebufn_8 written by `make libs` at tt_025C_1v80 and ss_100C_1v60, judged at their fixed points (`scaledlib check fixed-points`, tests/suite/fixed_points.rs) and by the second simulation on tests/cases/disable/ (`scaledlib check disable`, doc/results/disable_second.CORNER.md); at the aged corners since row 17
    * - 5
      - The "two arcs when both occur" rule writes a positive and a negative enable arc on einvn_1's TE_B.
      - medium
      - The sense of a three-state arc comes from the negated three_state condition, one timing group each for enable and disable.
-     - tests/cell.rs (einvn_1, einvp_2, ebufn_1, ebufn_8 arcs); signoff liberty senses item at tt_025C_1v80 and ss_100C_1v60
+     - tests/suite/cell.rs (einvn_1, einvp_2, ebufn_1, ebufn_8 arcs); signoff liberty senses item at tt_025C_1v80 and ss_100C_1v60
    * - 6
      - A part left out after a miss is not on the locked list, and the architecture both failed the run and left the part out.
      - medium
@@ -49,7 +49,7 @@ First review
      - einvn_1's X0 on a bus sees stress while another driver holds Z at 1, so counting Z as unstressed is not an upper bound.
      - medium
      - While disabled the output is driven by the bus at its own signal probability (default 0.5).
-     - tests/ageing.rs (einvn_1_stress_at_half: X0 0.375, einvn_1_stress_follows_bus_and_signals, pull_up_cut_off_from_the_bus_is_not_stressed); `scaledlib check aged-netlists` against tests/cases/aged/shifts.toml
+     - tests/suite/ageing.rs (einvn_1_stress_at_half: X0 0.375, einvn_1_stress_follows_bus_and_signals, pull_up_cut_off_from_the_bus_is_not_stressed); `scaledlib check aged-netlists` against tests/cases/aged/shifts.toml
    * - 8
      - The ebufn_8 swap fault would simulate ebufn_8's TE_B sweep in the fault copy, and the CI budget left out copies and model loads.
      - medium
@@ -59,7 +59,7 @@ First review
      - Refinement by passes needs 3 or 4 ngspice processes per sweep, and 45% of the CPU went on loading models.
      - medium
      - Each sweep simulates the 13 by 13 lattice and the fixed points in one process, and the written grid is selected from those values with no further run.
-     - tests/sweep.rs (one deck and one log per sweep folder); transient counts in build/results
+     - tests/suite/sweep.rs (one deck and one log per sweep folder); transient counts in build/results
    * - 10
      - Measured per-run costs make the architecture's 3.5 minutes per corner on 8 cores impossible.
      - medium
@@ -97,7 +97,7 @@ Second review
      - No `when` is written, so mux2i_1's faster side state is lost and the specification's when strings are missing.
      - medium
      - An arc with more than one side state at an output edge keeps the slowest-state group without `when` as the default and gains one group per side state with its `when` and `sdf_cond`, from the switch-level model's side levels.
-     - tests/library_writer.rs and tests/fixed_points.rs (states whose delays cross, both orders; a `when` with no state, two groups of one state, pins outside the arc); `scaledlib check fixed-points` on mux2i_1 in `make libs`
+     - tests/suite/library_writer.rs and tests/suite/fixed_points.rs (states whose delays cross, both orders; a `when` with no state, two groups of one state, pins outside the arc); `scaledlib check fixed-points` on mux2i_1 in `make libs`
    * - 5
      - Renaming a flip-flop's clock pin leaves clocked_on on the old name.
      - medium
@@ -120,7 +120,7 @@ Changes after the first two rounds
      - einvn_1's Z carries its own capacitance (1.6 fF at tt), which OpenSTA adds to the load of the net that Z drives. With tables indexed by the bare load capacitor, the timed path einvn_1, nor3_1, einvn_1 at tt came out 19.7% slow (falling input) against ngspice, and 0.7% with that capacitance set to zero.
      - high
      - The load index of a three-state output is the total net capacitance, as in the kit's tables, so Z's own capacitance of that edge is part of the index and not of the load capacitor (how the loads are placed was changed again by row 11 of the next table). signoff loads Z with the bare index, so its einvn_1 delay and slew items stand in signoff/pending as tool rows, with the three-state, fixed-point and timed-path checks standing in.
-     - tests/sweep.rs (load offset); `scaledlib check path` at tt_025C_1v80 and ss_100C_1v60; `scaledlib check fixed-points` on the CI sample
+     - tests/suite/sweep.rs (load offset); `scaledlib check path` at tt_025C_1v80 and ss_100C_1v60; `scaledlib check fixed-points` on the CI sample
    * - 2
      - nor3_1 C to Y fall at ss_100C_1v60 misses its fixed point at 2.85 ns and 0.74 fF by 7.9%, because the delay bends hard between the last two slew indices (72 ps at 1.77 ns, 5 ps at 3.39 ns, -84 ps at 5 ns) and a halved interval cannot follow it.
      - medium
@@ -143,7 +143,7 @@ Review of the changed parts
      - Subtracting the measured Z capacitance from the kit's index asks for negative capacitors where that capacitance exceeds the kit's first index: ebufn_8 at tt needs -2.48 fF (12.73 fF against 10.25 fF), and einvp_2 at tt -0.24 fF, so their sweeps would be refused.
      - high
      - The external loads are the kit's index less the kit's first index plus 0.5 fF, the lattice is built on them, and each table's index is the external load plus the written capacitance of its edge. einvn_1's libraries and the CI sample were written again with this rule.
-     - tests/sweep.rs (three_state_loads_start_at_half_a_femtofarad_above_a_large_own_capacitance); `make libs`, which wrote ebufn_8 at tt_025C_1v80 and ss_100C_1v60 with this rule; einvp_2 not built yet
+     - tests/suite/sweep.rs (three_state_loads_start_at_half_a_femtofarad_above_a_large_own_capacitance); `make libs`, which wrote ebufn_8 at tt_025C_1v80 and ss_100C_1v60 with this rule; einvp_2 not built yet
    * - 12
      - The ebufn_8 swap fault against signoff's enable items, which already stand under tool rows, turns no passing item into a failing one, and an own disable check at the first load can miss it (72.8 against 70.5 ps).
      - high
@@ -183,25 +183,25 @@ These cases broke a figure of the architecture while a part was built. The archi
      - ebufn_8 costs about 3.9 s of CPU per transient at tt_025C_1v80 and 7.2 s at ss_100C_1v60, not 0.495 s. Its largest load indices reach 0.39 to 0.45 pF, and the settle window after each ramp (1 ns plus 80 ns per pF, at a 1 ps step) grows to 32 to 37 ns. ebufn_8 at tt alone took 80 CPU minutes, so the CI sample of finding 8 would pass the 60-minute bound on 2 cores.
      - high
      - The sweep decks set ngspice's `autostop`, so each transient ends once its delay and transition are measured, and the settle window only bounds a run that never gets there. The step is fixed at 1 ps, so the values do not change. ebufn_8 at tt_025C_1v80 joins the CI sample.
-     - `make libs` (run make-libs) wrote every earlier table of lib/ unchanged and took 988 s of CPU at tt_025C_1v80 and 2397 s at ss_100C_1v60 for all three cells, against 4796 s and 8638 s before for ebufn_8 alone; tests/split.rs
+     - `make libs` (run make-libs) wrote every earlier table of lib/ unchanged and took 988 s of CPU at tt_025C_1v80 and 2397 s at ss_100C_1v60 for all three cells, against 4796 s and 8638 s before for ebufn_8 alone; tests/suite/split.rs
    * - 17
      - At ss_100C_1v60_nbti10y_sp50 a resistor of ten times einvn_1's on-resistance settles its driven 1 at 1.4398 V, 10.01% of VDD from its rail, so the refusal rule would leave einvn_1 out of the aged library. The on-resistance is taken 1% of VDD from the rail, where the aged pull-up is strongest, and at ss_100C_1v60 the margin is already only 0.06% (9.94%).
      - medium
      - The on-resistance is the chord over the whole 10% step, so that any multiple of ten or more settles within 10% by construction. The study was run again with it and took 20 times the on-resistance and 10% of VDD, which settles every cell within 4.54% of VDD of its rail at every corner, and the aged corners now have disable groups.
-     - tests/disable.rs (the 10% step of the on-resistance deck, the convention taken); `scaledlib study disable` at tt_025C_1v80 and ss_100C_1v60; `make libs` and the CI sample at ss_100C_1v60_nbti10y_sp50 with disable runs (furthest settled level 4.49%)
+     - tests/suite/disable.rs (the 10% step of the on-resistance deck, the convention taken); `scaledlib study disable` at tt_025C_1v80 and ss_100C_1v60; `make libs` and the CI sample at ss_100C_1v60_nbti10y_sp50 with disable runs (furthest settled level 4.49%)
    * - 18
      - The architecture maps each written library with abc and a three-state map. abc refuses every written library ("Library with only 2 cell classes cannot be used"), because the six cells give two logic cell classes and abc needs three, and some kit cuts of three classes crash abc instead.
      - medium
      - `scaledlib check map` tries abc first and, where it refuses, maps abc's simple gates onto nor3_1 and mux2i_1 with tests/cases/map/gates.v; the mapped netlist is proved equal to the design, and an abc crash fails the check.
-     - tests/map.rs (refused, garbled and unmapped libraries, a failed proof, the abc way on a kit cut of three classes); `make map` on every library in lib/
+     - tests/suite/map.rs (refused, garbled and unmapped libraries, a failed proof, the abc way on a kit cut of three classes); `make map` on every library in lib/
    * - 19
      - The three-state check gave the output 5 ns after the ramp. At the largest load of ebufn_8 at ss_100C_1v60 (0.85 pF) the output had reached only 1.436 V of 1.6 V by then, and the run failed.
      - low
      - The window is 5 ns plus 80 ns per pF, cut to 5 ns plus three times the library's own delay and slew at that point where that is shorter. An output that has not reached its rail fails the run, so a low guess cannot pass.
-     - tests/threestate.rs (settle_window_follows_the_load_and_the_expected_edge); `make lib-checks`
+     - tests/suite/threestate.rs (settle_window_follows_the_load_and_the_expected_edge); `make lib-checks`
    * - 20
      - The kit median paired our timing groups with the kit's by related pin and timing type alone, so mux2i_1's positive_unate S group was compared with the kit's negative_unate one, and `when` groups were counted as extra copies of the default.
      - low
      - Groups are paired by timing sense too, only default groups are compared, and two matching kit groups fail.
-     - tests/kit_median.rs
+     - tests/suite/kit_median.rs
 

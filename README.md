@@ -73,7 +73,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | path, aged | the timed path at each aged corner, simulated on the aged subcircuits | 10% |
 | pending | signoff/pending holds no accuracy check | none |
 
-The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
+The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/suite/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
 
 ## Liberty round trip
 
@@ -86,7 +86,7 @@ The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a ha
 | tree comparison, 18 corners (16 plain, 2 ccsnoise) | `make roundtrip` | identical at every corner, 3 s for all 18 |
 | OpenSTA arrivals before and after, 20 paths per corner | `make roundtrip` | 360 of 360 equal, 23 s |
 
-Every item of an `index_N` or `values` list must be a finite number when the file is parsed, so a garbled table stops the parse instead of reaching a library. The garbled inputs in tests/cases/garbled/ are each a small valid library (valid.lib) with one fault, and tests/garbled.rs runs each through the parser and through `scaledlib roundtrip`, `subset` and `parse`. Each must exit non-zero with the position below, and leave nothing written.
+Every item of an `index_N` or `values` list must be a finite number when the file is parsed, so a garbled table stops the parse instead of reaching a library. The garbled inputs in tests/cases/garbled/ are each a small valid library (valid.lib) with one fault, and tests/suite/garbled.rs runs each through the parser and through `scaledlib roundtrip`, `subset` and `parse`. Each must exit non-zero with the position below, and leave nothing written.
 
 | case | reported at | expected |
 |---|---|---|
