@@ -168,127 +168,29 @@ enum Study {
 #[derive(Subcommand)]
 enum Check {
     /// every table of a written Liberty meets its fixed points within 5% or 2 ps
-    FixedPoints {
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        lib: PathBuf,
-        #[command(flatten)]
-        common: Common,
-    },
+    FixedPoints(scaledlib::checks::fixed_points::Args),
     /// OpenSTA arrival through tests/cases/paths against ngspice, within 10%
-    Path {
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        lib: PathBuf,
-        /// folder of the aged subcircuits of an aged corner; default BUILD/netlist/CORNER
-        #[arg(long)]
-        netlists: Option<PathBuf>,
-        #[command(flatten)]
-        common: Common,
-    },
-    /// pin capacitance against a second simulation by RC charging, within 10%
-    Capacitance {
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        lib: PathBuf,
-        #[arg(long)]
-        cell: String,
-        #[arg(long)]
-        pin: String,
-        /// one side state of the other inputs, as PIN=0,PIN=1; may be given once per state
-        #[arg(long)]
-        side: Vec<String>,
-        #[command(flatten)]
-        common: Common,
-    },
-    /// disable delay of every three-state cell's results against a hand-written testbench, within 5% or 2 ps
-    Disable {
-        #[arg(long)]
-        corner: String,
-        /// folder of the hand-written testbenches, one CELL.sp per cell
-        #[arg(long, default_value = "tests/cases/disable")]
-        testbenches: PathBuf,
-        #[command(flatten)]
-        common: Common,
-    },
-    /// three-state output tables against a hand-written testbench, within 5% or 2 ps
-    ThreeState {
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        lib: PathBuf,
-        #[arg(long)]
-        cell: String,
-        /// default: tests/cases/threestate/CELL.sp
-        #[arg(long)]
-        testbench: Option<PathBuf>,
-        /// the cell's aged subcircuit, needed at an aged corner and refused at a fresh one
-        #[arg(long)]
-        netlist: Option<PathBuf>,
-        #[command(flatten)]
-        common: Common,
-    },
+    Path(scaledlib::checks::path::Args),
+    /// every pin's capacitance in a library against RC charging at each side state, within 10%, into one report per corner
+    Capacitance(scaledlib::checks::capacitance::Args),
+    /// disable delay of every three-state cell's results against a hand-written testbench, within 5% or 2 ps, into one report per corner
+    Disable(scaledlib::checks::disable::Args),
+    /// three-state output tables of every three-state cell in a library against a hand-written testbench, within 5% or 2 ps, into one report per corner
+    ThreeState(scaledlib::checks::threestate::Args),
     /// aged einvn_1 at its fixed points, from the sweep and from the netlist writer, against a hand-written aged subcircuit, within 0.5%
-    AgedReference {
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        cell: String,
-        /// default: tests/cases/threestate/CELL.sp
-        #[arg(long)]
-        testbench: Option<PathBuf>,
-        /// default: tests/cases/aged/CORNER/CELL.sp
-        #[arg(long)]
-        reference: Option<PathBuf>,
-        /// default: BUILD/netlist/CORNER/CELL.sp
-        #[arg(long)]
-        written: Option<PathBuf>,
-        #[command(flatten)]
-        common: Common,
-    },
+    AgedReference(scaledlib::checks::aged_reference::Args),
     /// every written aged subcircuit against the hand calculation of its shifts, within 0.1 mV
-    AgedNetlists {
-        /// aged corner; may be given once per corner
-        #[arg(long = "corner", required = true)]
-        corners: Vec<String>,
-        #[arg(long, default_value = "tests/cases/aged/shifts.toml")]
-        shifts: PathBuf,
-        #[command(flatten)]
-        common: Common,
-    },
+    AgedNetlists(scaledlib::checks::aged::NetlistArgs),
     /// the rising delay of an aged arc grows, and more than the falling one, at every grid point
-    AgeingDirection {
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        cell: String,
-        #[arg(long)]
-        pin: String,
-        #[command(flatten)]
-        common: Common,
-    },
+    AgeingDirection(scaledlib::checks::aged::DirectionArgs),
     /// OpenSTA arrivals on tests/cases/roundtrip with each Liberty file as shipped and after the round trip to the cell set, equal to the last printed digit
-    RoundtripArrivals {
-        #[arg(required = true)]
-        libs: Vec<PathBuf>,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-    },
+    RoundtripArrivals(scaledlib::checks::roundtrip::Args),
     /// every Liberty file maps tests/cases/map/bus.v in Yosys, with abc or with the gate map where abc refuses it
-    Map {
-        #[arg(long = "lib", required = true)]
-        libs: Vec<PathBuf>,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-    },
+    Map(scaledlib::checks::map::Args),
     /// signoff/pending holds no accuracy check
-    Pending {
-        #[arg(default_value = "signoff/pending")]
-        file: PathBuf,
-    },
+    Pending(scaledlib::checks::pending::Args),
+    /// every three-state, disable and capacitance report names the present sha256 of its library, passes and judges every cell of its kind
+    Reports(scaledlib::checks::reports::Args),
 }
 
 fn cell_set_or(cells: Vec<String>) -> Vec<String> {
@@ -678,188 +580,17 @@ fn main() -> Result<()> {
 
 fn run_check(check: Check) -> Result<()> {
     match check {
-        Check::FixedPoints { corner, lib, common } => {
-            let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common, &corner)?;
-            let corner = config.corner(&corner)?;
-            let reports = scaledlib::checks::fixed_points::check_fixed_points(corner, &lib, &common.build, &cells)?;
-            let mut failed = Vec::new();
-            for report in &reports {
-                println!("{}", report.line());
-                if !report.passed() {
-                    failed.push(report.cell.clone());
-                }
-            }
-            if !failed.is_empty() {
-                bail!("fixed points of {} missed by {}", lib.display(), failed.join(", "));
-            }
-        }
-        Check::Path { corner, lib, netlists, common } => {
-            let config = Config::load(&common.config)?;
-            let corner = config.corner(&corner)?;
-            let netlists = match (corner.is_aged(), netlists) {
-                (true, None) => Some(characterise::aged_netlist_dir(&common.build, &corner.name)),
-                (_, given) => given,
-            };
-            let run_dir = common.build.join("checks").join("path").join(&corner.name);
-            let report = scaledlib::checks::path::timed_path(corner, &lib, netlists.as_deref(), &run_dir)?;
-            println!("{}", report.table());
-            if !report.passed() {
-                bail!("timed path at {} misses by {:.2}% (bound {}%)", corner.name, report.worst_pct, report.bound_pct);
-            }
-        }
-        Check::Capacitance { corner, lib, cell, pin, side, common } => {
-            let config = Config::load(&common.config)?;
-            let corner = config.corner(&corner)?;
-            let mut states = Vec::new();
-            for state in &side {
-                let mut levels = Vec::new();
-                for entry in state.split(',') {
-                    let (name, value) = entry.split_once('=').with_context(|| format!("side state '{entry}' is not PIN=0 or PIN=1"))?;
-                    let high = match value {
-                        "0" => false,
-                        "1" => true,
-                        _ => bail!("side state '{entry}' is not PIN=0 or PIN=1"),
-                    };
-                    levels.push((name.to_string(), high));
-                }
-                states.push(levels);
-            }
-            if states.is_empty() {
-                states.push(Vec::new());
-            }
-            let dir = common.build.join("checks").join("capacitance").join(&corner.name).join(&cell);
-            let report = scaledlib::checks::capacitance::capacitance_by_rc(corner, &lib, &cell, &pin, &states, &dir)?;
-            println!("{}", report.table());
-            if !report.passed() {
-                bail!("capacitance of {cell} {pin} misses by {:.2}% (bound {}%)", report.worst_pct, report.bound_pct);
-            }
-        }
-        Check::Disable { corner, testbenches, common } => {
-            let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common, &corner)?;
-            let corner = config.corner(&corner)?;
-            println!("# Second simulation of the disable delay at {}\n", corner.name);
-            println!(
-                "Generated by `scaledlib check disable --corner {} --build {}`; do not edit. Each cell's disable runs at their smallest slew against the hand-written testbench in {}, within 5% or 2 ps.\n",
-                corner.name,
-                common.build.display(),
-                testbenches.display()
-            );
-            let mut missed = Vec::new();
-            let mut judged = 0;
-            for cell in &cells {
-                let result = scaledlib::characterise::load(&common.build, &corner.name, cell)?;
-                if result.three_state.is_none() {
-                    continue;
-                }
-                let testbench = testbenches.join(format!("{cell}.sp"));
-                let report = scaledlib::characterise::disable::check_results(&result, corner, &common.build, &testbench)?;
-                println!("{}", report.table());
-                judged += 1;
-                if !report.passed() {
-                    missed.push(cell.clone());
-                }
-            }
-            if judged == 0 {
-                bail!("no three-state cell among {} at {}", cells.join(", "), corner.name);
-            }
-            if !missed.is_empty() {
-                bail!("the second simulation of the disable delay misses on {} at {}", missed.join(", "), corner.name);
-            }
-        }
-        Check::ThreeState { corner, lib, cell, testbench, netlist, common } => {
-            let config = Config::load(&common.config)?;
-            let corner = config.corner(&corner)?;
-            let testbench = testbench.unwrap_or_else(|| Path::new("tests/cases/threestate").join(format!("{cell}.sp")));
-            let dir = common.build.join("checks").join("three-state").join(&corner.name).join(&cell);
-            let report = scaledlib::checks::threestate::three_state_tables(corner, &lib, &cell, &testbench, netlist.as_deref(), &dir)?;
-            println!("{}", report.table());
-            if !report.passed() {
-                bail!("three-state tables of {cell} at {} miss: {}", corner.name, report.describe_worst());
-            }
-        }
-        Check::AgedNetlists { corners, shifts, common } => {
-            let config = Config::load(&common.config)?;
-            let cells = cells_of(&config, &common, corners.first().context("no corner is given")?)?;
-            for corner in &corners {
-                if !config.corner(corner)?.is_aged() {
-                    bail!("corner {corner} is not aged");
-                }
-            }
-            let report = scaledlib::checks::aged::aged_netlists(&common.build.join("netlist"), &corners, &cells, &shifts)?;
-            println!("{}", report.table());
-            if !report.passed() {
-                for failure in report.failures() {
-                    println!("{failure}");
-                }
-                bail!("aged netlists miss the hand calculation of {}", shifts.display());
-            }
-        }
-        Check::AgeingDirection { corner, cell, pin, common } => {
-            let config = Config::load(&common.config)?;
-            let aged_corner = config.corner(&corner)?;
-            if !aged_corner.is_aged() {
-                bail!("corner {corner} is not aged");
-            }
-            let fresh = characterise::load(&common.build, aged_corner.kit_corner(), &cell)?;
-            let aged = characterise::load(&common.build, &corner, &cell)?;
-            let report = scaledlib::checks::aged::ageing_direction(&fresh, &aged, &pin)?;
-            println!("{}", report.table());
-            if !report.passed() {
-                bail!("ageing direction of {cell} {pin} at {corner}: {}", report.line());
-            }
-        }
-        Check::AgedReference { corner, cell, testbench, reference, written, common } => {
-            let config = Config::load(&common.config)?;
-            let corner = config.corner(&corner)?;
-            let testbench = testbench.unwrap_or_else(|| Path::new("tests/cases/threestate").join(format!("{cell}.sp")));
-            let reference = reference.unwrap_or_else(|| Path::new("tests/cases/aged").join(&corner.name).join(format!("{cell}.sp")));
-            let written = written.unwrap_or_else(|| common.build.join("netlist").join(&corner.name).join(format!("{cell}.sp")));
-            let result = characterise::load(&common.build, &corner.name, &cell)?;
-            let dir = common.build.join("checks").join("aged-reference").join(&corner.name).join(&cell);
-            let report = scaledlib::checks::aged_reference::aged_reference(corner, &cell, &result, &testbench, &reference, &written, &dir)?;
-            println!("{}", report.table());
-            let misses = report.misses();
-            for miss in &misses {
-                println!("{miss}");
-            }
-            if !report.passed() {
-                bail!("aged reference of {cell} at {}: {} tables miss", corner.name, misses.len());
-            }
-        }
-        Check::RoundtripArrivals { libs, build } => {
-            use scaledlib::checks::roundtrip;
-            let mut failed = Vec::new();
-            println!("{}", roundtrip::SUMMARY_HEADER);
-            for lib in &libs {
-                let report = roundtrip::corner_dir(&build, lib).and_then(|dir| roundtrip::compare_corner(lib, &dir));
-                match report {
-                    Ok(report) => {
-                        println!("{}", report.line());
-                        for row in report.differing() {
-                            eprintln!("{}: {} is {} ns from the kit file and {} ns after the round trip", report.file, row.end.label(), row.before, row.after);
-                        }
-                        if !report.passed() {
-                            failed.push(lib.display().to_string());
-                        }
-                    }
-                    Err(error) => {
-                        println!("| {} | | | | | fail |", lib.display());
-                        eprintln!("{}: {error:#}", lib.display());
-                        failed.push(lib.display().to_string());
-                    }
-                }
-            }
-            if !failed.is_empty() {
-                bail!("arrivals differ or could not be compared on {} of {} files: {}", failed.len(), libs.len(), failed.join(", "));
-            }
-        }
-        Check::Map { libs, build } => scaledlib::checks::map::check_libraries(&libs, &build)?,
-        Check::Pending { file } => {
-            scaledlib::checks::pending::check_pending(&file)?;
-            println!("{}: no accuracy check stands on the list", file.display());
-        }
+        Check::FixedPoints(args) => scaledlib::checks::fixed_points::run(args),
+        Check::Path(args) => scaledlib::checks::path::run(args),
+        Check::Capacitance(args) => scaledlib::checks::capacitance::run(args),
+        Check::Disable(args) => scaledlib::checks::disable::run(args),
+        Check::ThreeState(args) => scaledlib::checks::threestate::run(args),
+        Check::AgedReference(args) => scaledlib::checks::aged_reference::run(args),
+        Check::AgedNetlists(args) => scaledlib::checks::aged::run_netlists(args),
+        Check::AgeingDirection(args) => scaledlib::checks::aged::run_direction(args),
+        Check::RoundtripArrivals(args) => scaledlib::checks::roundtrip::run(args),
+        Check::Map(args) => scaledlib::checks::map::run(args),
+        Check::Pending(args) => scaledlib::checks::pending::run(args),
+        Check::Reports(args) => scaledlib::checks::reports::run(args),
     }
-    Ok(())
 }

@@ -1,11 +1,12 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::scan;
-use crate::characterise::CellResult;
+use super::{Setup, configured_cells};
+use crate::characterise::{self, CellResult};
 use crate::characterise::library;
 use crate::characterise::sweep::SweepResult;
 use crate::config::kit_spice;
@@ -1217,6 +1218,72 @@ fn slowest_delay(result: &CellResult, sweep: &SweepResult) -> Result<Vec<Vec<f64
         .collect();
     let (delay, _) = library::slowest(&values).with_context(place)?;
     Ok(delay)
+}
+
+#[derive(clap::Args, Debug)]
+pub struct NetlistArgs {
+    /// aged corner whose subcircuits are read from BUILD/netlist/CORNER/; may be given once per corner
+    #[arg(long = "corner", required = true)]
+    pub corners: Vec<String>,
+    /// hand calculation of every shift, by corner, cell and device
+    #[arg(long, default_value = "tests/cases/aged/shifts.toml")]
+    pub shifts: PathBuf,
+    /// cells whose subcircuits are read, by full name; default: every configured cell at the first corner
+    #[arg(long, value_delimiter = ',')]
+    pub cells: Vec<String>,
+    #[command(flatten)]
+    pub setup: Setup,
+}
+
+pub fn run_netlists(args: NetlistArgs) -> Result<()> {
+    let config = args.setup.load()?;
+    let first = args.corners.first().context("no corner is given")?;
+    let cells = configured_cells(&config, first, &args.cells)?;
+    for corner in &args.corners {
+        if !config.corner(corner)?.is_aged() {
+            bail!("corner {corner} is not aged");
+        }
+    }
+    let report = aged_netlists(&args.setup.build.join("netlist"), &args.corners, &cells, &args.shifts)?;
+    println!("{}", report.table());
+    if !report.passed() {
+        for failure in report.failures() {
+            println!("{failure}");
+        }
+        bail!("aged netlists miss the hand calculation of {}", args.shifts.display());
+    }
+    Ok(())
+}
+
+#[derive(clap::Args, Debug)]
+pub struct DirectionArgs {
+    /// aged corner, compared with the results of its base corner
+    #[arg(long)]
+    pub corner: String,
+    /// cell, by full name
+    #[arg(long)]
+    pub cell: String,
+    /// related pin of the combinational arc
+    #[arg(long)]
+    pub pin: String,
+    #[command(flatten)]
+    pub setup: Setup,
+}
+
+pub fn run_direction(args: DirectionArgs) -> Result<()> {
+    let config = args.setup.load()?;
+    let aged_corner = config.corner(&args.corner)?;
+    if !aged_corner.is_aged() {
+        bail!("corner {} is not aged", args.corner);
+    }
+    let fresh = characterise::load(&args.setup.build, aged_corner.kit_corner(), &args.cell)?;
+    let aged = characterise::load(&args.setup.build, &args.corner, &args.cell)?;
+    let report = ageing_direction(&fresh, &aged, &args.pin)?;
+    println!("{}", report.table());
+    if !report.passed() {
+        bail!("ageing direction of {} {} at {}: {}", args.cell, args.pin, args.corner, report.line());
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -1,10 +1,11 @@
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
 use super::threestate::{Edge, EdgeThresholds, Measured, Stimulus, Testbench, Thresholds, bench_subcircuit, read_testbench, run_subcircuit};
-use crate::characterise::CellResult;
+use super::Setup;
+use crate::characterise::{self, CellResult};
 use crate::config::Corner;
 use crate::liberty::Conventions;
 
@@ -351,4 +352,47 @@ impl AgedReferenceReport {
         }
         out
     }
+}
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    /// aged corner of the results, as configured
+    #[arg(long)]
+    pub corner: String,
+    /// cell, by full name
+    #[arg(long)]
+    pub cell: String,
+    /// three-state testbench; default: tests/cases/threestate/CELL.sp
+    #[arg(long)]
+    pub testbench: Option<PathBuf>,
+    /// typed aged subcircuit that both are judged against; default: tests/cases/aged/CORNER/CELL.sp
+    #[arg(long)]
+    pub reference: Option<PathBuf>,
+    /// the netlist writer's aged subcircuit; default: BUILD/netlist/CORNER/CELL.sp
+    #[arg(long)]
+    pub written: Option<PathBuf>,
+    #[command(flatten)]
+    pub setup: Setup,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let config = args.setup.load()?;
+    let corner = config.corner(&args.corner)?;
+    let cell = &args.cell;
+    let build = &args.setup.build;
+    let testbench = args.testbench.unwrap_or_else(|| Path::new("tests/cases/threestate").join(format!("{cell}.sp")));
+    let reference = args.reference.unwrap_or_else(|| Path::new(super::TYPED_AGED).join(&corner.name).join(format!("{cell}.sp")));
+    let written = args.written.unwrap_or_else(|| characterise::aged_netlist_dir(build, &corner.name).join(format!("{cell}.sp")));
+    let result = characterise::load(build, &corner.name, cell)?;
+    let dir = build.join("checks").join("aged-reference").join(&corner.name).join(cell);
+    let report = aged_reference(corner, cell, &result, &testbench, &reference, &written, &dir)?;
+    println!("{}", report.table());
+    let misses = report.misses();
+    for miss in &misses {
+        println!("{miss}");
+    }
+    if !report.passed() {
+        bail!("aged reference of {cell} at {}: {} tables miss", corner.name, misses.len());
+    }
+    Ok(())
 }

@@ -3,7 +3,10 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use super::reports::{AgedNetlists, Kind, Tally, Target};
 use super::scan;
+use crate::cell::{CellModel, read_kit_subckt};
+use crate::characterise::capacitance::measured_pins;
 use crate::config::{Corner, kit_spice, model_library};
 use crate::sim::runner::run_deck;
 
@@ -58,17 +61,28 @@ pub fn capacitance_by_rc(
     run_dir: &Path,
 ) -> Result<CapacitanceReport> {
     if corner.kit_corner() != corner.name {
-        bail!(
-            "corner {} is aged, and the RC run uses the kit's fresh subcircuits only",
-            corner.name
-        );
+        bail!("corner {} is aged, so the RC run needs the aged subcircuit of {cell}", corner.name);
     }
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
-    let stated = liberty_capacitance(&text, corner, cell, pin).with_context(|| format!("in {}", lib.display()))?;
+    capacitance_of_text(corner, &text, &lib.display().to_string(), cell, pin, states, &kit_spice()?, run_dir)
+}
 
-    let spice_path = kit_spice()?;
-    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
-    let subcircuit = scan::subcircuit(&spice, cell)?;
+/// The check on a library already read, named `lib` in errors, with the cell's subcircuit from
+/// `netlist`: the kit's netlist at a fresh corner, an aged subcircuit at an aged one.
+#[allow(clippy::too_many_arguments)]
+pub fn capacitance_of_text(
+    corner: &Corner,
+    text: &str,
+    lib: &str,
+    cell: &str,
+    pin: &str,
+    states: &[Vec<(String, bool)>],
+    netlist: &Path,
+    run_dir: &Path,
+) -> Result<CapacitanceReport> {
+    let stated = liberty_capacitance(text, corner, cell, pin).with_context(|| format!("in {lib}"))?;
+    let spice = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
+    let subcircuit = scan::subcircuit(&spice, cell).with_context(|| format!("in {}", netlist.display()))?;
     if states.is_empty() {
         bail!("no side state is given");
     }
@@ -171,6 +185,93 @@ impl CapacitanceReport {
         );
         out
     }
+}
+
+/// Every pin of a cell that characterisation measures, at the side states it measures them at.
+pub fn cell_by_rc(corner: &Corner, text: &str, lib: &str, cell: &str, netlist: &Path, run_dir: &Path) -> Result<Vec<CapacitanceReport>> {
+    let model = CellModel::from_subckt(read_kit_subckt(cell)?)?;
+    let mut reports = Vec::new();
+    for (pin, states) in measured_pins(&model)? {
+        let report = capacitance_of_text(corner, text, lib, cell, &pin, &states, netlist, run_dir).with_context(|| format!("pin {pin} of {cell}"))?;
+        reports.push(report);
+    }
+    Ok(reports)
+}
+
+/// The RC charge of every side state of every pin, then each pin's largest against the library.
+pub fn cell_section(reports: &[CapacitanceReport]) -> String {
+    let mut out = String::from("| pin | side state | RC rise (fF) | RC fall (fF) |\n|---|---|---|---|\n");
+    for report in reports {
+        let pin = report.rows.first().map_or("", |row| row.pin.as_str());
+        for StateCharge { state, charge } in &report.states {
+            let _ = writeln!(out, "| {pin} | {state} | {:.4} | {:.4} |", charge.rise_ff, charge.fall_ff);
+        }
+    }
+    out.push_str("\n| pin | edge | largest at | Liberty (fF) | RC charge (fF) | error (%) | result |\n|---|---|---|---|---|---|---|\n");
+    for row in reports.iter().flat_map(|report| &report.rows) {
+        let verdict = if row.error_pct <= BOUND_PCT { "pass" } else { "miss" };
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {:.4} | {:.4} | {:.2} | {verdict} |",
+            row.pin, row.edge, row.state, row.liberty_ff, row.rc_ff, row.error_pct
+        );
+    }
+    out
+}
+
+/// The row with the largest error over all pins, as a share of the bound, and in words.
+pub fn worst_of_cell(reports: &[CapacitanceReport]) -> (f64, String) {
+    let rows: Vec<&CapacitanceRow> = reports.iter().flat_map(|report| &report.rows).collect();
+    let errors: Vec<f64> = rows.iter().map(|row| row.error_pct).collect();
+    match super::reports::worst_index(&errors) {
+        Some(index) => {
+            let row = rows[index];
+            let figure = format!(
+                "{} {} at {}: {:.2}% (Liberty {:.4} fF, RC {:.4} fF) against {BOUND_PCT}%",
+                row.pin, row.edge, row.state, row.error_pct, row.liberty_ff, row.rc_ff
+            );
+            (row.error_pct / BOUND_PCT, figure)
+        }
+        None => (f64::NAN, "no pin was compared".to_string()),
+    }
+}
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    #[command(flatten)]
+    pub target: Target,
+    #[command(flatten)]
+    pub aged: AgedNetlists,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let config = args.target.setup.load()?;
+    let judging = args.target.start(Kind::Capacitance, &config)?;
+    let corner = judging.corner;
+    let lib = args.target.lib.display().to_string();
+    let kit = kit_spice()?;
+    let mut tally = Tally::default();
+    for cell in &judging.cells {
+        let judged = args.aged.subcircuit(corner, cell, &args.target.setup.build).and_then(|aged| {
+            let netlist = aged.unwrap_or_else(|| kit.clone());
+            let dir = args.target.run_dir(Kind::Capacitance, &corner.name, cell);
+            Ok((cell_by_rc(corner, &judging.library.text, &lib, cell, &netlist, &dir)?, netlist))
+        });
+        match judged {
+            Ok((pins, netlist)) => {
+                let (ratio, worst) = worst_of_cell(&pins);
+                let passed = pins.iter().all(CapacitanceReport::passed);
+                let section = format!("Charged on {}.\n\n{}", netlist.display(), cell_section(&pins));
+                tally.judged(cell, ratio, worst, passed, &section);
+            }
+            Err(error) => tally.not_judged(cell, &error),
+        }
+    }
+    let method = format!(
+        "Each input pin, and each three-state output with its driver off, is charged through {} kOhm at every side state that characterisation measures it at, and the largest charge of each edge is compared with the library's rise_capacitance and fall_capacitance, within {BOUND_PCT}%.",
+        RESISTOR_OHM / 1e3
+    );
+    tally.finish(&judging, method, args.target.report.as_deref())
 }
 
 /// A pin's rise and fall capacitance in a Liberty text, in fF, and the cell's input pins.

@@ -1,8 +1,9 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
 use super::scan::{self, Level};
+use super::{Setup, configured_cells};
 use crate::characterise::disable::DisableResult;
 use crate::cell::{parse_condition, parse_sdf_cond};
 use crate::characterise::sweep::{SweepResult, state_label};
@@ -512,4 +513,37 @@ fn simulated(sweep: &SweepResult) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
         }
     }
     Ok((delay, slew))
+}
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    /// corner of the library and its results, as configured
+    #[arg(long)]
+    pub corner: String,
+    /// written library to judge
+    #[arg(long)]
+    pub lib: PathBuf,
+    /// cells whose results are compared, by full name; default: every configured cell at the corner
+    #[arg(long, value_delimiter = ',')]
+    pub cells: Vec<String>,
+    #[command(flatten)]
+    pub setup: Setup,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let config = args.setup.load()?;
+    let cells = configured_cells(&config, &args.corner, &args.cells)?;
+    let corner = config.corner(&args.corner)?;
+    let reports = check_fixed_points(corner, &args.lib, &args.setup.build, &cells)?;
+    let mut failed = Vec::new();
+    for report in &reports {
+        println!("{}", report.line());
+        if !report.passed() {
+            failed.push(report.cell.clone());
+        }
+    }
+    if !failed.is_empty() {
+        bail!("fixed points of {} missed by {}", args.lib.display(), failed.join(", "));
+    }
+    Ok(())
 }

@@ -615,3 +615,17 @@ fn is_problem_count(line: &str) -> bool {
         .and_then(|rest| rest.strip_suffix(" problems.").or_else(|| rest.strip_suffix(" problem.")))
         .is_some_and(|count| count.parse::<usize>().is_ok())
 }
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    /// Liberty file to map; may be given once per file
+    #[arg(long = "lib", required = true)]
+    pub libs: Vec<PathBuf>,
+    /// build folder for Yosys's runs
+    #[arg(long, default_value = "build")]
+    pub build: PathBuf,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    check_libraries(&args.libs, &args.build)
+}

@@ -1,9 +1,10 @@
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
+use super::Setup;
 use super::scan::{self, Subcircuit};
 use crate::config::{Corner, kit_spice, model_library};
 use crate::sim::runner::run_deck;
@@ -785,6 +786,37 @@ fn path_deck(corner: &Corner, path: &PathCase, cells: &[Subcircuit], models: &Pa
     writeln!(deck, ".endc")?;
     writeln!(deck, ".end")?;
     Ok(deck)
+}
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    /// corner of the library, as configured
+    #[arg(long)]
+    pub corner: String,
+    /// written library that OpenSTA times the path with
+    #[arg(long)]
+    pub lib: PathBuf,
+    /// folder of the aged subcircuits at an aged corner; default: BUILD/netlist/CORNER
+    #[arg(long)]
+    pub netlists: Option<PathBuf>,
+    #[command(flatten)]
+    pub setup: Setup,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let config = args.setup.load()?;
+    let corner = config.corner(&args.corner)?;
+    let netlists = match (corner.is_aged(), args.netlists) {
+        (true, None) => Some(crate::characterise::aged_netlist_dir(&args.setup.build, &corner.name)),
+        (_, given) => given,
+    };
+    let run_dir = args.setup.build.join("checks").join("path").join(&corner.name);
+    let report = timed_path(corner, &args.lib, netlists.as_deref(), &run_dir)?;
+    println!("{}", report.table());
+    if !report.passed() {
+        bail!("timed path at {} misses by {:.2}% (bound {}%)", corner.name, report.worst_pct, report.bound_pct);
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -1,4 +1,4 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
@@ -126,6 +126,19 @@ fn glob(pattern: &str, name: &str) -> bool {
         }
     }
     rest.len() >= last.len() && rest.ends_with(last)
+}
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    /// list of open items
+    #[arg(default_value = "signoff/pending")]
+    pub file: PathBuf,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    check_pending(&args.file)?;
+    println!("{}: no accuracy check stands on the list", args.file.display());
+    Ok(())
 }
 
 #[cfg(test)]

@@ -281,3 +281,40 @@ fn arrival_ns(value: &str) -> Result<f64> {
     }
     Ok(ns)
 }
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    /// kit Liberty files, each timed as shipped and after the round trip
+    #[arg(required = true)]
+    pub libs: Vec<PathBuf>,
+    /// build folder for the written subsets and OpenSTA's runs
+    #[arg(long, default_value = "build")]
+    pub build: PathBuf,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let mut failed = Vec::new();
+    println!("{SUMMARY_HEADER}");
+    for lib in &args.libs {
+        match corner_dir(&args.build, lib).and_then(|dir| compare_corner(lib, &dir)) {
+            Ok(report) => {
+                println!("{}", report.line());
+                for row in report.differing() {
+                    eprintln!("{}: {} is {} ns from the kit file and {} ns after the round trip", report.file, row.end.label(), row.before, row.after);
+                }
+                if !report.passed() {
+                    failed.push(lib.display().to_string());
+                }
+            }
+            Err(error) => {
+                println!("| {} | | | | | fail |", lib.display());
+                eprintln!("{}: {error:#}", lib.display());
+                failed.push(lib.display().to_string());
+            }
+        }
+    }
+    if !failed.is_empty() {
+        bail!("arrivals differ or could not be compared on {} of {} files: {}", failed.len(), args.libs.len(), failed.join(", "));
+    }
+    Ok(())
+}

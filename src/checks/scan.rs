@@ -225,6 +225,35 @@ pub(crate) fn one_cell<'a>(library: &Level<'a>, cell: &str) -> Result<Level<'a>>
     level(found.body)
 }
 
+/// A cell of a library, and whether one of its pins is three-state.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibraryCell {
+    pub name: String,
+    pub three_state: bool,
+}
+
+/// Every cell group of a Liberty text, in file order.
+pub(crate) fn library_cells(text: &str) -> Result<Vec<LibraryCell>> {
+    let text = strip_comments(text)?;
+    let library = library(&text)?;
+    let top = level(library.body)?;
+    let mut cells: Vec<LibraryCell> = Vec::new();
+    for group in top.groups.iter().filter(|group| group.kind == "cell") {
+        let [name] = group.args.as_slice() else {
+            bail!("a cell group has {} names", group.args.len());
+        };
+        if cells.iter().any(|cell| cell.name == *name) {
+            bail!("the library holds cell {name} twice");
+        }
+        let mut three_state = false;
+        for pin in level(group.body)?.groups.iter().filter(|group| group.kind == "pin") {
+            three_state |= level(pin.body)?.attributes.iter().any(|(name, _)| *name == "three_state");
+        }
+        cells.push(LibraryCell { name: name.clone(), three_state });
+    }
+    Ok(cells)
+}
+
 /// A subcircuit of the kit's cell netlist, with its port names.
 pub(crate) struct Subcircuit {
     pub ports: Vec<String>,

@@ -1,8 +1,9 @@
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
+use super::reports::{AgedNetlists, Kind, Tally, Target};
 use super::scan;
 use crate::config::{Corner, kit_spice, model_library};
 use crate::liberty::Table;
@@ -225,7 +226,20 @@ pub fn three_state_tables(
         _ => {}
     }
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
-    let library = read_library(&text, corner, cell).with_context(|| format!("in {}", lib.display()))?;
+    three_state_of_text(corner, &text, &lib.display().to_string(), cell, testbench, netlist, run_dir)
+}
+
+/// The check on a library already read, named `lib` in errors.
+pub fn three_state_of_text(
+    corner: &Corner,
+    text: &str,
+    lib: &str,
+    cell: &str,
+    testbench: &Path,
+    netlist: Option<&Path>,
+    run_dir: &Path,
+) -> Result<ThreeStateReport> {
+    let library = read_library(text, corner, cell).with_context(|| format!("in {lib}"))?;
     let bench_text = std::fs::read_to_string(testbench)
         .with_context(|| format!("cannot read testbench {}", testbench.display()))?;
     let bench = read_testbench(&bench_text).with_context(|| format!("in {}", testbench.display()))?;
@@ -328,8 +342,16 @@ impl ThreeStateReport {
     pub fn describe_worst(&self) -> String {
         let verdict = if self.passed() { "pass" } else { "fail" };
         match self.worst_row() {
+            Some(_) => format!("worst {} ({verdict})", self.worst_figure()),
+            None => format!("no point was compared ({verdict})"),
+        }
+    }
+
+    /// The worst row as arc, table, point and error against its bound.
+    pub fn worst_figure(&self) -> String {
+        match self.worst_row() {
             Some(row) => format!(
-                "worst {} {} at {:.5} ns, {:.6} pF: {:+.2}% ({:+.2} ps, allowed {:.2} ps) against {}% or {} ps ({verdict})",
+                "{} {} at {:.5} ns, {:.6} pF: {:+.2}% ({:+.2} ps, allowed {:.2} ps) against {}% or {} ps",
                 row.point.arc,
                 row.point.table,
                 row.point.slew_ns,
@@ -340,7 +362,7 @@ impl ThreeStateReport {
                 BOUND_PCT,
                 BOUND_NS * 1e3
             ),
-            None => format!("no point was compared ({verdict})"),
+            None => "no point was compared".to_string(),
         }
     }
 
@@ -835,6 +857,46 @@ fn deck(corner: &Corner, thresholds: &Thresholds, setup: &str, testbench: &Testb
     writeln!(deck, ".endc")?;
     writeln!(deck, ".end")?;
     Ok(deck)
+}
+
+#[derive(clap::Args, Debug)]
+pub struct Args {
+    #[command(flatten)]
+    pub target: Target,
+    /// folder of the hand-written testbenches, one CELL.sp per cell
+    #[arg(long, default_value = "tests/cases/threestate")]
+    pub testbenches: PathBuf,
+    #[command(flatten)]
+    pub aged: AgedNetlists,
+}
+
+pub fn run(args: Args) -> Result<()> {
+    let config = args.target.setup.load()?;
+    let judging = args.target.start(Kind::ThreeState, &config)?;
+    let corner = judging.corner;
+    let lib = args.target.lib.display().to_string();
+    let mut tally = Tally::default();
+    for cell in &judging.cells {
+        let testbench = args.testbenches.join(format!("{cell}.sp"));
+        let judged = args.aged.subcircuit(corner, cell, &args.target.setup.build).and_then(|netlist| {
+            let dir = args.target.run_dir(Kind::ThreeState, &corner.name, cell);
+            let report = three_state_of_text(corner, &judging.library.text, &lib, cell, &testbench, netlist.as_deref(), &dir)?;
+            let circuit = netlist.map_or("the kit's subcircuit".to_string(), |path| path.display().to_string());
+            Ok((report, circuit))
+        });
+        match judged {
+            Ok((report, circuit)) => {
+                let section = format!("Testbench {}, simulated on {circuit}.\n\n{}", testbench.display(), report.table());
+                tally.judged(cell, report.worst_ratio, report.worst_figure(), report.passed(), &section);
+            }
+            Err(error) => tally.not_judged(cell, &error),
+        }
+    }
+    let method = format!(
+        "Each delay and slew table of each three-state output is simulated with the cell's hand-written testbench at one grid point, one point between grid points and the grid slew at the largest load, within {BOUND_PCT}% or {} ps.",
+        BOUND_NS * 1e3
+    );
+    tally.finish(&judging, method, args.target.report.as_deref())
 }
 
 #[cfg(test)]
