@@ -6,9 +6,9 @@ JOBS ?= $(shell nproc)
 BIN := target/release/scaledlib
 CONFIG ?= config/sky130hd.toml
 BUILD ?= build
-LIB ?= lib
-RESULTS ?= doc/results
-RUN ?= make-libs
+LIB ?= $(BUILD)/lib
+RESULTS ?= $(BUILD)/results
+RUN ?= local
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 AGED_CORNERS := tt_025C_1v80_nbti10y_sp50 ss_100C_1v60_nbti10y_sp50
 EINVN := sky130_fd_sc_hd__einvn_1
@@ -18,9 +18,18 @@ SAMPLE_CELLS := $(EINVN)
 SAMPLE_TT := tt_025C_1v80
 EBUFN8 := sky130_fd_sc_hd__ebufn_8
 SAMPLE_BUILD := build/sample
+SAMPLE_REPORTS := $(SAMPLE_BUILD)/own
 KIT_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all build test roundtrip bench run libs main netlists sample sample-commit sample-write sample-ebufn8 own-checks aged-reference signoff histograms pending check clean
+# the committed product, written by make libs alone
+PRODUCT_LIB ?= lib
+PRODUCT_RESULTS ?= doc/results
+STAGE := $(BUILD)/stage
+OWN := three-state disable capacitance
+STAMPED := three_state disable_second capacitance
+
+.PHONY: all build test roundtrip bench run libs main netlists sample sample-write sample-ebufn8 sample-checks own-checks \
+    aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
 
 all: build
 
@@ -40,21 +49,52 @@ roundtrip: build
 bench: build
 	scripts/bench
 
-# main job: every configured corner into lib/
+# main job: every configured corner into build/lib/, or into LIB
 run: build
 	mkdir -p $(BUILD) $(RESULTS)
-	$(BIN) run $(CONFIG) --build $(BUILD) --lib $(LIB) --run $(RUN) --jobs $(JOBS) | tee $(BUILD)/make-libs.txt
+	$(BIN) run $(CONFIG) --build $(BUILD) --lib $(LIB) --run $(RUN) --jobs $(JOBS) | tee $(BUILD)/run.$(RUN).txt
 	cp $(BUILD)/report/fixed_points.*.md $(RESULTS)/
 	if ls $(BUILD)/report/ageing.*.md > /dev/null 2>&1; then cp $(BUILD)/report/ageing.*.md $(RESULTS)/; fi
 
-# the main job, and the median error of each fresh corner against the kit per arc class
-libs: run
-	for corner in $(CORNERS); do \
-	    $(BIN) kit-median --corner $$corner --lib $(LIB)/scaledlib_hd__$$corner.lib > $(RESULTS)/kit_median.$$corner.md; \
+# the product: the main job into a staging folder, every library judged by the own re-simulations with
+# reports stamped by its sha256, and the CI sample rebuilt; only when all of that passes are the
+# libraries copied into lib/ and lib/sample/ and the reports into doc/results/
+libs: build
+	rm -rf $(STAGE)
+	$(MAKE) --no-print-directory run LIB=$(STAGE)/lib RESULTS=$(STAGE)/results RUN=make-libs
+	corners=$$(ls $(STAGE)/lib | sed -n 's/^scaledlib_hd__\(.*\)\.lib$$/\1/p'); \
+	test -n "$$corners"; \
+	$(MAKE) --no-print-directory -j$(JOBS) -O \
+	    $$(for corner in $$corners; do for check in $(OWN); do echo own.$$check.$$corner; done; done) \
+	    OWN_LIB=$(STAGE)/lib OWN_REPORTS=$(STAGE)/results OWN_BUILD=$(BUILD); \
+	for corner in $$corners; do \
+	    case $$corner in *_nbti*) continue;; esac; \
+	    $(BIN) kit-median --corner $$corner --lib $(STAGE)/lib/scaledlib_hd__$$corner.lib --config $(CONFIG) \
+	        > $(STAGE)/results/kit_median.$$corner.md; \
 	done
-	for corner in $(CORNERS) $(AGED_CORNERS); do \
-	    $(BIN) check disable --corner $$corner --build $(BUILD) > $(RESULTS)/disable_second.$$corner.md; \
-	done
+	$(BIN) check reports --lib $(STAGE)/lib --reports $(STAGE)/results
+	$(MAKE) --no-print-directory sample
+	mkdir -p $(PRODUCT_LIB)/sample $(PRODUCT_RESULTS)
+	rm -f $(PRODUCT_LIB)/scaledlib_hd__*.lib $(foreach kind,$(STAMPED),$(PRODUCT_RESULTS)/$(kind).*.md)
+	cp $(STAGE)/lib/scaledlib_hd__*.lib $(PRODUCT_LIB)/
+	cp $(STAGE)/results/*.md $(PRODUCT_RESULTS)/
+	cp $(SAMPLE_LIBS) $(PRODUCT_LIB)/sample/
+
+# the own re-simulations of one library, each into its report; OWN_LIB, OWN_REPORTS and OWN_BUILD
+# name the libraries, reports and results, the CI sample's unless given
+OWN_LIB ?= $(SAMPLE_BUILD)/lib
+OWN_REPORTS ?= $(SAMPLE_REPORTS)
+OWN_BUILD ?= $(SAMPLE_BUILD)
+OWN_ARGS = --corner $* --lib $(OWN_LIB)/scaledlib_hd__$*.lib --config $(CONFIG) --build $(OWN_BUILD)
+
+own.three-state.%: build
+	$(BIN) check three-state $(OWN_ARGS) --report $(OWN_REPORTS)/three_state.$*.md
+
+own.disable.%: build
+	$(BIN) check disable $(OWN_ARGS) --report $(OWN_REPORTS)/disable_second.$*.md
+
+own.capacitance.%: build
+	$(BIN) check capacitance $(OWN_ARGS) --report $(OWN_REPORTS)/capacitance.$*.md
 
 # the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
 MAIN_BUILD := build/main
@@ -70,17 +110,13 @@ netlists: build
 	for corner in $(AGED_CORNERS); do $(BIN) netlist --corner $$corner --build $(BUILD); done
 
 # ci sample, rebuilt from nothing and compared with lib/sample/ by signoff
+SAMPLE_LIBS := $(foreach corner,$(SAMPLE_CORNER) $(SAMPLE_AGED) $(SAMPLE_TT),$(SAMPLE_BUILD)/lib/scaledlib_hd__$(corner).lib)
 sample: build
 	rm -rf $(SAMPLE_BUILD)
 	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
 	    $(BIN) characterise --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) --run ci-sample --jobs $(JOBS); \
 	done
 	$(BIN) characterise --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --run ci-sample --jobs $(JOBS)
-
-sample-commit: sample
-	mkdir -p lib/sample
-	cp $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_CORNER).lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_AGED).lib \
-	    $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_TT).lib lib/sample/
 
 # ebufn_8 at tt written again from the sample's results, as the swap fault's copy does
 sample-write: build
@@ -89,69 +125,50 @@ sample-write: build
 # ebufn_8 of the sample at tt: three-state tables, fixed points and the disable second simulation
 SAMPLE_TT_LIB := $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_TT).lib
 sample-ebufn8: build
-	$(BIN) check three-state --corner $(SAMPLE_TT) --lib $(SAMPLE_TT_LIB) --cell $(EBUFN8) --build $(SAMPLE_BUILD)
+	$(MAKE) --no-print-directory own.three-state.$(SAMPLE_TT)
 	$(BIN) check fixed-points --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --lib $(SAMPLE_TT_LIB)
-	$(BIN) check disable --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD)
+	$(MAKE) --no-print-directory own.disable.$(SAMPLE_TT)
+
+# the own re-simulations of the CI sample, every pin's capacitance included, and their reports
+# against the sample's libraries
+SAMPLE_OWN := sample-ebufn8 own.capacitance.$(SAMPLE_TT) \
+    $(foreach corner,$(SAMPLE_CORNER) $(SAMPLE_AGED),$(foreach check,$(OWN),own.$(check).$(corner)))
+sample-checks: build
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN)
+	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS)
+
+# fixed points of the sample's einvn_1
+sample-fixed.%: build
+	$(BIN) check fixed-points --corner $* --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$*.lib
 
 # the sample's aged einvn_1 and the netlist writer's against the typed aged subcircuit
 aged-reference: build
 	$(BIN) check aged-reference --corner $(SAMPLE_AGED) --cell $(EINVN) --build $(SAMPLE_BUILD) \
 	    --written $(BUILD)/netlist/$(SAMPLE_AGED)/$(EINVN).sp
 
-own-checks: build netlists aged-reference sample-ebufn8
-	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
-	    $(BIN) check fixed-points --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD) \
-	        --lib $(SAMPLE_BUILD)/lib/scaledlib_hd__$$corner.lib; \
-	done
-	for corner in $(SAMPLE_CORNER) $(SAMPLE_AGED); do \
-	    $(BIN) check disable --corner $$corner --cells $(SAMPLE_CELLS) --build $(SAMPLE_BUILD); \
-	done
+aged-netlists: build
 	$(BIN) check aged-netlists --build $(BUILD) --shifts tests/cases/aged/shifts.toml $(addprefix --corner ,$(AGED_CORNERS))
+
+ageing-direction: build
 	$(BIN) check ageing-direction --corner $(SAMPLE_AGED) --cell $(EINVN) --pin A --build $(SAMPLE_BUILD)
-	for corner in $(AGED_CORNERS); do \
-	    lib=lib/scaledlib_hd__$$corner.lib; \
-	    $(BIN) check path --corner $$corner --lib $$lib --build $(BUILD); \
-	    $(BIN) check three-state --corner $$corner --lib $$lib --cell $(EINVN) \
-	        --netlist tests/cases/aged/$$corner/$(EINVN).sp; \
-	done
-	$(MAKE) --no-print-directory -j$(JOBS) -O lib-checks
-	$(BIN) check pending signoff/pending
 
-# own checks of the fresh libraries in lib/, one make job each, run in parallel
-THREE_STATE := einvn_1 ebufn_8 einvp_2 ebufn_1
-CAPACITANCE := einvn_1.A einvn_1.Z ebufn_8.A ebufn_8.Z einvp_2.Z ebufn_1.Z mux2i_1.S
-SIDES_einvn_1.A := --side TE_B=0
-SIDES_einvn_1.Z := --side A=0,TE_B=1 --side A=1,TE_B=1
-SIDES_ebufn_8.A := --side TE_B=0 --side TE_B=1
-SIDES_ebufn_8.Z := --side A=0,TE_B=1 --side A=1,TE_B=1
-SIDES_einvp_2.Z := --side A=0,TE=0 --side A=1,TE=0
-SIDES_ebufn_1.Z := --side A=0,TE_B=1 --side A=1,TE_B=1
-SIDES_mux2i_1.S := --side A0=0,A1=1 --side A0=1,A1=0
-# ebufn_8 at tt is judged on the CI sample by sample-ebufn8
-LIB_CHECKS := $(filter-out three-state.ebufn_8.$(SAMPLE_TT), \
-    $(foreach corner,$(CORNERS), path.$(corner) \
-        $(foreach cell,$(THREE_STATE),three-state.$(cell).$(corner)) \
-        $(foreach pin,$(CAPACITANCE),capacitance.$(pin).$(corner))))
-.PHONY: lib-checks
-
-lib-checks: $(LIB_CHECKS) map
-
+# timed path through the committed library of one corner, on the aged subcircuits at an aged corner
 path.%: build
-	$(BIN) check path --corner $* --lib lib/scaledlib_hd__$*.lib
+	$(BIN) check path --corner $* --lib $(PRODUCT_LIB)/scaledlib_hd__$*.lib --build $(BUILD)
 
-three-state.%: build
-	$(BIN) check three-state --cell sky130_fd_sc_hd__$(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	    --lib lib/scaledlib_hd__$(word 2,$(subst ., ,$*)).lib
-
-capacitance.%: build
-	$(BIN) check capacitance --cell sky130_fd_sc_hd__$(word 1,$(subst ., ,$*)) --pin $(word 2,$(subst ., ,$*)) \
-	    --corner $(word 3,$(subst ., ,$*)) --lib lib/scaledlib_hd__$(word 3,$(subst ., ,$*)).lib \
-	    $(SIDES_$(word 1,$(subst ., ,$*)).$(word 2,$(subst ., ,$*)))
-
-# every written library maps tests/cases/map/bus.v in Yosys
-.PHONY: map
+# every committed library maps tests/cases/map/bus.v in Yosys
 map: build
-	$(BIN) check map $(addprefix --lib ,$(wildcard $(LIB)/scaledlib_hd__*.lib)) --build $(BUILD)
+	$(BIN) check map $(addprefix --lib ,$(wildcard $(PRODUCT_LIB)/scaledlib_hd__*.lib)) --build $(BUILD)
+
+# the own checks of make check: the own re-simulations of the CI sample and the timed paths and Yosys
+# mapping of lib/ whole, in one parallel make so that its jobs share the cores, then the committed
+# reports against the committed libraries
+own-checks: build netlists
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) aged-reference aged-netlists ageing-direction \
+	    $(addprefix sample-fixed.,$(SAMPLE_CORNER) $(SAMPLE_AGED)) $(addprefix path.,$(CORNERS) $(AGED_CORNERS)) map
+	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS)
+	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS)
+	$(BIN) check pending signoff/pending
 
 signoff:
 	signoff run signoff/fresh.toml

@@ -248,6 +248,7 @@ pub fn run(args: Args) -> Result<()> {
     let config = args.target.setup.load()?;
     let judging = args.target.start(Kind::Capacitance, &config)?;
     let corner = judging.corner;
+    args.aged.check(corner)?;
     let lib = args.target.lib.display().to_string();
     let kit = kit_spice()?;
     let mut tally = Tally::default();

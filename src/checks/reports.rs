@@ -287,13 +287,17 @@ pub struct AgedNetlists {
 }
 
 impl AgedNetlists {
-    /// The aged subcircuit of a cell, or None at a fresh corner, where the kit's is simulated.
-    pub fn subcircuit(&self, corner: &Corner, cell: &str, build: &Path) -> Result<Option<PathBuf>> {
+    pub fn check(&self, corner: &Corner) -> Result<()> {
         match (corner.is_aged(), &self.netlists) {
             (false, Some(dir)) => bail!("corner {} is fresh and the kit's subcircuits are simulated there, so --netlists {} is refused", corner.name, dir.display()),
-            (false, None) => Ok(None),
-            (true, given) => Ok(Some(aged_subcircuit(corner, cell, given.as_deref(), build))),
+            _ => Ok(()),
         }
+    }
+
+    /// The aged subcircuit of a cell, or None at a fresh corner, where the kit's is simulated.
+    pub fn subcircuit(&self, corner: &Corner, cell: &str, build: &Path) -> Result<Option<PathBuf>> {
+        self.check(corner)?;
+        Ok(corner.is_aged().then(|| aged_subcircuit(corner, cell, self.netlists.as_deref(), build)))
     }
 }
 

@@ -874,6 +874,7 @@ pub fn run(args: Args) -> Result<()> {
     let config = args.target.setup.load()?;
     let judging = args.target.start(Kind::ThreeState, &config)?;
     let corner = judging.corner;
+    args.aged.check(corner)?;
     let lib = args.target.lib.display().to_string();
     let mut tally = Tally::default();
     for cell in &judging.cells {

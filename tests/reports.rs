@@ -1,0 +1,548 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use clap::Args as _;
+use scaledlib::checks::reports::{
+    Judged, Kind, LibraryCell, Outcome, Stamp, Tally, check_reports, clear, finish, judge_report, library_corner, parse, read_library, sha256_hex,
+    worst_index,
+};
+
+const BIN: &str = env!("CARGO_BIN_EXE_scaledlib");
+const TT_LIB: &str = "scaledlib_hd__tt_025C_1v80.lib";
+const TT_SHA: &str = "dae4521a89cbf61a22a6432f7847c604f12636f3ac2810fd198bdfe2822f6093";
+const EINVN: &str = "sky130_fd_sc_hd__einvn_1";
+const NOR3: &str = "sky130_fd_sc_hd__nor3_1";
+
+fn root(path: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("reports").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// A copy of the consistent case, libraries in lib/ and reports in results/.
+fn case_copy(name: &str) -> PathBuf {
+    let dir = scratch(name);
+    for folder in ["lib", "results"] {
+        std::fs::create_dir_all(dir.join(folder)).unwrap();
+        for entry in std::fs::read_dir(root("tests/cases/reports").join(folder)).unwrap() {
+            let entry = entry.unwrap();
+            std::fs::copy(entry.path(), dir.join(folder).join(entry.file_name())).unwrap();
+        }
+    }
+    dir
+}
+
+fn edit(path: &Path, from: &str, to: &str) {
+    let text = std::fs::read_to_string(path).unwrap();
+    assert!(text.contains(from), "{} holds no '{from}'", path.display());
+    std::fs::write(path, text.replacen(from, to, 1)).unwrap();
+}
+
+/// The problems found, as (report, problem).
+fn problems(dir: &Path) -> Vec<(String, String)> {
+    check_reports(&dir.join("lib"), &dir.join("results"))
+        .unwrap()
+        .into_iter()
+        .filter_map(|row| row.problem.map(|problem| (row.report, problem)))
+        .collect()
+}
+
+fn only_problem(dir: &Path, report: &str) -> String {
+    let found = problems(dir);
+    let [(name, problem)] = found.as_slice() else {
+        panic!("expected one problem, with {report}, found {found:?}");
+    };
+    assert_eq!(name, report);
+    problem.clone()
+}
+
+// the consistent case
+
+#[test]
+fn committed_case_hashes_are_those_of_its_libraries() {
+    let library = read_library(&root("tests/cases/reports/lib").join(TT_LIB)).unwrap();
+    assert_eq!(library.sha256, TT_SHA);
+    assert_eq!(library.file, TT_LIB);
+    let cells: Vec<(&str, bool)> = library.cells.iter().map(|cell| (cell.name.as_str(), cell.three_state)).collect();
+    assert_eq!(cells, [(EINVN, true), (NOR3, false)]);
+}
+
+#[test]
+fn consistent_set_passes() {
+    let dir = root("tests/cases/reports");
+    let rows = check_reports(&dir.join("lib"), &dir.join("results")).unwrap();
+    let names: Vec<&str> = rows.iter().map(|row| row.report.as_str()).collect();
+    assert_eq!(
+        names,
+        ["capacitance.ss_100C_1v60.md", "three_state.tt_025C_1v80.md", "disable_second.tt_025C_1v80.md", "capacitance.tt_025C_1v80.md"]
+    );
+    assert!(rows.iter().all(|row| row.problem.is_none()), "{rows:?}");
+}
+
+#[test]
+fn consistent_set_passes_on_the_command_line() {
+    let dir = root("tests/cases/reports");
+    let output = Command::new(BIN)
+        .args(["check", "reports", "--lib"])
+        .arg(dir.join("lib"))
+        .arg("--reports")
+        .arg(dir.join("results"))
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+}
+
+// each way a report fails
+
+#[test]
+fn missing_report_fails() {
+    let dir = case_copy("missing");
+    std::fs::remove_file(dir.join("results/disable_second.tt_025C_1v80.md")).unwrap();
+    assert_eq!(only_problem(&dir, "disable_second.tt_025C_1v80.md"), "missing");
+
+    // the command line fails too, naming the report
+    let output = Command::new(BIN)
+        .args(["check", "reports", "--lib"])
+        .arg(dir.join("lib"))
+        .arg("--reports")
+        .arg(dir.join("results"))
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("disable_second.tt_025C_1v80.md: missing"));
+}
+
+#[test]
+fn capacitance_report_is_needed_without_a_three_state_cell() {
+    let dir = case_copy("missing_capacitance");
+    std::fs::remove_file(dir.join("results/capacitance.ss_100C_1v60.md")).unwrap();
+    assert_eq!(only_problem(&dir, "capacitance.ss_100C_1v60.md"), "missing");
+}
+
+#[test]
+fn hash_differing_in_one_character_is_stale() {
+    let dir = case_copy("stale_hash");
+    let report = dir.join("results/three_state.tt_025C_1v80.md");
+    let last = &TT_SHA[63..];
+    assert_eq!(last, "3");
+    edit(&report, TT_SHA, &format!("{}4", &TT_SHA[..63]));
+    assert!(only_problem(&dir, "three_state.tt_025C_1v80.md").starts_with("stale:"));
+
+    // and the first character
+    let dir = case_copy("stale_hash_first");
+    edit(&dir.join("results/capacitance.tt_025C_1v80.md"), TT_SHA, &format!("c{}", &TT_SHA[1..]));
+    assert!(only_problem(&dir, "capacitance.tt_025C_1v80.md").starts_with("stale:"));
+}
+
+#[test]
+fn library_changed_after_its_reports_makes_them_stale() {
+    let dir = case_copy("stale_library");
+    edit(&dir.join("lib").join(TT_LIB), "area : 6.25;", "area : 6.26;");
+    let found = problems(&dir);
+    assert_eq!(found.len(), 3, "{found:?}");
+    assert!(found.iter().all(|(name, problem)| name.ends_with(".tt_025C_1v80.md") && problem.starts_with("stale:")), "{found:?}");
+}
+
+#[test]
+fn failing_report_fails() {
+    for (word, name) in [("miss", "miss"), ("fail", "fail")] {
+        let dir = case_copy(&format!("failing_{name}"));
+        edit(&dir.join("results/disable_second.tt_025C_1v80.md"), "result: pass,", &format!("result: {word},"));
+        assert!(only_problem(&dir, "disable_second.tt_025C_1v80.md").starts_with("did not pass:"));
+    }
+}
+
+#[test]
+fn garbled_reports_fail() {
+    let library_line = format!("library: {TT_LIB}, sha256 {TT_SHA}");
+    let cases: [(&str, String); 11] = [
+        ("no library line", String::new()),
+        ("two library lines", format!("{library_line}\n\n{library_line}")),
+        ("no sha256", format!("library: {TT_LIB}")),
+        ("short sha256", format!("library: {TT_LIB}, sha256 {}", &TT_SHA[..63])),
+        ("long sha256", format!("library: {TT_LIB}, sha256 {TT_SHA}0")),
+        ("upper-case sha256", format!("library: {TT_LIB}, sha256 {}", TT_SHA.to_uppercase())),
+        ("not hex", format!("library: {TT_LIB}, sha256 {}g", &TT_SHA[..63])),
+        ("a path for the library", format!("library: lib/{TT_LIB}, sha256 {TT_SHA}")),
+        ("no file name", format!("library: , sha256 {TT_SHA}")),
+        ("a word before the hash", format!("library: {TT_LIB}, sha256 of {TT_SHA}")),
+        ("a spaced file name", format!("library: a {TT_LIB}, sha256 {TT_SHA}")),
+    ];
+    for (case, replacement) in cases {
+        let dir = case_copy("garbled");
+        edit(&dir.join("results/three_state.tt_025C_1v80.md"), &library_line, &replacement);
+        let problem = only_problem(&dir, "three_state.tt_025C_1v80.md");
+        assert!(problem.starts_with("garbled:"), "{case}: {problem}");
+    }
+
+    let other_lines = [
+        ("no cells line", format!("cells: {EINVN}"), String::new()),
+        ("an empty cell name", format!("cells: {EINVN}"), format!("cells: {EINVN}, ")),
+        ("a cell named twice", format!("cells: {EINVN}"), format!("cells: {EINVN}, {EINVN}")),
+        ("no result line", "result: pass,".to_string(), "outcome: pass,".to_string()),
+        ("an unknown result", "result: pass,".to_string(), "result: passed,".to_string()),
+        ("two result lines", "result: pass,".to_string(), "result: pass, once\n\nresult: pass,".to_string()),
+    ];
+    for (case, from, to) in other_lines {
+        let dir = case_copy("garbled_other");
+        edit(&dir.join("results/three_state.tt_025C_1v80.md"), &from, &to);
+        let problem = only_problem(&dir, "three_state.tt_025C_1v80.md");
+        assert!(problem.starts_with("garbled:"), "{case}: {problem}");
+    }
+
+    // an empty file and one that is not text
+    for (case, bytes) in [("empty", Vec::new()), ("binary", vec![0xff, 0xfe, 0x00, 0x41])] {
+        let dir = case_copy("garbled_file");
+        std::fs::write(dir.join("results/capacitance.ss_100C_1v60.md"), bytes).unwrap();
+        let problem = only_problem(&dir, "capacitance.ss_100C_1v60.md");
+        assert!(problem.starts_with("garbled:"), "{case}: {problem}");
+    }
+}
+
+#[test]
+fn report_of_a_library_not_in_the_folder_fails() {
+    // a corner with no library
+    let dir = case_copy("foreign_corner");
+    let text = std::fs::read_to_string(dir.join("results/capacitance.ss_100C_1v60.md")).unwrap();
+    std::fs::write(dir.join("results/capacitance.ff_n40C_1v95.md"), text.replace("ss_100C_1v60", "ff_n40C_1v95")).unwrap();
+    assert!(only_problem(&dir, "capacitance.ff_n40C_1v95.md").contains("does not hold"));
+
+    // a library removed after its reports were written
+    let dir = case_copy("removed_library");
+    std::fs::remove_file(dir.join("lib/scaledlib_hd__ss_100C_1v60.lib")).unwrap();
+    assert!(only_problem(&dir, "capacitance.ss_100C_1v60.md").contains("does not hold"));
+
+    // a report of one corner naming another corner's library
+    let dir = case_copy("other_library");
+    edit(
+        &dir.join("results/capacitance.ss_100C_1v60.md"),
+        "library: scaledlib_hd__ss_100C_1v60.lib",
+        "library: scaledlib_hd__ff_n40C_1v95.lib",
+    );
+    let problem = only_problem(&dir, "capacitance.ss_100C_1v60.md");
+    assert!(problem.starts_with("names scaledlib_hd__ff_n40C_1v95.lib"), "{problem}");
+}
+
+#[test]
+fn report_must_name_every_cell_of_its_kind_and_no_other() {
+    // a cell of the library left out
+    let dir = case_copy("unjudged_cell");
+    edit(&dir.join("results/capacitance.tt_025C_1v80.md"), &format!("cells: {EINVN}, {NOR3}"), &format!("cells: {EINVN}"));
+    assert_eq!(only_problem(&dir, "capacitance.tt_025C_1v80.md"), format!("does not judge {NOR3}"));
+
+    // a cell that the library does not hold
+    let dir = case_copy("foreign_cell");
+    edit(&dir.join("results/capacitance.ss_100C_1v60.md"), &format!("cells: {NOR3}"), &format!("cells: {NOR3}, {EINVN}"));
+    assert!(only_problem(&dir, "capacitance.ss_100C_1v60.md").starts_with(&format!("names {EINVN}")));
+
+    // a plain gate named by a three-state report
+    let dir = case_copy("plain_in_three_state");
+    edit(&dir.join("results/three_state.tt_025C_1v80.md"), &format!("cells: {EINVN}"), &format!("cells: {EINVN}, {NOR3}"));
+    let problem = only_problem(&dir, "three_state.tt_025C_1v80.md");
+    assert!(problem.contains("not a three-state cell"), "{problem}");
+
+    // a three-state report of a library without a three-state cell is judged like any other
+    let dir = case_copy("unneeded_three_state");
+    let text = std::fs::read_to_string(dir.join("results/capacitance.ss_100C_1v60.md")).unwrap();
+    std::fs::write(dir.join("results/three_state.ss_100C_1v60.md"), text).unwrap();
+    let problem = only_problem(&dir, "three_state.ss_100C_1v60.md");
+    assert!(problem.contains("not a three-state cell"), "{problem}");
+}
+
+#[test]
+fn missing_or_empty_folders_fail() {
+    let dir = case_copy("folders");
+    assert!(check_reports(&dir.join("nothing"), &dir.join("results")).is_err());
+    assert!(check_reports(&dir.join("lib"), &dir.join("nothing")).is_err());
+    std::fs::create_dir_all(dir.join("empty")).unwrap();
+    assert!(check_reports(&dir.join("empty"), &dir.join("results")).is_err());
+
+    // a library that cannot be read as Liberty
+    edit(&dir.join("lib").join(TT_LIB), "cell (\"sky130_fd_sc_hd__nor3_1\") {", "cell (\"sky130_fd_sc_hd__nor3_1\") ");
+    let error = format!("{:#}", check_reports(&dir.join("lib"), &dir.join("results")).unwrap_err());
+    assert!(error.contains(TT_LIB), "{error}");
+}
+
+// hashing and the file names
+
+#[test]
+fn sha256_of_abc() {
+    // FIPS 180-2, appendix B.1
+    assert_eq!(sha256_hex(b"abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    assert_eq!(sha256_hex(b""), "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");
+}
+
+#[test]
+fn corner_of_a_library_file_name() {
+    assert_eq!(library_corner("scaledlib_hd__tt_025C_1v80.lib"), Some("tt_025C_1v80"));
+    assert_eq!(library_corner("scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib"), Some("ss_100C_1v60_nbti10y_sp50"));
+    assert_eq!(library_corner("scaledlib_hd__.lib"), None);
+    assert_eq!(library_corner("sky130_fd_sc_hd__tt_025C_1v80.lib"), None);
+    assert_eq!(library_corner("scaledlib_hd__tt_025C_1v80.lib.bak"), None);
+}
+
+// picking the worst and the cells
+
+#[test]
+fn worst_in_both_orders() {
+    assert_eq!(worst_index(&[0.2, 0.9]), Some(1));
+    assert_eq!(worst_index(&[0.9, 0.2]), Some(0));
+    assert_eq!(worst_index(&[0.5, 1.01, 0.99]), Some(1));
+    assert_eq!(worst_index(&[0.99, 0.5, 1.01]), Some(2));
+    assert_eq!(worst_index(&[]), None);
+}
+
+#[test]
+fn a_figure_not_judged_is_the_worst() {
+    assert_eq!(worst_index(&[5.0, f64::NAN, 0.1]), Some(1));
+    assert_eq!(worst_index(&[f64::NAN, 5.0]), Some(0));
+}
+
+fn judged() -> Judged {
+    Judged {
+        file: TT_LIB.into(),
+        sha256: TT_SHA.into(),
+        text: String::new(),
+        cells: vec![
+            LibraryCell { name: NOR3.into(), three_state: false },
+            LibraryCell { name: EINVN.into(), three_state: true },
+            LibraryCell { name: "sky130_fd_sc_hd__ebufn_8".into(), three_state: true },
+        ],
+    }
+}
+
+#[test]
+fn cells_default_to_every_cell_of_the_kind() {
+    let library = judged();
+    assert_eq!(library.pick_cells(Kind::ThreeState, &[]).unwrap(), [EINVN, "sky130_fd_sc_hd__ebufn_8"]);
+    assert_eq!(library.pick_cells(Kind::Disable, &[]).unwrap(), [EINVN, "sky130_fd_sc_hd__ebufn_8"]);
+    assert_eq!(library.pick_cells(Kind::Capacitance, &[]).unwrap(), [NOR3, EINVN, "sky130_fd_sc_hd__ebufn_8"]);
+    assert_eq!(library.pick_cells(Kind::ThreeState, &[EINVN.into()]).unwrap(), [EINVN]);
+    assert_eq!(library.pick_cells(Kind::Capacitance, &[NOR3.into()]).unwrap(), [NOR3]);
+}
+
+#[test]
+fn cells_outside_the_library_or_kind_are_refused() {
+    let library = judged();
+    assert!(library.pick_cells(Kind::ThreeState, &[NOR3.into()]).is_err());
+    assert!(library.pick_cells(Kind::Disable, &[NOR3.into()]).is_err());
+    assert!(library.pick_cells(Kind::Capacitance, &["sky130_fd_sc_hd__einvp_2".into()]).is_err());
+    assert!(library.pick_cells(Kind::ThreeState, &[EINVN.into(), EINVN.into()]).is_err());
+    let plain = Judged { cells: vec![LibraryCell { name: NOR3.into(), three_state: false }], ..judged() };
+    assert!(plain.pick_cells(Kind::ThreeState, &[]).is_err());
+}
+
+#[test]
+fn library_must_be_named_after_the_corner() {
+    let library = judged();
+    assert!(library.check_corner("tt_025C_1v80").is_ok());
+    assert!(library.check_corner("ss_100C_1v60").is_err());
+    assert!(library.check_corner("tt_025C_1v80_nbti10y_sp50").is_err());
+}
+
+// the tally and the written report
+
+#[test]
+fn tally_outcome_and_worst() {
+    let mut tally = Tally::default();
+    assert_eq!(tally.outcome(), Outcome::Fail, "nothing judged is no pass");
+    tally.judged(EINVN, 0.4, "A to Z cell_rise: +2.00%".into(), true, "table one");
+    tally.judged("sky130_fd_sc_hd__ebufn_8", 0.7, "TE_B to Z cell_fall: -3.50%".into(), true, "table two");
+    assert_eq!(tally.outcome(), Outcome::Pass);
+    assert_eq!(tally.result(), "worst sky130_fd_sc_hd__ebufn_8 TE_B to Z cell_fall: -3.50%");
+    tally.judged(NOR3, 1.2, "A to Y cell_rise: +6.00%".into(), false, "table three");
+    assert_eq!(tally.outcome(), Outcome::Miss);
+    assert!(tally.result().starts_with(&format!("worst {NOR3}")));
+    tally.not_judged("sky130_fd_sc_hd__einvp_2", &anyhow::anyhow!("no testbench"));
+    assert_eq!(tally.outcome(), Outcome::Fail);
+    assert!(tally.result().starts_with("sky130_fd_sc_hd__einvp_2 could not be judged; of the others, worst"));
+    assert!(tally.body.contains("## sky130_fd_sc_hd__einvp_2\n\nNot judged: no testbench"));
+}
+
+fn stamp<'a>(library: &'a Judged, cells: &'a [String], outcome: Outcome, body: &str) -> Stamp<'a> {
+    Stamp {
+        kind: Kind::ThreeState,
+        corner: "tt_025C_1v80",
+        library,
+        cells,
+        outcome,
+        result: "worst A to Z cell_rise: +1.00%".into(),
+        method: "Compared with the testbench.".into(),
+        body: body.into(),
+    }
+}
+
+#[test]
+fn written_report_reads_back() {
+    let library = judged();
+    let cells = vec![EINVN.to_string()];
+    let text = stamp(&library, &cells, Outcome::Pass, "| a | b |\nresult: pass, from an error message\nlibrary: x.lib, sha256 0").render().unwrap();
+    let parsed = parse(&text).unwrap();
+    assert_eq!(parsed.library, TT_LIB);
+    assert_eq!(parsed.sha256, TT_SHA);
+    assert_eq!(parsed.cells, [EINVN]);
+    assert_eq!(parsed.outcome, Outcome::Pass);
+    assert_eq!(parsed.result, "pass, worst A to Z cell_rise: +1.00%");
+    assert_eq!(text.lines().filter(|line| line.starts_with("library:")).count(), 1, "{text}");
+    assert!(text.starts_with("# Three-state tables against the hand-written testbenches at tt_025C_1v80\n"));
+    assert!(text.contains("\n    result: pass, from an error message\n"));
+
+    // the written form is the one the check of the committed reports reads
+    let one = Judged { cells: vec![LibraryCell { name: EINVN.into(), three_state: true }], ..judged() };
+    assert_eq!(judge_report(&text, Kind::ThreeState, &one), None);
+    let missed = stamp(&library, &cells, Outcome::Miss, "").render().unwrap();
+    assert!(judge_report(&missed, Kind::ThreeState, &one).is_some_and(|problem| problem.starts_with("did not pass")));
+    assert!(stamp(&library, &[], Outcome::Pass, "").render().is_err());
+}
+
+#[test]
+fn missed_report_is_written_and_fails() {
+    let dir = scratch("finish");
+    let library = judged();
+    let cells = vec![EINVN.to_string()];
+    let path = dir.join("three_state.tt_025C_1v80.md");
+    assert!(finish(&stamp(&library, &cells, Outcome::Miss, "miss: a row"), Some(&path)).is_err());
+    let text = std::fs::read_to_string(&path).unwrap();
+    assert!(text.contains("result: miss, worst") && text.contains("miss: a row"), "{text}");
+    assert!(finish(&stamp(&library, &cells, Outcome::Fail, ""), Some(&path)).is_err());
+    assert!(finish(&stamp(&library, &cells, Outcome::Pass, ""), Some(&path)).is_ok());
+    assert!(std::fs::read_to_string(&path).unwrap().contains("result: pass, worst"));
+
+    // an earlier report goes before a check starts
+    clear(Some(&path)).unwrap();
+    assert!(!path.exists());
+    clear(Some(&path)).unwrap();
+    clear(None).unwrap();
+}
+
+// the command lines of the checks
+
+fn check_commands() -> Vec<(&'static str, clap::Command)> {
+    use scaledlib::checks::*;
+    let command = |name: &'static str| clap::Command::new(name);
+    vec![
+        ("three-state", threestate::Args::augment_args(command("three-state"))),
+        ("capacitance", capacitance::Args::augment_args(command("capacitance"))),
+        ("disable", disable::Args::augment_args(command("disable"))),
+        ("reports", reports::Args::augment_args(command("reports"))),
+        ("fixed-points", fixed_points::Args::augment_args(command("fixed-points"))),
+        ("path", path::Args::augment_args(command("path"))),
+        ("aged-reference", aged_reference::Args::augment_args(command("aged-reference"))),
+        ("aged-netlists", aged::NetlistArgs::augment_args(command("aged-netlists"))),
+        ("ageing-direction", aged::DirectionArgs::augment_args(command("ageing-direction"))),
+        ("roundtrip-arrivals", roundtrip::Args::augment_args(command("roundtrip-arrivals"))),
+        ("map", map::Args::augment_args(command("map"))),
+        ("pending", pending::Args::augment_args(command("pending"))),
+    ]
+}
+
+#[test]
+fn every_check_option_is_described_and_none_is_idle() {
+    for (name, command) in check_commands() {
+        let ids: Vec<String> = command.get_arguments().map(|argument| argument.get_id().to_string()).collect();
+        for argument in command.get_arguments() {
+            let help = argument.get_help().map(|help| help.to_string()).unwrap_or_default();
+            assert!(!help.trim().is_empty(), "{name} --{} has no description", argument.get_id());
+        }
+        for idle in ["k", "ageing", "run", "jobs"] {
+            assert!(!ids.iter().any(|id| id == idle), "{name} takes --{idle}");
+        }
+        assert!(!(ids.iter().any(|id| id == "cell") && ids.iter().any(|id| id == "cells")), "{name} takes both --cell and --cells");
+    }
+}
+
+#[test]
+fn checks_of_a_library_take_cells_and_a_report() {
+    for (name, command) in check_commands().into_iter().filter(|(name, _)| ["three-state", "capacitance", "disable"].contains(name)) {
+        let ids: Vec<String> = command.get_arguments().map(|argument| argument.get_id().to_string()).collect();
+        for needed in ["corner", "lib", "cells", "report"] {
+            assert!(ids.iter().any(|id| id == needed), "{name} has no --{needed}");
+        }
+    }
+}
+
+// the checks on real libraries, with ngspice
+
+fn run_check(args: &[&str]) -> std::process::Output {
+    Command::new(BIN).current_dir(env!("CARGO_MANIFEST_DIR")).args(args).output().unwrap()
+}
+
+/// One stamped check of a committed library, with its own build folder, and its report's path.
+fn stamped(check: &str, corner: &str, cell: &str, dir: &Path, more: &[&str]) -> (std::process::Output, PathBuf) {
+    let prefix = Kind::ALL.into_iter().find(|kind| kind.command() == check).unwrap().prefix();
+    let report = dir.join(format!("{prefix}.{corner}.md"));
+    let lib = root(&format!("lib/scaledlib_hd__{corner}.lib"));
+    let build = dir.join("build");
+    let mut args = vec!["check", check, "--corner", corner, "--lib", lib.to_str().unwrap(), "--cells", cell];
+    args.extend(["--build", build.to_str().unwrap(), "--report", report.to_str().unwrap()]);
+    args.extend(more);
+    (run_check(&args), report)
+}
+
+#[test]
+fn three_state_report_names_the_committed_library_and_its_hash() {
+    let (output, report) = stamped("three-state", "tt_025C_1v80", EINVN, &scratch("three_state_cli"), &[]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(&report).unwrap();
+    let parsed = parse(&text).unwrap();
+    assert_eq!(parsed.library, "scaledlib_hd__tt_025C_1v80.lib");
+    assert_eq!(parsed.sha256, sha256_hex(&std::fs::read(root("lib/scaledlib_hd__tt_025C_1v80.lib")).unwrap()));
+    assert_eq!(parsed.cells, [EINVN]);
+    assert_eq!(parsed.outcome, Outcome::Pass);
+    assert!(text.contains("simulated on the kit's subcircuit"), "{text}");
+    assert_eq!(text.matches("| tt_025C_1v80 | ").count(), 24, "{text}");
+}
+
+#[test]
+fn aged_capacitance_charges_the_typed_subcircuit() {
+    let (output, report) = stamped("capacitance", "ss_100C_1v60_nbti10y_sp50", EINVN, &scratch("aged_capacitance_cli"), &[]);
+    let text = std::fs::read_to_string(&report).unwrap();
+    println!("{text}");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(text.contains("Charged on tests/cases/aged/ss_100C_1v60_nbti10y_sp50/sky130_fd_sc_hd__einvn_1.sp."), "{text}");
+
+    // A with TE_B at both levels, TE_B with A at both, and Z at the two states that turn its driver off
+    for state in ["| A | TE_B=0 |", "| A | TE_B=1 |", "| TE_B | A=0 |", "| TE_B | A=1 |", "| Z | A=0,TE_B=1 |", "| Z | A=1,TE_B=1 |"] {
+        assert!(text.contains(state), "{state} is not charged:\n{text}");
+    }
+    assert_eq!(parse(&text).unwrap().outcome, Outcome::Pass);
+}
+
+#[test]
+fn aged_capacitance_without_its_subcircuit_fails_and_says_so() {
+    let dir = scratch("aged_capacitance_missing");
+    let absent = dir.join("absent");
+    let (output, report) = stamped("capacitance", "ss_100C_1v60_nbti10y_sp50", EINVN, &dir, &["--netlists", absent.to_str().unwrap()]);
+    assert!(!output.status.success());
+    let parsed = parse(&std::fs::read_to_string(&report).unwrap()).unwrap();
+    assert_eq!(parsed.outcome, Outcome::Fail);
+    assert!(parsed.result.contains("could not be judged"), "{}", parsed.result);
+}
+
+#[test]
+fn check_that_cannot_start_leaves_no_report() {
+    let dir = scratch("no_start");
+    let report = dir.join("disable_second.tt_025C_1v80.md");
+    std::fs::write(&report, "an earlier report").unwrap();
+
+    // the library of another corner
+    let lib = root("lib/scaledlib_hd__ss_100C_1v60.lib");
+    let output = run_check(&["check", "disable", "--corner", "tt_025C_1v80", "--lib", lib.to_str().unwrap(), "--report", report.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("is not named scaledlib_hd__tt_025C_1v80.lib"));
+    assert!(!report.exists());
+
+    // a missing library, and netlists at a fresh corner
+    let missing = dir.join("scaledlib_hd__tt_025C_1v80.lib");
+    let output = run_check(&["check", "three-state", "--corner", "tt_025C_1v80", "--lib", missing.to_str().unwrap(), "--report", report.to_str().unwrap()]);
+    assert!(!output.status.success());
+    let (output, report) = stamped("capacitance", "tt_025C_1v80", NOR3, &dir, &["--netlists", "tests/cases/aged/ss_100C_1v60_nbti10y_sp50"]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--netlists"));
+    assert!(!report.exists());
+}

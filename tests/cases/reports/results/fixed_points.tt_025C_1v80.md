@@ -1,0 +1,2 @@
+| cell | arc | slew (ns) | load (pF) | ngspice (ns) | table (ns) | error (%) | result |
+|---|---|---|---|---|---|---|---|
