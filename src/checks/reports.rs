@@ -524,7 +524,7 @@ fn file_names(dir: &Path) -> Result<Vec<String>> {
 pub fn table(rows: &[ReportRow]) -> String {
     let mut out = String::from("| library | report | result |\n|---|---|---|\n");
     for row in rows {
-        let _ = writeln!(out, "| {} | {} | {} |", row.library, row.report, row.problem.as_deref().unwrap_or("pass, of this library"));
+        let _ = writeln!(out, "| {} | {} | {} |", row.library, row.report, row.problem.as_deref().unwrap_or("pass"));
     }
     out
 }
