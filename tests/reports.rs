@@ -303,6 +303,68 @@ fn a_figure_not_judged_is_the_worst() {
     assert_eq!(worst_index(&[f64::NAN, 5.0]), Some(0));
 }
 
+fn capacitance_pin(pin: &str, liberty_ff: f64, rc_ff: f64) -> scaledlib::checks::capacitance::CapacitanceReport {
+    use scaledlib::checks::capacitance::{CapacitanceRow, judge_capacitance};
+    let row = |edge: &str| CapacitanceRow {
+        cell: EINVN.into(),
+        pin: pin.into(),
+        edge: edge.into(),
+        state: "TE_B=0".into(),
+        liberty_ff,
+        rc_ff,
+        error_pct: (liberty_ff - rc_ff).abs() / rc_ff * 100.0,
+    };
+    judge_capacitance(vec![row("rise"), row("fall")], Vec::new())
+}
+
+#[test]
+fn capacitance_worst_pin_in_both_orders() {
+    use scaledlib::checks::capacitance::worst_of_cell;
+    let small = || capacitance_pin("A", 2.04, 2.0);
+    let large = || capacitance_pin("Z", 1.62, 1.5);
+    for pins in [[small(), large()], [large(), small()]] {
+        let (ratio, worst) = worst_of_cell(&pins);
+        assert!((ratio - 0.8).abs() < 1e-9, "{ratio}");
+        assert!(worst.starts_with("Z rise at TE_B=0: 8.00%"), "{worst}");
+    }
+
+    // just past the bound, and no pin at all
+    let (ratio, _) = worst_of_cell(&[capacitance_pin("A", 2.2002, 2.0)]);
+    assert!(ratio > 1.0);
+    assert!(worst_of_cell(&[]).0.is_nan());
+}
+
+fn second_row(output_rises: bool, delay_ns: f64, second_ns: f64) -> scaledlib::characterise::disable::SecondRow {
+    scaledlib::characterise::disable::SecondRow {
+        bench: if output_rises { "rise".into() } else { "fall".into() },
+        output_rises,
+        slew_ns: 0.01,
+        delay_ns,
+        second_ns,
+        on_resistance_ohm: 5000.0,
+        second_on_ohm: 5000.0,
+        second_resistor_ohm: 100000.0,
+        second_settled_v: 0.07,
+    }
+}
+
+#[test]
+fn disable_worst_edge_in_both_orders() {
+    use scaledlib::characterise::disable::SecondReport;
+    use scaledlib::checks::disable::worst_row;
+    // 1 ps over 100 ps uses a fifth of its 5 ps, 1.5 ps over 10 ps three quarters of the 2 ps floor
+    let rise = second_row(true, 0.101, 0.1);
+    let fall = second_row(false, 0.0115, 0.01);
+    for rows in [vec![rise.clone(), fall.clone()], vec![fall, rise]] {
+        let report = SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), rows };
+        let (ratio, worst) = worst_row(&report);
+        assert!((ratio - 0.75).abs() < 1e-9, "{ratio}");
+        assert!(worst.starts_with("1 to Z (cell_fall)"), "{worst}");
+    }
+    let empty = SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), rows: Vec::new() };
+    assert!(worst_row(&empty).0.is_nan());
+}
+
 fn judged() -> Judged {
     Judged {
         file: TT_LIB.into(),

@@ -216,15 +216,6 @@ pub fn three_state_tables(
     netlist: Option<&Path>,
     run_dir: &Path,
 ) -> Result<ThreeStateReport> {
-    match (corner.is_aged(), netlist) {
-        (true, None) => bail!("corner {} is aged, so the check needs the aged netlist of {cell}", corner.name),
-        (false, Some(path)) => bail!(
-            "corner {} is fresh and the check simulates the kit's {cell}, so netlist {} is refused",
-            corner.name,
-            path.display()
-        ),
-        _ => {}
-    }
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     three_state_of_text(corner, &text, &lib.display().to_string(), cell, testbench, netlist, run_dir)
 }
@@ -239,6 +230,15 @@ pub fn three_state_of_text(
     netlist: Option<&Path>,
     run_dir: &Path,
 ) -> Result<ThreeStateReport> {
+    match (corner.is_aged(), netlist) {
+        (true, None) => bail!("corner {} is aged, so the check needs the aged netlist of {cell}", corner.name),
+        (false, Some(path)) => bail!(
+            "corner {} is fresh and the check simulates the kit's {cell}, so netlist {} is refused",
+            corner.name,
+            path.display()
+        ),
+        _ => {}
+    }
     let library = read_library(text, corner, cell).with_context(|| format!("in {lib}"))?;
     let bench_text = std::fs::read_to_string(testbench)
         .with_context(|| format!("cannot read testbench {}", testbench.display()))?;
