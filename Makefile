@@ -2,7 +2,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CARGO ?= cargo
-JOBS ?= $(shell nproc)
+# one ngspice process per job; scaledlib takes at most 64
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 64 ] && n=64; echo $$n)
 BIN := target/release/scaledlib
 CONFIG ?= config/sky130hd.toml
 BUILD ?= build
@@ -120,7 +121,7 @@ sample: build
 
 # ebufn_8 at tt written again from the sample's results, as the swap fault's copy does
 sample-write: build
-	$(BIN) write --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --run ci-sample
+	$(BIN) write --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD)
 
 # ebufn_8 of the sample at tt: three-state tables, fixed points and the disable second simulation
 SAMPLE_TT_LIB := $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_TT).lib

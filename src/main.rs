@@ -1,6 +1,6 @@
-use anyhow::{Context, Result, bail};
+use anyhow::Result;
 use clap::{Parser, Subcommand};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use scaledlib::ageing::AgeingInput;
 use scaledlib::characterise::{self, flow};
@@ -11,22 +11,6 @@ use scaledlib::config::Config;
 struct Cli {
     #[command(subcommand)]
     command: Command,
-}
-
-#[derive(clap::Args, Clone)]
-struct Common {
-    #[arg(long, default_value = "config/sky130hd.toml")]
-    config: PathBuf,
-    #[arg(long, default_value = "build")]
-    build: PathBuf,
-    /// cells to take, by full name; default: every configured cell
-    #[arg(long, value_delimiter = ',')]
-    cells: Vec<String>,
-    /// name of the run, written into results and library headers
-    #[arg(long, default_value = "local")]
-    run: String,
-    #[command(flatten)]
-    ageing: AgeingArgs,
 }
 
 #[derive(clap::Args, Clone)]
@@ -253,10 +237,6 @@ fn cell_set_or(cells: Vec<String>) -> Vec<String> {
 
 fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2).min(flow::MAX_JOBS)
-}
-
-fn cells_of(config: &Config, common: &Common, corner: &str) -> Result<Vec<String>> {
-    flow::chosen_cells(config, corner, &common.cells)
 }
 
 fn main() -> Result<()> {

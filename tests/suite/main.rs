@@ -15,6 +15,7 @@ mod kit_median;
 mod liberty;
 mod library_writer;
 mod map;
+mod reports;
 mod roundtrip;
 mod run;
 mod split;
