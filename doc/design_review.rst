@@ -205,3 +205,43 @@ These cases broke a figure of the architecture while a part was built. The archi
      - Groups are paired by timing sense too, only default groups are compared, and two matching kit groups fail.
      - tests/suite/kit_median.rs
 
+
+Third review
+------------
+
+When every cell was to be aged and the merged sets, edits and gate study were planned, the architecture was given again, with the specification, to a reviewer that had no part in it, who worked these parts through with short ngspice and OpenSTA runs on the committed libraries. Rows 22 to 25 belong to parts that are not built yet, and each names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 21
+     - CI was budgeted on 8 cores while a later machine may have 2. Scaling the measured two-core steps (own checks 878 s, signoff 766 s) by the growth of every cell aged gives 74 to 83 minutes, and `.ci/run` already took 3131 s on two cores.
+     - high
+     - CI is budgeted on 2 cores within 50 minutes. The own re-simulations of lib/ (three-state testbenches, disable second simulation, capacitance by RC at every pin) run over every cell and corner in `make libs`, which stages the libraries, refuses to install any while a check misses, and commits each report with the sha256 of the library it judged. CI runs them on the fixed sample and `scaledlib check reports` holds every committed report to the committed library. The test suite is one binary, the crates off the simulation and parse paths are built unoptimised, and release builds are incremental, so a fault copy rebuilds only what its patch touches.
+     - `.ci/run` on a clean clone under `taskset -c 0,1`, with each step's time in the README; tests/suite/reports.rs (a stale, garbled, failing or missing report, a cell left out); `make libs` (run make-libs)
+   * - 22
+     - The merged set cannot be made or checked: one suffix names both aged einvn_1 of the tt set alike, dont_use is in no source library, and the ageing stands only in a header comment, which a merge drops.
+     - high
+     - Each input takes its own suffix, a suffixed cell gains dont_use and differs from its source in exactly its name and dont_use, and the ageing is written as defined cell attributes. Not built yet.
+     - scaledlib:library:merged-fresh-aged, scaledlib:edit:merge-units
+   * - 23
+     - The mixed timed path cannot fail: ageing every stage moves OpenSTA's arrival by only 3.1% and 5.8% at tt, and an aged subcircuit under the kit's name is silently replaced by ngspice with the first definition.
+     - medium
+     - Aged subcircuits take the merged cell's name, the runner fails on a redefinition warning, and the change that ageing makes must match ngspice's within a quarter of that change. Not built yet.
+     - scaledlib:library:merged-fresh-aged
+   * - 24
+     - Renaming Q of dfxtp_1 leaves related_output_pin on the old name (113 such lines in the kit's tt corner), and CLK stays in state_function of dlclkp_1.
+     - medium
+     - Both are in the rewrite list. Not built yet.
+     - scaledlib:edit:rename-pin
+   * - 25
+     - A planned extracted view misses at ff as well as ss, because the plain ff tables already sit above the kit's.
+     - low
+     - The plan states that only tt_025C_1v80 could hold in an extracted view, and the ff ratio is measured before the view is built.
+     - none yet; no extracted view is planned in this release
