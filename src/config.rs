@@ -250,6 +250,14 @@ pub fn pdk_root() -> Result<PathBuf> {
     Ok(PathBuf::from(root))
 }
 
+/// A path for a report: under the kit it is written from $PDK_ROOT, so reports name no folder of one machine.
+pub fn shown_path(path: &Path) -> String {
+    match pdk_root().ok().and_then(|root| path.strip_prefix(root).ok().map(Path::to_path_buf)) {
+        Some(inside) => format!("$PDK_ROOT/{}", inside.display()),
+        None => path.display().to_string(),
+    }
+}
+
 pub fn model_library() -> Result<PathBuf> {
     Ok(pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice"))
 }
@@ -265,6 +273,13 @@ pub fn kit_lef() -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn kit_paths_are_shown_from_pdk_root() {
+        let root = pdk_root().unwrap();
+        assert_eq!(shown_path(&root.join("sky130A/x.spice")), "$PDK_ROOT/sky130A/x.spice");
+        assert_eq!(shown_path(Path::new("tests/cases/aged/a.sp")), "tests/cases/aged/a.sp");
+    }
 
     fn corner(name: &str, process: &str, vdd: f64, temp: f64) -> Corner {
         Corner { name: name.into(), process: process.into(), vdd, temp, ageing: None }

@@ -262,7 +262,7 @@ pub fn run(args: Args) -> Result<()> {
             Ok((pins, netlist)) => {
                 let (ratio, worst) = worst_of_cell(&pins);
                 let passed = pins.iter().all(CapacitanceReport::passed);
-                let section = format!("Charged on {}.\n\n{}", netlist.display(), cell_section(&pins));
+                let section = format!("Charged on {}.\n\n{}", crate::config::shown_path(&netlist), cell_section(&pins));
                 tally.judged(cell, ratio, worst, passed, &section);
             }
             Err(error) => tally.not_judged(cell, &error),

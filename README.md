@@ -4,41 +4,63 @@ scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cel
 
 This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1 and mux2i_1, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with their combinational, three_state_enable and three_state_disable arcs and `when` groups per side state, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The ageing of the other four cells, the other two aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
 
+## Set-up
+
+Commands run from the repository root, where the defaults of the Makefile and of `scaledlib` find config/, templates/, tests/cases/ and build/. A fresh machine needs a Rust toolchain (cargo, with RUSTUP_HOME set where rustup keeps it), ngspice, OpenSTA (`sta`), Yosys, `signoff`, make, and the sky130A kit under `$PDK_ROOT`. Two commands take it from a fresh clone to a library and to the tests:
+
+| command | what it does | wall time, 2 cores | wall time, 8 cores |
+|---|---|---|---|
+| `make main` | builds the program and runs the main job on one cell at one corner (nor3_1 at tt_025C_1v80, tests/cases/run/nor3_1.toml) into build/main/lib/ | {{MAIN2}} | {{MAIN8}} |
+| `bash .ci/run` | installs make and rsync where missing, checks that every tool and the kit are there, and runs `make check`, the test command | {{CI2}} | {{CI8}} |
+
+The times are from a clean clone with an empty HOME, the two-core figures under `taskset -c 0,1` ({{SETUPRUN}}). The first build of the program takes about {{BUILD2}} of them on two cores.
+
 ## Use
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: characterises every cell and corner of config/sky130hd.toml and writes lib/scaledlib_hd__CORNER.lib |
-| `make libs` | `make run`, then for each fresh corner the median error against the kit per arc class and the second simulation of the disable delay into doc/results/ |
-| `make histograms` | `signoff run signoff/fresh.toml`, then the histograms of the error against the kit per arc class and corner into doc/results/ |
-| `make map` | every library in lib/ mapped by Yosys (`scaledlib check map`) |
-| `make lib-checks` | the own checks of lib/ at every fresh corner, one make job per check |
-| `make bench` | the parse benchmark against OpenSTA's read_liberty; it reports and gates nothing |
-| `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
-| `make netlists` | writes the aged subcircuits of every aged corner into build/netlist/ |
+| `make main` | the main job on one cell at one corner into build/main/, as above |
+| `make run` | the main job on every cell and corner of config/sky130hd.toml, into build/lib/ (LIB and RESULTS move it) |
+| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin), the kit medians and `scaledlib check reports`, then the CI sample from nothing; only when all of it passes are the libraries copied into lib/ and lib/sample/ and the reports into doc/results/ |
+| `make check` | the tests: cargo test, the round trip of every kit corner, `make main`, the CI sample rebuilt from nothing, the aged subcircuits, the own checks (`make own-checks`) and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
+| `make own-checks` | the own re-simulations of the CI sample, the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report held to its library by `scaledlib check reports` |
+| `make sample` | the CI sample (einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50, ebufn_8 at tt_025C_1v80) from nothing into build/sample/ |
+| `make sample-checks` | the own re-simulations of the CI sample and their reports, in build/sample/own/ |
 | `make sample-ebufn8` | the three-state, fixed-point and disable checks of the CI sample's ebufn_8 at tt_025C_1v80, the own test that the planted swap fault must fail |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
-| `make check` | the tests: cargo test, the round trip of every kit corner, the main job on one cell, the CI sample rebuilt from nothing, the aged subcircuits, the project's own checks (those of the CI sample, and `make lib-checks` with the Yosys mapping on lib/), and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
+| `make netlists` | the aged subcircuits of every aged corner into build/netlist/ |
+| `make map` | every library in lib/ mapped by Yosys (`scaledlib check map`) |
+| `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
+| `make histograms` | `signoff run signoff/fresh.toml`, then the histograms of the error against the kit per arc class and corner into build/results/ (RESULTS=doc/results for the committed ones) |
+| `make bench` | the parse benchmark against OpenSTA's read_liberty; it reports and gates nothing |
 
-`make run` takes CONFIG, BUILD (results and run folders), LIB (the libraries) and RESULTS (the fixed-point reports, doc/results by default). `make check` runs it on tests/cases/run/nor3_1.toml into build/main, so the committed lib/ and doc/ are left alone. The CI sample is einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50 and ebufn_8 at tt_025C_1v80, written into lib/sample/ by `make sample-commit`.
+The Makefile takes JOBS (ngspice processes at once, each on one thread; the number of cores by default, at most 64), CONFIG, BUILD (results and run folders, build/ by default), LIB and RESULTS (the libraries and reports of `make run`, build/lib/ and build/results/ by default) and RUN (the run name written into results and library headers, `local` by default, `make-libs` for the product).
 
-The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`. `--jobs N` sets how many ngspice processes run at once, each on one thread.
+A run checks before its first simulation that every kit file it reads is there, that ngspice is on the PATH, that the ageing table has a row for every aged corner's stress, and that every output folder can be written, and names the path that fails. A simulation that fails at any corner ends the run with an error that names the cell, the corner and the deck, and no library is written. Results of the cells that did simulate stay in build/results/ and are reused. A cell whose tables miss their fixed points is left out of its library, and the run's last line names each such cell with its worst error and its row for signoff/pending. Libraries, results, reports and aged subcircuits are written to a temporary file in the same folder and renamed, so a killed run leaves no truncated file.
+
+| input | refused when |
+|---|---|
+| `--jobs N` | N is 0 or above 64 |
+| `--k TEMP,VDD=MILLIVOLTS` and the rows of config/ageing.toml | dVt_ref is not above 0 or is above 200 mV, four times the largest shift of the default table |
+| a corner of the configuration | its name disagrees with its process, temperature or supply (tt_025C_1v80 is tt, 25 C, 1.80 V; ff_n40C_1v95 is -40 C), or an aged corner's suffix with its ageing |
+
+The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`.
 
 | subcommand | reads | writes |
 |---|---|---|
-| `scaledlib run [CONFIG]` | config, kit files | every configured corner into lib/, results and reports into build/ |
+| `scaledlib run [CONFIG]` | config, kit files | every configured corner into LIB (lib/ by default of the program, build/lib/ from `make run`), results and reports into build/ |
 | `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/, and for an aged corner build/netlist/NAME/ and build/report/ageing.NAME.md |
 | `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
-| `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only |
+| `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only, labelled with the run of its results |
 | `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
 | `scaledlib parse LIB [--repeat N]` | Liberty | the median parse time of N parses and the peak memory (VmHWM) of the process |
 | `scaledlib kit-median --corner NAME --lib LIB` | Liberty, the kit's Liberty | the median error against the kit per arc class, as markdown |
 | `scaledlib histograms --run NAME` | build/signoff/fresh/ (reference.CORNER.csv, report.json) | doc/results/histogram.CORNER.svg and .md |
 | `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
-| `scaledlib check fixed-points\|three-state\|disable\|path\|capacitance\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|disable\|capacitance\|path\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
-`run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model.
+`run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model. `check three-state`, `check disable` and `check capacitance` judge every cell of their kind in the library given with `--lib` (or the cells given with `--cells`), and write one markdown report per corner with `--report` that names the library and its sha256 and ends on its result, also when the check misses.
 
 ## Sign-off
 
@@ -56,7 +78,7 @@ The figures of the faults come from `signoff run signoff/aged.toml` on this mach
 
 signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` on this machine, on the committed libraries of the six cells, the fault item passed in 388 s, and the copy's three-state check found that table 85.11% (353.0 ps) below ngspice at 0.122 ns and 0.393 pF.
 
-signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound.
+signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound. The own re-simulations of the libraries (three-state, disable and capacitance) run over every cell and corner in `make libs`, which installs no library while one of them misses and commits each report in doc/results/ with the sha256 of the library it judged. `make check` runs them on the CI sample, and `scaledlib check reports` holds every committed report to the committed library. The timed paths and the Yosys mapping run on lib/ whole in `make check`.
 
 | check | compared with | bound |
 |---|---|---|
@@ -64,13 +86,14 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
 | disable | the disable delay of each edge at the smallest slew, against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
-| capacitance | an input pin, and a three-state output with its driver off, charged through a known resistor at every given input state, the largest per edge | 10% |
+| capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
 | aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
 | aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
 | ageing-direction | on einvn_1 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point | every point |
-| three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's | 5% or 2 ps |
+| three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
 | path, aged | the timed path at each aged corner, simulated on the aged subcircuits | 10% |
+| reports | every library in lib/ has its capacitance report, and its three-state and disable reports where it holds a three-state cell; each names the library's present sha256, says pass and names every cell of its kind | every report |
 | pending | signoff/pending holds no accuracy check | none |
 
 The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/suite/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
