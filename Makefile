@@ -28,8 +28,10 @@ PRODUCT_RESULTS ?= doc/results
 STAGE := $(BUILD)/stage
 OWN := three-state disable capacitance
 STAMPED := three_state disable_second capacitance
+# every report kind that make libs writes into doc/results/
+PRODUCED := $(STAMPED) fixed_points ageing kit_median
 
-.PHONY: all build test roundtrip bench run libs main netlists sample sample-write sample-ebufn8 sample-checks own-checks \
+.PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-checks own-checks \
     aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
 
 all: build
@@ -53,6 +55,7 @@ bench: build
 # main job: every configured corner into build/lib/, or into LIB
 run: build
 	mkdir -p $(BUILD) $(RESULTS)
+	rm -f $(BUILD)/report/fixed_points.*.md $(BUILD)/report/ageing.*.md
 	$(BIN) run $(CONFIG) --build $(BUILD) --lib $(LIB) --run $(RUN) --jobs $(JOBS) | tee $(BUILD)/run.$(RUN).txt
 	cp $(BUILD)/report/fixed_points.*.md $(RESULTS)/
 	if ls $(BUILD)/report/ageing.*.md > /dev/null 2>&1; then cp $(BUILD)/report/ageing.*.md $(RESULTS)/; fi
@@ -66,7 +69,12 @@ libs: build
 	corners=$$(ls $(STAGE)/lib | sed -n 's/^scaledlib_hd__\(.*\)\.lib$$/\1/p'); \
 	test -n "$$corners"; \
 	$(MAKE) --no-print-directory -j$(JOBS) -O \
-	    $$(for corner in $$corners; do for check in $(OWN); do echo own.$$check.$$corner; done; done) \
+	    $$(for corner in $$corners; do \
+	        echo own.capacitance.$$corner; \
+	        if grep -q 'three_state :' $(STAGE)/lib/scaledlib_hd__$$corner.lib; then \
+	            echo own.three-state.$$corner own.disable.$$corner; \
+	        fi; \
+	    done) \
 	    OWN_LIB=$(STAGE)/lib OWN_REPORTS=$(STAGE)/results OWN_BUILD=$(BUILD); \
 	for corner in $$corners; do \
 	    case $$corner in *_nbti*) continue;; esac; \
@@ -75,11 +83,23 @@ libs: build
 	done
 	$(BIN) check reports --lib $(STAGE)/lib --reports $(STAGE)/results
 	$(MAKE) --no-print-directory sample
+	$(MAKE) --no-print-directory install-libs
+
+# each file copied beside its place and renamed over it, then the files of make libs that the
+# staging folder no longer holds removed
+install-libs:
 	mkdir -p $(PRODUCT_LIB)/sample $(PRODUCT_RESULTS)
-	rm -f $(PRODUCT_LIB)/scaledlib_hd__*.lib $(foreach kind,$(STAMPED),$(PRODUCT_RESULTS)/$(kind).*.md)
-	cp $(STAGE)/lib/scaledlib_hd__*.lib $(PRODUCT_LIB)/
-	cp $(STAGE)/results/*.md $(PRODUCT_RESULTS)/
-	cp $(SAMPLE_LIBS) $(PRODUCT_LIB)/sample/
+	place() { local dir=$$1; shift; for file in "$$@"; do \
+	    cp $$file $$dir/.$$(basename $$file).new && mv $$dir/.$$(basename $$file).new $$dir/$$(basename $$file); done; }; \
+	place $(PRODUCT_LIB) $(STAGE)/lib/scaledlib_hd__*.lib; \
+	place $(PRODUCT_RESULTS) $(STAGE)/results/*.md; \
+	place $(PRODUCT_LIB)/sample $(SAMPLE_LIBS)
+	for file in $(PRODUCT_LIB)/scaledlib_hd__*.lib; do \
+	    test -e $(STAGE)/lib/$$(basename $$file) || rm $$file; \
+	done
+	for file in $(foreach kind,$(PRODUCED),$(PRODUCT_RESULTS)/$(kind).*.md); do \
+	    test ! -e $$file || test -e $(STAGE)/results/$$(basename $$file) || rm $$file; \
+	done
 
 # the own re-simulations of one library, each into its report; OWN_LIB, OWN_REPORTS and OWN_BUILD
 # name the libraries, reports and results, the CI sample's unless given

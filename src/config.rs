@@ -108,8 +108,11 @@ impl Config {
     pub fn load(path: &Path) -> Result<Config> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read configuration {}", path.display()))?;
         let config: Config = toml::from_str(&text).with_context(|| format!("garbled configuration {}", path.display()))?;
-        for corner in &config.corners {
+        for (k, corner) in config.corners.iter().enumerate() {
             corner.check()?;
+            if config.corners[..k].iter().any(|earlier| earlier.name == corner.name) {
+                bail!("{}: corner {} is configured twice", path.display(), corner.name);
+            }
         }
         if config.cells.is_empty() {
             bail!("{}: no cells are configured", path.display());
@@ -273,6 +276,14 @@ pub fn kit_lef() -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn corner_configured_twice_is_refused() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/run");
+        let error = format!("{:#}", Config::load(&dir.join("twice.toml")).unwrap_err());
+        assert!(error.contains("corner tt_025C_1v80_nbti10y_sp50 is configured twice"), "{error}");
+        assert!(Config::load(&dir.join("nor3_1_aged.toml")).is_ok());
+    }
 
     #[test]
     fn kit_paths_are_shown_from_pdk_root() {

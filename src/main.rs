@@ -101,9 +101,9 @@ enum Command {
         /// folder of results, run folders, reports and aged subcircuits
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        /// folder of the written libraries
-        #[arg(long, default_value = "lib")]
-        lib: PathBuf,
+        /// folder of the written libraries, default BUILD/lib; lib/ holds the committed ones, which `make libs` alone writes
+        #[arg(long)]
+        lib: Option<PathBuf>,
         /// name of the run, written into results and library headers
         #[arg(long, default_value = "local")]
         run: String,
@@ -255,6 +255,7 @@ fn main() -> Result<()> {
         Command::Netlist { corner, setup, ageing } => flow::netlist(&setup.config, &setup.build, &corner, &setup.cells, &ageing.load()?)?,
         Command::Run { config_file, build, lib, run, jobs, ageing } => {
             let settings = flow::Settings { config_path: &config_file, build: &build, run: &run, jobs: jobs.count };
+            let lib = lib.unwrap_or_else(|| build.join("lib"));
             flow::run(&settings, &lib, &ageing.load()?)?;
         }
         Command::KitMedian { corner, lib, config } => {

@@ -268,6 +268,18 @@ pub fn kit_class_errors(ours: &crate::liberty::Group, kit: &crate::liberty::Grou
 /// The median error against the kit per arc class of a written library, as markdown.
 pub fn kit_median(corner: &crate::config::Corner, lib: &std::path::Path) -> Result<String> {
     let ours = crate::liberty::parse_file(lib)?;
+    let stated = crate::liberty::conventions(&ours).with_context(|| format!("in {}", lib.display()))?;
+    if (stated.nom_voltage - corner.vdd).abs() > 1e-6 || (stated.nom_temperature - corner.temp).abs() > 1e-6 {
+        bail!(
+            "{} is for {} V and {} C, and corner {} is {} V and {} C",
+            lib.display(),
+            stated.nom_voltage,
+            stated.nom_temperature,
+            corner.name,
+            corner.vdd,
+            corner.temp
+        );
+    }
     let kit = crate::liberty::parse_file(&corner.kit_liberty()?)?;
     let classes = kit_class_errors(&ours, &kit)?;
     let mut out = String::new();

@@ -260,3 +260,12 @@ fn kit_group_of_one_sense_twice_fails() {
     let error = kit_class_errors(&ours, &kit).unwrap_err();
     assert!(format!("{error:#}").contains("has 2 combinational arcs from S"), "{error:#}");
 }
+
+#[test]
+fn library_of_another_corner_is_refused() {
+    let tt_lib = Path::new("lib/scaledlib_hd__tt_025C_1v80.lib");
+    let error = format!("{:#}", scaledlib::report::kit_median(&crate::common::ss(), tt_lib).unwrap_err());
+    assert!(error.contains("is for 1.8 V and 25 C, and corner ss_100C_1v60 is 1.6 V and 100 C"), "{error}");
+    let table = scaledlib::report::kit_median(&crate::common::tt(), tt_lib).unwrap();
+    assert!(table.contains("| combinational delay |"), "{table}");
+}

@@ -307,7 +307,7 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs, on an 8-core machine that test builds shared at the time). einvn_1, nor3_1 and ebufn_8 at tt_025C_1v80 and ss_100C_1v60 were simulated first, and the run that added einvp_2, ebufn_1, mux2i_1 and ff_n40C_1v95 reused their sweeps by deck hash. A later `make libs` wrote every library again from the stored sweeps with the `when` groups, and the last one ran the disable runs again under the repaired convention and reused every other sweep. The own-check figures come from `make lib-checks` on the committed libraries (the timed path and the three-state testbenches from before the disable repair, which leaves the tables they read unchanged), from `make sample-ebufn8` on the CI sample (run ci-sample), and from `make libs`, which writes the fixed points, the class medians and the disable second simulation into doc/results/. The signoff figures come from `signoff run signoff/fresh.toml` on the committed libraries.
+The libraries in lib/ were written by `make libs` (run make-libs). Their sweeps were simulated by a `make run` into build/ with 6 jobs on this 8-core machine, which wrote every library byte for byte as committed, and `make libs` then reused every sweep by deck hash, wrote the libraries again unchanged, ran the own re-simulations over every cell and corner and built the CI sample from nothing, whose libraries also came out unchanged. The three-state, disable and capacitance figures come from that run's reports in doc/results/ (three_state, disable_second and capacitance.CORNER.md), each of which names the sha256 of the library it judged, and the fixed points and class medians from its fixed_points and kit_median reports. The timed path and Yosys figures come from `make check`, the signoff figures from `signoff run signoff/fresh.toml`, both on the committed libraries.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | bound |
 |---|---|---|---|---|
@@ -321,13 +321,12 @@ The libraries in lib/ were written by `make libs` (run make-libs, on an 8-core m
 | the same, ebufn_8 | -2.00%, -5.34 ps (CI sample) | -1.57%, -9.54 ps | +2.38%, +0.99 ps | 5% or 2 ps |
 | disable fixed points, worst of the four three-state cells | -1.99%, -0.74 ps (ebufn_1 cell_rise) | -2.47%, -17.5 ps (einvp_2 cell_fall at 2.85 ns) | -2.07%, -1.17 ps (ebufn_8 cell_rise) | 5% or 2 ps |
 | disable second simulation, worst of 8 edges | -0.05% (ebufn_1 0 to Z) | -0.02% (ebufn_1 0 to Z) | below 0.01% | 5% or 2 ps |
-| Z capacitance with the driver off against RC charging, worst edge: einvn_1, einvp_2, ebufn_1, ebufn_8 | 3.46%, 2.27%, 3.43%, 0.38% | 3.83%, 2.35%, 3.81%, 0.13% | 3.05%, 2.12%, 3.02%, 0.59% | 10% |
-| input capacitance against RC charging, worst edge: einvn_1 A, ebufn_8 A, mux2i_1 S | 0.21%, 0.11%, 0.55% | 0.24%, 0.12%, 0.69% | 0.21%, 0.13%, 0.46% | 10% |
+| capacitance against RC charging, every pin at every side state that characterisation measures, worst pin and edge: einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1, mux2i_1 | 3.46% (Z), 2.27% (Z), 3.43% (Z), 2.09% (TE_B), 0.79% (A), 0.55% (S) | 3.83%, 2.35%, 3.81%, 2.39%, 1.03%, 0.69% (the same pins) | 3.05%, 2.12%, 3.02%, 2.04%, 0.67%, 0.46% (the same pins) | 10% |
 | timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.11% (rise) | 1.35% (fall) | 1.91% (rise) | 10% |
 | Yosys mapping (`make map`) | techmap, proven equal | techmap, proven equal | techmap, proven equal | no error |
-| CPU time of `make libs` for the cells it simulated (ngspice and scaledlib) | 988 s for the first three cells, 977 s for the other three | 2397 s and 2622 s | 2172 s for all six | |
+| CPU time of the sweeps of all six cells (ngspice and scaledlib, the `make run` whose sweeps `make libs` reused) | 2185 s | 5658 s | 2437 s | |
 
-einvp_2's worst fixed point at ss_100C_1v60 passes on the 2 ps floor with 0.03 ps to spare. The timed path figures come from `scaledlib check path` on the committed libraries. The CPU times are those that `make libs` printed while other builds shared the machine.
+einvp_2's worst fixed point at ss_100C_1v60 passes on the 2 ps floor with 0.03 ps to spare. The CPU times are those that the run printed while test builds shared the machine.
 
 The median error against the kit is also split by arc class (doc/results/kit_median.CORNER.md, written by `make libs` with `scaledlib kit-median`). Each error is |ours - kit| / |kit| at a grid point of the kit's table, with the written table interpolated there at the same load index, and for a disable delay |ours - kit| / max(|kit|, 40 ps), as in the convention study. Only the default groups are compared, since the kit writes no `when` on its timing groups. signoff's reference median is the gate, and these class figures are reported beside it. signoff leaves the disable tables out of its median.
 
