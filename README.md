@@ -21,7 +21,7 @@ The times are from a clean clone with an empty HOME, the two-core figures under 
 |---|---|
 | `make main` | the main job on one cell at one corner into build/main/, as above |
 | `make run` | the main job on every cell and corner of config/sky130hd.toml, into build/lib/ (LIB and RESULTS move it) |
-| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin), the kit medians and `scaledlib check reports`, then the CI sample from nothing; only when all of it passes are the libraries copied into lib/ and lib/sample/ and the reports into doc/results/ |
+| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin), the kit medians and `scaledlib check reports`, then the CI sample from nothing; only when all of it passes is each library and report copied beside its place in lib/, lib/sample/ and doc/results/ and renamed over it |
 | `make check` | the tests: cargo test, the round trip of every kit corner, `make main`, the CI sample rebuilt from nothing, the aged subcircuits, the own checks (`make own-checks`) and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
 | `make own-checks` | the own re-simulations of the CI sample, the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report held to its library by `scaledlib check reports` |
 | `make sample` | the CI sample (einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50, ebufn_8 at tt_025C_1v80) from nothing into build/sample/ |
@@ -36,19 +36,20 @@ The times are from a clean clone with an empty HOME, the two-core figures under 
 
 The Makefile takes JOBS (ngspice processes at once, each on one thread; the number of cores by default, at most 64), CONFIG, BUILD (results and run folders, build/ by default), LIB and RESULTS (the libraries and reports of `make run`, build/lib/ and build/results/ by default) and RUN (the run name written into results and library headers, `local` by default, `make-libs` for the product).
 
-A run checks before its first simulation that every kit file it reads is there, that ngspice is on the PATH, that the ageing table has a row for every aged corner's stress, and that every output folder can be written, and names the path that fails. A simulation that fails at any corner ends the run with an error that names the cell, the corner and the deck, and no library is written. Results of the cells that did simulate stay in build/results/ and are reused. A cell whose tables miss their fixed points is left out of its library, and the run's last line names each such cell with its worst error and its row for signoff/pending. Libraries, results, reports and aged subcircuits are written to a temporary file in the same folder and renamed, so a killed run leaves no truncated file.
+A run checks before its first simulation that every kit file it reads is there, that ngspice is on the PATH, that the ageing table has a row for every aged corner's stress, and that every output folder can be written, and names the path that fails. A simulation that fails at any corner ends the run with an error that names the cell, the corner and the deck, and no library is written. Results of the cells that did simulate stay in build/results/ and are reused. A cell whose tables miss their fixed points is left out of its library, and the run's last line names each such cell with its worst error and its row for signoff/pending. `make libs` installs such a library without the cell, and signoff's present item of the cell fails until signoff/pending lists it with that error. Libraries, results, reports and aged subcircuits are written to a temporary file in the same folder and renamed, so a killed run leaves no truncated file.
 
 | input | refused when |
 |---|---|
 | `--jobs N` | N is 0 or above 64 |
+| `kit-median --corner NAME --lib LIB` | LIB's nominal voltage or temperature is not the corner's |
 | `--k TEMP,VDD=MILLIVOLTS` and the rows of config/ageing.toml | dVt_ref is not above 0 or is above 200 mV, four times the largest shift of the default table |
-| a corner of the configuration | its name disagrees with its process, temperature or supply (tt_025C_1v80 is tt, 25 C, 1.80 V; ff_n40C_1v95 is -40 C), or an aged corner's suffix with its ageing |
+| a corner of the configuration | its name disagrees with its process, temperature or supply (tt_025C_1v80 is tt, 25 C, 1.80 V; ff_n40C_1v95 is -40 C), or an aged corner's suffix with its ageing, or its name is configured twice |
 
 The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`.
 
 | subcommand | reads | writes |
 |---|---|---|
-| `scaledlib run [CONFIG]` | config, kit files | every configured corner into LIB (lib/ by default of the program, build/lib/ from `make run`), results and reports into build/ |
+| `scaledlib run [CONFIG]` | config, kit files | every configured corner into `--lib` (BUILD/lib/ by default), results and reports into BUILD (build/ by default) |
 | `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/, and for an aged corner build/netlist/NAME/ and build/report/ageing.NAME.md |
 | `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only, labelled with the run of its results |
