@@ -19,6 +19,9 @@ const SETTLED: f64 = 1e-3;
 // each step gets this long to settle before the next one
 const WINDOW_NS: f64 = 5.0;
 
+// the library writer writes every number with ten significant digits
+const WRITTEN_DIGITS: i32 = 10;
+
 pub struct CapacitanceRow {
     pub cell: String,
     pub pin: String,
@@ -33,8 +36,60 @@ pub struct CapacitanceRow {
 pub struct CapacitanceReport {
     pub rows: Vec<CapacitanceRow>,
     pub states: Vec<StateCharge>,
+    pub written: Written,
     pub worst_pct: f64,
     pub bound_pct: f64,
+}
+
+/// A pin's capacitance as the library states it, beside the mean of its stated rise and fall
+/// capacitance, in fF, and the difference that rounding each to the written digits allows.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Written {
+    pub pin: String,
+    pub capacitance_ff: f64,
+    pub mean_ff: f64,
+    pub allowed_ff: f64,
+}
+
+impl Written {
+    pub fn new(pin: &str, capacitance_pf: f64, rise_pf: f64, fall_pf: f64) -> Written {
+        let mean_pf = 0.5 * (rise_pf + fall_pf);
+        // the writer rounds the mean of the unrounded rise and fall, and each of those
+        let allowed_pf = 0.5 * digit(capacitance_pf) + 0.25 * (digit(rise_pf) + digit(fall_pf)) + 4.0 * f64::EPSILON * mean_pf.abs();
+        Written {
+            pin: pin.to_string(),
+            capacitance_ff: capacitance_pf * 1e3,
+            mean_ff: mean_pf * 1e3,
+            allowed_ff: allowed_pf * 1e3,
+        }
+    }
+
+    pub fn difference_ff(&self) -> f64 {
+        self.capacitance_ff - self.mean_ff
+    }
+
+    pub fn holds(&self) -> bool {
+        self.difference_ff().abs() <= self.allowed_ff
+    }
+
+    fn describe(&self) -> String {
+        format!(
+            "{} capacitance {:.6} fF against the mean of its rise and fall {:.6} fF, {:+.1e} fF (allowed {:.1e} fF)",
+            self.pin,
+            self.capacitance_ff,
+            self.mean_ff,
+            self.difference_ff(),
+            self.allowed_ff
+        )
+    }
+}
+
+/// The place value of the last of the written significant digits of a number.
+fn digit(value: f64) -> f64 {
+    if value == 0.0 {
+        return 0.0;
+    }
+    10f64.powi(value.abs().log10().floor() as i32 - (WRITTEN_DIGITS - 1))
 }
 
 /// Capacitance of one pin by charge through a resistor, in fF, for a rising and a falling step.
@@ -115,7 +170,7 @@ pub fn capacitance_of_text(
         error_pct: (liberty_ff - rc_ff).abs() / rc_ff * 100.0,
     })
     .collect();
-    Ok(judge_capacitance(rows, charges))
+    Ok(judge_capacitance(rows, charges, stated.written))
 }
 
 pub fn state_label(side: &[(String, bool)]) -> String {
@@ -149,11 +204,12 @@ pub fn largest(states: &[StateCharge]) -> Result<[(String, f64); 2]> {
     Ok([(rise_state.to_string(), rise_ff), (fall_state.to_string(), fall_ff)])
 }
 
-pub fn judge_capacitance(rows: Vec<CapacitanceRow>, states: Vec<StateCharge>) -> CapacitanceReport {
+pub fn judge_capacitance(rows: Vec<CapacitanceRow>, states: Vec<StateCharge>, written: Written) -> CapacitanceReport {
     let worst_pct = scan::worst(rows.iter().map(|row| row.error_pct));
     CapacitanceReport {
         rows,
         states,
+        written,
         worst_pct,
         bound_pct: BOUND_PCT,
     }
@@ -161,7 +217,7 @@ pub fn judge_capacitance(rows: Vec<CapacitanceRow>, states: Vec<StateCharge>) ->
 
 impl CapacitanceReport {
     pub fn passed(&self) -> bool {
-        !self.rows.is_empty() && self.worst_pct <= self.bound_pct
+        !self.rows.is_empty() && self.worst_pct <= self.bound_pct && self.written.holds()
     }
 
     pub fn table(&self) -> String {
@@ -178,9 +234,10 @@ impl CapacitanceReport {
             );
         }
         let verdict = if self.passed() { "pass" } else { "fail" };
+        let _ = writeln!(out, "\nStated {}.", self.written.describe());
         let _ = writeln!(
             out,
-            "\nWorst error {:.2}% against a bound of {}% ({verdict}).",
+            "Worst error {:.2}% against a bound of {}% ({verdict}).",
             self.worst_pct, self.bound_pct
         );
         out
@@ -216,22 +273,44 @@ pub fn cell_section(reports: &[CapacitanceReport]) -> String {
             row.pin, row.edge, row.state, row.liberty_ff, row.rc_ff, row.error_pct
         );
     }
+    out.push_str("\n| pin | capacitance (fF) | mean of rise and fall (fF) | difference (fF) | allowed (fF) | result |\n|---|---|---|---|---|---|\n");
+    for written in reports.iter().map(|report| &report.written) {
+        let verdict = if written.holds() { "pass" } else { "miss" };
+        let _ = writeln!(
+            out,
+            "| {} | {:.9} | {:.9} | {:+.1e} | {:.1e} | {verdict} |",
+            written.pin,
+            written.capacitance_ff,
+            written.mean_ff,
+            written.difference_ff(),
+            written.allowed_ff
+        );
+    }
     out
 }
 
-/// The row with the largest error over all pins, as a share of the bound, and in words.
+/// The row with the largest error over all pins, as a share of the bound, and in words. A stated
+/// capacitance that is not the mean of its rise and fall counts too, as its difference over the
+/// rounding allowed; one within the rounding is no figure of the check and is left out.
 pub fn worst_of_cell(reports: &[CapacitanceReport]) -> (f64, String) {
-    let rows: Vec<&CapacitanceRow> = reports.iter().flat_map(|report| &report.rows).collect();
-    let errors: Vec<f64> = rows.iter().map(|row| row.error_pct).collect();
-    match super::reports::worst_index(&errors) {
-        Some(index) => {
-            let row = rows[index];
-            let figure = format!(
-                "{} {} at {}: {:.2}% (Liberty {:.4} fF, RC {:.4} fF) against {BOUND_PCT}%",
-                row.pin, row.edge, row.state, row.error_pct, row.liberty_ff, row.rc_ff
-            );
-            (row.error_pct / BOUND_PCT, figure)
-        }
+    let mut ratios = Vec::new();
+    let mut figures = Vec::new();
+    for row in reports.iter().flat_map(|report| &report.rows) {
+        ratios.push(row.error_pct / BOUND_PCT);
+        figures.push(format!(
+            "{} {} at {}: {:.2}% (Liberty {:.4} fF, RC {:.4} fF) against {BOUND_PCT}%",
+            row.pin, row.edge, row.state, row.error_pct, row.liberty_ff, row.rc_ff
+        ));
+    }
+    if ratios.is_empty() {
+        return (f64::NAN, "no pin was compared".to_string());
+    }
+    for written in reports.iter().map(|report| &report.written).filter(|written| !written.holds()) {
+        ratios.push(written.difference_ff().abs() / written.allowed_ff);
+        figures.push(written.describe());
+    }
+    match super::reports::worst_index(&ratios) {
+        Some(index) => (ratios[index], figures.swap_remove(index)),
         None => (f64::NAN, "no pin was compared".to_string()),
     }
 }
@@ -269,16 +348,18 @@ pub fn run(args: Args) -> Result<()> {
         }
     }
     let method = format!(
-        "Each input pin, and each three-state output with its driver off, is charged through {} kOhm at every side state that characterisation measures it at, and the largest charge of each edge is compared with the library's rise_capacitance and fall_capacitance, within {BOUND_PCT}%.",
+        "Each input pin, and each three-state output with its driver off, is charged through {} kOhm at every side state that characterisation measures it at, and the largest charge of each edge is compared with the library's rise_capacitance and fall_capacitance, within {BOUND_PCT}%. Each pin's capacitance must be the mean of its rise_capacitance and fall_capacitance within the rounding of {WRITTEN_DIGITS} significant digits.",
         RESISTOR_OHM / 1e3
     );
     tally.finish(&judging, method, args.target.report.as_deref())
 }
 
-/// A pin's rise and fall capacitance in a Liberty text, in fF, and the cell's input pins.
+/// A pin's rise and fall capacitance in a Liberty text, in fF, its capacitance against their
+/// mean, and the cell's input pins.
 pub struct Stated {
     pub rise_ff: f64,
     pub fall_ff: f64,
+    pub written: Written,
     pub inputs: Vec<String>,
 }
 
@@ -304,18 +385,18 @@ pub fn liberty_capacitance(text: &str, corner: &Corner, cell: &str, pin: &str) -
             if stated.is_some() {
                 bail!("cell {cell} has pin {pin} twice");
             }
-            let rise = scan::number(scan::single(&pin_level.attributes, "rise_capacitance", &place)?, "rise_capacitance")?;
-            let fall = scan::number(scan::single(&pin_level.attributes, "fall_capacitance", &place)?, "fall_capacitance")?;
-            stated = Some((rise * 1e3, fall * 1e3));
+            let value = |name: &str| -> Result<f64> { scan::number(scan::single(&pin_level.attributes, name, &place)?, name) };
+            let (rise, fall) = (value("rise_capacitance")?, value("fall_capacitance")?);
+            stated = Some((rise * 1e3, fall * 1e3, Written::new(pin, value("capacitance")?, rise, fall)));
         }
     }
-    let Some((rise_ff, fall_ff)) = stated else {
+    let Some((rise_ff, fall_ff, written)) = stated else {
         bail!("cell {cell} has no pin {pin}");
     };
     if !(rise_ff > 0.0 && fall_ff > 0.0) {
         bail!("pin {pin} of {cell} has capacitance {rise_ff} fF rising and {fall_ff} fF falling, not both positive");
     }
-    Ok(Stated { rise_ff, fall_ff, inputs })
+    Ok(Stated { rise_ff, fall_ff, written, inputs })
 }
 
 /// The cell with the measured pin on node `pin`, each other input held by a source and each output left open.

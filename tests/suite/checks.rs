@@ -4,8 +4,8 @@ use scaledlib::cell::{CellModel, read_subckt};
 use scaledlib::characterise::capacitance::{measure_pin, measured_pins};
 use scaledlib::characterise::write_kit_subckt;
 use scaledlib::checks::capacitance::{
-    self, CapacitanceRow, Charge, StateCharge, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance, largest,
-    liberty_capacitance, state_label,
+    self, CapacitanceRow, Charge, StateCharge, Written, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance,
+    largest, liberty_capacitance, state_label, worst_of_cell,
 };
 use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_case, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
@@ -293,14 +293,19 @@ fn capacitance_row(edge: &str, error_pct: f64) -> CapacitanceRow {
     }
 }
 
+/// A capacitance of 2 fF that is exactly the mean of its rise and fall.
+fn mean_of_2ff() -> Written {
+    Written::new("A", 0.002, 0.002, 0.002)
+}
+
 #[test]
 fn capacitance_just_past_the_bound_fails() {
-    assert!(!judge_capacitance(vec![capacitance_row("rise", 10.01), capacitance_row("fall", 1.0)], Vec::new()).passed());
+    assert!(!judge_capacitance(vec![capacitance_row("rise", 10.01), capacitance_row("fall", 1.0)], Vec::new(), mean_of_2ff()).passed());
 }
 
 #[test]
 fn capacitance_just_inside_the_bound_passes() {
-    assert!(judge_capacitance(vec![capacitance_row("rise", 9.99), capacitance_row("fall", 1.0)], Vec::new()).passed());
+    assert!(judge_capacitance(vec![capacitance_row("rise", 9.99), capacitance_row("fall", 1.0)], Vec::new(), mean_of_2ff()).passed());
 }
 
 #[test]
@@ -309,7 +314,7 @@ fn capacitance_worst_in_both_orders() {
         vec![capacitance_row("rise", 2.0), capacitance_row("fall", 11.0)],
         vec![capacitance_row("rise", 11.0), capacitance_row("fall", 2.0)],
     ] {
-        let report = judge_capacitance(rows, Vec::new());
+        let report = judge_capacitance(rows, Vec::new(), mean_of_2ff());
         assert_eq!(report.worst_pct, 11.0);
         assert!(!report.passed());
     }
@@ -317,9 +322,9 @@ fn capacitance_worst_in_both_orders() {
         vec![capacitance_row("rise", 2.0), capacitance_row("fall", 7.0)],
         vec![capacitance_row("rise", 7.0), capacitance_row("fall", 2.0)],
     ] {
-        assert_eq!(judge_capacitance(rows, Vec::new()).worst_pct, 7.0);
+        assert_eq!(judge_capacitance(rows, Vec::new(), mean_of_2ff()).worst_pct, 7.0);
     }
-    assert!(!judge_capacitance(Vec::new(), Vec::new()).passed());
+    assert!(!judge_capacitance(Vec::new(), Vec::new(), mean_of_2ff()).passed());
 }
 
 const LIBERTY: &str = r#"library ("demo") {
@@ -351,6 +356,100 @@ fn liberty_capacitance_is_read_in_ff() {
     let stated = liberty_capacitance(LIBERTY, &tt(), "sky130_fd_sc_hd__einvn_1", "A").unwrap();
     assert!((stated.rise_ff - 2.515).abs() < 1e-9 && (stated.fall_ff - 2.253).abs() < 1e-9);
     assert_eq!(stated.inputs, ["A", "TE_B"]);
+    assert!((stated.written.capacitance_ff - 2.384).abs() < 1e-9 && (stated.written.mean_ff - 2.384).abs() < 1e-9);
+    assert!(stated.written.holds(), "{:?}", stated.written);
+}
+
+// the stated capacitance against the mean of rise and fall
+
+#[test]
+fn capacitance_is_the_mean_within_the_rounding_of_ten_digits() {
+    // rise and fall of 2 fF and 2.000000001 fF have the mean 2.0000000005 fF, which the writer
+    // rounds to either neighbour of its tenth digit; each half of the last digit of the three
+    // numbers allows 1e-12 pF in all
+    for written in ["0.002000000000", "0.002000000001"] {
+        let stated = Written::new("A", written.parse().unwrap(), 0.002, 0.002000000001);
+        assert!((stated.allowed_ff - 1e-9).abs() < 1e-12, "{stated:?}");
+        assert!(stated.holds(), "{written}: {stated:?}");
+    }
+    // one step of the last digit further, on either side
+    for written in ["0.002000000002", "0.001999999999"] {
+        let stated = Written::new("A", written.parse().unwrap(), 0.002, 0.002000000001);
+        assert!(!stated.holds(), "{written}: {stated:?}");
+    }
+    // the rounding scales with the digits of each number
+    let large = Written::new("A", 0.02000000001, 0.02, 0.02000000002);
+    assert!(large.holds() && (large.allowed_ff - 1e-8).abs() < 1e-11, "{large:?}");
+    assert!(!Written::new("A", 0.02000000003, 0.02, 0.02000000002).holds());
+}
+
+/// The capacitance of pin A of the hand-made library replaced by `capacitance`.
+fn stated_a(capacitance: &str) -> anyhow::Result<Written> {
+    let text = LIBERTY.replace("capacitance : 0.0023840000;", &format!("capacitance : {capacitance};"));
+    liberty_capacitance(&text, &tt(), "sky130_fd_sc_hd__einvn_1", "A").map(|stated| stated.written)
+}
+
+#[test]
+fn capacitance_ten_times_the_mean_misses() {
+    assert!(stated_a("0.0023840000").unwrap().holds());
+    let tenfold = stated_a("0.023840000").unwrap();
+    assert!(!tenfold.holds(), "{tenfold:?}");
+    let report = judge_capacitance(vec![capacitance_row("rise", 1.0), capacitance_row("fall", 1.0)], Vec::new(), tenfold);
+    assert!(!report.passed());
+    assert!(report.table().contains("Stated A capacitance 23.840000 fF against the mean of its rise and fall 2.384000 fF"), "{}", report.table());
+    let (ratio, worst) = worst_of_cell(&[report]);
+    assert!(ratio > 1.0 && worst.starts_with("A capacitance 23.840000 fF"), "{ratio} {worst}");
+
+    // a capacitance missing, twice or garbled fails before anything is simulated
+    let text = LIBERTY.replace("capacitance : 0.0023840000;", "");
+    assert!(liberty_capacitance(&text, &tt(), "sky130_fd_sc_hd__einvn_1", "A").is_err());
+    let text = LIBERTY.replace("capacitance : 0.0023840000;", "capacitance : 0.0023840000; capacitance : 0.0023840000;");
+    assert!(liberty_capacitance(&text, &tt(), "sky130_fd_sc_hd__einvn_1", "A").is_err());
+    assert!(stated_a("0.00238x").is_err());
+    assert!(stated_a("").is_err());
+}
+
+#[test]
+fn capacitance_miss_is_worst_only_past_its_rounding() {
+    let rc = || vec![capacitance_row("rise", 4.0), capacitance_row("fall", 2.0)];
+    let pin = |name: &str, capacitance_pf: f64| judge_capacitance(rc(), Vec::new(), Written::new(name, capacitance_pf, 0.002, 0.002));
+
+    // within the rounding the RC error stays the worst
+    let (ratio, worst) = worst_of_cell(&[pin("A", 0.002000000001), pin("B", 0.002)]);
+    assert!((ratio - 0.4).abs() < 1e-9 && worst.starts_with("A rise"), "{ratio} {worst}");
+
+    // two pins past it, in both orders, the larger difference is the worst
+    for pins in [[pin("A", 0.0021), pin("B", 0.0025)], [pin("B", 0.0025), pin("A", 0.0021)]] {
+        let (ratio, worst) = worst_of_cell(&pins);
+        assert!(ratio > 1.0 && worst.starts_with("B capacitance 2.500000 fF"), "{ratio} {worst}");
+    }
+}
+
+#[test]
+fn committed_libraries_state_the_mean_capacitance() {
+    let config = Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("config/sky130hd.toml")).unwrap();
+    let mut pins = 0;
+    for dir in ["lib", "lib/sample"] {
+        for entry in std::fs::read_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join(dir)).unwrap() {
+            let path = entry.unwrap().path();
+            if path.extension().is_none_or(|extension| extension != "lib") {
+                continue;
+            }
+            let name = path.file_name().unwrap().to_string_lossy().to_string();
+            let corner = config.corner(name.strip_prefix("scaledlib_hd__").unwrap().strip_suffix(".lib").unwrap()).unwrap();
+            let library = scaledlib::checks::reports::read_library(&path).unwrap();
+            for cell in &library.cells {
+                let model = CellModel::from_subckt(scaledlib::cell::read_kit_subckt(&cell.name).unwrap()).unwrap();
+                for (pin, _) in measured_pins(&model).unwrap() {
+                    let stated = liberty_capacitance(&library.text, corner, &cell.name, &pin).unwrap();
+                    assert!(stated.written.holds(), "{} {} {pin}: {:?}", path.display(), cell.name, stated.written);
+                    pins += 1;
+                }
+            }
+        }
+    }
+    println!("{pins} pins");
+    assert!(pins > 50, "{pins} pins");
 }
 
 #[test]
