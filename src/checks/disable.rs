@@ -222,6 +222,9 @@ pub fn table(cell: &str, corner: &str, rows: &[DisableRow]) -> String {
             if row.passed() { "pass" } else { "miss" }
         );
     }
+    if !rows.iter().all(DisableRow::passed) {
+        out.push('\n');
+    }
     for row in rows {
         let second = &row.second;
         if !row.library_passed() {

@@ -592,9 +592,9 @@ fn einvn_1_a_as_characterised_against_rc_charging_at_tt() {
     let measured = measure_pin(&model, &pin, &states, &tt(), &subckt, &dir.join("runs")).unwrap();
     println!("{measured:?}");
 
-    // the measured values in place of the kit's in a one-cell library
+    // the measured values in place of the kit's in a one-cell library, written as the writer does
     let lib = dir.join("einvn_1_a.lib");
-    let value = |pf: f64| format!("{pf:.10}");
+    let value = scaledlib::liberty::format_number;
     let text = LIBERTY
         .replace("capacitance : 0.0023840000", &format!("capacitance : {}", value(measured.mean_pf())))
         .replace("rise_capacitance : 0.0025150000", &format!("rise_capacitance : {}", value(measured.rise_pf)))

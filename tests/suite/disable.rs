@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::characterise::disable::{self, Convention, DisableSweep, OnResistance};
 use scaledlib::characterise::sweep::Bench;
+use scaledlib::checks::disable::{DisableRow, against_library, library_tables, worst_row};
 use scaledlib::config::Corner;
 use scaledlib::liberty::{Conventions, Group, Table};
 use scaledlib::sim::runner::RunLog;
@@ -474,4 +475,312 @@ fn check_results_refuses_before_simulating() {
         assert!(error.contains(expected), "{error}");
         assert!(!build.exists(), "{} was written before the refusal", build.display());
     }
+}
+
+// the library's disable tables against the second simulation
+
+const DISABLE_LIBRARY: &str = r#"/* made up for the disable check's tests */
+library ("scaledlib_hd__tt_025C_1v80") {
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    cell ("sky130_fd_sc_hd__einvn_1") {
+        pin ("A") { direction : input; capacitance : 0.0024; }
+        pin ("TE_B") { direction : input; capacitance : 0.0032; }
+        pin ("Z") {
+            direction : output;
+            three_state : "(TE_B)";
+            timing () {
+                cell_rise ("delay_template_2x3") {
+                    index_1("0.01000000000, 0.5000000000");
+                    index_2("0.001000000000, 0.002000000000, 0.004000000000");
+                    values("0.04000000000, 0.04000000000, 0.04000000000", \
+                        "0.09000000000, 0.09000000000, 0.09000000000");
+                }
+                cell_fall ("delay_template_2x3") {
+                    index_1("0.01000000000, 0.5000000000");
+                    index_2("0.001000000000, 0.002000000000, 0.004000000000");
+                    values("0.1100000000, 0.1100000000, 0.1100000000", \
+                        "0.1500000000, 0.1500000000, 0.1500000000");
+                }
+                fall_transition ("scalar") { values("0.000000000"); }
+                related_pin : "TE_B";
+                timing_type : "three_state_disable";
+            }
+            timing () {
+                cell_rise ("delay_template_2x3") {
+                    index_1("0.01000000000, 0.5000000000");
+                    index_2("0.001000000000, 0.002000000000, 0.004000000000");
+                    values("0.02, 0.03, 0.04", "0.05, 0.06, 0.07");
+                }
+                related_pin : "A";
+                timing_type : "combinational";
+            }
+        }
+    }
+}
+"#;
+
+const ZERO_RISE: &str = "values(\"0.04000000000, 0.04000000000, 0.04000000000\"";
+const ONE_FALL: &str = "values(\"0.1100000000, 0.1100000000, 0.1100000000\"";
+
+/// The runs of both edges, their delays at 0.01 ns, and the second simulation's rows beside them.
+fn second_of_both(rise: (f64, f64), fall: (f64, f64)) -> (disable::SecondReport, Vec<disable::DisableResult>) {
+    let mut runs = Vec::new();
+    let mut rows = Vec::new();
+    for (output_rises, (delay_ns, second_ns)) in [(true, rise), (false, fall)] {
+        let mut run = einvn_run(vec![0.01, 0.5], vec![delay_ns, 0.1], vec![], vec![]);
+        run.output_rises = output_rises;
+        runs.push(run);
+        let mut row = second_row(delay_ns, second_ns);
+        row.output_rises = output_rises;
+        rows.push(row);
+    }
+    (disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), rows }, runs)
+}
+
+fn compared(text: &str, rise: (f64, f64), fall: (f64, f64)) -> anyhow::Result<Vec<DisableRow>> {
+    let tables = library_tables(text, &tt(), EINVN)?;
+    let (report, runs) = second_of_both(rise, fall);
+    against_library(&report, &runs, &tables)
+}
+
+#[test]
+fn library_disable_tables_are_read_at_the_smallest_slew() {
+    let tables = library_tables(DISABLE_LIBRARY, &tt(), EINVN).unwrap();
+    let read: Vec<(String, f64)> = tables.iter().map(|table| (table.describe(), table.delay_at(0.01).unwrap())).collect();
+    assert_eq!(read, [("TE_B to Z, 0 to Z (cell_rise)".to_string(), 0.04), ("TE_B to Z, 1 to Z (cell_fall)".to_string(), 0.11)]);
+    assert_eq!(tables[1].delay_at(0.5).unwrap(), 0.15);
+    assert!(tables[0].delay_at(0.02).is_err(), "a slew between rows is not read");
+
+    let rows = compared(DISABLE_LIBRARY, (0.0401, 0.0400), (0.1099, 0.1100)).unwrap();
+    assert!(rows.iter().all(DisableRow::passed), "{rows:?}");
+    let text = scaledlib::checks::disable::table(EINVN, "tt_025C_1v80", &rows);
+    assert!(text.contains("| TE_B to Z, 1 to Z (cell_fall) | 0.01 | 2828.0 | 2802.0 | 28020.0 | 0.1780 | 110.00 | 109.90 | 110.00 | +0.00 | +0.00 | -0.10 | -0.09 | pass |"), "{text}");
+    assert!(!text.contains("miss"), "{text}");
+}
+
+#[test]
+fn doubled_library_disable_delay_misses() {
+    // the sweep and the second simulation agree, and the library's 1 to Z delay is twice theirs
+    let doubled = DISABLE_LIBRARY.replace(ONE_FALL, "values(\"0.2200000000, 0.2200000000, 0.2200000000\"");
+    let rows = compared(&doubled, (0.04, 0.04), (0.11, 0.11)).unwrap();
+    assert!(rows[0].passed() && !rows[1].passed() && rows[1].second.passed(), "{rows:?}");
+    let (ratio, worst) = worst_row(&rows);
+    assert!((ratio - 20.0).abs() < 1e-9, "110 ps over an allowed 5.5 ps: {ratio}");
+    assert_eq!(worst, "library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 220.00 ps against the second simulation's 110.00 ps, +110.00 ps (+100.00%, allowed 5.50 ps)");
+    let text = scaledlib::checks::disable::table(EINVN, "tt_025C_1v80", &rows);
+    assert!(text.contains("| miss |\n\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 220.00 ps, and the second simulation gives 110.00 ps"), "{text}");
+}
+
+#[test]
+fn library_disable_delay_just_past_five_percent_or_two_picoseconds_misses() {
+    let library = |rise: &str, fall: &str| {
+        DISABLE_LIBRARY
+            .replace(ZERO_RISE, &format!("values(\"{rise}, {rise}, {rise}\""))
+            .replace(ONE_FALL, &format!("values(\"{fall}, {fall}, {fall}\""))
+    };
+    // 5% of 110 ps is 5.5 ps; 5% of the 30 ps rise is 1.5 ps, under the 2 ps floor
+    for (rise, fall, passes) in [
+        ("0.03190000000", "0.1154000000", [true, true]),
+        ("0.03210000000", "0.1156000000", [false, false]),
+        ("0.02810000000", "0.1046000000", [true, true]),
+        ("0.02790000000", "0.1044000000", [false, false]),
+        ("0.03210000000", "0.1046000000", [false, true]),
+        ("0.02810000000", "0.1156000000", [true, false]),
+    ] {
+        let rows = compared(&library(rise, fall), (0.03, 0.03), (0.11, 0.11)).unwrap();
+        let passed: Vec<bool> = rows.iter().map(DisableRow::library_passed).collect();
+        assert_eq!(passed, passes, "{rise} and {fall}");
+    }
+}
+
+#[test]
+fn library_lacking_a_disable_table_fails() {
+    let group_start = DISABLE_LIBRARY.find("            timing () {").unwrap();
+    let group_end = DISABLE_LIBRARY.find("            timing () {\n                cell_rise (\"delay_template_2x3\") {\n                    index_1(\"0.01000000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.02").unwrap();
+    let no_group = format!("{}{}", &DISABLE_LIBRARY[..group_start], &DISABLE_LIBRARY[group_end..]);
+    let error = format!("{:#}", library_tables(&no_group, &tt(), EINVN).unwrap_err());
+    assert!(error.contains("has no three_state_disable group"), "{error}");
+
+    // one edge missing: the run of that edge finds no table
+    let fall_start = DISABLE_LIBRARY.find("                cell_fall (").unwrap();
+    let fall_end = DISABLE_LIBRARY.find("                fall_transition").unwrap();
+    let no_fall = format!("{}{}", &DISABLE_LIBRARY[..fall_start], &DISABLE_LIBRARY[fall_end..]);
+    let error = format!("{:#}", compared(&no_fall, (0.04, 0.04), (0.11, 0.11)).unwrap_err());
+    assert!(error.contains("0 three_state_disable tables of sky130_fd_sc_hd__einvn_1 TE_B to Z, 1 to Z (cell_fall)"), "{error}");
+
+    // the group without either delay table
+    let rise_start = DISABLE_LIBRARY.find("                cell_rise (").unwrap();
+    let no_delays = format!("{}{}", &DISABLE_LIBRARY[..rise_start], &DISABLE_LIBRARY[fall_end..]);
+    assert!(format!("{:#}", library_tables(&no_delays, &tt(), EINVN).unwrap_err()).contains("holds no cell_rise or cell_fall"));
+
+    // a cell the library does not hold
+    assert!(library_tables(DISABLE_LIBRARY, &tt(), "sky130_fd_sc_hd__ebufn_8").is_err());
+}
+
+#[test]
+fn library_disable_table_left_uncompared_fails() {
+    // a table with no run, and one edge in two tables
+    let (report, runs) = second_of_both((0.04, 0.04), (0.11, 0.11));
+    let tables = library_tables(DISABLE_LIBRARY, &tt(), EINVN).unwrap();
+    let error = format!("{:#}", against_library(&report, &runs[..1], &tables).unwrap_err());
+    assert!(error.contains("rows of the second simulation for 1 disable runs"), "{error}");
+    let rise_only = disable::SecondReport { rows: report.rows[..1].to_vec(), ..report.clone() };
+    let error = format!("{:#}", against_library(&rise_only, &runs[..1], &tables).unwrap_err());
+    assert!(error.contains("no disable run in the results: TE_B to Z, 1 to Z (cell_fall)"), "{error}");
+
+    let fall_start = DISABLE_LIBRARY.find("                cell_fall (").unwrap();
+    let fall_end = DISABLE_LIBRARY.find("                fall_transition").unwrap();
+    let twice = format!("{}{}", &DISABLE_LIBRARY[..fall_end], &DISABLE_LIBRARY[fall_start..]);
+    assert!(library_tables(&twice, &tt(), EINVN).is_err_and(|error| format!("{error:#}").contains("in two three_state_disable tables")));
+
+    // rows paired with the runs of the other edge
+    let mut swapped = runs.clone();
+    swapped.reverse();
+    assert!(against_library(&report, &swapped, &tables).is_err());
+}
+
+#[test]
+fn garbled_library_disable_table_fails() {
+    let cases = [
+        ("a row not flat in load", DISABLE_LIBRARY.replace(ONE_FALL, "values(\"0.1100000000, 0.1100000001, 0.1100000000\"")),
+        ("a number garbled", DISABLE_LIBRARY.replace(ONE_FALL, "values(\"0.1100000000, 0.11x, 0.1100000000\"")),
+        ("a row short", DISABLE_LIBRARY.replace(ONE_FALL, "values(\"0.1100000000, 0.1100000000\"")),
+        ("no related pin", DISABLE_LIBRARY.replace("                related_pin : \"TE_B\";\n                timing_type : \"three_state_disable\";", "                timing_type : \"three_state_disable\";")),
+        ("two related pins", DISABLE_LIBRARY.replace("related_pin : \"TE_B\";", "related_pin : \"TE_B A\";")),
+        ("time in ps", DISABLE_LIBRARY.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";")),
+        ("another corner", DISABLE_LIBRARY.replace("nom_voltage : 1.8;", "nom_voltage : 1.6;")),
+        ("an open group", DISABLE_LIBRARY.replace("cell_fall (\"delay_template_2x3\") {", "cell_fall (\"delay_template_2x3\") {{")),
+        ("the smallest slew missing", DISABLE_LIBRARY.replace("index_1(\"0.01000000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.11", "index_1(\"0.01100000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.11")),
+    ];
+    for (case, text) in cases {
+        assert_ne!(text, DISABLE_LIBRARY, "{case} changed nothing");
+        assert!(compared(&text, (0.04, 0.04), (0.11, 0.11)).is_err(), "{case} was accepted");
+    }
+}
+
+const EBUFN8: &str = "sky130_fd_sc_hd__ebufn_8";
+
+/// A build folder holding ebufn_8's disable runs at tt at the smallest slew alone, with delays
+/// from the sample library it was written from, and the kit's subcircuit where the run put it.
+fn ebufn_8_build(dir: &Path, library: &str) -> PathBuf {
+    let build = dir.join("build");
+    let corner = tt();
+    scaledlib::characterise::write_kit_subckt(EBUFN8, &scaledlib::characterise::runs_dir(&build, &corner.name).join("netlist")).unwrap();
+    let tables = library_tables(library, &corner, EBUFN8).unwrap();
+    let mut disable = Vec::new();
+    for output_rises in [true, false] {
+        let table = tables.iter().find(|table| table.output_rises == output_rises).unwrap();
+        let mut run = einvn_run(vec![0.01], vec![table.delay_at(0.01).unwrap()], vec![], vec![]);
+        run.cell = EBUFN8.into();
+        run.output_rises = output_rises;
+        // the sweep's on-resistance is shown in the report and not compared
+        run.on_resistance_ohm = 0.0;
+        disable.push(run);
+    }
+    let result = scaledlib::characterise::CellResult { cell: EBUFN8.into(), function: "A".into(), disable, ..einvn_results() };
+    scaledlib::characterise::save(&result, &build).unwrap();
+    build
+}
+
+fn check_disable(lib: &Path, build: &Path, report: &Path) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["check", "disable", "--corner", "tt_025C_1v80", "--cells", EBUFN8, "--lib"])
+        .arg(lib)
+        .arg("--build")
+        .arg(build)
+        .arg("--report")
+        .arg(report)
+        .output()
+        .unwrap()
+}
+
+/// ebufn_8's 1 to Z delay at 0.01 ns doubled in a copy of the sample library, 106.37 ps to
+/// 212.75 ps, against the second simulation through the command line.
+#[test]
+fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
+    let dir = common::run_dir("disable", "ebufn_8_command");
+    let sample = std::fs::read_to_string(root("lib/sample/scaledlib_hd__tt_025C_1v80.lib")).unwrap();
+    let build = ebufn_8_build(&dir, &sample);
+    let lib = dir.join("lib").join("scaledlib_hd__tt_025C_1v80.lib");
+    let report = dir.join("disable_second.tt_025C_1v80.md");
+    std::fs::create_dir_all(lib.parent().unwrap()).unwrap();
+
+    // as written
+    std::fs::write(&lib, &sample).unwrap();
+    let output = check_disable(&lib, &build, &report);
+    let text = std::fs::read_to_string(&report).unwrap();
+    println!("{text}");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(text.contains("| 106.37 | 106.37 |"), "{text}");
+
+    // doubled
+    let row = ["0.1063734000"; 7].join(", ");
+    assert_eq!(sample.matches(&row).count(), 1);
+    std::fs::write(&lib, sample.replace(&row, &["0.2127468000"; 7].join(", "))).unwrap();
+    let output = check_disable(&lib, &build, &report);
+    let text = std::fs::read_to_string(&report).unwrap();
+    println!("{text}");
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains(&format!("disable at tt_025C_1v80: miss, worst {EBUFN8} library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 212.75 ps against the second simulation's 106.")), "{stderr}");
+    assert!(text.contains("\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 212.75 ps"), "{text}");
+
+    // without the disable group, before anything is simulated
+    let end = sample.find("timing_type : \"three_state_disable\";").unwrap();
+    let start = sample[..end].rfind("            timing () {").unwrap();
+    let close = end + sample[end..].find("            }\n").unwrap() + "            }\n".len();
+    std::fs::write(&lib, format!("{}{}", &sample[..start], &sample[close..])).unwrap();
+    let runs = build.join("checks");
+    std::fs::remove_dir_all(&runs).unwrap();
+    let output = check_disable(&lib, &build, &report);
+    let text = std::fs::read_to_string(&report).unwrap();
+    assert!(!output.status.success());
+    assert!(text.contains("result: fail,") && text.contains("has no three_state_disable group"), "{text}");
+    assert!(!runs.exists(), "a second simulation was run");
+}
+
+/// The committed libraries hold at the smallest slew the sweep's delays that the committed
+/// disable reports compared with the second simulation, so the library's comparison passes there.
+#[test]
+fn committed_disable_tables_match_the_committed_reports() {
+    let config = scaledlib::config::Config::load(&root("config/sky130hd.toml")).unwrap();
+    let mut compared = 0;
+    for entry in std::fs::read_dir(root("lib")).unwrap() {
+        let path = entry.unwrap().path();
+        let Some(corner) = path.file_name().and_then(|name| scaledlib::checks::reports::library_corner(&name.to_string_lossy()).map(String::from)) else {
+            continue;
+        };
+        let library = scaledlib::checks::reports::read_library(&path).unwrap();
+        let report = std::fs::read_to_string(root(&format!("doc/results/disable_second.{corner}.md"))).unwrap();
+        for cell in library.cells.iter().filter(|cell| cell.three_state) {
+            let tables = library_tables(&library.text, config.corner(&corner).unwrap(), &cell.name).unwrap();
+            assert_eq!(tables.len(), 2, "{corner} {}", cell.name);
+            for table in &tables {
+                let edge = if table.output_rises { "(cell_rise)" } else { "(cell_fall)" };
+                let sweep_ps = report_column(&report, &cell.name, edge, "sweep (ps)");
+                let library_ps = table.delay_at(0.01).unwrap() * 1e3;
+                assert!((library_ps - sweep_ps).abs() <= 0.005 + 1e-9, "{corner} {} {edge}: library {library_ps} ps, sweep {sweep_ps} ps", cell.name);
+                compared += 1;
+            }
+        }
+    }
+    assert_eq!(compared, 2 * (4 + 4 + 4 + 1 + 1));
+}
+
+/// A column of the report's table row of a cell and edge, read by its header.
+fn report_column(report: &str, cell: &str, edge: &str, column: &str) -> f64 {
+    let cells = |line: &str| line.trim().trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect::<Vec<_>>();
+    let header = report.lines().find(|line| line.starts_with("| cell |")).map(cells).unwrap();
+    let index = header.iter().position(|name| name == column).unwrap();
+    let rows: Vec<Vec<String>> = report
+        .lines()
+        .filter(|line| line.starts_with(&format!("| {cell} |")) && line.contains(edge))
+        .map(cells)
+        .collect();
+    let [row] = rows.as_slice() else { panic!("{} rows of {cell} {edge}", rows.len()) };
+    row[index].parse().unwrap()
 }
