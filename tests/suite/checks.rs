@@ -737,3 +737,33 @@ fn check_pending_names_every_offending_row() {
 fn missing_open_items_fail() {
     assert!(check_pending(&case("nokit/pending")).is_err());
 }
+
+/// einvn_1 A's capacitance multiplied by 10 in a copy of the sample library at ss, through the
+/// command line: the RC charge still agrees with rise_capacitance and fall_capacitance.
+#[test]
+fn einvn_1_a_capacitance_tenfold_misses_through_the_command() {
+    let dir = run_dir("capacitance_tenfold");
+    let lib = dir.join("lib").join("scaledlib_hd__ss_100C_1v60.lib");
+    std::fs::create_dir_all(lib.parent().unwrap()).unwrap();
+    let sample = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/sample/scaledlib_hd__ss_100C_1v60.lib")).unwrap();
+    let line = "capacitance : 0.002004834375;";
+    assert_eq!(sample.matches(line).count(), 1);
+    std::fs::write(&lib, sample.replace(line, "capacitance : 0.02004834375;")).unwrap();
+    let report = dir.join("capacitance.ss_100C_1v60.md");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["check", "capacitance", "--corner", "ss_100C_1v60", "--cells", "sky130_fd_sc_hd__einvn_1", "--lib"])
+        .arg(&lib)
+        .arg("--build")
+        .arg(dir.join("build"))
+        .arg("--report")
+        .arg(&report)
+        .output()
+        .unwrap();
+    let text = std::fs::read_to_string(&report).unwrap();
+    println!("{text}");
+    assert!(!output.status.success());
+    assert!(text.contains("result: miss, worst sky130_fd_sc_hd__einvn_1 A capacitance 20.048344 fF against the mean of its rise and fall 2.004834 fF"), "{text}");
+    assert!(text.contains("| A | 20.048343750 | 2.004834375 |") && text.contains("| miss |"), "{text}");
+    assert_eq!(text.matches("| miss |").count(), 1, "{text}");
+}

@@ -363,6 +363,15 @@ fn pass_kept_over_a_missed_row_fails() {
 }
 
 #[test]
+#[ignore = "miss: check reports reads the verdicts of a report, not its figures, so a row edited to +45% that keeps pass in its result column, or a three-state row (no result column) edited with no miss line, still passes"]
+fn figure_edited_under_a_kept_verdict_fails() {
+    let problem = forged("figure_only", DISABLE, |text| text.replace(FALL_ROW, "| 161.53 | 111.40 | 111.40 | +50.13 | +45.00 | +0.00 | +0.00 | pass |"));
+    assert!(problem.contains("+45.00"), "{problem}");
+    let problem = forged("three_state_figure_only", "three_state.tt_025C_1v80.md", |text| text.replace("| +1.00 | +0.50 |", "| +45.00 | +22.50 |"));
+    assert!(problem.contains("+45.00"), "{problem}");
+}
+
+#[test]
 fn garbled_result_column_fails() {
     for (case, row) in [
         ("a word other than pass", FALL_ROW.replace("| pass |", "| passed |")),
