@@ -522,12 +522,22 @@ fn table_cells(line: &str) -> Option<Vec<&str>> {
     Some(inner.split('|').map(str::trim).collect())
 }
 
-/// Every row of a markdown table with a result column must read pass there.
+fn is_separator(line: &str) -> bool {
+    table_cells(line).is_some_and(|cells| cells.iter().all(|cell| !cell.is_empty() && cell.chars().all(|c| matches!(c, '-' | ':'))))
+}
+
+/// Every row of a markdown table with a result column must read pass there, and no cell of any
+/// table may read miss.
 fn check_tables(lines: &[&str]) -> Result<()> {
+    for line in lines.iter().filter(|line| line.trim_start().starts_with('|')) {
+        if line.split('|').any(|cell| cell.trim().eq_ignore_ascii_case("miss")) {
+            bail!("the table row '{}' reads miss", line.trim());
+        }
+    }
     let mut index = 0;
     while index < lines.len() {
         let header = match table_cells(lines[index]) {
-            Some(header) if lines.get(index + 1).is_some_and(|next| next.trim_start().starts_with("|-")) => header,
+            Some(header) if lines.get(index + 1).is_some_and(|next| is_separator(next)) => header,
             _ => {
                 index += 1;
                 continue;

@@ -345,7 +345,17 @@ const FALL_ROW: &str = "| 111.40 | 111.40 | 111.40 | +0.00 | +0.00 | +0.00 | +0.
 fn pass_kept_over_a_missed_row_fails() {
     // a row of +45% whose result column reads miss
     let problem = forged("row_miss", DISABLE, |text| text.replace(FALL_ROW, "| 161.53 | 111.40 | 111.40 | +50.13 | +45.00 | +0.00 | +0.00 | miss |"));
-    assert!(problem.starts_with("body does not pass: the table row") && problem.ends_with("reads miss in its result column"), "{problem}");
+    assert!(problem.starts_with("body does not pass: the table row") && problem.ends_with("reads miss"), "{problem}");
+
+    // the same with the separator spaced or the result column renamed
+    for (from, to) in [("|---|---|", "| --- | :---: |"), ("| result |", "| verdict |")] {
+        let problem = forged("row_miss_form", DISABLE, |text| {
+            text.replace(FALL_ROW, "| 161.53 | 111.40 | 111.40 | +50.13 | +45.00 | +0.00 | +0.00 | miss |").replacen(from, to, 1)
+        });
+        assert!(problem.ends_with("reads miss"), "{from}: {problem}");
+    }
+    let problem = forged("row_fail_spaced", DISABLE, |text| text.replace(FALL_ROW, &FALL_ROW.replace("| pass |", "| fail |")).replacen("|---|---|", "| --- | --- |", 1));
+    assert!(problem.ends_with("reads fail in its result column"), "{problem}");
 
     // a miss line below the table
     let problem = forged("line_miss", DISABLE, |text| format!("{text}miss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 161.53 ps\n"));
@@ -359,7 +369,7 @@ fn pass_kept_over_a_missed_row_fails() {
 
     // a capacitance row that misses
     let problem = forged("capacitance_miss", "capacitance.ss_100C_1v60.md", |text| text.replace("| 0.50 | pass |", "| 45.00 | miss |"));
-    assert!(problem.contains("reads miss in its result column"), "{problem}");
+    assert!(problem.ends_with("reads miss"), "{problem}");
 }
 
 #[test]
