@@ -31,7 +31,7 @@ STAMPED := three_state disable_second capacitance
 # every report kind that make libs writes into doc/results/
 PRODUCED := $(STAMPED) fixed_points ageing kit_median
 
-.PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-checks own-checks \
+.PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
     aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
 
 all: build
@@ -146,9 +146,10 @@ sample-write: build
 # ebufn_8 of the sample at tt: three-state tables, fixed points and the disable second simulation
 SAMPLE_TT_LIB := $(SAMPLE_BUILD)/lib/scaledlib_hd__$(SAMPLE_TT).lib
 sample-ebufn8: build
-	$(MAKE) --no-print-directory own.three-state.$(SAMPLE_TT)
+	$(MAKE) --no-print-directory -j$(JOBS) -O own.three-state.$(SAMPLE_TT) own.disable.$(SAMPLE_TT) sample-fixed-ebufn8
+
+sample-fixed-ebufn8: build
 	$(BIN) check fixed-points --corner $(SAMPLE_TT) --cells $(EBUFN8) --build $(SAMPLE_BUILD) --lib $(SAMPLE_TT_LIB)
-	$(MAKE) --no-print-directory own.disable.$(SAMPLE_TT)
 
 # the own re-simulations of the CI sample, every pin's capacitance included, and their reports
 # against the sample's libraries

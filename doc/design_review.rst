@@ -223,7 +223,7 @@ When every cell was to be aged and the merged sets, edits and gate study were pl
    * - 21
      - CI was budgeted on 8 cores while a later machine may have 2. Scaling the measured two-core steps (own checks 878 s, signoff 766 s) by the growth of every cell aged gives 74 to 83 minutes, and `.ci/run` already took 3131 s on two cores.
      - high
-     - CI is budgeted on 2 cores within 50 minutes. The own re-simulations of lib/ (three-state testbenches, disable second simulation, capacitance by RC at every pin) run over every cell and corner in `make libs`, which stages the libraries, refuses to install any while a check misses, and commits each report with the sha256 of the library it judged. CI runs them on the fixed sample and `scaledlib check reports` holds every committed report to the committed library. The test suite is one binary, the crates off the simulation and parse paths are built unoptimised, and release builds are incremental, so a fault copy rebuilds only what its patch touches.
+     - CI is budgeted on 2 cores within 50 minutes. The own re-simulations of lib/ (three-state testbenches, disable second simulation, capacitance by RC at every pin) run over every cell and corner in `make libs`, which stages the libraries, refuses to install any while a check misses, and commits each report with the sha256 of the library it judged. CI runs them on the fixed sample and `scaledlib check reports` holds every committed report to the committed library. The test suite is one binary, and the crates off the simulation and parse paths are built unoptimised.
      - `.ci/run` on a clean clone under `taskset -c 0,1`, with each step's time in the README; tests/suite/reports.rs (a stale, garbled, failing or missing report, a cell left out); `make libs` (run make-libs)
    * - 22
      - The merged set cannot be made or checked: one suffix names both aged einvn_1 of the tt set alike, dont_use is in no source library, and the ageing stands only in a header comment, which a merge drops.
