@@ -85,16 +85,16 @@ signoff simulates the delay and slew tables at grid points and between them, com
 |---|---|---|
 | fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
-| disable | the disable delay of each edge at the smallest slew, against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform | 5% or 2 ps |
+| disable | the disable delay of each edge at the smallest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at that slew (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
-| capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit | 10% |
+| capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit; and each pin's `capacitance` must be the mean of its rise and fall within the rounding of 10 significant digits | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
 | aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
 | aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
 | ageing-direction | on einvn_1 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point | every point |
 | three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
 | path, aged | the timed path at each aged corner, simulated on the aged subcircuits | 10% |
-| reports | every library in lib/ has its capacitance report, and its three-state and disable reports where it holds a three-state cell; each names the library's present sha256, says pass and names every cell of its kind | every report |
+| reports | every library in lib/ has its capacitance report, and its three-state and disable reports where it holds a three-state cell; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass | every report |
 | pending | signoff/pending holds no accuracy check | none |
 
 The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/suite/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
@@ -193,7 +193,7 @@ An earlier convention took the on-resistance as the slope 1% of VDD from the rai
 | einvn_1 | tt_025C_1v80_nbti10y_sp50 | 3092 | 9514 | 61846 | 190273 | 4.52% of VDD |
 | einvn_1 | ss_100C_1v60_nbti10y_sp50 | 5100 | 13261 | 101994 | 265215 | 4.49% of VDD |
 
-A second simulation checks each cell and corner at the smallest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. It agrees with the disable runs within 0.05% at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass.
+A second simulation checks each cell and corner at the smallest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. The library's disable delay at that slew, read from its cell_rise and cell_fall and required to be flat in load, is compared with it too, so a table that does not carry the runs' value fails. It agrees with the disable runs within 0.05% at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass.
 
 ## Ageing model
 
