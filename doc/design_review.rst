@@ -243,5 +243,5 @@ When every cell was to be aged and the merged sets, edits and gate study were pl
    * - 25
      - A planned extracted view misses at ff as well as ss, because the plain ff tables already sit above the kit's.
      - low
-     - The plan states that only tt_025C_1v80 could hold in an extracted view, and the ff ratio is measured before the view is built.
+     - The architecture states that only tt_025C_1v80 could hold in an extracted view, and the ff ratio is measured before the view is built.
      - none yet; no extracted view is planned in this release

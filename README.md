@@ -364,17 +364,22 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 ### Sign-off and CI
 
-signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. `.ci/run` on a clean clone with an empty HOME, held to two cores with taskset, took 3131 s for `make check` at the commit that repaired the disable convention, against the bound of 60 minutes on 2 cores.
+signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
 
-| step | wall (s) | user CPU (s) |
-|---|---|---|
-| cargo test | 477 | 639 |
-| round trip of the kit corners | 21 | 18 |
-| main job on nor3_1 | 168 | 296 |
-| CI sample (einvn_1 at both ss corners, ebufn_8 at tt) | 819 | 1534 |
-| aged subcircuits | 0 | 0 |
-| own checks, `make lib-checks` and Yosys mapping included | 878 | 1397 |
-| signoff on both configurations, with the four fault copies | 766 | 953 |
+CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit {{C2}}, while other work used the remaining six cores) and once on all eight cores (commit {{C8}}).
+
+| step | 2 cores, wall (s) | 2 cores, user CPU (s) | 8 cores, wall (s) | 8 cores, user CPU (s) |
+|---|---|---|---|---|
+| cargo test (build and one test binary) | {{T2}} | {{T2U}} | {{T8}} | {{T8U}} |
+| round trip of the kit corners | {{R2}} | {{R2U}} | {{R8}} | {{R8U}} |
+| `make main` (nor3_1 at tt_025C_1v80) | {{M2}} | {{M2U}} | {{M8}} | {{M8U}} |
+| CI sample from nothing | {{S2}} | {{S2U}} | {{S8}} | {{S8U}} |
+| aged subcircuits | {{N2}} | {{N2U}} | {{N8}} | {{N8U}} |
+| own checks (re-simulations of the sample, paths, mapping, reports) | {{O2}} | {{O2U}} | {{O8}} | {{O8U}} |
+| signoff on both configurations, with the four fault copies | {{G2}} | {{G2U}} | {{G8}} | {{G8U}} |
+| `make check` | {{K2}} | | {{K8}} | |
+
+Before the own re-simulations of lib/ moved into `make libs`, the same command took 3131 s on two cores, 878 s of it in the own checks. A fault copy lies at another path, so cargo rebuilds the crate there whole (67 s for the swap fault's copy on two cores).
 
 ### Aged corners
 
