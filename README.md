@@ -10,10 +10,10 @@ Commands run from the repository root, where the defaults of the Makefile and of
 
 | command | what it does | wall time, 2 cores | wall time, 8 cores |
 |---|---|---|---|
-| `make main` | builds the program and runs the main job on one cell at one corner (nor3_1 at tt_025C_1v80, tests/cases/run/nor3_1.toml) into build/main/lib/ | {{MAIN2}} | {{MAIN8}} |
-| `bash .ci/run` | installs make and rsync where missing, checks that every tool and the kit are there, and runs `make check`, the test command | {{CI2}} | {{CI8}} |
+| `make main` | builds the program and runs the main job on one cell at one corner (nor3_1 at tt_025C_1v80, tests/cases/run/nor3_1.toml) into build/main/lib/ | 242 s (85 s of it the build) | 95 s (33 s of it the build) |
+| `bash .ci/run` | installs make and rsync where missing, checks that every tool and the kit are there, and runs `make check`, the test command | 2357 s (39 min) | 1390 s (23 min) |
 
-The times are from a clean clone with an empty HOME, the two-core figures under `taskset -c 0,1` ({{SETUPRUN}}). The first build of the program takes about {{BUILD2}} of them on two cores.
+The times are from a clean clone with an empty HOME, the two-core figures under `taskset -c 0,1`. `make main` was timed at commit 12aa5eb, `.ci/run` at the commits named under Sign-off and CI.
 
 ## Use
 
@@ -75,9 +75,9 @@ signoff/aged.toml simulates the aged libraries on the netlist writer's subcircui
 | dvt-sign | each source holds the PMOS gate below its net | aged reference, einvn_1 A to Z cell_rise | -28.5% |
 | exponent-half | the shift grows as t^(1/2) | aged reference, einvn_1 A to Z cell_rise | -4.18% |
 
-The figures of the faults come from `signoff run signoff/aged.toml` on this machine, whose fault item passed all three in 192 s. Each miss is against the 0.5% bound of the aged reference.
+The figures of the faults come from `signoff run signoff/aged.toml` in `.ci/run` on eight cores (commit cd737dc), whose fault item passed all three in 187 s. Each miss is against the 0.5% bound of the aged reference.
 
-signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` on this machine, on the committed libraries of the six cells, the fault item passed in 388 s, and the copy's three-state check found that table 85.11% (353.0 ps) below ngspice at 0.122 ns and 0.393 pF.
+signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` in the same run, on the committed libraries of the six cells, the fault item passed in 352 s, and the copy's three-state check found that table 85.11% (353.0 ps) below ngspice at 0.122 ns and 0.393 pF.
 
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound. The own re-simulations of the libraries (three-state, disable and capacitance) run over every cell and corner in `make libs`, which installs no library while one of them misses and commits each report in doc/results/ with the sha256 of the library it judged. `make check` runs them on the CI sample, and `scaledlib check reports` holds every committed report to the committed library. The timed paths and the Yosys mapping run on lib/ whole in `make check`.
 
@@ -366,18 +366,18 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
 
-CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit {{C2}}, while other work used the remaining six cores) and once on all eight cores (commit {{C8}}).
+CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit 2d4afa3) and once on all eight cores (commit cd737dc).
 
 | step | 2 cores, wall (s) | 2 cores, user CPU (s) | 8 cores, wall (s) | 8 cores, user CPU (s) |
 |---|---|---|---|---|
-| cargo test (build and one test binary) | {{T2}} | {{T2U}} | {{T8}} | {{T8U}} |
-| round trip of the kit corners | {{R2}} | {{R2U}} | {{R8}} | {{R8U}} |
-| `make main` (nor3_1 at tt_025C_1v80) | {{M2}} | {{M2U}} | {{M8}} | {{M8U}} |
-| CI sample from nothing | {{S2}} | {{S2U}} | {{S8}} | {{S8U}} |
-| aged subcircuits | {{N2}} | {{N2U}} | {{N8}} | {{N8U}} |
-| own checks (re-simulations of the sample, paths, mapping, reports) | {{O2}} | {{O2U}} | {{O8}} | {{O8U}} |
-| signoff on both configurations, with the four fault copies | {{G2}} | {{G2U}} | {{G8}} | {{G8U}} |
-| `make check` | {{K2}} | | {{K8}} | |
+| cargo test (build and one test binary) | 408 | 717 | 136 | 672 |
+| round trip of the kit corners | 20 | 18 | 19 | 17 |
+| `make main` (nor3_1 at tt_025C_1v80) | 172 | 298 | 61 | 252 |
+| CI sample from nothing | 852 | 1587 | 454 | 1503 |
+| aged subcircuits | 0 | 0 | 0 | 0 |
+| own checks (re-simulations of the sample, paths, mapping, reports) | 266 | 518 | 165 | 489 |
+| signoff on both configurations, with the four fault copies | 635 | 834 | 552 | 999 |
+| `make check` | 2357 | | 1390 | |
 
 Before the own re-simulations of lib/ moved into `make libs`, the same command took 3131 s on two cores, 878 s of it in the own checks. A fault copy lies at another path, so cargo rebuilds the crate there whole (67 s for the swap fault's copy on two cores).
 
@@ -409,15 +409,16 @@ doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of 
 | src/liberty/ | Liberty tree, nom parser, writer, units, tables |
 | src/cell/ | netlist reader, switch-level model, arcs, `when` and `sdf_cond` of a side state |
 | src/sim/ | deck filling, ngspice runner |
-| src/characterise/ | sweeps, grids, capacitance, library writing |
+| src/characterise/ | sweeps, grids, capacitance, library writing, and the corner flow of run, characterise, write and netlist (flow.rs) |
 | src/ageing.rs | stress probability, threshold shift, ageing table, aged subcircuit |
-| src/report.rs | the aged report and the median error per arc class |
+| src/report.rs | the aged report, the median error per arc class, the round trip and parse tables |
 | src/histogram.rs | histograms of signoff's reference table |
-| src/checks/ | the project's own checks, Yosys mapping among them |
+| src/output.rs | whole-or-nothing file writes and the writable-folder check |
+| src/checks/ | the project's own checks, each with its command-line options, Yosys mapping and the stamped reports among them |
 | templates/ | SPICE deck templates |
 | config/ | sky130hd.toml, ageing.toml |
 | lib/ | the written libraries, lib/sample/ for CI |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | sta/ | Tcl for OpenSTA |
-| tests/ | Rust tests; tests/cases/ for inputs written here (testbenches, cases, configurations, aged subcircuits), tests/faults/ for the planted faults |
+| tests/ | Rust tests in one binary, tests/suite/; tests/cases/ for inputs written here (testbenches, cases, configurations, aged subcircuits), tests/faults/ for the planted faults |
 | doc/ | design_review.rst, doc/results/ with the reports of `make libs` |
