@@ -16,9 +16,6 @@ pub const CELL_SET: [&str; 6] = [
 #[serde(deny_unknown_fields)]
 pub struct Config {
     pub cells: Vec<String>,
-    /// cells of the aged corners, when fewer than every cell
-    #[serde(default)]
-    pub aged_cells: Option<Vec<String>>,
     #[serde(default)]
     pub sample: Vec<SampleEntry>,
     #[serde(rename = "corner")]
@@ -117,20 +114,20 @@ impl Config {
         if config.cells.is_empty() {
             bail!("{}: no cells are configured", path.display());
         }
-        if let Some(aged) = &config.aged_cells {
-            if let Some(cell) = aged.iter().find(|cell| !config.cells.contains(cell)) {
-                bail!("{}: aged cell {cell} is not a configured cell", path.display());
-            }
-        }
         Ok(config)
     }
 
-    /// The cells characterised at a corner.
-    pub fn cells_at(&self, corner: &Corner) -> &[String] {
-        match (&self.aged_cells, corner.is_aged()) {
-            (Some(aged), true) => aged,
-            _ => &self.cells,
+    /// The requested cells, each of which must be configured, or every configured cell, at a
+    /// configured corner.
+    pub fn chosen_cells(&self, corner: &str, requested: &[String]) -> Result<Vec<String>> {
+        self.corner(corner)?;
+        if requested.is_empty() {
+            return Ok(self.cells.clone());
         }
+        if let Some(cell) = requested.iter().find(|cell| !self.cells.contains(cell)) {
+            bail!("{cell} is not a configured cell at {corner}");
+        }
+        Ok(requested.to_vec())
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {

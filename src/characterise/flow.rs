@@ -13,18 +13,6 @@ pub fn library_path(dir: &Path, corner: &str) -> PathBuf {
     dir.join(format!("scaledlib_hd__{corner}.lib"))
 }
 
-/// The requested cells, each of which must be configured at the corner, or every configured one.
-pub fn chosen_cells(config: &Config, corner: &str, requested: &[String]) -> Result<Vec<String>> {
-    let configured = config.cells_at(config.corner(corner)?);
-    if requested.is_empty() {
-        return Ok(configured.to_vec());
-    }
-    if let Some(cell) = requested.iter().find(|cell| !configured.contains(cell)) {
-        bail!("{cell} is not a configured cell at {corner}");
-    }
-    Ok(requested.to_vec())
-}
-
 /// Settings of a command that simulates.
 pub struct Settings<'a> {
     pub config_path: &'a Path,
@@ -142,7 +130,7 @@ pub fn run(settings: &Settings, lib: &Path, ageing: &AgeingInput) -> Result<()> 
     let jobs: Vec<Job> = config
         .corners
         .iter()
-        .map(|corner| Job { corner, cells: config.cells_at(corner).to_vec(), output: library_path(lib, &corner.name) })
+        .map(|corner| Job { corner, cells: config.cells.clone(), output: library_path(lib, &corner.name) })
         .collect();
     let corners: Vec<&Corner> = jobs.iter().map(|job| job.corner).collect();
     preflight(&corners, &Needs::everything(), Some(ageing), &simulation_outputs(lib, settings.build, &jobs))?;
@@ -168,7 +156,7 @@ pub fn run(settings: &Settings, lib: &Path, ageing: &AgeingInput) -> Result<()> 
 pub fn characterise(settings: &Settings, corner: &str, requested: &[String], ageing: &AgeingInput) -> Result<()> {
     let config = Config::load(settings.config_path)?;
     let lib = settings.build.join("lib");
-    let job = Job { corner: config.corner(corner)?, cells: chosen_cells(&config, corner, requested)?, output: library_path(&lib, corner) };
+    let job = Job { corner: config.corner(corner)?, cells: config.chosen_cells(corner, requested)?, output: library_path(&lib, corner) };
     let outputs = simulation_outputs(&lib, settings.build, std::slice::from_ref(&job));
     preflight(&[job.corner], &Needs::everything(), Some(ageing), &outputs)?;
 
@@ -190,7 +178,7 @@ pub fn characterise(settings: &Settings, corner: &str, requested: &[String], age
 pub fn write(config_path: &Path, build: &Path, corner: &str, requested: &[String], output: Option<PathBuf>) -> Result<()> {
     let config = Config::load(config_path)?;
     let output = output.unwrap_or_else(|| library_path(&build.join("lib"), corner));
-    let job = Job { corner: config.corner(corner)?, cells: chosen_cells(&config, corner, requested)?, output };
+    let job = Job { corner: config.corner(corner)?, cells: config.chosen_cells(corner, requested)?, output };
     let needs = Needs { kit_liberty: true, ..Needs::default() };
     preflight(&[job.corner], &needs, None, &[folder_of(&job.output), build.join("report")])?;
 
@@ -204,7 +192,7 @@ pub fn write(config_path: &Path, build: &Path, corner: &str, requested: &[String
 /// prints the shift of every PMOS.
 pub fn netlist(config_path: &Path, build: &Path, corner: &str, requested: &[String], ageing: &AgeingInput) -> Result<()> {
     let config = Config::load(config_path)?;
-    let cells = chosen_cells(&config, corner, requested)?;
+    let cells = config.chosen_cells(corner, requested)?;
     let corner = config.corner(corner)?;
     if !corner.is_aged() {
         bail!("corner {} is not aged, and its decks include the kit's subcircuits", corner.name);

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::scan;
-use super::{Setup, configured_cells};
+use super::Setup;
 use crate::characterise::{self, CellResult};
 use crate::characterise::library;
 use crate::characterise::sweep::SweepResult;
@@ -1238,7 +1238,7 @@ pub struct NetlistArgs {
 pub fn run_netlists(args: NetlistArgs) -> Result<()> {
     let config = args.setup.load()?;
     let first = args.corners.first().context("no corner is given")?;
-    let cells = configured_cells(&config, first, &args.cells)?;
+    let cells = config.chosen_cells(first, &args.cells)?;
     for corner in &args.corners {
         if !config.corner(corner)?.is_aged() {
             bail!("corner {corner} is not aged");

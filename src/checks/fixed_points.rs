@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use super::scan::{self, Level};
-use super::{Setup, configured_cells};
+use super::Setup;
 use crate::characterise::disable::DisableResult;
 use crate::cell::{parse_condition, parse_sdf_cond};
 use crate::characterise::sweep::{SweepResult, state_label};
@@ -532,7 +532,7 @@ pub struct Args {
 
 pub fn run(args: Args) -> Result<()> {
     let config = args.setup.load()?;
-    let cells = configured_cells(&config, &args.corner, &args.cells)?;
+    let cells = config.chosen_cells(&args.corner, &args.cells)?;
     let corner = config.corner(&args.corner)?;
     let reports = check_fixed_points(corner, &args.lib, &args.setup.build, &cells)?;
     let mut failed = Vec::new();

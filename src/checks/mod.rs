@@ -13,7 +13,7 @@ pub mod threestate;
 
 use std::path::{Path, PathBuf};
 
-use anyhow::{Result, bail};
+use anyhow::Result;
 
 use crate::config::{Config, Corner};
 
@@ -35,20 +35,6 @@ impl Setup {
     pub fn load(&self) -> Result<Config> {
         Config::load(&self.config)
     }
-}
-
-/// The given cells, each configured at the corner, or every configured cell there.
-pub fn configured_cells(config: &Config, corner: &str, given: &[String]) -> Result<Vec<String>> {
-    let configured = config.cells_at(config.corner(corner)?);
-    if given.is_empty() {
-        return Ok(configured.to_vec());
-    }
-    for cell in given {
-        if !configured.contains(cell) {
-            bail!("{cell} is not a configured cell at {corner}");
-        }
-    }
-    Ok(given.to_vec())
 }
 
 /// The subcircuit a check simulates for a cell at an aged corner: the one in `netlists` when

@@ -58,7 +58,11 @@ fn aged_names_follow_their_ageing() {
 fn project_corners_are_stressed_at_100c_and_1v80() {
     let config = Config::load(Path::new("config/sky130hd.toml")).unwrap();
     let aged: Vec<_> = config.corners.iter().filter(|corner| corner.is_aged()).collect();
-    assert_eq!(aged.len(), 2);
+    let names: Vec<&str> = aged.iter().map(|corner| corner.name.as_str()).collect();
+    assert_eq!(
+        names,
+        ["tt_025C_1v80_nbti10y_sp50", "tt_025C_1v80_nbti3y_sp50", "ss_100C_1v60_nbti10y_sp50", "ss_100C_1v60_nbti10y_dc"]
+    );
     for corner in aged {
         let ageing = corner.ageing.as_ref().unwrap();
         assert_eq!((ageing.stress_temp, ageing.stress_vdd), (100.0, 1.8), "{}", corner.name);
@@ -184,7 +188,7 @@ fn report_compares_external_loads() {
 }
 
 #[test]
-fn aged_cells_restrict_the_aged_corners_only() {
+fn every_cell_is_aged_and_an_aged_cells_list_is_refused() {
     let dir = run_dir("aged_corners", "aged_cells");
     std::fs::create_dir_all(&dir).unwrap();
     let path = dir.join("config.toml");
@@ -193,15 +197,14 @@ fn aged_cells_restrict_the_aged_corners_only() {
         ageing = { years = 10, signal_probability = 0.5 }\n";
     let cells = "cells = [\"sky130_fd_sc_hd__einvn_1\", \"sky130_fd_sc_hd__ebufn_8\"]\n";
 
-    std::fs::write(&path, format!("{cells}aged_cells = [\"sky130_fd_sc_hd__einvn_1\"]\n{corners}")).unwrap();
-    let config = Config::load(&path).unwrap();
-    assert_eq!(config.cells_at(&ss()).len(), 2);
-    assert_eq!(config.cells_at(&ss_aged()), ["sky130_fd_sc_hd__einvn_1"]);
-
     std::fs::write(&path, format!("{cells}{corners}")).unwrap();
-    assert_eq!(Config::load(&path).unwrap().cells_at(&ss_aged()).len(), 2);
-
-    std::fs::write(&path, format!("{cells}aged_cells = [\"sky130_fd_sc_hd__nor3_1\"]\n{corners}")).unwrap();
-    let error = format!("{:#}", Config::load(&path).unwrap_err());
+    let config = Config::load(&path).unwrap();
+    assert_eq!(config.chosen_cells("ss_100C_1v60_nbti10y_sp50", &[]).unwrap().len(), 2);
+    let error = format!("{:#}", config.chosen_cells("ss_100C_1v60_nbti10y_sp50", &["sky130_fd_sc_hd__nor3_1".to_string()]).unwrap_err());
     assert!(error.contains("nor3_1 is not a configured cell"), "{error}");
+    assert!(config.chosen_cells("ss_100C_1v60_nbti3y_sp50", &[]).is_err());
+
+    std::fs::write(&path, format!("{cells}aged_cells = [\"sky130_fd_sc_hd__einvn_1\"]\n{corners}")).unwrap();
+    let error = format!("{:#}", Config::load(&path).unwrap_err());
+    assert!(error.contains("aged_cells"), "{error}");
 }
