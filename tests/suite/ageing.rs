@@ -149,6 +149,56 @@ fn nor3_1_stress_with_unequal_signals() {
     assert_close(alphas["X4"], (1.0 - a) * (1.0 - b) * (1.0 - c), 1e-12, "X4");
 }
 
+// the three-state buffers and the mux, by hand from their kit netlists
+
+fn assert_alphas(cell: &str, alphas: &BTreeMap<String, f64>, hand: &[(&[&str], f64)]) {
+    let count: usize = hand.iter().map(|(devices, _)| devices.len()).sum();
+    assert_eq!(alphas.len(), count, "{cell}: {alphas:?}");
+    for (devices, alpha) in hand {
+        for device in *devices {
+            assert_close(alphas[*device], *alpha, 1e-12, &format!("{cell} {device}"));
+        }
+    }
+}
+
+#[test]
+fn einvp_2_stress_at_half_and_with_unequal_signals() {
+    for (a_high, te_high, bus) in [(0.5, 0.5, 0.5), (0.8, 0.3, 0.9), (0.3, 0.8, 0.1)] {
+        let alphas = alphas("einvp_2", &[("A", a_high), ("TE", te_high)], bus);
+        // a_27_47# is TE inverted, and a disabled output joins a_215_309# to the bus through X2 and X6
+        let pull_up = (1.0 - a_high) * te_high + (1.0 - a_high) * (1.0 - te_high) * bus;
+        assert_alphas("einvp_2", &alphas, &[(&["X0", "X5"], te_high), (&["X7"], 1.0 - te_high), (&["X2", "X6"], pull_up)]);
+    }
+    assert_close(alphas("einvp_2", &[], 0.5)["X2"], 0.375, 1e-12, "einvp_2 X2 at half");
+}
+
+#[test]
+fn ebufn_stress_at_half_and_with_unequal_signals() {
+    let te_b_devices: &[&str] = &["X1", "X4", "X5", "X12", "X15", "X18", "X27", "X31", "X34"];
+    let output_devices: &[&str] = &["X0", "X6", "X7", "X22", "X25", "X32", "X35", "X37"];
+    for (a_high, te_b_high, bus) in [(0.5, 0.5, 0.5), (0.8, 0.3, 0.9), (0.3, 0.8, 0.1)] {
+        // the inner node is A inverted; its PMOS meets VPWR when enabled and the bus when not
+        let pull_up = a_high * (1.0 - te_b_high) + a_high * te_b_high * bus;
+        let one = alphas("ebufn_1", &[("A", a_high), ("TE_B", te_b_high)], bus);
+        assert_alphas("ebufn_1", &one, &[(&["X3", "X6"], 1.0 - te_b_high), (&["X5"], 1.0 - a_high), (&["X4"], pull_up)]);
+        let eight = alphas("ebufn_8", &[("A", a_high), ("TE_B", te_b_high)], bus);
+        assert_alphas("ebufn_8", &eight, &[(te_b_devices, 1.0 - te_b_high), (&["X17", "X20"], 1.0 - a_high), (output_devices, pull_up)]);
+    }
+    assert_close(alphas("ebufn_8", &[], 0.5)["X37"], 0.375, 1e-12, "ebufn_8 X37 at half");
+}
+
+#[test]
+fn mux2i_1_stress_at_half_and_with_unequal_signals() {
+    for (s_high, a0_high, a1_high) in [(0.5, 0.5, 0.5), (0.8, 0.3, 0.6), (0.2, 0.7, 0.1)] {
+        let alphas = alphas("mux2i_1", &[("S", s_high), ("A0", a0_high), ("A1", a1_high)], 0.5);
+        // the pass PMOS of the unselected input still sees Y through its series node
+        let x2 = (1.0 - s_high) * (1.0 - a0_high) + s_high * (1.0 - a0_high) * (1.0 - a1_high);
+        let x7 = s_high * (1.0 - a1_high) + (1.0 - s_high) * (1.0 - a1_high) * (1.0 - a0_high);
+        assert_alphas("mux2i_1", &alphas, &[(&["X0", "X1"], 1.0 - s_high), (&["X4"], s_high), (&["X2"], x2), (&["X7"], x7)]);
+    }
+    assert_close(alphas("mux2i_1", &[], 0.5)["X7"], 0.375, 1e-12, "mux2i_1 X7 at half");
+}
+
 #[test]
 fn stress_is_in_device_order() {
     let names: Vec<String> = stress_probabilities(&model("nor3_1"), &BTreeMap::new(), 0.5)
