@@ -168,6 +168,7 @@ fn missing_ngspice_or_stress_row_stops_the_run_before_any_folder_is_made() {
     let stderr = text(&output.stderr);
     assert!(!output.status.success());
     assert!(stderr.contains(path(&table)) && stderr.contains("100 C, 1.8 V has no row"), "{stderr}");
+    assert!(stderr.contains(&format!("aged corner {AGED_TT}")), "{stderr}");
     assert!(!build.exists() && !lib.exists());
 }
 
@@ -392,4 +393,184 @@ fn help_describes_every_option_and_offers_none_that_does_nothing() {
 fn undescribed_finds_a_bare_option() {
     let help = "Options:\n      --corner <CORNER>  corner of the configuration\n      --config <CONFIG>\n  -h, --help  Print help\n";
     assert_eq!(undescribed(help), ["--config <CONFIG>"]);
+}
+
+// aged corners: stress rows, signal probability and the kit's devices
+
+const EINVN: &str = "sky130_fd_sc_hd__einvn_1";
+const EBUFN: &str = "sky130_fd_sc_hd__ebufn_1";
+
+fn aged_command(command: &str, config: &Path, corner: &str, build: &Path, lib: &Path, extra: &[&str], kit: Option<&Path>) -> Output {
+    let mut args = match command {
+        "run" => vec!["run", path(config), "--lib", path(lib), "--jobs", "1"],
+        "characterise" => vec!["characterise", "--corner", corner, "--config", path(config), "--jobs", "1"],
+        _ => vec![command, "--corner", corner, "--config", path(config)],
+    };
+    args.extend_from_slice(&["--build", path(build)]);
+    args.extend_from_slice(extra);
+    scaledlib(&args, kit)
+}
+
+#[test]
+fn stress_condition_without_a_row_stops_characterise_and_netlist_before_any_folder() {
+    let dir = scratch("stress-row");
+    let config = root("tests/cases/run/nor3_1_aged.toml");
+    let table = root("tests/cases/run/ageing_without_stress_row.toml");
+    let build = dir.join("build");
+    let lib = dir.join("lib");
+    for command in ["characterise", "netlist"] {
+        let output = aged_command(command, &config, AGED_TT, &build, &lib, &["--ageing", path(&table)], None);
+        let stderr = text(&output.stderr);
+        assert!(!output.status.success(), "{command}: {stderr}");
+        assert!(stderr.contains(&format!("aged corner {AGED_TT} in {}", path(&table))), "{command}: {stderr}");
+        assert!(stderr.contains("stress condition 100 C, 1.8 V has no row"), "{command}: {stderr}");
+        assert!(!build.exists() && !lib.exists(), "{command} made a folder");
+    }
+}
+
+#[test]
+fn signal_probability_just_outside_0_to_1_is_refused_with_nothing_written() {
+    for (file, corner, value) in [
+        ("signal_probability_above_one.toml", "tt_025C_1v80_nbti10y_sp101", "1.01"),
+        ("signal_probability_below_zero.toml", "tt_025C_1v80_nbti10y_sp-1", "-0.01"),
+    ] {
+        let dir = scratch(&format!("signal-probability-{value}"));
+        let config = root(&format!("tests/cases/run/{file}"));
+        let build = dir.join("build");
+        let lib = dir.join("lib");
+        for command in ["run", "characterise", "netlist"] {
+            let output = aged_command(command, &config, corner, &build, &lib, &[], None);
+            let stderr = text(&output.stderr);
+            assert!(!output.status.success(), "{command} {value}: {stderr}");
+            assert!(stderr.contains(&format!("corner {corner}: signal probability {value} is outside 0 to 1")), "{command}: {stderr}");
+            assert!(!build.exists() && !lib.exists(), "{command} {value} made a folder");
+        }
+    }
+}
+
+#[test]
+fn signal_probability_0_and_1_stress_each_pmos_by_its_gate_level() {
+    let dir = scratch("signal-probability-ends");
+    let config = root("tests/cases/run/signal_probability_ends.toml");
+    let build = dir.join("build");
+
+    // by hand: stressed at 100 C and 1.80 V, dVt_ref is 50 mV, so ten years at alpha 1 is 50.00 mV.
+    // every input at 0 stresses each PMOS gated by an input, every input at 1 (and the bus of the
+    // disabled ebufn_1 at 1) only ebufn_1's X4, gated by the inverse of A
+    let pmos = [(EINVN, "X0", "A"), (EINVN, "X1", "TE_B"), (EINVN, "X3", "TE_B"), (EBUFN, "X3", "TE_B"), (EBUFN, "X4", "a_27_47#"), (EBUFN, "X5", "A"), (EBUFN, "X6", "TE_B")];
+    let by_inverse = |cell: &str, device: &str| cell == EBUFN && device == "X4";
+    for (suffix, stressed) in [
+        ("sp0", &(|cell: &str, device: &str| !by_inverse(cell, device)) as &dyn Fn(&str, &str) -> bool),
+        ("sp100", &by_inverse),
+        ("dc", &|_: &str, _: &str| true),
+    ] {
+        let corner = format!("{TT}_nbti10y_{suffix}");
+        let output = aged_command("netlist", &config, &corner, &build, &dir.join("lib"), &[], None);
+        assert!(output.status.success(), "{corner}: {}", text(&output.stderr));
+        let rows: Vec<String> = text(&output.stdout).lines().filter(|line| line.starts_with("| sky130")).map(str::to_string).collect();
+        let expected: Vec<String> = pmos
+            .iter()
+            .map(|(cell, device, gate)| {
+                let (alpha, shift) = if stressed(cell, device) { (1, "50.00") } else { (0, "0.00") };
+                format!("| {cell} | {device} | {gate} | {alpha} | {shift} |")
+            })
+            .collect();
+        assert_eq!(rows, expected, "{corner}");
+    }
+
+    // einvn_1 at signal probability 0 carries the dc shifts, and at 1 none
+    let einvn = |suffix: &str| build.join("netlist").join(format!("{TT}_nbti10y_{suffix}")).join(format!("{EINVN}.sp"));
+    assert_eq!(source_volts(&einvn("sp0")), [0.05; 3]);
+    assert_eq!(source_volts(&einvn("dc")), [0.05; 3]);
+    assert_eq!(source_volts(&einvn("sp100")), [0.0; 3]);
+    let written = std::fs::read_to_string(einvn("sp0")).unwrap();
+    assert!(written.contains("* X0 pfet gate A: 50.00 mV\nVnbti0 A_nbti0 A DC 0.050000\n"), "{written}");
+}
+
+/// A kit folder named nokit whose cell netlist is the real one with `added` as the first device
+/// line of einvn_1, and every other file linked from the real kit. Returns the kit, its cell
+/// netlist and the number of the added line.
+fn kit_with_added_device(dir: &Path, added: &str) -> (PathBuf, PathBuf, usize) {
+    let real = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the PDK install"));
+    let kit = dir.join("nokit");
+    let cells = kit.join("sky130A/libs.ref/sky130_fd_sc_hd");
+    std::fs::create_dir_all(cells.join("spice")).unwrap();
+    std::os::unix::fs::symlink(real.join("sky130A/libs.tech"), kit.join("sky130A/libs.tech")).unwrap();
+    for entry in std::fs::read_dir(real.join("sky130A/libs.ref/sky130_fd_sc_hd")).unwrap() {
+        let entry = entry.unwrap();
+        if entry.file_name() != "spice" {
+            std::os::unix::fs::symlink(entry.path(), cells.join(entry.file_name())).unwrap();
+        }
+    }
+
+    let spice = cells.join("spice/sky130_fd_sc_hd.spice");
+    let text = std::fs::read_to_string(real.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")).unwrap();
+    let header = format!(".subckt {EINVN} A TE_B VGND VNB VPB VPWR Z\n");
+    let start = text.find(&header).expect("einvn_1 is in the kit's cell netlist");
+    let line = text[..start].lines().count() + 2;
+    std::fs::write(&spice, text.replacen(&header, &format!("{header}{added}\n"), 1)).unwrap();
+    (kit, spice, line)
+}
+
+const UNKNOWN_DEVICES: [(&str, &str, &str); 4] = [
+    ("R0 Z VGND 1k", "R0", "element R0 is not a MOSFET"),
+    ("D0 VGND Z sky130_fd_pr__diode_pw2nd_05v5 area=0.4", "D0", "element D0 is not a MOSFET"),
+    ("XD0 VNB Z sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.347e+11", "XD0", "model sky130_fd_pr__diode_pw2nd_05v5 of XD0 is not one of"),
+    ("X9 Z A VGND VNB nokit_nfet w=650000u l=150000u", "X9", "model nokit_nfet of X9 is not one of"),
+];
+
+#[test]
+fn unknown_device_in_an_aged_cell_stops_netlist_with_nothing_written() {
+    let config = root("tests/cases/run/einvn_1_aged.toml");
+    for (k, (added, device, reason)) in UNKNOWN_DEVICES.into_iter().enumerate() {
+        let dir = scratch(&format!("unknown-device-netlist-{k}"));
+        let (kit, _, line) = kit_with_added_device(&dir, added);
+        let build = dir.join("build");
+        let output = aged_command("netlist", &config, AGED_TT, &build, &dir.join("lib"), &[], Some(&kit));
+        let stderr = text(&output.stderr);
+        assert!(!output.status.success(), "{added}: {stderr}");
+        assert!(stderr.contains(&format!("subcircuit {EINVN}")), "{added}: {stderr}");
+        assert!(stderr.contains(&format!("line {line}: {reason}")) && stderr.contains(device), "{added}: {stderr}");
+        assert!(!build.join("netlist").join(AGED_TT).join(format!("{EINVN}.sp")).exists(), "{added}: an aged subcircuit was written");
+    }
+}
+
+#[test]
+fn unknown_device_in_an_aged_cell_stops_the_run_before_any_simulation() {
+    let dir = scratch("unknown-device-run");
+    let (kit, _, _) = kit_with_added_device(&dir, UNKNOWN_DEVICES[3].0);
+    let lib = seeded_lib(&dir);
+    std::fs::write(lib.join(format!("scaledlib_hd__{AGED_TT}.lib")), "/* committed aged library */\n").unwrap();
+    let before = contents(&lib);
+    let build = dir.join("build");
+    let output = run_nor3("tests/cases/run/einvn_1_aged.toml", &build, &lib, "1", Some(&kit));
+    let stderr = text(&output.stderr);
+    assert!(!output.status.success(), "{stderr}");
+
+    // both corners read the same subcircuit, and each names the cell and the device
+    let summary = stderr.split("no library was written").nth(1).unwrap_or_else(|| panic!("no summary:\n{stderr}"));
+    for corner in [TT, AGED_TT] {
+        let line = summary.lines().find(|line| line.contains(&format!("corner {corner} "))).unwrap_or_else(|| panic!("{corner}:\n{summary}"));
+        assert!(line.contains(&format!("subcircuit {EINVN}")) && line.contains(UNKNOWN_DEVICES[3].2), "{line}");
+        assert!(!build.join("runs").join(corner).join(EINVN).exists(), "{corner} was simulated");
+        assert!(!build.join("results").join(corner).join(format!("{EINVN}.json")).exists());
+    }
+    assert!(!build.join("netlist").join(AGED_TT).join(format!("{EINVN}.sp")).exists());
+    assert_eq!(contents(&lib), before);
+}
+
+#[test]
+#[ignore = "miss: run and netlist read the kit's subcircuit from its text, so the error of an unknown device names the cell and the line but not the kit's cell netlist"]
+fn unknown_device_error_names_the_kit_netlist() {
+    let dir = scratch("unknown-device-file");
+    let (kit, spice, line) = kit_with_added_device(&dir, UNKNOWN_DEVICES[0].0);
+    let config = root("tests/cases/run/einvn_1_aged.toml");
+    let build = dir.join("build");
+    let netlist = aged_command("netlist", &config, AGED_TT, &build, &dir.join("lib"), &[], Some(&kit));
+    let run = aged_command("run", &config, AGED_TT, &build, &dir.join("lib"), &[], Some(&kit));
+    for output in [netlist, run] {
+        let stderr = text(&output.stderr);
+        assert!(!output.status.success(), "{stderr}");
+        assert!(stderr.contains(path(&spice)) && stderr.contains(&format!("line {line}:")), "{stderr}");
+    }
 }
