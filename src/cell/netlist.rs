@@ -108,7 +108,7 @@ pub fn read_subckt(spice_text: &str, cell: &str) -> Result<Subckt> {
                     body_line.text
                 );
             }
-            let device = read_device(body_line)?;
+            let device = read_device(body_line).with_context(|| format!("subcircuit {cell}"))?;
             if devices.iter().any(|other| other.name == device.name) {
                 bail!(
                     "line {}: device {} of {cell} is defined a second time",

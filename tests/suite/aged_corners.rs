@@ -55,6 +55,17 @@ fn aged_names_follow_their_ageing() {
 }
 
 #[test]
+fn signal_probability_from_0_to_1() {
+    let ageing = |probability: &str| format!("ageing = {{ years = 10, signal_probability = {probability} }}\n");
+    assert!(config("ss_100C_1v60_nbti10y_sp0", &ageing("0.0")).is_ok());
+    assert!(config("ss_100C_1v60_nbti10y_sp100", &ageing("1.0")).is_ok());
+    for (name, probability) in [("ss_100C_1v60_nbti10y_sp101", "1.01"), ("ss_100C_1v60_nbti10y_sp-1", "-0.01")] {
+        let error = format!("{:#}", config(name, &ageing(probability)).unwrap_err());
+        assert!(error.contains(&format!("corner {name}: signal probability {probability} is outside 0 to 1")), "{error}");
+    }
+}
+
+#[test]
 fn project_corners_are_stressed_at_100c_and_1v80() {
     let config = Config::load(Path::new("config/sky130hd.toml")).unwrap();
     let aged: Vec<_> = config.corners.iter().filter(|corner| corner.is_aged()).collect();
