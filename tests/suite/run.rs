@@ -536,7 +536,7 @@ fn unknown_device_in_an_aged_cell_stops_netlist_with_nothing_written() {
 }
 
 #[test]
-fn unknown_device_in_an_aged_cell_stops_the_run_before_any_simulation() {
+fn unknown_device_in_an_aged_cell_stops_run_and_characterise_before_any_simulation() {
     let dir = scratch("unknown-device-run");
     let (kit, _, _) = kit_with_added_device(&dir, UNKNOWN_DEVICES[3].0);
     let lib = seeded_lib(&dir);
@@ -557,6 +557,16 @@ fn unknown_device_in_an_aged_cell_stops_the_run_before_any_simulation() {
     }
     assert!(!build.join("netlist").join(AGED_TT).join(format!("{EINVN}.sp")).exists());
     assert_eq!(contents(&lib), before);
+
+    // characterise at the aged corner alone
+    let build = dir.join("characterise");
+    let config = root("tests/cases/run/einvn_1_aged.toml");
+    let output = aged_command("characterise", &config, AGED_TT, &build, &lib, &[], Some(&kit));
+    let stderr = text(&output.stderr);
+    assert!(!output.status.success(), "{stderr}");
+    assert!(stderr.contains(&format!("subcircuit {EINVN}")) && stderr.contains(UNKNOWN_DEVICES[3].2), "{stderr}");
+    assert!(!build.join("runs").join(AGED_TT).join(EINVN).exists(), "{AGED_TT} was simulated");
+    assert!(!build.join("lib").join(format!("scaledlib_hd__{AGED_TT}.lib")).exists());
 }
 
 #[test]
