@@ -29,7 +29,7 @@ STAGE := $(BUILD)/stage
 OWN := three-state disable capacitance
 STAMPED := three_state disable_second capacitance
 # every report kind that make libs writes into doc/results/
-PRODUCED := $(STAMPED) fixed_points ageing kit_median
+PRODUCED := $(STAMPED) fixed_points ageing kit_median timed_path ageing_direction
 
 .PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
     aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
@@ -70,10 +70,11 @@ libs: build
 	test -n "$$corners"; \
 	$(MAKE) --no-print-directory -j$(JOBS) -O \
 	    $$(for corner in $$corners; do \
-	        echo own.capacitance.$$corner; \
+	        echo own.capacitance.$$corner own.path.$$corner; \
 	        if grep -q 'three_state :' $(STAGE)/lib/scaledlib_hd__$$corner.lib; then \
 	            echo own.three-state.$$corner own.disable.$$corner; \
 	        fi; \
+	        case $$corner in *_nbti*) echo own.direction.$$corner;; esac; \
 	    done) \
 	    OWN_LIB=$(STAGE)/lib OWN_REPORTS=$(STAGE)/results OWN_BUILD=$(BUILD); \
 	for corner in $$corners; do \
@@ -116,6 +117,17 @@ own.disable.%: build
 
 own.capacitance.%: build
 	$(BIN) check capacitance $(OWN_ARGS) --report $(OWN_REPORTS)/capacitance.$*.md
+
+# the timed path through one library, its figures kept beside the reports
+own.path.%: build
+	$(BIN) check path --corner $* --lib $(OWN_LIB)/scaledlib_hd__$*.lib --config $(CONFIG) --build $(OWN_BUILD) \
+	    > $(OWN_REPORTS)/timed_path.$*.md
+
+# rising delay of A to Z grows with ageing, and more than the falling one, on both inverting three-state cells
+DIRECTION_CELLS := $(EINVN) sky130_fd_sc_hd__einvp_2
+own.direction.%: build
+	$(BIN) check ageing-direction --corner $* $(addprefix --cell ,$(DIRECTION_CELLS)) --pin A --config $(CONFIG) \
+	    --build $(OWN_BUILD) --report $(OWN_REPORTS)/ageing_direction.$*.md
 
 # the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
 MAIN_BUILD := build/main

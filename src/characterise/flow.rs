@@ -205,7 +205,8 @@ pub fn netlist(config_path: &Path, build: &Path, corner: &str, requested: &[Stri
     let kit_text = std::fs::read_to_string(&spice).with_context(|| format!("cannot read {}", spice.display()))?;
     println!("| cell | device | gate | alpha | shift (mV) |\n|---|---|---|---|---|");
     for cell in &cells {
-        let model = crate::cell::CellModel::from_subckt(crate::cell::read_subckt(&kit_text, cell)?)?;
+        let subckt = crate::cell::read_subckt(&kit_text, cell).with_context(|| format!("in {}", spice.display()))?;
+        let model = crate::cell::CellModel::from_subckt(subckt)?;
         let (record, path) = crate::ageing::write_aged_netlist(&model, &kit_text, corner, ageing, &dir)?;
         for device in &record.devices {
             println!("| {cell} | {} | {} | {} | {:.2} |", device.device, device.gate, device.alpha, device.shift_mv);

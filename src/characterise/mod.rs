@@ -11,7 +11,7 @@ use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 use crate::ageing::{AgeingInput, AgeingRecord, write_aged_netlist};
-use crate::cell::{CellModel, read_subckt};
+use crate::cell::CellModel;
 use crate::config::{self, Corner};
 use crate::output::write_atomic;
 use capacitance::PinCapacitance;
@@ -73,7 +73,7 @@ pub fn characterise_corner(
     for cell in cells {
         let file = write_kit_subckt(cell, &netlists)?;
         let text = std::fs::read_to_string(&file)?;
-        let model = CellModel::from_subckt(read_subckt(&text, cell)?)?;
+        let model = CellModel::from_subckt(crate::cell::read_kit_subckt(cell)?)?;
         if corner.is_aged() {
             let (record, aged) = write_aged_netlist(&model, &text, corner, ageing, &aged_netlist_dir(build, &corner.name))?;
             records.push(Some(record));

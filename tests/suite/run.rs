@@ -570,7 +570,6 @@ fn unknown_device_in_an_aged_cell_stops_run_and_characterise_before_any_simulati
 }
 
 #[test]
-#[ignore = "miss: run and netlist read the kit's subcircuit from its text, so the error of an unknown device names the cell and the line but not the kit's cell netlist"]
 fn unknown_device_error_names_the_kit_netlist() {
     let dir = scratch("unknown-device-file");
     let (kit, spice, line) = kit_with_added_device(&dir, UNKNOWN_DEVICES[0].0);
