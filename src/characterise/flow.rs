@@ -2,7 +2,7 @@ use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 
 use super::library;
-use crate::ageing::AgeingInput;
+use crate::ageing::{AgeingInput, AgeingRecord};
 use crate::config::{self, Config, Corner};
 use crate::output::{ensure_writable, write_atomic};
 
@@ -306,7 +306,7 @@ fn compose(config_path: &Path, build: &Path, job: &Job) -> Result<CornerLibrary>
     let mut all_tables = Vec::new();
     let mut misses = Vec::new();
     let mut report = String::new();
-    let mut ageing_lines: Vec<String> = Vec::new();
+    let mut ageing: Option<(String, AgeingRecord)> = None;
     let mut runs: Vec<String> = Vec::new();
     for cell in &job.cells {
         let result = super::load(build, &corner.name, cell)?;
@@ -314,16 +314,14 @@ fn compose(config_path: &Path, build: &Path, job: &Job) -> Result<CornerLibrary>
             runs.push(result.run.clone());
         }
         match (&result.ageing, corner.is_aged()) {
-            (Some(record), true) => {
-                let line = record.corner_line();
-                if ageing_lines.first().is_some_and(|first| *first != line) {
-                    bail!("{cell} at {} was aged as {line}, and an earlier cell as {}", corner.name, ageing_lines[0]);
+            (Some(record), true) => match &ageing {
+                Some((first, expected)) => {
+                    if let Some(difference) = library::ageing_difference(expected, record) {
+                        bail!("{first} and {cell} at {} were aged differently: {difference}", corner.name);
+                    }
                 }
-                if ageing_lines.is_empty() {
-                    ageing_lines.push(line);
-                    ageing_lines.push(format!("ageing assumptions: {}", record.assumptions.trim()));
-                }
-            }
+                None => ageing = Some((cell.clone(), record.clone())),
+            },
             (None, false) => {}
             (None, true) => bail!("{cell} at aged corner {} has results without ageing", corner.name),
             (Some(_), false) => bail!("{cell} at fresh corner {} has aged results", corner.name),
@@ -368,8 +366,13 @@ fn compose(config_path: &Path, build: &Path, job: &Job) -> Result<CornerLibrary>
     }
 
     let name = format!("scaledlib_hd__{}", corner.name);
-    let group = library::library_group(&name, &kit, groups, &all_tables)?;
-    let ageing_text: String = ageing_lines.iter().map(|line| format!("   {line}\n")).collect();
+    let mut group = library::library_group(&name, &kit, groups, &all_tables)?;
+    let mut ageing_text = String::new();
+    if let Some((cell, record)) = &ageing {
+        let attributes = library::ageing_attributes(record).with_context(|| format!("{cell} at {}", corner.name))?;
+        library::declare_ageing(&mut group, &attributes)?;
+        ageing_text = format!("   {}\n   ageing assumptions: {}\n", record.corner_line(), record.assumptions.trim());
+    }
     let run_text = match runs.as_slice() {
         [one] => format!("run {one}"),
         _ => format!("runs {}", runs.join(", ")),

@@ -1,4 +1,4 @@
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -6,6 +6,7 @@ use super::CellResult;
 use super::disable::DisableResult;
 use super::grid::{self, FIXED_NS, FIXED_PCT};
 use super::sweep::{StateResult, SweepResult, state_label, three_state_index};
+use crate::ageing::AgeingRecord;
 use crate::cell::{sdf_cond_text, when_text};
 use crate::liberty::{Group, Item, Table, Value, format_number};
 
@@ -281,6 +282,11 @@ pub struct CellGroup {
 pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
     let mut cell = Group::new("cell", vec![quoted(&result.cell)]);
     cell.set_attr("area", number(area));
+    if let Some(record) = &result.ageing {
+        for (name, value) in ageing_attributes(record).with_context(|| format!("{} at {}", result.cell, result.corner))? {
+            cell.set_attr(name, value);
+        }
+    }
     for (name, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
         let mut pg = Group::new("pg_pin", vec![quoted(name)]);
         pg.set_attr("pg_type", quoted(kind));
@@ -371,6 +377,94 @@ pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
     }
     cell.push_group(output);
     Ok(CellGroup { group: cell, tables })
+}
+
+// ageing attributes
+
+/// Cell attributes that state the ageing of an aged cell, with their Liberty types. The signal
+/// probability is a string because a dc cell has none, and a merged library holds sp and dc cells
+/// under one define.
+pub const AGEING_ATTRIBUTES: [(&str, &str); 7] = [
+    ("nbti_years", "float"),
+    ("nbti_signal_probability", "string"),
+    ("nbti_stress_temperature", "float"),
+    ("nbti_stress_voltage", "float"),
+    ("nbti_dvt_ref_mv", "float"),
+    ("nbti_k", "float"),
+    ("nbti_k_override", "string"),
+];
+
+/// The ageing attributes of a cell from its ageing record, in the order of `AGEING_ATTRIBUTES`;
+/// nbti_k_override only when the run was given `--k`.
+pub fn ageing_attributes(record: &AgeingRecord) -> Result<Vec<(&'static str, Value)>> {
+    let figures = [
+        ("years", record.years),
+        ("stress temperature", record.stress_temp),
+        ("stress supply", record.stress_vdd),
+        ("dVt_ref", record.dvt_ref_mv),
+        ("K", record.k_volts),
+    ];
+    if let Some((what, figure)) = figures.iter().find(|(_, figure)| !figure.is_finite()) {
+        bail!("the {what} of the ageing record is {figure}, not a number");
+    }
+    let probability = match record.signal_probability {
+        Some(probability) if (0.0..=1.0).contains(&probability) => probability.to_string(),
+        Some(probability) => bail!("the signal probability of the ageing record is {probability}, outside 0 to 1"),
+        None => "dc".to_string(),
+    };
+
+    let mut attributes = vec![
+        ("nbti_years", number(record.years)),
+        ("nbti_signal_probability", quoted(&probability)),
+        ("nbti_stress_temperature", number(record.stress_temp)),
+        ("nbti_stress_voltage", number(record.stress_vdd)),
+        ("nbti_dvt_ref_mv", number(record.dvt_ref_mv)),
+        ("nbti_k", number(record.k_volts)),
+    ];
+    if let Some(spec) = &record.k_override {
+        if spec.contains(['"', '\\', '\n', '\r']) {
+            bail!("the --k override {spec:?} of the ageing record cannot be written as a Liberty string");
+        }
+        attributes.push(("nbti_k_override", quoted(spec)));
+    }
+    Ok(attributes)
+}
+
+/// The first corner-wide field in which two ageing records of one corner differ.
+pub fn ageing_difference(first: &AgeingRecord, other: &AgeingRecord) -> Option<String> {
+    let figures = [
+        ("nbti_years", first.years, other.years),
+        ("nbti_stress_temperature", first.stress_temp, other.stress_temp),
+        ("nbti_stress_voltage", first.stress_vdd, other.stress_vdd),
+        ("nbti_dvt_ref_mv", first.dvt_ref_mv, other.dvt_ref_mv),
+        ("nbti_k", first.k_volts, other.k_volts),
+    ];
+    if first.signal_probability != other.signal_probability {
+        let text = |record: &AgeingRecord| record.signal_probability.map_or("dc".to_string(), |probability| probability.to_string());
+        return Some(format!("nbti_signal_probability {} against {}", text(first), text(other)));
+    }
+    if let Some((name, left, right)) = figures.iter().find(|(_, left, right)| left != right) {
+        return Some(format!("{name} {left} against {right}"));
+    }
+    if first.k_override != other.k_override {
+        let text = |record: &AgeingRecord| record.k_override.clone().unwrap_or_else(|| "none".to_string());
+        return Some(format!("nbti_k_override {} against {}", text(first), text(other)));
+    }
+    (first.assumptions != other.assumptions).then(|| "ageing assumptions".to_string())
+}
+
+/// Declares the ageing attributes of an aged library at the top of its library group, where the
+/// kit keeps its own defines.
+pub fn declare_ageing(library: &mut Group, attributes: &[(&str, Value)]) -> Result<()> {
+    let mut defines = Vec::new();
+    for (name, _) in attributes {
+        let Some((_, kind)) = AGEING_ATTRIBUTES.iter().find(|(known, _)| known == name) else {
+            bail!("{name} is not an ageing attribute");
+        };
+        defines.push(Item::Define(vec![Value::bare(name), Value::bare("cell"), Value::bare(kind)]));
+    }
+    library.items.splice(0..0, defines);
+    Ok(())
 }
 
 /// Header attributes carried from the kit's Liberty of the same corner: conventions, units and conditions.
