@@ -323,7 +323,11 @@ fn compose(config_path: &Path, build: &Path, job: &Job) -> Result<CornerLibrary>
                 None => ageing = Some((cell.clone(), record.clone())),
             },
             (None, false) => {}
-            (None, true) => bail!("{cell} at aged corner {} has results without ageing", corner.name),
+            (None, true) => bail!(
+                "{cell} at aged corner {} has no ageing record in its results {}, so no library was written",
+                corner.name,
+                super::results_path(build, &corner.name, cell).display()
+            ),
             (Some(_), false) => bail!("{cell} at fresh corner {} has aged results", corner.name),
         }
         let area = crate::lef::kit_area(cell)?;

@@ -73,11 +73,11 @@ fn table(timing: &Group, name: &str) -> Table {
     Table::from_group(found[0]).unwrap()
 }
 
-#[test]
-fn written_cell_holds_each_edge_under_its_own_names() {
-    let result = CellResult {
-        cell: "hand_inv".into(),
-        corner: "tt_025C_1v80".into(),
+/// An inverter whose tables are planes, so that every fixed point meets its table exactly.
+pub(crate) fn hand_inverter(cell: &str, corner: &str) -> CellResult {
+    CellResult {
+        cell: cell.into(),
+        corner: corner.into(),
         generator: "hand-made".into(),
         ngspice: "hand-made".into(),
         run: "hand-made".into(),
@@ -96,7 +96,12 @@ fn written_cell_holds_each_edge_under_its_own_names() {
         }],
         disable: Vec::new(),
         ageing: None,
-    };
+    }
+}
+
+#[test]
+fn written_cell_holds_each_edge_under_its_own_names() {
+    let result = hand_inverter("hand_inv", "tt_025C_1v80");
     let written = cell_group(&result, 1.25).unwrap();
     let output = written.group.group("pin", "Y").unwrap();
     let timings: Vec<&Group> = output.groups("timing").collect();
