@@ -306,6 +306,22 @@ where k counts the PMOS devices from 0 in netlist order. The gate of the device 
     * X3 pfet gate TE_B: 44.54 mV
     Vnbti2 TE_B_nbti2 TE_B DC 0.044545
 
+### Ageing attributes
+
+An aged library states its ageing in its header comment and again as cell attributes, so that an edited library keeps it. The library group opens with a `define` for each attribute, in the form the kit uses for its own (`define(nbti_years,cell,float);`), and every cell carries the values of the ageing record in its results. The records of all cells of a library must agree. A cell whose results hold no ageing record, or a record that differs from another cell's, stops the write with no library written. A fresh library holds no define and no such attribute.
+
+| attribute | type | value |
+|---|---|---|
+| nbti_years | float | stress time in years |
+| nbti_signal_probability | string | the signal probability of the corner ("0.5"), or "dc" |
+| nbti_stress_temperature | float | stress temperature in °C |
+| nbti_stress_voltage | float | stress supply in V |
+| nbti_dvt_ref_mv | float | dVt_ref in mV |
+| nbti_k | float | K in V s^-1/6 |
+| nbti_k_override | string | the `--k` override as given ("100,1.80=60"), present only when one was given |
+
+The signal probability is a string because a dc corner has none, and a library that joins sp and dc cells needs one type for both. `scaledlib subset` keeps the defines and the attributes of every kept cell. tests/suite/ageing_attributes.rs reads aged libraries with these attributes in OpenSTA and Yosys and fails on any warning line.
+
 ## Results
 
 The libraries in lib/ were written by `make libs` (run make-libs). Their sweeps were simulated by a `make run` into build/ with 6 jobs on this 8-core machine, which wrote every library byte for byte as committed, and `make libs` then reused every sweep by deck hash, wrote the libraries again unchanged, ran the own re-simulations over every cell and corner and built the CI sample from nothing, whose libraries also came out unchanged. The three-state, disable and capacitance figures come from that run's reports in doc/results/ (three_state, disable_second and capacitance.CORNER.md), each of which names the sha256 of the library it judged, and the fixed points and class medians from its fixed_points and kit_median reports. The timed path and Yosys figures come from `make check`, the signoff figures from `signoff run signoff/fresh.toml`, both on the committed libraries.
