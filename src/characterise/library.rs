@@ -382,8 +382,8 @@ pub fn cell_group(result: &CellResult, area: f64) -> Result<CellGroup> {
 // ageing attributes
 
 /// Cell attributes that state the ageing of an aged cell, with their Liberty types. The signal
-/// probability is a string because a dc cell has none, and a merged library holds sp and dc cells
-/// under one define.
+/// probability is a string because a dc cell has none, and a library that joins sp and dc cells
+/// needs one type for both.
 pub const AGEING_ATTRIBUTES: [(&str, &str); 7] = [
     ("nbti_years", "float"),
     ("nbti_signal_probability", "string"),
