@@ -409,6 +409,15 @@ pub fn age_cell(
         .dvt_ref_mv(ageing.stress_temp, ageing.stress_vdd)
         .with_context(|| format!("aged corner {}", corner.name))?;
 
+    // an override of another stress row leaves this corner's dVt_ref as the table gives it
+    let applied_override = match k_override {
+        Some(spec) => {
+            let row = parse_override(spec)?;
+            same_condition(&row, ageing.stress_temp, ageing.stress_vdd).then(|| spec.to_string())
+        }
+        None => None,
+    };
+
     let alphas = match ageing.signal_probability {
         Some(probability) => {
             let signal = model
@@ -446,7 +455,7 @@ pub fn age_cell(
         stress_vdd: ageing.stress_vdd,
         dvt_ref_mv,
         k_volts: k_volts(dvt_ref_mv),
-        k_override: k_override.map(str::to_string),
+        k_override: applied_override,
         assumptions: table.assumptions.clone(),
         devices,
     };

@@ -110,8 +110,10 @@ fn k_override_reaches_shift_and_record() {
 
     // an override of another row leaves the corner's shift alone
     let other = AgeingInput::load(Path::new("config/ageing.toml"), Some("25,1.80=30")).unwrap();
-    let (record, _) = age_cell(&model, &text, &ss_aged(), &other.table, None).unwrap();
+    let (record, _) = age_cell(&model, &text, &ss_aged(), &other.table, other.k_override.as_deref()).unwrap();
     assert_eq!(record.dvt_ref_mv, 50.0);
+    assert_eq!(record.k_override, None);
+    assert!(record.corner_line().contains("(from the ageing table)"), "{}", record.corner_line());
 }
 
 #[test]
