@@ -2,7 +2,7 @@
 
 scaledlib reads, edits and writes Liberty, and characterises sky130_fd_sc_hd cells with ngspice, fresh and aged by NBTI. It is a Rust crate and command-line program built on nom, clap and rayon. Its products are Liberty libraries, one file per corner, that OpenSTA and Yosys read and that `signoff` simulates again.
 
-This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1 and mux2i_1, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with their combinational, three_state_enable and three_state_disable arcs and `when` groups per side state, and einvn_1 and nor3_1 aged by NBTI for ten years at signal probability 0.5 at tt_025C_1v80_nbti10y_sp50 and ss_100C_1v60_nbti10y_sp50. The ageing of the other four cells, the other two aged corners and the pin rename and merge edits are listed as open items in signoff/pending.
+This part characterises the six cells of the set, sky130_fd_sc_hd__einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1 and mux2i_1, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with their combinational, three_state_enable and three_state_disable arcs and `when` groups per side state, and ages every one of them by NBTI at four corners: tt_025C_1v80_nbti10y_sp50, tt_025C_1v80_nbti3y_sp50, ss_100C_1v60_nbti10y_sp50 and ss_100C_1v60_nbti10y_dc. The pin rename and merge edits and the merged fresh-and-aged sets are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -43,6 +43,8 @@ A run checks before its first simulation that every kit file it reads is there, 
 | `--jobs N` | N is 0 or above 64 |
 | `kit-median --corner NAME --lib LIB` | LIB's nominal voltage or temperature is not the corner's |
 | `--k TEMP,VDD=MILLIVOLTS` and the rows of config/ageing.toml | dVt_ref is not above 0 or is above 200 mV, four times the largest shift of the default table |
+| an aged corner | its signal probability is outside 0 to 1 (1.01 and -0.01 are refused, 0 and 1 taken), or its stress temperature and supply have no row in the ageing table |
+| a cell's subcircuit in the kit | it holds a device that the netlist reader does not know (a resistor, a diode, an unknown model), named with the cell, the kit file and its line, before any simulation |
 | a corner of the configuration | its name disagrees with its process, temperature or supply (tt_025C_1v80 is tt, 25 C, 1.80 V; ff_n40C_1v95 is -40 C), or an aged corner's suffix with its ageing, or its name is configured twice |
 
 The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`.
@@ -263,7 +265,7 @@ The kit has no ageing model, so dVt_ref is an input. config/ageing.toml holds on
 | 100 °C | 1.60 V | 31.2 mV | 1.196e-3 |
 | 25 °C | 1.80 V | 18.1 mV | 6.937e-4 |
 
-A stress condition with no row in the table is refused. `--k TEMP,VDD=MILLIVOLTS` replaces dVt_ref of one row for one run (for example `--k 100,1.80=60`), and the override is written into the library header and the report. An override is refused when its condition has no row, to avoid a mistyped condition adding a row that is never used.
+A stress condition with no row in the table is refused. `--k TEMP,VDD=MILLIVOLTS` replaces dVt_ref of one row for one run (for example `--k 100,1.80=60`), and the override is written into the library header, the ageing attributes of every aged cell and the report of each corner stressed at that row. An override is refused when its condition has no row, to avoid a mistyped condition adding a row that is never used.
 
 ### Stress condition and corner names
 
@@ -318,7 +320,7 @@ An aged library states its ageing in its header comment and again as cell attrib
 | nbti_stress_voltage | float | stress supply in V |
 | nbti_dvt_ref_mv | float | dVt_ref in mV |
 | nbti_k | float | K in V s^-1/6 |
-| nbti_k_override | string | the `--k` override as given ("100,1.80=60"), present only when one was given |
+| nbti_k_override | string | the `--k` override as given ("100,1.80=60"), present only when one was given and it replaced the row of the corner's stress |
 
 The signal probability is a string because a dc corner has none, and a library that joins sp and dc cells needs one type for both. `scaledlib subset` keeps the defines and the attributes of every kept cell. tests/suite/ageing_attributes.rs reads aged libraries with these attributes in OpenSTA and Yosys and fails on any warning line.
 
