@@ -970,6 +970,61 @@ pub fn crossing(time: &[f64], values: &[f64], level: f64, rising: bool) -> Optio
     })
 }
 
+/// One disable edge to simulate again, as the sweep ran it or as the library describes it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DisableEdge {
+    pub related_pin: String,
+    pub output: String,
+    /// true for 0 to Z
+    pub output_rises: bool,
+    pub input_rises: bool,
+}
+
+impl DisableEdge {
+    fn describe(&self) -> String {
+        format!("{} to {} {}", self.related_pin, self.output, if self.output_rises { "rise" } else { "fall" })
+    }
+}
+
+impl From<&DisableResult> for DisableEdge {
+    fn from(result: &DisableResult) -> DisableEdge {
+        DisableEdge {
+            related_pin: result.related_pin.clone(),
+            output: result.output.clone(),
+            output_rises: result.output_rises,
+            input_rises: result.input_rises,
+        }
+    }
+}
+
+/// What the second simulation gave for one edge at one slew.
+#[derive(Debug, Clone)]
+pub struct SecondEdge {
+    pub bench: String,
+    pub output_rises: bool,
+    pub slew_ns: f64,
+    pub second_ns: f64,
+    pub second_on_ohm: f64,
+    pub second_resistor_ohm: f64,
+    pub second_settled_v: f64,
+}
+
+impl SecondEdge {
+    pub fn allowed_ns(&self) -> f64 {
+        grid::allowed(self.second_ns, SECOND_PCT, SECOND_NS)
+    }
+
+    pub fn error_ns(&self, delay_ns: f64) -> f64 {
+        delay_ns - self.second_ns
+    }
+
+    /// The one comparison of the check, for the sweep's delay and the library's alike.
+    pub fn agrees(&self, delay_ns: f64) -> bool {
+        self.error_ns(delay_ns).abs() <= self.allowed_ns()
+    }
+}
+
+/// The second simulation of an edge beside the sweep's run of it.
 #[derive(Debug, Clone)]
 pub struct SecondRow {
     pub bench: String,
@@ -984,16 +1039,34 @@ pub struct SecondRow {
 }
 
 impl SecondRow {
+    pub fn new(second: SecondEdge, delay_ns: f64, on_resistance_ohm: f64) -> SecondRow {
+        let SecondEdge { bench, output_rises, slew_ns, second_ns, second_on_ohm, second_resistor_ohm, second_settled_v } = second;
+        SecondRow { bench, output_rises, slew_ns, delay_ns, second_ns, on_resistance_ohm, second_on_ohm, second_resistor_ohm, second_settled_v }
+    }
+
+    /// The second simulation's own figures.
+    pub fn second(&self) -> SecondEdge {
+        SecondEdge {
+            bench: self.bench.clone(),
+            output_rises: self.output_rises,
+            slew_ns: self.slew_ns,
+            second_ns: self.second_ns,
+            second_on_ohm: self.second_on_ohm,
+            second_resistor_ohm: self.second_resistor_ohm,
+            second_settled_v: self.second_settled_v,
+        }
+    }
+
     pub fn error_ns(&self) -> f64 {
-        self.delay_ns - self.second_ns
+        self.second().error_ns(self.delay_ns)
     }
 
     pub fn allowed_ns(&self) -> f64 {
-        grid::allowed(self.second_ns, SECOND_PCT, SECOND_NS)
+        self.second().allowed_ns()
     }
 
     pub fn passed(&self) -> bool {
-        self.error_ns().abs() <= self.allowed_ns()
+        self.second().agrees(self.delay_ns)
     }
 }
 
@@ -1036,6 +1109,29 @@ impl SecondReport {
     }
 }
 
+fn check_dir(build: &Path, corner: &Corner, cell: &str) -> PathBuf {
+    build.join("checks").join("disable").join(&corner.name).join(cell)
+}
+
+/// Runs `simulate` on the check's bench of a cell: the given subcircuit with its ports, and the
+/// kit's conventions, in BUILD/checks/disable/CORNER/CELL/.
+fn on_check_bench<T>(cell: &str, corner: &Corner, build: &Path, subckt: &Path, source: &str, simulate: impl FnOnce(&Bench, &Path) -> Result<T>) -> Result<T> {
+    let text = std::fs::read_to_string(subckt).with_context(|| format!("cannot read {source} {}", subckt.display()))?;
+    // the aged subcircuit holds series sources, which the switch-level reader refuses
+    let header = format!(".subckt {cell} ");
+    let ports: Vec<String> = text
+        .lines()
+        .find_map(|line| line.strip_prefix(&header))
+        .with_context(|| format!("{} holds no .subckt line of {cell}", subckt.display()))?
+        .split_whitespace()
+        .map(String::from)
+        .collect();
+    let kit = crate::liberty::parse_file(&corner.kit_liberty()?)?;
+    let conventions = crate::liberty::conventions(&kit)?;
+    let bench = Bench { corner, conventions: &conventions, subckt, ports: &ports };
+    simulate(&bench, &check_dir(build, corner, cell))
+}
+
 /// The second simulation of a cell's characterised disable runs, on the subcircuit that the run
 /// included (BUILD/runs/CORNER/netlist/CELL.sp, or the aged one in BUILD/netlist/CORNER/), into
 /// BUILD/checks/disable/CORNER/CELL/.
@@ -1054,28 +1150,27 @@ pub fn check_results(result: &super::CellResult, corner: &Corner, build: &Path, 
     } else {
         build.join("runs").join(&corner.name).join("netlist").join(format!("{}.sp", result.cell))
     };
-    let text = std::fs::read_to_string(&subckt).with_context(|| format!("cannot read the run's subcircuit {}", subckt.display()))?;
-    // the aged subcircuit holds series sources, which the switch-level reader refuses
-    let header = format!(".subckt {} ", result.cell);
-    let ports: Vec<String> = text
-        .lines()
-        .find_map(|line| line.strip_prefix(&header))
-        .with_context(|| format!("{} holds no .subckt line of {}", subckt.display(), result.cell))?
-        .split_whitespace()
-        .map(String::from)
-        .collect();
-    let kit = crate::liberty::parse_file(&corner.kit_liberty()?)?;
-    let conventions = crate::liberty::conventions(&kit)?;
-    let bench = Bench { corner, conventions: &conventions, subckt: &subckt, ports: &ports };
-    let run_dir = build.join("checks").join("disable").join(&corner.name).join(&result.cell);
-    second_simulation(&result.disable, &bench, testbench, &run_dir)
+    on_check_bench(&result.cell, corner, build, &subckt, "the run's subcircuit", |bench, run_dir| {
+        second_simulation(&result.disable, bench, testbench, run_dir)
+    })
 }
 
-/// Simulates the disable delay of each edge again at the smallest slew of the results, from a
-/// testbench written by hand for the cell. The on-resistance comes from the operating point of an
-/// enabled copy whose output the testbench's source v<bench>_on holds off its rail, the settled
-/// level from the start of the transient, and the delay from the written waveforms, so the
-/// template, the DC sweep and the measures are not used.
+/// The second simulation of disable edges read from a library, at one slew and the convention of
+/// every run, with no results of a sweep. An aged corner simulates the aged subcircuit in
+/// BUILD/netlist/CORNER/, written by `scaledlib netlist`. A fresh corner simulates the kit's
+/// subcircuit, written into the check's own folder because no run folder need be at hand.
+pub fn check_library(cell: &str, edges: &[DisableEdge], slew_ns: f64, corner: &Corner, build: &Path, testbench: &Path) -> Result<Vec<SecondEdge>> {
+    let (subckt, source) = if corner.is_aged() {
+        (super::aged_netlist_dir(build, &corner.name).join(format!("{cell}.sp")), "the aged subcircuit that `scaledlib netlist` writes,")
+    } else {
+        (super::write_kit_subckt(cell, &check_dir(build, corner, cell).join("netlist"))?, "the kit's subcircuit")
+    };
+    on_check_bench(cell, corner, build, &subckt, source, |bench, run_dir| {
+        simulate_second(cell, edges, slew_ns, &Convention::default(), bench, testbench, run_dir)
+    })
+}
+
+/// The second simulation of a cell's disable runs at their smallest slew, beside the runs' delays.
 pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &Path, run_dir: &Path) -> Result<SecondReport> {
     let first = results.first().context("no disable results to compare")?;
     let (cell, convention) = (&first.cell, first.convention);
@@ -1083,32 +1178,60 @@ pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &P
     if results.iter().any(|r| r.cell != *cell || r.convention != convention || r.slews.first() != Some(&slew_ns)) {
         bail!("the results compared at once must share one cell, convention and smallest slew");
     }
+    let edges: Vec<DisableEdge> = results.iter().map(DisableEdge::from).collect();
+    let seconds = simulate_second(cell, &edges, slew_ns, &convention, bench, testbench, run_dir)?;
+    let rows = results
+        .iter()
+        .zip(seconds)
+        .map(|(result, second)| Ok(SecondRow::new(second, result.delay_at(slew_ns)?, result.on_resistance_ohm)))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(SecondReport { cell: cell.clone(), corner: bench.corner.name.clone(), rows })
+}
+
+/// Simulates the disable delay of each edge again at one slew, from a testbench written by hand
+/// for the cell, and gives the figures in the order of the edges. The on-resistance comes from the
+/// operating point of an enabled copy whose output the testbench's source v<bench>_on holds off its
+/// rail, the settled level from the start of the transient, and the delay from the written
+/// waveforms, so the template, the DC sweep and the measures are not used.
+pub fn simulate_second(
+    cell: &str,
+    edges: &[DisableEdge],
+    slew_ns: f64,
+    convention: &Convention,
+    bench: &Bench,
+    testbench: &Path,
+    run_dir: &Path,
+) -> Result<Vec<SecondEdge>> {
+    if edges.is_empty() {
+        bail!("no disable edge of {cell} to simulate");
+    }
+    if !(slew_ns > 0.0 && slew_ns.is_finite()) {
+        bail!("{cell}: a slew of {slew_ns} ns is no enable ramp");
+    }
     let text = std::fs::read_to_string(testbench).with_context(|| format!("cannot read testbench {}", testbench.display()))?;
     let testbench_data = read_testbench(&text).with_context(|| format!("in {}", testbench.display()))?;
     if testbench_data.ports != bench.ports {
         bail!("testbench {} is written for ports {}, and {cell} has {}", testbench.display(), testbench_data.ports.join(" "), bench.ports.join(" "));
     }
 
-    // each result's bench, with the edges typed in the testbench
-    let mut pairs = Vec::new();
-    for result in results {
+    // each edge's bench, with the edges typed in the testbench
+    let mut benches = Vec::new();
+    for edge in edges {
         let found = testbench_data
             .benches
             .iter()
-            .find(|b| b.related_pin == result.related_pin && b.output == result.output && b.output_rises == result.output_rises)
-            .with_context(|| {
-                format!("testbench {} has no bench of {} to {} {}", testbench.display(), result.related_pin, result.output, if result.output_rises { "rise" } else { "fall" })
-            })?;
-        if found.input_rises != result.input_rises {
-            bail!("bench {} of {} disables on the other edge of {} than the sweep", found.name, testbench.display(), found.related_pin);
+            .find(|b| b.related_pin == edge.related_pin && b.output == edge.output && b.output_rises == edge.output_rises)
+            .with_context(|| format!("testbench {} has no bench of {}", testbench.display(), edge.describe()))?;
+        if found.input_rises != edge.input_rises {
+            bail!("bench {} of {} disables on the other edge of {} than the arc of {cell} it checks", found.name, testbench.display(), found.related_pin);
         }
-        pairs.push((result, found));
+        benches.push(found);
     }
 
     let vdd = bench.corner.vdd;
     let mut control = String::from(".control\nop\n");
     let mut stop_ns: f64 = 0.0;
-    for (_, b) in &pairs {
+    for b in &benches {
         let (_, fraction) = input_levels(bench.conventions, b.input_rises);
         let ramp_end = RAMP_START_NS + slew_ns / fraction;
         stop_ns = stop_ns.max(ramp_end + SETTLE_NS);
@@ -1124,7 +1247,7 @@ pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &P
             spice_number(ramp_end * 1e-9),
         );
     }
-    let names: Vec<String> = pairs.iter().flat_map(|(_, b)| [format!("v({}_in)", b.name), format!("v({}_out)", b.name)]).collect();
+    let names: Vec<String> = benches.iter().flat_map(|b| [format!("v({}_in)", b.name), format!("v({}_out)", b.name)]).collect();
     let _ = write!(
         control,
         "tran {STEP_PS}p {}\nset wr_singlescale\nset wr_vecnames\nwrdata {WAVEFORMS} {}\nquit\n.endc\n.end\n",
@@ -1165,8 +1288,8 @@ pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &P
         .map_err(with_log)?;
     let (time, columns) = read_waveforms(&waveform_text, &names)?;
 
-    let mut rows = Vec::new();
-    for (k, (result, b)) in pairs.iter().enumerate() {
+    let mut seconds = Vec::new();
+    for (k, b) in benches.iter().enumerate() {
         let (input, output) = (&columns[2 * k], &columns[2 * k + 1]);
         let (input_pct, _) = input_levels(bench.conventions, b.input_rises);
         let settled = output[0];
@@ -1176,17 +1299,15 @@ pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &P
             .with_context(|| format!("bench {}: the enable pin never passes {input_pct}% of VDD", b.name))?;
         let t_out = crossing(&time, output, target, b.output_rises)
             .with_context(|| format!("bench {}: the output never moves from {settled:.4} V to {target:.4} V", b.name))?;
-        rows.push(SecondRow {
+        seconds.push(SecondEdge {
             bench: b.name.clone(),
             output_rises: b.output_rises,
             slew_ns,
-            delay_ns: result.delay_at(slew_ns)?,
             second_ns: (t_out - t_in) * 1e9,
-            on_resistance_ohm: result.on_resistance_ohm,
             second_on_ohm: printed_value(&format!("on_{}", b.name)).map_err(with_log)?,
             second_resistor_ohm: printed_value(&format!("pull_{}", b.name)).map_err(with_log)?,
             second_settled_v: settled,
         });
     }
-    Ok(SecondReport { cell: cell.clone(), corner: bench.corner.name.clone(), rows })
+    Ok(seconds)
 }

@@ -1,11 +1,11 @@
 use std::fmt::Write as _;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
 use super::reports::{self, Kind, Tally, Target};
 use super::scan;
-use crate::characterise::{self, disable::DisableResult, disable::SECOND_NS, disable::SECOND_PCT, disable::SecondReport, disable::SecondRow};
+use crate::characterise::{self, disable::DisableEdge, disable::DisableResult, disable::SECOND_NS, disable::SECOND_PCT, disable::SecondEdge, disable::SecondReport, disable::SecondRow};
 use crate::config::Corner;
 use crate::liberty::Table;
 
@@ -16,6 +16,9 @@ pub struct Args {
     /// folder of the hand-written testbenches, one CELL.sp per cell
     #[arg(long, default_value = "tests/cases/disable")]
     pub testbenches: PathBuf,
+    /// judge the library's disable tables alone, with the arcs and smallest slew read from the library and no results read from BUILD/results/CORNER/
+    #[arg(long)]
+    pub library_only: bool,
 }
 
 /// One cell_rise (0 to Z) or cell_fall (1 to Z) table of a three_state_disable group.
@@ -24,6 +27,8 @@ pub struct DisableTable {
     pub pin: String,
     pub related_pin: String,
     pub output_rises: bool,
+    /// every timing_sense of the group, as written
+    pub timing_sense: Vec<String>,
     pub table: Table,
 }
 
@@ -47,6 +52,17 @@ impl DisableTable {
             bail!("{} at {slew_ns} ns is {first} ns at the first load and {other} ns at another, not flat in load", self.describe());
         }
         Ok(first)
+    }
+
+    /// The edge to simulate, with the enable pin's disabling edge from the group's timing_sense:
+    /// positive_unate where the pin's rise disables the output, negative_unate where its fall does.
+    pub fn edge(&self) -> Result<DisableEdge> {
+        let input_rises = match self.timing_sense.as_slice() {
+            [sense] if sense == "positive_unate" => true,
+            [sense] if sense == "negative_unate" => false,
+            senses => bail!("the three_state_disable group of {} has timing_sense {:?}, so the disabling edge of {} is not known", self.describe(), senses, self.related_pin),
+        };
+        Ok(DisableEdge { related_pin: self.related_pin.clone(), output: self.pin.clone(), output_rises: self.output_rises, input_rises })
     }
 }
 
@@ -79,12 +95,15 @@ pub fn library_tables(text: &str, corner: &Corner, cell: &str) -> Result<Vec<Dis
             let [related_pin] = related.split_whitespace().collect::<Vec<_>>()[..] else {
                 bail!("the three_state_disable group of pin {pin_name} of {cell} is related to '{related}', not to one pin");
             };
+            let timing_sense: Vec<String> =
+                timing_level.attributes.iter().filter(|(name, _)| *name == "timing_sense").map(|(_, value)| value.trim_matches('"').trim().to_string()).collect();
             let before = tables.len();
             for group in timing_level.groups.iter().filter(|group| matches!(group.kind, "cell_rise" | "cell_fall")) {
                 let found = DisableTable {
                     pin: pin_name.clone(),
                     related_pin: related_pin.to_string(),
                     output_rises: group.kind == "cell_rise",
+                    timing_sense: timing_sense.clone(),
                     table: scan::table(group.body).with_context(|| format!("{} {related_pin} to {pin_name} of {cell}", group.kind))?,
                 };
                 if tables.iter().any(|known| known.describe() == found.describe()) {
@@ -103,6 +122,21 @@ pub fn library_tables(text: &str, corner: &Corner, cell: &str) -> Result<Vec<Dis
     Ok(tables)
 }
 
+/// The least slew in the index_1 of any of the tables, at which the library-only form simulates
+/// every edge.
+pub fn smallest_slew(tables: &[DisableTable]) -> Result<f64> {
+    let mut least: Option<f64> = None;
+    for table in tables {
+        for slew in &table.table.index_1 {
+            if !(*slew > 0.0 && slew.is_finite()) {
+                bail!("{} has a slew of {slew} ns in index_1", table.describe());
+            }
+            least = Some(least.map_or(*slew, |known| known.min(*slew)));
+        }
+    }
+    least.context("the three_state_disable tables hold no slew")
+}
+
 /// A second simulation row with the library's delay at the same slew.
 #[derive(Debug, Clone)]
 pub struct DisableRow {
@@ -114,19 +148,74 @@ pub struct DisableRow {
 
 impl DisableRow {
     pub fn library_error_ns(&self) -> f64 {
-        self.library_ns - self.second.second_ns
+        self.compared().library_error_ns()
     }
 
     pub fn library_passed(&self) -> bool {
-        self.library_error_ns().abs() <= self.second.allowed_ns()
+        self.compared().library_passed()
     }
 
     pub fn passed(&self) -> bool {
-        self.second.passed() && self.library_passed()
+        self.compared().passed()
+    }
+
+    /// The row as reported, with the sweep's run beside the library.
+    pub fn compared(&self) -> Compared {
+        Compared {
+            related_pin: self.related_pin.clone(),
+            output: self.output.clone(),
+            second: self.second.second(),
+            library_ns: self.library_ns,
+            sweep: Some(SweepRun { delay_ns: self.second.delay_ns, on_resistance_ohm: self.second.on_resistance_ohm }),
+        }
+    }
+}
+
+/// The sweep's run of an edge at the slew of the second simulation.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SweepRun {
+    pub delay_ns: f64,
+    pub on_resistance_ohm: f64,
+}
+
+/// One edge as judged: the library's delay and, in the results form, the sweep's, each against the
+/// second simulation at the same slew.
+#[derive(Debug, Clone)]
+pub struct Compared {
+    pub related_pin: String,
+    pub output: String,
+    pub second: SecondEdge,
+    pub library_ns: f64,
+    /// None in the library-only form, which reads no results
+    pub sweep: Option<SweepRun>,
+}
+
+impl Compared {
+    pub fn library_error_ns(&self) -> f64 {
+        self.second.error_ns(self.library_ns)
+    }
+
+    pub fn library_passed(&self) -> bool {
+        self.second.agrees(self.library_ns)
+    }
+
+    pub fn sweep_passed(&self) -> bool {
+        self.sweep.is_none_or(|sweep| self.second.agrees(sweep.delay_ns))
+    }
+
+    pub fn passed(&self) -> bool {
+        self.library_passed() && self.sweep_passed()
     }
 
     fn arc(&self) -> String {
         format!("{} to {}, {}", self.related_pin, self.output, edge_words(self.second.output_rises))
+    }
+
+    /// Each delay compared with the second simulation, by its source.
+    fn delays(&self) -> Vec<(&'static str, f64)> {
+        let mut delays = vec![("library", self.library_ns)];
+        delays.extend(self.sweep.map(|sweep| ("sweep", sweep.delay_ns)));
+        delays
     }
 }
 
@@ -169,15 +258,36 @@ pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[
     Ok(rows)
 }
 
+/// The library-only form: the edge of every table simulated again at the least slew of the
+/// tables, and the library's delay there compared with it. The library's delays are read before
+/// anything is simulated.
+pub fn library_only(cell: &str, tables: &[DisableTable], corner: &Corner, build: &Path, testbench: &Path) -> Result<Vec<Compared>> {
+    let slew_ns = smallest_slew(tables)?;
+    let edges = tables.iter().map(DisableTable::edge).collect::<Result<Vec<_>>>()?;
+    let library = tables.iter().map(|table| table.delay_at(slew_ns)).collect::<Result<Vec<_>>>().with_context(|| format!("in {cell}"))?;
+    let seconds = characterise::disable::check_library(cell, &edges, slew_ns, corner, build, testbench)?;
+    Ok(tables
+        .iter()
+        .zip(library)
+        .zip(seconds)
+        .map(|((table, library_ns), second)| Compared { related_pin: table.related_pin.clone(), output: table.pin.clone(), second, library_ns, sweep: None })
+        .collect())
+}
+
 /// The comparison furthest over its bound, library or sweep against the second simulation, as
 /// error over allowed error, and that comparison in words.
 pub fn worst_row(rows: &[DisableRow]) -> (f64, String) {
+    worst_compared(&rows.iter().map(DisableRow::compared).collect::<Vec<_>>())
+}
+
+pub fn worst_compared(rows: &[Compared]) -> (f64, String) {
     let mut ratios = Vec::new();
     let mut figures = Vec::new();
     for row in rows {
         let second = &row.second;
         let allowed = second.allowed_ns();
-        for (source, value, error) in [("library", row.library_ns, row.library_error_ns()), ("sweep", second.delay_ns, second.error_ns())] {
+        for (source, value) in row.delays() {
+            let error = second.error_ns(value);
             ratios.push(error.abs() / allowed);
             figures.push(format!(
                 "{source} {} at {} ns: {:.2} ps against the second simulation's {:.2} ps, {:+.2} ps ({:+.2}%, allowed {:.2} ps)",
@@ -197,41 +307,55 @@ pub fn worst_row(rows: &[DisableRow]) -> (f64, String) {
     }
 }
 
-pub fn table(cell: &str, corner: &str, rows: &[DisableRow]) -> String {
-    let mut out = String::from(
-        "| cell | corner | arc and edge | slew (ns) | R_on sweep (ohm) | R_on op (ohm) | resistor (ohm) | settled (V) | library (ps) | sweep (ps) | second (ps) | library error (ps) | library error (%) | sweep error (ps) | sweep error (%) | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
-    );
+/// The report's table of a cell. The sweep's columns are shown in the results form alone.
+pub fn table(cell: &str, corner: &str, rows: &[Compared]) -> String {
+    let with_sweep = rows.first().is_some_and(|row| row.sweep.is_some());
+    let line = |cells: Vec<String>| format!("| {} |\n", cells.join(" | "));
+    let mut header: Vec<String> = ["cell", "corner", "arc and edge", "slew (ns)"].map(String::from).to_vec();
+    if with_sweep {
+        header.push("R_on sweep (ohm)".into());
+    }
+    header.extend(["R_on op (ohm)", "resistor (ohm)", "settled (V)", "library (ps)"].map(String::from));
+    if with_sweep {
+        header.push("sweep (ps)".into());
+    }
+    header.extend(["second (ps)", "library error (ps)", "library error (%)"].map(String::from));
+    if with_sweep {
+        header.extend(["sweep error (ps)", "sweep error (%)"].map(String::from));
+    }
+    header.push("result".into());
+    let mut out = line(header.clone());
+    out.push_str(&line(vec!["---".to_string(); header.len()]).replace(' ', ""));
+
     for row in rows {
         let second = &row.second;
-        let _ = writeln!(
-            out,
-            "| {cell} | {corner} | {} | {} | {:.1} | {:.1} | {:.1} | {:.4} | {:.2} | {:.2} | {:.2} | {:+.2} | {:+.2} | {:+.2} | {:+.2} | {} |",
-            row.arc(),
-            second.slew_ns,
-            second.on_resistance_ohm,
-            second.second_on_ohm,
-            second.second_resistor_ohm,
-            second.second_settled_v,
-            row.library_ns * 1e3,
-            second.delay_ns * 1e3,
-            second.second_ns * 1e3,
-            row.library_error_ns() * 1e3,
-            row.library_error_ns() / second.second_ns.abs() * 100.0,
-            second.error_ns() * 1e3,
-            second.error_ns() / second.second_ns.abs() * 100.0,
-            if row.passed() { "pass" } else { "miss" }
-        );
+        let percent = |error: f64| format!("{:+.2}", error / second.second_ns.abs() * 100.0);
+        let mut cells = vec![cell.to_string(), corner.to_string(), row.arc(), second.slew_ns.to_string()];
+        cells.extend(row.sweep.map(|sweep| format!("{:.1}", sweep.on_resistance_ohm)));
+        cells.extend([
+            format!("{:.1}", second.second_on_ohm),
+            format!("{:.1}", second.second_resistor_ohm),
+            format!("{:.4}", second.second_settled_v),
+            format!("{:.2}", row.library_ns * 1e3),
+        ]);
+        cells.extend(row.sweep.map(|sweep| format!("{:.2}", sweep.delay_ns * 1e3)));
+        cells.extend([format!("{:.2}", second.second_ns * 1e3), format!("{:+.2}", row.library_error_ns() * 1e3), percent(row.library_error_ns())]);
+        if let Some(sweep) = row.sweep {
+            let error = second.error_ns(sweep.delay_ns);
+            cells.extend([format!("{:+.2}", error * 1e3), percent(error)]);
+        }
+        cells.push(if row.passed() { "pass" } else { "miss" }.to_string());
+        out.push_str(&line(cells));
     }
-    if !rows.iter().all(DisableRow::passed) {
+    if !rows.iter().all(Compared::passed) {
         out.push('\n');
     }
     for row in rows {
         let second = &row.second;
-        if !row.library_passed() {
-            let _ = writeln!(out, "miss: library {} at {} ns is {:.2} ps, and the second simulation gives {:.2} ps", row.arc(), second.slew_ns, row.library_ns * 1e3, second.second_ns * 1e3);
-        }
-        if !second.passed() {
-            let _ = writeln!(out, "miss: sweep {} at {} ns is {:.2} ps, and the second simulation gives {:.2} ps", row.arc(), second.slew_ns, second.delay_ns * 1e3, second.second_ns * 1e3);
+        for (source, value) in row.delays() {
+            if !second.agrees(value) {
+                let _ = writeln!(out, "miss: {source} {} at {} ns is {:.2} ps, and the second simulation gives {:.2} ps", row.arc(), second.slew_ns, value * 1e3, second.second_ns * 1e3);
+            }
         }
     }
     out
@@ -245,27 +369,36 @@ pub fn run(args: Args) -> Result<()> {
     let mut tally = Tally::default();
     for cell in &judging.cells {
         let testbench = args.testbenches.join(format!("{cell}.sp"));
-        let judged = library_tables(&judging.library.text, corner, cell)
-            .with_context(|| format!("in {}", judging.library.file))
-            .and_then(|tables| {
-                let result = characterise::load(build, &corner.name, cell)?;
-                let second = characterise::disable::check_results(&result, corner, build, &testbench)?;
-                against_library(&second, &result.disable, &tables)
-            });
+        let judged = library_tables(&judging.library.text, corner, cell).with_context(|| format!("in {}", judging.library.file)).and_then(|tables| {
+            if args.library_only {
+                return library_only(cell, &tables, corner, build, &testbench);
+            }
+            let result = characterise::load(build, &corner.name, cell)?;
+            let second = characterise::disable::check_results(&result, corner, build, &testbench)?;
+            Ok(against_library(&second, &result.disable, &tables)?.iter().map(DisableRow::compared).collect())
+        });
         match judged {
             Ok(rows) => {
-                let (ratio, worst) = worst_row(&rows);
-                let passed = !rows.is_empty() && rows.iter().all(DisableRow::passed);
+                let (ratio, worst) = worst_compared(&rows);
+                let passed = !rows.is_empty() && rows.iter().all(Compared::passed);
                 let section = format!("Testbench {}.\n\n{}", testbench.display(), table(cell, &corner.name, &rows));
                 tally.judged(cell, ratio, worst, passed, &section);
             }
             Err(error) => tally.not_judged(cell, &error),
         }
     }
-    let method = format!(
-        "Each cell's disable runs in {} at their smallest slew are simulated again with the cell's hand-written testbench, and the sweep's delay and the library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group at that slew are each compared with the second simulation, within {SECOND_PCT}% or {} ps.",
-        build.join("results").join(&corner.name).display(),
-        SECOND_NS * 1e3
-    );
+    let bound = format!("within {SECOND_PCT}% or {} ps", SECOND_NS * 1e3);
+    let method = if args.library_only {
+        let convention = characterise::disable::Convention::default();
+        format!(
+            "The library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group of each cell, at the smallest slew of those tables, are compared with a second simulation of the same edge from the cell's hand-written testbench, {bound}, with the resistor at {} times the on-resistance and the delay ended {}% of VDD from the settled level. No sweep results are read, so the sweep's columns are left out. The sweep's delays were compared with the second simulation when `make libs` wrote the library, and that report is committed as doc/results/disable_second.{}.md.",
+            convention.multiple, convention.threshold_pct, corner.name
+        )
+    } else {
+        format!(
+            "Each cell's disable runs in {} at their smallest slew are simulated again with the cell's hand-written testbench, and the sweep's delay and the library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group at that slew are each compared with the second simulation, {bound}.",
+            build.join("results").join(&corner.name).display()
+        )
+    };
     tally.finish(&judging, method, args.target.report.as_deref())
 }

@@ -546,6 +546,10 @@ fn compared(text: &str, rise: (f64, f64), fall: (f64, f64)) -> anyhow::Result<Ve
     against_library(&report, &runs, &tables)
 }
 
+fn report_table(rows: &[DisableRow]) -> String {
+    scaledlib::checks::disable::table(EINVN, "tt_025C_1v80", &rows.iter().map(DisableRow::compared).collect::<Vec<_>>())
+}
+
 #[test]
 fn library_disable_tables_are_read_at_the_smallest_slew() {
     let tables = library_tables(DISABLE_LIBRARY, &tt(), EINVN).unwrap();
@@ -556,7 +560,7 @@ fn library_disable_tables_are_read_at_the_smallest_slew() {
 
     let rows = compared(DISABLE_LIBRARY, (0.0401, 0.0400), (0.1099, 0.1100)).unwrap();
     assert!(rows.iter().all(DisableRow::passed), "{rows:?}");
-    let text = scaledlib::checks::disable::table(EINVN, "tt_025C_1v80", &rows);
+    let text = report_table(&rows);
     assert!(text.contains("| TE_B to Z, 1 to Z (cell_fall) | 0.01 | 2828.0 | 2802.0 | 28020.0 | 0.1780 | 110.00 | 109.90 | 110.00 | +0.00 | +0.00 | -0.10 | -0.09 | pass |"), "{text}");
     assert!(!text.contains("miss"), "{text}");
 }
@@ -570,7 +574,7 @@ fn doubled_library_disable_delay_misses() {
     let (ratio, worst) = worst_row(&rows);
     assert!((ratio - 20.0).abs() < 1e-9, "110 ps over an allowed 5.5 ps: {ratio}");
     assert_eq!(worst, "library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 220.00 ps against the second simulation's 110.00 ps, +110.00 ps (+100.00%, allowed 5.50 ps)");
-    let text = scaledlib::checks::disable::table(EINVN, "tt_025C_1v80", &rows);
+    let text = report_table(&rows);
     assert!(text.contains("| miss |\n\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 220.00 ps, and the second simulation gives 110.00 ps"), "{text}");
 }
 
