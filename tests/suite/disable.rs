@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::characterise::disable::{self, Convention, DisableSweep, OnResistance};
 use scaledlib::characterise::sweep::Bench;
-use scaledlib::checks::disable::{DisableRow, against_library, library_tables, worst_row};
+use scaledlib::checks::disable::{Compared, DisableRow, against_library, library_only, library_tables, smallest_slew, worst_compared, worst_row};
 use scaledlib::config::Corner;
 use scaledlib::liberty::{Conventions, Group, Table};
 use scaledlib::sim::runner::RunLog;
@@ -689,10 +689,20 @@ fn ebufn_8_build(dir: &Path, library: &str) -> PathBuf {
     build
 }
 
-fn check_disable(lib: &Path, build: &Path, report: &Path) -> std::process::Output {
+/// The sample library without ebufn_8's three_state_disable group.
+fn without_disable_group(sample: &str) -> String {
+    let end = sample.find("timing_type : \"three_state_disable\";").unwrap();
+    let start = sample[..end].rfind("            timing () {").unwrap();
+    let close = end + sample[end..].find("            }\n").unwrap() + "            }\n".len();
+    format!("{}{}", &sample[..start], &sample[close..])
+}
+
+fn check_disable(lib: &Path, build: &Path, report: &Path, options: &[&str]) -> std::process::Output {
     std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(["check", "disable", "--corner", "tt_025C_1v80", "--cells", EBUFN8, "--lib"])
+        .args(["check", "disable", "--corner", "tt_025C_1v80", "--cells", EBUFN8])
+        .args(options)
+        .arg("--lib")
         .arg(lib)
         .arg("--build")
         .arg(build)
@@ -702,12 +712,20 @@ fn check_disable(lib: &Path, build: &Path, report: &Path) -> std::process::Outpu
         .unwrap()
 }
 
+/// The report of a check of ebufn_8 that could not judge it.
+fn failed_report(lib: &Path, build: &Path, report: &Path, options: &[&str]) -> String {
+    let output = check_disable(lib, build, report, options);
+    let text = std::fs::read_to_string(report).unwrap();
+    assert!(!output.status.success() && text.contains("result: fail,"), "{text}");
+    text
+}
+
 /// ebufn_8's 1 to Z delay at 0.01 ns doubled in a copy of the sample library, 106.37 ps to
 /// 212.75 ps, against the second simulation through the command line.
 #[test]
 fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
     let dir = common::run_dir("disable", "ebufn_8_command");
-    let sample = std::fs::read_to_string(root("lib/sample/scaledlib_hd__tt_025C_1v80.lib")).unwrap();
+    let sample = sample_tt();
     let build = ebufn_8_build(&dir, &sample);
     let lib = dir.join("lib").join("scaledlib_hd__tt_025C_1v80.lib");
     let report = dir.join("disable_second.tt_025C_1v80.md");
@@ -715,7 +733,7 @@ fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
 
     // as written
     std::fs::write(&lib, &sample).unwrap();
-    let output = check_disable(&lib, &build, &report);
+    let output = check_disable(&lib, &build, &report, &[]);
     let text = std::fs::read_to_string(&report).unwrap();
     println!("{text}");
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
@@ -725,7 +743,7 @@ fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
     let row = ["0.1063734000"; 7].join(", ");
     assert_eq!(sample.matches(&row).count(), 1);
     std::fs::write(&lib, sample.replace(&row, &["0.2127468000"; 7].join(", "))).unwrap();
-    let output = check_disable(&lib, &build, &report);
+    let output = check_disable(&lib, &build, &report, &[]);
     let text = std::fs::read_to_string(&report).unwrap();
     println!("{text}");
     assert!(!output.status.success());
@@ -734,16 +752,11 @@ fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
     assert!(text.contains("\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 212.75 ps"), "{text}");
 
     // without the disable group, before anything is simulated
-    let end = sample.find("timing_type : \"three_state_disable\";").unwrap();
-    let start = sample[..end].rfind("            timing () {").unwrap();
-    let close = end + sample[end..].find("            }\n").unwrap() + "            }\n".len();
-    std::fs::write(&lib, format!("{}{}", &sample[..start], &sample[close..])).unwrap();
+    std::fs::write(&lib, without_disable_group(&sample)).unwrap();
     let runs = build.join("checks");
     std::fs::remove_dir_all(&runs).unwrap();
-    let output = check_disable(&lib, &build, &report);
-    let text = std::fs::read_to_string(&report).unwrap();
-    assert!(!output.status.success());
-    assert!(text.contains("result: fail,") && text.contains("has no three_state_disable group"), "{text}");
+    let text = failed_report(&lib, &build, &report, &[]);
+    assert!(text.contains("has no three_state_disable group"), "{text}");
     assert!(!runs.exists(), "a second simulation was run");
 }
 
@@ -787,4 +800,242 @@ fn report_column(report: &str, cell: &str, edge: &str, column: &str) -> f64 {
         .collect();
     let [row] = rows.as_slice() else { panic!("{} rows of {cell} {edge}", rows.len()) };
     row[index].parse().unwrap()
+}
+
+// the library-only form
+
+/// The sample library at tt, its 1 to Z row of ebufn_8 at 0.01 ns, and a copy of the library in
+/// a run folder of the test.
+fn sample_copy(dir: &Path, text: &str) -> PathBuf {
+    let lib = dir.join("lib").join("scaledlib_hd__tt_025C_1v80.lib");
+    std::fs::create_dir_all(lib.parent().unwrap()).unwrap();
+    std::fs::write(&lib, text).unwrap();
+    lib
+}
+
+fn sample_tt() -> String {
+    std::fs::read_to_string(root("lib/sample/scaledlib_hd__tt_025C_1v80.lib")).unwrap()
+}
+
+const EBUFN8_ONE_TO_Z: &str = "0.1063734000";
+
+/// ebufn_8 of the sample library at tt, judged by the results form on results that hold the
+/// library's delays and by the library-only form on a build folder without results or run folder.
+#[test]
+fn library_only_form_gives_the_figures_of_the_results_form() {
+    let dir = common::run_dir("disable", "library_only");
+    let sample = sample_tt();
+    let build = ebufn_8_build(&dir, &sample);
+    let lib = sample_copy(&dir, &sample);
+
+    let results_report = dir.join("results.md");
+    let output = check_disable(&lib, &build, &results_report, &[]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let bare = dir.join("bare");
+    let library_report = dir.join("library.md");
+    let output = check_disable(&lib, &bare, &library_report, &["--library-only"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let results_text = std::fs::read_to_string(&results_report).unwrap();
+    let library_text = std::fs::read_to_string(&library_report).unwrap();
+    println!("{results_text}\n{library_text}");
+
+    for edge in ["(cell_rise)", "(cell_fall)"] {
+        for column in ["slew (ns)", "R_on op (ohm)", "resistor (ohm)", "settled (V)", "library (ps)", "second (ps)", "library error (ps)"] {
+            let (results, library) = (report_column(&results_text, EBUFN8, edge, column), report_column(&library_text, EBUFN8, edge, column));
+            assert_eq!(results, library, "{edge} {column}");
+        }
+        assert_eq!(report_column(&library_text, EBUFN8, edge, "slew (ns)"), 0.01);
+    }
+    assert_eq!(report_column(&library_text, EBUFN8, "(cell_fall)", "library (ps)"), 106.37);
+    assert!(library_text.contains("No sweep results are read, so the sweep's columns are left out."), "{library_text}");
+    assert!(!library_text.contains("sweep (ps)") && !library_text.contains("R_on sweep"), "{library_text}");
+    assert!(!bare.join("results").exists() && !bare.join("runs").exists());
+
+    // the 1 to Z row doubled
+    let row = [EBUFN8_ONE_TO_Z; 7].join(", ");
+    assert_eq!(sample.matches(&row).count(), 1);
+    std::fs::write(&lib, sample.replace(&row, &["0.2127468000"; 7].join(", "))).unwrap();
+    let output = check_disable(&lib, &bare, &library_report, &["--library-only"]);
+    let text = std::fs::read_to_string(&library_report).unwrap();
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains(&format!("disable at tt_025C_1v80: miss, worst {EBUFN8} library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 212.75 ps against the second simulation's 106.")), "{stderr}");
+    assert!(text.contains("\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 212.75 ps"), "{text}");
+}
+
+#[test]
+fn library_only_form_refuses_a_cell_without_a_disable_group() {
+    let dir = common::run_dir("disable", "library_only_no_group");
+    let lib = sample_copy(&dir, &without_disable_group(&sample_tt()));
+    let build = dir.join("build");
+    let report = dir.join("disable_second.tt_025C_1v80.md");
+    let text = failed_report(&lib, &build, &report, &["--library-only"]);
+    assert!(text.contains("has no three_state_disable group"), "{text}");
+    assert!(!build.exists(), "a second simulation was begun");
+}
+
+#[test]
+fn results_form_without_results_fails() {
+    let dir = common::run_dir("disable", "no_results");
+    let lib = sample_copy(&dir, &sample_tt());
+    let build = dir.join("build");
+    let report = dir.join("disable_second.tt_025C_1v80.md");
+    let text = failed_report(&lib, &build, &report, &[]);
+    assert!(text.contains(&format!("Not judged: no results for {EBUFN8} at tt_025C_1v80")), "{text}");
+    assert!(!build.exists(), "a second simulation was begun");
+}
+
+/// A missing, garbled or mismatched testbench, or a disable group whose disabling edge is not
+/// known, fails the library-only form before ngspice runs.
+#[test]
+fn library_only_form_fails_on_a_bad_testbench_or_timing_sense() {
+    let dir = common::run_dir("disable", "library_only_testbench");
+    let sample = sample_tt();
+    let good = std::fs::read_to_string(root(&format!("tests/cases/disable/{EBUFN8}.sp"))).unwrap();
+    let sense = "related_pin : \"TE_B\";\n                timing_sense : \"positive_unate\";\n                timing_type : \"three_state_disable\";";
+    assert_eq!(sample.matches(sense).count(), 1);
+    let cases = [
+        ("missing", None, sample.clone(), "cannot read testbench".to_string()),
+        ("garbled", Some(good.replace("*@ bench fall  TE_B     Z       rise   fall", "*@ bench fall  TE_B     Z       rise   down")), sample.clone(), "'down' is not an edge".to_string()),
+        ("no bench", Some(good.replace("*@ bench fall  TE_B     Z       rise   fall\n", "")), sample.clone(), "has no bench of TE_B to Z fall".to_string()),
+        ("other edge", Some(good.clone()), sample.replace(sense, &sense.replace("positive_unate", "negative_unate")), "disables on the other edge of TE_B".to_string()),
+        ("no sense", Some(good.clone()), sample.replace(sense, &sense.replace("                timing_sense : \"positive_unate\";\n", "")), "has timing_sense []".to_string()),
+        ("non-unate", Some(good.clone()), sample.replace(sense, &sense.replace("positive_unate", "non_unate")), "has timing_sense [\"non_unate\"]".to_string()),
+    ];
+    for (case, testbench, library, expected) in cases {
+        assert!(testbench.as_ref().is_none_or(|text| text != &good) || library != sample, "{case} changed nothing");
+        let case_dir = dir.join(case.replace(' ', "_"));
+        let testbenches = case_dir.join("testbenches");
+        std::fs::create_dir_all(&testbenches).unwrap();
+        if let Some(text) = testbench {
+            std::fs::write(testbenches.join(format!("{EBUFN8}.sp")), text).unwrap();
+        }
+        let lib = sample_copy(&case_dir, &library);
+        let build = case_dir.join("build");
+        let report = case_dir.join("report.md");
+        let text = failed_report(&lib, &build, &report, &["--library-only", "--testbenches", testbenches.to_str().unwrap()]);
+        assert!(text.contains(&expected), "{case}: {text}");
+        let run_dir = build.join("checks").join("disable").join("tt_025C_1v80").join(EBUFN8);
+        assert!(!run_dir.join("waveforms.txt").exists() && !run_dir.join(format!("{EBUFN8}.sp")).exists(), "{case}: ngspice was run");
+    }
+}
+
+/// At an aged corner the library-only form simulates the aged subcircuit of `scaledlib netlist`,
+/// and fails without it.
+#[test]
+fn library_only_form_at_an_aged_corner_needs_the_aged_subcircuit() {
+    let dir = common::run_dir("disable", "library_only_aged");
+    let build = dir.join("build");
+    let report = dir.join("report.md");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["check", "disable", "--corner", "ss_100C_1v60_nbti10y_sp50", "--cells", EINVN, "--library-only"])
+        .args(["--lib", "lib/sample/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib", "--build"])
+        .arg(&build)
+        .arg("--report")
+        .arg(&report)
+        .output()
+        .unwrap();
+    let text = std::fs::read_to_string(&report).unwrap();
+    assert!(!output.status.success());
+    let path = build.join("netlist").join("ss_100C_1v60_nbti10y_sp50").join(format!("{EINVN}.sp"));
+    assert!(text.contains(&format!("cannot read the aged subcircuit that `scaledlib netlist` writes, {}", path.display())), "{text}");
+}
+
+/// DISABLE_LIBRARY with the sense of its disable group, whose rising TE_B disables Z.
+fn sensed(text: &str) -> String {
+    let related = "                related_pin : \"TE_B\";\n";
+    assert_eq!(text.matches(related).count(), 1);
+    text.replace(related, &format!("{related}                timing_sense : \"positive_unate\";\n"))
+}
+
+#[test]
+fn smallest_slew_is_the_least_of_unequal_indices_in_either_order() {
+    let rise_index = "index_1(\"0.01000000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.04";
+    let fall_index = "index_1(\"0.01000000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.11";
+    let later = |index: &str| index.replace("0.01000000000, 0.5000000000", "0.02000000000, 0.5000000000");
+    for (rise, fall) in [(later(rise_index), fall_index.to_string()), (rise_index.to_string(), later(fall_index))] {
+        let text = sensed(&DISABLE_LIBRARY.replace(rise_index, &rise).replace(fall_index, &fall));
+        let tables = library_tables(&text, &tt(), EINVN).unwrap();
+        assert_ne!(tables[0].table.index_1, tables[1].table.index_1);
+        assert_eq!(smallest_slew(&tables).unwrap(), 0.01);
+        let mut reversed = tables.clone();
+        reversed.reverse();
+        assert_eq!(smallest_slew(&reversed).unwrap(), 0.01);
+
+        // the table without 0.01 ns fails before anything is simulated
+        let build = common::run_dir("disable", "smallest_slew");
+        let error = format!("{:#}", library_only(EINVN, &tables, &tt(), &build, &root(&format!("tests/cases/disable/{EINVN}.sp"))).unwrap_err());
+        assert!(error.contains("has no slew 0.01 ns"), "{error}");
+        assert!(!build.exists());
+    }
+
+    let tables = library_tables(&sensed(DISABLE_LIBRARY), &tt(), EINVN).unwrap();
+    assert_eq!(smallest_slew(&tables).unwrap(), 0.01);
+    let mut zero = tables.clone();
+    zero[1].table.index_1[0] = 0.0;
+    assert!(smallest_slew(&zero).is_err());
+    assert!(smallest_slew(&[]).is_err());
+}
+
+#[test]
+fn disabling_edge_comes_from_the_timing_sense() {
+    let einvn = library_tables(&sensed(DISABLE_LIBRARY), &tt(), EINVN).unwrap();
+    assert!(einvn.iter().all(|table| table.edge().unwrap().input_rises), "TE_B rising disables einvn_1");
+    let edges: Vec<(bool, String, String)> = einvn.iter().map(|table| table.edge().unwrap()).map(|edge| (edge.output_rises, edge.related_pin, edge.output)).collect();
+    assert_eq!(edges, [(true, "TE_B".into(), "Z".into()), (false, "TE_B".into(), "Z".into())]);
+
+    let config = scaledlib::config::Config::load(&root("config/sky130hd.toml")).unwrap();
+    let corner = config.corner("tt_025C_1v80").unwrap();
+    let library = std::fs::read_to_string(root("lib/scaledlib_hd__tt_025C_1v80.lib")).unwrap();
+    let einvp = library_tables(&library, corner, "sky130_fd_sc_hd__einvp_2").unwrap();
+    assert_eq!(einvp.len(), 2);
+    assert!(einvp.iter().all(|table| !table.edge().unwrap().input_rises), "TE falling disables einvp_2");
+
+    let twice = sensed(DISABLE_LIBRARY).replace(
+        "timing_sense : \"positive_unate\";\n",
+        "timing_sense : \"positive_unate\";\n                timing_sense : \"positive_unate\";\n",
+    );
+    for text in [DISABLE_LIBRARY.to_string(), twice, sensed(DISABLE_LIBRARY).replace("positive_unate", "non_unate")] {
+        let tables = library_tables(&text, &tt(), EINVN).unwrap();
+        assert!(tables[0].edge().is_err(), "{text}");
+    }
+}
+
+fn library_only_row(output_rises: bool, library_ns: f64, second_ns: f64) -> Compared {
+    let row = second_row(0.0, second_ns);
+    Compared {
+        related_pin: "TE_B".into(),
+        output: "Z".into(),
+        second: disable::SecondEdge { output_rises, ..row.second() },
+        library_ns,
+        sweep: None,
+    }
+}
+
+#[test]
+fn library_only_rows_are_judged_on_the_library_alone() {
+    // 5% of 110 ps is 5.5 ps; 5% of 30 ps is 1.5 ps, under the 2 ps floor
+    for (library_ns, second_ns, passes) in [(0.1154, 0.11, true), (0.1156, 0.11, false), (0.1046, 0.11, true), (0.1044, 0.11, false), (0.0319, 0.03, true), (0.0321, 0.03, false), (0.0281, 0.03, true), (0.0279, 0.03, false)] {
+        let row = library_only_row(false, library_ns, second_ns);
+        assert_eq!(row.passed(), passes, "{library_ns} against {second_ns}");
+        assert!(row.sweep_passed());
+    }
+    assert!(!library_only_row(false, f64::NAN, 0.11).passed());
+
+    // the worst of unequal rows in both orders, the library's being the only figure
+    let rise = library_only_row(true, 0.031, 0.03);
+    let fall = library_only_row(false, 0.22, 0.11);
+    for rows in [vec![rise.clone(), fall.clone()], vec![fall.clone(), rise.clone()]] {
+        let (ratio, worst) = worst_compared(&rows);
+        assert!((ratio - 20.0).abs() < 1e-9, "{ratio}");
+        assert_eq!(worst, "library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 220.00 ps against the second simulation's 110.00 ps, +110.00 ps (+100.00%, allowed 5.50 ps)");
+    }
+
+    let text = scaledlib::checks::disable::table(EINVN, "tt_025C_1v80", &[rise, fall]);
+    let header = "| cell | corner | arc and edge | slew (ns) | R_on op (ohm) | resistor (ohm) | settled (V) | library (ps) | second (ps) | library error (ps) | library error (%) | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    assert!(text.starts_with(header), "{text}");
+    assert!(text.contains("| TE_B to Z, 0 to Z (cell_rise) | 0.01 | 2802.0 | 28020.0 | 0.1780 | 31.00 | 30.00 | +1.00 | +3.33 | pass |"), "{text}");
+    assert!(text.contains("| miss |\n\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 220.00 ps, and the second simulation gives 110.00 ps\n"), "{text}");
+    assert!(!text.contains("sweep"), "{text}");
 }
