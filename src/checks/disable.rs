@@ -262,6 +262,13 @@ pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[
 /// tables, and the library's delay there compared with it. The library's delays are read before
 /// anything is simulated.
 pub fn library_only(cell: &str, tables: &[DisableTable], corner: &Corner, build: &Path, testbench: &Path) -> Result<Vec<Compared>> {
+    // no sweep run stands for a missing edge here, so each group must hold both
+    for table in tables {
+        let twin = tables.iter().any(|other| other.pin == table.pin && other.related_pin == table.related_pin && other.output_rises != table.output_rises);
+        if !twin {
+            bail!("{cell} has the three_state_disable table {} and not its {}", table.describe(), edge_words(!table.output_rises));
+        }
+    }
     let slew_ns = smallest_slew(tables)?;
     let edges = tables.iter().map(DisableTable::edge).collect::<Result<Vec<_>>>()?;
     let library = tables.iter().map(|table| table.delay_at(slew_ns)).collect::<Result<Vec<_>>>().with_context(|| format!("in {cell}"))?;

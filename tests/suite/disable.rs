@@ -979,6 +979,21 @@ fn smallest_slew_is_the_least_of_unequal_indices_in_either_order() {
 }
 
 #[test]
+fn library_only_form_needs_both_edges_of_a_group() {
+    let library = sensed(DISABLE_LIBRARY);
+    let testbench = root(&format!("tests/cases/disable/{EINVN}.sp"));
+    for (start, end, missing) in [("                cell_fall (", "                fall_transition", "1 to Z (cell_fall)"), ("                cell_rise (", "                cell_fall (", "0 to Z (cell_rise)")] {
+        let (from, to) = (library.find(start).unwrap(), library.find(end).unwrap());
+        let tables = library_tables(&format!("{}{}", &library[..from], &library[to..]), &tt(), EINVN).unwrap();
+        assert_eq!(tables.len(), 1);
+        let build = common::run_dir("disable", "one_edge");
+        let error = format!("{:#}", library_only(EINVN, &tables, &tt(), &build, &testbench).unwrap_err());
+        assert!(error.contains(&format!("and not its {missing}")), "{error}");
+        assert!(!build.exists());
+    }
+}
+
+#[test]
 fn disabling_edge_comes_from_the_timing_sense() {
     let einvn = library_tables(&sensed(DISABLE_LIBRARY), &tt(), EINVN).unwrap();
     assert!(einvn.iter().all(|table| table.edge().unwrap().input_rises), "TE_B rising disables einvn_1");
