@@ -32,6 +32,7 @@ STAMPED := three_state disable_second capacitance
 PRODUCED := $(STAMPED) fixed_points ageing kit_median timed_path ageing_direction
 
 .PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
+    $(LIB_SAMPLE_OWN) \
     aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
 
 all: build
@@ -167,6 +168,26 @@ sample-fixed-ebufn8: build
 # against the sample's libraries
 SAMPLE_OWN := sample-ebufn8 own.capacitance.$(SAMPLE_TT) \
     $(foreach corner,$(SAMPLE_CORNER) $(SAMPLE_AGED),$(foreach check,$(OWN),own.$(check).$(corner)))
+
+# the own re-simulations of einvp_2 in the committed library at ss_100C_1v60_nbti10y_dc, whose sweep
+# results CI does not have: the disable check compares the library alone, on the aged subcircuits
+# that netlists writes
+EINVP2 := sky130_fd_sc_hd__einvp_2
+LIB_SAMPLE_CORNER := ss_100C_1v60_nbti10y_dc
+LIB_SAMPLE_REPORTS := $(SAMPLE_BUILD)/own-lib
+LIB_SAMPLE_ARGS = --corner $(LIB_SAMPLE_CORNER) --lib $(PRODUCT_LIB)/scaledlib_hd__$(LIB_SAMPLE_CORNER).lib --cells $(EINVP2) \
+    --config $(CONFIG) --build $(BUILD)
+LIB_SAMPLE_OWN := $(addprefix lib-sample.,three-state disable capacitance)
+lib-sample.three-state: build
+	mkdir -p $(LIB_SAMPLE_REPORTS)
+	$(BIN) check three-state $(LIB_SAMPLE_ARGS) --report $(LIB_SAMPLE_REPORTS)/three_state.$(LIB_SAMPLE_CORNER).md
+lib-sample.disable: build
+	mkdir -p $(LIB_SAMPLE_REPORTS)
+	$(BIN) check disable --library-only $(LIB_SAMPLE_ARGS) --report $(LIB_SAMPLE_REPORTS)/disable_second.$(LIB_SAMPLE_CORNER).md
+lib-sample.capacitance: build
+	mkdir -p $(LIB_SAMPLE_REPORTS)
+	$(BIN) check capacitance $(LIB_SAMPLE_ARGS) --report $(LIB_SAMPLE_REPORTS)/capacitance.$(LIB_SAMPLE_CORNER).md
+
 sample-checks: build
 	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN)
 	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS)
@@ -198,7 +219,7 @@ map: build
 # mapping of lib/ whole, in one parallel make so that its jobs share the cores, then the committed
 # reports against the committed libraries
 own-checks: build netlists
-	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) aged-reference aged-netlists ageing-direction \
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) $(LIB_SAMPLE_OWN) aged-reference aged-netlists ageing-direction \
 	    $(addprefix sample-fixed.,$(SAMPLE_CORNER) $(SAMPLE_AGED)) $(addprefix path.,$(CORNERS) $(AGED_CORNERS)) map
 	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS)
 	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS)
