@@ -87,7 +87,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 |---|---|---|
 | fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
-| disable | the disable delay of each edge at the smallest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at that slew (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform | 5% or 2 ps |
+| disable | the disable delay of each edge at the smallest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at that slew (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform; with `--library-only` no results are read, the arcs, the disabling edge (from timing_sense) and the smallest slew come from the library's three_state_disable groups, and only the library's delay is compared, as CI does for einvp_2 at ss_100C_1v60_nbti10y_dc | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
 | capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit; and each pin's `capacitance` must be the mean of its rise and fall within the rounding of 10 significant digits | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
