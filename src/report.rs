@@ -3,71 +3,262 @@ use std::fmt::Write as _;
 use anyhow::{Context, Result, bail};
 
 use crate::characterise::CellResult;
+use crate::characterise::disable::DisableResult;
 use crate::characterise::library::slowest;
 use crate::characterise::sweep::SweepResult;
 
-/// Median change of one quantity over the lattice, in percent of the fresh value, and the
-/// largest change in ns with its percentage at that point. The largest is taken in ns because
-/// a delay near zero (fast input, light load) makes any percentage there meaningless.
+/// Median and largest change of one quantity against fresh, over the points of a sweep or of an
+/// arc class. The largest is taken in ns, because a delay near zero (fast input, light load, or a
+/// disable delay crossing zero) turns a change of a few ps into a large percentage.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Change {
+    pub points: usize,
     pub median_pct: f64,
-    /// the change furthest from zero, with its sign
+    pub median_ns: f64,
+    /// the change furthest from zero, with its sign, and its percentage at that point
     pub largest_ns: f64,
     pub largest_pct: f64,
-    pub points: usize,
+    /// the percentage furthest from zero and its change in ns, where it exceeds largest_pct
+    pub largest_pct_elsewhere: Option<(f64, f64)>,
 }
 
-/// Changes of every lattice point of an aged sweep against the fresh one, slowest side state.
-pub fn sweep_changes(fresh: &SweepResult, aged: &SweepResult) -> Result<(Change, Change)> {
+/// Fresh and aged value of one point, in ns.
+type Pair = (f64, f64);
+
+const DISABLE: &str = "three_state_disable";
+const CLASSES: [&str; 3] = ["combinational", "three_state_enable", DISABLE];
+
+fn median(mut values: Vec<f64>) -> f64 {
+    values.sort_by(f64::total_cmp);
+    let middle = values.len() / 2;
+    if values.len() % 2 == 1 { values[middle] } else { (values[middle - 1] + values[middle]) / 2.0 }
+}
+
+/// A fresh 0 has no percentage, so it is refused with the values that are not finite.
+fn point(fresh: f64, aged: f64) -> Result<Pair> {
+    if !(fresh.is_finite() && aged.is_finite()) || fresh == 0.0 {
+        bail!("{fresh} ns fresh and {aged} ns aged");
+    }
+    Ok((fresh, aged))
+}
+
+fn change(pairs: &[Pair]) -> Result<Change> {
+    if pairs.is_empty() {
+        bail!("no point to compare");
+    }
+    let ns: Vec<f64> = pairs.iter().map(|(fresh, aged)| aged - fresh).collect();
+    let pct: Vec<f64> = pairs.iter().map(|(fresh, aged)| 100.0 * (aged - fresh) / fresh.abs()).collect();
+
+    // the first of equal sizes is kept
+    let furthest = |values: &[f64]| (1..values.len()).fold(0, |best, k| if values[k].abs() > values[best].abs() { k } else { best });
+    let largest = furthest(&ns);
+    let steepest = furthest(&pct);
+    Ok(Change {
+        points: pairs.len(),
+        median_pct: median(pct.clone()),
+        median_ns: median(ns.clone()),
+        largest_ns: ns[largest],
+        largest_pct: pct[largest],
+        largest_pct_elsewhere: (pct[steepest].abs() > pct[largest].abs()).then(|| (pct[steepest], ns[steepest])),
+    })
+}
+
+/// The slowest side state at every lattice point, after the shape of every state is checked.
+fn slowest_state(sweep: &SweepResult) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    let (rows, columns) = (sweep.lattice_1.len(), sweep.lattice_2.len());
+    if rows == 0 || columns == 0 {
+        bail!("an empty lattice");
+    }
+    for (k, state) in sweep.states.iter().enumerate() {
+        for (name, table) in [("delay", &state.delay), ("transition", &state.transition)] {
+            if table.len() != rows || table.iter().any(|row| row.len() != columns) {
+                bail!("side state {k} does not hold a {name} at every point of its {rows} by {columns} lattice");
+            }
+        }
+    }
+    let states: Vec<_> = sweep.states.iter().map(|s| (s.delay.clone(), s.transition.clone())).collect();
+    slowest(&states)
+}
+
+/// Delay and transition of every lattice point, each run at its own slowest side state, so the
+/// fresh and aged values of a point can come from different states.
+fn sweep_points(fresh: &SweepResult, aged: &SweepResult) -> Result<(Vec<Pair>, Vec<Pair>)> {
     if fresh.lattice_1 != aged.lattice_1 || fresh.lattice_2.len() != aged.lattice_2.len() {
-        bail!("{} {}: the fresh and aged lattices differ", fresh.related_pin, fresh.timing_type);
+        bail!("the fresh and aged lattices differ");
     }
 
     // a three-state output's index moves with its own capacitance, so loads are compared external
     for (f, a) in fresh.lattice_2.iter().zip(&aged.lattice_2) {
         if ((f - fresh.load_offset_pf) - (a - aged.load_offset_pf)).abs() > 1e-9 {
-            bail!("{} {}: the fresh and aged external loads differ", fresh.related_pin, fresh.timing_type);
+            bail!("the fresh and aged external loads differ");
         }
     }
 
-    let values = |sweep: &SweepResult| -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
-        let states: Vec<_> = sweep.states.iter().map(|s| (s.delay.clone(), s.transition.clone())).collect();
-        slowest(&states)
+    let (fresh_delay, fresh_transition) = slowest_state(fresh).context("fresh")?;
+    let (aged_delay, aged_transition) = slowest_state(aged).context("aged")?;
+    let mut delay = Vec::new();
+    let mut transition = Vec::new();
+    for (i, slew) in aged.lattice_1.iter().enumerate() {
+        for (j, load) in aged.lattice_2.iter().enumerate() {
+            delay.push(point(fresh_delay[i][j], aged_delay[i][j]).with_context(|| format!("delay at {slew} ns, {load} pF"))?);
+            transition
+                .push(point(fresh_transition[i][j], aged_transition[i][j]).with_context(|| format!("transition at {slew} ns, {load} pF"))?);
+        }
+    }
+    Ok((delay, transition))
+}
+
+/// Delay and transition changes of an aged sweep against the fresh one.
+pub fn sweep_changes(fresh: &SweepResult, aged: &SweepResult) -> Result<(Change, Change)> {
+    let (delay, transition) = sweep_points(fresh, aged)?;
+    Ok((change(&delay)?, change(&transition)?))
+}
+
+/// Delays of two disable runs, paired by slew.
+fn disable_points(fresh: &DisableResult, aged: &DisableResult) -> Result<Vec<Pair>> {
+    for (run, age) in [(fresh, "fresh"), (aged, "aged")] {
+        if run.delays.len() != run.slews.len() {
+            bail!("the {age} run holds {} delays at {} slews", run.delays.len(), run.slews.len());
+        }
+    }
+    if fresh.slews.len() != aged.slews.len() {
+        bail!("the fresh run has {} slews and the aged run {}", fresh.slews.len(), aged.slews.len());
+    }
+
+    let mut taken = vec![false; fresh.slews.len()];
+    let mut pairs = Vec::new();
+    for (slew, delay) in aged.slews.iter().zip(&aged.delays) {
+        let k = (0..fresh.slews.len())
+            .find(|&k| !taken[k] && fresh.slews[k] == *slew)
+            .with_context(|| format!("the aged slew {slew} ns has no fresh run"))?;
+        taken[k] = true;
+        pairs.push(point(fresh.delays[k], *delay).with_context(|| format!("delay at {slew} ns"))?);
+    }
+    Ok(pairs)
+}
+
+fn edge_name(class: &str, output_rises: bool) -> &'static str {
+    match (class == DISABLE, output_rises) {
+        (false, true) => "rise",
+        (false, false) => "fall",
+        (true, true) => "rise (0 to Z)",
+        (true, false) => "fall (1 to Z)",
+    }
+}
+
+fn sweep_key(sweep: &SweepResult) -> (&str, &str, &str, &str, bool) {
+    (&sweep.related_pin, &sweep.output, &sweep.timing_type, &sweep.timing_sense, sweep.output_rises)
+}
+
+fn disable_key(run: &DisableResult) -> (&str, &str, bool) {
+    (&run.related_pin, &run.output, run.output_rises)
+}
+
+/// The one entry of `results` that `same` picks, or an error under `label`.
+fn counterpart<'a, T>(results: &'a [T], same: impl Fn(&T) -> bool, what: &str, label: &str) -> Result<&'a T> {
+    let found: Vec<&T> = results.iter().filter(|result| same(result)).collect();
+    match found.as_slice() {
+        [one] => Ok(one),
+        [] => bail!("{label} has no {what}"),
+        many => bail!("{label} has {} {what}s, not one", many.len()),
+    }
+}
+
+/// The points of one sweep or disable run, fresh against aged.
+struct Compared {
+    arc: String,
+    class: String,
+    output_rises: bool,
+    delay: Vec<Pair>,
+    transition: Vec<Pair>,
+}
+
+/// Pairs every sweep and disable run of a cell with its fresh one, both ways, and takes their points.
+fn compare_cell(corner: &str, fresh: &CellResult, aged: &CellResult) -> Result<Vec<Compared>> {
+    let cell = &aged.cell;
+    if fresh.cell != aged.cell {
+        bail!("{} is paired with {}", fresh.cell, aged.cell);
+    }
+    if aged.corner != corner {
+        bail!("{cell}: the aged results are of {}, not of {corner}", aged.corner);
+    }
+    if fresh.ageing.is_some() {
+        bail!("{cell}: the fresh results of {} are aged", fresh.corner);
+    }
+
+    let mut compared = Vec::new();
+    let sweep_label = |sweep: &SweepResult| {
+        format!("{cell} {} to {} {} {}", sweep.related_pin, sweep.output, sweep.timing_type, edge_name(&sweep.timing_type, sweep.output_rises))
     };
-    let (fresh_delay, fresh_transition) = values(fresh)?;
-    let (aged_delay, aged_transition) = values(aged)?;
-    Ok((change(&fresh_delay, &aged_delay)?, change(&fresh_transition, &aged_transition)?))
-}
+    for sweep in &aged.sweeps {
+        let label = sweep_label(sweep);
+        if !CLASSES.contains(&sweep.timing_type.as_str()) || sweep.timing_type == DISABLE {
+            bail!("{label}: a sweep of a class the report does not pool");
+        }
+        let same = |other: &SweepResult| sweep_key(other) == sweep_key(sweep);
+        let fresh_sweep = counterpart(&fresh.sweeps, same, "fresh sweep", &label)?;
+        counterpart(&aged.sweeps, same, "aged sweep", &label)?;
+        let (delay, transition) = sweep_points(fresh_sweep, sweep).with_context(|| label.clone())?;
+        compared.push(Compared {
+            arc: format!("{} to {} {}", sweep.related_pin, sweep.output, sweep.timing_type),
+            class: sweep.timing_type.clone(),
+            output_rises: sweep.output_rises,
+            delay,
+            transition,
+        });
+    }
+    for sweep in &fresh.sweeps {
+        counterpart(&aged.sweeps, |other| sweep_key(other) == sweep_key(sweep), "aged sweep", &sweep_label(sweep))?;
+    }
 
-fn change(fresh: &[Vec<f64>], aged: &[Vec<f64>]) -> Result<Change> {
-    let mut changes = Vec::new();
-    let mut largest: Option<(f64, f64)> = None;
-    for (fresh_row, aged_row) in fresh.iter().zip(aged) {
-        for (f, a) in fresh_row.iter().zip(aged_row) {
-            if !(f.is_finite() && a.is_finite() && *f != 0.0) {
-                bail!("a lattice point holds {f} ns fresh and {a} ns aged");
-            }
-            let pct = 100.0 * (a - f) / f.abs();
-            changes.push(pct);
-            if largest.is_none_or(|(ns, _)| (a - f).abs() > ns.abs()) {
-                largest = Some((a - f, pct));
-            }
+    let run_label = |run: &DisableResult| format!("{cell} {} to {} {DISABLE} {}", run.related_pin, run.output, edge_name(DISABLE, run.output_rises));
+    for run in fresh.disable.iter().chain(&aged.disable) {
+        if run.cell != *cell {
+            bail!("{}: the run is of {}", run_label(run), run.cell);
         }
     }
-    let Some((largest_ns, largest_pct)) = largest else { bail!("no lattice point to compare") };
-    changes.sort_by(f64::total_cmp);
-    let middle = changes.len() / 2;
-    let median_pct = if changes.len() % 2 == 1 { changes[middle] } else { (changes[middle - 1] + changes[middle]) / 2.0 };
-    Ok(Change { median_pct, largest_ns, largest_pct, points: changes.len() })
+    for run in &aged.disable {
+        let label = run_label(run);
+        let same = |other: &DisableResult| disable_key(other) == disable_key(run);
+        let fresh_run = counterpart(&fresh.disable, same, "fresh run", &label)?;
+        counterpart(&aged.disable, same, "aged run", &label)?;
+        let delay = disable_points(fresh_run, run).with_context(|| label.clone())?;
+        compared.push(Compared {
+            arc: format!("{} to {} {DISABLE}", run.related_pin, run.output),
+            class: DISABLE.to_string(),
+            output_rises: run.output_rises,
+            delay,
+            transition: Vec::new(),
+        });
+    }
+    for run in &fresh.disable {
+        counterpart(&aged.disable, |other| disable_key(other) == disable_key(run), "aged run", &run_label(run))?;
+    }
+    if aged.three_state.is_some() && aged.disable.is_empty() {
+        bail!("{cell} is three-state, and neither its fresh nor its aged results hold a {DISABLE} run");
+    }
+    Ok(compared)
 }
 
-fn arc_name(sweep: &SweepResult) -> String {
-    format!("{} to {} {}", sweep.related_pin, sweep.output, sweep.timing_type)
+fn class_row(cell: &str, class: &str, output_rises: bool, change: &Change) -> String {
+    let elsewhere = match change.largest_pct_elsewhere {
+        Some((pct, ns)) => format!("{pct:+.2} at {:+.2} ps", ns * 1e3),
+        None => "same point".to_string(),
+    };
+    format!(
+        "| {cell} | {class} | {} | {} | {:+.2} | {:+.2} | {:+.2} | {:+.2} | {elsewhere} |",
+        edge_name(class, output_rises),
+        change.points,
+        change.median_pct,
+        change.median_ns * 1e3,
+        change.largest_ns * 1e3,
+        change.largest_pct
+    )
 }
 
 /// The aged report of one corner: the ageing input, the shift of every PMOS, and the change of
-/// every arc and edge against the base corner, from the fresh and aged results of each cell.
+/// every arc class and of every sweep against the base corner, from the fresh and aged results
+/// of each cell.
 pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result<String> {
     let Some((_, first)) = pairs.first() else { bail!("no cell to report at {corner}") };
     let record = first.ageing.as_ref().with_context(|| format!("{} at {corner} has no ageing record", first.cell))?;
@@ -91,7 +282,56 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
         }
     }
 
-    writeln!(out, "\n## Change against fresh\n")?;
+    let mut cells = Vec::new();
+    for (fresh, aged) in pairs {
+        cells.push((fresh, aged, compare_cell(corner, fresh, aged)?));
+    }
+
+    // pooled per cell, class and edge
+    let mut delay_rows = Vec::new();
+    let mut transition_rows = Vec::new();
+    for (_, aged, compared) in &cells {
+        for class in CLASSES {
+            for output_rises in [true, false] {
+                let members: Vec<&Compared> = compared.iter().filter(|c| c.class == class && c.output_rises == output_rises).collect();
+                if members.is_empty() {
+                    continue;
+                }
+                let label = || format!("{} {class} {}", aged.cell, edge_name(class, output_rises));
+                let delay: Vec<Pair> = members.iter().flat_map(|c| c.delay.iter().copied()).collect();
+                delay_rows.push(class_row(&aged.cell, class, output_rises, &change(&delay).with_context(label)?));
+                if class != DISABLE {
+                    let transition: Vec<Pair> = members.iter().flat_map(|c| c.transition.iter().copied()).collect();
+                    transition_rows.push(class_row(&aged.cell, class, output_rises, &change(&transition).with_context(label)?));
+                }
+            }
+        }
+    }
+
+    writeln!(out, "\n## Change per arc class\n")?;
+    writeln!(
+        out,
+        "Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.\n"
+    )?;
+    writeln!(
+        out,
+        "Each median is the middle of the pooled changes, or the mean of the two middle ones for an even count, taken once over the changes in percent of the fresh value and once over the changes in ps, so the two medians can come from different points.\n"
+    )?;
+    writeln!(
+        out,
+        "The largest change is the one furthest from zero in ps, given with its percentage at that point. Where the percentage furthest from zero lies at another point, the last column gives it with its change in ps there. Percentages grow large where the fresh delay is near zero, as disable delays are at the slowest inputs, so the ps figures are the ones to compare.\n"
+    )?;
+    let header = "| cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |\n|---|---|---|---|---|---|---|---|---|";
+    writeln!(out, "### Delay\n\n{header}")?;
+    for row in &delay_rows {
+        writeln!(out, "{row}")?;
+    }
+    writeln!(out, "\n### Transition\n\n{header}")?;
+    for row in &transition_rows {
+        writeln!(out, "{row}")?;
+    }
+
+    writeln!(out, "\n## Change per sweep\n")?;
     writeln!(
         out,
         "Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.\n"
@@ -100,31 +340,14 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
         out,
         "| cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |\n|---|---|---|---|---|---|---|---|---|---|"
     )?;
-    for (fresh, aged) in pairs {
-        if fresh.cell != aged.cell {
-            bail!("{} is paired with {}", fresh.cell, aged.cell);
-        }
-        if aged.sweeps.len() != fresh.sweeps.len() {
-            bail!("{}: {} fresh sweeps and {} aged", fresh.cell, fresh.sweeps.len(), aged.sweeps.len());
-        }
-        for sweep in &aged.sweeps {
-            let fresh_sweep = fresh
-                .sweeps
-                .iter()
-                .find(|f| {
-                    f.related_pin == sweep.related_pin
-                        && f.output == sweep.output
-                        && f.timing_type == sweep.timing_type
-                        && f.timing_sense == sweep.timing_sense
-                        && f.output_rises == sweep.output_rises
-                })
-                .with_context(|| format!("{}: {} has no fresh sweep", aged.cell, arc_name(sweep)))?;
-            let (delay, transition) = sweep_changes(fresh_sweep, sweep).with_context(|| aged.cell.clone())?;
+    for (fresh, aged, compared) in &cells {
+        for sweep in compared.iter().filter(|c| c.class != DISABLE) {
+            let (delay, transition) = (change(&sweep.delay)?, change(&sweep.transition)?);
             writeln!(
                 out,
                 "| {} | {} | {} | {} | {:+.2} | {:+.2} ({:+.2}%) | {:+.2} | {:+.2} ({:+.2}%) | {} | {} |",
                 aged.cell,
-                arc_name(sweep),
+                sweep.arc,
                 if sweep.output_rises { "rise" } else { "fall" },
                 delay.points,
                 delay.median_pct,
@@ -145,26 +368,36 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
 mod tests {
     use super::*;
 
-    #[test]
-    fn change_picks_median_and_largest_by_size() {
-        let fresh = vec![vec![1.0, 2.0], vec![4.0, 10.0]];
-        let aged = vec![vec![1.1, 1.9], vec![4.0, 10.5]];
-        let change = change(&fresh, &aged).unwrap();
-        assert_eq!(change.points, 4);
-        assert!((change.largest_ns - 0.5).abs() < 1e-9 && (change.largest_pct - 5.0).abs() < 1e-9, "{change:?}");
-        assert!((change.median_pct - 2.5).abs() < 1e-9, "{change:?}");
-
-        // the larger change negative, in the other order
-        let aged = vec![vec![1.0, 2.0], vec![3.4, 10.5]];
-        let change = super::change(&fresh, &aged).unwrap();
-        assert!((change.largest_ns + 0.6).abs() < 1e-9 && (change.largest_pct + 15.0).abs() < 1e-9, "{change:?}");
+    fn pairs(fresh: &[f64], aged: &[f64]) -> Vec<Pair> {
+        fresh.iter().zip(aged).map(|(f, a)| point(*f, *a).unwrap()).collect()
     }
 
     #[test]
-    fn change_refuses_missing_values() {
-        assert!(change(&[vec![1.0, f64::NAN]], &[vec![1.0, 1.0]]).is_err());
-        assert!(change(&[vec![0.0]], &[vec![1.0]]).is_err());
-        assert!(change(&[], &[]).is_err());
+    fn change_picks_median_and_largest_by_size() {
+        let fresh = [1.0, 2.0, 4.0, 10.0];
+        let change = change(&pairs(&fresh, &[1.1, 1.9, 4.0, 10.5])).unwrap();
+        assert_eq!(change.points, 4);
+        assert!((change.largest_ns - 0.5).abs() < 1e-9 && (change.largest_pct - 5.0).abs() < 1e-9, "{change:?}");
+        assert!((change.median_pct - 2.5).abs() < 1e-9 && (change.median_ns - 0.05).abs() < 1e-9, "{change:?}");
+        let (pct, ns) = change.largest_pct_elsewhere.unwrap();
+        assert!((pct - 10.0).abs() < 1e-9 && (ns - 0.1).abs() < 1e-9, "{change:?}");
+
+        // the larger change negative and first
+        let change = super::change(&pairs(&fresh, &[1.0, 2.0, 3.4, 10.5])).unwrap();
+        assert!((change.largest_ns + 0.6).abs() < 1e-9 && (change.largest_pct + 15.0).abs() < 1e-9, "{change:?}");
+        assert_eq!(change.largest_pct_elsewhere, None);
+        let change = super::change(&pairs(&fresh, &[1.0, 2.0, 4.5, 9.4])).unwrap();
+        assert!((change.largest_ns + 0.6).abs() < 1e-9 && (change.largest_pct + 6.0).abs() < 1e-9, "{change:?}");
+        assert!((change.largest_pct_elsewhere.unwrap().0 - 12.5).abs() < 1e-9, "{change:?}");
+    }
+
+    #[test]
+    fn points_refuse_missing_values() {
+        assert!(point(1.0, f64::NAN).is_err());
+        assert!(point(f64::INFINITY, 1.0).is_err());
+        assert!(point(0.0, 1.0).is_err());
+        assert!(point(-0.01, 0.0).is_ok());
+        assert!(change(&[]).is_err());
     }
 }
 
