@@ -18,12 +18,20 @@ pub struct Change {
     /// the change furthest from zero, with its sign, and its percentage at that point
     pub largest_ns: f64,
     pub largest_pct: f64,
-    /// the percentage furthest from zero and its change in ns, where it exceeds largest_pct
+    /// the percentage furthest from zero and its change in ns, where it exceeds largest_pct by more
+    /// than ELSEWHERE_PCT
     pub largest_pct_elsewhere: Option<(f64, f64)>,
 }
 
 /// Fresh and aged value of one point, in ns.
 type Pair = (f64, f64);
+
+/// Delay and transition over a lattice.
+type Planes = (Vec<Vec<f64>>, Vec<Vec<f64>>);
+
+/// Half the 0.01% that the report prints, so that rounding noise of equal percentages is not
+/// shown as a larger percentage at another point.
+const ELSEWHERE_PCT: f64 = 0.005;
 
 const DISABLE: &str = "three_state_disable";
 const CLASSES: [&str; 3] = ["combinational", "three_state_enable", DISABLE];
@@ -59,12 +67,12 @@ fn change(pairs: &[Pair]) -> Result<Change> {
         median_ns: median(ns.clone()),
         largest_ns: ns[largest],
         largest_pct: pct[largest],
-        largest_pct_elsewhere: (pct[steepest].abs() > pct[largest].abs()).then(|| (pct[steepest], ns[steepest])),
+        largest_pct_elsewhere: (pct[steepest].abs() > pct[largest].abs() + ELSEWHERE_PCT).then(|| (pct[steepest], ns[steepest])),
     })
 }
 
 /// The slowest side state at every lattice point, after the shape of every state is checked.
-fn slowest_state(sweep: &SweepResult) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+fn slowest_state(sweep: &SweepResult) -> Result<Planes> {
     let (rows, columns) = (sweep.lattice_1.len(), sweep.lattice_2.len());
     if rows == 0 || columns == 0 {
         bail!("an empty lattice");
@@ -319,7 +327,7 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
     )?;
     writeln!(
         out,
-        "The largest change is the one furthest from zero in ps, given with its percentage at that point. Where the percentage furthest from zero lies at another point, the last column gives it with its change in ps there. Percentages grow large where the fresh delay is near zero, as disable delays are at the slowest inputs, so the ps figures are the ones to compare.\n"
+        "The largest change is the one furthest from zero in ps, given with its percentage at that point. Where the percentage furthest from zero lies at another point, the last column gives it with its change in ps there. Percentages grow large where the fresh delay is near zero, as disable delays are at the largest input slews, so the ps figures are the ones to compare.\n"
     )?;
     let header = "| cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |\n|---|---|---|---|---|---|---|---|---|";
     writeln!(out, "### Delay\n\n{header}")?;
@@ -389,6 +397,15 @@ mod tests {
         let change = super::change(&pairs(&fresh, &[1.0, 2.0, 4.5, 9.4])).unwrap();
         assert!((change.largest_ns + 0.6).abs() < 1e-9 && (change.largest_pct + 6.0).abs() < 1e-9, "{change:?}");
         assert!((change.largest_pct_elsewhere.unwrap().0 - 12.5).abs() < 1e-9, "{change:?}");
+    }
+
+    #[test]
+    fn largest_percentage_elsewhere_only_past_print_resolution() {
+        let within = change(&pairs(&[2.0, 1.0], &[2.2, 1.10004])).unwrap();
+        assert_eq!(within.largest_pct_elsewhere, None, "{within:?}");
+        let past = change(&pairs(&[2.0, 1.0], &[2.2, 1.10006])).unwrap();
+        assert!((past.largest_pct_elsewhere.unwrap().0 - 10.006).abs() < 1e-9, "{past:?}");
+        assert!((past.largest_ns - 0.2).abs() < 1e-9, "{past:?}");
     }
 
     #[test]

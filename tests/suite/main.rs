@@ -5,6 +5,7 @@ mod aged;
 mod aged_corners;
 mod aged_reference;
 mod ageing;
+mod ageing_report;
 mod cell;
 mod checks;
 mod disable;
