@@ -6,6 +6,7 @@ mod aged_corners;
 mod aged_reference;
 mod ageing;
 mod ageing_attributes;
+mod ageing_report;
 mod cell;
 mod checks;
 mod disable;
