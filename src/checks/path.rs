@@ -4,24 +4,18 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
-use super::Setup;
 use super::scan::{self, Subcircuit};
-use crate::config::{Corner, kit_spice, model_library};
+use super::{Setup, aged_subcircuit};
+use crate::config::{Corner, kit_spice, model_library, shown_path};
 use crate::sim::runner::run_deck;
 
 const SCRIPT: &str = include_str!("../../sta/path.tcl");
 const BOUND_PCT: f64 = 10.0;
 
-// ebufn_8 and mux2i_1 have no aged subcircuits or aged libraries yet, so aged corners keep the three-stage path
-const FRESH: (&str, &str, &str) = (
+const PATH: (&str, &str, &str) = (
     "path_mux2i",
     include_str!("../../tests/cases/paths/path_mux2i.v"),
     include_str!("../../tests/cases/paths/path_mux2i.sdc"),
-);
-const AGED: (&str, &str, &str) = (
-    "path",
-    include_str!("../../tests/cases/paths/path.v"),
-    include_str!("../../tests/cases/paths/path.sdc"),
 );
 
 // each input edge gets this long to settle before the next one
@@ -38,6 +32,8 @@ pub struct PathRow {
 pub struct PathReport {
     pub corner: String,
     pub path: PathCase,
+    /// each cell with the file its subcircuit was read from
+    pub subcircuits: Vec<(String, String)>,
     pub rows: Vec<PathRow>,
     pub worst_pct: f64,
     pub bound_pct: f64,
@@ -152,29 +148,88 @@ impl PathCase {
     }
 }
 
-/// The path timed at a corner: five stages through mux2i_1 and ending in ebufn_8 when fresh, three when aged.
-pub fn path_case(corner: &Corner) -> Result<PathCase> {
-    let (name, verilog, constraints) = if corner.is_aged() { AGED } else { FRESH };
+/// The path timed at every corner: five stages through mux2i_1, ending in ebufn_8.
+pub fn path_case() -> Result<PathCase> {
+    let (name, verilog, constraints) = PATH;
     PathCase::new(name, verilog, constraints)
 }
 
-/// Times the path at a corner. An aged corner simulates the aged subcircuits in
-/// `netlists`/CELL.sp, and a fresh one the kit's.
-pub fn timed_path(corner: &Corner, lib: &Path, netlists: Option<&Path>, run_dir: &Path) -> Result<PathReport> {
-    timed_case(corner, lib, netlists, path_case(corner)?, run_dir)
+/// Where an aged corner's subcircuits are read: every cell from `netlists` when it is given, else
+/// the typed subcircuit of a cell where tests/cases/aged/CORNER/ holds one and BUILD/netlist/CORNER/ otherwise.
+#[derive(Clone, Copy, Debug)]
+pub struct AgedSubcircuits<'a> {
+    pub netlists: Option<&'a Path>,
+    pub build: &'a Path,
+}
+
+impl AgedSubcircuits<'_> {
+    fn file(&self, corner: &Corner, cell: &str) -> PathBuf {
+        aged_subcircuit(corner, cell, self.netlists, self.build)
+    }
+
+    fn describe(&self, corner: &Corner) -> String {
+        match self.netlists {
+            Some(dir) => dir.display().to_string(),
+            None => format!(
+                "{}/{} and {}",
+                super::TYPED_AGED,
+                corner.name,
+                crate::characterise::aged_netlist_dir(self.build, &corner.name).display()
+            ),
+        }
+    }
+}
+
+/// The deck of a path as ngspice runs it, with the subcircuits it includes as cells.sp.
+#[derive(Clone, Debug)]
+pub struct SpiceDeck {
+    pub deck: String,
+    pub cells: String,
+    /// each cell with the file its subcircuit was read from
+    pub sources: Vec<(String, String)>,
+}
+
+/// Times the path at a corner. An aged corner simulates its aged subcircuits, and a fresh one the kit's.
+pub fn timed_path(corner: &Corner, lib: &Path, aged: Option<AgedSubcircuits>, run_dir: &Path) -> Result<PathReport> {
+    timed_case(corner, lib, aged, path_case()?, run_dir)
+}
+
+fn check_subcircuits(corner: &Corner, aged: Option<AgedSubcircuits>) -> Result<()> {
+    match (corner.is_aged(), aged) {
+        (true, None) => bail!("corner {} is aged, and no folder of aged subcircuits is given", corner.name),
+        (false, Some(aged)) => bail!(
+            "corner {} is fresh, and takes the kit's subcircuits, not those in {}",
+            corner.name,
+            aged.describe(corner)
+        ),
+        _ => Ok(()),
+    }
+}
+
+/// Builds the ngspice deck of a path without running it: the kit's subcircuits at a fresh corner,
+/// the aged subcircuit of every cell at an aged one.
+pub fn spice_deck(corner: &Corner, path: &PathCase, aged: Option<AgedSubcircuits>) -> Result<SpiceDeck> {
+    check_subcircuits(corner, aged)?;
+    let (cells, sources) = match aged {
+        Some(aged) => aged_cells(corner, &aged, &path.cells())?,
+        None => kit_cells(&path.cells())?,
+    };
+    let deck = path_deck(corner, path, &cells, &model_library()?)?;
+    Ok(SpiceDeck {
+        deck,
+        cells: cells.iter().map(|cell| cell.text.as_str()).collect(),
+        sources,
+    })
 }
 
 /// Times a given path at a corner, as `timed_path` does.
-pub fn timed_case(corner: &Corner, lib: &Path, netlists: Option<&Path>, path: PathCase, run_dir: &Path) -> Result<PathReport> {
-    match (corner.is_aged(), netlists) {
-        (true, None) => bail!("corner {} is aged, and no folder of aged subcircuits is given", corner.name),
-        (false, Some(dir)) => bail!("corner {} is fresh, and takes the kit's subcircuits, not those in {}", corner.name, dir.display()),
-        _ => {}
-    }
+pub fn timed_case(corner: &Corner, lib: &Path, aged: Option<AgedSubcircuits>, path: PathCase, run_dir: &Path) -> Result<PathReport> {
+    check_subcircuits(corner, aged)?;
 
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     let text = scan::strip_comments(&text)?;
     let library = scan::library(&text).with_context(|| format!("in {}", lib.display()))?;
+    check_ageing(&library.args, corner).with_context(|| format!("in {}", lib.display()))?;
     let library = scan::level(library.body)?;
     scan::check_corner(&library, corner).with_context(|| format!("in {}", lib.display()))?;
     check_process(&library, corner).with_context(|| format!("in {}", lib.display()))?;
@@ -191,18 +246,15 @@ pub fn timed_case(corner: &Corner, lib: &Path, netlists: Option<&Path>, path: Pa
         bail!("the path netlist {}.v names {}, and {} holds no such cell", path.name, lacking.join(", "), lib.display());
     }
 
-    let cells = match netlists {
-        Some(dir) => aged_cells(dir, &path.cells())?,
-        None => kit_cells(&path.cells())?,
-    };
+    let spice = spice_deck(corner, &path, aged)?;
     let sta = run_sta(lib, &path, &run_dir.join("sta"))?;
-    let spice = run_spice(corner, &path, &cells, &run_dir.join("spice"))?;
-    if sta.inverting != spice.inverting {
+    let arrivals = run_spice(corner, &spice, &run_dir.join("spice"))?;
+    if sta.inverting != arrivals.inverting {
         let sense = |inverting: bool| if inverting { "inverting" } else { "non-inverting" };
         bail!(
             "OpenSTA times the path as {} and ngspice finds it {}",
             sense(sta.inverting),
-            sense(spice.inverting)
+            sense(arrivals.inverting)
         );
     }
 
@@ -210,7 +262,7 @@ pub fn timed_case(corner: &Corner, lib: &Path, netlists: Option<&Path>, path: Pa
         ("rise", false) | ("fall", true) => "rise",
         _ => "fall",
     };
-    let rows = [("rise", sta.rise_ns, spice.rise_ns), ("fall", sta.fall_ns, spice.fall_ns)]
+    let rows = [("rise", sta.rise_ns, arrivals.rise_ns), ("fall", sta.fall_ns, arrivals.fall_ns)]
         .into_iter()
         .map(|(edge, sta_ns, spice_ns)| PathRow {
             input_edge: edge.to_string(),
@@ -220,7 +272,9 @@ pub fn timed_case(corner: &Corner, lib: &Path, netlists: Option<&Path>, path: Pa
             error_pct: (sta_ns - spice_ns).abs() / spice_ns * 100.0,
         })
         .collect();
-    Ok(judge_path(rows, &corner.name, path))
+    let mut report = judge_path(rows, &corner.name, path);
+    report.subcircuits = spice.sources;
+    Ok(report)
 }
 
 /// The nominal voltage and temperature leave the process open, and nom_process is 1 at every kit
@@ -239,11 +293,29 @@ fn check_process(library: &scan::Level, corner: &Corner) -> Result<()> {
     Ok(())
 }
 
+/// An aged corner has its base corner's conditions, so a fresh library and an aged one are told
+/// apart by the library's name, which must end in the aged corner's name.
+fn check_ageing(names: &[String], corner: &Corner) -> Result<()> {
+    let [name] = names else {
+        bail!("the library group has {} names", names.len());
+    };
+    let name = name.trim_matches('"');
+    let aged = name.contains("_nbti");
+    if corner.is_aged() && !name.ends_with(&format!("__{}", corner.name)) {
+        bail!("the library is named {name}, and an aged library of corner {} ends in __{}", corner.name, corner.name);
+    }
+    if !corner.is_aged() && aged {
+        bail!("the library {name} is aged, and corner {} is fresh", corner.name);
+    }
+    Ok(())
+}
+
 pub fn judge_path(rows: Vec<PathRow>, corner: &str, path: PathCase) -> PathReport {
     let worst_pct = scan::worst(rows.iter().map(|row| row.error_pct));
     PathReport {
         corner: corner.to_string(),
         path,
+        subcircuits: Vec::new(),
         rows,
         worst_pct,
         bound_pct: BOUND_PCT,
@@ -276,6 +348,13 @@ impl PathReport {
             "\nInput transition {} ns on {}, external load {} pF on {}.\n",
             stimulus.slew_ns, stimulus.input, stimulus.load_pf, stimulus.output
         );
+        if !self.subcircuits.is_empty() {
+            out.push_str("| cell | subcircuit simulated |\n|---|---|\n");
+            for (cell, source) in &self.subcircuits {
+                let _ = writeln!(out, "| {cell} | {source} |");
+            }
+            out.push('\n');
+        }
 
         out.push_str("| corner | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error (%) |\n|---|---|---|---|---|---|\n");
         for row in &self.rows {
@@ -630,41 +709,43 @@ pub fn parse_arrivals(text: &str, path: &PathCase) -> Result<Arrivals> {
     }
 }
 
-fn kit_cells(cells: &[&str]) -> Result<Vec<Subcircuit>> {
-    let spice_path = kit_spice()?;
-    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
-    cells
-        .iter()
-        .map(|cell| scan::subcircuit(&spice, cell).with_context(|| format!("in {}", spice_path.display())))
-        .collect()
-}
-
-/// The aged subcircuits, each with the kit's ports.
-fn aged_cells(dir: &Path, cells: &[&str]) -> Result<Vec<Subcircuit>> {
+fn kit_cells(cells: &[&str]) -> Result<(Vec<Subcircuit>, Vec<(String, String)>)> {
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
     let mut found = Vec::new();
     for cell in cells {
-        let path = dir.join(format!("{cell}.sp"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read aged subcircuit {}", path.display()))?;
-        let aged = scan::subcircuit(&text, cell).with_context(|| format!("in {}", path.display()))?;
-        let kit = scan::subcircuit(&spice, cell)?;
-        if aged.ports != kit.ports {
-            bail!("{} has ports {}, and the kit's {cell} has {}", path.display(), aged.ports.join(" "), kit.ports.join(" "));
-        }
-        found.push(aged);
+        found.push(scan::subcircuit(&spice, cell).with_context(|| format!("in {}", spice_path.display()))?);
     }
-    Ok(found)
+    let sources = cells.iter().map(|cell| (cell.to_string(), shown_path(&spice_path))).collect();
+    Ok((found, sources))
+}
+
+/// The aged subcircuits, each with the kit's ports.
+fn aged_cells(corner: &Corner, aged: &AgedSubcircuits, cells: &[&str]) -> Result<(Vec<Subcircuit>, Vec<(String, String)>)> {
+    let spice_path = kit_spice()?;
+    let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
+    let mut found = Vec::new();
+    let mut sources = Vec::new();
+    for cell in cells {
+        let path = aged.file(corner, cell);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read aged subcircuit {}", path.display()))?;
+        let subcircuit = scan::subcircuit(&text, cell).with_context(|| format!("in {}", path.display()))?;
+        let kit = scan::subcircuit(&spice, cell)?;
+        if subcircuit.ports != kit.ports {
+            bail!("{} has ports {}, and the kit's {cell} has {}", path.display(), subcircuit.ports.join(" "), kit.ports.join(" "));
+        }
+        found.push(subcircuit);
+        sources.push((cell.to_string(), path.display().to_string()));
+    }
+    Ok((found, sources))
 }
 
 /// The same path at transistor level, input 50% to output 50% for each input edge, in ns.
-fn run_spice(corner: &Corner, path: &PathCase, cells: &[Subcircuit], dir: &Path) -> Result<Arrivals> {
+fn run_spice(corner: &Corner, spice: &SpiceDeck, dir: &Path) -> Result<Arrivals> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
-    let text: String = cells.iter().map(|cell| cell.text.as_str()).collect();
-    std::fs::write(dir.join("cells.sp"), text)?;
+    std::fs::write(dir.join("cells.sp"), &spice.cells)?;
 
-    let deck = path_deck(corner, path, cells, &model_library()?)?;
-    let run = run_deck(dir, "path", &deck)?;
+    let run = run_deck(dir, "path", &spice.deck)?;
     let points = run.points(&["rise_delay", "fall_delay", "out_start", "out_middle", "out_end"])?;
     let [(_, values)] = points.as_slice() else {
         bail!("expected one point in {}, found {}", run.deck.display(), points.len());
@@ -796,7 +877,7 @@ pub struct Args {
     /// written library that OpenSTA times the path with
     #[arg(long)]
     pub lib: PathBuf,
-    /// folder of the aged subcircuits at an aged corner; default: BUILD/netlist/CORNER
+    /// folder of aged subcircuits, one CELL.sp per cell of the path, refused at a fresh corner; default: tests/cases/aged/CORNER/ where it holds the cell, else BUILD/netlist/CORNER/
     #[arg(long)]
     pub netlists: Option<PathBuf>,
     #[command(flatten)]
@@ -806,12 +887,12 @@ pub struct Args {
 pub fn run(args: Args) -> Result<()> {
     let config = args.setup.load()?;
     let corner = config.corner(&args.corner)?;
-    let netlists = match (corner.is_aged(), args.netlists) {
-        (true, None) => Some(crate::characterise::aged_netlist_dir(&args.setup.build, &corner.name)),
-        (_, given) => given,
-    };
+    let aged = (corner.is_aged() || args.netlists.is_some()).then(|| AgedSubcircuits {
+        netlists: args.netlists.as_deref(),
+        build: &args.setup.build,
+    });
     let run_dir = args.setup.build.join("checks").join("path").join(&corner.name);
-    let report = timed_path(corner, &args.lib, netlists.as_deref(), &run_dir)?;
+    let report = timed_path(corner, &args.lib, aged, &run_dir)?;
     println!("{}", report.table());
     if !report.passed() {
         bail!("timed path at {} misses by {:.2}% (bound {}%)", corner.name, report.worst_pct, report.bound_pct);
@@ -860,29 +941,23 @@ mod tests {
     }
 
     fn fresh() -> PathCase {
-        let (name, verilog, constraints) = FRESH;
-        PathCase::new(name, verilog, constraints).unwrap()
+        path_case().unwrap()
     }
 
     #[test]
-    fn constraints_of_the_cases() {
-        let low = vec![("te_b".to_string(), false), ("side".to_string(), false)];
-        let mut select = low.clone();
-        select.push(("select".to_string(), true));
-        let (_, _, aged) = AGED;
-        let (_, _, fresh) = FRESH;
-        for (text, load_pf, constants) in [(aged, 0.01, low), (fresh, 0.02, select)] {
-            assert_eq!(
-                parse_constraints(text).unwrap(),
-                Stimulus {
-                    input: "in".into(),
-                    output: "out".into(),
-                    slew_ns: 0.1,
-                    load_pf,
-                    constants,
-                }
-            );
-        }
+    fn constraints_of_the_case() {
+        let (_, _, text) = PATH;
+        let constants = [("te_b", false), ("side", false), ("select", true)].map(|(name, high)| (name.to_string(), high));
+        assert_eq!(
+            parse_constraints(text).unwrap(),
+            Stimulus {
+                input: "in".into(),
+                output: "out".into(),
+                slew_ns: 0.1,
+                load_pf: 0.02,
+                constants: constants.to_vec(),
+            }
+        );
     }
 
     #[test]
@@ -937,7 +1012,7 @@ mod tests {
 
     #[test]
     fn mux_with_both_data_inputs_switching_or_an_open_select_fails() {
-        let (name, verilog, constraints) = FRESH;
+        let (name, verilog, constraints) = PATH;
         let both = verilog.replace(".A0(side)", ".A0(n3)");
         assert!(PathCase::new(name, &both, constraints).is_err());
         let untied = constraints.replace("set_case_analysis 1 [get_ports select]", "");
@@ -946,19 +1021,19 @@ mod tests {
 
     #[test]
     fn netlists_off_a_chain_fail() {
-        let (_, verilog, constraints) = AGED;
+        let (_, verilog, constraints) = PATH;
         assert!(PathCase::new("path", verilog, constraints).is_ok());
         let broken = [
             // a second load on n1, an instance off the path, a load on the output, an open input
             verilog.replace(".B(side)", ".B(n1)"),
             verilog.replace("endmodule", "  wire spare_out;\n  sky130_fd_sc_hd__inv_1 spare (.A(side), .Y(spare_out));\nendmodule"),
             verilog.replace(".C(side)", ".C(out)"),
-            verilog.replace("input side;", "input side;\n  input free;").replace("side, out", "side, free, out"),
+            verilog.replace("input side;", "input side;\n  input free;").replace("select, out", "select, free, out"),
             verilog.replace(".Z(n1)", ".Z(n9)"),
             verilog.replace("(.A(in), .TE_B(te_b), .Z(n1))", "(.A(in) .TE_B(te_b), .Z(n1))"),
             verilog.replace("endmodule", ""),
             verilog.replace("wire n2;", "wire n2;\n  wire n1;"),
-            verilog.replace("module path (in, te_b, side, out)", "module path (in, te_b, out)"),
+            verilog.replace("module path (in, te_b, side, select, out)", "module path (in, te_b, select, out)"),
         ];
         for text in broken {
             assert!(PathCase::new("path", &text, constraints).is_err(), "accepted:\n{text}");
@@ -967,7 +1042,7 @@ mod tests {
 
     #[test]
     fn deck_ramp_is_full_swing_over_slew_by_0_6() {
-        let (name, verilog, constraints) = FRESH;
+        let (name, verilog, constraints) = PATH;
         let path = PathCase::new(name, verilog, &constraints.replace("0.1 [get_ports in]", "0.3 [get_ports in]")).unwrap();
         let deck = path_deck(&tt(), &path, &fresh_cells(), Path::new("models.spice")).unwrap();
         assert!(deck.contains("pwl(0 0 0.5n 0 1n 1.8 "), "{deck}");
@@ -976,7 +1051,7 @@ mod tests {
 
     #[test]
     fn deck_holds_the_external_load_and_ties() {
-        let (name, verilog, constraints) = FRESH;
+        let (name, verilog, constraints) = PATH;
         let path = fresh();
         let deck = path_deck(&tt(), &path, &fresh_cells(), Path::new("models.spice")).unwrap();
         assert!(deck.starts_with("* timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 at tt_025C_1v80\n"), "{deck}");
@@ -1004,6 +1079,31 @@ mod tests {
             assert!(deck.contains(line), "{line} missing from\n{deck}");
         }
         assert!(deck.contains("val=0.975 rise=1 targ v(out) val=0.975"), "{deck}");
+    }
+
+    #[test]
+    fn aged_corner_takes_its_own_aged_library_only() {
+        let aged = Corner {
+            name: "tt_025C_1v80_nbti10y_sp50".into(),
+            ageing: Some(crate::config::Ageing {
+                years: 10.0,
+                signal_probability: Some(0.5),
+                dc: false,
+                stress_temp: 100.0,
+                stress_vdd: 1.8,
+            }),
+            ..tt()
+        };
+        let names = |name: &str| vec![format!("\"{name}\"")];
+        assert!(check_ageing(&names("scaledlib_hd__tt_025C_1v80_nbti10y_sp50"), &aged).is_ok());
+        assert!(check_ageing(&names("scaledlib_hd__tt_025C_1v80"), &tt()).is_ok());
+        assert!(check_ageing(&names("sky130_fd_sc_hd__tt_025C_1v80"), &tt()).is_ok());
+
+        // fresh at aged, another aged corner, aged at fresh, no name
+        assert!(check_ageing(&names("scaledlib_hd__tt_025C_1v80"), &aged).is_err());
+        assert!(check_ageing(&names("scaledlib_hd__tt_025C_1v80_nbti3y_sp50"), &aged).is_err());
+        assert!(check_ageing(&names("scaledlib_hd__tt_025C_1v80_nbti10y_sp50"), &tt()).is_err());
+        assert!(check_ageing(&[], &aged).is_err());
     }
 
     fn library_of(conditions: &str) -> String {

@@ -10,10 +10,11 @@ use scaledlib::checks::capacitance::{
 use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_case, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::{Config, Corner};
+use scaledlib::liberty::{parse_file, subset, write_library};
 
 use crate::common;
 
-use crate::common::{ss_aged, tt};
+use crate::common::tt;
 
 fn run_dir(name: &str) -> PathBuf {
     common::run_dir("checks", name)
@@ -40,7 +41,7 @@ fn path_row(edge: &str, error_pct: f64) -> PathRow {
 }
 
 fn judge(rows: Vec<PathRow>) -> PathReport {
-    judge_path(rows, "tt_025C_1v80", path_case(&tt()).unwrap())
+    judge_path(rows, "tt_025C_1v80", path_case().unwrap())
 }
 
 #[test]
@@ -93,33 +94,27 @@ fn four_stages() -> PathCase {
 }
 
 #[test]
-fn fresh_path_ends_in_ebufn_8_and_aged_path_does_not() {
+fn path_ends_in_ebufn_8_at_fresh_and_aged_corners() {
     let rows = || vec![path_row("rise", 1.0), path_row("fall", 2.0)];
-    let fresh = judge_path(rows(), "tt_025C_1v80", path_case(&tt()).unwrap()).table();
-    assert!(fresh.contains("| buffer | sky130_fd_sc_hd__ebufn_8 | A (n4) | Z (out) | TE_B (te_b) at 0 |"), "{fresh}");
-    assert!(fresh.contains("external load 0.02 pF on out"), "{fresh}");
-    assert_eq!(fresh.matches("| sky130_fd_sc_hd__").count(), 5, "{fresh}");
-
-    let aged = judge_path(rows(), "ss_100C_1v60_nbti10y_sp50", path_case(&ss_aged()).unwrap()).table();
-    assert!(!aged.contains("ebufn_8") && !aged.contains("mux2i_1") && !aged.contains("0.02 pF"), "{aged}");
-    assert!(aged.contains("| last | sky130_fd_sc_hd__einvn_1 | A (n2) | Z (out) | TE_B (te_b) at 0 |"), "{aged}");
-    assert!(aged.contains("external load 0.01 pF on out"), "{aged}");
-    assert_eq!(aged.matches("| sky130_fd_sc_hd__").count(), 3, "{aged}");
+    for corner in ["tt_025C_1v80", "ss_100C_1v60_nbti10y_sp50", "ss_100C_1v60_nbti10y_dc"] {
+        let table = judge_path(rows(), corner, path_case().unwrap()).table();
+        assert!(table.contains("| buffer | sky130_fd_sc_hd__ebufn_8 | A (n4) | Z (out) | TE_B (te_b) at 0 |"), "{table}");
+        assert!(table.contains("external load 0.02 pF on out"), "{table}");
+        assert_eq!(table.matches("| sky130_fd_sc_hd__").count(), 5, "{table}");
+        assert!(table.contains(&format!("| {corner} | rise |")), "{table}");
+    }
 }
 
 #[test]
-fn fresh_path_names_mux2i_1_and_its_select_level() {
-    let rows = || vec![path_row("rise", 1.0), path_row("fall", 2.0)];
-    for corner in [tt(), common::ss(), ff()] {
-        let path = path_case(&corner).unwrap();
-        let table = judge_path(rows(), &corner.name, path.clone()).table();
-        assert!(
-            table.contains("| mux | sky130_fd_sc_hd__mux2i_1 | A1 (n3) | Y (n4) | A0 (side) at 0, S (select) at 1 |"),
-            "{table}"
-        );
-        let cells: Vec<&str> = path.stages.iter().map(|stage| stage.cell.trim_start_matches("sky130_fd_sc_hd__")).collect();
-        assert_eq!(cells, ["einvn_1", "nor3_1", "einvn_1", "mux2i_1", "ebufn_8"], "{}", corner.name);
-    }
+fn path_names_mux2i_1_and_its_select_level() {
+    let path = path_case().unwrap();
+    let table = judge_path(vec![path_row("rise", 1.0), path_row("fall", 2.0)], "tt_025C_1v80", path.clone()).table();
+    assert!(
+        table.contains("| mux | sky130_fd_sc_hd__mux2i_1 | A1 (n3) | Y (n4) | A0 (side) at 0, S (select) at 1 |"),
+        "{table}"
+    );
+    let cells: Vec<&str> = path.stages.iter().map(|stage| stage.cell.trim_start_matches("sky130_fd_sc_hd__")).collect();
+    assert_eq!(cells, ["einvn_1", "nor3_1", "einvn_1", "mux2i_1", "ebufn_8"]);
 }
 
 #[test]
@@ -142,7 +137,7 @@ fn ff_corner_is_ff_at_1v95_and_minus_40c() {
 
 #[test]
 fn select_level_that_drops_the_path_fails() {
-    let fresh = path_case(&tt()).unwrap();
+    let fresh = path_case().unwrap();
     let low = fresh.constraints.replace("set_case_analysis 1 [get_ports select]", "set_case_analysis 0 [get_ports select]");
     assert_ne!(low, fresh.constraints);
     let path = PathCase::new(&fresh.name, &fresh.verilog, &low).unwrap();
@@ -153,53 +148,55 @@ fn select_level_that_drops_the_path_fails() {
     assert!(error.contains("0 paths from in"), "{error}");
 }
 
-const STA_TEXT: &str = "wire n1 0.000000\nwire n2 0.000000\nwire out 0.000000\n\
-pin rise in\npin rise first/A\npin rise first/Z\npin rise middle/A\npin rise middle/Y\npin rise last/A\npin rise last/Z\npin rise out\n\
-arrival rise fall 0.336884\n\
-pin fall in\npin fall first/A\npin fall first/Z\npin fall middle/A\npin fall middle/Y\npin fall last/A\npin fall last/Z\npin fall out\n\
-arrival fall rise 0.359517\n";
+const STA_TEXT: &str = "wire n1 0.000000\nwire n2 0.000000\nwire n3 0.000000\nwire n4 0.000000\nwire out 0.000000\n\
+pin rise in\npin rise first/A\npin rise first/Z\npin rise middle/A\npin rise middle/Y\npin rise last/A\npin rise last/Z\n\
+pin rise mux/A1\npin rise mux/Y\npin rise buffer/A\npin rise buffer/Z\npin rise out\n\
+arrival rise rise 0.512113\n\
+pin fall in\npin fall first/A\npin fall first/Z\npin fall middle/A\npin fall middle/Y\npin fall last/A\npin fall last/Z\n\
+pin fall mux/A1\npin fall mux/Y\npin fall buffer/A\npin fall buffer/Z\npin fall out\n\
+arrival fall fall 0.498720\n";
 
-fn three_stages() -> PathCase {
-    path_case(&ss_aged()).unwrap()
+fn five_stages() -> PathCase {
+    path_case().unwrap()
 }
 
 #[test]
 fn sta_output_is_read() {
-    let arrivals = parse_arrivals(STA_TEXT, &three_stages()).unwrap();
-    assert_eq!((arrivals.rise_ns, arrivals.fall_ns, arrivals.inverting), (0.336884, 0.359517, true));
+    let arrivals = parse_arrivals(STA_TEXT, &five_stages()).unwrap();
+    assert_eq!((arrivals.rise_ns, arrivals.fall_ns, arrivals.inverting), (0.512113, 0.498720, false));
 
-    // a non-inverting path is read as such
-    let text = STA_TEXT.replace("rise fall 0.336884", "rise rise 0.336884").replace("fall rise 0.359517", "fall fall 0.359517");
-    assert!(!parse_arrivals(&text, &three_stages()).unwrap().inverting);
+    // an inverting path is read as such
+    let text = STA_TEXT.replace("rise rise 0.512113", "rise fall 0.512113").replace("fall fall 0.498720", "fall rise 0.498720");
+    assert!(parse_arrivals(&text, &five_stages()).unwrap().inverting);
 }
 
 #[test]
 fn garbled_or_missing_sta_output_fails() {
     let broken = [
         String::new(),
-        STA_TEXT.replace("arrival fall rise 0.359517\n", ""),
-        STA_TEXT.replace("arrival rise fall 0.336884\n", ""),
-        STA_TEXT.replace("0.359517", "0.35x"),
-        STA_TEXT.replace("0.359517", "nan"),
-        STA_TEXT.replace("0.336884", "-0.1"),
-        STA_TEXT.replace("arrival fall rise", "arrival fall fall"),
-        STA_TEXT.replace("arrival fall rise", "arrival fall"),
-        format!("{STA_TEXT}arrival rise fall 0.2\n"),
-        STA_TEXT.replace("wire n2 0.000000\n", ""),
+        STA_TEXT.replace("arrival fall fall 0.498720\n", ""),
+        STA_TEXT.replace("arrival rise rise 0.512113\n", ""),
+        STA_TEXT.replace("0.498720", "0.49x"),
+        STA_TEXT.replace("0.498720", "nan"),
+        STA_TEXT.replace("0.512113", "-0.1"),
+        STA_TEXT.replace("arrival fall fall", "arrival fall rise"),
+        STA_TEXT.replace("arrival fall fall", "arrival fall"),
+        format!("{STA_TEXT}arrival rise rise 0.2\n"),
+        STA_TEXT.replace("wire n4 0.000000\n", ""),
         STA_TEXT.replace("wire out 0.000000", "wire out 0.000330-0.000330"),
         STA_TEXT.replace("wire n1 0.000000", "wire n1 0.000330"),
-        STA_TEXT.replace("pin fall middle/Y\n", ""),
+        STA_TEXT.replace("pin fall mux/Y\n", ""),
         STA_TEXT.replace("pin rise last/A\npin rise last/Z\n", "pin rise last/Z\npin rise last/A\n"),
-        STA_TEXT.replace("pin rise last/Z\n", "pin rise last/Z\npin rise buffer/A\npin rise buffer/Z\n"),
-        format!("{STA_TEXT}Warning: path.v line 3, module sky130_fd_sc_hd__einvn_1 not found.\n"),
+        STA_TEXT.replace("pin rise buffer/Z\n", "pin rise buffer/Z\npin rise spare/A\npin rise spare/Z\n"),
+        format!("{STA_TEXT}Warning: path_mux2i.v line 3, module sky130_fd_sc_hd__einvn_1 not found.\n"),
         format!("Error: cannot read file x.lib.\n{STA_TEXT}"),
     ];
     for text in broken {
-        assert!(parse_arrivals(&text, &three_stages()).is_err(), "accepted:\n{text}");
+        assert!(parse_arrivals(&text, &five_stages()).is_err(), "accepted:\n{text}");
     }
 
-    // the three-stage output does not satisfy the five-stage path
-    assert!(parse_arrivals(STA_TEXT, &path_case(&tt()).unwrap()).is_err());
+    // the five-stage output does not satisfy the four-stage path
+    assert!(parse_arrivals(STA_TEXT, &four_stages()).is_err());
 }
 
 #[test]
@@ -223,9 +220,14 @@ fn path_with_a_lib_of_another_corner_fails() {
 
 #[test]
 fn path_naming_a_cell_the_lib_lacks_fails() {
-    // the aged library is written at tt conditions and holds no ebufn_8
-    let lib = common::root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
-    let error = format!("{:#}", timed_path(&tt(), &lib, None, &run_dir("path_lacking_cell")).err().expect("a lacking cell fails"));
+    // the kit's tt library cut down to the cells of the three stages before mux2i_1
+    let kit = parse_file(&tt().kit_liberty().unwrap()).unwrap();
+    let cells = ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__nor3_1"].map(String::from);
+    let dir = run_dir("path_lacking_cell");
+    std::fs::create_dir_all(&dir).unwrap();
+    let lib = dir.join("subset.lib");
+    std::fs::write(&lib, write_library(&subset(&kit, &cells).unwrap())).unwrap();
+    let error = format!("{:#}", timed_path(&tt(), &lib, None, &dir.join("run")).err().expect("a lacking cell fails"));
     assert!(
         error.contains("path_mux2i.v names sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_8") && error.contains("holds no such cell"),
         "{error}"
