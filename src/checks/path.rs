@@ -300,11 +300,10 @@ fn check_ageing(names: &[String], corner: &Corner) -> Result<()> {
         bail!("the library group has {} names", names.len());
     };
     let name = name.trim_matches('"');
-    let aged = name.contains("_nbti");
     if corner.is_aged() && !name.ends_with(&format!("__{}", corner.name)) {
         bail!("the library is named {name}, and an aged library of corner {} ends in __{}", corner.name, corner.name);
     }
-    if !corner.is_aged() && aged {
+    if !corner.is_aged() && name.contains("_nbti") {
         bail!("the library {name} is aged, and corner {} is fresh", corner.name);
     }
     Ok(())
