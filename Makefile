@@ -127,7 +127,7 @@ own.path.%: build
 # rising delay of A to Z grows with ageing, and more than the falling one, on both inverting three-state cells
 DIRECTION_CELLS := $(EINVN) sky130_fd_sc_hd__einvp_2
 own.direction.%: build
-	$(BIN) check ageing-direction --corner $* $(addprefix --cell ,$(DIRECTION_CELLS)) --pin A --config $(CONFIG) \
+	$(BIN) check ageing-direction --corner $* $(addprefix --cell ,$(DIRECTION_CELLS)) --config $(CONFIG) \
 	    --build $(OWN_BUILD) --report $(OWN_REPORTS)/ageing_direction.$*.md
 
 # the main job on a clean folder, one cell at one corner, leaving lib/ and doc/ alone
@@ -205,7 +205,8 @@ aged-netlists: build
 	$(BIN) check aged-netlists --build $(BUILD) --shifts tests/cases/aged/shifts.toml $(addprefix --corner ,$(AGED_CORNERS))
 
 ageing-direction: build
-	$(BIN) check ageing-direction --corner $(SAMPLE_AGED) --cell $(EINVN) --pin A --build $(SAMPLE_BUILD)
+	$(BIN) check ageing-direction --corner $(SAMPLE_AGED) --cell $(EINVN) --build $(SAMPLE_BUILD) \
+	    --report $(SAMPLE_REPORTS)/ageing_direction.$(SAMPLE_AGED).md
 
 # timed path through the committed library of one corner, on the aged subcircuits at an aged corner
 path.%: build
