@@ -69,7 +69,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 
 The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run` whole on signoff/fresh.toml and signoff/aged.toml after building, and the last line that each prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of unmet figures, and no release is made while that list holds a row. The specification part of each configuration (signoff/fresh.limits.toml, signoff/aged.limits.toml) is locked and included unchanged.
 
-signoff/aged.toml simulates the aged libraries on the netlist writer's subcircuits in build/netlist/, except einvn_1, which it simulates on the aged subcircuits in tests/cases/aged/. Those four files were typed from the kit's subcircuit and the hand calculation written out in each, so the aged einvn_1 is judged against netlists that the netlist writer did not make. The configuration also holds the three planted ageing faults. Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the binary and the aged subcircuits there (`make build netlists`), and requires `make aged-reference` to fail on the named arc.
+signoff/aged.toml judges the six cells at the four aged corners. It simulates the aged libraries on the netlist writer's subcircuits in build/netlist/, except einvn_1, which it simulates on the aged subcircuits in tests/cases/aged/. Those four files were typed from the kit's subcircuit and the hand calculation written out in each, so the aged einvn_1 is judged against netlists that the netlist writer did not make. The configuration also holds the three planted ageing faults. Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the binary and the aged subcircuits there (`make build netlists`), and requires `make aged-reference` to fail on the named arc.
 
 | fault | patch | caught by | worst of the named table in the fault copy |
 |---|---|---|---|
@@ -88,18 +88,18 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
 | disable | the disable delay of each edge at the smallest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at that slew (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform; with `--library-only` no results are read, the arcs, the disabling edge (from timing_sense) and the smallest slew come from the library's three_state_disable groups, and only the library's delay is compared, as CI does for einvp_2 at ss_100C_1v60_nbti10y_dc | 5% or 2 ps |
-| path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1 and ebufn_8 into 20 fF at the fresh corners, and through the first three into 10 fF at the aged corners (tests/cases/paths/), against ngspice at transistor level | 10% |
+| path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1, mux2i_1 and ebufn_8 into 20 fF (tests/cases/paths/), against ngspice at transistor level, at every corner; `make libs` writes each corner's figures into doc/results/timed_path.CORNER.md | 10% |
 | capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit; and each pin's `capacitance` must be the mean of its rise and fall within the rounding of 10 significant digits | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
 | aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
 | aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
-| ageing-direction | on einvn_1 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point | every point |
+| ageing-direction | on einvn_1 and einvp_2 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point; `make libs` checks both cells at every aged corner and writes doc/results/ageing_direction.CORNER.md, CI checks the sample's einvn_1 | every point |
 | three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
-| path, aged | the timed path at each aged corner, simulated on the aged subcircuits | 10% |
+| path, aged | the same five-stage path at each aged corner, simulated on the aged subcircuit of every stage (einvn_1 typed, the others the netlist writer's) | 10% |
 | reports | every library in lib/ has its capacitance report, and its three-state and disable reports where it holds a three-state cell; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass | every report |
 | pending | signoff/pending holds no accuracy check | none |
 
-The stress probability of every PMOS of einvn_1 and nor3_1 is compared with a hand calculation in tests/suite/ageing.rs (einvn_1 X0 is 0.375 at signal probability 0.5).
+The stress probability of every PMOS of the six cells is compared with a hand calculation in tests/suite/ageing.rs, at signal probability 0.5 and at unequal probabilities per input (einvn_1 X0 is 0.375 at 0.5), and the working of each is written out in tests/cases/aged/shifts.toml.
 
 ## Liberty round trip
 
