@@ -231,7 +231,6 @@ fn aged_path_deck_holds_every_stage_aged_and_the_load() {
 }
 
 #[test]
-#[ignore = "miss: lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib holds no ebufn_8 or mux2i_1, so the five-stage aged path is refused before it is timed"]
 fn aged_path_within_the_bound_at_ss_aged() {
     let corner = ss_aged();
     let build = run_dir("aged_corners", "path_aged_build");

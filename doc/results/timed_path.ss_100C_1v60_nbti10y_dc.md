@@ -1,0 +1,24 @@
+| stage | cell | input | output | tied |
+|---|---|---|---|---|
+| first | sky130_fd_sc_hd__einvn_1 | A (in) | Z (n1) | TE_B (te_b) at 0 |
+| middle | sky130_fd_sc_hd__nor3_1 | A (n1) | Y (n2) | B (side) at 0, C (side) at 0 |
+| last | sky130_fd_sc_hd__einvn_1 | A (n2) | Z (n3) | TE_B (te_b) at 0 |
+| mux | sky130_fd_sc_hd__mux2i_1 | A1 (n3) | Y (n4) | A0 (side) at 0, S (select) at 1 |
+| buffer | sky130_fd_sc_hd__ebufn_8 | A (n4) | Z (out) | TE_B (te_b) at 0 |
+
+Input transition 0.1 ns on in, external load 0.02 pF on out.
+
+| cell | subcircuit simulated |
+|---|---|
+| sky130_fd_sc_hd__einvn_1 | tests/cases/aged/ss_100C_1v60_nbti10y_dc/sky130_fd_sc_hd__einvn_1.sp |
+| sky130_fd_sc_hd__nor3_1 | build/netlist/ss_100C_1v60_nbti10y_dc/sky130_fd_sc_hd__nor3_1.sp |
+| sky130_fd_sc_hd__mux2i_1 | build/netlist/ss_100C_1v60_nbti10y_dc/sky130_fd_sc_hd__mux2i_1.sp |
+| sky130_fd_sc_hd__ebufn_8 | build/netlist/ss_100C_1v60_nbti10y_dc/sky130_fd_sc_hd__ebufn_8.sp |
+
+| corner | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error (%) |
+|---|---|---|---|---|---|
+| ss_100C_1v60_nbti10y_dc | rise | rise | 0.7878 | 0.7820 | 0.73 |
+| ss_100C_1v60_nbti10y_dc | fall | fall | 0.6051 | 0.6120 | 1.11 |
+
+Worst error 1.11% against a bound of 10% (pass).
+
