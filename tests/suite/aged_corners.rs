@@ -3,6 +3,7 @@ use std::path::Path;
 use scaledlib::ageing::{AgeingInput, age_cell, write_aged_netlist};
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::characterise::aged_netlist_dir;
+use scaledlib::characterise::library::AGEING_ATTRIBUTES;
 use scaledlib::checks::path::{AgedSubcircuits, path_case, spice_deck, timed_path};
 use scaledlib::config::{Config, Corner};
 use scaledlib::report::sweep_changes;
@@ -294,4 +295,52 @@ fn every_cell_is_aged_and_an_aged_cells_list_is_refused() {
     std::fs::write(&path, format!("{cells}aged_cells = [\"sky130_fd_sc_hd__einvn_1\"]\n{corners}")).unwrap();
     let error = format!("{:#}", Config::load(&path).unwrap_err());
     assert!(error.contains("aged_cells"), "{error}");
+}
+
+/// The committed fresh library of tt_025C_1v80 under the name of the three-year corner, with no
+/// ageing attributes and with the attributes of ten years on every cell.
+fn renamed_libraries(dir: &Path) -> Vec<(&'static str, std::path::PathBuf)> {
+    let fresh = std::fs::read_to_string("lib/scaledlib_hd__tt_025C_1v80.lib").unwrap();
+    let header = "library (\"scaledlib_hd__tt_025C_1v80\") {\n";
+    let renamed_header = "library (\"scaledlib_hd__tt_025C_1v80_nbti3y_sp50\") {\n";
+    assert!(fresh.contains(header));
+    let renamed = fresh.replacen(header, renamed_header, 1);
+
+    let defines: String = AGEING_ATTRIBUTES
+        .iter()
+        .filter(|(name, _)| *name != "nbti_k_override")
+        .map(|(name, kind)| format!("    define({name},cell,{kind});\n"))
+        .collect();
+    let attributes = "        nbti_years : 10;\n        nbti_signal_probability : \"0.5\";\n        nbti_stress_temperature : 100;\n        nbti_stress_voltage : 1.8;\n        nbti_dvt_ref_mv : 50;\n        nbti_k : 0.001916227956;\n        area : ";
+    let ten_years = renamed.replacen(renamed_header, &format!("{renamed_header}{defines}"), 1).replace("        area : ", attributes);
+    assert_eq!(ten_years.matches("nbti_years : 10;").count(), 6);
+
+    let mut libraries = Vec::new();
+    for (name, text) in [("fresh", renamed), ("ten years", ten_years)] {
+        let folder = dir.join(name.replace(' ', "_"));
+        std::fs::create_dir_all(&folder).unwrap();
+        let lib = folder.join("scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib");
+        std::fs::write(&lib, text).unwrap();
+        libraries.push((name, lib));
+    }
+    libraries
+}
+
+#[test]
+#[ignore = "miss: an aged corner's timed path takes any library named for the corner and reads none of its nbti_ attributes, so a fresh library, or one aged for ten years, is timed and passes at tt_025C_1v80_nbti3y_sp50"]
+fn aged_path_refuses_a_library_aged_for_another_corner() {
+    let config = Config::load(Path::new("config/sky130hd.toml")).unwrap();
+    let corner = config.corner("tt_025C_1v80_nbti3y_sp50").unwrap();
+    let build = run_dir("aged_corners", "path_other_ageing_build");
+    written_netlists(corner, &build);
+    let dir = run_dir("aged_corners", "path_other_ageing");
+    for (name, lib) in renamed_libraries(&dir) {
+        let aged = Some(AgedSubcircuits { netlists: None, build: &build });
+        let outcome = timed_path(corner, &lib, aged, &dir.join(format!("run_{}", name.replace(' ', "_"))));
+        let error = match outcome {
+            Ok(report) => panic!("the {name} library was timed at {}:\n{}", corner.name, report.table()),
+            Err(error) => format!("{error:#}"),
+        };
+        assert!(error.contains("nbti_years"), "{name}: {error}");
+    }
 }

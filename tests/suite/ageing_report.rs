@@ -379,3 +379,34 @@ fn a_cell_paired_with_another_fails() {
     // the second pair fails, so no report comes of the first
     assert!(ageing_report(AGED, &[(nor(false), nor(true)), (einv(false), nor(true))]).is_err());
 }
+
+/// A select pin with a positive and a negative unate sweep of each edge, as mux2i_1's S has.
+fn mux(aged: bool) -> CellResult {
+    let scale = if aged { 1.1 } else { 1.0 };
+    let plane = |base: f64| [[base * scale, 2.0 * base * scale], [3.0 * base * scale, 4.0 * base * scale]];
+    let mut sweeps = Vec::new();
+    for (sense, base) in [("positive_unate", 0.1), ("negative_unate", 0.2)] {
+        for output_rises in [true, false] {
+            let mut found = comb("S", output_rises, plane(base), FALL_TRANSITION);
+            found.timing_sense = sense.into();
+            sweeps.push(found);
+        }
+    }
+    result("hand_mux", aged, sweeps, Vec::new())
+}
+
+#[test]
+#[ignore = "miss: the table per sweep names an arc by pin, output and class alone, so the positive and negative unate sweeps of mux2i_1's S stand as two rows of the same name with different figures"]
+fn sweeps_of_one_pin_and_edge_are_told_apart_by_their_sense() {
+    let text = report(vec![(mux(false), mux(true))]);
+    let start = text.find("## Change per sweep").expect("no table per sweep");
+    let rows: Vec<&str> = text[start..].lines().filter(|line| line.starts_with("| hand_mux |")).collect();
+    assert_eq!(rows.len(), 4, "{rows:?}");
+    for (k, line) in rows.iter().enumerate() {
+        let label: Vec<&str> = line.split('|').map(str::trim).skip(2).take(2).collect();
+        for other in &rows[k + 1..] {
+            let other_label: Vec<&str> = other.split('|').map(str::trim).skip(2).take(2).collect();
+            assert_ne!(label, other_label, "two sweeps share the label {label:?}");
+        }
+    }
+}

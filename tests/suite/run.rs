@@ -583,3 +583,17 @@ fn unknown_device_error_names_the_kit_netlist() {
         assert!(stderr.contains(path(&spice)) && stderr.contains(&format!("line {line}:")), "{stderr}");
     }
 }
+
+#[test]
+#[ignore = "miss: a --k override of a row at which no corner of the command is stressed (25,1.80 at tt_025C_1v80_nbti3y_sp50, stressed at 100 C and 1.80 V) is taken, used nowhere and written nowhere"]
+fn k_override_that_no_corner_uses_is_refused() {
+    let dir = scratch("k-unused-row");
+    let build = dir.join("build");
+    let config = root("config/sky130hd.toml");
+    let extra = ["--cells", EINVN, "--k", "25,1.80=20"];
+    let output = aged_command("netlist", &config, "tt_025C_1v80_nbti3y_sp50", &build, &dir.join("lib"), &extra, None);
+    let stderr = text(&output.stderr);
+    assert!(!output.status.success(), "the override was taken:\n{}", text(&output.stdout));
+    assert!(stderr.contains("25,1.80=20") && stderr.contains("tt_025C_1v80_nbti3y_sp50"), "{stderr}");
+    assert!(!build.join("netlist").exists(), "an aged subcircuit was written");
+}
