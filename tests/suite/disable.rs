@@ -1054,3 +1054,44 @@ fn library_only_rows_are_judged_on_the_library_alone() {
     assert!(text.contains("| miss |\n\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 220.00 ps, and the second simulation gives 110.00 ps\n"), "{text}");
     assert!(!text.contains("sweep"), "{text}");
 }
+
+/// The committed fresh library of ss_100C_1v60 under the name of ss_100C_1v60_nbti10y_dc, with
+/// the netlist writer's aged subcircuit of einvp_2 in the build folder. The disable second
+/// simulation runs at the smallest slew, where ten years of dc stress move einvp_2's 1 to Z delay
+/// by 4.4% (190.9 ps to 199.3 ps in the make-libs results), inside the 5% bound.
+#[test]
+#[ignore = "miss: check disable judges each disable table at its smallest slew alone, where ageing moves the delay by less than the bound at every aged corner, so a disable table that was never aged passes (einvp_2 at ss_100C_1v60_nbti10y_dc, -4.25%)"]
+fn library_only_form_refuses_a_disable_table_that_was_never_aged() {
+    let cell = "sky130_fd_sc_hd__einvp_2";
+    let aged = "ss_100C_1v60_nbti10y_dc";
+    let dir = common::run_dir("disable", "never_aged");
+    let build = dir.join("build");
+    let config = scaledlib::config::Config::load(&root("config/sky130hd.toml")).unwrap();
+    let corner = config.corner(aged).unwrap();
+    let input = scaledlib::ageing::AgeingInput::load(&root("config/ageing.toml"), None).unwrap();
+    let kit = std::fs::read_to_string(scaledlib::cell::kit_spice_path().unwrap()).unwrap();
+    let model = CellModel::from_subckt(read_kit_subckt(cell).unwrap()).unwrap();
+    scaledlib::ageing::write_aged_netlist(&model, &kit, corner, &input, &scaledlib::characterise::aged_netlist_dir(&build, aged)).unwrap();
+
+    let fresh = std::fs::read_to_string(root("lib/scaledlib_hd__ss_100C_1v60.lib")).unwrap();
+    let header = "library (\"scaledlib_hd__ss_100C_1v60\") {";
+    assert!(fresh.contains(header));
+    let lib = dir.join("lib").join(format!("scaledlib_hd__{aged}.lib"));
+    std::fs::create_dir_all(lib.parent().unwrap()).unwrap();
+    std::fs::write(&lib, fresh.replacen(header, &format!("library (\"scaledlib_hd__{aged}\") {{"), 1)).unwrap();
+
+    let report = dir.join(format!("disable_second.{aged}.md"));
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["check", "disable", "--library-only", "--corner", aged, "--cells", cell])
+        .arg("--lib")
+        .arg(&lib)
+        .arg("--build")
+        .arg(&build)
+        .arg("--report")
+        .arg(&report)
+        .output()
+        .unwrap();
+    let text = std::fs::read_to_string(&report).unwrap_or_default();
+    assert!(!output.status.success(), "a fresh disable table passed at {aged}:\n{text}");
+}
