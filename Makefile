@@ -32,7 +32,7 @@ STAMPED := three_state disable_second capacitance
 PRODUCED := $(STAMPED) fixed_points ageing kit_median timed_path ageing_direction
 
 .PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
-    $(LIB_SAMPLE_OWN) \
+    lib-sample.three-state lib-sample.disable lib-sample.capacitance \
     aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
 
 all: build

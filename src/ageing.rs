@@ -325,6 +325,26 @@ impl AgeingInput {
             .dvt_ref_mv(ageing.stress_temp, ageing.stress_vdd)
             .with_context(|| format!("aged corner {} in {}", corner.name, self.path.display()))
     }
+
+    /// Refuses a `--k` override whose row none of the command's corners is stressed at, so that
+    /// a mistyped condition is not taken and then written nowhere.
+    pub fn check_override_used(&self, corners: &[&Corner]) -> Result<()> {
+        let Some(spec) = &self.k_override else { return Ok(()) };
+        let row = parse_override(spec)?;
+        let used = corners
+            .iter()
+            .filter_map(|corner| corner.ageing.as_ref())
+            .any(|ageing| same_condition(&row, ageing.stress_temp, ageing.stress_vdd));
+        if !used {
+            let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+            bail!(
+                "override `{spec}` replaces the row of {}, at which none of the corners of this command ({}) is stressed",
+                condition(row.temp_c, row.vdd),
+                names.join(", ")
+            );
+        }
+        Ok(())
+    }
 }
 
 /// Writes the aged subcircuit of a cell to DIR/CELL.sp.

@@ -182,6 +182,11 @@ struct Compared {
 }
 
 /// Pairs every sweep and disable run of a cell with its fresh one, both ways, and takes their points.
+/// An arc by pin, output, class and sense, so that the two senses of mux2i_1's S stand apart.
+fn arc_name(sweep: &SweepResult) -> String {
+    format!("{} to {} {} {}", sweep.related_pin, sweep.output, sweep.timing_type, sweep.timing_sense)
+}
+
 fn compare_cell(corner: &str, fresh: &CellResult, aged: &CellResult) -> Result<Vec<Compared>> {
     let cell = &aged.cell;
     if fresh.cell != aged.cell {
@@ -196,7 +201,7 @@ fn compare_cell(corner: &str, fresh: &CellResult, aged: &CellResult) -> Result<V
 
     let mut compared = Vec::new();
     let sweep_label = |sweep: &SweepResult| {
-        format!("{cell} {} to {} {} {}", sweep.related_pin, sweep.output, sweep.timing_type, edge_name(&sweep.timing_type, sweep.output_rises))
+        format!("{cell} {} {}", arc_name(sweep), edge_name(&sweep.timing_type, sweep.output_rises))
     };
     for sweep in &aged.sweeps {
         let label = sweep_label(sweep);
@@ -208,7 +213,7 @@ fn compare_cell(corner: &str, fresh: &CellResult, aged: &CellResult) -> Result<V
         counterpart(&aged.sweeps, same, "aged sweep", &label)?;
         let (delay, transition) = sweep_points(fresh_sweep, sweep).with_context(|| label.clone())?;
         compared.push(Compared {
-            arc: format!("{} to {} {}", sweep.related_pin, sweep.output, sweep.timing_type),
+            arc: arc_name(sweep),
             class: sweep.timing_type.clone(),
             output_rises: sweep.output_rises,
             delay,

@@ -83,6 +83,9 @@ pub fn preflight(corners: &[&Corner], needs: &Needs, ageing: Option<&AgeingInput
         problems.push(format!("{error:#}"));
     }
     if let Some(ageing) = ageing {
+        if let Err(error) = ageing.check_override_used(corners) {
+            problems.push(format!("{error:#}"));
+        }
         for corner in corners.iter().filter(|corner| corner.is_aged()) {
             if let Err(error) = ageing.corner_dvt_ref_mv(corner) {
                 problems.push(format!("{error:#}"));
@@ -139,11 +142,12 @@ pub fn run(settings: &Settings, lib: &Path, ageing: &AgeingInput) -> Result<()> 
     refuse_failures(&failures)?;
 
     let libraries = jobs.iter().map(|job| compose(settings.config_path, settings.build, job)).collect::<Result<Vec<_>>>()?;
+    let reports = jobs.iter().map(|job| ageing_report(job.corner, &job.cells, settings.build)).collect::<Result<Vec<_>>>()?;
     for library in &libraries {
         library.commit(settings.build)?;
     }
-    for job in jobs.iter().filter(|job| job.corner.is_aged()) {
-        write_ageing_report(job.corner, &job.cells, settings.build)?;
+    for report in reports.iter().flatten() {
+        report.commit()?;
     }
     let misses: String = libraries.iter().flat_map(|library| &library.misses).map(|miss| format!("{}\n", miss.line())).collect();
     write_atomic(&settings.build.join("report").join("misses.txt"), misses)?;
@@ -162,9 +166,10 @@ pub fn characterise(settings: &Settings, corner: &str, requested: &[String], age
 
     refuse_failures(&simulate(&job, settings, ageing))?;
     let library = compose(settings.config_path, settings.build, &job)?;
+    let report = ageing_report(job.corner, &job.cells, settings.build)?;
     library.commit(settings.build)?;
-    if job.corner.is_aged() {
-        write_ageing_report(job.corner, &job.cells, settings.build)?;
+    if let Some(report) = report {
+        report.commit()?;
     }
     println!("{}", closing_line(std::slice::from_ref(&library)));
     if !library.misses.is_empty() {
@@ -443,7 +448,12 @@ fn cell_count(count: usize) -> String {
 }
 
 /// The aged report of a corner, when its base corner's results are in the same build folder.
-fn write_ageing_report(corner: &Corner, cells: &[String], build: &Path) -> Result<()> {
+/// The aged report of an aged corner against its base corner, composed before any library is
+/// written so that a report that cannot be made leaves nothing written. None at a fresh corner.
+fn ageing_report(corner: &Corner, cells: &[String], build: &Path) -> Result<Option<Report>> {
+    if !corner.is_aged() {
+        return Ok(None);
+    }
     let base = corner.kit_corner();
     let mut pairs = Vec::new();
     for cell in cells {
@@ -454,12 +464,25 @@ fn write_ageing_report(corner: &Corner, cells: &[String], build: &Path) -> Resul
         pairs.push((fresh, aged));
     }
     if pairs.is_empty() {
-        return Ok(());
+        return Ok(None);
     }
-    let path = build.join("report").join(format!("ageing.{}.md", corner.name));
-    write_atomic(&path, crate::report::ageing_report(&corner.name, &pairs)?)?;
-    println!("wrote {}", path.display());
-    Ok(())
+    let text = crate::report::ageing_report(&corner.name, &pairs).with_context(|| {
+        format!("ageing report of {} against {base}, from {} and {}", corner.name, super::results_dir(build, base).display(), super::results_dir(build, &corner.name).display())
+    })?;
+    Ok(Some(Report { path: build.join("report").join(format!("ageing.{}.md", corner.name)), text }))
+}
+
+struct Report {
+    path: PathBuf,
+    text: String,
+}
+
+impl Report {
+    fn commit(&self) -> Result<()> {
+        write_atomic(&self.path, &self.text)?;
+        println!("wrote {}", self.path.display());
+        Ok(())
+    }
 }
 
 #[cfg(test)]

@@ -201,7 +201,7 @@ fn combinational_class_pools_both_pins_by_hand() {
     // the shifts and the table per sweep stay
     assert!(text.contains("| hand_nor | X0 | A | 0.5 | 44.54 |"), "{text}");
     assert!(
-        text.contains("| hand_nor | A to Y combinational | rise | 4 | +4.50 | +30.00 (+3.00%) | +3.75 | +50.00 (+5.00%) | hand-made | hand-made |"),
+        text.contains("| hand_nor | A to Y combinational negative_unate | rise | 4 | +4.50 | +30.00 (+3.00%) | +3.75 | +50.00 (+5.00%) | hand-made | hand-made |"),
         "{text}"
     );
     assert!(text.contains("Each median is the middle of the pooled changes"), "{text}");
@@ -396,7 +396,6 @@ fn mux(aged: bool) -> CellResult {
 }
 
 #[test]
-#[ignore = "miss: the table per sweep names an arc by pin, output and class alone, so the positive and negative unate sweeps of mux2i_1's S stand as two rows of the same name with different figures"]
 fn sweeps_of_one_pin_and_edge_are_told_apart_by_their_sense() {
     let text = report(vec![(mux(false), mux(true))]);
     let start = text.find("## Change per sweep").expect("no table per sweep");

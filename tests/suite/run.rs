@@ -585,7 +585,6 @@ fn unknown_device_error_names_the_kit_netlist() {
 }
 
 #[test]
-#[ignore = "miss: a --k override of a row at which no corner of the command is stressed (25,1.80 at tt_025C_1v80_nbti3y_sp50, stressed at 100 C and 1.80 V) is taken, used nowhere and written nowhere"]
 fn k_override_that_no_corner_uses_is_refused() {
     let dir = scratch("k-unused-row");
     let build = dir.join("build");
