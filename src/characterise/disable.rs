@@ -36,7 +36,10 @@ const STEP_PS: f64 = 1.0;
 /// fails its measure, and is not retried.
 const SETTLE_NS: f64 = 2.0;
 
-const WAVEFORMS: &str = "waveforms.txt";
+/// The waveform file of the second simulation's transient at the slew of this index.
+fn waveform_file(index: usize) -> String {
+    format!("waveforms_{}.txt", index + 1)
+}
 
 /// The resistor as a multiple of the on-resistance, and the output move that ends the delay.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -1155,48 +1158,70 @@ pub fn check_results(result: &super::CellResult, corner: &Corner, build: &Path, 
     })
 }
 
-/// The second simulation of disable edges read from a library, at one slew and the convention of
-/// every run, with no results of a sweep. An aged corner simulates the aged subcircuit in
-/// BUILD/netlist/CORNER/, written by `scaledlib netlist`. A fresh corner simulates the kit's
-/// subcircuit, written into the check's own folder because no run folder need be at hand.
-pub fn check_library(cell: &str, edges: &[DisableEdge], slew_ns: f64, corner: &Corner, build: &Path, testbench: &Path) -> Result<Vec<SecondEdge>> {
+/// The second simulation of disable edges read from a library, at the given slews and the
+/// convention of every run, with no results of a sweep. An aged corner simulates the aged
+/// subcircuit in BUILD/netlist/CORNER/, written by `scaledlib netlist`. A fresh corner simulates the
+/// kit's subcircuit, written into the check's own folder because no run folder need be at hand.
+pub fn check_library(cell: &str, edges: &[DisableEdge], slews: &[f64], corner: &Corner, build: &Path, testbench: &Path) -> Result<Vec<SecondEdge>> {
     let (subckt, source) = if corner.is_aged() {
         (super::aged_netlist_dir(build, &corner.name).join(format!("{cell}.sp")), "the aged subcircuit that `scaledlib netlist` writes,")
     } else {
         (super::write_kit_subckt(cell, &check_dir(build, corner, cell).join("netlist"))?, "the kit's subcircuit")
     };
     on_check_bench(cell, corner, build, &subckt, source, |bench, run_dir| {
-        simulate_second(cell, edges, slew_ns, &Convention::default(), bench, testbench, run_dir)
+        simulate_second(cell, edges, slews, &Convention::default(), bench, testbench, run_dir)
     })
 }
 
-/// The second simulation of a cell's disable runs at their smallest slew, beside the runs' delays.
+/// The smallest and the largest of the slews, which must be positive and not all one value.
+/// Ageing moves the disable delay by a few percent at the smallest slew and by far more at the
+/// largest, so a check judges both.
+pub fn slew_ends(slews: impl IntoIterator<Item = f64>) -> Result<[f64; 2]> {
+    let mut ends: Option<[f64; 2]> = None;
+    for slew in slews {
+        if !(slew > 0.0 && slew.is_finite()) {
+            bail!("a slew of {slew} ns is no enable ramp");
+        }
+        ends = Some(ends.map_or([slew, slew], |[least, most]| [least.min(slew), most.max(slew)]));
+    }
+    match ends {
+        None => bail!("no slew to compare at"),
+        Some([least, most]) if least == most => bail!("a single slew of {least} ns, and the check compares the smallest and the largest"),
+        Some(ends) => Ok(ends),
+    }
+}
+
+/// The second simulation of a cell's disable runs at the smallest and the largest slew of the
+/// runs, beside the runs' delays there. The rows follow the runs, each at both slews.
 pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &Path, run_dir: &Path) -> Result<SecondReport> {
     let first = results.first().context("no disable results to compare")?;
     let (cell, convention) = (&first.cell, first.convention);
-    let slew_ns = *first.slews.first().context("a disable result without slews")?;
-    if results.iter().any(|r| r.cell != *cell || r.convention != convention || r.slews.first() != Some(&slew_ns)) {
-        bail!("the results compared at once must share one cell, convention and smallest slew");
+    if results.iter().any(|r| r.cell != *cell || r.convention != convention) {
+        bail!("the results compared at once must share one cell and convention");
     }
-    let edges: Vec<DisableEdge> = results.iter().map(DisableEdge::from).collect();
-    let seconds = simulate_second(cell, &edges, slew_ns, &convention, bench, testbench, run_dir)?;
-    let rows = results
+    let slews = slew_ends(results.iter().flat_map(|r| r.slews.iter().copied())).with_context(|| format!("the disable runs of {cell}"))?;
+
+    // every run's delays, before anything is simulated
+    let delays = results
         .iter()
-        .zip(seconds)
-        .map(|(result, second)| Ok(SecondRow::new(second, result.delay_at(slew_ns)?, result.on_resistance_ohm)))
+        .flat_map(|result| slews.iter().map(move |slew| result.delay_at(*slew).map(|delay| (delay, result.on_resistance_ohm))))
         .collect::<Result<Vec<_>>>()?;
+    let edges: Vec<DisableEdge> = results.iter().map(DisableEdge::from).collect();
+    let seconds = simulate_second(cell, &edges, &slews, &convention, bench, testbench, run_dir)?;
+    let rows = seconds.into_iter().zip(delays).map(|(second, (delay_ns, on_ohm))| SecondRow::new(second, delay_ns, on_ohm)).collect();
     Ok(SecondReport { cell: cell.clone(), corner: bench.corner.name.clone(), rows })
 }
 
-/// Simulates the disable delay of each edge again at one slew, from a testbench written by hand
-/// for the cell, and gives the figures in the order of the edges. The on-resistance comes from the
-/// operating point of an enabled copy whose output the testbench's source v<bench>_on holds off its
-/// rail, the settled level from the start of the transient, and the delay from the written
-/// waveforms, so the template, the DC sweep and the measures are not used.
+/// Simulates the disable delay of each edge again at each slew, from a testbench written by hand
+/// for the cell, in one ngspice run with a transient per slew, and gives the figures in the order
+/// of the edges, each at every slew in turn. The on-resistance comes from the operating point of
+/// an enabled copy whose output the testbench's source v<bench>_on holds off its rail, the settled
+/// level from the start of the transient, and the delay from the written waveforms, so the
+/// template, the DC sweep and the measures are not used.
 pub fn simulate_second(
     cell: &str,
     edges: &[DisableEdge],
-    slew_ns: f64,
+    slews: &[f64],
     convention: &Convention,
     bench: &Bench,
     testbench: &Path,
@@ -1205,7 +1230,10 @@ pub fn simulate_second(
     if edges.is_empty() {
         bail!("no disable edge of {cell} to simulate");
     }
-    if !(slew_ns > 0.0 && slew_ns.is_finite()) {
+    if slews.is_empty() {
+        bail!("no slew of {cell} to simulate at");
+    }
+    if let Some(slew_ns) = slews.iter().find(|slew| !(**slew > 0.0 && slew.is_finite())) {
         bail!("{cell}: a slew of {slew_ns} ns is no enable ramp");
     }
     let text = std::fs::read_to_string(testbench).with_context(|| format!("cannot read testbench {}", testbench.display()))?;
@@ -1228,32 +1256,42 @@ pub fn simulate_second(
         benches.push(found);
     }
 
+    // resistors from the operating point
     let vdd = bench.corner.vdd;
     let mut control = String::from(".control\nop\n");
-    let mut stop_ns: f64 = 0.0;
     for b in &benches {
-        let (_, fraction) = input_levels(bench.conventions, b.input_rises);
-        let ramp_end = RAMP_START_NS + slew_ns / fraction;
-        stop_ns = stop_ns.max(ramp_end + SETTLE_NS);
-        let (start, end) = if b.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
         let rail = if b.output_rises { 0.0 } else { vdd };
         let n = &b.name;
         let _ = write!(
             control,
-            "let on_{n} = abs(({} - v({n}_on)) / i(v{n}_on))\nprint on_{n}\nlet pull_{n} = {} * on_{n}\nprint pull_{n}\nalter r{n} = $&pull_{n}\nalter @v{n}[pwl] = [ 0 {start} {} {start} {} {end} ]\n",
+            "let on_{n} = abs(({} - v({n}_on)) / i(v{n}_on))\nprint on_{n}\nlet pull_{n} = {} * on_{n}\nprint pull_{n}\nalter r{n} = $&pull_{n}\n",
             spice_number(rail),
             spice_number(convention.multiple),
-            spice_number(RAMP_START_NS * 1e-9),
-            spice_number(ramp_end * 1e-9),
         );
     }
+
+    // one transient per slew, every bench ramped at once
     let names: Vec<String> = benches.iter().flat_map(|b| [format!("v({}_in)", b.name), format!("v({}_out)", b.name)]).collect();
-    let _ = write!(
-        control,
-        "tran {STEP_PS}p {}\nset wr_singlescale\nset wr_vecnames\nwrdata {WAVEFORMS} {}\nquit\n.endc\n.end\n",
-        spice_number(stop_ns * 1e-9),
-        names.join(" ")
-    );
+    control.push_str("set wr_singlescale\nset wr_vecnames\n");
+    for (index, slew_ns) in slews.iter().enumerate() {
+        let mut stop_ns: f64 = 0.0;
+        for b in &benches {
+            let (_, fraction) = input_levels(bench.conventions, b.input_rises);
+            let ramp_end = RAMP_START_NS + slew_ns / fraction;
+            stop_ns = stop_ns.max(ramp_end + SETTLE_NS);
+            let (start, end) = if b.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+            let _ = writeln!(
+                control,
+                "alter @v{}[pwl] = [ 0 {start} {} {start} {} {end} ]",
+                b.name,
+                spice_number(RAMP_START_NS * 1e-9),
+                spice_number(ramp_end * 1e-9),
+            );
+        }
+        let _ = write!(control, "tran {STEP_PS}p {}\nwrdata {} {}\n", spice_number(stop_ns * 1e-9), waveform_file(index), names.join(" "));
+    }
+    control.push_str("quit\n.endc\n.end\n");
+
     let models = config::model_library()?;
     let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?.to_string_lossy();
     let deck_text = format!(
@@ -1266,8 +1304,10 @@ pub fn simulate_second(
     );
 
     copy_subckt(run_dir, bench.subckt)?;
-    let waveform_path = run_dir.join(WAVEFORMS);
-    let _ = std::fs::remove_file(&waveform_path);
+    let waveform_paths: Vec<PathBuf> = (0..slews.len()).map(|index| run_dir.join(waveform_file(index))).collect();
+    for path in &waveform_paths {
+        let _ = std::fs::remove_file(path);
+    }
     let log = runner::run_deck(run_dir, "second", &deck_text)?;
     let with_log = |error: anyhow::Error| anyhow!("{error:#}\n{}", log.tail(20));
     let printed: Vec<(String, f64)> = log
@@ -1283,31 +1323,36 @@ pub fn simulate_second(
             _ => bail!("{}: {name} printed {} times, as {:?}", log.deck.display(), found.len(), found),
         }
     };
-    let waveform_text = std::fs::read_to_string(&waveform_path)
-        .with_context(|| format!("ngspice wrote no waveforms into {}", waveform_path.display()))
-        .map_err(with_log)?;
-    let (time, columns) = read_waveforms(&waveform_text, &names)?;
+    let mut waveforms = Vec::new();
+    for path in &waveform_paths {
+        let text = std::fs::read_to_string(path).with_context(|| format!("ngspice wrote no waveforms into {}", path.display())).map_err(with_log)?;
+        waveforms.push(read_waveforms(&text, &names).with_context(|| format!("in {}", path.display()))?);
+    }
 
     let mut seconds = Vec::new();
     for (k, b) in benches.iter().enumerate() {
-        let (input, output) = (&columns[2 * k], &columns[2 * k + 1]);
+        let second_on_ohm = printed_value(&format!("on_{}", b.name)).map_err(with_log)?;
+        let second_resistor_ohm = printed_value(&format!("pull_{}", b.name)).map_err(with_log)?;
         let (input_pct, _) = input_levels(bench.conventions, b.input_rises);
-        let settled = output[0];
-        let step = vdd * convention.threshold_pct / 100.0;
-        let target = if b.output_rises { settled + step } else { settled - step };
-        let t_in = crossing(&time, input, vdd * input_pct / 100.0, b.input_rises)
-            .with_context(|| format!("bench {}: the enable pin never passes {input_pct}% of VDD", b.name))?;
-        let t_out = crossing(&time, output, target, b.output_rises)
-            .with_context(|| format!("bench {}: the output never moves from {settled:.4} V to {target:.4} V", b.name))?;
-        seconds.push(SecondEdge {
-            bench: b.name.clone(),
-            output_rises: b.output_rises,
-            slew_ns,
-            second_ns: (t_out - t_in) * 1e9,
-            second_on_ohm: printed_value(&format!("on_{}", b.name)).map_err(with_log)?,
-            second_resistor_ohm: printed_value(&format!("pull_{}", b.name)).map_err(with_log)?,
-            second_settled_v: settled,
-        });
+        for (slew_ns, (time, columns)) in slews.iter().zip(&waveforms) {
+            let (input, output) = (&columns[2 * k], &columns[2 * k + 1]);
+            let settled = output[0];
+            let step = vdd * convention.threshold_pct / 100.0;
+            let target = if b.output_rises { settled + step } else { settled - step };
+            let t_in = crossing(time, input, vdd * input_pct / 100.0, b.input_rises)
+                .with_context(|| format!("bench {} at {slew_ns} ns: the enable pin never passes {input_pct}% of VDD", b.name))?;
+            let t_out = crossing(time, output, target, b.output_rises)
+                .with_context(|| format!("bench {} at {slew_ns} ns: the output never moves from {settled:.4} V to {target:.4} V", b.name))?;
+            seconds.push(SecondEdge {
+                bench: b.name.clone(),
+                output_rises: b.output_rises,
+                slew_ns: *slew_ns,
+                second_ns: (t_out - t_in) * 1e9,
+                second_on_ohm,
+                second_resistor_ohm,
+                second_settled_v: settled,
+            });
+        }
     }
     Ok(seconds)
 }

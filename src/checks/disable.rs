@@ -16,7 +16,7 @@ pub struct Args {
     /// folder of the hand-written testbenches, one CELL.sp per cell
     #[arg(long, default_value = "tests/cases/disable")]
     pub testbenches: PathBuf,
-    /// judge the library's disable tables alone, with the arcs and smallest slew read from the library and no results read from BUILD/results/CORNER/
+    /// judge the library's disable tables alone, with the arcs and the smallest and largest slew read from the library and no results read from BUILD/results/CORNER/
     #[arg(long)]
     pub library_only: bool,
 }
@@ -122,19 +122,15 @@ pub fn library_tables(text: &str, corner: &Corner, cell: &str) -> Result<Vec<Dis
     Ok(tables)
 }
 
-/// The least slew in the index_1 of any of the tables, at which the library-only form simulates
-/// every edge.
-pub fn smallest_slew(tables: &[DisableTable]) -> Result<f64> {
-    let mut least: Option<f64> = None;
+/// The least and the greatest slew in the index_1 of any of the tables, at which the
+/// library-only form simulates every edge. Every table must hold both.
+pub fn compared_slews(tables: &[DisableTable]) -> Result<[f64; 2]> {
     for table in tables {
-        for slew in &table.table.index_1 {
-            if !(*slew > 0.0 && slew.is_finite()) {
-                bail!("{} has a slew of {slew} ns in index_1", table.describe());
-            }
-            least = Some(least.map_or(*slew, |known| known.min(*slew)));
+        if let Some(slew) = table.table.index_1.iter().find(|slew| !(**slew > 0.0 && slew.is_finite())) {
+            bail!("{} has a slew of {slew} ns in index_1", table.describe());
         }
     }
-    least.context("the three_state_disable tables hold no slew")
+    characterise::disable::slew_ends(tables.iter().flat_map(|table| table.table.index_1.iter().copied())).context("in the three_state_disable tables")
 }
 
 /// A second simulation row with the library's delay at the same slew.
@@ -220,17 +216,17 @@ impl Compared {
 }
 
 /// Pairs each row of the second simulation with its run and with the library's table of that
-/// edge. Every disable table of the cell in the library must be compared.
+/// edge at the row's slew. The rows follow the runs, each run at the same slews. Every disable
+/// table of the cell in the library must be compared.
 pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[DisableTable]) -> Result<Vec<DisableRow>> {
-    if report.rows.len() != runs.len() {
+    let per_run = if runs.is_empty() { 0 } else { report.rows.len() / runs.len() };
+    if per_run == 0 || report.rows.len() != per_run * runs.len() {
         bail!("{}: {} rows of the second simulation for {} disable runs", report.cell, report.rows.len(), runs.len());
     }
+    let slews: Vec<f64> = report.rows[..per_run].iter().map(|row| row.slew_ns).collect();
     let mut rows = Vec::new();
     let mut compared = vec![false; tables.len()];
-    for (second, run) in report.rows.iter().zip(runs) {
-        if second.output_rises != run.output_rises {
-            bail!("{}: the second simulation's {} row is paired with the run of {}", report.cell, edge_words(second.output_rises), edge_words(run.output_rises));
-        }
+    for (seconds, run) in report.rows.chunks(per_run).zip(runs) {
         let matching: Vec<usize> = (0..tables.len())
             .filter(|&index| {
                 let table = &tables[index];
@@ -248,8 +244,16 @@ pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[
             );
         };
         compared[index] = true;
-        let library_ns = tables[index].delay_at(second.slew_ns).with_context(|| format!("in {}", report.cell))?;
-        rows.push(DisableRow { related_pin: run.related_pin.clone(), output: run.output.clone(), second: second.clone(), library_ns });
+        for (second, slew) in seconds.iter().zip(&slews) {
+            if second.output_rises != run.output_rises {
+                bail!("{}: the second simulation's {} row is paired with the run of {}", report.cell, edge_words(second.output_rises), edge_words(run.output_rises));
+            }
+            if second.slew_ns != *slew {
+                bail!("{}: the second simulation's rows of {} are at {} ns where the first run's are at {slew} ns", report.cell, edge_words(run.output_rises), second.slew_ns);
+            }
+            let library_ns = tables[index].delay_at(second.slew_ns).with_context(|| format!("in {}", report.cell))?;
+            rows.push(DisableRow { related_pin: run.related_pin.clone(), output: run.output.clone(), second: second.clone(), library_ns });
+        }
     }
     let left: Vec<String> = tables.iter().zip(&compared).filter(|(_, done)| !**done).map(|(table, _)| table.describe()).collect();
     if !left.is_empty() {
@@ -258,9 +262,9 @@ pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[
     Ok(rows)
 }
 
-/// The library-only form: the edge of every table simulated again at the least slew of the
-/// tables, and the library's delay there compared with it. The library's delays are read before
-/// anything is simulated.
+/// The library-only form: the edge of every table simulated again at the least and the greatest
+/// slew of the tables, and the library's delays there compared with it. The library's delays are
+/// read before anything is simulated.
 pub fn library_only(cell: &str, tables: &[DisableTable], corner: &Corner, build: &Path, testbench: &Path) -> Result<Vec<Compared>> {
     // no sweep run stands for a missing edge here, so each group must hold both
     for table in tables {
@@ -269,12 +273,20 @@ pub fn library_only(cell: &str, tables: &[DisableTable], corner: &Corner, build:
             bail!("{cell} has the three_state_disable table {} and not its {}", table.describe(), edge_words(!table.output_rises));
         }
     }
-    let slew_ns = smallest_slew(tables)?;
+    let slews = compared_slews(tables).with_context(|| format!("of {cell}"))?;
     let edges = tables.iter().map(DisableTable::edge).collect::<Result<Vec<_>>>()?;
-    let library = tables.iter().map(|table| table.delay_at(slew_ns)).collect::<Result<Vec<_>>>().with_context(|| format!("in {cell}"))?;
-    let seconds = characterise::disable::check_library(cell, &edges, slew_ns, corner, build, testbench)?;
+    let library = tables
+        .iter()
+        .flat_map(|table| slews.iter().map(move |slew| table.delay_at(*slew)))
+        .collect::<Result<Vec<_>>>()
+        .with_context(|| format!("in {cell}"))?;
+    let seconds = characterise::disable::check_library(cell, &edges, &slews, corner, build, testbench)?;
+    if seconds.len() != library.len() {
+        bail!("{cell}: the second simulation gave {} figures for {} library delays", seconds.len(), library.len());
+    }
     Ok(tables
         .iter()
+        .flat_map(|table| slews.iter().map(move |_| table))
         .zip(library)
         .zip(seconds)
         .map(|((table, library_ns), second)| Compared { related_pin: table.related_pin.clone(), output: table.pin.clone(), second, library_ns, sweep: None })
@@ -398,12 +410,12 @@ pub fn run(args: Args) -> Result<()> {
     let method = if args.library_only {
         let convention = characterise::disable::Convention::default();
         format!(
-            "The library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group of each cell, at the smallest slew of those tables, are compared with a second simulation of the same edge from the cell's hand-written testbench, {bound}, with the resistor at {} times the on-resistance and the delay ended {}% of VDD from the settled level. No sweep results are read, so the sweep's columns are left out. The sweep's delays were compared with the second simulation when `make libs` wrote the library, and that report is committed as doc/results/disable_second.{}.md.",
-            convention.multiple, convention.threshold_pct, corner.name
+            "The library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group of each cell, at the smallest and at the largest slew of those tables (which every table of the cell must hold), are compared with a second simulation of the same edge from the cell's hand-written testbench, {bound}, with the resistor at {} times the on-resistance and the delay ended {}% of VDD from the settled level. No sweep results are read, so the sweep's columns are left out, and this run judges the library's delays alone. The comparison of the sweep's delays belongs to the report of this check that `make libs` writes from its results for the library it wrote, and is not made here for the library given.",
+            convention.multiple, convention.threshold_pct
         )
     } else {
         format!(
-            "Each cell's disable runs in {} at their smallest slew are simulated again with the cell's hand-written testbench, and the sweep's delay and the library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group at that slew are each compared with the second simulation, {bound}.",
+            "Each cell's disable runs in {} at the smallest and at the largest slew of the runs are simulated again with the cell's hand-written testbench, and the sweep's delay and the library's cell_rise (0 to Z) and cell_fall (1 to Z) of every three_state_disable group at each of those slews are compared with the second simulation, {bound}.",
             build.join("results").join(&corner.name).display()
         )
     };
