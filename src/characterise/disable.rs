@@ -1077,6 +1077,9 @@ impl SecondRow {
 pub struct SecondReport {
     pub cell: String,
     pub corner: String,
+    /// every run is compared at each of these, in order
+    pub slews: Vec<f64>,
+    /// run by run, each at every slew
     pub rows: Vec<SecondRow>,
 }
 
@@ -1209,7 +1212,7 @@ pub fn second_simulation(results: &[DisableResult], bench: &Bench, testbench: &P
     let edges: Vec<DisableEdge> = results.iter().map(DisableEdge::from).collect();
     let seconds = simulate_second(cell, &edges, &slews, &convention, bench, testbench, run_dir)?;
     let rows = seconds.into_iter().zip(delays).map(|(second, (delay_ns, on_ohm))| SecondRow::new(second, delay_ns, on_ohm)).collect();
-    Ok(SecondReport { cell: cell.clone(), corner: bench.corner.name.clone(), rows })
+    Ok(SecondReport { cell: cell.clone(), corner: bench.corner.name.clone(), slews: slews.to_vec(), rows })
 }
 
 /// Simulates the disable delay of each edge again at each slew, from a testbench written by hand

@@ -216,17 +216,15 @@ impl Compared {
 }
 
 /// Pairs each row of the second simulation with its run and with the library's table of that
-/// edge at the row's slew. The rows follow the runs, each run at the same slews. Every disable
-/// table of the cell in the library must be compared.
+/// edge at the row's slew. Every disable table of the cell in the library must be compared.
 pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[DisableTable]) -> Result<Vec<DisableRow>> {
-    let per_run = if runs.is_empty() { 0 } else { report.rows.len() / runs.len() };
-    if per_run == 0 || report.rows.len() != per_run * runs.len() {
-        bail!("{}: {} rows of the second simulation for {} disable runs", report.cell, report.rows.len(), runs.len());
+    let slews = &report.slews;
+    if runs.is_empty() || slews.is_empty() || report.rows.len() != runs.len() * slews.len() {
+        bail!("{}: {} rows of the second simulation for {} disable runs at {} slews", report.cell, report.rows.len(), runs.len(), slews.len());
     }
-    let slews: Vec<f64> = report.rows[..per_run].iter().map(|row| row.slew_ns).collect();
     let mut rows = Vec::new();
     let mut compared = vec![false; tables.len()];
-    for (seconds, run) in report.rows.chunks(per_run).zip(runs) {
+    for (seconds, run) in report.rows.chunks(slews.len()).zip(runs) {
         let matching: Vec<usize> = (0..tables.len())
             .filter(|&index| {
                 let table = &tables[index];
@@ -244,12 +242,12 @@ pub fn against_library(report: &SecondReport, runs: &[DisableResult], tables: &[
             );
         };
         compared[index] = true;
-        for (second, slew) in seconds.iter().zip(&slews) {
+        for (second, slew) in seconds.iter().zip(slews) {
             if second.output_rises != run.output_rises {
                 bail!("{}: the second simulation's {} row is paired with the run of {}", report.cell, edge_words(second.output_rises), edge_words(run.output_rises));
             }
             if second.slew_ns != *slew {
-                bail!("{}: the second simulation's rows of {} are at {} ns where the first run's are at {slew} ns", report.cell, edge_words(run.output_rises), second.slew_ns);
+                bail!("{}: the second simulation's row of {} at {} ns stands where its row at {slew} ns belongs", report.cell, edge_words(run.output_rises), second.slew_ns);
             }
             let library_ns = tables[index].delay_at(second.slew_ns).with_context(|| format!("in {}", report.cell))?;
             rows.push(DisableRow { related_pin: run.related_pin.clone(), output: run.output.clone(), second: second.clone(), library_ns });

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::characterise::disable::{self, Convention, DisableSweep, OnResistance};
 use scaledlib::characterise::sweep::Bench;
-use scaledlib::checks::disable::{Compared, DisableRow, against_library, library_only, library_tables, smallest_slew, worst_compared, worst_row};
+use scaledlib::checks::disable::{Compared, DisableRow, against_library, compared_slews, library_only, library_tables, worst_compared, worst_row};
 use scaledlib::config::Corner;
 use scaledlib::liberty::{Conventions, Group, Table};
 use scaledlib::sim::runner::RunLog;
@@ -329,7 +329,7 @@ fn second_simulation_bound_is_five_percent_or_two_picoseconds() {
     assert!(second_row(0.0219, 0.020).passed());
     assert!(!second_row(0.0221, 0.020).passed());
     assert!(!second_row(f64::NAN, 0.020).passed());
-    let report = disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), rows: vec![] };
+    let report = disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), slews: vec![0.01, 0.5], rows: vec![] };
     assert!(!report.passed(), "no rows is no pass");
 }
 
@@ -398,12 +398,12 @@ fn missing_testbench_fails() {
     let corner = tt();
     let cell = Cell::new(EINVN, &corner);
     let dir = common::run_dir("disable", "missing-testbench");
-    let result = einvn_run(vec![0.01], vec![0.03], vec![], vec![]);
+    let result = einvn_run(vec![0.01, 0.5], vec![0.03, 0.09], vec![], vec![]);
     let error = disable::second_simulation(&[result], &cell.bench(&corner), Path::new("tests/cases/disable/missing.sp"), &dir).unwrap_err();
     assert!(format!("{error:#}").contains("cannot read testbench"), "{error:#}");
 }
 
-/// One slew of einvn_1 at tt, both edges, against the second simulation.
+/// The smallest and the largest slew of einvn_1 at tt, both edges, against the second simulation.
 #[test]
 fn einvn_1_at_tt_against_the_second_simulation() {
     let corner = tt();
@@ -414,7 +414,7 @@ fn einvn_1_at_tt_against_the_second_simulation() {
         .unwrap()
         .into_iter()
         .map(|mut s| {
-            s.slews.truncate(1);
+            s.slews = vec![s.slews[0], *s.slews.last().unwrap()];
             s.fixed_slews.clear();
             s
         })
@@ -428,7 +428,7 @@ fn einvn_1_at_tt_against_the_second_simulation() {
     assert_eq!(convention, Convention { multiple: 20.0, threshold_pct: 10.0 });
     let results: Vec<_> = sweeps.iter().map(|s| disable::run_disable(s, &bench, &on, &convention, &dir).unwrap()).collect();
     for result in &results {
-        assert_eq!(result.delays.len(), 1);
+        assert_eq!(result.delays.len(), 2);
         assert!(result.settled_share() <= disable::SETTLED_LIMIT, "{result:?}");
         assert!(close(result.resistor_ohm, convention.multiple * on.at(!result.output_rises)));
         assert!(result.delays[0] > 0.0, "{result:?}");
@@ -436,8 +436,13 @@ fn einvn_1_at_tt_against_the_second_simulation() {
 
     let report = disable::second_simulation(&results, &bench, &root(&format!("tests/cases/disable/{EINVN}.sp")), &dir.join("second")).unwrap();
     println!("{}", report.table());
-    assert_eq!(report.rows.len(), 2);
+    let (least, most) = (sweeps[0].slews[0], sweeps[0].slews[1]);
+    assert!(least < most);
+    let rows: Vec<(bool, f64)> = report.rows.iter().map(|row| (row.output_rises, row.slew_ns)).collect();
+    assert_eq!(rows, [(true, least), (true, most), (false, least), (false, most)]);
     assert!(report.passed(), "{}", report.table());
+    // the delay changes along the slew, so each row was read from its own transient
+    assert!((report.rows[0].second_ns - report.rows[1].second_ns).abs() > 0.01, "{}", report.table());
 }
 
 fn einvn_results() -> scaledlib::characterise::CellResult {
@@ -537,7 +542,23 @@ fn second_of_both(rise: (f64, f64), fall: (f64, f64)) -> (disable::SecondReport,
         row.output_rises = output_rises;
         rows.push(row);
     }
-    (disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), rows }, runs)
+    (disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), slews: vec![0.01], rows }, runs)
+}
+
+/// The runs of both edges at 0.01 and 0.5 ns, and the second simulation's rows beside them, each
+/// edge's (sweep, second) pairs given at the two slews in turn.
+fn second_at_both_slews(rise: [(f64, f64); 2], fall: [(f64, f64); 2]) -> (disable::SecondReport, Vec<disable::DisableResult>) {
+    let mut runs = Vec::new();
+    let mut rows = Vec::new();
+    for (output_rises, pairs) in [(true, rise), (false, fall)] {
+        let mut run = einvn_run(vec![0.01, 0.5], pairs.map(|(delay_ns, _)| delay_ns).to_vec(), vec![], vec![]);
+        run.output_rises = output_rises;
+        runs.push(run);
+        for ((delay_ns, second_ns), slew_ns) in pairs.into_iter().zip([0.01, 0.5]) {
+            rows.push(disable::SecondRow { output_rises, slew_ns, ..second_row(delay_ns, second_ns) });
+        }
+    }
+    (disable::SecondReport { cell: EINVN.into(), corner: "tt_025C_1v80".into(), slews: vec![0.01, 0.5], rows }, runs)
 }
 
 fn compared(text: &str, rise: (f64, f64), fall: (f64, f64)) -> anyhow::Result<Vec<DisableRow>> {
@@ -576,6 +597,81 @@ fn doubled_library_disable_delay_misses() {
     assert_eq!(worst, "library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 220.00 ps against the second simulation's 110.00 ps, +110.00 ps (+100.00%, allowed 5.50 ps)");
     let text = report_table(&rows);
     assert!(text.contains("| miss |\n\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 220.00 ps, and the second simulation gives 110.00 ps"), "{text}");
+}
+
+#[test]
+fn results_form_gives_a_row_per_slew_and_edge() {
+    let (report, runs) = second_at_both_slews([(0.04, 0.04), (0.09, 0.09)], [(0.11, 0.11), (0.15, 0.15)]);
+    let tables = library_tables(DISABLE_LIBRARY, &tt(), EINVN).unwrap();
+    let rows = against_library(&report, &runs, &tables).unwrap();
+    let read: Vec<(bool, f64, f64)> = rows.iter().map(|row| (row.second.output_rises, row.second.slew_ns, row.library_ns)).collect();
+    assert_eq!(read, [(true, 0.01, 0.04), (true, 0.5, 0.09), (false, 0.01, 0.11), (false, 0.5, 0.15)]);
+    assert!(rows.iter().all(DisableRow::passed), "{rows:?}");
+    let text = report_table(&rows);
+    for (edge, slew) in [("0 to Z (cell_rise)", "0.01"), ("0 to Z (cell_rise)", "0.5"), ("1 to Z (cell_fall)", "0.01"), ("1 to Z (cell_fall)", "0.5")] {
+        assert_eq!(text.matches(&format!("| TE_B to Z, {edge} | {slew} |")).count(), 1, "{text}");
+    }
+
+    // a row at another slew than its place, rows short of the slews, and a table without the largest slew
+    let mut shifted = report.clone();
+    shifted.rows[3].slew_ns = 0.4;
+    assert!(format!("{:#}", against_library(&shifted, &runs, &tables).unwrap_err()).contains("at 0.4 ns stands where its row at 0.5 ns belongs"));
+    let short = disable::SecondReport { rows: report.rows[..3].to_vec(), ..report.clone() };
+    assert!(format!("{:#}", against_library(&short, &runs, &tables).unwrap_err()).contains("3 rows of the second simulation for 2 disable runs at 2 slews"));
+    let narrow = DISABLE_LIBRARY.replacen("index_1(\"0.01000000000, 0.5000000000\")", "index_1(\"0.01000000000, 0.4000000000\")", 1);
+    let error = format!("{:#}", against_library(&report, &runs, &library_tables(&narrow, &tt(), EINVN).unwrap()).unwrap_err());
+    assert!(error.contains("TE_B to Z, 0 to Z (cell_rise) has no slew 0.5 ns"), "{error}");
+}
+
+#[test]
+fn disable_delay_doubled_at_the_largest_slew_misses() {
+    // the library's 1 to Z delay at 0.5 ns twice the sweep's and the second simulation's
+    let doubled = DISABLE_LIBRARY.replace("\"0.1500000000, 0.1500000000, 0.1500000000\"", "\"0.3000000000, 0.3000000000, 0.3000000000\"");
+    let (report, runs) = second_at_both_slews([(0.04, 0.04), (0.09, 0.09)], [(0.11, 0.11), (0.15, 0.15)]);
+    let rows = against_library(&report, &runs, &library_tables(&doubled, &tt(), EINVN).unwrap()).unwrap();
+    let passed: Vec<bool> = rows.iter().map(DisableRow::passed).collect();
+    assert_eq!(passed, [true, true, true, false]);
+    let (ratio, worst) = worst_row(&rows);
+    assert!((ratio - 20.0).abs() < 1e-9, "150 ps over an allowed 7.5 ps: {ratio}");
+    assert_eq!(worst, "library TE_B to Z, 1 to Z (cell_fall) at 0.5 ns: 300.00 ps against the second simulation's 150.00 ps, +150.00 ps (+100.00%, allowed 7.50 ps)");
+    assert!(report_table(&rows).contains("\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.5 ns is 300.00 ps, and the second simulation gives 150.00 ps\n"));
+
+    // the sweep's 0 to Z delay doubled there instead, in a library that carries the second simulation's value
+    let (report, runs) = second_at_both_slews([(0.04, 0.04), (0.18, 0.09)], [(0.11, 0.11), (0.15, 0.15)]);
+    let rows = against_library(&report, &runs, &library_tables(DISABLE_LIBRARY, &tt(), EINVN).unwrap()).unwrap();
+    let passed: Vec<(bool, bool)> = rows.iter().map(|row| (row.library_passed(), row.second.passed())).collect();
+    assert_eq!(passed, [(true, true), (true, false), (true, true), (true, true)]);
+    let (ratio, worst) = worst_row(&rows);
+    assert!((ratio - 20.0).abs() < 1e-9, "90 ps over an allowed 4.5 ps: {ratio}");
+    assert!(worst.starts_with("sweep TE_B to Z, 0 to Z (cell_rise) at 0.5 ns: 180.00 ps"), "{worst}");
+}
+
+#[test]
+fn slew_ends_are_the_least_and_greatest_in_any_order() {
+    for slews in [[0.01, 0.5, 0.2], [0.5, 0.2, 0.01], [0.2, 0.01, 0.5]] {
+        assert_eq!(disable::slew_ends(slews).unwrap(), [0.01, 0.5]);
+    }
+    for bad in [vec![], vec![0.01], vec![0.01, 0.01], vec![0.0, 0.5], vec![0.01, f64::NAN], vec![-0.5, 0.01]] {
+        assert!(disable::slew_ends(bad.clone()).is_err(), "{bad:?}");
+    }
+}
+
+/// A run of one slew, or a run without the largest slew of the other, fails before ngspice runs.
+#[test]
+fn second_simulation_refuses_runs_without_both_slews() {
+    let corner = tt();
+    let cell = Cell::new(EINVN, &corner);
+    let testbench = root(&format!("tests/cases/disable/{EINVN}.sp"));
+    let rise = einvn_run(vec![0.01, 0.5], vec![0.03, 0.09], vec![], vec![]);
+    let mut fall = einvn_run(vec![0.01, 0.4], vec![0.11, 0.14], vec![], vec![]);
+    fall.output_rises = false;
+    let single = einvn_run(vec![0.01], vec![0.03], vec![], vec![]);
+    for (runs, expected) in [(vec![single], "a single slew of 0.01 ns"), (vec![rise.clone(), fall.clone()], "no run at slew 0.5 ns"), (vec![fall, rise], "no run at slew 0.5 ns")] {
+        let dir = common::run_dir("disable", "both_slews");
+        let error = format!("{:#}", disable::second_simulation(&runs, &cell.bench(&corner), &testbench, &dir).unwrap_err());
+        assert!(error.contains(expected), "{error}");
+        assert!(!dir.exists(), "a second simulation was begun");
+    }
 }
 
 #[test]
@@ -667,8 +763,12 @@ fn garbled_library_disable_table_fails() {
 
 const EBUFN8: &str = "sky130_fd_sc_hd__ebufn_8";
 
-/// A build folder holding ebufn_8's disable runs at tt at the smallest slew alone, with delays
-/// from the sample library it was written from, and the kit's subcircuit where the run put it.
+/// The smallest and the largest slew of ebufn_8's disable tables in the sample library.
+const EBUFN8_SLEWS: [f64; 2] = [0.01, 1.5];
+
+/// A build folder holding ebufn_8's disable runs at tt at the smallest and the largest slew alone,
+/// with delays from the sample library it was written from, and the kit's subcircuit where the run
+/// put it.
 fn ebufn_8_build(dir: &Path, library: &str) -> PathBuf {
     let build = dir.join("build");
     let corner = tt();
@@ -677,7 +777,7 @@ fn ebufn_8_build(dir: &Path, library: &str) -> PathBuf {
     let mut disable = Vec::new();
     for output_rises in [true, false] {
         let table = tables.iter().find(|table| table.output_rises == output_rises).unwrap();
-        let mut run = einvn_run(vec![0.01], vec![table.delay_at(0.01).unwrap()], vec![], vec![]);
+        let mut run = einvn_run(EBUFN8_SLEWS.to_vec(), EBUFN8_SLEWS.iter().map(|slew| table.delay_at(*slew).unwrap()).collect(), vec![], vec![]);
         run.cell = EBUFN8.into();
         run.output_rises = output_rises;
         // the sweep's on-resistance is shown in the report and not compared
@@ -738,6 +838,12 @@ fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
     println!("{text}");
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(text.contains("| 106.37 | 106.37 |"), "{text}");
+    for edge in ["(cell_rise)", "(cell_fall)"] {
+        for slew in EBUFN8_SLEWS {
+            assert_eq!(report_column(&text, EBUFN8, edge, slew, "slew (ns)"), slew);
+        }
+    }
+    assert_eq!(report_column(&text, EBUFN8, "(cell_fall)", 1.5, "sweep (ps)"), -177.96);
 
     // doubled
     let row = ["0.1063734000"; 7].join(", ");
@@ -760,8 +866,8 @@ fn ebufn_8_doubled_disable_delay_misses_through_the_command() {
     assert!(!runs.exists(), "a second simulation was run");
 }
 
-/// The committed libraries hold at the smallest slew the sweep's delays that the committed
-/// disable reports compared with the second simulation, so the library's comparison passes there.
+/// The committed libraries hold at every slew of the committed disable reports the sweep's delays
+/// that those reports compared with the second simulation, so the library's comparison passes there.
 #[test]
 fn committed_disable_tables_match_the_committed_reports() {
     let config = scaledlib::config::Config::load(&root("config/sky130hd.toml")).unwrap();
@@ -778,28 +884,38 @@ fn committed_disable_tables_match_the_committed_reports() {
             assert_eq!(tables.len(), 2, "{corner} {}", cell.name);
             for table in &tables {
                 let edge = if table.output_rises { "(cell_rise)" } else { "(cell_fall)" };
-                let sweep_ps = report_column(&report, &cell.name, edge, "sweep (ps)");
-                let library_ps = table.delay_at(0.01).unwrap() * 1e3;
-                assert!((library_ps - sweep_ps).abs() <= 0.005 + 1e-9, "{corner} {} {edge}: library {library_ps} ps, sweep {sweep_ps} ps", cell.name);
+                let rows = report_rows(&report, &cell.name, edge);
+                assert!(!rows.is_empty(), "{corner} {} {edge} has no row", cell.name);
+                for row in rows {
+                    let slew: f64 = row["slew (ns)"].parse().unwrap();
+                    let sweep_ps: f64 = row["sweep (ps)"].parse().unwrap();
+                    let library_ps = table.delay_at(slew).unwrap() * 1e3;
+                    assert!((library_ps - sweep_ps).abs() <= 0.005 + 1e-9, "{corner} {} {edge} at {slew} ns: library {library_ps} ps, sweep {sweep_ps} ps", cell.name);
+                }
                 compared += 1;
             }
         }
     }
-    assert_eq!(compared, 2 * (4 + 4 + 4 + 1 + 1));
+    // four three-state cells in each of the seven committed libraries
+    assert_eq!(compared, 2 * 4 * 7);
 }
 
-/// A column of the report's table row of a cell and edge, read by its header.
-fn report_column(report: &str, cell: &str, edge: &str, column: &str) -> f64 {
+/// The report's table rows of a cell and edge, each cell of a row under its header.
+fn report_rows(report: &str, cell: &str, edge: &str) -> Vec<std::collections::HashMap<String, String>> {
     let cells = |line: &str| line.trim().trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect::<Vec<_>>();
     let header = report.lines().find(|line| line.starts_with("| cell |")).map(cells).unwrap();
-    let index = header.iter().position(|name| name == column).unwrap();
-    let rows: Vec<Vec<String>> = report
+    report
         .lines()
         .filter(|line| line.starts_with(&format!("| {cell} |")) && line.contains(edge))
-        .map(cells)
-        .collect();
-    let [row] = rows.as_slice() else { panic!("{} rows of {cell} {edge}", rows.len()) };
-    row[index].parse().unwrap()
+        .map(|line| header.iter().cloned().zip(cells(line)).collect())
+        .collect()
+}
+
+/// A column of the report's table row of a cell, edge and slew, read by its header.
+fn report_column(report: &str, cell: &str, edge: &str, slew: f64, column: &str) -> f64 {
+    let rows: Vec<_> = report_rows(report, cell, edge).into_iter().filter(|row| row["slew (ns)"].parse::<f64>().unwrap() == slew).collect();
+    let [row] = rows.as_slice() else { panic!("{} rows of {cell} {edge} at {slew} ns", rows.len()) };
+    row[column].parse().unwrap()
 }
 
 // the library-only form
@@ -818,6 +934,7 @@ fn sample_tt() -> String {
 }
 
 const EBUFN8_ONE_TO_Z: &str = "0.1063734000";
+const EBUFN8_ZERO_TO_Z_LARGEST: &str = "0.1498600000";
 
 /// ebufn_8 of the sample library at tt, judged by the results form on results that hold the
 /// library's delays and by the library-only form on a build folder without results or run folder.
@@ -840,27 +957,39 @@ fn library_only_form_gives_the_figures_of_the_results_form() {
     println!("{results_text}\n{library_text}");
 
     for edge in ["(cell_rise)", "(cell_fall)"] {
-        for column in ["slew (ns)", "R_on op (ohm)", "resistor (ohm)", "settled (V)", "library (ps)", "second (ps)", "library error (ps)"] {
-            let (results, library) = (report_column(&results_text, EBUFN8, edge, column), report_column(&library_text, EBUFN8, edge, column));
-            assert_eq!(results, library, "{edge} {column}");
+        assert_eq!(report_rows(&library_text, EBUFN8, edge).len(), 2, "{library_text}");
+        for slew in EBUFN8_SLEWS {
+            for column in ["R_on op (ohm)", "resistor (ohm)", "settled (V)", "library (ps)", "second (ps)", "library error (ps)"] {
+                let (results, library) = (report_column(&results_text, EBUFN8, edge, slew, column), report_column(&library_text, EBUFN8, edge, slew, column));
+                assert_eq!(results, library, "{edge} at {slew} ns {column}");
+            }
         }
-        assert_eq!(report_column(&library_text, EBUFN8, edge, "slew (ns)"), 0.01);
     }
-    assert_eq!(report_column(&library_text, EBUFN8, "(cell_fall)", "library (ps)"), 106.37);
-    assert!(library_text.contains("No sweep results are read, so the sweep's columns are left out."), "{library_text}");
+    assert_eq!(report_column(&library_text, EBUFN8, "(cell_fall)", 0.01, "library (ps)"), 106.37);
+    assert_eq!(report_column(&library_text, EBUFN8, "(cell_rise)", 1.5, "library (ps)"), 149.86);
+    assert!(library_text.contains("this run judges the library's delays alone"), "{library_text}");
+    assert!(!library_text.contains("committed") && !library_text.contains("were compared"), "{library_text}");
+    assert!(library_text.contains("No sweep results are read, so the sweep's columns are left out"), "{library_text}");
     assert!(!library_text.contains("sweep (ps)") && !library_text.contains("R_on sweep"), "{library_text}");
     assert!(!bare.join("results").exists() && !bare.join("runs").exists());
 
-    // the 1 to Z row doubled
-    let row = [EBUFN8_ONE_TO_Z; 7].join(", ");
-    assert_eq!(sample.matches(&row).count(), 1);
-    std::fs::write(&lib, sample.replace(&row, &["0.2127468000"; 7].join(", "))).unwrap();
-    let output = check_disable(&lib, &bare, &library_report, &["--library-only"]);
-    let text = std::fs::read_to_string(&library_report).unwrap();
-    assert!(!output.status.success());
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(stderr.contains(&format!("disable at tt_025C_1v80: miss, worst {EBUFN8} library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns: 212.75 ps against the second simulation's 106.")), "{stderr}");
-    assert!(text.contains("\nmiss: library TE_B to Z, 1 to Z (cell_fall) at 0.01 ns is 212.75 ps"), "{text}");
+    // one row doubled at a time: 1 to Z at the smallest slew, 0 to Z at the largest
+    for (value, doubled, arc, slew, library_ps, second_ps) in [
+        (EBUFN8_ONE_TO_Z, "0.2127468000", "TE_B to Z, 1 to Z (cell_fall)", "0.01", "212.75", "106."),
+        (EBUFN8_ZERO_TO_Z_LARGEST, "0.2997200000", "TE_B to Z, 0 to Z (cell_rise)", "1.5", "299.72", "149."),
+    ] {
+        let row = [value; 7].join(", ");
+        assert_eq!(sample.matches(&row).count(), 1);
+        std::fs::write(&lib, sample.replace(&row, &[doubled; 7].join(", "))).unwrap();
+        let output = check_disable(&lib, &bare, &library_report, &["--library-only"]);
+        let text = std::fs::read_to_string(&library_report).unwrap();
+        assert!(!output.status.success());
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        let worst = format!("disable at tt_025C_1v80: miss, worst {EBUFN8} library {arc} at {slew} ns: {library_ps} ps against the second simulation's {second_ps}");
+        assert!(stderr.contains(&worst), "{stderr}");
+        assert!(text.contains(&format!("\nmiss: library {arc} at {slew} ns is {library_ps} ps")), "{text}");
+        assert_eq!(text.matches("| miss |").count(), 1, "{text}");
+    }
 }
 
 #[test]
@@ -916,7 +1045,7 @@ fn library_only_form_fails_on_a_bad_testbench_or_timing_sense() {
         let text = failed_report(&lib, &build, &report, &["--library-only", "--testbenches", testbenches.to_str().unwrap()]);
         assert!(text.contains(&expected), "{case}: {text}");
         let run_dir = build.join("checks").join("disable").join("tt_025C_1v80").join(EBUFN8);
-        assert!(!run_dir.join("waveforms.txt").exists() && !run_dir.join(format!("{EBUFN8}.sp")).exists(), "{case}: ngspice was run");
+        assert!(!run_dir.join("waveforms_1.txt").exists() && !run_dir.join(format!("{EBUFN8}.sp")).exists(), "{case}: ngspice was run");
     }
 }
 
@@ -950,32 +1079,47 @@ fn sensed(text: &str) -> String {
 }
 
 #[test]
-fn smallest_slew_is_the_least_of_unequal_indices_in_either_order() {
+fn compared_slews_are_the_least_and_greatest_of_unequal_indices_in_either_order() {
     let rise_index = "index_1(\"0.01000000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.04";
     let fall_index = "index_1(\"0.01000000000, 0.5000000000\");\n                    index_2(\"0.001000000000, 0.002000000000, 0.004000000000\");\n                    values(\"0.11";
     let later = |index: &str| index.replace("0.01000000000, 0.5000000000", "0.02000000000, 0.5000000000");
-    for (rise, fall) in [(later(rise_index), fall_index.to_string()), (rise_index.to_string(), later(fall_index))] {
+    let wider = |index: &str| index.replace("0.01000000000, 0.5000000000", "0.01000000000, 0.7000000000");
+    // each table lacks a slew that the other holds, on either edge
+    let cases = [
+        (later(rise_index), fall_index.to_string(), [0.01, 0.5], "0 to Z (cell_rise) has no slew 0.01 ns"),
+        (rise_index.to_string(), later(fall_index), [0.01, 0.5], "1 to Z (cell_fall) has no slew 0.01 ns"),
+        (wider(rise_index), fall_index.to_string(), [0.01, 0.7], "1 to Z (cell_fall) has no slew 0.7 ns"),
+        (rise_index.to_string(), wider(fall_index), [0.01, 0.7], "0 to Z (cell_rise) has no slew 0.7 ns"),
+    ];
+    for (rise, fall, ends, missing) in cases {
         let text = sensed(&DISABLE_LIBRARY.replace(rise_index, &rise).replace(fall_index, &fall));
         let tables = library_tables(&text, &tt(), EINVN).unwrap();
         assert_ne!(tables[0].table.index_1, tables[1].table.index_1);
-        assert_eq!(smallest_slew(&tables).unwrap(), 0.01);
+        assert_eq!(compared_slews(&tables).unwrap(), ends);
         let mut reversed = tables.clone();
         reversed.reverse();
-        assert_eq!(smallest_slew(&reversed).unwrap(), 0.01);
+        assert_eq!(compared_slews(&reversed).unwrap(), ends);
 
-        // the table without 0.01 ns fails before anything is simulated
-        let build = common::run_dir("disable", "smallest_slew");
-        let error = format!("{:#}", library_only(EINVN, &tables, &tt(), &build, &root(&format!("tests/cases/disable/{EINVN}.sp"))).unwrap_err());
-        assert!(error.contains("has no slew 0.01 ns"), "{error}");
-        assert!(!build.exists());
+        // the table without the other's slew fails before anything is simulated
+        for order in [tables, reversed] {
+            let build = common::run_dir("disable", "compared_slews");
+            let error = format!("{:#}", library_only(EINVN, &order, &tt(), &build, &root(&format!("tests/cases/disable/{EINVN}.sp"))).unwrap_err());
+            assert!(error.contains(missing), "{error}");
+            assert!(!build.exists());
+        }
     }
 
     let tables = library_tables(&sensed(DISABLE_LIBRARY), &tt(), EINVN).unwrap();
-    assert_eq!(smallest_slew(&tables).unwrap(), 0.01);
+    assert_eq!(compared_slews(&tables).unwrap(), [0.01, 0.5]);
     let mut zero = tables.clone();
     zero[1].table.index_1[0] = 0.0;
-    assert!(smallest_slew(&zero).is_err());
-    assert!(smallest_slew(&[]).is_err());
+    assert!(compared_slews(&zero).is_err());
+    let mut single = tables.clone();
+    for table in &mut single {
+        table.table.index_1 = vec![0.01, 0.01];
+    }
+    assert!(format!("{:#}", compared_slews(&single).unwrap_err()).contains("a single slew of 0.01 ns"));
+    assert!(compared_slews(&[]).is_err());
 }
 
 #[test]
@@ -1056,11 +1200,10 @@ fn library_only_rows_are_judged_on_the_library_alone() {
 }
 
 /// The committed fresh library of ss_100C_1v60 under the name of ss_100C_1v60_nbti10y_dc, with
-/// the netlist writer's aged subcircuit of einvp_2 in the build folder. The disable second
-/// simulation runs at the smallest slew, where ten years of dc stress move einvp_2's 1 to Z delay
-/// by 4.4% (190.9 ps to 199.3 ps in the make-libs results), inside the 5% bound.
+/// the netlist writer's aged subcircuit of einvp_2 in the build folder. At the smallest slew ten
+/// years of dc stress move einvp_2's 1 to Z delay by 4.4% (190.9 ps to 199.3 ps in the make-libs
+/// results), inside the 5% bound, so the fresh tables must miss at the largest slew.
 #[test]
-#[ignore = "miss: check disable judges each disable table at its smallest slew alone, where ageing moves the delay by less than the bound at every aged corner, so a disable table that was never aged passes (einvp_2 at ss_100C_1v60_nbti10y_dc, -4.25%)"]
 fn library_only_form_refuses_a_disable_table_that_was_never_aged() {
     let cell = "sky130_fd_sc_hd__einvp_2";
     let aged = "ss_100C_1v60_nbti10y_dc";
@@ -1093,5 +1236,15 @@ fn library_only_form_refuses_a_disable_table_that_was_never_aged() {
         .output()
         .unwrap();
     let text = std::fs::read_to_string(&report).unwrap_or_default();
+    println!("{text}");
     assert!(!output.status.success(), "a fresh disable table passed at {aged}:\n{text}");
+    assert!(text.contains("result: miss, worst sky130_fd_sc_hd__einvp_2 library TE to Z, "), "{text}");
+    let misses: Vec<&str> = text.lines().filter(|line| line.starts_with("miss: ")).collect();
+    assert!(!misses.is_empty() && misses.iter().all(|line| line.contains(" at 5 ns is ")), "{text}");
+
+    // 920.83 ps fresh against 1098.63 ps aged at 5 ns, over three times the allowed 54.93 ps
+    let figure = |slew: f64, column: &str| report_column(&text, cell, "(cell_fall)", slew, column);
+    assert_eq!(figure(0.01, "library error (%)"), -4.25, "{text}");
+    let (error, second) = (figure(5.0, "library error (ps)"), figure(5.0, "second (ps)"));
+    assert!(error.abs() > 3.0 * second.abs() * 0.05, "{error} ps against {second} ps");
 }
