@@ -271,7 +271,7 @@ pub fn library_only(cell: &str, tables: &[DisableTable], corner: &Corner, build:
             bail!("{cell} has the three_state_disable table {} and not its {}", table.describe(), edge_words(!table.output_rises));
         }
     }
-    let slews = compared_slews(tables).with_context(|| format!("of {cell}"))?;
+    let slews = compared_slews(tables).with_context(|| format!("in {cell}"))?;
     let edges = tables.iter().map(DisableTable::edge).collect::<Result<Vec<_>>>()?;
     let library = tables
         .iter()
