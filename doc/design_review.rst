@@ -228,8 +228,8 @@ When every cell was to be aged and the merged sets, edits and gate study were pl
    * - 22
      - The merged set cannot be made or checked: one suffix names both aged einvn_1 of the tt set alike, dont_use is in no source library, and the ageing stands only in a header comment, which a merge drops.
      - high
-     - Each input takes its own suffix, a suffixed cell gains dont_use and differs from its source in exactly its name and dont_use, and the ageing is written as defined cell attributes. Not built yet.
-     - scaledlib:library:merged-fresh-aged, scaledlib:edit:merge-units
+     - Each input takes its own suffix, a suffixed cell gains dont_use and differs from its source in exactly its name and dont_use, and the ageing is written as defined cell attributes. The attributes are built (every aged cell of lib/ carries them, and subset keeps them); the merge is not built yet.
+     - tests/suite/ageing_attributes.rs; scaledlib:library:merged-fresh-aged, scaledlib:edit:merge-units
    * - 23
      - The mixed timed path cannot fail: ageing every stage moves OpenSTA's arrival by only 3.1% and 5.8% at tt, and an aged subcircuit under the kit's name is silently replaced by ngspice with the first definition.
      - medium
@@ -245,3 +245,58 @@ When every cell was to be aged and the merged sets, edits and gate study were pl
      - low
      - The architecture states that only tt_025C_1v80 could hold in an extracted view, and the ff ratio is measured before the view is built.
      - none yet; no extracted view is planned in this release
+
+Fourth review
+-------------
+
+When every cell had been aged at the four aged corners, the changed parts (the ageing attributes, the aged report per arc class, the disable check without sweep results, the five-stage aged path, the ageing direction over two cells, and the own checks of make libs and CI) were given, with the specification, to a reviewer that had no part in them, who ran each case on copies of the new libraries and results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 26
+     - The disable check simulated only the smallest slew, where ageing moves a disable delay by at most 4.61%, so the fresh ss_100C_1v60 library renamed to ss_100C_1v60_nbti10y_dc passed for einvp_2 (-4.25%). signoff simulates no disable arc.
+     - high
+     - Both forms of the check simulate every disable edge at the smallest and the largest slew, where ageing moves the delay by 40 to 210 ps.
+     - tests/suite/disable.rs library_only_form_refuses_a_disable_table_that_was_never_aged; `make libs` (run make-libs)
+   * - 27
+     - Any library named for an aged corner was taken: the ten-year tt library renamed to the three-year corner passed the timed path (2.05%) and the three-state check of einvp_2 (2.81%), and a fresh library renamed to an aged corner passed the timed path.
+     - high
+     - Every check that judges a library reads the nbti attributes of every cell and compares them with the corner's configured ageing and the ageing table; a fresh library may hold none. `check reports` applies it to every library in lib/.
+     - tests/suite/aged_corners.rs aged_path_refuses_a_library_aged_for_another_corner; tests/suite/checks.rs
+   * - 28
+     - `characterise` and `run` wrote the libraries before the aged report, so a report that could not be made (a fresh disable run missing) failed the command after a library was written.
+     - high
+     - Every aged report is composed before any library is written, and its error names the two results folders.
+     - read in src/characterise/flow.rs; no test, because the case needs saved sweep runs
+   * - 29
+     - A `--k` override of a row at which no corner of the command is stressed was taken and written nowhere.
+     - medium
+     - Refused before any folder is made, naming the override and the corners.
+     - tests/suite/run.rs k_override_that_no_corner_uses_is_refused
+   * - 30
+     - The aged report named a sweep by pin, output and class, so the two senses of mux2i_1's S stood as rows of one name.
+     - low
+     - The sense is part of the arc's name.
+     - tests/suite/ageing_report.rs sweeps_of_one_pin_and_edge_are_told_apart_by_their_sense
+   * - 31
+     - The timed path reports carried no title, generator or library hash, and `check reports` did not hold them to lib/.
+     - low
+     - `check path --report` writes a stamped report, and `check reports` requires one per library.
+     - tests/suite/reports.rs
+   * - 32
+     - The library-only disable report said the sweep was compared in a committed report for any library given.
+     - low
+     - It says what its own run did, and where the sweep's comparison belongs.
+     - tests/suite/disable.rs
+   * - 33
+     - The two-core budget of the architecture sums to 3040 s, over the 3000 s limit.
+     - low
+     - CI is measured under `taskset -c 0,1` on a clean clone and its steps are written in the README.
+     - `.ci/run` on two cores (README, Sign-off and CI)

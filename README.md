@@ -87,7 +87,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 |---|---|---|
 | fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
-| disable | the disable delay of each edge at the smallest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at that slew (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform; with `--library-only` no results are read, the arcs, the disabling edge (from timing_sense) and the smallest slew come from the library's three_state_disable groups, and only the library's delay is compared, as CI does for einvp_2 at ss_100C_1v60_nbti10y_dc | 5% or 2 ps |
+| disable | the disable delay of each edge at the smallest and the largest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at those slews (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform; with `--library-only` no results are read, the arcs, the disabling edge (from timing_sense) and the two slews come from the library's three_state_disable groups, and only the library's delay is compared, as CI does for einvp_2 at ss_100C_1v60_nbti10y_dc | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1, mux2i_1 and ebufn_8 into 20 fF (tests/cases/paths/), against ngspice at transistor level, at every corner; `make libs` writes each corner's figures into doc/results/timed_path.CORNER.md | 10% |
 | capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit; and each pin's `capacitance` must be the mean of its rise and fall within the rounding of 10 significant digits | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
@@ -195,7 +195,7 @@ An earlier convention took the on-resistance as the slope 1% of VDD from the rai
 | einvn_1 | tt_025C_1v80_nbti10y_sp50 | 3092 | 9514 | 61846 | 190273 | 4.52% of VDD |
 | einvn_1 | ss_100C_1v60_nbti10y_sp50 | 5100 | 13261 | 101994 | 265215 | 4.49% of VDD |
 
-A second simulation checks each cell and corner at the smallest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. The library's disable delay at that slew, read from its cell_rise and cell_fall and required to be flat in load, is compared with it too, so a table that does not carry the runs' value fails. It agrees with the disable runs within 0.05% at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass.
+A second simulation checks each cell and corner at the smallest and the largest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. The library's disable delay at those slews, read from its cell_rise and cell_fall and required to be flat in load, is compared with it too, so a table that does not carry the runs' value fails. It agrees with the disable runs within 0.05% at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass. The largest slew is there for the aged corners: at the smallest slew ageing moves a disable delay by under 5%, and at the largest by 40 to 210 ps, so a disable table that was never aged misses there (einvp_2 1 to Z at ss_100C_1v60_nbti10y_dc, fresh 920.83 ps against the aged second simulation's 1098.63 ps at 5 ns, tests/suite/disable.rs).
 
 ## Ageing model
 
