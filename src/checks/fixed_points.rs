@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use super::scan::{self, Level};
-use super::Setup;
+use super::{AgeingSource, Setup, check_library_ageing};
 use crate::characterise::disable::DisableResult;
 use crate::cell::{parse_condition, parse_sdf_cond};
 use crate::characterise::sweep::{SweepResult, state_label};
@@ -111,11 +111,15 @@ pub fn slowest(delays: &[f64]) -> Option<usize> {
 
 pub fn check_fixed_points(corner: &Corner, lib: &Path, build: &Path, cells: &[String]) -> Result<Vec<CellReport>> {
     let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    judge_file(corner, lib, &text, build, cells)
+}
+
+fn judge_file(corner: &Corner, lib: &Path, text: &str, build: &Path, cells: &[String]) -> Result<Vec<CellReport>> {
     let mut results = Vec::new();
     for cell in cells {
         results.push(characterise::load(build, &corner.name, cell)?);
     }
-    judge_library(&text, corner, &results).with_context(|| format!("in {}", lib.display()))
+    judge_library(text, corner, &results).with_context(|| format!("in {}", lib.display()))
 }
 
 /// Every table of every sweep in `results` against a Liberty text, which must hold no other table.
@@ -528,13 +532,18 @@ pub struct Args {
     pub cells: Vec<String>,
     #[command(flatten)]
     pub setup: Setup,
+    #[command(flatten)]
+    pub ageing: AgeingSource,
 }
 
 pub fn run(args: Args) -> Result<()> {
     let config = args.setup.load()?;
     let cells = config.chosen_cells(&args.corner, &args.cells)?;
     let corner = config.corner(&args.corner)?;
-    let reports = check_fixed_points(corner, &args.lib, &args.setup.build, &cells)?;
+    let lib = &args.lib;
+    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    check_library_ageing(&text, &lib.display().to_string(), corner, &args.ageing.load()?)?;
+    let reports = judge_file(corner, lib, &text, &args.setup.build, &cells)?;
     let mut failed = Vec::new();
     for report in &reports {
         println!("{}", report.line());

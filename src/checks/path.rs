@@ -4,8 +4,10 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
+use super::reports::{self, Judged, Kind, Outcome, Stamp, read_library, sha256_hex};
 use super::scan::{self, Subcircuit};
-use super::{Setup, aged_subcircuit};
+use super::{AgeingSource, Setup, aged_subcircuit, check_library_ageing};
+use crate::ageing::AgeingTable;
 use crate::config::{Corner, kit_spice, model_library, shown_path};
 use crate::sim::runner::run_deck;
 
@@ -189,9 +191,10 @@ pub struct SpiceDeck {
     pub sources: Vec<(String, String)>,
 }
 
-/// Times the path at a corner. An aged corner simulates its aged subcircuits, and a fresh one the kit's.
-pub fn timed_path(corner: &Corner, lib: &Path, aged: Option<AgedSubcircuits>, run_dir: &Path) -> Result<PathReport> {
-    timed_case(corner, lib, aged, path_case()?, run_dir)
+/// Times the path at a corner. An aged corner simulates its aged subcircuits, and a fresh one the
+/// kit's. The library's nbti_ attributes must be those of the corner and `ageing`.
+pub fn timed_path(corner: &Corner, lib: &Path, ageing: &AgeingTable, aged: Option<AgedSubcircuits>, run_dir: &Path) -> Result<PathReport> {
+    timed_case(corner, lib, ageing, aged, path_case()?, run_dir)
 }
 
 fn check_subcircuits(corner: &Corner, aged: Option<AgedSubcircuits>) -> Result<()> {
@@ -223,16 +226,30 @@ pub fn spice_deck(corner: &Corner, path: &PathCase, aged: Option<AgedSubcircuits
 }
 
 /// Times a given path at a corner, as `timed_path` does.
-pub fn timed_case(corner: &Corner, lib: &Path, aged: Option<AgedSubcircuits>, path: PathCase, run_dir: &Path) -> Result<PathReport> {
+pub fn timed_case(corner: &Corner, lib: &Path, ageing: &AgeingTable, aged: Option<AgedSubcircuits>, path: PathCase, run_dir: &Path) -> Result<PathReport> {
+    let judged = read_library(lib)?;
+    time_library(corner, lib, &judged, ageing, aged, path, run_dir)
+}
+
+/// Times a path through a library already read, whose file OpenSTA reads again.
+fn time_library(
+    corner: &Corner,
+    lib: &Path,
+    judged: &Judged,
+    ageing: &AgeingTable,
+    aged: Option<AgedSubcircuits>,
+    path: PathCase,
+    run_dir: &Path,
+) -> Result<PathReport> {
     check_subcircuits(corner, aged)?;
 
-    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
-    let text = scan::strip_comments(&text)?;
+    let text = scan::strip_comments(&judged.text)?;
     let library = scan::library(&text).with_context(|| format!("in {}", lib.display()))?;
     check_ageing(&library.args, corner).with_context(|| format!("in {}", lib.display()))?;
     let library = scan::level(library.body)?;
     scan::check_corner(&library, corner).with_context(|| format!("in {}", lib.display()))?;
     check_process(&library, corner).with_context(|| format!("in {}", lib.display()))?;
+    check_library_ageing(&judged.text, &judged.file, corner, ageing)?;
     let mut lacking = Vec::new();
     for cell in path.cells() {
         let count = library.groups.iter().filter(|group| group.kind == "cell" && group.args == [cell]).count();
@@ -248,6 +265,10 @@ pub fn timed_case(corner: &Corner, lib: &Path, aged: Option<AgedSubcircuits>, pa
 
     let spice = spice_deck(corner, &path, aged)?;
     let sta = run_sta(lib, &path, &run_dir.join("sta"))?;
+    let timed = std::fs::read(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    if sha256_hex(&timed) != judged.sha256 {
+        bail!("{} changed while OpenSTA read it", lib.display());
+    }
     let arrivals = run_spice(corner, &spice, &run_dir.join("spice"))?;
     if sta.inverting != arrivals.inverting {
         let sense = |inverting: bool| if inverting { "inverting" } else { "non-inverting" };
@@ -326,6 +347,59 @@ impl PathReport {
         !self.rows.is_empty() && self.worst_pct <= self.bound_pct
     }
 
+    /// A figure that is not a number, or no figure, fails rather than misses.
+    pub fn outcome(&self) -> Outcome {
+        if self.passed() {
+            Outcome::Pass
+        } else if self.rows.is_empty() || self.worst_pct.is_nan() {
+            Outcome::Fail
+        } else {
+            Outcome::Miss
+        }
+    }
+
+    /// The result line's text: the worst error and its input edge.
+    pub fn result(&self) -> String {
+        let worst = self.rows.iter().find(|row| row.error_pct.is_nan() || row.error_pct == self.worst_pct);
+        match worst {
+            Some(row) if !row.error_pct.is_nan() => {
+                format!("worst {:.2}% on the {} input edge, against a bound of {}%", row.error_pct, row.input_edge, self.bound_pct)
+            }
+            Some(row) => format!("the {} input edge gives no error", row.input_edge),
+            None => "no edge was timed".to_string(),
+        }
+    }
+
+    /// The report as written, stamped with the library timed and the path's cells.
+    pub fn stamp<'a>(&'a self, library: &'a Judged, cells: &'a [String], aged: bool) -> Stamp<'a> {
+        Stamp {
+            kind: Kind::TimedPath,
+            corner: &self.corner,
+            library,
+            cells,
+            outcome: self.outcome(),
+            result: self.result(),
+            method: self.method(aged),
+            body: self.table(),
+        }
+    }
+
+    /// What the report compares, for its generator line.
+    pub fn method(&self, aged: bool) -> String {
+        let cells: Vec<&str> = self.path.stages.iter().map(|stage| stage.cell.trim_start_matches("sky130_fd_sc_hd__")).collect();
+        let stimulus = &self.path.stimulus;
+        let subcircuits = if aged { "the aged subcircuits listed below" } else { "the kit's subcircuits" };
+        format!(
+            "The path {} through {} is timed in OpenSTA with the library and simulated in ngspice on {subcircuits}, with a {} ns input transition and a {} pF load. The arrival at {} for each input edge must be within {}% of ngspice's.",
+            self.path.name,
+            cells.join(", "),
+            stimulus.slew_ns,
+            stimulus.load_pf,
+            stimulus.output,
+            self.bound_pct
+        )
+    }
+
     pub fn table(&self) -> String {
         let mut out = String::from("| stage | cell | input | output | tied |\n|---|---|---|---|---|\n");
         for stage in &self.path.stages {
@@ -355,11 +429,12 @@ impl PathReport {
             out.push('\n');
         }
 
-        out.push_str("| corner | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error (%) |\n|---|---|---|---|---|---|\n");
+        out.push_str("| corner | input edge | output edge | OpenSTA (ns) | ngspice (ns) | error (%) | result |\n|---|---|---|---|---|---|---|\n");
         for row in &self.rows {
+            let result = if row.error_pct <= self.bound_pct { "pass" } else { "miss" };
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {:.4} | {:.4} | {:.2} |",
+                "| {} | {} | {} | {:.4} | {:.4} | {:.2} | {result} |",
                 self.corner, row.input_edge, row.output_edge, row.sta_ns, row.spice_ns, row.error_pct
             );
         }
@@ -879,24 +954,33 @@ pub struct Args {
     /// folder of aged subcircuits, one CELL.sp per cell of the path, refused at a fresh corner; default: tests/cases/aged/CORNER/ where it holds the cell, else BUILD/netlist/CORNER/
     #[arg(long)]
     pub netlists: Option<PathBuf>,
+    /// markdown report to write, naming the library and its sha256, which must then be named scaledlib_hd__CORNER.lib; written on a miss too
+    #[arg(long)]
+    pub report: Option<PathBuf>,
     #[command(flatten)]
     pub setup: Setup,
+    #[command(flatten)]
+    pub ageing: AgeingSource,
 }
 
 pub fn run(args: Args) -> Result<()> {
+    reports::clear(args.report.as_deref())?;
     let config = args.setup.load()?;
     let corner = config.corner(&args.corner)?;
+    let library = read_library(&args.lib)?;
+    if args.report.is_some() {
+        library.check_corner(&corner.name)?;
+    }
     let aged = (corner.is_aged() || args.netlists.is_some()).then(|| AgedSubcircuits {
         netlists: args.netlists.as_deref(),
         build: &args.setup.build,
     });
     let run_dir = args.setup.build.join("checks").join("path").join(&corner.name);
-    let report = timed_path(corner, &args.lib, aged, &run_dir)?;
-    println!("{}", report.table());
-    if !report.passed() {
-        bail!("timed path at {} misses by {:.2}% (bound {}%)", corner.name, report.worst_pct, report.bound_pct);
-    }
-    Ok(())
+    let path = path_case()?;
+    let report = time_library(corner, &args.lib, &library, &args.ageing.load()?, aged, path, &run_dir)?;
+
+    let cells: Vec<String> = report.path.cells().into_iter().map(String::from).collect();
+    reports::finish(&report.stamp(&library, &cells, corner.is_aged()), args.report.as_deref())
 }
 
 #[cfg(test)]

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use sha2::{Digest, Sha256};
 
-use super::{Setup, aged_subcircuit, scan};
+use super::{AgeingSource, Setup, aged_subcircuit, check_library_ageing, path, scan};
 pub use super::scan::LibraryCell;
+use crate::ageing::AgeingTable;
 use crate::config::{Config, Corner};
 use crate::output::write_atomic;
 
@@ -22,10 +23,11 @@ pub enum Kind {
     ThreeState,
     Disable,
     Capacitance,
+    TimedPath,
 }
 
 impl Kind {
-    pub const ALL: [Kind; 3] = [Kind::ThreeState, Kind::Disable, Kind::Capacitance];
+    pub const ALL: [Kind; 4] = [Kind::ThreeState, Kind::Disable, Kind::Capacitance, Kind::TimedPath];
 
     /// The start of its report's file name, before `.CORNER.md`.
     pub fn prefix(self) -> &'static str {
@@ -33,6 +35,7 @@ impl Kind {
             Kind::ThreeState => "three_state",
             Kind::Disable => "disable_second",
             Kind::Capacitance => "capacitance",
+            Kind::TimedPath => "timed_path",
         }
     }
 
@@ -41,6 +44,7 @@ impl Kind {
             Kind::ThreeState => "three-state",
             Kind::Disable => "disable",
             Kind::Capacitance => "capacitance",
+            Kind::TimedPath => "path",
         }
     }
 
@@ -49,14 +53,17 @@ impl Kind {
             Kind::ThreeState => "Three-state tables against the hand-written testbenches",
             Kind::Disable => "Second simulation of the disable delay",
             Kind::Capacitance => "Pin capacitance against RC charging",
+            Kind::TimedPath => "Timed path against ngspice",
         }
     }
 
-    /// Whether the check judges this cell: every cell for capacitance, three-state cells otherwise.
+    /// Whether the check judges this cell: every cell for capacitance, the cells of the path for
+    /// the timed path, three-state cells otherwise.
     pub fn judges(self, cell: &LibraryCell) -> bool {
         match self {
             Kind::Capacitance => true,
             Kind::ThreeState | Kind::Disable => cell.three_state,
+            Kind::TimedPath => path_cells().iter().any(|name| *name == cell.name),
         }
     }
 
@@ -64,6 +71,7 @@ impl Kind {
         match self {
             Kind::Capacitance => "cell",
             Kind::ThreeState | Kind::Disable => "three-state cell",
+            Kind::TimedPath => "cell of the timed path",
         }
     }
 
@@ -74,6 +82,11 @@ impl Kind {
     pub fn title_line(self, corner: &str) -> String {
         format!("# {} at {corner}", self.title())
     }
+}
+
+/// The cells of the timed path, none when its netlist cannot be read.
+fn path_cells() -> Vec<String> {
+    path::path_case().map(|path| path.cells().into_iter().map(String::from).collect()).unwrap_or_default()
 }
 
 /// A library as a check read it: its file name, the sha256 of its bytes, its text and its cells.
@@ -258,6 +271,8 @@ pub struct Target {
     pub report: Option<PathBuf>,
     #[command(flatten)]
     pub setup: Setup,
+    #[command(flatten)]
+    pub ageing: AgeingSource,
 }
 
 /// A stamped check under way: its corner, the library as read and the cells it judges.
@@ -269,12 +284,14 @@ pub struct Judging<'a> {
 }
 
 impl Target {
-    /// Clears an earlier report, then reads the library and picks the cells.
+    /// Clears an earlier report, then reads the library, holds its ageing attributes to the
+    /// corner and picks the cells.
     pub fn start<'a>(&self, kind: Kind, config: &'a Config) -> Result<Judging<'a>> {
         clear(self.report.as_deref())?;
         let corner = config.corner(&self.corner)?;
         let library = read_library(&self.lib)?;
         library.check_corner(&corner.name)?;
+        check_library_ageing(&library.text, &library.file, corner, &self.ageing.load()?)?;
         let cells = library.pick_cells(kind, &self.cells)?;
         Ok(Judging { kind, corner, library, cells })
     }
@@ -429,7 +446,12 @@ pub struct ReportRow {
     pub library: String,
     pub report: String,
     pub problem: Option<String>,
+    /// why a report of this kind is not required of the library
+    pub not_required: Option<String>,
 }
+
+/// The row of the library's own ageing attributes, which is no report file.
+pub const AGEING_ROW: &str = "nbti_ attributes";
 
 /// The corner of a written library's file name, scaledlib_hd__CORNER.lib.
 pub fn library_corner(file: &str) -> Option<&str> {
@@ -463,7 +485,9 @@ pub fn judge_report(text: &str, kind: Kind, library: &Judged) -> Option<String> 
     if !foreign.is_empty() {
         return Some(format!("names {}, not a {} of the library", foreign.join(", "), kind.cell_words()));
     }
-    check_body(text, &parsed.cells).err().map(|error| format!("body does not pass: {error:#}"))
+    // a timed path report has no section per cell
+    let sections: &[String] = if kind == Kind::TimedPath { &[] } else { &parsed.cells };
+    check_body(text, sections).err().map(|error| format!("body does not pass: {error:#}"))
 }
 
 /// Refuses a report whose title or generating command is of another kind, or whose title names
@@ -561,10 +585,12 @@ fn check_tables(lines: &[&str]) -> Result<()> {
     Ok(())
 }
 
-/// Every library in `lib_dir` against the reports in `reports_dir`: the capacitance report of its
-/// corner always, and the three-state and disable reports when it holds a three-state cell. A
-/// report of these kinds whose corner has no library in `lib_dir` is a problem too.
-pub fn check_reports(lib_dir: &Path, reports_dir: &Path) -> Result<Vec<ReportRow>> {
+/// Every library in `lib_dir` against its corner and the reports in `reports_dir`. Its nbti_
+/// attributes must be those of its configured corner. It needs the capacitance report of its
+/// corner always, the three-state and disable reports when it holds a three-state cell, and the
+/// timed path report when it holds every cell of the path. A report of these kinds whose corner
+/// has no library in `lib_dir` is a problem too.
+pub fn check_reports(lib_dir: &Path, reports_dir: &Path, config: &Config, table: &AgeingTable) -> Result<Vec<ReportRow>> {
     let files = file_names(lib_dir)?;
     let libraries: Vec<&String> = files.iter().filter(|file| library_corner(file).is_some()).collect();
     if libraries.is_empty() {
@@ -573,17 +599,40 @@ pub fn check_reports(lib_dir: &Path, reports_dir: &Path) -> Result<Vec<ReportRow
     if !reports_dir.is_dir() {
         bail!("the report folder {} does not exist", reports_dir.display());
     }
+    let path_cells = path_cells();
+    if path_cells.is_empty() {
+        bail!("the netlist of the timed path cannot be read, so its cells are not known");
+    }
 
     let mut rows = Vec::new();
     let mut expected_reports = Vec::new();
     for file in &libraries {
         let library = read_library(&lib_dir.join(file))?;
         let corner = library_corner(file).unwrap_or_default();
+        let ageing = config
+            .corner(corner)
+            .and_then(|corner| check_library_ageing(&library.text, &library.file, corner, table));
+        rows.push(ReportRow {
+            library: file.to_string(),
+            report: AGEING_ROW.to_string(),
+            problem: ageing.err().map(|error| format!("{error:#}")),
+            not_required: None,
+        });
+
         let three_state = library.cells.iter().any(|cell| cell.three_state);
+        let lacking: Vec<&str> = path_cells
+            .iter()
+            .filter(|cell| !library.cells.iter().any(|held| held.name == **cell))
+            .map(String::as_str)
+            .collect();
         for kind in Kind::ALL {
             let name = kind.file_name(corner);
             let path = reports_dir.join(&name);
-            let needed = kind == Kind::Capacitance || three_state;
+            let needed = match kind {
+                Kind::Capacitance => true,
+                Kind::ThreeState | Kind::Disable => three_state,
+                Kind::TimedPath => lacking.is_empty(),
+            };
             let problem = match std::fs::read(&path) {
                 Err(error) if error.kind() == std::io::ErrorKind::NotFound => needed.then(|| "missing".to_string()),
                 Err(error) => Some(format!("cannot be read: {error}")),
@@ -593,7 +642,10 @@ pub fn check_reports(lib_dir: &Path, reports_dir: &Path) -> Result<Vec<ReportRow
                 },
             };
             if needed || path.exists() {
-                rows.push(ReportRow { library: file.to_string(), report: name.clone(), problem });
+                rows.push(ReportRow { library: file.to_string(), report: name.clone(), problem, not_required: None });
+            } else if kind == Kind::TimedPath {
+                let reason = format!("the library holds no {}, which the path passes through", lacking.join(", "));
+                rows.push(ReportRow { library: file.to_string(), report: name.clone(), problem: None, not_required: Some(reason) });
             }
             expected_reports.push(name);
         }
@@ -607,7 +659,7 @@ pub fn check_reports(lib_dir: &Path, reports_dir: &Path) -> Result<Vec<ReportRow
         if corner.is_some() && !expected_reports.contains(&name) {
             let library = format!("{LIBRARY_PREFIX}{}.lib", corner.unwrap_or_default());
             let problem = format!("names a library that {} does not hold", lib_dir.display());
-            rows.push(ReportRow { library, report: name, problem: Some(problem) });
+            rows.push(ReportRow { library, report: name, problem: Some(problem), not_required: None });
         }
     }
     Ok(rows)
@@ -632,7 +684,12 @@ fn file_names(dir: &Path) -> Result<Vec<String>> {
 pub fn table(rows: &[ReportRow]) -> String {
     let mut out = String::from("| library | report | result |\n|---|---|---|\n");
     for row in rows {
-        let _ = writeln!(out, "| {} | {} | {} |", row.library, row.report, row.problem.as_deref().unwrap_or("pass"));
+        let result = match (&row.problem, &row.not_required) {
+            (Some(problem), _) => problem.replace('\n', "; "),
+            (None, Some(reason)) => format!("not required: {reason}"),
+            (None, None) => "pass".to_string(),
+        };
+        let _ = writeln!(out, "| {} | {} | {result} |", row.library, row.report);
     }
     out
 }
@@ -645,22 +702,35 @@ pub struct Args {
     /// folder of the reports, KIND.CORNER.md
     #[arg(long)]
     pub reports: PathBuf,
+    /// configuration naming the corner of each library and its ageing
+    #[arg(long, default_value = "config/sky130hd.toml")]
+    pub config: PathBuf,
+    #[command(flatten)]
+    pub ageing: AgeingSource,
 }
 
 pub fn run(args: Args) -> Result<()> {
-    let rows = check_reports(&args.lib, &args.reports)?;
+    let config = Config::load(&args.config)?;
+    let rows = check_reports(&args.lib, &args.reports, &config, &args.ageing.load()?)?;
     print!("{}", table(&rows));
     let problems: Vec<String> = rows
         .iter()
         .filter_map(|row| row.problem.as_ref().map(|problem| format!("{}: {problem}", row.report)))
         .collect();
     if !problems.is_empty() {
-        bail!("{} of {} reports in {} do not stand for the libraries in {}:\n{}", problems.len(), rows.len(), args.reports.display(), args.lib.display(), problems.join("\n"));
+        bail!(
+            "{} of {} rows fail, for the libraries in {} and the reports in {}:\n{}",
+            problems.len(),
+            rows.len(),
+            args.lib.display(),
+            args.reports.display(),
+            problems.join("\n")
+        );
     }
     println!(
-        "every report in {} is of its kind and corner, names the present sha256 of its library in {}, passes and judges every cell of its kind in a section of its own",
-        args.reports.display(),
-        args.lib.display()
+        "every library in {} carries the ageing of its corner, and every report in {} is of its kind and corner, names the present sha256 of its library, passes and judges every cell of its kind",
+        args.lib.display(),
+        args.reports.display()
     );
     Ok(())
 }

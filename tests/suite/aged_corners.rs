@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use scaledlib::ageing::{AgeingInput, age_cell, write_aged_netlist};
+use scaledlib::ageing::{AgeingInput, AgeingTable, age_cell, write_aged_netlist};
 use scaledlib::cell::{CellModel, read_kit_subckt};
 use scaledlib::characterise::aged_netlist_dir;
 use scaledlib::characterise::library::AGEING_ATTRIBUTES;
@@ -22,6 +22,10 @@ fn config(name: &str, ageing: &str) -> anyhow::Result<Config> {
 
 fn input() -> AgeingInput {
     AgeingInput::load(Path::new("config/ageing.toml"), None).unwrap()
+}
+
+fn ageing() -> AgeingTable {
+    input().table
 }
 
 fn model(cell: &str) -> (CellModel, String) {
@@ -146,13 +150,13 @@ fn path_refuses_the_wrong_netlists() {
     let build = run_dir("aged_corners", "path_build");
     let typed = Path::new("tests/cases/aged/ss_100C_1v60_nbti10y_sp50");
     let folder = |dir| Some(AgedSubcircuits { netlists: Some(dir), build: &build });
-    assert!(timed_path(&ss_aged(), &lib, None, &run_dir("aged_corners", "path_none")).is_err());
-    assert!(timed_path(&ss(), &lib, folder(typed), &run_dir("aged_corners", "path_fresh")).is_err());
+    assert!(timed_path(&ss_aged(), &lib, &ageing(), None, &run_dir("aged_corners", "path_none")).is_err());
+    assert!(timed_path(&ss(), &lib, &ageing(), folder(typed), &run_dir("aged_corners", "path_fresh")).is_err());
     let defaults = Some(AgedSubcircuits { netlists: None, build: &build });
-    assert!(timed_path(&ss(), &lib, defaults, &run_dir("aged_corners", "path_fresh_defaults")).is_err());
+    assert!(timed_path(&ss(), &lib, &ageing(), defaults, &run_dir("aged_corners", "path_fresh_defaults")).is_err());
 
     // the kit's library is fresh, so an aged corner refuses it by its name
-    let error = format!("{:#}", timed_path(&ss_aged(), &lib, folder(typed), &run_dir("aged_corners", "path_kit_lib")).err().expect("a fresh library fails"));
+    let error = format!("{:#}", timed_path(&ss_aged(), &lib, &ageing(), folder(typed), &run_dir("aged_corners", "path_kit_lib")).err().expect("a fresh library fails"));
     assert!(error.contains("an aged library of corner ss_100C_1v60_nbti10y_sp50"), "{error}");
 
     // the folder lacks nor3_1, and an einvn_1 with other ports fails
@@ -238,7 +242,7 @@ fn aged_path_within_the_bound_at_ss_aged() {
     written_netlists(&corner, &build);
     let lib = Path::new("lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib");
     let aged = Some(AgedSubcircuits { netlists: None, build: &build });
-    let report = timed_path(&corner, lib, aged, &run_dir("aged_corners", "path_aged")).unwrap();
+    let report = timed_path(&corner, lib, &ageing(), aged, &run_dir("aged_corners", "path_aged")).unwrap();
     let table = report.table();
     println!("{table}");
     assert_eq!(report.path.stages.len(), 5);
@@ -326,7 +330,6 @@ fn renamed_libraries(dir: &Path) -> Vec<(&'static str, std::path::PathBuf)> {
 }
 
 #[test]
-#[ignore = "miss: an aged corner's timed path takes any library named for the corner and reads none of its nbti_ attributes, so a fresh library, or one aged for ten years, is timed and passes at tt_025C_1v80_nbti3y_sp50"]
 fn aged_path_refuses_a_library_aged_for_another_corner() {
     let config = Config::load(Path::new("config/sky130hd.toml")).unwrap();
     let corner = config.corner("tt_025C_1v80_nbti3y_sp50").unwrap();
@@ -335,7 +338,7 @@ fn aged_path_refuses_a_library_aged_for_another_corner() {
     let dir = run_dir("aged_corners", "path_other_ageing");
     for (name, lib) in renamed_libraries(&dir) {
         let aged = Some(AgedSubcircuits { netlists: None, build: &build });
-        let outcome = timed_path(corner, &lib, aged, &dir.join(format!("run_{}", name.replace(' ', "_"))));
+        let outcome = timed_path(corner, &lib, &ageing(), aged, &dir.join(format!("run_{}", name.replace(' ', "_"))));
         let error = match outcome {
             Ok(report) => panic!("the {name} library was timed at {}:\n{}", corner.name, report.table()),
             Err(error) => format!("{error:#}"),

@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 
+use scaledlib::ageing::AgeingTable;
 use scaledlib::cell::{CellModel, read_subckt};
 use scaledlib::characterise::capacitance::{measure_pin, measured_pins};
 use scaledlib::characterise::write_kit_subckt;
@@ -22,6 +23,10 @@ fn run_dir(name: &str) -> PathBuf {
 
 fn case(path: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(path)
+}
+
+fn ageing() -> AgeingTable {
+    AgeingTable::load(&common::root("config/ageing.toml")).unwrap()
 }
 
 fn committed_tt_lib() -> PathBuf {
@@ -124,14 +129,14 @@ fn ff_corner_is_ff_at_1v95_and_minus_40c() {
 
     // the tt library fails at ff on its supply, and a library at ff conditions that names tt fails on its process
     let tt_lib = tt().kit_liberty().unwrap();
-    let error = format!("{:#}", timed_path(&corner, &tt_lib, None, &run_dir("path_ff_tt_lib")).err().expect("tt at ff fails"));
+    let error = format!("{:#}", timed_path(&corner, &tt_lib, &ageing(), None, &run_dir("path_ff_tt_lib")).err().expect("tt at ff fails"));
     assert!(error.contains("1.8 V and 25 C"), "{error}");
     let dir = run_dir("path_ff_named_tt");
     std::fs::create_dir_all(&dir).unwrap();
     let text = std::fs::read_to_string(corner.kit_liberty().unwrap()).unwrap();
     let named_tt = dir.join("named_tt.lib");
     std::fs::write(&named_tt, text.replace("default_operating_conditions : \"ff_n40C_1v95\"", "default_operating_conditions : \"tt_n40C_1v95\"")).unwrap();
-    let error = format!("{:#}", timed_path(&corner, &named_tt, None, &dir.join("run")).err().expect("a tt name at ff fails"));
+    let error = format!("{:#}", timed_path(&corner, &named_tt, &ageing(), None, &dir.join("run")).err().expect("a tt name at ff fails"));
     assert!(error.contains("operating conditions are tt_n40C_1v95"), "{error}");
 }
 
@@ -143,7 +148,7 @@ fn select_level_that_drops_the_path_fails() {
     let path = PathCase::new(&fresh.name, &fresh.verilog, &low).unwrap();
     let error = format!(
         "{:#}",
-        timed_case(&tt(), &tt().kit_liberty().unwrap(), None, path, &run_dir("path_select_low")).err().expect("a deselected path fails")
+        timed_case(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, path, &run_dir("path_select_low")).err().expect("a deselected path fails")
     );
     assert!(error.contains("0 paths from in"), "{error}");
 }
@@ -202,7 +207,7 @@ fn garbled_or_missing_sta_output_fails() {
 #[test]
 fn path_with_a_missing_lib_fails() {
     let missing = case("paths/nokit.lib");
-    assert!(timed_path(&tt(), &missing, None, &run_dir("path_missing_lib")).is_err());
+    assert!(timed_path(&tt(), &missing, &ageing(), None, &run_dir("path_missing_lib")).is_err());
 }
 
 #[test]
@@ -215,7 +220,7 @@ fn path_with_a_lib_of_another_corner_fails() {
         ageing: None,
     };
     let lib = tt().kit_liberty().unwrap();
-    assert!(timed_path(&ss, &lib, None, &run_dir("path_other_corner")).is_err());
+    assert!(timed_path(&ss, &lib, &ageing(), None, &run_dir("path_other_corner")).is_err());
 }
 
 #[test]
@@ -227,7 +232,7 @@ fn path_naming_a_cell_the_lib_lacks_fails() {
     std::fs::create_dir_all(&dir).unwrap();
     let lib = dir.join("subset.lib");
     std::fs::write(&lib, write_library(&subset(&kit, &cells).unwrap())).unwrap();
-    let error = format!("{:#}", timed_path(&tt(), &lib, None, &dir.join("run")).err().expect("a lacking cell fails"));
+    let error = format!("{:#}", timed_path(&tt(), &lib, &ageing(), None, &dir.join("run")).err().expect("a lacking cell fails"));
     assert!(
         error.contains("path_mux2i.v names sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_8") && error.contains("holds no such cell"),
         "{error}"
@@ -240,7 +245,7 @@ fn edges(report: &PathReport) -> Vec<(&str, &str)> {
 
 #[test]
 fn path_against_the_kit_liberty_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt")).unwrap();
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, &run_dir("path_kit_tt")).unwrap();
     println!("{}", report.table());
     // four inverting stages and a buffer
     assert_eq!(edges(&report), [("rise", "rise"), ("fall", "fall")]);
@@ -254,20 +259,20 @@ fn path_against_the_kit_liberty_at_tt() {
 #[test]
 #[ignore = "miss: on the four-stage path through ebufn_8 the kit's Liberty gives 25.65% (rise) and 32.02% (fall) over ngspice at tt_025C_1v80, its ebufn_8 stage alone 173 and 194 ps against the written library's 136 and 138 ps"]
 fn path_kit_liberty_within_the_bound_at_tt() {
-    let report = timed_case(&tt(), &tt().kit_liberty().unwrap(), None, four_stages(), &run_dir("path_kit_tt_bound")).unwrap();
+    let report = timed_case(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, four_stages(), &run_dir("path_kit_tt_bound")).unwrap();
     assert!(report.passed(), "{}", report.table());
 }
 
 #[test]
 #[ignore = "miss: on the five-stage path through mux2i_1 the kit's Liberty gives 33.89% (rise) and 29.84% (fall) over ngspice at tt_025C_1v80"]
 fn path_through_mux2i_1_kit_liberty_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt_mux_bound")).unwrap();
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, &run_dir("path_kit_tt_mux_bound")).unwrap();
     assert!(report.passed(), "{}", report.table());
 }
 
 #[test]
 fn path_through_ebufn_8_within_the_bound_at_tt() {
-    let report = timed_case(&tt(), &committed_tt_lib(), None, four_stages(), &run_dir("path_committed_tt")).unwrap();
+    let report = timed_case(&tt(), &committed_tt_lib(), &ageing(), None, four_stages(), &run_dir("path_committed_tt")).unwrap();
     println!("{}", report.table());
     assert!(report.table().contains("sky130_fd_sc_hd__ebufn_8") && report.path.stimulus.load_pf == 0.02);
     assert_eq!(edges(&report), [("rise", "fall"), ("fall", "rise")]);
@@ -276,7 +281,7 @@ fn path_through_ebufn_8_within_the_bound_at_tt() {
 
 #[test]
 fn path_through_mux2i_1_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &committed_tt_lib(), None, &run_dir("path_committed_tt_mux")).unwrap();
+    let report = timed_path(&tt(), &committed_tt_lib(), &ageing(), None, &run_dir("path_committed_tt_mux")).unwrap();
     println!("{}", report.table());
     assert!(report.passed(), "{}", report.table());
 }

@@ -2,10 +2,13 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use clap::Args as _;
+use scaledlib::ageing::AgeingTable;
 use scaledlib::checks::reports::{
-    Judged, Kind, LibraryCell, Outcome, Stamp, Tally, check_reports, clear, finish, judge_report, library_corner, parse, read_library, sha256_hex,
-    worst_index,
+    Judged, Kind, LibraryCell, Outcome, ReportRow, Stamp, Tally, check_reports, clear, finish, judge_report, library_corner, parse, read_library,
+    sha256_hex, worst_index,
 };
+use scaledlib::checks::path::{PathReport, PathRow, judge_path, path_case};
+use scaledlib::config::Config;
 
 const BIN: &str = env!("CARGO_BIN_EXE_scaledlib");
 const TT_LIB: &str = "scaledlib_hd__tt_025C_1v80.lib";
@@ -43,9 +46,16 @@ fn edit(path: &Path, from: &str, to: &str) {
     std::fs::write(path, text.replacen(from, to, 1)).unwrap();
 }
 
+/// The libraries of `lib` against the reports in `results`, at the configured corners and ageing table.
+fn checked(lib: &Path, results: &Path) -> anyhow::Result<Vec<ReportRow>> {
+    let config = Config::load(&root("config/sky130hd.toml")).unwrap();
+    let table = AgeingTable::load(&root("config/ageing.toml")).unwrap();
+    check_reports(lib, results, &config, &table)
+}
+
 /// The problems found, as (report, problem).
 fn problems(dir: &Path) -> Vec<(String, String)> {
-    check_reports(&dir.join("lib"), &dir.join("results"))
+    checked(&dir.join("lib"), &dir.join("results"))
         .unwrap()
         .into_iter()
         .filter_map(|row| row.problem.map(|problem| (row.report, problem)))
@@ -75,13 +85,29 @@ fn committed_case_hashes_are_those_of_its_libraries() {
 #[test]
 fn consistent_set_passes() {
     let dir = root("tests/cases/reports");
-    let rows = check_reports(&dir.join("lib"), &dir.join("results")).unwrap();
+    let rows = checked(&dir.join("lib"), &dir.join("results")).unwrap();
     let names: Vec<&str> = rows.iter().map(|row| row.report.as_str()).collect();
     assert_eq!(
         names,
-        ["capacitance.ss_100C_1v60.md", "three_state.tt_025C_1v80.md", "disable_second.tt_025C_1v80.md", "capacitance.tt_025C_1v80.md"]
+        [
+            "nbti_ attributes",
+            "capacitance.ss_100C_1v60.md",
+            "timed_path.ss_100C_1v60.md",
+            "nbti_ attributes",
+            "three_state.tt_025C_1v80.md",
+            "disable_second.tt_025C_1v80.md",
+            "capacitance.tt_025C_1v80.md",
+            "timed_path.tt_025C_1v80.md"
+        ]
     );
     assert!(rows.iter().all(|row| row.problem.is_none()), "{rows:?}");
+
+    // neither library holds the path's mux2i_1 and ebufn_8, so the table says why it has no timed path
+    let skipped: Vec<&str> = rows.iter().filter_map(|row| row.not_required.as_deref()).collect();
+    assert_eq!(skipped.len(), 2, "{rows:?}");
+    assert!(skipped.iter().all(|reason| reason.contains("sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_8")), "{skipped:?}");
+    let table = scaledlib::checks::reports::table(&rows);
+    assert!(table.contains("| timed_path.tt_025C_1v80.md | not required: the library holds no sky130_fd_sc_hd__mux2i_1"), "{table}");
 }
 
 #[test]
@@ -315,7 +341,7 @@ fn capacitance_report_over_every_report_of_a_three_state_library_fails() {
     let capacitance = capacitance[..nor3]
         .replace(TT_SHA, &library.sha256)
         .replace(&format!("cells: {EINVN}, {NOR3}"), &format!("cells: {EINVN}"));
-    for kind in Kind::ALL {
+    for kind in [Kind::ThreeState, Kind::Disable, Kind::Capacitance] {
         std::fs::write(dir.join("results").join(kind.file_name("tt_025C_1v80")), &capacitance).unwrap();
     }
     let mut found = problems(&dir);
@@ -447,7 +473,7 @@ fn linked_library_is_judged() {
 
     // a link that points to nothing cannot be judged
     std::fs::remove_file(elsewhere.join("ff.lib")).unwrap();
-    let error = format!("{:#}", check_reports(&dir.join("lib"), &dir.join("results")).unwrap_err());
+    let error = format!("{:#}", checked(&dir.join("lib"), &dir.join("results")).unwrap_err());
     assert!(error.contains("scaledlib_hd__ff_n40C_1v95.lib"), "{error}");
 }
 
@@ -467,24 +493,199 @@ fn linked_report_is_read() {
 
 // the committed product
 
+/// doc/results with the timed path report of every corner written again by `check path --report`
+/// on the committed library, as make libs writes it, since the committed ones carry no stamp yet.
 #[test]
 fn committed_reports_stand_for_the_committed_libraries() {
-    let rows = check_reports(&root("lib"), &root("doc/results")).unwrap();
-    assert!(rows.len() >= 11, "{rows:?}");
-    assert!(rows.iter().all(|row| row.problem.is_none()), "{}", scaledlib::checks::reports::table(&rows));
+    let dir = scratch("committed");
+    let results = dir.join("results");
+    std::fs::create_dir_all(&results).unwrap();
+    for entry in std::fs::read_dir(root("doc/results")).unwrap() {
+        let entry = entry.unwrap();
+        std::fs::copy(entry.path(), results.join(entry.file_name())).unwrap();
+    }
+
+    let build = dir.join("build");
+    let config = Config::load(&root("config/sky130hd.toml")).unwrap();
+    for corner in &config.corners {
+        let name = corner.name.as_str();
+        if corner.is_aged() {
+            let output = run_check(&["netlist", "--corner", name, "--build", build.to_str().unwrap()]);
+            assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        }
+        let lib = root(&format!("lib/scaledlib_hd__{name}.lib"));
+        let report = results.join(Kind::TimedPath.file_name(name));
+        let output = run_check(&[
+            "check", "path", "--corner", name, "--lib", lib.to_str().unwrap(), "--build", build.to_str().unwrap(), "--report", report.to_str().unwrap(),
+        ]);
+        assert!(output.status.success(), "{name}: {}", String::from_utf8_lossy(&output.stderr));
+
+        let text = std::fs::read_to_string(&report).unwrap();
+        let parsed = parse(&text).unwrap();
+        println!("{name}: {}", parsed.result);
+        assert!(text.starts_with(&format!("# Timed path against ngspice at {name}\n\nGenerated by `scaledlib check path`; do not edit.")), "{text}");
+        assert_eq!(parsed.library, format!("scaledlib_hd__{name}.lib"));
+        assert_eq!(parsed.sha256, sha256_hex(&std::fs::read(&lib).unwrap()));
+        assert_eq!(parsed.cells, PATH_CELLS);
+        assert_eq!(parsed.outcome, Outcome::Pass, "{text}");
+    }
+
+    let rows = checked(&root("lib"), &results).unwrap();
+    let table = scaledlib::checks::reports::table(&rows);
+    assert_eq!(rows.iter().filter(|row| row.report.starts_with("timed_path.")).count(), 7, "{table}");
+    assert_eq!(rows.iter().filter(|row| row.report == "nbti_ attributes").count(), 7, "{table}");
+    assert!(rows.iter().all(|row| row.problem.is_none() && row.not_required.is_none()), "{table}");
+}
+
+// the timed path report
+
+const PATH_CELLS: [&str; 4] = [EINVN, NOR3, "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_8"];
+
+fn path_report(rise_pct: f64, fall_pct: f64) -> PathReport {
+    let row = |edge: &str, error_pct: f64| PathRow {
+        input_edge: edge.into(),
+        output_edge: edge.into(),
+        sta_ns: 0.4 * (1.0 + error_pct / 100.0),
+        spice_ns: 0.4,
+        error_pct,
+    };
+    judge_path(vec![row("rise", rise_pct), row("fall", fall_pct)], "tt_025C_1v80", path_case().unwrap())
+}
+
+/// The committed tt library with the three reports of doc/results that judge it, and a timed
+/// path report of it written from hand figures.
+fn path_case_copy(name: &str, report: &PathReport) -> PathBuf {
+    let dir = scratch(name);
+    std::fs::create_dir_all(dir.join("lib")).unwrap();
+    std::fs::create_dir_all(dir.join("results")).unwrap();
+    let lib = dir.join("lib").join(TT_LIB);
+    std::fs::copy(root("lib").join(TT_LIB), &lib).unwrap();
+    for kind in [Kind::ThreeState, Kind::Disable, Kind::Capacitance] {
+        let file = kind.file_name("tt_025C_1v80");
+        std::fs::copy(root("doc/results").join(&file), dir.join("results").join(&file)).unwrap();
+    }
+    let library = read_library(&lib).unwrap();
+    let cells = PATH_CELLS.map(String::from);
+    let text = report.stamp(&library, &cells, false).render().unwrap();
+    std::fs::write(dir.join("results").join(TIMED_PATH), text).unwrap();
+    dir
+}
+
+const TIMED_PATH: &str = "timed_path.tt_025C_1v80.md";
+
+#[test]
+fn path_report_stamp_and_verdict() {
+    let library = read_library(&root("lib").join(TT_LIB)).unwrap();
+    let cells = PATH_CELLS.map(String::from);
+    for (rise, fall, edge) in [(1.5, 2.5, "fall"), (2.5, 1.5, "rise")] {
+        let text = path_report(rise, fall).stamp(&library, &cells, false).render().unwrap();
+        let parsed = parse(&text).unwrap();
+        assert_eq!((parsed.library.as_str(), parsed.sha256.as_str()), (TT_LIB, library.sha256.as_str()));
+        assert_eq!(parsed.cells, PATH_CELLS);
+        assert_eq!(parsed.outcome, Outcome::Pass);
+        assert_eq!(parsed.result, format!("pass, worst 2.50% on the {edge} input edge, against a bound of 10%"));
+        assert!(text.starts_with("# Timed path against ngspice at tt_025C_1v80\n\nGenerated by `scaledlib check path`; do not edit. "), "{text}");
+        assert!(text.contains("on the kit's subcircuits") && text.contains("| buffer | sky130_fd_sc_hd__ebufn_8 | A (n4) | Z (out) |"), "{text}");
+        assert!(text.contains("| tt_025C_1v80 | rise | rise | 0.4060 | 0.4000 | 1.50 | pass |") || rise != 1.5, "{text}");
+    }
+
+    // just past the bound is a miss, written and then failed; a figure that is not a number fails
+    let dir = scratch("path_miss");
+    let report = dir.join(TIMED_PATH);
+    let missed = path_report(10.01, 2.0);
+    assert_eq!(missed.outcome(), Outcome::Miss);
+    assert!(finish(&missed.stamp(&library, &cells, false), Some(&report)).is_err());
+    let text = std::fs::read_to_string(&report).unwrap();
+    assert!(text.contains("\nresult: miss, worst 10.01% on the rise input edge, against a bound of 10%\n"), "{text}");
+    assert!(text.contains("| 10.01 | miss |"), "{text}");
+    assert_eq!(path_report(9.99, 2.0).outcome(), Outcome::Pass);
+    assert_eq!(path_report(2.0, f64::NAN).outcome(), Outcome::Fail);
+    assert!(path_report(2.0, f64::NAN).result().contains("fall input edge gives no error"));
+}
+
+#[test]
+fn good_timed_path_report_passes() {
+    let dir = path_case_copy("path_good", &path_report(1.0, 2.0));
+    let rows = checked(&dir.join("lib"), &dir.join("results")).unwrap();
+    let names: Vec<&str> = rows.iter().map(|row| row.report.as_str()).collect();
+    assert!(names.contains(&TIMED_PATH), "{names:?}");
+    assert!(rows.iter().all(|row| row.problem.is_none() && row.not_required.is_none()), "{rows:?}");
+}
+
+#[test]
+fn missing_timed_path_report_fails() {
+    let dir = path_case_copy("path_missing", &path_report(1.0, 2.0));
+    std::fs::remove_file(dir.join("results").join(TIMED_PATH)).unwrap();
+    assert_eq!(only_problem(&dir, TIMED_PATH), "missing");
+}
+
+#[test]
+fn stale_timed_path_report_fails() {
+    let dir = path_case_copy("path_stale", &path_report(1.0, 2.0));
+    let report = dir.join("results").join(TIMED_PATH);
+    let library = read_library(&dir.join("lib").join(TT_LIB)).unwrap();
+    let last = library.sha256.chars().last().unwrap();
+    let other = if last == '0' { '1' } else { '0' };
+    let stale = format!("{}{other}", &library.sha256[..63]);
+    edit(&report, &library.sha256, &stale);
+    assert!(only_problem(&dir, TIMED_PATH).starts_with("stale"));
+}
+
+#[test]
+fn missed_or_forged_timed_path_report_fails() {
+    let dir = path_case_copy("path_missed", &path_report(10.01, 2.0));
+    assert!(only_problem(&dir, TIMED_PATH).starts_with("did not pass"));
+
+    // a row that misses under a result line that passes, another command, another corner, a cell left off
+    let forgeries = [
+        ("| 1.00 | pass |", "| 1.00 | miss |", "body does not pass"),
+        ("`scaledlib check path`", "`scaledlib check capacitance`", "not a path report"),
+        ("ngspice at tt_025C_1v80", "ngspice at ss_100C_1v60", "not a path report"),
+        (", sky130_fd_sc_hd__ebufn_8\n", "\n", "does not judge sky130_fd_sc_hd__ebufn_8"),
+    ];
+    for (index, (from, to, problem)) in forgeries.into_iter().enumerate() {
+        let dir = path_case_copy(&format!("path_forged_{index}"), &path_report(1.0, 2.0));
+        edit(&dir.join("results").join(TIMED_PATH), from, to);
+        let found = only_problem(&dir, TIMED_PATH);
+        assert!(found.starts_with(problem) || found.contains(problem), "{to}: {found}");
+    }
+}
+
+#[test]
+fn library_of_another_ageing_fails_check_reports() {
+    let dir = case_copy("other_ageing");
+    let ten_years = std::fs::read_to_string(root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib")).unwrap();
+    let renamed = ten_years.replacen("scaledlib_hd__tt_025C_1v80_nbti10y_sp50\")", "scaledlib_hd__tt_025C_1v80_nbti3y_sp50\")", 1);
+    assert_ne!(renamed, ten_years);
+    std::fs::write(dir.join("lib/scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib"), renamed).unwrap();
+    let found = problems(&dir);
+    let ageing: Vec<&String> = found.iter().filter(|(report, _)| report == "nbti_ attributes").map(|(_, problem)| problem).collect();
+    let [problem] = ageing.as_slice() else { panic!("{found:?}") };
+    assert!(problem.contains("cell sky130_fd_sc_hd__einvn_1: nbti_years is 10.00000000, and corner tt_025C_1v80_nbti3y_sp50 is aged 3 years"), "{problem}");
+
+    // the same on the command line, and a missing ageing table stops it
+    let command = |more: &[&str]| {
+        Command::new(BIN).args(["check", "reports", "--lib"]).arg(dir.join("lib")).arg("--reports").arg(dir.join("results")).args(more).output().unwrap()
+    };
+    let output = command(&[]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("nbti_ attributes: scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib does not carry"));
+    let output = command(&["--ageing", "tests/cases/nokit/ageing.toml"]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("tests/cases/nokit/ageing.toml"), "{}", String::from_utf8_lossy(&output.stderr));
 }
 
 #[test]
 fn missing_or_empty_folders_fail() {
     let dir = case_copy("folders");
-    assert!(check_reports(&dir.join("nothing"), &dir.join("results")).is_err());
-    assert!(check_reports(&dir.join("lib"), &dir.join("nothing")).is_err());
+    assert!(checked(&dir.join("nothing"), &dir.join("results")).is_err());
+    assert!(checked(&dir.join("lib"), &dir.join("nothing")).is_err());
     std::fs::create_dir_all(dir.join("empty")).unwrap();
-    assert!(check_reports(&dir.join("empty"), &dir.join("results")).is_err());
+    assert!(checked(&dir.join("empty"), &dir.join("results")).is_err());
 
     // a library that cannot be read as Liberty
     edit(&dir.join("lib").join(TT_LIB), "cell (\"sky130_fd_sc_hd__nor3_1\") {", "cell (\"sky130_fd_sc_hd__nor3_1\") ");
-    let error = format!("{:#}", check_reports(&dir.join("lib"), &dir.join("results")).unwrap_err());
+    let error = format!("{:#}", checked(&dir.join("lib"), &dir.join("results")).unwrap_err());
     assert!(error.contains(TT_LIB), "{error}");
 }
 
@@ -754,7 +955,10 @@ fn every_check_option_is_described_and_none_is_idle() {
             let help = argument.get_help().map(|help| help.to_string()).unwrap_or_default();
             assert!(!help.trim().is_empty(), "{name} --{} has no description", argument.get_id());
         }
-        for idle in ["k", "ageing", "run", "jobs"] {
+        // the checks that judge a library read the ageing table, and no other check takes it
+        let judges = ["three-state", "capacitance", "disable", "reports", "fixed-points", "path"].contains(&name);
+        assert_eq!(ids.iter().any(|id| id == "ageing"), judges, "{name} and --ageing");
+        for idle in ["k", "run", "jobs"] {
             assert!(!ids.iter().any(|id| id == idle), "{name} takes --{idle}");
         }
         assert!(!(ids.iter().any(|id| id == "cell") && ids.iter().any(|id| id == "cells")), "{name} takes both --cell and --cells");
@@ -849,5 +1053,66 @@ fn check_that_cannot_start_leaves_no_report() {
     let (output, report) = stamped("capacitance", "tt_025C_1v80", NOR3, &dir, &["--netlists", "tests/cases/aged/ss_100C_1v60_nbti10y_sp50"]);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("--netlists"));
+    assert!(!report.exists());
+}
+
+/// The committed library of `from` under the name of corner `to`, in `dir`.
+fn renamed(dir: &Path, from: &str, to: &str) -> PathBuf {
+    let text = std::fs::read_to_string(root(&format!("lib/scaledlib_hd__{from}.lib"))).unwrap();
+    let header = format!("library (\"scaledlib_hd__{from}\") {{");
+    assert!(text.contains(&header));
+    let lib = dir.join(format!("scaledlib_hd__{to}.lib"));
+    std::fs::write(&lib, text.replacen(&header, &format!("library (\"scaledlib_hd__{to}\") {{"), 1)).unwrap();
+    lib
+}
+
+#[test]
+fn checks_refuse_a_library_aged_for_another_corner() {
+    let dir = scratch("other_ageing_checks");
+    let three_years = "tt_025C_1v80_nbti3y_sp50";
+    let lib = renamed(&dir, "tt_025C_1v80_nbti10y_sp50", three_years);
+    let (lib, build) = (lib.to_str().unwrap(), dir.join("build"));
+    let build = build.to_str().unwrap();
+    let years = "cell sky130_fd_sc_hd__einvp_2: nbti_years is 10.00000000, and corner tt_025C_1v80_nbti3y_sp50 is aged 3 years";
+
+    // each stamped check stops before its first simulation and leaves no report
+    for kind in Kind::ALL {
+        let report = dir.join(kind.file_name(three_years));
+        std::fs::write(&report, "an earlier report").unwrap();
+        let mut args = vec!["check", kind.command(), "--corner", three_years, "--lib", lib, "--build", build];
+        if kind != Kind::TimedPath {
+            args.extend(["--cells", "sky130_fd_sc_hd__einvp_2"]);
+        }
+        args.extend(["--report", report.to_str().unwrap()]);
+        let output = run_check(&args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "{}", kind.command());
+        assert!(stderr.contains(years), "{}: {stderr}", kind.command());
+        assert!(!report.exists(), "{}", kind.command());
+    }
+    let output = run_check(&["check", "fixed-points", "--corner", three_years, "--lib", lib, "--build", build]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains(years), "{}", String::from_utf8_lossy(&output.stderr));
+
+    // a fresh library under the name of the dc corner, which the path once timed within 6.33%
+    let lib = renamed(&dir, "ss_100C_1v60", "ss_100C_1v60_nbti10y_dc");
+    let output = run_check(&["check", "path", "--corner", "ss_100C_1v60_nbti10y_dc", "--lib", lib.to_str().unwrap(), "--build", build]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains("the library has no define(nbti_years,cell,float)"), "{stderr}");
+    assert!(stderr.contains("cell sky130_fd_sc_hd__einvn_1: has no nbti_signal_probability, and corner ss_100C_1v60_nbti10y_dc is stressed at \"dc\""), "{stderr}");
+}
+
+#[test]
+fn path_report_needs_a_library_named_for_its_corner() {
+    let dir = scratch("path_report_name");
+    let report = dir.join(TIMED_PATH);
+    std::fs::write(&report, "an earlier report").unwrap();
+    let lib = dir.join("tt.lib");
+    std::fs::copy(root("lib").join(TT_LIB), &lib).unwrap();
+    let build = dir.join("build");
+    let output = run_check(&["check", "path", "--corner", "tt_025C_1v80", "--lib", lib.to_str().unwrap(), "--build", build.to_str().unwrap(), "--report", report.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("tt.lib is not named scaledlib_hd__tt_025C_1v80.lib"));
     assert!(!report.exists());
 }
