@@ -80,12 +80,11 @@ pub fn check_library_ageing(text: &str, file: &str, corner: &Corner, table: &Age
     if problems.len() > SHOWN_PROBLEMS {
         lines.push(format!("and {} more", problems.len() - SHOWN_PROBLEMS));
     }
-    bail!(
-        "{file} does not carry the ageing of corner {} in its nbti_ attributes ({} problems):\n{}",
-        corner.name,
-        problems.len(),
-        lines.join("\n")
-    )
+    let count = match problems.len() {
+        1 => "1 problem".to_string(),
+        count => format!("{count} problems"),
+    };
+    bail!("{file} does not carry the ageing of corner {} in its nbti_ attributes ({count}):\n{}", corner.name, lines.join("\n"))
 }
 
 const SHOWN_PROBLEMS: usize = 24;

@@ -8,12 +8,14 @@ use scaledlib::checks::capacitance::{
     self, CapacitanceRow, Charge, StateCharge, Written, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance,
     largest, liberty_capacitance, state_label, worst_of_cell,
 };
+use scaledlib::checks::check_library_ageing;
 use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_case, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::{Config, Corner};
 use scaledlib::liberty::{parse_file, subset, write_library};
 
 use crate::common;
+use crate::library_writer::hand_inverter;
 
 use crate::common::tt;
 
@@ -284,6 +286,192 @@ fn path_through_mux2i_1_within_the_bound_at_tt() {
     let report = timed_path(&tt(), &committed_tt_lib(), &ageing(), None, &run_dir("path_committed_tt_mux")).unwrap();
     println!("{}", report.table());
     assert!(report.passed(), "{}", report.table());
+}
+
+// ageing attributes
+
+const TEN_YEARS: &str = "tt_025C_1v80_nbti10y_sp50";
+const EINVN: &str = "sky130_fd_sc_hd__einvn_1";
+const NOR3: &str = "sky130_fd_sc_hd__nor3_1";
+const K_LINE: &str = "        nbti_k : 0.001916227956;\n";
+
+fn configured(name: &str) -> Corner {
+    Config::load(&common::root("config/sky130hd.toml")).unwrap().corner(name).unwrap().clone()
+}
+
+fn committed(corner: &str) -> String {
+    std::fs::read_to_string(common::root(&format!("lib/scaledlib_hd__{corner}.lib"))).unwrap()
+}
+
+/// The problems of a library text at a configured corner, or None when it passes.
+fn ageing_error(text: &str, corner: &str) -> Option<String> {
+    check_library_ageing(text, "aged.lib", &configured(corner), &ageing()).err().map(|error| format!("{error:#}"))
+}
+
+#[test]
+fn committed_libraries_carry_the_ageing_of_their_corners() {
+    let config = Config::load(&common::root("config/sky130hd.toml")).unwrap();
+    for corner in &config.corners {
+        assert_eq!(ageing_error(&committed(&corner.name), &corner.name), None, "{}", corner.name);
+    }
+    for corner in ["ss_100C_1v60", "ss_100C_1v60_nbti10y_sp50", "tt_025C_1v80"] {
+        let sample = std::fs::read_to_string(common::root(&format!("lib/sample/scaledlib_hd__{corner}.lib"))).unwrap();
+        assert_eq!(ageing_error(&sample, corner), None, "the sample at {corner}");
+    }
+}
+
+#[test]
+fn k_is_dvt_ref_over_the_sixth_root_of_ten_years() {
+    // by hand: (50 mV / K)^6 gives back the 3.156e8 s of ten years, to the ten digits written
+    let written = 0.001916227956_f64;
+    let seconds = (0.050 / written).powi(6);
+    assert!((seconds / 3.156e8 - 1.0).abs() < 1e-8, "{seconds}");
+    assert_eq!(committed(TEN_YEARS).matches(K_LINE).count(), 6);
+}
+
+#[test]
+fn each_ageing_attribute_wrong_in_turn_fails() {
+    let text = committed(TEN_YEARS);
+    let at = format!("corner {TEN_YEARS}");
+    let k_of_50 = "dVt_ref 50 mV gives 0.0019162279563563452 V s^-1/6";
+    let table_of_50 = "the ageing table at 100 C and 1.8 V gives 50 mV";
+    let cases = [
+        ("nbti_years : 10.00000000;", "nbti_years : 3.000000000;", format!("nbti_years is 3.000000000, and {at} is aged 10 years")),
+        ("nbti_years : 10.00000000;", "nbti_years : ten;", "nbti_years is 'ten', not a number".to_string()),
+        ("nbti_signal_probability : \"0.5\";", "nbti_signal_probability : \"dc\";", format!("nbti_signal_probability is \"dc\", and {at} is stressed at \"0.5\"")),
+        ("nbti_signal_probability : \"0.5\";", "nbti_signal_probability : \"0.25\";", format!("nbti_signal_probability is \"0.25\", and {at} is stressed at \"0.5\"")),
+        ("nbti_stress_temperature : 100.0000000;", "nbti_stress_temperature : 25.00000000;", format!("nbti_stress_temperature is 25.00000000, and {at} is stressed at 100 C")),
+        ("nbti_stress_voltage : 1.800000000;", "nbti_stress_voltage : 1.600000000;", format!("nbti_stress_voltage is 1.600000000, and {at} is stressed at 1.8 V")),
+        // one digit past the writer's rounding, above and below
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 50.00000001;", format!("nbti_dvt_ref_mv is 50.00000001, and {table_of_50}")),
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 49.99999999;", format!("nbti_dvt_ref_mv is 49.99999999, and {table_of_50}")),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279569;", format!("nbti_k is 0.0019162279569, and {k_of_50}")),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279558;", format!("nbti_k is 0.0019162279558, and {k_of_50}")),
+    ];
+    for (from, to, problem) in cases {
+        let error = ageing_error(&text.replacen(from, to, 1), TEN_YEARS).unwrap_or_else(|| panic!("{to} passed"));
+        assert!(error.contains(&format!("(1 problem):\naged.lib: cell {EINVN}: {problem}")), "{to}: {error}");
+    }
+
+    // inside the rounding on either side
+    for (from, to) in [
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 50.000000004;"),
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 49.999999996;"),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279568;"),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279559;"),
+    ] {
+        assert_eq!(ageing_error(&text.replacen(from, to, 1), TEN_YEARS), None, "{to}");
+    }
+}
+
+#[test]
+fn missing_attribute_on_one_cell_of_several_fails() {
+    let text = committed(TEN_YEARS);
+    let third = text.match_indices(K_LINE).nth(2).unwrap().0;
+    let cut = format!("{}{}", &text[..third], &text[third + K_LINE.len()..]);
+    let error = ageing_error(&cut, TEN_YEARS).unwrap();
+    assert!(
+        error.contains("(1 problem):\naged.lib: cell sky130_fd_sc_hd__ebufn_8: has no nbti_k, and dVt_ref 50 mV gives 0.0019162279563563452 V s^-1/6"),
+        "{error}"
+    );
+
+    // an attribute given twice, one the writer does not know, a define missing or of another type
+    let cases = [
+        text.replacen(K_LINE, &format!("{K_LINE}{K_LINE}"), 1),
+        text.replacen(K_LINE, &format!("{K_LINE}        nbti_alpha : 0.5;\n"), 1),
+        text.replacen("    define(nbti_k,cell,float);\n", "", 1),
+        text.replacen("define(nbti_k,cell,float);", "define(nbti_k,pin,float);", 1),
+        text.replacen("define(nbti_k,cell,float);", "define(nbti_k,cell,float);\n    define(nbti_k,cell,float);", 1),
+        text.replacen("define(nbti_k,cell,float);", "define(nbti_k,cell,float);\n    define(nbti_alpha,cell,float);", 1),
+    ];
+    let problems = [
+        "nbti_k is given more than once",
+        "nbti_alpha (0.5) is not an ageing attribute",
+        "the library has no define(nbti_k,cell,float)",
+        "the library defines nbti_k,pin,float, not nbti_k,cell,float",
+        "the library defines nbti_k 2 times",
+        "the library defines nbti_alpha,cell,float, which is not an ageing attribute",
+    ];
+    for (case, problem) in cases.iter().zip(problems) {
+        let error = ageing_error(case, TEN_YEARS).unwrap_or_else(|| panic!("passed without {problem}"));
+        assert!(error.contains(problem), "{error}");
+    }
+
+    // a name anywhere else, here in a pin group, is counted too
+    let pin = "pin (\"A\") {\n";
+    let stray = text.replacen(pin, &format!("{pin}            nbti_years : 10;\n"), 1);
+    assert!(ageing_error(&stray, TEN_YEARS).unwrap().contains("1 nbti_ names stand outside"));
+}
+
+#[test]
+fn nbti_attribute_in_a_fresh_library_fails() {
+    let fresh = committed("tt_025C_1v80");
+    assert_eq!(ageing_error(&fresh, "tt_025C_1v80"), None);
+    let area = "        area : ";
+    let carried = fresh.replacen(area, &format!("        nbti_years : 10;\n{area}"), 1);
+    let error = ageing_error(&carried, "tt_025C_1v80").unwrap();
+    assert!(error.contains(&format!("aged.lib: cell {EINVN} carries nbti_years (10), and corner tt_025C_1v80 is fresh")), "{error}");
+    let header = "library (\"scaledlib_hd__tt_025C_1v80\") {\n";
+    let defined = fresh.replacen(header, &format!("{header}    define(nbti_years,cell,float);\n"), 1);
+    assert!(ageing_error(&defined, "tt_025C_1v80").unwrap().contains("the library defines nbti_years,cell,float, and corner tt_025C_1v80 is fresh"));
+
+    // an aged library at its fresh base corner, and the dc library at the sp50 corner
+    let error = ageing_error(&committed(TEN_YEARS), "tt_025C_1v80").unwrap();
+    assert!(error.contains("(42 problems)"), "{error}");
+    let error = ageing_error(&committed("ss_100C_1v60_nbti10y_dc"), "ss_100C_1v60_nbti10y_sp50").unwrap();
+    assert!(error.contains("(6 problems)") && error.contains("nbti_signal_probability is \"dc\", and corner ss_100C_1v60_nbti10y_sp50 is stressed at \"0.5\""), "{error}");
+}
+
+/// einvn_1 and nor3_1 at the ten-year corner as `scaledlib write` writes them from results whose
+/// ageing records were made under the --k override `k`.
+fn overridden_library(k: &str) -> String {
+    let dir = run_dir("ageing_override");
+    let corner = configured(TEN_YEARS);
+    let input = scaledlib::ageing::AgeingInput::load(&common::root("config/ageing.toml"), Some(k)).unwrap();
+    let kit = std::fs::read_to_string(scaledlib::config::kit_spice().unwrap()).unwrap();
+    let results = dir.join("build/results").join(TEN_YEARS);
+    std::fs::create_dir_all(&results).unwrap();
+    for cell in [EINVN, NOR3] {
+        let model = CellModel::from_subckt(read_subckt(&kit, cell).unwrap()).unwrap();
+        let mut result = hand_inverter(cell, TEN_YEARS);
+        result.ageing = Some(scaledlib::ageing::age_cell(&model, &kit, &corner, &input.table, Some(k)).unwrap().0);
+        std::fs::write(results.join(format!("{cell}.json")), serde_json::to_string(&result).unwrap()).unwrap();
+    }
+    let lib = dir.join("override.lib");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .args(["write", "--corner", TEN_YEARS, "--cells", &format!("{EINVN},{NOR3}"), "--build"])
+        .arg(dir.join("build"))
+        .arg("-o")
+        .arg(&lib)
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    std::fs::read_to_string(&lib).unwrap()
+}
+
+#[test]
+fn recorded_k_override_sets_dvt_ref_and_k() {
+    let text = overridden_library("100,1.80=60");
+    assert_eq!(text.matches("nbti_k_override : \"100,1.80=60\";").count(), 2, "{text}");
+    assert_eq!(text.matches("nbti_dvt_ref_mv : 60.00000000;").count(), 2, "{text}");
+    assert_eq!(ageing_error(&text, TEN_YEARS), None);
+
+    // dVt_ref of the table under the override, an override of another row or garbled, one cell
+    // without it, its define gone, and the override dropped while its dVt_ref stays
+    let dropped = text.replace("        nbti_k_override : \"100,1.80=60\";\n", "").replace("    define(nbti_k_override,cell,string);\n", "");
+    let cases = [
+        (text.replacen("nbti_dvt_ref_mv : 60.00000000;", "nbti_dvt_ref_mv : 50.00000000;", 1), "nbti_dvt_ref_mv is 50.00000000, and the override 100,1.80=60 gives 60 mV"),
+        (text.replace("100,1.80=60", "25,1.80=60"), "which replaces another row than that of the corner's stress at 100 C and 1.8 V"),
+        (text.replace("100,1.80=60", "100,1.80=sixty"), "is not TEMP,VDD=MILLIVOLTS"),
+        (text.replacen("        nbti_k_override : \"100,1.80=60\";\n", "", 1), "has no nbti_k_override, and another cell of the library has one"),
+        (text.replacen("    define(nbti_k_override,cell,string);\n", "", 1), "the library has no define(nbti_k_override,cell,string)"),
+        (dropped, "nbti_dvt_ref_mv is 60.00000000, and the ageing table at 100 C and 1.8 V gives 50 mV"),
+    ];
+    for (case, problem) in cases {
+        assert_ne!(case, text);
+        let error = ageing_error(&case, TEN_YEARS).unwrap_or_else(|| panic!("passed without {problem}"));
+        assert!(error.contains(problem), "{error}");
+    }
 }
 
 // pin capacitance
