@@ -159,12 +159,13 @@ fn ageing_problems(text: &str, corner: &Corner, table: &AgeingTable) -> Result<V
     }
 
     // a name in a pin, a timing group or a string is in none of the places above
-    let everywhere = nbti_names(&text);
-    if everywhere > found {
-        problems.push(format!(
-            "{} nbti_ names stand outside the library's defines and its cells' own attributes",
-            everywhere - found
-        ));
+    let stray = match nbti_names(&text).saturating_sub(found) {
+        0 => None,
+        1 => Some("an nbti_ name stands".to_string()),
+        count => Some(format!("{count} nbti_ names stand")),
+    };
+    if let Some(stray) = stray {
+        problems.push(format!("{stray} outside the library's defines and its cells' own attributes"));
     }
     Ok(problems)
 }
@@ -316,7 +317,7 @@ impl Wanted<'_> {
 
 /// Whether a figure read from a library is the wanted one as the writer rounds it, to ten
 /// significant digits.
-pub fn within_rounding(written: f64, wanted: f64) -> bool {
+fn within_rounding(written: f64, wanted: f64) -> bool {
     if wanted == 0.0 {
         return written == 0.0;
     }

@@ -265,6 +265,7 @@ fn time_library(
 
     let spice = spice_deck(corner, &path, aged)?;
     let sta = run_sta(lib, &path, &run_dir.join("sta"))?;
+    // the report names the bytes hashed before OpenSTA ran, so they must be the bytes it read
     let timed = std::fs::read(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
     if sha256_hex(&timed) != judged.sha256 {
         bail!("{} changed while OpenSTA read it", lib.display());

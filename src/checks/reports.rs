@@ -63,7 +63,7 @@ impl Kind {
         match self {
             Kind::Capacitance => true,
             Kind::ThreeState | Kind::Disable => cell.three_state,
-            Kind::TimedPath => path_cells().iter().any(|name| *name == cell.name),
+            Kind::TimedPath => path_cells().contains(&cell.name),
         }
     }
 

@@ -400,7 +400,9 @@ fn missing_attribute_on_one_cell_of_several_fails() {
     // a name anywhere else, here in a pin group, is counted too
     let pin = "pin (\"A\") {\n";
     let stray = text.replacen(pin, &format!("{pin}            nbti_years : 10;\n"), 1);
-    assert!(ageing_error(&stray, TEN_YEARS).unwrap().contains("1 nbti_ names stand outside"));
+    assert!(ageing_error(&stray, TEN_YEARS).unwrap().contains("an nbti_ name stands outside"));
+    let fresh = committed("tt_025C_1v80").replacen(pin, &format!("{pin}            nbti_years : 10;\n"), 1);
+    assert!(ageing_error(&fresh, "tt_025C_1v80").unwrap().contains("(1 problem):\naged.lib: an nbti_ name stands outside"));
 }
 
 #[test]
