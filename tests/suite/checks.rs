@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 
+use scaledlib::ageing::AgeingTable;
 use scaledlib::cell::{CellModel, read_subckt};
 use scaledlib::characterise::capacitance::{measure_pin, measured_pins};
 use scaledlib::characterise::write_kit_subckt;
@@ -7,12 +8,14 @@ use scaledlib::checks::capacitance::{
     self, CapacitanceRow, Charge, StateCharge, Written, capacitance_by_rc, capacitance_from_charge, charge_by_rc, judge_capacitance,
     largest, liberty_capacitance, state_label, worst_of_cell,
 };
+use scaledlib::checks::check_library_ageing;
 use scaledlib::checks::path::{PathCase, PathReport, PathRow, judge_path, parse_arrivals, path_case, timed_case, timed_path};
 use scaledlib::checks::pending::{accuracy_rows, check_pending};
 use scaledlib::config::{Config, Corner};
 use scaledlib::liberty::{parse_file, subset, write_library};
 
 use crate::common;
+use crate::library_writer::hand_inverter;
 
 use crate::common::tt;
 
@@ -22,6 +25,10 @@ fn run_dir(name: &str) -> PathBuf {
 
 fn case(path: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(path)
+}
+
+fn ageing() -> AgeingTable {
+    AgeingTable::load(&common::root("config/ageing.toml")).unwrap()
 }
 
 fn committed_tt_lib() -> PathBuf {
@@ -124,14 +131,14 @@ fn ff_corner_is_ff_at_1v95_and_minus_40c() {
 
     // the tt library fails at ff on its supply, and a library at ff conditions that names tt fails on its process
     let tt_lib = tt().kit_liberty().unwrap();
-    let error = format!("{:#}", timed_path(&corner, &tt_lib, None, &run_dir("path_ff_tt_lib")).err().expect("tt at ff fails"));
+    let error = format!("{:#}", timed_path(&corner, &tt_lib, &ageing(), None, &run_dir("path_ff_tt_lib")).err().expect("tt at ff fails"));
     assert!(error.contains("1.8 V and 25 C"), "{error}");
     let dir = run_dir("path_ff_named_tt");
     std::fs::create_dir_all(&dir).unwrap();
     let text = std::fs::read_to_string(corner.kit_liberty().unwrap()).unwrap();
     let named_tt = dir.join("named_tt.lib");
     std::fs::write(&named_tt, text.replace("default_operating_conditions : \"ff_n40C_1v95\"", "default_operating_conditions : \"tt_n40C_1v95\"")).unwrap();
-    let error = format!("{:#}", timed_path(&corner, &named_tt, None, &dir.join("run")).err().expect("a tt name at ff fails"));
+    let error = format!("{:#}", timed_path(&corner, &named_tt, &ageing(), None, &dir.join("run")).err().expect("a tt name at ff fails"));
     assert!(error.contains("operating conditions are tt_n40C_1v95"), "{error}");
 }
 
@@ -143,7 +150,7 @@ fn select_level_that_drops_the_path_fails() {
     let path = PathCase::new(&fresh.name, &fresh.verilog, &low).unwrap();
     let error = format!(
         "{:#}",
-        timed_case(&tt(), &tt().kit_liberty().unwrap(), None, path, &run_dir("path_select_low")).err().expect("a deselected path fails")
+        timed_case(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, path, &run_dir("path_select_low")).err().expect("a deselected path fails")
     );
     assert!(error.contains("0 paths from in"), "{error}");
 }
@@ -202,7 +209,7 @@ fn garbled_or_missing_sta_output_fails() {
 #[test]
 fn path_with_a_missing_lib_fails() {
     let missing = case("paths/nokit.lib");
-    assert!(timed_path(&tt(), &missing, None, &run_dir("path_missing_lib")).is_err());
+    assert!(timed_path(&tt(), &missing, &ageing(), None, &run_dir("path_missing_lib")).is_err());
 }
 
 #[test]
@@ -215,7 +222,7 @@ fn path_with_a_lib_of_another_corner_fails() {
         ageing: None,
     };
     let lib = tt().kit_liberty().unwrap();
-    assert!(timed_path(&ss, &lib, None, &run_dir("path_other_corner")).is_err());
+    assert!(timed_path(&ss, &lib, &ageing(), None, &run_dir("path_other_corner")).is_err());
 }
 
 #[test]
@@ -227,7 +234,7 @@ fn path_naming_a_cell_the_lib_lacks_fails() {
     std::fs::create_dir_all(&dir).unwrap();
     let lib = dir.join("subset.lib");
     std::fs::write(&lib, write_library(&subset(&kit, &cells).unwrap())).unwrap();
-    let error = format!("{:#}", timed_path(&tt(), &lib, None, &dir.join("run")).err().expect("a lacking cell fails"));
+    let error = format!("{:#}", timed_path(&tt(), &lib, &ageing(), None, &dir.join("run")).err().expect("a lacking cell fails"));
     assert!(
         error.contains("path_mux2i.v names sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_8") && error.contains("holds no such cell"),
         "{error}"
@@ -240,7 +247,7 @@ fn edges(report: &PathReport) -> Vec<(&str, &str)> {
 
 #[test]
 fn path_against_the_kit_liberty_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt")).unwrap();
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, &run_dir("path_kit_tt")).unwrap();
     println!("{}", report.table());
     // four inverting stages and a buffer
     assert_eq!(edges(&report), [("rise", "rise"), ("fall", "fall")]);
@@ -254,20 +261,20 @@ fn path_against_the_kit_liberty_at_tt() {
 #[test]
 #[ignore = "miss: on the four-stage path through ebufn_8 the kit's Liberty gives 25.65% (rise) and 32.02% (fall) over ngspice at tt_025C_1v80, its ebufn_8 stage alone 173 and 194 ps against the written library's 136 and 138 ps"]
 fn path_kit_liberty_within_the_bound_at_tt() {
-    let report = timed_case(&tt(), &tt().kit_liberty().unwrap(), None, four_stages(), &run_dir("path_kit_tt_bound")).unwrap();
+    let report = timed_case(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, four_stages(), &run_dir("path_kit_tt_bound")).unwrap();
     assert!(report.passed(), "{}", report.table());
 }
 
 #[test]
 #[ignore = "miss: on the five-stage path through mux2i_1 the kit's Liberty gives 33.89% (rise) and 29.84% (fall) over ngspice at tt_025C_1v80"]
 fn path_through_mux2i_1_kit_liberty_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), None, &run_dir("path_kit_tt_mux_bound")).unwrap();
+    let report = timed_path(&tt(), &tt().kit_liberty().unwrap(), &ageing(), None, &run_dir("path_kit_tt_mux_bound")).unwrap();
     assert!(report.passed(), "{}", report.table());
 }
 
 #[test]
 fn path_through_ebufn_8_within_the_bound_at_tt() {
-    let report = timed_case(&tt(), &committed_tt_lib(), None, four_stages(), &run_dir("path_committed_tt")).unwrap();
+    let report = timed_case(&tt(), &committed_tt_lib(), &ageing(), None, four_stages(), &run_dir("path_committed_tt")).unwrap();
     println!("{}", report.table());
     assert!(report.table().contains("sky130_fd_sc_hd__ebufn_8") && report.path.stimulus.load_pf == 0.02);
     assert_eq!(edges(&report), [("rise", "fall"), ("fall", "rise")]);
@@ -276,9 +283,197 @@ fn path_through_ebufn_8_within_the_bound_at_tt() {
 
 #[test]
 fn path_through_mux2i_1_within_the_bound_at_tt() {
-    let report = timed_path(&tt(), &committed_tt_lib(), None, &run_dir("path_committed_tt_mux")).unwrap();
+    let report = timed_path(&tt(), &committed_tt_lib(), &ageing(), None, &run_dir("path_committed_tt_mux")).unwrap();
     println!("{}", report.table());
     assert!(report.passed(), "{}", report.table());
+}
+
+// ageing attributes
+
+const TEN_YEARS: &str = "tt_025C_1v80_nbti10y_sp50";
+const EINVN: &str = "sky130_fd_sc_hd__einvn_1";
+const NOR3: &str = "sky130_fd_sc_hd__nor3_1";
+const K_LINE: &str = "        nbti_k : 0.001916227956;\n";
+
+fn configured(name: &str) -> Corner {
+    Config::load(&common::root("config/sky130hd.toml")).unwrap().corner(name).unwrap().clone()
+}
+
+fn committed(corner: &str) -> String {
+    std::fs::read_to_string(common::root(&format!("lib/scaledlib_hd__{corner}.lib"))).unwrap()
+}
+
+/// The problems of a library text at a configured corner, or None when it passes.
+fn ageing_error(text: &str, corner: &str) -> Option<String> {
+    check_library_ageing(text, "aged.lib", &configured(corner), &ageing()).err().map(|error| format!("{error:#}"))
+}
+
+#[test]
+fn committed_libraries_carry_the_ageing_of_their_corners() {
+    let config = Config::load(&common::root("config/sky130hd.toml")).unwrap();
+    for corner in &config.corners {
+        assert_eq!(ageing_error(&committed(&corner.name), &corner.name), None, "{}", corner.name);
+    }
+    for corner in ["ss_100C_1v60", "ss_100C_1v60_nbti10y_sp50", "tt_025C_1v80"] {
+        let sample = std::fs::read_to_string(common::root(&format!("lib/sample/scaledlib_hd__{corner}.lib"))).unwrap();
+        assert_eq!(ageing_error(&sample, corner), None, "the sample at {corner}");
+    }
+}
+
+#[test]
+fn k_is_dvt_ref_over_the_sixth_root_of_ten_years() {
+    // by hand: (50 mV / K)^6 gives back the 3.156e8 s of ten years, to the ten digits written
+    let written = 0.001916227956_f64;
+    let seconds = (0.050 / written).powi(6);
+    assert!((seconds / 3.156e8 - 1.0).abs() < 1e-8, "{seconds}");
+    assert_eq!(committed(TEN_YEARS).matches(K_LINE).count(), 6);
+}
+
+#[test]
+fn each_ageing_attribute_wrong_in_turn_fails() {
+    let text = committed(TEN_YEARS);
+    let at = format!("corner {TEN_YEARS}");
+    let k_of_50 = "dVt_ref 50 mV gives 0.0019162279563563452 V s^-1/6";
+    let table_of_50 = "the ageing table at 100 C and 1.8 V gives 50 mV";
+    let cases = [
+        ("nbti_years : 10.00000000;", "nbti_years : 3.000000000;", format!("nbti_years is 3.000000000, and {at} is aged 10 years")),
+        ("nbti_years : 10.00000000;", "nbti_years : ten;", "nbti_years is 'ten', not a number".to_string()),
+        ("nbti_signal_probability : \"0.5\";", "nbti_signal_probability : \"dc\";", format!("nbti_signal_probability is \"dc\", and {at} is stressed at \"0.5\"")),
+        ("nbti_signal_probability : \"0.5\";", "nbti_signal_probability : \"0.25\";", format!("nbti_signal_probability is \"0.25\", and {at} is stressed at \"0.5\"")),
+        ("nbti_stress_temperature : 100.0000000;", "nbti_stress_temperature : 25.00000000;", format!("nbti_stress_temperature is 25.00000000, and {at} is stressed at 100 C")),
+        ("nbti_stress_voltage : 1.800000000;", "nbti_stress_voltage : 1.600000000;", format!("nbti_stress_voltage is 1.600000000, and {at} is stressed at 1.8 V")),
+        // one digit past the writer's rounding, above and below
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 50.00000001;", format!("nbti_dvt_ref_mv is 50.00000001, and {table_of_50}")),
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 49.99999999;", format!("nbti_dvt_ref_mv is 49.99999999, and {table_of_50}")),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279569;", format!("nbti_k is 0.0019162279569, and {k_of_50}")),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279558;", format!("nbti_k is 0.0019162279558, and {k_of_50}")),
+    ];
+    for (from, to, problem) in cases {
+        let error = ageing_error(&text.replacen(from, to, 1), TEN_YEARS).unwrap_or_else(|| panic!("{to} passed"));
+        assert!(error.contains(&format!("(1 problem):\naged.lib: cell {EINVN}: {problem}")), "{to}: {error}");
+    }
+
+    // inside the rounding on either side
+    for (from, to) in [
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 50.000000004;"),
+        ("nbti_dvt_ref_mv : 50.00000000;", "nbti_dvt_ref_mv : 49.999999996;"),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279568;"),
+        ("nbti_k : 0.001916227956;", "nbti_k : 0.0019162279559;"),
+    ] {
+        assert_eq!(ageing_error(&text.replacen(from, to, 1), TEN_YEARS), None, "{to}");
+    }
+}
+
+#[test]
+fn missing_attribute_on_one_cell_of_several_fails() {
+    let text = committed(TEN_YEARS);
+    let third = text.match_indices(K_LINE).nth(2).unwrap().0;
+    let cut = format!("{}{}", &text[..third], &text[third + K_LINE.len()..]);
+    let error = ageing_error(&cut, TEN_YEARS).unwrap();
+    assert!(
+        error.contains("(1 problem):\naged.lib: cell sky130_fd_sc_hd__ebufn_8: has no nbti_k, and dVt_ref 50 mV gives 0.0019162279563563452 V s^-1/6"),
+        "{error}"
+    );
+
+    // an attribute given twice, one the writer does not know, a define missing or of another type
+    let cases = [
+        text.replacen(K_LINE, &format!("{K_LINE}{K_LINE}"), 1),
+        text.replacen(K_LINE, &format!("{K_LINE}        nbti_alpha : 0.5;\n"), 1),
+        text.replacen("    define(nbti_k,cell,float);\n", "", 1),
+        text.replacen("define(nbti_k,cell,float);", "define(nbti_k,pin,float);", 1),
+        text.replacen("define(nbti_k,cell,float);", "define(nbti_k,cell,float);\n    define(nbti_k,cell,float);", 1),
+        text.replacen("define(nbti_k,cell,float);", "define(nbti_k,cell,float);\n    define(nbti_alpha,cell,float);", 1),
+    ];
+    let problems = [
+        "nbti_k is given more than once",
+        "nbti_alpha (0.5) is not an ageing attribute",
+        "the library has no define(nbti_k,cell,float)",
+        "the library defines nbti_k,pin,float, not nbti_k,cell,float",
+        "the library defines nbti_k 2 times",
+        "the library defines nbti_alpha,cell,float, which is not an ageing attribute",
+    ];
+    for (case, problem) in cases.iter().zip(problems) {
+        let error = ageing_error(case, TEN_YEARS).unwrap_or_else(|| panic!("passed without {problem}"));
+        assert!(error.contains(problem), "{error}");
+    }
+
+    // a name anywhere else, here in a pin group, is counted too
+    let pin = "pin (\"A\") {\n";
+    let stray = text.replacen(pin, &format!("{pin}            nbti_years : 10;\n"), 1);
+    assert!(ageing_error(&stray, TEN_YEARS).unwrap().contains("an nbti_ name stands outside"));
+    let fresh = committed("tt_025C_1v80").replacen(pin, &format!("{pin}            nbti_years : 10;\n"), 1);
+    assert!(ageing_error(&fresh, "tt_025C_1v80").unwrap().contains("(1 problem):\naged.lib: an nbti_ name stands outside"));
+}
+
+#[test]
+fn nbti_attribute_in_a_fresh_library_fails() {
+    let fresh = committed("tt_025C_1v80");
+    assert_eq!(ageing_error(&fresh, "tt_025C_1v80"), None);
+    let area = "        area : ";
+    let carried = fresh.replacen(area, &format!("        nbti_years : 10;\n{area}"), 1);
+    let error = ageing_error(&carried, "tt_025C_1v80").unwrap();
+    assert!(error.contains(&format!("aged.lib: cell {EINVN} carries nbti_years (10), and corner tt_025C_1v80 is fresh")), "{error}");
+    let header = "library (\"scaledlib_hd__tt_025C_1v80\") {\n";
+    let defined = fresh.replacen(header, &format!("{header}    define(nbti_years,cell,float);\n"), 1);
+    assert!(ageing_error(&defined, "tt_025C_1v80").unwrap().contains("the library defines nbti_years,cell,float, and corner tt_025C_1v80 is fresh"));
+
+    // an aged library at its fresh base corner, and the dc library at the sp50 corner
+    let error = ageing_error(&committed(TEN_YEARS), "tt_025C_1v80").unwrap();
+    assert!(error.contains("(42 problems)"), "{error}");
+    let error = ageing_error(&committed("ss_100C_1v60_nbti10y_dc"), "ss_100C_1v60_nbti10y_sp50").unwrap();
+    assert!(error.contains("(6 problems)") && error.contains("nbti_signal_probability is \"dc\", and corner ss_100C_1v60_nbti10y_sp50 is stressed at \"0.5\""), "{error}");
+}
+
+/// einvn_1 and nor3_1 at the ten-year corner as `scaledlib write` writes them from results whose
+/// ageing records were made under the --k override `k`.
+fn overridden_library(k: &str) -> String {
+    let dir = run_dir("ageing_override");
+    let corner = configured(TEN_YEARS);
+    let input = scaledlib::ageing::AgeingInput::load(&common::root("config/ageing.toml"), Some(k)).unwrap();
+    let kit = std::fs::read_to_string(scaledlib::config::kit_spice().unwrap()).unwrap();
+    let results = dir.join("build/results").join(TEN_YEARS);
+    std::fs::create_dir_all(&results).unwrap();
+    for cell in [EINVN, NOR3] {
+        let model = CellModel::from_subckt(read_subckt(&kit, cell).unwrap()).unwrap();
+        let mut result = hand_inverter(cell, TEN_YEARS);
+        result.ageing = Some(scaledlib::ageing::age_cell(&model, &kit, &corner, &input.table, Some(k)).unwrap().0);
+        std::fs::write(results.join(format!("{cell}.json")), serde_json::to_string(&result).unwrap()).unwrap();
+    }
+    let lib = dir.join("override.lib");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .args(["write", "--corner", TEN_YEARS, "--cells", &format!("{EINVN},{NOR3}"), "--build"])
+        .arg(dir.join("build"))
+        .arg("-o")
+        .arg(&lib)
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    std::fs::read_to_string(&lib).unwrap()
+}
+
+#[test]
+fn recorded_k_override_sets_dvt_ref_and_k() {
+    let text = overridden_library("100,1.80=60");
+    assert_eq!(text.matches("nbti_k_override : \"100,1.80=60\";").count(), 2, "{text}");
+    assert_eq!(text.matches("nbti_dvt_ref_mv : 60.00000000;").count(), 2, "{text}");
+    assert_eq!(ageing_error(&text, TEN_YEARS), None);
+
+    // dVt_ref of the table under the override, an override of another row or garbled, one cell
+    // without it, its define gone, and the override dropped while its dVt_ref stays
+    let dropped = text.replace("        nbti_k_override : \"100,1.80=60\";\n", "").replace("    define(nbti_k_override,cell,string);\n", "");
+    let cases = [
+        (text.replacen("nbti_dvt_ref_mv : 60.00000000;", "nbti_dvt_ref_mv : 50.00000000;", 1), "nbti_dvt_ref_mv is 50.00000000, and the override 100,1.80=60 gives 60 mV"),
+        (text.replace("100,1.80=60", "25,1.80=60"), "which replaces another row than that of the corner's stress at 100 C and 1.8 V"),
+        (text.replace("100,1.80=60", "100,1.80=sixty"), "is not TEMP,VDD=MILLIVOLTS"),
+        (text.replacen("        nbti_k_override : \"100,1.80=60\";\n", "", 1), "has no nbti_k_override, and another cell of the library has one"),
+        (text.replacen("    define(nbti_k_override,cell,string);\n", "", 1), "the library has no define(nbti_k_override,cell,string)"),
+        (dropped, "nbti_dvt_ref_mv is 60.00000000, and the ageing table at 100 C and 1.8 V gives 50 mV"),
+    ];
+    for (case, problem) in cases {
+        assert_ne!(case, text);
+        let error = ageing_error(&case, TEN_YEARS).unwrap_or_else(|| panic!("passed without {problem}"));
+        assert!(error.contains(problem), "{error}");
+    }
 }
 
 // pin capacitance
