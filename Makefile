@@ -27,9 +27,9 @@ PRODUCT_LIB ?= lib
 PRODUCT_RESULTS ?= doc/results
 STAGE := $(BUILD)/stage
 OWN := three-state disable capacitance
-STAMPED := three_state disable_second capacitance
+STAMPED := three_state disable_second capacitance timed_path
 # every report kind that make libs writes into doc/results/
-PRODUCED := $(STAMPED) fixed_points ageing kit_median timed_path ageing_direction
+PRODUCED := $(STAMPED) fixed_points ageing kit_median ageing_direction
 
 .PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
     lib-sample.three-state lib-sample.disable lib-sample.capacitance \
@@ -83,7 +83,7 @@ libs: build
 	    $(BIN) kit-median --corner $$corner --lib $(STAGE)/lib/scaledlib_hd__$$corner.lib --config $(CONFIG) \
 	        > $(STAGE)/results/kit_median.$$corner.md; \
 	done
-	$(BIN) check reports --lib $(STAGE)/lib --reports $(STAGE)/results
+	$(BIN) check reports --lib $(STAGE)/lib --reports $(STAGE)/results --config $(CONFIG)
 	$(MAKE) --no-print-directory sample
 	$(MAKE) --no-print-directory install-libs
 
@@ -119,10 +119,10 @@ own.disable.%: build
 own.capacitance.%: build
 	$(BIN) check capacitance $(OWN_ARGS) --report $(OWN_REPORTS)/capacitance.$*.md
 
-# the timed path through one library, its figures kept beside the reports
+# the timed path through one library, with its stamped report
 own.path.%: build
 	$(BIN) check path --corner $* --lib $(OWN_LIB)/scaledlib_hd__$*.lib --config $(CONFIG) --build $(OWN_BUILD) \
-	    > $(OWN_REPORTS)/timed_path.$*.md
+	    --report $(OWN_REPORTS)/timed_path.$*.md
 
 # rising delay of A to Z grows with ageing, and more than the falling one, on both inverting three-state cells
 DIRECTION_CELLS := $(EINVN) sky130_fd_sc_hd__einvp_2
@@ -190,7 +190,7 @@ lib-sample.capacitance: build
 
 sample-checks: build
 	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN)
-	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS)
+	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS) --config $(CONFIG)
 
 # fixed points of the sample's einvn_1
 sample-fixed.%: build
@@ -222,8 +222,8 @@ map: build
 own-checks: build netlists
 	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) $(LIB_SAMPLE_OWN) aged-reference aged-netlists ageing-direction \
 	    $(addprefix sample-fixed.,$(SAMPLE_CORNER) $(SAMPLE_AGED)) $(addprefix path.,$(CORNERS) $(AGED_CORNERS)) map
-	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS)
-	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS)
+	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS) --config $(CONFIG)
+	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS) --config $(CONFIG)
 	$(BIN) check pending signoff/pending
 
 signoff:

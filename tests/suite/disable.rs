@@ -1219,9 +1219,30 @@ fn library_only_form_refuses_a_disable_table_that_was_never_aged() {
     let fresh = std::fs::read_to_string(root("lib/scaledlib_hd__ss_100C_1v60.lib")).unwrap();
     let header = "library (\"scaledlib_hd__ss_100C_1v60\") {";
     assert!(fresh.contains(header));
+    // the fresh tables under the aged library's name and ageing attributes, so that only the
+    // disable figures can tell them apart
+    let dc = std::fs::read_to_string(root(&format!("lib/scaledlib_hd__{aged}.lib"))).unwrap();
+    let defines: String = dc.lines().filter(|line| line.trim_start().starts_with("define(nbti_")).map(|line| format!("{line}\n")).collect();
+    let attributes: String = {
+        let start = dc.find(&format!("cell (\"{cell}\")")).unwrap();
+        dc[start..].lines().skip(1).take_while(|line| !line.contains('{')).filter(|line| line.trim_start().starts_with("nbti_")).map(|line| format!("{line}\n")).collect()
+    };
+    assert_eq!((defines.lines().count(), attributes.lines().count()), (6, 6), "{defines}{attributes}");
+    let mut renamed = String::new();
+    for line in fresh.lines() {
+        if line == header {
+            renamed.push_str(&format!("library (\"scaledlib_hd__{aged}\") {{\n{defines}"));
+            continue;
+        }
+        renamed.push_str(line);
+        renamed.push('\n');
+        if line.trim_start().starts_with("area :") {
+            renamed.push_str(&attributes);
+        }
+    }
     let lib = dir.join("lib").join(format!("scaledlib_hd__{aged}.lib"));
     std::fs::create_dir_all(lib.parent().unwrap()).unwrap();
-    std::fs::write(&lib, fresh.replacen(header, &format!("library (\"scaledlib_hd__{aged}\") {{"), 1)).unwrap();
+    std::fs::write(&lib, renamed).unwrap();
 
     let report = dir.join(format!("disable_second.{aged}.md"));
     let output = std::process::Command::new(env!("CARGO_BIN_EXE_scaledlib"))
@@ -1238,6 +1259,7 @@ fn library_only_form_refuses_a_disable_table_that_was_never_aged() {
     let text = std::fs::read_to_string(&report).unwrap_or_default();
     println!("{text}");
     assert!(!output.status.success(), "a fresh disable table passed at {aged}:\n{text}");
+    assert!(!text.is_empty(), "no report, so the library was refused before the disable figures: {}", String::from_utf8_lossy(&output.stderr));
     assert!(text.contains("result: miss, worst sky130_fd_sc_hd__einvp_2 library TE to Z, "), "{text}");
     let misses: Vec<&str> = text.lines().filter(|line| line.starts_with("miss: ")).collect();
     assert!(!misses.is_empty() && misses.iter().all(|line| line.contains(" at 5 ns is ")), "{text}");

@@ -50,14 +50,16 @@ fn refusal_of(classes: usize, way: &Way) {
 
 #[test]
 fn every_committed_library_maps() {
-    // nor3_1 and mux2i_1 are two logic cell classes, and einvn_1 and nor3_1 of the aged ones one
+    // nor3_1 and mux2i_1 are two logic cell classes in every library, fresh and aged
     let all = vec!["bus_einvn_1", "bus_ebufn_8", "bus_einvp_2", "bus_ebufn_1"];
     for (lib, buses, classes) in [
         ("lib/scaledlib_hd__tt_025C_1v80.lib", all.clone(), 2),
         ("lib/scaledlib_hd__ss_100C_1v60.lib", all.clone(), 2),
         ("lib/scaledlib_hd__ff_n40C_1v95.lib", all.clone(), 2),
-        ("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib", vec!["bus_einvn_1"], 1),
-        ("lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib", vec!["bus_einvn_1"], 1),
+        ("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib", all.clone(), 2),
+        ("lib/scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib", all.clone(), 2),
+        ("lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib", all.clone(), 2),
+        ("lib/scaledlib_hd__ss_100C_1v60_nbti10y_dc.lib", all.clone(), 2),
     ] {
         let name = Path::new(lib).file_stem().unwrap().to_str().unwrap().to_string();
         let report = map(&common::root(lib), &name).unwrap();

@@ -449,9 +449,14 @@ fn cell_missing_from_the_lib_fails() {
     // the committed library holds ebufn_8, so this call fails in ngspice on the einvn_1 testbench
     assert!(three_state_tables(&tt(), &lib, "sky130_fd_sc_hd__ebufn_8", &testbench, None, &run_dir("missing_cell")).is_err());
 
-    // the aged library at tt holds einvn_1 and nor3_1 only
-    let aged = root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
+    // a subset of the aged library at tt that holds einvn_1 and nor3_1 only
     let dir = run_dir("missing_cell_aged");
+    let source = scaledlib::liberty::parse_file(&root("lib/scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib")).unwrap();
+    let kept = ["sky130_fd_sc_hd__einvn_1".to_string(), "sky130_fd_sc_hd__nor3_1".to_string()];
+    let subset = scaledlib::liberty::subset(&source, &kept).unwrap();
+    let aged = run_dir("missing_cell_aged_lib").join("scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
+    std::fs::create_dir_all(aged.parent().unwrap()).unwrap();
+    std::fs::write(&aged, scaledlib::liberty::write_library(&subset)).unwrap();
     let message = error_of(three_state_tables(&tt(), &aged, "sky130_fd_sc_hd__ebufn_8", &testbench, None, &dir));
     assert!(message.contains("holds cell sky130_fd_sc_hd__ebufn_8 0 times"), "{message}");
     assert!(!dir.exists(), "ngspice ran for a cell the library lacks");
