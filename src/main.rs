@@ -207,7 +207,7 @@ enum Study {
 enum Check {
     /// every table of a written Liberty meets its fixed points within 5% or 2 ps
     FixedPoints(scaledlib::checks::fixed_points::Args),
-    /// OpenSTA arrival through tests/cases/paths against ngspice, within 10%
+    /// OpenSTA arrival through the five-stage path of tests/cases/paths against ngspice, within 10%, on the aged subcircuits at an aged corner; --report writes a stamped report
     Path(scaledlib::checks::path::Args),
     /// every pin's capacitance in a library against RC charging at each side state, within 10%, into one report per corner
     Capacitance(scaledlib::checks::capacitance::Args),
@@ -219,7 +219,7 @@ enum Check {
     AgedReference(scaledlib::checks::aged_reference::Args),
     /// every written aged subcircuit against the hand calculation of its shifts, within 0.1 mV
     AgedNetlists(scaledlib::checks::aged::NetlistArgs),
-    /// the rising delay of an aged arc grows, and more than the falling one, at every grid point
+    /// on each cell given, the rising delay of an aged arc grows, and more than the falling one, at every grid point; --report writes the report of the corner
     AgeingDirection(scaledlib::checks::aged::DirectionArgs),
     /// OpenSTA arrivals on tests/cases/roundtrip with each Liberty file as shipped and after the round trip to the cell set, equal to the last printed digit
     RoundtripArrivals(scaledlib::checks::roundtrip::Args),
@@ -227,7 +227,7 @@ enum Check {
     Map(scaledlib::checks::map::Args),
     /// signoff/pending holds no accuracy check
     Pending(scaledlib::checks::pending::Args),
-    /// every three-state, disable and capacitance report names the present sha256 of its library, passes and judges every cell of its kind
+    /// every three-state, disable, capacitance and timed path report names the present sha256 of its library, passes and judges every cell of its kind, and every library's nbti_ attributes match its corner
     Reports(scaledlib::checks::reports::Args),
 }
 
