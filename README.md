@@ -63,7 +63,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
 | `scaledlib check fixed-points\|three-state\|disable\|capacitance\|path\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
-`run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model. `check three-state`, `check disable` and `check capacitance` judge every cell of their kind in the library given with `--lib` (or the cells given with `--cells`), and write one markdown report per corner with `--report` that names the library and its sha256 and ends on its result, also when the check misses.
+`run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model. `check three-state`, `check disable` and `check capacitance` judge every cell of their kind in the library given with `--lib` (or the cells given with `--cells`), and write one markdown report per corner with `--report` that names the library and its sha256 and ends on its result, also when the check misses. `check path --report` writes the same kind of report for the timed path. Every check that judges a library first holds its nbti_ attributes to the corner: at an aged corner every cell must carry each attribute, equal to the corner's configured years, signal probability (or dc) and stress, dVt_ref from the ageing table (`--ageing`) or a recorded override of that row, and K from dVt_ref, within the writer's tenth digit; a fresh library may hold no nbti_ name. So a library renamed to another corner is refused before any simulation.
 
 ## Sign-off
 
@@ -96,7 +96,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | ageing-direction | on einvn_1 and einvp_2 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point; `make libs` checks both cells at every aged corner and writes doc/results/ageing_direction.CORNER.md, CI checks the sample's einvn_1 | every point |
 | three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
 | path, aged | the same five-stage path at each aged corner, simulated on the aged subcircuit of every stage (einvn_1 typed, the others the netlist writer's) | 10% |
-| reports | every library in lib/ has its capacitance report, and its three-state and disable reports where it holds a three-state cell; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass | every report |
+| reports | every library in lib/ has its capacitance report, its three-state and disable reports where it holds a three-state cell, and its timed path report where it holds every cell of the path; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass; and every library's nbti_ attributes match its corner (below) | every report |
 | pending | signoff/pending holds no accuracy check | none |
 
 The stress probability of every PMOS of the six cells is compared with a hand calculation in tests/suite/ageing.rs, at signal probability 0.5 and at unequal probabilities per input (einvn_1 X0 is 0.375 at 0.5), and the working of each is written out in tests/cases/aged/shifts.toml.
@@ -326,7 +326,7 @@ The signal probability is a string because a dc corner has none, and a library t
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs). Their sweeps were simulated by a `make run` into build/ with 6 jobs on this 8-core machine, which wrote every library byte for byte as committed, and `make libs` then reused every sweep by deck hash, wrote the libraries again unchanged, ran the own re-simulations over every cell and corner and built the CI sample from nothing, whose libraries also came out unchanged. The three-state, disable and capacitance figures come from that run's reports in doc/results/ (three_state, disable_second and capacitance.CORNER.md), each of which names the sha256 of the library it judged, and the fixed points and class medians from its fixed_points and kit_median reports. The timed path and Yosys figures come from `make check`, the signoff figures from `signoff run signoff/fresh.toml`, both on the committed libraries.
+The libraries in lib/ were written by `make libs` (run make-libs). Their sweeps were simulated by a `make run` into build/ with 6 jobs on this 8-core machine, which wrote every library byte for byte as committed, and `make libs` then reused every sweep by deck hash, wrote the libraries again unchanged, ran the own re-simulations over every cell and corner and built the CI sample from nothing, whose libraries also came out unchanged. The three-state, disable and capacitance figures come from that run's reports in doc/results/ (three_state, disable_second and capacitance.CORNER.md), each of which names the sha256 of the library it judged, and the fixed points and class medians from its fixed_points and kit_median reports. The timed path figures come from that run's timed_path reports, the Yosys figures from `make check`, the signoff figures from `signoff run signoff/fresh.toml`, both on the committed libraries.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | bound |
 |---|---|---|---|---|
@@ -339,7 +339,7 @@ The libraries in lib/ were written by `make libs` (run make-libs). Their sweeps 
 | the same, ebufn_1 | -1.37%, -2.73 ps | -1.16%, -7.93 ps | -1.40%, -2.24 ps | 5% or 2 ps |
 | the same, ebufn_8 | -2.00%, -5.34 ps (CI sample) | -1.57%, -9.54 ps | +2.38%, +0.99 ps | 5% or 2 ps |
 | disable fixed points, worst of the four three-state cells | -1.99%, -0.74 ps (ebufn_1 cell_rise) | -2.47%, -17.5 ps (einvp_2 cell_fall at 2.85 ns) | -2.07%, -1.17 ps (ebufn_8 cell_rise) | 5% or 2 ps |
-| disable second simulation, worst of 8 edges | -0.05% (ebufn_1 0 to Z) | -0.02% (ebufn_1 0 to Z) | below 0.01% | 5% or 2 ps |
+| disable second simulation, worst of 16 rows (4 cells, 2 edges, smallest and largest slew) | -0.02 ps, -0.31% (ebufn_1 0 to Z at 1.5 ns) | -0.02 ps, -0.02% (ebufn_1 0 to Z at 0.01 ns) | below 0.01 ps | 5% or 2 ps |
 | capacitance against RC charging, every pin at every side state that characterisation measures, worst pin and edge: einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1, mux2i_1 | 3.46% (Z), 2.27% (Z), 3.43% (Z), 2.09% (TE_B), 0.79% (A), 0.55% (S) | 3.83%, 2.35%, 3.81%, 2.39%, 1.03%, 0.69% (the same pins) | 3.05%, 2.12%, 3.02%, 2.04%, 0.67%, 0.46% (the same pins) | 10% |
 | timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.11% (rise) | 1.35% (fall) | 1.91% (rise) | 10% |
 | Yosys mapping (`make map`) | techmap, proven equal | techmap, proven equal | techmap, proven equal | no error |
@@ -401,24 +401,49 @@ Before the own re-simulations of lib/ moved into `make libs`, the same command t
 
 ### Aged corners
 
-The aged libraries were written by the same `make libs` run (make-libs, 5 jobs), which reused the fresh results and simulated the two aged corners. The own-check figures come from running each check on the committed libraries and on that run's results, and the aged reference at ss_100C_1v60_nbti10y_sp50 from `make aged-reference` on the CI sample (run ci-sample).
+The aged libraries were written by `make libs` (run make-libs) after a `make run` with 6 jobs had simulated the sweeps that were new: all six cells at tt_025C_1v80_nbti3y_sp50 and ss_100C_1v60_nbti10y_dc, and einvp_2, ebufn_1, ebufn_8 and mux2i_1 at the other two aged corners, whose einvn_1 and nor3_1 sweeps were reused by deck hash. Every figure below comes from that run's reports in doc/results/, each naming the library or results it judged. Every cell met its fixed points at every aged corner, so no cell was left out.
 
-| figure | tt_025C_1v80_nbti10y_sp50 | ss_100C_1v60_nbti10y_sp50 | bound |
-|---|---|---|---|
-| worst fixed point of the written einvn_1 combinational and enable tables | -3.84 ps, -1.44% (TE_B to Z cell_fall) | -0.96 ps, -4.44% (A to Z cell_fall at 2.85 ns, 2.3 fF) | 5% or 2 ps |
-| worst fixed point of einvn_1's disable tables | -0.80 ps, -2.43% (cell_rise at 0.934 ns) | -0.47 ps, -0.67% (cell_rise at 0.016 ns) | 5% or 2 ps |
-| disable second simulation of einvn_1 on its aged subcircuit, worst edge | -0.01% | below 0.01% | 5% or 2 ps |
-| worst fixed point of the written nor3_1 tables | -9.00 ps, -2.40% (C to Y cell_fall) | -0.97 ps, -2.58% (C to Y cell_fall) | 5% or 2 ps |
-| aged reference, worst of 64 rows (sweep and netlist writer against the typed einvn_1) | +0.002% | +0.002% | 0.5% |
-| aged netlists, worst of 12 devices | 0.005 mV | 0.005 mV | 0.1 mV |
-| ageing direction, einvn_1 A to Z at 49 grid points: smallest rise change, median rise and fall change | +5.02%, +7.06%, -0.22% | +6.20%, +9.32%, -0.17% | rise grows, and more than fall |
-| einvn_1 tables against the three-state testbench on the typed aged subcircuit, worst of 24 points (make check) | -1.51%, -1.71 ps (A to Z cell_fall) | +3.30%, +18.75 ps (A to Z rise_transition) | 5% or 2 ps |
-| timed path einvn_1, nor3_1, einvn_1 on the aged subcircuits, worst edge | 0.45% (fall) | 1.25% (rise) | 10% |
-| signoff arcs items of nor3_1, on the netlist writer's subcircuits | all pass | all pass | 5% or 2 ps |
-| signoff arcs items of einvn_1, on the typed subcircuits | delay and slew open under tool rows | the same | 5% or 2 ps |
-| CPU time of `make libs` (ngspice and scaledlib) | 429 s (103 s wall) | 1125 s (253 s wall) | |
+| figure | tt_025C_1v80_nbti10y_sp50 | tt_025C_1v80_nbti3y_sp50 | ss_100C_1v60_nbti10y_sp50 | ss_100C_1v60_nbti10y_dc | bound |
+|---|---|---|---|---|---|
+| worst fixed point of the six cells | -2.42%, -13.33 ps (mux2i_1 A0 when A1&!S cell_fall) | -2.42%, -13.32 ps (the same table) | -10.47%, -1.97 ps (einvp_2 TE enable cell_fall at 2.85 ns, 3.8 fF) | -10.46%, -1.97 ps (the same table) | 5% or 2 ps |
+| three-state testbench on the aged subcircuit, worst point, einvn_1 | -1.51%, -1.71 ps | -1.50%, -1.71 ps | +3.30%, +18.75 ps | +3.33%, +19.07 ps | 5% or 2 ps |
+| the same, einvp_2 | -2.10%, -2.39 ps | -2.23%, -2.67 ps | -2.24%, -5.50 ps | -2.24%, -5.50 ps | 5% or 2 ps |
+| the same, ebufn_1 | -1.28%, -2.65 ps | -1.30%, -2.66 ps | +0.93%, +5.06 ps | +0.91%, +4.98 ps | 5% or 2 ps |
+| the same, ebufn_8 | +1.84%, +1.95 ps | -1.82%, -5.23 ps | -1.49%, -9.66 ps | -1.51%, -9.43 ps | 5% or 2 ps |
+| disable second simulation, worst of 16 rows (4 cells, 2 edges, 2 slews) | -0.01 ps (ebufn_1 0 to Z at 1.5 ns) | -0.01 ps (ebufn_1 0 to Z at 1.5 ns) | -0.02 ps, -0.02% (ebufn_1 0 to Z at 5 ns) | -0.02 ps, -0.02% (ebufn_1 0 to Z at 5 ns, sweep) | 5% or 2 ps |
+| capacitance against RC charging, worst pin | 3.55% (einvn_1 Z fall) | 3.53% (the same) | 3.94% (the same) | 3.96% (the same) | 10% |
+| timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 on the aged subcircuits, worst edge | 1.28% (rise) | 1.24% (rise) | 1.15% (fall) | 1.11% (fall) | 10% |
+| signoff arcs items of nor3_1 and mux2i_1, on the netlist writer's subcircuits | all pass | all pass | all pass | all pass | 5% or 2 ps |
+| signoff arcs items of the four three-state cells | delay and slew open under tool rows, capacitance passes | the same | the same | the same | 5% or 2 ps |
+| CPU time of the new sweeps (ngspice and scaledlib) | 1305 s for four cells (273 s wall) | 2073 s for six cells (898 s wall) | 3706 s for four cells (744 s wall) | 5057 s for six cells (908 s wall) | |
 
-doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of every PMOS, and for every arc and edge the median and largest change of delay and transition against fresh. Its median change of einvn_1 A to Z is +7.07% (rise) and -0.24% (fall) at tt_025C_1v80_nbti10y_sp50, and +9.32% and -0.17% at ss_100C_1v60_nbti10y_sp50. nor3_1 rises slow by a median of 6.6% to 6.8% at tt and 8.5% to 8.8% at ss. The falling delay changes little on the median. At the largest input slews it shortens by up to 58 ps (einvn_1 A to Z at ss), because the weaker pull-up fights the pull-down less while the input ramps.
+einvp_2's worst fixed point at the two ss aged corners passes on the 2 ps floor by 0.03 ps, as it does fresh. The CPU times are those that the run printed while test builds shared the machine. An earlier `make libs` took 429 s (tt) and 1125 s (ss) for einvn_1 and nor3_1 at the two ten-year corners.
+
+The ageing direction holds on both inverting three-state cells at every aged corner, at all 49 kit grid points of A to Z (doc/results/ageing_direction.CORNER.md).
+
+| cell | corner | smallest rise change | median rise change | median fall change |
+|---|---|---|---|---|
+| einvn_1 | tt_025C_1v80_nbti10y_sp50 | +5.02% | +7.06% | -0.22% |
+| einvp_2 | tt_025C_1v80_nbti10y_sp50 | +5.23% | +7.06% | -0.29% |
+| einvn_1 | tt_025C_1v80_nbti3y_sp50 | +4.06% | +5.71% | -0.18% |
+| einvp_2 | tt_025C_1v80_nbti3y_sp50 | +4.24% | +5.73% | -0.25% |
+| einvn_1 | ss_100C_1v60_nbti10y_sp50 | +6.20% | +9.32% | -0.17% |
+| einvp_2 | ss_100C_1v60_nbti10y_sp50 | +6.07% | +9.32% | -0.19% |
+| einvn_1 | ss_100C_1v60_nbti10y_dc | +7.33% | +10.96% | -0.20% |
+| einvp_2 | ss_100C_1v60_nbti10y_dc | +7.11% | +10.95% | -0.23% |
+
+doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of every PMOS, the change of every sweep against fresh, and per cell and arc class the median and largest change of delay and transition in % and ps, rise and fall apart. The median change of the combinational delay is below, in %.
+
+| cell | tt 10 years, rise / fall | tt 3 years | ss 10 years | ss 10 years dc |
+|---|---|---|---|---|
+| einvn_1 | +7.07 / -0.24 | +5.72 / -0.19 | +9.32 / -0.17 | +10.96 / -0.20 |
+| einvp_2 | +7.09 / -0.30 | +5.74 / -0.25 | +9.32 / -0.20 | +10.95 / -0.24 |
+| ebufn_1 | +5.14 / +3.60 | +4.13 / +2.91 | +6.54 / +4.57 | +7.69 / +5.14 |
+| ebufn_8 | +3.05 / +4.19 | +2.47 / +3.39 | +3.99 / +5.56 | +4.72 / +6.25 |
+| nor3_1 | +6.71 / -0.43 | +5.43 / -0.35 | +8.68 / -0.37 | +11.46 / -0.51 |
+| mux2i_1 | +6.96 / -0.28 | +5.63 / -0.23 | +9.10 / -0.21 | +10.64 / -0.25 |
+
+The inverting cells slow on their rising output only, where an aged PMOS pulls up. The buffers slow on both edges, because a falling output follows a rising inner node, which the inner inverter's aged PMOS pulls up. The falling delay of an inverting cell shortens by up to 72 ps at the largest input slews (einvp_2 at ss_100C_1v60_nbti10y_dc), because the weaker pull-up fights the pull-down less while the input ramps.
 
 ## Layout
 

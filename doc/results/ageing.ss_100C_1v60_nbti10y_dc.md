@@ -124,33 +124,33 @@ Every lattice point of each sweep, the slowest side state. The median is in perc
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | rise | 289 | +10.96 | +495.46 (+8.74%) | +8.40 | +474.40 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | fall | 289 | -0.20 | -68.08 (-69.50%) | +0.00 | +19.41 (+3.47%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | rise | 289 | +10.92 | +533.08 (+9.78%) | +8.77 | +474.40 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | fall | 289 | +5.06 | +187.25 (+15.98%) | +0.07 | +4.25 (+3.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | rise | 289 | +11.39 | +596.77 (+11.05%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | fall | 289 | -1.01 | -46.28 (-26.13%) | -0.37 | +7.33 (+1.26%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | rise | 289 | +11.23 | +572.10 (+10.15%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | fall | 289 | -0.76 | -47.42 (-60.31%) | -0.16 | +11.46 (+2.24%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | rise | 289 | +11.70 | +538.34 (+9.37%) | +8.92 | +516.55 (+10.69%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | fall | 289 | -0.26 | -50.98 (-61.23%) | +0.07 | +17.24 (+3.51%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | rise | 289 | +4.72 | +277.82 (+10.43%) | +8.45 | +331.59 (+10.32%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | fall | 289 | +6.25 | +220.06 (+11.24%) | +0.90 | +6.05 (+5.11%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | rise | 289 | +10.75 | +415.70 (+9.36%) | +6.24 | +331.59 (+10.32%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | fall | 289 | +6.87 | +223.56 (+9.38%) | +1.03 | +4.39 (+2.19%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | rise | 289 | +10.95 | +472.74 (+8.67%) | +7.79 | +445.87 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | fall | 289 | -0.24 | -72.23 (-50.23%) | +0.01 | +19.15 (+3.25%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | rise | 289 | +6.41 | +370.21 (+10.93%) | +9.43 | +445.87 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | fall | 289 | -0.01 | -0.12 (-0.04%) | +0.00 | +0.10 (+0.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | rise | 289 | +7.69 | +399.81 (+10.99%) | +9.85 | +481.47 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | fall | 289 | +5.14 | +204.99 (+16.48%) | +0.11 | +5.69 (+5.96%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | rise | 289 | +10.87 | +538.89 (+9.80%) | +8.80 | +481.47 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | fall | 289 | +4.97 | +187.37 (+15.89%) | +0.25 | +4.22 (+3.26%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | rise | 289 | +11.00 | +469.16 (+8.62%) | +9.21 | +441.14 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | fall | 289 | -0.78 | -54.63 (-34.47%) | -0.12 | +11.65 (+1.72%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | rise | 289 | +11.02 | +469.19 (+8.62%) | +9.21 | +441.16 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | fall | 289 | -0.78 | -54.64 (-34.47%) | -0.12 | +11.65 (+1.72%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +10.83 | +506.36 (+9.68%) | +9.25 | +441.23 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | -0.63 | -43.18 (-20.08%) | -0.18 | +9.07 (+1.98%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +8.63 | +368.02 (+11.14%) | +10.00 | +441.23 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | +3.45 | +188.04 (+13.92%) | -0.19 | +1.87 (+1.48%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +10.96 | +495.46 (+8.74%) | +8.40 | +474.40 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.20 | -68.08 (-69.50%) | +0.00 | +19.41 (+3.47%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +10.92 | +533.08 (+9.78%) | +8.77 | +474.40 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +5.06 | +187.25 (+15.98%) | +0.07 | +4.25 (+3.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +11.39 | +596.77 (+11.05%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -1.01 | -46.28 (-26.13%) | -0.37 | +7.33 (+1.26%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +11.23 | +572.10 (+10.15%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.76 | -47.42 (-60.31%) | -0.16 | +11.46 (+2.24%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +11.70 | +538.34 (+9.37%) | +8.92 | +516.55 (+10.69%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.26 | -50.98 (-61.23%) | +0.07 | +17.24 (+3.51%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +4.72 | +277.82 (+10.43%) | +8.45 | +331.59 (+10.32%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +6.25 | +220.06 (+11.24%) | +0.90 | +6.05 (+5.11%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +10.75 | +415.70 (+9.36%) | +6.24 | +331.59 (+10.32%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +6.87 | +223.56 (+9.38%) | +1.03 | +4.39 (+2.19%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +10.95 | +472.74 (+8.67%) | +7.79 | +445.87 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.24 | -72.23 (-50.23%) | +0.01 | +19.15 (+3.25%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +6.41 | +370.21 (+10.93%) | +9.43 | +445.87 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.01 | -0.12 (-0.04%) | +0.00 | +0.10 (+0.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +7.69 | +399.81 (+10.99%) | +9.85 | +481.47 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +5.14 | +204.99 (+16.48%) | +0.11 | +5.69 (+5.96%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +10.87 | +538.89 (+9.80%) | +8.80 | +481.47 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.97 | +187.37 (+15.89%) | +0.25 | +4.22 (+3.26%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +11.00 | +469.16 (+8.62%) | +9.21 | +441.14 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.78 | -54.63 (-34.47%) | -0.12 | +11.65 (+1.72%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +11.02 | +469.19 (+8.62%) | +9.21 | +441.16 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.78 | -54.64 (-34.47%) | -0.12 | +11.65 (+1.72%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +10.83 | +506.36 (+9.68%) | +9.25 | +441.23 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.63 | -43.18 (-20.08%) | -0.18 | +9.07 (+1.98%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +8.63 | +368.02 (+11.14%) | +10.00 | +441.23 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +3.45 | +188.04 (+13.92%) | -0.19 | +1.87 (+1.48%) | make-libs | make-libs |

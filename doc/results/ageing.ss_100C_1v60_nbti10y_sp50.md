@@ -124,33 +124,33 @@ Every lattice point of each sweep, the slowest side state. The median is in perc
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | rise | 289 | +9.32 | +420.89 (+7.42%) | +7.18 | +403.82 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | fall | 289 | -0.17 | -58.31 (-59.52%) | +0.00 | +16.42 (+2.93%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | rise | 289 | +9.35 | +461.45 (+8.47%) | +7.42 | +403.82 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | fall | 289 | +4.47 | +166.08 (+14.17%) | +0.06 | +3.77 (+2.95%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | rise | 289 | +8.79 | +476.97 (+8.83%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | fall | 289 | -0.74 | -38.96 (-22.00%) | -0.26 | +7.54 (+1.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | rise | 289 | +8.49 | +438.04 (+7.77%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | fall | 289 | -0.55 | -37.29 (-47.43%) | -0.11 | +9.50 (+1.86%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | rise | 289 | +8.64 | +395.05 (+6.88%) | +6.82 | +387.65 (+8.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | fall | 289 | -0.18 | -36.74 (-44.13%) | +0.05 | +12.06 (+2.46%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | rise | 289 | +3.99 | +236.57 (+8.88%) | +7.22 | +282.44 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | fall | 289 | +5.56 | +195.99 (+10.01%) | +0.79 | +5.33 (+4.50%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | rise | 289 | +9.30 | +361.62 (+8.14%) | +5.34 | +282.44 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | fall | 289 | +6.09 | +198.62 (+8.33%) | +0.91 | +3.94 (+1.96%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | rise | 289 | +9.32 | +401.71 (+7.36%) | +6.69 | +379.78 (+8.81%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | fall | 289 | -0.20 | -61.79 (-42.97%) | +0.01 | +16.24 (+2.76%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | rise | 289 | +5.51 | +315.41 (+9.31%) | +8.05 | +379.78 (+8.81%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | fall | 289 | -0.00 | -0.10 (-0.03%) | +0.00 | +0.09 (+0.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | rise | 289 | +6.54 | +340.30 (+9.35%) | +8.39 | +409.84 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | fall | 289 | +4.57 | +182.25 (+14.65%) | +0.09 | +5.03 (+5.27%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | rise | 289 | +9.32 | +466.39 (+8.48%) | +7.46 | +409.84 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | fall | 289 | +4.41 | +166.18 (+14.09%) | +0.22 | +3.74 (+2.89%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | rise | 289 | +9.36 | +398.51 (+7.32%) | +7.87 | +375.51 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | fall | 289 | -0.66 | -46.86 (-29.57%) | -0.11 | +9.98 (+1.47%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | rise | 289 | +9.37 | +398.53 (+7.32%) | +7.87 | +375.53 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | fall | 289 | -0.66 | -46.87 (-29.57%) | -0.11 | +9.99 (+1.47%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +9.27 | +438.60 (+8.38%) | +7.90 | +375.58 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | -0.53 | -38.56 (-17.93%) | -0.15 | +8.40 (+1.84%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +7.38 | +313.35 (+9.49%) | +8.52 | +375.59 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | +3.07 | +166.88 (+12.35%) | -0.16 | +1.69 (+1.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +9.32 | +420.89 (+7.42%) | +7.18 | +403.82 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.17 | -58.31 (-59.52%) | +0.00 | +16.42 (+2.93%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +9.35 | +461.45 (+8.47%) | +7.42 | +403.82 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.47 | +166.08 (+14.17%) | +0.06 | +3.77 (+2.95%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +8.79 | +476.97 (+8.83%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -0.74 | -38.96 (-22.00%) | -0.26 | +7.54 (+1.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +8.49 | +438.04 (+7.77%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.55 | -37.29 (-47.43%) | -0.11 | +9.50 (+1.86%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +8.64 | +395.05 (+6.88%) | +6.82 | +387.65 (+8.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.18 | -36.74 (-44.13%) | +0.05 | +12.06 (+2.46%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +3.99 | +236.57 (+8.88%) | +7.22 | +282.44 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +5.56 | +195.99 (+10.01%) | +0.79 | +5.33 (+4.50%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +9.30 | +361.62 (+8.14%) | +5.34 | +282.44 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +6.09 | +198.62 (+8.33%) | +0.91 | +3.94 (+1.96%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +9.32 | +401.71 (+7.36%) | +6.69 | +379.78 (+8.81%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.20 | -61.79 (-42.97%) | +0.01 | +16.24 (+2.76%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +5.51 | +315.41 (+9.31%) | +8.05 | +379.78 (+8.81%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.00 | -0.10 (-0.03%) | +0.00 | +0.09 (+0.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +6.54 | +340.30 (+9.35%) | +8.39 | +409.84 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +4.57 | +182.25 (+14.65%) | +0.09 | +5.03 (+5.27%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +9.32 | +466.39 (+8.48%) | +7.46 | +409.84 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.41 | +166.18 (+14.09%) | +0.22 | +3.74 (+2.89%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +9.36 | +398.51 (+7.32%) | +7.87 | +375.51 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.66 | -46.86 (-29.57%) | -0.11 | +9.98 (+1.47%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +9.37 | +398.53 (+7.32%) | +7.87 | +375.53 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.66 | -46.87 (-29.57%) | -0.11 | +9.99 (+1.47%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +9.27 | +438.60 (+8.38%) | +7.90 | +375.58 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.53 | -38.56 (-17.93%) | -0.15 | +8.40 (+1.84%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +7.38 | +313.35 (+9.49%) | +8.52 | +375.59 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +3.07 | +166.88 (+12.35%) | -0.16 | +1.69 (+1.34%) | make-libs | make-libs |

@@ -124,33 +124,33 @@ Every lattice point of each sweep, the slowest side state. The median is in perc
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | rise | 289 | +7.07 | +109.43 (+6.14%) | +5.12 | +102.15 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | fall | 289 | -0.24 | -13.39 (-27.18%) | +0.04 | +3.01 (+1.35%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | rise | 289 | +7.19 | +122.62 (+7.09%) | +5.39 | +102.15 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | fall | 289 | +3.62 | +42.89 (+5.85%) | +0.11 | +1.21 (+2.24%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | rise | 289 | +6.80 | +130.64 (+7.38%) | +5.00 | +101.11 (+6.03%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | fall | 289 | -0.75 | -8.58 (-18.91%) | -0.58 | -1.13 (-1.00%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | rise | 289 | +6.62 | +118.45 (+6.44%) | +4.89 | +101.11 (+6.03%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | fall | 289 | -0.61 | -8.12 (-67.12%) | -0.21 | +0.93 (+0.43%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | rise | 289 | +6.67 | +104.92 (+5.69%) | +4.94 | +101.13 (+6.04%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | fall | 289 | -0.26 | -7.71 (-16.43%) | +0.11 | +1.82 (+1.03%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | rise | 289 | +3.05 | +58.14 (+6.50%) | +4.84 | +68.21 (+6.54%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | fall | 289 | +4.19 | +53.02 (+6.50%) | +0.99 | +1.25 (+2.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | rise | 289 | +7.15 | +94.89 (+6.99%) | +3.41 | +68.21 (+6.54%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | fall | 289 | +4.63 | +54.41 (+6.56%) | +0.81 | +1.09 (+1.31%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | rise | 289 | +7.09 | +105.13 (+6.11%) | +4.52 | +96.74 (+6.57%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | fall | 289 | -0.30 | -14.29 (-21.37%) | +0.06 | +2.97 (+1.35%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | rise | 289 | +4.35 | +80.65 (+6.98%) | +5.89 | +96.75 (+6.57%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | fall | 289 | -0.00 | -0.01 (-0.03%) | -0.00 | +0.01 (+0.01%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | rise | 289 | +5.14 | +87.49 (+7.10%) | +6.13 | +104.69 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | fall | 289 | +3.60 | +47.54 (+8.63%) | +0.13 | +1.40 (+3.54%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | rise | 289 | +7.18 | +124.70 (+7.10%) | +5.43 | +104.69 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | fall | 289 | +3.55 | +42.95 (+5.76%) | +0.22 | +1.18 (+2.15%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | rise | 289 | +7.08 | +105.21 (+6.09%) | +5.67 | +96.41 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | fall | 289 | -0.72 | -10.98 (-22.89%) | -0.23 | +1.24 (+0.48%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | rise | 289 | +7.08 | +105.22 (+6.09%) | +5.68 | +96.41 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | fall | 289 | -0.72 | -10.98 (-22.90%) | -0.23 | +1.25 (+0.49%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +7.17 | +118.32 (+7.05%) | +5.70 | +96.52 (+6.57%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | -0.55 | -7.99 (-12.88%) | -0.35 | -0.83 (-1.07%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +5.63 | +81.47 (+7.29%) | +6.25 | +96.56 (+6.58%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | +2.67 | +45.53 (+5.93%) | -0.33 | -0.44 (-0.09%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +7.07 | +109.43 (+6.14%) | +5.12 | +102.15 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.24 | -13.39 (-27.18%) | +0.04 | +3.01 (+1.35%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +7.19 | +122.62 (+7.09%) | +5.39 | +102.15 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +3.62 | +42.89 (+5.85%) | +0.11 | +1.21 (+2.24%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +6.80 | +130.64 (+7.38%) | +5.00 | +101.11 (+6.03%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -0.75 | -8.58 (-18.91%) | -0.58 | -1.13 (-1.00%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +6.62 | +118.45 (+6.44%) | +4.89 | +101.11 (+6.03%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.61 | -8.12 (-67.12%) | -0.21 | +0.93 (+0.43%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +6.67 | +104.92 (+5.69%) | +4.94 | +101.13 (+6.04%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.26 | -7.71 (-16.43%) | +0.11 | +1.82 (+1.03%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +3.05 | +58.14 (+6.50%) | +4.84 | +68.21 (+6.54%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +4.19 | +53.02 (+6.50%) | +0.99 | +1.25 (+2.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +7.15 | +94.89 (+6.99%) | +3.41 | +68.21 (+6.54%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.63 | +54.41 (+6.56%) | +0.81 | +1.09 (+1.31%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +7.09 | +105.13 (+6.11%) | +4.52 | +96.74 (+6.57%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.30 | -14.29 (-21.37%) | +0.06 | +2.97 (+1.35%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +4.35 | +80.65 (+6.98%) | +5.89 | +96.75 (+6.57%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.00 | -0.01 (-0.03%) | -0.00 | +0.01 (+0.01%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +5.14 | +87.49 (+7.10%) | +6.13 | +104.69 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +3.60 | +47.54 (+8.63%) | +0.13 | +1.40 (+3.54%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +7.18 | +124.70 (+7.10%) | +5.43 | +104.69 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +3.55 | +42.95 (+5.76%) | +0.22 | +1.18 (+2.15%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +7.08 | +105.21 (+6.09%) | +5.67 | +96.41 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.72 | -10.98 (-22.89%) | -0.23 | +1.24 (+0.48%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +7.08 | +105.22 (+6.09%) | +5.68 | +96.41 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.72 | -10.98 (-22.90%) | -0.23 | +1.25 (+0.49%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +7.17 | +118.32 (+7.05%) | +5.70 | +96.52 (+6.57%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.55 | -7.99 (-12.88%) | -0.35 | -0.83 (-1.07%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +5.63 | +81.47 (+7.29%) | +6.25 | +96.56 (+6.58%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +2.67 | +45.53 (+5.93%) | -0.33 | -0.44 (-0.09%) | make-libs | make-libs |

@@ -124,33 +124,33 @@ Every lattice point of each sweep, the slowest side state. The median is in perc
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | rise | 289 | +5.72 | +88.64 (+4.97%) | +4.13 | +82.41 (+5.29%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational | fall | 289 | -0.19 | -11.05 (-22.43%) | +0.03 | +2.46 (+1.10%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | rise | 289 | +5.81 | +99.48 (+5.75%) | +4.34 | +82.41 (+5.29%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable | fall | 289 | +2.93 | +34.84 (+4.75%) | +0.11 | +0.98 (+1.82%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | rise | 289 | +5.50 | +106.05 (+5.99%) | +4.04 | +81.67 (+4.87%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational | fall | 289 | -0.61 | -7.11 (-15.66%) | -0.47 | -0.93 (-0.83%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | rise | 289 | +5.36 | +96.07 (+5.23%) | +3.94 | +81.67 (+4.87%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational | fall | 289 | -0.49 | -6.71 (-55.41%) | -0.17 | +0.77 (+0.36%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | rise | 289 | +5.40 | +84.99 (+4.61%) | +3.98 | +81.69 (+4.88%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational | fall | 289 | -0.22 | -6.35 (-13.54%) | +0.09 | +1.47 (+0.74%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | rise | 289 | +2.47 | +46.95 (+5.25%) | +3.90 | +55.04 (+5.28%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational | fall | 289 | +3.39 | +43.25 (+5.30%) | +0.82 | +1.03 (+1.94%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | rise | 289 | +5.78 | +77.10 (+5.68%) | +2.73 | +55.04 (+5.28%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable | fall | 289 | +3.75 | +44.35 (+5.34%) | +0.67 | +0.90 (+1.09%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | rise | 289 | +5.74 | +85.16 (+4.95%) | +3.64 | +78.05 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational | fall | 289 | -0.25 | -11.78 (-17.61%) | +0.05 | +2.42 (+1.10%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | rise | 289 | +3.48 | +65.12 (+5.64%) | +4.75 | +78.06 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable | fall | 289 | -0.00 | -0.01 (-0.03%) | -0.00 | +0.00 (+0.00%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | rise | 289 | +4.13 | +70.65 (+5.73%) | +4.95 | +84.47 (+5.29%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational | fall | 289 | +2.91 | +38.68 (+7.02%) | +0.11 | +1.15 (+2.92%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | rise | 289 | +5.81 | +101.16 (+5.76%) | +4.37 | +84.47 (+5.29%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable | fall | 289 | +2.88 | +34.89 (+4.68%) | +0.17 | +0.96 (+1.74%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | rise | 289 | +5.72 | +85.23 (+4.93%) | +4.57 | +77.78 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational | fall | 289 | -0.59 | -9.08 (-18.93%) | -0.19 | +1.04 (+0.40%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | rise | 289 | +5.72 | +85.23 (+4.93%) | +4.58 | +77.79 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational | fall | 289 | -0.59 | -9.08 (-18.93%) | -0.19 | +1.04 (+0.40%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +5.80 | +95.98 (+5.72%) | +4.58 | +77.88 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | -0.45 | -6.67 (-10.74%) | -0.28 | -0.67 (-0.87%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | rise | 289 | +4.52 | +65.79 (+5.89%) | +5.04 | +77.91 (+5.31%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational | fall | 289 | +2.17 | +37.03 (+4.82%) | -0.27 | -0.36 (-0.07%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +5.72 | +88.64 (+4.97%) | +4.13 | +82.41 (+5.29%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.19 | -11.05 (-22.43%) | +0.03 | +2.46 (+1.10%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +5.81 | +99.48 (+5.75%) | +4.34 | +82.41 (+5.29%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +2.93 | +34.84 (+4.75%) | +0.11 | +0.98 (+1.82%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +5.50 | +106.05 (+5.99%) | +4.04 | +81.67 (+4.87%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -0.61 | -7.11 (-15.66%) | -0.47 | -0.93 (-0.83%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +5.36 | +96.07 (+5.23%) | +3.94 | +81.67 (+4.87%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.49 | -6.71 (-55.41%) | -0.17 | +0.77 (+0.36%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +5.40 | +84.99 (+4.61%) | +3.98 | +81.69 (+4.88%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.22 | -6.35 (-13.54%) | +0.09 | +1.47 (+0.74%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +2.47 | +46.95 (+5.25%) | +3.90 | +55.04 (+5.28%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +3.39 | +43.25 (+5.30%) | +0.82 | +1.03 (+1.94%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +5.78 | +77.10 (+5.68%) | +2.73 | +55.04 (+5.28%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +3.75 | +44.35 (+5.34%) | +0.67 | +0.90 (+1.09%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +5.74 | +85.16 (+4.95%) | +3.64 | +78.05 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.25 | -11.78 (-17.61%) | +0.05 | +2.42 (+1.10%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +3.48 | +65.12 (+5.64%) | +4.75 | +78.06 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.00 | -0.01 (-0.03%) | -0.00 | +0.00 (+0.00%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +4.13 | +70.65 (+5.73%) | +4.95 | +84.47 (+5.29%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +2.91 | +38.68 (+7.02%) | +0.11 | +1.15 (+2.92%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +5.81 | +101.16 (+5.76%) | +4.37 | +84.47 (+5.29%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +2.88 | +34.89 (+4.68%) | +0.17 | +0.96 (+1.74%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +5.72 | +85.23 (+4.93%) | +4.57 | +77.78 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.59 | -9.08 (-18.93%) | -0.19 | +1.04 (+0.40%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +5.72 | +85.23 (+4.93%) | +4.58 | +77.79 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.59 | -9.08 (-18.93%) | -0.19 | +1.04 (+0.40%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +5.80 | +95.98 (+5.72%) | +4.58 | +77.88 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.45 | -6.67 (-10.74%) | -0.28 | -0.67 (-0.87%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +4.52 | +65.79 (+5.89%) | +5.04 | +77.91 (+5.31%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +2.17 | +37.03 (+4.82%) | -0.27 | -0.36 (-0.07%) | make-libs | make-libs |
