@@ -77,9 +77,9 @@ signoff/aged.toml judges the six cells at the four aged corners. It simulates th
 | dvt-sign | each source holds the PMOS gate below its net | aged reference, einvn_1 A to Z cell_rise | -28.5% |
 | exponent-half | the shift grows as t^(1/2) | aged reference, einvn_1 A to Z cell_rise | -4.18% |
 
-The figures of the faults come from `signoff run signoff/aged.toml` in `.ci/run` on eight cores (commit cd737dc), whose fault item passed all three in 187 s. Each miss is against the 0.5% bound of the aged reference.
+The figures of the faults come from `signoff run signoff/aged.toml` on the six-cell aged libraries (commit 8bcbe83, eight cores), whose fault item passed all three in 187 s with the same figures as before the other cells were aged. Each miss is against the 0.5% bound of the aged reference.
 
-signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` in the same run, on the committed libraries of the six cells, the fault item passed in 352 s, and the copy's three-state check found that table 85.11% (353.0 ps) below ngspice at 0.122 ns and 0.393 pF.
+signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` at commit 8bcbe83 the fault item passed in 377 s, and the copy's three-state check found that table 85.11% below ngspice at 0.122 ns and 0.393 pF, and its worst table TE_B to Z three_state_enable cell_rise 89.41% (738 ps) below.
 
 signoff simulates the delay and slew tables at grid points and between them, compares the tables with the kit's, and reads every library in OpenSTA and Yosys. The project's own checks cover what signoff does not judge, and each is listed below with its bound. The own re-simulations of the libraries (three-state, disable and capacitance) run over every cell and corner in `make libs`, which installs no library while one of them misses and commits each report in doc/results/ with the sha256 of the library it judged. `make check` runs them on the CI sample, and `scaledlib check reports` holds every committed report to the committed library. The timed paths and the Yosys mapping run on lib/ whole in `make check`.
 
@@ -378,11 +378,11 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 ### Yosys mapping
 
-`scaledlib check map` reads each library in Yosys, maps tests/cases/map/bus.v and proves the mapped netlist equal to the design. The design holds a few gates and one two-driver bus for each three-state cell in the library, and the three-state map (tests/cases/map/three_state.v) puts each bus's drivers on that cell. abc refuses every written library, because the six cells give only two logic cell classes (nor3_1 and mux2i_1), and abc needs three. Each library is therefore mapped by tests/cases/map/gates.v, which puts abc's simple gates on nor3_1 and mux2i_1. At tt_025C_1v80 the mapped design holds 2 each of ebufn_1, ebufn_8, einvn_1 and einvp_2, 1 mux2i_1 and 18 nor3_1. The aged libraries hold einvn_1 and nor3_1 only and map a design with one bus.
+`scaledlib check map` reads each library in Yosys, maps tests/cases/map/bus.v and proves the mapped netlist equal to the design. The design holds a few gates and one two-driver bus for each three-state cell in the library, and the three-state map (tests/cases/map/three_state.v) puts each bus's drivers on that cell. abc refuses every written library, because the six cells give only two logic cell classes (nor3_1 and mux2i_1), and abc needs three. Each library is therefore mapped by tests/cases/map/gates.v, which puts abc's simple gates on nor3_1 and mux2i_1. At tt_025C_1v80 the mapped design holds 2 each of ebufn_1, ebufn_8, einvn_1 and einvp_2, 1 mux2i_1 and 18 nor3_1. The aged libraries hold the same six cells and map the same design with four buses (tests/suite/map.rs, every committed library).
 
 ### Sign-off and CI
 
-signoff's last line on the committed libraries is SIGNOFF OPEN: what fails is the aged cells and corners not built yet, and the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions). The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
+signoff's last line on the committed libraries is SIGNOFF OPEN for both configurations. What fails is only the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions), and each stands under its tool row in signoff/pending, narrowed by cell and corner. At the aged corners (commit 8bcbe83) 496 of 664 arcs items passed: every item of nor3_1 and mux2i_1 and every capacitance item, while the 168 that failed are all delay and slew items of einvn_1, einvp_2, ebufn_1 and ebufn_8, under the 32 aged tool rows. The liberty items (88) and logic items (24) all passed. The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
 
 CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit 2d4afa3) and once on all eight cores (commit cd737dc).
 
