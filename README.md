@@ -11,7 +11,7 @@ Commands run from the repository root, where the defaults of the Makefile and of
 | command | what it does | wall time, 2 cores | wall time, 8 cores |
 |---|---|---|---|
 | `make main` | builds the program and runs the main job on one cell at one corner (nor3_1 at tt_025C_1v80, tests/cases/run/nor3_1.toml) into build/main/lib/ | 242 s (85 s of it the build) | 95 s (33 s of it the build) |
-| `bash .ci/run` | installs make and rsync where missing, checks that every tool and the kit are there, and runs `make check`, the test command | 2357 s (39 min) | 1390 s (23 min) |
+| `bash .ci/run` | installs make and rsync where missing, checks that every tool and the kit are there, and runs `make check`, the test command | 2358 s (39 min) | 1558 s (26 min) |
 
 The times are from a clean clone with an empty HOME, the two-core figures under `taskset -c 0,1`. `make main` was timed at commit 12aa5eb, `.ci/run` at the commits named under Sign-off and CI.
 
@@ -384,18 +384,20 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 signoff's last line on the committed libraries is SIGNOFF OPEN for both configurations. What fails is only the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions), and each stands under its tool row in signoff/pending, narrowed by cell and corner. At the aged corners (commit 8bcbe83) 496 of 664 arcs items passed: every item of nor3_1 and mux2i_1 and every capacitance item, while the 168 that failed are all delay and slew items of einvn_1, einvp_2, ebufn_1 and ebufn_8, under the 32 aged tool rows. The liberty items (88) and logic items (24) all passed. The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
 
-CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit 2d4afa3) and once on all eight cores (commit cd737dc).
+CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit fa3b51d) and once on all eight cores (commit 721fd72, which changed only the README).
 
 | step | 2 cores, wall (s) | 2 cores, user CPU (s) | 8 cores, wall (s) | 8 cores, user CPU (s) |
 |---|---|---|---|---|
-| cargo test (build and one test binary) | 408 | 717 | 136 | 672 |
-| round trip of the kit corners | 20 | 18 | 19 | 17 |
-| `make main` (nor3_1 at tt_025C_1v80) | 172 | 298 | 61 | 252 |
-| CI sample from nothing | 852 | 1587 | 454 | 1503 |
-| aged subcircuits | 0 | 0 | 0 | 0 |
-| own checks (re-simulations of the sample, paths, mapping, reports) | 266 | 518 | 165 | 489 |
-| signoff on both configurations, with the four fault copies | 635 | 834 | 552 | 999 |
-| `make check` | 2357 | | 1390 | |
+| cargo test (build and one test binary) | 448 | 804 | 169 | 904 |
+| round trip of the kit corners | 17 | 15 | 21 | 18 |
+| `make main` (nor3_1 at tt_025C_1v80) | 113 | 200 | 58 | 236 |
+| CI sample from nothing | 628 | 1170 | 521 | 1747 |
+| aged subcircuits of the four aged corners | 0 | 0 | 0 | 0 |
+| own checks (re-simulations of the sample and of einvp_2 at ss_100C_1v60_nbti10y_dc, paths at seven corners, mapping, reports) | 310 | 601 | 165 | 660 |
+| signoff on both configurations, 42 cell-corners, with the four fault copies | 839 | 1085 | 621 | 1143 |
+| `make check` | 2358 | | 1558 | |
+
+Before every cell was aged (commit 2d4afa3) the same command took 2357 s on two cores: cargo test 408, `make main` 172, the sample 852, the own checks 266 and signoff 635. Ageing the other four cells at four corners added 204 s to signoff and 44 s to the own checks. cargo test took 40 s more with its new tests, while `make main` and the sample, which changed little, ran 59 s and 224 s faster than in that run.
 
 Before the own re-simulations of lib/ moved into `make libs`, the same command took 3131 s on two cores, 878 s of it in the own checks. A fault copy lies at another path, so cargo rebuilds the crate there whole (67 s for the swap fault's copy on two cores).
 
