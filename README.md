@@ -21,9 +21,9 @@ The times are from a clean clone with an empty HOME, the two-core figures under 
 |---|---|
 | `make main` | the main job on one cell at one corner into build/main/, as above |
 | `make run` | the main job on every cell and corner of config/sky130hd.toml, into build/lib/ (LIB and RESULTS move it) |
-| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin), the kit medians and `scaledlib check reports`, then the CI sample from nothing; only when all of it passes is each library and report copied beside its place in lib/, lib/sample/ and doc/results/ and renamed over it |
+| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin) and the timed path, at every aged corner the ageing direction of einvn_1 and einvp_2, the kit medians and `scaledlib check reports`, then the CI sample from nothing; only when all of it passes is each library and report copied beside its place in lib/, lib/sample/ and doc/results/ and renamed over it |
 | `make check` | the tests: cargo test, the round trip of every kit corner, `make main`, the CI sample rebuilt from nothing, the aged subcircuits, the own checks (`make own-checks`) and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
-| `make own-checks` | the own re-simulations of the CI sample, the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report held to its library by `scaledlib check reports` |
+| `make own-checks` | the own re-simulations of the CI sample and of einvp_2 in the committed ss_100C_1v60_nbti10y_dc library (`make lib-sample.three-state`, `.disable`, `.capacitance`), the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report and every library's ageing attributes held to lib/ by `scaledlib check reports` |
 | `make sample` | the CI sample (einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50, ebufn_8 at tt_025C_1v80) from nothing into build/sample/ |
 | `make sample-checks` | the own re-simulations of the CI sample and their reports, in build/sample/own/ |
 | `make sample-ebufn8` | the three-state, fixed-point and disable checks of the CI sample's ebufn_8 at tt_025C_1v80, the own test that the planted swap fault must fail |
