@@ -9,3 +9,4 @@ pub mod liberty;
 pub mod output;
 pub mod report;
 pub mod sim;
+pub mod study;

@@ -1,0 +1,549 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+
+use crate::ageing::{AgeingInput, AgeingRecord, write_aged_netlist};
+use crate::cell::{CellModel, TimingType, read_subckt};
+use crate::characterise::capacitance::{measure_pin, measured_pins};
+use crate::characterise::sweep::state_label;
+use crate::characterise::write_kit_subckt;
+use crate::config::{self, Corner};
+use crate::liberty::Conventions;
+use crate::sim::deck::{self, spice_number};
+use crate::sim::runner::{self, RunLog};
+
+pub const KIT_PREFIX: &str = "sky130_fd_sc_hd__";
+
+/// Pin whose capacitance sets the load and whose transition sets the input ramp.
+pub const REFERENCE_PIN: &str = "A";
+
+pub const LOAD_MULTIPLE: f64 = 4.0;
+
+/// Most runs of the input ramp iteration, and the largest change between its last two ramps.
+pub const SLEW_ITERATIONS: usize = 8;
+pub const SLEW_AGREEMENT: f64 = 0.005;
+
+/// First input ramp of the iteration, the ramp of the capacitance runs.
+pub const START_SLEW_NS: f64 = crate::characterise::capacitance::RAMP_SLEW_NS;
+
+const RAMP_START_NS: f64 = 0.1;
+const STEP: &str = "1p";
+
+// configuration
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StudyConfig {
+    pub gates: Vec<String>,
+    #[serde(rename = "variant")]
+    pub variants: Vec<Variant>,
+}
+
+/// An aged corner of the study under a name of its own, because a corner name does not spell
+/// the stress condition.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Variant {
+    pub name: String,
+    pub corner: Corner,
+}
+
+impl StudyConfig {
+    pub fn load(path: &Path) -> Result<StudyConfig> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read study configuration {}", path.display()))?;
+        StudyConfig::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<StudyConfig> {
+        let study: StudyConfig = toml::from_str(text).context("garbled study configuration")?;
+        if study.gates.is_empty() {
+            bail!("no gates are given");
+        }
+        for (index, gate) in study.gates.iter().enumerate() {
+            if !gate.starts_with(KIT_PREFIX) {
+                bail!("gate {gate} is not a cell of sky130_fd_sc_hd, whose names start with {KIT_PREFIX}");
+            }
+            if study.gates[..index].contains(gate) {
+                bail!("gate {gate} is given twice");
+            }
+        }
+        if study.variants.is_empty() {
+            bail!("no aged corner is given");
+        }
+        for (index, variant) in study.variants.iter().enumerate() {
+            let plain = !variant.name.is_empty() && variant.name.bytes().all(|b| b.is_ascii_alphanumeric() || b == b'_');
+            if !plain {
+                bail!("variant name `{}` is not a folder name of letters, digits and underscores", variant.name);
+            }
+            if study.variants[..index].iter().any(|other| other.name == variant.name) {
+                bail!("variant {} is given twice", variant.name);
+            }
+            variant.corner.check().with_context(|| format!("variant {}", variant.name))?;
+            if !variant.corner.is_aged() {
+                bail!("variant {}: corner {} is not aged", variant.name, variant.corner.name);
+            }
+        }
+        Ok(study)
+    }
+
+    /// The fresh base corners of the variants, in order of first use.
+    pub fn base_corners(&self) -> Vec<Corner> {
+        let mut bases: Vec<Corner> = Vec::new();
+        for variant in &self.variants {
+            let base = base_corner(&variant.corner);
+            if !bases.iter().any(|known| known.name == base.name) {
+                bases.push(base);
+            }
+        }
+        bases
+    }
+}
+
+pub fn base_corner(aged: &Corner) -> Corner {
+    Corner { name: aged.kit_corner().to_string(), ageing: None, ..aged.clone() }
+}
+
+/// The switch-level model of a gate from the kit's netlist text.
+pub fn gate_model(gate: &str, kit_text: &str, kit_path: &Path) -> Result<CellModel> {
+    if !gate.starts_with(KIT_PREFIX) {
+        bail!("gate {gate} is not a cell of sky130_fd_sc_hd, whose names start with {KIT_PREFIX}");
+    }
+    let subckt = read_subckt(kit_text, gate).with_context(|| format!("gate {gate} is not read from {}", config::shown_path(kit_path)))?;
+    let model = CellModel::from_subckt(subckt)?;
+    if model.three_state.is_some() {
+        bail!("gate {gate} has a three-state output, which the study does not time");
+    }
+    if !model.inputs.iter().any(|pin| pin == REFERENCE_PIN) {
+        bail!("gate {gate} has no input {REFERENCE_PIN}, whose capacitance sets the load");
+    }
+    Ok(model)
+}
+
+// stimuli
+
+/// One input edge and the other inputs at their non-controlling levels.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Stimulus {
+    pub pin: String,
+    pub output_rises: bool,
+    pub input_rises: bool,
+    pub side: Vec<(String, bool)>,
+}
+
+/// The rising and the falling output edge of every input, in input order.
+pub fn stimuli(model: &CellModel) -> Result<Vec<(Stimulus, Stimulus)>> {
+    let gate = &model.subckt.name;
+    model
+        .inputs
+        .iter()
+        .map(|pin| {
+            let arc = model
+                .arcs
+                .iter()
+                .find(|arc| &arc.related_pin == pin && arc.timing_type == TimingType::Combinational)
+                .ok_or_else(|| anyhow!("{gate}: input {pin} has no arc to {}", model.output))?;
+            let edge = |output_rises: bool| -> Result<Stimulus> {
+                let matching: Vec<_> = arc.transitions.iter().filter(|t| t.output_rises == output_rises).collect();
+                let [transition] = matching.as_slice() else {
+                    bail!(
+                        "{gate}: input {pin} has {} side states for the {} output, where one is expected",
+                        matching.len(),
+                        if output_rises { "rising" } else { "falling" }
+                    );
+                };
+                Ok(Stimulus { pin: pin.clone(), output_rises, input_rises: transition.input_rises, side: transition.side.clone() })
+            };
+            Ok((edge(true)?, edge(false)?))
+        })
+        .collect()
+}
+
+// figures
+
+/// Delay and output transition of one input edge, in ns.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Edge {
+    pub delay_ns: f64,
+    pub transition_ns: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct InputDelay {
+    pub pin: String,
+    /// cell_rise and the rising output's transition
+    pub rise: Edge,
+    /// cell_fall and the falling output's transition
+    pub fall: Edge,
+}
+
+impl InputDelay {
+    pub fn mean_ns(&self) -> f64 {
+        0.5 * (self.rise.delay_ns + self.fall.delay_ns)
+    }
+}
+
+/// The input with the largest mean of cell_rise and cell_fall. Equal means keep the first input.
+pub fn slowest_input(inputs: &[InputDelay]) -> Result<&InputDelay> {
+    let mut slowest: Option<&InputDelay> = None;
+    for input in inputs {
+        for (what, value) in [("cell_rise", input.rise.delay_ns), ("cell_fall", input.fall.delay_ns)] {
+            if !(value.is_finite() && value > 0.0) {
+                bail!("input {}: {what} of {value} ns is not a delay", input.pin);
+            }
+        }
+        if slowest.is_none_or(|known| input.mean_ns() > known.mean_ns()) {
+            slowest = Some(input);
+        }
+    }
+    slowest.ok_or_else(|| anyhow!("no input has a delay"))
+}
+
+/// Increase from fresh to aged, in percent.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Increase {
+    pub rise_pct: f64,
+    pub fall_pct: f64,
+    pub mean_pct: f64,
+}
+
+pub fn increase(fresh: &InputDelay, aged: &InputDelay) -> Result<Increase> {
+    if fresh.pin != aged.pin {
+        bail!("fresh input {} is compared with aged input {}", fresh.pin, aged.pin);
+    }
+    let percent = |before: f64, after: f64| -> Result<f64> {
+        if !(before > 0.0 && after > 0.0 && before.is_finite() && after.is_finite()) {
+            bail!("input {}: a delay of {before} ns against {after} ns has no increase", fresh.pin);
+        }
+        Ok((after / before - 1.0) * 100.0)
+    };
+    Ok(Increase {
+        rise_pct: percent(fresh.rise.delay_ns, aged.rise.delay_ns)?,
+        fall_pct: percent(fresh.fall.delay_ns, aged.fall.delay_ns)?,
+        mean_pct: percent(fresh.mean_ns(), aged.mean_ns())?,
+    })
+}
+
+/// Repeats "simulate with ramp s, set s to the output transition" from `start`, at most
+/// SLEW_ITERATIONS times, until two ramps in a row agree within SLEW_AGREEMENT. Returns every
+/// ramp tried, the converged one last.
+pub fn converge_slew(start_ns: f64, mut transition: impl FnMut(f64) -> Result<f64>) -> Result<Vec<f64>> {
+    let mut ramps = vec![start_ns];
+    for _ in 0..SLEW_ITERATIONS {
+        let current = *ramps.last().expect("the start ramp is first");
+        let next = transition(current).with_context(|| format!("input ramp {current} ns"))?;
+        if !(next.is_finite() && next > 0.0) {
+            bail!("an input ramp of {current} ns gave an output transition of {next} ns");
+        }
+        ramps.push(next);
+        if (next - current).abs() <= SLEW_AGREEMENT * current {
+            return Ok(ramps);
+        }
+    }
+    let shown: Vec<String> = ramps.iter().map(|ramp| format!("{ramp:.5}")).collect();
+    bail!(
+        "the input ramp did not settle within {}% in {SLEW_ITERATIONS} runs: {} ns",
+        SLEW_AGREEMENT * 100.0,
+        shown.join(", ")
+    )
+}
+
+// decks
+
+/// What one gate is simulated with: its corner, the kit's conventions and its subcircuit file.
+pub struct Bench<'a> {
+    pub model: &'a CellModel,
+    pub corner: &'a Corner,
+    pub conventions: &'a Conventions,
+    pub subckt: &'a Path,
+}
+
+/// The delay template filled for one input edge at one ramp and load.
+pub fn edge_deck(bench: &Bench, stimulus: &Stimulus, slew_ns: f64, load_pf: f64) -> Result<String> {
+    let c = bench.conventions;
+    let vdd = bench.corner.vdd;
+    let (input_threshold, swing) = if stimulus.input_rises {
+        (c.input_threshold_pct_rise, c.slew_upper_threshold_pct_rise - c.slew_lower_threshold_pct_rise)
+    } else {
+        (c.input_threshold_pct_fall, c.slew_upper_threshold_pct_fall - c.slew_lower_threshold_pct_fall)
+    };
+    let (output_threshold, trig, targ) = if stimulus.output_rises {
+        (c.output_threshold_pct_rise, c.slew_lower_threshold_pct_rise, c.slew_upper_threshold_pct_rise)
+    } else {
+        (c.output_threshold_pct_fall, c.slew_upper_threshold_pct_fall, c.slew_lower_threshold_pct_fall)
+    };
+    let ramp_ns = slew_ns / (swing / 100.0);
+    let volts = |pct: f64| spice_number(vdd * pct / 100.0);
+
+    let levels: Vec<minijinja::Value> = stimulus
+        .side
+        .iter()
+        .map(|(name, high)| minijinja::context! { name => name, volts => if *high { vdd } else { 0.0 } })
+        .collect();
+    let point = minijinja::context! {
+        ramp_start => spice_number(RAMP_START_NS * 1e-9),
+        ramp_end => spice_number((RAMP_START_NS + ramp_ns) * 1e-9),
+        load => spice_number(load_pf * 1e-12),
+        stop => spice_number((RAMP_START_NS + ramp_ns + 1.0 + 80.0 * load_pf) * 1e-9),
+        slew_ns => spice_number(slew_ns),
+        load_pf => spice_number(load_pf),
+    };
+    let state = minijinja::context! { label => state_label(&stimulus.side), levels => levels, points => vec![point] };
+    let context = minijinja::context! {
+        timing_type => "combinational",
+        cell => bench.model.subckt.name.clone(),
+        related_pin => stimulus.pin.clone(),
+        output => bench.model.output.clone(),
+        output_edge => if stimulus.output_rises { "RISE" } else { "FALL" },
+        input_edge => if stimulus.input_rises { "RISE" } else { "FALL" },
+        corner => bench.corner.name.clone(),
+        models => config::model_library()?.to_string_lossy(),
+        process => bench.corner.process.clone(),
+        subckt => bench.subckt.file_name().context("the subcircuit path has no file name")?.to_string_lossy(),
+        temp => bench.corner.temp,
+        vdd => vdd,
+        side_pins => stimulus.side.iter().map(|(name, _)| name.clone()).collect::<Vec<_>>(),
+        ports => bench.model.subckt.ports.clone(),
+        hold_output => None::<f64>,
+        input_threshold => volts(input_threshold),
+        output_threshold => volts(output_threshold),
+        slew_trig => volts(trig),
+        slew_targ => volts(targ),
+        start_level => if stimulus.input_rises { 0.0 } else { vdd },
+        end_level => if stimulus.input_rises { vdd } else { 0.0 },
+        step => STEP,
+        states => vec![state],
+    };
+    deck::render("delay.sp.j2", context)
+}
+
+/// Delay and transition of the one point of an edge deck's log, which must name its side state.
+pub fn read_edge(log: &RunLog, stimulus: &Stimulus) -> Result<Edge> {
+    let deck = log.deck.display();
+    let printed = log.points(&["delay", "transition"])?;
+    let [(marker, values)] = printed.as_slice() else {
+        bail!("{deck}: one point expected, {} printed\n{}", printed.len(), log.tail(20));
+    };
+    let label = state_label(&stimulus.side);
+    if marker.split_whitespace().next() != Some(label.as_str()) {
+        bail!("{deck}: point '{marker}' printed where side state {label} was expected");
+    }
+    let [delay, transition] = values.as_slice() else {
+        bail!("{deck}: {} measures printed, not a delay and a transition", values.len());
+    };
+    let edge = Edge { delay_ns: delay * 1e9, transition_ns: transition * 1e9 };
+    if !(edge.delay_ns.is_finite() && edge.delay_ns > 0.0 && edge.transition_ns.is_finite() && edge.transition_ns > 0.0) {
+        bail!("{deck}: delay {} ns and transition {} ns are not a gate's", edge.delay_ns, edge.transition_ns);
+    }
+    Ok(edge)
+}
+
+fn run_edge(bench: &Bench, stimulus: &Stimulus, slew_ns: f64, load_pf: f64, dir: &Path) -> Result<Edge> {
+    let text = edge_deck(bench, stimulus, slew_ns, load_pf)?;
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
+    let name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
+    std::fs::copy(bench.subckt, dir.join(name)).with_context(|| format!("cannot copy {}", bench.subckt.display()))?;
+    let log = runner::run_deck(dir, "edge", &text)?;
+    read_edge(&log, stimulus)
+}
+
+fn edge_name(stimulus: &Stimulus) -> String {
+    format!("{}_{}", stimulus.pin, if stimulus.output_rises { "rise" } else { "fall" })
+}
+
+/// cell_rise and cell_fall of every input at one ramp and load, each edge in its own folder under `dir`.
+fn measure_inputs(bench: &Bench, slew_ns: f64, load_pf: f64, dir: &Path) -> Result<Vec<InputDelay>> {
+    stimuli(bench.model)?
+        .iter()
+        .map(|(rise, fall)| {
+            Ok(InputDelay {
+                pin: rise.pin.clone(),
+                rise: run_edge(bench, rise, slew_ns, load_pf, &dir.join(edge_name(rise)))?,
+                fall: run_edge(bench, fall, slew_ns, load_pf, &dir.join(edge_name(fall)))?,
+            })
+        })
+        .collect()
+}
+
+// gates
+
+/// A gate's fresh operating point at a base corner and every input's delays there.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct FreshGate {
+    pub gate: String,
+    pub corner: String,
+    pub pin_capacitance_pf: f64,
+    pub load_pf: f64,
+    /// every ramp of the iteration, the one used last
+    pub ramps_ns: Vec<f64>,
+    pub inputs: Vec<InputDelay>,
+}
+
+impl FreshGate {
+    pub fn slew_ns(&self) -> f64 {
+        *self.ramps_ns.last().expect("the iteration keeps its start")
+    }
+}
+
+/// Load from the fresh capacitance of pin A, ramp from the iteration, then every input.
+pub fn measure_fresh(model: &CellModel, corner: &Corner, conventions: &Conventions, subckt: &Path, dir: &Path) -> Result<FreshGate> {
+    let gate = &model.subckt.name;
+    let bench = Bench { model, corner, conventions, subckt };
+    let (pin, states) = measured_pins(model)?
+        .into_iter()
+        .find(|(pin, _)| pin == REFERENCE_PIN)
+        .ok_or_else(|| anyhow!("{gate}: input {REFERENCE_PIN} is not measured"))?;
+    let capacitance = measure_pin(model, &pin, &states, corner, subckt, dir)?;
+    let load_pf = LOAD_MULTIPLE * capacitance.mean_pf();
+
+    let (rise, fall) = stimuli(model)?
+        .into_iter()
+        .find(|(rise, _)| rise.pin == REFERENCE_PIN)
+        .ok_or_else(|| anyhow!("{gate}: input {REFERENCE_PIN} has no stimulus"))?;
+    let mut run = 0;
+    let ramps_ns = converge_slew(START_SLEW_NS, |slew_ns| {
+        run += 1;
+        let folder = dir.join(format!("ramp_{run}"));
+        let rising = run_edge(&bench, &rise, slew_ns, load_pf, &folder.join("rise"))?;
+        let falling = run_edge(&bench, &fall, slew_ns, load_pf, &folder.join("fall"))?;
+        Ok(0.5 * (rising.transition_ns + falling.transition_ns))
+    })
+    .with_context(|| format!("{gate} at {}", corner.name))?;
+    let slew_ns = *ramps_ns.last().expect("the iteration keeps its start");
+
+    let inputs = measure_inputs(&bench, slew_ns, load_pf, &dir.join("inputs"))?;
+    Ok(FreshGate { gate: gate.clone(), corner: corner.name.clone(), pin_capacitance_pf: capacitance.mean_pf(), load_pf, ramps_ns, inputs })
+}
+
+/// One gate at one aged corner, beside its fresh figures at the base corner.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct AgedGate {
+    pub gate: String,
+    pub variant: String,
+    pub corner: String,
+    pub ageing: AgeingRecord,
+    pub fresh: FreshGate,
+    pub aged: Vec<InputDelay>,
+    /// slowest input of the fresh runs, whose aged delays the increase takes
+    pub slowest: String,
+    /// slowest input of the aged runs, which can differ
+    pub aged_slowest: String,
+    pub fresh_delay: InputDelay,
+    pub aged_delay: InputDelay,
+    pub increase: Increase,
+}
+
+impl AgedGate {
+    pub fn new(fresh: FreshGate, variant: &Variant, ageing: AgeingRecord, aged: Vec<InputDelay>) -> Result<AgedGate> {
+        let fresh_delay = slowest_input(&fresh.inputs).with_context(|| format!("{} fresh at {}", fresh.gate, fresh.corner))?.clone();
+        let aged_slowest = slowest_input(&aged).with_context(|| format!("{} at {}", fresh.gate, variant.name))?.pin.clone();
+        let aged_delay = aged
+            .iter()
+            .find(|input| input.pin == fresh_delay.pin)
+            .cloned()
+            .ok_or_else(|| anyhow!("{} at {}: input {} has no aged delay", fresh.gate, variant.name, fresh_delay.pin))?;
+        let increase = increase(&fresh_delay, &aged_delay).with_context(|| format!("{} at {}", fresh.gate, variant.name))?;
+        Ok(AgedGate {
+            gate: fresh.gate.clone(),
+            variant: variant.name.clone(),
+            corner: variant.corner.name.clone(),
+            ageing,
+            slowest: fresh_delay.pin.clone(),
+            aged_slowest,
+            fresh_delay,
+            aged_delay,
+            increase,
+            fresh,
+            aged,
+        })
+    }
+}
+
+// study
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Study {
+    pub run: String,
+    pub config: String,
+    pub ngspice: String,
+    pub gates: Vec<AgedGate>,
+}
+
+pub struct Settings<'a> {
+    pub config_path: &'a Path,
+    pub build: &'a Path,
+    pub run: &'a str,
+    pub jobs: usize,
+}
+
+pub fn study_dir(build: &Path) -> PathBuf {
+    build.join("study").join("nbti_gates")
+}
+
+/// Fresh runs at every base corner, then aged runs at every variant, `jobs` ngspice runs at once.
+pub fn run_study(settings: &Settings, study: &StudyConfig, ageing: &AgeingInput) -> Result<Study> {
+    let kit_path = config::kit_spice()?;
+    let kit_text = std::fs::read_to_string(&kit_path).with_context(|| format!("cannot read {}", config::shown_path(&kit_path)))?;
+    let models = study.gates.iter().map(|gate| gate_model(gate, &kit_text, &kit_path)).collect::<Result<Vec<_>>>()?;
+
+    let bases = study.base_corners();
+    let aged_corners: Vec<&Corner> = study.variants.iter().map(|variant| &variant.corner).collect();
+    let corners: Vec<&Corner> = bases.iter().chain(aged_corners.iter().copied()).collect();
+    let root = study_dir(settings.build);
+    crate::characterise::flow::preflight(&corners, &crate::characterise::flow::Needs::everything(), Some(ageing), &[root.clone()])?;
+
+    let mut conventions = BTreeMap::new();
+    for base in &bases {
+        let kit = crate::liberty::parse_file(&base.kit_liberty()?)?;
+        conventions.insert(base.name.clone(), crate::liberty::conventions(&kit)?);
+    }
+
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(settings.jobs.max(1)).build()?;
+
+    // fresh gates at each base corner
+    let fresh_jobs: Vec<(&Corner, &CellModel)> = bases.iter().flat_map(|base| models.iter().map(move |model| (base, model))).collect();
+    let fresh: Vec<FreshGate> = pool.install(|| {
+        fresh_jobs
+            .par_iter()
+            .map(|(base, model)| {
+                let gate = &model.subckt.name;
+                let dir = root.join("fresh").join(&base.name);
+                let subckt = write_kit_subckt(gate, &dir.join("netlist"))?;
+                measure_fresh(model, base, &conventions[&base.name], &subckt, &dir.join(gate))
+                    .with_context(|| format!("{gate} fresh at {}", base.name))
+            })
+            .collect::<Result<Vec<_>>>()
+    })?;
+
+    // aged gates at each variant, at the fresh ramp and load of the base corner
+    let aged_jobs: Vec<(&Variant, &CellModel)> = study.variants.iter().flat_map(|variant| models.iter().map(move |model| (variant, model))).collect();
+    let gates: Vec<AgedGate> = pool.install(|| {
+        aged_jobs
+            .par_iter()
+            .map(|(variant, model)| {
+                let gate = &model.subckt.name;
+                let base = base_corner(&variant.corner);
+                let fresh_gate = fresh
+                    .iter()
+                    .find(|known| &known.gate == gate && known.corner == base.name)
+                    .ok_or_else(|| anyhow!("{gate} has no fresh figures at {}", base.name))?;
+                let dir = root.join(&variant.name);
+                let netlists = dir.join("netlist").join(&variant.corner.name);
+                let (record, subckt) = write_aged_netlist(model, &kit_text, &variant.corner, ageing, &netlists)?;
+                let bench = Bench { model, corner: &variant.corner, conventions: &conventions[&base.name], subckt: &subckt };
+                let aged = measure_inputs(&bench, fresh_gate.slew_ns(), fresh_gate.load_pf, &dir.join(gate))
+                    .with_context(|| format!("{gate} at {}", variant.name))?;
+                AgedGate::new(fresh_gate.clone(), variant, record, aged)
+            })
+            .collect::<Result<Vec<_>>>()
+    })?;
+
+    Ok(Study {
+        run: settings.run.to_string(),
+        config: settings.config_path.display().to_string(),
+        ngspice: deck::ngspice_version()?,
+        gates,
+    })
+}
