@@ -201,6 +201,26 @@ enum Study {
         #[command(flatten)]
         jobs: Jobs,
     },
+    /// NBTI delay increase of inv_1, nand2_1, nand3_1, nor2_1 and nor3_1 at the study's aged corners, beside the reference slides' gate table; passes or fails nothing
+    NbtiGates {
+        /// study configuration: gates and aged corners
+        #[arg(long, default_value = "config/nbti_gates.toml")]
+        config: PathBuf,
+        /// folder of the study's run folders, under study/nbti_gates
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// name of the run, written into the results file
+        #[arg(long, default_value = "local")]
+        run: String,
+        /// ageing table: dVt_ref per stress temperature and VDD
+        #[arg(long, default_value = "config/ageing.toml")]
+        ageing: PathBuf,
+        /// results file; default: BUILD/study/nbti_gates.md
+        #[arg(long)]
+        out: Option<PathBuf>,
+        #[command(flatten)]
+        jobs: Jobs,
+    },
 }
 
 #[derive(Subcommand)]
@@ -283,6 +303,13 @@ fn main() -> Result<()> {
         Command::Study { study: Study::Disable { corner, cells, config, build, testbenches, jobs } } => {
             let config = Config::load(&config)?;
             characterise::disable::study_and_second_simulation(config.corner(&corner)?, &cells, &build, &testbenches, jobs.count)?;
+        }
+        Command::Study { study: Study::NbtiGates { config, build, run, ageing, out, jobs } } => {
+            let out = out.unwrap_or_else(|| build.join("study").join("nbti_gates.md"));
+            let settings = scaledlib::study::nbti_gates::Settings { config_path: &config, build: &build, run: &run, jobs: jobs.count };
+            let study = scaledlib::study::nbti_gates::run(&settings, &ageing, &out)?;
+            print!("{}", study.markdown());
+            println!("wrote {}", out.display());
         }
     }
     Ok(())

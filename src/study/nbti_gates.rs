@@ -547,3 +547,259 @@ pub fn run_study(settings: &Settings, study: &StudyConfig, ageing: &AgeingInput)
         gates,
     })
 }
+
+// results file
+
+/// Delay increase after three years from the gate table of "NBTI Induced Performance Degradation
+/// in Logic and Memory Circuits", section on NBTI in logic circuits.
+pub const SLIDES: [(&str, &str, f64); 5] = [
+    ("sky130_fd_sc_hd__inv_1", "inverter", 21.81),
+    ("sky130_fd_sc_hd__nand2_1", "NAND2", 17.93),
+    ("sky130_fd_sc_hd__nand3_1", "NAND3", 14.75),
+    ("sky130_fd_sc_hd__nor2_1", "NOR2", 26.79),
+    ("sky130_fd_sc_hd__nor3_1", "NOR3", 26.87),
+];
+
+const SLIDES_TITLE: &str = "\"NBTI Induced Performance Degradation in Logic and Memory Circuits\"";
+
+fn short(gate: &str) -> &str {
+    gate.strip_prefix(KIT_PREFIX).unwrap_or(gate)
+}
+
+fn stress_text(record: &AgeingRecord) -> String {
+    let share = match record.signal_probability {
+        Some(probability) => format!("sp {probability}"),
+        None => "dc".to_string(),
+    };
+    format!("{} y, {share}, {} C, {:.2} V", record.years, record.stress_temp, record.stress_vdd)
+}
+
+fn is_kind(gate: &str, kind: &str) -> bool {
+    short(gate).starts_with(kind)
+}
+
+fn average(values: &[f64]) -> Option<f64> {
+    (!values.is_empty()).then(|| values.iter().sum::<f64>() / values.len() as f64)
+}
+
+impl Study {
+    fn variant_names(&self) -> Vec<&str> {
+        let mut names: Vec<&str> = Vec::new();
+        for gate in &self.gates {
+            if !names.contains(&gate.variant.as_str()) {
+                names.push(&gate.variant);
+            }
+        }
+        names
+    }
+
+    fn of_variant(&self, variant: &str) -> Vec<&AgedGate> {
+        self.gates.iter().filter(|gate| gate.variant == variant).collect()
+    }
+
+    /// Gates of a variant by mean increase, most degraded first.
+    pub fn ordering(&self, variant: &str) -> Vec<&AgedGate> {
+        let mut gates = self.of_variant(variant);
+        gates.sort_by(|a, b| b.increase.mean_pct.total_cmp(&a.increase.mean_pct));
+        gates
+    }
+
+    /// Mean increase of the NOR gates less that of the NAND gates, in points, with both means.
+    pub fn nor_against_nand(&self, variant: &str) -> Option<(f64, f64, f64)> {
+        let gates = self.of_variant(variant);
+        let of = |kind: &str| average(&gates.iter().filter(|gate| is_kind(&gate.gate, kind)).map(|gate| gate.increase.mean_pct).collect::<Vec<_>>());
+        let (nor, nand) = (of("nor")?, of("nand")?);
+        Some((nor, nand, nor - nand))
+    }
+
+    pub fn markdown(&self) -> String {
+        use std::fmt::Write as _;
+        let mut out = String::new();
+        let _ = writeln!(out, "# NBTI degradation of simple gates\n");
+        let _ = writeln!(
+            out,
+            "Written by `scaledlib study nbti-gates` (scaledlib {}) from its own ngspice runs: run {}, configuration {}, {}.\n",
+            env!("CARGO_PKG_VERSION"),
+            self.run,
+            self.config,
+            self.ngspice
+        );
+        let _ = writeln!(
+            out,
+            "Each gate is aged with the netlist writer of the libraries and simulated at the conditions of its base corner. \
+It drives {LOAD_MULTIPLE} times the fresh capacitance of its pin {REFERENCE_PIN} (the mean of rise and fall) from an input ramp equal to its own fresh output transition at that load, \
+found by repeating the run with the mean of the rising and falling transitions of {REFERENCE_PIN} as the next ramp until two ramps agree within {}% (at most {SLEW_ITERATIONS} runs). \
+The other inputs are held at their non-controlling levels. The delay of a gate is the mean of cell_rise and cell_fall of its slowest fresh input, and the aged delay is that of the same input at the same ramp and load. \
+The study is a comparison with the reference slides and passes or fails nothing.\n",
+            SLEW_AGREEMENT * 100.0
+        );
+
+        let _ = writeln!(out, "## Delay increase\n");
+        let _ = writeln!(
+            out,
+            "| gate | aged corner | stress | slowest input | load (fF) | input ramp (ps) | fresh delay (ps) | aged delay (ps) | rise (%) | fall (%) | mean (%) |\n|---|---|---|---|---|---|---|---|---|---|---|"
+        );
+        for gate in &self.gates {
+            let input = if gate.aged_slowest == gate.slowest { gate.slowest.clone() } else { format!("{} (aged {})", gate.slowest, gate.aged_slowest) };
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {input} | {:.3} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
+                short(&gate.gate),
+                gate.variant,
+                stress_text(&gate.ageing),
+                gate.fresh.load_pf * 1e3,
+                gate.fresh.slew_ns() * 1e3,
+                gate.fresh_delay.mean_ns() * 1e3,
+                gate.aged_delay.mean_ns() * 1e3,
+                gate.increase.rise_pct,
+                gate.increase.fall_pct,
+                gate.increase.mean_pct
+            );
+        }
+
+        let variants = self.variant_names();
+        let _ = writeln!(out, "\n## Against the reference slides\n");
+        let _ = writeln!(
+            out,
+            "The slides' figures are the delay increase after three years from the gate table of {SLIDES_TITLE}, section on NBTI in logic circuits. The other columns are the mean increase of this study.\n"
+        );
+        let _ = write!(out, "| gate | slides, three years (%) |");
+        for variant in &variants {
+            let _ = write!(out, " {variant} (%) |");
+        }
+        let _ = writeln!(out, "\n|---|---|{}", "---|".repeat(variants.len()));
+        for (gate, label, figure) in SLIDES {
+            let _ = write!(out, "| {} ({label}) | {figure:.2} |", short(gate));
+            for variant in &variants {
+                match self.gates.iter().find(|known| known.gate == gate && known.variant == *variant) {
+                    Some(known) => {
+                        let _ = write!(out, " {:.2} |", known.increase.mean_pct);
+                    }
+                    None => {
+                        let _ = write!(out, " not run |");
+                    }
+                }
+            }
+            let _ = writeln!(out);
+        }
+
+        let _ = writeln!(out, "\n## Ordering\n");
+        let _ = writeln!(out, "| source | most degraded first |\n|---|---|");
+        let mut slides: Vec<_> = SLIDES.to_vec();
+        slides.sort_by(|a, b| b.2.total_cmp(&a.2));
+        let listed: Vec<String> = slides.iter().map(|(gate, _, figure)| format!("{} {figure:.2}", short(gate))).collect();
+        let _ = writeln!(out, "| slides, three years | {} |", listed.join(", "));
+        for variant in &variants {
+            let listed: Vec<String> = self.ordering(variant).iter().map(|gate| format!("{} {:.2}", short(&gate.gate), gate.increase.mean_pct)).collect();
+            let _ = writeln!(out, "| {variant} | {} |", listed.join(", "));
+        }
+
+        let _ = writeln!(out, "\n## NOR against NAND\n");
+        let slides_of = |kind: &str| average(&SLIDES.iter().filter(|(gate, _, _)| is_kind(gate, kind)).map(|(_, _, figure)| *figure).collect::<Vec<_>>());
+        if let (Some(nor), Some(nand)) = (slides_of("nor"), slides_of("nand")) {
+            let _ = writeln!(out, "The slides give a mean increase of {nor:.2}% for NOR2 and NOR3 against {nand:.2}% for NAND2 and NAND3, {:.2} points apart.", nor - nand);
+        }
+        for variant in &variants {
+            if let Some((nor, nand, points)) = self.nor_against_nand(variant) {
+                let verdict = if points > 0.0 { "more" } else { "less" };
+                let _ = writeln!(
+                    out,
+                    "At {variant} the NOR gates degrade {verdict} than the NAND gates on sky130, {nor:.2}% against {nand:.2}% on average, {:.2} points apart.",
+                    points.abs()
+                );
+            }
+        }
+        if let Some(first) = variants.first() {
+            let _ = writeln!(out, "\n{}", self.stack_sentence(first));
+        }
+
+        let standby = self.standby_groups();
+        if !standby.is_empty() {
+            let _ = writeln!(out, "\n## Stress supply\n");
+            let _ = writeln!(out, "The same aged corner stressed at different supplies, mean increase in %.\n");
+            for group in standby {
+                let _ = write!(out, "| gate |");
+                for variant in &group {
+                    let stress = self.of_variant(variant).first().map(|gate| format!("{:.2} V", gate.ageing.stress_vdd)).unwrap_or_default();
+                    let _ = write!(out, " {variant}, stressed at {stress} |");
+                }
+                let _ = writeln!(out, "\n|---|{}", "---|".repeat(group.len()));
+                for (gate, _, _) in SLIDES {
+                    let _ = write!(out, "| {} |", short(gate));
+                    for variant in &group {
+                        match self.gates.iter().find(|known| known.gate == gate && known.variant == *variant) {
+                            Some(known) => {
+                                let _ = write!(out, " {:.2} |", known.increase.mean_pct);
+                            }
+                            None => {
+                                let _ = write!(out, " not run |");
+                            }
+                        }
+                    }
+                    let _ = writeln!(out);
+                }
+                let _ = writeln!(out);
+            }
+        }
+
+        let _ = writeln!(out, "\n## Threshold shifts\n");
+        let _ = writeln!(out, "| gate | aged corner | PMOS: gate pin, stress probability, shift (mV) |\n|---|---|---|");
+        for gate in &self.gates {
+            let devices: Vec<String> =
+                gate.ageing.devices.iter().map(|device| format!("{} {} {} {:.2}", device.device, device.gate, device.alpha, device.shift_mv)).collect();
+            let _ = writeln!(out, "| {} | {} | {} |", short(&gate.gate), gate.variant, devices.join("; "));
+        }
+        out
+    }
+
+    /// Variants of one corner name stressed at different conditions, in configuration order.
+    fn standby_groups(&self) -> Vec<Vec<&str>> {
+        let variants = self.variant_names();
+        let corner_of = |variant: &str| self.of_variant(variant).first().map(|gate| gate.corner.clone());
+        let mut groups: Vec<Vec<&str>> = Vec::new();
+        for variant in &variants {
+            let corner = corner_of(variant);
+            match groups.iter_mut().find(|group| corner_of(group[0]) == corner) {
+                Some(group) => group.push(variant),
+                None => groups.push(vec![variant]),
+            }
+        }
+        groups.retain(|group| group.len() > 1);
+        groups
+    }
+
+    /// The stacks and shifts of the three-input gates, which set how far each output edge moves.
+    fn stack_sentence(&self, variant: &str) -> String {
+        let find = |gate: &str| self.gates.iter().find(|known| known.variant == variant && short(&known.gate) == gate);
+        let (Some(nor), Some(nand)) = (find("nor3_1"), find("nand3_1")) else {
+            return String::new();
+        };
+        let shifts = |gate: &AgedGate| gate.ageing.devices.iter().map(|device| format!("{:.2}", device.shift_mv)).collect::<Vec<_>>().join(", ");
+        format!(
+            "Only the PMOS are shifted, so the rising output carries the ageing. At {variant} the rising output of nor3_1 is pulled up through its three PMOS in series, \
+shifted by {} mV, and its cell_rise grows by {:.2}%, while nand3_1 pulls up through one of its three parallel PMOS, shifted by {} mV, and its cell_rise grows by {:.2}%; \
+the falling outputs, pulled down through NMOS that are not shifted, change by {:.2}% and {:.2}%.",
+            shifts(nor),
+            nor.increase.rise_pct,
+            shifts(nand),
+            nand.increase.rise_pct,
+            nor.increase.fall_pct,
+            nand.increase.fall_pct
+        )
+    }
+}
+
+/// Runs the study and writes the results file whole, and the figures as JSON beside the run folders.
+pub fn run(settings: &Settings, ageing_path: &Path, out: &Path) -> Result<Study> {
+    let study_config = StudyConfig::load(settings.config_path)?;
+    let ageing = AgeingInput::load(ageing_path, None)?;
+    let folder = match out.parent() {
+        Some(parent) if !parent.as_os_str().is_empty() => parent.to_path_buf(),
+        _ => PathBuf::from("."),
+    };
+    crate::output::ensure_writable(&folder)?;
+    let study = run_study(settings, &study_config, &ageing)?;
+    crate::output::write_atomic(&study_dir(settings.build).join("study.json"), serde_json::to_string_pretty(&study)?)?;
+    crate::output::write_atomic(out, study.markdown())?;
+    Ok(study)
+}
