@@ -669,18 +669,7 @@ The study is a comparison with the reference slides and passes or fails nothing.
         }
         let _ = writeln!(out, "\n|---|---|{}", "---|".repeat(variants.len()));
         for (gate, label, figure) in SLIDES {
-            let _ = write!(out, "| {} ({label}) | {figure:.2} |", short(gate));
-            for variant in &variants {
-                match self.gates.iter().find(|known| known.gate == gate && known.variant == *variant) {
-                    Some(known) => {
-                        let _ = write!(out, " {:.2} |", known.increase.mean_pct);
-                    }
-                    None => {
-                        let _ = write!(out, " not run |");
-                    }
-                }
-            }
-            let _ = writeln!(out);
+            let _ = writeln!(out, "| {} ({label}) | {figure:.2} |{}", short(gate), self.mean_cells(gate, &variants));
         }
 
         let _ = writeln!(out, "\n## Ordering\n");
@@ -725,18 +714,7 @@ The study is a comparison with the reference slides and passes or fails nothing.
                 }
                 let _ = writeln!(out, "\n|---|{}", "---|".repeat(group.len()));
                 for (gate, _, _) in SLIDES {
-                    let _ = write!(out, "| {} |", short(gate));
-                    for variant in &group {
-                        match self.gates.iter().find(|known| known.gate == gate && known.variant == *variant) {
-                            Some(known) => {
-                                let _ = write!(out, " {:.2} |", known.increase.mean_pct);
-                            }
-                            None => {
-                                let _ = write!(out, " not run |");
-                            }
-                        }
-                    }
-                    let _ = writeln!(out);
+                    let _ = writeln!(out, "| {} |{}", short(gate), self.mean_cells(gate, &group));
                 }
                 let _ = writeln!(out);
             }
@@ -750,6 +728,16 @@ The study is a comparison with the reference slides and passes or fails nothing.
             let _ = writeln!(out, "| {} | {} | {} |", short(&gate.gate), gate.variant, devices.join("; "));
         }
         out
+    }
+
+    fn mean_cells(&self, gate: &str, variants: &[&str]) -> String {
+        variants
+            .iter()
+            .map(|variant| match self.gates.iter().find(|known| known.gate == gate && known.variant == *variant) {
+                Some(known) => format!(" {:.2} |", known.increase.mean_pct),
+                None => " not run |".to_string(),
+            })
+            .collect()
     }
 
     /// Variants of one corner name stressed at different conditions, in configuration order.
