@@ -33,7 +33,7 @@ PRODUCED := $(STAMPED) fixed_points ageing kit_median ageing_direction
 
 .PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
     lib-sample.three-state lib-sample.disable lib-sample.capacitance \
-    aged-reference aged-netlists ageing-direction map signoff histograms pending check clean
+    aged-reference aged-netlists ageing-direction map signoff histograms study pending check clean
 
 all: build
 
@@ -234,6 +234,11 @@ signoff:
 histograms: build
 	signoff run signoff/fresh.toml
 	$(BIN) histograms --signoff build/signoff/fresh --out $(RESULTS) --run $(RUN)
+
+# nbti delay increase of five simple gates beside the reference slides, into the committed results
+# file. The study gates nothing, and make check does not run it.
+study: build
+	$(BIN) study nbti-gates --build $(BUILD) --run $(RUN) --jobs $(JOBS) --out doc/results/nbti_gates.md
 
 pending:
 	@echo "open items (signoff/pending):"
