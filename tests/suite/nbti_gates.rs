@@ -6,7 +6,7 @@ use scaledlib::cell::{CellModel, kit_spice_path};
 use scaledlib::checks::aged::{check_aged_subckt, read_shift_table};
 use scaledlib::sim::runner::RunLog;
 use scaledlib::study::nbti_gates::{
-    Edge, InputDelay, SLEW_ITERATIONS, StudyConfig, Stimulus, converge_slew, gate_model, increase, read_edge, slowest_input, stimuli,
+    AgedGate, Edge, FreshGate, InputDelay, SLEW_ITERATIONS, Study, StudyConfig, Stimulus, Variant, converge_slew, gate_model, increase, read_edge, slowest_input, stimuli,
 };
 
 use crate::common;
@@ -336,4 +336,126 @@ fn edge_deck_measures_the_edge_it_names() {
     let text = edge_deck(&bench, &fall, 0.06, 0.008).unwrap();
     assert!(text.contains("TRIG v(A) VAL=9.000000e-1 RISE=1 TARG v(Y) VAL=9.000000e-1 FALL=1"), "{text}");
     assert!(text.contains("TRIG v(Y) VAL=1.440000e0 FALL=1 TARG v(Y) VAL=3.600000e-1 FALL=1"), "{text}");
+}
+
+// sentences of the results file
+
+fn studied(gate: &str, variant: &str, years: f64, shifts_mv: &[f64], fresh_ps: (f64, f64), aged_ps: (f64, f64)) -> AgedGate {
+    use scaledlib::ageing::{AgeingRecord, DeviceShift};
+    use scaledlib::config::{Ageing, Corner};
+    let fresh = FreshGate {
+        gate: full(gate),
+        corner: "tt_025C_1v80".into(),
+        pin_capacitance_pf: 0.002,
+        load_pf: 0.008,
+        ramps_ns: vec![0.053, 0.08],
+        inputs: vec![input("A", fresh_ps.0 * 1e-3, fresh_ps.1 * 1e-3)],
+    };
+    let ageing = Ageing { years, signal_probability: Some(0.5), dc: false, stress_temp: 100.0, stress_vdd: 1.8 };
+    let corner = Corner { name: variant.into(), process: "tt".into(), vdd: 1.8, temp: 25.0, ageing: Some(ageing) };
+    let record = AgeingRecord {
+        years,
+        signal_probability: Some(0.5),
+        stress_temp: 100.0,
+        stress_vdd: 1.8,
+        dvt_ref_mv: 50.0,
+        k_volts: 0.0,
+        k_override: None,
+        assumptions: String::new(),
+        devices: shifts_mv
+            .iter()
+            .enumerate()
+            .map(|(index, shift_mv)| DeviceShift { device: format!("X{index}"), gate: "A".into(), alpha: 0.5, shift_mv: *shift_mv })
+            .collect(),
+    };
+    let variant = Variant { name: variant.into(), corner };
+    AgedGate::new(fresh, &variant, record, vec![input("A", aged_ps.0 * 1e-3, aged_ps.1 * 1e-3)]).unwrap()
+}
+
+fn study(gates: Vec<AgedGate>) -> Study {
+    Study { run: "hand".into(), config: "hand".into(), ngspice: "ngspice-45".into(), gates }
+}
+
+/// NOR gates at 4% and 6% mean increase, NAND gates at 2% and 3%, by hand: 5.00% against 2.50%,
+/// 2.50 points, twice as much.
+fn three_year_gates(variant: &str, nor_first: bool) -> Vec<AgedGate> {
+    // nor: rise 300 ps and fall 100 ps, so a rise increase of 16/3% and 8% gives 4% and 6% in the mean
+    let nors = vec![
+        studied("nor2_1", variant, 3.0, &[36.45, 32.47], (300.0, 100.0), (316.0, 100.0)),
+        studied("nor3_1", variant, 3.0, &[28.93, 36.45, 32.47], (300.0, 100.0), (324.0, 100.0)),
+    ];
+    // nand: rise 120 ps and fall 80 ps, so a rise increase of 10/3% and 5% gives 2% and 3%
+    let nands = vec![
+        studied("nand2_1", variant, 3.0, &[36.45, 36.45], (120.0, 80.0), (124.0, 80.0)),
+        studied("nand3_1", variant, 3.0, &[36.45, 36.45, 36.45], (120.0, 80.0), (126.0, 80.0)),
+    ];
+    if nor_first { [nors, nands].concat() } else { [nands, nors].concat() }
+}
+
+#[test]
+fn nor_against_nand_by_hand_in_either_order() {
+    for nor_first in [true, false] {
+        let study = study(three_year_gates("tt_025C_1v80_nbti3y_sp50", nor_first));
+        let (nor, nand, points) = study.nor_against_nand("tt_025C_1v80_nbti3y_sp50").unwrap();
+        close(nor, 5.0, "nor");
+        close(nand, 2.5, "nand");
+        close(points, 2.5, "points");
+        let sentence = study.nor_sentence().unwrap();
+        assert!(sentence.contains("degrade more than the NAND gates, at tt_025C_1v80_nbti3y_sp50 by 2.50 points (5.00% against 2.50%"), "{sentence}");
+        assert!(sentence.contains("2.00 times as much") && sentence.contains("10.49 points"), "{sentence}");
+        let order: Vec<&str> = study.ordering("tt_025C_1v80_nbti3y_sp50").iter().map(|gate| gate.gate.as_str()).collect();
+        assert_eq!(order, ["nor3_1", "nor2_1", "nand3_1", "nand2_1"].map(full));
+    }
+}
+
+#[test]
+fn nor_sentence_follows_the_sign_and_the_other_corners() {
+    // NOR and NAND figures exchanged: the NOR gates degrade less
+    let mut exchanged = three_year_gates("tt_025C_1v80_nbti3y_sp50", true);
+    for gate in &mut exchanged {
+        gate.gate = if gate.gate.contains("nor") { gate.gate.replace("nor", "nand") } else { gate.gate.replace("nand", "nor") };
+    }
+    let sentence = study(exchanged.clone()).nor_sentence().unwrap();
+    assert!(sentence.contains("degrade less than the NAND gates") && sentence.contains("by 2.50 points"), "{sentence}");
+
+    // the three-year corner is taken wherever it stands, and a corner that disagrees is named
+    let mut gates = exchanged.into_iter().map(|mut gate| {
+        gate.variant = "ss_100C_1v60_nbti10y_sp50".into();
+        gate.ageing.years = 10.0;
+        gate
+    }).collect::<Vec<_>>();
+    gates.extend(three_year_gates("tt_025C_1v80_nbti3y_sp50", true));
+    let study = study(gates);
+    assert_eq!(study.slides_variant(), Some("tt_025C_1v80_nbti3y_sp50"));
+    let sentence = study.nor_sentence().unwrap();
+    assert!(sentence.contains("degrade more than the NAND gates, at tt_025C_1v80_nbti3y_sp50"), "{sentence}");
+    assert!(sentence.ends_with("and not so at ss_100C_1v60_nbti10y_sp50."), "{sentence}");
+}
+
+#[test]
+fn why_sentence_by_hand() {
+    let sentence = study(three_year_gates("tt_025C_1v80_nbti3y_sp50", true)).why_sentence().unwrap();
+    // nor: rise increases 16/3% and 8%, 6.67% on average, rise share 300/400; nand: 10/3% and 5%, 4.17%, share 120/200
+    assert!(sentence.contains("moves cell_fall by at most 0.00%"), "{sentence}");
+    assert!(sentence.contains("shifted by 28.93 to 36.45 mV, where its cell_rise grows by 6.67% on average and makes up 75.0% of its fresh delay"), "{sentence}");
+    assert!(sentence.contains("shifted by 36.45 mV, and has its NMOS in series, where its cell_rise grows by 4.17% and makes up 60.0%"), "{sentence}");
+    assert!(sentence.ends_with("so both the larger increase of cell_rise and its larger share raise the mean increase of the NOR gates."), "{sentence}");
+
+    // nand with the larger rise increase, then with the larger share
+    let variant = "tt_025C_1v80_nbti3y_sp50";
+    let nors = || vec![studied("nor2_1", variant, 3.0, &[36.45], (300.0, 100.0), (312.0, 100.0))];
+    let mut gates = nors();
+    gates.push(studied("nand2_1", variant, 3.0, &[36.45], (120.0, 80.0), (126.0, 80.0)));
+    let sentence = study(gates).why_sentence().unwrap();
+    assert!(sentence.ends_with("so only the larger share of cell_rise raises the mean increase of the NOR gates."), "{sentence}");
+    let mut gates = nors();
+    gates.push(studied("nand2_1", variant, 3.0, &[36.45], (360.0, 40.0), (367.2, 40.0)));
+    let sentence = study(gates).why_sentence().unwrap();
+    assert!(sentence.ends_with("so only the larger increase of cell_rise raises the mean increase of the NOR gates."), "{sentence}");
+
+    // a falling edge that moves more than a rising one is not put down to the PMOS alone
+    let mut gates = nors();
+    gates.push(studied("nand2_1", variant, 3.0, &[36.45], (120.0, 80.0), (126.0, 88.0)));
+    let sentence = study(gates).why_sentence().unwrap();
+    assert!(sentence.starts_with("NBTI shifts only the PMOS, yet at tt_025C_1v80_nbti3y_sp50 it moves cell_fall by up to 10.00%"), "{sentence}");
 }
