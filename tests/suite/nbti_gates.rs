@@ -459,3 +459,248 @@ fn why_sentence_by_hand() {
     let sentence = study(gates).why_sentence().unwrap();
     assert!(sentence.starts_with("NBTI shifts only the PMOS, yet at tt_025C_1v80_nbti3y_sp50 it moves cell_fall by up to 10.00%"), "{sentence}");
 }
+
+// results file and second simulation
+
+use scaledlib::study::nbti_gates::{
+    Agreement, DelayRow, PointRow, Printed, Results, SECOND_AGREEMENT, SecondSimulation, base_corner, increase_misses, load_miss, read_second, second_agreements,
+    second_simulation,
+};
+
+const SECOND_GATE: &str = "nand2_1";
+const SECOND_VARIANT: &str = "tt_025C_1v80_nbti3y_sp50";
+
+fn committed() -> String {
+    std::fs::read_to_string(common::root("doc/results/nbti_gates.md")).expect("doc/results/nbti_gates.md is committed")
+}
+
+fn testbench() -> PathBuf {
+    common::root(&format!("tests/cases/nbti_gates/{}.sp", full(SECOND_GATE)))
+}
+
+/// The text with the cells of every table row of `width` cells that starts with `first` changed.
+fn edited(text: &str, first: [&str; 2], width: usize, edit: impl Fn(&mut Vec<String>)) -> String {
+    let mut found = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            let mut cells: Vec<String> = line.trim().trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect();
+            if !line.starts_with('|') || cells.len() != width || cells[0] != first[0] || cells[1] != first[1] {
+                return line.to_string();
+            }
+            found += 1;
+            edit(&mut cells);
+            format!("| {} |", cells.join(" | "))
+        })
+        .collect();
+    assert_eq!(found, 1, "one row of {first:?} is edited");
+    lines.join("\n") + "\n"
+}
+
+fn delay_row(fresh: [f64; 3], aged: [f64; 3], increase: [f64; 3]) -> DelayRow {
+    let printed = |[rise, fall, mean]: [f64; 3]| Printed { rise, fall, mean };
+    DelayRow {
+        gate: "nand2_1".into(),
+        variant: SECOND_VARIANT.into(),
+        input: "B".into(),
+        fresh_ps: printed(fresh),
+        aged_ps: printed(aged),
+        increase_pct: printed(increase),
+    }
+}
+
+#[test]
+fn committed_results_read_back_and_follow_their_delays() {
+    let results = Results::parse(&committed()).unwrap();
+    assert_eq!(results.run, "make-study");
+    assert_eq!(results.points.len(), 10);
+    assert_eq!(results.delays.len(), 20);
+    for point in &results.points {
+        assert_eq!(load_miss(point), None);
+    }
+    for row in &results.delays {
+        assert!(increase_misses(row).is_empty(), "{:?}", increase_misses(row));
+    }
+}
+
+#[test]
+fn garbled_results_fail() {
+    let text = committed();
+    let width = 12;
+    for (garbled, what) in [
+        (text.replace("## Delays", "## Delay"), "no delay section"),
+        (text.replace("## Operating points", "## Points"), "no operating point section"),
+        (text.replace("| fresh cell_rise (ps) | fresh cell_fall (ps) |", "| fresh cell_fall (ps) | fresh cell_rise (ps) |"), "header"),
+        (edited(&text, [SECOND_GATE, SECOND_VARIANT], width, |cells| cells[4] = "83.3x".into()), "number"),
+        (edited(&text, [SECOND_GATE, SECOND_VARIANT], width, |cells| cells[9] = "NaN".into()), "not finite"),
+        (edited(&text, [SECOND_GATE, SECOND_VARIANT], width, |cells| { cells.pop(); }), "short row"),
+        (text.replace("run make-study, ", ""), "no run"),
+    ] {
+        assert!(Results::parse(&garbled).is_err(), "{what} was read");
+    }
+    let error = format!("{:#}", Results::load(Path::new("doc/results/nokit.md")).unwrap_err());
+    assert!(error.contains("doc/results/nokit.md"), "{error}");
+
+    let results = Results::parse(&text).unwrap();
+    assert!(results.delay("nokit_1", SECOND_VARIANT).is_err());
+    let mut twice = results.clone();
+    twice.delays.push(twice.delays[0].clone());
+    assert!(twice.delay(&twice.delays[0].gate.clone(), &twice.delays[0].variant.clone()).is_err());
+}
+
+#[test]
+fn increases_just_past_the_printed_rounding_fail() {
+    // 105.00 ps against 100.00 ps is 5.00%, within 100 * 0.005 * (1/100 + 105/100^2) + 0.005 = 0.01525 points
+    assert!(increase_misses(&delay_row([100.0, 80.0, 90.0], [105.0, 80.0, 92.5], [5.0, 0.0, 2.7778])).is_empty());
+    assert!(increase_misses(&delay_row([100.0, 80.0, 90.0], [105.0, 80.0, 92.5], [5.015, 0.0, 2.7778])).is_empty());
+    assert!(increase_misses(&delay_row([100.0, 80.0, 90.0], [105.0, 80.0, 92.5], [4.985, 0.0, 2.7778])).is_empty());
+    assert_eq!(increase_misses(&delay_row([100.0, 80.0, 90.0], [105.0, 80.0, 92.5], [5.016, 0.0, 2.7778])).len(), 1);
+    assert_eq!(increase_misses(&delay_row([100.0, 80.0, 90.0], [105.0, 80.0, 92.5], [4.984, 0.0, 2.7778])).len(), 1);
+    // rise and fall increases swapped
+    assert_eq!(increase_misses(&delay_row([100.0, 80.0, 90.0], [105.0, 80.0, 92.5], [0.0, 5.0, 2.7778])).len(), 2);
+    // a mean that is not the mean of its edges, in either direction
+    assert_eq!(increase_misses(&delay_row([100.0, 80.0, 90.02], [105.0, 80.0, 92.5], [5.0, 0.0, 2.75])).len(), 1);
+    assert_eq!(increase_misses(&delay_row([100.0, 80.0, 89.98], [105.0, 80.0, 92.5], [5.0, 0.0, 2.80])).len(), 1);
+}
+
+#[test]
+fn load_just_past_the_printed_rounding_fails() {
+    let point = |load_ff: f64| PointRow {
+        gate: "nand2_1".into(),
+        corner: "tt_025C_1v80".into(),
+        input: "B".into(),
+        capacitance_ff: 2.0,
+        load_ff,
+        ramp_ps: 80.0,
+    };
+    // four times 2.000 fF, each printed to 0.0005 fF: 0.0025 fF
+    assert_eq!(load_miss(&point(8.002)), None);
+    assert_eq!(load_miss(&point(7.998)), None);
+    assert!(load_miss(&point(8.003)).is_some());
+    assert!(load_miss(&point(7.997)).is_some());
+    assert!(load_miss(&point(4.0)).is_some());
+}
+
+#[test]
+fn agreement_just_inside_and_just_past_two_percent() {
+    let agreement = |printed: f64, simulated: f64| Agreement { figure: "delay".into(), printed, simulated };
+    assert_eq!(SECOND_AGREEMENT, 0.02);
+    assert!(agreement(101.99, 100.0).passed());
+    assert!(agreement(98.01, 100.0).passed());
+    assert!(!agreement(102.01, 100.0).passed());
+    assert!(!agreement(97.99, 100.0).passed());
+    // the simulation larger, then the file
+    assert!(!agreement(100.0, 102.1).passed());
+    assert!(!agreement(102.1, 100.0).passed());
+    assert!(!agreement(200.0, 100.0).passed());
+}
+
+#[test]
+fn missing_or_garbled_second_runs_fail() {
+    let measures = "fresh_rise = 1.19e-10\nfresh_fall = 8.3e-11\naged_rise = 1.24e-10\naged_fall = 8.3e-11\nramp_rise = 9.5e-11\nramp_fall = 6.8e-11\n";
+    let second = read_second(&log(&format!("{measures}point nand2_1\n")), "B").unwrap();
+    close(second.fresh.rise.delay_ns, 0.119, "fresh cell_rise");
+    close(second.aged.fall.delay_ns, 0.083, "aged cell_fall");
+    close(second.transition_fall_ns, 0.068, "fall transition");
+    for (text, what) in [
+        (measures.to_string(), "no point"),
+        (format!("{}point nand2_1\n", measures.replace("aged_rise = 1.24e-10\n", "")), "no aged_rise"),
+        (format!("{}point nand2_1\n", measures.replace("aged_rise = 1.24e-10", "aged_rise = failed")), "failed aged_rise"),
+        (format!("{}point nand2_1\n", measures.replace("ramp_fall = 6.8e-11", "ramp_fall = -6.8e-11")), "negative transition"),
+        (format!("{measures}point nand2_1\n{measures}point nand2_1\n"), "two points"),
+    ] {
+        assert!(read_second(&log(&text), "B").is_err(), "{what} was read");
+    }
+}
+
+fn typed_aged_rows(testbench: &str) -> Vec<scaledlib::checks::aged::DeviceRow> {
+    let cell = full(SECOND_GATE);
+    let hand = read_shift_table(&common::root("tests/cases/nbti_gates/shifts.toml")).unwrap();
+    let (kit_text, _) = kit();
+    // the typed subcircuit alone, under the kit's name
+    let start = testbench.find(&format!(".subckt {cell}_aged ")).expect("the testbench types the aged subcircuit");
+    let end = start + testbench[start..].find(".ends").expect("the aged subcircuit ends") + ".ends".len();
+    let typed = testbench[start..end].replace(&format!("{cell}_aged"), &cell);
+    check_aged_subckt(&kit_text, &typed, &cell, hand.shifts(SECOND_VARIANT, &cell).unwrap()).unwrap()
+}
+
+#[test]
+fn typed_aged_subcircuit_meets_the_hand_shifts() {
+    let text = std::fs::read_to_string(testbench()).unwrap();
+    let rows = typed_aged_rows(&text);
+    assert_eq!(rows.len(), 4);
+    assert!(rows.iter().all(|row| row.passed()), "{rows:?}");
+    let doubled = typed_aged_rows(&text.replace("Vshift1 B_shifted B DC 36.45m", "Vshift1 B_shifted B DC 72.90m"));
+    assert!(doubled.iter().any(|row| !row.passed()), "a doubled shift met the hand table");
+}
+
+#[test]
+fn second_simulation_against_the_committed_results() {
+    let study = StudyConfig::load(&common::root("config/nbti_gates.toml")).unwrap();
+    let variant = study.variants.iter().find(|variant| variant.name == SECOND_VARIANT).unwrap();
+    let base = base_corner(&variant.corner);
+    let text = committed();
+    let point_width = 6;
+
+    // the file as committed, a copy whose load is doubled and one whose ramp is doubled
+    let copies = [
+        ("committed", text.clone()),
+        ("doubled load", edited(&text, [SECOND_GATE, &base.name], point_width, |cells| cells[4] = format!("{:.3}", 2.0 * cells[4].parse::<f64>().unwrap()))),
+        ("doubled ramp", edited(&text, [SECOND_GATE, &base.name], point_width, |cells| cells[5] = format!("{:.2}", 2.0 * cells[5].parse::<f64>().unwrap()))),
+    ];
+    let runs: Vec<(&str, String, SecondSimulation, Vec<Agreement>)> = std::thread::scope(|scope| {
+        let handles: Vec<_> = copies
+            .iter()
+            .map(|(name, copy)| {
+                let base = &base;
+                let process = &variant.corner.process;
+                scope.spawn(move || {
+                    let results = Results::parse(copy).unwrap();
+                    let point = results.point(SECOND_GATE, &base.name).unwrap();
+                    let row = results.delay(SECOND_GATE, SECOND_VARIANT).unwrap();
+                    assert_eq!((point.input.as_str(), row.input.as_str()), ("B", "B"), "the testbench times input B");
+                    let dir = common::run_dir("nbti_gates_second", &name.replace(' ', "_"));
+                    let second = second_simulation(&testbench(), &full(SECOND_GATE), "B", process, point.ramp_ps * 1e-3, point.load_ff * 1e-3, &dir)
+                        .unwrap_or_else(|error| panic!("{name}: {error:#}"));
+                    let agreements = second_agreements(point, row, &second);
+                    (*name, results.run, second, agreements)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+    });
+
+    let (_, run, second, agreements) = &runs[0];
+    println!("| figure | {run} | second simulation | error (%) |");
+    for agreement in agreements {
+        println!("| {} | {:.2} | {:.2} | {:.3} |", agreement.figure, agreement.printed, agreement.simulated, 100.0 * agreement.error());
+    }
+    let missed: Vec<_> = agreements.iter().filter(|agreement| !agreement.passed()).collect();
+    assert!(missed.is_empty(), "{missed:?}");
+    for (name, _, _, agreements) in &runs[1..] {
+        assert!(agreements.iter().any(|agreement| !agreement.passed()), "the second simulation passed a copy with a {name}");
+    }
+
+    // copies with a doubled figure or swapped edges, against the committed file's simulation
+    let width = 12;
+    let doubled = |index: usize| move |cells: &mut Vec<String>| cells[index] = format!("{:.2}", 2.0 * cells[index].parse::<f64>().unwrap());
+    for (what, copy) in [
+        ("doubled fresh delay", edited(&text, [SECOND_GATE, SECOND_VARIANT], width, doubled(5))),
+        ("doubled aged delay", edited(&text, [SECOND_GATE, SECOND_VARIANT], width, doubled(8))),
+        ("doubled aged cell_rise", edited(&text, [SECOND_GATE, SECOND_VARIANT], width, doubled(6))),
+        (
+            "swapped edges",
+            edited(&text, [SECOND_GATE, SECOND_VARIANT], width, |cells| {
+                cells.swap(3, 4);
+                cells.swap(6, 7);
+                cells.swap(9, 10);
+            }),
+        ),
+    ] {
+        let results = Results::parse(&copy).unwrap();
+        let point = results.point(SECOND_GATE, &base.name).unwrap();
+        let row = results.delay(SECOND_GATE, SECOND_VARIANT).unwrap();
+        assert!(increase_misses(row).is_empty() || what.starts_with("doubled"), "{what}: {:?}", increase_misses(row));
+        assert!(second_agreements(point, row, second).iter().any(|agreement| !agreement.passed()), "a copy with {what} passed");
+    }
+}
