@@ -447,6 +447,26 @@ doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of 
 
 The inverting cells slow on their rising output only, where an aged PMOS pulls up. The buffers slow on both edges, because a falling output follows a rising inner node, which the inner inverter's aged PMOS pulls up. The falling delay of an inverting cell shortens by up to 72 ps at the largest input slews (einvp_2 at ss_100C_1v60_nbti10y_dc), because the weaker pull-up fights the pull-down less while the input ramps.
 
+## NBTI on logic gates
+
+`make study` ages inv_1, nand2_1, nand3_1, nor2_1 and nor3_1 with the netlist writer of the libraries and writes their delay increase into doc/results/nbti_gates.md, beside the gate table of "NBTI Induced Performance Degradation in Logic and Memory Circuits" (section on NBTI in logic circuits). Each gate drives four times the fresh capacitance of its pin A from an input ramp equal to its own fresh output transition, and its delay is the mean of cell_rise and cell_fall of its slowest input. The gates are studied only and go into no library, and the study gates nothing in CI. The figures below come from run make-study, which took 351 s wall with 6 jobs while test builds shared the machine.
+
+| gate | slides, three years (%) | tt_025C_1v80_nbti3y_sp50 (%) | ss_100C_1v60_nbti10y_dc (%) | ss_100C_1v60_nbti10y_sp50 (%) | ss_100C_1v60_nbti10y_sp50, stressed at 1.60 V (%) |
+|---|---|---|---|---|---|
+| inv_1 | 21.81 | 2.88 | 5.01 | 4.43 | 2.69 |
+| nand2_1 | 17.93 | 2.64 | 4.40 | 3.89 | 2.37 |
+| nand3_1 | 14.75 | 2.45 | 3.95 | 3.49 | 2.13 |
+| nor2_1 | 26.79 | 3.77 | 6.83 | 5.67 | 3.45 |
+| nor3_1 | 26.87 | 4.06 | 7.67 | 5.99 | 3.66 |
+
+The five gates fall in the slides' order at every aged corner (nor3_1, nor2_1, inv_1, nand2_1, nand3_1, most degraded first), while the increases are six to eight times smaller than the slides' at three years.
+
+On sky130 the NOR gates degrade more than the NAND gates, at tt_025C_1v80_nbti3y_sp50 by 1.37 points (3.92% against 2.55% mean delay increase, 1.54 times as much), where the slides give 10.49 points (26.83% against 16.34%), and more at the other aged corners too, by 1.31 to 3.07 points.
+
+NBTI shifts only the PMOS, so at tt_025C_1v80_nbti3y_sp50 it slows the rising output and moves cell_fall by at most 0.33%, and a NOR gate pulls up through its PMOS in series, shifted by 28.93 to 36.45 mV, where its cell_rise grows by 5.38% on average and makes up 74.1% of its fresh delay, while a NAND gate pulls up through one of its parallel PMOS, shifted by 36.45 mV, and has its NMOS in series, where its cell_rise grows by 4.53% and makes up 56.7%, so both the larger increase of cell_rise and its larger share raise the mean increase of the NOR gates.
+
+A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_1v80_nbti3y_sp50 a second time, fresh on the kit's subcircuit and aged on a subcircuit typed from the hand shifts, at the ramp and load of the committed file. Its fresh and aged cell_rise, cell_fall and mean delay and the fresh output transition agreed with the file within 0.01%, against a bound of 2%, in `cargo test --release --test suite nbti_gates`.
+
 ## Layout
 
 | path | holds |
