@@ -237,7 +237,7 @@ fn records_that_differ_within_a_corner_fail_in_either_order_and_write_nothing() 
     }
 }
 
-fn sp50_record() -> AgeingRecord {
+pub fn sp50_record() -> AgeingRecord {
     AgeingRecord {
         years: 10.0,
         signal_probability: Some(0.5),

@@ -79,15 +79,8 @@ fn disable(output_rises: bool, slews: &[f64], delays: &[f64]) -> DisableResult {
 
 fn result(cell: &str, aged: bool, sweeps: Vec<SweepResult>, disable: Vec<DisableResult>) -> CellResult {
     let ageing = AgeingRecord {
-        years: 10.0,
-        signal_probability: Some(0.5),
-        stress_temp: 100.0,
-        stress_vdd: 1.8,
-        dvt_ref_mv: 50.0,
-        k_volts: 1.9162e-3,
-        k_override: None,
-        assumptions: "hand-made".into(),
         devices: vec![DeviceShift { device: "X0".into(), gate: "A".into(), alpha: 0.5, shift_mv: 44.54 }],
+        ..crate::ageing_attributes::sp50_record()
     };
     CellResult {
         cell: cell.into(),
