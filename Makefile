@@ -239,6 +239,7 @@ histograms: build
 # file. The study gates nothing, and make check does not run it.
 study: build
 	$(BIN) study nbti-gates --build $(BUILD) --run $(RUN) --jobs $(JOBS) --out doc/results/nbti_gates.md
+	$(BIN) check aged-netlists --study config/nbti_gates.toml --build $(BUILD) --shifts tests/cases/aged/shifts.toml
 
 pending:
 	@echo "open items (signoff/pending):"

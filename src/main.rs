@@ -172,7 +172,7 @@ enum Command {
         #[command(subcommand)]
         check: Check,
     },
-    /// studies that fix a measurement convention, printed as markdown tables
+    /// studies: the disable measurement convention, and the NBTI delay increase of simple gates beside the reference slides
     Study {
         #[command(subcommand)]
         study: Study,

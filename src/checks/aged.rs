@@ -48,23 +48,29 @@ pub fn read_shift_table(path: &Path) -> Result<ShiftTable> {
 
 pub fn parse_shift_table(text: &str) -> Result<ShiftTable> {
     let top: toml::Table = toml::from_str(text).context("garbled shift table")?;
-    if let Some(key) = top.keys().find(|key| *key != "corner") {
-        bail!("the shift table holds {key}, and only [[corner]] entries are read");
+    if let Some(key) = top.keys().find(|key| *key != "corner" && *key != "variant") {
+        bail!("the shift table holds {key}, and only [[corner]] and [[variant]] entries are read");
     }
-    let Some(toml::Value::Array(entries)) = top.get("corner") else {
-        bail!("the shift table has no [[corner]] entries");
-    };
-    if entries.is_empty() {
+    let mut entries = Vec::new();
+    for kind in ["corner", "variant"] {
+        match top.get(kind) {
+            Some(toml::Value::Array(list)) => entries.extend(list.iter().map(|entry| (kind, entry))),
+            Some(_) => bail!("{kind} of the shift table is not a list of [[{kind}]] entries"),
+            None => {}
+        }
+    }
+    if !entries.iter().any(|(kind, _)| *kind == "corner") {
         bail!("the shift table has no [[corner]] entries");
     }
 
+    // a study variant goes by its own name where it shares its corner name with another stress
     let mut table = ShiftTable::default();
-    for entry in entries {
+    for (kind, entry) in entries {
         let toml::Value::Table(entry) = entry else {
-            bail!("a corner entry of the shift table is not a table");
+            bail!("a {kind} entry of the shift table is not a table");
         };
         let Some(toml::Value::String(name)) = entry.get("name") else {
-            bail!("a corner entry of the shift table has no name");
+            bail!("a {kind} entry of the shift table has no name");
         };
         let mut cells = BTreeMap::new();
         for (cell, devices) in entry.iter().filter(|(key, _)| *key != "name") {
@@ -92,10 +98,10 @@ pub fn parse_shift_table(text: &str) -> Result<ShiftTable> {
             cells.insert(cell.clone(), shifts);
         }
         if cells.is_empty() {
-            bail!("corner {name} of the shift table gives no cell");
+            bail!("{kind} {name} of the shift table gives no cell");
         }
         if table.corners.insert(name.clone(), cells).is_some() {
-            bail!("the shift table gives corner {name} twice");
+            bail!("the shift table gives {name} twice");
         }
     }
     Ok(table)
@@ -862,7 +868,13 @@ impl NetlistReport {
 /// Checks netlist_dir/CORNER/CELL.sp of every corner and cell against the kit's subcircuit
 /// under $PDK_ROOT and the hand shifts.
 pub fn aged_netlists(netlist_dir: &Path, corners: &[String], cells: &[String], shifts: &Path) -> Result<NetlistReport> {
-    if corners.is_empty() || cells.is_empty() {
+    let folders: Vec<(String, PathBuf)> = corners.iter().map(|corner| (corner.clone(), netlist_dir.join(corner))).collect();
+    aged_netlists_in(&folders, cells, shifts)
+}
+
+/// Checks FOLDER/CELL.sp of every named folder and cell, each folder by its name in the shift table.
+pub fn aged_netlists_in(folders: &[(String, PathBuf)], cells: &[String], shifts: &Path) -> Result<NetlistReport> {
+    if folders.is_empty() || cells.is_empty() {
         bail!("no corner or no cell is given to check");
     }
     let table = read_shift_table(shifts)?;
@@ -870,9 +882,9 @@ pub fn aged_netlists(netlist_dir: &Path, corners: &[String], cells: &[String], s
     let kit_text = std::fs::read_to_string(&kit_path).with_context(|| format!("cannot read {}", kit_path.display()))?;
 
     let mut report = NetlistReport::default();
-    for corner in corners {
+    for (corner, folder) in folders {
         for cell in cells {
-            let path = netlist_dir.join(corner).join(format!("{cell}.sp"));
+            let path = folder.join(format!("{cell}.sp"));
             let outcome = table.shifts(corner, cell).and_then(|expected| {
                 let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
                 check_aged_subckt(&kit_text, &text, cell, expected).with_context(|| format!("in {}", path.display()))
@@ -1223,8 +1235,11 @@ fn slowest_delay(result: &CellResult, sweep: &SweepResult) -> Result<Vec<Vec<f64
 #[derive(clap::Args, Debug)]
 pub struct NetlistArgs {
     /// aged corner whose subcircuits are read from BUILD/netlist/CORNER/; may be given once per corner
-    #[arg(long = "corner", required = true)]
+    #[arg(long = "corner", required_unless_present = "study")]
     pub corners: Vec<String>,
+    /// study configuration instead of corners: its gates are read from BUILD/study/nbti_gates/VARIANT/netlist/CORNER/, each variant by its name in the shift table
+    #[arg(long, conflicts_with_all = ["corners", "cells"])]
+    pub study: Option<PathBuf>,
     /// hand calculation of every shift, by corner, cell and device
     #[arg(long, default_value = "tests/cases/aged/shifts.toml")]
     pub shifts: PathBuf,
@@ -1236,15 +1251,29 @@ pub struct NetlistArgs {
 }
 
 pub fn run_netlists(args: NetlistArgs) -> Result<()> {
-    let config = args.setup.load()?;
-    let first = args.corners.first().context("no corner is given")?;
-    let cells = config.chosen_cells(first, &args.cells)?;
-    for corner in &args.corners {
-        if !config.corner(corner)?.is_aged() {
-            bail!("corner {corner} is not aged");
+    let report = match &args.study {
+        Some(study) => {
+            let study = crate::study::nbti_gates::StudyConfig::load(study)?;
+            let root = crate::study::nbti_gates::study_dir(&args.setup.build);
+            let folders: Vec<(String, PathBuf)> = study
+                .variants
+                .iter()
+                .map(|variant| (variant.name.clone(), root.join(&variant.name).join("netlist").join(&variant.corner.name)))
+                .collect();
+            aged_netlists_in(&folders, &study.gates, &args.shifts)?
         }
-    }
-    let report = aged_netlists(&args.setup.build.join("netlist"), &args.corners, &cells, &args.shifts)?;
+        None => {
+            let config = args.setup.load()?;
+            let first = args.corners.first().context("no corner is given")?;
+            let cells = config.chosen_cells(first, &args.cells)?;
+            for corner in &args.corners {
+                if !config.corner(corner)?.is_aged() {
+                    bail!("corner {corner} is not aged");
+                }
+            }
+            aged_netlists(&args.setup.build.join("netlist"), &args.corners, &cells, &args.shifts)?
+        }
+    };
     println!("{}", report.table());
     if !report.passed() {
         for failure in report.failures() {

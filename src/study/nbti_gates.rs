@@ -1132,17 +1132,30 @@ pub fn load_miss(point: &PointRow) -> Option<String> {
 /// Largest difference between a figure of the results file and the second simulation.
 pub const SECOND_AGREEMENT: f64 = 0.02;
 
-/// What a second simulation testbench measures, in ns: the slowest input fresh and aged, and the
-/// fresh output transitions of input A at the study's ramp.
+/// What a second simulation testbench measures, in ns: the slowest input fresh and aged, the
+/// fresh output transitions of input A at the study's ramp, and the capacitance of A.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SecondSimulation {
     pub fresh: InputDelay,
     pub aged: InputDelay,
     pub transition_rise_ns: f64,
     pub transition_fall_ns: f64,
+    /// mean of the rising and falling edge, each the larger over the other input low and high
+    pub capacitance_pf: f64,
 }
 
-const SECOND_MEASURES: [&str; 6] = ["fresh_rise", "fresh_fall", "aged_rise", "aged_fall", "ramp_rise", "ramp_fall"];
+const SECOND_MEASURES: [&str; 10] = [
+    "fresh_rise",
+    "fresh_fall",
+    "aged_rise",
+    "aged_fall",
+    "ramp_rise",
+    "ramp_fall",
+    "q_rise_b0",
+    "q_rise_b1",
+    "q_fall_b0",
+    "q_fall_b1",
+];
 
 /// The hand-written testbench behind a title line, the model library, the kit's netlist and the
 /// study's ramp and load.
@@ -1156,31 +1169,50 @@ pub fn second_deck(testbench: &str, gate: &str, process: &str, slew_ns: f64, loa
     ))
 }
 
-/// The six measures of a second simulation's log, printed once before its one point.
-pub fn read_second(log: &RunLog, input: &str) -> Result<SecondSimulation> {
+/// The measures of a second simulation's log, printed once before its one point; the charges
+/// become capacitances at the supply vdd.
+pub fn read_second(log: &RunLog, input: &str, vdd: f64) -> Result<SecondSimulation> {
     let deck = log.deck.display();
     let printed = log.points(&SECOND_MEASURES)?;
     let [(_, values)] = printed.as_slice() else {
         bail!("{deck}: one point expected, {} printed\n{}", printed.len(), log.tail(20));
     };
-    let ns: Vec<f64> = values.iter().map(|value| value * 1e9).collect();
+    let ns: Vec<f64> = values[..6].iter().map(|value| value * 1e9).collect();
     for (name, value) in SECOND_MEASURES.iter().zip(&ns) {
         if !(value.is_finite() && *value > 0.0) {
             bail!("{deck}: {name} of {value} ns is not a delay or a transition");
         }
     }
+
+    // the source delivers charge on a rising edge, so its current is negative
+    let mut capacitance = [0.0; 4];
+    for (index, (name, charge)) in SECOND_MEASURES[6..].iter().zip(&values[6..]).enumerate() {
+        let farads = if name.starts_with("q_rise") { -charge / vdd } else { charge / vdd };
+        if !(farads.is_finite() && farads > 0.0) {
+            bail!("{deck}: {name} of {charge} C is not the charge of a load");
+        }
+        capacitance[index] = farads * 1e12;
+    }
+    let capacitance_pf = 0.5 * (capacitance[0].max(capacitance[1]) + capacitance[2].max(capacitance[3]));
+
     let delay = |rise: f64, fall: f64| InputDelay {
         pin: input.to_string(),
         rise: Edge { delay_ns: rise, transition_ns: f64::NAN },
         fall: Edge { delay_ns: fall, transition_ns: f64::NAN },
     };
-    Ok(SecondSimulation { fresh: delay(ns[0], ns[1]), aged: delay(ns[2], ns[3]), transition_rise_ns: ns[4], transition_fall_ns: ns[5] })
+    Ok(SecondSimulation {
+        fresh: delay(ns[0], ns[1]),
+        aged: delay(ns[2], ns[3]),
+        transition_rise_ns: ns[4],
+        transition_fall_ns: ns[5],
+        capacitance_pf,
+    })
 }
 
-pub fn second_simulation(testbench: &Path, gate: &str, input: &str, process: &str, slew_ns: f64, load_pf: f64, dir: &Path) -> Result<SecondSimulation> {
+pub fn second_simulation(testbench: &Path, gate: &str, corner: &Corner, slew_ns: f64, load_pf: f64, dir: &Path, input: &str) -> Result<SecondSimulation> {
     let text = std::fs::read_to_string(testbench).with_context(|| format!("cannot read testbench {}", testbench.display()))?;
-    let log = runner::run_deck(dir, "second", &second_deck(&text, gate, process, slew_ns, load_pf)?)?;
-    read_second(&log, input).with_context(|| format!("testbench {}", testbench.display()))
+    let log = runner::run_deck(dir, "second", &second_deck(&text, gate, &corner.process, slew_ns, load_pf)?)?;
+    read_second(&log, input, corner.vdd).with_context(|| format!("testbench {}", testbench.display()))
 }
 
 /// One figure of the results file beside the second simulation's.
@@ -1201,8 +1233,9 @@ impl Agreement {
     }
 }
 
-/// The fresh and aged cell_rise, cell_fall and mean delay of a delay row and the input ramp of its
-/// operating point, against a second simulation driven with that ramp and load.
+/// The fresh and aged cell_rise, cell_fall and mean delay of a delay row, and the input ramp,
+/// capacitance and load of its operating point, against a second simulation driven with that
+/// ramp and load.
 pub fn second_agreements(point: &PointRow, row: &DelayRow, second: &SecondSimulation) -> Vec<Agreement> {
     let ps = |ns: f64| ns * 1e3;
     let agreement = |figure: &str, printed: f64, simulated: f64| Agreement { figure: figure.to_string(), printed, simulated };
@@ -1214,5 +1247,7 @@ pub fn second_agreements(point: &PointRow, row: &DelayRow, second: &SecondSimula
         agreement("aged cell_fall (ps)", row.aged_ps.fall, ps(second.aged.fall.delay_ns)),
         agreement("aged delay (ps)", row.aged_ps.mean, ps(second.aged.mean_ns())),
         agreement("input ramp (ps)", point.ramp_ps, ps(0.5 * (second.transition_rise_ns + second.transition_fall_ns))),
+        agreement("capacitance of A (fF)", point.capacitance_ff, 1e3 * second.capacitance_pf),
+        agreement("load (fF)", point.load_ff, 1e3 * LOAD_MULTIPLE * second.capacitance_pf),
     ]
 }

@@ -650,7 +650,9 @@ fn table_value_for_an_nmos_or_unknown_device_fails() {
 #[test]
 fn shift_table_is_read_whole() {
     let table = read_shift_table(&shifts_path()).unwrap();
-    assert_eq!(table.corners.len(), 4);
+    assert_eq!(table.corners.len(), 5);
+    assert_eq!(table.shifts("ss_100C_1v60_nbti10y_sp50_standby", "sky130_fd_sc_hd__nor2_1").unwrap()["X3"], 24.76);
+    assert_eq!(table.shifts("ss_100C_1v60_nbti10y_sp50", "sky130_fd_sc_hd__nor2_1").unwrap()["X3"], 39.69);
     assert_eq!(table.shifts("tt_025C_1v80_nbti3y_sp50", NOR3).unwrap()["X4"], 28.93);
     assert_eq!(table.shifts("ss_100C_1v60_nbti10y_dc", EINVN).unwrap()["X0"], 50.0);
     assert!(
@@ -668,6 +670,8 @@ fn missing_or_garbled_table_fails() {
 
     let good = "[[corner]]\nname = \"c\"\ncell = { X0 = 42.46 }\n";
     assert!(parse_shift_table(good).is_ok());
+    let variant = format!("{good}[[variant]]\nname = \"c_standby\"\ncell = {{ X0 = 27.8 }}\n");
+    assert_eq!(parse_shift_table(&variant).unwrap().shifts("c_standby", "cell").unwrap()["X0"], 27.8);
     for text in [
         "",
         "[[corner]\n",
@@ -680,6 +684,9 @@ fn missing_or_garbled_table_fails() {
         "[[corner]]\nname = \"c\"\ncell = { X0 = 1.0, x0 = 2.0 }\n",
         "title = \"shifts\"\n[[corner]]\nname = \"c\"\ncell = { X0 = 42.46 }\n",
         "[[corner]]\nname = \"c\"\ncell = { X0 = 42.46 }\n[[corner]]\nname = \"c\"\ncell = { X0 = 42.46 }\n",
+        "[[corner]]\nname = \"c\"\ncell = { X0 = 42.46 }\n[[variant]]\nname = \"c\"\ncell = { X0 = 27.8 }\n",
+        "[[variant]]\nname = \"v\"\ncell = { X0 = 27.8 }\n",
+        "variant = 1\n[[corner]]\nname = \"c\"\ncell = { X0 = 42.46 }\n",
     ] {
         assert!(parse_shift_table(text).is_err(), "{text}");
     }

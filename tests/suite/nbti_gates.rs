@@ -1,12 +1,13 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
-use scaledlib::ageing::{AgeingTable, age_cell, stress_probabilities};
+use scaledlib::ageing::{AgeingInput, AgeingTable, age_cell, stress_probabilities, write_aged_netlist};
 use scaledlib::cell::{CellModel, kit_spice_path};
-use scaledlib::checks::aged::{check_aged_subckt, read_shift_table};
+use scaledlib::checks::aged::{aged_netlists_in, check_aged_subckt, read_shift_table};
 use scaledlib::sim::runner::RunLog;
 use scaledlib::study::nbti_gates::{
-    AgedGate, Edge, FreshGate, InputDelay, SLEW_ITERATIONS, Study, StudyConfig, Stimulus, Variant, converge_slew, gate_model, increase, read_edge, slowest_input, stimuli,
+    AgedGate, Edge, FreshGate, InputDelay, SLEW_ITERATIONS, Study, StudyConfig, Stimulus, Variant, converge_slew, gate_model, increase, read_edge, slowest_input, stimuli, study_dir,
 };
 
 use crate::common;
@@ -277,38 +278,82 @@ fn stress_probabilities_match_the_hand_calculation() {
     }
 }
 
-fn check_shifts(table: &Path, variants: &[&str]) {
+const SHIFTS: &str = "tests/cases/aged/shifts.toml";
+
+/// Every variant's aged gates written where the study writes them, under BUILD.
+fn write_study_netlists(build: &Path) {
     let study = StudyConfig::load(&common::root("config/nbti_gates.toml")).unwrap();
-    let ageing = AgeingTable::load(&common::root("config/ageing.toml")).unwrap();
-    let hand = read_shift_table(table).unwrap();
+    let ageing = AgeingInput::load(&common::root("config/ageing.toml"), None).unwrap();
     let (kit_text, _) = kit();
-    for name in variants {
-        let variant = study.variants.iter().find(|variant| variant.name == *name).unwrap();
+    for variant in &study.variants {
+        let folder = study_dir(build).join(&variant.name).join("netlist").join(&variant.corner.name);
         for gate in GATES {
-            let cell = full(gate);
-            let (_, text) = age_cell(&model(gate), &kit_text, &variant.corner, &ageing, None).unwrap();
-            let expected = hand.shifts(&variant.corner.name, &cell).unwrap();
-            let rows = check_aged_subckt(&kit_text, &text, &cell, expected).unwrap();
-            let failed: Vec<_> = rows.iter().filter(|row| !row.passed()).collect();
-            assert!(failed.is_empty(), "{name} {gate}: {failed:?}");
+            write_aged_netlist(&model(gate), &kit_text, &variant.corner, &ageing, &folder).unwrap();
         }
     }
 }
 
+fn check_study_netlists(build: &Path, shifts: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_scaledlib"))
+        .args(["check", "aged-netlists", "--study", "config/nbti_gates.toml", "--shifts"])
+        .arg(shifts)
+        .arg("--build")
+        .arg(build)
+        .current_dir(common::root("."))
+        .output()
+        .unwrap()
+}
+
 #[test]
 fn aged_netlists_meet_the_hand_shifts() {
-    check_shifts(
-        &common::root("tests/cases/nbti_gates/shifts.toml"),
-        &["tt_025C_1v80_nbti3y_sp50", "ss_100C_1v60_nbti10y_dc", "ss_100C_1v60_nbti10y_sp50"],
-    );
-    check_shifts(&common::root("tests/cases/nbti_gates/standby.toml"), &["ss_100C_1v60_nbti10y_sp50_standby"]);
+    let build = common::run_dir("nbti_gates", "netlists");
+    write_study_netlists(&build);
+    let folders: Vec<(String, PathBuf)> = StudyConfig::load(&common::root("config/nbti_gates.toml"))
+        .unwrap()
+        .variants
+        .iter()
+        .map(|variant| (variant.name.clone(), study_dir(&build).join(&variant.name).join("netlist").join(&variant.corner.name)))
+        .collect();
+    let report = aged_netlists_in(&folders, &GATES.map(full), &common::root(SHIFTS)).unwrap();
+    assert!(report.passed(), "{}", report.table());
+    assert_eq!(report.rows.len(), 4 * 2 * (1 + 2 + 3 + 2 + 3), "every PMOS and every NMOS of the five gates at four variants");
+
+    let output = check_study_netlists(&build, &common::root(SHIFTS));
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{printed}{}", String::from_utf8_lossy(&output.stderr));
+    assert!(printed.contains("| ss_100C_1v60_nbti10y_sp50_standby | sky130_fd_sc_hd__nor3_1 | X4 |"), "{printed}");
+    assert!(printed.contains("88 devices checked, 0 netlists unreadable, 0 failures"), "{printed}");
+}
+
+#[test]
+fn study_netlist_check_fails_on_a_missing_gate_or_a_wrong_shift() {
+    let build = common::run_dir("nbti_gates", "netlists_missing");
+    write_study_netlists(&build);
+    let standby = study_dir(&build).join("ss_100C_1v60_nbti10y_sp50_standby/netlist/ss_100C_1v60_nbti10y_sp50");
+    std::fs::remove_file(standby.join("sky130_fd_sc_hd__nand3_1.sp")).unwrap();
+    let output = check_study_netlists(&build, &common::root(SHIFTS));
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(!output.status.success());
+    assert!(printed.contains("ss_100C_1v60_nbti10y_sp50_standby sky130_fd_sc_hd__nand3_1: cannot read"), "{printed}");
+
+    let build = common::run_dir("nbti_gates", "netlists_shift");
+    write_study_netlists(&build);
+    let text = std::fs::read_to_string(common::root(SHIFTS)).unwrap();
+    let wrong = text.replace("sky130_fd_sc_hd__nor2_1 = { X0 = 27.80, X3 = 24.76 }", "sky130_fd_sc_hd__nor2_1 = { X0 = 27.80, X3 = 24.87 }");
+    assert_ne!(wrong, text);
+    let shifts = build.join("shifts.toml");
+    std::fs::write(&shifts, wrong).unwrap();
+    let output = check_study_netlists(&build, &shifts);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(!output.status.success());
+    assert!(printed.contains("ss_100C_1v60_nbti10y_sp50_standby sky130_fd_sc_hd__nor2_1 X3"), "{printed}");
 }
 
 #[test]
 fn standby_shifts_are_not_those_of_the_full_supply() {
     let study = StudyConfig::load(&common::root("config/nbti_gates.toml")).unwrap();
     let ageing = AgeingTable::load(&common::root("config/ageing.toml")).unwrap();
-    let hand = read_shift_table(&common::root("tests/cases/nbti_gates/shifts.toml")).unwrap();
+    let hand = read_shift_table(&common::root(SHIFTS)).unwrap();
     let (kit_text, _) = kit();
     let standby = study.variants.iter().find(|variant| variant.name.ends_with("_standby")).unwrap();
     let cell = full("nor3_1");
@@ -597,25 +642,32 @@ fn agreement_just_inside_and_just_past_two_percent() {
 
 #[test]
 fn missing_or_garbled_second_runs_fail() {
-    let measures = "fresh_rise = 1.19e-10\nfresh_fall = 8.3e-11\naged_rise = 1.24e-10\naged_fall = 8.3e-11\nramp_rise = 9.5e-11\nramp_fall = 6.8e-11\n";
-    let second = read_second(&log(&format!("{measures}point nand2_1\n")), "B").unwrap();
+    let measures = "fresh_rise = 1.19e-10\nfresh_fall = 8.3e-11\naged_rise = 1.24e-10\naged_fall = 8.3e-11\nramp_rise = 9.5e-11\nramp_fall = 6.8e-11\n\
+                    q_rise_b0 = -3.0e-15\nq_rise_b1 = -3.6e-15\nq_fall_b0 = 3.9e-15\nq_fall_b1 = 3.3e-15\n";
+    let second = read_second(&log(&format!("{measures}point nand2_1\n")), "B", 1.8).unwrap();
     close(second.fresh.rise.delay_ns, 0.119, "fresh cell_rise");
     close(second.aged.fall.delay_ns, 0.083, "aged cell_fall");
     close(second.transition_fall_ns, 0.068, "fall transition");
+    // rise takes B high (2.0 fF), fall takes B low (2.1667 fF)
+    close(second.capacitance_pf, 0.5 * (3.6e-3 + 3.9e-3) / 1.8, "capacitance");
+    let swapped = measures.replace("q_rise_b0 = -3.0e-15\nq_rise_b1 = -3.6e-15", "q_rise_b0 = -3.6e-15\nq_rise_b1 = -3.0e-15");
+    close(read_second(&log(&format!("{swapped}point nand2_1\n")), "B", 1.8).unwrap().capacitance_pf, 0.5 * (3.6e-3 + 3.9e-3) / 1.8, "either order");
     for (text, what) in [
         (measures.to_string(), "no point"),
         (format!("{}point nand2_1\n", measures.replace("aged_rise = 1.24e-10\n", "")), "no aged_rise"),
         (format!("{}point nand2_1\n", measures.replace("aged_rise = 1.24e-10", "aged_rise = failed")), "failed aged_rise"),
         (format!("{}point nand2_1\n", measures.replace("ramp_fall = 6.8e-11", "ramp_fall = -6.8e-11")), "negative transition"),
         (format!("{measures}point nand2_1\n{measures}point nand2_1\n"), "two points"),
+        (format!("{}point nand2_1\n", measures.replace("q_rise_b1 = -3.6e-15", "q_rise_b1 = 3.6e-15")), "rising charge of the wrong sign"),
+        (format!("{}point nand2_1\n", measures.replace("q_fall_b0 = 3.9e-15\n", "")), "no q_fall_b0"),
     ] {
-        assert!(read_second(&log(&text), "B").is_err(), "{what} was read");
+        assert!(read_second(&log(&text), "B", 1.8).is_err(), "{what} was read");
     }
 }
 
 fn typed_aged_rows(testbench: &str) -> Vec<scaledlib::checks::aged::DeviceRow> {
     let cell = full(SECOND_GATE);
-    let hand = read_shift_table(&common::root("tests/cases/nbti_gates/shifts.toml")).unwrap();
+    let hand = read_shift_table(&common::root(SHIFTS)).unwrap();
     let (kit_text, _) = kit();
     // the typed subcircuit alone, under the kit's name
     let start = testbench.find(&format!(".subckt {cell}_aged ")).expect("the testbench types the aged subcircuit");
@@ -653,14 +705,13 @@ fn second_simulation_against_the_committed_results() {
             .iter()
             .map(|(name, copy)| {
                 let base = &base;
-                let process = &variant.corner.process;
                 scope.spawn(move || {
                     let results = Results::parse(copy).unwrap();
                     let point = results.point(SECOND_GATE, &base.name).unwrap();
                     let row = results.delay(SECOND_GATE, SECOND_VARIANT).unwrap();
                     assert_eq!((point.input.as_str(), row.input.as_str()), ("B", "B"), "the testbench times input B");
                     let dir = common::run_dir("nbti_gates_second", &name.replace(' ', "_"));
-                    let second = second_simulation(&testbench(), &full(SECOND_GATE), "B", process, point.ramp_ps * 1e-3, point.load_ff * 1e-3, &dir)
+                    let second = second_simulation(&testbench(), &full(SECOND_GATE), base, point.ramp_ps * 1e-3, point.load_ff * 1e-3, &dir, "B")
                         .unwrap_or_else(|error| panic!("{name}: {error:#}"));
                     let agreements = second_agreements(point, row, &second);
                     (*name, results.run, second, agreements)
@@ -694,6 +745,13 @@ fn second_simulation_against_the_committed_results() {
                 cells.swap(3, 4);
                 cells.swap(6, 7);
                 cells.swap(9, 10);
+            }),
+        ),
+        (
+            "doubled capacitance and load",
+            edited(&text, [SECOND_GATE, &base.name], point_width, |cells| {
+                cells[3] = format!("{:.3}", 2.0 * cells[3].parse::<f64>().unwrap());
+                cells[4] = format!("{:.3}", 2.0 * cells[4].parse::<f64>().unwrap());
             }),
         ),
     ] {

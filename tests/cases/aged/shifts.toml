@@ -34,11 +34,26 @@
 #            X4 gate a_283_205# 0.5   (S=1, source VPWR)
 #            X2 gate A0        0.375  (S=0, A0=0: 0.25; S=1, A0=0, a_27_297# joined to Y = !A1 at 1 when A1=0: 0.125)
 #            X7 gate A1        0.375  (S=1, A1=0: 0.25; S=0, A1=0, a_204_297# joined to Y = !A0 at 1 when A0=0: 0.125)
+#   inv_1    X1 gate A     0.5     (A=0, source VPWR)
+#   nand2_1  X0 gate A     0.5     (A=0, source VPWR)
+#            X1 gate B     0.5     (B=0, source VPWR)
+#   nand3_1  X0 gate A     0.5     (A=0, source VPWR)
+#            X4 gate C     0.5     (C=0, source VPWR)
+#            X5 gate B     0.5     (B=0, source VPWR)
+#   nor2_1   X0 gate A     0.5     (A=0, source VPWR)
+#            X3 gate B     0.25    (A=0 and B=0; with A=1 both its nodes sit at 0)
 #   dc: alpha = 1 for every PMOS
+#
+# inv_1, nand2_1, nand3_1 and nor2_1 are the gates of `scaledlib study nbti-gates`, which also
+# ages nor3_1. Its corners are tt_025C_1v80_nbti3y_sp50, ss_100C_1v60_nbti10y_dc and
+# ss_100C_1v60_nbti10y_sp50 below, and the variant ss_100C_1v60_nbti10y_sp50_standby, stressed at
+# 100 C and the standby supply of 1.60 V (dVt_ref 31.2 mV), which shares its corner name with the
+# corner stressed at 1.80 V and is therefore given as a [[variant]] by its own name.
 #
 # factors (alpha * t / 10 years)^(1/6)
 #   0.375^(1/6) = 0.84919    0.5^(1/6) = 0.89090    0.25^(1/6) = 0.79370    0.125^(1/6) = 0.70711
 #   0.1125^(1/6) = 0.69480   0.15^(1/6) = 0.72892   0.075^(1/6) = 0.64940   0.0375^(1/6) = 0.57855
+#   standby: 31.2 mV * 0.5^(1/6) = 27.80, 31.2 mV * 0.25^(1/6) = 24.76, 31.2 mV * 0.125^(1/6) = 22.06
 
 [[corner]]
 name = "tt_025C_1v80_nbti10y_sp50"
@@ -57,6 +72,10 @@ sky130_fd_sc_hd__einvp_2 = { X0 = 36.45, X2 = 34.74, X5 = 36.45, X6 = 34.74, X7 
 sky130_fd_sc_hd__ebufn_1 = { X3 = 36.45, X4 = 34.74, X5 = 36.45, X6 = 36.45 }
 sky130_fd_sc_hd__ebufn_8 = { X1 = 36.45, X4 = 36.45, X5 = 36.45, X12 = 36.45, X15 = 36.45, X18 = 36.45, X27 = 36.45, X31 = 36.45, X34 = 36.45, X17 = 36.45, X20 = 36.45, X0 = 34.74, X6 = 34.74, X7 = 34.74, X22 = 34.74, X25 = 34.74, X32 = 34.74, X35 = 34.74, X37 = 34.74 }
 sky130_fd_sc_hd__mux2i_1 = { X0 = 36.45, X1 = 36.45, X2 = 34.74, X4 = 36.45, X7 = 34.74 }
+sky130_fd_sc_hd__inv_1 = { X1 = 36.45 }
+sky130_fd_sc_hd__nand2_1 = { X0 = 36.45, X1 = 36.45 }
+sky130_fd_sc_hd__nand3_1 = { X0 = 36.45, X4 = 36.45, X5 = 36.45 }
+sky130_fd_sc_hd__nor2_1 = { X0 = 36.45, X3 = 32.47 }
 
 [[corner]]
 name = "ss_100C_1v60_nbti10y_sp50"
@@ -66,6 +85,10 @@ sky130_fd_sc_hd__einvp_2 = { X0 = 44.54, X2 = 42.46, X5 = 44.54, X6 = 42.46, X7 
 sky130_fd_sc_hd__ebufn_1 = { X3 = 44.54, X4 = 42.46, X5 = 44.54, X6 = 44.54 }
 sky130_fd_sc_hd__ebufn_8 = { X1 = 44.54, X4 = 44.54, X5 = 44.54, X12 = 44.54, X15 = 44.54, X18 = 44.54, X27 = 44.54, X31 = 44.54, X34 = 44.54, X17 = 44.54, X20 = 44.54, X0 = 42.46, X6 = 42.46, X7 = 42.46, X22 = 42.46, X25 = 42.46, X32 = 42.46, X35 = 42.46, X37 = 42.46 }
 sky130_fd_sc_hd__mux2i_1 = { X0 = 44.54, X1 = 44.54, X2 = 42.46, X4 = 44.54, X7 = 42.46 }
+sky130_fd_sc_hd__inv_1 = { X1 = 44.54 }
+sky130_fd_sc_hd__nand2_1 = { X0 = 44.54, X1 = 44.54 }
+sky130_fd_sc_hd__nand3_1 = { X0 = 44.54, X4 = 44.54, X5 = 44.54 }
+sky130_fd_sc_hd__nor2_1 = { X0 = 44.54, X3 = 39.69 }
 
 [[corner]]
 name = "ss_100C_1v60_nbti10y_dc"
@@ -75,3 +98,15 @@ sky130_fd_sc_hd__einvp_2 = { X0 = 50.00, X2 = 50.00, X5 = 50.00, X6 = 50.00, X7 
 sky130_fd_sc_hd__ebufn_1 = { X3 = 50.00, X4 = 50.00, X5 = 50.00, X6 = 50.00 }
 sky130_fd_sc_hd__ebufn_8 = { X1 = 50.00, X4 = 50.00, X5 = 50.00, X12 = 50.00, X15 = 50.00, X18 = 50.00, X27 = 50.00, X31 = 50.00, X34 = 50.00, X17 = 50.00, X20 = 50.00, X0 = 50.00, X6 = 50.00, X7 = 50.00, X22 = 50.00, X25 = 50.00, X32 = 50.00, X35 = 50.00, X37 = 50.00 }
 sky130_fd_sc_hd__mux2i_1 = { X0 = 50.00, X1 = 50.00, X2 = 50.00, X4 = 50.00, X7 = 50.00 }
+sky130_fd_sc_hd__inv_1 = { X1 = 50.00 }
+sky130_fd_sc_hd__nand2_1 = { X0 = 50.00, X1 = 50.00 }
+sky130_fd_sc_hd__nand3_1 = { X0 = 50.00, X4 = 50.00, X5 = 50.00 }
+sky130_fd_sc_hd__nor2_1 = { X0 = 50.00, X3 = 50.00 }
+
+[[variant]]
+name = "ss_100C_1v60_nbti10y_sp50_standby"
+sky130_fd_sc_hd__inv_1 = { X1 = 27.80 }
+sky130_fd_sc_hd__nand2_1 = { X0 = 27.80, X1 = 27.80 }
+sky130_fd_sc_hd__nand3_1 = { X0 = 27.80, X4 = 27.80, X5 = 27.80 }
+sky130_fd_sc_hd__nor2_1 = { X0 = 27.80, X3 = 24.76 }
+sky130_fd_sc_hd__nor3_1 = { X2 = 27.80, X5 = 24.76, X4 = 22.06 }

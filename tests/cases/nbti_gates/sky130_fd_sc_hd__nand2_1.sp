@@ -5,6 +5,9 @@
 * read from the results file. The ramp is measured between 20% and 80% of the supply, as in the
 * kit's library, so a full swing takes slew/0.6.
 *
+* The capacitance of A is measured by its own copies, each driven alone, as the charge delivered
+* over the ramp divided by the supply, the larger of B low and B high for each edge.
+*
 * B, the slowest input, is timed with A held at 1.8 V. Every edge has its own copy of the gate, so
 * that each starts from its own operating point as the study's runs do. The two copies on A give
 * the fresh output transition that the study's input ramp equals.
@@ -13,7 +16,7 @@
 .option method=gear
 .param full = {slew/0.6}
 
-* aged subcircuit, shifts of tests/cases/nbti_gates/shifts.toml at tt_025C_1v80_nbti3y_sp50
+* aged subcircuit, shifts of tests/cases/aged/shifts.toml at tt_025C_1v80_nbti3y_sp50
 *   X0 (gate A, source VPWR) and X1 (gate B, source VPWR), stress probability 0.5 each
 *   50 mV * (0.5 * 3 / 10)^(1/6) = 50 mV * 0.72892 = 36.45 mV
 * each PMOS gate sits the shift above its net, so the PMOS is weaker
@@ -52,6 +55,23 @@ xramp_rise falling high vgnd vgnd vpwr vpwr y_ramp_rise sky130_fd_sc_hd__nand2_1
 xramp_fall rising high vgnd vgnd vpwr vpwr y_ramp_fall sky130_fd_sc_hd__nand2_1
 cramp_rise y_ramp_rise 0 {load}
 cramp_fall y_ramp_fall 0 {load}
+
+* capacitance of A, with B low and with B high, from the charge its source delivers over a
+* 53 ps ramp (20% to 80%, so 88.33 ps in all from 100 ps) and the 2 ns after it, to 2.18833 ns;
+* the output is left open
+.param capfull = {53p/0.6}
+vcap_rise_b0 cap_rise_b0 0 pwl(0 0 1e-10 0 {1e-10 + capfull} 1.8)
+vcap_rise_b1 cap_rise_b1 0 pwl(0 0 1e-10 0 {1e-10 + capfull} 1.8)
+vcap_fall_b0 cap_fall_b0 0 pwl(0 1.8 1e-10 1.8 {1e-10 + capfull} 0)
+vcap_fall_b1 cap_fall_b1 0 pwl(0 1.8 1e-10 1.8 {1e-10 + capfull} 0)
+xcap_rise_b0 cap_rise_b0 vgnd vgnd vgnd vpwr vpwr y_cap_rise_b0 sky130_fd_sc_hd__nand2_1
+xcap_rise_b1 cap_rise_b1 high vgnd vgnd vpwr vpwr y_cap_rise_b1 sky130_fd_sc_hd__nand2_1
+xcap_fall_b0 cap_fall_b0 vgnd vgnd vgnd vpwr vpwr y_cap_fall_b0 sky130_fd_sc_hd__nand2_1
+xcap_fall_b1 cap_fall_b1 high vgnd vgnd vpwr vpwr y_cap_fall_b1 sky130_fd_sc_hd__nand2_1
+.measure tran q_rise_b0 INTEG i(vcap_rise_b0) FROM=1e-10 TO=2.18833e-9
+.measure tran q_rise_b1 INTEG i(vcap_rise_b1) FROM=1e-10 TO=2.18833e-9
+.measure tran q_fall_b0 INTEG i(vcap_fall_b0) FROM=1e-10 TO=2.18833e-9
+.measure tran q_fall_b1 INTEG i(vcap_fall_b1) FROM=1e-10 TO=2.18833e-9
 
 * delays from 50% to 50%, transitions from 20% to 80%
 .measure tran fresh_rise TRIG v(falling) VAL=0.9 FALL=1 TARG v(y_fresh_rise) VAL=0.9 RISE=1

@@ -60,6 +60,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib kit-median --corner NAME --lib LIB` | Liberty, the kit's Liberty | the median error against the kit per arc class, as markdown |
 | `scaledlib histograms --run NAME` | build/signoff/fresh/ (reference.CORNER.csv, report.json) | doc/results/histogram.CORNER.svg and .md |
 | `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
+| `scaledlib study nbti-gates [--config config/nbti_gates.toml]` | study configuration, config/ageing.toml, kit files | the delay increase of five simple gates at the study's aged corners, beside the reference slides, into `--out` (BUILD/study/nbti_gates.md by default) and its run folders under BUILD/study/nbti_gates/ |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
 | `scaledlib check fixed-points\|three-state\|disable\|capacitance\|path\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
@@ -91,7 +92,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1, mux2i_1 and ebufn_8 into 20 fF (tests/cases/paths/), against ngspice at transistor level, at every corner; `make libs` writes each corner's figures into doc/results/timed_path.CORNER.md | 10% |
 | capacitance | every pin of every cell, a three-state output with its driver off, charged through a known resistor at every side state that characterisation measures, the largest per edge; at an aged corner on the aged subcircuit; and each pin's `capacitance` must be the mean of its rise and fall within the rounding of 10 significant digits | 10% |
 | map | Yosys reads each library, maps tests/cases/map/bus.v (a few gates and one two-driver bus per three-state cell in the library) and proves the mapped netlist equal to the design; no Yosys error or library warning, no unmapped cell | no error |
-| aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml | 0.1 mV |
+| aged-netlists | every PMOS of every written aged subcircuit has its own series source and no NMOS has one, read apart from the netlist writer, against the shifts in tests/cases/aged/shifts.toml; with `--study`, the five gates of the NBTI gate study at each of its aged corners | 0.1 mV |
 | aged-reference | the sweep's simulated values of aged einvn_1 at its fixed points, and runs of the netlist writer's einvn_1 at the same points, against runs of the aged subcircuit in tests/cases/aged/, all with the three-state testbench | 0.5% |
 | ageing-direction | on einvn_1 and einvp_2 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point; `make libs` checks both cells at every aged corner and writes doc/results/ageing_direction.CORNER.md, CI checks the sample's einvn_1 | every point |
 | three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
@@ -465,7 +466,9 @@ On sky130 the NOR gates degrade more than the NAND gates, at tt_025C_1v80_nbti3y
 
 NBTI shifts only the PMOS, so at tt_025C_1v80_nbti3y_sp50 it slows the rising output and moves cell_fall by at most 0.33%, and a NOR gate pulls up through its PMOS in series, shifted by 28.93 to 36.45 mV, where its cell_rise grows by 5.38% on average and makes up 74.1% of its fresh delay, while a NAND gate pulls up through one of its parallel PMOS, shifted by 36.45 mV, and has its NMOS in series, where its cell_rise grows by 4.53% and makes up 56.7%, so both the larger increase of cell_rise and its larger share raise the mean increase of the NOR gates.
 
-A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_1v80_nbti3y_sp50 a second time, fresh on the kit's subcircuit and aged on a subcircuit typed from the hand shifts, at the ramp and load of the committed file. Its fresh and aged cell_rise, cell_fall and mean delay and the fresh output transition agreed with the file within 0.01%, against a bound of 2%, in `cargo test --release --test suite nbti_gates`.
+The stress probability and shift of every PMOS of the five gates are worked out by hand in tests/cases/aged/shifts.toml, beside those of the library cells. The variant stressed at 1.60 V shares its corner name with the corner stressed at 1.80 V, so it is given there as a `[[variant]]` under its own name. After the study, `make study` holds every aged subcircuit that it wrote to that file with `scaledlib check aged-netlists --study config/nbti_gates.toml`, and the tests do the same on subcircuits written by the same writer.
+
+A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_1v80_nbti3y_sp50 a second time, fresh on the kit's subcircuit and aged on a subcircuit typed from the hand shifts, at the ramp and load of the committed file. It also measures the capacitance of A, with B low and high, from the charge its source delivers. In `cargo test --release --test suite nbti_gates`, its fresh and aged cell_rise, cell_fall and mean delay, the fresh output transition, the capacitance of A and the load agreed with the file within 0.02%, against a bound of 2%.
 
 ## Layout
 
@@ -480,8 +483,9 @@ A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_
 | src/histogram.rs | histograms of signoff's reference table |
 | src/output.rs | whole-or-nothing file writes and the writable-folder check |
 | src/checks/ | the project's own checks, each with its command-line options, Yosys mapping and the stamped reports among them |
+| src/study/ | the NBTI gate study, `scaledlib study nbti-gates` |
 | templates/ | SPICE deck templates |
-| config/ | sky130hd.toml, ageing.toml |
+| config/ | sky130hd.toml, ageing.toml, nbti_gates.toml (gates and aged corners of the study) |
 | lib/ | the written libraries, lib/sample/ for CI |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | sta/ | Tcl for OpenSTA |
