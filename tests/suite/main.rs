@@ -13,6 +13,7 @@ mod disable;
 mod fixed_points;
 mod garbled;
 mod histogram;
+mod k_override;
 mod kit_median;
 mod liberty;
 mod library_writer;

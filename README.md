@@ -265,7 +265,19 @@ The kit has no ageing model, so dVt_ref is an input. config/ageing.toml holds on
 | 100 °C | 1.60 V | 31.2 mV | 1.196e-3 |
 | 25 °C | 1.80 V | 18.1 mV | 6.937e-4 |
 
-A stress condition with no row in the table is refused. `--k TEMP,VDD=MILLIVOLTS` replaces dVt_ref of one row for one run (for example `--k 100,1.80=60`), and the override is written into the library header, the ageing attributes of every aged cell and the report of each corner stressed at that row. An override is refused when its condition has no row, to avoid a mistyped condition adding a row that is never used.
+A stress condition with no row in the table is refused. `--k TEMP,VDD=MILLIVOLTS` replaces dVt_ref of one row for one run (for example `--k 100,1.80=60`), and the override is written into the library header, the ageing attributes of every aged cell and the report of each corner stressed at that row. An override is refused when its condition has no row, to avoid a mistyped condition adding a row that is never used. It also goes into the comment lines of every aged subcircuit, and the shifts of those subcircuits scale with the overridden dVt_ref.
+
+Run k-override characterised einvn_1 at tt_025C_1v80_nbti10y_sp50 with `--k 100,1.80=60` (93 s wall with 3 jobs). Its report is doc/results/ageing_k60.tt_025C_1v80_nbti10y_sp50.md, written by that run. The shifts of its subcircuit equal the hand calculation in tests/cases/aged/k_override.toml, which `cargo test --release --test suite k_override` repeats on a subcircuit written with the override, and the library header, the ageing attributes (nbti_dvt_ref_mv 60, nbti_k 0.002299473548, nbti_k_override "100,1.80=60") and the report carry the override.
+
+| einvn_1, tt_025C_1v80_nbti10y_sp50 | table (50 mV) | `--k 100,1.80=60` | hand calculation |
+|---|---|---|---|
+| K (V s^-1/6) | 1.9162e-3 | 2.2995e-3 | 0.06 V / (3.156e8 s)^(1/6) = 2.2995e-3 |
+| shift of X0, gate A, alpha 0.375 (mV) | 42.46 | 50.95 | 60 × 0.375^(1/6) = 50.95 |
+| shift of X1 and X3, gate TE_B, alpha 0.5 (mV) | 44.54 | 53.45 | 60 × 0.5^(1/6) = 53.45 |
+| median change of A to Z cell_rise (%) | +7.07 | +8.58 | |
+| median change of TE_B to Z three_state_enable cell_rise (%) | +7.19 | +8.73 | |
+
+The 50 mV column is from the committed report of run make-libs.
 
 ### Stress condition and corner names
 
