@@ -147,6 +147,15 @@ enum Command {
         #[arg(short, long)]
         output: PathBuf,
     },
+    /// cells of several libraries in one under the first library's header; the cells of LIB:SUFFIX are renamed CELL_SUFFIX and marked dont_use; refused when units, nominal conditions, thresholds or slew derate differ
+    Merge {
+        /// Liberty files, each LIB or LIB:SUFFIX
+        #[arg(required = true, value_name = "LIB[:SUFFIX]")]
+        libs: Vec<String>,
+        /// Liberty file to write, whose stem names the library
+        #[arg(short, long)]
+        output: PathBuf,
+    },
     /// parse, subset, write and parse again each file, and compare the trees
     Roundtrip {
         /// Liberty files to take through the round trip
@@ -276,6 +285,10 @@ fn main() -> Result<()> {
             let header = format!("/* subset of {} to {} cells, written by scaledlib {} */\n", lib.display(), cells.len(), env!("CARGO_PKG_VERSION"));
             scaledlib::output::write_atomic(&output, format!("{header}{}", scaledlib::liberty::write_library(&subset)))?;
             println!("wrote {} with {} cells", output.display(), cells.len());
+        }
+        Command::Merge { libs, output } => {
+            let count = scaledlib::liberty::merge_files(&libs, &output)?;
+            println!("wrote {} with {count} cells", output.display());
         }
         Command::Roundtrip { libs, cells, keep } => scaledlib::report::round_trip_files(&libs, &cell_set_or(cells), keep.as_deref())?,
         Command::Parse { lib, repeat } => println!("{}", scaledlib::report::parse_timing(&lib, repeat)?),

@@ -1,4 +1,5 @@
 mod edit;
+mod merge;
 mod model;
 mod parser;
 mod table;
@@ -6,6 +7,7 @@ mod units;
 mod writer;
 
 pub use edit::{RoundTrip, first_difference, round_trip, subset};
+pub use merge::{MergeInput, merge, merge_files, split_input};
 pub use model::{Group, Item, Value};
 pub use parser::{ParseError, parse_file, parse_str};
 pub use table::{Table, cell_area, parse_float_list, table_grid};
