@@ -284,6 +284,17 @@ fn every_header_difference_is_named_in_one_message() {
     assert!(message.contains(&format!("nom_temperature is 25.0 in {BASE} and 100.0 in {file}")), "{message}");
 }
 
+#[test]
+fn a_compared_attribute_stated_twice_is_refused() {
+    let dir = scratch("stated-twice");
+    let mut variant = base();
+    let at = header_position(&variant, "nom_voltage");
+    variant.items.insert(at + 1, Item::Simple { name: "nom_voltage".into(), value: b("1.8") });
+    let file = write(&dir, "twice.lib", &variant);
+    let message = refused(&[BASE.to_string(), with_suffix(&file, "aged")], &dir.join("merged.lib"));
+    assert!(message.contains(&format!("{file} states nom_voltage more than once")), "{message}");
+}
+
 // refusals of cells, suffixes and inputs
 
 #[test]
