@@ -18,6 +18,7 @@ mod kit_median;
 mod liberty;
 mod library_writer;
 mod map;
+mod merge;
 mod nbti_gates;
 mod reports;
 mod roundtrip;
