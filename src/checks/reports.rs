@@ -2,12 +2,12 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
-use sha2::{Digest, Sha256};
 
 use super::{AgeingSource, Setup, aged_subcircuit, check_library_ageing, path, scan};
 pub use super::scan::LibraryCell;
 use crate::ageing::AgeingTable;
 use crate::config::{Config, Corner};
+pub use crate::output::sha256_hex;
 use crate::output::write_atomic;
 
 const LIBRARY_KEY: &str = "library: ";
@@ -96,13 +96,6 @@ pub struct Judged {
     pub sha256: String,
     pub text: String,
     pub cells: Vec<LibraryCell>,
-}
-
-pub fn sha256_hex(bytes: &[u8]) -> String {
-    Sha256::digest(bytes).iter().fold(String::with_capacity(64), |mut out, byte| {
-        let _ = write!(out, "{byte:02x}");
-        out
-    })
 }
 
 /// Reads a library once, so that the text judged and the hash reported are of the same bytes.

@@ -208,7 +208,7 @@ pub fn merge_files(specs: &[String], output: &Path) -> Result<usize> {
         sources.push(format!(
             "   {file}, {}, sha256 {}",
             suffix.as_deref().map_or("no suffix".to_string(), |suffix| format!("suffix {suffix}")),
-            crate::checks::reports::sha256_hex(&bytes)
+            crate::output::sha256_hex(&bytes)
         ));
         inputs.push(MergeInput { library, file, suffix });
     }
