@@ -31,7 +31,7 @@ STAMPED := three_state disable_second capacitance timed_path
 # every report kind that make libs writes into doc/results/
 PRODUCED := $(STAMPED) fixed_points ageing kit_median ageing_direction
 
-.PHONY: all build test roundtrip bench run libs install-libs main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
+.PHONY: all build test roundtrip bench run libs install-libs merged install-merged main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
     lib-sample.three-state lib-sample.disable lib-sample.capacitance \
     aged-reference aged-netlists ageing-direction map signoff histograms study pending check clean
 
@@ -86,6 +86,7 @@ libs: build
 	$(BIN) check reports --lib $(STAGE)/lib --reports $(STAGE)/results --config $(CONFIG)
 	$(MAKE) --no-print-directory sample
 	$(MAKE) --no-print-directory install-libs
+	$(MAKE) --no-print-directory merged install-merged
 
 # each file copied beside its place and renamed over it, then the files of make libs that the
 # staging folder no longer holds removed
@@ -101,6 +102,29 @@ install-libs:
 	done
 	for file in $(foreach kind,$(PRODUCED),$(PRODUCT_RESULTS)/$(kind).*.md); do \
 	    test ! -e $$file || test -e $(STAGE)/results/$$(basename $$file) || rm $$file; \
+	done
+
+# merged fresh-and-aged sets, one per base corner, written from the committed libraries by merge
+# alone into the build folder; install-merged puts them into lib/merged/
+MERGED_BASES := tt_025C_1v80 ss_100C_1v60
+MERGED_tt_025C_1v80 := nbti3y_sp50 nbti10y_sp50
+MERGED_ss_100C_1v60 := nbti10y_sp50 nbti10y_dc
+MERGED_BUILD := $(BUILD)/merged
+merge_inputs = $(PRODUCT_LIB)/scaledlib_hd__$(1).lib \
+    $(foreach suffix,$(MERGED_$(1)),$(PRODUCT_LIB)/scaledlib_hd__$(1)_$(suffix).lib:$(suffix))
+merged_lib = scaledlib_hd__$(1)_nbti.lib
+
+merged: $(addprefix merged.,$(MERGED_BASES))
+
+merged.%: build
+	mkdir -p $(MERGED_BUILD)
+	$(BIN) merge $(call merge_inputs,$*) -o $(MERGED_BUILD)/$(call merged_lib,$*)
+
+install-merged:
+	mkdir -p $(PRODUCT_LIB)/merged
+	for base in $(MERGED_BASES); do \
+	    file=scaledlib_hd__$${base}_nbti.lib; \
+	    cp $(MERGED_BUILD)/$$file $(PRODUCT_LIB)/merged/.$$file.new && mv $(PRODUCT_LIB)/merged/.$$file.new $(PRODUCT_LIB)/merged/$$file; \
 	done
 
 # the own re-simulations of one library, each into its report; OWN_LIB, OWN_REPORTS and OWN_BUILD
