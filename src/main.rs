@@ -147,6 +147,23 @@ enum Command {
         #[arg(short, long)]
         output: PathBuf,
     },
+    /// rename one pin of one cell, with every reference to it in that cell
+    RenamePin {
+        /// Liberty file to read
+        lib: PathBuf,
+        /// cell holding the pin, by full name
+        #[arg(long)]
+        cell: String,
+        /// present name of the pin
+        #[arg(long)]
+        from: String,
+        /// new name of the pin
+        #[arg(long)]
+        to: String,
+        /// Liberty file to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
     /// parse, subset, write and parse again each file, and compare the trees
     Roundtrip {
         /// Liberty files to take through the round trip
@@ -276,6 +293,14 @@ fn main() -> Result<()> {
             let header = format!("/* subset of {} to {} cells, written by scaledlib {} */\n", lib.display(), cells.len(), env!("CARGO_PKG_VERSION"));
             scaledlib::output::write_atomic(&output, format!("{header}{}", scaledlib::liberty::write_library(&subset)))?;
             println!("wrote {} with {} cells", output.display(), cells.len());
+        }
+        Command::RenamePin { lib, cell, from, to, output } => {
+            let library = scaledlib::liberty::parse_file(&lib)?;
+            let renamed = scaledlib::liberty::rename_pin_counted(&library, &cell, &from, &to).map_err(|error| error.context(format!("in {}", lib.display())))?;
+            let header = format!("/* pin {from} of cell {cell} of {} renamed to {to}, written by scaledlib {} */\n", lib.display(), env!("CARGO_PKG_VERSION"));
+            scaledlib::output::write_atomic(&output, format!("{header}{}", scaledlib::liberty::write_library(&renamed.library)))?;
+            print!("{}", renamed.summary());
+            println!("wrote {} with pin {from} of {cell} renamed to {to}", output.display());
         }
         Command::Roundtrip { libs, cells, keep } => scaledlib::report::round_trip_files(&libs, &cell_set_or(cells), keep.as_deref())?,
         Command::Parse { lib, repeat } => println!("{}", scaledlib::report::parse_timing(&lib, repeat)?),
