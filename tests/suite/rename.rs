@@ -778,3 +778,28 @@ fn a_garbled_expression_is_refused_by_its_text() {
     // a garbled expression that does not name the pin stops the rename as well
     assert_refused(&dir, &garbled, "clock_gate", "GATE", "EN", &["'(A&!A_N) |'"]);
 }
+
+#[test]
+fn statetable_inputs_and_power_expressions_are_rewritten() {
+    let mut library = parse_file(&root(STATETABLE)).unwrap();
+    let gate = cell_mut(&mut library, "clock_gate");
+    gate.group_mut("pin", "M0").unwrap().set_attr("input_map", Value::quoted("CLK GATE"));
+    let output = gate.group_mut("pin", "GCLK").unwrap();
+    output.set_attr("power_down_function", Value::quoted("(!VPWR + VGND + !GATE)"));
+    output.set_attr("switch_function", Value::quoted("!GATE"));
+    gate.group_mut("pg_pin", "VPWR").unwrap().set_attr("pg_function", Value::quoted("VPWR & GATE"));
+    let before = gate.clone();
+
+    let (renamed, rewritten) = rename_cell_pin(&before, "GATE", "EN").unwrap();
+    let expected = [
+        ("when", "!CLK&GATE&!A&A_N", "!CLK&EN&!A&A_N"),
+        ("pg_function", "VPWR & GATE", "VPWR & EN"),
+        ("pin", "GATE", "EN"),
+        ("power_down_function", "(!VPWR + VGND + !GATE)", "(!VPWR + VGND + !EN)"),
+        ("switch_function", "!GATE", "!EN"),
+        ("input_map", "CLK GATE", "CLK EN"),
+        ("statetable", "CLK GATE, M0", "CLK EN, M0"),
+    ];
+    assert_eq!(changes(&before, &renamed), expected.map(|(kind, old, new)| (kind.to_string(), old.to_string(), new.to_string())));
+    assert_eq!(rewritten.values().sum::<usize>(), expected.len());
+}
