@@ -375,6 +375,45 @@ fn every_pin_of_every_kit_cell_renames_as_expected() {
     assert_eq!(total["pin"], 1924);
 }
 
+#[test]
+fn kit_io_pad_mode_pin_is_renamed_in_its_sdf_cond() {
+    let dir = scratch("io");
+    let pads = scaledlib::config::pdk_root().expect("PDK_ROOT must be set").join("sky130A/libs.ref/sky130_fd_io/lib");
+    let input = pads.join("sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30.lib");
+    let pad = "sky130_ef_io__gpiov2_pad_wrapped";
+    let output = dir.join("pad.lib");
+    let result = rename_command(&input, pad, "SLOW", "SLOW_MODE", &output);
+    assert!(result.status.success(), "{}", text(&result));
+
+    let library = parse_file(&input).unwrap();
+    let mut expected = library.clone();
+    let mut tally = BTreeMap::new();
+    expect_rename(cell_mut(&mut expected, pad), "SLOW", "SLOW_MODE", &mut tally);
+    assert_eq!(tally, counts(&[("pin", 1), ("related_pin", 2), ("sdf_cond", 40), ("when", 82)]));
+    assert_eq!(printed_counts(&String::from_utf8_lossy(&result.stdout)), tally);
+    let written = parse_file(&output).unwrap();
+    assert_eq!(first_difference(&expected, &written), None);
+    assert_eq!(naming(cell(&written, pad), "SLOW"), None);
+
+    // the kit's file draws one warning of its own, which the renamed file repeats at its own line
+    let shown = |log: &str, file: &Path| -> Vec<String> {
+        complaints(log)
+            .iter()
+            .map(|line| {
+                let line = line.replace(&file.display().to_string(), "LIB");
+                match line.split_once(" line ") {
+                    Some((head, tail)) => format!("{head}{}", tail.trim_start_matches(|c: char| c.is_ascii_digit())),
+                    None => line,
+                }
+            })
+            .collect()
+    };
+    let before = opensta(&input, &dir, "input");
+    let after = opensta(&output, &dir, "output");
+    assert_eq!(shown(&before, &input), ["Warning 1171: LIB, default_fanout_load is 0.0."], "{before}");
+    assert_eq!(shown(&after, &output), shown(&before, &input), "{after}");
+}
+
 // expressions
 
 /// Every assignment of levels to the names.
