@@ -56,6 +56,8 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only, labelled with the run of its results |
 | `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
+| `scaledlib rename-pin LIB --cell C --from P --to Q -o OUT` | Liberty | the library with pin P of cell C renamed Q and every reference to it in that cell rewritten |
+| `scaledlib merge LIB[:SUFFIX]... -o OUT` | Liberty | the cells of every input under the first input's header, a suffixed input's cells renamed CELL_SUFFIX and marked dont_use |
 | `scaledlib parse LIB [--repeat N]` | Liberty | the median parse time of N parses and the peak memory (VmHWM) of the process |
 | `scaledlib kit-median --corner NAME --lib LIB` | Liberty, the kit's Liberty | the median error against the kit per arc class, as markdown |
 | `scaledlib histograms --run NAME` | build/signoff/fresh/ (reference.CORNER.csv, report.json) | doc/results/histogram.CORNER.svg and .md |
@@ -137,6 +139,52 @@ A lost closing brace is reported where the file ends inside the outermost group 
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__tt_025C_1v80.lib | 12.8 | 0.099 | 0.688 | 7.0 | 49.0 |
 | sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | 71.3 | 0.396 | 2.772 | 7.0 | 246.1 |
+
+## Edits
+
+Both edits read and write the Liberty tree, never the text, write their output whole or not at all, and are refused with nothing written.
+
+### Rename pin
+
+`scaledlib rename-pin` renames one pin of one cell and rewrites every reference to it within that cell. Nothing outside the cell changes. Boolean expressions are parsed and written back from their tree with their operators and spacing kept, so a name that is a prefix of another (A and A_N) is left alone. The first line of the output is a comment naming the input file, the cell and both names, and the command prints the number of rewritten lines of each kind.
+
+| where | what is rewritten |
+|---|---|
+| pin group, also inside a bundle or test_cell | its name |
+| bundle | members |
+| related_pin, related_bus_pins, related_output_pin, input_map, internal_node | each listed name equal to the old one |
+| function, three_state, x_function, state_function, when, when_start, when_end, power_down_function, switch_function, pg_function | the expression |
+| ff and latch: next_state, clocked_on, clocked_on_also, clear, preset, data_in, enable, enable_also | the expression (clear_preset_var1 and clear_preset_var2 are values and stay) |
+| ff and latch group arguments | the internal node name, only when it equals the old one |
+| statetable group arguments | input and internal node names, word by word |
+| sdf_cond, sdf_cond_start, sdf_cond_end | the condition, in Verilog operators |
+
+The rename is refused when the cell or the pin is missing, when the pin is a bus, a bus bit or a pg_pin, when the new name is already a pin, bus, bundle, pg_pin or internal node of the cell or is named by one of its attributes, when an expression of the cell cannot be parsed, and when any value of the cell still names the old pin after the rewrite.
+
+`cargo test --release --test suite rename` renames Q of dfxtp_1 (1 pin, 1 related_output_pin and 8 `when` lines rewritten) and CLK of dlclkp_1 (1 pin, 5 related_pin, 1 state_function, 1 statetable and 6 `when` lines) in a subset of the kit's tt corner that the test makes. OpenSTA reads both results with no warning, no old name remains, and the written file equals the expected tree item by item. The same tests rename every one of the 1771 pins of the 428 cells of that corner, one at a time, each against its expected tree (113 related_output_pin lines in all), and write back 7461 expressions of the corner and the 93 distinct sdf_cond of the kit's I/O libraries unchanged and logically equal after each rename.
+
+### Merge
+
+`scaledlib merge LIB[:SUFFIX]... -o OUT` puts the cells of every input, in input order, under the first input's header, with the library named after OUT's file stem. A cell of an input given with a suffix is renamed CELL_SUFFIX and gains `dont_use : true` after its area, and differs from its source in nothing else. The templates that kept cells use are carried, identical ones once, and the `define` statements of every input are carried, identical ones once. The header comment names each input with its suffix and its sha256. The other header groups of later inputs (operating_conditions, voltage_map and the like) are not carried, so the first input's stand for all.
+
+A merge is refused when any of the following differs between two inputs, and the error names the attribute, both values and both files: the six units (compared as written, without quotes, so `1ns` against `1ps` and `1ns` against `1.0ns` differ), nom_process, nom_voltage, nom_temperature, the eight threshold attributes and slew_derate_from_library (compared as numbers). An attribute missing from one input counts as a difference. tests/suite/merge.rs holds one case per row, each differing from its base in that one attribute just past equal, in both input orders, each leaving nothing written.
+
+| case | message |
+|---|---|
+| time_unit 1ns against 1ps | `cannot merge: time_unit is "1ns" in a.lib and "1ps" in b.lib` |
+| capacitive_load_unit | `cannot merge: capacitive_load_unit is 1.0, "pf" in a.lib and 1.0, "ff" in b.lib` |
+| nominal voltage | `cannot merge: nom_voltage is 1.8 in a.lib and 1.81 in b.lib` |
+| threshold, each of eight | `cannot merge: input_threshold_pct_rise is 50.0 in a.lib and 50.5 in b.lib` |
+| slew derate | `cannot merge: slew_derate_from_library is 1.0 in a.lib and 1.01 in b.lib` |
+| attribute absent in one input | `cannot merge: time_unit is "1ns" in a.lib and absent in b.lib` |
+| tt with ss | `cannot merge: nom_voltage is 1.8000000000 in lib/scaledlib_hd__tt_025C_1v80.lib and 1.6000000000 in lib/scaledlib_hd__ss_100C_1v60_nbti10y_sp50.lib; nom_temperature is 25.000000000 in ... and 100.00000000 in ...` |
+| repeated cell | `cell inv_1 is in both a.lib and b.lib; give one of them a suffix (LIB:SUFFIX)` |
+| one suffix for two inputs | `suffix aged is given to both b.lib and c.lib, so their cells would share names` |
+| clashing template | `template del_2_2 differs between a.lib (lu_table_template) and b.lib (lu_table_template), and one name can't hold both` |
+| clashing define | `define drive_class for cell is (drive_class, cell, string) in a.lib and (drive_class, cell, float) in b.lib` |
+| garbled input | `g.lib:4:20: expected '}' closing cell ("inv_1") before the end of the file` |
+
+The same refusal is given for each of the other units, nom_process and nom_temperature, a cell repeated after suffixing, a cell twice in one input, fewer than two inputs, a suffix that is not a plain identifier and a missing input.
 
 ## Method
 
