@@ -225,6 +225,8 @@ enum Check {
     RoundtripArrivals(scaledlib::checks::roundtrip::Args),
     /// every Liberty file maps tests/cases/map/bus.v in Yosys, with abc or with the gate map where abc refuses it
     Map(scaledlib::checks::map::Args),
+    /// a merged set against its source libraries, cell by cell and in its header, and read by OpenSTA and Yosys with no warning; --report writes a stamped report
+    Merged(scaledlib::checks::merged::Args),
     /// signoff/pending holds no accuracy check
     Pending(scaledlib::checks::pending::Args),
     /// every three-state, disable, capacitance and timed path report names the present sha256 of its library, passes and judges every cell of its kind, and every library's nbti_ attributes match its corner
@@ -300,6 +302,7 @@ fn run_check(check: Check) -> Result<()> {
         Check::AgeingDirection(args) => scaledlib::checks::aged::run_direction(args),
         Check::RoundtripArrivals(args) => scaledlib::checks::roundtrip::run(args),
         Check::Map(args) => scaledlib::checks::map::run(args),
+        Check::Merged(args) => scaledlib::checks::merged::run(args),
         Check::Pending(args) => scaledlib::checks::pending::run(args),
         Check::Reports(args) => scaledlib::checks::reports::run(args),
     }

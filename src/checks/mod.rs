@@ -4,6 +4,7 @@ pub mod capacitance;
 pub mod disable;
 pub mod fixed_points;
 pub mod map;
+pub mod merged;
 pub mod path;
 pub mod pending;
 pub mod reports;
