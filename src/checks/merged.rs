@@ -99,7 +99,7 @@ struct Loaded {
 
 impl Loaded {
     fn read(source: &Source) -> Result<Loaded> {
-        let (sha256, tree) = read_tree(&source.path).context("cannot read a source library")?;
+        let (sha256, _, tree) = read_tree(&source.path).context("cannot read a source library")?;
         let aged = defines(&tree).iter().any(|values| values.first().is_some_and(|name| name.text.starts_with(NBTI)));
         Ok(Loaded { source: source.clone(), file: source.file_name(), sha256, tree, aged })
     }
@@ -114,7 +114,7 @@ impl Loaded {
 }
 
 /// Reads a Liberty file once, so that the tree judged and the hash reported are of the same bytes.
-fn read_tree(path: &Path) -> Result<(String, Group)> {
+fn read_tree(path: &Path) -> Result<(String, String, Group)> {
     let bytes = std::fs::read(path).with_context(|| format!("cannot read Liberty {}", path.display()))?;
     let sha256 = sha256_hex(&bytes);
     let text = String::from_utf8(bytes).with_context(|| format!("{} is not UTF-8 text", path.display()))?;
@@ -122,7 +122,7 @@ fn read_tree(path: &Path) -> Result<(String, Group)> {
     if tree.kind != "library" {
         bail!("{} holds a {} group, not a library", path.display(), tree.kind);
     }
-    Ok((sha256, tree))
+    Ok((sha256, text, tree))
 }
 
 fn defines(library: &Group) -> Vec<&[Value]> {
@@ -273,10 +273,13 @@ pub fn judge(lib: &Path, sources: &[Source], build: &Path) -> Result<Judgement> 
         .and_then(|stem| stem.to_str())
         .with_context(|| format!("{} has no file stem in UTF-8", lib.display()))?
         .to_string();
-    let (sha256, merged) = read_tree(lib).context("cannot read the merged library")?;
+    let (sha256, text, merged) = read_tree(lib).context("cannot read the merged library")?;
     let loaded: Vec<Loaded> = sources.iter().map(Loaded::read).collect::<Result<_>>()?;
 
-    let comparison = compare(&merged, &stem, &loaded);
+    let mut comparison = compare(&merged, &stem, &loaded);
+    if !text.trim_start().starts_with("/*") {
+        comparison.header.insert(0, "the file opens with no comment ahead of its library group".to_string());
+    }
     let dir = build.join("checks").join("merged").join(&stem);
     if dir.exists() {
         std::fs::remove_dir_all(&dir).with_context(|| format!("cannot clear run folder {}", dir.display()))?;
@@ -447,7 +450,19 @@ fn compare_cell(wanted: &Expected, cell: &Group, renamed: bool, out: &mut Vec<St
 
     let source_items: Vec<&Item> = wanted.cell.items.iter().filter(|item| !is_nbti(item)).collect();
     let merged_items: Vec<&Item> = items.iter().copied().filter(|item| !is_nbti(item)).collect();
+    let before = out.len();
     compare_items(&source_items, &merged_items, "", &source.file, out);
+
+    // an nbti_ attribute moved among the other items, which the comparison above does not see
+    if out.len() == before {
+        let source_keys: Vec<String> = keyed(&wanted.cell.items.iter().collect::<Vec<_>>()).into_iter().map(|(key, _)| key).collect();
+        let merged_keys: Vec<String> = keyed(&items).into_iter().map(|(key, _)| key).collect();
+        if source_keys.len() == merged_keys.len()
+            && let Some(at) = (0..source_keys.len()).find(|&at| source_keys[at] != merged_keys[at])
+        {
+            out.push(format!("{} stands where {} has {}", merged_keys[at], source.file, source_keys[at]));
+        }
+    }
 
     let source_nbti: Vec<(&str, &Value)> = nbti_attributes(wanted.cell);
     let merged_nbti: Vec<(&str, &Value)> = nbti_attributes(cell);
@@ -490,11 +505,6 @@ fn compare_cell(wanted: &Expected, cell: &Group, renamed: bool, out: &mut Vec<St
         } else if merged_nbti[..index].iter().any(|(other, _)| other == name) {
             out.push(format!("{name} stands more than once in the merged cell"));
         }
-    }
-    let source_order: Vec<&str> = source_nbti.iter().map(|(name, _)| *name).collect();
-    let merged_order: Vec<&str> = merged_nbti.iter().map(|(name, _)| *name).filter(|name| source_order.contains(name)).collect();
-    if merged_order.len() == source_order.len() && merged_order != source_order {
-        out.push(format!("the nbti_ attributes stand as {} and in {} as {}", merged_order.join(", "), source.file, source_order.join(", ")));
     }
     format!("{equal} of {}", required.len())
 }
@@ -667,20 +677,22 @@ fn compare_header(merged: &Group, sources: &[Loaded], used: &[(String, &Loaded, 
         }
     }
 
-    // groups that no kept cell needs, which must still be some source's template
+    // groups that neither the first header nor a cell of another source brings
     let mut others: Vec<String> = Vec::new();
     for group in &held {
         let key = template_key(group);
-        if first_keys.contains(&key) || others.contains(&key) || judged.iter().any(|(other, _)| *other == key) {
+        if first_keys.contains(&key) || others.contains(&key) || used.iter().any(|(other, ..)| *other == key) {
             continue;
         }
         others.push(key.clone());
-        let carrier = sources[1..].iter().find_map(|source| {
-            header_groups(&source.tree).into_iter().find(|other| is_template(other) && template_key(other) == key).map(|template| (source, template))
-        });
-        match carrier {
-            Some((source, template)) => compare_items(&template.items.iter().collect::<Vec<_>>(), &group.items.iter().collect::<Vec<_>>(), &format!("{key}/"), &source.file, out),
-            None => out.push(format!("group {key} is in the merged library and in neither the first header nor another source's templates")),
+        let carriers: Vec<&str> = sources[1..]
+            .iter()
+            .filter(|source| header_groups(&source.tree).iter().any(|other| is_template(other) && template_key(other) == key))
+            .map(|source| source.file.as_str())
+            .collect();
+        match carriers.as_slice() {
+            [] => out.push(format!("group {key} is in the merged library and in neither the first header nor another source's templates")),
+            files => out.push(format!("{key} of {} is carried, and no merged cell from there uses it", files.join(" and "))),
         }
     }
 }

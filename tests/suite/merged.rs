@@ -302,6 +302,17 @@ fn ageing_value_changed_fails() {
 }
 
 #[test]
+fn ageing_attribute_moved_among_the_pins_fails() {
+    let judgement = judged("nbti-moved", |tree| {
+        let cell = cell_mut(tree, EINVN_3Y);
+        let at = cell.items.iter().position(|item| matches!(item, Item::Simple { name, .. } if name == "nbti_years")).unwrap();
+        let item = cell.items.remove(at);
+        cell.items.push(item);
+    });
+    fails_with(&judgement, &[&format!("cell {EINVN_3Y}: nbti_signal_probability stands where scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib has nbti_years")]);
+}
+
+#[test]
 fn ageing_attribute_on_a_fresh_cell_fails() {
     let judgement = judged("fresh-nbti", |tree| {
         let cell = cell_mut(tree, MUX2I);
@@ -445,6 +456,39 @@ fn template_missing_fails() {
 }
 
 #[test]
+fn template_that_no_cell_uses_fails() {
+    // a ten-year library with one template more, which none of its cells uses, carried all the same
+    let dir = scratch("template-unused");
+    let mut aged = parse_file(&root(TT_SOURCES[2].0)).unwrap();
+    let mut template = aged.group("lu_table_template", "delay_template_7x7").unwrap().clone();
+    template.args = vec![Value::quoted("delay_template_unused")];
+    let at = position(&aged, EINVN);
+    aged.items.insert(at, Item::Group(template.clone()));
+    let source = dir.join("scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
+    std::fs::write(&source, write_library(&aged)).unwrap();
+    let mut inputs = committed(&TT_SOURCES);
+    inputs[2].0 = source;
+
+    let mut tree = merge(&inputs, TT_SET);
+    let at = position(&tree, EINVN);
+    tree.items.insert(at, Item::Group(template.clone()));
+    let lib = write_set(&dir, TT_SET, &tree);
+    let judgement = judge(&lib, &sources(&inputs), &dir.join("build")).unwrap();
+    fails_with(
+        &judgement,
+        &["header: lu_table_template(\"delay_template_unused\") of scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib is carried, and no merged cell from there uses it"],
+    );
+
+    // one of no source
+    template.args = vec![Value::quoted("delay_template_stray")];
+    tree.items.insert(at, Item::Group(template));
+    let lib = write_set(&dir, TT_SET, &tree);
+    let judgement = judge(&lib, &sources(&inputs), &dir.join("build")).unwrap();
+    let stray = "header: group lu_table_template(\"delay_template_stray\") is in the merged library and in neither the first header nor another source's templates";
+    assert!(judgement.differences().contains(&stray.to_string()), "{:#?}", judgement.differences());
+}
+
+#[test]
 fn define_missing_fails() {
     let judgement = judged("define-missing", |tree| {
         tree.items.retain(|item| !matches!(item, Item::Define(values) if values[0].text == "nbti_k"));
@@ -464,6 +508,16 @@ fn define_of_another_type_fails() {
         }
     });
     fails_with(&judgement, &["header: define(nbti_years,cell,float) is define(nbti_years,cell,string) in the merged library"]);
+}
+
+#[test]
+fn file_without_its_header_comment_fails() {
+    let dir = scratch("no-comment");
+    let lib = write_set(&dir, TT_SET, &tt_set());
+    let text = std::fs::read_to_string(&lib).unwrap();
+    std::fs::write(&lib, &text[text.find("library (").unwrap()..]).unwrap();
+    let judgement = judge(&lib, &sources(&committed(&TT_SOURCES)), &dir.join("build")).unwrap();
+    fails_with(&judgement, &["header: the file opens with no comment ahead of its library group"]);
 }
 
 #[test]
