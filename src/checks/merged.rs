@@ -136,6 +136,15 @@ fn defines(library: &Group) -> Vec<&[Value]> {
         .collect()
 }
 
+/// A source as the report names it.
+#[derive(Debug, Clone)]
+pub struct SourceRow {
+    pub label: String,
+    pub sha256: String,
+    pub cells: usize,
+    pub aged: bool,
+}
+
 /// One cell of the sources or of the merged library, as judged.
 #[derive(Debug, Clone)]
 pub struct Row {
@@ -144,6 +153,8 @@ pub struct Row {
     pub renamed: String,
     pub dont_use: String,
     pub ageing: String,
+    /// whether its source library is aged
+    pub aged: bool,
     pub differences: Vec<String>,
 }
 
@@ -160,7 +171,7 @@ pub struct Judgement {
     pub file: String,
     pub stem: String,
     pub sha256: String,
-    pub sources: Vec<(String, String, usize, bool)>,
+    pub sources: Vec<SourceRow>,
     pub header: Vec<String>,
     pub rows: Vec<Row>,
     pub tools: Vec<ToolRead>,
@@ -191,15 +202,20 @@ impl Judgement {
         self.rows.iter().filter(|row| row.renamed == "yes").count()
     }
 
+    pub fn aged_cells(&self) -> usize {
+        self.rows.iter().filter(|row| row.aged).count()
+    }
+
     pub fn result(&self) -> String {
         let differences = self.differences();
         match differences.len() {
             0 if self.rows.is_empty() => "fail, no cell was judged".to_string(),
             0 => format!(
-                "pass, {} cells from {} sources, {} renamed with dont_use : true and their ageing attributes; OpenSTA and Yosys read it with no warning",
+                "pass, {} cells from {} sources, {} renamed with dont_use : true, {} with their ageing attributes; OpenSTA and Yosys read it with no warning",
                 self.merged_cells(),
                 self.sources.len(),
-                self.renamed_cells()
+                self.renamed_cells(),
+                self.aged_cells()
             ),
             1 => format!("fail, 1 difference: {}", differences[0]),
             count => format!("fail, {count} differences, the first: {}", differences[0]),
@@ -226,8 +242,9 @@ impl Judgement {
         let _ = writeln!(out, "result: {}\n", self.result());
 
         out.push_str("| source | cells | ageing | sha256 |\n|---|---|---|---|\n");
-        for (label, sha256, count, aged) in &self.sources {
-            let _ = writeln!(out, "| {label} | {count} | {} | {sha256} |", if *aged { "aged" } else { "fresh" });
+        for source in &self.sources {
+            let ageing = if source.aged { "aged" } else { "fresh" };
+            let _ = writeln!(out, "| {} | {} | {ageing} | {} |", source.label, source.cells, source.sha256);
         }
         out.push('\n');
         out.push_str(&self.table());
@@ -292,7 +309,10 @@ pub fn judge(lib: &Path, sources: &[Source], build: &Path) -> Result<Judgement> 
         file,
         stem,
         sha256,
-        sources: loaded.iter().map(|source| (source.source.label(), source.sha256.clone(), source.cells().count(), source.aged)).collect(),
+        sources: loaded
+            .iter()
+            .map(|source| SourceRow { label: source.source.label(), sha256: source.sha256.clone(), cells: source.cells().count(), aged: source.aged })
+            .collect(),
         header: comparison.header,
         rows: comparison.rows,
         tools,
@@ -343,6 +363,7 @@ fn compare(merged: &Group, stem: &str, sources: &[Loaded]) -> Comparison {
             renamed: if renamed { "yes" } else { "no" }.to_string(),
             dont_use: "-".to_string(),
             ageing: "-".to_string(),
+            aged: wanted.source.aged,
             differences: Vec::new(),
         };
         let matching: Vec<&&Group> = held.iter().filter(|cell| cell.name() == Some(wanted.name.as_str())).collect();
@@ -378,6 +399,7 @@ fn compare(merged: &Group, stem: &str, sources: &[Loaded]) -> Comparison {
             renamed: "-".to_string(),
             dont_use: held.iter().find(|cell| cell.name() == Some(*name)).map_or("-".to_string(), |cell| dont_use_values(cell)),
             ageing: "-".to_string(),
+            aged: false,
             differences,
         });
     }

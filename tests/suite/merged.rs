@@ -177,7 +177,7 @@ fn good(set: &str, inputs: &[(&str, Option<&str>)], name: &str) {
 
     // six cells from each of three sources, the twelve of the aged ones renamed
     let verdict = format!(
-        "merged set {set}.lib: pass, 18 cells from 3 sources, 12 renamed with dont_use : true and their ageing attributes; OpenSTA and Yosys read it with no warning"
+        "merged set {set}.lib: pass, 18 cells from 3 sources, 12 renamed with dont_use : true, 12 with their ageing attributes; OpenSTA and Yosys read it with no warning"
     );
     assert!(printed.lines().any(|line| line == verdict), "{printed}");
     let rows: Vec<&str> = printed.lines().filter(|line| line.starts_with("| sky130_fd_sc_hd__")).collect();
