@@ -19,6 +19,7 @@ mod liberty;
 mod library_writer;
 mod map;
 mod merge;
+mod merged;
 mod nbti_gates;
 mod rename;
 mod reports;
