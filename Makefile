@@ -120,11 +120,29 @@ merged.%: build
 	mkdir -p $(MERGED_BUILD)
 	$(BIN) merge $(call merge_inputs,$*) -o $(MERGED_BUILD)/$(call merged_lib,$*)
 
+# the merged-set check of one set against the libraries it was merged from; MERGED_LIB and
+# MERGED_REPORTS name the merged sets and their reports, lib/merged/'s unless given
+MERGED_LIB ?= $(PRODUCT_LIB)/merged
+MERGED_REPORTS ?= $(BUILD)/own-merged
+merged-check.%: build
+	mkdir -p $(MERGED_REPORTS)
+	$(BIN) check merged --lib $(MERGED_LIB)/$(call merged_lib,$*) --source $(call merge_inputs,$*) --build $(BUILD) \
+	    --report $(MERGED_REPORTS)/merged_set.$*.md
+
+MERGED_CHECKS := $(addprefix merged-check.,$(MERGED_BASES))
+
+# make libs: the sets merged from the new lib/, checked, and only then put into lib/merged/ with their
+# reports in doc/results/
 install-merged:
+	rm -rf $(STAGE)/merged-reports
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(MERGED_CHECKS) MERGED_LIB=$(MERGED_BUILD) MERGED_REPORTS=$(STAGE)/merged-reports
 	mkdir -p $(PRODUCT_LIB)/merged
 	for base in $(MERGED_BASES); do \
 	    file=scaledlib_hd__$${base}_nbti.lib; \
 	    cp $(MERGED_BUILD)/$$file $(PRODUCT_LIB)/merged/.$$file.new && mv $(PRODUCT_LIB)/merged/.$$file.new $(PRODUCT_LIB)/merged/$$file; \
+	done
+	for file in $(STAGE)/merged-reports/*.md; do \
+	    cp $$file $(PRODUCT_RESULTS)/.$$(basename $$file).new && mv $(PRODUCT_RESULTS)/.$$(basename $$file).new $(PRODUCT_RESULTS)/$$(basename $$file); \
 	done
 
 # the own re-simulations of one library, each into its report; OWN_LIB, OWN_REPORTS and OWN_BUILD
@@ -244,7 +262,7 @@ map: build
 # mapping of lib/ whole, in one parallel make so that its jobs share the cores, then the committed
 # reports against the committed libraries
 own-checks: build netlists
-	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) $(LIB_SAMPLE_OWN) aged-reference aged-netlists ageing-direction \
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) $(LIB_SAMPLE_OWN) $(MERGED_CHECKS) aged-reference aged-netlists ageing-direction \
 	    $(addprefix sample-fixed.,$(SAMPLE_CORNER) $(SAMPLE_AGED)) $(addprefix path.,$(CORNERS) $(AGED_CORNERS)) map
 	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS) --config $(CONFIG)
 	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS) --config $(CONFIG)
@@ -271,7 +289,7 @@ pending:
 
 # the test command: each step with its wall and CPU time, children included
 check:
-	for target in test roundtrip main sample netlists own-checks signoff; do \
+	for target in test roundtrip main sample netlists merged own-checks signoff; do \
 	    echo "== $$target"; \
 	    TIMEFORMAT="== $$target: %0R s wall, %0U s user CPU, %0S s system CPU"; \
 	    time $(MAKE) --no-print-directory $$target; \
