@@ -100,6 +100,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
 | path, aged | the same five-stage path at each aged corner, simulated on the aged subcircuit of every stage (einvn_1 typed, the others the netlist writer's) | 10% |
 | reports | every library in lib/ has its capacitance report, its three-state and disable reports where it holds a three-state cell, and its timed path report where it holds every cell of the path; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass; and every library's nbti_ attributes match its corner (below) | every report |
+| merged | every cell of each merged set in lib/merged/ against its cell in the libraries of lib/ it was merged from, read again from their files, item by item; a renamed cell differs only in its name and one `dont_use : true` after its area, and a cell of an aged source carries every nbti_ attribute of its source with the same value; the header holds the first source's attributes and groups, every source's defines and the templates its cells use; OpenSTA (`read_liberty`) and Yosys (`read_liberty -lib`) print nothing but the cell count | identical, no warning |
 | pending | signoff/pending holds no accuracy check | none |
 
 The stress probability of every PMOS of the six cells is compared with a hand calculation in tests/suite/ageing.rs, at signal probability 0.5 and at unequal probabilities per input (einvn_1 X0 is 0.375 at 0.5), and the working of each is written out in tests/cases/aged/shifts.toml.
