@@ -355,10 +355,70 @@ pub fn write_aged_netlist(
     input: &AgeingInput,
     dir: &Path,
 ) -> Result<(AgeingRecord, std::path::PathBuf)> {
-    let (record, text) = age_cell(model, kit_text, corner, &input.table, input.k_override.as_deref())?;
-    let path = dir.join(format!("{}.sp", model.subckt.name));
+    write_aged_netlist_as(model, kit_text, corner, input, dir, &model.subckt.name)
+}
+
+/// Writes the aged subcircuit of a cell under the subcircuit name `name` to DIR/NAME.sp, so
+/// that one deck can hold the kit's cell and its aged copies (sky130_fd_sc_hd__einvn_1_nbti10y_sp50).
+pub fn write_aged_netlist_as(
+    model: &CellModel,
+    kit_text: &str,
+    corner: &Corner,
+    input: &AgeingInput,
+    dir: &Path,
+    name: &str,
+) -> Result<(AgeingRecord, std::path::PathBuf)> {
+    let cell = &model.subckt.name;
+    let (record, mut text) = age_cell(model, kit_text, corner, &input.table, input.k_override.as_deref())?;
+    if name != cell {
+        text = format!("* written as {name}, the cell's name in a merged library\n{}", rename_subckt(&text, cell, name)?);
+    }
+    let path = dir.join(format!("{name}.sp"));
     crate::output::write_atomic(&path, text)?;
     Ok((record, path))
+}
+
+/// The netlist with the subcircuit `cell` renamed on its .subckt line and on an .ends line that
+/// names it. Every other line is kept as it is.
+pub fn rename_subckt(text: &str, cell: &str, name: &str) -> Result<String> {
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        bail!("'{name}' is not a subcircuit name of letters, digits and underscores");
+    }
+    let mut out = String::with_capacity(text.len() + 2 * name.len());
+    let mut headers = 0;
+    let mut inside = false;
+    for line in text.lines() {
+        let tokens: Vec<&str> = line.split_whitespace().collect();
+        let first = tokens.first().copied().unwrap_or_default();
+        let renamed = if first.eq_ignore_ascii_case(".subckt") && tokens.get(1) == Some(&cell) {
+            headers += 1;
+            inside = true;
+            true
+        } else if inside && first.eq_ignore_ascii_case(".ends") {
+            inside = false;
+            tokens.get(1) == Some(&cell)
+        } else {
+            false
+        };
+        if renamed {
+            // the second word is replaced in place, so the spacing of the line is kept
+            let after_first = line.find(first).unwrap_or_default() + first.len();
+            let start = after_first + (line[after_first..].len() - line[after_first..].trim_start().len());
+            out.push_str(&line[..start]);
+            out.push_str(name);
+            out.push_str(&line[start + cell.len()..]);
+        } else {
+            out.push_str(line);
+        }
+        out.push('\n');
+    }
+    if inside {
+        bail!("subcircuit {cell} is not closed in the netlist");
+    }
+    if headers != 1 {
+        bail!("the netlist holds {headers} subcircuits named {cell}, and one is expected");
+    }
+    Ok(out)
 }
 
 /// Stress, shift and stress probability of one PMOS.

@@ -81,6 +81,9 @@ enum Command {
         setup: Setup,
         #[command(flatten)]
         ageing: AgeingArgs,
+        /// write each subcircuit under the cell's name in a merged library, CELL_SUFFIX (sky130_fd_sc_hd__einvn_1_nbti10y_sp50 at tt_025C_1v80_nbti10y_sp50), into BUILD/netlist/CORNER/merged/CELL_SUFFIX.sp instead, so that one deck can hold the kit's cells and their aged copies
+        #[arg(long)]
+        merged_names: bool,
     },
     /// write a corner's Liberty from its results alone, with the run named in them
     Write {
@@ -209,6 +212,8 @@ enum Check {
     FixedPoints(scaledlib::checks::fixed_points::Args),
     /// OpenSTA arrival through the five-stage path of tests/cases/paths against ngspice, within 10%, on the aged subcircuits at an aged corner; --report writes a stamped report
     Path(scaledlib::checks::path::Args),
+    /// a path of fresh and aged cells of a merged library, and the same path all fresh, in OpenSTA against ngspice with the aged subcircuits under their merged names: each arrival within 10%, and the change that ageing makes within a quarter of ngspice's change; --report writes a stamped report
+    MixedPath(scaledlib::checks::mixed_path::Args),
     /// every pin's capacitance in a library against RC charging at each side state, within 10%, into one report per corner
     Capacitance(scaledlib::checks::capacitance::Args),
     /// disable delay of every three-state cell's results against a hand-written testbench, within 5% or 2 ps, into one report per corner
@@ -252,7 +257,9 @@ fn main() -> Result<()> {
             flow::characterise(&settings, &corner, &setup.cells, &ageing.load()?)?;
         }
         Command::Write { corner, setup, output } => flow::write(&setup.config, &setup.build, &corner, &setup.cells, output)?,
-        Command::Netlist { corner, setup, ageing } => flow::netlist(&setup.config, &setup.build, &corner, &setup.cells, &ageing.load()?)?,
+        Command::Netlist { corner, setup, ageing, merged_names } => {
+            flow::netlist(&setup.config, &setup.build, &corner, &setup.cells, &ageing.load()?, merged_names)?
+        }
         Command::Run { config_file, build, lib, run, jobs, ageing } => {
             let settings = flow::Settings { config_path: &config_file, build: &build, run: &run, jobs: jobs.count };
             let lib = lib.unwrap_or_else(|| build.join("lib"));
@@ -292,6 +299,7 @@ fn run_check(check: Check) -> Result<()> {
     match check {
         Check::FixedPoints(args) => scaledlib::checks::fixed_points::run(args),
         Check::Path(args) => scaledlib::checks::path::run(args),
+        Check::MixedPath(args) => scaledlib::checks::mixed_path::run(args),
         Check::Capacitance(args) => scaledlib::checks::capacitance::run(args),
         Check::Disable(args) => scaledlib::checks::disable::run(args),
         Check::ThreeState(args) => scaledlib::checks::threestate::run(args),

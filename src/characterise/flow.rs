@@ -194,15 +194,19 @@ pub fn write(config_path: &Path, build: &Path, corner: &str, requested: &[String
 }
 
 /// Writes the aged subcircuit of each cell of an aged corner into BUILD/netlist/CORNER/ and
-/// prints the shift of every PMOS.
-pub fn netlist(config_path: &Path, build: &Path, corner: &str, requested: &[String], ageing: &AgeingInput) -> Result<()> {
+/// prints the shift of every PMOS. With `merged_names`, each is written under its name in a
+/// merged library, CELL_SUFFIX, into BUILD/netlist/CORNER/merged/ instead.
+pub fn netlist(config_path: &Path, build: &Path, corner: &str, requested: &[String], ageing: &AgeingInput, merged_names: bool) -> Result<()> {
     let config = Config::load(config_path)?;
     let cells = config.chosen_cells(corner, requested)?;
     let corner = config.corner(corner)?;
-    if !corner.is_aged() {
+    let Some(aged) = &corner.ageing else {
         bail!("corner {} is not aged, and its decks include the kit's subcircuits", corner.name);
+    };
+    let mut dir = super::aged_netlist_dir(build, &corner.name);
+    if merged_names {
+        dir = dir.join(MERGED_FOLDER);
     }
-    let dir = super::aged_netlist_dir(build, &corner.name);
     let needs = Needs { kit_spice: true, ..Needs::default() };
     preflight(&[corner], &needs, Some(ageing), std::slice::from_ref(&dir))?;
 
@@ -212,13 +216,22 @@ pub fn netlist(config_path: &Path, build: &Path, corner: &str, requested: &[Stri
     for cell in &cells {
         let subckt = crate::cell::read_subckt(&kit_text, cell).with_context(|| format!("in {}", spice.display()))?;
         let model = crate::cell::CellModel::from_subckt(subckt)?;
-        let (record, path) = crate::ageing::write_aged_netlist(&model, &kit_text, corner, ageing, &dir)?;
+        let name = if merged_names { merged_name(cell, aged) } else { cell.clone() };
+        let (record, path) = crate::ageing::write_aged_netlist_as(&model, &kit_text, corner, ageing, &dir, &name)?;
         for device in &record.devices {
             println!("| {cell} | {} | {} | {} | {:.2} |", device.device, device.gate, device.alpha, device.shift_mv);
         }
         eprintln!("wrote {}", path.display());
     }
     Ok(())
+}
+
+/// The folder under BUILD/netlist/CORNER/ of the subcircuits written under their merged names.
+pub const MERGED_FOLDER: &str = "merged";
+
+/// A cell's name in a merged library, where an aged corner's cells take its suffix.
+pub fn merged_name(cell: &str, ageing: &crate::config::Ageing) -> String {
+    format!("{cell}_{}", ageing.suffix())
 }
 
 // simulation

@@ -4,6 +4,7 @@ pub mod capacitance;
 pub mod disable;
 pub mod fixed_points;
 pub mod map;
+pub mod mixed_path;
 pub mod path;
 pub mod pending;
 pub mod reports;
@@ -72,7 +73,38 @@ impl AgeingSource {
 /// table's dVt_ref for its stress (or the recorded --k override of that row) and the K of that
 /// dVt_ref. A fresh library must hold no nbti_ name at all.
 pub fn check_library_ageing(text: &str, file: &str, corner: &Corner, table: &AgeingTable) -> Result<()> {
-    let problems = ageing_problems(text, corner, table).with_context(|| format!("cannot read the ageing attributes of {file}"))?;
+    let problems = ageing_problems(text, corner, table, &Part::WHOLE).with_context(|| format!("cannot read the ageing attributes of {file}"))?;
+    refuse_ageing(&problems, file, &format!("the ageing of corner {}", corner.name))
+}
+
+/// Holds each part of a merged library to its own corner: a cell named CELL_SUFFIX to the aged
+/// corner of that suffix, with the library's defines, and every other cell to the fresh base
+/// corner, which must carry no nbti_ attribute.
+pub fn check_merged_ageing(text: &str, file: &str, base: &Corner, aged: &[&Corner], table: &AgeingTable) -> Result<()> {
+    let suffixes: Vec<String> = aged
+        .iter()
+        .map(|corner| corner.ageing.as_ref().map(|ageing| format!("_{}", ageing.suffix())))
+        .collect::<Option<_>>()
+        .with_context(|| format!("a corner given as aged beside {} is fresh", base.name))?;
+    let part_of = |cell: &str| suffixes.iter().position(|suffix| cell.ends_with(suffix.as_str()));
+
+    let mut problems = Vec::new();
+    let fresh = |cell: &str| part_of(cell).is_none();
+    let read = || format!("cannot read the ageing attributes of {file}");
+    for problem in ageing_problems(text, base, table, &Part { cells: &fresh, defines: false }).with_context(read)? {
+        problems.push(format!("fresh part: {problem}"));
+    }
+    for (index, corner) in aged.iter().enumerate() {
+        let own = |cell: &str| part_of(cell) == Some(index);
+        for problem in ageing_problems(text, corner, table, &Part { cells: &own, defines: true }).with_context(read)? {
+            problems.push(format!("{} part: {problem}", suffixes[index].trim_start_matches('_')));
+        }
+    }
+    let names: Vec<&str> = std::iter::once(base.name.as_str()).chain(aged.iter().map(|corner| corner.name.as_str())).collect();
+    refuse_ageing(&problems, file, &format!("the ageing of corners {} in its parts", names.join(", ")))
+}
+
+fn refuse_ageing(problems: &[String], file: &str, what: &str) -> Result<()> {
     if problems.is_empty() {
         return Ok(());
     }
@@ -84,7 +116,7 @@ pub fn check_library_ageing(text: &str, file: &str, corner: &Corner, table: &Age
         1 => "1 problem".to_string(),
         count => format!("{count} problems"),
     };
-    bail!("{file} does not carry the ageing of corner {} in its nbti_ attributes ({count}):\n{}", corner.name, lines.join("\n"))
+    bail!("{file} does not carry {what} in its nbti_ attributes ({count}):\n{}", lines.join("\n"))
 }
 
 const SHOWN_PROBLEMS: usize = 24;
@@ -97,7 +129,18 @@ struct Wanted<'a> {
     dvt_ref_mv: f64,
 }
 
-fn ageing_problems(text: &str, corner: &Corner, table: &AgeingTable) -> Result<Vec<String>> {
+/// The cells that one pass of the ageing check holds to its corner, and whether it judges the
+/// library's defines.
+struct Part<'a> {
+    cells: &'a dyn Fn(&str) -> bool,
+    defines: bool,
+}
+
+impl Part<'_> {
+    const WHOLE: Part<'static> = Part { cells: &|_| true, defines: true };
+}
+
+fn ageing_problems(text: &str, corner: &Corner, table: &AgeingTable, part: &Part) -> Result<Vec<String>> {
     let text = scan::strip_comments(text)?;
     let library = scan::library(&text)?;
     let top = scan::level(library.body)?;
@@ -128,12 +171,14 @@ fn ageing_problems(text: &str, corner: &Corner, table: &AgeingTable) -> Result<V
             .filter(|(attribute, _)| attribute.starts_with(NBTI))
             .collect();
         found += attributes.len();
-        cells.push((name.as_str(), attributes));
+        if (part.cells)(name) {
+            cells.push((name.as_str(), attributes));
+        }
     }
 
     match &corner.ageing {
         None => {
-            for words in &defines {
+            for words in defines.iter().filter(|_| part.defines) {
                 problems.push(format!("the library defines {}, and corner {} is fresh", words.join(","), corner.name));
             }
             for (cell, attributes) in &cells {

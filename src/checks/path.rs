@@ -9,10 +9,10 @@ use super::scan::{self, Subcircuit};
 use super::{AgeingSource, Setup, aged_subcircuit, check_library_ageing};
 use crate::ageing::AgeingTable;
 use crate::config::{Corner, kit_spice, model_library, shown_path};
-use crate::sim::runner::run_deck;
+use crate::sim::runner::{RunLog, run_deck};
 
 const SCRIPT: &str = include_str!("../../sta/path.tcl");
-const BOUND_PCT: f64 = 10.0;
+pub const BOUND_PCT: f64 = 10.0;
 
 const PATH: (&str, &str, &str) = (
     "path_mux2i",
@@ -23,6 +23,7 @@ const PATH: (&str, &str, &str) = (
 // each input edge gets this long to settle before the next one
 const WINDOW_NS: f64 = 5.0;
 
+#[derive(Clone, Debug)]
 pub struct PathRow {
     pub input_edge: String,
     pub output_edge: String,
@@ -86,6 +87,14 @@ pub struct Stage {
     pub output_pin: String,
     pub output_net: String,
     pub tied: Vec<Tie>,
+}
+
+impl Stage {
+    /// The tied pins as the reports list them: A0 (side) at 0, S (select) at 1.
+    pub fn tied_text(&self) -> String {
+        let tied: Vec<String> = self.tied.iter().map(|tie| format!("{} ({}) at {}", tie.pin, tie.net, u8::from(tie.high))).collect();
+        if tied.is_empty() { "none".to_string() } else { tied.join(", ") }
+    }
 }
 
 /// A pin held at a level by a port under case analysis.
@@ -250,27 +259,19 @@ fn time_library(
     scan::check_corner(&library, corner).with_context(|| format!("in {}", lib.display()))?;
     check_process(&library, corner).with_context(|| format!("in {}", lib.display()))?;
     check_library_ageing(&judged.text, &judged.file, corner, ageing)?;
-    let mut lacking = Vec::new();
-    for cell in path.cells() {
-        let count = library.groups.iter().filter(|group| group.kind == "cell" && group.args == [cell]).count();
-        match count {
-            1 => {}
-            0 => lacking.push(cell),
-            _ => bail!("{} holds cell {cell} {count} times", lib.display()),
-        }
-    }
-    if !lacking.is_empty() {
-        bail!("the path netlist {}.v names {}, and {} holds no such cell", path.name, lacking.join(", "), lib.display());
-    }
+    check_cells(&library, &path, lib)?;
 
     let spice = spice_deck(corner, &path, aged)?;
     let sta = run_sta(lib, &path, &run_dir.join("sta"))?;
-    // the report names the bytes hashed before OpenSTA ran, so they must be the bytes it read
-    let timed = std::fs::read(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
-    if sha256_hex(&timed) != judged.sha256 {
-        bail!("{} changed while OpenSTA read it", lib.display());
-    }
+    check_unchanged(lib, judged)?;
     let arrivals = run_spice(corner, &spice, &run_dir.join("spice"))?;
+    let mut report = judge_path(compare(&sta, &arrivals)?, &corner.name, path);
+    report.subcircuits = spice.sources;
+    Ok(report)
+}
+
+/// One row per input edge: OpenSTA's arrival against ngspice's. The two must agree on the sense.
+pub fn compare(sta: &Arrivals, arrivals: &Arrivals) -> Result<Vec<PathRow>> {
     if sta.inverting != arrivals.inverting {
         let sense = |inverting: bool| if inverting { "inverting" } else { "non-inverting" };
         bail!(
@@ -294,14 +295,38 @@ fn time_library(
             error_pct: (sta_ns - spice_ns).abs() / spice_ns * 100.0,
         })
         .collect();
-    let mut report = judge_path(rows, &corner.name, path);
-    report.subcircuits = spice.sources;
-    Ok(report)
+    Ok(rows)
+}
+
+/// Every cell of the path must stand in the library once.
+pub(crate) fn check_cells(library: &scan::Level, path: &PathCase, lib: &Path) -> Result<()> {
+    let mut lacking = Vec::new();
+    for cell in path.cells() {
+        let count = library.groups.iter().filter(|group| group.kind == "cell" && group.args == [cell]).count();
+        match count {
+            1 => {}
+            0 => lacking.push(cell),
+            _ => bail!("{} holds cell {cell} {count} times", lib.display()),
+        }
+    }
+    if !lacking.is_empty() {
+        bail!("the path netlist {}.v names {}, and {} holds no such cell", path.name, lacking.join(", "), lib.display());
+    }
+    Ok(())
+}
+
+/// The report names the bytes hashed before OpenSTA ran, so they must be the bytes it read.
+pub(crate) fn check_unchanged(lib: &Path, judged: &Judged) -> Result<()> {
+    let timed = std::fs::read(lib).with_context(|| format!("cannot read Liberty {}", lib.display()))?;
+    if sha256_hex(&timed) != judged.sha256 {
+        bail!("{} changed while OpenSTA read it", lib.display());
+    }
+    Ok(())
 }
 
 /// The nominal voltage and temperature leave the process open, and nom_process is 1 at every kit
 /// corner, so the process is read from the name of the default operating conditions.
-fn check_process(library: &scan::Level, corner: &Corner) -> Result<()> {
+pub(crate) fn check_process(library: &scan::Level, corner: &Corner) -> Result<()> {
     let conditions = scan::single(&library.attributes, "default_operating_conditions", "the library")?.trim_matches('"').trim();
     let process = conditions.split('_').next().unwrap_or_default();
     if conditions != corner.kit_corner() || process != corner.process {
@@ -404,16 +429,16 @@ impl PathReport {
     pub fn table(&self) -> String {
         let mut out = String::from("| stage | cell | input | output | tied |\n|---|---|---|---|---|\n");
         for stage in &self.path.stages {
-            let tied: Vec<String> = stage
-                .tied
-                .iter()
-                .map(|tie| format!("{} ({}) at {}", tie.pin, tie.net, u8::from(tie.high)))
-                .collect();
-            let tied = if tied.is_empty() { "none".to_string() } else { tied.join(", ") };
             let _ = writeln!(
                 out,
-                "| {} | {} | {} ({}) | {} ({}) | {tied} |",
-                stage.instance, stage.cell, stage.input_pin, stage.input_net, stage.output_pin, stage.output_net
+                "| {} | {} | {} ({}) | {} ({}) | {} |",
+                stage.instance,
+                stage.cell,
+                stage.input_pin,
+                stage.input_net,
+                stage.output_pin,
+                stage.output_net,
+                stage.tied_text()
             );
         }
         let stimulus = &self.path.stimulus;
@@ -686,7 +711,8 @@ fn trace(netlist: &Netlist, stimulus: &Stimulus) -> Result<Vec<Stage>> {
     Ok(stages)
 }
 
-fn run_sta(lib: &Path, path: &PathCase, dir: &Path) -> Result<Arrivals> {
+/// Times the path in OpenSTA through sta/path.tcl, in its own run folder.
+pub fn run_sta(lib: &Path, path: &PathCase, dir: &Path) -> Result<Arrivals> {
     let lib = lib
         .canonicalize()
         .with_context(|| format!("cannot find Liberty {}", lib.display()))?;
@@ -784,7 +810,7 @@ pub fn parse_arrivals(text: &str, path: &PathCase) -> Result<Arrivals> {
     }
 }
 
-fn kit_cells(cells: &[&str]) -> Result<(Vec<Subcircuit>, Vec<(String, String)>)> {
+pub(crate) fn kit_cells(cells: &[&str]) -> Result<(Vec<Subcircuit>, Vec<(String, String)>)> {
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
     let mut found = Vec::new();
@@ -816,11 +842,16 @@ fn aged_cells(corner: &Corner, aged: &AgedSubcircuits, cells: &[&str]) -> Result
 }
 
 /// The same path at transistor level, input 50% to output 50% for each input edge, in ns.
-fn run_spice(corner: &Corner, spice: &SpiceDeck, dir: &Path) -> Result<Arrivals> {
+pub fn run_spice(corner: &Corner, spice: &SpiceDeck, dir: &Path) -> Result<Arrivals> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make run folder {}", dir.display()))?;
     std::fs::write(dir.join("cells.sp"), &spice.cells)?;
 
     let run = run_deck(dir, "path", &spice.deck)?;
+    spice_arrivals(corner, &run)
+}
+
+/// Reads the arrivals of a path deck's log.
+pub fn spice_arrivals(corner: &Corner, run: &RunLog) -> Result<Arrivals> {
     let points = run.points(&["rise_delay", "fall_delay", "out_start", "out_middle", "out_end"])?;
     let [(_, values)] = points.as_slice() else {
         bail!("expected one point in {}, found {}", run.deck.display(), points.len());
@@ -862,7 +893,7 @@ fn run_spice(corner: &Corner, spice: &SpiceDeck, dir: &Path) -> Result<Arrivals>
     })
 }
 
-fn path_deck(corner: &Corner, path: &PathCase, cells: &[Subcircuit], models: &Path) -> Result<String> {
+pub(crate) fn path_deck(corner: &Corner, path: &PathCase, cells: &[Subcircuit], models: &Path) -> Result<String> {
     let stimulus = &path.stimulus;
     let vdd = corner.vdd;
     let half = vdd / 2.0;

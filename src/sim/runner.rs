@@ -35,9 +35,7 @@ pub fn run_deck(dir: &Path, name: &str, deck_text: &str) -> Result<RunLog> {
     if !output.status.success() {
         bail!("ngspice exited with {} on {}\n{}", output.status, run.deck.display(), run.tail(20));
     }
-    if let Some(line) = run.text.lines().find(|line| is_error_line(line)) {
-        bail!("ngspice reported '{}' on {}\n{}", line.trim(), run.deck.display(), run.tail(20));
-    }
+    run.check()?;
     Ok(run)
 }
 
@@ -63,6 +61,24 @@ fn is_error_line(line: &str) -> bool {
 }
 
 impl RunLog {
+    /// Fails on an error line or a redefined subcircuit anywhere in the log.
+    pub fn check(&self) -> Result<()> {
+        if let Some(line) = self.text.lines().find(|line| is_error_line(line)) {
+            bail!("ngspice reported '{}' on {}\n{}", line.trim(), self.deck.display(), self.tail(20));
+        }
+        // ngspice 45 keeps the first of two subcircuits of one name and goes on after a warning,
+        // so a deck meant to hold a fresh and an aged copy would simulate the fresh one twice
+        if let Some(line) = self.text.lines().find(|line| line.to_ascii_lowercase().contains("redefinition")) {
+            bail!(
+                "ngspice reported '{}' on {}, and ngspice simulates only the first of two definitions of one name\n{}",
+                line.trim(),
+                self.deck.display(),
+                self.tail(20)
+            );
+        }
+        Ok(())
+    }
+
     pub fn tail(&self, lines: usize) -> String {
         let all: Vec<&str> = self.text.lines().collect();
         let start = all.len().saturating_sub(lines);
@@ -138,6 +154,15 @@ mod tests {
     fn repeated_measure_fails() {
         let run = log("tdel = 1.0e-11\ntdel = 1.0e-11\ntslew = 1e-11\npoint a rise\n");
         assert!(run.points(&["tdel", "tslew"]).is_err());
+    }
+
+    #[test]
+    fn redefined_subcircuit_fails() {
+        let warning = "Warning: redefinition of .subckt sky130_fd_sc_hd__einvn_1, ignored";
+        let error = format!("{:#}", log(&format!("{warning}\ntdel = 1e-11\npoint a rise\n")).check().unwrap_err());
+        assert!(error.contains(warning), "{error}");
+        assert!(log("Warning: REDEFINITION of .subckt x\n").check().is_err());
+        assert!(log("tdel = 1e-11\npoint a rise\n").check().is_ok());
     }
 
     #[test]

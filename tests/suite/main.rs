@@ -17,6 +17,7 @@ mod kit_median;
 mod liberty;
 mod library_writer;
 mod map;
+mod mixed_path;
 mod reports;
 mod roundtrip;
 mod run;
