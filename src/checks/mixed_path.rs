@@ -188,13 +188,8 @@ fn check_library(set: &MergedSet, judged: &Judged, lib: &Path, paths: [&PathCase
     paths.into_iter().try_for_each(|path| path::check_cells(&library, path, lib))
 }
 
-/// Times the mixed path of the set's base corner and its all-fresh form through a merged library.
-pub fn mixed_path(set: &MergedSet, lib: &Path, ageing: &AgeingInput, run_dir: &Path) -> Result<MixedReport> {
-    let judged = read_library(lib)?;
-    timed_mixed(set, lib, &judged, ageing, mixed_case(&set.base.name)?, run_dir)
-}
-
-/// Times a given mixed path, as `mixed_path` does, through a library already read.
+/// Times a mixed path and its all-fresh form through a merged library already read, whose file
+/// OpenSTA reads again.
 pub fn timed_mixed(set: &MergedSet, lib: &Path, judged: &Judged, ageing: &AgeingInput, path: PathCase, run_dir: &Path) -> Result<MixedReport> {
     let fresh = fresh_case(&path, set)?;
     check_library(set, judged, lib, [&path, &fresh], ageing)?;

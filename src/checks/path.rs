@@ -810,7 +810,7 @@ pub fn parse_arrivals(text: &str, path: &PathCase) -> Result<Arrivals> {
     }
 }
 
-pub(crate) fn kit_cells(cells: &[&str]) -> Result<(Vec<Subcircuit>, Vec<(String, String)>)> {
+fn kit_cells(cells: &[&str]) -> Result<(Vec<Subcircuit>, Vec<(String, String)>)> {
     let spice_path = kit_spice()?;
     let spice = std::fs::read_to_string(&spice_path).with_context(|| format!("cannot read {}", spice_path.display()))?;
     let mut found = Vec::new();

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use scaledlib::ageing::{AgeingInput, write_aged_netlist, write_aged_netlist_as};
 use scaledlib::cell::{CellModel, kit_spice_path, read_subckt};
+use scaledlib::checks::check_merged_ageing;
 use scaledlib::checks::mixed_path::{
     ChangeRow, MergedSet, MixedReport, change_error_pct, fresh_case, judge_change, judge_mixed, mixed_case, spice_decks, timed_mixed,
 };
@@ -477,6 +478,14 @@ fn merged_library_missing_a_cell_of_the_path_fails_naming_it() {
 
 #[test]
 fn merged_library_with_the_wrong_ageing_is_refused() {
+    // each merged set of the committed libraries carries the ageing of its parts
+    let config = config();
+    for base in ["tt_025C_1v80", "ss_100C_1v60"] {
+        let set = MergedSet::new(&config, base).unwrap();
+        let text = write_library(&merge(&merged_inputs(base)));
+        check_merged_ageing(&text, "merged.lib", set.base, &set.aged, &input().table).unwrap();
+    }
+
     let base = "tt_025C_1v80";
 
     // the two aged inputs under each other's suffix

@@ -1,5 +1,6 @@
-// fresh and aged stages of the merged set of ss_100C_1v60: einvn_1 aged ten years under dc stress on both
-// output edges of the path, nor3_1 and mux2i_1 aged ten years at signal probability 0.5, fresh einvn_1 and ebufn_8
+// fresh and aged stages of the merged set of ss_100C_1v60: einvn_1 aged ten years under dc stress
+// on both output edges of the path, nor3_1 and mux2i_1 aged ten years at signal probability 0.5,
+// fresh einvn_1 and ebufn_8
 module path (in, te_b, side, select, out);
   input in;
   input te_b;
