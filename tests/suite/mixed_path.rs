@@ -89,26 +89,31 @@ fn larger_ageing(base: &str) -> &'static str {
     if base.starts_with("tt") { "nbti10y_sp50" } else { "nbti10y_dc" }
 }
 
-/// The merged set with the aged einvn_1 of the larger ageing carrying the fresh einvn_1's timing
-/// groups, every other attribute its own.
-fn with_fresh_einvn_tables(merged: &Group, base: &str) -> Group {
-    let fresh = merged.group("cell", "sky130_fd_sc_hd__einvn_1").unwrap().clone();
+/// The merged set with the cell `target` carrying the timing groups of `source`, every other
+/// attribute its own.
+fn with_tables_of(merged: &Group, target: &str, source: &str) -> Group {
+    let source = merged.group("cell", source).unwrap().clone();
     let mut faulty = merged.clone();
-    let aged = faulty.group_mut("cell", &format!("sky130_fd_sc_hd__einvn_1_{}", larger_ageing(base))).unwrap();
+    let target = faulty.group_mut("cell", target).unwrap();
     let mut replaced = 0;
-    for item in &mut aged.items {
+    for item in &mut target.items {
         let Item::Group(pin) = item else { continue };
         if pin.kind != "pin" {
             continue;
         }
-        let fresh_pin = fresh.group("pin", pin.name().unwrap()).unwrap();
-        let timing: Vec<Item> = fresh_pin.items.iter().filter(|item| matches!(item, Item::Group(group) if group.kind == "timing")).cloned().collect();
+        let source_pin = source.group("pin", pin.name().unwrap()).unwrap();
+        let timing: Vec<Item> = source_pin.items.iter().filter(|item| matches!(item, Item::Group(group) if group.kind == "timing")).cloned().collect();
         replaced += timing.len();
         pin.items.retain(|item| !matches!(item, Item::Group(group) if group.kind == "timing"));
         pin.items.extend(timing);
     }
     assert!(replaced > 0);
     faulty
+}
+
+/// The merged set with the aged einvn_1 of the larger ageing carrying the fresh einvn_1's tables.
+fn with_fresh_einvn_tables(merged: &Group, base: &str) -> Group {
+    with_tables_of(merged, &format!("sky130_fd_sc_hd__einvn_1_{}", larger_ageing(base)), "sky130_fd_sc_hd__einvn_1")
 }
 
 fn timed(base: &str, lib: &Path, name: &str) -> anyhow::Result<MixedReport> {
@@ -591,4 +596,30 @@ fn fresh_einvn_tables_in_the_aged_cell_miss_the_change_at_tt() {
 #[test]
 fn fresh_einvn_tables_in_the_aged_cell_miss_the_change_at_ss() {
     good_passes_and_fresh_einvn_tables_miss("ss_100C_1v60");
+}
+
+/// The aged einvn_1 of the larger ageing carrying the tables of the smaller one, with its own
+/// ageing attributes.
+fn smaller_ageing_tables_miss_the_change(base: &str, smaller: &str) {
+    let merged = merge(&merged_inputs(base));
+    let faulty = with_tables_of(
+        &merged,
+        &format!("sky130_fd_sc_hd__einvn_1_{}", larger_ageing(base)),
+        &format!("sky130_fd_sc_hd__einvn_1_{smaller}"),
+    );
+    let lib = write_merged(&faulty, &run_dir(&format!("smaller_{base}")), base);
+    let report = timed(base, &lib, &format!("smaller_{base}_run")).unwrap();
+    assert!(!report.change_passed(), "{}", report.table());
+}
+
+#[test]
+#[ignore = "miss: an einvn_1_nbti10y_sp50 carrying the nbti3y_sp50 tables passes the change at tt_025C_1v80 (worst change error 9.45%), because the two ageings of one base move the path by amounts less than a quarter apart"]
+fn smaller_ageing_tables_in_the_aged_einvn_miss_the_change_at_tt() {
+    smaller_ageing_tables_miss_the_change("tt_025C_1v80", "nbti3y_sp50");
+}
+
+#[test]
+#[ignore = "miss: an einvn_1_nbti10y_dc carrying the nbti10y_sp50 tables passes the change at ss_100C_1v60 (worst change error 5.90%), because the two ageings of one base move the path by amounts less than a quarter apart"]
+fn smaller_ageing_tables_in_the_aged_einvn_miss_the_change_at_ss() {
+    smaller_ageing_tables_miss_the_change("ss_100C_1v60", "nbti10y_sp50");
 }
