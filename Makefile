@@ -129,7 +129,14 @@ merged-check.%: build
 	$(BIN) check merged --lib $(MERGED_LIB)/$(call merged_lib,$*) --source $(call merge_inputs,$*) --build $(BUILD) \
 	    --report $(MERGED_REPORTS)/merged_set.$*.md
 
-MERGED_CHECKS := $(addprefix merged-check.,$(MERGED_BASES))
+# the mixed timed path through one merged set, fresh and aged stages against ngspice, and the change
+# that ageing makes against ngspice's
+mixed-path.%: build
+	mkdir -p $(MERGED_REPORTS)
+	$(BIN) check mixed-path --corner $* --lib $(MERGED_LIB)/$(call merged_lib,$*) --config $(CONFIG) --build $(BUILD) \
+	    --report $(MERGED_REPORTS)/mixed_path.$*.md
+
+MERGED_CHECKS := $(addprefix merged-check.,$(MERGED_BASES)) $(addprefix mixed-path.,$(MERGED_BASES))
 
 # make libs: the sets merged from the new lib/, checked, and only then put into lib/merged/ with their
 # reports in doc/results/
