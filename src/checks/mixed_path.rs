@@ -358,6 +358,35 @@ impl MixedReport {
         format!("{path}; {change}")
     }
 
+    /// One line per bound missed, naming the corner, the path and the input edge.
+    pub fn misses(&self) -> Vec<String> {
+        let mut lines = Vec::new();
+        for row in &self.rows {
+            for (which, path) in [("mixed", &row.mixed), ("all-fresh", &row.fresh)] {
+                if !(path.error_pct <= self.path_bound_pct) {
+                    lines.push(format!(
+                        "miss: {which} path arrival at {}, {} input edge: OpenSTA {:.5} ns against ngspice {:.5} ns, {:.2}% against {}%",
+                        self.base, path.input_edge, path.sta_ns, path.spice_ns, path.error_pct, self.path_bound_pct
+                    ));
+                }
+            }
+            if row.change_error_pct.is_nan() {
+                lines.push(format!("fail: mixed path change at {}, {} input edge: neither OpenSTA nor ngspice changes it", self.base, row.mixed.input_edge));
+            } else if !(row.change_error_pct <= self.change_bound_pct) {
+                lines.push(format!(
+                    "miss: mixed path change at {}, {} input edge: OpenSTA {:.2} ps against ngspice {:.2} ps, {:.2}% of ngspice's change against {}%",
+                    self.base,
+                    row.mixed.input_edge,
+                    row.sta_change_ns * 1e3,
+                    row.spice_change_ns * 1e3,
+                    row.change_error_pct,
+                    self.change_bound_pct
+                ));
+            }
+        }
+        lines
+    }
+
     pub fn method(&self) -> String {
         let stimulus = &self.path.stimulus;
         format!(
@@ -489,6 +518,9 @@ pub fn run(args: Args) -> Result<()> {
     if let Some(path) = &args.report {
         crate::output::write_atomic(path, &text)?;
         println!("wrote {}", path.display());
+    }
+    for line in report.misses() {
+        println!("{line}");
     }
     match report.outcome() {
         Outcome::Pass => Ok(()),

@@ -240,6 +240,30 @@ fn table_value_changed_in_a_renamed_cell_fails() {
 }
 
 #[test]
+fn aged_cell_with_the_tables_of_the_other_ageing_fails() {
+    // the mixed timed path does not tell the two ageings of one base apart, so this check must
+    let judgement = judged("other-ageing", |tree| {
+        let three_years: Vec<Group> = cell_mut(tree, EINVN_3Y).groups("pin").cloned().collect();
+        let ten_years = cell_mut(tree, EINVN_10Y);
+        for item in ten_years.items.iter_mut() {
+            if let Item::Group(pin) = item
+                && pin.kind == "pin"
+            {
+                *pin = three_years.iter().find(|other| other.name() == pin.name()).unwrap().clone();
+            }
+        }
+    });
+    assert!(!judgement.passed());
+    let differences = judgement.differences();
+    assert!(!differences.is_empty());
+    assert!(
+        differences.iter().all(|difference| difference.starts_with(&format!("cell {EINVN_10Y}: pin("))
+            && difference.contains("in scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib")),
+        "{differences:#?}"
+    );
+}
+
+#[test]
 fn renamed_cell_without_dont_use_fails() {
     let judgement = judged("no-dont-use", |tree| {
         cell_mut(tree, EINVN_10Y).items.retain(|item| !matches!(item, Item::Simple { name, .. } if name == "dont_use"));

@@ -380,6 +380,25 @@ fn change_just_inside_a_quarter_passes_and_just_past_misses() {
 }
 
 #[test]
+fn each_missed_bound_is_named_with_its_edge() {
+    let passed = report(changes((0.011, 0.01), (0.01, 0.01)));
+    assert!(passed.misses().is_empty(), "{:?}", passed.misses());
+
+    let missed = report(changes((0.013, 0.01), (0.01, 0.01)));
+    assert_eq!(
+        missed.misses(),
+        ["miss: mixed path change at tt_025C_1v80, rise input edge: OpenSTA 13.00 ps against ngspice 10.00 ps, 30.00% of ngspice's change against 25%"]
+    );
+
+    let slow = report(judge_change(vec![row("rise", 0.56, 0.5), row("fall", 0.6, 0.6)], vec![row("rise", 0.5, 0.5), row("fall", 0.6, 0.6)]).unwrap());
+    let lines = slow.misses();
+    assert_eq!(lines.len(), 3, "{lines:?}");
+    assert!(lines[0].starts_with("miss: mixed path arrival at tt_025C_1v80, rise input edge: OpenSTA 0.56000 ns against ngspice 0.50000 ns, 12.00%"), "{lines:?}");
+    assert!(lines[1].starts_with("miss: mixed path change at tt_025C_1v80, rise input edge: OpenSTA 60.00 ps against ngspice 0.00 ps"), "{lines:?}");
+    assert_eq!(lines[2], "fail: mixed path change at tt_025C_1v80, fall input edge: neither OpenSTA nor ngspice changes it");
+}
+
+#[test]
 fn worst_change_and_worst_path_are_taken_in_either_order() {
     // the change of one edge past a quarter, the other inside, each way round
     for (rise, fall, edge) in [((0.013, 0.01), (0.011, 0.01), "rise"), ((0.011, 0.01), (0.013, 0.01), "fall")] {
