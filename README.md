@@ -54,6 +54,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib run [CONFIG]` | config, kit files | every configured corner into `--lib` (BUILD/lib/ by default), results and reports into BUILD (build/ by default) |
 | `scaledlib characterise --corner NAME` | config, kit files | build/results/NAME/CELL.json, build/lib/, and for an aged corner build/netlist/NAME/ and build/report/ageing.NAME.md |
 | `scaledlib netlist --corner NAME` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/CELL.sp, the aged subcircuits, and a table of the shifts on stdout |
+| `scaledlib netlist --corner NAME --merged-names` | config, config/ageing.toml, kit SPICE | build/netlist/NAME/merged/CELL_SUFFIX.sp, each aged subcircuit under the cell's name in a merged set (sky130_fd_sc_hd__einvn_1_nbti10y_sp50), in place of build/netlist/NAME/CELL.sp |
 | `scaledlib write --corner NAME` | build/results/NAME/ | a Liberty file, from measured results only, labelled with the run of its results |
 | `scaledlib subset LIB --cells A,B -o OUT` | Liberty | the library with only the named cells, in their original order (default: the cell set) |
 | `scaledlib rename-pin LIB --cell C --from P --to Q -o OUT` | Liberty | the library with pin P of cell C renamed Q and every reference to it in that cell rewritten |
@@ -64,7 +65,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
 | `scaledlib study nbti-gates [--config config/nbti_gates.toml]` | study configuration, config/ageing.toml, kit files | the delay increase of five simple gates at the study's aged corners, beside the reference slides, into `--out` (BUILD/study/nbti_gates.md by default) and its run folders under BUILD/study/nbti_gates/ |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
-| `scaledlib check fixed-points\|three-state\|disable\|capacitance\|path\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|disable\|capacitance\|path\|mixed-path\|merged\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
 `run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model. `check three-state`, `check disable` and `check capacitance` judge every cell of their kind in the library given with `--lib` (or the cells given with `--cells`), and write one markdown report per corner with `--report` that names the library and its sha256 and ends on its result, also when the check misses. `check path --report` writes the same kind of report for the timed path. Every check that judges a library first holds its nbti_ attributes to the corner: at an aged corner every cell must carry each attribute, equal to the corner's configured years, signal probability (or dc) and stress, dVt_ref from the ageing table (`--ageing`) or a recorded override of that row, and K from dVt_ref, within the writer's tenth digit; a fresh library may hold no nbti_ name. So a library renamed to another corner is refused before any simulation.
 
@@ -79,8 +80,9 @@ signoff/aged.toml judges the six cells at the four aged corners. It simulates th
 | nmos-shift | the shifts go on the NMOS gates | aged reference, einvn_1 A to Z cell_fall of the netlist writer's subcircuit | -361% (21.6 ps fresh, at 2.85 ns and 2.3 fF) |
 | dvt-sign | each source holds the PMOS gate below its net | aged reference, einvn_1 A to Z cell_rise | -28.5% |
 | exponent-half | the shift grows as t^(1/2) | aged reference, einvn_1 A to Z cell_rise | -4.18% |
+| merged-fresh-tables | the merge gives every aged einvn_1 the pins, and so the tables, of the fresh one | mixed timed path at tt_025C_1v80, the change that ageing makes | change error 58.59% on the fall input edge (OpenSTA 6.04 ps against ngspice 14.60 ps) and 55.60% on the rise input edge |
 
-The figures of the faults come from `signoff run signoff/aged.toml` on the six-cell aged libraries (commit 8bcbe83, eight cores), whose fault item passed all three in 187 s with the same figures as before the other cells were aged. Each miss is against the 0.5% bound of the aged reference.
+The figures of the first three faults come from `signoff run signoff/aged.toml` on the six-cell aged libraries (commit 8bcbe83, eight cores), whose fault item passed all three in 187 s with the same figures as before the other cells were aged. Each miss is against the 0.5% bound of the aged reference. The merged-fresh-tables copy merges the sets again from lib/ (`make build merged`), and `make mixed-path.tt_025C_1v80 MERGED_LIB=build/merged` must miss the change that ageing makes, against a quarter of ngspice's change. `signoff run signoff/aged.toml` at commit dc310ea (eight cores) passed all four faults in 167 s, the copy of this one printing `miss: mixed path change at tt_025C_1v80`. The change figures in the table are from the same patch applied to a copy of commit efdec80 with the same build and command.
 
 signoff/fresh.toml holds the planted fault ebufn8-enable-disable-swap. Its patch writes each enable delay table in place of the disable table of the same pin and edge, and the other way round. signoff's items of ebufn_8 stand under tool rows, so the fault is declared against the project's own checks. The copy writes ebufn_8 at tt_025C_1v80 again from the CI sample's results (`make build sample-write`), and `make sample-ebufn8` must fail on TE_B to Z three_state_enable cell_fall at the largest load, where enable and disable differ most. In `signoff run signoff/fresh.toml` at commit 8bcbe83 the fault item passed in 377 s, and the copy's three-state check found that table 85.11% below ngspice at 0.122 ns and 0.393 pF, and its worst table TE_B to Z three_state_enable cell_rise 89.41% (738 ps) below.
 
@@ -101,6 +103,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | path, aged | the same five-stage path at each aged corner, simulated on the aged subcircuit of every stage (einvn_1 typed, the others the netlist writer's) | 10% |
 | reports | every library in lib/ has its capacitance report, its three-state and disable reports where it holds a three-state cell, and its timed path report where it holds every cell of the path; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass; and every library's nbti_ attributes match its corner (below) | every report |
 | merged | every cell of each merged set in lib/merged/ against its cell in the libraries of lib/ it was merged from, read again from their files, item by item; a renamed cell differs only in its name and one `dont_use : true` after its area, and a cell of an aged source carries every nbti_ attribute of its source with the same value; the header holds the first source's attributes and groups, every source's defines and the templates its cells use; OpenSTA (`read_liberty`) and Yosys (`read_liberty -lib`) print nothing but the cell count | identical, no warning |
+| mixed-path | a path of fresh and aged cells of a merged set (tests/cases/paths/path_mixed_tt.v and path_mixed_ss.v: four einvn_1 of the larger ageing of the base, nor3_1 and mux2i_1 of its other aged corner, a fresh einvn_1 and a fresh ebufn_8, into 20 fF), timed in OpenSTA on the merged library and in ngspice with the kit's subcircuit in each fresh stage and the netlist writer's aged subcircuit under its merged name in each aged stage, and the same path with the fresh cell in every stage; per input edge, each arrival against ngspice, and the change that ageing makes (mixed less all-fresh) in OpenSTA against ngspice's change | 10% on each path; a quarter of ngspice's change |
 | pending | signoff/pending holds no accuracy check | none |
 
 The stress probability of every PMOS of the six cells is compared with a hand calculation in tests/suite/ageing.rs, at signal probability 0.5 and at unequal probabilities per input (einvn_1 X0 is 0.375 at 0.5), and the working of each is written out in tests/cases/aged/shifts.toml.
@@ -385,6 +388,30 @@ An aged library states its ageing in its header comment and again as cell attrib
 | nbti_k_override | string | the `--k` override as given ("100,1.80=60"), present only when one was given and it replaced the row of the corner's stress |
 
 The signal probability is a string because a dc corner has none, and a library that joins sp and dc cells needs one type for both. `scaledlib subset` keeps the defines and the attributes of every kept cell. tests/suite/ageing_attributes.rs reads aged libraries with these attributes in OpenSTA and Yosys and fails on any warning line.
+
+### Merged sets
+
+`make libs` ends by merging each fresh corner with its aged corners, from the libraries of lib/ and with `scaledlib merge` alone, into lib/merged/. Each aged cell keeps its tables and ageing attributes under the name CELL_SUFFIX and is marked `dont_use`, so that synthesis maps to fresh cells and an instance is moved to an aged cell afterwards, by its own stress. signoff/aged.toml compares both files with a merge made again from lib/ in CI.
+
+| merged set | inputs | cells | renamed, with dont_use and ageing attributes |
+|---|---|---|---|
+| lib/merged/scaledlib_hd__tt_025C_1v80_nbti.lib | tt_025C_1v80, tt_025C_1v80_nbti3y_sp50:nbti3y_sp50, tt_025C_1v80_nbti10y_sp50:nbti10y_sp50 | 18 | 12 |
+| lib/merged/scaledlib_hd__ss_100C_1v60_nbti.lib | ss_100C_1v60, ss_100C_1v60_nbti10y_sp50:nbti10y_sp50, ss_100C_1v60_nbti10y_dc:nbti10y_dc | 18 | 12 |
+
+The aged subcircuit of a merged cell is written under its merged name, so that one deck can hold the kit's cell and its aged copies. ngspice 45 keeps the first of two subcircuits of one name and only prints `Warning: redefinition of .subckt NAME, ignored`, so every ngspice run of the program fails on a log line that holds `redefinition`.
+
+`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, written by `make install-merged` (the last step of `make libs`) at commit dc310ea on the committed lib/.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | bound |
+|---|---|---|---|
+| merged set against its sources, OpenSTA and Yosys reading | pass, no warning | pass, no warning | identical, no warning |
+| mixed path error, rise and fall input | 2.10%, 1.15% | 1.04%, 0.34% | 10% |
+| all-fresh path error, rise and fall input | 1.96%, 0.97% | 0.83%, 0.10% | 10% |
+| change, OpenSTA against ngspice, rise input (ps) | 15.85 against 14.75 | 38.07 against 35.76 | |
+| change, OpenSTA against ngspice, fall input (ps) | 15.78 against 14.60 | 38.16 against 34.22 | |
+| change error, rise and fall input | 7.44%, 8.11% | 6.44%, 11.52% | 25% of ngspice's change |
+
+An aged einvn_1 carrying the fresh tables misses the change by 80.6% at tt and 74.9% at ss in `cargo test --release --test suite mixed_path`. An einvn_1 of the larger ageing carrying the tables of the smaller ageing of its base passes the change (9.45% at tt, 5.90% at ss), because the two ageings move the path by amounts less than a quarter apart. Those two cases stand as ignored tests, and the merged-set check, which compares each renamed cell with its own source, fails on such a copy.
 
 ## Results
 
