@@ -657,3 +657,33 @@ fn a_dont_use_that_opensta_does_not_read_is_caught() {
     assert_eq!(dont_use, 0, "{log}");
     assert_eq!(complaints(&log).len(), 6, "{log}");
 }
+
+// header items that a later cell names
+
+#[test]
+#[ignore = "miss: merge drops a voltage_map of a later input that a merged cell's pg_pin names (KAPWR), and check merged passes the result"]
+fn a_voltage_map_that_a_later_cell_names_is_carried() {
+    let fresh = parse_file(Path::new(TT)).unwrap();
+    let mut other = fresh.clone();
+    let at = header_position(&other, "voltage_map");
+    other.items.insert(at, Item::Complex { name: "voltage_map".to_string(), values: vec![q("KAPWR"), b("1.8000000000")] });
+    let cell = cell_mut(&mut other, "sky130_fd_sc_hd__einvn_1");
+    let Some(Item::Group(power)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(group) if group.kind == "pg_pin" && group.name() == Some("VPWR"))) else {
+        panic!("einvn_1 has no pg_pin VPWR");
+    };
+    for item in power.items.iter_mut() {
+        if let Item::Simple { name, value } = item
+            && name == "voltage_name"
+        {
+            *value = q("KAPWR");
+        }
+    }
+
+    let inputs = [
+        MergeInput { library: fresh, file: TT.to_string(), suffix: None },
+        MergeInput { library: other, file: "kapwr.lib".to_string(), suffix: Some("kapwr".to_string()) },
+    ];
+    let merged = merge(&inputs).expect("the merge was refused");
+    let carried = merged.items.iter().any(|item| matches!(item, Item::Complex { name, values } if name == "voltage_map" && values[0].text == "KAPWR"));
+    assert!(carried, "sky130_fd_sc_hd__einvn_1_kapwr names voltage KAPWR, and the merged header declares no voltage_map for it");
+}
