@@ -31,7 +31,7 @@ STAMPED := three_state disable_second capacitance timed_path
 # every report kind that make libs writes into doc/results/
 PRODUCED := $(STAMPED) fixed_points ageing kit_median ageing_direction
 
-.PHONY: all build test roundtrip bench run libs install-libs merged install-merged main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
+.PHONY: all build test roundtrip bench run libs install-libs merged merged-checks install-merged main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
     lib-sample.three-state lib-sample.disable lib-sample.capacitance \
     aged-reference aged-netlists ageing-direction map signoff histograms study pending check clean
 
@@ -85,8 +85,11 @@ libs: build
 	done
 	$(BIN) check reports --lib $(STAGE)/lib --reports $(STAGE)/results --config $(CONFIG)
 	$(MAKE) --no-print-directory sample
+	rm -rf $(MERGED_BUILD) $(STAGE)/merged-reports
+	$(MAKE) --no-print-directory merged merged-checks PRODUCT_LIB=$(STAGE)/lib MERGED_LIB=$(MERGED_BUILD) \
+	    MERGED_REPORTS=$(STAGE)/merged-reports
 	$(MAKE) --no-print-directory install-libs
-	$(MAKE) --no-print-directory merged install-merged
+	$(MAKE) --no-print-directory install-merged
 
 # each file copied beside its place and renamed over it, then the files of make libs that the
 # staging folder no longer holds removed
@@ -104,8 +107,8 @@ install-libs:
 	    test ! -e $$file || test -e $(STAGE)/results/$$(basename $$file) || rm $$file; \
 	done
 
-# merged fresh-and-aged sets, one per base corner, written from the committed libraries by merge
-# alone into the build folder; install-merged puts them into lib/merged/
+# merged fresh-and-aged sets, one per base corner, written by merge alone into the build folder from
+# the committed libraries, or in make libs from the staged ones, which install-libs then commits
 MERGED_BASES := tt_025C_1v80 ss_100C_1v60
 MERGED_tt_025C_1v80 := nbti3y_sp50 nbti10y_sp50
 MERGED_ss_100C_1v60 := nbti10y_sp50 nbti10y_dc
@@ -138,11 +141,12 @@ mixed-path.%: build
 
 MERGED_CHECKS := $(addprefix merged-check.,$(MERGED_BASES)) $(addprefix mixed-path.,$(MERGED_BASES))
 
-# make libs: the sets merged from the new lib/, checked, and only then put into lib/merged/ with their
-# reports in doc/results/
+merged-checks:
+	$(MAKE) --no-print-directory -j$(JOBS) -O $(MERGED_CHECKS)
+
+# make libs: the merged sets that passed their checks into lib/merged/, their reports into doc/results/
 install-merged:
-	rm -rf $(STAGE)/merged-reports
-	$(MAKE) --no-print-directory -j$(JOBS) -O $(MERGED_CHECKS) MERGED_LIB=$(MERGED_BUILD) MERGED_REPORTS=$(STAGE)/merged-reports
+	test -n "$$(ls $(STAGE)/merged-reports/*.md)"
 	mkdir -p $(PRODUCT_LIB)/merged
 	for base in $(MERGED_BASES); do \
 	    file=scaledlib_hd__$${base}_nbti.lib; \
@@ -272,7 +276,7 @@ own-checks: build netlists
 	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN) $(LIB_SAMPLE_OWN) $(MERGED_CHECKS) aged-reference aged-netlists ageing-direction \
 	    $(addprefix sample-fixed.,$(SAMPLE_CORNER) $(SAMPLE_AGED)) $(addprefix path.,$(CORNERS) $(AGED_CORNERS)) map
 	$(BIN) check reports --lib $(SAMPLE_BUILD)/lib --reports $(SAMPLE_REPORTS) --config $(CONFIG)
-	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS) --config $(CONFIG)
+	$(BIN) check reports --lib $(PRODUCT_LIB) --reports $(PRODUCT_RESULTS) --config $(CONFIG) --merged $(PRODUCT_LIB)/merged
 	$(BIN) check pending signoff/pending
 
 signoff:
@@ -285,10 +289,12 @@ histograms: build
 	$(BIN) histograms --signoff build/signoff/fresh --out $(RESULTS) --run $(RUN)
 
 # nbti delay increase of five simple gates beside the reference slides, into the committed results
-# file. The study gates nothing, and make check does not run it.
+# file once the study's aged subcircuits meet the hand shifts. The study gates nothing, and make
+# check does not run it.
 study: build
-	$(BIN) study nbti-gates --build $(BUILD) --run $(RUN) --jobs $(JOBS) --out doc/results/nbti_gates.md
+	$(BIN) study nbti-gates --build $(BUILD) --run $(RUN) --jobs $(JOBS) --out $(BUILD)/study/nbti_gates.md
 	$(BIN) check aged-netlists --study config/nbti_gates.toml --build $(BUILD) --shifts tests/cases/aged/shifts.toml
+	cp $(BUILD)/study/nbti_gates.md doc/results/.nbti_gates.md.new && mv doc/results/.nbti_gates.md.new doc/results/nbti_gates.md
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -424,7 +424,45 @@ fn compare(merged: &Group, stem: &str, sources: &[Loaded]) -> Comparison {
     }
 
     compare_header(merged, sources, &used_templates, &mut header);
+    header.extend(undeclared(merged));
     Comparison { header, rows }
+}
+
+// a voltage, bus type or input or output voltage that a merged cell names and the header lacks
+fn undeclared(merged: &Group) -> Vec<String> {
+    fn names<'a>(group: &'a Group, out: &mut Vec<(&'a str, &'a str)>) {
+        for item in &group.items {
+            match item {
+                Item::Simple { name, value } if ["voltage_name", "bus_type", "input_voltage", "output_voltage"].contains(&name.as_str()) => {
+                    out.push((name.as_str(), value.text.as_str()))
+                }
+                Item::Group(inner) => names(inner, out),
+                _ => {}
+            }
+        }
+    }
+    let declared = |attribute: &str, name: &str| {
+        merged.items.iter().any(|item| match item {
+            Item::Complex { name: found, values } => attribute == "voltage_name" && found == "voltage_map" && values.first().is_some_and(|value| value.text == name),
+            Item::Group(group) => {
+                let kind = if attribute == "bus_type" { "type" } else { attribute };
+                group.kind == kind && group.name() == Some(name)
+            }
+            _ => false,
+        })
+    };
+    let mut out = Vec::new();
+    for cell in merged.groups("cell") {
+        let mut named = Vec::new();
+        names(cell, &mut named);
+        for (attribute, name) in named {
+            let line = format!("cell {} names {attribute} {name}, which the merged header does not declare", cell.name().unwrap_or_default());
+            if !declared(attribute, name) && !out.contains(&line) {
+                out.push(line);
+            }
+        }
+    }
+    out
 }
 
 fn dont_use_values(cell: &Group) -> String {

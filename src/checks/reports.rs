@@ -660,6 +660,42 @@ pub fn check_reports(lib_dir: &Path, reports_dir: &Path, config: &Config, table:
 
 /// The files of a folder, a symbolic link counted as the file it points to. A link that points
 /// to nothing is refused, since what it names could not be judged.
+/// The merged-set and mixed timed path reports of every merged set in MERGED_DIR,
+/// scaledlib_hd__BASE_nbti.lib, each present in REPORTS_DIR as KIND.BASE.md, naming the set's
+/// present sha256 and passing.
+pub fn check_merged_reports(merged_dir: &Path, reports_dir: &Path) -> Result<Vec<ReportRow>> {
+    let sets: Vec<String> = file_names(merged_dir)?
+        .into_iter()
+        .filter(|file| library_corner(file).is_some_and(|set| set.ends_with("_nbti")))
+        .collect();
+    if sets.is_empty() {
+        bail!("{} holds no {LIBRARY_PREFIX}BASE_nbti.lib", merged_dir.display());
+    }
+    let mut rows = Vec::new();
+    for file in &sets {
+        let base = library_corner(file).and_then(|set| set.strip_suffix("_nbti")).unwrap_or_default();
+        let sha256 = sha256_hex(&std::fs::read(merged_dir.join(file)).with_context(|| format!("cannot read {}", merged_dir.join(file).display()))?);
+        for kind in MERGED_REPORTS {
+            let report = format!("{kind}.{base}.md");
+            let problem = match std::fs::read_to_string(reports_dir.join(&report)) {
+                Err(_) => Some("missing".to_string()),
+                Ok(text) => match parse(&text) {
+                    Err(error) => Some(format!("{error:#}")),
+                    Ok(parsed) if parsed.library != *file => Some(format!("names the library {}", parsed.library)),
+                    Ok(parsed) if parsed.sha256 != sha256 => Some(format!("names sha256 {}, and the library's is {sha256}", parsed.sha256)),
+                    Ok(parsed) if parsed.outcome != Outcome::Pass => Some(format!("result {}", parsed.result)),
+                    Ok(_) => None,
+                },
+            };
+            rows.push(ReportRow { library: format!("merged/{file}"), report, problem, not_required: None });
+        }
+    }
+    Ok(rows)
+}
+
+/// The report kinds of a merged set, before `.BASE.md`.
+pub const MERGED_REPORTS: [&str; 2] = ["merged_set", "mixed_path"];
+
 fn file_names(dir: &Path) -> Result<Vec<String>> {
     let mut names = Vec::new();
     for entry in std::fs::read_dir(dir).with_context(|| format!("cannot read folder {}", dir.display()))? {
@@ -698,13 +734,19 @@ pub struct Args {
     /// configuration naming the corner of each library and its ageing
     #[arg(long, default_value = "config/sky130hd.toml")]
     pub config: PathBuf,
+    /// folder of merged sets, scaledlib_hd__BASE_nbti.lib, whose merged_set and mixed_path reports are held too
+    #[arg(long)]
+    pub merged: Option<PathBuf>,
     #[command(flatten)]
     pub ageing: AgeingSource,
 }
 
 pub fn run(args: Args) -> Result<()> {
     let config = Config::load(&args.config)?;
-    let rows = check_reports(&args.lib, &args.reports, &config, &args.ageing.load()?)?;
+    let mut rows = check_reports(&args.lib, &args.reports, &config, &args.ageing.load()?)?;
+    if let Some(merged) = &args.merged {
+        rows.extend(check_merged_reports(merged, &args.reports)?);
+    }
     print!("{}", table(&rows));
     let problems: Vec<String> = rows
         .iter()

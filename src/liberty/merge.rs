@@ -78,6 +78,9 @@ pub fn merge(inputs: &[MergeInput]) -> Result<Group> {
     for (k, input) in inputs.iter().enumerate() {
         let mut kept = Vec::new();
         for cell in input.library.groups("cell") {
+            if k > 0 {
+                check_references(cell, input, first)?;
+            }
             let cell = renamed(cell, input)?;
             let name = cell.name().unwrap_or_default().to_string();
             if let Some((_, seen)) = names.iter().find(|(seen, _)| *seen == name) {
@@ -205,8 +208,10 @@ pub fn merge_files(specs: &[String], output: &Path) -> Result<usize> {
         let bytes = std::fs::read(&path).with_context(|| format!("cannot read Liberty file {file}"))?;
         let text = std::str::from_utf8(&bytes).with_context(|| format!("Liberty file {file} is not UTF-8 text"))?;
         let library = super::parse_str(text, &file)?;
+        // by file name alone, so that a merge of the same files from another folder is the same
+        let name = path.file_name().map_or(file.clone(), |name| name.to_string_lossy().into_owned());
         sources.push(format!(
-            "   {file}, {}, sha256 {}",
+            "   {name}, {}, sha256 {}",
             suffix.as_deref().map_or("no suffix".to_string(), |suffix| format!("suffix {suffix}")),
             crate::output::sha256_hex(&bytes)
         ));
@@ -296,6 +301,63 @@ fn renamed(cell: &Group, input: &MergeInput) -> Result<Group> {
     let at = cell.items.iter().position(|item| matches!(item, Item::Simple { name, .. } if name == "area")).map_or(0, |k| k + 1);
     cell.items.insert(at, Item::Simple { name: "dont_use".to_string(), value: dont_use });
     Ok(cell)
+}
+
+/// Header items that a cell names (a pg_pin's voltage_name, a bus_type, an input_voltage or
+/// output_voltage), as (attribute, kind of the header item, name).
+pub fn header_references(cell: &Group) -> Vec<(&'static str, &'static str, String)> {
+    fn walk(group: &Group, out: &mut Vec<(&'static str, &'static str, String)>) {
+        for item in &group.items {
+            match item {
+                Item::Simple { name, value } => {
+                    let kind = match name.as_str() {
+                        "voltage_name" => ("voltage_name", "voltage_map"),
+                        "bus_type" => ("bus_type", "type"),
+                        "input_voltage" => ("input_voltage", "input_voltage"),
+                        "output_voltage" => ("output_voltage", "output_voltage"),
+                        _ => continue,
+                    };
+                    if !out.iter().any(|(_, known, text)| *known == kind.1 && *text == value.text) {
+                        out.push((kind.0, kind.1, value.text.clone()));
+                    }
+                }
+                Item::Group(inner) => walk(inner, out),
+                _ => {}
+            }
+        }
+    }
+    let mut out = Vec::new();
+    walk(cell, &mut out);
+    out
+}
+
+/// The header item of a kind and name: a voltage_map entry or a library-level group.
+pub fn header_item<'a>(library: &'a Group, kind: &str, name: &str) -> Option<&'a Item> {
+    library.items.iter().find(|item| match item {
+        Item::Complex { name: found, values } => kind == "voltage_map" && found == "voltage_map" && values.first().is_some_and(|value| value.text == name),
+        Item::Group(group) => group.kind == kind && group.name() == Some(name),
+        _ => false,
+    })
+}
+
+// the merged file keeps the first header alone, so every header item that a later cell names must
+// stand there as its own library has it
+fn check_references(cell: &Group, input: &MergeInput, first: &MergeInput) -> Result<()> {
+    let cell_name = cell.name().unwrap_or_default();
+    for (attribute, kind, name) in header_references(cell) {
+        let kept = header_item(&first.library, kind, &name);
+        let own = header_item(&input.library, kind, &name);
+        match (kept, own) {
+            (None, _) => bail!(
+                "cell {cell_name} of {} names {attribute} {name}, and the header of {}, which the merge keeps, has no {kind} {name}",
+                input.file,
+                first.file
+            ),
+            (Some(kept), Some(own)) if kept != own => bail!("{kind} {name} differs between {} and {}, and cell {cell_name} of {} names it", first.file, input.file, input.file),
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 fn is_cell(item: &Item) -> bool {

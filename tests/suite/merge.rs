@@ -508,8 +508,9 @@ fn the_written_file_is_the_first_header_with_renamed_cells_marked_dont_use() {
     let text = std::fs::read_to_string(&output).unwrap();
     let hash = |file: &str| Sha256::digest(std::fs::read(file).unwrap()).iter().map(|byte| format!("{byte:02x}")).collect::<String>();
     assert!(text.starts_with(&format!("/* base_aged: merged by scaledlib {} from 2 libraries", env!("CARGO_PKG_VERSION"))), "{text}");
-    assert!(text.contains(&format!("   {BASE}, no suffix, sha256 {}\n", hash(BASE))), "{text}");
-    assert!(text.contains(&format!("   {file}, suffix aged, sha256 {}\n", hash(&file))), "{text}");
+    let name = |file: &str| Path::new(file).file_name().unwrap().to_string_lossy().into_owned();
+    assert!(text.contains(&format!("   {}, no suffix, sha256 {}\n", name(BASE), hash(BASE))), "{text}");
+    assert!(text.contains(&format!("   {}, suffix aged, sha256 {}\n", name(&file), hash(&file))), "{text}");
 }
 
 // the committed libraries
@@ -660,8 +661,95 @@ fn a_dont_use_that_opensta_does_not_read_is_caught() {
 
 // header items that a later cell names
 
+/// The tt library with einvn_1's VPWR on voltage KAPWR, declared in its header at `volts`.
+fn kapwr_library(volts: Option<&str>) -> Group {
+    let mut other = parse_file(Path::new(TT)).unwrap();
+    if let Some(volts) = volts {
+        let at = header_position(&other, "voltage_map");
+        other.items.insert(at, Item::Complex { name: "voltage_map".to_string(), values: vec![q("KAPWR"), b(volts)] });
+    }
+    let cell = cell_mut(&mut other, "sky130_fd_sc_hd__einvn_1");
+    let Some(Item::Group(power)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(group) if group.kind == "pg_pin" && group.name() == Some("VPWR"))) else {
+        panic!("einvn_1 has no pg_pin VPWR");
+    };
+    for item in power.items.iter_mut() {
+        if let Item::Simple { name, value } = item
+            && name == "voltage_name"
+        {
+            *value = q("KAPWR");
+        }
+    }
+    other
+}
+
 #[test]
-#[ignore = "miss: merge drops a voltage_map of a later input that a merged cell's pg_pin names (KAPWR), and check merged passes the result"]
+fn a_later_cell_naming_a_voltage_the_first_header_lacks_is_refused() {
+    for (first, second, expected) in [
+        (
+            parse_file(Path::new(TT)).unwrap(),
+            kapwr_library(Some("1.8000000000")),
+            "cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names voltage_name KAPWR, and the header of first.lib, which the merge keeps, has no voltage_map KAPWR",
+        ),
+        (kapwr_library(Some("1.8000000000")), kapwr_library(Some("1.6000000000")), "voltage_map KAPWR differs between first.lib and kapwr.lib"),
+    ] {
+        let inputs = [
+            MergeInput { library: first, file: "first.lib".to_string(), suffix: None },
+            MergeInput { library: second, file: "kapwr.lib".to_string(), suffix: Some("kapwr".to_string()) },
+        ];
+        let error = format!("{:#}", merge(&inputs).unwrap_err());
+        assert!(error.contains(expected), "{error}");
+    }
+
+    // the same voltage in both headers merges
+    let inputs = [
+        MergeInput { library: kapwr_library(Some("1.8000000000")), file: "first.lib".to_string(), suffix: None },
+        MergeInput { library: kapwr_library(Some("1.8000000000")), file: "kapwr.lib".to_string(), suffix: Some("kapwr".to_string()) },
+    ];
+    assert!(merge(&inputs).is_ok());
+}
+
+#[test]
+fn a_later_cell_naming_a_bus_type_the_first_header_lacks_is_refused() {
+    let bus_type = Group {
+        kind: "type".to_string(),
+        args: vec![b("bus2")],
+        items: vec![
+            Item::Simple { name: "base_type".to_string(), value: b("array") },
+            Item::Simple { name: "data_type".to_string(), value: b("bit") },
+            Item::Simple { name: "bit_width".to_string(), value: b("2") },
+            Item::Simple { name: "bit_from".to_string(), value: b("1") },
+            Item::Simple { name: "bit_to".to_string(), value: b("0") },
+        ],
+    };
+    let with_bus = |width: &str| {
+        let mut library = base();
+        let mut declared = bus_type.clone();
+        declared.items[2] = Item::Simple { name: "bit_width".to_string(), value: b(width) };
+        let at = library.items.iter().position(|item| matches!(item, Item::Group(group) if group.kind == "cell")).unwrap();
+        library.items.insert(at, Item::Group(declared));
+        let cell = cell_mut(&mut library, "inv_1");
+        cell.items.push(Item::Group(Group {
+            kind: "bus".to_string(),
+            args: vec![q("D")],
+            items: vec![Item::Simple { name: "bus_type".to_string(), value: q("bus2") }, Item::Simple { name: "direction".to_string(), value: b("input") }],
+        }));
+        library
+    };
+    for (first, expected) in [
+        (base(), "cell inv_1 of b.lib names bus_type bus2, and the header of a.lib, which the merge keeps, has no type bus2"),
+        (with_bus("3"), "type bus2 differs between a.lib and b.lib"),
+    ] {
+        let inputs = [
+            MergeInput { library: first, file: "a.lib".to_string(), suffix: None },
+            MergeInput { library: with_bus("2"), file: "b.lib".to_string(), suffix: Some("aged".to_string()) },
+        ];
+        let error = format!("{:#}", merge(&inputs).unwrap_err());
+        assert!(error.contains(expected), "{error}");
+    }
+}
+
+#[test]
+#[ignore = "miss: merge refuses, and does not carry, a voltage_map of a later input that a merged cell's pg_pin names (KAPWR), since only the first header is kept"]
 fn a_voltage_map_that_a_later_cell_names_is_carried() {
     let fresh = parse_file(Path::new(TT)).unwrap();
     let mut other = fresh.clone();

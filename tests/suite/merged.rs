@@ -264,6 +264,29 @@ fn aged_cell_with_the_tables_of_the_other_ageing_fails() {
 }
 
 #[test]
+fn a_cell_naming_a_voltage_the_header_lacks_fails() {
+    let judgement = judged("undeclared-voltage", |tree| {
+        let cell = cell_mut(tree, EINVN_10Y);
+        let Some(Item::Group(power)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(group) if group.kind == "pg_pin" && group.name() == Some("VPWR"))) else {
+            panic!("no pg_pin VPWR");
+        };
+        for item in power.items.iter_mut() {
+            if let Item::Simple { name, value } = item
+                && name == "voltage_name"
+            {
+                *value = Value::quoted("KAPWR");
+            }
+        }
+    });
+    assert!(!judgement.passed());
+    let differences = judgement.differences();
+    assert!(
+        differences.iter().any(|difference| difference == &format!("header: cell {EINVN_10Y} names voltage_name KAPWR, which the merged header does not declare")),
+        "{differences:#?}"
+    );
+}
+
+#[test]
 fn renamed_cell_without_dont_use_fails() {
     let judgement = judged("no-dont-use", |tree| {
         cell_mut(tree, EINVN_10Y).items.retain(|item| !matches!(item, Item::Simple { name, .. } if name == "dont_use"));

@@ -4,7 +4,7 @@ use std::process::Command;
 use clap::Args as _;
 use scaledlib::ageing::AgeingTable;
 use scaledlib::checks::reports::{
-    Judged, Kind, LibraryCell, Outcome, ReportRow, Stamp, Tally, check_reports, clear, finish, judge_report, library_corner, parse, read_library,
+    Judged, Kind, LibraryCell, Outcome, ReportRow, Stamp, Tally, check_merged_reports, check_reports, clear, finish, judge_report, library_corner, parse, read_library,
     sha256_hex, worst_index,
 };
 use scaledlib::checks::path::{PathReport, PathRow, judge_path, path_case};
@@ -1115,4 +1115,71 @@ fn path_report_needs_a_library_named_for_its_corner() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("tt.lib is not named scaledlib_hd__tt_025C_1v80.lib"));
     assert!(!report.exists());
+}
+
+// merged sets
+
+/// Copies of lib/merged/ and of the merged reports of doc/results/, each report edited by `edit`.
+fn merged_copy(name: &str, edit: impl Fn(&str, String) -> Option<String>) -> (PathBuf, PathBuf) {
+    let dir = scratch(name);
+    let (merged, reports) = (dir.join("merged"), dir.join("results"));
+    std::fs::create_dir_all(&merged).unwrap();
+    std::fs::create_dir_all(&reports).unwrap();
+    for base in ["tt_025C_1v80", "ss_100C_1v60"] {
+        let file = format!("scaledlib_hd__{base}_nbti.lib");
+        std::fs::copy(root("lib/merged").join(&file), merged.join(&file)).unwrap();
+        for kind in ["merged_set", "mixed_path"] {
+            let report = format!("{kind}.{base}.md");
+            let text = std::fs::read_to_string(root("doc/results").join(&report)).unwrap();
+            if let Some(text) = edit(&report, text) {
+                std::fs::write(reports.join(&report), text).unwrap();
+            }
+        }
+    }
+    (merged, reports)
+}
+
+fn merged_problems(rows: &[ReportRow]) -> Vec<(String, String)> {
+    rows.iter().filter_map(|row| row.problem.clone().map(|problem| (row.report.clone(), problem))).collect()
+}
+
+#[test]
+fn committed_merged_reports_name_the_committed_sets_and_pass() {
+    let rows = check_merged_reports(&root("lib/merged"), &root("doc/results")).unwrap();
+    assert_eq!(rows.len(), 4);
+    assert!(merged_problems(&rows).is_empty(), "{rows:?}");
+}
+
+#[test]
+fn missing_stale_or_missed_merged_reports_fail() {
+    // a report missing
+    let (merged, reports) = merged_copy("merged-missing", |report, text| (report != "merged_set.tt_025C_1v80.md").then_some(text));
+    let problems = merged_problems(&check_merged_reports(&merged, &reports).unwrap());
+    assert_eq!(problems, [("merged_set.tt_025C_1v80.md".to_string(), "missing".to_string())]);
+
+    // a report naming another sha256
+    let (merged, reports) = merged_copy("merged-stale", |report, text| {
+        Some(if report == "mixed_path.ss_100C_1v60.md" {
+            let at = text.find(", sha256 ").unwrap() + ", sha256 ".len();
+            format!("{}{}{}", &text[..at], "0".repeat(64), &text[at + 64..])
+        } else {
+            text
+        })
+    });
+    let problems = merged_problems(&check_merged_reports(&merged, &reports).unwrap());
+    assert_eq!(problems.len(), 1, "{problems:?}");
+    assert_eq!(problems[0].0, "mixed_path.ss_100C_1v60.md");
+    assert!(problems[0].1.starts_with(&format!("names sha256 {}", "0".repeat(64))), "{problems:?}");
+
+    // a report whose result is a miss
+    let (merged, reports) = merged_copy("merged-miss", |report, text| {
+        Some(if report == "mixed_path.tt_025C_1v80.md" { text.replacen("result: pass,", "result: miss,", 1) } else { text })
+    });
+    let problems = merged_problems(&check_merged_reports(&merged, &reports).unwrap());
+    assert_eq!(problems.len(), 1, "{problems:?}");
+    assert!(problems[0].1.starts_with("result miss"), "{problems:?}");
+
+    // no merged set at all
+    let empty = scratch("merged-none");
+    assert!(check_merged_reports(&empty, &reports).is_err());
 }
