@@ -752,20 +752,7 @@ fn a_later_cell_naming_a_bus_type_the_first_header_lacks_is_refused() {
 #[ignore = "miss: merge refuses, and does not carry, a voltage_map of a later input that a merged cell's pg_pin names (KAPWR), since only the first header is kept"]
 fn a_voltage_map_that_a_later_cell_names_is_carried() {
     let fresh = parse_file(Path::new(TT)).unwrap();
-    let mut other = fresh.clone();
-    let at = header_position(&other, "voltage_map");
-    other.items.insert(at, Item::Complex { name: "voltage_map".to_string(), values: vec![q("KAPWR"), b("1.8000000000")] });
-    let cell = cell_mut(&mut other, "sky130_fd_sc_hd__einvn_1");
-    let Some(Item::Group(power)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(group) if group.kind == "pg_pin" && group.name() == Some("VPWR"))) else {
-        panic!("einvn_1 has no pg_pin VPWR");
-    };
-    for item in power.items.iter_mut() {
-        if let Item::Simple { name, value } = item
-            && name == "voltage_name"
-        {
-            *value = q("KAPWR");
-        }
-    }
+    let other = kapwr_library(Some("1.8000000000"));
 
     let inputs = [
         MergeInput { library: fresh, file: TT.to_string(), suffix: None },

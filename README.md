@@ -391,7 +391,7 @@ The signal probability is a string because a dc corner has none, and a library t
 
 ### Merged sets
 
-`make libs` ends by merging each fresh corner with its aged corners, from the libraries of lib/ and with `scaledlib merge` alone, into lib/merged/. Each aged cell keeps its tables and ageing attributes under the name CELL_SUFFIX and is marked `dont_use`, so that synthesis maps to fresh cells and an instance is moved to an aged cell afterwards, by its own stress. signoff/aged.toml compares both files with a merge made again from lib/ in CI.
+`make libs` merges each fresh corner with its aged corners, from the libraries it writes to lib/ and with `scaledlib merge` alone, into lib/merged/. Each aged cell keeps its tables and ageing attributes under the name CELL_SUFFIX and is marked `dont_use`, so that synthesis maps to fresh cells and an instance is moved to an aged cell afterwards, by its own stress. signoff/aged.toml compares both files with a merge made again from lib/ in CI.
 
 | merged set | inputs | cells | renamed, with dont_use and ageing attributes |
 |---|---|---|---|
@@ -400,7 +400,7 @@ The signal probability is a string because a dc corner has none, and a library t
 
 The aged subcircuit of a merged cell is written under its merged name, so that one deck can hold the kit's cell and its aged copies. ngspice 45 keeps the first of two subcircuits of one name and only prints `Warning: redefinition of .subckt NAME, ignored`, so every ngspice run of the program fails on a log line that holds `redefinition`.
 
-`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, written by `make install-merged` (the last step of `make libs`) at commit dc310ea on the committed lib/.
+`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. `make libs` merges the staged libraries, runs both checks on the merged sets (`make merged-checks`) and writes lib/, lib/merged/ and the reports only when they pass. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, written by the same checks at commit dc310ea on the committed lib/ (`make install-merged` of that commit).
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | bound |
 |---|---|---|---|
@@ -554,7 +554,7 @@ On sky130 the NOR gates degrade more than the NAND gates, at tt_025C_1v80_nbti3y
 
 NBTI shifts only the PMOS, so at tt_025C_1v80_nbti3y_sp50 it slows the rising output and moves cell_fall by at most 0.33%, and a NOR gate pulls up through its PMOS in series, shifted by 28.93 to 36.45 mV, where its cell_rise grows by 5.38% on average and makes up 74.1% of its fresh delay, while a NAND gate pulls up through one of its parallel PMOS, shifted by 36.45 mV, and has its NMOS in series, where its cell_rise grows by 4.53% and makes up 56.7%, so both the larger increase of cell_rise and its larger share raise the mean increase of the NOR gates.
 
-The stress probability and shift of every PMOS of the five gates are worked out by hand in tests/cases/aged/shifts.toml, beside those of the library cells. The variant stressed at 1.60 V shares its corner name with the corner stressed at 1.80 V, so it is given there as a `[[variant]]` under its own name. After the study, `make study` holds every aged subcircuit that it wrote to that file with `scaledlib check aged-netlists --study config/nbti_gates.toml`, and the tests do the same on subcircuits written by the same writer.
+The stress probability and shift of every PMOS of the five gates are worked out by hand in tests/cases/aged/shifts.toml, beside those of the library cells. The variant stressed at 1.60 V shares its corner name with the corner stressed at 1.80 V, so it is given there as a `[[variant]]` under its own name. `make study` writes the results into the build folder, holds every aged subcircuit that the study wrote to that file with `scaledlib check aged-netlists --study config/nbti_gates.toml`, and only then copies the results into doc/results/. The tests do the same check on subcircuits written by the same writer.
 
 A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_1v80_nbti3y_sp50 a second time, fresh on the kit's subcircuit and aged on a subcircuit typed from the hand shifts, at the ramp and load of the committed file. It also measures the capacitance of A, with B low and high, from the charge its source delivers. In `cargo test --release --test suite nbti_gates`, its fresh and aged cell_rise, cell_fall and mean delay, the fresh output transition, the capacitance of A and the load agreed with the file within 0.02%, against a bound of 2%.
 
