@@ -300,3 +300,58 @@ When every cell had been aged at the four aged corners, the changed parts (the a
      - low
      - CI is measured under `taskset -c 0,1` on a clean clone and its steps are written in the README.
      - `.ci/run` on two cores (README, Sign-off and CI)
+
+Fifth review
+------------
+
+When the NBTI gate study, rename-pin, merge, the merged sets, the merged-set check and the mixed timed path had been built, they were given, with the specification, to a reviewer that had no part in them, who ran each case on copies in its own worktree. Rows 39 to 41 were found while the parts were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 34
+     - A merge of the tt library with a kit cell whose pg_pin names voltage KAPWR wrote a library without voltage_map KAPWR, and `check merged` passed it. A cell with a bus_type lost its `type` group the same way (OpenSTA and Yosys caught that one).
+     - medium
+     - The merge keeps the first header alone, so a later cell that names a voltage, bus type, input_voltage or output_voltage that the kept header lacks, or holds otherwise, is refused with the cell, the item and both files named. `check merged` fails on any such name that the merged header does not declare. Carrying the item instead stays a listed miss.
+     - tests/suite/merge.rs a_later_cell_naming_a_voltage_the_first_header_lacks_is_refused, a_later_cell_naming_a_bus_type_the_first_header_lacks_is_refused, the ignored a_voltage_map_that_a_later_cell_names_is_carried; tests/suite/merged.rs a_cell_naming_a_voltage_the_header_lacks_fails
+   * - 35
+     - A merged-set or mixed-path report of lib/merged/ that was missing or named another sha256 passed `check reports`, which knew only the report kinds of lib/.
+     - medium
+     - `check reports --merged lib/merged` requires both reports per merged set, naming the set's present sha256 and passing; make check runs it.
+     - tests/suite/reports.rs missing_stale_or_missed_merged_reports_fail, committed_merged_reports_name_the_committed_sets_and_pass
+   * - 36
+     - `make study` wrote doc/results/nbti_gates.md before the study's aged subcircuits were held to the hand shifts.
+     - low
+     - The study writes into the build folder, and the file is copied into doc/results/ only after the netlist check passes.
+     - read in the Makefile; `make study` was not run again after the change
+   * - 37
+     - `make libs` installed lib/ before the merged sets were checked, so a failed merged check left lib/merged/ stale beside a new lib/.
+     - low
+     - The staged libraries are merged and both merged checks run before anything is installed. Merge headers name their inputs by file name, so a merge of the staged files equals a merge of lib/.
+     - signoff/aged.toml [[rebuilt]] items of lib/merged/ in CI; `make libs` was not run again after the change
+   * - 38
+     - The second simulation of the gate study measures the capacitance of A by charge, the method of the study itself, so a fault in that method would be shared.
+     - low
+     - None. The RC method is the library capacitance check's; the study's second simulation is a deck written apart from the templates.
+     - tests/suite/nbti_gates.rs second_simulation_against_the_committed_results
+   * - 39
+     - The mixed timed path does not tell the two ageings of one base apart: an einvn_1 of the larger ageing carrying the smaller ageing's tables passes its change at 9.45% (tt) and 5.90% (ss) against 25%.
+     - medium
+     - None in the path check, whose bound is the specification's. The merged-set check compares every renamed cell with its own source and fails on such a copy.
+     - tests/suite/mixed_path.rs, two ignored tests; tests/suite/merged.rs aged_cell_with_the_tables_of_the_other_ageing_fails
+   * - 40
+     - The mixed path's misses were given only in one result line, so a planted fault could not be named by its check.
+     - low
+     - One `miss:` line per missed bound, naming the corner, the path and the input edge.
+     - tests/suite/mixed_path.rs each_missed_bound_is_named_with_its_edge; the merged-fresh-tables fault in signoff/aged.toml
+   * - 41
+     - The merge compares header numbers as numbers (50 equals 50.0), while `check merged` compares them as written, so a merge of such inputs is refused by its own check.
+     - low
+     - None; the check is the stricter of the two and the committed sets share one header.
+     - read, not run
