@@ -101,7 +101,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | ageing-direction | on einvn_1 and einvp_2 A to Z, the rising delay grows with ageing, and grows more than the falling delay, at every kit grid point; `make libs` checks both cells at every aged corner and writes doc/results/ageing_direction.CORNER.md, CI checks the sample's einvn_1 | every point |
 | three-state, aged | the three-state check at each aged corner with the aged subcircuit of tests/cases/aged/ in place of the kit's, or the netlist writer's where none is typed | 5% or 2 ps |
 | path, aged | the same five-stage path at each aged corner, simulated on the aged subcircuit of every stage (einvn_1 typed, the others the netlist writer's) | 10% |
-| reports | every library in lib/ has its capacitance report, its three-state and disable reports where it holds a three-state cell, and its timed path report where it holds every cell of the path; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass; and every library's nbti_ attributes match its corner (below) | every report |
+| reports | every library in lib/ has its capacitance report, its three-state and disable reports where it holds a three-state cell, and its timed path report where it holds every cell of the path; each names the library's present sha256, says pass and names every cell of its kind, its title and generating command match its kind and corner, and it holds one section per judged cell, no miss line, no cell not judged and no result column that does not read pass; and every library's nbti_ attributes match its corner (below); with `--merged`, each merged set of lib/merged/ has its merged_set and mixed_path reports, naming its present sha256 and passing | every report |
 | merged | every cell of each merged set in lib/merged/ against its cell in the libraries of lib/ it was merged from, read again from their files, item by item; a renamed cell differs only in its name and one `dont_use : true` after its area, and a cell of an aged source carries every nbti_ attribute of its source with the same value; the header holds the first source's attributes and groups, every source's defines and the templates its cells use; OpenSTA (`read_liberty`) and Yosys (`read_liberty -lib`) print nothing but the cell count | identical, no warning |
 | mixed-path | a path of fresh and aged cells of a merged set (tests/cases/paths/path_mixed_tt.v and path_mixed_ss.v: four einvn_1 of the larger ageing of the base, nor3_1 and mux2i_1 of its other aged corner, a fresh einvn_1 and a fresh ebufn_8, into 20 fF), timed in OpenSTA on the merged library and in ngspice with the kit's subcircuit in each fresh stage and the netlist writer's aged subcircuit under its merged name in each aged stage, and the same path with the fresh cell in every stage; per input edge, each arrival against ngspice, and the change that ageing makes (mixed less all-fresh) in OpenSTA against ngspice's change | 10% on each path; a quarter of ngspice's change |
 | pending | signoff/pending holds no accuracy check | none |
@@ -400,7 +400,7 @@ The signal probability is a string because a dc corner has none, and a library t
 
 The aged subcircuit of a merged cell is written under its merged name, so that one deck can hold the kit's cell and its aged copies. ngspice 45 keeps the first of two subcircuits of one name and only prints `Warning: redefinition of .subckt NAME, ignored`, so every ngspice run of the program fails on a log line that holds `redefinition`.
 
-`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. `make libs` merges the staged libraries, runs both checks on the merged sets (`make merged-checks`) and writes lib/, lib/merged/ and the reports only when they pass. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, written by the same checks at commit dc310ea on the committed lib/ (`make install-merged` of that commit).
+`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. `make libs` merges the staged libraries, runs both checks on the merged sets (`make merged-checks`) and writes lib/, lib/merged/ and the reports only when they pass. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, written by the same checks on the committed lib/ (`make merged merged-checks` and `make install-merged` at commit c46b5a8, with the same figures as their first run at dc310ea). `check reports --merged lib/merged` holds both reports of each set to its present sha256 in CI.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | bound |
 |---|---|---|---|
