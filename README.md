@@ -169,7 +169,7 @@ The rename is refused when the cell or the pin is missing, when the pin is a bus
 
 ### Merge
 
-`scaledlib merge LIB[:SUFFIX]... -o OUT` puts the cells of every input, in input order, under the first input's header, with the library named after OUT's file stem. A cell of an input given with a suffix is renamed CELL_SUFFIX and gains `dont_use : true` after its area, and differs from its source in nothing else. The templates that kept cells use are carried, identical ones once, and the `define` statements of every input are carried, identical ones once. The header comment names each input with its suffix and its sha256. The other header groups of later inputs (operating_conditions, voltage_map and the like) are not carried, so the first input's stand for all.
+`scaledlib merge LIB[:SUFFIX]... -o OUT` puts the cells of every input, in input order, under the first input's header, with the library named after OUT's file stem. A cell of an input given with a suffix is renamed CELL_SUFFIX and gains `dont_use : true` after its area, and differs from its source in nothing else. The templates that kept cells use are carried, identical ones once, and the `define` statements of every input are carried, identical ones once. The header comment names each input with its suffix and its sha256. The other header items of later inputs (operating_conditions, voltage_map and the like) are not carried, so the first input's stand for all, and a later cell that names a voltage, bus type, input_voltage or output_voltage that the first header lacks or holds otherwise is refused.
 
 A merge is refused when any of the following differs between two inputs, and the error names the attribute, both values and both files: the six units (compared as written, without quotes, so `1ns` against `1ps` and `1ns` against `1.0ns` differ), nom_process, nom_voltage, nom_temperature, the eight threshold attributes and slew_derate_from_library (compared as numbers). An attribute missing from one input counts as a difference. tests/suite/merge.rs holds one case per row, each differing from its base in that one attribute just past equal, in both input orders, each leaving nothing written.
 
@@ -186,6 +186,8 @@ A merge is refused when any of the following differs between two inputs, and the
 | one suffix for two inputs | `suffix aged is given to both b.lib and c.lib, so their cells would share names` |
 | clashing template | `template del_2_2 differs between a.lib (lu_table_template) and b.lib (lu_table_template), and one name can't hold both` |
 | clashing define | `define drive_class for cell is (drive_class, cell, string) in a.lib and (drive_class, cell, float) in b.lib` |
+| a later cell naming a voltage the kept header lacks | `cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names voltage_name KAPWR, and the header of first.lib, which the merge keeps, has no voltage_map KAPWR` |
+| the same voltage at another value | `voltage_map KAPWR differs between first.lib and kapwr.lib, and cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names it` |
 | garbled input | `g.lib:4:20: expected '}' closing cell ("inv_1") before the end of the file` |
 
 The same refusal is given for each of the other units, nom_process and nom_temperature, a cell repeated after suffixing, a cell twice in one input, fewer than two inputs, a suffix that is not a plain identifier and a missing input.
