@@ -353,5 +353,5 @@ When the NBTI gate study, rename-pin, merge, the merged sets, the merged-set che
    * - 41
      - The merge compares header numbers as numbers (50 equals 50.0), while `check merged` compares them as written, so a merge of such inputs is refused by its own check.
      - low
-     - None; the check is the stricter of the two and the committed sets share one header.
-     - read, not run
+     - `check merged` compares the units, nominal conditions, thresholds and derate of the sources as the merge does, numbers as numbers and words without their quotes.
+     - tests/suite/merged.rs source_numbers_compare_as_numbers

@@ -638,6 +638,16 @@ fn shared_value(library: &Group, name: &str) -> Option<String> {
     })
 }
 
+// numbers as numbers (50 and 50.0 agree) and words without their quotes, as a merge compares them
+fn shared_key(library: &Group, name: &str) -> Option<Vec<String>> {
+    let values: Vec<&Value> = library.items.iter().find_map(|item| match item {
+        Item::Simple { name: found, value } if found == name => Some(vec![value]),
+        Item::Complex { name: found, values } if found == name => Some(values.iter().collect()),
+        _ => None,
+    })?;
+    Some(values.iter().map(|value| value.text.trim().parse::<f64>().map_or_else(|_| value.text.clone(), |number| format!("{number:e}"))).collect())
+}
+
 fn compare_header(merged: &Group, sources: &[Loaded], used: &[(String, &Loaded, &str)], out: &mut Vec<String>) {
     let first = &sources[0];
 
@@ -653,7 +663,9 @@ fn compare_header(merged: &Group, sources: &[Loaded], used: &[(String, &Loaded, 
         for other in &sources[1..] {
             match shared_value(&other.tree, name) {
                 None => out.push(format!("{} has no {name}", other.file)),
-                Some(value) if value != kept => out.push(format!("{name} is {kept} in {} and {value} in {}", first.file, other.file)),
+                Some(value) if shared_key(&first.tree, name) != shared_key(&other.tree, name) => {
+                    out.push(format!("{name} is {kept} in {} and {value} in {}", first.file, other.file))
+                }
                 Some(_) => {}
             }
         }

@@ -463,6 +463,27 @@ fn source_whose_unit_differs_fails_naming_both_files() {
 }
 
 #[test]
+fn source_numbers_compare_as_numbers() {
+    for (written, passes) in [("1.80", true), ("1.81", false)] {
+        let dir = scratch(&format!("source-number-{written}"));
+        let aged = dir.join("scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib");
+        let text = std::fs::read_to_string(root(TT_SOURCES[1].0)).unwrap();
+        std::fs::write(&aged, text.replacen("nom_voltage : 1.8000000000;", &format!("nom_voltage : {written};"), 1)).unwrap();
+        let inputs = vec![(root(TT_SOURCES[0].0), None), (aged, Some("nbti3y_sp50".to_string()))];
+        let lib = write_set(&dir, TT_SET, &merge(&inputs, TT_SET));
+        let judgement = judge(&lib, &sources(&inputs), &dir.join("build")).unwrap();
+        if passes {
+            assert!(judgement.passed(), "{:#?}", judgement.differences());
+        } else {
+            fails_with(
+                &judgement,
+                &[&format!("header: nom_voltage is 1.8000000000 in scaledlib_hd__tt_025C_1v80.lib and {written} in scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib")],
+            );
+        }
+    }
+}
+
+#[test]
 fn template_changed_fails() {
     // delay_template_11x14 is in both aged libraries and not in the fresh one, so the merged copy
     // is held to each aged library's
