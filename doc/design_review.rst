@@ -318,8 +318,8 @@ When the NBTI gate study, rename-pin, merge, the merged sets, the merged-set che
    * - 34
      - A merge of the tt library with a kit cell whose pg_pin names voltage KAPWR wrote a library without voltage_map KAPWR, and `check merged` passed it. A cell with a bus_type lost its `type` group the same way (OpenSTA and Yosys caught that one).
      - medium
-     - The merge keeps the first header alone, so a later cell that names a voltage, bus type, input_voltage or output_voltage that the kept header lacks, or holds otherwise, is refused with the cell, the item and both files named. `check merged` fails on any such name that the merged header does not declare. Carrying the item instead stays a listed miss.
-     - tests/suite/merge.rs a_later_cell_naming_a_voltage_the_first_header_lacks_is_refused, a_later_cell_naming_a_bus_type_the_first_header_lacks_is_refused, the ignored a_voltage_map_that_a_later_cell_names_is_carried; tests/suite/merged.rs a_cell_naming_a_voltage_the_header_lacks_fails
+     - A voltage_map entry, bus type, input_voltage or output_voltage that a later cell names and the first header lacks is carried from that cell's header; one name for two different items, or a cell naming one its own header lacks, is refused with the cell, the item and the files named. `check merged` allows exactly such carried items and fails on any name that the merged header does not declare.
+     - tests/suite/merge.rs a_voltage_map_that_a_later_cell_names_is_carried, a_voltage_that_a_later_cell_names_is_refused_when_it_clashes_or_is_declared_nowhere, a_bus_type_that_a_later_cell_names_is_carried_or_refused_when_it_clashes; tests/suite/merged.rs a_voltage_carried_from_the_source_that_names_it_passes_and_no_other, a_cell_naming_a_voltage_the_header_lacks_fails; the KAPWR case of the review run again by hand (merge, then check merged: pass)
    * - 35
      - A merged-set or mixed-path report of lib/merged/ that was missing or named another sha256 passed `check reports`, which knew only the report kinds of lib/.
      - medium

@@ -428,36 +428,61 @@ fn compare(merged: &Group, stem: &str, sources: &[Loaded]) -> Comparison {
     Comparison { header, rows }
 }
 
-// a voltage, bus type or input or output voltage that a merged cell names and the header lacks
-fn undeclared(merged: &Group) -> Vec<String> {
-    fn names<'a>(group: &'a Group, out: &mut Vec<(&'a str, &'a str)>) {
-        for item in &group.items {
-            match item {
-                Item::Simple { name, value } if ["voltage_name", "bus_type", "input_voltage", "output_voltage"].contains(&name.as_str()) => {
-                    out.push((name.as_str(), value.text.as_str()))
+// the voltages, bus types and input and output voltages that a cell names
+fn named_items<'a>(group: &'a Group, out: &mut Vec<(&'a str, &'a str)>) {
+    for item in &group.items {
+        match item {
+            Item::Simple { name, value } if ["voltage_name", "bus_type", "input_voltage", "output_voltage"].contains(&name.as_str()) => {
+                out.push((name.as_str(), value.text.as_str()))
+            }
+            Item::Group(inner) => named_items(inner, out),
+            _ => {}
+        }
+    }
+}
+
+fn declaration<'a>(library: &'a Group, attribute: &str, name: &str) -> Option<&'a Item> {
+    library.items.iter().find(|item| match item {
+        Item::Complex { name: found, values } => attribute == "voltage_name" && found == "voltage_map" && values.first().is_some_and(|value| value.text == name),
+        Item::Group(group) => {
+            let kind = if attribute == "bus_type" { "type" } else { attribute };
+            group.kind == kind && group.name() == Some(name)
+        }
+        _ => false,
+    })
+}
+
+// what a later source declares for its own cells and the first source lacks
+fn carried_items(sources: &[Loaded]) -> Vec<&Item> {
+    let mut carried: Vec<&Item> = Vec::new();
+    for source in &sources[1..] {
+        for cell in source.cells() {
+            let mut named = Vec::new();
+            named_items(cell, &mut named);
+            for (attribute, name) in named {
+                if declaration(&sources[0].tree, attribute, name).is_some() {
+                    continue;
                 }
-                Item::Group(inner) => names(inner, out),
-                _ => {}
+                if let Some(item) = declaration(&source.tree, attribute, name)
+                    && !carried.contains(&item)
+                {
+                    carried.push(item);
+                }
             }
         }
     }
-    let declared = |attribute: &str, name: &str| {
-        merged.items.iter().any(|item| match item {
-            Item::Complex { name: found, values } => attribute == "voltage_name" && found == "voltage_map" && values.first().is_some_and(|value| value.text == name),
-            Item::Group(group) => {
-                let kind = if attribute == "bus_type" { "type" } else { attribute };
-                group.kind == kind && group.name() == Some(name)
-            }
-            _ => false,
-        })
-    };
+    carried
+}
+
+// a voltage, bus type or input or output voltage that a merged cell names and the header lacks
+fn undeclared(merged: &Group) -> Vec<String> {
     let mut out = Vec::new();
     for cell in merged.groups("cell") {
         let mut named = Vec::new();
-        names(cell, &mut named);
+        named_items(cell, &mut named);
         for (attribute, name) in named {
             let line = format!("cell {} names {attribute} {name}, which the merged header does not declare", cell.name().unwrap_or_default());
-            if !declared(attribute, name) && !out.contains(&line) {
+            if declaration(merged, attribute, name).is_none() && !out.contains(&line) {
                 out.push(line);
             }
         }
@@ -651,8 +676,13 @@ fn shared_key(library: &Group, name: &str) -> Option<Vec<String>> {
 fn compare_header(merged: &Group, sources: &[Loaded], used: &[(String, &Loaded, &str)], out: &mut Vec<String>) {
     let first = &sources[0];
 
+    // items a merge takes from a later source's header, because a cell of it names them
+    let carried = carried_items(sources);
+    let not_carried = |item: &&Item| !carried.iter().any(|other| *other == *item);
+
     // attributes of the first source
-    compare_items(&header_attributes(&first.tree), &header_attributes(merged), "", &first.file, out);
+    let merged_attributes: Vec<&Item> = header_attributes(merged).into_iter().filter(not_carried).collect();
+    compare_items(&header_attributes(&first.tree), &merged_attributes, "", &first.file, out);
 
     // units, nominal conditions, thresholds and derate of every source
     for name in SHARED {
@@ -709,7 +739,7 @@ fn compare_header(merged: &Group, sources: &[Loaded], used: &[(String, &Loaded, 
     }
 
     // groups of the first header
-    let held = header_groups(merged);
+    let held: Vec<&Group> = header_groups(merged).into_iter().filter(|group| !carried.iter().any(|item| matches!(item, Item::Group(other) if other == *group))).collect();
     let copies = |key: &str| -> Vec<&Group> { held.iter().copied().filter(|other| template_key(other) == key).collect() };
     let mut first_keys = Vec::new();
     let mut differing = Vec::new();

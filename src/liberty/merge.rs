@@ -75,11 +75,12 @@ pub fn merge(inputs: &[MergeInput]) -> Result<Group> {
     // cells, renamed
     let mut names: Vec<(String, usize)> = Vec::new();
     let mut cells: Vec<Vec<Item>> = Vec::new();
+    let mut carried: Vec<(Item, &str)> = Vec::new();
     for (k, input) in inputs.iter().enumerate() {
         let mut kept = Vec::new();
         for cell in input.library.groups("cell") {
             if k > 0 {
-                check_references(cell, input, first)?;
+                carry_references(cell, input, first, &mut carried)?;
             }
             let cell = renamed(cell, input)?;
             let name = cell.name().unwrap_or_default().to_string();
@@ -168,6 +169,20 @@ pub fn merge(inputs: &[MergeInput]) -> Result<Group> {
     // defines after the last define, or first
     let at = items.iter().rposition(|item| matches!(item, Item::Define(_))).map_or(0, |k| k + 1);
     items.splice(at..at, added_defines);
+
+    // carried voltages after the last voltage_map, carried groups ahead of the cells
+    for (item, _) in carried {
+        let at = match &item {
+            Item::Complex { .. } => items
+                .iter()
+                .rposition(|other| matches!(other, Item::Complex { name, .. } if name == "voltage_map"))
+                .map(|k| k + 1)
+                .or_else(|| items.iter().position(|other| matches!(other, Item::Group(_))))
+                .unwrap_or(items.len()),
+            _ => items.iter().position(is_cell).unwrap_or(items.len()),
+        };
+        items.insert(at, item);
+    }
 
     Ok(Group { kind: first.library.kind.clone(), args: first.library.args.clone(), items })
 }
@@ -333,31 +348,38 @@ pub fn header_references(cell: &Group) -> Vec<(&'static str, &'static str, Strin
 
 /// The header item of a kind and name: a voltage_map entry or a library-level group.
 pub fn header_item<'a>(library: &'a Group, kind: &str, name: &str) -> Option<&'a Item> {
-    library.items.iter().find(|item| match item {
-        Item::Complex { name: found, values } => kind == "voltage_map" && found == "voltage_map" && values.first().is_some_and(|value| value.text == name),
-        Item::Group(group) => group.kind == kind && group.name() == Some(name),
-        _ => false,
-    })
+    library.items.iter().find(|item| item_names(item, kind, name))
 }
 
-// the merged file keeps the first header alone, so every header item that a later cell names must
-// stand there as its own library has it
-fn check_references(cell: &Group, input: &MergeInput, first: &MergeInput) -> Result<()> {
+// a header item that a later cell names is taken from its own header where the first lacks it, and
+// one name must not stand for two items
+fn carry_references<'a>(cell: &Group, input: &'a MergeInput, first: &'a MergeInput, carried: &mut Vec<(Item, &'a str)>) -> Result<()> {
     let cell_name = cell.name().unwrap_or_default();
     for (attribute, kind, name) in header_references(cell) {
-        let kept = header_item(&first.library, kind, &name);
         let own = header_item(&input.library, kind, &name);
+        let (kept, file) = match header_item(&first.library, kind, &name) {
+            Some(item) => (Some(item), first.file.as_str()),
+            None => match carried.iter().find(|(item, _)| item_names(item, kind, &name)) {
+                Some((item, file)) => (Some(item), *file),
+                None => (None, ""),
+            },
+        };
         match (kept, own) {
-            (None, _) => bail!(
-                "cell {cell_name} of {} names {attribute} {name}, and the header of {}, which the merge keeps, has no {kind} {name}",
-                input.file,
-                first.file
-            ),
-            (Some(kept), Some(own)) if kept != own => bail!("{kind} {name} differs between {} and {}, and cell {cell_name} of {} names it", first.file, input.file, input.file),
-            _ => {}
+            (_, None) => bail!("cell {cell_name} of {} names {attribute} {name}, and the header of {} has no {kind} {name}", input.file, input.file),
+            (Some(kept), Some(own)) if kept != own => bail!("{kind} {name} differs between {file} and {}, and cell {cell_name} of {} names it", input.file, input.file),
+            (Some(_), Some(_)) => {}
+            (None, Some(own)) => carried.push((own.clone(), input.file.as_str())),
         }
     }
     Ok(())
+}
+
+fn item_names(item: &Item, kind: &str, name: &str) -> bool {
+    match item {
+        Item::Complex { name: found, values } => kind == "voltage_map" && found == "voltage_map" && values.first().is_some_and(|value| value.text == name),
+        Item::Group(group) => group.kind == kind && group.name() == Some(name),
+        _ => false,
+    }
 }
 
 fn is_cell(item: &Item) -> bool {

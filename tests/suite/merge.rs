@@ -683,14 +683,14 @@ fn kapwr_library(volts: Option<&str>) -> Group {
 }
 
 #[test]
-fn a_later_cell_naming_a_voltage_the_first_header_lacks_is_refused() {
+fn a_voltage_that_a_later_cell_names_is_refused_when_it_clashes_or_is_declared_nowhere() {
     for (first, second, expected) in [
+        (kapwr_library(Some("1.8000000000")), kapwr_library(Some("1.6000000000")), "voltage_map KAPWR differs between first.lib and kapwr.lib"),
         (
             parse_file(Path::new(TT)).unwrap(),
-            kapwr_library(Some("1.8000000000")),
-            "cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names voltage_name KAPWR, and the header of first.lib, which the merge keeps, has no voltage_map KAPWR",
+            kapwr_library(None),
+            "cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names voltage_name KAPWR, and the header of kapwr.lib has no voltage_map KAPWR",
         ),
-        (kapwr_library(Some("1.8000000000")), kapwr_library(Some("1.6000000000")), "voltage_map KAPWR differs between first.lib and kapwr.lib"),
     ] {
         let inputs = [
             MergeInput { library: first, file: "first.lib".to_string(), suffix: None },
@@ -700,16 +700,18 @@ fn a_later_cell_naming_a_voltage_the_first_header_lacks_is_refused() {
         assert!(error.contains(expected), "{error}");
     }
 
-    // the same voltage in both headers merges
+    // the same voltage in both headers merges, and stands once
     let inputs = [
         MergeInput { library: kapwr_library(Some("1.8000000000")), file: "first.lib".to_string(), suffix: None },
         MergeInput { library: kapwr_library(Some("1.8000000000")), file: "kapwr.lib".to_string(), suffix: Some("kapwr".to_string()) },
     ];
-    assert!(merge(&inputs).is_ok());
+    let merged = merge(&inputs).unwrap();
+    let count = merged.items.iter().filter(|item| matches!(item, Item::Complex { name, values } if name == "voltage_map" && values[0].text == "KAPWR")).count();
+    assert_eq!(count, 1);
 }
 
 #[test]
-fn a_later_cell_naming_a_bus_type_the_first_header_lacks_is_refused() {
+fn a_bus_type_that_a_later_cell_names_is_carried_or_refused_when_it_clashes() {
     let bus_type = Group {
         kind: "type".to_string(),
         args: vec![b("bus2")],
@@ -735,21 +737,25 @@ fn a_later_cell_naming_a_bus_type_the_first_header_lacks_is_refused() {
         }));
         library
     };
-    for (first, expected) in [
-        (base(), "cell inv_1 of b.lib names bus_type bus2, and the header of a.lib, which the merge keeps, has no type bus2"),
-        (with_bus("3"), "type bus2 differs between a.lib and b.lib"),
-    ] {
-        let inputs = [
-            MergeInput { library: first, file: "a.lib".to_string(), suffix: None },
-            MergeInput { library: with_bus("2"), file: "b.lib".to_string(), suffix: Some("aged".to_string()) },
-        ];
-        let error = format!("{:#}", merge(&inputs).unwrap_err());
-        assert!(error.contains(expected), "{error}");
-    }
+    let inputs = [
+        MergeInput { library: with_bus("3"), file: "a.lib".to_string(), suffix: None },
+        MergeInput { library: with_bus("2"), file: "b.lib".to_string(), suffix: Some("aged".to_string()) },
+    ];
+    let error = format!("{:#}", merge(&inputs).unwrap_err());
+    assert!(error.contains("type bus2 differs between a.lib and b.lib"), "{error}");
+
+    // a first header without the type takes it from the later input, ahead of the cells
+    let inputs = [
+        MergeInput { library: base(), file: "a.lib".to_string(), suffix: None },
+        MergeInput { library: with_bus("2"), file: "b.lib".to_string(), suffix: Some("aged".to_string()) },
+    ];
+    let merged = merge(&inputs).unwrap();
+    let at = merged.items.iter().position(|item| matches!(item, Item::Group(group) if group.kind == "type")).expect("the type is carried");
+    assert_eq!(merged.items[at], Item::Group(with_bus("2").group("type", "bus2").unwrap().clone()));
+    assert!(merged.items[at + 1..].iter().all(|item| !matches!(item, Item::Group(group) if group.kind != "cell")));
 }
 
 #[test]
-#[ignore = "miss: merge refuses, and does not carry, a voltage_map of a later input that a merged cell's pg_pin names (KAPWR), since only the first header is kept"]
 fn a_voltage_map_that_a_later_cell_names_is_carried() {
     let fresh = parse_file(Path::new(TT)).unwrap();
     let other = kapwr_library(Some("1.8000000000"));

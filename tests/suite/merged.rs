@@ -263,6 +263,55 @@ fn aged_cell_with_the_tables_of_the_other_ageing_fails() {
     );
 }
 
+/// The aged tt source with einvn_1's VPWR on voltage KAPWR, declared in its header, and the
+/// voltage_map item it declares.
+fn kapwr_source(dir: &Path) -> (PathBuf, Item) {
+    let mut library = parse_file(&root(TT_SOURCES[2].0)).unwrap();
+    let declared = Item::Complex { name: "voltage_map".into(), values: vec![Value::quoted("KAPWR"), Value::bare("1.8000000000")] };
+    let at = library.items.iter().position(|item| matches!(item, Item::Complex { name, .. } if name == "voltage_map")).unwrap();
+    library.items.insert(at, declared.clone());
+    let cell = cell_mut(&mut library, EINVN);
+    let Some(Item::Group(power)) = cell.items.iter_mut().find(|item| matches!(item, Item::Group(group) if group.kind == "pg_pin" && group.name() == Some("VPWR"))) else {
+        panic!("no pg_pin VPWR");
+    };
+    for item in power.items.iter_mut() {
+        if let Item::Simple { name, value } = item
+            && name == "voltage_name"
+        {
+            *value = Value::quoted("KAPWR");
+        }
+    }
+    let path = dir.join("scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib");
+    std::fs::write(&path, write_library(&library)).unwrap();
+    (path, declared)
+}
+
+#[test]
+fn a_voltage_carried_from_the_source_that_names_it_passes_and_no_other() {
+    for (case, carried) in [("carried", Some("1.8000000000")), ("dropped", None), ("changed", Some("1.6000000000"))] {
+        let dir = scratch(&format!("kapwr-{case}"));
+        let (aged, declared) = kapwr_source(&dir);
+        let inputs = vec![(root(TT_SOURCES[0].0), None), (aged, Some("nbti10y_sp50".to_string()))];
+        let mut tree = merge(&inputs, TT_SET);
+        if let Some(volts) = carried {
+            let Item::Complex { name, mut values } = declared.clone() else { unreachable!() };
+            values[1] = Value::bare(volts);
+            let at = tree.items.iter().rposition(|item| matches!(item, Item::Complex { name, .. } if name == "voltage_map")).unwrap() + 1;
+            tree.items.insert(at, Item::Complex { name, values });
+        }
+        let lib = write_set(&dir, TT_SET, &tree);
+        let judgement = judge(&lib, &sources(&inputs), &dir.join("build")).unwrap();
+        match case {
+            "carried" => assert!(judgement.passed(), "{:#?}", judgement.differences()),
+            "dropped" => fails_with(&judgement, &[&format!("header: cell {EINVN_10Y} names voltage_name KAPWR, which the merged header does not declare")]),
+            _ => {
+                assert!(!judgement.passed());
+                assert!(judgement.differences().iter().any(|difference| difference.contains("KAPWR")), "{:#?}", judgement.differences());
+            }
+        }
+    }
+}
+
 #[test]
 fn a_cell_naming_a_voltage_the_header_lacks_fails() {
     let judgement = judged("undeclared-voltage", |tree| {
