@@ -169,7 +169,7 @@ The rename is refused when the cell or the pin is missing, when the pin is a bus
 
 ### Merge
 
-`scaledlib merge LIB[:SUFFIX]... -o OUT` puts the cells of every input, in input order, under the first input's header, with the library named after OUT's file stem. A cell of an input given with a suffix is renamed CELL_SUFFIX and gains `dont_use : true` after its area, and differs from its source in nothing else. The templates that kept cells use are carried, identical ones once, and the `define` statements of every input are carried, identical ones once. The header comment names each input with its suffix and its sha256. The other header items of later inputs (operating_conditions, voltage_map and the like) are not carried, so the first input's stand for all, and a later cell that names a voltage, bus type, input_voltage or output_voltage that the first header lacks or holds otherwise is refused.
+`scaledlib merge LIB[:SUFFIX]... -o OUT` puts the cells of every input, in input order, under the first input's header, with the library named after OUT's file stem. A cell of an input given with a suffix is renamed CELL_SUFFIX and gains `dont_use : true` after its area, and differs from its source in nothing else. The templates that kept cells use are carried, identical ones once, and the `define` statements of every input are carried, identical ones once. The header comment names each input with its suffix and its sha256. The other header items of later inputs (operating_conditions, wire loads and the like) are not carried, so the first input's stand for all. The exception is a voltage_map entry, bus type, input_voltage or output_voltage that a later cell names and the first header lacks: it is taken from that cell's own header (a kit cell on KAPWR merged into the tt set carries voltage_map KAPWR). One such name standing for two different items is refused, and so is a cell naming one that its own header lacks.
 
 A merge is refused when any of the following differs between two inputs, and the error names the attribute, both values and both files: the six units (compared as written, without quotes, so `1ns` against `1ps` and `1ns` against `1.0ns` differ), nom_process, nom_voltage, nom_temperature, the eight threshold attributes and slew_derate_from_library (compared as numbers). An attribute missing from one input counts as a difference. tests/suite/merge.rs holds one case per row, each differing from its base in that one attribute just past equal, in both input orders, each leaving nothing written.
 
@@ -186,8 +186,8 @@ A merge is refused when any of the following differs between two inputs, and the
 | one suffix for two inputs | `suffix aged is given to both b.lib and c.lib, so their cells would share names` |
 | clashing template | `template del_2_2 differs between a.lib (lu_table_template) and b.lib (lu_table_template), and one name can't hold both` |
 | clashing define | `define drive_class for cell is (drive_class, cell, string) in a.lib and (drive_class, cell, float) in b.lib` |
-| a later cell naming a voltage the kept header lacks | `cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names voltage_name KAPWR, and the header of first.lib, which the merge keeps, has no voltage_map KAPWR` |
-| the same voltage at another value | `voltage_map KAPWR differs between first.lib and kapwr.lib, and cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names it` |
+| a voltage a later cell names, at another value in the first header | `voltage_map KAPWR differs between first.lib and kapwr.lib, and cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names it` |
+| a voltage a cell names and its own header lacks | `cell sky130_fd_sc_hd__einvn_1 of kapwr.lib names voltage_name KAPWR, and the header of kapwr.lib has no voltage_map KAPWR` |
 | garbled input | `g.lib:4:20: expected '}' closing cell ("inv_1") before the end of the file` |
 
 The same refusal is given for each of the other units, nom_process and nom_temperature, a cell repeated after suffixing, a cell twice in one input, fewer than two inputs, a suffix that is not a plain identifier and a missing input.
@@ -475,20 +475,21 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 signoff's last line on the committed libraries is SIGNOFF OPEN for both configurations. What fails is only the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions), and each stands under its tool row in signoff/pending, narrowed by cell and corner. At the aged corners (commit 8bcbe83) 496 of 664 arcs items passed: every item of nor3_1 and mux2i_1 and every capacitance item, while the 168 that failed are all delay and slew items of einvn_1, einvp_2, ebufn_1 and ebufn_8, under the 32 aged tool rows. The liberty items (88) and logic items (24) all passed. The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
 
-CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, once held to two cores with `taskset -c 0,1` (commit fa3b51d) and once on all eight cores (commit 721fd72, which changed only the README).
+CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, held to two cores with `taskset -c 0,1` (commit e03b27c, before the review repairs, which added tests and no step).
 
-| step | 2 cores, wall (s) | 2 cores, user CPU (s) | 8 cores, wall (s) | 8 cores, user CPU (s) |
-|---|---|---|---|---|
-| cargo test (build and one test binary) | 448 | 804 | 169 | 904 |
-| round trip of the kit corners | 17 | 15 | 21 | 18 |
-| `make main` (nor3_1 at tt_025C_1v80) | 113 | 200 | 58 | 236 |
-| CI sample from nothing | 628 | 1170 | 521 | 1747 |
-| aged subcircuits of the four aged corners | 0 | 0 | 0 | 0 |
-| own checks (re-simulations of the sample and of einvp_2 at ss_100C_1v60_nbti10y_dc, paths at seven corners, mapping, reports) | 310 | 601 | 165 | 660 |
-| signoff on both configurations, 42 cell-corners, with the four fault copies | 839 | 1085 | 621 | 1143 |
-| `make check` | 2358 | | 1558 | |
+| step | 2 cores, wall (s) | 2 cores, user CPU (s) |
+|---|---|---|
+| cargo test (build and one test binary) | 487 | 833 |
+| round trip of the kit corners | 14 | 12 |
+| `make main` (nor3_1 at tt_025C_1v80) | 110 | 190 |
+| CI sample from nothing | 620 | 1156 |
+| aged subcircuits of the four aged corners | 0 | 0 |
+| merged sets merged again from lib/ | 0 | 0 |
+| own checks (re-simulations of the sample and of einvp_2 at ss_100C_1v60_nbti10y_dc, paths at seven corners, merged-set checks and mixed paths, mapping, reports) | 301 | 582 |
+| signoff on both configurations, 42 cell-corners, with the five fault copies | 664 | 940 |
+| `make check` | 2199 | |
 
-Before every cell was aged (commit 2d4afa3) the same command took 2357 s on two cores: cargo test 408, `make main` 172, the sample 852, the own checks 266 and signoff 635. Ageing the other four cells at four corners added 204 s to signoff and 44 s to the own checks. cargo test took 40 s more with its new tests, while `make main` and the sample, which changed little, ran 59 s and 224 s faster than in that run.
+Before the edits and merged sets (commit fa3b51d) the same command took 2358 s on two cores: cargo test 448, `make main` 113, the sample 628, the own checks 310 and signoff 839. Before every cell was aged (commit 2d4afa3) it took 2357 s. signoff ran 175 s faster than at fa3b51d although it now holds a fifth fault copy (faults item 309 s of the aged configuration), with the machine otherwise idle in this run.
 
 Before the own re-simulations of lib/ moved into `make libs`, the same command took 3131 s on two cores, 878 s of it in the own checks. A fault copy lies at another path, so cargo rebuilds the crate there whole (67 s for the swap fault's copy on two cores).
 
