@@ -489,7 +489,7 @@ CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was 
 | signoff on both configurations, 42 cell-corners, with the five fault copies | 664 | 940 |
 | `make check` | 2199 | |
 
-Before the edits and merged sets (commit fa3b51d) the same command took 2358 s on two cores: cargo test 448, `make main` 113, the sample 628, the own checks 310 and signoff 839. Before every cell was aged (commit 2d4afa3) it took 2357 s. signoff ran 175 s faster than at fa3b51d although it now holds a fifth fault copy (faults item 309 s of the aged configuration), with the machine otherwise idle in this run.
+Before the edits and merged sets (commit fa3b51d) the same command took 2358 s on two cores: cargo test 448, `make main` 113, the sample 628, the own checks 310 and signoff 839. Before every cell was aged (commit 2d4afa3) it took 2357 s. signoff ran 175 s faster than at fa3b51d although it now holds a fifth fault copy (faults item 309 s of the aged configuration), while other work ran on the other six cores.
 
 Before the own re-simulations of lib/ moved into `make libs`, the same command took 3131 s on two cores, 878 s of it in the own checks. A fault copy lies at another path, so cargo rebuilds the crate there whole (67 s for the swap fault's copy on two cores).
 
