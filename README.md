@@ -565,7 +565,7 @@ A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_
 
 | path | holds |
 |---|---|
-| src/liberty/ | Liberty tree, nom parser, writer, units, tables |
+| src/liberty/ | Liberty tree, nom parser, writer, units, tables, expressions, rename-pin and merge |
 | src/cell/ | netlist reader, switch-level model, arcs, `when` and `sdf_cond` of a side state |
 | src/sim/ | deck filling, ngspice runner |
 | src/characterise/ | sweeps, grids, capacitance, library writing, and the corner flow of run, characterise, write and netlist (flow.rs) |
@@ -577,7 +577,7 @@ A hand-written testbench (tests/cases/nbti_gates/) simulates nand2_1 at tt_025C_
 | src/study/ | the NBTI gate study, `scaledlib study nbti-gates` |
 | templates/ | SPICE deck templates |
 | config/ | sky130hd.toml, ageing.toml, nbti_gates.toml (gates and aged corners of the study) |
-| lib/ | the written libraries, lib/sample/ for CI |
+| lib/ | the written libraries, lib/merged/ with the merged fresh-and-aged sets, lib/sample/ for CI |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | sta/ | Tcl for OpenSTA |
 | tests/ | Rust tests in one binary, tests/suite/; tests/cases/ for inputs written here (testbenches, cases, configurations, aged subcircuits), tests/faults/ for the planted faults |
