@@ -475,21 +475,21 @@ At ss_100C_1v60 the signed median of every class equals minus its absolute media
 
 signoff's last line on the committed libraries is SIGNOFF OPEN for both configurations. What fails is only the delay and slew items of the four three-state cells, which signoff simulates with Z loaded by the bare index (see Measurement conventions), and each stands under its tool row in signoff/pending, narrowed by cell and corner. At the aged corners (commit 8bcbe83) 496 of 664 arcs items passed: every item of nor3_1 and mux2i_1 and every capacitance item, while the 168 that failed are all delay and slew items of einvn_1, einvp_2, ebufn_1 and ebufn_8, under the 32 aged tool rows. The liberty items (88) and logic items (24) all passed. The timed path shows what that convention costs in OpenSTA: with tables indexed by the bare capacitor, the three-stage path at tt came out 19.7% slow. At the grid points the hand-written testbench agrees with the tables within 0.01 ps, which shows that deck, reader and load rule agree. Only its points between grid points test the interpolation. Both configurations end SIGNOFF OPEN, with every failure on signoff/pending.
 
-CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on clean clones of main with an empty HOME, held to two cores with `taskset -c 0,1` (commit e03b27c, before the review repairs, which added tests and no step).
+CI is budgeted on two cores and must end within 50 minutes there. `.ci/run` was run on a clean clone of main with an empty HOME, held to two cores with `taskset -c 0,1` (commit 8da7e05), while other work ran on the other six cores.
 
 | step | 2 cores, wall (s) | 2 cores, user CPU (s) |
 |---|---|---|
-| cargo test (build and one test binary) | 487 | 833 |
-| round trip of the kit corners | 14 | 12 |
-| `make main` (nor3_1 at tt_025C_1v80) | 110 | 190 |
-| CI sample from nothing | 620 | 1156 |
+| cargo test (build and one test binary) | 461 | 822 |
+| round trip of the kit corners | 20 | 17 |
+| `make main` (nor3_1 at tt_025C_1v80) | 132 | 228 |
+| CI sample from nothing | 705 | 1313 |
 | aged subcircuits of the four aged corners | 0 | 0 |
 | merged sets merged again from lib/ | 0 | 0 |
-| own checks (re-simulations of the sample and of einvp_2 at ss_100C_1v60_nbti10y_dc, paths at seven corners, merged-set checks and mixed paths, mapping, reports) | 301 | 582 |
-| signoff on both configurations, 42 cell-corners, with the five fault copies | 664 | 940 |
-| `make check` | 2199 | |
+| own checks (re-simulations of the sample and of einvp_2 at ss_100C_1v60_nbti10y_dc, paths at seven corners, merged-set checks and mixed paths, mapping, reports) | 316 | 611 |
+| signoff on both configurations, 42 cell-corners, with the five fault copies | 721 | 1044 |
+| `make check` | 2358 | |
 
-Before the edits and merged sets (commit fa3b51d) the same command took 2358 s on two cores: cargo test 448, `make main` 113, the sample 628, the own checks 310 and signoff 839. Before every cell was aged (commit 2d4afa3) it took 2357 s. signoff ran 175 s faster than at fa3b51d although it now holds a fifth fault copy (faults item 309 s of the aged configuration), while other work ran on the other six cores.
+The same command took 2199 s at commit e03b27c and 2358 s at fa3b51d, before the edits and merged sets. The step times move by up to 180 s between runs with what else runs on the machine (the sample took 620, 797 and 705 s in the last three runs).
 
 Before the own re-simulations of lib/ moved into `make libs`, the same command took 3131 s on two cores, 878 s of it in the own checks. A fault copy lies at another path, so cargo rebuilds the crate there whole (67 s for the swap fault's copy on two cores).
 
