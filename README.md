@@ -21,7 +21,7 @@ The times are from a clean clone with an empty HOME, the two-core figures under 
 |---|---|
 | `make main` | the main job on one cell at one corner into build/main/, as above |
 | `make run` | the main job on every cell and corner of config/sky130hd.toml, into build/lib/ (LIB and RESULTS move it) |
-| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin) and the timed path, at every aged corner the ageing direction of einvn_1 and einvp_2, the kit medians and `scaledlib check reports`, then the CI sample from nothing; only when all of it passes is each library and report copied beside its place in lib/, lib/sample/ and doc/results/ and renamed over it |
+| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin) and the timed path, at every aged corner the ageing direction of einvn_1 and einvp_2, the kit medians and `scaledlib check reports`, then the CI sample from nothing, then the merged sets of the staged libraries with their merged-set and mixed-path checks; only when all of it passes is each library and report copied beside its place in lib/, lib/merged/, lib/sample/ and doc/results/ and renamed over it |
 | `make check` | the tests: cargo test, the round trip of every kit corner, `make main`, the CI sample rebuilt from nothing, the aged subcircuits, the own checks (`make own-checks`) and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
 | `make own-checks` | the own re-simulations of the CI sample and of einvp_2 in the committed ss_100C_1v60_nbti10y_dc library (`make lib-sample.three-state`, `.disable`, `.capacitance`), the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report and every library's ageing attributes held to lib/ by `scaledlib check reports` |
 | `make sample` | the CI sample (einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50, ebufn_8 at tt_025C_1v80) from nothing into build/sample/ |
@@ -29,6 +29,9 @@ The times are from a clean clone with an empty HOME, the two-core figures under 
 | `make sample-ebufn8` | the three-state, fixed-point and disable checks of the CI sample's ebufn_8 at tt_025C_1v80, the own test that the planted swap fault must fail |
 | `make aged-reference` | the aged reference of the CI sample's einvn_1 and of the netlist writer's, the own test that the planted ageing faults must fail |
 | `make netlists` | the aged subcircuits of every aged corner into build/netlist/ |
+| `make merged` | the merged fresh-and-aged sets of lib/ into build/merged/ (`scaledlib merge`) |
+| `make merged-checks` | `scaledlib check merged` and `scaledlib check mixed-path` on each merged set of lib/merged/ (MERGED_LIB and MERGED_REPORTS move them), reports into build/own-merged/ |
+| `make study` | the NBTI gate study into doc/results/nbti_gates.md, after its aged subcircuits meet the hand shifts; it gates nothing |
 | `make map` | every library in lib/ mapped by Yosys (`scaledlib check map`) |
 | `make roundtrip` | every shipped sky130_fd_sc_hd corner through `scaledlib roundtrip` and `scaledlib check roundtrip-arrivals` |
 | `make histograms` | `signoff run signoff/fresh.toml`, then the histograms of the error against the kit per arc class and corner into build/results/ (RESULTS=doc/results for the committed ones) |
@@ -73,7 +76,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 
 The project needs `signoff`, the sign-off command installed on the machine. CI runs `signoff run` whole on signoff/fresh.toml and signoff/aged.toml after building, and the last line that each prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of unmet figures, and no release is made while that list holds a row. The specification part of each configuration (signoff/fresh.limits.toml, signoff/aged.limits.toml) is locked and included unchanged.
 
-signoff/aged.toml judges the six cells at the four aged corners. It simulates the aged libraries on the netlist writer's subcircuits in build/netlist/, except einvn_1, which it simulates on the aged subcircuits in tests/cases/aged/. Those four files were typed from the kit's subcircuit and the hand calculation written out in each, so the aged einvn_1 is judged against netlists that the netlist writer did not make. The configuration also holds the three planted ageing faults. Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the binary and the aged subcircuits there (`make build netlists`), and requires `make aged-reference` to fail on the named arc.
+signoff/aged.toml judges the six cells at the four aged corners. It simulates the aged libraries on the netlist writer's subcircuits in build/netlist/, except einvn_1, which it simulates on the aged subcircuits in tests/cases/aged/. Those four files were typed from the kit's subcircuit and the hand calculation written out in each, so the aged einvn_1 is judged against netlists that the netlist writer did not make. The configuration also holds the three planted ageing faults and the merged-fresh-tables fault (below). Each is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds the binary and the aged subcircuits there (`make build netlists`), and requires `make aged-reference` to fail on the named arc.
 
 | fault | patch | caught by | worst of the named table in the fault copy |
 |---|---|---|---|
