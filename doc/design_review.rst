@@ -355,3 +355,23 @@ When the NBTI gate study, rename-pin, merge, the merged sets, the merged-set che
      - low
      - `check merged` compares the units, nominal conditions, thresholds and derate of the sources as the merge does, numbers as numbers and words without their quotes.
      - tests/suite/merged.rs source_numbers_compare_as_numbers
+
+Later findings
+--------------
+
+Rows found after the fifth review, each while working on one part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 42
+     - The README did not say that the simulated schematic subcircuits hold no drain and source areas and no wiring, so a reader could take the tables for laid-out cells and time a chip too fast.
+     - medium
+     - None in the circuit, since plain netlists are allowed. The README's Method states it.
+     - read in the README

@@ -197,7 +197,7 @@ The same refusal is given for each of the other units, nom_process and nom_tempe
 
 ## Method
 
-Each cell's function, three-state condition, arcs and side states come from a switch-level model of the kit's SPICE subcircuit. Each sweep is one cell, corner, related pin, output and output edge with all its side states, run as one ngspice process with one model load (`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <process>`). Decks are filled from templates/ and run in build/runs/CORNER/CELL/SWEEP/ with `set num_threads=1`. A stored sweep result is reused only when the hash of its deck, the included subcircuit, the whole model folder and the ngspice version is unchanged.
+Each cell's function, three-state condition, arcs and side states come from a switch-level model of the kit's SPICE subcircuit. Each sweep is one cell, corner, related pin, output and output edge with all its side states, run as one ngspice process with one model load (`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <process>`). Decks are filled from templates/ and run in build/runs/CORNER/CELL/SWEEP/ with `set num_threads=1`. Every run simulates the kit's schematic subcircuit of the cell (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), or its aged copy, which gives no drain and source areas and holds no wiring. The tables, pin capacitances and timed-path figures therefore leave out the layout's parasitic capacitance, and a laid-out cell is slower than its table. A stored sweep result is reused only when the hash of its deck, the included subcircuit, the whole model folder and the ngspice version is unchanged.
 
 A sweep simulates a lattice on the kit's 7 by 7 index grid, with every inner interval halved and the first and last intervals quartered (17 by 17 points), and four fixed points, one third of the way into the first and the last interval of each axis. Only the kit's index values are read, never a table value. The written table starts from the kit's grid and gains lattice points, one at a time on the axis where it helps most, until interpolation meets every lattice point within 2.5% or 1 ps. The fixed points are never used for that selection, and each must then be met within 5% or 2 ps. A cell with a table that misses is left out of the library and listed with its measured error. Each point of the default timing group takes the slowest side state, and the slew of that same state, so that a tool that ignores conditions gets the slowest state. An arc with more than one side state at an output edge (mux2i_1 A0 and A1 to Y) also gets one timing group per side state, with that state's own tables and its `when` and `sdf_cond` (for example `A1&!S` and `A1 == 1'b1 && S == 1'b0`), each selected and judged at its fixed points like the default.
 
