@@ -26,13 +26,13 @@ KIT_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 PRODUCT_LIB ?= lib
 PRODUCT_RESULTS ?= doc/results
 STAGE := $(BUILD)/stage
-OWN := three-state disable capacitance
-STAMPED := three_state disable_second capacitance timed_path
+OWN := three-state disable capacitance midpoints
+STAMPED := three_state disable_second capacitance timed_path midpoints
 # every report kind that make libs writes into doc/results/
 PRODUCED := $(STAMPED) fixed_points ageing kit_median ageing_direction
 
 .PHONY: all build test roundtrip bench run libs install-libs merged merged-checks install-merged main netlists sample sample-write sample-ebufn8 sample-fixed-ebufn8 sample-checks own-checks \
-    lib-sample.three-state lib-sample.disable lib-sample.capacitance \
+    lib-sample.three-state lib-sample.disable lib-sample.capacitance lib-sample.midpoints \
     aged-reference aged-netlists ageing-direction map signoff histograms study pending check clean
 
 all: build
@@ -71,7 +71,7 @@ libs: build
 	test -n "$$corners"; \
 	$(MAKE) --no-print-directory -j$(JOBS) -O \
 	    $$(for corner in $$corners; do \
-	        echo own.capacitance.$$corner own.path.$$corner; \
+	        echo own.capacitance.$$corner own.path.$$corner own.midpoints.$$corner; \
 	        if grep -q 'three_state :' $(STAGE)/lib/scaledlib_hd__$$corner.lib; then \
 	            echo own.three-state.$$corner own.disable.$$corner; \
 	        fi; \
@@ -172,6 +172,11 @@ own.disable.%: build
 own.capacitance.%: build
 	$(BIN) check capacitance $(OWN_ARGS) --report $(OWN_REPORTS)/capacitance.$*.md
 
+# every delay and transition table between its written points, against direct runs
+MIDPOINT_JOBS ?= 2
+own.midpoints.%: build
+	$(BIN) check midpoints $(OWN_ARGS) --jobs $(MIDPOINT_JOBS) --report $(OWN_REPORTS)/midpoints.$*.md
+
 # the timed path through one library, with its stamped report
 own.path.%: build
 	$(BIN) check path --corner $* --lib $(OWN_LIB)/scaledlib_hd__$*.lib --config $(CONFIG) --build $(OWN_BUILD) \
@@ -219,7 +224,7 @@ sample-fixed-ebufn8: build
 
 # the own re-simulations of the CI sample, every pin's capacitance included, and their reports
 # against the sample's libraries
-SAMPLE_OWN := sample-ebufn8 own.capacitance.$(SAMPLE_TT) \
+SAMPLE_OWN := sample-ebufn8 own.capacitance.$(SAMPLE_TT) own.midpoints.$(SAMPLE_TT) \
     $(foreach corner,$(SAMPLE_CORNER) $(SAMPLE_AGED),$(foreach check,$(OWN),own.$(check).$(corner)))
 
 # the own re-simulations of einvp_2 in the committed library at ss_100C_1v60_nbti10y_dc, whose sweep
@@ -230,7 +235,7 @@ LIB_SAMPLE_CORNER := ss_100C_1v60_nbti10y_dc
 LIB_SAMPLE_REPORTS := $(SAMPLE_BUILD)/own-lib
 LIB_SAMPLE_ARGS = --corner $(LIB_SAMPLE_CORNER) --lib $(PRODUCT_LIB)/scaledlib_hd__$(LIB_SAMPLE_CORNER).lib --cells $(EINVP2) \
     --config $(CONFIG) --build $(BUILD)
-LIB_SAMPLE_OWN := $(addprefix lib-sample.,three-state disable capacitance)
+LIB_SAMPLE_OWN := $(addprefix lib-sample.,three-state disable capacitance midpoints)
 lib-sample.three-state: build
 	mkdir -p $(LIB_SAMPLE_REPORTS)
 	$(BIN) check three-state $(LIB_SAMPLE_ARGS) --report $(LIB_SAMPLE_REPORTS)/three_state.$(LIB_SAMPLE_CORNER).md
@@ -240,6 +245,9 @@ lib-sample.disable: build
 lib-sample.capacitance: build
 	mkdir -p $(LIB_SAMPLE_REPORTS)
 	$(BIN) check capacitance $(LIB_SAMPLE_ARGS) --report $(LIB_SAMPLE_REPORTS)/capacitance.$(LIB_SAMPLE_CORNER).md
+lib-sample.midpoints: build
+	mkdir -p $(LIB_SAMPLE_REPORTS)
+	$(BIN) check midpoints $(LIB_SAMPLE_ARGS) --jobs $(MIDPOINT_JOBS) --report $(LIB_SAMPLE_REPORTS)/midpoints.$(LIB_SAMPLE_CORNER).md
 
 sample-checks: build
 	$(MAKE) --no-print-directory -j$(JOBS) -O $(SAMPLE_OWN)

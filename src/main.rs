@@ -266,6 +266,8 @@ enum Check {
     Disable(scaledlib::checks::disable::Args),
     /// three-state output tables of every three-state cell in a library against a hand-written testbench, within 5% or 2 ps, into one report per corner
     ThreeState(scaledlib::checks::threestate::Args),
+    /// every delay and transition table of a library at the middle of each load interval, at the middle of its last and its middle slew interval, against direct runs, within 5% or 2 ps, into one report per corner
+    Midpoints(scaledlib::checks::midpoints::Args),
     /// aged einvn_1 at its fixed points, from the sweep and from the netlist writer, against a hand-written aged subcircuit, within 0.5%
     AgedReference(scaledlib::checks::aged_reference::Args),
     /// every written aged subcircuit against the hand calculation of its shifts, within 0.1 mV
@@ -370,6 +372,7 @@ fn run_check(check: Check) -> Result<()> {
         Check::Capacitance(args) => scaledlib::checks::capacitance::run(args),
         Check::Disable(args) => scaledlib::checks::disable::run(args),
         Check::ThreeState(args) => scaledlib::checks::threestate::run(args),
+        Check::Midpoints(args) => scaledlib::checks::midpoints::run(args),
         Check::AgedReference(args) => scaledlib::checks::aged_reference::run(args),
         Check::AgedNetlists(args) => scaledlib::checks::aged::run_netlists(args),
         Check::AgeingDirection(args) => scaledlib::checks::aged::run_direction(args),

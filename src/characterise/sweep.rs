@@ -205,9 +205,30 @@ struct Point {
     state: usize,
     slew_ns: f64,
     load_pf: f64,
-    fixed: bool,
-    i: usize,
-    j: usize,
+    place: Place,
+}
+
+/// Where a printed point belongs: a lattice point, a fixed point, or the k-th point of a list.
+#[derive(Debug, Clone, Copy)]
+enum Place {
+    Lattice(usize, usize),
+    Fixed(usize, usize),
+    Listed(usize),
+}
+
+/// A point simulated apart from the lattice: a side state, a slew and a load index.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ListedPoint {
+    pub state: usize,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
+
+/// Delay and transition of one simulated point, in ns.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Measure {
+    pub delay_ns: f64,
+    pub transition_ns: f64,
 }
 
 /// What a sweep's deck is run with: the corner, the kit's conventions and the cell's subcircuit.
@@ -299,7 +320,6 @@ pub fn fill_deck(sweep: &Sweep, bench: &Bench) -> Result<Deck> {
 
 /// Fills the delay template with the lattice points of the given slew rows of every side state.
 pub fn fill_part_deck(sweep: &Sweep, bench: &Bench, rows: &Rows) -> Result<Deck> {
-    let vdd = bench.corner.vdd;
     let lattice_1 = grid::lattice(&sweep.grid_1);
     if rows.first > rows.last || rows.last >= lattice_1.len() {
         bail!("{} {}: rows {} to {} are not in a lattice of {} rows", sweep.cell, sweep.name(), rows.first, rows.last, lattice_1.len());
@@ -307,23 +327,14 @@ pub fn fill_part_deck(sweep: &Sweep, bench: &Bench, rows: &Rows) -> Result<Deck>
     let lattice_2 = grid::lattice(&sweep.grid_2);
     let fixed_1 = grid::fixed_points(&sweep.grid_1);
     let fixed_2 = grid::fixed_points(&sweep.grid_2);
-
     let smallest = lattice_2.iter().chain(fixed_2.iter()).fold(f64::INFINITY, |a, b| a.min(*b));
-    if !(sweep.load_offset_pf >= 0.0) || smallest - sweep.load_offset_pf <= 0.0 {
-        bail!(
-            "{} {}: the output's own capacitance {} pF is not below the smallest load index {} pF",
-            sweep.cell,
-            sweep.name(),
-            sweep.load_offset_pf,
-            smallest
-        );
-    }
+    check_offset(sweep, smallest)?;
 
     let mut points = Vec::new();
     for state in 0..sweep.states.len() {
         for (i, s) in lattice_1.iter().enumerate().take(rows.last + 1).skip(rows.first) {
             for (j, c) in lattice_2.iter().enumerate() {
-                points.push(Point { state, slew_ns: *s, load_pf: *c, fixed: false, i, j });
+                points.push(Point { state, slew_ns: *s, load_pf: *c, place: Place::Lattice(i, j) });
             }
         }
         if !rows.fixed {
@@ -331,11 +342,89 @@ pub fn fill_part_deck(sweep: &Sweep, bench: &Bench, rows: &Rows) -> Result<Deck>
         }
         for (i, s) in fixed_1.iter().enumerate() {
             for (j, c) in fixed_2.iter().enumerate() {
-                points.push(Point { state, slew_ns: *s, load_pf: *c, fixed: true, i, j });
+                points.push(Point { state, slew_ns: *s, load_pf: *c, place: Place::Fixed(i, j) });
             }
         }
     }
+    let text = render(sweep, bench, &points)?;
+    Ok(Deck { text, rows: *rows, points, lattice_1, lattice_2, fixed_1, fixed_2 })
+}
 
+/// Refuses an output capacitance that is negative, not a number, or not below every load index.
+fn check_offset(sweep: &Sweep, smallest_pf: f64) -> Result<()> {
+    if !(sweep.load_offset_pf >= 0.0) || smallest_pf - sweep.load_offset_pf <= 0.0 {
+        bail!(
+            "{} {}: the output's own capacitance {} pF is not below the smallest load index {} pF",
+            sweep.cell,
+            sweep.name(),
+            sweep.load_offset_pf,
+            smallest_pf
+        );
+    }
+    Ok(())
+}
+
+/// A deck of listed points, each printed once in the order given.
+pub struct ListedDeck {
+    pub text: String,
+    points: Vec<Point>,
+}
+
+/// Fills the delay template with the listed points, each at its side state, slew and load index.
+pub fn fill_listed_deck(sweep: &Sweep, bench: &Bench, listed: &[ListedPoint]) -> Result<ListedDeck> {
+    if listed.is_empty() {
+        bail!("{} {}: no point to simulate", sweep.cell, sweep.name());
+    }
+    if let Some(point) = listed.iter().find(|p| p.state >= sweep.states.len() || !(p.slew_ns > 0.0) || !p.load_pf.is_finite()) {
+        bail!(
+            "{} {}: point at side state {}, {} ns and {} pF is not a point of the sweep ({} side states)",
+            sweep.cell,
+            sweep.name(),
+            point.state,
+            point.slew_ns,
+            point.load_pf,
+            sweep.states.len()
+        );
+    }
+    check_offset(sweep, listed.iter().fold(f64::INFINITY, |a, p| a.min(p.load_pf)))?;
+
+    // side states in the sweep's order, each point once in its state's block
+    let mut points = Vec::new();
+    for state in 0..sweep.states.len() {
+        for (k, p) in listed.iter().enumerate().filter(|(_, p)| p.state == state) {
+            points.push(Point { state, slew_ns: p.slew_ns, load_pf: p.load_pf, place: Place::Listed(k) });
+        }
+    }
+    let text = render(sweep, bench, &points)?;
+    Ok(ListedDeck { text, points })
+}
+
+/// Reads the printed points of a listed deck back into the order of the list.
+pub fn read_listed(sweep: &Sweep, deck: &ListedDeck, printed: &[(String, Vec<f64>)], deck_path: &Path) -> Result<Vec<Measure>> {
+    let measured = read_measures(sweep, &deck.points, printed, deck_path)?;
+    let mut out = vec![None; deck.points.len()];
+    for (point, measure) in deck.points.iter().zip(measured) {
+        if let Place::Listed(k) = point.place {
+            out[k] = Some(measure);
+        }
+    }
+    out.into_iter().enumerate().map(|(k, m)| m.with_context(|| format!("{}: listed point {k} was not read", deck_path.display()))).collect()
+}
+
+/// Runs a listed deck in its own folder.
+pub fn run_listed(sweep: &Sweep, bench: &Bench, dir: &Path, listed: &[ListedPoint]) -> Result<Vec<Measure>> {
+    let deck = fill_listed_deck(sweep, bench, listed)?;
+    std::fs::create_dir_all(dir)?;
+    let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
+    std::fs::copy(bench.subckt, dir.join(subckt_name)).with_context(|| format!("cannot copy {}", bench.subckt.display()))?;
+    let log = runner::run_deck(dir, "points", &deck.text)?;
+    let printed = log.points(&["delay", "transition"])?;
+    read_listed(sweep, &deck, &printed, &log.deck).map_err(|error| anyhow::anyhow!("{error:#}\n{}", log.tail(20)))
+}
+
+/// The delay template filled with the given points.
+fn render(sweep: &Sweep, bench: &Bench, points: &[Point]) -> Result<String> {
+    let vdd = bench.corner.vdd;
     let levels = thresholds(sweep, bench.conventions);
     let side_pins: Vec<String> = sweep.states[0].iter().map(|(name, _)| name.clone()).collect();
     let states: Vec<minijinja::Value> = sweep
@@ -395,16 +484,13 @@ pub fn fill_part_deck(sweep: &Sweep, bench: &Bench, rows: &Rows) -> Result<Deck>
         step => format!("{STEP_PS}p"),
         states => states,
     };
-    let text = deck::render("delay.sp.j2", context)?;
-    Ok(Deck { text, rows: *rows, points, lattice_1, lattice_2, fixed_1, fixed_2 })
+    deck::render("delay.sp.j2", context)
 }
 
 /// Places each printed point's delay and transition in its state's lattice rows or fixed points.
 /// The markers must name every expected point once, in order.
 pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], deck_path: &Path) -> Result<Vec<StateResult>> {
-    if printed.len() != deck.points.len() {
-        bail!("{}: {} points expected, {} printed", deck_path.display(), deck.points.len(), printed.len());
-    }
+    let measured = read_measures(sweep, &deck.points, printed, deck_path)?;
     let n1 = deck.rows.count();
     let n2 = deck.lattice_2.len();
     let fixed = if deck.rows.fixed { vec![vec![f64::NAN; 2]; 2] } else { Vec::new() };
@@ -420,8 +506,32 @@ pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], d
         })
         .collect();
 
+    for (point, measure) in deck.points.iter().zip(measured) {
+        let state = &mut results[point.state];
+        match point.place {
+            Place::Fixed(i, j) => {
+                state.fixed_delay[i][j] = measure.delay_ns;
+                state.fixed_transition[i][j] = measure.transition_ns;
+            }
+            Place::Lattice(i, j) => {
+                state.delay[i - deck.rows.first][j] = measure.delay_ns;
+                state.transition[i - deck.rows.first][j] = measure.transition_ns;
+            }
+            Place::Listed(_) => bail!("{}: a listed point in a lattice deck", deck_path.display()),
+        }
+    }
+    Ok(results)
+}
+
+/// Each printed point's delay and transition in ns, in the deck's order. The markers must name
+/// every expected point once, in order.
+fn read_measures(sweep: &Sweep, points: &[Point], printed: &[(String, Vec<f64>)], deck_path: &Path) -> Result<Vec<Measure>> {
+    if printed.len() != points.len() {
+        bail!("{}: {} points expected, {} printed", deck_path.display(), points.len(), printed.len());
+    }
     let time_unit = 1e-9;
-    for (point, (marker, values)) in deck.points.iter().zip(printed) {
+    let mut measured = Vec::with_capacity(points.len());
+    for (point, (marker, values)) in points.iter().zip(printed) {
         let expected = format!("{} {} {}", state_label(&sweep.states[point.state]), spice_number(point.slew_ns), spice_number(point.load_pf));
         if !marker.eq_ignore_ascii_case(&expected) && !markers_match(marker, &expected) {
             bail!("{}: point '{}' printed where '{}' was expected", deck_path.display(), marker, expected);
@@ -434,16 +544,9 @@ pub fn read_points(sweep: &Sweep, deck: &Deck, printed: &[(String, Vec<f64>)], d
         if !(transition > 0.0) || !delay.is_finite() {
             bail!("{}: point {} gave delay {} ns and transition {} ns", deck_path.display(), expected, delay, transition);
         }
-        let state = &mut results[point.state];
-        if point.fixed {
-            state.fixed_delay[point.i][point.j] = delay;
-            state.fixed_transition[point.i][point.j] = transition;
-        } else {
-            state.delay[point.i - deck.rows.first][point.j] = delay;
-            state.transition[point.i - deck.rows.first][point.j] = transition;
-        }
+        measured.push(Measure { delay_ns: delay, transition_ns: transition });
     }
-    Ok(results)
+    Ok(measured)
 }
 
 /// Runs every part of a sweep in turn and merges them.

@@ -180,20 +180,20 @@ fn check_units(top: &Level) -> Result<()> {
     scan::check_load_unit(top)
 }
 
-struct Timing<'a> {
-    pin: String,
-    related_pin: String,
-    timing_type: String,
-    timing_sense: String,
-    when: Option<String>,
+pub(super) struct Timing<'a> {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: Option<String>,
     sdf_cond: Option<String>,
-    tables: Vec<(&'a str, &'a str)>,
-    scalar: Vec<bool>,
+    pub tables: Vec<(&'a str, &'a str)>,
+    pub scalar: Vec<bool>,
     claimed: Vec<bool>,
 }
 
 /// The cell's pin names and its timing groups.
-fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<(Vec<String>, Vec<Timing<'a>>)> {
+pub(super) fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<(Vec<String>, Vec<Timing<'a>>)> {
     let mut pins: Vec<&str> = Vec::new();
     let mut timings = Vec::new();
     for group in level.groups.iter().filter(|group| group.kind == "pin") {
@@ -243,14 +243,14 @@ fn timings_of<'a>(cell: &str, level: &Level<'a>) -> Result<(Vec<String>, Vec<Tim
 }
 
 impl Timing<'_> {
-    fn label(&self, cell: &str) -> String {
+    pub(super) fn label(&self, cell: &str) -> String {
         let when = self.when.as_ref().map(|when| format!(" when \"{when}\"")).unwrap_or_default();
         format!("{cell} pin {} related to {} ({}, {}){when}", self.pin, self.related_pin, self.timing_type, self.timing_sense)
     }
 }
 
 /// A `when` must name pins of the cell, and its sdf_cond must hold the one state it allows.
-fn check_condition(cell: &str, pins: &[String], timing: &Timing) -> Result<()> {
+pub(super) fn check_condition(cell: &str, pins: &[String], timing: &Timing) -> Result<()> {
     let place = timing.label(cell);
     let (when, sdf_cond) = match (&timing.when, &timing.sdf_cond) {
         (None, None) => return Ok(()),
@@ -393,7 +393,7 @@ fn judge_group(timing: &mut Timing, place: &str, sweep: &SweepResult, names: [&s
     Ok(rows)
 }
 
-fn same_levels(a: &[(String, bool)], b: &[(String, bool)]) -> bool {
+pub(super) fn same_levels(a: &[(String, bool)], b: &[(String, bool)]) -> bool {
     a.len() == b.len() && a.iter().all(|level| b.contains(level))
 }
 

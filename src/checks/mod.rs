@@ -5,6 +5,7 @@ pub mod disable;
 pub mod fixed_points;
 pub mod map;
 pub mod merged;
+pub mod midpoints;
 pub mod mixed_path;
 pub mod path;
 pub mod pending;

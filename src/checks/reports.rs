@@ -24,10 +24,11 @@ pub enum Kind {
     Disable,
     Capacitance,
     TimedPath,
+    Midpoints,
 }
 
 impl Kind {
-    pub const ALL: [Kind; 4] = [Kind::ThreeState, Kind::Disable, Kind::Capacitance, Kind::TimedPath];
+    pub const ALL: [Kind; 5] = [Kind::ThreeState, Kind::Disable, Kind::Capacitance, Kind::TimedPath, Kind::Midpoints];
 
     /// The start of its report's file name, before `.CORNER.md`.
     pub fn prefix(self) -> &'static str {
@@ -36,6 +37,7 @@ impl Kind {
             Kind::Disable => "disable_second",
             Kind::Capacitance => "capacitance",
             Kind::TimedPath => "timed_path",
+            Kind::Midpoints => "midpoints",
         }
     }
 
@@ -45,6 +47,7 @@ impl Kind {
             Kind::Disable => "disable",
             Kind::Capacitance => "capacitance",
             Kind::TimedPath => "path",
+            Kind::Midpoints => "midpoints",
         }
     }
 
@@ -54,6 +57,7 @@ impl Kind {
             Kind::Disable => "Second simulation of the disable delay",
             Kind::Capacitance => "Pin capacitance against RC charging",
             Kind::TimedPath => "Timed path against ngspice",
+            Kind::Midpoints => "Tables between their written points against direct runs",
         }
     }
 
@@ -61,7 +65,7 @@ impl Kind {
     /// the timed path, three-state cells otherwise.
     pub fn judges(self, cell: &LibraryCell) -> bool {
         match self {
-            Kind::Capacitance => true,
+            Kind::Capacitance | Kind::Midpoints => true,
             Kind::ThreeState | Kind::Disable => cell.three_state,
             Kind::TimedPath => path_cells().contains(&cell.name),
         }
@@ -69,7 +73,7 @@ impl Kind {
 
     fn cell_words(self) -> &'static str {
         match self {
-            Kind::Capacitance => "cell",
+            Kind::Capacitance | Kind::Midpoints => "cell",
             Kind::ThreeState | Kind::Disable => "three-state cell",
             Kind::TimedPath => "cell of the timed path",
         }
@@ -622,7 +626,7 @@ pub fn check_reports(lib_dir: &Path, reports_dir: &Path, config: &Config, table:
             let name = kind.file_name(corner);
             let path = reports_dir.join(&name);
             let needed = match kind {
-                Kind::Capacitance => true,
+                Kind::Capacitance | Kind::Midpoints => true,
                 Kind::ThreeState | Kind::Disable => three_state,
                 Kind::TimedPath => lacking.is_empty(),
             };

@@ -20,6 +20,7 @@ mod library_writer;
 mod map;
 mod merge;
 mod merged;
+mod midpoints;
 mod mixed_path;
 mod nbti_gates;
 mod rename;

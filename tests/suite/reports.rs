@@ -93,11 +93,13 @@ fn consistent_set_passes() {
             "nbti_ attributes",
             "capacitance.ss_100C_1v60.md",
             "timed_path.ss_100C_1v60.md",
+            "midpoints.ss_100C_1v60.md",
             "nbti_ attributes",
             "three_state.tt_025C_1v80.md",
             "disable_second.tt_025C_1v80.md",
             "capacitance.tt_025C_1v80.md",
-            "timed_path.tt_025C_1v80.md"
+            "timed_path.tt_025C_1v80.md",
+            "midpoints.tt_025C_1v80.md"
         ]
     );
     assert!(rows.iter().all(|row| row.problem.is_none()), "{rows:?}");
@@ -170,7 +172,7 @@ fn library_changed_after_its_reports_makes_them_stale() {
     let dir = case_copy("stale_library");
     edit(&dir.join("lib").join(TT_LIB), "area : 6.25;", "area : 6.26;");
     let found = problems(&dir);
-    assert_eq!(found.len(), 3, "{found:?}");
+    assert_eq!(found.len(), 4, "{found:?}");
     assert!(found.iter().all(|(name, problem)| name.ends_with(".tt_025C_1v80.md") && problem.starts_with("stale:")), "{found:?}");
 }
 
@@ -241,7 +243,10 @@ fn report_of_a_library_not_in_the_folder_fails() {
     // a library removed after its reports were written
     let dir = case_copy("removed_library");
     std::fs::remove_file(dir.join("lib/scaledlib_hd__ss_100C_1v60.lib")).unwrap();
-    assert!(only_problem(&dir, "capacitance.ss_100C_1v60.md").contains("does not hold"));
+    let found = problems(&dir);
+    let names: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
+    assert_eq!(names, ["capacitance.ss_100C_1v60.md", "midpoints.ss_100C_1v60.md"], "{found:?}");
+    assert!(found.iter().all(|(_, problem)| problem.contains("does not hold")), "{found:?}");
 
     // a report of one corner naming another corner's library
     let dir = case_copy("other_library");
@@ -326,7 +331,7 @@ fn report_titled_with_another_corner_fails() {
 #[test]
 fn capacitance_report_over_every_report_of_a_three_state_library_fails() {
     // the tt library without its plain gate holds three-state cells alone, so the capacitance
-    // report names the same cells as the other two would
+    // report names the same cells as the other three would
     let dir = case_copy("capacitance_as_every_kind");
     let lib = dir.join("lib").join(TT_LIB);
     let text = std::fs::read_to_string(&lib).unwrap();
@@ -341,13 +346,13 @@ fn capacitance_report_over_every_report_of_a_three_state_library_fails() {
     let capacitance = capacitance[..nor3]
         .replace(TT_SHA, &library.sha256)
         .replace(&format!("cells: {EINVN}, {NOR3}"), &format!("cells: {EINVN}"));
-    for kind in [Kind::ThreeState, Kind::Disable, Kind::Capacitance] {
+    for kind in [Kind::ThreeState, Kind::Disable, Kind::Capacitance, Kind::Midpoints] {
         std::fs::write(dir.join("results").join(kind.file_name("tt_025C_1v80")), &capacitance).unwrap();
     }
     let mut found = problems(&dir);
     found.sort();
     let names: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
-    assert_eq!(names, ["disable_second.tt_025C_1v80.md", "three_state.tt_025C_1v80.md"], "{found:?}");
+    assert_eq!(names, ["disable_second.tt_025C_1v80.md", "midpoints.tt_025C_1v80.md", "three_state.tt_025C_1v80.md"], "{found:?}");
     assert!(found.iter().all(|(_, problem)| problem.contains("the title is '# Pin capacitance")), "{found:?}");
 }
 
@@ -469,7 +474,8 @@ fn linked_library_is_judged() {
     std::fs::create_dir_all(&elsewhere).unwrap();
     std::fs::copy(dir.join("lib/scaledlib_hd__ss_100C_1v60.lib"), elsewhere.join("ff.lib")).unwrap();
     std::os::unix::fs::symlink(elsewhere.join("ff.lib"), dir.join("lib/scaledlib_hd__ff_n40C_1v95.lib")).unwrap();
-    assert_eq!(only_problem(&dir, "capacitance.ff_n40C_1v95.md"), "missing");
+    let found = problems(&dir);
+    assert_eq!(found, [("capacitance.ff_n40C_1v95.md".to_string(), "missing".to_string()), ("midpoints.ff_n40C_1v95.md".to_string(), "missing".to_string())]);
 
     // a link that points to nothing cannot be judged
     std::fs::remove_file(elsewhere.join("ff.lib")).unwrap();
@@ -552,7 +558,7 @@ fn path_report(rise_pct: f64, fall_pct: f64) -> PathReport {
     judge_path(vec![row("rise", rise_pct), row("fall", fall_pct)], "tt_025C_1v80", path_case().unwrap())
 }
 
-/// The committed tt library with the three reports of doc/results that judge it, and a timed
+/// The committed tt library with the four reports of doc/results that judge it, and a timed
 /// path report of it written from hand figures.
 fn path_case_copy(name: &str, report: &PathReport) -> PathBuf {
     let dir = scratch(name);
@@ -560,7 +566,7 @@ fn path_case_copy(name: &str, report: &PathReport) -> PathBuf {
     std::fs::create_dir_all(dir.join("results")).unwrap();
     let lib = dir.join("lib").join(TT_LIB);
     std::fs::copy(root("lib").join(TT_LIB), &lib).unwrap();
-    for kind in [Kind::ThreeState, Kind::Disable, Kind::Capacitance] {
+    for kind in [Kind::ThreeState, Kind::Disable, Kind::Capacitance, Kind::Midpoints] {
         let file = kind.file_name("tt_025C_1v80");
         std::fs::copy(root("doc/results").join(&file), dir.join("results").join(&file)).unwrap();
     }

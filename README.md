@@ -21,9 +21,9 @@ The times are from a clean clone with an empty HOME, the two-core figures under 
 |---|---|
 | `make main` | the main job on one cell at one corner into build/main/, as above |
 | `make run` | the main job on every cell and corner of config/sky130hd.toml, into build/lib/ (LIB and RESULTS move it) |
-| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin) and the timed path, at every aged corner the ageing direction of einvn_1 and einvp_2, the kit medians and `scaledlib check reports`, then the CI sample from nothing, then the merged sets of the staged libraries with their merged-set and mixed-path checks; only when all of it passes is each library and report copied beside its place in lib/, lib/merged/, lib/sample/ and doc/results/ and renamed over it |
+| `make libs` | the product build, and the only target that writes lib/ and doc/results/: `make run` into build/stage/, then over every library the own re-simulations (three-state testbenches, disable second simulation, capacitance by RC at every pin, every table between its written points) and the timed path, at every aged corner the ageing direction of einvn_1 and einvp_2, the kit medians and `scaledlib check reports`, then the CI sample from nothing, then the merged sets of the staged libraries with their merged-set and mixed-path checks; only when all of it passes is each library and report copied beside its place in lib/, lib/merged/, lib/sample/ and doc/results/ and renamed over it |
 | `make check` | the tests: cargo test, the round trip of every kit corner, `make main`, the CI sample rebuilt from nothing, the aged subcircuits, the own checks (`make own-checks`) and `signoff run` on signoff/fresh.toml and signoff/aged.toml, each step printed with its wall and CPU time |
-| `make own-checks` | the own re-simulations of the CI sample and of einvp_2 in the committed ss_100C_1v60_nbti10y_dc library (`make lib-sample.three-state`, `.disable`, `.capacitance`), the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report and every library's ageing attributes held to lib/ by `scaledlib check reports` |
+| `make own-checks` | the own re-simulations of the CI sample and of einvp_2 in the committed ss_100C_1v60_nbti10y_dc library (`make lib-sample.three-state`, `.disable`, `.capacitance`, `.midpoints`), the aged reference, aged netlists and ageing direction, the sample's fixed points, the timed paths and Yosys mapping of lib/ whole, and every committed report and every library's ageing attributes held to lib/ by `scaledlib check reports` |
 | `make sample` | the CI sample (einvn_1 at ss_100C_1v60 and ss_100C_1v60_nbti10y_sp50, ebufn_8 at tt_025C_1v80) from nothing into build/sample/ |
 | `make sample-checks` | the own re-simulations of the CI sample and their reports, in build/sample/own/ |
 | `make sample-ebufn8` | the three-state, fixed-point and disable checks of the CI sample's ebufn_8 at tt_025C_1v80, the own test that the planted swap fault must fail |
@@ -68,7 +68,7 @@ The program needs ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit
 | `scaledlib study disable --corner NAME --cells A,B` | kit files, tests/cases/disable/ | the disable convention study and its second simulation, as markdown |
 | `scaledlib study nbti-gates [--config config/nbti_gates.toml]` | study configuration, config/ageing.toml, kit files | the delay increase of five simple gates at the study's aged corners, beside the reference slides, into `--out` (BUILD/study/nbti_gates.md by default) and its run folders under BUILD/study/nbti_gates/ |
 | `scaledlib roundtrip LIB... [--keep DIR]` | Liberty | each file parsed, subset to the cell set, written and parsed again, and the two trees compared item by item; `--keep` keeps the written subsets |
-| `scaledlib check fixed-points\|three-state\|disable\|capacitance\|path\|mixed-path\|merged\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
+| `scaledlib check fixed-points\|three-state\|disable\|capacitance\|midpoints\|path\|mixed-path\|merged\|map\|aged-netlists\|aged-reference\|ageing-direction\|roundtrip-arrivals\|reports\|pending` | results, libraries, aged subcircuits, kit Liberty | the project's own checks, non-zero exit on a miss |
 
 `run`, `characterise` and `netlist` take `--ageing FILE` (config/ageing.toml by default) and `--k TEMP,VDD=MILLIVOLTS`, which are described under Ageing model. `check three-state`, `check disable` and `check capacitance` judge every cell of their kind in the library given with `--lib` (or the cells given with `--cells`), and write one markdown report per corner with `--report` that names the library and its sha256 and ends on its result, also when the check misses. `check path --report` writes the same kind of report for the timed path. Every check that judges a library first holds its nbti_ attributes to the corner: at an aged corner every cell must carry each attribute, equal to the corner's configured years, signal probability (or dc) and stress, dVt_ref from the ageing table (`--ageing`) or a recorded override of that row, and K from dVt_ref, within the writer's tenth digit; a fresh library may hold no nbti_ name. So a library renamed to another corner is refused before any simulation.
 
@@ -94,6 +94,7 @@ signoff simulates the delay and slew tables at grid points and between them, com
 | check | compared with | bound |
 |---|---|---|
 | fixed-points | every table of the written Liberty, read by its name and timing group, at its four fixed points against the sweep's simulated values; each disable delay table at its two fixed slews at the first and the last load, which must be flat, with scalar 0 transitions | 5% or 2 ps |
+| midpoints | every delay and transition table of every cell, simulated directly with the sweep's deck at the middle of each interval of its written load index, at the middle of its last and of its middle slew interval: the slowest side state for a group without `when`, the group's own state for one with `when`, a three-state output loaded by the index less its own capacitance of that edge; each disable delay table with the disable deck at the same two slews; `make libs` writes doc/results/midpoints.CORNER.md | 5% or 2 ps |
 | three-state | each delay and slew table of a three-state output at one grid point, one point between grid points and the grid slew at the largest load, against a testbench written for the cell in tests/cases/threestate/ (not made from templates/) | 5% or 2 ps |
 | disable | the disable delay of each edge at the smallest and the largest slew, from the sweep and from the library's cell_rise and cell_fall of every three_state_disable group at those slews (which must be flat in load), against a testbench for each cell in tests/cases/disable/ whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform; with `--library-only` no results are read, the arcs, the disabling edge (from timing_sense) and the two slews come from the library's three_state_disable groups, and only the library's delay is compared, as CI does for einvp_2 at ss_100C_1v60_nbti10y_dc | 5% or 2 ps |
 | path | OpenSTA's arrival through einvn_1, nor3_1, einvn_1, mux2i_1 and ebufn_8 into 20 fF (tests/cases/paths/), against ngspice at transistor level, at every corner; `make libs` writes each corner's figures into doc/results/timed_path.CORNER.md | 10% |
