@@ -371,7 +371,7 @@ Rows found after the fifth review, each while working on one part.
      - fix
      - test or run
    * - 42
-     - The README did not say that the simulated schematic subcircuits hold no drain and source areas and no wiring, so a reader could take the tables for laid-out cells and time a chip too fast.
+     - The README did not say that the schematic subcircuits lack drain and source areas and wiring, so a reader could take the tables for laid-out cells.
      - medium
-     - None in the circuit, since plain netlists are allowed. The README's Method states it.
+     - The README's Method states it; plain netlists stay.
      - read in the README
