@@ -375,3 +375,8 @@ Rows found after the fifth review, each while working on one part.
      - medium
      - The README's Method states it; plain netlists stay.
      - read in the README
+   * - 43
+     - Judged only at lattice points, tables sagged between adjacent lattice loads at large slews (einvp_2 TE to Z cell_fall, ff_n40C_1v95, -3.36 ps).
+     - high
+     - Lattice split where it bends; tables simulated between written points.
+     - `check midpoints`, make libs

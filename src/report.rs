@@ -88,29 +88,55 @@ fn slowest_state(sweep: &SweepResult) -> Result<Planes> {
     slowest(&states)
 }
 
-/// Delay and transition of every lattice point, each run at its own slowest side state, so the
-/// fresh and aged values of a point can come from different states.
+/// Delay and transition of every lattice point that the fresh and aged sweeps share, each run
+/// at its own slowest side state, so the fresh and aged values of a point can come from different
+/// states. Each sweep splits its lattice where its own values bend, so the two lattices share the
+/// first lattice on the kit's grid and may differ in their split points.
 fn sweep_points(fresh: &SweepResult, aged: &SweepResult) -> Result<(Vec<Pair>, Vec<Pair>)> {
-    if fresh.lattice_1 != aged.lattice_1 || fresh.lattice_2.len() != aged.lattice_2.len() {
-        bail!("the fresh and aged lattices differ");
+    if fresh.grid_1 != aged.grid_1 {
+        bail!("the fresh and aged lattices differ: the kit slews are {:?} and {:?}", fresh.grid_1, aged.grid_1);
     }
 
     // a three-state output's index moves with its own capacitance, so loads are compared external
-    for (f, a) in fresh.lattice_2.iter().zip(&aged.lattice_2) {
-        if ((f - fresh.load_offset_pf) - (a - aged.load_offset_pf)).abs() > 1e-9 {
-            bail!("the fresh and aged external loads differ");
-        }
+    let external = |sweep: &SweepResult, load: f64| load - sweep.load_offset_pf;
+    let kit_fresh: Vec<f64> = fresh.grid_2.iter().map(|load| external(fresh, *load)).collect();
+    let kit_aged: Vec<f64> = aged.grid_2.iter().map(|load| external(aged, *load)).collect();
+    if kit_fresh.len() != kit_aged.len() || kit_fresh.iter().zip(&kit_aged).any(|(f, a)| (f - a).abs() > 1e-9) {
+        bail!("the fresh and aged external loads differ: the kit's are {kit_fresh:?} and {kit_aged:?} pF");
+    }
+
+    let slews: Vec<(usize, usize)> = fresh
+        .lattice_1
+        .iter()
+        .enumerate()
+        .filter_map(|(i, slew)| aged.lattice_1.iter().position(|other| other == slew).map(|k| (i, k)))
+        .collect();
+    let slew_on_both = |slew: &f64| slews.iter().any(|&(i, _)| fresh.lattice_1[i] == *slew);
+    if let Some(slew) = fresh.grid_1.iter().find(|slew| !slew_on_both(slew)) {
+        bail!("the fresh and aged lattices differ: kit slew {slew} ns is not on both");
+    }
+
+    let loads: Vec<(usize, usize)> = (0..fresh.lattice_2.len())
+        .filter_map(|j| {
+            let load = external(fresh, fresh.lattice_2[j]);
+            (0..aged.lattice_2.len()).find(|&k| (load - external(aged, aged.lattice_2[k])).abs() <= 1e-9).map(|k| (j, k))
+        })
+        .collect();
+    let load_on_both = |load: f64| loads.iter().any(|&(j, _)| (load - external(fresh, fresh.lattice_2[j])).abs() <= 1e-9);
+    if let Some(load) = kit_fresh.iter().find(|load| !load_on_both(**load)) {
+        bail!("the fresh and aged external loads differ: kit load {load} pF (external) is not on both lattices");
     }
 
     let (fresh_delay, fresh_transition) = slowest_state(fresh).context("fresh")?;
     let (aged_delay, aged_transition) = slowest_state(aged).context("aged")?;
     let mut delay = Vec::new();
     let mut transition = Vec::new();
-    for (i, slew) in aged.lattice_1.iter().enumerate() {
-        for (j, load) in aged.lattice_2.iter().enumerate() {
-            delay.push(point(fresh_delay[i][j], aged_delay[i][j]).with_context(|| format!("delay at {slew} ns, {load} pF"))?);
+    for &(i, a) in &slews {
+        for &(j, b) in &loads {
+            let (slew, load) = (aged.lattice_1[a], aged.lattice_2[b]);
+            delay.push(point(fresh_delay[i][j], aged_delay[a][b]).with_context(|| format!("delay at {slew} ns, {load} pF"))?);
             transition
-                .push(point(fresh_transition[i][j], aged_transition[i][j]).with_context(|| format!("transition at {slew} ns, {load} pF"))?);
+                .push(point(fresh_transition[i][j], aged_transition[a][b]).with_context(|| format!("transition at {slew} ns, {load} pF"))?);
         }
     }
     Ok((delay, transition))
@@ -128,21 +154,25 @@ fn disable_points(fresh: &DisableResult, aged: &DisableResult) -> Result<Vec<Pai
         if run.delays.len() != run.slews.len() {
             bail!("the {age} run holds {} delays at {} slews", run.delays.len(), run.slews.len());
         }
-    }
-    if fresh.slews.len() != aged.slews.len() {
-        bail!("the fresh run has {} slews and the aged run {}", fresh.slews.len(), aged.slews.len());
+        if let Some(slew) = run.slews.iter().enumerate().find_map(|(k, slew)| run.slews[..k].contains(slew).then_some(slew)) {
+            bail!("the {age} run holds slew {slew} ns twice");
+        }
     }
 
-    let mut taken = vec![false; fresh.slews.len()];
-    let mut pairs = Vec::new();
-    for (slew, delay) in aged.slews.iter().zip(&aged.delays) {
-        let k = (0..fresh.slews.len())
-            .find(|&k| !taken[k] && fresh.slews[k] == *slew)
-            .with_context(|| format!("the aged slew {slew} ns has no fresh run"))?;
-        taken[k] = true;
-        pairs.push(point(fresh.delays[k], *delay).with_context(|| format!("delay at {slew} ns"))?);
+    // each run splits its slews where its own delay bends, so the two share the kit's and more
+    let shared: Vec<(usize, usize)> = aged
+        .slews
+        .iter()
+        .enumerate()
+        .filter_map(|(a, slew)| fresh.slews.iter().position(|other| other == slew).map(|k| (k, a)))
+        .collect();
+    if let Some(slew) = fresh.grid_1.iter().chain(&aged.grid_1).find(|slew| !shared.iter().any(|&(k, _)| fresh.slews[k] == **slew)) {
+        bail!("kit slew {slew} ns is not a slew of both runs");
     }
-    Ok(pairs)
+    shared
+        .iter()
+        .map(|&(k, a)| point(fresh.delays[k], aged.delays[a]).with_context(|| format!("delay at {} ns", aged.slews[a])))
+        .collect()
 }
 
 fn edge_name(class: &str, output_rises: bool) -> &'static str {
@@ -324,7 +354,7 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
     writeln!(out, "\n## Change per arc class\n")?;
     writeln!(
         out,
-        "Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.\n"
+        "Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point that the fresh and aged sweep share, of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.\n"
     )?;
     writeln!(
         out,
@@ -347,7 +377,7 @@ pub fn ageing_report(corner: &str, pairs: &[(CellResult, CellResult)]) -> Result
     writeln!(out, "\n## Change per sweep\n")?;
     writeln!(
         out,
-        "Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.\n"
+        "Every lattice point that the fresh and aged sweep share, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.\n"
     )?;
     writeln!(
         out,

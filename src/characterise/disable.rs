@@ -580,6 +580,56 @@ pub fn run_disable(sweep: &DisableSweep, bench: &Bench, on: &OnResistance, conve
     Ok(result)
 }
 
+/// Splits the slews of a disable run where its delay bends, as the sweeps split their lattice,
+/// each round a run of its own in a folder below the run's, and joins the new slews in order.
+pub fn split_disable(sweep: &DisableSweep, bench: &Bench, on: &OnResistance, convention: &Convention, run_dir: &Path, mut result: DisableResult) -> Result<DisableResult> {
+    for round in 0..grid::REFINE_ROUNDS {
+        let bent = grid::bent_intervals(&result.slews, std::slice::from_ref(&result.delays));
+        let added: Vec<f64> = grid::split(&result.slews, &bent).into_iter().filter(|slew| !result.slews.contains(slew)).collect();
+        if added.is_empty() {
+            break;
+        }
+        let part = DisableSweep { slews: added, fixed_slews: Vec::new(), ..sweep.clone() };
+        let dir = run_dir.join(format!("{}_split{}", sweep.name(convention), round + 1));
+        let found = run_disable(&part, bench, on, convention, &dir)?;
+        result = join_disable(result, found)?;
+    }
+    Ok(result)
+}
+
+/// A disable run with the slews of a second run of the same arc added in order.
+pub fn join_disable(first: DisableResult, second: DisableResult) -> Result<DisableResult> {
+    if (&first.cell, &first.related_pin, &first.output, first.output_rises) != (&second.cell, &second.related_pin, &second.output, second.output_rises) {
+        bail!("the disable runs {} and {} are of different arcs", first.deck, second.deck);
+    }
+    if first.resistor_ohm.to_bits() != second.resistor_ohm.to_bits() {
+        bail!("the disable runs {} and {} load the output with different resistors", first.deck, second.deck);
+    }
+    let mut points: Vec<(f64, f64)> = first.slews.iter().copied().zip(first.delays.iter().copied()).collect();
+    for (slew, delay) in second.slews.iter().zip(&second.delays) {
+        if points.iter().any(|(known, _)| known == slew) {
+            bail!("slew {slew} ns is in both {} and {}", first.deck, second.deck);
+        }
+        points.push((*slew, *delay));
+    }
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let driven_high = !first.output_rises;
+    let settled_v = if settled_share(driven_high, second.settled_v, first.vdd) > settled_share(driven_high, first.settled_v, first.vdd) {
+        second.settled_v
+    } else {
+        first.settled_v
+    };
+    Ok(DisableResult {
+        slews: points.iter().map(|(slew, _)| *slew).collect(),
+        delays: points.iter().map(|(_, delay)| *delay).collect(),
+        settled_v,
+        deck: format!("{}, {}", first.deck, second.deck),
+        deck_hash: format!("{},{}", first.deck_hash, second.deck_hash),
+        transients: first.transients + second.transients,
+        ..first
+    })
+}
+
 // convention study
 
 /// The kit's disable delay table of one edge, read for the study's comparison only.

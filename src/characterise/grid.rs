@@ -41,6 +41,76 @@ pub fn fixed_points(grid: &[f64]) -> [f64; 2] {
     ]
 }
 
+/// A lattice interval is split where its middle may lie off the straight line between its ends
+/// by more than this share of the selection bound.
+pub const REFINE_SHARE: f64 = 0.5;
+
+/// Rounds of splitting after the first lattice, each one more ngspice process per sweep.
+pub const REFINE_ROUNDS: usize = 2;
+
+/// The polynomial through the given points, at x.
+fn lagrange(xs: &[f64], ys: &[f64], x: f64) -> f64 {
+    let mut sum = 0.0;
+    for (i, (xi, yi)) in xs.iter().zip(ys).enumerate() {
+        let mut term = *yi;
+        for (j, xj) in xs.iter().enumerate() {
+            if j != i {
+                term *= (x - xj) / (xi - xj);
+            }
+        }
+        sum += term;
+    }
+    sum
+}
+
+/// How far the middle of interval k may lie off the straight line between its ends: of the cubic
+/// through the ends and both neighbours and the two parabolas through the ends and one neighbour,
+/// the largest deviation there. An axis of two points gives none.
+pub fn midpoint_deviation(axis: &[f64], values: &[f64], k: usize) -> f64 {
+    let middle = 0.5 * (axis[k] + axis[k + 1]);
+    let line = 0.5 * (values[k] + values[k + 1]);
+    let spans = [(k.checked_sub(1), k + 2), (k.checked_sub(1), k + 1), (Some(k), k + 2)];
+    let mut worst: f64 = 0.0;
+    for (first, last) in spans {
+        let Some(first) = first else { continue };
+        if last >= axis.len() {
+            continue;
+        }
+        let deviation = lagrange(&axis[first..=last], &values[first..=last], middle) - line;
+        if deviation.abs() > worst.abs() {
+            worst = deviation;
+        }
+    }
+    worst
+}
+
+/// Intervals of an axis whose middle may miss the selection bound on any line along it.
+pub fn bent_intervals(axis: &[f64], lines: &[Vec<f64>]) -> Vec<bool> {
+    let mut bent = vec![false; axis.len().saturating_sub(1)];
+    for line in lines {
+        for (k, flag) in bent.iter_mut().enumerate() {
+            let middle = 0.5 * (line[k] + line[k + 1]);
+            let deviation = midpoint_deviation(axis, line, k);
+            if !(deviation.abs() <= REFINE_SHARE * allowed(middle, SELECT_PCT, SELECT_NS)) {
+                *flag = true;
+            }
+        }
+    }
+    bent
+}
+
+/// The axis with the middle of every bent interval added.
+pub fn split(axis: &[f64], bent: &[bool]) -> Vec<f64> {
+    let mut points = Vec::with_capacity(axis.len() * 2);
+    for (k, x) in axis.iter().enumerate() {
+        points.push(*x);
+        if bent.get(k).copied().unwrap_or(false) {
+            points.push(0.5 * (x + axis[k + 1]));
+        }
+    }
+    points
+}
+
 pub fn allowed(value: f64, pct: f64, floor: f64) -> f64 {
     (value.abs() * pct / 100.0).max(floor)
 }
@@ -123,6 +193,48 @@ mod tests {
         assert!((allowed(0.010, 5.0, 0.002) - 0.002).abs() < 1e-15);
         assert!((allowed(1.0, 5.0, 0.002) - 0.05).abs() < 1e-15);
         assert!((allowed(-1.0, 5.0, 0.002) - 0.05).abs() < 1e-15);
+    }
+
+    #[test]
+    fn midpoint_deviation_of_a_parabola_is_an_eighth_of_its_curvature() {
+        let axis = [0.0, 1.0, 3.0, 4.0, 7.0];
+        let parabola: Vec<f64> = axis.iter().map(|x| 2.0 * x * x + x + 1.0).collect();
+        // 2 (h/2)^2 below the chord: h = 2 in interval 1
+        assert!((midpoint_deviation(&axis, &parabola, 1) + 2.0).abs() < 1e-12);
+        let line: Vec<f64> = axis.iter().map(|x| 3.0 * x - 1.0).collect();
+        for k in 0..4 {
+            assert!(midpoint_deviation(&axis, &line, k).abs() < 1e-12);
+        }
+        assert_eq!(midpoint_deviation(&[0.0, 1.0], &[0.0, 5.0], 0), 0.0);
+    }
+
+    #[test]
+    fn midpoint_deviation_takes_the_larger_side_in_either_order() {
+        // a kink beside interval 1 on one side only, then the same axis mirrored
+        let axis = [0.0, 1.0, 2.0, 3.0];
+        let left = [4.0, 0.0, 0.0, 0.0];
+        let right = [0.0, 0.0, 0.0, 4.0];
+        let from_left = midpoint_deviation(&axis, &left, 1);
+        let from_right = midpoint_deviation(&axis, &right, 1);
+        assert!((from_left - from_right).abs() < 1e-12, "{from_left} {from_right}");
+        // the parabola through 0, 1 and 2 gives -0.5, the cubic -0.25
+        assert!((from_left + 0.5).abs() < 1e-12, "{from_left}");
+    }
+
+    #[test]
+    fn bent_intervals_are_split_at_their_middle() {
+        let axis = [0.0, 1.0, 2.0, 3.0, 4.0];
+        // a kink at 2 that bends intervals 1 and 2 by 1 ps at their middle
+        let kink = |x: f64| 0.010 + 0.004 * (x - 2.0).abs();
+        let lines = vec![axis.iter().map(|x| kink(*x)).collect::<Vec<f64>>(), axis.iter().map(|x| 0.5 + 0.01 * x).collect()];
+        let bent = bent_intervals(&axis, &lines);
+        assert_eq!(bent, vec![false, true, true, false]);
+        assert_eq!(split(&axis, &bent), vec![0.0, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0]);
+
+        // just under and just over half the 1 ps floor
+        let at = |deviation_ns: f64| bent_intervals(&[0.0, 1.0, 2.0], &[vec![0.01, 0.01 - deviation_ns * 4.0, 0.01]]);
+        assert_eq!(at(0.000_499), vec![false, false]);
+        assert_eq!(at(0.000_501), vec![true, true]);
     }
 
     #[test]

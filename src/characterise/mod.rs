@@ -147,7 +147,10 @@ pub fn characterise_corner(
                 let bench = sweep::Bench { corner, conventions: &conventions, subckt: file, ports: &model.subckt.ports };
                 let dir = runs.join(&model.subckt.name);
                 let outcome = disable::on_resistance(sweeps, &bench, &dir).and_then(|on| {
-                    sweeps.par_iter().map(|s| disable::run_disable(s, &bench, &on, &convention, &dir)).collect::<Result<Vec<_>>>()
+                    sweeps
+                        .par_iter()
+                        .map(|s| disable::run_disable(s, &bench, &on, &convention, &dir).and_then(|found| disable::split_disable(s, &bench, &on, &convention, &dir, found)))
+                        .collect::<Result<Vec<_>>>()
                 });
                 report_failure(&bar, &model.subckt.name, &outcome);
                 (*k, outcome)
@@ -201,7 +204,49 @@ pub fn characterise_corner(
     });
     bar.finish();
 
-    let merged = sweep::gather(work.len(), part_outcomes)?;
+    let mut merged = sweep::gather(work.len(), part_outcomes)?;
+
+    // split the lattice where it bends, a round at a time, each part a job of its own
+    for round in 0..grid::REFINE_ROUNDS {
+        let plans: Vec<Option<sweep::Refinement>> = merged
+            .iter()
+            .enumerate()
+            .map(|(s, result)| result.as_ref().ok().and_then(|result| sweep::plan_refinement(&work[s].1, result, round)))
+            .collect();
+        let processes: Vec<(usize, usize)> = plans
+            .iter()
+            .enumerate()
+            .flat_map(|(s, plan)| plan.iter().flat_map(move |plan| (0..plan.parts.len()).map(move |part| (s, part))))
+            .collect();
+        if processes.is_empty() {
+            break;
+        }
+        let bar = progress(processes.len(), &format!("split runs, round {}", round + 1));
+        let outcomes: Vec<(usize, Result<sweep::RefinedPart>)> = pool.install(|| {
+            processes
+                .par_iter()
+                .map(|(s, part)| {
+                    let (k, sweep) = &work[*s];
+                    let (model, file) = &models[*k];
+                    let bench = sweep::Bench { corner, conventions: &conventions, subckt: file, ports: &model.subckt.ports };
+                    let plan = plans[*s].as_ref().expect("a planned refinement");
+                    let outcome = sweep::run_refinement(sweep, &bench, &runs.join(&model.subckt.name), plan, *part);
+                    report_failure(&bar, &model.subckt.name, &outcome);
+                    (*s, outcome)
+                })
+                .collect()
+        });
+        bar.finish();
+        merged = merged
+            .into_iter()
+            .zip(&plans)
+            .zip(sweep::group(work.len(), outcomes)?)
+            .map(|((result, plan), found)| match plan {
+                Some(plan) => result.and_then(|result| sweep::apply_refinement(result, plan, found?)),
+                None => result,
+            })
+            .collect();
+    }
     let outcomes: Vec<(usize, Result<SweepResult>)> = work.iter().map(|(k, _)| *k).zip(merged).collect();
 
     let ngspice = crate::sim::deck::ngspice_version()?;

@@ -29,6 +29,8 @@ pub struct Sweep {
     pub load_offset_pf: f64,
     /// ngspice processes that share the slew rows of the lattice
     pub parts: usize,
+    /// transistors of the cell, which set how many points one process takes
+    pub devices: usize,
 }
 
 /// Slew rows first to last of a sweep's lattice, run as one ngspice process, with or
@@ -195,6 +197,7 @@ pub fn plan(model: &CellModel, kit: &crate::liberty::Group) -> Result<Vec<Sweep>
                 grid_2,
                 load_offset_pf: 0.0,
                 parts,
+                devices: model.subckt.devices.len(),
             });
         }
     }
@@ -225,7 +228,7 @@ pub struct ListedPoint {
 }
 
 /// Delay and transition of one simulated point, in ns.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Measure {
     pub delay_ns: f64,
     pub transition_ns: f64,
@@ -414,9 +417,7 @@ pub fn read_listed(sweep: &Sweep, deck: &ListedDeck, printed: &[(String, Vec<f64
 /// Runs a listed deck in its own folder.
 pub fn run_listed(sweep: &Sweep, bench: &Bench, dir: &Path, listed: &[ListedPoint]) -> Result<Vec<Measure>> {
     let deck = fill_listed_deck(sweep, bench, listed)?;
-    std::fs::create_dir_all(dir)?;
-    let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
-    std::fs::copy(bench.subckt, dir.join(subckt_name)).with_context(|| format!("cannot copy {}", bench.subckt.display()))?;
+    prepare(dir, bench, &deck.text)?;
     let log = runner::run_deck(dir, "points", &deck.text)?;
     let printed = log.points(&["delay", "transition"])?;
     read_listed(sweep, &deck, &printed, &log.deck).map_err(|error| anyhow::anyhow!("{error:#}\n{}", log.tail(20)))
@@ -549,10 +550,154 @@ fn read_measures(sweep: &Sweep, points: &[Point], printed: &[(String, Vec<f64>)]
     Ok(measured)
 }
 
-/// Runs every part of a sweep in turn and merges them.
+/// Runs every part of a sweep in turn, merges them, and splits the lattice where it bends.
 pub fn run_sweep(sweep: &Sweep, bench: &Bench, run_dir: &Path) -> Result<SweepResult> {
     let parts = sweep.row_parts().iter().map(|rows| run_part(sweep, bench, run_dir, rows)).collect::<Result<Vec<_>>>()?;
-    merge(parts)
+    let mut result = merge(parts)?;
+    for round in 0..grid::REFINE_ROUNDS {
+        let Some(refinement) = plan_refinement(sweep, &result, round) else { break };
+        let parts = (0..refinement.parts.len()).map(|part| run_refinement(sweep, bench, run_dir, &refinement, part)).collect::<Result<Vec<_>>>()?;
+        result = apply_refinement(result, &refinement, parts)?;
+    }
+    Ok(result)
+}
+
+/// One round of splitting a sweep's lattice: the axes with the middle of every bent interval
+/// added, and the new points of every side state, run in parts of at most
+/// PROCESS_DEVICE_POINTS device points.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Refinement {
+    pub round: usize,
+    pub lattice_1: Vec<f64>,
+    pub lattice_2: Vec<f64>,
+    pub points: Vec<ListedPoint>,
+    pub parts: Vec<std::ops::Range<usize>>,
+}
+
+/// The points of one part of a refinement, as simulated.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct RefinedPart {
+    pub deck: String,
+    pub deck_hash: String,
+    pub measures: Vec<Measure>,
+}
+
+impl HasHash for RefinedPart {
+    fn hash(&self) -> &str {
+        &self.deck_hash
+    }
+}
+
+/// The next round of splitting, judged on every side state's delay and transition, or None
+/// when no interval of either axis is bent.
+pub fn plan_refinement(sweep: &Sweep, result: &SweepResult, round: usize) -> Option<Refinement> {
+    let mut along_load: Vec<Vec<f64>> = Vec::new();
+    let mut along_slew: Vec<Vec<f64>> = Vec::new();
+    for state in &result.states {
+        for values in [&state.delay, &state.transition] {
+            along_load.extend(values.iter().cloned());
+            along_slew.extend((0..result.lattice_2.len()).map(|j| values.iter().map(|row| row[j]).collect()));
+        }
+    }
+    let bent_1 = grid::bent_intervals(&result.lattice_1, &along_slew);
+    let bent_2 = grid::bent_intervals(&result.lattice_2, &along_load);
+    if !bent_1.contains(&true) && !bent_2.contains(&true) {
+        return None;
+    }
+    let lattice_1 = grid::split(&result.lattice_1, &bent_1);
+    let lattice_2 = grid::split(&result.lattice_2, &bent_2);
+
+    let mut points = Vec::new();
+    for state in 0..result.states.len() {
+        for slew_ns in &lattice_1 {
+            for load_pf in &lattice_2 {
+                if !(result.lattice_1.contains(slew_ns) && result.lattice_2.contains(load_pf)) {
+                    points.push(ListedPoint { state, slew_ns: *slew_ns, load_pf: *load_pf });
+                }
+            }
+        }
+    }
+    let per_process = (PROCESS_DEVICE_POINTS / sweep.devices.max(1)).max(1);
+    let parts = (0..points.len()).step_by(per_process).map(|start| start..(start + per_process).min(points.len())).collect();
+    Some(Refinement { round, lattice_1, lattice_2, points, parts })
+}
+
+/// Runs one part of a refinement in its own folder, or reuses its unchanged result.
+pub fn run_refinement(sweep: &Sweep, bench: &Bench, run_dir: &Path, refinement: &Refinement, part: usize) -> Result<RefinedPart> {
+    let range = refinement.parts.get(part).with_context(|| format!("{}: refinement {} has no part {part}", sweep.name(), refinement.round))?;
+    let listed = &refinement.points[range.clone()];
+    let deck = fill_listed_deck(sweep, bench, listed)?;
+    let dir = run_dir.join(format!("{}_split{}_{part}", sweep.name(), refinement.round + 1));
+    let hash = prepare(&dir, bench, &deck.text)?;
+    let cached = dir.join("result.json");
+    if let Some(result) = reuse::<RefinedPart>(&cached, &hash) {
+        return Ok(result);
+    }
+    let log = runner::run_deck(&dir, "sweep", &deck.text)?;
+    let printed = log.points(&["delay", "transition"])?;
+    let measures = read_listed(sweep, &deck, &printed, &log.deck).map_err(|error| anyhow::anyhow!("{error:#}\n{}", log.tail(20)))?;
+    let result = RefinedPart { deck: log.deck.to_string_lossy().into_owned(), deck_hash: hash, measures };
+    crate::output::write_atomic(&cached, serde_json::to_string(&result)?)?;
+    Ok(result)
+}
+
+/// The result on the split lattice, each point from the earlier lattice or from the parts.
+pub fn apply_refinement(result: SweepResult, refinement: &Refinement, parts: Vec<RefinedPart>) -> Result<SweepResult> {
+    if parts.len() != refinement.parts.len() {
+        bail!("refinement {} of {} has {} parts, not {}", refinement.round, result.deck, parts.len(), refinement.parts.len());
+    }
+    let mut measured: Vec<Measure> = Vec::with_capacity(refinement.points.len());
+    for (part, range) in parts.iter().zip(&refinement.parts) {
+        if part.measures.len() != range.len() {
+            bail!("{}: {} points measured, {} expected", part.deck, part.measures.len(), range.len());
+        }
+        measured.extend(&part.measures);
+    }
+    let old = |axis: &[f64], x: f64| axis.iter().position(|y| *y == x);
+    let mut states = Vec::with_capacity(result.states.len());
+    for (k, state) in result.states.iter().enumerate() {
+        let mut delay = Vec::with_capacity(refinement.lattice_1.len());
+        let mut transition = Vec::with_capacity(refinement.lattice_1.len());
+        for slew_ns in &refinement.lattice_1 {
+            let mut delay_row = Vec::with_capacity(refinement.lattice_2.len());
+            let mut transition_row = Vec::with_capacity(refinement.lattice_2.len());
+            for load_pf in &refinement.lattice_2 {
+                let (d, t) = match (old(&result.lattice_1, *slew_ns), old(&result.lattice_2, *load_pf)) {
+                    (Some(i), Some(j)) => (state.delay[i][j], state.transition[i][j]),
+                    _ => {
+                        let point = ListedPoint { state: k, slew_ns: *slew_ns, load_pf: *load_pf };
+                        let index = refinement.points.iter().position(|p| *p == point).context("a point of the split lattice was not simulated")?;
+                        (measured[index].delay_ns, measured[index].transition_ns)
+                    }
+                };
+                delay_row.push(d);
+                transition_row.push(t);
+            }
+            delay.push(delay_row);
+            transition.push(transition_row);
+        }
+        states.push(StateResult { delay, transition, ..state.clone() });
+    }
+    let decks: Vec<&str> = parts.iter().map(|part| part.deck.as_str()).collect();
+    let hashes: Vec<&str> = parts.iter().map(|part| part.deck_hash.as_str()).collect();
+    Ok(SweepResult {
+        lattice_1: refinement.lattice_1.clone(),
+        lattice_2: refinement.lattice_2.clone(),
+        states,
+        deck: format!("{}, {}", result.deck, decks.join(", ")),
+        deck_hash: format!("{},{}", result.deck_hash, hashes.join(",")),
+        transients: result.transients + refinement.points.len(),
+        ..result
+    })
+}
+
+/// Makes a run folder holding a copy of the cell's subcircuit, and hashes the deck with it.
+fn prepare(dir: &Path, bench: &Bench, text: &str) -> Result<String> {
+    std::fs::create_dir_all(dir)?;
+    let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
+    let local_subckt = dir.join(subckt_name);
+    std::fs::copy(bench.subckt, &local_subckt).with_context(|| format!("cannot copy {}", bench.subckt.display()))?;
+    deck::deck_hash(text, &[&local_subckt])
 }
 
 /// Runs one part of a sweep in its own folder, or reuses its stored result when nothing it depends on changed.
@@ -560,11 +705,7 @@ pub fn run_part(sweep: &Sweep, bench: &Bench, run_dir: &Path, rows: &Rows) -> Re
     let deck = fill_part_deck(sweep, bench, rows)?;
 
     let sweep_dir = run_dir.join(sweep.part_name(rows));
-    std::fs::create_dir_all(&sweep_dir)?;
-    let subckt_name = bench.subckt.file_name().context("the subcircuit path has no file name")?;
-    let local_subckt = sweep_dir.join(subckt_name);
-    std::fs::copy(bench.subckt, &local_subckt).with_context(|| format!("cannot copy {}", bench.subckt.display()))?;
-    let hash = deck::deck_hash(&deck.text, &[&local_subckt])?;
+    let hash = prepare(&sweep_dir, bench, &deck.text)?;
     let cached = sweep_dir.join("result.json");
     if let Some(result) = reuse::<SweepResult>(&cached, &hash) {
         return Ok(Part { rows: *rows, result });
@@ -677,16 +818,22 @@ pub fn merge(mut parts: Vec<Part>) -> Result<SweepResult> {
 /// Gathers the parts of `sweeps` sweeps from finished runs, each tagged with its sweep's place,
 /// and merges each sweep's parts. A sweep with a failed part fails with that part's error.
 pub fn gather(sweeps: usize, outcomes: Vec<(usize, Result<Part>)>) -> Result<Vec<Result<SweepResult>>> {
-    let mut parts: Vec<Result<Vec<Part>>> = (0..sweeps).map(|_| Ok(Vec::new())).collect();
+    Ok(group(sweeps, outcomes)?.into_iter().map(|parts| parts.and_then(merge)).collect())
+}
+
+/// Finished runs grouped by the place of their sweep, in the order given; the first failed run
+/// of a sweep stands for it.
+pub fn group<T>(sweeps: usize, outcomes: Vec<(usize, Result<T>)>) -> Result<Vec<Result<Vec<T>>>> {
+    let mut groups: Vec<Result<Vec<T>>> = (0..sweeps).map(|_| Ok(Vec::new())).collect();
     for (place, outcome) in outcomes {
-        let Some(slot) = parts.get_mut(place) else { bail!("a part names sweep {place} of {sweeps}") };
+        let Some(slot) = groups.get_mut(place) else { bail!("a part names sweep {place} of {sweeps}") };
         match (slot.as_mut(), outcome) {
             (Ok(done), Ok(part)) => done.push(part),
             (Ok(_), Err(error)) => *slot = Err(error),
             (Err(_), _) => {}
         }
     }
-    Ok(parts.into_iter().map(|parts| parts.and_then(merge)).collect())
+    Ok(groups)
 }
 
 /// A stored result is reused only when the deck, its included files and ngspice are unchanged.

@@ -1090,10 +1090,10 @@ pub fn ageing_direction(fresh: &CellResult, aged: &CellResult, related_pin: &str
     }
     let grid = &axes[0];
     let mut rows = Vec::new();
-    for (slew, &i) in grid.slews.iter().zip(&grid.slew_positions) {
-        for (load, &j) in grid.loads.iter().zip(&grid.load_positions) {
+    for (a, slew) in grid.slews.iter().enumerate() {
+        for (b, load) in grid.loads.iter().enumerate() {
             let [fresh_rise_ns, aged_rise_ns, fresh_fall_ns, aged_fall_ns] =
-                [0, 1, 2, 3].map(|sweep| tables[sweep][i][j]);
+                [0, 1, 2, 3].map(|sweep| tables[sweep][axes[sweep].slew_positions[a]][axes[sweep].load_positions[b]]);
             let row = DirectionRow {
                 slew_ns: *slew,
                 load_pf: *load,
@@ -1154,12 +1154,11 @@ fn combinational<'a>(result: &'a CellResult, related_pin: &str, output_rises: bo
     }
 }
 
-/// Kit grid and lattice of a sweep, loads taken as external loads.
+/// Kit grid of a sweep, loads taken as external loads, and the grid's places in the sweep's own
+/// lattice, which each sweep splits where its own values bend.
 struct Axes {
     slews: Vec<f64>,
     loads: Vec<f64>,
-    lattice_slews: Vec<f64>,
-    lattice_loads: Vec<f64>,
     slew_positions: Vec<usize>,
     load_positions: Vec<usize>,
 }
@@ -1194,8 +1193,6 @@ impl Axes {
         Ok(Axes {
             slews: sweep.grid_1.clone(),
             loads: sweep.grid_2.iter().map(|load| load - offset).collect(),
-            lattice_slews: sweep.lattice_1.clone(),
-            lattice_loads: sweep.lattice_2.iter().map(|load| load - offset).collect(),
             slew_positions: positions(&sweep.grid_1, &sweep.lattice_1)?,
             load_positions: positions(&sweep.grid_2, &sweep.lattice_2)?,
         })
@@ -1204,12 +1201,7 @@ impl Axes {
     fn matches(&self, other: &Axes) -> bool {
         let close =
             |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= GRID_MATCH);
-        close(&self.slews, &other.slews)
-            && close(&self.loads, &other.loads)
-            && close(&self.lattice_slews, &other.lattice_slews)
-            && close(&self.lattice_loads, &other.lattice_loads)
-            && self.slew_positions == other.slew_positions
-            && self.load_positions == other.load_positions
+        close(&self.slews, &other.slews) && close(&self.loads, &other.loads)
     }
 }
 

@@ -35,7 +35,7 @@ pub fn check_slews(index: &[f64]) -> Result<[f64; 2]> {
 /// One point of one written table against its direct run.
 #[derive(Debug, Clone, PartialEq)]
 pub struct MidRow {
-    /// related pin, output, timing type and the `when` of a conditional group
+    /// related pin, output, timing type, timing sense and the `when` of a conditional group
     pub arc: String,
     pub table: String,
     pub slew_ns: f64,
@@ -327,7 +327,7 @@ fn pick_tables(cell: &str, timings: &[Timing], sweeps: &[Sweep], disable_sweeps:
     let mut disabled = Vec::new();
     for timing in timings {
         let when = timing.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
-        let arc = format!("{} to {} {}{when}", timing.related_pin, timing.pin, timing.timing_type);
+        let arc = format!("{} to {} {} {}{when}", timing.related_pin, timing.pin, timing.timing_type, timing.timing_sense);
         for ((name, body), scalar) in timing.tables.iter().zip(&timing.scalar) {
             let (rises, delay) = match *name {
                 "cell_rise" => (true, true),

@@ -6,18 +6,19 @@ use anyhow::{Context, Result, bail};
 const ROUGH_KINDS: [&str; 8] = ["leakage", "energy", "capacitance", "setup", "hold", "recovery", "removal", "pulse"];
 
 // the project's own accuracy checks, as an item under scaledlib:checks would name them
-const OWN_CHECKS: [&str; 7] = [
+const OWN_CHECKS: [&str; 8] = [
     "path",
     "timed-path",
     "fixed-points",
     "off-grid",
+    "midpoints",
     "median",
     "reference",
     "aged-reference",
 ];
 
 // a key holding any of these excuses an accuracy check, whatever its name and check
-const ALWAYS: [&str; 4] = ["fixed-points", "off-grid", "timed-path", "median"];
+const ALWAYS: [&str; 5] = ["fixed-points", "off-grid", "midpoints", "timed-path", "median"];
 
 /// The keys of the open-items list that would excuse an accuracy check. A line that is not blank
 /// and not a key followed by a reason is an error.

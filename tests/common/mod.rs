@@ -39,3 +39,21 @@ pub fn ss_aged() -> Corner {
         }),
     }
 }
+
+/// The sweep with a slew row and a load column inserted at the given values, the old points kept
+/// and the new ones at 9 ns, as a sweep that splits its lattice where it bends holds them.
+pub fn split_sweep(mut sweep: scaledlib::characterise::sweep::SweepResult, slew: f64, load: f64) -> scaledlib::characterise::sweep::SweepResult {
+    let row = sweep.lattice_1.iter().position(|s| *s > slew).expect("a slew inside the lattice");
+    let column = sweep.lattice_2.iter().position(|c| *c > load).expect("a load inside the lattice");
+    sweep.lattice_1.insert(row, slew);
+    sweep.lattice_2.insert(column, load);
+    for state in &mut sweep.states {
+        for values in [&mut state.delay, &mut state.transition] {
+            for line in values.iter_mut() {
+                line.insert(column, 9.0);
+            }
+            values.insert(row, vec![9.0; sweep.lattice_2.len()]);
+        }
+    }
+    sweep
+}

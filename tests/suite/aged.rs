@@ -1101,3 +1101,22 @@ fn repeated_unconfigured_or_fresh_arguments_are_refused_and_clear_the_report() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("corner ss_100C_1v60 is not aged"));
 }
+
+#[test]
+fn sweeps_split_apart_are_compared_at_the_kit_grid() {
+    // the four sweeps each split at other places, with values there that would fail every point
+    let mut fresh_split = fresh();
+    let mut aged_split = scaled(1.08, 1.02);
+    let split = |sweep: &SweepResult, row: usize, column: usize| {
+        let slew = 0.5 * (sweep.lattice_1[row - 1] + sweep.lattice_1[row]);
+        let load = 0.5 * (sweep.lattice_2[column - 1] + sweep.lattice_2[column]);
+        common::split_sweep(sweep.clone(), slew, load)
+    };
+    fresh_split.sweeps[0] = split(&fresh_split.sweeps[0], 3, 5);
+    fresh_split.sweeps[1] = split(&fresh_split.sweeps[1], 6, 2);
+    aged_split.sweeps[0] = split(&aged_split.sweeps[0], 7, 7);
+    let report = ageing_direction(&fresh_split, &aged_split, "A").unwrap();
+    assert!(report.passed(), "{}", report.table());
+    let whole = ageing_direction(&fresh(), &scaled(1.08, 1.02), "A").unwrap();
+    assert_eq!(report.table(), whole.table());
+}

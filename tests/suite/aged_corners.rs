@@ -272,7 +272,7 @@ fn report_compares_external_loads() {
     let mut shifted = aged.clone();
     shifted.load_offset_pf += 0.001;
     assert!(sweep_changes(fresh, &shifted).is_err());
-    for value in &mut shifted.lattice_2 {
+    for value in shifted.lattice_2.iter_mut().chain(shifted.grid_2.iter_mut()) {
         *value += 0.001;
     }
     assert!(sweep_changes(fresh, &shifted).is_ok());

@@ -4,6 +4,8 @@ use scaledlib::characterise::disable::{Convention, DisableResult};
 use scaledlib::characterise::sweep::{StateResult, SweepResult};
 use scaledlib::report::ageing_report;
 
+use crate::common::split_sweep;
+
 const FRESH: &str = "ss_100C_1v60";
 const AGED: &str = "ss_100C_1v60_nbti10y_sp50";
 const SLEWS: [f64; 2] = [0.01, 0.5];
@@ -302,23 +304,32 @@ fn a_grid_that_differs_fails() {
     aged.sweeps[0].lattice_1[1] = 0.6;
     assert_names(&error(vec![(nor(false), aged)]), &["hand_nor", "A to Y combinational", "rise", "lattices differ"]);
 
+
     let mut aged = nor(true);
     aged.sweeps[3].lattice_2[1] = 0.02;
     assert_names(&error(vec![(nor(false), aged)]), &["hand_nor", "B to Y combinational", "fall", "external loads differ"]);
 
     let mut aged = einv(true);
     aged.disable[0].slews[2] = 0.6;
-    assert_names(&error(vec![(einv(false), aged)]), &["hand_einv", "TE_B to Z three_state_disable", "rise (0 to Z)", "aged slew 0.6 ns has no fresh run"]);
+    assert_names(&error(vec![(einv(false), aged)]), &["hand_einv", "TE_B to Z three_state_disable", "rise (0 to Z)", "kit slew 0.5 ns is not a slew of both runs"]);
 
     let mut aged = einv(true);
-    aged.disable[1].slews.pop();
-    aged.disable[1].delays.pop();
-    assert_names(&error(vec![(einv(false), aged)]), &["hand_einv", "TE_B to Z three_state_disable", "fall (1 to Z)", "4 slews and the aged run 3"]);
+    aged.disable[1].slews.remove(0);
+    aged.disable[1].delays.remove(0);
+    assert_names(&error(vec![(einv(false), aged)]), &["hand_einv", "TE_B to Z three_state_disable", "fall (1 to Z)", "kit slew 1.5 ns is not a slew of both runs"]);
 
-    // a slew given twice pairs with one fresh run only
+    // a slew given twice
     let mut aged = einv(true);
     aged.disable[0].slews[1] = 0.01;
-    assert_names(&error(vec![(einv(false), aged)]), &["hand_einv", "rise (0 to Z)", "aged slew 0.01 ns has no fresh run"]);
+    assert_names(&error(vec![(einv(false), aged)]), &["hand_einv", "rise (0 to Z)", "the aged run holds slew 0.01 ns twice"]);
+
+    // a slew that one run split off and the other did not is left out
+    let mut aged = einv(true);
+    aged.disable[0].slews.insert(2, 0.3);
+    aged.disable[0].delays.insert(2, 9.0);
+    let text = report(vec![(einv(false), aged)]);
+    let (points, _, _) = row(&text, "Delay", "hand_einv", "three_state_disable", "rise (0 to Z)");
+    assert_eq!(points, 4);
 }
 
 #[test]
@@ -401,4 +412,30 @@ fn sweeps_of_one_pin_and_edge_are_told_apart_by_their_sense() {
             assert_ne!(label, other_label, "two sweeps share the label {label:?}");
         }
     }
+}
+
+#[test]
+fn lattices_split_apart_compare_on_their_shared_points() {
+    // fresh and aged split at different places; the made-up values of the split points would
+    // change every figure if they were paired
+    let mut fresh = nor(false);
+    let mut aged = nor(true);
+    fresh.sweeps[0] = split_sweep(fresh.sweeps[0].clone(), 0.2, 0.005);
+    aged.sweeps[0] = split_sweep(aged.sweeps[0].clone(), 0.3, 0.004);
+    let text = report(vec![(fresh, aged)]);
+    assert_row(&text, "Delay", ["hand_nor", "combinational", "rise"], 8, [4.0, 11.0, 40.0, 5.0], "+20.00 at +10.00 ps");
+
+    // a split point that both share is paired too
+    let mut fresh = nor(false);
+    let mut aged = nor(true);
+    fresh.sweeps[0] = split_sweep(fresh.sweeps[0].clone(), 0.2, 0.005);
+    aged.sweeps[0] = split_sweep(aged.sweeps[0].clone(), 0.2, 0.004);
+    let text = report(vec![(fresh, aged)]);
+    let (points, _, _) = row(&text, "Delay", "hand_nor", "combinational", "rise");
+    assert_eq!(points, 10, "the shared row at 0.2 ns adds two points");
+
+    // a kit point on one lattice only is refused
+    let mut aged = nor(true);
+    aged.sweeps[0].lattice_1[1] = 0.6;
+    assert_names(&error(vec![(nor(false), aged)]), &["hand_nor", "A to Y combinational", "kit slew 0.5 ns is not on both"]);
 }

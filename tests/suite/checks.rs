@@ -860,6 +860,8 @@ fn each_accuracy_row_is_found() {
         "*:reference*",
         "scaledlib:checks:fixed-points",
         "scaledlib:checks:off-grid",
+        "scaledlib:checks:midpoints",
+        "scaledlib:miss:midpoints/ss_100C_1v60",
         "scaledlib:checks:timed-path",
         "scaledlib:checks:path",
         "scaledlib:checks:aged-reference",

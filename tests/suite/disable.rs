@@ -1270,3 +1270,34 @@ fn library_only_form_refuses_a_disable_table_that_was_never_aged() {
     let (error, second) = (figure(5.0, "library error (ps)"), figure(5.0, "second (ps)"));
     assert!(error.abs() > 3.0 * second.abs() * 0.05, "{error} ps against {second} ps");
 }
+
+#[test]
+fn split_slews_join_in_order_and_refuse_a_clash() {
+    let first = einvn_run(vec![0.01, 0.1, 0.5], vec![0.030, 0.035, 0.050], vec![], vec![]);
+    let mut second = einvn_run(vec![0.3, 0.05], vec![0.045, 0.032], vec![], vec![]);
+    second.settled_v = first.settled_v + 0.01;
+    second.deck = "split.sp".into();
+    second.deck_hash = "h2".into();
+    let joined = disable::join_disable(first.clone(), second.clone()).unwrap();
+    assert_eq!(joined.slews, [0.01, 0.05, 0.1, 0.3, 0.5]);
+    assert_eq!(joined.delays, [0.030, 0.032, 0.035, 0.045, 0.050]);
+    assert_eq!(joined.transients, 5);
+    assert!(joined.deck.ends_with(", split.sp") && joined.deck_hash.ends_with(",h2"));
+
+    // the settled level furthest from its rail is kept, in either order (0 to Z holds the output low)
+    assert_eq!(joined.settled_v, second.settled_v);
+    let mut nearer = second.clone();
+    nearer.settled_v = first.settled_v - 0.001;
+    assert_eq!(disable::join_disable(first.clone(), nearer).unwrap().settled_v, first.settled_v);
+
+    // a slew in both runs, another resistor or another arc is refused
+    let mut twice = second.clone();
+    twice.slews[0] = 0.1;
+    assert!(disable::join_disable(first.clone(), twice).is_err());
+    let mut resistor = second.clone();
+    resistor.resistor_ohm *= 2.0;
+    assert!(disable::join_disable(first.clone(), resistor).is_err());
+    let mut edge = second;
+    edge.output_rises = false;
+    assert!(disable::join_disable(first, edge).is_err());
+}

@@ -13,7 +13,7 @@ fn ff() -> Corner {
 
 fn row(spice_ns: f64, table_ns: f64) -> MidRow {
     MidRow {
-        arc: "A to Z combinational".into(),
+        arc: "A to Z combinational negative_unate".into(),
         table: "cell_fall".into(),
         slew_ns: 1.0,
         index_pf: 0.01,
@@ -96,7 +96,7 @@ fn einvp_2_at_ff_misses_between_written_points_and_agrees_with_its_testbench() {
     let found = judge_cell(&case(&corner, &kit, &conventions, &text, &run_dir)).unwrap();
 
     // every table of A at two slews and each of its load intervals, and nothing of TE
-    assert!(found.rows.iter().all(|row| row.arc == "A to Z combinational"));
+    assert!(found.rows.iter().all(|row| row.arc == "A to Z combinational negative_unate"));
     assert_eq!(found.tables.len(), 4);
     assert!(!found.passed());
 
@@ -154,4 +154,15 @@ fn missing_cell_garbled_table_or_foreign_when_fail_before_any_run() {
     let other_corner = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0, ageing: None };
     assert!(judge_cell(&case(&other_corner, &kit, &conventions, &text, &run_dir)).is_err(), "the library of another corner");
     assert!(!run_dir.join("A_Z_comb_0_fall_part0").exists(), "nothing was simulated");
+}
+
+#[test]
+#[ignore = "miss: the middle of a written interval that spans two equal lattice intervals is a lattice point, where the check meets the value that the selection judged (nor3_1 A to Y cell_rise at tt_025C_1v80, 1.07537 ns and 1.7196 fF)"]
+fn check_points_lie_off_the_lattice() {
+    // the written loads keep the kit's own, and the lattice halves or quarters each interval
+    let kit = [0.001, 0.003, 0.005, 0.007];
+    let lattice = scaledlib::characterise::grid::lattice(&kit);
+    for load in midpoints(&kit) {
+        assert!(!lattice.iter().any(|point| (point - load).abs() < 1e-15), "{load} pF is on the lattice {lattice:?}");
+    }
 }

@@ -144,7 +144,9 @@ fn one_process_per_sweep_with_every_point() {
     let run_dir = case.file.parent().unwrap().join("runs");
     let result = sweep::run_sweep(&case.sweep, &case.bench(&corner), &run_dir).unwrap();
 
-    assert_eq!(result.transients, 25 + 4);
+    // the 5 by 5 lattice and its fixed points in one process, then each point that splitting added once
+    assert_eq!(result.transients, result.lattice_1.len() * result.lattice_2.len() + 4);
+    assert_eq!(sweep::fill_deck(&case.sweep, &case.bench(&corner)).unwrap().transients(), 25 + 4);
     assert_eq!(result.states.len(), 1);
     assert_eq!(result.states[0].side, vec![("B".to_string(), false), ("C".to_string(), false)]);
     let folder = run_dir.join(case.sweep.name());
@@ -159,10 +161,23 @@ fn one_process_per_sweep_with_every_point() {
     let deck = std::fs::read_to_string(folder.join("sweep.sp")).unwrap();
     assert!(deck.contains("alter CLOAD = 3.000000e-16"), "smallest load 0.5 fF less 0.2 fF");
 
+    // every split round ran in folders of its own, each with one deck and log
+    let splits: Vec<std::path::PathBuf> = std::fs::read_dir(&run_dir)
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|p| p.file_name().unwrap().to_string_lossy().starts_with(&format!("{}_split", case.sweep.name())))
+        .collect();
+    assert!(!splits.is_empty(), "this lattice bends");
+    for folder in &splits {
+        let log = std::fs::read_to_string(folder.join("sweep.log")).unwrap();
+        assert!(log.matches("Initial Transient Solution").count() > 0);
+    }
+
     // a heavier load is slower, and a slower input too
     let delay = &result.states[0].delay;
-    assert!(delay[0][2] > delay[0][0]);
-    assert!(delay[2][2] > delay[0][2]);
+    let (middle_slew, last_load) = (result.lattice_1.iter().position(|s| *s == 0.255).unwrap(), result.lattice_2.len() - 1);
+    assert!(delay[0][last_load] > delay[0][0]);
+    assert!(delay[middle_slew][last_load] > delay[0][last_load]);
     assert!(result.states[0].transition.iter().flatten().all(|t| *t > 0.0));
 
     // a second run with nothing changed is reused from its stored result
@@ -221,4 +236,99 @@ fn ebufn_8_testbench_has_a_bench_per_table_and_the_kit_ports() {
     assert_eq!(instance("enable_z_fall"), "low");
     let enable = |bench: &str| text.lines().find(|l| l.starts_with(&format!("x{bench} "))).unwrap().split_whitespace().nth(2).unwrap();
     assert_eq!((enable("a_rise_z_rise"), enable("a_fall_z_fall")), ("low", "low"));
+}
+
+fn kinked(slew_ns: f64, load_pf: f64) -> f64 {
+    0.02 + 0.1 * slew_ns + 2.0 * load_pf + 40.0 * slew_ns * (load_pf - 0.003).abs()
+}
+
+fn bent_result() -> sweep::SweepResult {
+    // a kink in load at 0.003 pF that grows with slew, 4 ps off the chord of each neighbouring interval at 0.4 ns
+    let lattice_1 = vec![0.01, 0.1, 0.2, 0.3, 0.4];
+    let lattice_2 = vec![0.001, 0.002, 0.003, 0.004, 0.005];
+    let delay: Vec<Vec<f64>> = lattice_1.iter().map(|s| lattice_2.iter().map(|c| kinked(*s, *c)).collect()).collect();
+    let transition: Vec<Vec<f64>> = lattice_1.iter().map(|s| lattice_2.iter().map(|c| 0.03 + 0.2 * s + 5.0 * c).collect()).collect();
+    sweep::SweepResult {
+        related_pin: "A".into(),
+        output: "Y".into(),
+        timing_type: "combinational".into(),
+        timing_sense: "negative_unate".into(),
+        output_rises: false,
+        grid_1: vec![0.01, 0.4],
+        grid_2: vec![0.001, 0.005],
+        lattice_1,
+        lattice_2,
+        fixed_1: vec![0.1, 0.3],
+        fixed_2: vec![0.002, 0.004],
+        load_offset_pf: 0.0,
+        states: vec![sweep::StateResult {
+            side: vec![("B".into(), false), ("C".into(), false)],
+            delay,
+            transition,
+            fixed_delay: vec![vec![0.0; 2]; 2],
+            fixed_transition: vec![vec![0.0; 2]; 2],
+        }],
+        deck: "first.sp".into(),
+        deck_hash: "h0".into(),
+        transients: 29,
+    }
+}
+
+#[test]
+fn lattice_is_split_where_it_bends_and_the_parts_fill_it() {
+    let mut case = nor3_sweep("split-plan", true, vec![0.0005, 0.02]);
+    case.sweep.devices = 1000;
+    let result = bent_result();
+    let plan = sweep::plan_refinement(&case.sweep, &result, 0).expect("a bend to split");
+
+    // only the load intervals beside the kink, at every slew
+    assert_eq!(plan.lattice_1, result.lattice_1);
+    let want = [0.001, 0.002, 0.0025, 0.003, 0.0035, 0.004, 0.005];
+    assert!(plan.lattice_2.len() == want.len() && plan.lattice_2.iter().zip(want).all(|(a, b)| (a - b).abs() < 1e-15), "{:?}", plan.lattice_2);
+    assert_eq!(plan.points.len(), 10);
+    assert!(plan.points.iter().all(|p| p.state == 0 && (p.load_pf - 0.0025).abs().min((p.load_pf - 0.0035).abs()) < 1e-15));
+    assert_eq!(plan.parts, vec![0..3, 3..6, 6..9, 9..10], "three points of 1000 devices to a process");
+
+    // each new point from its part, every old one kept
+    let parts: Vec<sweep::RefinedPart> = plan
+        .parts
+        .iter()
+        .enumerate()
+        .map(|(k, range)| sweep::RefinedPart {
+            deck: format!("split{k}.sp"),
+            deck_hash: format!("h{}", k + 1),
+            measures: range.clone().map(|n| sweep::Measure { delay_ns: 1.0 + n as f64, transition_ns: 2.0 + n as f64 }).collect(),
+        })
+        .collect();
+    let refined = sweep::apply_refinement(result.clone(), &plan, parts.clone()).unwrap();
+    assert_eq!(refined.transients, 39);
+    assert_eq!(refined.deck, "first.sp, split0.sp, split1.sp, split2.sp, split3.sp");
+    assert_eq!(refined.deck_hash, "h0,h1,h2,h3,h4");
+    let state = &refined.states[0];
+    assert_eq!(state.delay[4][0], result.states[0].delay[4][0]);
+    assert_eq!(state.delay[4][6], result.states[0].delay[4][4]);
+    assert_eq!(state.transition[2][3], result.states[0].transition[2][2]);
+    let at = |slew: f64, load: f64| plan.points.iter().position(|p| p.slew_ns == slew && p.load_pf == load).unwrap() as f64;
+    assert_eq!(state.delay[3][2], 1.0 + at(0.3, plan.lattice_2[2]));
+    assert_eq!(state.transition[0][4], 2.0 + at(0.01, plan.lattice_2[4]));
+    assert_eq!(state.fixed_delay, result.states[0].fixed_delay);
+
+    // a lattice on which the surface is a plane is never split
+    assert!(sweep::plan_refinement(&case.sweep, &plane(&plan), 1).is_none());
+
+    // a part lost or short is refused
+    assert!(sweep::apply_refinement(result.clone(), &plan, parts[..3].to_vec()).is_err());
+    let mut short = parts.clone();
+    short[3].measures.clear();
+    assert!(sweep::apply_refinement(result, &plan, short).is_err());
+}
+
+/// A plane on the split lattice.
+fn plane(plan: &sweep::Refinement) -> sweep::SweepResult {
+    let mut result = bent_result();
+    result.states[0].delay = plan.lattice_1.iter().map(|s| plan.lattice_2.iter().map(|c| 0.02 + 0.1 * s + 2.0 * c).collect()).collect();
+    result.states[0].transition = plan.lattice_1.iter().map(|s| plan.lattice_2.iter().map(|c| 0.03 + 0.2 * s + 5.0 * c).collect()).collect();
+    result.lattice_1 = plan.lattice_1.clone();
+    result.lattice_2 = plan.lattice_2.clone();
+    result
 }

@@ -200,7 +200,7 @@ The same refusal is given for each of the other units, nom_process and nom_tempe
 
 Each cell's function, three-state condition, arcs and side states come from a switch-level model of the kit's SPICE subcircuit. Each sweep is one cell, corner, related pin, output and output edge with all its side states, run as one ngspice process with one model load (`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <process>`). Decks are filled from templates/ and run in build/runs/CORNER/CELL/SWEEP/ with `set num_threads=1`. Every run simulates the kit's schematic subcircuit of the cell (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), or its aged copy, which gives no drain and source areas and holds no wiring. The tables, pin capacitances and timed-path figures therefore leave out the layout's parasitic capacitance, and a laid-out cell is slower than its table. A stored sweep result is reused only when the hash of its deck, the included subcircuit, the whole model folder and the ngspice version is unchanged.
 
-A sweep simulates a lattice on the kit's 7 by 7 index grid, with every inner interval halved and the first and last intervals quartered (17 by 17 points), and four fixed points, one third of the way into the first and the last interval of each axis. Only the kit's index values are read, never a table value. The written table starts from the kit's grid and gains lattice points, one at a time on the axis where it helps most, until interpolation meets every lattice point within 2.5% or 1 ps. The fixed points are never used for that selection, and each must then be met within 5% or 2 ps. A cell with a table that misses is left out of the library and listed with its measured error. Each point of the default timing group takes the slowest side state, and the slew of that same state, so that a tool that ignores conditions gets the slowest state. An arc with more than one side state at an output edge (mux2i_1 A0 and A1 to Y) also gets one timing group per side state, with that state's own tables and its `when` and `sdf_cond` (for example `A1&!S` and `A1 == 1'b1 && S == 1'b0`), each selected and judged at its fixed points like the default.
+A sweep simulates a lattice on the kit's 7 by 7 index grid, with every inner interval halved and the first and last intervals quartered (17 by 17 points), and four fixed points, one third of the way into the first and the last interval of each axis. Only the kit's index values are read, never a table value. The lattice is then split where it bends. For each interval of either axis, on every row or column of every side state's delay and transition, the middle is estimated by the cubic through the interval's ends and both neighbours and by the two parabolas through the ends and one neighbour, and where any of them lies off the straight line by more than half of 2.5% or 1 ps, the middle of that interval becomes a new lattice row or column. Its points are simulated in one more process per sweep (or per 3000 device points), and the split is repeated once on the new lattice. At large input slews a falling output starts to move while the input still ramps, and the delay bends sharply with load, so the split adds most points there. The written table starts from the kit's grid and gains lattice points, one at a time on the axis where it helps most, until interpolation meets every lattice point within 2.5% or 1 ps. The fixed points are never used for that selection, and each must then be met within 5% or 2 ps. A cell with a table that misses is left out of the library and listed with its measured error. Each point of the default timing group takes the slowest side state, and the slew of that same state, so that a tool that ignores conditions gets the slowest state. An arc with more than one side state at an output edge (mux2i_1 A0 and A1 to Y) also gets one timing group per side state, with that state's own tables and its `when` and `sdf_cond` (for example `A1&!S` and `A1 == 1'b1 && S == 1'b0`), each selected and judged at its fixed points like the default.
 
 ## Measurement conventions
 
@@ -235,7 +235,7 @@ The convention was fixed by a study on einvn_1 and ebufn_8 at tt_025C_1v80 (doc/
 
 An earlier convention took the on-resistance as the slope 1% of VDD from the rail, where the driver is strongest, and its study took ten times that and 20% of VDD. Ten times the slope settled einvn_1's driven 1 at 10.01% of VDD from its rail at ss_100C_1v60_nbti10y_sp50, which the rule refuses, so the on-resistance became the chord and the study was run again. The same study at ss_100C_1v60 (doc/results/disable_study.ss_100C_1v60.md) would take 20 R_on and 20% (40.1% against 50.3%). No variant comes near the kit's disable tables, whose convention is not stated in the kit, so the disable delays are the project's own definition and the class median is reported, not gated.
 
-`make libs` writes a three_state_disable group for each three-state output at every corner, aged ones included, with related_pin, the sense opposite to the enable arc's (positive_unate for TE_B, negative_unate for einvp_2's TE), cell_rise and cell_fall, and both transitions as a scalar 0, as in the kit. The slews of each delay table are selected from the run's lattice as for the other tables, and the delay is repeated along the load index, which is the three-state index of the kit's grid with the output's own capacitance of that edge. The resistor of every cell and corner, from the runs of `make libs` (run make-libs):
+`make libs` writes a three_state_disable group for each three-state output at every corner, aged ones included, with related_pin, the sense opposite to the enable arc's (positive_unate for TE_B, negative_unate for einvp_2's TE), cell_rise and cell_fall, and both transitions as a scalar 0, as in the kit. The run's slews are split where its delay bends, by the rule of the sweeps' lattices, and the slews of each delay table are selected from them as for the other tables, and the delay is repeated along the load index, which is the three-state index of the kit's grid with the output's own capacitance of that edge. The resistor of every cell and corner, from the runs of `make libs` (run make-libs):
 
 | cell | corner | R_on driven 0 (ohm) | R_on driven 1 (ohm) | resistor 0 to Z (ohm) | resistor 1 to Z (ohm) | settled level furthest from its rail |
 |---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@ library: scaledlib_hd__ss_100C_1v60.lib, sha256 f535f7f95ddc6f5ca0adc151ecae4ca6
 
 cells: sky130_fd_sc_hd__nor3_1
 
-result: pass, worst sky130_fd_sc_hd__nor3_1 A to Y combinational cell_fall at 3.25000 ns, 0.005000 pF: +1.00% (+1.20 ps, allowed 6.00 ps, 0.20 times)
+result: pass, worst sky130_fd_sc_hd__nor3_1 A to Y combinational negative_unate cell_fall at 3.25000 ns, 0.005000 pF: +1.00% (+1.20 ps, allowed 6.00 ps, 0.20 times)
 
 ## sky130_fd_sc_hd__nor3_1
 
@@ -14,4 +14,4 @@ Simulated on the kit's subcircuit.
 
 | arc | table | points | worst slew (ns) | index (pF) | capacitor (pF) | ngspice (ns) | table (ns) | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to Y combinational | cell_fall | 12 | 3.25000 | 0.005000 | 0.005000 | 0.12000 | 0.12120 | +1.20 | +1.00 | pass |
+| A to Y combinational negative_unate | cell_fall | 12 | 3.25000 | 0.005000 | 0.005000 | 0.12000 | 0.12120 | +1.20 | +1.00 | pass |

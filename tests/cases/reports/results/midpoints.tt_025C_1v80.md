@@ -6,7 +6,7 @@ library: scaledlib_hd__tt_025C_1v80.lib, sha256 dae4521a89cbf61a22a6432f7847c604
 
 cells: sky130_fd_sc_hd__einvn_1, sky130_fd_sc_hd__nor3_1
 
-result: pass, worst sky130_fd_sc_hd__einvn_1 A to Z combinational cell_fall at 1.07500 ns, 0.016000 pF: -3.00% (-1.50 ps, allowed 2.50 ps, 0.60 times)
+result: pass, worst sky130_fd_sc_hd__einvn_1 A to Z combinational negative_unate cell_fall at 1.07500 ns, 0.016000 pF: -3.00% (-1.50 ps, allowed 2.50 ps, 0.60 times)
 
 ## sky130_fd_sc_hd__einvn_1
 
@@ -14,7 +14,7 @@ Simulated on the kit's subcircuit.
 
 | arc | table | points | worst slew (ns) | index (pF) | capacitor (pF) | ngspice (ns) | table (ns) | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to Z combinational | cell_fall | 12 | 1.07500 | 0.016000 | 0.014500 | 0.05000 | 0.04850 | -1.50 | -3.00 | pass |
+| A to Z combinational negative_unate | cell_fall | 12 | 1.07500 | 0.016000 | 0.014500 | 0.05000 | 0.04850 | -1.50 | -3.00 | pass |
 
 ## sky130_fd_sc_hd__nor3_1
 
@@ -22,4 +22,4 @@ Simulated on the kit's subcircuit.
 
 | arc | table | points | worst slew (ns) | index (pF) | capacitor (pF) | ngspice (ns) | table (ns) | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to Y combinational | cell_rise | 12 | 1.07500 | 0.008000 | 0.008000 | 0.20000 | 0.20100 | +1.00 | +0.50 | pass |
+| A to Y combinational negative_unate | cell_rise | 12 | 1.07500 | 0.008000 | 0.008000 | 0.20000 | 0.20100 | +1.00 | +0.50 | pass |
