@@ -54,7 +54,7 @@ Recovery between stress periods is neglected, so the shifts, and the aged tables
 
 ## Change per arc class
 
-Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
+Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point that the fresh and aged sweep share, of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
 
 Each median is the middle of the pooled changes, or the mean of the two middle ones for an even count, taken once over the changes in percent of the fresh value and once over the changes in ps, so the two medians can come from different points.
 
@@ -64,93 +64,93 @@ The largest change is the one furthest from zero in ps, given with its percentag
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +10.96 | +100.99 | +495.46 | +8.74 | +23.07 at +158.08 ps |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | -0.20 | -0.44 | -68.08 | -69.50 | -1365.31 at -49.09 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +10.92 | +107.00 | +533.08 | +9.78 | +57.29 at +271.27 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +5.06 | +11.55 | +187.25 | +15.98 | +24.88 at +179.09 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_disable | rise (0 to Z) | 17 | -0.09 | -0.10 | -52.01 | -39.25 | same point |
-| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 17 | -3.11 | -2.22 | -207.66 | -24.28 | -164.15 at -21.59 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +11.46 | +122.89 | +596.77 | +11.05 | +24.89 at +223.97 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.51 | -0.78 | -50.98 | -61.23 | -25491.69 at -44.20 ps |
-| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +4.72 | +10.87 | +277.82 | +10.43 | +11.19 at +277.01 ps |
-| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +6.25 | +14.55 | +220.06 | +11.24 | +15.48 at +210.80 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +10.75 | +82.43 | +415.70 | +9.36 | +79.56 at +271.33 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +6.87 | +14.78 | +223.56 | +9.38 | +17.10 at +212.52 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_disable | rise (0 to Z) | 17 | -0.15 | -0.15 | -27.78 | -7.23 | same point |
-| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 17 | -3.20 | -2.15 | -206.63 | -23.82 | -126.31 at -21.43 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +10.95 | +90.62 | +472.74 | +8.67 | +23.69 at +150.91 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | -0.24 | -0.42 | -72.23 | -50.23 | -1552.65 at -39.25 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +6.41 | +19.11 | +370.21 | +10.93 | +11.32 at +369.70 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | -0.01 | -0.01 | -0.12 | -0.04 | -6.04 at -0.07 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 17 | -0.01 | -0.00 | -0.04 | -0.09 | same point |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 380 | +10.83 | +85.10 | +495.46 | +8.74 | +23.07 at +158.08 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 598 | -0.26 | -0.45 | -68.08 | -69.50 | -1365.31 at -49.09 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 360 | +10.85 | +96.09 | +533.08 | +9.78 | +57.29 at +271.27 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 323 | +5.13 | +16.69 | +187.25 | +15.98 | +24.88 at +179.09 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_disable | rise (0 to Z) | 19 | -0.27 | -0.33 | -52.01 | -39.25 | same point |
+| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 21 | -16.09 | -7.46 | -207.66 | -24.28 | -295.78 at -17.07 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | rise | 952 | +11.40 | +106.40 | +596.77 | +11.05 | +24.89 at +223.97 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1449 | -0.50 | -0.81 | -50.98 | -61.23 | -25491.69 at -44.20 ps |
+| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 342 | +4.83 | +11.12 | +277.82 | +10.43 | +11.19 at +277.01 ps |
+| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 323 | +6.14 | +16.97 | +220.06 | +11.24 | +15.48 at +210.80 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 380 | +10.70 | +60.51 | +415.70 | +9.36 | +79.56 at +271.33 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 306 | +6.89 | +19.24 | +223.56 | +9.38 | +17.10 at +212.52 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_disable | rise (0 to Z) | 18 | -0.15 | -0.16 | -27.78 | -7.23 | same point |
+| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 20 | -13.08 | -6.05 | -206.63 | -23.82 | -870.78 at -16.93 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 420 | +10.84 | +69.65 | +472.74 | +8.67 | +23.69 at +150.91 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 676 | -0.33 | -0.43 | -72.23 | -50.23 | -4763.14 at -48.97 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 323 | +6.39 | +19.13 | +370.21 | +10.93 | +11.32 at +369.70 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 930 | -0.01 | -0.01 | -0.12 | -0.04 | -7.68 at -0.07 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 19 | -0.01 | -0.00 | -0.04 | -0.09 | same point |
 | sky130_fd_sc_hd__einvp_2 | three_state_disable | fall (1 to Z) | 17 | +5.58 | +15.39 | +177.80 | +19.31 | same point |
-| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +7.69 | +26.53 | +399.81 | +10.99 | +11.35 at +399.24 ps |
-| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +5.14 | +10.79 | +204.99 | +16.48 | +21.06 at +197.62 ps |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +10.87 | +108.24 | +538.89 | +9.80 | +57.27 at +271.37 ps |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +4.97 | +11.83 | +187.37 | +15.89 | +24.84 at +179.19 ps |
-| sky130_fd_sc_hd__ebufn_1 | three_state_disable | rise (0 to Z) | 17 | -0.15 | -0.16 | -52.03 | -39.75 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 17 | -3.17 | -2.19 | -207.67 | -24.26 | -145.04 at -21.58 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +10.64 | +75.69 | +506.36 | +9.68 | +21.52 at +211.10 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.25 | -0.98 | +188.04 | +13.92 | -34.47 at -54.63 ps |
+| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 323 | +7.63 | +26.53 | +399.81 | +10.99 | +11.35 at +399.24 ps |
+| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 323 | +5.18 | +15.59 | +204.99 | +16.48 | +21.06 at +197.62 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 360 | +10.81 | +96.45 | +538.89 | +9.80 | +57.27 at +271.37 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 323 | +5.07 | +16.88 | +187.37 | +15.89 | +24.84 at +179.19 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_disable | rise (0 to Z) | 19 | -0.34 | -0.41 | -52.03 | -39.75 | same point |
+| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 20 | -12.72 | -6.15 | -207.67 | -24.26 | -430.10 at -17.07 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1309 | +10.59 | +67.08 | +506.36 | +9.68 | +21.52 at +211.10 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1795 | -0.41 | -1.04 | +188.04 | +13.92 | -34.47 at -54.63 ps |
 
 ### Transition
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +8.40 | +28.16 | +474.40 | +10.33 | same point |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | +0.00 | +0.01 | +19.41 | +3.47 | +4.10 at +16.41 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +8.77 | +19.88 | +474.40 | +10.33 | same point |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +0.07 | +0.07 | +4.25 | +3.33 | +5.73 at +3.83 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +8.89 | +39.50 | +516.55 | +10.69 | same point |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.05 | -0.30 | +17.24 | +3.51 | +4.00 at +15.97 ps |
-| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +8.45 | +9.45 | +331.59 | +10.32 | same point |
-| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +0.90 | +1.12 | +6.05 | +5.11 | +5.72 at +1.42 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +6.24 | +5.35 | +331.59 | +10.32 | same point |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +1.03 | +0.99 | +4.39 | +2.19 | +4.73 at +0.98 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +7.79 | +25.44 | +445.87 | +10.34 | same point |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | +0.01 | +0.01 | +19.15 | +3.25 | +4.05 at +15.54 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +9.43 | +20.01 | +445.87 | +10.34 | same point |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | +0.00 | +0.00 | +0.10 | +0.02 | +0.03 at +0.08 ps |
-| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +9.85 | +28.45 | +481.47 | +10.33 | same point |
-| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +0.11 | +0.21 | +5.69 | +5.96 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +8.80 | +20.10 | +481.47 | +10.33 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +0.25 | +0.21 | +4.22 | +3.26 | +5.73 at +3.72 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +9.52 | +30.88 | +441.23 | +10.34 | same point |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.17 | -0.76 | +11.65 | +1.72 | -2.56 at -0.82 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 380 | +9.03 | +33.69 | +474.40 | +10.33 | same point |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 598 | +0.02 | +0.09 | +19.41 | +3.47 | +4.10 at +16.41 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 360 | +8.91 | +24.05 | +474.40 | +10.33 | same point |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 323 | +0.04 | +0.04 | +4.25 | +3.33 | +5.73 at +3.83 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | rise | 952 | +8.90 | +39.44 | +516.55 | +10.69 | same point |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1449 | -0.00 | -0.00 | +17.24 | +3.51 | +4.00 at +15.97 ps |
+| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 342 | +8.94 | +10.99 | +331.59 | +10.32 | same point |
+| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 323 | +0.89 | +0.97 | +6.05 | +5.11 | +5.72 at +1.42 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 380 | +6.42 | +8.33 | +331.59 | +10.32 | same point |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 306 | +0.89 | +0.98 | +4.39 | +2.19 | +4.73 at +0.98 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 420 | +8.04 | +26.32 | +445.87 | +10.34 | same point |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 676 | +0.04 | +0.10 | +19.25 | +3.55 | +4.07 at +16.26 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 323 | +9.47 | +20.00 | +445.87 | +10.34 | same point |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 930 | +0.00 | +0.01 | +0.10 | +0.02 | +0.03 at +0.08 ps |
+| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 323 | +9.86 | +28.45 | +481.47 | +10.33 | same point |
+| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 323 | +0.06 | +0.17 | +5.69 | +5.96 | same point |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 360 | +8.94 | +24.49 | +481.47 | +10.33 | same point |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 323 | +0.25 | +0.20 | +4.22 | +3.26 | +5.73 at +3.72 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1309 | +9.55 | +30.88 | +441.23 | +10.34 | same point |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1795 | -0.17 | -0.75 | +11.68 | +1.85 | -2.56 at -0.76 ps |
 
 ## Change per sweep
 
-Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
+Every lattice point that the fresh and aged sweep share, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +10.96 | +495.46 (+8.74%) | +8.40 | +474.40 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.20 | -68.08 (-69.50%) | +0.00 | +19.41 (+3.47%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +10.92 | +533.08 (+9.78%) | +8.77 | +474.40 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +5.06 | +187.25 (+15.98%) | +0.07 | +4.25 (+3.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +11.39 | +596.77 (+11.05%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -1.01 | -46.28 (-26.13%) | -0.37 | +7.33 (+1.26%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +11.23 | +572.10 (+10.15%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.76 | -47.42 (-60.31%) | -0.16 | +11.46 (+2.24%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +11.70 | +538.34 (+9.37%) | +8.92 | +516.55 (+10.69%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.26 | -50.98 (-61.23%) | +0.07 | +17.24 (+3.51%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +4.72 | +277.82 (+10.43%) | +8.45 | +331.59 (+10.32%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +6.25 | +220.06 (+11.24%) | +0.90 | +6.05 (+5.11%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +10.75 | +415.70 (+9.36%) | +6.24 | +331.59 (+10.32%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +6.87 | +223.56 (+9.38%) | +1.03 | +4.39 (+2.19%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +10.95 | +472.74 (+8.67%) | +7.79 | +445.87 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.24 | -72.23 (-50.23%) | +0.01 | +19.15 (+3.25%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +6.41 | +370.21 (+10.93%) | +9.43 | +445.87 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.01 | -0.12 (-0.04%) | +0.00 | +0.10 (+0.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +7.69 | +399.81 (+10.99%) | +9.85 | +481.47 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +5.14 | +204.99 (+16.48%) | +0.11 | +5.69 (+5.96%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +10.87 | +538.89 (+9.80%) | +8.80 | +481.47 (+10.33%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.97 | +187.37 (+15.89%) | +0.25 | +4.22 (+3.26%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +11.00 | +469.16 (+8.62%) | +9.21 | +441.14 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.78 | -54.63 (-34.47%) | -0.12 | +11.65 (+1.72%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +11.02 | +469.19 (+8.62%) | +9.21 | +441.16 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.78 | -54.64 (-34.47%) | -0.12 | +11.65 (+1.72%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +10.83 | +506.36 (+9.68%) | +9.25 | +441.23 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.63 | -43.18 (-20.08%) | -0.18 | +9.07 (+1.98%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +8.63 | +368.02 (+11.14%) | +10.00 | +441.23 (+10.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +3.45 | +188.04 (+13.92%) | -0.19 | +1.87 (+1.48%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 380 | +10.83 | +495.46 (+8.74%) | +9.03 | +474.40 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 598 | -0.26 | -68.08 (-69.50%) | +0.02 | +19.41 (+3.47%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 360 | +10.85 | +533.08 (+9.78%) | +8.91 | +474.40 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 323 | +5.13 | +187.25 (+15.98%) | +0.04 | +4.25 (+3.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 306 | +11.36 | +596.77 (+11.05%) | +9.07 | +516.54 (+10.69%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 414 | -0.85 | -46.28 (-26.13%) | -0.38 | +7.33 (+1.26%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 323 | +11.22 | +572.10 (+10.15%) | +8.85 | +516.54 (+10.69%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 437 | -0.64 | -47.42 (-60.31%) | -0.16 | +11.46 (+2.24%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 323 | +11.63 | +538.34 (+9.37%) | +8.91 | +516.55 (+10.69%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 598 | -0.31 | -50.98 (-61.23%) | +0.12 | +17.24 (+3.51%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 342 | +4.83 | +277.82 (+10.43%) | +8.94 | +331.59 (+10.32%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 323 | +6.14 | +220.06 (+11.24%) | +0.89 | +6.05 (+5.11%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 380 | +10.70 | +415.70 (+9.36%) | +6.42 | +331.59 (+10.32%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 306 | +6.89 | +223.56 (+9.38%) | +0.89 | +4.39 (+2.19%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 420 | +10.84 | +472.74 (+8.67%) | +8.04 | +445.87 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 676 | -0.33 | -72.23 (-50.23%) | +0.04 | +19.25 (+3.55%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 323 | +6.39 | +370.21 (+10.93%) | +9.47 | +445.87 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 930 | -0.01 | -0.12 (-0.04%) | +0.00 | +0.10 (+0.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 323 | +7.63 | +399.81 (+10.99%) | +9.86 | +481.47 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 323 | +5.18 | +204.99 (+16.48%) | +0.06 | +5.69 (+5.96%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 360 | +10.81 | +538.89 (+9.80%) | +8.94 | +481.47 (+10.33%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 323 | +5.07 | +187.37 (+15.89%) | +0.25 | +4.22 (+3.26%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 340 | +10.91 | +469.16 (+8.62%) | +9.21 | +441.14 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 546 | -0.80 | -54.63 (-34.47%) | -0.10 | +11.67 (+1.85%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 340 | +10.91 | +469.19 (+8.62%) | +9.22 | +441.16 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 546 | -0.80 | -54.64 (-34.47%) | -0.10 | +11.68 (+1.85%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 323 | +10.81 | +506.36 (+9.68%) | +9.25 | +441.23 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 380 | -0.49 | -43.18 (-20.08%) | -0.22 | +9.07 (+1.98%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 306 | +8.59 | +368.02 (+11.14%) | +10.00 | +441.23 (+10.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 323 | +3.75 | +188.04 (+13.92%) | -0.29 | +1.87 (+1.48%) | make-libs | make-libs |

@@ -54,7 +54,7 @@ Recovery between stress periods is neglected, so the shifts, and the aged tables
 
 ## Change per arc class
 
-Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
+Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point that the fresh and aged sweep share, of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
 
 Each median is the middle of the pooled changes, or the mean of the two middle ones for an even count, taken once over the changes in percent of the fresh value and once over the changes in ps, so the two medians can come from different points.
 
@@ -64,93 +64,93 @@ The largest change is the one furthest from zero in ps, given with its percentag
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +9.32 | +85.73 | +420.89 | +7.42 | +19.50 at +133.60 ps |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | -0.17 | -0.37 | -58.31 | -59.52 | -1172.12 at -42.14 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +9.35 | +91.14 | +461.45 | +8.47 | +50.95 at +241.25 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +4.47 | +10.28 | +166.08 | +14.17 | +22.07 at +158.86 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_disable | rise (0 to Z) | 17 | -0.09 | -0.10 | -46.78 | -35.30 | same point |
-| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 17 | -3.15 | -2.26 | -186.30 | -21.78 | -148.54 at -19.53 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +8.68 | +92.27 | +476.97 | +8.83 | +21.80 at +196.13 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.37 | -0.56 | -38.96 | -22.00 | -18440.64 at -31.97 ps |
-| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +3.99 | +8.95 | +236.57 | +8.88 | +9.53 at +235.92 ps |
-| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +5.56 | +12.96 | +195.99 | +10.01 | +13.79 at +187.78 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +9.30 | +70.24 | +361.62 | +8.14 | +70.76 at +241.31 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +6.09 | +13.06 | +198.62 | +8.33 | +15.18 at +188.71 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_disable | rise (0 to Z) | 17 | -0.13 | -0.13 | -25.11 | -6.54 | same point |
-| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 17 | -3.26 | -2.19 | -185.37 | -21.37 | -114.30 at -19.40 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +9.32 | +77.11 | +401.71 | +7.36 | +20.03 at +127.58 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | -0.20 | -0.36 | -61.79 | -42.97 | -1333.05 at -33.70 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +5.51 | +15.76 | +315.41 | +9.31 | +9.64 at +314.96 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | -0.00 | -0.00 | -0.10 | -0.03 | -5.17 at -0.06 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 17 | -0.01 | -0.00 | -0.04 | -0.08 | same point |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 380 | +9.22 | +72.43 | +420.89 | +7.42 | +19.50 at +133.60 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 598 | -0.22 | -0.38 | -58.31 | -59.52 | -1172.12 at -42.14 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 360 | +9.29 | +84.56 | +461.45 | +8.47 | +50.95 at +241.25 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 323 | +4.55 | +14.86 | +166.08 | +14.17 | +22.07 at +158.86 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_disable | rise (0 to Z) | 19 | -0.25 | -0.30 | -46.78 | -35.30 | same point |
+| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 21 | -14.93 | -6.92 | -186.30 | -21.78 | -268.47 at -15.50 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | rise | 969 | +8.64 | +84.28 | +476.97 | +8.83 | +21.80 at +196.13 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1449 | -0.36 | -0.59 | -38.96 | -22.00 | -18440.64 at -31.97 ps |
+| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 342 | +4.08 | +9.43 | +236.57 | +8.88 | +9.53 at +235.92 ps |
+| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 323 | +5.48 | +15.13 | +195.99 | +10.01 | +13.79 at +187.78 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 380 | +9.20 | +52.54 | +361.62 | +8.14 | +70.76 at +241.31 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 323 | +5.97 | +15.71 | +198.62 | +8.33 | +15.18 at +188.71 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_disable | rise (0 to Z) | 18 | -0.13 | -0.14 | -25.11 | -6.54 | same point |
+| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 20 | -12.23 | -5.66 | -185.37 | -21.37 | -790.42 at -15.37 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 420 | +9.22 | +59.32 | +401.71 | +7.36 | +20.03 at +127.58 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 676 | -0.28 | -0.37 | -61.79 | -42.97 | -4088.94 at -42.03 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 323 | +5.43 | +16.24 | +315.41 | +9.31 | +9.64 at +314.96 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 930 | -0.01 | -0.01 | -0.10 | -0.03 | -6.58 at -0.06 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 19 | -0.01 | -0.00 | -0.04 | -0.08 | same point |
 | sky130_fd_sc_hd__einvp_2 | three_state_disable | fall (1 to Z) | 17 | +4.88 | +13.46 | +157.64 | +17.12 | same point |
-| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +6.54 | +22.50 | +340.30 | +9.35 | +9.66 at +339.84 ps |
-| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +4.57 | +9.65 | +182.25 | +14.65 | +18.72 at +175.70 ps |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +9.32 | +92.19 | +466.39 | +8.48 | +50.93 at +241.35 ps |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +4.41 | +10.53 | +166.18 | +14.09 | +22.03 at +158.95 ps |
-| sky130_fd_sc_hd__ebufn_1 | three_state_disable | rise (0 to Z) | 17 | -0.14 | -0.15 | -46.80 | -35.75 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 17 | -3.22 | -2.23 | -186.31 | -21.76 | -131.27 at -19.53 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +9.10 | +64.50 | +438.60 | +8.38 | +19.03 at +186.71 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.21 | -0.83 | +166.88 | +12.35 | -29.57 at -46.86 ps |
+| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 323 | +6.48 | +22.50 | +340.30 | +9.35 | +9.66 at +339.84 ps |
+| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 323 | +4.61 | +13.93 | +182.25 | +14.65 | +18.72 at +175.70 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 360 | +9.28 | +84.86 | +466.39 | +8.48 | +50.93 at +241.35 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 323 | +4.49 | +15.02 | +166.18 | +14.09 | +22.03 at +158.95 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_disable | rise (0 to Z) | 19 | -0.31 | -0.37 | -46.80 | -35.75 | same point |
+| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 20 | -11.89 | -5.75 | -186.31 | -21.76 | -390.44 at -15.49 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1309 | +9.04 | +58.69 | +438.60 | +8.38 | +19.03 at +186.71 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1795 | -0.35 | -0.88 | +166.88 | +12.35 | -29.57 at -46.86 ps |
 
 ### Transition
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +7.18 | +24.03 | +403.82 | +8.80 | same point |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | +0.00 | +0.01 | +16.42 | +2.93 | +3.43 at +14.33 ps |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +7.42 | +16.95 | +403.82 | +8.80 | same point |
-| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +0.06 | +0.07 | +3.77 | +2.95 | +5.07 at +3.39 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +6.81 | +28.99 | +387.65 | +8.02 | same point |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.03 | -0.10 | +12.06 | +2.46 | -2.84 at -0.50 ps |
-| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +7.22 | +8.06 | +282.44 | +8.79 | same point |
-| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +0.79 | +0.98 | +5.33 | +4.50 | +5.09 at +1.27 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +5.34 | +4.52 | +282.44 | +8.79 | same point |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +0.91 | +0.87 | +3.94 | +1.96 | +4.18 at +0.87 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +6.69 | +21.31 | +379.78 | +8.81 | same point |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | +0.01 | +0.01 | +16.24 | +2.76 | +3.38 at +12.98 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +8.05 | +17.07 | +379.78 | +8.81 | same point |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | +0.00 | +0.00 | +0.09 | +0.02 | same point |
-| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +8.39 | +24.24 | +409.84 | +8.79 | same point |
-| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +0.09 | +0.19 | +5.03 | +5.27 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +7.46 | +17.13 | +409.84 | +8.79 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +0.22 | +0.18 | +3.74 | +2.89 | +5.07 at +3.29 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +8.12 | +26.31 | +375.59 | +8.80 | same point |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.15 | -0.65 | +9.99 | +1.47 | -2.19 at -0.70 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 380 | +7.71 | +28.50 | +403.82 | +8.80 | same point |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 598 | +0.02 | +0.08 | +16.42 | +2.93 | +3.43 at +14.33 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 360 | +7.54 | +20.14 | +403.82 | +8.80 | same point |
+| sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 323 | +0.04 | +0.04 | +3.77 | +2.95 | +5.07 at +3.39 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | rise | 969 | +6.81 | +29.01 | +387.65 | +8.02 | same point |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1449 | -0.00 | -0.00 | +12.06 | +2.46 | -2.84 at -0.50 ps |
+| sky130_fd_sc_hd__ebufn_8 | combinational | rise | 342 | +7.63 | +9.39 | +282.44 | +8.79 | same point |
+| sky130_fd_sc_hd__ebufn_8 | combinational | fall | 323 | +0.78 | +0.84 | +5.33 | +4.50 | +5.09 at +1.27 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 380 | +5.40 | +6.98 | +282.44 | +8.79 | same point |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 323 | +0.79 | +0.85 | +3.94 | +1.96 | +4.18 at +0.87 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 420 | +6.86 | +22.59 | +379.78 | +8.81 | same point |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 676 | +0.03 | +0.09 | +16.27 | +3.00 | +3.41 at +14.12 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 323 | +8.07 | +17.06 | +379.78 | +8.81 | same point |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 930 | +0.00 | +0.00 | +0.09 | +0.02 | same point |
+| sky130_fd_sc_hd__ebufn_1 | combinational | rise | 323 | +8.40 | +24.24 | +409.84 | +8.79 | same point |
+| sky130_fd_sc_hd__ebufn_1 | combinational | fall | 323 | +0.05 | +0.15 | +5.03 | +5.27 | same point |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 360 | +7.57 | +20.48 | +409.84 | +8.79 | same point |
+| sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 323 | +0.22 | +0.18 | +3.74 | +2.89 | +5.07 at +3.29 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1309 | +8.13 | +26.31 | +375.59 | +8.80 | same point |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1795 | -0.14 | -0.64 | +9.99 | +1.47 | -2.19 at -0.70 ps |
 
 ## Change per sweep
 
-Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
+Every lattice point that the fresh and aged sweep share, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +9.32 | +420.89 (+7.42%) | +7.18 | +403.82 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.17 | -58.31 (-59.52%) | +0.00 | +16.42 (+2.93%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +9.35 | +461.45 (+8.47%) | +7.42 | +403.82 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.47 | +166.08 (+14.17%) | +0.06 | +3.77 (+2.95%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +8.79 | +476.97 (+8.83%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -0.74 | -38.96 (-22.00%) | -0.26 | +7.54 (+1.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +8.49 | +438.04 (+7.77%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.55 | -37.29 (-47.43%) | -0.11 | +9.50 (+1.86%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +8.64 | +395.05 (+6.88%) | +6.82 | +387.65 (+8.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.18 | -36.74 (-44.13%) | +0.05 | +12.06 (+2.46%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +3.99 | +236.57 (+8.88%) | +7.22 | +282.44 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +5.56 | +195.99 (+10.01%) | +0.79 | +5.33 (+4.50%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +9.30 | +361.62 (+8.14%) | +5.34 | +282.44 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +6.09 | +198.62 (+8.33%) | +0.91 | +3.94 (+1.96%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +9.32 | +401.71 (+7.36%) | +6.69 | +379.78 (+8.81%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.20 | -61.79 (-42.97%) | +0.01 | +16.24 (+2.76%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +5.51 | +315.41 (+9.31%) | +8.05 | +379.78 (+8.81%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.00 | -0.10 (-0.03%) | +0.00 | +0.09 (+0.02%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +6.54 | +340.30 (+9.35%) | +8.39 | +409.84 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +4.57 | +182.25 (+14.65%) | +0.09 | +5.03 (+5.27%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +9.32 | +466.39 (+8.48%) | +7.46 | +409.84 (+8.79%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.41 | +166.18 (+14.09%) | +0.22 | +3.74 (+2.89%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +9.36 | +398.51 (+7.32%) | +7.87 | +375.51 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.66 | -46.86 (-29.57%) | -0.11 | +9.98 (+1.47%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +9.37 | +398.53 (+7.32%) | +7.87 | +375.53 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.66 | -46.87 (-29.57%) | -0.11 | +9.99 (+1.47%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +9.27 | +438.60 (+8.38%) | +7.90 | +375.58 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.53 | -38.56 (-17.93%) | -0.15 | +8.40 (+1.84%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +7.38 | +313.35 (+9.49%) | +8.52 | +375.59 (+8.80%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +3.07 | +166.88 (+12.35%) | -0.16 | +1.69 (+1.34%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 380 | +9.22 | +420.89 (+7.42%) | +7.71 | +403.82 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 598 | -0.22 | -58.31 (-59.52%) | +0.02 | +16.42 (+2.93%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 360 | +9.29 | +461.45 (+8.47%) | +7.54 | +403.82 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 323 | +4.55 | +166.08 (+14.17%) | +0.04 | +3.77 (+2.95%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 306 | +8.78 | +476.97 (+8.83%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 414 | -0.63 | -38.96 (-22.00%) | -0.27 | +7.54 (+1.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 323 | +8.47 | +438.04 (+7.77%) | +6.81 | +387.63 (+8.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 437 | -0.47 | -37.29 (-47.43%) | -0.11 | +9.50 (+1.86%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 340 | +8.57 | +395.05 (+6.88%) | +6.84 | +387.65 (+8.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 598 | -0.22 | -36.74 (-44.13%) | +0.09 | +12.06 (+2.46%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 342 | +4.08 | +236.57 (+8.88%) | +7.63 | +282.44 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 323 | +5.48 | +195.99 (+10.01%) | +0.78 | +5.33 (+4.50%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 380 | +9.20 | +361.62 (+8.14%) | +5.40 | +282.44 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 323 | +5.97 | +198.62 (+8.33%) | +0.79 | +3.94 (+1.96%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 420 | +9.22 | +401.71 (+7.36%) | +6.86 | +379.78 (+8.81%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 676 | -0.28 | -61.79 (-42.97%) | +0.03 | +16.27 (+3.00%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 323 | +5.43 | +315.41 (+9.31%) | +8.07 | +379.78 (+8.81%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 930 | -0.01 | -0.10 (-0.03%) | +0.00 | +0.09 (+0.02%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 323 | +6.48 | +340.30 (+9.35%) | +8.40 | +409.84 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 323 | +4.61 | +182.25 (+14.65%) | +0.05 | +5.03 (+5.27%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 360 | +9.28 | +466.39 (+8.48%) | +7.57 | +409.84 (+8.79%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 323 | +4.49 | +166.18 (+14.09%) | +0.22 | +3.74 (+2.89%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 340 | +9.28 | +398.51 (+7.32%) | +7.87 | +375.51 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 546 | -0.69 | -46.86 (-29.57%) | -0.09 | +9.98 (+1.47%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 340 | +9.28 | +398.53 (+7.32%) | +7.87 | +375.53 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 546 | -0.69 | -46.87 (-29.57%) | -0.08 | +9.99 (+1.47%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 323 | +9.26 | +438.60 (+8.38%) | +7.90 | +375.58 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 380 | -0.42 | -38.56 (-17.93%) | -0.19 | +8.40 (+1.84%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 306 | +7.35 | +313.35 (+9.49%) | +8.52 | +375.59 (+8.80%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 323 | +3.35 | +166.88 (+12.35%) | -0.24 | +1.69 (+1.34%) | make-libs | make-libs |

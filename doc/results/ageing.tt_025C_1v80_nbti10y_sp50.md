@@ -54,7 +54,7 @@ Recovery between stress periods is neglected, so the shifts, and the aged tables
 
 ## Change per arc class
 
-Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
+Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point that the fresh and aged sweep share, of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
 
 Each median is the middle of the pooled changes, or the mean of the two middle ones for an even count, taken once over the changes in percent of the fresh value and once over the changes in ps, so the two medians can come from different points.
 
@@ -64,93 +64,93 @@ The largest change is the one furthest from zero in ps, given with its percentag
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +7.07 | +26.01 | +109.43 | +6.14 | +12.98 at +36.29 ps |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | -0.24 | -0.20 | -13.39 | -27.18 | -1145.29 at -6.21 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 323 | +7.05 | +24.46 | +109.43 | +6.14 | +12.98 at +36.29 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 462 | -0.25 | -0.19 | -13.39 | -27.18 | -1145.29 at -6.21 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +7.19 | +29.03 | +122.62 | +7.09 | +25.96 at +64.97 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +3.62 | +4.91 | +42.89 | +5.85 | +13.26 at +40.87 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_disable | rise (0 to Z) | 17 | -0.20 | -0.11 | -11.54 | -151.54 | same point |
-| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 17 | -1.78 | -1.17 | -52.15 | -29.56 | -347.36 at -14.78 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 20 | -7.88 | -3.72 | -52.15 | -29.56 | -347.36 at -14.78 ps |
 | sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +6.71 | +29.92 | +130.64 | +7.38 | +15.68 at +59.77 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.43 | -0.30 | -8.58 | -18.91 | -347.13 at -4.44 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1046 | -0.41 | -0.30 | -8.58 | -18.91 | -347.13 at -4.44 ps |
 | sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +3.05 | +3.85 | +58.14 | +6.50 | +7.06 at +57.83 ps |
 | sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +4.19 | +6.41 | +53.02 | +6.50 | +9.51 at +50.88 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +7.15 | +20.80 | +94.89 | +6.99 | +31.53 at +64.89 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 306 | +7.15 | +20.58 | +94.89 | +6.99 | +31.53 at +64.89 ps |
 | sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +4.63 | +6.79 | +54.41 | +6.56 | +10.69 at +51.91 ps |
 | sky130_fd_sc_hd__ebufn_8 | three_state_disable | rise (0 to Z) | 17 | -0.11 | -0.06 | -4.79 | -3.19 | same point |
-| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 17 | -1.94 | -1.20 | -51.97 | -29.20 | -238.37 at -14.72 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +7.09 | +23.72 | +105.13 | +6.11 | +13.18 at +34.33 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | -0.30 | -0.19 | -14.29 | -21.37 | -1314.40 at -9.16 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 20 | -8.19 | -3.63 | -51.97 | -29.20 | -238.37 at -14.72 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 360 | +7.06 | +18.95 | +105.13 | +6.11 | +13.18 at +34.33 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 483 | -0.31 | -0.19 | -14.29 | -21.37 | -1314.40 at -9.16 ps |
 | sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +4.35 | +6.35 | +80.65 | +6.98 | +7.24 at +80.50 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | -0.00 | -0.00 | -0.01 | -0.03 | -1.12 at -0.01 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 17 | -0.00 | -0.00 | -0.00 | -0.02 | same point |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 504 | -0.00 | -0.00 | -0.01 | -0.03 | -1.17 at -0.01 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 18 | -0.00 | -0.00 | -0.00 | -0.02 | same point |
 | sky130_fd_sc_hd__einvp_2 | three_state_disable | fall (1 to Z) | 17 | +3.41 | +6.15 | +40.56 | +9.57 | same point |
 | sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +5.14 | +8.63 | +87.49 | +7.10 | +7.27 at +87.33 ps |
 | sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +3.60 | +4.60 | +47.54 | +8.63 | +11.77 at +45.84 ps |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +7.18 | +29.14 | +124.70 | +7.10 | +25.89 at +64.87 ps |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +3.55 | +5.00 | +42.95 | +5.76 | +13.24 at +40.91 ps |
 | sky130_fd_sc_hd__ebufn_1 | three_state_disable | rise (0 to Z) | 17 | -0.23 | -0.12 | -11.54 | -186.84 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 17 | -1.87 | -1.20 | -52.16 | -29.43 | -272.41 at -14.78 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +6.96 | +23.24 | +118.32 | +7.05 | +13.94 at +55.38 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.28 | -0.44 | +45.53 | +5.93 | -22.90 at -10.98 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 20 | -8.20 | -3.72 | -52.16 | -29.43 | -272.41 at -14.78 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1190 | +6.95 | +22.18 | +118.32 | +7.05 | +13.94 at +55.38 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1435 | -0.40 | -0.46 | +45.53 | +5.93 | -22.90 at -10.98 ps |
 
 ### Transition
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +5.12 | +8.27 | +102.15 | +6.56 | same point |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | +0.04 | +0.02 | +3.01 | +1.35 | +1.53 at +2.64 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 323 | +5.28 | +8.27 | +102.15 | +6.56 | same point |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 462 | +0.05 | +0.03 | +3.01 | +1.35 | +1.53 at +2.64 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +5.39 | +6.45 | +102.15 | +6.56 | same point |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +0.11 | +0.07 | +1.21 | +2.24 | +3.63 at +1.09 ps |
 | sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +4.96 | +9.98 | +101.13 | +6.04 | same point |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.12 | -0.16 | +1.82 | +1.03 | -2.46 at -0.28 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1046 | -0.09 | -0.15 | +1.82 | +0.97 | -2.46 at -0.28 ps |
 | sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +4.84 | +2.92 | +68.21 | +6.54 | same point |
 | sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +0.99 | +0.49 | +1.25 | +2.34 | +3.96 at +0.70 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +3.41 | +1.52 | +68.21 | +6.54 | same point |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 306 | +3.43 | +2.14 | +68.21 | +6.54 | same point |
 | sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +0.81 | +0.55 | +1.09 | +1.31 | +3.81 at +0.57 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +4.52 | +6.41 | +96.74 | +6.57 | same point |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | +0.06 | +0.03 | +2.97 | +1.35 | +1.51 at +2.48 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 360 | +4.47 | +6.33 | +96.74 | +6.57 | same point |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 483 | +0.07 | +0.03 | +2.97 | +1.35 | +1.51 at +2.62 ps |
 | sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +5.89 | +6.30 | +96.75 | +6.57 | same point |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | -0.00 | -0.00 | +0.01 | +0.01 | same point |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 504 | +0.00 | +0.00 | +0.01 | +0.01 | same point |
 | sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +6.13 | +8.96 | +104.69 | +6.56 | same point |
 | sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +0.13 | +0.13 | +1.40 | +3.54 | same point |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +5.43 | +6.56 | +104.69 | +6.56 | same point |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +0.22 | +0.10 | +1.18 | +2.15 | +3.59 at +1.03 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +5.93 | +8.85 | +96.56 | +6.58 | same point |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.29 | -0.36 | +1.25 | +0.49 | -2.05 at -0.40 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1190 | +5.93 | +8.91 | +96.56 | +6.58 | same point |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1435 | -0.33 | -0.36 | +1.25 | +0.49 | -2.05 at -0.40 ps |
 
 ## Change per sweep
 
-Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
+Every lattice point that the fresh and aged sweep share, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +7.07 | +109.43 (+6.14%) | +5.12 | +102.15 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.24 | -13.39 (-27.18%) | +0.04 | +3.01 (+1.35%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 323 | +7.05 | +109.43 (+6.14%) | +5.28 | +102.15 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 462 | -0.25 | -13.39 (-27.18%) | +0.05 | +3.01 (+1.35%) | make-libs | make-libs |
 | sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +7.19 | +122.62 (+7.09%) | +5.39 | +102.15 (+6.56%) | make-libs | make-libs |
 | sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +3.62 | +42.89 (+5.85%) | +0.11 | +1.21 (+2.24%) | make-libs | make-libs |
 | sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +6.80 | +130.64 (+7.38%) | +5.00 | +101.11 (+6.03%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -0.75 | -8.58 (-18.91%) | -0.58 | -1.13 (-1.00%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 323 | -0.73 | -8.58 (-18.91%) | -0.58 | -1.13 (-1.00%) | make-libs | make-libs |
 | sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +6.62 | +118.45 (+6.44%) | +4.89 | +101.11 (+6.03%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.61 | -8.12 (-67.12%) | -0.21 | +0.93 (+0.43%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 323 | -0.59 | -8.12 (-67.12%) | -0.23 | +0.93 (+0.43%) | make-libs | make-libs |
 | sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +6.67 | +104.92 (+5.69%) | +4.94 | +101.13 (+6.04%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.26 | -7.71 (-16.43%) | +0.11 | +1.82 (+1.03%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 400 | -0.25 | -7.71 (-16.43%) | +0.11 | +1.82 (+0.97%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +3.05 | +58.14 (+6.50%) | +4.84 | +68.21 (+6.54%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +4.19 | +53.02 (+6.50%) | +0.99 | +1.25 (+2.34%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +7.15 | +94.89 (+6.99%) | +3.41 | +68.21 (+6.54%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 306 | +7.15 | +94.89 (+6.99%) | +3.43 | +68.21 (+6.54%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +4.63 | +54.41 (+6.56%) | +0.81 | +1.09 (+1.31%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +7.09 | +105.13 (+6.11%) | +4.52 | +96.74 (+6.57%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.30 | -14.29 (-21.37%) | +0.06 | +2.97 (+1.35%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 360 | +7.06 | +105.13 (+6.11%) | +4.47 | +96.74 (+6.57%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 483 | -0.31 | -14.29 (-21.37%) | +0.07 | +2.97 (+1.35%) | make-libs | make-libs |
 | sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +4.35 | +80.65 (+6.98%) | +5.89 | +96.75 (+6.57%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.00 | -0.01 (-0.03%) | -0.00 | +0.01 (+0.01%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 504 | -0.00 | -0.01 (-0.03%) | +0.00 | +0.01 (+0.01%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +5.14 | +87.49 (+7.10%) | +6.13 | +104.69 (+6.56%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +3.60 | +47.54 (+8.63%) | +0.13 | +1.40 (+3.54%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +7.18 | +124.70 (+7.10%) | +5.43 | +104.69 (+6.56%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +3.55 | +42.95 (+5.76%) | +0.22 | +1.18 (+2.15%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +7.08 | +105.21 (+6.09%) | +5.67 | +96.41 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.72 | -10.98 (-22.89%) | -0.23 | +1.24 (+0.48%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +7.08 | +105.22 (+6.09%) | +5.68 | +96.41 (+6.56%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.72 | -10.98 (-22.90%) | -0.23 | +1.25 (+0.49%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 306 | +7.07 | +105.21 (+6.09%) | +5.68 | +96.41 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 420 | -0.69 | -10.98 (-22.89%) | -0.31 | +1.24 (+0.48%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 306 | +7.07 | +105.22 (+6.09%) | +5.69 | +96.41 (+6.56%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 420 | -0.69 | -10.98 (-22.90%) | -0.31 | +1.25 (+0.49%) | make-libs | make-libs |
 | sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +7.17 | +118.32 (+7.05%) | +5.70 | +96.52 (+6.57%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.55 | -7.99 (-12.88%) | -0.35 | -0.83 (-1.07%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 306 | -0.54 | -7.99 (-12.88%) | -0.35 | -0.83 (-1.07%) | make-libs | make-libs |
 | sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +5.63 | +81.47 (+7.29%) | +6.25 | +96.56 (+6.58%) | make-libs | make-libs |
 | sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +2.67 | +45.53 (+5.93%) | -0.33 | -0.44 (-0.09%) | make-libs | make-libs |

@@ -54,7 +54,7 @@ Recovery between stress periods is neglected, so the shifts, and the aged tables
 
 ## Change per arc class
 
-Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
+Each row pools the changes of one cell, arc class and output edge against the fresh corner. A combinational or three_state_enable row takes every lattice point that the fresh and aged sweep share, of every sweep of that class, over all related pins, each at the slowest side state as in the table per sweep (the `when` groups of mux2i_1 are side states of its sweeps). A three_state_disable row takes the cell's disable runs, one point per slew, because the disable tables are flat in load. Its rise is the output going from 0 to Z (cell_rise) and its fall from 1 to Z (cell_fall), and it has no transition row, since disable transitions are written as a scalar 0.
 
 Each median is the middle of the pooled changes, or the mean of the two middle ones for an even count, taken once over the changes in percent of the fresh value and once over the changes in ps, so the two medians can come from different points.
 
@@ -64,93 +64,93 @@ The largest change is the one furthest from zero in ps, given with its percentag
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +5.72 | +21.22 | +88.64 | +4.97 | +10.54 at +29.49 ps |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | -0.19 | -0.16 | -11.05 | -22.43 | -948.97 at -5.14 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 323 | +5.70 | +19.84 | +88.64 | +4.97 | +10.54 at +29.49 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 462 | -0.21 | -0.16 | -11.05 | -22.43 | -948.97 at -5.14 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +5.81 | +23.60 | +99.48 | +5.75 | +21.23 at +53.15 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +2.93 | +4.01 | +34.84 | +4.75 | +10.77 at +33.20 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_disable | rise (0 to Z) | 17 | -0.17 | -0.10 | -9.56 | -125.54 | same point |
-| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 17 | -1.52 | -1.00 | -42.75 | -24.23 | -285.16 at -12.13 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +5.43 | +24.36 | +106.05 | +5.99 | +12.75 at +48.58 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.35 | -0.25 | -7.11 | -15.66 | -286.87 at -3.67 ps |
+| sky130_fd_sc_hd__einvn_1 | three_state_disable | fall (1 to Z) | 20 | -6.53 | -3.08 | -42.75 | -24.23 | -285.16 at -12.13 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | rise | 884 | +5.42 | +24.24 | +106.05 | +5.99 | +12.75 at +48.58 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1046 | -0.33 | -0.25 | -7.11 | -15.66 | -286.87 at -3.67 ps |
 | sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +2.47 | +3.11 | +46.95 | +5.25 | +5.70 at +46.70 ps |
 | sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +3.39 | +5.21 | +43.25 | +5.30 | +7.75 at +41.46 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +5.78 | +16.90 | +77.10 | +5.68 | +25.79 at +53.08 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 306 | +5.78 | +16.80 | +77.10 | +5.68 | +25.79 at +53.08 ps |
 | sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +3.75 | +5.50 | +44.35 | +5.34 | +8.70 at +42.27 ps |
 | sky130_fd_sc_hd__ebufn_8 | three_state_disable | rise (0 to Z) | 17 | -0.09 | -0.05 | -4.02 | -2.68 | same point |
-| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 17 | -1.65 | -1.02 | -42.60 | -23.94 | -195.71 at -12.08 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +5.74 | +19.16 | +85.16 | +4.95 | +10.71 at +27.90 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | -0.25 | -0.16 | -11.78 | -17.61 | -1088.98 at -7.59 ps |
+| sky130_fd_sc_hd__ebufn_8 | three_state_disable | fall (1 to Z) | 20 | -6.79 | -3.01 | -42.60 | -23.94 | -195.71 at -12.08 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 360 | +5.72 | +15.43 | +85.16 | +4.95 | +10.71 at +27.90 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 483 | -0.26 | -0.16 | -11.78 | -17.61 | -1088.98 at -7.59 ps |
 | sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +3.48 | +5.12 | +65.12 | +5.64 | +5.85 at +65.00 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | -0.00 | -0.00 | -0.01 | -0.03 | -0.92 at -0.01 ps |
-| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 17 | -0.00 | -0.00 | -0.00 | -0.02 | same point |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 504 | -0.00 | -0.00 | -0.01 | -0.03 | -0.96 at -0.01 ps |
+| sky130_fd_sc_hd__einvp_2 | three_state_disable | rise (0 to Z) | 18 | -0.00 | -0.00 | -0.00 | -0.02 | same point |
 | sky130_fd_sc_hd__einvp_2 | three_state_disable | fall (1 to Z) | 17 | +2.77 | +5.00 | +32.98 | +7.79 | same point |
 | sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +4.13 | +6.96 | +70.65 | +5.73 | +5.87 at +70.51 ps |
 | sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +2.91 | +3.76 | +38.68 | +7.02 | +9.57 at +37.27 ps |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +5.81 | +23.82 | +101.16 | +5.76 | +21.17 at +53.06 ps |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +2.88 | +4.08 | +34.89 | +4.68 | +10.75 at +33.23 ps |
 | sky130_fd_sc_hd__ebufn_1 | three_state_disable | rise (0 to Z) | 17 | -0.19 | -0.10 | -9.56 | -154.76 | same point |
-| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 17 | -1.60 | -1.02 | -42.75 | -24.12 | -223.65 at -12.13 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +5.63 | +18.93 | +95.98 | +5.72 | +11.31 at +44.94 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.23 | -0.36 | +37.03 | +4.82 | -18.93 at -9.08 ps |
+| sky130_fd_sc_hd__ebufn_1 | three_state_disable | fall (1 to Z) | 20 | -6.81 | -3.09 | -42.75 | -24.12 | -223.65 at -12.13 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1190 | +5.62 | +18.09 | +95.98 | +5.72 | +11.31 at +44.94 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1435 | -0.33 | -0.37 | +37.03 | +4.82 | -18.93 at -9.08 ps |
 
 ### Transition
 
 | cell | arc class | edge | points | median (%) | median (ps) | largest (ps) | at largest (%) | largest (%) elsewhere |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | combinational | rise | 289 | +4.13 | +6.70 | +82.41 | +5.29 | same point |
-| sky130_fd_sc_hd__einvn_1 | combinational | fall | 289 | +0.03 | +0.02 | +2.46 | +1.10 | +1.23 at +2.12 ps |
+| sky130_fd_sc_hd__einvn_1 | combinational | rise | 323 | +4.23 | +6.70 | +82.41 | +5.29 | same point |
+| sky130_fd_sc_hd__einvn_1 | combinational | fall | 462 | +0.04 | +0.02 | +2.46 | +1.10 | +1.23 at +2.12 ps |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | rise | 289 | +4.34 | +5.21 | +82.41 | +5.29 | same point |
 | sky130_fd_sc_hd__einvn_1 | three_state_enable | fall | 289 | +0.11 | +0.05 | +0.98 | +1.82 | +2.95 at +0.89 ps |
-| sky130_fd_sc_hd__nor3_1 | combinational | rise | 867 | +4.00 | +8.03 | +81.69 | +4.88 | same point |
-| sky130_fd_sc_hd__nor3_1 | combinational | fall | 867 | -0.09 | -0.13 | +1.47 | +0.74 | -2.04 at -0.23 ps |
+| sky130_fd_sc_hd__nor3_1 | combinational | rise | 884 | +4.02 | +8.15 | +81.69 | +4.88 | same point |
+| sky130_fd_sc_hd__nor3_1 | combinational | fall | 1046 | -0.08 | -0.12 | +1.48 | +0.79 | -2.04 at -0.23 ps |
 | sky130_fd_sc_hd__ebufn_8 | combinational | rise | 289 | +3.90 | +2.35 | +55.04 | +5.28 | same point |
 | sky130_fd_sc_hd__ebufn_8 | combinational | fall | 289 | +0.82 | +0.40 | +1.03 | +1.94 | +3.20 at +0.57 ps |
-| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 289 | +2.73 | +1.21 | +55.04 | +5.28 | same point |
+| sky130_fd_sc_hd__ebufn_8 | three_state_enable | rise | 306 | +2.74 | +1.72 | +55.04 | +5.28 | same point |
 | sky130_fd_sc_hd__ebufn_8 | three_state_enable | fall | 289 | +0.67 | +0.44 | +0.90 | +1.09 | +3.10 at +0.46 ps |
-| sky130_fd_sc_hd__einvp_2 | combinational | rise | 289 | +3.64 | +5.17 | +78.05 | +5.30 | same point |
-| sky130_fd_sc_hd__einvp_2 | combinational | fall | 289 | +0.05 | +0.02 | +2.42 | +1.10 | +1.20 at +1.99 ps |
+| sky130_fd_sc_hd__einvp_2 | combinational | rise | 360 | +3.61 | +5.11 | +78.05 | +5.30 | same point |
+| sky130_fd_sc_hd__einvp_2 | combinational | fall | 483 | +0.06 | +0.03 | +2.42 | +1.10 | +1.21 at +2.10 ps |
 | sky130_fd_sc_hd__einvp_2 | three_state_enable | rise | 289 | +4.75 | +5.08 | +78.06 | +5.30 | same point |
-| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 289 | -0.00 | -0.00 | +0.00 | +0.00 | same point |
+| sky130_fd_sc_hd__einvp_2 | three_state_enable | fall | 504 | +0.00 | +0.00 | +0.00 | +0.00 | same point |
 | sky130_fd_sc_hd__ebufn_1 | combinational | rise | 289 | +4.95 | +7.23 | +84.47 | +5.29 | same point |
 | sky130_fd_sc_hd__ebufn_1 | combinational | fall | 289 | +0.11 | +0.11 | +1.15 | +2.92 | same point |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | rise | 289 | +4.37 | +5.29 | +84.47 | +5.29 | same point |
 | sky130_fd_sc_hd__ebufn_1 | three_state_enable | fall | 289 | +0.17 | +0.08 | +0.96 | +1.74 | +2.91 at +0.84 ps |
-| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1156 | +4.78 | +7.23 | +77.91 | +5.31 | same point |
-| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1156 | -0.23 | -0.30 | +1.04 | +0.40 | -1.70 at -0.33 ps |
+| sky130_fd_sc_hd__mux2i_1 | combinational | rise | 1190 | +4.76 | +7.29 | +77.91 | +5.31 | same point |
+| sky130_fd_sc_hd__mux2i_1 | combinational | fall | 1435 | -0.27 | -0.30 | +1.04 | +0.40 | -1.70 at -0.33 ps |
 
 ## Change per sweep
 
-Every lattice point of each sweep, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
+Every lattice point that the fresh and aged sweep share, the slowest side state. The median is in percent of the fresh value. The largest is the change furthest from zero in ps, with its percentage at that point.
 
 | cell | arc | output edge | points | delay median (%) | delay largest (ps) | transition median (%) | transition largest (ps) | fresh run | aged run |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 289 | +5.72 | +88.64 (+4.97%) | +4.13 | +82.41 (+5.29%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 289 | -0.19 | -11.05 (-22.43%) | +0.03 | +2.46 (+1.10%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | rise | 323 | +5.70 | +88.64 (+4.97%) | +4.23 | +82.41 (+5.29%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvn_1 | A to Z combinational negative_unate | fall | 462 | -0.21 | -11.05 (-22.43%) | +0.04 | +2.46 (+1.10%) | make-libs | make-libs |
 | sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +5.81 | +99.48 (+5.75%) | +4.34 | +82.41 (+5.29%) | make-libs | make-libs |
 | sky130_fd_sc_hd__einvn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +2.93 | +34.84 (+4.75%) | +0.11 | +0.98 (+1.82%) | make-libs | make-libs |
 | sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | rise | 289 | +5.50 | +106.05 (+5.99%) | +4.04 | +81.67 (+4.87%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 289 | -0.61 | -7.11 (-15.66%) | -0.47 | -0.93 (-0.83%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | A to Y combinational negative_unate | fall | 323 | -0.60 | -7.11 (-15.66%) | -0.47 | -0.93 (-0.83%) | make-libs | make-libs |
 | sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | rise | 289 | +5.36 | +96.07 (+5.23%) | +3.94 | +81.67 (+4.87%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 289 | -0.49 | -6.71 (-55.41%) | -0.17 | +0.77 (+0.36%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 289 | +5.40 | +84.99 (+4.61%) | +3.98 | +81.69 (+4.88%) | make-libs | make-libs |
-| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 289 | -0.22 | -6.35 (-13.54%) | +0.09 | +1.47 (+0.74%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | B to Y combinational negative_unate | fall | 323 | -0.49 | -6.71 (-55.41%) | -0.18 | +0.77 (+0.36%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | rise | 306 | +5.39 | +84.99 (+4.61%) | +4.05 | +81.69 (+4.88%) | make-libs | make-libs |
+| sky130_fd_sc_hd__nor3_1 | C to Y combinational negative_unate | fall | 400 | -0.21 | -6.35 (-13.54%) | +0.09 | +1.48 (+0.79%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | rise | 289 | +2.47 | +46.95 (+5.25%) | +3.90 | +55.04 (+5.28%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_8 | A to Z combinational positive_unate | fall | 289 | +3.39 | +43.25 (+5.30%) | +0.82 | +1.03 (+1.94%) | make-libs | make-libs |
-| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 289 | +5.78 | +77.10 (+5.68%) | +2.73 | +55.04 (+5.28%) | make-libs | make-libs |
+| sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | rise | 306 | +5.78 | +77.10 (+5.68%) | +2.74 | +55.04 (+5.28%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_8 | TE_B to Z three_state_enable negative_unate | fall | 289 | +3.75 | +44.35 (+5.34%) | +0.67 | +0.90 (+1.09%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 289 | +5.74 | +85.16 (+4.95%) | +3.64 | +78.05 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 289 | -0.25 | -11.78 (-17.61%) | +0.05 | +2.42 (+1.10%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | rise | 360 | +5.72 | +85.16 (+4.95%) | +3.61 | +78.05 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | A to Z combinational negative_unate | fall | 483 | -0.26 | -11.78 (-17.61%) | +0.06 | +2.42 (+1.10%) | make-libs | make-libs |
 | sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | rise | 289 | +3.48 | +65.12 (+5.64%) | +4.75 | +78.06 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 289 | -0.00 | -0.01 (-0.03%) | -0.00 | +0.00 (+0.00%) | make-libs | make-libs |
+| sky130_fd_sc_hd__einvp_2 | TE to Z three_state_enable positive_unate | fall | 504 | -0.00 | -0.01 (-0.03%) | +0.00 | +0.00 (+0.00%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | rise | 289 | +4.13 | +70.65 (+5.73%) | +4.95 | +84.47 (+5.29%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | A to Z combinational positive_unate | fall | 289 | +2.91 | +38.68 (+7.02%) | +0.11 | +1.15 (+2.92%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | rise | 289 | +5.81 | +101.16 (+5.76%) | +4.37 | +84.47 (+5.29%) | make-libs | make-libs |
 | sky130_fd_sc_hd__ebufn_1 | TE_B to Z three_state_enable negative_unate | fall | 289 | +2.88 | +34.89 (+4.68%) | +0.17 | +0.96 (+1.74%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 289 | +5.72 | +85.23 (+4.93%) | +4.57 | +77.78 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 289 | -0.59 | -9.08 (-18.93%) | -0.19 | +1.04 (+0.40%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 289 | +5.72 | +85.23 (+4.93%) | +4.58 | +77.79 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 289 | -0.59 | -9.08 (-18.93%) | -0.19 | +1.04 (+0.40%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | rise | 306 | +5.71 | +85.23 (+4.93%) | +4.58 | +77.78 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y combinational negative_unate | fall | 420 | -0.57 | -9.08 (-18.93%) | -0.25 | +1.04 (+0.40%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | rise | 306 | +5.72 | +85.23 (+4.93%) | +4.59 | +77.79 (+5.30%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y combinational negative_unate | fall | 420 | -0.57 | -9.08 (-18.93%) | -0.25 | +1.04 (+0.40%) | make-libs | make-libs |
 | sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | rise | 289 | +5.80 | +95.98 (+5.72%) | +4.58 | +77.88 (+5.30%) | make-libs | make-libs |
-| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 289 | -0.45 | -6.67 (-10.74%) | -0.28 | -0.67 (-0.87%) | make-libs | make-libs |
+| sky130_fd_sc_hd__mux2i_1 | S to Y combinational negative_unate | fall | 306 | -0.44 | -6.67 (-10.74%) | -0.29 | -0.67 (-0.87%) | make-libs | make-libs |
 | sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | rise | 289 | +4.52 | +65.79 (+5.89%) | +5.04 | +77.91 (+5.31%) | make-libs | make-libs |
 | sky130_fd_sc_hd__mux2i_1 | S to Y combinational positive_unate | fall | 289 | +2.17 | +37.03 (+4.82%) | -0.27 | -0.36 (-0.07%) | make-libs | make-libs |

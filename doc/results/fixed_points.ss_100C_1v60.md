@@ -14,8 +14,8 @@
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 2.8498 | 0.09287 | 1.92004 | 1.90484 | -0.79 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0161 | 0.00231 | 0.01734 | 0.01736 | +0.08 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0161 | 0.09287 | 1.09248 | 1.09247 | -0.00 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.00231 | 0.26066 | 0.25813 | -0.97 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.09287 | 1.40478 | 1.42191 | +1.22 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.00231 | 0.26066 | 0.25824 | -0.93 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.09287 | 1.40478 | 1.42184 | +1.21 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 0.0161 | 0.00242 | 0.06034 | 0.06031 | -0.05 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 0.0161 | 0.09298 | 2.04181 | 2.04181 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 2.8498 | 0.00242 | 0.48547 | 0.47893 | -1.35 | pass |
@@ -82,12 +82,12 @@
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 2.8498 | 0.06431 | 2.97783 | 3.02153 | +1.47 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0161 | 0.00074 | 0.02139 | 0.02141 | +0.07 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0161 | 0.06431 | 0.33299 | 0.33294 | -0.01 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.00074 | 0.05322 | 0.05233 | -1.68 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.06431 | 1.28377 | 1.27309 | -0.83 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.00074 | 0.05322 | 0.05291 | -0.59 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.06431 | 1.28377 | 1.27544 | -0.65 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0161 | 0.00074 | 0.01209 | 0.01226 | +1.42 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0161 | 0.06431 | 0.42596 | 0.42596 | +0.00 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.00074 | 0.27479 | 0.27337 | -0.52 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.06431 | 0.91164 | 0.89444 | -1.89 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.00074 | 0.27479 | 0.27371 | -0.39 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.06431 | 0.91164 | 0.89546 | -1.77 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0161 | 0.01407 | 0.09628 | 0.09625 | -0.03 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0161 | 0.45256 | 1.35950 | 1.35922 | -0.02 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 2.8498 | 0.01407 | 0.47809 | 0.47631 | -0.37 | pass |
@@ -136,14 +136,14 @@
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0161 | 0.16205 | 2.44918 | 2.44918 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 2.8498 | 0.00410 | 0.27074 | 0.27006 | -0.25 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 2.8498 | 0.16205 | 2.49267 | 2.50901 | +0.66 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.00388 | 0.02372 | 0.02387 | +0.61 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.00388 | 0.02372 | 0.02388 | +0.65 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.16182 | 0.72718 | 0.72713 | -0.01 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.00388 | 0.00291 | 0.00197 | -32.27 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.16182 | 1.78606 | 1.76882 | -0.97 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.00388 | 0.00291 | 0.00265 | -8.79 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.16182 | 1.78606 | 1.77172 | -0.80 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0161 | 0.00388 | 0.01326 | 0.01333 | +0.51 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0161 | 0.16182 | 0.95054 | 0.95054 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.00388 | 0.23358 | 0.23203 | -0.66 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.16182 | 1.30565 | 1.30865 | +0.23 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.00388 | 0.23358 | 0.23229 | -0.55 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.16182 | 1.30565 | 1.30937 | +0.28 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 0.0161 | 0.00410 | 0.09072 | 0.09071 | -0.01 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 0.0161 | 0.16205 | 1.88373 | 1.88377 | +0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 2.8498 | 0.00410 | 0.39361 | 0.38912 | -1.14 | pass |
@@ -152,14 +152,14 @@
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 0.0161 | 0.16205 | 2.44918 | 2.44917 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 2.8498 | 0.00410 | 0.06801 | 0.06706 | -1.40 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 2.8498 | 0.16205 | 2.44975 | 2.44974 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.00388 | 0.02404 | 0.02389 | -0.62 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.00388 | 0.02404 | 0.02389 | -0.61 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.16182 | 0.72393 | 0.72378 | -0.02 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.00388 | -0.01870 | -0.02067 | -10.52 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.16182 | 1.62252 | 1.61188 | -0.66 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.00388 | -0.01870 | -0.01895 | -1.29 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.16182 | 1.62252 | 1.61438 | -0.50 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 0.0161 | 0.00388 | 0.01342 | 0.01356 | +1.03 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 0.0161 | 0.16182 | 0.95054 | 0.95054 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.00388 | 0.25987 | 0.25931 | -0.21 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.16182 | 1.19010 | 1.19791 | +0.66 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.00388 | 0.25987 | 0.25895 | -0.36 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.16182 | 1.19010 | 1.20266 | +1.06 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 0.0161 | 0.00379 | 0.04439 | 0.04497 | +1.31 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 0.0161 | 0.28406 | 0.04439 | 0.04497 | +1.31 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 2.8498 | 0.00379 | -0.31639 | -0.31736 | -0.31 | pass |
@@ -221,9 +221,9 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 2.8498 | 0.00076 | 0.59241 | 0.58969 | -0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 2.8498 | 0.08463 | 3.17743 | 3.17846 | +0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.00076 | 0.09793 | 0.09790 | -0.03 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.08463 | 2.57241 | 2.57241 | +0.00 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.08463 | 2.57241 | 2.57245 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.00076 | 0.49332 | 0.49222 | -0.22 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.08463 | 2.60910 | 2.62323 | +0.54 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.08463 | 2.60910 | 2.66121 | +2.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 0.0161 | 0.00076 | 0.09433 | 0.09446 | +0.14 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 0.0161 | 0.08463 | 1.93675 | 1.93668 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 2.8498 | 0.00076 | 0.71212 | 0.70985 | -0.32 | pass |
@@ -238,20 +238,20 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.08463 | 1.87158 | 1.85696 | -0.78 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 0.0161 | 0.00076 | 0.03290 | 0.03288 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 0.0161 | 0.08463 | 1.02941 | 1.02936 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.00076 | 0.29220 | 0.29068 | -0.52 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.08463 | 1.35576 | 1.36592 | +0.75 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.00076 | 0.29220 | 0.29105 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.08463 | 1.35576 | 1.36572 | +0.73 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 0.0161 | 0.00076 | 0.04448 | 0.04442 | -0.13 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 0.0161 | 0.08463 | 0.79352 | 0.79344 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.00076 | 0.22352 | 0.22160 | -0.86 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.08463 | 1.87158 | 1.85696 | -0.78 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 0.0161 | 0.00076 | 0.03290 | 0.03288 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 0.0161 | 0.08463 | 1.02941 | 1.02936 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.00076 | 0.29220 | 0.29068 | -0.52 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.08463 | 1.35576 | 1.36592 | +0.75 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.00076 | 0.29220 | 0.29105 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.08463 | 1.35576 | 1.36572 | +0.73 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.00076 | 0.03332 | 0.03335 | +0.10 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.08463 | 0.77910 | 0.77904 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.00076 | 0.10881 | 0.10763 | -1.09 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.08463 | 1.85359 | 1.83865 | -0.81 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.00076 | 0.10881 | 0.10821 | -0.55 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.08463 | 1.85359 | 1.84158 | -0.65 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0161 | 0.00076 | 0.03563 | 0.03562 | -0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0161 | 0.08463 | 1.03101 | 1.03102 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 2.8498 | 0.00076 | 0.38078 | 0.37840 | -0.62 | pass |
@@ -269,9 +269,9 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 2.8498 | 0.00076 | 0.59240 | 0.58968 | -0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 2.8498 | 0.08463 | 3.17736 | 3.17839 | +0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.00076 | 0.09799 | 0.09796 | -0.04 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.08463 | 2.57248 | 2.57249 | +0.00 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.08463 | 2.57248 | 2.57251 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.00076 | 0.49331 | 0.49221 | -0.22 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.08463 | 2.60914 | 2.62328 | +0.54 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.08463 | 2.60914 | 2.66124 | +2.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 0.0161 | 0.00076 | 0.09419 | 0.09431 | +0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 0.0161 | 0.08463 | 1.93672 | 1.93663 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 2.8498 | 0.00076 | 0.71209 | 0.70982 | -0.32 | pass |
@@ -286,20 +286,20 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.08463 | 1.87159 | 1.85698 | -0.78 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 0.0161 | 0.00076 | 0.03288 | 0.03286 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 0.0161 | 0.08463 | 1.02920 | 1.02915 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.00076 | 0.29217 | 0.29065 | -0.52 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.08463 | 1.35570 | 1.36586 | +0.75 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.00076 | 0.29217 | 0.29103 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.08463 | 1.35570 | 1.36566 | +0.73 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 0.0161 | 0.00076 | 0.04472 | 0.04467 | -0.11 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 0.0161 | 0.08463 | 0.79365 | 0.79359 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.00076 | 0.22353 | 0.22161 | -0.86 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.08463 | 1.87159 | 1.85698 | -0.78 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 0.0161 | 0.00076 | 0.03288 | 0.03286 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 0.0161 | 0.08463 | 1.02920 | 1.02915 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.00076 | 0.29217 | 0.29065 | -0.52 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.08463 | 1.35570 | 1.36586 | +0.75 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.00076 | 0.29217 | 0.29103 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.08463 | 1.35570 | 1.36566 | +0.73 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.00076 | 0.03353 | 0.03358 | +0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.08463 | 0.77937 | 0.77932 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.00076 | 0.10881 | 0.10763 | -1.09 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.08463 | 1.85366 | 1.83872 | -0.81 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.00076 | 0.10881 | 0.10822 | -0.55 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.08463 | 1.85366 | 1.84165 | -0.65 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0161 | 0.00076 | 0.03570 | 0.03569 | -0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0161 | 0.08463 | 1.03090 | 1.03091 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 2.8498 | 0.00076 | 0.38079 | 0.37841 | -0.63 | pass |

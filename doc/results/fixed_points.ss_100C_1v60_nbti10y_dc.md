@@ -14,8 +14,8 @@
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 2.8498 | 0.09282 | 1.91915 | 1.90389 | -0.80 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0161 | 0.00226 | 0.01733 | 0.01734 | +0.07 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0161 | 0.09282 | 1.09248 | 1.09248 | -0.00 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.00226 | 0.27058 | 0.26780 | -1.02 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.09282 | 1.40548 | 1.42281 | +1.23 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.00226 | 0.27058 | 0.26814 | -0.90 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.09282 | 1.40548 | 1.42257 | +1.22 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 0.0161 | 0.00238 | 0.06564 | 0.06561 | -0.04 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 0.0161 | 0.09293 | 2.27446 | 2.27446 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 2.8498 | 0.00238 | 0.64050 | 0.63395 | -1.02 | pass |
@@ -34,8 +34,8 @@
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.09282 | 1.09401 | 1.09421 | +0.02 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.00211 | 0.06952 | 0.06906 | -0.65 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.15650 | 0.06952 | 0.06906 | -0.65 | pass |
-| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00211 | 0.14839 | 0.14750 | -0.60 | pass |
-| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15650 | 0.14839 | 0.14750 | -0.60 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00211 | 0.14839 | 0.14598 | -1.63 | pass |
+| sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15650 | 0.14839 | 0.14598 | -1.63 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.00199 | 0.15940 | 0.16013 | +0.46 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.15638 | 0.15940 | 0.16013 | +0.46 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.00199 | -0.55019 | -0.55275 | -0.47 | pass |
@@ -70,8 +70,8 @@
 | sky130_fd_sc_hd__nor3_1 | B combinational cell_fall | 2.8498 | 0.06431 | 1.29729 | 1.28678 | -0.81 | pass |
 | sky130_fd_sc_hd__nor3_1 | B combinational fall_transition | 0.0161 | 0.00074 | 0.01662 | 0.01659 | -0.16 | pass |
 | sky130_fd_sc_hd__nor3_1 | B combinational fall_transition | 0.0161 | 0.06431 | 0.43081 | 0.43080 | -0.00 | pass |
-| sky130_fd_sc_hd__nor3_1 | B combinational fall_transition | 2.8498 | 0.00074 | 0.26823 | 0.26685 | -0.52 | pass |
-| sky130_fd_sc_hd__nor3_1 | B combinational fall_transition | 2.8498 | 0.06431 | 0.91326 | 0.89595 | -1.90 | pass |
+| sky130_fd_sc_hd__nor3_1 | B combinational fall_transition | 2.8498 | 0.00074 | 0.26823 | 0.26720 | -0.38 | pass |
+| sky130_fd_sc_hd__nor3_1 | B combinational fall_transition | 2.8498 | 0.06431 | 0.91326 | 0.89696 | -1.78 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_rise | 0.0161 | 0.00074 | 0.09646 | 0.09712 | +0.69 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_rise | 0.0161 | 0.06431 | 2.52043 | 2.52041 | -0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_rise | 2.8498 | 0.00074 | 0.75736 | 0.75422 | -0.41 | pass |
@@ -82,12 +82,12 @@
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 2.8498 | 0.06431 | 3.27630 | 3.31062 | +1.05 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0161 | 0.00074 | 0.02128 | 0.02129 | +0.05 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0161 | 0.06431 | 0.33274 | 0.33270 | -0.01 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.00074 | 0.03186 | 0.03086 | -3.16 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.06431 | 1.28275 | 1.27201 | -0.84 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.00074 | 0.03186 | 0.03151 | -1.10 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.06431 | 1.28275 | 1.27438 | -0.65 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0161 | 0.00074 | 0.01208 | 0.01227 | +1.55 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0161 | 0.06431 | 0.42596 | 0.42596 | +0.00 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.00074 | 0.28425 | 0.28161 | -0.93 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.06431 | 0.91259 | 0.89739 | -1.67 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.00074 | 0.28425 | 0.28311 | -0.40 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.06431 | 0.91259 | 0.89659 | -1.75 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0161 | 0.01368 | 0.10031 | 0.10028 | -0.03 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0161 | 0.45218 | 1.50792 | 1.50762 | -0.02 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 2.8498 | 0.01368 | 0.48277 | 0.48083 | -0.40 | pass |
@@ -102,8 +102,8 @@
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_fall | 2.8498 | 0.45125 | 1.71339 | 1.70578 | -0.44 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 0.0161 | 0.01276 | 0.02707 | 0.02705 | -0.08 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 0.0161 | 0.45125 | 0.66851 | 0.66861 | +0.02 | pass |
-| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.01276 | 0.08612 | 0.08531 | -0.94 | pass |
-| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.45125 | 0.67568 | 0.68119 | +0.82 | pass |
+| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.01276 | 0.08612 | 0.08550 | -0.72 | pass |
+| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.45125 | 0.67568 | 0.68114 | +0.81 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 0.0161 | 0.01368 | 0.05636 | 0.05630 | -0.09 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 0.0161 | 0.45218 | 1.44617 | 1.44613 | -0.00 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 2.8498 | 0.01368 | 0.52888 | 0.51889 | -1.89 | pass |
@@ -136,14 +136,14 @@
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0161 | 0.16195 | 2.70187 | 2.70187 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 2.8498 | 0.00400 | 0.28875 | 0.28679 | -0.68 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 2.8498 | 0.16195 | 2.71862 | 2.73265 | +0.52 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.00378 | 0.02363 | 0.02376 | +0.54 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.00378 | 0.02363 | 0.02377 | +0.59 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.16172 | 0.72674 | 0.72670 | -0.01 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.00378 | -0.02993 | -0.03101 | -3.60 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.16172 | 1.78505 | 1.76773 | -0.97 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.00378 | -0.02993 | -0.03022 | -0.98 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.16172 | 1.78505 | 1.77065 | -0.81 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0161 | 0.00378 | 0.01326 | 0.01333 | +0.49 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0161 | 0.16172 | 0.95054 | 0.95054 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.00378 | 0.24264 | 0.24091 | -0.71 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.16172 | 1.30649 | 1.30955 | +0.23 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.00378 | 0.24264 | 0.24120 | -0.59 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.16172 | 1.30649 | 1.31025 | +0.29 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 0.0161 | 0.00400 | 0.09557 | 0.09556 | -0.02 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 0.0161 | 0.16195 | 2.09440 | 2.09443 | +0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 2.8498 | 0.00400 | 0.39251 | 0.39070 | -0.46 | pass |
@@ -154,12 +154,12 @@
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 2.8498 | 0.16195 | 2.70244 | 2.70239 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.00378 | 0.02403 | 0.02388 | -0.62 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.16172 | 0.72392 | 0.72378 | -0.02 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.00378 | -0.01878 | -0.02075 | -10.46 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.16172 | 1.62251 | 1.61187 | -0.66 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.00378 | -0.01878 | -0.01902 | -1.29 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.16172 | 1.62251 | 1.61438 | -0.50 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 0.0161 | 0.00378 | 0.01342 | 0.01355 | +1.03 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 0.0161 | 0.16172 | 0.95054 | 0.95054 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.00378 | 0.25991 | 0.25936 | -0.21 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.16172 | 1.19010 | 1.19791 | +0.66 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.00378 | 0.25991 | 0.25899 | -0.36 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.16172 | 1.19010 | 1.20266 | +1.06 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 0.0161 | 0.00369 | 0.04436 | 0.04494 | +1.31 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 0.0161 | 0.28396 | 0.04436 | 0.04494 | +1.31 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 2.8498 | 0.00369 | -0.31639 | -0.31737 | -0.31 | pass |
@@ -202,8 +202,8 @@
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.09407 | 1.11195 | 1.11212 | +0.02 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.00211 | 0.06586 | 0.06561 | -0.38 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.15879 | 0.06586 | 0.06561 | -0.38 | pass |
-| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00211 | 0.14657 | 0.14567 | -0.61 | pass |
-| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15879 | 0.14657 | 0.14567 | -0.61 | pass |
+| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00211 | 0.14657 | 0.14414 | -1.65 | pass |
+| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15879 | 0.14657 | 0.14414 | -1.65 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.00199 | 0.15537 | 0.15623 | +0.56 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.15867 | 0.15537 | 0.15623 | +0.56 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.00199 | -0.55121 | -0.55384 | -0.48 | pass |
@@ -214,96 +214,96 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_rise | 2.8498 | 0.08463 | 3.48207 | 3.48291 | +0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational rise_transition | 0.0161 | 0.00076 | 0.08713 | 0.08712 | -0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational rise_transition | 0.0161 | 0.08463 | 2.81966 | 2.81956 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational rise_transition | 2.8498 | 0.00076 | 0.39533 | 0.39205 | -0.83 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational rise_transition | 2.8498 | 0.08463 | 2.83045 | 2.87734 | +1.66 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational rise_transition | 2.8498 | 0.00076 | 0.39533 | 0.39309 | -0.57 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational rise_transition | 2.8498 | 0.08463 | 2.83045 | 2.87399 | +1.54 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 0.0161 | 0.00076 | 0.07495 | 0.07529 | +0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 0.0161 | 0.08463 | 2.12892 | 2.12887 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 2.8498 | 0.00076 | 0.70279 | 0.69955 | -0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 2.8498 | 0.08463 | 3.45273 | 3.45365 | +0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.00076 | 0.10224 | 0.10219 | -0.05 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.08463 | 2.83509 | 2.83513 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.00076 | 0.51404 | 0.51143 | -0.51 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.08463 | 2.84752 | 2.89651 | +1.72 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.00076 | 0.51404 | 0.51277 | -0.25 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.08463 | 2.84752 | 2.89315 | +1.60 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 0.0161 | 0.00076 | 0.10466 | 0.10480 | +0.14 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 0.0161 | 0.08463 | 2.15828 | 2.15820 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 2.8498 | 0.00076 | 0.83517 | 0.83254 | -0.31 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 2.8498 | 0.08463 | 3.48207 | 3.48291 | +0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 0.0161 | 0.00076 | 0.08713 | 0.08712 | -0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 0.0161 | 0.08463 | 2.81966 | 2.81956 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 2.8498 | 0.00076 | 0.39533 | 0.39205 | -0.83 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 2.8498 | 0.08463 | 2.83045 | 2.87734 | +1.66 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 2.8498 | 0.00076 | 0.39533 | 0.39309 | -0.57 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 2.8498 | 0.08463 | 2.83045 | 2.87399 | +1.54 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 0.0161 | 0.00076 | 0.04348 | 0.04342 | -0.13 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 0.0161 | 0.08463 | 0.79242 | 0.79235 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.00076 | 0.19936 | 0.19722 | -1.08 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.08463 | 1.86986 | 1.85516 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.00076 | 0.19936 | 0.19811 | -0.63 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.08463 | 1.86986 | 1.85810 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 0.0161 | 0.00076 | 0.03217 | 0.03215 | -0.05 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 0.0161 | 0.08463 | 1.02856 | 1.02851 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.00076 | 0.29480 | 0.29320 | -0.55 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.08463 | 1.35566 | 1.36592 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.00076 | 0.29480 | 0.29357 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.08463 | 1.35566 | 1.36569 | +0.74 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 0.0161 | 0.00076 | 0.04348 | 0.04342 | -0.13 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 0.0161 | 0.08463 | 0.79242 | 0.79235 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.00076 | 0.19936 | 0.19722 | -1.08 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.08463 | 1.86986 | 1.85516 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.00076 | 0.19936 | 0.19811 | -0.63 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.08463 | 1.86986 | 1.85810 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 0.0161 | 0.00076 | 0.03217 | 0.03215 | -0.05 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 0.0161 | 0.08463 | 1.02856 | 1.02851 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.00076 | 0.29480 | 0.29320 | -0.55 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.08463 | 1.35566 | 1.36592 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.00076 | 0.29480 | 0.29357 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.08463 | 1.35566 | 1.36569 | +0.74 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.00076 | 0.03312 | 0.03314 | +0.07 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.08463 | 0.77864 | 0.77859 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.00076 | 0.08355 | 0.08214 | -1.68 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.08463 | 1.85263 | 1.83763 | -0.81 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0161 | 0.00076 | 0.03562 | 0.03561 | -0.04 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0161 | 0.08463 | 1.03102 | 1.03102 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 2.8498 | 0.00076 | 0.39403 | 0.39153 | -0.64 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 2.8498 | 0.08463 | 1.36583 | 1.37710 | +0.83 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 2.8498 | 0.00076 | 0.39403 | 0.38753 | -1.65 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 2.8498 | 0.08463 | 1.36583 | 1.37830 | +0.91 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0161 | 0.00076 | 0.10453 | 0.10466 | +0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0161 | 0.08463 | 2.15826 | 2.15816 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 2.8498 | 0.00076 | 0.83519 | 0.83256 | -0.31 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 2.8498 | 0.08463 | 3.48215 | 3.48297 | +0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational rise_transition | 0.0161 | 0.00076 | 0.08736 | 0.08734 | -0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational rise_transition | 0.0161 | 0.08463 | 2.81989 | 2.81980 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational rise_transition | 2.8498 | 0.00076 | 0.39539 | 0.39210 | -0.83 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational rise_transition | 2.8498 | 0.08463 | 2.83065 | 2.87753 | +1.66 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational rise_transition | 2.8498 | 0.00076 | 0.39539 | 0.39315 | -0.57 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational rise_transition | 2.8498 | 0.08463 | 2.83065 | 2.87418 | +1.54 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 0.0161 | 0.00076 | 0.07472 | 0.07505 | +0.44 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 0.0161 | 0.08463 | 2.12870 | 2.12863 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 2.8498 | 0.00076 | 0.70278 | 0.69954 | -0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 2.8498 | 0.08463 | 3.45265 | 3.45357 | +0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.00076 | 0.10232 | 0.10227 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.08463 | 2.83516 | 2.83520 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.00076 | 0.51403 | 0.51142 | -0.51 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.08463 | 2.84757 | 2.89655 | +1.72 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.00076 | 0.51403 | 0.51275 | -0.25 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.08463 | 2.84757 | 2.89319 | +1.60 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 0.0161 | 0.00076 | 0.10453 | 0.10466 | +0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 0.0161 | 0.08463 | 2.15826 | 2.15816 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 2.8498 | 0.00076 | 0.83519 | 0.83256 | -0.31 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 2.8498 | 0.08463 | 3.48215 | 3.48297 | +0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 0.0161 | 0.00076 | 0.08736 | 0.08734 | -0.02 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 0.0161 | 0.08463 | 2.81989 | 2.81980 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 2.8498 | 0.00076 | 0.39539 | 0.39210 | -0.83 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 2.8498 | 0.08463 | 2.83065 | 2.87753 | +1.66 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 2.8498 | 0.00076 | 0.39539 | 0.39315 | -0.57 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 2.8498 | 0.08463 | 2.83065 | 2.87418 | +1.54 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 0.0161 | 0.00076 | 0.04373 | 0.04368 | -0.11 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 0.0161 | 0.08463 | 0.79257 | 0.79251 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.00076 | 0.19935 | 0.19721 | -1.08 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.08463 | 1.86987 | 1.85517 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.00076 | 0.19935 | 0.19810 | -0.63 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.08463 | 1.86987 | 1.85811 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 0.0161 | 0.00076 | 0.03217 | 0.03215 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 0.0161 | 0.08463 | 1.02834 | 1.02830 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.00076 | 0.29478 | 0.29318 | -0.55 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.08463 | 1.35561 | 1.36586 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.00076 | 0.29478 | 0.29355 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.08463 | 1.35561 | 1.36564 | +0.74 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 0.0161 | 0.00076 | 0.04373 | 0.04368 | -0.11 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 0.0161 | 0.08463 | 0.79257 | 0.79251 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.00076 | 0.19935 | 0.19721 | -1.08 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.08463 | 1.86987 | 1.85517 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.00076 | 0.19935 | 0.19810 | -0.63 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.08463 | 1.86987 | 1.85811 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 0.0161 | 0.00076 | 0.03217 | 0.03215 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 0.0161 | 0.08463 | 1.02834 | 1.02830 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.00076 | 0.29478 | 0.29318 | -0.55 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.08463 | 1.35561 | 1.36586 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.00076 | 0.29478 | 0.29355 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.08463 | 1.35561 | 1.36564 | +0.74 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.00076 | 0.03334 | 0.03337 | +0.08 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.08463 | 0.77893 | 0.77889 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.00076 | 0.08355 | 0.08215 | -1.68 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.08463 | 1.85271 | 1.83770 | -0.81 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0161 | 0.00076 | 0.03570 | 0.03569 | -0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0161 | 0.08463 | 1.03090 | 1.03091 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 2.8498 | 0.00076 | 0.39402 | 0.39152 | -0.63 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 2.8498 | 0.08463 | 1.36582 | 1.37709 | +0.83 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 2.8498 | 0.00076 | 0.39402 | 0.38752 | -1.65 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 2.8498 | 0.08463 | 1.36582 | 1.37829 | +0.91 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0161 | 0.00076 | 0.11907 | 0.11919 | +0.10 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0161 | 0.08463 | 2.16719 | 2.16731 | +0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 2.8498 | 0.00076 | 0.86818 | 0.86263 | -0.64 | pass |

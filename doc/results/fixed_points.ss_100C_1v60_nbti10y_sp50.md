@@ -10,12 +10,12 @@
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 2.8498 | 0.09294 | 2.96371 | 3.00896 | +1.53 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0161 | 0.00227 | 0.02724 | 0.02732 | +0.29 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0161 | 0.09282 | 0.83214 | 0.83209 | -0.01 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 2.8498 | 0.00227 | 0.02161 | 0.02065 | -4.44 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 2.8498 | 0.09282 | 1.91926 | 1.90401 | -0.79 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 2.8498 | 0.00227 | 0.02161 | 0.02120 | -1.92 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 2.8498 | 0.09282 | 1.91926 | 1.90684 | -0.65 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0161 | 0.00227 | 0.01733 | 0.01734 | +0.07 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0161 | 0.09282 | 1.09248 | 1.09248 | -0.00 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.00227 | 0.26900 | 0.26627 | -1.02 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.09282 | 1.40539 | 1.42270 | +1.23 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.00227 | 0.26900 | 0.26660 | -0.89 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 2.8498 | 0.09282 | 1.40539 | 1.42246 | +1.21 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 0.0161 | 0.00238 | 0.06489 | 0.06487 | -0.04 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 0.0161 | 0.09294 | 2.23991 | 2.23991 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | TE_B three_state_enable cell_rise | 2.8498 | 0.00238 | 0.62332 | 0.61677 | -1.05 | pass |
@@ -82,12 +82,12 @@
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 2.8498 | 0.06431 | 3.20097 | 3.23843 | +1.17 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0161 | 0.00074 | 0.02131 | 0.02132 | +0.05 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0161 | 0.06431 | 0.33281 | 0.33277 | -0.01 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.00074 | 0.03771 | 0.03674 | -2.58 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.06431 | 1.28302 | 1.27229 | -0.84 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.00074 | 0.03771 | 0.03738 | -0.90 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 2.8498 | 0.06431 | 1.28302 | 1.27466 | -0.65 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0161 | 0.00074 | 0.01209 | 0.01227 | +1.51 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0161 | 0.06431 | 0.42596 | 0.42596 | +0.00 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.00074 | 0.28141 | 0.27881 | -0.92 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.06431 | 0.91234 | 0.90301 | -1.02 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.00074 | 0.28141 | 0.28028 | -0.40 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 2.8498 | 0.06431 | 0.91234 | 0.89629 | -1.76 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0161 | 0.01374 | 0.09969 | 0.09965 | -0.03 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0161 | 0.45224 | 1.48589 | 1.48559 | -0.02 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 2.8498 | 0.01374 | 0.48149 | 0.47957 | -0.40 | pass |
@@ -102,8 +102,8 @@
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_fall | 2.8498 | 0.45132 | 1.69917 | 1.69162 | -0.44 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 0.0161 | 0.01282 | 0.02692 | 0.02689 | -0.09 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 0.0161 | 0.45132 | 0.66846 | 0.66856 | +0.01 | pass |
-| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.01282 | 0.08580 | 0.08498 | -0.95 | pass |
-| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.45132 | 0.67564 | 0.68114 | +0.81 | pass |
+| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.01282 | 0.08580 | 0.08518 | -0.72 | pass |
+| sky130_fd_sc_hd__ebufn_8 | A combinational fall_transition | 2.8498 | 0.45132 | 0.67564 | 0.68109 | +0.81 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 0.0161 | 0.01374 | 0.05579 | 0.05573 | -0.09 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 0.0161 | 0.45224 | 1.42445 | 1.42443 | -0.00 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 2.8498 | 0.01374 | 0.51172 | 0.50918 | -0.50 | pass |
@@ -118,8 +118,8 @@
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_fall | 2.8498 | 0.45132 | 1.65269 | 1.64321 | -0.57 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 0.0161 | 0.01282 | 0.02259 | 0.02257 | -0.08 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 0.0161 | 0.45132 | 0.66898 | 0.66994 | +0.14 | pass |
-| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 2.8498 | 0.01282 | 0.07016 | 0.06975 | -0.58 | pass |
-| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 2.8498 | 0.45132 | 0.67675 | 0.68318 | +0.95 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 2.8498 | 0.01282 | 0.07016 | 0.06962 | -0.77 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable fall_transition | 2.8498 | 0.45132 | 0.67675 | 0.68327 | +0.96 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.0161 | 0.01334 | 0.08104 | 0.08092 | -0.14 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 0.0161 | 0.84674 | 0.08104 | 0.08092 | -0.14 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_disable cell_rise | 2.8498 | 0.01334 | 0.35999 | 0.35846 | -0.43 | pass |
@@ -136,14 +136,14 @@
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0161 | 0.16197 | 2.66442 | 2.66442 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 2.8498 | 0.00402 | 0.28592 | 0.28401 | -0.67 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 2.8498 | 0.16197 | 2.68438 | 2.69888 | +0.54 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.00379 | 0.02364 | 0.02377 | +0.55 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.00379 | 0.02364 | 0.02378 | +0.60 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0161 | 0.16174 | 0.72681 | 0.72676 | -0.01 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.00379 | -0.02529 | -0.02634 | -4.17 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.16174 | 1.78518 | 1.76787 | -0.97 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.00379 | -0.02529 | -0.02558 | -1.14 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 2.8498 | 0.16174 | 1.78518 | 1.77078 | -0.81 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0161 | 0.00379 | 0.01326 | 0.01333 | +0.50 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0161 | 0.16174 | 0.95054 | 0.95054 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.00379 | 0.24117 | 0.23947 | -0.70 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.16174 | 1.30639 | 1.30944 | +0.23 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.00379 | 0.24117 | 0.23976 | -0.59 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 2.8498 | 0.16174 | 1.30639 | 1.31014 | +0.29 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 0.0161 | 0.00402 | 0.09491 | 0.09489 | -0.01 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 0.0161 | 0.16197 | 2.06323 | 2.06326 | +0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_rise | 2.8498 | 0.00402 | 0.39229 | 0.39049 | -0.46 | pass |
@@ -152,14 +152,14 @@
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 0.0161 | 0.16197 | 2.66442 | 2.66441 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 2.8498 | 0.00402 | 0.06799 | 0.06722 | -1.14 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable rise_transition | 2.8498 | 0.16197 | 2.66500 | 2.66495 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.00379 | 0.02403 | 0.02388 | -0.62 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.00379 | 0.02403 | 0.02389 | -0.62 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 0.0161 | 0.16174 | 0.72392 | 0.72378 | -0.02 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.00379 | -0.01877 | -0.02074 | -10.47 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.16174 | 1.62251 | 1.61187 | -0.66 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.00379 | -0.01877 | -0.01901 | -1.29 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable cell_fall | 2.8498 | 0.16174 | 1.62251 | 1.61438 | -0.50 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 0.0161 | 0.00379 | 0.01342 | 0.01355 | +1.03 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 0.0161 | 0.16174 | 0.95054 | 0.95054 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.00379 | 0.25991 | 0.25935 | -0.21 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.16174 | 1.19010 | 1.19791 | +0.66 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.00379 | 0.25991 | 0.25898 | -0.36 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE three_state_enable fall_transition | 2.8498 | 0.16174 | 1.19010 | 1.20266 | +1.06 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 0.0161 | 0.00371 | 0.04436 | 0.04494 | +1.31 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 0.0161 | 0.28398 | 0.04436 | 0.04494 | +1.31 | pass |
 | sky130_fd_sc_hd__einvp_2 | TE three_state_disable cell_rise | 2.8498 | 0.00371 | -0.31639 | -0.31737 | -0.31 | pass |
@@ -202,8 +202,8 @@
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_enable fall_transition | 2.8498 | 0.09407 | 1.11193 | 1.11210 | +0.02 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.00212 | 0.06585 | 0.06559 | -0.40 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 0.0161 | 0.15879 | 0.06585 | 0.06559 | -0.40 | pass |
-| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00212 | 0.14874 | 0.14786 | -0.59 | pass |
-| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15879 | 0.14874 | 0.14786 | -0.59 | pass |
+| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.00212 | 0.14874 | 0.14636 | -1.60 | pass |
+| sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_rise | 2.8498 | 0.15879 | 0.14874 | 0.14636 | -1.60 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.00200 | 0.15437 | 0.15524 | +0.56 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_fall | 0.0161 | 0.15867 | 0.15437 | 0.15524 | +0.56 | pass |
 | sky130_fd_sc_hd__ebufn_1 | TE_B three_state_disable cell_fall | 2.8498 | 0.00200 | -0.53936 | -0.54197 | -0.49 | pass |
@@ -221,9 +221,9 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 2.8498 | 0.00076 | 0.68570 | 0.68254 | -0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_rise | 2.8498 | 0.08463 | 3.41128 | 3.41223 | +0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.00076 | 0.10179 | 0.10174 | -0.05 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.08463 | 2.79606 | 2.79607 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.00076 | 0.51113 | 0.50751 | -0.71 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.08463 | 2.81130 | 2.83274 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 0.0161 | 0.08463 | 2.79606 | 2.79610 | +0.00 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.00076 | 0.51113 | 0.50988 | -0.25 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S rise_transition | 2.8498 | 0.08463 | 2.81130 | 2.85829 | +1.67 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 0.0161 | 0.00076 | 0.10312 | 0.10326 | +0.14 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 0.0161 | 0.08463 | 2.12533 | 2.12525 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_rise | 2.8498 | 0.00076 | 0.81626 | 0.81369 | -0.32 | pass |
@@ -234,24 +234,24 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S rise_transition | 2.8498 | 0.08463 | 2.79386 | 2.84226 | +1.73 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 0.0161 | 0.00076 | 0.04363 | 0.04358 | -0.13 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 0.0161 | 0.08463 | 0.79259 | 0.79252 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.00076 | 0.20276 | 0.20065 | -1.04 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.08463 | 1.87010 | 1.85542 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.00076 | 0.20276 | 0.20153 | -0.61 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational cell_fall | 2.8498 | 0.08463 | 1.87010 | 1.85835 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 0.0161 | 0.00076 | 0.03228 | 0.03226 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 0.0161 | 0.08463 | 1.02869 | 1.02864 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.00076 | 0.29443 | 0.29284 | -0.54 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.08463 | 1.35569 | 1.36594 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.00076 | 0.29443 | 0.29321 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational fall_transition | 2.8498 | 0.08463 | 1.35569 | 1.36572 | +0.74 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 0.0161 | 0.00076 | 0.04363 | 0.04358 | -0.13 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 0.0161 | 0.08463 | 0.79259 | 0.79252 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.00076 | 0.20276 | 0.20065 | -1.04 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.08463 | 1.87010 | 1.85542 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.00076 | 0.20276 | 0.20153 | -0.61 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S cell_fall | 2.8498 | 0.08463 | 1.87010 | 1.85835 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 0.0161 | 0.00076 | 0.03228 | 0.03226 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 0.0161 | 0.08463 | 1.02869 | 1.02864 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.00076 | 0.29443 | 0.29284 | -0.54 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.08463 | 1.35569 | 1.36594 | +0.76 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.00076 | 0.03315 | 0.03317 | +0.07 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.00076 | 0.29443 | 0.29321 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when !A1&!S fall_transition | 2.8498 | 0.08463 | 1.35569 | 1.36572 | +0.74 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.00076 | 0.03315 | 0.03318 | +0.11 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.0161 | 0.08463 | 0.77871 | 0.77866 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.00076 | 0.08703 | 0.08565 | -1.58 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.08463 | 1.85276 | 1.83776 | -0.81 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.00076 | 0.08703 | 0.08668 | -0.41 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 2.8498 | 0.08463 | 1.85276 | 1.84071 | -0.65 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0161 | 0.00076 | 0.03562 | 0.03561 | -0.04 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0161 | 0.08463 | 1.03102 | 1.03102 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 2.8498 | 0.00076 | 0.39201 | 0.38952 | -0.64 | pass |
@@ -269,9 +269,9 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 2.8498 | 0.00076 | 0.68569 | 0.68254 | -0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_rise | 2.8498 | 0.08463 | 3.41120 | 3.41215 | +0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.00076 | 0.10187 | 0.10182 | -0.05 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.08463 | 2.79614 | 2.79614 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.00076 | 0.51112 | 0.50750 | -0.71 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.08463 | 2.81136 | 2.83279 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 0.0161 | 0.08463 | 2.79614 | 2.79617 | +0.00 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.00076 | 0.51112 | 0.50986 | -0.25 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S rise_transition | 2.8498 | 0.08463 | 2.81136 | 2.85833 | +1.67 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 0.0161 | 0.00076 | 0.10299 | 0.10311 | +0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 0.0161 | 0.08463 | 2.12531 | 2.12521 | -0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_rise | 2.8498 | 0.00076 | 0.81628 | 0.81371 | -0.32 | pass |
@@ -282,24 +282,24 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S rise_transition | 2.8498 | 0.08463 | 2.79407 | 2.84245 | +1.73 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 0.0161 | 0.00076 | 0.04388 | 0.04383 | -0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 0.0161 | 0.08463 | 0.79274 | 0.79268 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.00076 | 0.20275 | 0.20064 | -1.04 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.08463 | 1.87012 | 1.85543 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.00076 | 0.20275 | 0.20152 | -0.61 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_fall | 2.8498 | 0.08463 | 1.87012 | 1.85837 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 0.0161 | 0.00076 | 0.03227 | 0.03225 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 0.0161 | 0.08463 | 1.02847 | 1.02843 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.00076 | 0.29441 | 0.29282 | -0.54 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.08463 | 1.35564 | 1.36588 | +0.76 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.00076 | 0.29441 | 0.29319 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational fall_transition | 2.8498 | 0.08463 | 1.35564 | 1.36566 | +0.74 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 0.0161 | 0.00076 | 0.04388 | 0.04383 | -0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 0.0161 | 0.08463 | 0.79274 | 0.79268 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.00076 | 0.20275 | 0.20064 | -1.04 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.08463 | 1.87012 | 1.85543 | -0.79 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.00076 | 0.20275 | 0.20152 | -0.61 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S cell_fall | 2.8498 | 0.08463 | 1.87012 | 1.85837 | -0.63 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 0.0161 | 0.00076 | 0.03227 | 0.03225 | -0.06 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 0.0161 | 0.08463 | 1.02847 | 1.02843 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.00076 | 0.29441 | 0.29282 | -0.54 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.08463 | 1.35564 | 1.36588 | +0.76 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.00076 | 0.03337 | 0.03340 | +0.08 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.00076 | 0.29441 | 0.29319 | -0.42 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when !A0&S fall_transition | 2.8498 | 0.08463 | 1.35564 | 1.36566 | +0.74 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.00076 | 0.03337 | 0.03341 | +0.12 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.0161 | 0.08463 | 0.77900 | 0.77895 | -0.01 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.00076 | 0.08703 | 0.08566 | -1.58 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.08463 | 1.85283 | 1.83783 | -0.81 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.00076 | 0.08703 | 0.08668 | -0.41 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 2.8498 | 0.08463 | 1.85283 | 1.84078 | -0.65 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0161 | 0.00076 | 0.03570 | 0.03569 | -0.03 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0161 | 0.08463 | 1.03090 | 1.03091 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 2.8498 | 0.00076 | 0.39200 | 0.38951 | -0.63 | pass |

@@ -9,9 +9,9 @@
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.9338 | 0.00231 | 0.12541 | 0.12485 | -0.44 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.9338 | 0.04781 | 0.98445 | 0.99915 | +1.49 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.00223 | 0.01747 | 0.01751 | +0.24 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.04773 | 0.26272 | 0.26269 | -0.01 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.04773 | 0.26272 | 0.26268 | -0.02 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.00223 | 0.00500 | 0.00464 | -7.12 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.04773 | 0.56803 | 0.56416 | -0.68 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.04773 | 0.56803 | 0.55367 | -2.53 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0144 | 0.00223 | 0.00997 | 0.01023 | +2.58 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0144 | 0.04773 | 0.33574 | 0.33574 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.9338 | 0.00223 | 0.09740 | 0.09652 | -0.90 | pass |
@@ -80,10 +80,10 @@
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.0144 | 0.03343 | 1.09090 | 1.09088 | -0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.9338 | 0.00069 | 0.16423 | 0.16091 | -2.02 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.9338 | 0.03343 | 1.09486 | 1.11366 | +1.72 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.00069 | 0.01478 | 0.01474 | -0.27 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.03343 | 0.12080 | 0.12077 | -0.03 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.00069 | 0.00490 | 0.00460 | -6.19 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.03343 | 0.37488 | 0.36592 | -2.39 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.00069 | 0.01478 | 0.01474 | -0.28 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.03343 | 0.12080 | 0.12078 | -0.02 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.00069 | 0.00490 | 0.00461 | -5.93 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.03343 | 0.37488 | 0.37236 | -0.67 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0144 | 0.00069 | 0.00760 | 0.00795 | +4.61 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0144 | 0.03343 | 0.14574 | 0.14574 | +0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.00069 | 0.10045 | 0.09876 | -1.68 | pass |
@@ -136,9 +136,9 @@
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0144 | 0.08385 | 0.88412 | 0.88411 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.00393 | 0.10968 | 0.10924 | -0.40 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.08385 | 0.89697 | 0.91307 | +1.80 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.00377 | 0.01538 | 0.01540 | +0.08 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.00377 | 0.01538 | 0.01536 | -0.13 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.08369 | 0.23160 | 0.23157 | -0.01 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.00377 | -0.01195 | -0.01219 | -2.09 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.00377 | -0.01195 | -0.01255 | -5.09 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.08369 | 0.52565 | 0.52134 | -0.82 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0144 | 0.00377 | 0.00772 | 0.00810 | +5.03 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0144 | 0.08369 | 0.29363 | 0.29363 | -0.00 | pass |
@@ -254,8 +254,8 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.9338 | 0.04305 | 0.55034 | 0.53707 | -2.41 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0144 | 0.00071 | 0.02069 | 0.02078 | +0.44 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0144 | 0.04305 | 0.32367 | 0.32367 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.00071 | 0.14669 | 0.14425 | -1.66 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.04305 | 0.45175 | 0.45034 | -0.31 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.00071 | 0.14669 | 0.14613 | -0.38 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.04305 | 0.45175 | 0.45042 | -0.29 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0144 | 0.00071 | 0.06418 | 0.06432 | +0.22 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0144 | 0.04305 | 0.71058 | 0.71050 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.9338 | 0.00071 | 0.30543 | 0.30411 | -0.43 | pass |
@@ -302,8 +302,8 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.9338 | 0.04305 | 0.55038 | 0.53711 | -2.41 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0144 | 0.00071 | 0.02076 | 0.02085 | +0.40 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0144 | 0.04305 | 0.32360 | 0.32360 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.00071 | 0.14668 | 0.14424 | -1.66 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.04305 | 0.45175 | 0.45034 | -0.31 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.00071 | 0.14668 | 0.14612 | -0.38 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.04305 | 0.45175 | 0.45042 | -0.29 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0144 | 0.00071 | 0.07401 | 0.07407 | +0.09 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0144 | 0.04305 | 0.71640 | 0.71640 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.9338 | 0.00071 | 0.31208 | 0.30727 | -1.54 | pass |

@@ -8,9 +8,9 @@
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.0144 | 0.04777 | 1.04069 | 1.04069 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.9338 | 0.00228 | 0.13082 | 0.12952 | -0.99 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.9338 | 0.04777 | 1.04366 | 1.05655 | +1.23 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.00219 | 0.01741 | 0.01745 | +0.23 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.00219 | 0.01741 | 0.01745 | +0.22 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.04769 | 0.26251 | 0.26248 | -0.01 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.00219 | -0.00147 | -0.00179 | -21.47 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.00219 | -0.00147 | -0.00186 | -26.25 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.04769 | 0.56771 | 0.56382 | -0.68 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0144 | 0.00219 | 0.00997 | 0.01023 | +2.62 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0144 | 0.04769 | 0.33574 | 0.33574 | -0.00 | pass |
@@ -80,14 +80,14 @@
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.0144 | 0.03343 | 1.15627 | 1.15625 | -0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.9338 | 0.00069 | 0.17031 | 0.16910 | -0.71 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.9338 | 0.03343 | 1.15736 | 1.16722 | +0.85 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.00069 | 0.01472 | 0.01468 | -0.29 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.00069 | 0.01472 | 0.01466 | -0.43 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.03343 | 0.12070 | 0.12067 | -0.02 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.00069 | 0.00121 | 0.00089 | -26.60 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.00069 | 0.00121 | 0.00057 | -52.43 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.03343 | 0.37456 | 0.36556 | -2.40 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0144 | 0.00069 | 0.00760 | 0.00795 | +4.54 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0144 | 0.03343 | 0.14574 | 0.14574 | +0.00 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.00069 | 0.10157 | 0.09983 | -1.72 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.03343 | 0.31239 | 0.30634 | -1.94 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.00069 | 0.10157 | 0.10098 | -0.58 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.03343 | 0.31239 | 0.30699 | -1.73 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0144 | 0.01324 | 0.06504 | 0.06503 | -0.02 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0144 | 0.22338 | 0.52117 | 0.52078 | -0.07 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.9338 | 0.01324 | 0.19250 | 0.19097 | -0.79 | pass |
@@ -110,8 +110,8 @@
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_rise | 0.9338 | 0.22338 | 0.86136 | 0.85538 | -0.69 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable rise_transition | 0.0144 | 0.01324 | 0.02214 | 0.02213 | -0.04 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable rise_transition | 0.0144 | 0.22338 | 0.62443 | 0.62437 | -0.01 | pass |
-| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable rise_transition | 0.9338 | 0.01324 | 0.10427 | 0.10407 | -0.19 | pass |
-| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable rise_transition | 0.9338 | 0.22338 | 0.64731 | 0.66108 | +2.13 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable rise_transition | 0.9338 | 0.01324 | 0.10427 | 0.10411 | -0.15 | pass |
+| sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable rise_transition | 0.9338 | 0.22338 | 0.64731 | 0.66033 | +2.01 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_fall | 0.0144 | 0.01259 | 0.08927 | 0.08932 | +0.05 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_fall | 0.0144 | 0.22273 | 0.25682 | 0.25604 | -0.30 | pass |
 | sky130_fd_sc_hd__ebufn_8 | TE_B three_state_enable cell_fall | 0.9338 | 0.01259 | 0.41069 | 0.40321 | -1.82 | pass |
@@ -136,9 +136,9 @@
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0144 | 0.08378 | 0.94192 | 0.94191 | -0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.00386 | 0.11440 | 0.11387 | -0.47 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.08378 | 0.94860 | 0.96368 | +1.59 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.00370 | 0.01533 | 0.01533 | +0.02 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.00370 | 0.01533 | 0.01530 | -0.19 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.08362 | 0.23140 | 0.23137 | -0.01 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.00370 | -0.01915 | -0.01942 | -1.42 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.00370 | -0.01915 | -0.01981 | -3.44 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.08362 | 0.52529 | 0.52096 | -0.82 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0144 | 0.00370 | 0.00772 | 0.00811 | +5.14 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0144 | 0.08362 | 0.29363 | 0.29363 | -0.00 | pass |
@@ -254,8 +254,8 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.9338 | 0.04305 | 0.55001 | 0.53668 | -2.42 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0144 | 0.00071 | 0.02068 | 0.02078 | +0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0144 | 0.04305 | 0.32367 | 0.32367 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.00071 | 0.14898 | 0.14643 | -1.71 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.04305 | 0.45201 | 0.45072 | -0.29 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.00071 | 0.14898 | 0.14839 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.04305 | 0.45201 | 0.45074 | -0.28 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0144 | 0.00071 | 0.06870 | 0.06885 | +0.22 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0144 | 0.04305 | 0.76294 | 0.76286 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.9338 | 0.00071 | 0.33695 | 0.33545 | -0.44 | pass |
@@ -302,8 +302,8 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.9338 | 0.04305 | 0.55004 | 0.53672 | -2.42 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0144 | 0.00071 | 0.02076 | 0.02085 | +0.42 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0144 | 0.04305 | 0.32360 | 0.32360 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.00071 | 0.14897 | 0.14642 | -1.71 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.04305 | 0.45201 | 0.45072 | -0.29 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.00071 | 0.14897 | 0.14838 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.04305 | 0.45201 | 0.45074 | -0.28 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0144 | 0.00071 | 0.07875 | 0.07883 | +0.10 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0144 | 0.04305 | 0.76889 | 0.76890 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.9338 | 0.00071 | 0.35106 | 0.34504 | -1.71 | pass |

@@ -8,9 +8,9 @@
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.0144 | 0.04778 | 1.02836 | 1.02836 | -0.00 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.9338 | 0.00228 | 0.12980 | 0.12855 | -0.96 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational rise_transition | 0.9338 | 0.04778 | 1.03204 | 1.04533 | +1.29 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.00220 | 0.01742 | 0.01746 | +0.24 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.00220 | 0.01742 | 0.01746 | +0.22 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.0144 | 0.04770 | 0.26255 | 0.26252 | -0.01 | pass |
-| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.00220 | -0.00036 | -0.00068 | -85.11 | pass |
+| sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.00220 | -0.00036 | -0.00074 | -104.14 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational cell_fall | 0.9338 | 0.04770 | 0.56776 | 0.56388 | -0.68 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0144 | 0.00220 | 0.00997 | 0.01023 | +2.61 | pass |
 | sky130_fd_sc_hd__einvn_1 | A combinational fall_transition | 0.0144 | 0.04770 | 0.33574 | 0.33574 | -0.00 | pass |
@@ -80,14 +80,14 @@
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.0144 | 0.03343 | 1.14370 | 1.14369 | -0.00 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.9338 | 0.00069 | 0.16921 | 0.16556 | -2.16 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational rise_transition | 0.9338 | 0.03343 | 1.14521 | 1.16240 | +1.50 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.00069 | 0.01473 | 0.01469 | -0.29 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.00069 | 0.01473 | 0.01467 | -0.42 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.0144 | 0.03343 | 0.12072 | 0.12069 | -0.02 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.00069 | 0.00185 | 0.00153 | -17.20 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.00069 | 0.00185 | 0.00122 | -33.91 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational cell_fall | 0.9338 | 0.03343 | 0.37462 | 0.36562 | -2.40 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0144 | 0.00069 | 0.00760 | 0.00795 | +4.55 | pass |
 | sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.0144 | 0.03343 | 0.14574 | 0.14574 | +0.00 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.00069 | 0.10135 | 0.09962 | -1.71 | pass |
-| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.03343 | 0.31235 | 0.30629 | -1.94 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.00069 | 0.10135 | 0.10077 | -0.58 | pass |
+| sky130_fd_sc_hd__nor3_1 | C combinational fall_transition | 0.9338 | 0.03343 | 0.31235 | 0.30694 | -1.73 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0144 | 0.01329 | 0.06472 | 0.06471 | -0.02 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.0144 | 0.22343 | 0.51480 | 0.51442 | -0.07 | pass |
 | sky130_fd_sc_hd__ebufn_8 | A combinational cell_rise | 0.9338 | 0.01329 | 0.19198 | 0.19047 | -0.78 | pass |
@@ -132,13 +132,13 @@
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_rise | 0.0144 | 0.08379 | 0.70472 | 0.70462 | -0.01 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_rise | 0.9338 | 0.00387 | 0.21838 | 0.21768 | -0.32 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_rise | 0.9338 | 0.08379 | 1.10060 | 1.10106 | +0.04 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0144 | 0.00387 | 0.02607 | 0.02606 | -0.04 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0144 | 0.00387 | 0.02607 | 0.02607 | +0.00 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.0144 | 0.08379 | 0.93075 | 0.93075 | -0.00 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.00387 | 0.11349 | 0.11298 | -0.45 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.00387 | 0.11349 | 0.11329 | -0.18 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational rise_transition | 0.9338 | 0.08379 | 0.93843 | 0.95378 | +1.64 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.00371 | 0.01534 | 0.01534 | +0.03 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.00371 | 0.01534 | 0.01531 | -0.18 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.0144 | 0.08363 | 0.23143 | 0.23141 | -0.01 | pass |
-| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.00371 | -0.01791 | -0.01818 | -1.50 | pass |
+| sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.00371 | -0.01791 | -0.01856 | -3.63 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational cell_fall | 0.9338 | 0.08363 | 0.52535 | 0.52102 | -0.82 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0144 | 0.00371 | 0.00772 | 0.00811 | +5.12 | pass |
 | sky130_fd_sc_hd__einvp_2 | A combinational fall_transition | 0.0144 | 0.08363 | 0.29363 | 0.29363 | -0.00 | pass |
@@ -254,8 +254,8 @@
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S cell_fall | 0.9338 | 0.04305 | 0.55006 | 0.53674 | -2.42 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0144 | 0.00071 | 0.02068 | 0.02078 | +0.46 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.0144 | 0.04305 | 0.32367 | 0.32367 | -0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.00071 | 0.14855 | 0.14602 | -1.70 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.04305 | 0.45197 | 0.45066 | -0.29 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.00071 | 0.14855 | 0.14797 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 combinational when A1&!S fall_transition | 0.9338 | 0.04305 | 0.45197 | 0.45069 | -0.28 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0144 | 0.00071 | 0.06783 | 0.06798 | +0.22 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.0144 | 0.04305 | 0.75286 | 0.75278 | -0.01 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational cell_rise | 0.9338 | 0.00071 | 0.33108 | 0.32962 | -0.44 | pass |
@@ -302,8 +302,8 @@
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S cell_fall | 0.9338 | 0.04305 | 0.55010 | 0.53678 | -2.42 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0144 | 0.00071 | 0.02076 | 0.02085 | +0.42 | pass |
 | sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.0144 | 0.04305 | 0.32360 | 0.32360 | +0.00 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.00071 | 0.14854 | 0.14601 | -1.70 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.04305 | 0.45197 | 0.45066 | -0.29 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.00071 | 0.14854 | 0.14796 | -0.39 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 combinational when A0&S fall_transition | 0.9338 | 0.04305 | 0.45197 | 0.45069 | -0.28 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0144 | 0.00071 | 0.07784 | 0.07792 | +0.10 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.0144 | 0.04305 | 0.75879 | 0.75880 | +0.00 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S combinational cell_rise | 0.9338 | 0.00071 | 0.34383 | 0.33802 | -1.69 | pass |
