@@ -6,9 +6,9 @@ Each row of the reference file is one grid point of a delay or slew table that s
 
 | arc class | points | median of abs. error (%) | median error (%) | below -50 % | at or above +50 % |
 |---|---|---|---|---|---|
-| combinational delay | 2794 | 13.196 | +6.202 | 149 | 196 |
-| combinational slew | 1906 | 12.002 | -5.633 | 8 | 0 |
-| three_state_enable delay | 578 | 15.782 | -9.377 | 33 | 13 |
-| three_state_enable slew | 385 | 15.916 | -8.417 | 6 | 0 |
+| combinational delay | 3274 | 14.603 | +7.004 | 222 | 290 |
+| combinational slew | 2016 | 11.913 | -5.857 | 8 | 0 |
+| three_state_enable delay | 700 | 17.165 | -8.412 | 54 | 39 |
+| three_state_enable slew | 392 | 15.555 | -8.420 | 6 | 0 |
 
-Over all 5663 points the median of abs. error is 13.292 %. Signoff's reference item ff_n40C_1v95/plain gives 13.292 % over 5663 entries, and the two must agree within 0.01 percentage points.
+Over all 6382 points the median of abs. error is 13.801 %. Signoff's reference item ff_n40C_1v95/plain gives 13.801 % over 6382 entries, and the two must agree within 0.01 percentage points.

@@ -6,9 +6,9 @@ Each row of the reference file is one grid point of a delay or slew table that s
 
 | arc class | points | median of abs. error (%) | median error (%) | below -50 % | at or above +50 % |
 |---|---|---|---|---|---|
-| combinational delay | 3133 | 25.556 | -25.556 | 305 | 0 |
-| combinational slew | 2505 | 18.192 | -18.192 | 50 | 0 |
-| three_state_enable delay | 755 | 27.203 | -27.203 | 67 | 0 |
-| three_state_enable slew | 480 | 24.644 | -24.644 | 34 | 0 |
+| combinational delay | 3802 | 27.419 | -27.419 | 498 | 0 |
+| combinational slew | 2850 | 17.715 | -17.715 | 55 | 0 |
+| three_state_enable delay | 1141 | 31.791 | -31.791 | 224 | 0 |
+| three_state_enable slew | 524 | 24.594 | -24.594 | 39 | 0 |
 
-Over all 6873 points the median of abs. error is 22.966 %. Signoff's reference item ss_100C_1v60/plain gives 22.966 % over 6873 entries, and the two must agree within 0.01 percentage points.
+Over all 8317 points the median of abs. error is 24.578 %. Signoff's reference item ss_100C_1v60/plain gives 24.578 % over 8317 entries, and the two must agree within 0.01 percentage points.

@@ -6,9 +6,9 @@ Each row of the reference file is one grid point of a delay or slew table that s
 
 | arc class | points | median of abs. error (%) | median error (%) | below -50 % | at or above +50 % |
 |---|---|---|---|---|---|
-| combinational delay | 2360 | 11.188 | -10.750 | 88 | 1 |
-| combinational slew | 1989 | 8.845 | -8.143 | 15 | 0 |
-| three_state_enable delay | 529 | 16.358 | -16.012 | 22 | 3 |
+| combinational delay | 2536 | 11.559 | -11.196 | 93 | 1 |
+| combinational slew | 2012 | 9.000 | -8.119 | 15 | 0 |
+| three_state_enable delay | 595 | 17.547 | -17.244 | 32 | 3 |
 | three_state_enable slew | 371 | 12.992 | -12.992 | 11 | 0 |
 
-Over all 5249 points the median of abs. error is 10.616 %. Signoff's reference item tt_025C_1v80/plain gives 10.617 % over 5249 entries, and the two must agree within 0.01 percentage points.
+Over all 5514 points the median of abs. error is 10.951 %. Signoff's reference item tt_025C_1v80/plain gives 10.951 % over 5514 entries, and the two must agree within 0.01 percentage points.
