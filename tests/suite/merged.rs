@@ -214,6 +214,7 @@ fn ss_set_built_by_the_rules_passes() {
 #[test]
 fn table_value_changed_in_a_renamed_cell_fails() {
     let mut change = (String::new(), String::new());
+    let mut template = String::new();
     let judgement = judged("table-value", |tree| {
         let pin = cell_mut(tree, EINVN_3Y).group_mut("pin", "Z").unwrap();
         let timing = pin.items.iter_mut().find_map(|item| match item {
@@ -225,6 +226,7 @@ fn table_value_changed_in_a_renamed_cell_fails() {
             _ => None,
         });
         let table = table.unwrap();
+        template = table.name().unwrap().to_string();
         let Some(Item::Complex { values, .. }) = table.items.iter_mut().find(|item| matches!(item, Item::Complex { name, .. } if name == "values")) else {
             panic!("no values");
         };
@@ -232,7 +234,6 @@ fn table_value_changed_in_a_renamed_cell_fails() {
     });
     let (old, new) = change;
     assert_ne!(old, new);
-    let template = "delay_template_11x14";
     let expected = format!(
         "cell {EINVN_3Y}: pin(\"Z\")/timing()/cell_fall(\"{template}\")/values() row 1 entry 1 is {new} in the merged library and {old} in scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib"
     );
@@ -532,39 +533,68 @@ fn source_numbers_compare_as_numbers() {
     }
 }
 
+/// A template that the fresh tt library lacks and an aged one holds, of both aged libraries where
+/// there is one, and the file name of each source library that holds it, to each of which the
+/// merged copy is held.
+fn aged_template() -> (String, Vec<String>) {
+    let templates = |file: &str| -> Vec<String> {
+        let library = parse_file(&root(file)).unwrap();
+        library.groups("lu_table_template").filter_map(|group| group.name().map(str::to_string)).collect()
+    };
+    let [(fresh, _), (three_years, _), (ten_years, _)] = TT_SOURCES;
+    let fresh = templates(fresh);
+    let (three_years, ten_years) = (templates(three_years), templates(ten_years));
+    let aged: Vec<&String> = three_years.iter().chain(&ten_years).filter(|name| !fresh.contains(name)).collect();
+    let name = aged
+        .iter()
+        .find(|name| three_years.contains(name) && ten_years.contains(name))
+        .or(aged.first())
+        .map(|name| name.to_string())
+        .expect("a template of an aged library alone");
+    let holders = TT_SOURCES
+        .iter()
+        .filter(|(file, _)| templates(file).contains(&name))
+        .map(|(file, _)| Path::new(file).file_name().unwrap().to_string_lossy().into_owned())
+        .collect();
+    (name, holders)
+}
+
 #[test]
 fn template_changed_fails() {
-    // delay_template_11x14 is in both aged libraries and not in the fresh one, so the merged copy
-    // is held to each aged library's
+    let (name, holders) = aged_template();
     let judgement = judged("template", |tree| {
-        let template = tree.group_mut("lu_table_template", "delay_template_11x14").unwrap();
+        let template = tree.group_mut("lu_table_template", &name).unwrap();
         let Some(Item::Complex { values, .. }) = template.items.iter_mut().find(|item| matches!(item, Item::Complex { name, .. } if name == "index_1")) else {
             panic!("no index_1");
         };
         values[0].text = values[0].text.replacen("1.000000000", "1.000000001", 1);
     });
-    let changed = "header: lu_table_template(\"delay_template_11x14\")/index_1() entry 1 is 1.000000001 in the merged library and 1.000000000 in";
-    fails_with(
-        &judgement,
-        &[&format!("{changed} scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib"), &format!("{changed} scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib")],
-    );
+    let changed = format!("header: lu_table_template(\"{name}\")/index_1() entry 1 is 1.000000001 in the merged library and 1.000000000 in");
+    let expected: Vec<String> = holders.iter().map(|file| format!("{changed} {file}")).collect();
+    fails_with(&judgement, &expected.iter().map(String::as_str).collect::<Vec<_>>());
 }
 
 #[test]
 fn template_missing_fails() {
+    let (name, holders) = aged_template();
     let judgement = judged("template-missing", |tree| {
-        let at = tree.items.iter().position(|item| matches!(item, Item::Group(group) if group.name() == Some("delay_template_11x14"))).unwrap();
+        let at = tree.items.iter().position(|item| matches!(item, Item::Group(group) if group.name() == Some(name.as_str()))).unwrap();
         tree.items.remove(at);
     });
     let differences = judgement.differences();
     assert!(!judgement.passed());
     let (sta, own): (Vec<&String>, Vec<&String>) = differences.iter().partition(|difference| difference.starts_with("OpenSTA: "));
-    assert_eq!(own.len(), 2, "{differences:#?}");
-    for table in ["1751", "3346"] {
-        assert!(sta.iter().any(|line| line.ends_with(&format!("line {table}, missing cell_fall.'"))), "{differences:#?}");
+    assert_eq!(own.len(), holders.len(), "{differences:#?}");
+
+    // OpenSTA names every table of the merged set that uses the template
+    let written = std::fs::read_to_string(Path::new(env!("CARGO_TARGET_TMPDIR")).join("merged/template-missing").join(format!("{TT_SET}.lib"))).unwrap();
+    let tables: Vec<usize> = written.lines().enumerate().filter(|(_, line)| line.trim().ends_with(&format!(" (\"{name}\") {{"))).map(|(index, _)| index + 1).collect();
+    assert!(!tables.is_empty());
+    for line in tables {
+        assert!(sta.iter().any(|found| found.contains(&format!(" line {line}, "))), "line {line}: {differences:#?}");
     }
-    for file in ["scaledlib_hd__tt_025C_1v80_nbti3y_sp50.lib", "scaledlib_hd__tt_025C_1v80_nbti10y_sp50.lib"] {
-        let start = format!("header: lu_table_template(\"delay_template_11x14\") of {file}, which its cell sky130_fd_sc_hd__");
+    for file in &holders {
+        let start = format!("header: lu_table_template(\"{name}\") of {file}, which its cell sky130_fd_sc_hd__");
         assert!(
             differences.iter().any(|difference| difference.starts_with(&start) && difference.ends_with(" uses, is not in the merged library")),
             "{differences:#?}"

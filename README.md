@@ -254,7 +254,7 @@ An earlier convention took the on-resistance as the slope 1% of VDD from the rai
 | einvn_1 | tt_025C_1v80_nbti10y_sp50 | 3092 | 9514 | 61846 | 190273 | 4.52% of VDD |
 | einvn_1 | ss_100C_1v60_nbti10y_sp50 | 5100 | 13261 | 101994 | 265215 | 4.49% of VDD |
 
-A second simulation checks each cell and corner at the smallest and the largest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. The library's disable delay at those slews, read from its cell_rise and cell_fall and required to be flat in load, is compared with it too, so a table that does not carry the runs' value fails. It agrees with the disable runs within 0.05% at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass. The largest slew is there for the aged corners: at the smallest slew ageing moves a disable delay by under 5%, and at the largest by 40 to 210 ps, so a disable table that was never aged misses there (einvp_2 1 to Z at ss_100C_1v60_nbti10y_dc, fresh 920.83 ps against the aged second simulation's 1098.63 ps at 5 ns, tests/suite/disable.rs).
+A second simulation checks each cell and corner at the smallest and the largest slew (`scaledlib check disable`, doc/results/disable_second.CORNER.md). It uses a testbench for each cell in tests/cases/disable/, not made from templates/, whose on-resistance comes from the operating point of an enabled copy held 10% of VDD off its rail, whose settled level comes from the start of the transient and whose delay is read from the written waveform. The library's disable delay at those slews, read from its cell_rise and cell_fall and required to be flat in load, is compared with it too, so a table that does not carry the runs' value fails. It agrees with the disable runs within 0.02 ps at every corner, because both simulate the same circuit. The bound is 5% or 2 ps, and the two edges differ by two to three times, so a swapped edge or a resistor off by a factor of 2 would not pass. The largest slew is there for the aged corners: at the smallest slew ageing moves a disable delay by under 5%, and at the largest by 40 to 210 ps, so a disable table that was never aged misses there (einvp_2 1 to Z at ss_100C_1v60_nbti10y_dc, fresh 920.83 ps against the aged second simulation's 1098.63 ps at 5 ns, tests/suite/disable.rs).
 
 ## Ageing model
 
@@ -406,53 +406,54 @@ The signal probability is a string because a dc corner has none, and a library t
 
 The aged subcircuit of a merged cell is written under its merged name, so that one deck can hold the kit's cell and its aged copies. ngspice 45 keeps the first of two subcircuits of one name and only prints `Warning: redefinition of .subckt NAME, ignored`, so every ngspice run of the program fails on a log line that holds `redefinition`.
 
-`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. `make libs` merges the staged libraries, runs both checks on the merged sets (`make merged-checks`) and writes lib/, lib/merged/ and the reports only when they pass. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, written by the same checks on the committed lib/ (`make merged merged-checks` and `make install-merged` at commit c46b5a8, with the same figures as their first run at dc310ea). `check reports --merged lib/merged` holds both reports of each set to its present sha256 in CI.
+`scaledlib check mixed-path` first holds each part of the merged library to its corner: a cell named CELL_SUFFIX to the aged corner of that suffix, every other cell to the base corner with no nbti_ attribute. A library that records a `--k` override is refused, because the check writes the aged subcircuits it simulates from the ageing table. In ngspice ageing moves these paths by 2.5% at tt_025C_1v80 and 4.0% at ss_100C_1v60, well inside the 10% path bound, so the change that ageing makes is held to ngspice's within a quarter of that change. `make libs` merges the staged libraries, runs both checks on the merged sets (`make merged-checks`) and writes lib/, lib/merged/ and the reports only when they pass. The figures below are from the reports doc/results/merged_set.BASE.md and mixed_path.BASE.md, which `make libs` (run make-libs) wrote at commit 45724a0 together with the committed lib/merged/. `check reports --merged lib/merged` holds both reports of each set to its present sha256 in CI.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | bound |
 |---|---|---|---|
 | merged set against its sources, OpenSTA and Yosys reading | pass, no warning | pass, no warning | identical, no warning |
-| mixed path error, rise and fall input | 2.10%, 1.15% | 1.04%, 0.34% | 10% |
-| all-fresh path error, rise and fall input | 1.96%, 0.97% | 0.83%, 0.10% | 10% |
-| change, OpenSTA against ngspice, rise input (ps) | 15.85 against 14.75 | 38.07 against 35.76 | |
-| change, OpenSTA against ngspice, fall input (ps) | 15.78 against 14.60 | 38.16 against 34.22 | |
-| change error, rise and fall input | 7.44%, 8.11% | 6.44%, 11.52% | 25% of ngspice's change |
+| mixed path error, rise and fall input | 2.23%, 1.34% | 1.13%, 0.44% | 10% |
+| all-fresh path error, rise and fall input | 2.09%, 1.14% | 0.87%, 0.04% | 10% |
+| change, OpenSTA against ngspice, rise input (ps) | 15.93 against 14.75 | 38.52 against 35.76 | |
+| change, OpenSTA against ngspice, fall input (ps) | 15.92 against 14.60 | 38.51 against 34.22 | |
+| change error, rise and fall input | 8.02%, 9.09% | 7.69%, 12.53% | 25% of ngspice's change |
 
 An aged einvn_1 carrying the fresh tables misses the change by 80.6% at tt and 74.9% at ss in `cargo test --release --test suite mixed_path`. An einvn_1 of the larger ageing carrying the tables of the smaller ageing of its base passes the change (9.45% at tt, 5.90% at ss), because the two ageings move the path by amounts less than a quarter apart. Those two cases stand as ignored tests, and the merged-set check, which compares each renamed cell with its own source, fails on such a copy.
 
 ## Results
 
-The libraries in lib/ were written by `make libs` (run make-libs). Their sweeps were simulated by a `make run` into build/ with 6 jobs on this 8-core machine, which wrote every library byte for byte as committed, and `make libs` then reused every sweep by deck hash, wrote the libraries again unchanged, ran the own re-simulations over every cell and corner and built the CI sample from nothing, whose libraries also came out unchanged. The three-state, disable and capacitance figures come from that run's reports in doc/results/ (three_state, disable_second and capacitance.CORNER.md), each of which names the sha256 of the library it judged, and the fixed points and class medians from its fixed_points and kit_median reports. The timed path figures come from that run's timed_path reports, the Yosys figures from `make check`, the signoff figures from `signoff run signoff/fresh.toml`, both on the committed libraries.
+The libraries in lib/ were written by `make libs` (run make-libs) at commit 45724a0, which simulated the sweeps itself with 8 jobs on this 8-core machine. It reused by deck hash the first lattices of tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and part of those of tt_025C_1v80_nbti10y_sp50, from an interrupted `make run` of the same decks. A first `make libs` stopped before it wrote anything, and the sweeps it had simulated were reused as well. The run then ran the own re-simulations over every cell and corner and built the CI sample from nothing. The three-state, disable, capacitance and midpoint figures come from that run's reports in doc/results/ (three_state, disable_second, capacitance and midpoints.CORNER.md), each of which names the sha256 of the library it judged, and the fixed points and class medians from its fixed_points and kit_median reports. The timed path figures come from that run's timed_path reports, the Yosys figures from `make check`, and the signoff figures and the kit median from `signoff run signoff/fresh.toml` in `make histograms` (run make-libs) on the committed libraries.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | bound |
 |---|---|---|---|---|
-| kit median of delays and slews (signoff reference, plain netlists, six cells) | 10.62% of 5249 | 22.97% of 6873 | 13.29% of 5663 | 25% |
+| kit median of delays and slews (signoff reference, plain netlists, six cells) | 10.95% of 5514 | 24.58% of 8317 | 13.80% of 6382 | 25% |
 | signoff arcs items of nor3_1 and mux2i_1, `when` groups included | all pass | all pass | all pass | 5% or 2 ps |
 | signoff arcs items of einvn_1, einvp_2, ebufn_1 and ebufn_8 | delay and slew open under tool rows, capacitance passes | the same | the same | 5% or 2 ps |
-| fixed points, worst of the six cells | -2.41%, -13.27 ps (mux2i_1 A0 when A1&!S cell_fall) | -10.52%, -1.97 ps (einvp_2 TE enable cell_fall at 3.9 fF) | +1.96%, +19.70 ps (einvp_2 A rise_transition) | 5% or 2 ps |
-| three-state testbench, worst of 24 points per cell, einvn_1 | -1.87%, -2.76 ps | -1.56%, -12.28 ps | -1.83%, -1.84 ps | 5% or 2 ps |
-| the same, einvp_2 | +2.45%, +3.60 ps | -2.24%, -5.50 ps | -3.16%, -2.39 ps | 5% or 2 ps |
-| the same, ebufn_1 | -1.37%, -2.73 ps | -1.16%, -7.93 ps | -1.40%, -2.24 ps | 5% or 2 ps |
-| the same, ebufn_8 | -2.00%, -5.34 ps (CI sample) | -1.57%, -9.54 ps | +2.38%, +0.99 ps | 5% or 2 ps |
+| fixed points, worst of the six cells | -2.53%, -14.36 ps (einvn_1 A cell_fall) | -2.57%, -18.10 ps (mux2i_1 S positive_unate cell_fall) | -2.19%, -7.11 ps (nor3_1 A fall_transition) | 5% or 2 ps |
+| tables between written points (check midpoints), worst of the six cells | -17.88%, -1.06 ps, 0.53 of the allowed error (nor3_1 C to Y cell_fall) | -2.62%, -10.89 ps, 0.52 of the allowed error (einvp_2 A to Z cell_rise) | -6.71%, -1.09 ps, 0.54 of the allowed error (mux2i_1 A0 to Y cell_fall) | 5% or 2 ps |
+| three-state testbench, worst of 24 points per cell, einvn_1 | +1.63%, +2.00 ps | +2.04%, +10.04 ps | -1.94%, -1.87 ps | 5% or 2 ps |
+| the same, einvp_2 | -2.03%, -5.89 ps | +1.38%, +5.90 ps | -1.57%, -1.41 ps | 5% or 2 ps |
+| the same, ebufn_1 | -1.37%, -2.73 ps | +1.19%, +5.95 ps | -1.40%, -2.24 ps | 5% or 2 ps |
+| the same, ebufn_8 | -2.00%, -5.34 ps (CI sample) | +1.56%, +3.48 ps | +2.38%, +0.99 ps | 5% or 2 ps |
 | disable fixed points, worst of the four three-state cells | -1.99%, -0.74 ps (ebufn_1 cell_rise) | -2.47%, -17.5 ps (einvp_2 cell_fall at 2.85 ns) | -2.07%, -1.17 ps (ebufn_8 cell_rise) | 5% or 2 ps |
 | disable second simulation, worst of 16 rows (4 cells, 2 edges, smallest and largest slew) | -0.02 ps, -0.31% (ebufn_1 0 to Z at 1.5 ns) | -0.02 ps, -0.02% (ebufn_1 0 to Z at 0.01 ns) | below 0.01 ps | 5% or 2 ps |
 | capacitance against RC charging, every pin at every side state that characterisation measures, worst pin and edge: einvn_1, einvp_2, ebufn_1, ebufn_8, nor3_1, mux2i_1 | 3.46% (Z), 2.27% (Z), 3.43% (Z), 2.09% (TE_B), 0.79% (A), 0.55% (S) | 3.83%, 2.35%, 3.81%, 2.39%, 1.03%, 0.69% (the same pins) | 3.05%, 2.12%, 3.02%, 2.04%, 0.67%, 0.46% (the same pins) | 10% |
-| timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.11% (rise) | 1.35% (fall) | 1.91% (rise) | 10% |
+| timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 (0.1 ns input, 20 fF), worst input edge | 1.21% (rise) | 1.37% (fall) | 1.58% (rise) | 10% |
 | Yosys mapping (`make map`) | techmap, proven equal | techmap, proven equal | techmap, proven equal | no error |
-| CPU time of the sweeps of all six cells (ngspice and scaledlib, the `make run` whose sweeps `make libs` reused) | 2185 s | 5658 s | 2437 s | |
+| CPU time of the sweeps of all six cells (ngspice and scaledlib), first lattices by `make run` and split rounds by the first `make libs` | 3698 s (636 s wall) and 420 s (79 s wall) | 8332 s (1435 s wall) and 3009 s (680 s wall) | 3470 s (603 s wall) and 641 s (126 s wall) | |
 
-einvp_2's worst fixed point at ss_100C_1v60 passes on the 2 ps floor with 0.03 ps to spare. The CPU times are those that the run printed while test builds shared the machine.
+The CPU times are those that the runs printed while other jobs shared the machine.
 
 The median error against the kit is also split by arc class (doc/results/kit_median.CORNER.md, written by `make libs` with `scaledlib kit-median`). Each error is |ours - kit| / |kit| at a grid point of the kit's table, with the written table interpolated there at the same load index, and for a disable delay |ours - kit| / max(|kit|, 40 ps), as in the convention study. Only the default groups are compared, since the kit writes no `when` on its timing groups. signoff's reference median is the gate, and these class figures are reported beside it. signoff leaves the disable tables out of its median.
 
 | arc class | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| combinational delay | 11.26% | 25.18% | 12.41% |
+| combinational delay | 11.23% | 25.10% | 12.41% |
 | combinational slew | 11.43% | 22.81% | 13.66% |
-| three_state_enable delay | 17.18% | 28.92% | 13.55% |
+| three_state_enable delay | 17.18% | 29.01% | 13.55% |
 | three_state_enable slew | 13.99% | 25.98% | 15.85% |
 | three_state_disable delay | 34.34% | 40.37% | 46.51% |
 
-At ss_100C_1v60 the classes lie near or above 25%, while the median over all of signoff's entries is 22.97%. The disable class follows the project's own convention, which no variant of the study brought near the kit's tables.
+At ss_100C_1v60 the classes lie near or above 25%, while the median over all of signoff's entries is 24.58%. The disable class follows the project's own convention, which no variant of the study brought near the kit's tables.
 
 ### Histograms
 
@@ -464,12 +465,12 @@ At ss_100C_1v60 the classes lie near or above 25%, while the median over all of 
 
 | arc class | tt_025C_1v80 median of abs. error (signed) | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| combinational delay | 11.19% (-10.75%) | 25.56% (-25.56%) | 13.20% (+6.20%) |
-| combinational slew | 8.85% (-8.14%) | 18.19% (-18.19%) | 12.00% (-5.63%) |
-| three_state_enable delay | 16.36% (-16.01%) | 27.20% (-27.20%) | 15.78% (-9.38%) |
-| three_state_enable slew | 12.99% (-12.99%) | 24.64% (-24.64%) | 15.92% (-8.42%) |
+| combinational delay | 11.56% (-11.20%) | 27.42% (-27.42%) | 14.60% (+7.00%) |
+| combinational slew | 9.00% (-8.12%) | 17.72% (-17.72%) | 11.91% (-5.86%) |
+| three_state_enable delay | 17.55% (-17.24%) | 31.79% (-31.79%) | 17.17% (-8.41%) |
+| three_state_enable slew | 12.99% (-12.99%) | 24.59% (-24.59%) | 15.55% (-8.42%) |
 
-At ss_100C_1v60 the signed median of every class equals minus its absolute median, so more than half of the entries lie below the kit's, by about a quarter for the delays.
+At ss_100C_1v60 the signed median of every class equals minus its absolute median, so more than half of the entries lie below the kit's, by more than a quarter for the delays.
 
 ### Yosys mapping
 
@@ -499,23 +500,24 @@ Before the own re-simulations of lib/ moved into `make libs`, the same command t
 
 ### Aged corners
 
-The aged libraries were written by `make libs` (run make-libs) after a `make run` with 6 jobs had simulated the sweeps that were new: all six cells at tt_025C_1v80_nbti3y_sp50 and ss_100C_1v60_nbti10y_dc, and einvp_2, ebufn_1, ebufn_8 and mux2i_1 at the other two aged corners, whose einvn_1 and nor3_1 sweeps were reused by deck hash. Every figure below comes from that run's reports in doc/results/, each naming the library or results it judged. Every cell met its fixed points at every aged corner, so no cell was left out.
+The aged libraries were written by the same `make libs` (run make-libs) at commit 45724a0. Their sweeps were simulated with 8 jobs by the first `make libs`, which stopped before it wrote anything, and were reused by deck hash. Most of the first lattices of tt_025C_1v80_nbti10y_sp50 came from the interrupted `make run`. Every figure below comes from that run's reports in doc/results/, each naming the library or results it judged. Every cell met its fixed points at every aged corner, so no cell was left out.
 
 | figure | tt_025C_1v80_nbti10y_sp50 | tt_025C_1v80_nbti3y_sp50 | ss_100C_1v60_nbti10y_sp50 | ss_100C_1v60_nbti10y_dc | bound |
 |---|---|---|---|---|---|
-| worst fixed point of the six cells | -2.42%, -13.33 ps (mux2i_1 A0 when A1&!S cell_fall) | -2.42%, -13.32 ps (the same table) | -10.47%, -1.97 ps (einvp_2 TE enable cell_fall at 2.85 ns, 3.8 fF) | -10.46%, -1.97 ps (the same table) | 5% or 2 ps |
-| three-state testbench on the aged subcircuit, worst point, einvn_1 | -1.51%, -1.71 ps | -1.50%, -1.71 ps | +3.30%, +18.75 ps | +3.33%, +19.07 ps | 5% or 2 ps |
-| the same, einvp_2 | -2.10%, -2.39 ps | -2.23%, -2.67 ps | -2.24%, -5.50 ps | -2.24%, -5.50 ps | 5% or 2 ps |
-| the same, ebufn_1 | -1.28%, -2.65 ps | -1.30%, -2.66 ps | +0.93%, +5.06 ps | +0.91%, +4.98 ps | 5% or 2 ps |
-| the same, ebufn_8 | +1.84%, +1.95 ps | -1.82%, -5.23 ps | -1.49%, -9.66 ps | -1.51%, -9.43 ps | 5% or 2 ps |
+| worst fixed point of the six cells | -2.42%, -13.33 ps (mux2i_1 A0 when A1&!S cell_fall) | -2.42%, -13.32 ps (the same table) | -2.57%, -20.76 ps (mux2i_1 S positive_unate cell_fall) | -2.57%, -21.10 ps (the same table) | 5% or 2 ps |
+| tables between written points (check midpoints), worst of the six cells | -2.47%, -11.61 ps, 0.49 of the allowed error (nor3_1 C to Y cell_fall) | +2.50%, +16.94 ps, 0.50 of the allowed error (nor3_1 C to Y rise_transition) | -2.60%, -7.80 ps, 0.52 of the allowed error (einvp_2 TE to Z enable cell_fall) | -2.60%, -7.80 ps, 0.52 of the allowed error (the same table) | 5% or 2 ps |
+| three-state testbench on the aged subcircuit, worst point, einvn_1 | -1.38%, -1.44 ps | +1.43%, +3.40 ps | +0.96%, +5.14 ps | +0.92%, +4.98 ps | 5% or 2 ps |
+| the same, einvp_2 | +1.90%, +3.62 ps | -1.80%, -1.97 ps | -0.90%, -2.37 ps | +1.43%, +6.62 ps | 5% or 2 ps |
+| the same, ebufn_1 | -1.28%, -2.65 ps | -1.30%, -2.66 ps | +0.94%, +5.07 ps | +0.90%, +4.92 ps | 5% or 2 ps |
+| the same, ebufn_8 | +1.84%, +1.95 ps | -1.82%, -5.23 ps | -1.03%, -5.54 ps | -0.98%, -3.31 ps | 5% or 2 ps |
 | disable second simulation, worst of 16 rows (4 cells, 2 edges, 2 slews) | -0.01 ps (ebufn_1 0 to Z at 1.5 ns) | -0.01 ps (ebufn_1 0 to Z at 1.5 ns) | -0.02 ps, -0.02% (ebufn_1 0 to Z at 5 ns) | -0.02 ps, -0.02% (ebufn_1 0 to Z at 5 ns, sweep) | 5% or 2 ps |
 | capacitance against RC charging, worst pin | 3.55% (einvn_1 Z fall) | 3.53% (the same) | 3.94% (the same) | 3.96% (the same) | 10% |
-| timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 on the aged subcircuits, worst edge | 1.28% (rise) | 1.24% (rise) | 1.15% (fall) | 1.11% (fall) | 10% |
+| timed path einvn_1, nor3_1, einvn_1, mux2i_1, ebufn_8 on the aged subcircuits, worst edge | 1.36% (rise) | 1.33% (rise) | 1.22% (fall) | 1.15% (fall) | 10% |
 | signoff arcs items of nor3_1 and mux2i_1, on the netlist writer's subcircuits | all pass | all pass | all pass | all pass | 5% or 2 ps |
 | signoff arcs items of the four three-state cells | delay and slew open under tool rows, capacitance passes | the same | the same | the same | 5% or 2 ps |
-| CPU time of the new sweeps (ngspice and scaledlib) | 1305 s for four cells (273 s wall) | 2073 s for six cells (898 s wall) | 3706 s for four cells (744 s wall) | 5057 s for six cells (908 s wall) | |
+| CPU time of the sweeps of all six cells, first lattices and split rounds together (ngspice and scaledlib) | 517 s (159 s wall, most first lattices reused) | 3847 s (598 s wall) | 10272 s (1650 s wall) | 12259 s (2251 s wall) | |
 
-einvp_2's worst fixed point at the two ss aged corners passes on the 2 ps floor by 0.03 ps, as it does fresh. The CPU times are those that the run printed while test builds shared the machine. An earlier `make libs` took 429 s (tt) and 1125 s (ss) for einvn_1 and nor3_1 at the two ten-year corners.
+The CPU times are those that the first `make libs` printed while other jobs shared the machine.
 
 The ageing direction holds on both inverting three-state cells at every aged corner, at all 49 kit grid points of A to Z (doc/results/ageing_direction.CORNER.md).
 
@@ -530,16 +532,16 @@ The ageing direction holds on both inverting three-state cells at every aged cor
 | einvn_1 | ss_100C_1v60_nbti10y_dc | +7.33% | +10.96% | -0.20% |
 | einvp_2 | ss_100C_1v60_nbti10y_dc | +7.11% | +10.95% | -0.23% |
 
-doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of every PMOS, the change of every sweep against fresh, and per cell and arc class the median and largest change of delay and transition in % and ps, rise and fall apart. The median change of the combinational delay is below, in %.
+doc/results/ageing.CORNER.md holds the aged report of each corner: the shift of every PMOS, the change of every sweep against fresh at the lattice points that the fresh and aged sweep share, and per cell and arc class the median and largest change of delay and transition over those points in % and ps, rise and fall apart. The median change of the combinational delay is below, in %.
 
 | cell | tt 10 years, rise / fall | tt 3 years | ss 10 years | ss 10 years dc |
 |---|---|---|---|---|
-| einvn_1 | +7.07 / -0.24 | +5.72 / -0.19 | +9.32 / -0.17 | +10.96 / -0.20 |
-| einvp_2 | +7.09 / -0.30 | +5.74 / -0.25 | +9.32 / -0.20 | +10.95 / -0.24 |
-| ebufn_1 | +5.14 / +3.60 | +4.13 / +2.91 | +6.54 / +4.57 | +7.69 / +5.14 |
-| ebufn_8 | +3.05 / +4.19 | +2.47 / +3.39 | +3.99 / +5.56 | +4.72 / +6.25 |
-| nor3_1 | +6.71 / -0.43 | +5.43 / -0.35 | +8.68 / -0.37 | +11.46 / -0.51 |
-| mux2i_1 | +6.96 / -0.28 | +5.63 / -0.23 | +9.10 / -0.21 | +10.64 / -0.25 |
+| einvn_1 | +7.05 / -0.25 | +5.70 / -0.21 | +9.22 / -0.22 | +10.83 / -0.26 |
+| einvp_2 | +7.06 / -0.31 | +5.72 / -0.26 | +9.22 / -0.28 | +10.84 / -0.33 |
+| ebufn_1 | +5.14 / +3.60 | +4.13 / +2.91 | +6.48 / +4.61 | +7.63 / +5.18 |
+| ebufn_8 | +3.05 / +4.19 | +2.47 / +3.39 | +4.08 / +5.48 | +4.83 / +6.14 |
+| nor3_1 | +6.71 / -0.41 | +5.42 / -0.33 | +8.64 / -0.36 | +11.40 / -0.50 |
+| mux2i_1 | +6.95 / -0.40 | +5.62 / -0.33 | +9.04 / -0.35 | +10.59 / -0.41 |
 
 The inverting cells slow on their rising output only, where an aged PMOS pulls up. The buffers slow on both edges, because a falling output follows a rising inner node, which the inner inverter's aged PMOS pulls up. The falling delay of an inverting cell shortens by up to 72 ps at the largest input slews (einvp_2 at ss_100C_1v60_nbti10y_dc), because the weaker pull-up fights the pull-down less while the input ramps.
 
